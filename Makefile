@@ -1,0 +1,41 @@
+CELLS := term bias ctle summer dac6 strongarm err_strongarm srlatch deser4 clkbuf
+CWIRE ?= 0.15f
+PYTHON ?= python3
+NETDIR := build/netlist
+RAWDIR := build/xschem
+
+export HOME_XSCHEM := $(HOME)/.xschem
+
+.PHONY: all netlist clean
+
+all: netlist
+
+netlist: $(CELLS:%=$(NETDIR)/%.spice)
+
+$(RAWDIR)/%.spice: cells/%.sch cells/%.sym xschemrc
+	@mkdir -p $(RAWDIR) $(HOME_XSCHEM)
+	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(RAWDIR) $<
+	@test -s $@
+
+$(NETDIR)/%.spice: $(RAWDIR)/%.spice tekpeak/wireload.py
+	@mkdir -p $(NETDIR)
+	$(PYTHON) -m tekpeak.wireload $(CWIRE) $< $@
+
+clean:
+	rm -rf build
+
+# one block deck at one corner: make block-ctle CORNER=ss_cold
+CORNER ?= tt
+
+DRAWN := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+
+block-%: $(DRAWN:%=$(NETDIR)/%.spice)
+	@test -f benches/blocks/$*.sp
+	rm -rf build/blocks/$*-$(CORNER) && mkdir -p build/blocks/$*-$(CORNER)
+	$(PYTHON) -m tekpeak.corners $(CORNER) build/blocks/$*-$(CORNER)
+	cat $(DRAWN:%=$(CURDIR)/$(NETDIR)/%.spice) > build/blocks/$*-$(CORNER)/cells.spice
+	cd build/blocks/$*-$(CORNER) && ngspice -b $(CURDIR)/benches/blocks/$*.sp > run.log 2>&1; \
+	  status=$$?; cat run.log | grep -E '^[a-z_0-9]+ *= ' ; \
+	  if grep -qiE '^error|fatal|aborted|singular matrix|timestep too small' run.log; then echo "ngspice failed, see build/blocks/$*-$(CORNER)/run.log"; exit 1; fi; exit $$status
+
+.SECONDARY:

@@ -1,0 +1,50 @@
+"""Corner headers for the project's own runs, read from the locked limits."""
+import os
+import sys
+import tomllib
+
+LIMITS = os.path.join(os.path.dirname(__file__), "..", "signoff", "lane.limits.toml")
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+def corners(path=LIMITS):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    return {c["name"]: c for c in table["corner"]}
+
+
+def header(name, path=LIMITS):
+    table = corners(path)
+    if name not in table:
+        raise KeyError("no corner %s in %s" % (name, path))
+    corner = table[name]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [
+        "* %s" % name,
+        ".include %s/asap7/models/ngspice/%s" % (pdk, MODELS[corner["process"]]),
+        ".temp %g" % corner["temp"],
+        ".param vdd=%g" % corner["vdd"],
+    ]
+    for key, value in corner.get("params", {}).items():
+        lines.append(".param %s=%g" % (key, value))
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return "set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n" % pdk
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: corners.py CORNER FOLDER")
+    name, folder = argv[1:]
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "header.spice"), "w") as handle:
+        handle.write(header(name))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit())
+
+
+if __name__ == "__main__":
+    main(sys.argv)
