@@ -12,7 +12,7 @@ all: netlist
 
 netlist: $(CELLS:%=$(NETDIR)/%.spice)
 
-$(RAWDIR)/%.spice: cells/%.sch cells/%.sym xschemrc
+$(RAWDIR)/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard cells/devices/*.sym)
 	@mkdir -p $(RAWDIR) $(HOME_XSCHEM)
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(RAWDIR) $<
 	@test -s $@

@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=capacitor
-format="@name @pinlist c=\{@value*cscale\}"
+format="@name @pinlist c=\{@value *cscale\}"
 template="name=C1 value=1f"
 }
 V {}

@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=resistor
-format="@name @pinlist r=\{@value*rscale\}"
+format="@name @pinlist r=\{@value *rscale\}"
 template="name=R1 value=1k"
 }
 V {}
