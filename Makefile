@@ -21,6 +21,15 @@ $(NETDIR)/%.spice: $(RAWDIR)/%.spice tekpeak/wireload.py
 	@mkdir -p $(NETDIR)
 	$(PYTHON) -m tekpeak.wireload $(CWIRE) $< $@
 
+build/bench/channel.spice: tekpeak/channel.py
+	@mkdir -p build/bench
+	$(PYTHON) -m tekpeak.channel $@
+
+# committed plot, remade by hand
+doc/plots/channel_loss.png: build/bench/channel.spice tekpeak/plot_channel.py tekpeak/sparam.py
+	@mkdir -p doc/plots
+	$(PYTHON) -m tekpeak.plot_channel build/bench/channel.spice $@ build/bench/channel_ac
+
 clean:
 	rm -rf build
 
