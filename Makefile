@@ -6,7 +6,7 @@ RAWDIR := build/xschem
 
 export HOME_XSCHEM := $(HOME)/.xschem
 
-.PHONY: all netlist clean
+.PHONY: all netlist clean lane test unit signoff
 
 all: netlist
 
@@ -21,6 +21,17 @@ $(NETDIR)/%.spice: $(RAWDIR)/%.spice tekpeak/wireload.py
 	@mkdir -p $(NETDIR)
 	$(PYTHON) -m tekpeak.wireload $(CWIRE) $< $@
 
+# kit standard cells, appended behind the wire loads of the one cell that calls them
+PDK_ROOT ?= /opt/pdk
+KITLIB := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.sp
+KITUSERS := deser4
+
+$(KITUSERS:%=$(NETDIR)/%.spice): $(NETDIR)/%.spice: $(RAWDIR)/%.spice tekpeak/wireload.py tekpeak/kitcells.py
+	@mkdir -p $(NETDIR) build/kit
+	$(PYTHON) -m tekpeak.kitcells $(KITLIB) $< build/kit/$*.spice
+	$(PYTHON) -m tekpeak.wireload $(CWIRE) $< $@.tmp
+	cat $@.tmp build/kit/$*.spice > $@ && rm $@.tmp
+
 build/bench/channel.spice: tekpeak/channel.py
 	@mkdir -p build/bench
 	$(PYTHON) -m tekpeak.channel $@
@@ -29,6 +40,20 @@ build/bench/channel.spice: tekpeak/channel.py
 doc/plots/channel_loss.png: build/bench/channel.spice tekpeak/plot_channel.py tekpeak/sparam.py
 	@mkdir -p doc/plots
 	$(PYTHON) -m tekpeak.plot_channel build/bench/channel.spice $@ build/bench/channel_ac
+
+# the transistor lane at one corner, with its eye plot
+lane: netlist
+	$(PYTHON) -m tekpeak.lane --corner $(CORNER) --plot build/lane/eye_$(CORNER).png
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -t .
+
+# every configuration in signoff/, whole
+signoff: netlist
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config; done
+
+test: netlist unit signoff
 
 clean:
 	rm -rf build
