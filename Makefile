@@ -12,23 +12,24 @@ all: netlist
 
 netlist: $(CELLS:%=$(NETDIR)/%.spice)
 
-$(RAWDIR)/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard cells/devices/*.sym)
+$(RAWDIR)/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard cells/devices/*.sym cells/kit/*.sym)
 	@mkdir -p $(RAWDIR) $(HOME_XSCHEM)
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(RAWDIR) $<
 	@test -s $@
 
-$(NETDIR)/%.spice: $(RAWDIR)/%.spice tekpeak/wireload.py
+$(NETDIR)/%.spice: $(RAWDIR)/%.spice tekpeak/wireload.py Makefile
 	@mkdir -p $(NETDIR)
 	$(PYTHON) -m tekpeak.wireload $(CWIRE) $< $@
 
-# kit standard cells, appended behind the wire loads of the one cell that calls them
+# kit standard cells from the kit's schematic netlists, with the same wire loads, appended to the one cell that calls them
 PDK_ROOT ?= /opt/pdk
-KITLIB := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.sp
+KITLIB := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.cdl
 KITUSERS := deser4
 
-$(KITUSERS:%=$(NETDIR)/%.spice): $(NETDIR)/%.spice: $(RAWDIR)/%.spice tekpeak/wireload.py tekpeak/kitcells.py
+$(KITUSERS:%=$(NETDIR)/%.spice): $(NETDIR)/%.spice: $(RAWDIR)/%.spice tekpeak/wireload.py tekpeak/kitcells.py Makefile
 	@mkdir -p $(NETDIR) build/kit
-	$(PYTHON) -m tekpeak.kitcells $(KITLIB) $< build/kit/$*.spice
+	$(PYTHON) -m tekpeak.kitcells $(KITLIB) $< build/kit/$*.raw.spice
+	$(PYTHON) -m tekpeak.wireload $(CWIRE) build/kit/$*.raw.spice build/kit/$*.spice
 	$(PYTHON) -m tekpeak.wireload $(CWIRE) $< $@.tmp
 	cat $@.tmp build/kit/$*.spice > $@ && rm $@.tmp
 

@@ -37,8 +37,13 @@ def waveform(levels, delay, unit_interval=UNIT_INTERVAL, edge=EDGE):
 
 
 def pwl(points, scale=1.0, offset=0.0, per_line=6):
-    """pwl() text with continuation lines, times in ps."""
-    pairs = ["%.4fp %.6g" % (time * 1e12, offset + scale * value) for time, value in points]
+    """pwl() text with continuation lines, times in ps on a 10 fs grid.
+
+    Every source of a bench uses the same grid, so two breakpoints are
+    either equal or at least 10 fs apart. Breakpoints a few attoseconds
+    apart stall ngspice with a time step of 1e-24 s.
+    """
+    pairs = ["%.2fp %.6g" % (time * 1e12, offset + scale * value) for time, value in points]
     rows = [" ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
     return "pwl(" + "\n+ ".join(rows) + ")"
 

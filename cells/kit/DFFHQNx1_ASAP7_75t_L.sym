@@ -11,17 +11,17 @@ L 4 -50 -50 50 -50 {}
 L 4 50 -50 50 50 {}
 L 4 50 50 -50 50 {}
 L 4 -50 50 -50 -50 {}
+B 5 -62.5 -42.5 -57.5 -37.5 {name=CLK dir=in}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=D dir=in}
+B 5 57.5 -42.5 62.5 -37.5 {name=QN dir=out}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
 L 4 0 60 0 50 {}
-B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
 L 4 0 -60 0 -50 {}
-B 5 -62.5 -42.5 -57.5 -37.5 {name=CLK dir=in}
 L 4 -60 -40 -50 -40 {}
 T {CLK} -47 -45 0 0 0.15 0.15 {}
-B 5 -62.5 -22.5 -57.5 -17.5 {name=D dir=in}
 L 4 -60 -20 -50 -20 {}
 T {D} -47 -25 0 0 0.15 0.15 {}
-B 5 57.5 -42.5 62.5 -37.5 {name=QN dir=out}
 L 4 50 -40 60 -40 {}
 T {QN} 47 -45 0 1 0.15 0.15 {}
 T {@symname} -45 15 0 0 0.15 0.15 {}

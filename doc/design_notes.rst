@@ -1,0 +1,117 @@
+Design notes
+============
+
+Each entry is a failure met during design, with its cause and the fix. Figures come from the schematic
+block decks under ``benches/blocks`` at tt unless a corner is named.
+
+Netlisting
+----------
+
+R and C values netlisted empty
+   The device symbols wrote ``r={`` and ``c={``. xschem read ``@value*rscale`` as one attribute name.
+   A space now separates the attribute from the multiplier (``@value *rscale``).
+
+Termination and bias
+--------------------
+
+Mirror currents 16 % low at ss
+   The reference diodes sat at a drain voltage near 0.43 V while the mirror outputs sat at 0.25 to 0.3 V,
+   and DIBL set the difference. A 5 kOhm resistor between gate and drain of the master and of the pmos
+   diode lowers their drain voltage to match, which gives 9.1 uA per fin at ss against 8.4.
+
+Slow wake from idle at ss_hot
+   1 pF and 0.7 pF of decoupling on the gate lines took 17 ns to charge from 40 to 60 uA. Halving them
+   gives 8.2 ns, inside the 20 ns allowed.
+
+Singular first iteration in the input deck
+   The bias loop had no unique starting point at ss_cold, ff_hot and ff_cold. Node sets on the bias nodes
+   remove it.
+
+CTLE
+----
+
+Top boost 3.6 dB at tt
+   The tail's output conductance sits across R_S/2 and lowers the degeneration. R_S was raised to 3.3 kOhm
+   in all and R_D to 600 Ohm.
+
+Top boost stuck near 4.6 dB at every corner
+   The lower effective R_S moved the zero up while C_S stayed the same. The fixed cap across the sources
+   went from 14 to 24 fF, which gives 6.8 dB at tt.
+
+High-frequency gain near 1
+   g_m R_D was 1.5 with R_D of 470 Ohm. R_D is now 600 Ohm (g_m R_D of 1.9).
+
+Summer and tap DAC
+------------------
+
+DAC step too large and sagging at low compliance
+   Single unit devices in subthreshold with DIBL gave a 1.03 uA step and -10 % at 0.2 V. Units and their
+   diode are now stacked two high behind a 31:2 pmos ratio, which gives 0.798 uA and -5 %.
+
+h1 of 84 mV at code 63
+   With a 16-fin tap pair the tap source fell to 0.185 V and the tap tail left saturation. A 32-fin tap
+   pair, larger pmos mirrors (itap at 0.38 V) and a ratio of 8.2 give 99 mV.
+
+Low-code tap steps too large
+   The mirror diodes and their copies differ through DIBL in subthreshold. Stacking the mirrors reduced
+   the integral error from 4.0 to 2.3 LSB. Code 1 is still 1.4 times the mean step, so the tap code is
+   picked from the measured step.
+
+Slicers and latch
+-----------------
+
+Slicer stuck on its last decision
+   With the latch input device at the top of the nand stack, its gate load on the slicer output depended
+   on the latch state. The slicer repeated its last decision for inputs up to 6 mV. The input device is
+   now at the bottom of the stack, and the hysteresis is below 0.25 mV.
+
+Slow falling latch output
+   In a plain nand latch the falling output waits for the other output to rise (58 ps behind the slicer
+   with 3-fin devices). An inverter from each input drives a direct pull-down, which gives 11 ps.
+
+Threshold device too weak
+   A single extra device with a mirrored gate sat below the input common mode and gave 20 mV of threshold
+   at code 63. A threshold pair whose gates hang from vdd through 2.2 kOhm gives 158 mV, with the DAC
+   pulling one gate down.
+
+Kickback offset at code 0
+   One threshold gate tied to vdd and the other through R and C let kickback pump ``ith`` above vdd, an
+   offset of -8 mV. Both gates now have the same R and C.
+
+Deserialiser and clock buffers
+------------------------------
+
+Parallel load on ck1g5 races the shift register
+   The even path's shift outputs change about one UI after its clock edge plus clock-to-q, which lands on
+   the bench's ck1g5 edge, and no fixed delay centres both paths. ck1g5 is now sampled on the local shift
+   clock, a NOR2 makes a one-cycle enable, and a kit clock gate loads the output flops on the shift edge,
+   so every path is a full ck6 cycle.
+
+ck1g5 sample 20 ps from the odd path's edge
+   With a single inverter on ck6 the odd path's sampling edge sat on the bench's ck6_p edge. A
+   three-inverter ck6 buffer centres both the ck1g5 sample and the data sample (25 ps least margin, even
+   hold at ss_hot).
+
+Clock buffer duty and skew at ss_hot
+   A 2-fin NAND stack and 1-fin couplers gave 48.3 % and 47.5 % duty and 2.65 ps of skew, because the
+   stacked pull-down and weak pmos slowed every rising output. A 4-fin stack, wider pmos in every stage and
+   3-fin couplers give 49.5 %, 49.6 % and -0.1 ps.
+
+Kit symbols shadowing the kit cells
+   A kit flip-flop symbol of type subcircuit made xschem write an empty ``.subckt`` of the kit cell, which
+   hid the real one. The kit symbols are of type primitive, so only the instance line is written.
+
+Lane bring-up
+-------------
+
+Time step of 1e-24 s at 13.2 ns
+   The transmitter's PWL and the bench clocks put breakpoints a few attoseconds apart, and ngspice
+   stalled at them (the log blamed node ``iref``). Every source of the lane bench now writes its times on
+   one 10 fs grid, so two breakpoints are equal or at least 10 fs apart.
+
+Kit flip-flops too slow to simulate
+   The kit's extracted flip-flop netlists (with their parasitic networks) put a 1.2 ns clock run of the
+   lane at 257 CPU seconds on the default solver. KLU was four times faster, but its operating point
+   reported singular matrices and needed gmin stepping, which voids a run. The deserialiser now uses the
+   kit's schematic netlists of the same cells with the project's wire load on every net, like every other
+   cell of this pre-layout lane. The same run takes 62 s with no warning.
