@@ -104,10 +104,13 @@ Kit symbols shadowing the kit cells
 Lane bring-up
 -------------
 
-Time step of 1e-24 s at 13.2 ns
-   The transmitter's PWL and the bench clocks put breakpoints a few attoseconds apart, and ngspice
-   stalled at them (the log blamed node ``iref``). Every source of the lane bench now writes its times on
-   one 10 fs grid, so two breakpoints are equal or at least 10 fs apart.
+Stand-in slicers stall the transient
+   With behavioural stand-ins for the slicers, deserialisers and clock buffers, the lane transient stopped
+   at 13.2 ns with a time step of 1e-24 s (the log names node ``iref``). A 20 fF capacitor on ``iref``,
+   gear integration, ``rshunt`` and a common 10 fs grid for every source time did not clear it (the last
+   stopped at 6.7 ns). The stand-in StrongARM switches its outputs with a tanh of gain 2000/V on a held
+   sample, the steepest element of the deck, and is the likely cause. It was not fixed, because the
+   transistor slicers were ready. The runs with transistor slicers have no such stall.
 
 Kit flip-flops too slow to simulate
    The kit's extracted flip-flop netlists (with their parasitic networks) put a 1.2 ns clock run of the

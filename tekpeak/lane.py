@@ -211,8 +211,9 @@ def cursors(folder, code):
     peak = int(np.argmax(pulse))
     if peak < 4 * per_ui:
         raise RuntimeError("code %d pulse peaks %g s after the launch, before the channel delay" % (code, time[peak]))
-    post = pulse[peak + per_ui:peak + 40 * per_ui:per_ui]
-    pre = pulse[peak - per_ui:peak - 8 * per_ui:-per_ui]
+    post = pulse[peak + per_ui * np.arange(1, 40)]
+    before = peak - per_ui * np.arange(1, 9)
+    pre = pulse[before[before >= 0]]
     return time[peak], pulse[peak], post, pre
 
 
@@ -410,6 +411,27 @@ def words(data, prefix, times, vdd):
     return (np.array(columns).T > vdd / 2).astype(int)
 
 
+def error_path_mismatches(error_bits, positions, levels, threshold, band, least=32):
+    """Error-slicer bits that disagree with the summer voltage against the
+    threshold. positions[k] is the index in error_bits of the decision whose
+    summer voltage is levels[k], or -1 where it has none. Decisions within
+    band of the threshold are left out. Returns (mismatches, checked)."""
+    error_bits = np.asarray(error_bits)
+    if len(positions) != len(levels):
+        raise ValueError("%d positions for %d levels" % (len(positions), len(levels)))
+    if band < 0:
+        raise ValueError("negative band")
+    mismatches = checked = 0
+    for position, level in zip(positions, levels):
+        if position < 0 or position >= len(error_bits) or abs(level - threshold) < band:
+            continue
+        checked += 1
+        mismatches += int(error_bits[position] != int(level > threshold))
+    if checked < least:
+        raise ValueError("only %d error-slicer decisions clear of the threshold band" % checked)
+    return mismatches, checked
+
+
 def analyse(setup, bits, codes, predicted_peak, clock_in, threshold):
     data = measure.read_wrdata(os.path.join(setup.folder, "lane.txt"))
     time = data["time"]
@@ -464,26 +486,13 @@ def analyse(setup, bits, codes, predicted_peak, clock_in, threshold):
     results["eye_width_ui"] = width / UI
     results["edge_offset_ps"] = 1e12 * max(centres.values(), key=abs)
 
-    # error slicer against the even summer voltage and its threshold
-    even_stream = even.reshape(-1)
-    even_edges = window[np.isin(window, paths["even"][0])]
-    even_sent_index = np.nonzero(np.isin(window, paths["even"][0]))[0]
-    x_stream = errors_x.reshape(-1)
-    # even bit k of the deserialiser stream is stream position 2k
-    mismatches = 0
-    checked = 0
-    for position, edge in zip(even_sent_index, even_edges):
-        stream_position = position + latency
-        if stream_position % 2 or stream_position // 2 >= len(x_stream):
-            continue
-        k = stream_position // 2
-        level = summer["even"][edge]
-        if abs(level - threshold) < THRESHOLD_BAND:
-            continue
-        checked += 1
-        mismatches += int(x_stream[k] != int(level > threshold))
-    if checked < 32:
-        raise RuntimeError("only %d error-slicer decisions clear of the threshold band" % checked)
+    # error slicer against the even summer voltage and its threshold; with the odd bit first in each pair,
+    # even word bit k of the flattened words sits at stream position 2k + 1
+    chosen = np.isin(window, paths["even"][0])
+    stream_positions = np.nonzero(chosen)[0] + latency
+    flat = np.where(stream_positions % 2 == 1, (stream_positions - 1) // 2, -1)
+    levels = [summer["even"][edge] for edge in window[chosen]]
+    mismatches, checked = error_path_mismatches(errors_x.reshape(-1), flat, levels, threshold, THRESHOLD_BAND)
     results["error_path_errors"] = mismatches
     results["error_path_checked"] = checked
 

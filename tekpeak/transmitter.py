@@ -39,9 +39,8 @@ def waveform(levels, delay, unit_interval=UNIT_INTERVAL, edge=EDGE):
 def pwl(points, scale=1.0, offset=0.0, per_line=6):
     """pwl() text with continuation lines, times in ps on a 10 fs grid.
 
-    Every source of a bench uses the same grid, so two breakpoints are
-    either equal or at least 10 fs apart. Breakpoints a few attoseconds
-    apart stall ngspice with a time step of 1e-24 s.
+    Every source of the lane bench uses the same grid, so edges meant to
+    coincide (ck1g5 and ck6_p) are equal in the netlist.
     """
     pairs = ["%.2fp %.6g" % (time * 1e12, offset + scale * value) for time, value in points]
     rows = [" ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
