@@ -56,6 +56,10 @@ signoff: netlist
 
 test: netlist unit signoff
 
+# committed plot, remade by hand from the last sign-off run at tt
+doc/plots/eye_tt.png: build/signoff/lane/spec/lane/tt/eye.npz tekpeak/plots.py
+	$(PYTHON) -m tekpeak.plots eye $< $@ tt
+
 clean:
 	rm -rf build
 

@@ -104,6 +104,45 @@ Kit symbols shadowing the kit cells
 Lane bring-up
 -------------
 
+The lane was first run with the front end (term, bias, ctle, summer, dac6) in transistors and behavioural
+stand-ins (``spice/standin/behave.spice``) for the rest, then with one group swapped at a time. Each run is
+the lane bench at tt with ``--standin``, codes 12 (CTLE), 10 (tap) and 35 (error threshold), and compares
+254 bits. The eye is read at the summer outputs, which were transistors from the first run, so it barely
+moves. The stand-in blocks draw no supply current, so the energy rises as blocks are swapped in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stand-ins
+     - errors
+     - eye height (mV)
+     - eye width (UI)
+     - energy (pJ/bit)
+   * - slicers, deser4, clkbuf
+     - stalled, see below
+     -
+     -
+     -
+   * - deser4, clkbuf
+     - 0
+     - 113.8
+     - 0.868
+     - 0.221
+   * - clkbuf
+     - 0
+     - 113.9
+     - 0.868
+     - 0.238
+   * - none
+     - 0
+     - 113.4
+     - 0.868
+     - 0.246
+
+The first pairing of the deserialiser words put the even bit first and gave 64 errors in 254. With the
+bench's ck1g5 edge aligned to ck6_p, the odd path's word holds the earlier bit of each pair, so the lane
+bench reads odd q0 first.
+
 Stand-in slicers stall the transient
    With behavioural stand-ins for the slicers, deserialisers and clock buffers, the lane transient stopped
    at 13.2 ns with a time step of 1e-24 s (the log names node ``iref``). A 20 fF capacitor on ``iref``,
@@ -118,3 +157,14 @@ Kit flip-flops too slow to simulate
    reported singular matrices and needed gmin stepping, which voids a run. The deserialiser now uses the
    kit's schematic netlists of the same cells with the project's wire load on every net, like every other
    cell of this pre-layout lane. The same run takes 62 s with no warning.
+
+Lane transient too slow for CI
+   With the kit flip-flops in all three deserialisers the lane transient at a 1 ps largest step took 25 CPU
+   minutes at tt, about 5 CPU seconds a bit. A 2 ps largest step took 14 minutes and moved the eye by 1.2 %
+   (113.4 against 112.0 mV) with the same width, errors and energy, so the lane transient runs at 2 ps.
+
+Error threshold depends on the source resistance
+   At code 35 the error slicer trips at 138 mV from ideal sources but at 194 mV through the summer's 270 Ohm
+   (both with an ideal 28 uA in ``ith``, tt). Kickback through the source resistance, unbalanced by the
+   threshold pair, moves the trip point. The lane bench therefore measures the threshold in place, through
+   270 Ohm with the real DAC and bias. The threshold scheme is still open, together with its offset.

@@ -6,6 +6,7 @@ import unittest
 import numpy as np
 
 from tekpeak import measure
+from tekpeak.prbs import prbs7
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 TRAN = os.path.join(CASES, "rc_step_tran.txt")
@@ -15,16 +16,6 @@ AC = os.path.join(CASES, "rc_step_ac.txt")
 TAU = 1e-9
 STEP = 0.7
 T_STEP = 1.005e-9
-
-
-def prbs7(count, seed=0x7F):
-    state = seed
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
 
 
 class ReadWrdata(unittest.TestCase):

@@ -1,0 +1,417 @@
+tekpeak receive lane datasheet
+==============================
+
+tekpeak receives 12 Gb/s NRZ data from a board channel and delivers it as three 4-bit words at 1.5 GHz (even
+data, odd data and even error decisions). The analog data path is half-rate. A CTLE with a 4-bit switched
+degeneration bank drives two current-mode summers, each with one direct DFE tap from the opposite path's SR
+latch. StrongARM slicers decide on the rising edges of the complementary 6 GHz clocks, and kit flip-flops
+deserialise each path. Every figure in this document comes from the schematic (transistor netlists from
+xschem with estimated wire loads) unless it says otherwise, and names the deck or bench that made it.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - data rate, UI
+     - 12 Gb/s NRZ, 83.33 ps
+   * - supply
+     - 0.70 V (0.665 to 0.735 V)
+   * - temperature
+     - 0 to 100 C
+   * - corners
+     - tt (0.70 V, 25 C), ss_hot (0.665 V, 100 C), ss_cold (0.665 V, 0 C), ff_hot (0.735 V, 100 C),
+       ff_cold (0.735 V, 0 C)
+   * - passives
+     - ideal R and C, x1.2 at ss and x0.8 at ff
+   * - wire load
+     - 0.15 fF on every net of every cell, kit flip-flops included, scaled like the passives
+   * - route load
+     - 0.2 fF/um on the inter-block routes of the lane top, lengths from the floorplan sketch below
+   * - devices
+     - nmos_lvt and pmos_lvt, L = 20 nm, BSIM-CMG through OSDI
+   * - bias input
+     - 20 uA into ``iref``
+
+The channel and the transmitter are the far chip and the board, so they stay nominal at every corner.
+
+Channel and transmitter
+-----------------------
+
+The channel is a differential RLGC ladder, two uncoupled 50 Ohm legs of 80 sections (300 ps), with four
+parallel R-L skin branches and four series R-C dielectric branches per section and a connector at each
+end (``tekpeak.channel``). Its constants are scaled so that the loss pad to pad is 14.0 dB at 6 GHz. The
+line is an electrical equivalent of a long trace, and no compliance with any standard is claimed.
+
+.. list-table:: Channel loss, ngspice AC of the generated ladder, 100 Ohm differential reference
+   :header-rows: 1
+
+   * - frequency
+     - 1 GHz
+     - 3 GHz
+     - 6 GHz
+     - 12 GHz
+     - 20 GHz
+   * - loss (dB)
+     - 4.11
+     - 8.20
+     - 14.00
+     - 23.28
+     - 35.72
+
+.. image:: plots/channel_loss.png
+
+The transmitter drives 0.45 Vppd into a matched load from 50 Ohm per side, with 150 fF of pad capacitance
+and linear edges of 20 ps from 20 % to 80 % (``tekpeak.transmitter``). It sits at 0 V differential until
+its first bit, so the coupling capacitors start uncharged.
+
+Blocks
+------
+
+Ports are listed in netlist order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - cell
+     - ports
+     - function
+   * - term
+     - pad_p pad_n inp inn vcm vss
+     - 150 fF pad capacitance, 2 x 50 Ohm to a bypassed centre tap, 1 pF coupling, 160 kOhm to vcm
+   * - bias
+     - iref idle vcm vb_ctle vb_sum vb_dac vdd vss
+     - mirror master, tail references at 10 uA per fin, vcm near 0.55 V, idle pulls every tail gate low
+   * - ctle
+     - inp inn outp outn code3 code2 code1 code0 vb_ctle vdd vss
+     - degenerated nmos pair, 600 Ohm loads, split tail, series R_S segments of 220 to 1760 Ohm with their
+       caps, shorted together by the code
+   * - summer
+     - inp inn tapp tapn outp outn itap vb_sum vdd vss
+     - 64-fin pair into 270 Ohm loads, tap pair whose tail mirrors 8.2 times the DAC current
+   * - dac6
+     - code5 ... code0 vb_dac iout vdd vss
+     - binary current DAC sinking code x 0.8 uA
+   * - strongarm
+     - inp inn clk outp outn vdd vss
+     - 96-fin input pair, outputs precharged high while clk is low
+   * - err_strongarm
+     - inp inn clk ith outp outn vdd vss
+     - the same comparator with a threshold pair whose gates hang from vdd through 2.2 kOhm
+   * - srlatch
+     - s_n r_n q qb vdd vss
+     - nand latch with input inverters driving direct pull-downs
+   * - deser4
+     - d ck6 ck1g5 q3 q2 q1 q0 vdd vss
+     - four shift flops on the falling ck6, output flops loaded through a kit clock gate once per ck1g5
+   * - clkbuf
+     - ckin_p ckin_n idle ckp ckn vdd vss
+     - NAND-gated inverter chains with cross-coupled tristate inverters, both outputs low in idle
+
+Block figures
+-------------
+
+Block decks live in ``benches/blocks`` and run with ``make block-CELL CORNER=...``. The figures below are
+from those decks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure (deck)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - high-pass corner, MHz (term)
+     - 0.98
+     - 0.68
+     - 0.68
+     - 1.52
+   * - return loss, worst to 6 GHz, dB (input sign-off deck)
+     - -16.4
+     - -13.4
+     - -13.4
+     - -16.1
+   * - bias power, uW, iref included (bias)
+     - 147
+     - 128
+     - 128
+     - 169
+   * - tail wake after idle, ns (bias)
+     - 6.0
+     - 8.2
+     - 8.0
+     - 4.3
+   * - CTLE boost at 6 GHz, code 0 / 15, dB (ctle sign-off deck)
+     - 0.48 / 6.82
+     - 0.93 / 6.46
+     - 0.78 / 6.97
+     - 0.29 / 5.31
+   * - CTLE largest step, dB (ctle sign-off deck)
+     - 0.76
+     - 0.80
+     - 0.92
+     - 0.60
+   * - CTLE compression at 0.45 Vppd, dB (ctle sign-off deck)
+     - 0.03
+     - 0.18
+     - 0.12
+     - -0.02
+   * - CTLE power, mW (ctle)
+     - 0.38
+     -
+     - 0.34
+     - 0.41
+   * - summer gain, low frequency (summer)
+     - 1.48
+     - 1.29
+     - 1.52
+     - 1.27
+   * - summer h1 at tap code 63, mV (summer)
+     - 99.1
+     - 104.5
+     - 100.3
+     - 99.2
+   * - tap settling to 90 % from 10 ps gate edges, ps (summer)
+     - 13.1
+     - 18.4
+     - 18.0
+     - 9.5
+   * - summer power at tap code 32, mW (summer)
+     - 1.02
+     - 0.86
+     - 0.85
+     - 1.20
+   * - DAC LSB, uA (dac6)
+     - 0.798
+     -
+     - 0.710
+     - 0.943
+   * - StrongARM clock to output, 5 mV input, ps (strongarm)
+     - 12.2
+     - 16.1
+     - 14.8
+     -
+   * - StrongARM clock to latch output, 5 mV input, ps (strongarm)
+     - 23.3
+     - 31.1
+     - 29.0
+     -
+   * - StrongARM and latch power at 6 GHz, uW (strongarm)
+     - 57.9
+     - 51.7
+     - 47.9
+     -
+   * - error threshold at code 32 / 63, mV (err_strongarm)
+     - 112 / 158
+     - 75 / 106
+     - 92 / 125
+     -
+   * - clock insertion delay, rising, ps (clkbuf)
+     - 26.8
+     - 37.9
+     - 34.8
+     - 22.1
+   * - clock duty p / n, % (clkbuf)
+     - 50.02 / 50.11
+     - 49.52 / 49.63
+     - 49.87 / 49.98
+     - 50.07 / 50.13
+   * - clock skew, ps (clkbuf)
+     - -0.30
+     - -0.11
+     - -0.07
+     - -0.47
+   * - clock buffer power, uW (clkbuf)
+     - 103
+     - 101
+     - 99
+     - 109
+
+The deserialiser figures were taken with the kit's extracted flip-flop netlists before the change to their
+schematic netlists (see the design notes). With the schematic netlists the deser4 deck at tt gives no bit
+mismatch on either path, 291 ps from a data edge to q3 and 76 uW for two deserialisers.
+
+Deserialiser words
+------------------
+
+A ck1g5 rising edge at bench time T loads, on the even and error paths, the bits decided on the ckp edges at
+T - 500, T - 333, T - 167 and T ps into q0, q1, q2 and q3. On the odd path it loads the bits decided on the
+ckn edges at T - 583, T - 417, T - 250 and T - 83 ps. The words are stable before the next rising ck1g5 edge,
+where the logic captures them. In received order, one word pair reads odd q0, even q0, odd q1, even q1, odd
+q2, even q2, odd q3, even q3, and the error word's bit k belongs to even bit k of the same edge.
+
+Floorplan sketch
+----------------
+
+The route loads of ``spice/lane.spice`` and ``spice/rx_path.spice`` use these lengths at 0.2 fF/um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - route
+     - length (um)
+   * - term to CTLE, each side
+     - 15
+   * - CTLE to both summers, each side
+     - 25
+   * - summer to its slicers, each side
+     - 6
+   * - StrongARM to SR latch, each side
+     - 3
+   * - SR latch q to the opposite summer's tap and to deser4
+     - 12
+   * - SR latch qb to the opposite summer's tap
+     - 8
+   * - tap DAC to summer
+     - 5
+   * - ckp / ckn from clkbuf
+     - 40 / 30
+   * - bias lines vb_ctle, vb_sum, vb_dac, vcm
+     - 20, 30, 40, 30
+
+Lane
+----
+
+The lane bench (``python3 -m tekpeak.lane``, bench ``lane`` of ``signoff/lane.toml``) runs the whole
+transistor lane at one corner. It first measures every CTLE code's response on transistors (an AC run from
+the transmitter through the channel, term, CTLE and summer), the tap step of the summer and the clock path's
+insertion delay. It picks the CTLE code whose eye is largest after the tap cancels the first post-cursor
+at the tap's own resolution, and the tap code nearest that post-cursor. The error threshold code is set
+near the main cursor from the nominal full scale, and the threshold it gives is then measured in place.
+The bench clocks are placed so that the clock buffer's output edge lands on the peak of the measured pulse
+response. The transient sends 324 PRBS7 bits and compares 254 of them, two sequence periods after 30 bits
+of channel fill, at the deserialiser outputs. A transient proves no low error rate, and ngspice's devices
+are noiseless in transient.
+
+The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` (ff_cold from
+``signoff sim signoff/lane.toml lane --corner ff_cold`` after the threshold search was widened).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - errors in bits compared
+     - 0 in 254
+     - 0 in 254
+     - 0 in 254
+     - 0 in 254
+     - 0 in 254
+   * - summer eye height, mV
+     - 112.0
+     - 113.7
+     - 155.8
+     - 58.0
+     - 84.4
+   * - summer eye width, UI
+     - 0.868
+     - 0.855
+     - 0.869
+     - 0.848
+     - 0.713
+   * - supply energy, pJ/bit
+     - 0.246
+     - 0.191
+     - 0.191
+     - 0.304
+     - 0.329
+   * - CTLE, tap and error codes
+     - 12, 10, 35
+     - 14, 10, 36
+     - 14, 11, 45
+     - 12, 8, 21
+     - 0, 38, 51
+   * - error threshold in place, mV
+     - 193
+     - 117
+     - 159
+     - 167
+     - 298
+   * - error-slicer decisions checked, disagreeing
+     - 127, 0
+     - 124, 0
+     - 127, 0
+     - 127, 0
+     - 127, 0
+   * - clock insertion delay, ps
+     - 27.1
+     - 37.8
+     - 34.7
+     - 22.7
+     - 20.9
+   * - sampling edge against the eye centre, ps
+     - -7.7
+     - -7.5
+     - -5.7
+     - -10.9
+     - -10.4
+   * - first tap loop (clock to latch, latch to 90 % tap), ps
+     - 27.6
+     - 36.9
+     - 35.4
+     - 22.6
+     - 20.8
+   * - coupling offset at bit 30, mV
+     - -0.29
+     - -0.33
+     - -0.34
+     - -0.18
+     - -0.18
+   * - CPU seconds of the bench, per simulated UI of the lane transient
+     - 1068, 2.67
+     - 1020, 2.54
+     - 1061, 2.64
+     - 1110, 2.79
+     - 1136, 2.84
+
+The eye is read at each summer's differential output at its slicer's clock edge, over the 127 bits that
+path decides, and its height is the lowest 1 less the highest 0, the worse of the two paths. Its width is
+the span of sampling offsets, in 1 ps steps around the clock edge, over which that height stays above
+zero. The coupling offset is the mean differential input of the CTLE over the PRBS7 period that starts at
+bit 30 less its mean over the next period, so a charge left on the coupling capacitors shows as a
+difference. The error-path check compares each error-slicer bit with the even summer's voltage at the same
+edge against the measured threshold, leaving out decisions within 10 mV of it, and its disagreements are
+added to ``errors``. Where the threshold lies above every 1 (ff_hot, ff_cold), the check sees only zeros and
+tests polarity and alignment, not the threshold.
+
+At ff_cold the pick is CTLE code 0 with a tap code of 38, the large-tap case that is most exposed to a late
+tap. Its eye is still 0.71 UI wide, against 0.85 UI or more at the other corners.
+
+.. image:: plots/eye_tt.png
+
+The eye plot is made from the tt run's ``eye.npz`` by ``python3 -m tekpeak.plots eye``.
+
+CPU ledger
+----------
+
+CPU seconds of each bench at each corner, from the sign-off run named above. The ctle and input decks
+were timed with ``signoff sim`` at tt, signoff's own time included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU seconds a corner
+     - corners
+   * - lane
+     - 1020 to 1136
+     - 5
+   * - ctle
+     - 28
+     - 5
+   * - input
+     - 3
+     - 5
+
+The five lane corners run in parallel, so the sign-off run takes about 19 minutes on 8 cores.
