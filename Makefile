@@ -6,7 +6,7 @@ RAWDIR := build/xschem
 
 export HOME_XSCHEM := $(HOME)/.xschem
 
-.PHONY: all netlist clean lane test unit signoff
+.PHONY: all deps netlist clean lane test unit signoff
 
 all: netlist
 
@@ -42,8 +42,12 @@ doc/plots/channel_loss.png: build/bench/channel.spice tekpeak/plot_channel.py te
 	@mkdir -p doc/plots
 	$(PYTHON) -m tekpeak.plot_channel build/bench/channel.spice $@ build/bench/channel_ac
 
+# python packages that the benches and plots import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib
+
 # the transistor lane at one corner, with its eye plot
-lane: netlist
+lane: deps netlist
 	$(PYTHON) -m tekpeak.lane --corner $(CORNER) --plot build/lane/eye_$(CORNER).png
 
 unit:
@@ -54,7 +58,7 @@ signoff: netlist
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config; done
 
-test: netlist unit signoff
+test: deps netlist unit signoff
 
 # committed plot, remade by hand from the last sign-off run at tt
 doc/plots/eye_tt.png: build/signoff/lane/spec/lane/tt/eye.npz tekpeak/plots.py

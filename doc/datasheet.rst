@@ -64,6 +64,8 @@ line is an electrical equivalent of a long trace, and no compliance with any sta
 
 .. image:: plots/channel_loss.png
 
+The plot comes from an ngspice AC run of the generated ladder, made by ``make doc/plots/channel_loss.png``.
+
 The transmitter drives 0.45 Vppd into a matched load from 50 Ohm per side, with 150 fF of pad capacitance
 and linear edges of 20 ps from 20 % to 80 % (``tekpeak.transmitter``). It sits at 0 V differential until
 its first bit, so the coupling capacitors start uncharged.

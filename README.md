@@ -66,8 +66,10 @@ failed is on the pending list.
 
 ```
 make lane        # transistor lane at tt: prints errors, bits and the eye, writes build/lane/eye_tt.png
-bash .ci/run     # installs the Python packages, builds every netlist, runs the tests and signoff
+bash .ci/run     # builds every netlist, runs the unit tests and signoff on every configuration
 ```
+
+Both install the Python packages first (`make deps`).
 
 `make lane CORNER=ss_cold` runs another corner. `make block-ctle CORNER=ff_hot` runs one block deck from
 `benches/blocks`. `make test` is what `.ci/run` calls: the netlists, the unit tests
