@@ -291,8 +291,8 @@ response. The transient sends 324 PRBS7 bits and compares 254 of them, two seque
 of channel fill, at the deserialiser outputs. A transient proves no low error rate, and ngspice's devices
 are noiseless in transient.
 
-The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` (ff_cold from
-``signoff sim signoff/lane.toml lane --corner ff_cold`` after the threshold search was widened).
+The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` that ``.ci/run``
+made on a clean clone, at all five corners.
 
 .. list-table::
    :header-rows: 1
@@ -335,10 +335,10 @@ The figures below come from the schematic, from the sign-off run of ``signoff/la
      - 12, 8, 21
      - 0, 38, 51
    * - error threshold in place, mV
-     - 193
-     - 117
-     - 159
-     - 167
+     - 194
+     - 118
+     - 158
+     - 166
      - 298
    * - error-slicer decisions checked, disagreeing
      - 127, 0
@@ -371,11 +371,11 @@ The figures below come from the schematic, from the sign-off run of ``signoff/la
      - -0.18
      - -0.18
    * - CPU seconds of the bench, per simulated UI of the lane transient
-     - 1068, 2.67
-     - 1020, 2.54
-     - 1061, 2.64
-     - 1110, 2.79
-     - 1136, 2.84
+     - 1148, 2.82
+     - 1108, 2.71
+     - 1121, 2.74
+     - 1177, 2.94
+     - 1188, 2.95
 
 The eye is read at each summer's differential output at its slicer's clock edge, over the 127 bits that
 path decides, and its height is the lowest 1 less the highest 0, the worse of the two paths. Its width is
@@ -397,8 +397,8 @@ The eye plot is made from the tt run's ``eye.npz`` by ``python3 -m tekpeak.plots
 CPU ledger
 ----------
 
-CPU seconds of each bench at each corner, from the sign-off run named above. The ctle and input decks
-were timed with ``signoff sim`` at tt, signoff's own time included.
+CPU seconds of each bench at each corner. The lane figures come from the ``.ci/run`` sign-off run named
+above. The ctle and input decks were timed with ``signoff sim`` at tt, signoff's own time included.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +407,7 @@ were timed with ``signoff sim`` at tt, signoff's own time included.
      - CPU seconds a corner
      - corners
    * - lane
-     - 1020 to 1136
+     - 1108 to 1188
      - 5
    * - ctle
      - 28
@@ -416,4 +416,4 @@ were timed with ``signoff sim`` at tt, signoff's own time included.
      - 3
      - 5
 
-The five lane corners run in parallel, so the sign-off run takes about 19 minutes on 8 cores.
+The five lane corners run in parallel, so ``.ci/run`` took 20 minutes on 8 cores.

@@ -22,8 +22,8 @@ code's measured CTLE response and the measured tap step applied to the channel's
 
 ## Results
 
-Figures from the schematic, from the sign-off run of `signoff/lane.toml` (ff_cold from `signoff sim
-signoff/lane.toml lane --corner ff_cold`). The lane bench sends PRBS7 at 12 Gb/s through the 14 dB channel
+Figures from the schematic, from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean
+clone. The lane bench sends PRBS7 at 12 Gb/s through the 14 dB channel
 and compares 254 bits at the deserialiser outputs. A transient proves no low error rate, and ngspice's
 devices are noiseless in transient.
 
