@@ -132,14 +132,16 @@ def includes():
     ]) + "\n"
 
 
+# supply, bias current, idle held low
+SUPPLIES = "vdd vdd 0 {vdd}\niref vdd iref %g\nvidle idle 0 0" % IREF
+
+
 # front end: response per ctle code, tap step
 
 def frontend_deck(vdd):
     lines = ["* front-end response per ctle code and summer tap step", includes()]
     lines += [
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref %g" % IREF,
-        "vidle idle 0 0",
+        SUPPLIES,
         "vsp src_p 0 dc %g ac 0.5" % transmitter.COMMON_MODE,
         "vsn src_n 0 dc %g ac -0.5" % transmitter.COMMON_MODE,
         "rsp src_p tx_p %g" % transmitter.SOURCE_RESISTANCE,
@@ -245,7 +247,7 @@ def lane_deck(bits, codes, clock_delay, stop, vdd):
                 "r%s %s_src %s 100" % (name, node, node)]
 
     lines = ["* transistor lane, prbs7 through the channel", includes()]
-    lines += ["vdd vdd 0 {vdd}", "iref vdd iref %g" % IREF, "vidle idle 0 0"]
+    lines.append(SUPPLIES)
     lines.append(transmitter.transmitter(bits, START).rstrip())
     lines.append("xch tx_p tx_n pad_p pad_n 0 channel")
     lines += clock("ck6p", "ck6_p", True, high, period)
@@ -274,7 +276,7 @@ def tap_deck(tap_code, ctle_code):
     """Even summer with its tap driven by an SR latch, set and reset by
     10 ps edges standing in for the odd StrongARM."""
     lines = ["* first tap step at the summer output", includes()]
-    lines += ["vdd vdd 0 {vdd}", "iref vdd iref %g" % IREF, "vidle idle 0 0",
+    lines += [SUPPLIES,
               "vtp tx_p 0 %g" % transmitter.COMMON_MODE, "vtn tx_n 0 %g" % transmitter.COMMON_MODE,
               "rtp tx_p pad_p 50", "rtn tx_n pad_n 50",
               "xterm pad_p pad_n inp inn vcm 0 term",
@@ -322,8 +324,7 @@ def threshold_deck(err_code, vdd, levels, common=0.5):
         stair += [(edge, levels[index - 1]), (edge + 10e-12, level)]
     stop = start + len(levels) * period
     lines = ["* error slicer threshold at one code", includes()]
-    lines += ["vdd vdd 0 {vdd}", "iref vdd iref %g" % IREF, "vidle idle 0 0",
-              "vcm cm 0 %g" % common,
+    lines += [SUPPLIES,
               "vtp cm_src_p 0 %s" % transmitter.pwl(stair, 0.5, common),
               "vtn cm_src_n 0 %s" % transmitter.pwl(stair, -0.5, common),
               "rsp cm_src_p sp 270", "rsn cm_src_n sn 270",
@@ -373,7 +374,7 @@ def clock_pwl(delay, width, period, stop, vdd, low_first=True, edge=15e-12):
 def clock_deck(stop):
     """Clocks alone through the lane, for the insertion delay of the clock path."""
     lines = ["* clock path insertion delay", includes()]
-    lines += ["vdd vdd 0 {vdd}", "iref vdd iref %g" % IREF, "vidle idle 0 0",
+    lines += [SUPPLIES,
               "vtp tx_p 0 %g" % transmitter.COMMON_MODE, "vtn tx_n 0 %g" % transmitter.COMMON_MODE,
               "xch tx_p tx_n pad_p pad_n 0 channel",
               "vck6p ck6_p_src 0 pulse(0 {vdd} 100p 15p 15p %.4fp %.4fp)" % ((UI - 15e-12) * 1e12, 2 * UI * 1e12),
