@@ -46,7 +46,7 @@ parallel R-L skin branches and four series R-C dielectric branches per section a
 end (``tekpeak.channel``). Its constants are scaled so that the loss pad to pad is 14.0 dB at 6 GHz. The
 line is an electrical equivalent of a long trace, and no compliance with any standard is claimed.
 
-.. list-table:: Channel loss, ngspice AC of the generated ladder, 100 Ohm differential reference
+.. list-table:: Channel loss, channel model (ngspice AC of the generated ladder), 100 Ohm differential reference
    :header-rows: 1
 
    * - frequency

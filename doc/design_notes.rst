@@ -168,3 +168,25 @@ Error threshold depends on the source resistance
    (both with an ideal 28 uA in ``ith``, tt). Kickback through the source resistance, unbalanced by the
    threshold pair, moves the trip point. The lane bench therefore measures the threshold in place, through
    270 Ohm with the real DAC and bias. The threshold scheme is still open, together with its offset.
+
+Lane bench
+----------
+
+Pre-cursors left out of the code pick
+   The pre-cursors were sliced backwards from the pulse peak with a stop index that went negative when the
+   peak lay less than eight UI into the record, so the slice was empty and every code looked free of
+   pre-cursor ISI. The indices are now listed and clipped at zero, and a unit test with a known pre-cursor
+   covers it. The pick at tt stayed at code 12.
+
+Error-path check read the wrong bit of each pair
+   The check took even bit k at stream position 2k, from before the odd-first pairing was adopted, and
+   found no decision to compare. Even bit k sits at position 2k + 1, and the check is now a function with
+   tests for swapped polarity and a late nibble.
+
+Error threshold outside the search at ff_cold
+   The staircase ran from -20 to 220 mV, and at ff_cold the error slicer trips at 298 mV (code 51), so the
+   bench stopped. The staircase now runs to 400 mV in 4 mV steps, at the same CPU time.
+
+Bench header copied onto itself
+   Under signoff the header and cell list already lie in the run folder, and copying them there failed.
+   The bench copies them only from elsewhere.
