@@ -65,6 +65,14 @@ def clean_name(name):
     return name.replace("%", "_")
 
 
+def junctions(nfin):
+    """Source and drain junction area and perimeter: nfin times the 27 nm fin pitch
+    by the 34 nm between gates of the 54 nm gate pitch."""
+    area = "{%s *27n*34n}" % nfin
+    perimeter = "{2*(%s *27n+34n)}" % nfin
+    return "asej=%s adej=%s psej=%s pdej=%s" % (area, area, perimeter, perimeter)
+
+
 def convert_element(words):
     words = [w for w in words if not w.startswith("$")]
     kind = words[0][0].upper()
@@ -79,8 +87,9 @@ def convert_element(words):
             params[key.lower()] = value
         if "l" not in params or "nfin" not in params:
             raise ValueError("transistor without l or nfin: " + " ".join(words))
-        # BSIM-CMG takes its width from nfin, so the extracted W is dropped
-        return "N%s %s l=%s nfin=%s" % (words[0], " ".join(words[1:6]), params["l"], params["nfin"])
+        # BSIM-CMG takes its width from nfin, so the extracted W is dropped; junctions as in the device symbols
+        nfin = params["nfin"]
+        return "N%s %s l=%s nfin=%s %s" % (words[0], " ".join(words[1:6]), params["l"], nfin, junctions(nfin))
     if kind in "RC":
         if len(words) != 4:
             raise ValueError("unexpected passive line: " + " ".join(words))

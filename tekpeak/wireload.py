@@ -36,11 +36,22 @@ def subckt_nets(lines):
     return nets
 
 
+def joined(text):
+    """Logical lines, with xschem's continuation lines folded back."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def annotate(text, cwire):
     out = []
     body = None
     ground = None
-    for line in text.splitlines():
+    for line in joined(text):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             ports = words[2:]

@@ -10,6 +10,8 @@ from tekpeak import corners, kitcells
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CASE = os.path.join(HERE, "cases", "kit_format.sp")
+JUNCTIONS_3 = "asej={3 *27n*34n} adej={3 *27n*34n} psej={2*(3 *27n+34n)} pdej={2*(3 *27n+34n)}"
+JUNCTIONS_2 = "asej={2 *27n*34n} adej={2 *27n*34n} psej={2*(2 *27n+34n)} pdej={2*(2 *27n+34n)}"
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "netlist", "asap7sc7p5t_28_L.sp")
 FLOP = "DFFHQNx1_ASAP7_75t_L"
 
@@ -31,8 +33,8 @@ class ConversionTest(unittest.TestCase):
     def test_devices_renamed_and_cleaned(self):
         devices = [line for line in self.lines if line.split()[0].upper().startswith("N")]
         self.assertEqual([line.split()[0] for line in devices], ["NM0", "NM1", "NM2", "NM3"])
-        self.assertEqual(devices[1], "NM1 N_M1_d A VDD VDD pmos_lvt l=2e-08 nfin=3")
-        self.assertEqual(devices[2], "NM2 Y N_MID_2 VSS VSS nmos_lvt l=2e-08 nfin=2")
+        self.assertEqual(devices[1], "NM1 N_M1_d A VDD VDD pmos_lvt l=2e-08 nfin=3 " + JUNCTIONS_3)
+        self.assertEqual(devices[2], "NM2 Y N_MID_2 VSS VSS nmos_lvt l=2e-08 nfin=2 " + JUNCTIONS_2)
         self.assertFalse([line for line in self.lines if line.split()[0].upper().startswith("M")])
         self.assertNotIn("$", self.text)
         self.assertNotIn("W=", self.text.upper().replace("NFIN", ""))
@@ -91,7 +93,7 @@ class KitFlopTest(unittest.TestCase):
         devices = [line for line in body_lines(text) if line.startswith("NM")]
         self.assertEqual(kit_devices, 24)
         self.assertEqual(len(devices), kit_devices)
-        self.assertTrue(all(re.search(r" l=2e-08 nfin=\d+$", line) for line in devices))
+        self.assertTrue(all(re.search(r" l=2e-08 nfin=(\d+) asej=\{\1 \*27n\*34n\} adej=\{\1 \*27n\*34n\} psej=\{2\*\(\1 \*27n\+34n\)\} pdej=\{2\*\(\1 \*27n\+34n\)\}$", line) for line in devices))
 
     def test_flop_toggles_in_ngspice(self):
         # QN fed back to D halves the clock, so QN changes once per rising edge

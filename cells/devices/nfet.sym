@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist @model l=20n nfin=@nfin"
+format="@name @pinlist @model l=20n nfin=@nfin asej=\{@nfin *27n*34n\} adej=\{@nfin *27n*34n\} psej=\{2*(@nfin *27n+34n)\} pdej=\{2*(@nfin *27n+34n)\}"
 template="name=N1 model=nmos_lvt nfin=2"
 }
 V {}
