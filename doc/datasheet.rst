@@ -33,6 +33,10 @@ Operating conditions
      - 0.2 fF/um on the inter-block routes of the lane top, lengths from the floorplan sketch below
    * - devices
      - nmos_lvt and pmos_lvt, L = 20 nm, BSIM-CMG through OSDI
+   * - junctions
+     - each source and drain is nfin x 27 nm (fin pitch) wide and 34 nm (gate pitch 54 nm less the gate)
+       long, so ASEJ = ADEJ = nfin x 27 nm x 34 nm and PSEJ = PDEJ = 2 (nfin x 27 nm + 34 nm), on every
+       device and on the kit flip-flops, with BSIM-CMG's default unit capacitances
    * - bias input
      - 20 uA into ``iref``
 

@@ -11,6 +11,18 @@ R and C values netlisted empty
    The device symbols wrote ``r={`` and ``c={``. xschem read ``@value*rscale`` as one attribute name.
    A space now separates the attribute from the multiplier (``@value *rscale``).
 
+No junction capacitance on any device
+   ASAP7's model cards set no junction geometry, and neither the device symbols nor the kit netlists gave
+   one, so ``show`` printed cjst and cjdt of 0 on every transistor and every drain node was too fast. The
+   device symbols and the kit cell import now write ASEJ, ADEJ, PSEJ and PDEJ from nfin (see the datasheet,
+   Operating conditions), and ``tests/test_junctions.py`` checks that every device kind of the netlists has
+   both junctions and that they grow with nfin. A 4-fin nmos_lvt at tt went from 0 to 0.14 fF on its source.
+   The ctle deck at ss_hot then gave code 0 a boost of 1.04 dB, past its 1 dB row.
+
+Netlist lines cut by xschem
+   With the junction fields the device lines grew past xschem's line length, which folds them onto
+   continuation lines, and the wire-load pass rejected them. It now joins continuation lines first.
+
 Termination and bias
 --------------------
 
