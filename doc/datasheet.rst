@@ -248,6 +248,237 @@ ckn edges at T - 583, T - 417, T - 250 and T - 83 ps. The words are stable befor
 where the logic captures them. In received order, one word pair reads odd q0, even q0, odd q1, even q1, odd
 q2, even q2, odd q3, even q3, and the error word's bit k belongs to even bit k of the same edge.
 
+Receive logic
+-------------
+
+``rx_logic`` is synthesisable SystemVerilog in ``rtl/`` (sources listed in ``rtl/rx_logic.f``). The word
+stage runs on ck1g5 and everything else on the 750 MHz word clock ck750. The bench supplies both clocks
+edge-aligned, so ck750 rises with every second ck1g5 edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 10 64
+
+   * - port
+     - width
+     - direction
+     - function
+   * - ck1g5
+     - 1
+     - in
+     - deserialiser clock, 1.5 GHz
+   * - ck750
+     - 1
+     - in
+     - word clock, 750 MHz, edge-aligned with ck1g5
+   * - rst_n
+     - 1
+     - in
+     - asynchronous reset, active low, released through a two-flop synchroniser in each clock domain
+   * - din_even, din_odd, din_err
+     - 4 each
+     - in
+     - deser4 outputs q3 to q0 as bits 3 to 0
+   * - ctle_code
+     - 4
+     - out
+     - CTLE code, 0 is least boost
+   * - tap_code
+     - 6
+     - out
+     - tap DAC code of both summers
+   * - err_code
+     - 6
+     - out
+     - error threshold code, 0 is 0 mV
+   * - idle
+     - 1
+     - out
+     - gates the tails and the 6 GHz clock buffers
+   * - word
+     - 16
+     - out
+     - received data, bit 0 received first
+   * - reg_addr, reg_wdata, reg_we
+     - 4, 16, 1
+     - in
+     - register port, written on the rising ck750 edge while reg_we is high
+   * - reg_rdata
+     - 16
+     - out
+     - register selected by reg_addr, combinational from reg_addr
+
+Every output is a register or a selection of registers, and every register has an asynchronous reset,
+so the outputs are defined as soon as rst_n is low. The three codes are registered once more behind the
+selection between training and manual codes, so the DAC inputs never glitch.
+
+Word stage
+~~~~~~~~~~
+
+On every ck1g5 edge the stage captures one load of the three deserialisers in received order (odd q0, even
+q0, odd q1, even q1 and so on) and shifts it into a 16-bit pair register, the newest load in the upper
+half. The load made on a ck1g5 edge between ck750 edges fills word bits 7:0, the load of the following
+shared edge fills bits 15:8, and the word appears on the ck750 edge two ck1g5 periods after that, 2 ns
+after the first load. The 8-bit error word is built the same way, and its bit k belongs to word bit
+2k + 1. The odd bit received just before it, word bit 2k, is the decision that drove that bit's tap.
+
+The pair register is read by the ck750 flops as an ordinary synchronous path, because both clocks come
+from one source. It has a full ck1g5 period of setup and the usual same-edge hold check, and it needs no
+synchroniser.
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 16 8 12 57
+
+   * - address
+     - name
+     - access
+     - reset
+     - fields
+   * - 0
+     - control
+     - rw
+     - 0x0000
+     - 0 enable, 1 start (self-clearing, reads 0), 2 idle, 3 manual codes, 4 clear PRBS count
+       (self-clearing, reads 0)
+   * - 1
+     - status
+     - ro
+     - 0x0000
+     - 0 busy, 1 trained, 2 failed, 3 PRBS locked
+   * - 2
+     - manual_codes
+     - rw
+     - 0x0000
+     - 3:0 CTLE, 9:4 tap, 15:10 error threshold
+   * - 3
+     - codes
+     - ro
+     - 0x0000
+     - codes driven now, packed as manual_codes
+   * - 4
+     - prbs_errors
+     - ro
+     - 0x0000
+     - PRBS7 errors counted while locked, saturating at 0xffff
+   * - 5
+     - timeout
+     - rw
+     - 0x0200
+     - adaptation time-out in words per CTLE code (512)
+   * - 6
+     - tap_share
+     - rw
+     - 0x0008
+     - 7:0 share of the tap in the code score, in sixteenths (1/2)
+   * - 7
+     - result_select
+     - rw
+     - 0x0000
+     - 3:0 CTLE code whose training result reads at address 8
+   * - 8
+     - result
+     - ro
+     - 0x0000
+     - 5:0 trained tap, 11:6 eye in threshold codes, 12 closed, 13 a rail was held
+   * - 9 to 15
+     - none
+     - ro
+     - 0x0000
+     - read as 0
+
+A write of control with start and enable set, and manual codes clear, starts training, also during a
+training already running. With manual codes set, the lane takes manual_codes and start is ignored.
+Clearing enable or setting manual codes during training stops it with busy, trained and failed clear and
+the training codes at reset values.
+
+Training
+~~~~~~~~
+
+Training visits every CTLE code from 0 to 15. Code 0 starts from threshold code 32 and tap code 0, and
+every later code starts from the trained values of the one before. At each code the threshold h and the
+tap adapt together by sign-sign LMS on the even bits decided 1. Each bit votes sgn(e) for h and
+sgn(e) sgn(d_prev) for the tap, where e is the error-slicer decision against h and d_prev the odd decision
+before the bit. After any change of codes the next four words are not used, because a code reaches the
+word stage that late. The votes of the three words after them are added into an integrator for each code,
+and a code steps by one LSB when its integrator reaches 6 or -6, which then restarts from 0. A code that
+would leave its range is held at the rail, and the result records it. Adaptation ends when, over the last
+16 steps, each code stayed within 2 LSB and its newest value lies within 1 LSB of its oldest. Both codes
+then take the middle of their range. The time-out register ends adaptation otherwise, and the code is
+scored as it stands.
+
+The eye is then searched downwards from the trained h. After four settling words, a window of eight words
+passes at the first h at which no even bit decided 1 falls below the threshold, and that h is the eye.
+A failing bit ends the window at once and lowers h by one. h is restored afterwards. A code counts as
+closed unless its adaptation words and its final eye window each held ones and zeros on both paths, and it
+opens an eye when it is not closed and its eye is at least 1. Its score is 16 x eye - tap_share x tap, in
+sixteenths of a threshold code. The open code with the highest score is kept (the lower code on a tie),
+its stored h and tap are adapted again, and the PRBS7 checker is cleared and run for 64 words. The lane
+is then trained if the checker is locked with no error. If no code opens an eye, or the check fails,
+training ends with failed set and the codes at 0.
+
+Training takes at most 17 x timeout + 12,391 words (21,095 at the reset time-out), when no loop converges
+and every eye search runs from threshold code 63 to 0. It is much shorter when the loops converge.
+
+PRBS7 checker
+~~~~~~~~~~~~~
+
+The checker tests x^7 + x^6 + 1 on every word, in received order. It locks after two consecutive words that
+obey the recurrence over their own bits and the seven bits before them and are not all zero. All-zero data
+obeys the recurrence and is refused for that reason, and all-one or inverted data never does. Once locked,
+the checker runs its own generator from the last seven bits, so that one wrong bit counts as one error.
+A word with eight or more mismatches drops the lock.
+
+Idle
+~~~~
+
+The idle bit drives the idle output and leaves the codes as they are. While idle is set the checker is held
+unlocked and counts nothing, and a training in progress waits. Training resumes 32 words after idle is
+cleared, repeating the step it was in. After idle the checker locks again on its own, and the lane needs
+no retraining.
+
+Logic figures
+~~~~~~~~~~~~~
+
+The figures below come from the logic's own testbenches, not from the model or the schematic. The
+training figures are those of ``tests/rtl/train_tb.sv`` against the behavioural stand-in in
+``tests/rtl/lane_standin.sv``, an ideal sampled half-rate channel with a first post-cursor of 36 mV at
+code 0 that falls by 3 mV a code, smaller cursors and bounded noise of 3 mV. The clustered case has larger
+second post-cursors and pre-cursors, no third post-cursor and 1 mV of noise (see the design notes). They were made by
+``python3 -m unittest tests.test_rtl`` with Icarus Verilog 13.0. The reset and synthesis figures come from
+``make logic-check`` with Verilator 5.046 and Yosys 0.69. The closed-loop cases with the real-number model
+and the transistor lane are not part of these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure
+     - value
+   * - training on PRBS7, words to trained
+     - 3159
+   * - kept code, trained tap against the stand-in's post-cursor
+     - 14, 0 against 0
+   * - trained taps of codes 0 to 15 against the stand-in's post-cursors
+     - all within 2 LSB
+   * - words from idle release to PRBS lock
+     - 14
+   * - training with the transmitter off
+     - failed, every code closed, 2018 words
+   * - training on random data that is not PRBS7
+     - failed, 3458 words
+   * - training on the clustered stand-in (three cursors, 1 mV of noise), a listed miss
+     - trained, taps of codes 0 and 9 to 12 off by 3 to 4 LSB
+   * - reset_unknowns (every output, before any clock edge, with clocks in reset and after release)
+     - 0
+   * - ``verilator --lint-only -Wall``
+     - no warning
+   * - Yosys generic synthesis
+     - 780 flip-flops, no latch
+
 Floorplan sketch
 ----------------
 

@@ -190,3 +190,40 @@ Error threshold outside the search at ff_cold
 Bench header copied onto itself
    Under signoff the header and cell list already lie in the run folder, and copying them there failed.
    The bench copies them only from elsewhere.
+
+Receive logic
+-------------
+
+Tap trained 2 to 3 LSB off the first post-cursor
+   The first sequencer stepped h and the tap by the sign of the votes summed over a block of three words
+   and declared convergence when the codes stayed within 4 LSB. Against the training testbench's
+   stand-in, code 0 ended at tap 20 against a post-cursor of 22.5 LSB and code 7 at 12 against 9.4. The
+   sign of a block sum follows the median of the vote, not its mean, and the wide window accepted a slow
+   climb. The votes are now integrated and a code steps when its integrator reaches 6 or -6. Convergence
+   needs a range of at most 2 LSB and at most 1 LSB between the oldest and newest of 16 steps, and both
+   codes then take the middle of their range. Every code now trains within 2 LSB on that stand-in.
+
+Tap dead zone on a clustered channel (listed miss)
+   With only three cursors and 1 mV of noise the even bits decided 1 fall into separate clusters, and the
+   threshold settles in the gap at their median. The tap vote stays balanced for any tap that keeps the
+   clusters on their own side of the gap, so the tap ends anywhere in that range, up to 4 LSB from the
+   post-cursor (codes 0 and 9 to 12). Sign-sign adaptation behaves this way on any channel whose residual
+   ISI and noise leave a gap at the data level. The case stays in ``tests/test_rtl.py`` as an expected
+   failure, and the stand-in's main case has 3 mV of noise and a third post-cursor. The model carries
+   Gaussian noise from the front end's noise run and the channel's full pulse response, which fill such
+   gaps. No dithered threshold has been tried.
+
+Checker counted errors on clean data
+   The checker's testbench left one clock without a new word between two steps, which repeats a word and
+   breaks the sequence, so eight errors were counted on clean PRBS7. The testbench now sends a word on
+   every clock.
+
+Unpacked arrays as function arguments
+   Icarus 13.0 refuses subroutine ports with unpacked dimensions. The convergence histories are packed
+   arrays.
+
+Latch check through read_slang
+   The slang frontend turns an incomplete ``always_comb`` assignment into a combinational loop rather than
+   a latch cell, while an ``always @(*)`` block gives ``$_DLATCH_P_``. The synthesis target therefore
+   runs ``check -assert`` (loops) and refuses every latch cell type, and ``tests/cases/latch_case.sv``
+   shows it failing.

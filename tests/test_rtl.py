@@ -117,6 +117,14 @@ class TrainingTest(RtlTestCase):
         self.assertClean(run, figures)
         self.assertEqual(figures["failed"], 1)
 
+    # listed miss: with few cursors and 1 mV of noise the decisions fall in clusters, and the
+    # sign-sign tap settles anywhere in the gap around the threshold, up to 4 LSB from the post-cursor
+    @unittest.expectedFailure
+    def test_clustered_channel(self):
+        run, figures = self.train(3)
+        self.assertEqual(figures.get("trained"), 1, run.stdout)
+        self.assertClean(run, figures)
+
     def test_tap_pairing_fault_is_seen(self):
         sources = copy_with_patch(ROOT / "tests" / "faults" / "rx_train_tap_pairing.patch", self.folder)
         run, figures = self.train(0, sources, Path(self.folder) / "tests" / "rtl")

@@ -16,9 +16,11 @@ module lane_standin (
     localparam int  ModePrbs = 0;
     localparam int  ModeOff = 1;
     localparam int  ModeRandom = 2;
+    localparam int  ModeClustered = 3;
     localparam real TapLsbMv = 1.6;
     localparam real ThresholdLsbMv = 2.5;
-    localparam real NoiseMv = 3.0;
+    localparam real SmoothNoiseMv = 3.0;
+    localparam real ClusteredNoiseMv = 1.0;
     localparam int  WakeLoads = 20;
 
     logic [126:0] prbs_bits;
@@ -38,16 +40,21 @@ module lane_standin (
         return 36.0 - 3.0 * code;
     endfunction
 
+    // the clustered channel has fewer and larger cursors and less noise
     function automatic real second_post_cursor(input int code);
-        return 8.0 - 0.8 * code;
+        return (mode == ModeClustered) ? 10.0 - 1.0 * code : 8.0 - 0.8 * code;
     endfunction
 
     function automatic real third_post_cursor(input int code);
-        return 3.0 - 0.2 * code;
+        return (mode == ModeClustered) ? 0.0 : 3.0 - 0.2 * code;
     endfunction
 
     function automatic real pre_cursor(input int code);
-        return 3.0 + 0.25 * code;
+        return (mode == ModeClustered) ? 4.0 + 0.5 * code : 3.0 + 0.25 * code;
+    endfunction
+
+    function automatic real noise_bound;
+        return (mode == ModeClustered) ? ClusteredNoiseMv : SmoothNoiseMv;
     endfunction
 
     function automatic longint mix(input longint value);
@@ -70,10 +77,10 @@ module lane_standin (
     endfunction
 
     function automatic real noise(input longint n);
-        // triangular, bounded by NoiseMv
+        // triangular, bounded by noise_bound
         if (mode == ModeOff) return 0.0;
-        return NoiseMv * (real'(mix(n + 64'h5a5a5a5a) % 1001) + real'(mix(n + 64'h3c3c3c3c) % 1001)
-                          - 1000.0) / 1000.0;
+        return noise_bound() * (real'(mix(n + 64'h5a5a5a5a) % 1001) + real'(mix(n + 64'h3c3c3c3c) % 1001)
+                                - 1000.0) / 1000.0;
     endfunction
 
     logic [6:0] prbs_state = 7'h7f;

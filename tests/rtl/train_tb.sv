@@ -6,6 +6,7 @@ module train_tb;
     localparam int  ModePrbs = 0;
     localparam int  ModeOff = 1;
     localparam int  ModeRandom = 2;
+    localparam int  ModeClustered = 3;
     localparam int  WordLimit = 40000;
 
     logic        ck1g5 = 1'b0;
@@ -105,7 +106,7 @@ module train_tb;
         inner = lane.main_cursor(code) - magnitude(lane.pre_cursor(code))
               - magnitude(lane.post_cursor(code) - lane.TapLsbMv * expected_tap(code))
               - magnitude(lane.second_post_cursor(code)) - magnitude(lane.third_post_cursor(code))
-              - lane.NoiseMv;
+              - lane.noise_bound();
         return int'($floor(inner / lane.ThresholdLsbMv));
     endfunction
 
@@ -161,7 +162,7 @@ module train_tb;
         end
 
         case (mode)
-            ModePrbs: begin
+            ModePrbs, ModeClustered: begin
                 expect_true("trained", status == 16'b1010);
                 best = -1;
                 best_score = 0;
