@@ -96,9 +96,9 @@ class RegisterTest(RtlTestCase):
 
 
 class TrainingTest(RtlTestCase):
-    def train(self, mode, sources=SOURCES, benches=BENCHES):
+    def train(self, mode, sources=SOURCES, benches=BENCHES, extra=()):
         return simulate("train_tb", sources + [benches / "lane_standin.sv", benches / "train_tb.sv"], self.folder,
-                        ["+mode=%d" % mode])
+                        ["+mode=%d" % mode] + list(extra))
 
     def test_prbs_channel(self):
         run, figures = self.train(0)
@@ -116,6 +116,15 @@ class TrainingTest(RtlTestCase):
         run, figures = self.train(2)
         self.assertClean(run, figures)
         self.assertEqual(figures["failed"], 1)
+
+    def test_time_out_ends_adaptation(self):
+        run, figures = self.train(0, extra=["+timeout=21"])
+        self.assertEqual(run.returncode, 0, run.stdout)
+        self.assertEqual(figures["timeout"], 21)
+        self.assertEqual(figures["trained"] + figures["failed"], 1, run.stdout)
+        self.assertNotIn("failed: training ends within its bound", run.stdout)
+        # without convergence the taps stop short of the post-cursors
+        self.assertIn("failed: tap of code 0 within 2 LSB", run.stdout)
 
     # listed miss: with few cursors and 1 mV of noise the decisions fall in clusters, and the
     # sign-sign tap settles anywhere in the gap around the threshold, up to 4 LSB from the post-cursor

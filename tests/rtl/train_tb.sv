@@ -122,15 +122,18 @@ module train_tb;
         int best;
         int best_score;
         int difference;
+        int timeout;
 
         void'($value$plusargs("mode=%d", mode));
+        if (!$value$plusargs("timeout=%d", timeout)) timeout = 512;
 
         #10 rst_n = 1'b0;
         repeat (4) @(posedge ck750);
         @(negedge ck750) rst_n = 1'b1;
         repeat (4) @(posedge ck750);
 
-        // train from reset values
+        // train from reset values, or with a shorter time-out
+        if (timeout != 512) write_register(5, timeout);
         write_register(0, 16'h0003);
         words = 0;
         do begin
@@ -145,7 +148,9 @@ module train_tb;
         $display("trained = %0d", (status >> 1) & 1);
         $display("failed = %0d", (status >> 2) & 1);
         $display("codes = %0d %0d %0d", codes & 15, (codes >> 4) & 63, (codes >> 10) & 63);
+        $display("timeout = %0d", timeout);
         expect_true("training ends within 20000 words", words <= 20000);
+        expect_true("training ends within its bound", words <= 17 * timeout + 12391);
         expect_true("codes register matches the outputs",
                     codes == {err_code, tap_code, ctle_code});
 
