@@ -1,6 +1,6 @@
 `timescale 1ps / 1fs
 
-// sampled half-rate lane: per-code cursors, one DFE tap, an error slicer on the even path
+// sampled stand-in of the lane
 module lane_standin (
     input  logic       ck1g5,
     input  int         mode,
