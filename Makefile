@@ -82,3 +82,5 @@ block-%: $(DRAWN:%=$(NETDIR)/%.spice)
 	  if grep -qiE '^error|fatal|aborted|singular matrix|timestep too small' run.log; then echo "ngspice failed, see build/blocks/$*-$(CORNER)/run.log"; exit 1; fi; exit $$status
 
 .SECONDARY:
+
+include model/model.mk
