@@ -83,4 +83,5 @@ block-%: $(DRAWN:%=$(NETDIR)/%.spice)
 
 .SECONDARY:
 
+include rtl/rtl.mk
 include model/model.mk
