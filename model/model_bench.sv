@@ -351,6 +351,7 @@ module model_bench;
 
     $display("corner = %s", corner);
     $display("phase_samples = %.4f", phase);
+    $display("phase_ps = %.3f", 1e12 * phase * DT);
     $display("phase_rounds = %0d", rounds);
     $display("scan_open = %0d", open);
     $display("scan_centre_samples = %.4f", open ? centre : phase);
@@ -512,19 +513,19 @@ module model_bench;
     $display("released_idle_port = %0d", idle);
   endtask
 
-  // replay: recorded nibbles, one line a ck1g5 edge, into a second rx_logic
+  // replay: recorded nibbles, one line a ck1g5 edge, into the word stage of rx_logic
   logic replay_rst_n = 0;
   logic [3:0] replay_even = 0, replay_odd = 0, replay_err = 0;
-  logic [15:0] replay_word, replay_rdata;
-  logic [3:0] replay_ctle;
-  logic [5:0] replay_tap, replay_threshold;
-  logic replay_idle;
+  logic [15:0] replay_word;
+  logic [7:0] replay_err_word;
   bit replaying = 0;
 
-  rx_logic replay_logic (
-    .ck1g5, .ck750, .rst_n(replay_rst_n), .din_even(replay_even), .din_odd(replay_odd), .din_err(replay_err),
-    .ctle_code(replay_ctle), .tap_code(replay_tap), .err_code(replay_threshold), .idle(replay_idle),
-    .word(replay_word), .reg_addr(4'd0), .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata(replay_rdata));
+  rx_word replay_stage (
+    .ck1g5, .ck750, .rst1g5_n(replay_rst_n), .rst750_n(replay_rst_n), .din_even(replay_even),
+    .din_odd(replay_odd), .din_err(replay_err), .word(replay_word), .err_word(replay_err_word));
+
+  always @(negedge ck750)
+    if (replaying) $display("word = 0x%04h error_word = 0x%02h", replay_word, replay_err_word);
 
   task automatic run_replay();
     int fd, lines;
@@ -539,7 +540,7 @@ module model_bench;
     replay_rst_n = 1;
     words(4);
 
-    // line 0 is captured by the ck1g5 edge that rises with ck750
+    // line 0 is the load made on a ck1g5 edge at a falling ck750, captured at the next edge into bits 7:0
     @(negedge ck750);
     lines = 0;
     while ($fscanf(fd, "%s", text) == 1) begin
@@ -572,9 +573,6 @@ module model_bench;
     $fatal(1, "%s: %s is not one hex digit", path, text);
     return 0;
   endfunction
-
-  always @(negedge ck750)
-    if (replaying) $display("word = 0x%04h error_word = 0x%02h", replay_word, replay_logic.err_word);
 
   // setup runs before the first tick and never waits, so that no block computes from a waiting process
   bit ready = 0;

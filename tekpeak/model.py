@@ -175,7 +175,7 @@ class RunError(RuntimeError):
 
 
 TRAIN_FIGURES = {
-    "corner": str, "phase_samples": float, "phase_rounds": int, "scan_open": int, "scan_centre_samples": float,
+    "corner": str, "phase_samples": float, "phase_ps": float, "phase_rounds": int, "scan_open": int, "scan_centre_samples": float,
     "scan_width_samples": float, "scan_open_at_end": int, "training_words": int, "training_ended": int,
     "trained": int, "failed": int, "ctle_code": int, "tap_code": int, "err_code": int, "latency_bits": int,
     "latency_mismatches": int, "errors": int, "bits": int, "prbs_locked": int, "prbs_errors": int,
@@ -377,3 +377,25 @@ def read_edges(path):
         if not times or any(b <= a for a, b in zip(times, times[1:])):
             raise RunError("%s: %s edges missing or out of order" % (path, name))
     return {name: np.array(times) for name, times in edges.items()}
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(description="train the lane model, run it long and through idle, print its figures")
+    parser.add_argument("params", help="model parameter file")
+    parser.add_argument("--folder", default=os.path.join(ROOT, "build", "model_run"))
+    parser.add_argument("--bits", type=int, default=100000)
+    args = parser.parse_args(argv)
+    runner = build(os.path.join(args.folder, "build"))
+    figures, cpu = train(runner, args.folder, args.params, bits=args.bits)
+    for name in ("errors", "bits", "idle_exit_words", "trained", "ctle_code", "tap_code", "err_code",
+                 "phase_samples", "phase_ps"):
+        print("%s = %s" % (name, figures[name]))
+    print("cpu_s = %.1f" % cpu)
+    sys.stdout.flush()
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
