@@ -479,6 +479,282 @@ and the transistor lane are not part of these figures.
    * - Yosys generic synthesis
      - 780 flip-flops, no latch
 
+Model
+-----
+
+The real-number model in ``model/`` is SystemVerilog with one module for each block and for the channel.
+It runs on a grid of 16 samples a UI (dt = 5.208 ps), one tick a sample, and closes the training loops of
+``rx_logic``, which it instantiates unchanged. Each block passes its output for the current sample to the
+next block within the same tick, so the data path adds no delay of its own, and every clock edge is a real
+time that need not fall on the grid. Verilator builds it with a small testbench (``model/model_bench.sv``)
+into one runner, ``make model MODEL_BUILD=folder``, which ``tekpeak.model`` builds and drives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - module
+     - function
+   * - ``tx``
+     - PRBS7 (x^7 + x^6 + 1 from the all-ones register) as b = +1 or -1, a bit file, or 0 V with the
+       transmitter off
+   * - ``channel``
+     - pad voltage as the sum over bits of b_k channel_pulse[n - 16k], over the pulse's 48 UI or more
+   * - ``term``
+     - flat gain and a one-pole high-pass at the coupling corner
+   * - ``ctle``
+     - the code's 96-tap impulse response, then its static curve, y = F(y_lin / F'(0))
+   * - ``summer`` (x2)
+     - gain, one pole and offset, plus the tap, -d_prev tap_v[code], which moves as one pole of time constant
+       tau_s starting at delay_s - 0.69 tau_s after the opposite slicer's ck6 pin edge
+   * - ``slicer`` (x3)
+     - samples its summer at the clock pin edge plus the aperture, interpolating between samples, and
+       decides against the data offset or the error threshold of the code
+   * - ``deser4`` (x3)
+     - shifts each decision in at its clock's falling edge and loads the word 1.5 UI plus the insertion
+       delay after each ck1g5 pin edge, with the pairing of Deserialiser words
+   * - ``clkbuf``
+     - ckp and ckn edges at the ck6 pin edge plus insertion delay and jitter, none while idle
+   * - ``bias``
+     - tail share 0 while idle and 1 - exp(-t ln 10 / wake_s) after release, applied to both summer
+       outputs and to the error threshold
+   * - ``bench_clocks``
+     - ck6_p pin edges at (phase + 32 m) dt, ck6_n 1 UI later, ck1g5 and ck750 rising with every fourth
+       and eighth ck6_p edge
+   * - ``lane_model``
+     - top, with ``rx_logic``
+
+The model stops with a message on an item of the parameter file that is missing, repeated, unknown, not a
+number or out of range, on a pad voltage that is not a number or beyond 1 V, on a summer output that is not
+a number, on an unknown code, on clock edges out of order or passed without a decision, on a tap step that
+would start before its own decision, and on a deserialiser word whose four bits do not come from the
+edges of the datasheet's pairing.
+
+Parameters
+~~~~~~~~~~
+
+The parameter file holds one item a line, a name and its values in SI units. Each item comes from a
+measurement of the schematic at the corner of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 33 50
+
+   * - item
+     - values, units
+     - meaning and source
+   * - corner
+     - name
+     - corner of the measurements
+   * - samples_per_ui
+     - 16
+     - time grid
+   * - channel_pulse
+     - N (768 or more), then N values in V
+     - differential pad voltage for one bit b = +1 at 0.225 V a side, sample 0 at the centre of its first
+       edge, through the channel into the pads loaded by the term cell
+   * - term
+     - gain, corner in Hz
+     - pad to CTLE input, from the term cell
+   * - ctle_fir
+     - code, 96, 96 values in V/V
+     - impulse response times dt of each code, from the CTLE's AC response with its real load
+   * - ctle_comp
+     - code, M, M pairs of V
+     - static transfer from -0.3 to 0.3 V differential input, from a DC sweep of each code
+   * - summer
+     - gain, pole in Hz, offset in V
+     - summer transfer from the CTLE output
+   * - tap_v
+     - 64 values in V
+     - tap at each DAC code, measured at the summer output
+   * - tap_timing
+     - delay in s, time constant in s
+     - ck6 pin edge of the opposite slicer to half the tap step, and its one-pole time constant
+   * - clock
+     - delay in s, aperture in s
+     - clkbuf insertion delay from the ck6 pin, and the StrongARM's sampling instant after its clock pin
+   * - slicer
+     - offset in V
+     - data slicer offset, 0 without mismatch
+   * - err_threshold
+     - 64 values in V
+     - error decision threshold at each DAC code, in volts of the even summer output, measured in place
+   * - bias
+     - wake time in s
+     - idle release to tails at 90 % of their current
+   * - noise
+     - rms in V
+     - noise at the summer output
+   * - jitter
+     - rms in s
+     - sampling clock jitter, an assumed value
+   * - seed
+     - integer
+     - seed of the noise and jitter
+
+Noise is drawn once for each clock edge of a path, so both slicers on the even summer see the same value.
+Jitter is drawn once for each clkbuf output edge and moves both the sampling instant and the tap step of that
+edge. Both are Gaussian and seeded from the file, so a run repeats exactly. An error count from the model is
+an estimate that holds for these two rms values and no other impairment.
+
+Runner
+~~~~~~
+
+The runner reads the parameter file and a run description (``+run=FILE``, one item a line), and prints its
+figures as ``name = value``. ``tekpeak.model`` writes the description, runs the runner and refuses any
+output line it does not know and any missing or garbled figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - mode
+     - what it does
+   * - train
+     - resets the logic, trains, sets the sampling phase, runs PRBS7 with noise and jitter for the given
+       bit count (100,000 by default) and compares the words with the bits sent, then sets idle for 128
+       words, releases it and counts word clocks to the first word from which the data stays error-free
+       over 512 words. It prints the codes, every code's training result next to the model's main cursor
+       and first post-cursor, errors, bits, the checker's state, idle_exit_words and whether any code
+       moved, and writes a training trace.
+   * - eye
+     - sets manual codes and a phase, turns noise and jitter off, sends a bit file, and writes both summer
+       outputs at every sample (``time even odd``) and every slicer clock pin edge (``ckp`` or ``ckn`` and
+       its time), times from the first bit's boundary
+   * - replay
+     - feeds recorded nibbles (``even odd error`` as hex digits, one line a ck1g5 edge) into the word
+       stage of ``rx_logic`` and prints every word and error word. Line 0 is the load made on a ck1g5 edge
+       at a falling ck750 edge, which becomes bits 7:0 of a word.
+   * - registers
+     - reads every register after reset, writes and reads back the writable ones, writes the status
+       register, drives manual codes and idle, and prints what it read
+
+The sampling phase is the offset of the ck6_p pin edges from the transmitter's bit boundaries, in samples.
+Training starts at the phase that puts the slicer instant on the pulse peak of CTLE code 8. After training,
+the phase is scanned over one UI in quarter samples at the trained codes with noise and jitter off, and the
+eye height at each phase is the lowest summer sample of a bit 1 less the highest of a bit 0, the worse path,
+over two PRBS7 periods. The phase moves to the centre of the open span and training runs again, until the
+centre lies within half a sample of the phase trained at (three rounds at most). This stands in for the CDR
+of later work.
+
+Model figures
+~~~~~~~~~~~~~
+
+The figures below come from the model with the analytic parameter file ``tests/cases/model_tt_analytic.txt``
+(the project's channel model, an analytic front end near the schematic's tt block figures, 1 mV rms of
+noise and 1 ps rms of jitter, both assumed), run by ``python3 -m tekpeak.model
+tests/cases/model_tt_analytic.txt``. They are no transistor result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure
+     - value
+   * - trained codes (CTLE, tap, error threshold)
+     - 15, 4, 26
+   * - sampling phase, samples (ps)
+     - -0.47 (-2.46), two training rounds
+   * - noise-free eye width at the trained codes, samples
+     - 14.3
+   * - errors in bits compared, with the assumed noise and jitter
+     - 0 in 100,000
+   * - word clocks from idle release to error-free data
+     - 2, no code moved
+   * - CPU seconds of the run
+     - 7.3 and 8.9 in two runs of the same build
+
+An error-free run of 100,000 bits bounds the error rate only at about 3e-5 with 95 % confidence.
+
+Logic bench
+~~~~~~~~~~~
+
+``python3 -m tekpeak.logic_bench`` (bench ``logic``) builds the runner with ``rx_logic``, runs the cases
+below on the model at tt with the parameter file named under Model figures, runs the logic's Icarus reset
+test (``make logic-reset``) and prints ``failures``, ``cases`` and ``reset_unknowns``. Each special case
+changes that file in one stated way and writes the changed file into its run folder. The bench exits
+non-zero when the runner cannot be built, a run stops or the reset test prints no figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - case
+     - run
+     - passes when
+   * - nominal_training
+     - train, 100,000 bits
+     - trained, checker locked, 0 errors in at least 100,000 bits
+   * - transmitter_off
+     - train with the transmitter off
+     - failed, codes 0
+   * - transmitter_off_no_noise
+     - as above with noise 0 and a data slicer offset of +2 mV, so every decision is 0
+     - failed, codes 0
+   * - tap_rail_held
+     - train on the channel filtered to 8 dB instead of 14 dB, whose top codes over-equalize
+     - every code with a negative first post-cursor ends at tap 0 with its rail flag, and training ends
+       trained
+   * - tap_against_post_cursor
+     - the nominal run
+     - the trained tap of every code within 2 LSB of the DAC code nearest the model's first post-cursor at
+       the trained phase
+   * - score_against_eye
+     - the 8 dB channel trained with tap_share 0 and with 8
+     - the two picks differ and the score's pick has the smaller tap
+   * - calibration_impossible
+     - train with the channel pulse scaled by 0.01
+     - failed within the time-out, codes 0
+   * - idle_exit
+     - the nominal run
+     - error-free within 64 word clocks of idle release, no code moved
+   * - register_access
+     - registers
+     - reset values, read-back, a read-only status, manual codes on the ports and idle as specified
+
+The results below come from one run of the bench on the model, with the parameter file named above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - case
+     - result
+     - detail
+   * - nominal_training
+     - pass
+     - trained at CTLE 15, tap 4, threshold 26, 0 errors in 100,000 bits, checker locked
+   * - transmitter_off
+     - pass
+     - failed, codes 0
+   * - transmitter_off_no_noise
+     - pass
+     - failed, codes 0
+   * - tap_rail_held
+     - pass
+     - codes 8 to 15 over-equalize, each held at tap 0 with its rail flag, trained
+   * - tap_against_post_cursor
+     - fail (listed miss)
+     - code 0 tap 51 against 63, code 2 tap 48 against 45, code 3 tap 42 against 39 (see the design notes)
+   * - score_against_eye
+     - pass
+     - eye alone picks CTLE 0 with tap 40, the score picks CTLE 7 with tap 1
+   * - calibration_impossible
+     - pass
+     - failed after 2312 word clocks (bound 21,095), codes 0
+   * - idle_exit
+     - pass
+     - error-free 2 word clocks after release, codes held
+   * - register_access
+     - pass
+     - as specified
+
+The bench printed ``failures = 1``, ``cases = 9`` and ``reset_unknowns = 0``. Its model runs took 44 CPU
+seconds, and building the runner about 40 more. With the logic's deliberate test bug
+``tests/faults/rx_train_tap_pairing.patch`` applied to a copy, the same bench failed tap_rail_held,
+tap_against_post_cursor (15 codes off by 3 to 54 LSB) and score_against_eye, three failures.
+
 Floorplan sketch
 ----------------
 

@@ -227,3 +227,42 @@ Latch check through read_slang
    a latch cell, while an ``always @(*)`` block gives ``$_DLATCH_P_``. The synthesis target therefore
    runs ``check -assert`` (loops) and refuses every latch cell type, and ``tests/cases/latch_case.sv``
    shows it failing.
+
+Model
+-----
+
+Clock edge missed on an exact sample
+   The slicer decided when its instant fell in the interval from the previous sample to the present one,
+   with both bounds computed in floating point. With noise and jitter off during the phase scan, an instant
+   that fell exactly on a sample lay outside both intervals, and the run stopped with an edge passed
+   without a decision. The slicer now decides at the first sample at or after its instant and clamps the
+   interpolation fraction.
+
+Deserialiser word held the next decision
+   The output flops loaded three UI after each ck1g5 pin edge while decisions entered the shift register as
+   soon as they were made, so the ckp decision after the word was already in it and the pairing assertion
+   stopped the run. Decisions now shift in on the falling edge of the clock that made them, and the word
+   loads 1.5 UI plus the clock insertion delay after the pin edge, between the last shift of the word and
+   the next one on both paths.
+
+Pairing assertion after idle
+   After idle the shift register still held the four decisions from before it, consecutive but old, and
+   the first load tripped the pairing assertion. The assertion now applies once four decisions have shifted
+   in since the clock restarted.
+
+Model run at 10 us a sample
+   Verilator evaluated every combinational block at every time step of the testbench, because those blocks
+   read variables written by a waiting process (the bench settings, and the parameter arrays loaded by the
+   testbench's main initial block). The ring buffers also used signed modulo. The bench settings are now
+   taken on the sample clock inside ``lane_model``, the parameters load in an initial block that never
+   waits, the buffers use masks, and the C++ is built at -O2. A train run takes 1.6 us a sample, 7.3 CPU
+   seconds in all.
+
+Trained tap off the first post-cursor (listed miss)
+   In the logic bench on the analytic tt file the trained tap misses the model's first post-cursor by more
+   than 2 LSB at codes 0, 2 and 3. At code 0 the post-cursor (101 mV) lies beyond the DAC's full scale
+   (99 mV), so the tap should end at the rail. It starts from 0 at code 0, steps one LSB at a time and
+   reaches 51 when the time-out ends the adaptation. Codes 2 and 3 start from the larger tap of the code
+   before and stop 3 LSB above their post-cursor once the convergence window is met. The eye-mode
+   regression of the summer samples confirmed the model's post-cursor at code 1 within 0.7 LSB, so the
+   miss lies in the adaptation. The case stays in the bench as a failure.

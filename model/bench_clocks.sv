@@ -9,7 +9,7 @@ module bench_clocks (
 );
   import lane_params::*;
 
-  // ck6_p pin edge index next to pass; ck1g5 and ck750 rise with every fourth and eighth of them
+  // ck1g5 and ck750 rise with every fourth and eighth ck6_p pin edge
   longint pin = 0;
 
   initial begin

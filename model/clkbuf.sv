@@ -25,7 +25,8 @@ module clkbuf (
     ckn_enabled = 0;
   end
 
-  // an output edge is the pin edge plus insertion delay and jitter; idle gates it, sampled before the pin edge
+  // output edges, each scheduled half a UI ahead as pin edge plus insertion delay and jitter
+  // idle is taken when an edge is scheduled, before its pin edge, so a gated edge is never cut short
   always_ff @(posedge tick) begin
     real next, edge_p, edge_n;
     next = (sample + 1) * DT;

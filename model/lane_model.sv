@@ -36,7 +36,8 @@ module lane_model (
   initial sample = 0;
   always_ff @(posedge tick) sample <= sample + 1;
 
-  // bench settings taken on the sample clock, so that no block computes from a bench process directly
+  // bench settings are taken on the sample clock, because Verilator evaluates every block that reads a
+  // variable of a waiting process at each time step, which tripled the run time
   real phase = 0.0;
   logic [1:0] tx_source = 0;
   longint pattern_start = 0;

@@ -202,7 +202,7 @@ module model_bench;
   real scan_height [SCAN_STEPS];
   real scan_even [SCAN_STEPS], scan_odd [SCAN_STEPS];
 
-  // centre of the open span around the highest point; returns 0 when the eye is closed everywhere
+  // centre of the open span around the highest point, 0 when the eye is closed everywhere
   function automatic bit open_span(output real centre, output real width, output bit at_end);
     int best, low, high;
     real left, right;
@@ -574,7 +574,7 @@ module model_bench;
     return 0;
   endfunction
 
-  // setup runs before the first tick and never waits, so that no block computes from a waiting process
+  // setup never waits, so the parameter arrays belong to no waiting process (see lane_model)
   bit ready = 0;
 
   initial begin

@@ -36,14 +36,12 @@ module slicer (
     if (edge_index != index_seen) begin
       assert (edge_index > index_seen) else $fatal(1, "clock edge %0d after edge %0d", edge_index, index_seen);
       assert (!enabled_seen || decided_seen)
-        else $fatal(1, "clock edge %0d passed without a decision, edge %0d at %g s now, sample at %g s", index_seen,
-                    edge_index, edge_time, now);
+        else $fatal(1, "clock edge %0d passed without a decision (next edge at %g s, sample at %g s)", index_seen,
+                    edge_time, now);
       index_seen <= edge_index;
       decided_seen = 0;
-      enabled_seen <= edge_enabled;
-    end else begin
-      enabled_seen <= edge_enabled;
     end
+    enabled_seen <= edge_enabled;
 
     // sample the summer at clock pin edge plus aperture, between the two samples around it
     if (edge_enabled && !decided_seen && instant <= now) begin
