@@ -656,8 +656,8 @@ tests/cases/model_tt_analytic.txt``. They are no transistor result.
      - 15, 4, 26
    * - sampling phase, samples (ps)
      - -0.47 (-2.46), two training rounds
-   * - noise-free eye width at the trained codes, samples
-     - 14.3
+   * - noise-free summer eye at the trained codes, height and width
+     - 167 mV, 14.3 samples (0.89 UI)
    * - errors in bits compared, with the assumed noise and jitter
      - 0 in 100,000
    * - word clocks from idle release to error-free data
@@ -666,6 +666,11 @@ tests/cases/model_tt_analytic.txt``. They are no transistor result.
      - 7.3 and 8.9 in two runs of the same build
 
 An error-free run of 100,000 bits bounds the error rate only at about 3e-5 with 95 % confidence.
+
+.. image:: plots/model_training_tt.png
+
+The plot shows the codes of the last training round and the phase scan that followed it, from the run's
+training trace, made by ``python3 -m tekpeak.plots training trace.txt doc/plots/model_training_tt.png tt``.
 
 Logic bench
 ~~~~~~~~~~~

@@ -336,9 +336,12 @@ module model_bench;
       read_register(CODES, codes);
       scan(int'(codes[3:0]), rounds, trace, open, centre, width, at_end);
       if (trace != 0) begin
-        if (open)
-          $fdisplay(trace, "# round %0d trained at %.3f samples, eye centre %.3f samples, width %.3f samples%s",
-                    rounds, trained_phase, centre, width, at_end ? " (open at the end of the scan)" : "");
+        if (open && at_end)
+          $fdisplay(trace, "# round %0d trained at %.3f samples, eye centre %.3f samples, width %.3f samples, open at the end of the scan",
+                    rounds, trained_phase, centre, width);
+        else if (open)
+          $fdisplay(trace, "# round %0d trained at %.3f samples, eye centre %.3f samples, width %.3f samples",
+                    rounds, trained_phase, centre, width);
         else
           $fdisplay(trace, "# round %0d trained at %.3f samples, no open eye in the scan", rounds, trained_phase);
       end

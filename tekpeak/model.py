@@ -399,3 +399,21 @@ def main(argv=None):
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+def read_trace(path):
+    """Training trace: {'train': rows of (round, word, ctle, tap, err), 'scan': rows of (round, phase, even_mv, odd_mv)}."""
+    kinds = {"train": (int, int, int, int, int), "scan": (int, float, float, float)}
+    trace = {"train": [], "scan": []}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            if words[0] not in kinds or len(words) != len(kinds[words[0]]) + 1:
+                raise RunError("%s line %d is garbled: %r" % (path, number, line.strip()))
+            trace[words[0]].append(tuple(_value(kind, word, "%s line %d" % (path, number))
+                                         for kind, word in zip(kinds[words[0]], words[1:])))
+    if not trace["train"] or not trace["scan"]:
+        raise RunError("%s holds no training or no scan rows" % path)
+    return trace

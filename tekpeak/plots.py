@@ -34,10 +34,48 @@ def eye(npz_path, png_path, corner, standins=()):
     Image.fromarray(image).quantize(colors=16).save(png_path, optimize=True)
 
 
+def _save(figure, png_path):
+    figure.tight_layout()
+    figure.canvas.draw()
+    image = np.asarray(figure.canvas.buffer_rgba())[:, :, :3]
+    plt.close(figure)
+    from PIL import Image
+    Image.fromarray(image).quantize(colors=16).save(png_path, optimize=True)
+
+
+def training(trace_path, png_path, corner):
+    """Codes over the last training round of the model, and the noise-free eye over the phase."""
+    from tekpeak import model
+    trace = model.read_trace(trace_path)
+    last = max(row[0] for row in trace["train"])
+    rows = np.array([row[1:] for row in trace["train"] if row[0] == last], dtype=float)
+    scan = np.array([row[1:] for row in trace["scan"] if row[0] == last], dtype=float)
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=80, gridspec_kw={"width_ratios": [2, 1]})
+    for column, label in ((1, "ctle code"), (2, "tap code"), (3, "threshold code")):
+        axes[0].step(rows[:, 0], rows[:, column], where="post", lw=0.8, label=label)
+    axes[0].set_xlabel("word clocks from start", fontsize=8)
+    axes[0].set_ylabel("code", fontsize=8)
+    axes[0].legend(fontsize=7)
+    axes[1].plot(scan[:, 0], scan[:, 1], lw=0.8, label="even")
+    axes[1].plot(scan[:, 0], scan[:, 2], lw=0.8, label="odd")
+    axes[1].axhline(0, color="gray", lw=0.5)
+    axes[1].set_xlabel("ck6_p phase (samples of 5.21 ps)", fontsize=8)
+    axes[1].set_ylabel("eye height (mV)", fontsize=8)
+    axes[1].legend(fontsize=7)
+    for axis in axes:
+        axis.tick_params(labelsize=7)
+    figure.suptitle("model training at %s, round %d, and its noise-free eye at the trained codes" % (corner, last),
+                    fontsize=9)
+    _save(figure, png_path)
+
+
 def main(argv):
-    if len(argv) != 5 or argv[1] != "eye":
-        sys.exit("usage: python3 -m tekpeak.plots eye EYE.npz OUT.png CORNER")
-    eye(argv[2], argv[3], argv[4])
+    if len(argv) == 5 and argv[1] == "eye":
+        eye(argv[2], argv[3], argv[4])
+    elif len(argv) == 5 and argv[1] == "training":
+        training(argv[2], argv[3], argv[4])
+    else:
+        sys.exit("usage: python3 -m tekpeak.plots eye EYE.npz OUT.png CORNER | training TRACE OUT.png CORNER")
 
 
 if __name__ == "__main__":

@@ -193,5 +193,23 @@ class RunDescription(unittest.TestCase):
                 model.write_run(path, {"codes": []})
 
 
+class Trace(unittest.TestCase):
+    def test_known_and_garbled(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "trace.txt")
+            text = "# comment\ntrain 1 2 0 0 32\ntrain 1 16 0 1 33\nscan 1 -8.25 -12.5 -11.0\n"
+            with open(path, "w") as handle:
+                handle.write(text)
+            trace = model.read_trace(path)
+            self.assertEqual(trace["train"][1], (1, 16, 0, 1, 33))
+            self.assertEqual(trace["scan"][0], (1, -8.25, -12.5, -11.0))
+            for bad in (text + "train 1 2 0 0\n", text + "scan 1 x 1 2\n", text + "step 1 2 3\n",
+                        "train 1 2 0 0 32\n"):
+                with open(path, "w") as handle:
+                    handle.write(bad)
+                with self.assertRaises(model.RunError, msg=bad):
+                    model.read_trace(path)
+
+
 if __name__ == "__main__":
     unittest.main()
