@@ -614,8 +614,8 @@ output line it does not know and any missing or garbled figure.
    * - train
      - resets the logic, trains, sets the sampling phase, runs PRBS7 with noise and jitter for the given
        bit count (100,000 by default) and compares the words with the bits sent, then sets idle for 128
-       words, releases it and counts word clocks to the first word from which the data stays error-free
-       over 512 words. It prints the codes, every code's training result next to the model's main cursor
+       words, releases it and counts word clocks from the register write that releases it to the first word
+       from which the data stays error-free over 512 words. It prints the codes, every code's training result next to the model's main cursor
        and first post-cursor, errors, bits, the checker's state, idle_exit_words and whether any code
        moved, and writes a training trace.
    * - eye

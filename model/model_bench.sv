@@ -395,12 +395,11 @@ module model_bench;
     $display("prbs_locked = %0d", status[3]);
     $display("prbs_errors = %0d", value);
 
-    // idle entry and exit, counted from the word clock where idle falls
+    // idle entry and exit, counted from the word clock that writes the release
     read_register(CODES, codes_held);
     write_register(CONTROL, ENABLE | IDLE);
     words(idle_words);
     write_register(CONTROL, ENABLE);
-    while (idle) @(negedge ck750);
     exit_words = exit_window;
     clean = 0;
     retrained = 0;
