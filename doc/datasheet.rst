@@ -533,8 +533,8 @@ edges of the datasheet's pairing.
 Parameters
 ~~~~~~~~~~
 
-The parameter file holds one item a line, a name and its values in SI units. Each item comes from a
-measurement of the schematic at the corner of the run.
+The parameter file holds one item a line, a name and its values in SI units. Except for the jitter, each
+item is measured on the schematic at the corner of the run, with the runs named in the table.
 
 .. list-table::
    :header-rows: 1
@@ -552,40 +552,43 @@ measurement of the schematic at the corner of the run.
    * - channel_pulse
      - N (768 or more), then N values in V
      - differential pad voltage for one bit b = +1 at 0.225 V a side, sample 0 at the centre of its first
-       edge, through the channel into the pads loaded by the term cell
+       edge, from an AC sweep of the channel into the pads loaded by the term cell
    * - term
      - gain, corner in Hz
-     - pad to CTLE input, from the term cell
+     - pad to CTLE input, from the same AC sweep
    * - ctle_fir
      - code, 96, 96 values in V/V
-     - impulse response times dt of each code, from the CTLE's AC response with its real load
+     - impulse response times dt of each code, from the same AC sweep with the summers as load
    * - ctle_comp
      - code, M, M pairs of V
-     - static transfer from -0.3 to 0.3 V differential input, from a DC sweep of each code
+     - static transfer from -0.3 to 0.3 V differential input, from a DC sweep of each code in place
    * - summer
      - gain, pole in Hz, offset in V
-     - summer transfer from the CTLE output
+     - summer transfer from the CTLE output, from the AC sweep and the operating point at tap code 0
    * - tap_v
      - 64 values in V
-     - tap at each DAC code, measured at the summer output
+     - tap at each DAC code at the summer output, from operating points with the opposite latch high and low
    * - tap_timing
      - delay in s, time constant in s
-     - ck6 pin edge of the opposite slicer to half the tap step, and its one-pole time constant
+     - ck6 pin edge of the opposite slicer to half the tap step, and its one-pole time constant, from a
+       transient of the lane's clock and tap path
    * - clock
      - delay in s, aperture in s
-     - clkbuf insertion delay from the ck6 pin, and the StrongARM's sampling instant after its clock pin
+     - clkbuf insertion delay from the ck6 pin, and the StrongARM's sampling instant after its clock pin,
+       from transients of the clock path and of the slicer against a moving input edge
    * - slicer
      - offset in V
-     - data slicer offset, 0 without mismatch
+     - data slicer offset, 0 in the nominal schematic, which has no mismatch
    * - err_threshold
      - 64 values in V
-     - error decision threshold at each DAC code, in volts of the even summer output, measured in place
+     - error decision threshold at each DAC code, in volts of the even summer output, from a staircase
+       through the real summer with the data slicer on the same node
    * - bias
      - wake time in s
-     - idle release to tails at 90 % of their current
+     - idle release to tails at 90 % of their current, from a transient of the bias cell
    * - noise
      - rms in V
-     - noise at the summer output
+     - noise at the summer output, from a .noise run of the front end (the worst code)
    * - jitter
      - rms in s
      - sampling clock jitter, an assumed value
