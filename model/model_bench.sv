@@ -439,7 +439,8 @@ module model_bench;
     write_register(CONTROL, ENABLE | MANUAL);
     words(8);
 
-    first_bit = bit_index + 2;
+    // the pattern starts on an even bit, so its first bit meets a ck6_p edge as the phase says
+    first_bit = (bit_index + 3) / 2 * 2;
     pattern_start = first_bit;
     tx_source = TX_PATTERN;
     origin = first_bit * UI;
