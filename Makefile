@@ -84,3 +84,4 @@ block-%: $(DRAWN:%=$(NETDIR)/%.spice)
 .SECONDARY:
 
 include rtl/rtl.mk
+include model/model.mk
