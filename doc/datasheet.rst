@@ -406,13 +406,37 @@ Training visits every CTLE code from 0 to 15. Code 0 starts from threshold code 
 every later code starts from the trained values of the one before. At each code the threshold h and the
 tap adapt together by sign-sign LMS on the even bits decided 1. Each bit votes sgn(e) for h and
 sgn(e) sgn(d_prev) for the tap, where e is the error-slicer decision against h and d_prev the odd decision
-before the bit. After any change of codes the next four words are not used, because a code reaches the
-word stage that late. The votes of the three words after them are added into an integrator for each code,
-and a code steps by one LSB when its integrator reaches 6 or -6, which then restarts from 0. A code that
-would leave its range is held at the rail, and the result records it. Adaptation ends when, over the last
-16 steps, each code stayed within 2 LSB and its newest value lies within 1 LSB of its oldest. Both codes
-then take the middle of their range. The time-out register ends adaptation otherwise, and the code is
-scored as it stands.
+before the bit. The votes are summed over blocks of words, and both codes step at the end of the same
+block. After a block that changes a code the next four words are not used, because a code reaches the word
+stage that late.
+
+Adaptation shifts gear. Each code starts with a step of 4 LSB, and a turn halves it down to 1 LSB. A turn
+is a step against the code's previous step, or a step held at a rail. Once both codes step by 1 LSB the
+blocks become fine blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - block
+     - length
+     - a code steps when
+   * - coarse
+     - 3 words
+     - its sum reaches 6 or -6, after which the sum restarts from 0 (otherwise it carries into the next
+       block)
+   * - fine
+     - 16 words
+     - its sum over the block is not 0, and every block starts from 0
+
+Sixteen words hold 128 even bits, which visit every bit of the PRBS7 period, so a fine block sums the
+votes of every data pattern and its sign follows the mean gradient. A three-word block follows only the
+few patterns it holds. A fine block is quiet when each code either stays, turns or is held. After two quiet
+blocks in a row, each code takes whichever of its values in those two blocks had the smaller vote sum (the
+later one on a tie), and adaptation ends. A step that would pass a rail ends on the rail. A code already on
+a rail that asks to step past it is held there, and the result records the hold. The time-out register
+ends adaptation otherwise, and the code is scored as it stands. The kept code's second adaptation starts
+at 1 LSB with fine blocks.
 
 The eye is then searched downwards from the trained h. After four settling words, a window of eight words
 passes at the first h at which no even bit decided 1 falls below the threshold, and that h is the eye.
@@ -424,8 +448,9 @@ its stored h and tap are adapted again, and the PRBS7 checker is cleared and run
 is then trained if the checker is locked with no error. If no code opens an eye, or the check fails,
 training ends with failed set and the codes at 0.
 
-Training takes at most 17 x timeout + 12,391 words (21,095 at the reset time-out), when no loop converges
-and every eye search runs from threshold code 63 to 0. It is much shorter when the loops converge.
+Training takes at most 17 x timeout + 12,391 words (21,095 at the reset time-out), when every adaptation
+runs to its time-out and every eye search runs from threshold code 63 to 0. When the loops converge it
+takes 3,400 to 4,200 words on the testbench stand-in and on the model.
 
 PRBS7 checker
 ~~~~~~~~~~~~~
@@ -451,7 +476,8 @@ The figures below come from the logic's own testbenches, not from the model or t
 training figures are those of ``tests/rtl/train_tb.sv`` against the behavioural stand-in in
 ``tests/rtl/lane_standin.sv``, an ideal sampled half-rate channel with a first post-cursor of 36 mV at
 code 0 that falls by 3 mV a code, smaller cursors and bounded noise of 3 mV. The clustered case has larger
-second post-cursors and pre-cursors, no third post-cursor and 1 mV of noise (see the design notes). They were made by
+second post-cursors and pre-cursors, no third post-cursor and 1 mV of noise (see the design notes). They
+were made by
 ``python3 -m unittest tests.test_rtl`` with Icarus Verilog 13.0. The reset and synthesis figures come from
 ``make logic-check`` with Verilator 5.046 and Yosys 0.69. The closed-loop cases with the real-number model
 and the transistor lane are not part of these figures.
@@ -463,25 +489,25 @@ and the transistor lane are not part of these figures.
    * - figure
      - value
    * - training on PRBS7, words to trained
-     - 3159
+     - 3431
    * - kept code, trained tap against the stand-in's post-cursor
-     - 14, 0 against 0
+     - 12, 0 against 0
    * - trained taps of codes 0 to 15 against the stand-in's post-cursors
-     - all within 2 LSB
+     - all within 1 LSB
    * - words from idle release to PRBS lock
      - 14
    * - training with the transmitter off
-     - failed, every code closed, 2018 words
+     - failed, every code closed, 8418 words
    * - training on random data that is not PRBS7
-     - failed, 3458 words
-   * - training on the clustered stand-in (three cursors, 1 mV of noise), a listed miss
-     - trained, taps of codes 0 and 9 to 12 off by 3 to 4 LSB
+     - failed, 3876 words
+   * - training on the clustered stand-in (three cursors, 1 mV of noise)
+     - trained in 5634 words, every tap within 2 LSB (2 below at codes 8, 10 and 11)
    * - reset_unknowns (every output, before any clock edge, with clocks in reset and after release)
      - 0
    * - ``verilator --lint-only -Wall``
      - no warning
    * - Yosys generic synthesis
-     - 780 flip-flops, no latch
+     - 624 flip-flops, no latch
 
 Model
 -----
@@ -660,17 +686,19 @@ tests/cases/model_tt_analytic.txt``. They are no transistor result.
    * - figure
      - value
    * - trained codes (CTLE, tap, error threshold)
-     - 15, 4, 26
+     - 14, 6, 26
    * - sampling phase, samples (ps)
-     - -0.47 (-2.46), two training rounds
-   * - noise-free summer eye at the trained codes, height and width
-     - 167 mV, 14.3 samples (0.89 UI)
+     - -0.38 (-1.98), two training rounds
+   * - words of the last training round
+     - 4168
+   * - noise-free summer eye at the trained codes, height at the sampling phase and width
+     - 168 mV, 14.4 samples (0.90 UI)
    * - errors in bits compared, with the assumed noise and jitter
      - 0 in 100,000
    * - word clocks from idle release to error-free data
      - 2, no code moved
    * - CPU seconds of the run
-     - 7.3 and 8.9 in two runs of the same build
+     - 8.2
 
 An error-free run of 100,000 bits bounds the error rate only at about 3e-5 with 95 % confidence.
 
@@ -711,7 +739,8 @@ non-zero when the runner cannot be built, a run stops or the reset test prints n
    * - tap_against_post_cursor
      - the nominal run
      - the trained tap of every code within 2 LSB of the DAC code nearest the model's first post-cursor at
-       the trained phase
+       the trained phase, or, where the post-cursor lies beyond the DAC's full scale (tap_v at code 63),
+       exactly 63 with the rail flag
    * - score_against_eye
      - the 8 dB channel trained with tap_share 0 and with 8
      - the two picks differ and the score's pick has the smaller tap
@@ -736,7 +765,7 @@ The results below come from one run of the bench on the model, with the paramete
      - detail
    * - nominal_training
      - pass
-     - trained at CTLE 15, tap 4, threshold 26, 0 errors in 100,000 bits, checker locked
+     - trained at CTLE 14, tap 6, threshold 26, 0 errors in 100,000 bits, checker locked
    * - transmitter_off
      - pass
      - failed, codes 0
@@ -747,14 +776,15 @@ The results below come from one run of the bench on the model, with the paramete
      - pass
      - codes 8 to 15 over-equalize, each held at tap 0 with its rail flag, trained
    * - tap_against_post_cursor
-     - fail (listed miss)
-     - code 0 tap 51 against 63, code 2 tap 48 against 45, code 3 tap 42 against 39 (see the design notes)
+     - pass
+     - codes 1 to 15 within 2 LSB (codes 3 and 4 at 2 and 1 below), code 0 (post-cursor 100.6 mV against
+       99.1 mV full scale) held at 63 with its rail flag
    * - score_against_eye
      - pass
-     - eye alone picks CTLE 0 with tap 40, the score picks CTLE 7 with tap 1
+     - eye alone picks CTLE 0 with tap 43, the score picks CTLE 7 with tap 1
    * - calibration_impossible
      - pass
-     - failed after 2312 word clocks (bound 21,095), codes 0
+     - failed after 6908 word clocks (bound 21,095), codes 0
    * - idle_exit
      - pass
      - error-free 2 word clocks after release, codes held
@@ -762,10 +792,12 @@ The results below come from one run of the bench on the model, with the paramete
      - pass
      - as specified
 
-The bench printed ``failures = 1``, ``cases = 9`` and ``reset_unknowns = 0``. Its model runs took 44 CPU
-seconds, and building the runner about 40 more. With the logic's deliberate test bug
-``tests/faults/rx_train_tap_pairing.patch`` applied to a copy, the same bench failed tap_rail_held,
-tap_against_post_cursor (15 codes off by 3 to 54 LSB) and score_against_eye, three failures.
+The bench printed ``failures = 0``, ``cases = 9`` and ``reset_unknowns = 0``. Its model runs took 69 CPU
+seconds on a shared machine, and building the runner about 40 more. The transmitter_off runs and
+calibration_impossible take the longest, because a loop that receives no vote runs to its time-out at every
+code. With the logic's deliberate test bug ``tests/faults/rx_train_tap_pairing.patch`` applied to a copy,
+the same bench failed tap_rail_held, tap_against_post_cursor (14 codes off by 3 to 52 LSB) and
+score_against_eye, three failures.
 
 Floorplan sketch
 ----------------

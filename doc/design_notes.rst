@@ -213,17 +213,45 @@ Tap trained 2 to 3 LSB off the first post-cursor
    sign of a block sum follows the median of the vote, not its mean, and the wide window accepted a slow
    climb. The votes are now integrated and a code steps when its integrator reaches 6 or -6. Convergence
    needs a range of at most 2 LSB and at most 1 LSB between the oldest and newest of 16 steps, and both
-   codes then take the middle of their range. Every code now trains within 2 LSB on that stand-in.
+   codes then take the middle of their range. Every code then trained within 2 LSB on that stand-in. The
+   gear shift in the next note replaced this window.
 
-Tap dead zone on a clustered channel (listed miss)
+Trained tap off the first post-cursor on the model
+   In the logic bench on the analytic tt file the trained tap missed the model's first post-cursor by more
+   than 2 LSB at three codes (51 against 63 at code 0, 48 against 45 at code 2, 42 against 39 at code 3).
+   At code 0 the post-cursor (101 mV) lies beyond the DAC's full scale (99 mV), so the tap should end at
+   the rail. It started from 0, stepped 1 LSB every seven words at best, and reached 51 when the 512-word
+   time-out ended the adaptation. Codes 2 and 3 started from the larger tap of the code before. Near its
+   balance point the tap's vote sum over a whole PRBS7 period is only 2 to 5 out of 64 votes (computed
+   from eye-mode summer samples at code 2), so the sum of a three-word block mostly reflects which
+   patterns the block happens to hold. The tap crept down slowly, and the 16-step window took a pause in
+   the creep for convergence 3 LSB high. An eye-mode regression of the summer samples had
+   confirmed the model's post-cursor at code 1 within 0.7 LSB, so the miss lay in the adaptation.
+
+   The adaptation now shifts gear. Each code starts with 4 LSB steps on three-word blocks and halves its
+   step at every turn. Once both codes step by 1 LSB, the votes are summed over 16-word blocks, which cover
+   the PRBS7 period on the even bits, and a code steps by the sign of the sum. Adaptation ends after two
+   blocks in which no code carried on in its direction, and each code keeps whichever of its last two
+   values had the smaller vote sum. Settling waits only after a change of codes. In the logic bench every
+   code now trains within 2 LSB, with code 0 held at 63, in 4,168 words for all 16 codes and the kept one.
+   In 16 train runs of the model on the same file with its seed set to 1 to 16 (2,000 bits each), 15 met
+   the case, and the 16th had code 4 at 3 LSB below. At codes 2 to 5 the balance point of the sign-sign
+   tap vote lies 1 to 1.5 LSB below the post-cursor, because the vote equalises the medians, not the
+   means, of the two d_prev groups among the 64 patterns of a period. That leaves little margin inside
+   2 LSB at those codes.
+
+   A dead transmitter now costs more words, because a loop that receives no vote never turns and runs to
+   its time-out at every code. Training with the transmitter off takes 8,418 words on the stand-in and on
+   the model, against 2,018 before on the stand-in.
+
+Tap dead zone on a clustered channel
    With only three cursors and 1 mV of noise the even bits decided 1 fall into separate clusters, and the
    threshold settles in the gap at their median. The tap vote stays balanced for any tap that keeps the
-   clusters on their own side of the gap, so the tap ends anywhere in that range, up to 4 LSB from the
-   post-cursor (codes 0 and 9 to 12). Sign-sign adaptation behaves this way on any channel whose residual
-   ISI and noise leave a gap at the data level. The case stays in ``tests/test_rtl.py`` as an expected
-   failure, and the stand-in's main case has 3 mV of noise and a third post-cursor. The model carries
-   Gaussian noise from the front end's noise run and the channel's full pulse response, which fill such
-   gaps. No dithered threshold has been tried.
+   clusters on their own side of the gap, so the tap ended anywhere in that range, up to 4 LSB from the
+   post-cursor (codes 0 and 9 to 12), and the case was kept as an expected failure. With the fine blocks of
+   the gear shift every tap of that stand-in ends within 2 LSB (2 below at codes 8, 10 and 11), and the
+   case passes. A gap wider than 2 LSB would still stop the tap at its near edge. No dithered threshold has
+   been tried.
 
 Checker counted errors on clean data
    The checker's testbench left one clock without a new word between two steps, which repeats a word and
@@ -231,8 +259,7 @@ Checker counted errors on clean data
    every clock.
 
 Unpacked arrays as function arguments
-   Icarus 13.0 refuses subroutine ports with unpacked dimensions. The convergence histories are packed
-   arrays.
+   Icarus 13.0 refuses subroutine ports with unpacked dimensions, so arrays passed to functions are packed.
 
 Latch check through read_slang
    The slang frontend turns an incomplete ``always_comb`` assignment into a combinational loop rather than
@@ -270,11 +297,6 @@ Model run at 10 us a sample
    waits, the buffers use masks, and the C++ is built at -O2. A train run takes 1.6 us a sample, 7.3 CPU
    seconds in all.
 
-Trained tap off the first post-cursor (listed miss)
-   In the logic bench on the analytic tt file the trained tap misses the model's first post-cursor by more
-   than 2 LSB at codes 0, 2 and 3. At code 0 the post-cursor (101 mV) lies beyond the DAC's full scale
-   (99 mV), so the tap should end at the rail. It starts from 0 at code 0, steps one LSB at a time and
-   reaches 51 when the time-out ends the adaptation. Codes 2 and 3 start from the larger tap of the code
-   before and stop 3 LSB above their post-cursor once the convergence window is met. The eye-mode
-   regression of the summer samples confirmed the model's post-cursor at code 1 within 0.7 LSB, so the
-   miss lies in the adaptation. The case stays in the bench as a failure.
+Trained tap off the first post-cursor
+   The logic bench's tap case failed at codes 0, 2 and 3 on the analytic tt file. The miss lay in the
+   training sequencer, and the note under Receive logic gives its cause and fix.

@@ -26,13 +26,19 @@ module rx_train (
     // SettleWords words after every change of codes are not used.
     localparam int SettleWords   = 4;
     localparam int BlockWords    = 3;
-    localparam int ConvergeSteps = 16;
-    localparam int DitherLsb     = 2;
     localparam int WindowWords   = 8;
     localparam int CheckWords    = 64;
     localparam int WakeWords     = 32;
-    localparam logic signed [7:0] VoteLimit = 8'sd6;
+    localparam logic signed [8:0] VoteLimit = 9'sd6;
     localparam logic [5:0] ThresholdStart = 6'd32;
+    localparam logic [1:0] CoarseGear = 2'd2;
+
+    // Sixteen words hold 128 even bits, which visit every bit of the PRBS7
+    // period (127 is odd), so a fine block sums the votes of every pattern and
+    // is free of the pattern noise of a short block.
+    localparam int FineWords = 16;
+    localparam logic signed [8:0] FineLimit = 9'sd1;
+    localparam logic [1:0] QuietBlocks = 2'd2;
 
     typedef enum logic [2:0] {
         Rest,
@@ -50,11 +56,20 @@ module rx_train (
     logic [5:0]         wake;
     logic               hold;
 
-    logic signed [7:0]  threshold_votes;
-    logic signed [7:0]  tap_votes;
-    logic [ConvergeSteps-1:0][5:0] threshold_history;
-    logic [ConvergeSteps-1:0][5:0] tap_history;
-    logic [4:0]         history_fill;
+    logic signed [8:0]  threshold_votes;
+    logic signed [8:0]  tap_votes;
+    logic [1:0]         threshold_gear;
+    logic [1:0]         tap_gear;
+    logic               threshold_down;
+    logic               tap_down;
+    logic               threshold_moved;
+    logic               tap_moved;
+    logic               fine;
+    logic [1:0]         quiet;
+    logic [5:0]         threshold_before;
+    logic [5:0]         tap_before;
+    logic [7:0]         threshold_before_size;
+    logic [7:0]         tap_before_size;
     logic [3:0]         adapt_seen;
     logic [3:0]         window_seen;
     logic               rail;
@@ -90,94 +105,78 @@ module rx_train (
         word_seen = {|(word & 16'haaaa), |(~word & 16'haaaa), |(word & 16'h5555), |(~word & 16'h5555)};
     end
 
-    // votes are integrated, and a code steps once its votes reach the limit
-    logic signed [7:0]  threshold_total;
-    logic signed [7:0]  tap_total;
-    logic               threshold_step;
-    logic               tap_step;
+    // one step of a code, clamped to its range
+    function automatic logic [5:0] stepped(input logic [5:0] code, input logic down, input logic [1:0] gear);
+        logic [6:0] size;
+        size = 7'd1 << gear;
+        if (down) return (7'(code) > size) ? code - 6'(size) : 6'd0;
+        return (7'(code) + size < 7'd63) ? code + 6'(size) : 6'd63;
+    endfunction
+
+    // A step against the previous one, or one held at a rail, is a turn and
+    // halves the step. Once both steps are 1 LSB the blocks are fine ones.
+    logic signed [8:0]  threshold_total;
+    logic signed [8:0]  tap_total;
+    logic signed [8:0]  limit;
+    logic               threshold_ask;
+    logic               tap_ask;
+    logic               threshold_ask_down;
+    logic               tap_ask_down;
+    logic               threshold_held;
+    logic               tap_held;
+    logic               threshold_turn;
+    logic               tap_turn;
+    logic [1:0]         threshold_gear_next;
+    logic [1:0]         tap_gear_next;
     logic [5:0]         threshold_next;
     logic [5:0]         tap_next;
-    logic               rail_hit;
+    logic               codes_move;
+    logic               block_quiet;
+    logic               block_end;
+    logic [7:0]         threshold_size;
+    logic [7:0]         tap_size;
+    logic               converging;
+    logic [5:0]         threshold_final;
+    logic [5:0]         tap_final;
 
     always_comb begin
-        threshold_total = threshold_votes + 8'(word_threshold);
-        tap_total       = tap_votes + 8'(word_tap);
-        threshold_step  = (threshold_total >= VoteLimit) || (threshold_total <= -VoteLimit);
-        tap_step        = (tap_total >= VoteLimit) || (tap_total <= -VoteLimit);
-        threshold_next  = err_code;
-        tap_next        = tap_code;
-        rail_hit        = 1'b0;
+        threshold_total    = threshold_votes + 9'(word_threshold);
+        tap_total          = tap_votes + 9'(word_tap);
+        limit              = fine ? FineLimit : VoteLimit;
+        threshold_ask      = (threshold_total >= limit) || (threshold_total <= -limit);
+        tap_ask            = (tap_total >= limit) || (tap_total <= -limit);
+        threshold_ask_down = threshold_total < 0;
+        tap_ask_down       = tap_total < 0;
 
-        if (threshold_total >= VoteLimit) begin
-            if (err_code == 6'd63) rail_hit = 1'b1;
-            else threshold_next = err_code + 6'd1;
-        end else if (threshold_total <= -VoteLimit) begin
-            if (err_code == 6'd0) rail_hit = 1'b1;
-            else threshold_next = err_code - 6'd1;
-        end
+        threshold_held = threshold_ask && (threshold_ask_down ? err_code == 6'd0 : err_code == 6'd63);
+        tap_held       = tap_ask && (tap_ask_down ? tap_code == 6'd0 : tap_code == 6'd63);
+        threshold_turn = threshold_ask
+                         && (threshold_held || (threshold_moved && threshold_ask_down != threshold_down));
+        tap_turn       = tap_ask && (tap_held || (tap_moved && tap_ask_down != tap_down));
 
-        if (tap_total >= VoteLimit) begin
-            if (tap_code == 6'd63) rail_hit = 1'b1;
-            else tap_next = tap_code + 6'd1;
-        end else if (tap_total <= -VoteLimit) begin
-            if (tap_code == 6'd0) rail_hit = 1'b1;
-            else tap_next = tap_code - 6'd1;
-        end
+        threshold_gear_next = (threshold_turn && threshold_gear != '0) ? threshold_gear - 2'd1 : threshold_gear;
+        tap_gear_next       = (tap_turn && tap_gear != '0) ? tap_gear - 2'd1 : tap_gear;
+        threshold_next      = threshold_ask ? stepped(err_code, threshold_ask_down, threshold_gear_next) : err_code;
+        tap_next            = tap_ask ? stepped(tap_code, tap_ask_down, tap_gear_next) : tap_code;
+        codes_move          = (threshold_next != err_code) || (tap_next != tap_code);
+
+        // a fine block is quiet when neither code carries on in its direction
+        block_quiet = (!threshold_ask || threshold_turn) && (!tap_ask || tap_turn);
+        block_end   = int'(count) == SettleWords + (fine ? FineWords : BlockWords) - 1;
+        converging  = fine && block_quiet && (quiet == QuietBlocks - 2'd1);
+
+        // of the codes of the last two blocks, each loop keeps the one with the
+        // smaller vote sum, which lies nearer its balance point
+        threshold_size  = 8'(threshold_total < 0 ? -threshold_total : threshold_total);
+        tap_size        = 8'(tap_total < 0 ? -tap_total : tap_total);
+        threshold_final = (threshold_size <= threshold_before_size) ? err_code : threshold_before;
+        tap_final       = (tap_size <= tap_before_size) ? tap_code : tap_before;
     end
 
-    // range of the last steps, as trees to keep the paths short
-    function automatic logic [5:0] window_low(input logic [ConvergeSteps-1:0][5:0] values);
-        logic [ConvergeSteps-1:0][5:0] low;
-        low = values;
-        for (int width = ConvergeSteps / 2; width >= 1; width = width / 2) begin
-            for (int i = 0; i < width; i++) begin
-                low[i] = (low[2*i] < low[2*i+1]) ? low[2*i] : low[2*i+1];
-            end
-        end
-        return low[0];
-    endfunction
-
-    function automatic logic [5:0] window_high(input logic [ConvergeSteps-1:0][5:0] values);
-        logic [ConvergeSteps-1:0][5:0] high;
-        high = values;
-        for (int width = ConvergeSteps / 2; width >= 1; width = width / 2) begin
-            for (int i = 0; i < width; i++) begin
-                high[i] = (high[2*i] > high[2*i+1]) ? high[2*i] : high[2*i+1];
-            end
-        end
-        return high[0];
-    endfunction
-
-    // dither within DitherLsb, and at most 1 LSB between the oldest and newest step
-    function automatic logic settled(input logic [ConvergeSteps-1:0][5:0] values,
-                                     input logic [5:0] low, input logic [5:0] high);
-        logic [5:0] newest;
-        logic [5:0] oldest;
-        newest = values[0];
-        oldest = values[ConvergeSteps-1];
-        return (high - low <= 6'(DitherLsb))
-               && ((newest > oldest) ? (newest - oldest <= 6'd1) : (oldest - newest <= 6'd1));
-    endfunction
-
-    logic [5:0]         threshold_low;
-    logic [5:0]         threshold_high;
-    logic [5:0]         tap_low;
-    logic [5:0]         tap_high;
-    logic [5:0]         threshold_middle;
-    logic [5:0]         tap_middle;
     logic               converged;
     logic               adapt_over;
 
-    assign threshold_low    = window_low(threshold_history);
-    assign threshold_high   = window_high(threshold_history);
-    assign tap_low          = window_low(tap_history);
-    assign tap_high         = window_high(tap_history);
-    assign threshold_middle = threshold_low + ((threshold_high - threshold_low + 6'd1) >> 1);
-    assign tap_middle       = tap_low + ((tap_high - tap_low + 6'd1) >> 1);
-
-    assign converged  = (int'(history_fill) == ConvergeSteps)
-                        && settled(threshold_history, threshold_low, threshold_high)
-                        && settled(tap_history, tap_low, tap_high);
+    assign converged  = quiet == QuietBlocks;
     assign adapt_over = converged || (code_words >= timeout);
 
     // score in sixteenths of a threshold code
@@ -216,9 +215,16 @@ module rx_train (
             final_pass        <= 1'b0;
             threshold_votes   <= '0;
             tap_votes         <= '0;
-            threshold_history <= '0;
-            tap_history       <= '0;
-            history_fill      <= '0;
+            threshold_gear    <= '0;
+            tap_gear          <= '0;
+            threshold_down    <= 1'b0;
+            tap_down          <= 1'b0;
+            threshold_moved   <= 1'b0;
+            tap_moved         <= 1'b0;
+            fine              <= 1'b0;
+            quiet             <= '0;
+            threshold_before  <= '0;
+            tap_before        <= '0;
             adapt_seen        <= '0;
             window_seen       <= '0;
             rail              <= 1'b0;
@@ -234,6 +240,9 @@ module rx_train (
             trained           <= 1'b0;
             failed            <= 1'b0;
             prbs_clear        <= 1'b0;
+
+            threshold_before_size <= '0;
+            tap_before_size       <= '0;
             for (int i = 0; i < 16; i++) begin
                 result_tap[i]       <= '0;
                 result_eye[i]       <= '0;
@@ -251,7 +260,12 @@ module rx_train (
                 final_pass      <= 1'b0;
                 threshold_votes <= '0;
                 tap_votes       <= '0;
-                history_fill    <= '0;
+                threshold_gear  <= CoarseGear;
+                tap_gear        <= CoarseGear;
+                threshold_moved <= 1'b0;
+                tap_moved       <= 1'b0;
+                fine            <= 1'b0;
+                quiet           <= '0;
                 adapt_seen      <= '0;
                 rail            <= 1'b0;
                 best_valid      <= 1'b0;
@@ -278,8 +292,10 @@ module rx_train (
 
             end else if (busy && hold) begin
                 // the lane is gated or waking, so the step in hand starts over
-                count       <= '0;
-                window_seen <= '0;
+                count           <= '0;
+                window_seen     <= '0;
+                threshold_votes <= '0;
+                tap_votes       <= '0;
 
             end else begin
                 case (state)
@@ -288,17 +304,11 @@ module rx_train (
                             count       <= '0;
                             window_seen <= '0;
 
-                            // a converged loop ends in the middle of its dither
-                            if (converged) begin
-                                err_code <= threshold_middle;
-                                tap_code <= tap_middle;
-                            end
-
                             if (final_pass) begin
                                 state <= Check;
                             end else begin
                                 state             <= Search;
-                                trained_threshold <= converged ? threshold_middle : err_code;
+                                trained_threshold <= err_code;
                             end
 
                         end else begin
@@ -306,23 +316,47 @@ module rx_train (
 
                             if (int'(count) < SettleWords) begin
                                 count <= count + 8'd1;
-                            end else if (int'(count) < SettleWords + BlockWords - 1) begin
+                            end else if (!block_end) begin
                                 count           <= count + 8'd1;
                                 threshold_votes <= threshold_total;
                                 tap_votes       <= tap_total;
                                 adapt_seen      <= adapt_seen | word_seen;
                             end else begin
-                                count           <= '0;
-                                threshold_votes <= threshold_step ? '0 : threshold_total;
-                                tap_votes       <= tap_step ? '0 : tap_total;
-                                adapt_seen      <= adapt_seen | word_seen;
-                                err_code        <= threshold_next;
-                                tap_code        <= tap_next;
-                                rail            <= rail | rail_hit;
+                                // settle again only after a change of codes
+                                count      <= codes_move ? 8'd0 : 8'(SettleWords);
+                                adapt_seen <= adapt_seen | word_seen;
+                                err_code   <= threshold_next;
+                                tap_code   <= tap_next;
+                                rail       <= rail | threshold_held | tap_held;
 
-                                threshold_history <= {threshold_history[ConvergeSteps-2:0], threshold_next};
-                                tap_history       <= {tap_history[ConvergeSteps-2:0], tap_next};
-                                if (int'(history_fill) < ConvergeSteps) history_fill <= history_fill + 5'd1;
+                                threshold_votes <= (fine || threshold_ask) ? '0 : threshold_total;
+                                tap_votes       <= (fine || tap_ask) ? '0 : tap_total;
+                                threshold_gear  <= threshold_gear_next;
+                                tap_gear        <= tap_gear_next;
+                                if (threshold_ask) begin
+                                    threshold_down  <= threshold_ask_down;
+                                    threshold_moved <= 1'b1;
+                                end
+                                if (tap_ask) begin
+                                    tap_down  <= tap_ask_down;
+                                    tap_moved <= 1'b1;
+                                end
+
+                                if (fine) begin
+                                    quiet                 <= block_quiet ? quiet + 2'd1 : '0;
+                                    threshold_before      <= err_code;
+                                    tap_before            <= tap_code;
+                                    threshold_before_size <= threshold_size;
+                                    tap_before_size       <= tap_size;
+                                    if (converging) begin
+                                        err_code <= threshold_final;
+                                        tap_code <= tap_final;
+                                    end
+                                end else if (threshold_gear_next == '0 && tap_gear_next == '0) begin
+                                    fine            <= 1'b1;
+                                    threshold_votes <= '0;
+                                    tap_votes       <= '0;
+                                end
                             end
                         end
                     end
@@ -369,7 +403,12 @@ module rx_train (
                         code_words      <= '0;
                         threshold_votes <= '0;
                         tap_votes       <= '0;
-                        history_fill    <= '0;
+                        threshold_gear  <= CoarseGear;
+                        tap_gear        <= CoarseGear;
+                        threshold_moved <= 1'b0;
+                        tap_moved       <= 1'b0;
+                        fine            <= 1'b0;
+                        quiet           <= '0;
                         adapt_seen      <= '0;
                         rail            <= 1'b0;
                         if (ctle_code == 4'd15) begin
@@ -382,11 +421,15 @@ module rx_train (
 
                     Select: begin
                         if (best_valid) begin
-                            state      <= Adapt;
-                            final_pass <= 1'b1;
-                            ctle_code  <= best_code;
-                            tap_code   <= result_tap[best_code];
-                            err_code   <= result_threshold[best_code];
+                            // the kept code restarts from its trained codes, at 1 LSB
+                            state          <= Adapt;
+                            final_pass     <= 1'b1;
+                            threshold_gear <= '0;
+                            tap_gear       <= '0;
+                            fine           <= 1'b1;
+                            ctle_code      <= best_code;
+                            tap_code       <= result_tap[best_code];
+                            err_code       <= result_threshold[best_code];
                         end else begin
                             state     <= Rest;
                             busy      <= 1'b0;

@@ -1,6 +1,7 @@
 """Self-checking bench of rx_logic closed around the lane model at tt."""
 import argparse
 import concurrent.futures
+import functools
 import os
 import re
 import shutil
@@ -22,6 +23,7 @@ QUIET_OFFSET = 0.002
 
 SHORT_RUN_BITS = 4000
 TAP_TOLERANCE = 2
+TAP_RAIL = model.DAC_CODES - 1
 IDLE_EXIT_LIMIT = 64
 RESET_VALUES = {0: 0x0000, 1: 0x0000, 2: 0x0000, 3: 0x0000, 4: 0x0000, 5: 0x0200, 6: 0x0008, 7: 0x0000, 8: 0x0000}
 MANUAL_PATTERN = 0xb5a7
@@ -140,14 +142,33 @@ def case_tap_rail(results):
         ", ".join(str(code) for code in over))
 
 
+@functools.lru_cache(maxsize=None)
+def tap_full_scale_mv(path=PARAMS):
+    return 1e3 * model.read_params(path)["tap_v"][-1]
+
+
 def case_tap_post_cursor(results):
+    """Each code's tap within TAP_TOLERANCE of the DAC code nearest its first post-cursor, or, where the
+    post-cursor lies beyond the DAC's full scale, held at the top rail with the rail flag set."""
     rows = results["nominal"]["codes"]
-    off = ["code %d tap %d against %d" % (code, row["tap"], row["post1_code"]) for code, row in enumerate(rows)
-           if abs(row["tap"] - row["post1_code"]) > TAP_TOLERANCE]
+    full_scale = tap_full_scale_mv()
+    beyond = [code for code, row in enumerate(rows) if row["post1_mv"] > full_scale]
+    off = []
+    for code, row in enumerate(rows):
+        if code in beyond:
+            if row["tap"] != TAP_RAIL or not row["rail"]:
+                off.append("code %d tap %d rail %d, not held at %d (post-cursor %.1f mV)" % (
+                    code, row["tap"], row["rail"], TAP_RAIL, row["post1_mv"]))
+        elif abs(row["tap"] - row["post1_code"]) > TAP_TOLERANCE:
+            off.append("code %d tap %d against %d" % (code, row["tap"], row["post1_code"]))
     if off:
-        return False, "trained tap more than %d LSB from the model's first post-cursor: %s" % (
-            TAP_TOLERANCE, ", ".join(off))
-    return True, "trained tap within %d LSB of the model's first post-cursor at every code" % TAP_TOLERANCE
+        return False, "trained tap off the model's first post-cursor (%d LSB, or the rail beyond %.1f mV): %s" % (
+            TAP_TOLERANCE, full_scale, ", ".join(off))
+    reason = "trained tap within %d LSB of the model's first post-cursor at every code" % TAP_TOLERANCE
+    if beyond:
+        reason += ", held at %d with its rail flag where the post-cursor lies beyond %.1f mV (code%s %s)" % (
+            TAP_RAIL, full_scale, "s" if len(beyond) > 1 else "", ", ".join(str(code) for code in beyond))
+    return True, reason
 
 
 def case_score(results):

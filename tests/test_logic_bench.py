@@ -86,6 +86,7 @@ class Cases(unittest.TestCase):
         result = train_result()
         for row in result["codes"]:
             row["tap"] = row["post1_code"]
+        result["codes"][0]["rail"] = 1
         self.assertTrue(logic_bench.case_tap_post_cursor({"nominal": result})[0])
         for offset in (3, -3):
             broken = copy.deepcopy(result)
@@ -93,6 +94,21 @@ class Cases(unittest.TestCase):
             self.assertFalse(logic_bench.case_tap_post_cursor({"nominal": broken})[0], offset)
         result["codes"][6]["tap"] += 2
         self.assertTrue(logic_bench.case_tap_post_cursor({"nominal": result})[0])
+
+    def test_tap_beyond_full_scale(self):
+        result = train_result()
+        for row in result["codes"]:
+            row["tap"] = row["post1_code"]
+        # code 0's post-cursor in the recorded output lies beyond the DAC's full scale
+        self.assertGreater(result["codes"][0]["post1_mv"], logic_bench.tap_full_scale_mv())
+        self.assertLess(result["codes"][1]["post1_mv"], logic_bench.tap_full_scale_mv())
+        result["codes"][0].update(tap=63, rail=1)
+        self.assertTrue(logic_bench.case_tap_post_cursor({"nominal": result})[0])
+        for change in ({"tap": 61}, {"tap": 51}, {"rail": 0}):
+            broken = copy.deepcopy(result)
+            broken["codes"][0].update(change)
+            self.assertFalse(logic_bench.case_tap_post_cursor({"nominal": broken})[0], change)
+        self.assertFalse(logic_bench.case_tap_post_cursor({"nominal": train_result()})[0])
 
     def test_score_against_eye(self):
         eye = train_result(ctle_code=0, tap_code=40)

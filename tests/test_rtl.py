@@ -126,9 +126,7 @@ class TrainingTest(RtlTestCase):
         # without convergence the taps stop short of the post-cursors
         self.assertIn("failed: tap of code 0 within 2 LSB", run.stdout)
 
-    # listed miss: with few cursors and 1 mV of noise the decisions fall in clusters, and the
-    # sign-sign tap settles anywhere in the gap around the threshold, up to 4 LSB from the post-cursor
-    @unittest.expectedFailure
+    # few cursors and 1 mV of noise, so the decisions fall in clusters
     def test_clustered_channel(self):
         run, figures = self.train(3)
         self.assertEqual(figures.get("trained"), 1, run.stdout)
