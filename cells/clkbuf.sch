@@ -78,13 +78,13 @@ C {devices/lab_pin.sym} 1100 230 0 0 {name=l41 lab=ckp}
 C {devices/lab_pin.sym} 1060 260 0 0 {name=l42 lab=c_p}
 C {devices/lab_pin.sym} 1100 290 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1100 260 0 0 {name=l44 lab=vdd}
-T {14 fins: drives 44 fins and 10 fF route} 1130 245 0 0 0.2 0.2 {}
+T {14 fins: drives 76 fins of slicer and deser4 clock pins and 8 fF route} 1130 245 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1080 380 0 0 {name=Nio_pn model=nmos_lvt nfin=12}
 C {devices/lab_pin.sym} 1100 350 0 0 {name=l45 lab=ckp}
 C {devices/lab_pin.sym} 1060 380 0 0 {name=l46 lab=c_p}
 C {devices/lab_pin.sym} 1100 410 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1100 380 0 0 {name=l48 lab=vss}
-T {12 fins: drives 44 fins and 10 fF route} 1130 365 0 0 0.2 0.2 {}
+T {12 fins: drives 76 fins of slicer and deser4 clock pins and 8 fF route} 1130 365 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 1400 240 0 0 {name=Nxa_p model=pmos_lvt nfin=3}
 C {devices/lab_pin.sym} 1420 210 0 0 {name=l49 lab=xp_p}
 C {devices/lab_pin.sym} 1380 240 0 0 {name=l50 lab=idle}
@@ -158,18 +158,18 @@ C {devices/lab_pin.sym} 780 900 0 0 {name=l94 lab=b_n}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l96 lab=vss}
 T {6 fins: taper from the stage before} 850 885 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 1080 780 0 0 {name=Nio_np model=pmos_lvt nfin=13}
+C {devices/pfet.sym} 1080 780 0 0 {name=Nio_np model=pmos_lvt nfin=14}
 C {devices/lab_pin.sym} 1100 750 0 0 {name=l97 lab=ckn}
 C {devices/lab_pin.sym} 1060 780 0 0 {name=l98 lab=c_n}
 C {devices/lab_pin.sym} 1100 810 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 1100 780 0 0 {name=l100 lab=vdd}
-T {13 fins: drives 22 fins and 10 fF route, delay matched to ckp} 1130 765 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1080 900 0 0 {name=Nio_nn model=nmos_lvt nfin=11}
+T {14 fins: matches Nio_pp, the dummy evens the load} 1130 765 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1080 900 0 0 {name=Nio_nn model=nmos_lvt nfin=12}
 C {devices/lab_pin.sym} 1100 870 0 0 {name=l101 lab=ckn}
 C {devices/lab_pin.sym} 1060 900 0 0 {name=l102 lab=c_n}
 C {devices/lab_pin.sym} 1100 930 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 1100 900 0 0 {name=l104 lab=vss}
-T {11 fins: drives 22 fins and 10 fF route, delay matched to ckp} 1130 885 0 0 0.2 0.2 {}
+T {12 fins: matches Nio_pn, the dummy evens the load} 1130 885 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 1400 760 0 0 {name=Nxa_n model=pmos_lvt nfin=3}
 C {devices/lab_pin.sym} 1420 730 0 0 {name=l105 lab=xp_n}
 C {devices/lab_pin.sym} 1380 760 0 0 {name=l106 lab=idle}
@@ -194,3 +194,20 @@ C {devices/lab_pin.sym} 1380 1060 0 0 {name=l118 lab=en}
 C {devices/lab_pin.sym} 1420 1090 0 0 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 1420 1060 0 0 {name=l120 lab=vss}
 T {3 fins: opens the coupler in idle} 1450 1045 0 0 0.2 0.2 {}
+T {ckn dummy load} 0 1180 0 0 0.3 0.3 {}
+C {devices/pfet.sym} 0 1260 0 0 {name=Ndum_p model=pmos_lvt nfin=19}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} -20 1260 0 0 {name=l122 lab=ckn}
+C {devices/lab_pin.sym} 20 1290 0 0 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 20 1260 0 0 {name=l124 lab=vdd}
+T {19 fins: the pmos clock gates ckp has and ckn lacks (one slicer, one deser4)} 50 1245 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 0 1380 0 0 {name=Ndum_n model=nmos_lvt nfin=19}
+C {devices/lab_pin.sym} 20 1350 0 0 {name=l125 lab=vss}
+C {devices/lab_pin.sym} -20 1380 0 0 {name=l126 lab=ckn}
+C {devices/lab_pin.sym} 20 1410 0 0 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 20 1380 0 0 {name=l128 lab=vss}
+T {19 fins: the nmos clock gates ckp has and ckn lacks} 50 1365 0 0 0.2 0.2 {}
+C {devices/cap.sym} 600 1320 0 0 {name=Cdum value=2f}
+C {devices/lab_pin.sym} 600 1290 0 0 {name=l129 lab=ckn}
+C {devices/lab_pin.sym} 600 1350 0 0 {name=l130 lab=vss}
+T {2 fF: the ckp route is 10 um longer} 650 1305 0 0 0.2 0.2 {}
