@@ -6,7 +6,7 @@ RAWDIR := build/xschem
 
 export HOME_XSCHEM := $(HOME)/.xschem
 
-.PHONY: all deps netlist clean lane test unit signoff
+.PHONY: all deps netlist clean lane test unit signoff crossings
 
 all: netlist
 
@@ -82,3 +82,11 @@ block-%: $(DRAWN:%=$(NETDIR)/%.spice)
 	  if grep -qiE '^error|fatal|aborted|singular matrix|timestep too small' run.log; then echo "ngspice failed, see build/blocks/$*-$(CORNER)/run.log"; exit 1; fi; exit $$status
 
 .SECONDARY:
+
+# the front end's block decks at the crossed corners of tekpeak.corners, outside CI
+CROSSINGS := x_ss_cold_fast_rc x_ff_hot_low_vdd x_ff_cold_slow_rc x_ss_hot_fast_rc
+FRONT_END := term bias ctle summer dac6
+
+crossings:
+	@status=0; for corner in $(CROSSINGS); do for cell in $(FRONT_END); do \
+	  echo "== $$cell $$corner"; $(MAKE) --no-print-directory block-$$cell CORNER=$$corner || status=1; done; done; exit $$status

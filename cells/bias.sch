@@ -14,12 +14,12 @@ T {4 fins, always on: same drop as an idle switch} 120 595 0 0 0.2 0.2 {}
 T {tail references} 700 -100 0 0 0.3 0.3 {}
 T {12 fins: idle cut, density of the diode switch} 820 -5 0 0 0.2 0.2 {}
 T {12 fins: 60 ua} 820 115 0 0 0.2 0.2 {}
-T {6 fins at 60 ua: 10 ua per fin} 820 235 0 0 0.2 0.2 {}
+T {20 fins at 60 ua: 3 ua per fin, tails near 0.1 V vdsat} 820 235 0 0 0.2 0.2 {}
 T {2 fins: grounds the line in idle} 820 355 0 0 0.2 0.2 {}
 T {filters tail kickback, wake 8 ns at ss} 820 475 0 0 0.2 0.2 {}
 T {12 fins: idle cut, density of the diode switch} 1520 -5 0 0 0.2 0.2 {}
 T {12 fins: 60 ua} 1520 115 0 0 0.2 0.2 {}
-T {6 fins at 60 ua: 10 ua per fin} 1520 235 0 0 0.2 0.2 {}
+T {20 fins at 60 ua: 3 ua per fin, tails near 0.1 V vdsat} 1520 235 0 0 0.2 0.2 {}
 T {2 fins: grounds the line in idle} 1520 355 0 0 0.2 0.2 {}
 T {filters tail kickback, wake 8 ns at ss} 1520 475 0 0 0.2 0.2 {}
 T {8 fins: idle cut, density of the diode switch} 2220 -5 0 0 0.2 0.2 {}
@@ -28,8 +28,8 @@ T {4 fins at 40 ua: 10 ua per fin} 2220 235 0 0 0.2 0.2 {}
 T {2 fins: grounds the line in idle} 2220 355 0 0 0.2 0.2 {}
 T {same wake time at 40 ua} 2220 475 0 0 0.2 0.2 {}
 T {input common mode} 0 700 0 0 0.3 0.3 {}
-T {equal halves: vcm flat over corners} 120 815 0 0 0.2 0.2 {}
-T {equal halves: vcm flat over corners} 120 935 0 0 0.2 0.2 {}
+T {8.2k over 22k: vcm 70 mV under vdd at ss} 120 815 0 0 0.2 0.2 {}
+T {22k: ctle tails keep 0.2 V of vds} 120 935 0 0 0.2 0.2 {}
 T {1 fin at 10 ua: follows the reference vgs} 120 1055 0 0 0.2 0.2 {}
 T {filters supply noise on vcm} 120 1175 0 0 0.2 0.2 {}
 C {devices/res.sym} 0 0 0 0 {name=Rmaster value=5k}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 720 90 0 0 {name=l25 lab=vb_ctle}
 C {devices/lab_pin.sym} 680 120 0 0 {name=l26 lab=pgate}
 C {devices/lab_pin.sym} 720 150 0 0 {name=l27 lab=ctle_src}
 C {devices/lab_pin.sym} 720 120 0 0 {name=l28 lab=vdd}
-C {devices/nfet.sym} 700 240 0 0 {name=Nref_ctle model=nmos_lvt nfin=6}
+C {devices/nfet.sym} 700 240 0 0 {name=Nref_ctle model=nmos_lvt nfin=20}
 C {devices/lab_pin.sym} 720 210 0 0 {name=l29 lab=vb_ctle}
 C {devices/lab_pin.sym} 680 240 0 0 {name=l30 lab=vb_ctle}
 C {devices/lab_pin.sym} 720 270 0 0 {name=l31 lab=vss}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 1420 90 0 0 {name=l43 lab=vb_sum}
 C {devices/lab_pin.sym} 1380 120 0 0 {name=l44 lab=pgate}
 C {devices/lab_pin.sym} 1420 150 0 0 {name=l45 lab=sum_src}
 C {devices/lab_pin.sym} 1420 120 0 0 {name=l46 lab=vdd}
-C {devices/nfet.sym} 1400 240 0 0 {name=Nref_sum model=nmos_lvt nfin=6}
+C {devices/nfet.sym} 1400 240 0 0 {name=Nref_sum model=nmos_lvt nfin=20}
 C {devices/lab_pin.sym} 1420 210 0 0 {name=l47 lab=vb_sum}
 C {devices/lab_pin.sym} 1380 240 0 0 {name=l48 lab=vb_sum}
 C {devices/lab_pin.sym} 1420 270 0 0 {name=l49 lab=vss}
@@ -127,10 +127,10 @@ C {devices/lab_pin.sym} 2120 360 0 0 {name=l72 lab=vss}
 C {devices/cap.sym} 2100 480 0 0 {name=Cvb_dac value=0.35p}
 C {devices/lab_pin.sym} 2100 450 0 0 {name=l73 lab=vb_dac}
 C {devices/lab_pin.sym} 2100 510 0 0 {name=l74 lab=vss}
-C {devices/res.sym} 0 820 0 0 {name=Rcm_top value=15k}
+C {devices/res.sym} 0 820 0 0 {name=Rcm_top value=8.2k}
 C {devices/lab_pin.sym} 0 790 0 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 0 850 0 0 {name=l76 lab=vcm}
-C {devices/res.sym} 0 940 0 0 {name=Rcm_bot value=15k}
+C {devices/res.sym} 0 940 0 0 {name=Rcm_bot value=22k}
 C {devices/lab_pin.sym} 0 910 0 0 {name=l77 lab=vcm}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l78 lab=cm_diode}
 C {devices/nfet.sym} 0 1060 0 0 {name=Ncm_diode model=nmos_lvt nfin=1}
@@ -149,3 +149,7 @@ C {devices/opin.sym} -400 160 0 0 {name=p5 lab=vb_sum}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=vb_dac}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vss}
+C {devices/cap.sym} -200 120 0 0 {name=Ciref value=20f}
+C {devices/lab_pin.sym} -200 90 0 0 {name=l200 lab=iref}
+C {devices/lab_pin.sym} -200 150 0 0 {name=l201 lab=vss}
+T {20 fF: a stiff master gate aborts long transient steps} -180 110 0 0 0.2 0.2 {}

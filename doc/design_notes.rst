@@ -27,6 +27,13 @@ Singular first iteration in the input deck
    The bias loop had no unique starting point at ss_cold, ff_hot and ff_cold. Node sets on the bias nodes
    remove it.
 
+Transient steps failing on iref
+   In the lane held with its clocks low, a 50 ps transient step failed at ss_hot with the message
+   "timestep too small" on node ``iref``, the master gate, whose capacitance is only its wire and two gates.
+   20 fF on ``iref`` cleared a single run but not every code of the ctle deck. The failures came when the
+   held latches resolved from their balance point, so the decks now start the transient with the latches
+   decided, and the 20 fF stays as a filter on the master gate.
+
 CTLE
 ----
 
@@ -41,6 +48,30 @@ Top boost stuck near 4.6 dB at every corner
 High-frequency gain near 1
    g_m R_D was 1.5 with R_D of 470 Ohm. R_D is now 600 Ohm (g_m R_D of 1.9).
 
+Boost range lost to the real load
+   Fed from the term and loaded by the lane's own summers, slicers and routes, the 600 Ohm loads put the
+   output pole near 6 GHz, and the ctle deck read 0.79 dB and 6.55 dB at ss_hot. A sizing run with a third
+   summer on the outputs put the top code at 6.0 dB. The loads are now 225 Ohm at 600 uA a side, which cuts
+   the output time constant by 2.7 times, and the pair is 120 fins, so g_m R_D stays at 1.7 at ss_hot.
+
+Code 0 above 1 dB with the stronger pair
+   With g_m near 6.4 mS at ss_hot, switches sized at 0.2 of their segment left x near 0.5 at code 0, and
+   code 0 read 1.5 dB in a sizing run with three summer loads. Four equal switches of 300 fins (about 35 Ohm each) halve the sum of on-resistance
+   for the same fins. Each segment is trimmed so that it still adds a binary step with its switch across
+   (74, 127, 230 and 432 Ohm). Code 0 now reads 0.20 dB at ss_hot and 0.11 dB at ss_cold.
+
+First step too large at ss
+   Realized boost rises as the logarithm of 1 + x, so the first step is the largest. With an 80 Ohm LSB it
+   was 1.4 dB at ss_hot and 1.5 dB at ss_cold in a sizing run with three summer loads. A 50 Ohm LSB gives
+   0.90 and 1.03 dB in the ctle deck, with the top code at 7.9 and 8.4 dB.
+
+Compression printed as -1 dB
+   The ctle deck seeded its worst compression with -1 dB, so a set of codes that all expand printed -1
+   and met the row by being negative. The worst is now seeded by the first code of at least 4 dB, and the
+   deck prints the size of the gain change, so an expansion counts against the row as well. Driven with
+   10 mVppd the ctle block deck prints 0.0004 dB at ss_hot, and driven with 1.2 Vppd it prints 3.0 dB, so
+   the figure can fail.
+
 Summer and tap DAC
 ------------------
 
@@ -51,6 +82,15 @@ DAC step too large and sagging at low compliance
 h1 of 84 mV at code 63
    With a 16-fin tap pair the tap source fell to 0.185 V and the tap tail left saturation. A 32-fin tap
    pair, larger pmos mirrors (itap at 0.38 V) and a ratio of 8.2 give 99 mV.
+
+Summer tail current set by the ctle output
+   At ss_hot the summer tail sat at 0.107 V and carried 1.0 mA against 1.6 mA at its bias density. The
+   ctle's 600 Ohm loads dropped 0.22 V, and the 64-fin pair needed 0.39 V of vgs, so the tail had no
+   headroom left and the ctle's output common mode set the summer's current. The ctle drop is now 0.16 V
+   at ss, the summer pair is 100 fins at 5 uA/fin (1 mA), and the summer and ctle tails run at 3 uA/fin,
+   where vdsat is 0.10 to 0.12 V. The summer tail now keeps 52 mV above vdsat at ss_hot and 61 mV at
+   ss_cold, and carries 0.91 to 1.01 of the reference density over the five corners, the shortfall at ss
+   being the DIBL between the tail's 0.16 V and the reference diode's 0.31 V.
 
 Low-code tap steps too large
    The mirror diodes and their copies differ through DIBL in subthreshold. Stacking the mirrors reduced

@@ -7,16 +7,17 @@ BIT_RATE = 12e9
 
 # pair gm at its operating point, from benches/blocks/ctle.sp on the schematic
 CORNERS = {
-    "tt": {"gm": 3.19e-3, "scale": 1.0},
-    "ss_hot": {"gm": 2.41e-3, "scale": 1.2},
-    "ss_cold": {"gm": 2.84e-3, "scale": 1.2},
-    "ff_hot": {"gm": 3.26e-3, "scale": 0.8},
-    "ff_cold": {"gm": 3.88e-3, "scale": 0.8},
+    "tt": {"gm": 8.48e-3, "scale": 1.0},
+    "ss_hot": {"gm": 6.40e-3, "scale": 1.2},
+    "ss_cold": {"gm": 7.51e-3, "scale": 1.2},
+    "ff_hot": {"gm": 8.83e-3, "scale": 0.8},
+    "ff_cold": {"gm": 10.35e-3, "scale": 0.8},
 }
 
-SEGMENT = 220.0
+# drawn series segments, code bit 0 first, each shorted by an equal switch when its bit is 0
+SEGMENTS = (74.0, 127.0, 230.0, 432.0)
+SWITCH_ON = 35.0
 BITS = 4
-ON_RATIO = 0.2
 POLE = 12e9
 
 # supply power at tt in mW, one entry per instance
@@ -59,11 +60,11 @@ def segments(code):
     """(R, C) of each series segment, the shorted ones in parallel with their switch."""
     check_code(code)
     tau = 1 / (2 * math.pi * POLE)
-    shorted = ON_RATIO / (1 + ON_RATIO)
     result = []
     for bit in range(BITS):
-        resistance = SEGMENT * 2 ** bit
-        result.append((resistance if code >> bit & 1 else resistance * shorted, tau / resistance))
+        resistance = SEGMENTS[bit]
+        shorted = resistance * SWITCH_ON / (resistance + SWITCH_ON)
+        result.append((resistance if code >> bit & 1 else shorted, tau / resistance))
     return result
 
 

@@ -6,6 +6,14 @@ import tomllib
 LIMITS = os.path.join(os.path.dirname(__file__), "..", "signoff", "lane.limits.toml")
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
+# crossed corners, for the block decks only
+CROSSINGS = {
+    "x_ss_cold_fast_rc": {"process": "ss", "vdd": 0.665, "temp": 0, "params": {"rscale": 0.8, "cscale": 0.8}},
+    "x_ff_hot_low_vdd": {"process": "ff", "vdd": 0.665, "temp": 100, "params": {"rscale": 1.0, "cscale": 1.0}},
+    "x_ff_cold_slow_rc": {"process": "ff", "vdd": 0.735, "temp": 0, "params": {"rscale": 1.2, "cscale": 1.2}},
+    "x_ss_hot_fast_rc": {"process": "ss", "vdd": 0.665, "temp": 100, "params": {"rscale": 0.8, "cscale": 0.8}},
+}
+
 
 def corners(path=LIMITS):
     with open(path, "rb") as handle:
@@ -13,8 +21,13 @@ def corners(path=LIMITS):
     return {c["name"]: c for c in table["corner"]}
 
 
-def header(name, path=LIMITS):
+def header(name, path=LIMITS, crossings=False):
     table = corners(path)
+    if crossings:
+        clash = set(table) & set(CROSSINGS)
+        if clash:
+            raise KeyError("crossing named like a locked corner: %s" % ", ".join(sorted(clash)))
+        table = dict(table, **CROSSINGS)
     if name not in table:
         raise KeyError("no corner %s in %s" % (name, path))
     corner = table[name]
@@ -41,7 +54,7 @@ def main(argv):
     name, folder = argv[1:]
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "header.spice"), "w") as handle:
-        handle.write(header(name))
+        handle.write(header(name, crossings=True))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
 

@@ -1,45 +1,78 @@
-term high-pass corner, coupling loss and return loss
+term high-pass corner, coupling loss and return loss, driving the ctle
 .include header.spice
 .include cells.spice
+.include front_end.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 20u
-xbias iref 0 vcm vb_ctle vb_sum vb_dac vdd 0 bias
+vidle idle 0 0
 
 * 100 ohm differential port, 1 V differential source voltage
-vsrc_p src_p 0 dc 0 ac 0.5
-vsrc_n src_n 0 dc 0 ac 0.5 180
-rsrc_p src_p pad_p 50
-rsrc_n src_n pad_n 50
-xterm pad_p pad_n inp inn vcm 0 term
+vtx_p tx_p 0 dc 0.35 ac 0.5
+vtx_n tx_n 0 dc 0.35 ac 0.5 180
+rtx_p tx_p pad_p 50
+rtx_n tx_n pad_n 50
 
-* ctle input pair stand-in with its route
-croute_p inp 0 10f
-croute_n inn 0 10f
-Nin_p out_n inp tail 0 nmos_lvt l=20n nfin=150
-Nin_n out_p inn tail 0 nmos_lvt l=20n nfin=150
-rload_p vdd out_p 80
-rload_n vdd out_n 80
-itail tail 0 5m
+* slicer clocks held low through the clock buffer's output, so every slicer sits in reset
+vckp ckp_src 0 0
+vckn ckn_src 0 0
+rckp ckp_src ckp 100
+rckn ckn_src ckn 100
+
+* ctle code, tap and threshold codes
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
+vt5 t5 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+vh5 h5 0 {vdd}
+vh4 h4 0 0
+vh3 h3 0 0
+vh2 h2 0 0
+vh1 h1 0 0
+vh0 h0 0 0
+
+xfe pad_p pad_n ckp ckn iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0 qo qbo qe qbe qo qbo vdd 0 front_end
+
+* source stepping starts iref at zero current, which needs the 1 Tohm shunt on every node
+.option noopiter gminsteps=0 rshunt=1e12
 
 .control
+set noaskquit
 op
-let inp_dc_v = v(inp)
-print inp_dc_v
+let supply = v(vdd)
+set level = "$&supply"
+let inp_dc_v = v(xfe.inp)
+let vcm_v = v(xfe.vcm)
+echo "inp_dc_v = $&inp_dc_v"
+echo "vcm_v = $&vcm_v"
 
+* coupling response pad to ctle input at code 0
 ac dec 200 10k 1g
-let response = mag((v(inp)-v(inn))/(v(pad_p)-v(pad_n)))
+let response = mag((v(xfe.inp) - v(xfe.inn)) / (v(pad_p) - v(pad_n)))
 let plateau = vecmax(response)
 let coupling_loss_db = -db(plateau)
-let corner_level = plateau/sqrt(2)
+let corner_level = plateau / sqrt(2)
 meas ac hp_corner_hz when response=corner_level cross=1
-let hp_corner_mhz = hp_corner_hz/1e6
-print coupling_loss_db hp_corner_mhz
+let hp_corner_mhz = hp_corner_hz / 1e6
+echo "coupling_loss_db = $&coupling_loss_db"
+echo "hp_corner_mhz = $&hp_corner_mhz"
 
-ac dec 200 10meg 6g
-let s11 = 2*(v(pad_p)-v(pad_n)) - 1
-let s11_db = db(s11)
-let s11_worst_db = vecmax(s11_db)
-print s11_worst_db
+* return loss at the least and the most boost
+ac dec 100 10meg 6g
+let s11_code0_db = vecmax(db(2 * (v(pad_p) - v(pad_n)) - 1))
+echo "s11_code0_db = $&s11_code0_db"
+alter vc3 dc = $level
+alter vc2 dc = $level
+alter vc1 dc = $level
+alter vc0 dc = $level
+ac dec 100 10meg 6g
+let s11_code15_db = vecmax(db(2 * (v(pad_p) - v(pad_n)) - 1))
+echo "s11_code15_db = $&s11_code15_db"
 .endc
 .end

@@ -1,0 +1,54 @@
+* lane front end for the block decks: term, bias, ctle, both summer paths with their slicers and latches,
+* and the error slicer, with the routes of the lane top; the deserialisers and clock buffers load none of them
+
+.subckt front_end pad_p pad_n ckp ckn iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0
++ tape_p tape_n qe qbe qo qbo vdd vss croute=0.2f
+Xterm pad_p pad_n inp inn vcm vss term
+Xbias iref idle vcm vb_ctle vb_sum vb_dac vdd vss bias
+Xctle inp inn cp cn c3 c2 c1 c0 vb_ctle vdd vss ctle
+
+* even path, its tap from tape_p and tape_n
+Xsum_e cp cn tape_p tape_n sep sen itap_e vb_sum vdd vss summer
+Xdac_e t5 t4 t3 t2 t1 t0 vb_dac itap_e vdd vss dac6
+Xsa_e sep sen ckp ape ane vdd vss strongarm
+Xsr_e ane ape qe qbe vdd vss srlatch
+
+* odd path, its tap from the even latch
+Xsum_o cp cn qe qbe sop son itap_o vb_sum vdd vss summer
+Xdac_o t5 t4 t3 t2 t1 t0 vb_dac itap_o vdd vss dac6
+Xsa_o sop son ckn apo ano vdd vss strongarm
+Xsr_o ano apo qo qbo vdd vss srlatch
+
+* error slicer on the even summer
+Xerr sep sen ckp ith xap xan vdd vss err_strongarm
+Xhdac h5 h4 h3 h2 h1 h0 vb_dac ith vdd vss dac6
+Xxsr xan xap qx qbx vdd vss srlatch
+
+* routes
+Cckp ckp vss {40*croute*cscale}
+Cckn ckn vss {30*croute*cscale}
+Cinp inp vss {15*croute*cscale}
+Cinn inn vss {15*croute*cscale}
+Ccp cp vss {25*croute*cscale}
+Ccn cn vss {25*croute*cscale}
+Cith ith vss {5*croute*cscale}
+Cqx qx vss {10*croute*cscale}
+Cvcm vcm vss {30*croute*cscale}
+Cvbc vb_ctle vss {20*croute*cscale}
+Cvbs vb_sum vss {30*croute*cscale}
+Cvbd vb_dac vss {40*croute*cscale}
+Citap_e itap_e vss {5*croute*cscale}
+Csep sep vss {6*croute*cscale}
+Csen sen vss {6*croute*cscale}
+Cape ape vss {3*croute*cscale}
+Cane ane vss {3*croute*cscale}
+Cqe qe vss {12*croute*cscale}
+Cqbe qbe vss {8*croute*cscale}
+Citap_o itap_o vss {5*croute*cscale}
+Csop sop vss {6*croute*cscale}
+Cson son vss {6*croute*cscale}
+Capo apo vss {3*croute*cscale}
+Cano ano vss {3*croute*cscale}
+Cqo qo vss {12*croute*cscale}
+Cqbo qbo vss {8*croute*cscale}
+.ends
