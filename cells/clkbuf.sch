@@ -196,13 +196,13 @@ C {devices/lab_pin.sym} 1420 1060 0 0 {name=l120 lab=vss}
 T {3 fins: opens the coupler in idle} 1450 1045 0 0 0.2 0.2 {}
 T {ckn dummy load} 0 1180 0 0 0.3 0.3 {}
 C {devices/pfet.sym} 0 1260 0 0 {name=Ndum_p model=pmos_lvt nfin=19}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l121 lab=dum}
 C {devices/lab_pin.sym} -20 1260 0 0 {name=l122 lab=ckn}
 C {devices/lab_pin.sym} 20 1290 0 0 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 20 1260 0 0 {name=l124 lab=vdd}
-T {19 fins: the pmos clock gates ckp has and ckn lacks (one slicer, one deser4)} 50 1245 0 0 0.2 0.2 {}
+T {19 fins: the pmos clock gates ckp has and ckn lacks (one slicer, one deser4), as an inverter so its drain swings like theirs} 50 1245 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 0 1380 0 0 {name=Ndum_n model=nmos_lvt nfin=19}
-C {devices/lab_pin.sym} 20 1350 0 0 {name=l125 lab=vss}
+C {devices/lab_pin.sym} 20 1350 0 0 {name=l125 lab=dum}
 C {devices/lab_pin.sym} -20 1380 0 0 {name=l126 lab=ckn}
 C {devices/lab_pin.sym} 20 1410 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 20 1380 0 0 {name=l128 lab=vss}

@@ -78,6 +78,14 @@ Kickback offset at code 0
    One threshold gate tied to vdd and the other through R and C let kickback pump ``ith`` above vdd, an
    offset of -8 mV. Both gates now have the same R and C.
 
+SR latch behind its budget once junctions were added
+   With junction capacitance on every device and the latch loaded in place (the opposite summer's tap pair,
+   the deser4 input and the 12 um and 8 um routes), q followed the slicer output by 12.3 ps at tt and 17.0 ps
+   at ss_hot, against 10 ps in the tap loop budget (deck ``srlatch``). Wider pull-ups alone changed nothing,
+   because the hold device keeps q low until qb falls. Direct pull-downs of 24 fins driven by 8 and 4-fin
+   inverters, with 16-fin pull-ups, give 10.6 ps at tt and 14.4 ps at ss_hot, and the tap loop at ss_hot
+   went from 59.1 to 56.8 ps. The larger gates slow the StrongARM by 0.4 ps at tt.
+
 Deserialiser and clock buffers
 ------------------------------
 
@@ -100,6 +108,27 @@ Clock buffer duty and skew at ss_hot
 Kit symbols shadowing the kit cells
    A kit flip-flop symbol of type subcircuit made xschem write an empty ``.subckt`` of the kit cell, which
    hid the real one. The kit symbols are of type primitive, so only the instance line is written.
+
+ckn ahead of ckp with the lane's clock loads
+   The buffers were sized on gate stand-ins of 44 and 22 fins with 10 fF on each output. In the lane, ckp
+   drives two StrongARM and two deser4 clock pins (76 fins) and 8 fF of route, and ckn one of each (38 fins)
+   and 6 fF. With those cells on the outputs, ckn led ckp by 2.7 ps at tt and 3.9 ps at ss_hot (deck
+   ``clkbuf``), against 2 ps allowed. Shrinking the ckn output stage to 10 and 8 fins left 1.4 ps at ss_hot
+   and moved the ckn duty cycle to 50.3 %, because the smaller stage also unloads the stage before it. Both
+   output stages are now the same, and a dummy on ckn carries the gates that ckn lacks (19 pmos and 19 nmos
+   fins) and 2 fF for the shorter route. The skew is now within 0.4 ps at every corner.
+
+Singular first iteration with a shorted dummy
+   The first ckn dummy had the drain, source and body of each device on its own rail. At ff_cold the deser4
+   deck's operating point began with a singular matrix at the dummy nmos, which the block target treats as a
+   failed run. The dummy is now an inverter whose output carries only its wire load, so its drains also
+   swing like those of the clock pins it stands for.
+
+Deserialiser figures from the extracted flip-flops
+   The deser4 deck fed its latches from a clocked nand pair standing in for the StrongARMs, and its figures
+   were taken with the kit's extracted flip-flop netlists. The deck now drives each path from a summer
+   through a StrongARM and an SR latch, loads every output with a capture flop of the logic and runs with the
+   schematic kit netlists and junctions. The datasheet's deser4 figures come from that deck.
 
 Lane bring-up
 -------------

@@ -6,6 +6,14 @@ import tomllib
 LIMITS = os.path.join(os.path.dirname(__file__), "..", "signoff", "lane.limits.toml")
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
+# devices, supply, temperature and passives crossed against each other, outside the locked corners
+CROSSED = {
+    "ss_cold_rclow": {"process": "ss", "vdd": 0.665, "temp": 0, "params": {"rscale": 0.8, "cscale": 0.8}},
+    "ff_hot_vlow": {"process": "ff", "vdd": 0.665, "temp": 100, "params": {"rscale": 1.0, "cscale": 1.0}},
+    "ff_cold_rchigh": {"process": "ff", "vdd": 0.735, "temp": 0, "params": {"rscale": 1.2, "cscale": 1.2}},
+    "ss_hot_rclow": {"process": "ss", "vdd": 0.665, "temp": 100, "params": {"rscale": 0.8, "cscale": 0.8}},
+}
+
 
 def corners(path=LIMITS):
     with open(path, "rb") as handle:
@@ -15,9 +23,12 @@ def corners(path=LIMITS):
 
 def header(name, path=LIMITS):
     table = corners(path)
-    if name not in table:
-        raise KeyError("no corner %s in %s" % (name, path))
-    corner = table[name]
+    if name in table:
+        corner = table[name]
+    elif name in CROSSED:
+        corner = CROSSED[name]
+    else:
+        raise KeyError("no corner %s in %s or in the crossed corners" % (name, path))
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [
         "* %s" % name,

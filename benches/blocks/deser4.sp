@@ -1,12 +1,17 @@
-deser4 bit order, latency, margins and power
+deser4 bit order, latency, margins and power, fed by the lane's slicers and latches
 .include header.spice
 .include cells.spice
+.include ../../spice/rx_path.spice
 
-.param period={1/6e9} edge=15p
+.param period={1/6e9} edge=15p croute=0.2f
+* differential input of each summer, through the ctle load resistance at the ctle output common mode
+.param vin=50m cm=0.5 rsource={600*rscale}
+
 vdd vdd 0 {vdd}
 vdde vdde 0 {vdd}
-vload vload 0 {vdd}
-vssl vss_l 0 0
+iref vdd iref 20u
+vidle idle 0 0
+xbias iref idle vcm vb_ctle vb_sum vb_dac vdd 0 bias
 
 * bench clocks through 100 ohm, ck1g5 rising with every fourth ck6_p rising edge
 vckp ck6_ps 0 pulse(0 {vdd} 100p {edge} {edge} {period/2-edge} {period})
@@ -15,62 +20,87 @@ vck1 ck1g5_s 0 pulse(0 {vdd} 100p {edge} {edge} {2*period-edge} {4*period})
 rckp ck6_ps ck6_p 100
 rckn ck6_ns ck6_n 100
 rck1 ck1g5_s ck1g5 100
-xclk ck6_p ck6_n 0 ckp ckn vdd 0 clkbuf
-
-* slicer outputs: a clocked nand pair stands in for each StrongARM, then the SR latch
-xsae ckp bit_e bitb_e s_e r_e vdd 0 slicer_standin
-xsao ckn bit_o bitb_o s_o r_o vdd 0 slicer_standin
-xle s_e r_e de deb vdd 0 srlatch
-xlo s_o r_o do dob vdd 0 srlatch
-
-* devices under test, even path on its own supply for the power figure
-xde de ckp ck1g5 qe3 qe2 qe1 qe0 vdde 0 deser4
-xdo do ckn ck1g5 qo3 qo2 qo1 qo0 vdd 0 deser4
-cqe3 qe3 0 1f
-cqe2 qe2 0 1f
-cqe1 qe1 0 1f
-cqe0 qe0 0 1f
-cqo3 qo3 0 1f
-cqo2 qo2 0 1f
-cqo1 qo1 0 1f
-cqo0 qo0 0 1f
-
-* remaining clock loads: StrongARM clocks, error-path deser4, route
-xlse vss_l vload ckp sae_o gate_load nfin=8
-xlsx vss_l vload ckp sax_o gate_load nfin=8
-xldx vss_l vload ckp dx_o gate_load nfin=3
-xlso vss_l vload ckn so_o gate_load nfin=8
-crp ckp 0 {10f*cscale}
-crn ckn 0 {10f*cscale}
-
-.subckt gate_load vss vdd in out nfin=1
-nn out in vss vss nmos_lvt l=20n nfin={nfin}
-np out in vdd vdd pmos_lvt l=20n nfin={nfin}
-co out vss 1f
-.ends
-
-.subckt slicer_standin clk bit bitb s_n r_n vdd vss
-nsa s_n clk xs vss nmos_lvt l=20n nfin=2
-nsb xs bit vss vss nmos_lvt l=20n nfin=2
-nsc s_n clk vdd vdd pmos_lvt l=20n nfin=2
-nsd s_n bit vdd vdd pmos_lvt l=20n nfin=2
-nra r_n clk xr vss nmos_lvt l=20n nfin=2
-nrb xr bitb vss vss nmos_lvt l=20n nfin=2
-nrc r_n clk vdd vdd pmos_lvt l=20n nfin=2
-nrd r_n bitb vdd vdd pmos_lvt l=20n nfin=2
-.ends
+xclk ck6_p ck6_n idle ckp ckn vdd 0 clkbuf
 
 * data: even bits 10110010 11100101 00110 decided on ckp rising edges from 100 ps,
-* odd bits 01101000 11011100 10100 half a cycle later
-vbit_e bit_e 0 pwl(0 {vdd} 226.67p {vdd} 236.67p 0 393.33p 0 403.33p {vdd} 726.67p {vdd} 736.67p 0 1060.00p 0 1070.00p {vdd} 1226.67p {vdd} 1236.67p 0 1393.33p 0 1403.33p {vdd} 1893.33p {vdd} 1903.33p 0 2226.67p 0 2236.67p {vdd} 2393.33p {vdd} 2403.33p 0 2560.00p 0 2570.00p {vdd} 2726.67p {vdd} 2736.67p 0 3060.00p 0 3070.00p {vdd})
-vbitb_e bitb_e 0 pwl(0 0 226.67p 0 236.67p {vdd} 393.33p {vdd} 403.33p 0 726.67p 0 736.67p {vdd} 1060.00p {vdd} 1070.00p 0 1226.67p 0 1236.67p {vdd} 1393.33p {vdd} 1403.33p 0 1893.33p 0 1903.33p {vdd} 2226.67p {vdd} 2236.67p 0 2393.33p 0 2403.33p {vdd} 2560.00p {vdd} 2570.00p 0 2726.67p 0 2736.67p {vdd} 3060.00p {vdd} 3070.00p 0)
-vbit_o bit_o 0 pwl(0 0 310.00p 0 320.00p {vdd} 643.33p {vdd} 653.33p 0 810.00p 0 820.00p {vdd} 976.67p {vdd} 986.67p 0 1476.67p 0 1486.67p {vdd} 1810.00p {vdd} 1820.00p 0 1976.67p 0 1986.67p {vdd} 2476.67p {vdd} 2486.67p 0 2810.00p 0 2820.00p {vdd} 2976.67p {vdd} 2986.67p 0 3143.33p 0 3153.33p {vdd} 3310.00p {vdd} 3320.00p 0)
-vbitb_o bitb_o 0 pwl(0 {vdd} 310.00p {vdd} 320.00p 0 643.33p 0 653.33p {vdd} 810.00p {vdd} 820.00p 0 976.67p 0 986.67p {vdd} 1476.67p {vdd} 1486.67p 0 1810.00p 0 1820.00p {vdd} 1976.67p {vdd} 1986.67p 0 2476.67p 0 2486.67p {vdd} 2810.00p {vdd} 2820.00p 0 2976.67p 0 2986.67p {vdd} 3143.33p {vdd} 3153.33p 0 3310.00p 0 3320.00p {vdd})
+* odd bits 01101000 11011100 10100 half a cycle later, each bit centred on its
+* sampling edge at the summer output
+vep bep 0 pwl(0 {cm+vin/2} 201.67p {cm+vin/2} 221.67p {cm-vin/2} 368.34p {cm-vin/2} 388.34p {cm+vin/2}
++ 701.67p {cm+vin/2} 721.67p {cm-vin/2} 1035.00p {cm-vin/2} 1055.00p {cm+vin/2} 1201.67p {cm+vin/2}
++ 1221.67p {cm-vin/2} 1368.34p {cm-vin/2} 1388.34p {cm+vin/2} 1868.34p {cm+vin/2} 1888.34p {cm-vin/2}
++ 2201.67p {cm-vin/2} 2221.67p {cm+vin/2} 2368.34p {cm+vin/2} 2388.34p {cm-vin/2} 2535.00p {cm-vin/2}
++ 2555.00p {cm+vin/2} 2701.67p {cm+vin/2} 2721.67p {cm-vin/2} 3035.00p {cm-vin/2} 3055.00p {cm+vin/2}
++ 3368.34p {cm+vin/2} 3388.34p {cm-vin/2})
+ven ben 0 pwl(0 {cm-vin/2} 201.67p {cm-vin/2} 221.67p {cm+vin/2} 368.34p {cm+vin/2} 388.34p {cm-vin/2}
++ 701.67p {cm-vin/2} 721.67p {cm+vin/2} 1035.00p {cm+vin/2} 1055.00p {cm-vin/2} 1201.67p {cm-vin/2}
++ 1221.67p {cm+vin/2} 1368.34p {cm+vin/2} 1388.34p {cm-vin/2} 1868.34p {cm-vin/2} 1888.34p {cm+vin/2}
++ 2201.67p {cm+vin/2} 2221.67p {cm-vin/2} 2368.34p {cm-vin/2} 2388.34p {cm+vin/2} 2535.00p {cm+vin/2}
++ 2555.00p {cm-vin/2} 2701.67p {cm-vin/2} 2721.67p {cm+vin/2} 3035.00p {cm+vin/2} 3055.00p {cm-vin/2}
++ 3368.34p {cm-vin/2} 3388.34p {cm+vin/2})
+vop bop 0 pwl(0 {cm-vin/2} 285.00p {cm-vin/2} 305.00p {cm+vin/2} 618.34p {cm+vin/2} 638.34p {cm-vin/2}
++ 785.00p {cm-vin/2} 805.00p {cm+vin/2} 951.67p {cm+vin/2} 971.67p {cm-vin/2} 1451.67p {cm-vin/2}
++ 1471.67p {cm+vin/2} 1785.00p {cm+vin/2} 1805.00p {cm-vin/2} 1951.67p {cm-vin/2} 1971.67p {cm+vin/2}
++ 2451.67p {cm+vin/2} 2471.67p {cm-vin/2} 2785.00p {cm-vin/2} 2805.00p {cm+vin/2} 2951.67p {cm+vin/2}
++ 2971.67p {cm-vin/2} 3118.34p {cm-vin/2} 3138.34p {cm+vin/2} 3285.00p {cm+vin/2} 3305.00p {cm-vin/2})
+von bon 0 pwl(0 {cm+vin/2} 285.00p {cm+vin/2} 305.00p {cm-vin/2} 618.34p {cm-vin/2} 638.34p {cm+vin/2}
++ 785.00p {cm+vin/2} 805.00p {cm-vin/2} 951.67p {cm-vin/2} 971.67p {cm+vin/2} 1451.67p {cm+vin/2}
++ 1471.67p {cm-vin/2} 1785.00p {cm-vin/2} 1805.00p {cm+vin/2} 1951.67p {cm+vin/2} 1971.67p {cm-vin/2}
++ 2451.67p {cm-vin/2} 2471.67p {cm+vin/2} 2785.00p {cm+vin/2} 2805.00p {cm-vin/2} 2951.67p {cm-vin/2}
++ 2971.67p {cm+vin/2} 3118.34p {cm+vin/2} 3138.34p {cm-vin/2} 3285.00p {cm-vin/2} 3305.00p {cm+vin/2})
+rep bep cp_e {rsource}
+ren ben cn_e {rsource}
+rop bop cp_o {rsource}
+ron bon cn_o {rsource}
 
-* start from zero with the supplies on, because the operating point of the
-* extracted flops needs gmin stepping; the first checked word is at 2.1 ns
-.tran 1p 3.5n uic
-.options klu
+* even path written out, so its deser4 has its own supply for the power figure
+xsume cp_e cn_e do dob sep sen itap_e vb_sum vdd 0 summer
+xdace 0 0 0 0 0 0 vb_dac itap_e vdd 0 dac6
+xsae sep sen ckp ape ane vdd 0 strongarm
+xle ane ape de deb vdd 0 srlatch
+xde de ckp ck1g5 qe3 qe2 qe1 qe0 vdde 0 deser4
+citape itap_e 0 {5*croute*cscale}
+cspe sep 0 {6*croute*cscale}
+csne sen 0 {6*croute*cscale}
+cape ape 0 {3*croute*cscale}
+cane ane 0 {3*croute*cscale}
+cde de 0 {12*croute*cscale}
+cdeb deb 0 {8*croute*cscale}
+
+* odd and error paths, tap codes 0
+xodd cp_o cn_o de deb ckn ck1g5 0 0 0 0 0 0 sop son do dob qo3 qo2 qo1 qo0 vb_sum vb_dac vdd 0 rx_path croute={croute}
+xerr cp_e cn_e do dob ckp ck1g5 0 0 0 0 0 0 sxp sxn qx qbx qx3 qx2 qx1 qx0 vb_sum vb_dac vdd 0 rx_path croute={croute}
+
+* routes of the lane top
+cckp ckp 0 {40*croute*cscale}
+cckn ckn 0 {30*croute*cscale}
+ccpe cp_e 0 {25*croute*cscale}
+ccne cn_e 0 {25*croute*cscale}
+ccpo cp_o 0 {25*croute*cscale}
+ccno cn_o 0 {25*croute*cscale}
+cqx qx 0 {10*croute*cscale}
+cvbs vb_sum 0 {30*croute*cscale}
+cvbd vb_dac 0 {40*croute*cscale}
+
+* word capture flops of the logic on ck1g5, 5 um from each output
+.subckt capture ck d vdd vss
+xflop ck d qn vdd vss DFFHQNx1_ASAP7_75t_L
+cd d vss {5*0.2f*cscale}
+.ends
+xce3 ck1g5 qe3 vdd 0 capture
+xce2 ck1g5 qe2 vdd 0 capture
+xce1 ck1g5 qe1 vdd 0 capture
+xce0 ck1g5 qe0 vdd 0 capture
+xco3 ck1g5 qo3 vdd 0 capture
+xco2 ck1g5 qo2 vdd 0 capture
+xco1 ck1g5 qo1 vdd 0 capture
+xco0 ck1g5 qo0 vdd 0 capture
+xcx3 ck1g5 qx3 vdd 0 capture
+xcx2 ck1g5 qx2 vdd 0 capture
+xcx1 ck1g5 qx1 vdd 0 capture
+xcx0 ck1g5 qx0 vdd 0 capture
+
+* the kit flops' operating point needs gmin stepping, which ngspice does by itself
+.tran 1p 3.5n 0 1p
 
 * word check at the rx_logic sampling edge, one ck1g5 cycle after the loading edge
 .meas tran ve2_0 find v(qe0) at=2107.50p
@@ -98,8 +128,24 @@ vbitb_o bitb_o 0 pwl(0 {vdd} 310.00p {vdd} 320.00p 0 643.33p 0 653.33p {vdd} 810
 .meas tran vo4_2 find v(qo2) at=3440.83p
 .meas tran vo4_3 find v(qo3) at=3440.83p
 
+* error path words, which repeat the even path's
+.meas tran vx2_0 find v(qx0) at=2107.50p
+.meas tran vx2_1 find v(qx1) at=2107.50p
+.meas tran vx2_2 find v(qx2) at=2107.50p
+.meas tran vx2_3 find v(qx3) at=2107.50p
+.meas tran vx3_0 find v(qx0) at=2774.17p
+.meas tran vx3_1 find v(qx1) at=2774.17p
+.meas tran vx3_2 find v(qx2) at=2774.17p
+.meas tran vx3_3 find v(qx3) at=2774.17p
+.meas tran vx4_0 find v(qx0) at=3440.83p
+.meas tran vx4_1 find v(qx1) at=3440.83p
+.meas tran vx4_2 find v(qx2) at=3440.83p
+.meas tran vx4_3 find v(qx3) at=3440.83p
+
 .meas tran mismatch_even param='(ve2_0 > vdd/2)+(ve2_1 < vdd/2)+(ve2_2 > vdd/2)+(ve2_3 < vdd/2)+(ve3_0 < vdd/2)+(ve3_1 < vdd/2)+(ve3_2 > vdd/2)+(ve3_3 > vdd/2)+(ve4_0 < vdd/2)+(ve4_1 > vdd/2)+(ve4_2 < vdd/2)+(ve4_3 > vdd/2)'
 .meas tran mismatch_odd param='(vo2_0 < vdd/2)+(vo2_1 > vdd/2)+(vo2_2 > vdd/2)+(vo2_3 > vdd/2)+(vo3_0 < vdd/2)+(vo3_1 < vdd/2)+(vo3_2 > vdd/2)+(vo3_3 < vdd/2)+(vo4_0 < vdd/2)+(vo4_1 < vdd/2)+(vo4_2 > vdd/2)+(vo4_3 > vdd/2)'
+
+.meas tran mismatch_error param='(vx2_0 > vdd/2)+(vx2_1 < vdd/2)+(vx2_2 > vdd/2)+(vx2_3 < vdd/2)+(vx3_0 < vdd/2)+(vx3_1 < vdd/2)+(vx3_2 > vdd/2)+(vx3_3 > vdd/2)+(vx4_0 < vdd/2)+(vx4_1 > vdd/2)+(vx4_2 < vdd/2)+(vx4_3 > vdd/2)'
 
 * latency of even bit 8 and odd bit 11 from the latch output to q3
 .meas tran tde when v(de)='vdd/2' rise=1 td=1433.33p
@@ -116,9 +162,9 @@ vbitb_o bitb_o 0 pwl(0 {vdd} 310.00p {vdd} 320.00p 0 643.33p 0 653.33p {vdd} 810
 .meas tran twe when v(xde.wr)='vdd/2' rise=1 td=1413.33p
 .meas tran tbe1 when v(xde.ckb)='vdd/2' rise=1 td=1271.67p
 .meas tran tbe2 when v(xde.ckb)='vdd/2' rise=2 td=1271.67p
-.meas tran two when v(xdo.wr)='vdd/2' rise=1 td=1413.33p
-.meas tran tbo1 when v(xdo.ckb)='vdd/2' rise=1 td=1271.67p
-.meas tran tbo2 when v(xdo.ckb)='vdd/2' rise=2 td=1271.67p
+.meas tran two when v(xodd.xdes.wr)='vdd/2' rise=1 td=1413.33p
+.meas tran tbo1 when v(xodd.xdes.ckb)='vdd/2' rise=1 td=1271.67p
+.meas tran tbo2 when v(xodd.xdes.ckb)='vdd/2' rise=2 td=1271.67p
 .meas tran retime_setup_even_ps param='(tbe2-twe)*1e12'
 .meas tran retime_hold_even_ps param='(twe-tbe1)*1e12'
 .meas tran retime_setup_odd_ps param='(tbo2-two)*1e12'
