@@ -106,13 +106,14 @@ Ports are listed in netlist order.
      - the same comparator with a threshold pair whose gates hang from vdd through 2.2 kOhm
    * - srlatch
      - s_n r_n q qb vdd vss
-     - nand latch with input inverters driving direct pull-downs
+     - nand latch with input inverters driving 24-fin direct pull-downs
    * - deser4
      - d ck6 ck1g5 q3 q2 q1 q0 vdd vss
      - four shift flops on the falling ck6, output flops loaded through a kit clock gate once per ck1g5
    * - clkbuf
      - ckin_p ckin_n idle ckp ckn vdd vss
-     - NAND-gated inverter chains with cross-coupled tristate inverters, both outputs low in idle
+     - NAND-gated inverter chains with cross-coupled tristate inverters, both outputs low in idle, a dummy
+       load on ckn for the clock pins and route that ckp has in addition
 
 Block figures
 -------------
@@ -214,30 +215,265 @@ from those decks on the schematic.
      - 75 / 106
      - 92 / 125
      -
-   * - clock insertion delay, rising, ps (clkbuf)
-     - 26.8
-     - 37.9
-     - 34.8
-     - 22.1
-   * - clock duty p / n, % (clkbuf)
-     - 50.02 / 50.11
-     - 49.52 / 49.63
-     - 49.87 / 49.98
-     - 50.07 / 50.13
-   * - clock skew, ps (clkbuf)
-     - -0.30
-     - -0.11
-     - -0.07
-     - -0.47
-   * - clock buffer power, uW (clkbuf)
-     - 103
-     - 101
-     - 99
-     - 109
 
-The deserialiser figures were taken with the kit's extracted flip-flop netlists before the change to their
-schematic netlists (see the design notes). With the schematic netlists the deser4 deck at tt gives no bit
-mismatch on either path, 291 ps from a data edge to q3 and 76 uW for two deserialisers.
+Clock path, SR latch and deserialiser
+-------------------------------------
+
+These blocks are measured in place. Each of their decks holds the three paths of the lane (summer with its
+tap DAC, StrongARM, SR latch and deser4, as in ``spice/rx_path.spice``), the clock buffers fed by the bench
+clocks through 100 Ohm with 15 ps edges, the bias cell on 20 uA and the route loads of the lane top. The
+error path is a plain StrongARM on its own summer, clocked by ckp with its own latch and deser4, so ckp
+drives two StrongARM and two deser4 clock pins and ckn one of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - deck
+     - stimulus and figures
+   * - clkbuf
+     - The summers are driven by the term and the CTLE (code 8) from a 50 Ohm transmitter sending 1100 with
+       no channel. Figures cover seven clock cycles from 0.7 ns. Insertion delays are means from the bench
+       pin to the output, at vdd/2. Skew is the delay of ckn less that of ckp at the worst edge, so it is
+       positive when ckn lags. Duty is that of the worst cycle. Idle is asserted at 2.2 ns and the outputs
+       are read from 2.4 to 2.8 ns.
+   * - srlatch
+     - Each summer is driven through 600 Ohm (the CTLE load, scaled with the passives) at 0.5 V. The even
+       and error summers see a 1010 pattern of 20 mV differential amplitude, so the even latch toggles every
+       cycle. The odd summer sees a steady input at tap code 63, so its output moves only with the tap that
+       the even latch drives. Figures are the worst of four cycles. The tap loop runs from the even
+       slicer's clock pin to 90 % of the tap step at the odd summer output and must be at most 70 ps at
+       ss_hot and ss_cold.
+   * - deser4
+     - The summers are driven as in the srlatch deck with 21 bits on each path at 50 mV amplitude, each bit
+       centred on its sampling edge. Every deser4 output drives a kit DFFHQNx1 capture flop on ck1g5 through
+       5 um of route. Words are checked at three ck1g5 edges. The even deser4 has its own supply for the
+       power figure.
+
+The figures below come from the schematic, made by ``make block-clkbuf``, ``make block-srlatch`` and
+``make block-deser4`` at each corner on the netlists of this revision, with 1 ps time steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - figure (deck)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - insertion delay p / n, rising, ps (clkbuf)
+     - 32.2 / 32.0
+     - 44.6 / 44.4
+     - 41.3 / 40.9
+     - 26.7 / 26.6
+     - 24.8 / 24.7
+   * - insertion delay p / n, falling, ps (clkbuf)
+     - 32.2 / 31.9
+     - 44.1 / 43.7
+     - 41.1 / 40.7
+     - 26.8 / 26.6
+     - 24.9 / 24.8
+   * - skew p to n, worst edge, ps (clkbuf)
+     - -0.22
+     - -0.27
+     - -0.35
+     - -0.09
+     - -0.11
+   * - duty cycle p / n, worst cycle, % (clkbuf)
+     - 50.02 / 49.98
+     - 49.66 / 49.62
+     - 49.88 / 49.87
+     - 50.07 / 50.02
+     - 50.11 / 50.07
+   * - clock buffer power, uW (clkbuf)
+     - 128
+     - 121
+     - 117
+     - 145
+     - 140
+   * - clock buffer power in idle, uW (clkbuf)
+     - 0.10
+     - 0.21
+     - 0.09
+     - 0.32
+     - 0.08
+   * - highest ckp / ckn in idle, mV (clkbuf)
+     - 0.04 / 0.02
+     - 0.08 / 0.09
+     - 0.04 / 0.02
+     - 0.08 / 0.06
+     - 0.03 / 0.02
+   * - StrongARM clock pin to output, ps (srlatch)
+     - 21.8
+     - 32.7
+     - 29.0
+     - 18.4
+     - 16.1
+   * - SR latch delay, slower output, ps (srlatch)
+     - 10.6
+     - 14.4
+     - 14.3
+     - 8.1
+     - 7.9
+   * - bench ck6_p pin to latch output, ps (srlatch)
+     - 64.7
+     - 91.7
+     - 84.6
+     - 53.2
+     - 48.8
+   * - first tap loop, slicer clock to 90 % tap, ps (srlatch)
+     - 38.4
+     - 56.8
+     - 51.5
+     - 31.2
+     - 28.3
+   * - word bits wrong, even / odd / error, of 12 each (deser4)
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+   * - latch output to q3, even / odd, ps (deser4)
+     - 298 / 297
+     - 319 / 318
+     - 315 / 314
+     - 287 / 287
+     - 285 / 284
+   * - ck1g5 sample, least setup or hold, ps (deser4)
+     - 41.3
+     - 23.6
+     - 27.9
+     - 34.2
+     - 31.5
+   * - d sample setup / hold, even, ps (deser4)
+     - 78.0 / 88.6
+     - 75.8 / 90.8
+     - 77.1 / 89.6
+     - 78.7 / 88.0
+     - 79.3 / 87.4
+   * - output load hold margin, ps (deser4)
+     - 18.8
+     - 26.7
+     - 25.3
+     - 15.2
+     - 14.2
+   * - power of one deser4, uW (deser4)
+     - 102
+     - 95
+     - 90
+     - 121
+     - 114
+
+The first tap loop is 38.4 ps at tt against its 52 ps budget, and 56.8 ps at ss_hot and 51.5 ps at ss_cold
+against 70 ps. The SR latch takes 10.6 ps at tt against its 10 ps share, and the StrongARM 21.8 ps against
+20 ps.
+
+Crossed corners
+---------------
+
+The locked corners move supply, temperature and passives together. The decks of these blocks were also
+run once at the crossings below (``tekpeak.corners.CROSSED``), outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - devices
+     - supply
+     - temperature
+     - rscale, cscale
+   * - ss_cold_rclow
+     - ss
+     - 0.665 V
+     - 0 C
+     - 0.8
+   * - ff_hot_vlow
+     - ff
+     - 0.665 V
+     - 100 C
+     - 1.0
+   * - ff_cold_rchigh
+     - ff
+     - 0.735 V
+     - 0 C
+     - 1.2
+   * - ss_hot_rclow
+     - ss
+     - 0.665 V
+     - 100 C
+     - 0.8
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure (deck)
+     - ss_cold_rclow
+     - ff_hot_vlow
+     - ff_cold_rchigh
+     - ss_hot_rclow
+   * - insertion delay p / n, rising, ps (clkbuf)
+     - 36.9 / 36.7
+     - 30.6 / 30.5
+     - 27.2 / 27.0
+     - 39.8 / 39.7
+   * - skew p to n, worst edge, ps (clkbuf)
+     - -0.24
+     - -0.16
+     - -0.19
+     - -0.18
+   * - duty cycle p / n, worst cycle, % (clkbuf)
+     - 49.94 / 49.91
+     - 49.97 / 49.92
+     - 50.14 / 50.11
+     - 49.86 / 49.81
+   * - clock buffer power, uW (clkbuf)
+     - 98
+     - 126
+     - 165
+     - 101
+   * - highest ckp / ckn in idle, mV (clkbuf)
+     - 0.04 / 0.03
+     - 0.07 / 0.05
+     - 0.03 / 0.02
+     - 0.09 / 0.09
+   * - SR latch delay, slower output, ps (srlatch)
+     - 12.9
+     - 9.7
+     - 8.6
+     - 13.2
+   * - first tap loop, slicer clock to 90 % tap, ps (srlatch)
+     - 46.1
+     - 36.9
+     - 32.7
+     - 53.0
+   * - word bits wrong, even / odd / error, of 12 each (deser4)
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+   * - ck1g5 sample, least setup or hold, ps (deser4)
+     - 34.6
+     - 39.7
+     - 35.1
+     - 30.7
+   * - output load hold margin, ps (deser4)
+     - 23.2
+     - 18.0
+     - 15.2
+     - 24.6
+   * - power of one deser4, uW (deser4)
+     - 80
+     - 101
+     - 127
+     - 84
+
+Every word is right at the crossings, the skew stays within 0.3 ps, the duty cycle within 0.2 % of 50 %
+and the first tap loop at most 53.0 ps. The tap step that the srlatch deck reads at the odd summer output
+shrinks to 128 mV peak to peak at ss_cold_rclow, against 190 to 210 mV at the locked corners, because the
+summer load falls with rscale while the slow devices at 0 C give less tap current.
 
 Deserialiser words
 ------------------

@@ -80,7 +80,8 @@ def clock_path(time, ck6_p, ck6_n, ckp, ckn, vdd, start):
 
     Every trace is sampled on time. Delays are taken over the bench pin
     periods that begin after start, duty over the output periods that begin
-    after start. A trace that is missing, holds a value that is not finite,
+    after start. Each output edge is paired with the pin edge before it, so
+    an insertion delay of a whole period or more reads short by periods. A trace that is missing, holds a value that is not finite,
     toggles fewer than three times after start, or has other than one
     output edge in a pin period is refused.
     """

@@ -22,8 +22,8 @@ vidle idle 0 pwl(0 0 2.2n 0 2.22n {vdd})
 
 xdut ck6_p ck6_n idle ckp ckn vdd_clk 0 clkbuf
 
-* data 1100 from a 50 ohm transmitter without a channel, at 0 V differential until
-* 84 ps so the coupling capacitors start uncharged; each path decides 1010
+* 1100 from a 50 ohm transmitter with no channel, so each path decides 1010, held at
+* 0 V differential until 84 ps so that the coupling capacitors start uncharged
 vtxp txp_s 0 pwl(0 0.35 84p 0.35 117.3p 0.575 250.7p 0.575 284p 0.125 417.3p 0.125 450.7p 0.575) r=117.3p
 vtxn txn_s 0 pwl(0 0.35 84p 0.35 117.3p 0.125 250.7p 0.125 284p 0.575 417.3p 0.575 450.7p 0.125) r=117.3p
 rtxp txp_s pad_p 50
@@ -46,8 +46,8 @@ xterm pad_p pad_n inp inn vcm 0 term
 xbias iref idle vcm vb_ctle vb_sum vb_dac vdd 0 bias
 xctle inp inn cp cn c3 c2 c1 c0 vb_ctle vdd 0 ctle
 
-* ckp: even and error paths, each summer, StrongARM, SR latch and deser4
-* ckn: odd path; the error path is a plain slicer on its own summer
+* even and error paths on ckp, odd path on ckn, each a summer, StrongARM, SR latch and deser4
+* (the error path is a plain slicer on its own summer)
 xeven cp cn qo qbo ckp ck1g5 t5 t4 t3 t2 t1 t0 sep sen qe qbe e3 e2 e1 e0 vb_sum vb_dac vdd 0 rx_path croute={croute}
 xerr cp cn qo qbo ckp ck1g5 t5 t4 t3 t2 t1 t0 sxp sxn qx qbx x3 x2 x1 x0 vb_sum vb_dac vdd 0 rx_path croute={croute}
 xodd cp cn qe qbe ckn ck1g5 t5 t4 t3 t2 t1 t0 sop son qo qbo o3 o2 o1 o0 vb_sum vb_dac vdd 0 rx_path croute={croute}

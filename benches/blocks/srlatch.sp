@@ -21,8 +21,8 @@ rckn ck6_ns ck6_n 100
 rck1 ck1g5_s ck1g5 100
 xclk ck6_p ck6_n idle ckp ckn vdd 0 clkbuf
 
-* even and error summers see a 1010 pattern on ckp, changing between its edges;
-* the odd summer sees a steady input, so its output moves only by the tap
+* even and error summers see 1010 on the ckp edges, and the odd summer a steady input
+* so that its output moves only with the tap
 vep ep 0 pulse({cm-vin/2} {cm+vin/2} 50p 20p 20p {period-20p} {2*period})
 ven en 0 pulse({cm+vin/2} {cm-vin/2} 50p 20p 20p {period-20p} {2*period})
 vop op 0 {cm+vin/2}
@@ -32,7 +32,7 @@ ren en cn_e {rsource}
 rop op cp_o {rsource}
 ron on cn_o {rsource}
 
-* tap codes: 63 on the odd summer, whose tap the even latch under test drives; 0 elsewhere
+* tap code 63 on the odd summer, whose tap the latch under test drives, and 0 elsewhere
 vhi hi 0 {vdd}
 xeven cp_e cn_e qo qbo ckp ck1g5 0 0 0 0 0 0 sep sen qe qbe e3 e2 e1 e0 vb_sum vb_dac vdd 0 rx_path croute={croute}
 xerr cp_e cn_e qo qbo ckp ck1g5 0 0 0 0 0 0 sxp sxn qx qbx x3 x2 x1 x0 vb_sum vb_dac vdd 0 rx_path croute={croute}
