@@ -83,12 +83,12 @@ block-%: $(DRAWN:%=$(NETDIR)/%.spice)
 
 .SECONDARY:
 
-# the front end's block decks at the crossed corners of tekpeak.corners, outside CI
+# block decks at the crossed corners of tekpeak.corners, outside CI
 CROSSINGS := x_ss_cold_fast_rc x_ff_hot_low_vdd x_ff_cold_slow_rc x_ss_hot_fast_rc
-FRONT_END := term bias ctle summer dac6
+CROSSED_CELLS := term bias ctle summer dac6 clkbuf srlatch deser4
 
 crossings:
-	@status=0; for corner in $(CROSSINGS); do for cell in $(FRONT_END); do \
+	@status=0; for corner in $(CROSSINGS); do for cell in $(CROSSED_CELLS); do \
 	  echo "== $$cell $$corner"; $(MAKE) --no-print-directory block-$$cell CORNER=$$corner || status=1; done; done; exit $$status
 
 include rtl/rtl.mk
