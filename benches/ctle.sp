@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 20u
 vidle idle 0 0
 
-* transmitter port, 50 ohm a side; the sine gives 0.45 Vppd at the pads
+* transmitter port, 50 ohm a side, its sine giving 0.45 Vppd at the pads
 vtx_p tx_p 0 dc 0.35 ac 0.5 sin(0.35 0.225 100meg)
 vtx_n tx_n 0 dc 0.35 ac 0.5 180 sin(0.35 -0.225 100meg)
 rtx_p tx_p pad_p 50
@@ -98,7 +98,7 @@ echo "boost_monotonic = $&monotonic"
 echo "boost_step_max_db = $&step_max"
 
 * large-signal gain at 100 MHz over one period from 2.5 ns against the small-signal gain,
-* for every code of at least 4 dB; the worst is seeded by the first such code
+* for every code of at least 4 dB, the worst seeded by the first such code
 let counted = 0
 let worst = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

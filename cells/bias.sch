@@ -28,7 +28,7 @@ T {4 fins at 40 ua: 10 ua per fin} 2220 235 0 0 0.2 0.2 {}
 T {2 fins: grounds the line in idle} 2220 355 0 0 0.2 0.2 {}
 T {same wake time at 40 ua} 2220 475 0 0 0.2 0.2 {}
 T {input common mode} 0 700 0 0 0.3 0.3 {}
-T {8.2k over 22k: vcm 70 mV under vdd at ss} 120 815 0 0 0.2 0.2 {}
+T {8.2k over 22k: vcm 75 mV under vdd at ss} 120 815 0 0 0.2 0.2 {}
 T {22k: ctle tails keep 0.2 V of vds} 120 935 0 0 0.2 0.2 {}
 T {1 fin at 10 ua: follows the reference vgs} 120 1055 0 0 0.2 0.2 {}
 T {filters supply noise on vcm} 120 1175 0 0 0.2 0.2 {}
@@ -152,4 +152,4 @@ C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vss}
 C {devices/cap.sym} -200 120 0 0 {name=Ciref value=20f}
 C {devices/lab_pin.sym} -200 90 0 0 {name=l200 lab=iref}
 C {devices/lab_pin.sym} -200 150 0 0 {name=l201 lab=vss}
-T {20 fF: a stiff master gate aborts long transient steps} -180 110 0 0 0.2 0.2 {}
+T {20 fF: filters the master gate, where long transient steps failed} -180 110 0 0 0.2 0.2 {}

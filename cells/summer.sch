@@ -8,7 +8,7 @@ T {loads and main pair} 0 -260 0 0 0.3 0.3 {}
 C {devices/res.sym} 0 -150 0 0 {name=R_outp value=270}
 C {devices/lab_pin.sym} 0 -180 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l2 lab=outp}
-T {270 ohm: 6.5 ps with the slicer loads, output cm near 0.55 V} 40 -160 0 0 0.2 0.2 {}
+T {270 ohm: 2.7 ps with the slicer loads, output cm near 0.54 V} 40 -160 0 0 0.2 0.2 {}
 C {devices/res.sym} 700 -150 0 0 {name=R_outn value=270}
 C {devices/lab_pin.sym} 700 -180 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 700 -120 0 0 {name=l4 lab=outn}

@@ -87,14 +87,15 @@ Ports are listed in netlist order.
      - 150 fF pad capacitance, 2 x 50 Ohm to a bypassed centre tap, 1 pF coupling, 160 kOhm to vcm
    * - bias
      - iref idle vcm vb_ctle vb_sum vb_dac vdd vss
-     - mirror master, tail references at 10 uA per fin, vcm near 0.55 V, idle pulls every tail gate low
+     - mirror master, tail references at 3 uA per fin (ctle, summer) and 10 uA per fin (dac6), vcm 75 to
+       92 mV under vdd, idle pulls every tail gate low
    * - ctle
      - inp inn outp outn code3 code2 code1 code0 vb_ctle vdd vss
-     - degenerated nmos pair, 600 Ohm loads, split tail, series R_S segments of 220 to 1760 Ohm with their
-       caps, shorted together by the code
+     - degenerated 120-fin nmos pair, 225 Ohm loads, split tail of 2 x 600 uA, series R_S segments of 74 to
+       432 Ohm with their caps, each shorted by an equal 300-fin switch when its code bit is 0
    * - summer
      - inp inn tapp tapn outp outn itap vb_sum vdd vss
-     - 64-fin pair into 270 Ohm loads, tap pair whose tail mirrors 8.2 times the DAC current
+     - 100-fin pair at 1 mA into 270 Ohm loads, tap pair whose tail mirrors 8.2 times the DAC current
    * - dac6
      - code5 ... code0 vb_dac iout vdd vss
      - binary current DAC sinking code x 0.8 uA
@@ -117,10 +118,539 @@ Ports are listed in netlist order.
 Block figures
 -------------
 
-Block decks live in ``benches/blocks`` and run with ``make block-CELL CORNER=...``. The figures below are
-from those decks on the schematic.
+Block decks live in ``benches/blocks`` and run with ``make block-CELL CORNER=...``. The decks of the front
+end (term, bias, ctle, summer, dac6) instantiate ``benches/blocks/front_end.spice``, which holds the lane's
+term, bias cell, CTLE and both summer paths with their tap DACs, slicers, latches, error slicer and routes,
+as in the lane top. The deserialisers and clock buffers are left out, because they load none of these
+blocks. A transmitter port drives the pads through 50 Ohm a side, the slicer clocks are held low through
+100 Ohm, and the bench supplies 20 uA into ``iref``. The summer's tap is driven by an SR latch with 10 ps
+input edges. Every figure below comes from the schematic, from these decks at the revision that carries
+this text.
+
+.. list-table:: Front-end blocks, schematic, block decks
+   :header-rows: 1
+   :widths: 30 16 11 11 11 11 10
+
+   * - figure
+     - deck, schematic
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - high-pass corner, MHz
+     - blocks/term.sp
+     - 0.99
+     - 0.69
+     - 0.69
+     - 1.54
+     - 1.54
+   * - coupling loss, dB
+     - blocks/term.sp
+     - 0.08
+     - 0.07
+     - 0.07
+     - 0.09
+     - 0.10
+   * - return loss to 6 GHz, code 0 / 15, dB
+     - blocks/term.sp
+     - -16.6 / -16.6
+     - -13.5 / -13.5
+     - -13.5 / -13.5
+     - -16.3 / -16.3
+     - -16.2 / -16.4
+   * - input common mode vcm, V
+     - blocks/bias.sp
+     - 0.618
+     - 0.590
+     - 0.592
+     - 0.644
+     - 0.645
+   * - bias power, uW, iref included
+     - blocks/bias.sp
+     - 150
+     - 134
+     - 132
+     - 173
+     - 167
+   * - wake after idle to 98 %, ctle / summer, ns
+     - blocks/bias.sp
+     - 4.0 / 5.0
+     - 5.4 / 6.6
+     - 5.3 / 6.5
+     - 2.9 / 3.8
+     - 2.9 / 3.8
+   * - ctle power, mW
+     - blocks/ctle.sp
+     - 0.86
+     - 0.76
+     - 0.73
+     - 1.03
+     - 0.97
+   * - ctle output common mode, V
+     - blocks/ctle.sp
+     - 0.562
+     - 0.510
+     - 0.516
+     - 0.609
+     - 0.617
+   * - ctle g_m R_D
+     - blocks/ctle.sp
+     - 1.91
+     - 1.73
+     - 2.03
+     - 1.59
+     - 1.86
+   * - ctle low-frequency gain, code 0 / 15
+     - blocks/ctle.sp
+     - 1.29 / 0.43
+     - 1.15 / 0.43
+     - 1.35 / 0.45
+     - 1.09 / 0.41
+     - 1.28 / 0.43
+   * - ctle degeneration pole, top code, GHz
+     - blocks/ctle.sp
+     - 11.0
+     - 7.4
+     - 8.3
+     - 14.3
+     - 16.0
+   * - summer gain, low frequency
+     - blocks/summer.sp
+     - 1.79
+     - 1.61
+     - 1.90
+     - 1.48
+     - 1.75
+   * - summer gain at 6 GHz
+     - blocks/summer.sp
+     - 1.77
+     - 1.59
+     - 1.88
+     - 1.47
+     - 1.74
+   * - summer bandwidth, GHz
+     - blocks/summer.sp
+     - 60
+     - 50
+     - 50
+     - 75
+     - 75
+   * - summer h1 at tap code 63, mV
+     - blocks/summer.sp
+     - 98.6
+     - 99.2
+     - 94.2
+     - 103.4
+     - 94.3
+   * - tap LSB, mV
+     - blocks/summer.sp
+     - 1.56
+     - 1.57
+     - 1.49
+     - 1.64
+     - 1.50
+   * - tap 90 % from the latch output crossing, ps
+     - blocks/summer.sp
+     - 7.9
+     - 11.1
+     - 10.0
+     - 6.5
+     - 6.0
+   * - tap 90 % from the latch input edge, ps
+     - blocks/summer.sp
+     - 15.7
+     - 21.8
+     - 20.1
+     - 12.7
+     - 12.1
+   * - summer output common mode, V
+     - blocks/summer.sp
+     - 0.538
+     - 0.490
+     - 0.497
+     - 0.582
+     - 0.592
+   * - summer power at tap code 32, mW
+     - blocks/summer.sp
+     - 0.86
+     - 0.73
+     - 0.70
+     - 1.07
+     - 0.99
+   * - DAC LSB, uA
+     - blocks/dac6.sp
+     - 0.786
+     - 0.694
+     - 0.642
+     - 1.011
+     - 0.912
+   * - DAC INL / DNL, LSB
+     - blocks/dac6.sp
+     - 0.33 / 0.03
+     - 0.38 / 0.04
+     - 0.33 / 0.03
+     - 0.34 / 0.03
+     - 0.31 / 0.04
+   * - DAC power at code 63, output included, uW
+     - blocks/dac6.sp
+     - 42
+     - 36
+     - 33
+     - 56
+     - 51
+
+The ctle and input sign-off decks instantiate the lane top itself (``spice/lane.spice``) with its clocks held
+low, so the CTLE sees the term, the bias cell and the lane's own load. Their figures come from
+``signoff sim signoff/lane.toml ctle`` and ``input`` at each corner.
+
+.. list-table:: CTLE and input sign-off decks, schematic
+   :header-rows: 1
+   :widths: 30 12 12 12 12 11 11
+
+   * - figure
+     - deck, schematic
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - boost at 6 GHz, code 0 / 15, dB
+     - ctle.sp
+     - 0.04 / 6.86
+     - 0.20 / 7.88
+     - 0.11 / 8.36
+     - 0.02 / 4.79
+     - -0.01 / 4.96
+   * - largest step, dB
+     - ctle.sp
+     - 0.67
+     - 0.90
+     - 1.03
+     - 0.48
+     - 0.52
+   * - monotonic
+     - ctle.sp
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+   * - compression at 0.45 Vppd, codes of 4 dB or more, dB
+     - ctle.sp
+     - 0.26
+     - 0.50
+     - 0.45
+     - 0.16
+     - 0.11
+   * - return loss to 6 GHz, worst code, dB
+     - input.sp
+     - -16.6
+     - -13.5
+     - -13.5
+     - -16.3
+     - -16.2
+
+.. list-table:: CTLE realized boost at 6 GHz against 100 MHz per code, dB, ctle sign-off deck, schematic
+   :header-rows: 1
+
+   * - code
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - 0
+     - 0.04
+     - 0.20
+     - 0.11
+     - 0.02
+     - -0.01
+   * - 1
+     - 0.71
+     - 1.10
+     - 1.14
+     - 0.35
+     - 0.35
+   * - 2
+     - 1.34
+     - 1.88
+     - 1.99
+     - 0.72
+     - 0.75
+   * - 3
+     - 1.94
+     - 2.61
+     - 2.80
+     - 1.07
+     - 1.12
+   * - 4
+     - 2.49
+     - 3.22
+     - 3.42
+     - 1.47
+     - 1.54
+   * - 5
+     - 2.99
+     - 3.82
+     - 4.08
+     - 1.77
+     - 1.85
+   * - 6
+     - 3.53
+     - 4.38
+     - 4.68
+     - 2.18
+     - 2.28
+   * - 7
+     - 3.98
+     - 4.90
+     - 5.24
+     - 2.48
+     - 2.59
+   * - 8
+     - 4.37
+     - 5.26
+     - 5.59
+     - 2.85
+     - 2.98
+   * - 9
+     - 4.71
+     - 5.69
+     - 6.04
+     - 3.06
+     - 3.17
+   * - 10
+     - 5.12
+     - 6.11
+     - 6.49
+     - 3.39
+     - 3.52
+   * - 11
+     - 5.46
+     - 6.50
+     - 6.90
+     - 3.61
+     - 3.74
+   * - 12
+     - 5.93
+     - 6.90
+     - 7.32
+     - 4.09
+     - 4.26
+   * - 13
+     - 6.22
+     - 7.24
+     - 7.68
+     - 4.28
+     - 4.44
+   * - 14
+     - 6.58
+     - 7.57
+     - 8.03
+     - 4.59
+     - 4.76
+   * - 15
+     - 6.86
+     - 7.88
+     - 8.36
+     - 4.79
+     - 4.96
+
+The compression row counts every code of at least 4 dB realized boost and prints the size of the gain
+change of the 100 MHz fundamental, 0.45 Vppd at the pads against the small-signal gain, so an expansion
+counts as well. The input common mode sits 75 to 92 mV under vdd, and the CTLE output 0.155 V under vdd
+at ss_hot, which leaves room for the summer pair's vgs at 5 uA/fin and its tail above saturation.
+
+Tail headroom
+~~~~~~~~~~~~~
+
+Every tail of the front end is biased from the bias cell's references, and each current-mode block deck
+prints its tails' vds against the vdsat that BSIM-CMG reports. The design keeps at least 50 mV between
+them at ss_hot, ss_cold and ff_hot, the least being the summer tail at ss_hot (52 mV). The stacked tap
+tail and DAC cells are read as one device, their lower half running in triode. Each tail carries 0.91 to
+1.03 of its reference density, the shortfall at ss being the DIBL between a tail at 0.16 to 0.24 V and
+its reference diode at 0.31 V.
+
+.. list-table:: Tail vds against vdsat, V, schematic
+   :header-rows: 1
+   :widths: 34 16 17 17 16
+
+   * - tail
+     - deck, schematic
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - ctle split tail, 200 fins
+     - blocks/ctle.sp
+     - 0.243 / 0.119
+     - 0.232 / 0.100
+     - 0.330 / 0.111
+   * - summer tail, 330 fins
+     - blocks/summer.sp
+     - 0.171 / 0.119
+     - 0.161 / 0.100
+     - 0.297 / 0.111
+   * - summer tap tail stack, 2 x 82 fins
+     - blocks/summer.sp
+     - 0.292 / 0.161
+     - 0.290 / 0.133
+     - 0.375 / 0.161
+   * - DAC msb cell stack, 2 x 32 fins, code 63
+     - blocks/dac6.sp
+     - 0.266 / 0.127
+     - 0.255 / 0.102
+     - 0.348 / 0.126
+   * - ctle tail current against the reference density
+     - blocks/ctle.sp
+     - 0.97
+     - 0.96
+     - 1.03
+   * - summer tail current against the reference density
+     - blocks/summer.sp
+     - 0.92
+     - 0.91
+     - 1.01
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+Outside sign-off, the front end's block decks were run once at four crossings of process, supply,
+temperature and passives, defined in ``tekpeak.corners`` and run by ``make crossings``. The locked corners
+are unchanged.
 
 .. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - devices
+     - vdd (V)
+     - temperature (C)
+     - passives
+   * - x_ss_cold_fast_rc
+     - ss
+     - 0.665
+     - 0
+     - 0.8
+   * - x_ff_hot_low_vdd
+     - ff
+     - 0.665
+     - 100
+     - 1.0
+   * - x_ff_cold_slow_rc
+     - ff
+     - 0.735
+     - 0
+     - 1.2
+   * - x_ss_hot_fast_rc
+     - ss
+     - 0.665
+     - 100
+     - 0.8
+
+.. list-table:: Front-end blocks at the crossed corners, schematic, block decks
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - figure
+     - deck, schematic
+     - x_ss_cold_fast_rc
+     - x_ff_hot_low_vdd
+     - x_ff_cold_slow_rc
+     - x_ss_hot_fast_rc
+   * - high-pass corner, MHz
+     - blocks/term.sp
+     - 1.54
+     - 0.99
+     - 0.68
+     - 1.54
+   * - return loss to 6 GHz, code 0 / 15, dB
+     - blocks/term.sp
+     - -16.3 / -16.4
+     - -16.6 / -16.6
+     - -13.5 / -13.5
+     - -16.3 / -16.4
+   * - wake after idle, ctle / summer, ns
+     - blocks/bias.sp
+     - 3.7 / 4.7
+     - 3.6 / 4.6
+     - 4.1 / 5.1
+     - 3.7 / 4.8
+   * - ctle boost at 6 GHz, code 0 / 15, dB
+     - blocks/ctle.sp
+     - 0.10 / 4.68
+     - 0.02 / 6.70
+     - -0.13 / 8.84
+     - 0.14 / 4.45
+   * - ctle largest step, dB
+     - blocks/ctle.sp
+     - 0.45
+     - 0.66
+     - 1.26
+     - 0.42
+   * - ctle monotonic
+     - blocks/ctle.sp
+     - yes
+     - yes
+     - yes
+     - yes
+   * - ctle compression, dB
+     - blocks/ctle.sp
+     - 0.09
+     - 0.43
+     - 0.71
+     - 0.11
+   * - ctle tail vds - vdsat, V
+     - blocks/ctle.sp
+     - 0.143
+     - 0.162
+     - 0.213
+     - 0.138
+   * - summer gain, low frequency
+     - blocks/summer.sp
+     - 1.30
+     - 1.76
+     - 2.55
+     - 1.10
+   * - summer h1 at tap code 63, mV
+     - blocks/summer.sp
+     - 63.0
+     - 109.4
+     - 139.7
+     - 66.9
+   * - tap 90 % from the latch input edge, ps
+     - blocks/summer.sp
+     - 16.3
+     - 15.6
+     - 16.1
+     - 17.6
+   * - summer tail vds - vdsat, V
+     - blocks/summer.sp
+     - 0.113
+     - 0.102
+     - 0.133
+     - 0.106
+   * - DAC LSB, uA
+     - blocks/dac6.sp
+     - 0.629
+     - 0.897
+     - 0.941
+     - 0.679
+   * - DAC monotonic
+     - blocks/dac6.sp
+     - yes
+     - yes
+     - yes
+     - yes
+
+Every block works at every crossing, and the compression, return loss, monotonicity and step rows hold.
+With slow devices and fast passives the CTLE's top code reaches only 4.7 dB (x_ss_cold_fast_rc) and
+4.5 dB (x_ss_hot_fast_rc), because R_S and C_S both fall 20 % and move the zero up 1.56 times. The boost
+rows bind at the slow corners, whose passives are slow too, so this is not a missed row, and it is listed
+as an open item. The tap's full scale falls to 63 mV there for the same reason. With fast devices and slow
+passives the largest step grows to 1.26 dB, inside 1.5 dB.
+
+.. list-table:: Other blocks, schematic
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -129,71 +659,6 @@ from those decks on the schematic.
      - ss_hot
      - ss_cold
      - ff_hot
-   * - high-pass corner, MHz (term)
-     - 0.98
-     - 0.68
-     - 0.68
-     - 1.52
-   * - return loss, worst to 6 GHz, dB (input sign-off deck)
-     - -16.4
-     - -13.4
-     - -13.4
-     - -16.1
-   * - bias power, uW, iref included (bias)
-     - 147
-     - 128
-     - 128
-     - 169
-   * - tail wake after idle, ns (bias)
-     - 6.0
-     - 8.2
-     - 8.0
-     - 4.3
-   * - CTLE boost at 6 GHz, code 0 / 15, dB (ctle sign-off deck)
-     - 0.48 / 6.82
-     - 0.93 / 6.46
-     - 0.78 / 6.97
-     - 0.29 / 5.31
-   * - CTLE largest step, dB (ctle sign-off deck)
-     - 0.76
-     - 0.80
-     - 0.92
-     - 0.60
-   * - CTLE compression at 0.45 Vppd, dB (ctle sign-off deck)
-     - 0.03
-     - 0.18
-     - 0.12
-     - -0.02
-   * - CTLE power, mW (ctle)
-     - 0.38
-     -
-     - 0.34
-     - 0.41
-   * - summer gain, low frequency (summer)
-     - 1.48
-     - 1.29
-     - 1.52
-     - 1.27
-   * - summer h1 at tap code 63, mV (summer)
-     - 99.1
-     - 104.5
-     - 100.3
-     - 99.2
-   * - tap settling to 90 % from 10 ps gate edges, ps (summer)
-     - 13.1
-     - 18.4
-     - 18.0
-     - 9.5
-   * - summer power at tap code 32, mW (summer)
-     - 1.02
-     - 0.86
-     - 0.85
-     - 1.20
-   * - DAC LSB, uA (dac6)
-     - 0.798
-     -
-     - 0.710
-     - 0.943
    * - StrongARM clock to output, 5 mV input, ps (strongarm)
      - 12.2
      - 16.1
@@ -234,6 +699,9 @@ from those decks on the schematic.
      - 101
      - 99
      - 109
+
+The rows of the other blocks come from their own decks, which hold none of the front end's cells, and
+were not rerun here.
 
 The deserialiser figures were taken with the kit's extracted flip-flop netlists before the change to their
 schematic netlists (see the design notes). With the schematic netlists the deser4 deck at tt gives no bit
@@ -398,7 +866,9 @@ CPU ledger
 ----------
 
 CPU seconds of each bench at each corner. The lane figures come from the ``.ci/run`` sign-off run named
-above. The ctle and input decks were timed with ``signoff sim`` at tt, signoff's own time included.
+above. The ctle and input decks were timed with ``signoff sim`` at each corner, signoff's own time
+included. Both hold the whole lane top, and most of their time goes into the operating point of the
+three deserialisers' kit flip-flops, which gmin stepping solves again for every code.
 
 .. list-table::
    :header-rows: 1
@@ -410,10 +880,10 @@ above. The ctle and input decks were timed with ``signoff sim`` at tt, signoff's
      - 1108 to 1188
      - 5
    * - ctle
-     - 28
+     - 227 to 436
      - 5
    * - input
-     - 3
+     - 154 to 236
      - 5
 
 The five lane corners run in parallel, so ``.ci/run`` took 20 minutes on 8 cores.

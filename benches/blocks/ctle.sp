@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 20u
 vidle idle 0 0
 
-* transmitter port, 50 ohm a side; the sine gives 0.45 Vppd at the pads
+* transmitter port, 50 ohm a side, its sine giving 0.45 Vppd at the pads
 vtx_p tx_p 0 dc 0.35 ac 0.5 sin(0.35 0.225 100meg)
 vtx_n tx_n 0 dc 0.35 ac 0.5 180 sin(0.35 -0.225 100meg)
 rtx_p tx_p pad_p 50
@@ -40,8 +40,8 @@ vh0 h0 0 0
 xfe pad_p pad_n ckp ckn iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0 qo qbo qe qbe qo qbo vdd 0 front_end
 
 * the held latches have no unique operating point, and the transient starts them decided
-* source stepping starts iref at zero current, which needs the 1 Tohm shunt on every node
-.option noopiter gminsteps=0 rshunt=1e12
+* source stepping starts iref at zero current, which needs the 10 Gohm shunt on every node
+.option noopiter gminsteps=0 rshunt=1e10
 .ic v(qe)={vdd} v(qbe)=0 v(qo)=0 v(qbo)={vdd} v(xfe.qx)=0 v(xfe.qbx)={vdd}
 
 * drawn load resistor, for the high-frequency gain

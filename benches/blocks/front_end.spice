@@ -1,5 +1,5 @@
-* lane front end for the block decks: term, bias, ctle, both summer paths with their slicers and latches,
-* and the error slicer, with the routes of the lane top; the deserialisers and clock buffers load none of them
+* the lane top's front end for the block decks, without the deserialisers and clock buffers,
+* which load none of its blocks
 
 .subckt front_end pad_p pad_n ckp ckn iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0
 + tape_p tape_n qe qbe qo qbo vdd vss croute=0.2f

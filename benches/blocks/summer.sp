@@ -48,8 +48,8 @@ ctapn tapn 0 {8*0.2f*cscale}
 xfe pad_p pad_n ckp ckn iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0 tapp tapn qe qbe qo qbo vdd 0 front_end
 
 * the held latches have no unique operating point, and the transient starts them decided
-* source stepping starts iref at zero current, which needs the 1 Tohm shunt on every node
-.option noopiter gminsteps=0 rshunt=1e12
+* source stepping starts iref at zero current, which needs the 10 Gohm shunt on every node
+.option noopiter gminsteps=0 rshunt=1e10
 .ic v(qe)={vdd} v(qbe)=0 v(qo)=0 v(qbo)={vdd} v(xfe.qx)=0 v(xfe.qbx)={vdd}
 
 .control
