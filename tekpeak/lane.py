@@ -31,6 +31,7 @@ SWEEP_POINTS = 3840
 # error threshold scale at code 63, and the band around it left out of the error-path check
 THRESHOLD_FULL_SCALE = 0.160
 THRESHOLD_BAND = 0.010
+ERROR_PATH_LEAST = 8
 
 LANE_PINS = ("pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 "
              "h5 h4 h3 h2 h1 h0 e3 e2 e1 e0 o3 o2 o1 o0 x3 x2 x1 x0 vdd 0")
@@ -411,25 +412,36 @@ def words(data, prefix, times, vdd):
     return (np.array(columns).T > vdd / 2).astype(int)
 
 
-def error_path_mismatches(error_bits, positions, levels, threshold, band, least=32):
+def error_path_mismatches(error_bits, positions, levels, threshold, band, least=32, least_each=ERROR_PATH_LEAST):
     """Error-slicer bits that disagree with the summer voltage against the
     threshold. positions[k] is the index in error_bits of the decision whose
     summer voltage is levels[k], or -1 where it has none. Decisions within
-    band of the threshold are left out. Returns (mismatches, checked)."""
+    band of the threshold are left out. Returns (mismatches, checked, ones),
+    ones being the checked decisions expected to be 1.
+
+    A check that saw only one expected value passes a stuck, swapped or late
+    error path alike, so the checked decisions must hold at least least_each
+    expected ones and as many expected zeros.
+    """
     error_bits = np.asarray(error_bits)
     if len(positions) != len(levels):
         raise ValueError("%d positions for %d levels" % (len(positions), len(levels)))
     if band < 0:
         raise ValueError("negative band")
-    mismatches = checked = 0
+    mismatches = checked = ones = 0
     for position, level in zip(positions, levels):
         if position < 0 or position >= len(error_bits) or abs(level - threshold) < band:
             continue
+        expected = int(level > threshold)
         checked += 1
-        mismatches += int(error_bits[position] != int(level > threshold))
+        ones += expected
+        mismatches += int(error_bits[position] != expected)
     if checked < least:
         raise ValueError("only %d error-slicer decisions clear of the threshold band" % checked)
-    return mismatches, checked
+    if min(ones, checked - ones) < least_each:
+        raise ValueError("the error-path check holds %d expected ones and %d expected zeros, %d of each are needed"
+                         % (ones, checked - ones, least_each))
+    return mismatches, checked, ones
 
 
 def analyse(setup, bits, codes, predicted_peak, clock_in, threshold):
@@ -492,9 +504,10 @@ def analyse(setup, bits, codes, predicted_peak, clock_in, threshold):
     stream_positions = np.nonzero(chosen)[0] + latency
     flat = np.where(stream_positions % 2 == 1, (stream_positions - 1) // 2, -1)
     levels = [summer["even"][edge] for edge in window[chosen]]
-    mismatches, checked = error_path_mismatches(errors_x.reshape(-1), flat, levels, threshold, THRESHOLD_BAND)
+    mismatches, checked, ones = error_path_mismatches(errors_x.reshape(-1), flat, levels, threshold, THRESHOLD_BAND)
     results["error_path_errors"] = mismatches
     results["error_path_checked"] = checked
+    results["error_path_ones"] = ones
 
     # supply energy over the compared bits at the summer
     t_start = START + FILL_BITS * UI + predicted_peak

@@ -108,22 +108,44 @@ class ErrorPath(unittest.TestCase):
 
     def test_clean(self):
         self.assertEqual(lane.error_path_mismatches(self.expected(), self.positions, self.levels,
-                                                    self.threshold, 0.01), (0, 48))
+                                                    self.threshold, 0.01), (0, 48, 24))
 
     def test_swapped_polarity(self):
         swapped = [1 - bit for bit in self.expected()]
-        mismatches, checked = lane.error_path_mismatches(swapped, self.positions, self.levels, self.threshold, 0.01)
+        mismatches, checked, _ = lane.error_path_mismatches(swapped, self.positions, self.levels,
+                                                            self.threshold, 0.01)
         self.assertEqual((mismatches, checked), (48, 48))
 
     def test_late_nibble(self):
         late = [0] + self.expected()[:-1]
-        mismatches, _ = lane.error_path_mismatches(late, self.positions, self.levels, self.threshold, 0.01)
+        mismatches, _, _ = lane.error_path_mismatches(late, self.positions, self.levels, self.threshold, 0.01)
         self.assertGreater(mismatches, 20)
 
     def test_band_and_missing_positions_skip(self):
         positions = [-1 if k % 6 == 1 else k for k in self.positions]
-        _, checked = lane.error_path_mismatches(self.expected(), positions, self.levels, self.threshold, 0.025)
-        self.assertEqual(checked, 32)
+        _, checked, ones = lane.error_path_mismatches(self.expected(), positions, self.levels, self.threshold, 0.025)
+        self.assertEqual((checked, ones), (32, 24))
+
+    def test_every_level_below_threshold_fails(self):
+        # a stuck-at-0 error path agrees with every decision here, so the check must refuse to judge it
+        levels = [level - 0.2 for level in self.levels]
+        with self.assertRaises(ValueError):
+            lane.error_path_mismatches([0] * 48, self.positions, levels, self.threshold, 0.01)
+
+    def test_every_level_above_threshold_fails(self):
+        levels = [level + 0.2 for level in self.levels]
+        with self.assertRaises(ValueError):
+            lane.error_path_mismatches([1] * 48, self.positions, levels, self.threshold, 0.01)
+
+    def test_least_count_of_each(self):
+        # seven expected ones against a least count of eight
+        levels = [0.10] * 7 + [-0.05] * 41
+        with self.assertRaises(ValueError):
+            lane.error_path_mismatches([int(level > self.threshold) for level in levels], self.positions, levels,
+                                       self.threshold, 0.01)
+        levels = [0.10] * 8 + [-0.05] * 40
+        self.assertEqual(lane.error_path_mismatches([int(level > self.threshold) for level in levels],
+                                                    self.positions, levels, self.threshold, 0.01), (0, 48, 8))
 
     def test_too_few_fails(self):
         with self.assertRaises(ValueError):
