@@ -1,0 +1,194 @@
+"""Run folder, cell library and deck pieces shared by the lane bench and the block characterisation."""
+import os
+import re
+import shutil
+
+from tekpeak import channel, corners, ngspice, transmitter
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
+CELLS = ["term", "bias", "ctle", "summer", "dac6", "strongarm", "err_strongarm",
+         "srlatch", "deser4", "clkbuf"]
+UI = transmitter.UNIT_INTERVAL
+IREF = 20e-6
+STEP = 1e-12
+
+LANE_PINS = ("pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 "
+             "h5 h4 h3 h2 h1 h0 e3 e2 e1 e0 o3 o2 o1 o0 x3 x2 x1 x0 vdd 0")
+
+# supply, bias current, idle held low
+SUPPLIES = "vdd vdd 0 {vdd}\niref vdd iref %g\nvidle idle 0 0" % IREF
+
+
+class Setup:
+    def __init__(self, folder, corner, vdd):
+        self.folder = folder
+        self.corner = corner
+        self.vdd = vdd
+        self.cpu = 0.0
+
+    def run(self, name, text):
+        log, cpu = ngspice.run(self.folder, name + ".sp", text)
+        self.cpu += cpu
+        return log, cpu
+
+
+def prepare(corner, folder=None, standins=()):
+    """Run folder with header, cells, channel, the lane without deserialisers and .spiceinit.
+
+    Under signoff the corner, folder, header and netlist are signoff's own.
+    """
+    if "SIGNOFF_DIR" in os.environ:
+        if standins:
+            raise SystemExit("stand-ins are a bring-up aid and never run under signoff")
+        folder = os.environ["SIGNOFF_DIR"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        for source, name in ((os.environ["SIGNOFF_HEADER"], "header.spice"),
+                             (os.environ["SIGNOFF_NETLIST"], "cells.spice")):
+            target = os.path.join(folder, name)
+            if not (os.path.exists(target) and os.path.samefile(source, target)):
+                shutil.copyfile(source, target)
+    else:
+        vdd = float(corners.corners()[corner]["vdd"])
+        folder = folder or os.path.join(ROOT, "build", "lane", corner)
+        if os.path.isdir(folder):
+            shutil.rmtree(folder)
+        os.makedirs(folder)
+        with open(os.path.join(folder, "header.spice"), "w") as handle:
+            handle.write(corners.header(corner))
+        with open(os.path.join(folder, "cells.spice"), "w") as handle:
+            handle.write(cell_library(standins))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(corners.spiceinit())
+    with open(os.path.join(folder, "channel.spice"), "w") as handle:
+        handle.write(channel.subcircuit(channel.design()))
+    with open(os.path.join(folder, "static.spice"), "w") as handle:
+        handle.write(static_lane())
+    return Setup(folder, corner, vdd)
+
+
+def cell_library(standins=()):
+    behave = open(os.path.join(ROOT, "spice", "standin", "behave.spice")).read()
+    parts = []
+    for cell in CELLS:
+        if cell in standins:
+            parts.append(subckt(behave, cell))
+            continue
+        path = os.path.join(ROOT, "build", "netlist", cell + ".spice")
+        if not os.path.exists(path):
+            raise FileNotFoundError("%s is missing, run make netlist" % path)
+        parts.append(open(path).read())
+    if "deser4" in standins:
+        parts.append(subckt(behave, "bflop"))
+    return "\n".join(parts)
+
+
+def subckt(text, name):
+    match = re.search(r"(?ims)^\.subckt %s .*?^\.ends" % re.escape(name), text)
+    if not match:
+        raise KeyError("no subcircuit %s" % name)
+    return match.group(0) + "\n"
+
+
+def static_lane():
+    """The lane and its paths as subcircuits lane_static and rx_path_static, without deserialisers.
+
+    The deserialisers sit behind the latches and draw no DC current, so
+    operating points, AC and noise runs of the front end are the same
+    without them, at a fraction of the cost. Everything else, routes
+    included, is the lane's own text.
+    """
+    text = ""
+    for name, path in (("rx_path", "rx_path.spice"), ("lane", "lane.spice")):
+        body = subckt(open(os.path.join(ROOT, "spice", path)).read(), name)
+        lines = [line for line in body.splitlines() if not re.match(r"(?i)^x\S*\s.*\sdeser4(\s|$)", line)]
+        if len(lines) == len(body.splitlines()):
+            raise ValueError("%s holds no deserialiser instance" % path)
+        body = "\n".join(lines) + "\n"
+        body = re.sub(r"(?im)^(\.subckt\s+)%s\b" % name, r"\g<1>%s_static" % name, body)
+        body = re.sub(r"(?im)^(x\S*\s.*\s)rx_path(\s)", r"\g<1>rx_path_static\g<2>", body)
+        text += body
+    return "* lane without deserialisers, made by tekpeak.bench from spice/lane.spice and spice/rx_path.spice\n" + text
+
+
+def code_bits(value, width):
+    if not 0 <= value < (1 << width):
+        raise ValueError("code %d does not fit %d bits" % (value, width))
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def code_sources(prefix, value, width):
+    lines = []
+    for bit, level in zip(reversed(range(width)), code_bits(value, width)):
+        lines.append("v%s%d %s%d 0 dc {%d*vdd}" % (prefix, bit, prefix, bit, level))
+    return "\n".join(lines)
+
+
+def swept_code(prefix, width, control):
+    """Code pins driven from one swept voltage holding the code as a number. Between whole codes
+    every changing bit ramps linearly, so a DC sweep in fractional steps walks from one code's
+    solution to the next; a DAC whose switches jump leaves Newton's method without a start."""
+    lines = []
+    whole = "floor(v(%s)+1e-6)" % control
+    for bit in range(width):
+        weight = 1 << bit
+
+        def level(code):
+            return "(floor((%s)/%d)-2*floor((%s)/%d))" % (code, weight, code, 2 * weight)
+
+        lines.append("b%s%d %s%d 0 v={vdd}*(%s+(%s-%s)*(v(%s)-%s))"
+                     % (prefix, bit, prefix, bit, level(whole), level(whole + "+1"), level(whole), control, whole))
+    return "\n".join(lines)
+
+
+def alter_code(prefix, value, width, vdd):
+    return ["alter v%s%d dc = %g" % (prefix, bit, level * vdd)
+            for bit, level in zip(reversed(range(width)), code_bits(value, width))]
+
+
+def includes(static=False):
+    lines = [".include header.spice", ".include cells.spice"]
+    if static:
+        lines.append(".include static.spice")
+    else:
+        lines += [".include %s" % os.path.join(ROOT, "spice", "rx_path.spice"),
+                  ".include %s" % os.path.join(ROOT, "spice", "lane.spice")]
+    lines.append(".include channel.spice")
+    return "\n".join(lines) + "\n"
+
+
+def clock_pwl(delay, width, period, stop, vdd, low_first=True, edge=15e-12):
+    """A bench clock as PWL on the transmitter's time grid: first edge at
+    delay, high for width plus one edge, repeating every period."""
+    points = [(0.0, 0.0)]
+    start = delay if delay > edge else delay + period
+    while start < stop:
+        points += [(start, 0.0), (start + edge, 1.0), (start + edge + width, 1.0), (start + 2 * edge + width, 0.0)]
+        start += period
+    if not low_first:
+        return transmitter.pwl(points, -vdd, vdd)
+    return transmitter.pwl(points, vdd)
+
+
+def bench_clocks(phase, stop, vdd, ck1g5=True):
+    """ck6_p, ck6_n and ck1g5 through 100 ohm with 15 ps edges, ck6_p and ck1g5 rising at phase;
+    without ck1g5 its pin is held high."""
+    period = 2 * UI
+    lines = []
+    clocks = [("ck6p", "ck6_p", True, UI - 15e-12, period), ("ck6n", "ck6_n", False, UI - 15e-12, period)]
+    if ck1g5:
+        clocks.append(("ck1g5", "ck1g5", True, 4 * UI - 15e-12, 8 * UI))
+    else:
+        lines.append("vck1g5 ck1g5_src 0 {vdd}")
+        lines.append("rck1g5 ck1g5_src ck1g5 100")
+    for name, node, low_first, width, repeat in clocks:
+        lines += ["v%s %s_src 0 %s" % (name, node, clock_pwl(phase, width, repeat, stop, vdd, low_first)),
+                  "r%s %s_src %s 100" % (name, node, node)]
+    return "\n".join(lines)
+
+
+def echoed(log, name):
+    match = re.search(r"(?m)^%s = (\S+)" % re.escape(name), log)
+    if not match:
+        raise RuntimeError("%s was not printed" % name)
+    return float(match.group(1))

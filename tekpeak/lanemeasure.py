@@ -1,0 +1,169 @@
+"""Measurements that the lane bench and the block characterisation make on their own runs."""
+import math
+
+import numpy as np
+
+from tekpeak import measure
+
+
+def lane_stream(even_words, odd_words):
+    """Received bit stream from the two paths' deserialiser words.
+
+    The bench's ck1g5 edge is aligned to ck6_p, so in every capture the odd
+    path's word holds the earlier bit of each pair: odd q0, even q0, odd q1
+    and so on, the order in which rx_logic builds its word.
+    """
+    return measure.interleave(even_words, odd_words, first="odd")
+
+
+def even_word_index(stream_positions):
+    """Index into the flattened even (and error) words of each stream position.
+
+    An even-path decision must sit on an odd stream position (see
+    lane_stream). A position on an odd-path slot means the pairing or the
+    latency is wrong, and fails.
+    """
+    positions = np.asarray(stream_positions)
+    if positions.ndim != 1 or positions.dtype.kind not in "iu":
+        raise ValueError("stream positions must be a 1-D array of integers")
+    if np.any(positions < 0):
+        raise ValueError("a stream position is negative")
+    slots = positions[positions % 2 == 0]
+    if len(slots):
+        raise ValueError("even-path decisions fall on odd-path slots of the stream (position %d)" % slots[0])
+    return (positions - 1) // 2
+
+
+def tap_step(high, low):
+    """Tap weight from the summer output with the opposite latch high and low.
+
+    The summer output moves by -d_prev times the weight, so the weight is
+    half the difference and positive.
+    """
+    high = measure._number(high, "high")
+    low = measure._number(low, "low")
+    step = (low - high) / 2
+    if step <= 0:
+        raise ValueError("tap step %g V has the wrong sign" % step)
+    return step
+
+
+def tap_table(highs, lows, tolerance=0.02):
+    """Tap weight of every DAC code from the summer output with the opposite latch high and low.
+
+    The weights must rise with the code, each step no less than -tolerance
+    of the full scale, from near 0 at code 0 to a positive full scale.
+    """
+    highs = np.asarray(highs, dtype=float)
+    lows = np.asarray(lows, dtype=float)
+    if highs.ndim != 1 or highs.shape != lows.shape or len(highs) < 2:
+        raise ValueError("the tap table needs one high and one low for each of at least two codes")
+    if not (np.all(np.isfinite(highs)) and np.all(np.isfinite(lows))):
+        raise ValueError("the tap table holds a value that is not finite")
+    weights = (lows - highs) / 2
+    full = tap_step(highs[-1], lows[-1])
+    if abs(weights[0]) > 0.05 * full:
+        raise ValueError("code 0 has a tap weight of %g V against %g V at full scale" % (weights[0], full))
+    if np.any(np.diff(weights) < -tolerance * full):
+        raise ValueError("the tap weight falls with the code")
+    return weights
+
+
+def tap_steps(time, wave, clock_edges, toggles, expected, tolerance=0.1):
+    """Timing of every tap step of wave, each referred to its slicer clock edge.
+
+    toggles are the instants at which the opposite latch output changes. A
+    step starts at the last clock edge before its toggle and runs to the
+    next clock edge, where it must have settled: its size must lie within
+    tolerance of expected, the full step (twice the tap weight). Returns
+    arrays of the clock edge, the time from it to 50 % and to 90 % of the
+    step, and the step size.
+    """
+    expected = measure._number(expected, "expected")
+    if expected <= 0 or not 0 < tolerance < 1:
+        raise ValueError("the expected step must be positive and the tolerance a fraction")
+    time, wave = measure._waveform(time, wave)
+    clock_edges = np.sort(np.asarray(clock_edges, dtype=float))
+    toggles = np.asarray(toggles, dtype=float)
+    if clock_edges.ndim != 1 or toggles.ndim != 1 or len(toggles) == 0:
+        raise ValueError("clock edges and toggles must be non-empty 1-D arrays")
+    rows = []
+    for toggle in toggles:
+        before = clock_edges[clock_edges < toggle]
+        after = clock_edges[clock_edges > toggle]
+        if len(before) == 0 or len(after) == 0:
+            continue
+        start, stop = before[-1], after[0]
+        initial, final = measure.sample(time, wave, [start, stop])
+        if abs(abs(final - initial) - expected) > tolerance * expected:
+            raise ValueError("the tap step after %g s is %g V against %g V, not settled by the next clock edge"
+                             % (start, abs(final - initial), expected))
+        half = measure.settle_time(time, wave, start, final, initial, fraction=0.5, t_stop=stop)
+        settle = measure.settle_time(time, wave, start, final, initial, fraction=0.9, t_stop=stop)
+        rows.append((start, half, settle, final - initial))
+    if not rows:
+        raise ValueError("no tap step lies between two clock edges")
+    return tuple(np.array(column) for column in zip(*rows))
+
+
+def tap_timing(time, wave, clock_edges, toggles, expected, least=2):
+    """Tap loop figures from the steps of tap_steps, rising and falling.
+
+    Returns (loop, delay, tau): loop is the slowest clock edge to 90 %
+    settle over every step, delay the mean clock edge to 50 %, and tau the
+    time constant of a one-pole step with the mean 50 % to 90 % time
+    (ln 5 time constants). At least least rising and least falling steps
+    are needed.
+    """
+    _, half, settle, size = tap_steps(time, wave, clock_edges, toggles, expected)
+    rising, falling = np.count_nonzero(size > 0), np.count_nonzero(size < 0)
+    if min(rising, falling) < least:
+        raise ValueError("%d rising and %d falling tap steps, %d of each are needed" % (rising, falling, least))
+    return float(np.max(settle)), float(np.mean(half)), float(np.mean(settle - half)) / math.log(5)
+
+
+def larger_offset(offsets):
+    """The offset of larger magnitude among the paths' offsets, sign kept."""
+    values = [measure._number(value, "offset") for value in offsets]
+    if not values:
+        raise ValueError("no offsets")
+    return max(values, key=abs)
+
+
+def coupling_offset(time, diff, start, period, step):
+    """Mean of diff over one period from start less its mean over the next period."""
+    time, diff = measure._waveform(time, diff)
+    period = measure._number(period, "period")
+    step = measure._number(step, "step")
+    if period <= 0 or step <= 0 or step > period / 4:
+        raise ValueError("period and step must be positive and the step a small part of the period")
+    count = int(round(period / step))
+    grid = measure._number(start, "start") + np.arange(2 * count) * step
+    values = measure.sample(time, diff, grid)
+    return float(np.mean(values[:count]) - np.mean(values[count:]))
+
+
+def insertion_delay(time, pin, out, level, after=0.0):
+    """Mean delay from each rising crossing of pin after after to the next rising crossing of out."""
+    pin_edges = measure.crossings(time, pin, level, "rise")
+    out_edges = measure.crossings(time, out, level, "rise")
+    pin_edges = pin_edges[pin_edges > after]
+    delays = [out_edges[out_edges > edge][0] - edge for edge in pin_edges if np.any(out_edges > edge)]
+    if len(delays) < 2:
+        raise ValueError("only %d output edges follow the pin edges after %g s" % (len(delays), after))
+    return float(np.mean(delays))
+
+
+def clock_to_output(time, clock, output, level, window, least=16):
+    """Median delay from a rising clock crossing to the next output change within window."""
+    clock_edges = measure.crossings(time, clock, level, "rise")
+    changes = np.sort(np.concatenate([measure.crossings(time, output, level, "rise"),
+                                      measure.crossings(time, output, level, "fall")]))
+    delays = []
+    for edge in clock_edges:
+        later = changes[(changes > edge) & (changes < edge + window)]
+        if len(later):
+            delays.append(later[0] - edge)
+    if len(delays) < least:
+        raise ValueError("the output changed after only %d clock edges, %d are needed" % (len(delays), least))
+    return float(np.median(delays))
