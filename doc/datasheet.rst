@@ -248,6 +248,521 @@ ckn edges at T - 583, T - 417, T - 250 and T - 83 ps. The words are stable befor
 where the logic captures them. In received order, one word pair reads odd q0, even q0, odd q1, even q1, odd
 q2, even q2, odd q3, even q3, and the error word's bit k belongs to even bit k of the same edge.
 
+Receive logic
+-------------
+
+``rx_logic`` is synthesisable SystemVerilog in ``rtl/`` (sources listed in ``rtl/rx_logic.f``). The word
+stage runs on ck1g5 and everything else on the 750 MHz word clock ck750. The bench supplies both clocks
+edge-aligned, so ck750 rises with every second ck1g5 edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 10 64
+
+   * - port
+     - width
+     - direction
+     - function
+   * - ck1g5
+     - 1
+     - in
+     - deserialiser clock, 1.5 GHz
+   * - ck750
+     - 1
+     - in
+     - word clock, 750 MHz, edge-aligned with ck1g5
+   * - rst_n
+     - 1
+     - in
+     - asynchronous reset, active low, released through a two-flop synchroniser in each clock domain
+   * - din_even, din_odd, din_err
+     - 4 each
+     - in
+     - deser4 outputs q3 to q0 as bits 3 to 0
+   * - ctle_code
+     - 4
+     - out
+     - CTLE code, 0 is least boost
+   * - tap_code
+     - 6
+     - out
+     - tap DAC code of both summers
+   * - err_code
+     - 6
+     - out
+     - error threshold code, 0 is 0 mV
+   * - idle
+     - 1
+     - out
+     - gates the tails and the 6 GHz clock buffers
+   * - word
+     - 16
+     - out
+     - received data, bit 0 received first
+   * - reg_addr, reg_wdata, reg_we
+     - 4, 16, 1
+     - in
+     - register port, written on the rising ck750 edge while reg_we is high
+   * - reg_rdata
+     - 16
+     - out
+     - register selected by reg_addr, combinational from reg_addr
+
+Every output is a register or a selection of registers, and every register has an asynchronous reset,
+so the outputs are defined as soon as rst_n is low. The three codes are registered once more behind the
+selection between training and manual codes, so the DAC inputs never glitch.
+
+Word stage
+~~~~~~~~~~
+
+On every ck1g5 edge the stage captures one load of the three deserialisers in received order (odd q0, even
+q0, odd q1, even q1 and so on) and shifts it into a 16-bit pair register, the newest load in the upper
+half. The load made on a ck1g5 edge between ck750 edges fills word bits 7:0, the load of the following
+shared edge fills bits 15:8, and the word appears on the ck750 edge two ck1g5 periods after that, 2 ns
+after the first load. The 8-bit error word is built the same way, and its bit k belongs to word bit
+2k + 1. The odd bit received just before it, word bit 2k, is the decision that drove that bit's tap.
+
+The pair register is read by the ck750 flops as an ordinary synchronous path, because both clocks come
+from one source. It has a full ck1g5 period of setup and the usual same-edge hold check, and it needs no
+synchroniser.
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 16 8 12 57
+
+   * - address
+     - name
+     - access
+     - reset
+     - fields
+   * - 0
+     - control
+     - rw
+     - 0x0000
+     - 0 enable, 1 start (self-clearing, reads 0), 2 idle, 3 manual codes, 4 clear PRBS count
+       (self-clearing, reads 0)
+   * - 1
+     - status
+     - ro
+     - 0x0000
+     - 0 busy, 1 trained, 2 failed, 3 PRBS locked
+   * - 2
+     - manual_codes
+     - rw
+     - 0x0000
+     - 3:0 CTLE, 9:4 tap, 15:10 error threshold
+   * - 3
+     - codes
+     - ro
+     - 0x0000
+     - codes driven now, packed as manual_codes
+   * - 4
+     - prbs_errors
+     - ro
+     - 0x0000
+     - PRBS7 errors counted while locked, saturating at 0xffff
+   * - 5
+     - timeout
+     - rw
+     - 0x0200
+     - adaptation time-out in words per CTLE code (512)
+   * - 6
+     - tap_share
+     - rw
+     - 0x0008
+     - 7:0 share of the tap in the code score, in sixteenths (1/2)
+   * - 7
+     - result_select
+     - rw
+     - 0x0000
+     - 3:0 CTLE code whose training result reads at address 8
+   * - 8
+     - result
+     - ro
+     - 0x0000
+     - 5:0 trained tap, 11:6 eye in threshold codes, 12 closed, 13 a rail was held
+   * - 9 to 15
+     - none
+     - ro
+     - 0x0000
+     - read as 0
+
+A write of control with start and enable set, and manual codes clear, starts training, also during a
+training already running. With manual codes set, the lane takes manual_codes and start is ignored.
+Clearing enable or setting manual codes during training stops it with busy, trained and failed clear and
+the training codes at reset values.
+
+Training
+~~~~~~~~
+
+Training visits every CTLE code from 0 to 15. Code 0 starts from threshold code 32 and tap code 0, and
+every later code starts from the trained values of the one before. At each code the threshold h and the
+tap adapt together by sign-sign LMS on the even bits decided 1. Each bit votes sgn(e) for h and
+sgn(e) sgn(d_prev) for the tap, where e is the error-slicer decision against h and d_prev the odd decision
+before the bit. After any change of codes the next four words are not used, because a code reaches the
+word stage that late. The votes of the three words after them are added into an integrator for each code,
+and a code steps by one LSB when its integrator reaches 6 or -6, which then restarts from 0. A code that
+would leave its range is held at the rail, and the result records it. Adaptation ends when, over the last
+16 steps, each code stayed within 2 LSB and its newest value lies within 1 LSB of its oldest. Both codes
+then take the middle of their range. The time-out register ends adaptation otherwise, and the code is
+scored as it stands.
+
+The eye is then searched downwards from the trained h. After four settling words, a window of eight words
+passes at the first h at which no even bit decided 1 falls below the threshold, and that h is the eye.
+A failing bit ends the window at once and lowers h by one. h is restored afterwards. A code counts as
+closed unless its adaptation words and its final eye window each held ones and zeros on both paths, and it
+opens an eye when it is not closed and its eye is at least 1. Its score is 16 x eye - tap_share x tap, in
+sixteenths of a threshold code. The open code with the highest score is kept (the lower code on a tie),
+its stored h and tap are adapted again, and the PRBS7 checker is cleared and run for 64 words. The lane
+is then trained if the checker is locked with no error. If no code opens an eye, or the check fails,
+training ends with failed set and the codes at 0.
+
+Training takes at most 17 x timeout + 12,391 words (21,095 at the reset time-out), when no loop converges
+and every eye search runs from threshold code 63 to 0. It is much shorter when the loops converge.
+
+PRBS7 checker
+~~~~~~~~~~~~~
+
+The checker tests x^7 + x^6 + 1 on every word, in received order. It locks after two consecutive words that
+obey the recurrence over their own bits and the seven bits before them and are not all zero. All-zero data
+obeys the recurrence and is refused for that reason, and all-one or inverted data never does. Once locked,
+the checker runs its own generator from the last seven bits, so that one wrong bit counts as one error.
+A word with eight or more mismatches drops the lock.
+
+Idle
+~~~~
+
+The idle bit drives the idle output and leaves the codes as they are. While idle is set the checker is held
+unlocked and counts nothing, and a training in progress waits. Training resumes 32 words after idle is
+cleared, repeating the step it was in. After idle the checker locks again on its own, and the lane needs
+no retraining.
+
+Logic figures
+~~~~~~~~~~~~~
+
+The figures below come from the logic's own testbenches, not from the model or the schematic. The
+training figures are those of ``tests/rtl/train_tb.sv`` against the behavioural stand-in in
+``tests/rtl/lane_standin.sv``, an ideal sampled half-rate channel with a first post-cursor of 36 mV at
+code 0 that falls by 3 mV a code, smaller cursors and bounded noise of 3 mV. The clustered case has larger
+second post-cursors and pre-cursors, no third post-cursor and 1 mV of noise (see the design notes). They were made by
+``python3 -m unittest tests.test_rtl`` with Icarus Verilog 13.0. The reset and synthesis figures come from
+``make logic-check`` with Verilator 5.046 and Yosys 0.69. The closed-loop cases with the real-number model
+and the transistor lane are not part of these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure
+     - value
+   * - training on PRBS7, words to trained
+     - 3159
+   * - kept code, trained tap against the stand-in's post-cursor
+     - 14, 0 against 0
+   * - trained taps of codes 0 to 15 against the stand-in's post-cursors
+     - all within 2 LSB
+   * - words from idle release to PRBS lock
+     - 14
+   * - training with the transmitter off
+     - failed, every code closed, 2018 words
+   * - training on random data that is not PRBS7
+     - failed, 3458 words
+   * - training on the clustered stand-in (three cursors, 1 mV of noise), a listed miss
+     - trained, taps of codes 0 and 9 to 12 off by 3 to 4 LSB
+   * - reset_unknowns (every output, before any clock edge, with clocks in reset and after release)
+     - 0
+   * - ``verilator --lint-only -Wall``
+     - no warning
+   * - Yosys generic synthesis
+     - 780 flip-flops, no latch
+
+Model
+-----
+
+The real-number model in ``model/`` is SystemVerilog with one module for each block and for the channel.
+It runs on a grid of 16 samples a UI (dt = 5.208 ps), one tick a sample, and closes the training loops of
+``rx_logic``, which it instantiates unchanged. Each block passes its output for the current sample to the
+next block within the same tick, so the data path adds no delay of its own, and every clock edge is a real
+time that need not fall on the grid. Verilator builds it with a small testbench (``model/model_bench.sv``)
+into one runner, ``make model MODEL_BUILD=folder``, which ``tekpeak.model`` builds and drives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - module
+     - function
+   * - ``tx``
+     - PRBS7 (x^7 + x^6 + 1 from the all-ones register) as b = +1 or -1, a bit file, or 0 V with the
+       transmitter off
+   * - ``channel``
+     - pad voltage as the sum over bits of b_k channel_pulse[n - 16k], over the pulse's 48 UI or more
+   * - ``term``
+     - flat gain and a one-pole high-pass at the coupling corner
+   * - ``ctle``
+     - the code's 96-tap impulse response, then its static curve, y = F(y_lin / F'(0))
+   * - ``summer`` (x2)
+     - gain, one pole and offset, plus the tap, -d_prev tap_v[code], which moves as one pole of time constant
+       tau_s starting at delay_s - 0.69 tau_s after the opposite slicer's ck6 pin edge
+   * - ``slicer`` (x3)
+     - samples its summer at the clock pin edge plus the aperture, interpolating between samples, and
+       decides against the data offset or the error threshold of the code
+   * - ``deser4`` (x3)
+     - shifts each decision in at its clock's falling edge and loads the word 1.5 UI plus the insertion
+       delay after each ck1g5 pin edge, with the pairing of Deserialiser words
+   * - ``clkbuf``
+     - ckp and ckn edges at the ck6 pin edge plus insertion delay and jitter, none while idle
+   * - ``bias``
+     - tail share 0 while idle and 1 - exp(-t ln 10 / wake_s) after release, applied to both summer
+       outputs and to the error threshold
+   * - ``bench_clocks``
+     - ck6_p pin edges at (phase + 32 m) dt, ck6_n 1 UI later, ck1g5 and ck750 rising with every fourth
+       and eighth ck6_p edge
+   * - ``lane_model``
+     - top, with ``rx_logic``
+
+The model stops with a message on an item of the parameter file that is missing, repeated, unknown, not a
+number or out of range, on a pad voltage that is not a number or beyond 1 V, on a summer output that is not
+a number, on an unknown code, on clock edges out of order or passed without a decision, on a tap step that
+would start before its own decision, and on a deserialiser word whose four bits do not come from the
+edges of the datasheet's pairing.
+
+Parameters
+~~~~~~~~~~
+
+The parameter file holds one item a line, a name and its values in SI units. Except for the jitter, each
+item is measured on the schematic at the corner of the run, with the runs named in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 33 50
+
+   * - item
+     - values, units
+     - meaning and source
+   * - corner
+     - name
+     - corner of the measurements
+   * - samples_per_ui
+     - 16
+     - time grid
+   * - channel_pulse
+     - N (768 or more), then N values in V
+     - differential pad voltage for one bit b = +1 at 0.225 V a side, sample 0 at the centre of its first
+       edge, from an AC sweep of the channel into the pads loaded by the term cell
+   * - term
+     - gain, corner in Hz
+     - pad to CTLE input, from the same AC sweep
+   * - ctle_fir
+     - code, 96, 96 values in V/V
+     - impulse response times dt of each code, from the same AC sweep with the summers as load
+   * - ctle_comp
+     - code, M, M pairs of V
+     - static transfer from -0.3 to 0.3 V differential input, from a DC sweep of each code in place
+   * - summer
+     - gain, pole in Hz, offset in V
+     - summer transfer from the CTLE output, from the AC sweep and the operating point at tap code 0
+   * - tap_v
+     - 64 values in V
+     - tap at each DAC code at the summer output, from operating points with the opposite latch high and low
+   * - tap_timing
+     - delay in s, time constant in s
+     - ck6 pin edge of the opposite slicer to half the tap step, and its one-pole time constant, from a
+       transient of the lane's clock and tap path
+   * - clock
+     - delay in s, aperture in s
+     - clkbuf insertion delay from the ck6 pin, and the StrongARM's sampling instant after its clock pin,
+       from transients of the clock path and of the slicer against a moving input edge
+   * - slicer
+     - offset in V
+     - data slicer offset, 0 in the nominal schematic, which has no mismatch
+   * - err_threshold
+     - 64 values in V
+     - error decision threshold at each DAC code, in volts of the even summer output, from a staircase
+       through the real summer with the data slicer on the same node
+   * - bias
+     - wake time in s
+     - idle release to tails at 90 % of their current, from a transient of the bias cell
+   * - noise
+     - rms in V
+     - noise at the summer output, from a .noise run of the front end (the worst code)
+   * - jitter
+     - rms in s
+     - sampling clock jitter, an assumed value
+   * - seed
+     - integer
+     - seed of the noise and jitter
+
+Noise is drawn once for each clock edge of a path, so both slicers on the even summer see the same value.
+Jitter is drawn once for each clkbuf output edge and moves both the sampling instant and the tap step of that
+edge. Both are Gaussian and seeded from the file, so a run repeats exactly. An error count from the model is
+an estimate that holds for these two rms values and no other impairment.
+
+Runner
+~~~~~~
+
+The runner reads the parameter file and a run description (``+run=FILE``, one item a line), and prints its
+figures as ``name = value``. ``tekpeak.model`` writes the description, runs the runner and refuses any
+output line it does not know and any missing or garbled figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - mode
+     - what it does
+   * - train
+     - resets the logic, trains, sets the sampling phase, runs PRBS7 with noise and jitter for the given
+       bit count (100,000 by default) and compares the words with the bits sent, then sets idle for 128
+       words, releases it and counts word clocks from the register write that releases it to the first word
+       from which the data stays error-free over 512 words. It prints the codes, every code's training result next to the model's main cursor
+       and first post-cursor, errors, bits, the checker's state, idle_exit_words and whether any code
+       moved, and writes a training trace.
+   * - eye
+     - sets manual codes and a phase, turns noise and jitter off, sends a bit file, and writes both summer
+       outputs at every sample (``time even odd``) and every slicer clock pin edge (``ckp`` or ``ckn`` and
+       its time), times from the first bit's boundary
+   * - replay
+     - feeds recorded nibbles (``even odd error`` as hex digits, one line a ck1g5 edge) into the word
+       stage of ``rx_logic`` and prints every word and error word. Line 0 is the load made on a ck1g5 edge
+       at a falling ck750 edge, which becomes bits 7:0 of a word.
+   * - registers
+     - reads every register after reset, writes and reads back the writable ones, writes the status
+       register, drives manual codes and idle, and prints what it read
+
+The sampling phase is the offset of the ck6_p pin edges from the transmitter's bit boundaries, in samples.
+Training starts at the phase that puts the slicer instant on the pulse peak of CTLE code 8. After training,
+the phase is scanned over one UI in quarter samples at the trained codes with noise and jitter off, and the
+eye height at each phase is the lowest summer sample of a bit 1 less the highest of a bit 0, the worse path,
+over two PRBS7 periods. The phase moves to the centre of the open span and training runs again, until the
+centre lies within half a sample of the phase trained at (three rounds at most). This stands in for the CDR
+of later work.
+
+Model figures
+~~~~~~~~~~~~~
+
+The figures below come from the model with the analytic parameter file ``tests/cases/model_tt_analytic.txt``
+(the project's channel model, an analytic front end near the schematic's tt block figures, 1 mV rms of
+noise and 1 ps rms of jitter, both assumed), run by ``python3 -m tekpeak.model
+tests/cases/model_tt_analytic.txt``. They are no transistor result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure
+     - value
+   * - trained codes (CTLE, tap, error threshold)
+     - 15, 4, 26
+   * - sampling phase, samples (ps)
+     - -0.47 (-2.46), two training rounds
+   * - noise-free summer eye at the trained codes, height and width
+     - 167 mV, 14.3 samples (0.89 UI)
+   * - errors in bits compared, with the assumed noise and jitter
+     - 0 in 100,000
+   * - word clocks from idle release to error-free data
+     - 2, no code moved
+   * - CPU seconds of the run
+     - 7.3 and 8.9 in two runs of the same build
+
+An error-free run of 100,000 bits bounds the error rate only at about 3e-5 with 95 % confidence.
+
+.. image:: plots/model_training_tt.png
+
+The plot shows the codes of the last training round and the phase scan that followed it, from the run's
+training trace, made by ``python3 -m tekpeak.plots training trace.txt doc/plots/model_training_tt.png tt``.
+
+Logic bench
+~~~~~~~~~~~
+
+``python3 -m tekpeak.logic_bench`` (bench ``logic``) builds the runner with ``rx_logic``, runs the cases
+below on the model at tt with the parameter file named under Model figures, runs the logic's Icarus reset
+test (``make logic-reset``) and prints ``failures``, ``cases`` and ``reset_unknowns``. Each special case
+changes that file in one stated way and writes the changed file into its run folder. The bench exits
+non-zero when the runner cannot be built, a run stops or the reset test prints no figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - case
+     - run
+     - passes when
+   * - nominal_training
+     - train, 100,000 bits
+     - trained, checker locked, 0 errors in at least 100,000 bits
+   * - transmitter_off
+     - train with the transmitter off
+     - failed, codes 0
+   * - transmitter_off_no_noise
+     - as above with noise 0 and a data slicer offset of +2 mV, so every decision is 0
+     - failed, codes 0
+   * - tap_rail_held
+     - train on the channel filtered to 8 dB instead of 14 dB, whose top codes over-equalize
+     - every code with a negative first post-cursor ends at tap 0 with its rail flag, and training ends
+       trained
+   * - tap_against_post_cursor
+     - the nominal run
+     - the trained tap of every code within 2 LSB of the DAC code nearest the model's first post-cursor at
+       the trained phase
+   * - score_against_eye
+     - the 8 dB channel trained with tap_share 0 and with 8
+     - the two picks differ and the score's pick has the smaller tap
+   * - calibration_impossible
+     - train with the channel pulse scaled by 0.01
+     - failed within the time-out, codes 0
+   * - idle_exit
+     - the nominal run
+     - error-free within 64 word clocks of idle release, no code moved
+   * - register_access
+     - registers
+     - reset values, read-back, a read-only status, manual codes on the ports and idle as specified
+
+The results below come from one run of the bench on the model, with the parameter file named above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - case
+     - result
+     - detail
+   * - nominal_training
+     - pass
+     - trained at CTLE 15, tap 4, threshold 26, 0 errors in 100,000 bits, checker locked
+   * - transmitter_off
+     - pass
+     - failed, codes 0
+   * - transmitter_off_no_noise
+     - pass
+     - failed, codes 0
+   * - tap_rail_held
+     - pass
+     - codes 8 to 15 over-equalize, each held at tap 0 with its rail flag, trained
+   * - tap_against_post_cursor
+     - fail (listed miss)
+     - code 0 tap 51 against 63, code 2 tap 48 against 45, code 3 tap 42 against 39 (see the design notes)
+   * - score_against_eye
+     - pass
+     - eye alone picks CTLE 0 with tap 40, the score picks CTLE 7 with tap 1
+   * - calibration_impossible
+     - pass
+     - failed after 2312 word clocks (bound 21,095), codes 0
+   * - idle_exit
+     - pass
+     - error-free 2 word clocks after release, codes held
+   * - register_access
+     - pass
+     - as specified
+
+The bench printed ``failures = 1``, ``cases = 9`` and ``reset_unknowns = 0``. Its model runs took 44 CPU
+seconds, and building the runner about 40 more. With the logic's deliberate test bug
+``tests/faults/rx_train_tap_pairing.patch`` applied to a copy, the same bench failed tap_rail_held,
+tap_against_post_cursor (15 codes off by 3 to 54 LSB) and score_against_eye, three failures.
+
 Floorplan sketch
 ----------------
 

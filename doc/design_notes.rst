@@ -190,3 +190,79 @@ Error threshold outside the search at ff_cold
 Bench header copied onto itself
    Under signoff the header and cell list already lie in the run folder, and copying them there failed.
    The bench copies them only from elsewhere.
+
+Receive logic
+-------------
+
+Tap trained 2 to 3 LSB off the first post-cursor
+   The first sequencer stepped h and the tap by the sign of the votes summed over a block of three words
+   and declared convergence when the codes stayed within 4 LSB. Against the training testbench's
+   stand-in, code 0 ended at tap 20 against a post-cursor of 22.5 LSB and code 7 at 12 against 9.4. The
+   sign of a block sum follows the median of the vote, not its mean, and the wide window accepted a slow
+   climb. The votes are now integrated and a code steps when its integrator reaches 6 or -6. Convergence
+   needs a range of at most 2 LSB and at most 1 LSB between the oldest and newest of 16 steps, and both
+   codes then take the middle of their range. Every code now trains within 2 LSB on that stand-in.
+
+Tap dead zone on a clustered channel (listed miss)
+   With only three cursors and 1 mV of noise the even bits decided 1 fall into separate clusters, and the
+   threshold settles in the gap at their median. The tap vote stays balanced for any tap that keeps the
+   clusters on their own side of the gap, so the tap ends anywhere in that range, up to 4 LSB from the
+   post-cursor (codes 0 and 9 to 12). Sign-sign adaptation behaves this way on any channel whose residual
+   ISI and noise leave a gap at the data level. The case stays in ``tests/test_rtl.py`` as an expected
+   failure, and the stand-in's main case has 3 mV of noise and a third post-cursor. The model carries
+   Gaussian noise from the front end's noise run and the channel's full pulse response, which fill such
+   gaps. No dithered threshold has been tried.
+
+Checker counted errors on clean data
+   The checker's testbench left one clock without a new word between two steps, which repeats a word and
+   breaks the sequence, so eight errors were counted on clean PRBS7. The testbench now sends a word on
+   every clock.
+
+Unpacked arrays as function arguments
+   Icarus 13.0 refuses subroutine ports with unpacked dimensions. The convergence histories are packed
+   arrays.
+
+Latch check through read_slang
+   The slang frontend turns an incomplete ``always_comb`` assignment into a combinational loop rather than
+   a latch cell, while an ``always @(*)`` block gives ``$_DLATCH_P_``. The synthesis target therefore
+   runs ``check -assert`` (loops) and refuses every latch cell type, and ``tests/cases/latch_case.sv``
+   shows it failing.
+
+Model
+-----
+
+Clock edge missed on an exact sample
+   The slicer decided when its instant fell in the interval from the previous sample to the present one,
+   with both bounds computed in floating point. With noise and jitter off during the phase scan, an instant
+   that fell exactly on a sample lay outside both intervals, and the run stopped with an edge passed
+   without a decision. The slicer now decides at the first sample at or after its instant and clamps the
+   interpolation fraction.
+
+Deserialiser word held the next decision
+   The output flops loaded three UI after each ck1g5 pin edge while decisions entered the shift register as
+   soon as they were made, so the ckp decision after the word was already in it and the pairing assertion
+   stopped the run. Decisions now shift in on the falling edge of the clock that made them, and the word
+   loads 1.5 UI plus the clock insertion delay after the pin edge, between the last shift of the word and
+   the next one on both paths.
+
+Pairing assertion after idle
+   After idle the shift register still held the four decisions from before it, consecutive but old, and
+   the first load tripped the pairing assertion. The assertion now applies once four decisions have shifted
+   in since the clock restarted.
+
+Model run at 10 us a sample
+   Verilator evaluated every combinational block at every time step of the testbench, because those blocks
+   read variables written by a waiting process (the bench settings, and the parameter arrays loaded by the
+   testbench's main initial block). The ring buffers also used signed modulo. The bench settings are now
+   taken on the sample clock inside ``lane_model``, the parameters load in an initial block that never
+   waits, the buffers use masks, and the C++ is built at -O2. A train run takes 1.6 us a sample, 7.3 CPU
+   seconds in all.
+
+Trained tap off the first post-cursor (listed miss)
+   In the logic bench on the analytic tt file the trained tap misses the model's first post-cursor by more
+   than 2 LSB at codes 0, 2 and 3. At code 0 the post-cursor (101 mV) lies beyond the DAC's full scale
+   (99 mV), so the tap should end at the rail. It starts from 0 at code 0, steps one LSB at a time and
+   reaches 51 when the time-out ends the adaptation. Codes 2 and 3 start from the larger tap of the code
+   before and stop 3 LSB above their post-cursor once the convergence window is met. The eye-mode
+   regression of the summer samples confirmed the model's post-cursor at code 1 within 0.7 LSB, so the
+   miss lies in the adaptation. The case stays in the bench as a failure.
