@@ -101,5 +101,6 @@ C {devices/opin.sym} -400 160 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=outn}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=itap}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=vb_sum}
-C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vss}
+C {devices/opin.sym} -400 320 0 0 {name=p11 lab=tap_gate}
+C {devices/iopin.sym} -400 360 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -400 400 0 0 {name=p10 lab=vss}

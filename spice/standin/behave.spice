@@ -35,7 +35,7 @@ Bp outp vss v={0.50+v(p1)/2*(v(vb_ctle)>0.2)}
 Bn outn vss v={0.50-v(p1)/2*(v(vb_ctle)>0.2)}
 .ends
 
-.subckt summer inp inn tapp tapn outp outn itap vb_sum vdd vss
+.subckt summer inp inn tapp tapn outp outn itap vb_sum tap_gate vdd vss
 * h1 follows the dac current, 100 mV at 50.4 uA
 Vsense itap isense 0
 Rsense isense vss 1k

@@ -1,0 +1,318 @@
+"""Error threshold of every err_code, measured in place at one corner.
+
+The threshold is the even summer's differential output at which the error
+slicer's decision turns from 0 to 1, with the real CTLE driving the even,
+odd and error summers and every slicer on its summer. The curve comes from
+DC operating points, with the trip taken where the error summer's outputs
+cross, and a clocked staircase checks it at a few codes.
+"""
+import argparse
+import os
+import shutil
+import sys
+
+import numpy as np
+
+from tekpeak import corners, measure, ngspice
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
+CELLS = ["term", "bias", "ctle", "summer", "dac6", "err_summer", "err_dac", "strongarm", "srlatch"]
+CODES = 64
+IREF = 20e-6
+UI = 1 / 12e9
+
+# differential input from a current through the term's two 160 kOhm bias resistors
+BIAS_RESISTANCE = 160e3
+SWEEP_LOW = -0.03
+SWEEP_HIGH = 0.45
+SWEEP_STEP = 0.01
+
+CHECK_CODES = (16, 48)
+# staircase about the dc threshold, in volts at the pads, one step per ckp period
+STAIR_STEPS = 8
+STAIR_STEP = 0.001
+STAIR_SETTLE = 2
+# agreement asked of the staircase with the dc curve
+CHECK_TOLERANCE = 1.5e-3
+
+
+def code_bits(value, width=6):
+    if not 0 <= value < (1 << width):
+        raise ValueError("code %d does not fit %d bits" % (value, width))
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def code_sources(prefix, value, width):
+    return "\n".join("v%s%d %s%d 0 dc {%d*vdd}" % (prefix, bit, prefix, bit, level)
+                     for bit, level in zip(reversed(range(width)), code_bits(value, width)))
+
+
+def inplace(ctle_code, tap_code, clock):
+    """The front end in place: term, bias, ctle, both data summers with their
+    slicers and the error path. The tap gates hold one latch state, which
+    moves the even and error summers alike."""
+    lines = [
+        ".include header.spice",
+        ".include cells.spice",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref %g" % IREF,
+        "vidle idle 0 0",
+        "xbias iref idle vcm vb_ctle vb_sum vb_dac vdd 0 bias",
+        "xterm pad_p pad_n inp inn vcm 0 term",
+        "xctle inp inn cp cn c3 c2 c1 c0 vb_ctle vdd 0 ctle",
+        "xeven cp cn tapp tapn sp sn itap vb_sum tap_gate vdd 0 summer",
+        "xeven_dac t5 t4 t3 t2 t1 t0 vb_dac itap vdd 0 dac6",
+        "xeven_sa sp sn %s ap an vdd 0 strongarm" % clock,
+        "xeven_sr an ap q qb vdd 0 srlatch",
+        "xodd cp cn tapn tapp op on oitap vb_sum odd_tap_gate vdd 0 summer",
+        "xodd_dac t5 t4 t3 t2 t1 t0 vb_dac oitap vdd 0 dac6",
+        "xodd_sa op on 0 oap oan vdd 0 strongarm",
+        "xodd_sr oan oap oq oqb vdd 0 srlatch",
+        "xerr cp cn tapp tapn xp xn tap_gate isink vb_source vb_sum vdd 0 err_summer",
+        "xerr_dac h5 h4 h3 h2 h1 h0 vb_dac isink vb_source vdd 0 err_dac",
+        "xerr_sa xp xn %s xap xan vdd 0 strongarm" % clock,
+        "xerr_sr xan xap xq xqb vdd 0 srlatch",
+        "vtapp tapp 0 {vdd}",
+        "vtapn tapn 0 0",
+        code_sources("c", ctle_code, 4),
+        code_sources("t", tap_code, 6),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pads(level):
+    """The far end at rest behind 50 Ohm and the pad capacitance."""
+    return "\n".join(["vpad_p pad_src_p 0 %s" % level[0], "vpad_n pad_src_n 0 %s" % level[1],
+                      "rpad_p pad_src_p pad_p 50", "rpad_n pad_src_n pad_n 50",
+                      "cpad_p pad_src_p 0 150f", "cpad_n pad_src_n 0 150f"]) + "\n"
+
+
+def injection(current):
+    # the current flows into inp and out of inn through the bias resistors
+    return "iinject inn inp dc %g\n" % current
+
+
+def sweep_currents():
+    """Injected currents of the dc sweep, as start, stop and step."""
+    scale = 1 / (2 * BIAS_RESISTANCE)
+    return SWEEP_LOW * scale, SWEEP_HIGH * scale, SWEEP_STEP * scale
+
+
+def dc_deck(ctle_code, tap_code):
+    start, stop, step = sweep_currents()
+    lines = ["* error threshold of every code from dc operating points", inplace(ctle_code, tap_code, "0"),
+             pads(("0.35", "0.35")), injection(0), "vcode code 0 0"]
+    for bit in range(6):
+        lines.append("bh%d h%d 0 v={vdd*(floor(v(code)/%d) - 2*floor(v(code)/%d))}" % (bit, bit, 1 << bit, 2 << bit))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8 itl2=300",
+              "dc iinject %.6e %.6e %.6e vcode 0.25 %d.25 1" % (start, stop + step / 2, step, CODES - 1),
+              "wrdata threshold_dc.txt v(sp,sn) v(xp,xn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(path, codes=CODES):
+    """The dc sweep file as (scale, even, error), each of shape (codes, points)."""
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if not rows:
+        raise ValueError("%s is empty" % path)
+    if rows[0] != ["i-sweep", "v(sp,sn)", "v(xp,xn)"]:
+        raise ValueError("%s does not start with the header of the threshold sweep" % path)
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError:
+        raise ValueError("%s holds a word that is not a number" % path) from None
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise ValueError("%s has rows of the wrong width" % path)
+    if not np.all(np.isfinite(data)):
+        raise ValueError("%s holds a value that is not finite" % path)
+    if len(data) == 0 or len(data) % codes:
+        raise ValueError("%s has %d rows, not a whole sweep for each of %d codes" % (path, len(data), codes))
+    points = len(data) // codes
+    scale = data[:, 0].reshape(codes, points)
+    if not np.allclose(scale, scale[0]) or np.any(np.diff(scale[0]) <= 0):
+        raise ValueError("%s does not repeat one rising sweep for every code" % path)
+    return scale, data[:, 1].reshape(codes, points), data[:, 2].reshape(codes, points)
+
+
+def dc_thresholds(even, error):
+    """Even summer output where the error summer output crosses 0 upwards,
+    one value per row, linearly interpolated. A row with no crossing, or
+    with more than one, is an error."""
+    even = np.asarray(even, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if even.shape != error.shape or even.ndim != 2 or even.shape[1] < 2:
+        raise ValueError("even and error must be arrays of one shape, one row per code")
+    values = []
+    for code, (y, e) in enumerate(zip(even, error)):
+        rising = np.nonzero((e[:-1] < 0) & (e[1:] >= 0))[0]
+        falling = np.nonzero((e[:-1] >= 0) & (e[1:] < 0))[0]
+        if len(rising) != 1 or len(falling):
+            raise ValueError("the error summer output of code %d crosses 0 upwards %d times and downwards %d times"
+                             % (code, len(rising), len(falling)))
+        index = rising[0]
+        fraction = -e[index] / (e[index + 1] - e[index])
+        values.append(y[index] + fraction * (y[index + 1] - y[index]))
+    return np.array(values)
+
+
+def stair_levels(steps=STAIR_STEPS, step=STAIR_STEP):
+    """Pad levels of the staircase, centred on 0."""
+    return (np.arange(steps) - (steps - 1) / 2) * step
+
+
+def stair_deck(ctle_code, tap_code, err_code, current, vdd):
+    """Clocked staircase about the dc threshold: the injection holds the
+    input near it and the pads add one small step each ckp period."""
+    period = 2 * UI
+    start = STAIR_SETTLE * period
+    edge = 15e-12
+    levels = stair_levels()
+    # clock edge k at start + k periods samples level k; each step lands in the low half before it
+    times, values = [0.0], [0.0]
+    for index, level in enumerate(levels):
+        at = start + (index - 0.45) * period
+        times += [at, at + edge]
+        values += [values[-1], level]
+    stop = start + len(levels) * period
+    plus = "pwl(" + " ".join("%.2fp %.6g" % (t * 1e12, 0.35 + v / 2) for t, v in zip(times, values)) + ")"
+    minus = "pwl(" + " ".join("%.2fp %.6g" % (t * 1e12, 0.35 - v / 2) for t, v in zip(times, values)) + ")"
+    clock = ("pulse(0 {vdd} %.2fp %.2fp %.2fp %.2fp %.2fp)"
+             % ((start - edge / 2) * 1e12, edge * 1e12, edge * 1e12, (UI - edge) * 1e12, period * 1e12))
+    lines = ["* error threshold at code %d from a clocked staircase" % err_code, inplace(ctle_code, tap_code, "ck"),
+             pads((plus, minus)), injection(current), code_sources("h", err_code, 6),
+             "vck ck_src 0 %s" % clock, "rck ck_src ck 100",
+             ".tran 2p %.2fp 0 2p" % (stop * 1e12),
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+             "wrdata stair_%d.txt v(ck) v(sp,sn) v(xq)" % err_code, ".endc", ".end"]
+    return "\n".join(lines) + "\n", len(levels), start
+
+
+def stair_threshold(levels, decisions, least=3):
+    """Threshold from decisions taken at known input levels: the midpoint
+    between the highest level decided 0 and the lowest decided 1. Every 0
+    must lie below every 1, and each side needs least decisions."""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape:
+        raise ValueError("levels and decisions must be sequences of one length")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("a level is not finite")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise ValueError("a decision is not 0 or 1")
+    zeros, ones = levels[decisions == 0], levels[decisions == 1]
+    if len(zeros) < least or len(ones) < least:
+        raise ValueError("the staircase has %d decisions of 0 and %d of 1, %d of each are needed"
+                         % (len(zeros), len(ones), least))
+    if zeros.max() >= ones.min():
+        raise ValueError("a level of %.4g V decided 0 lies above one of %.4g V decided 1" % (zeros.max(), ones.min()))
+    return (zeros.max() + ones.min()) / 2
+
+
+def stair_check(setup, ctle_code, tap_code, err_code, current):
+    """Threshold at one code from the clocked staircase."""
+    text, count, start = stair_deck(ctle_code, tap_code, err_code, current, setup.vdd)
+    setup.run("stair_%d" % err_code, text)
+    data = measure.read_wrdata(os.path.join(setup.folder, "stair_%d.txt" % err_code))
+    time = data["time"]
+    edges = measure.crossings(time, data["v(ck)"], setup.vdd / 2, "rise")
+    edges = edges[edges > start - UI / 2]
+    if len(edges) < count:
+        raise RuntimeError("the staircase at code %d has %d clock edges for %d levels" % (err_code, len(edges), count))
+    edges = edges[:count]
+    levels = measure.sample(time, data["v(sp,sn)"], edges)
+    decisions = (measure.sample(time, data["v(xq)"], edges + UI) > setup.vdd / 2).astype(int)
+    return stair_threshold(levels, decisions)
+
+
+def measure_curve(setup, ctle_code=0, tap_code=32, check_codes=CHECK_CODES):
+    """Thresholds of all codes in volts of the even summer output, and the
+    staircase check at check_codes. Raises when the check disagrees."""
+    setup.run("threshold_dc", dc_deck(ctle_code, tap_code))
+    scale, even, error = read_sweep(os.path.join(setup.folder, "threshold_dc.txt"))
+    curve = dc_thresholds(even, error)
+    checks = {}
+    for code in check_codes:
+        # injection that puts the even summer at the dc threshold of this code
+        current = float(np.interp(curve[code], even[code], scale[code]))
+        clocked = stair_check(setup, ctle_code, tap_code, code, current)
+        checks[code] = clocked
+        if abs(clocked - curve[code]) > CHECK_TOLERANCE:
+            raise RuntimeError("code %d trips at %.2f mV clocked against %.2f mV from the dc curve"
+                               % (code, clocked * 1e3, curve[code] * 1e3))
+    return curve, checks
+
+
+def curve_figures(curve):
+    """LSB, largest and smallest step (in LSB) and monotonicity of a curve."""
+    curve = np.asarray(curve, dtype=float)
+    if curve.shape != (CODES,) or not np.all(np.isfinite(curve)):
+        raise ValueError("a threshold curve has %d finite values" % CODES)
+    lsb = (curve[-1] - curve[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise ValueError("the threshold falls from code 0 to code %d" % (CODES - 1))
+    steps = np.diff(curve) / lsb
+    return {"lsb": lsb, "step_max_lsb": float(steps.max()), "step_min_lsb": float(steps.min()),
+            "monotonic": int(np.all(steps > 0))}
+
+
+class Setup:
+    def __init__(self, folder, corner, vdd):
+        self.folder = folder
+        self.corner = corner
+        self.vdd = vdd
+        self.cpu = 0.0
+
+    def run(self, name, text):
+        log, cpu = ngspice.run(self.folder, name + ".sp", text)
+        self.cpu += cpu
+        return log, cpu
+
+
+def prepare(corner, folder):
+    if os.path.isdir(folder):
+        shutil.rmtree(folder)
+    os.makedirs(folder)
+    with open(os.path.join(folder, "header.spice"), "w") as handle:
+        handle.write(corners.header(corner))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(corners.spiceinit())
+    parts = []
+    for cell in CELLS:
+        path = os.path.join(ROOT, "build", "netlist", cell + ".spice")
+        if not os.path.exists(path):
+            raise FileNotFoundError("%s is missing, run make netlist" % path)
+        parts.append(open(path).read())
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write("\n".join(parts))
+    return Setup(folder, corner, float(corners.corners()[corner]["vdd"]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="error threshold of every err_code, in place")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    parser.add_argument("--ctle-code", type=int, default=0)
+    parser.add_argument("--tap-code", type=int, default=32)
+    args = parser.parse_args(argv)
+    folder = args.folder or os.path.join(ROOT, "build", "threshold", args.corner)
+    setup = prepare(args.corner, folder)
+    curve, checks = measure_curve(setup, args.ctle_code, args.tap_code)
+    figures = curve_figures(curve)
+    print("err_threshold_v = " + " ".join("%.6g" % value for value in curve))
+    for code, value in checks.items():
+        print("threshold_code%d_mv = %.3f" % (code, curve[code] * 1e3))
+        print("staircase_code%d_mv = %.3f" % (code, value * 1e3))
+    print("threshold_code0_mv = %.3f" % (curve[0] * 1e3))
+    print("threshold_code32_mv = %.3f" % (curve[32] * 1e3))
+    print("threshold_code63_mv = %.3f" % (curve[63] * 1e3))
+    print("threshold_lsb_mv = %.4f" % (figures["lsb"] * 1e3))
+    print("threshold_step_max_lsb = %.4f" % figures["step_max_lsb"])
+    print("threshold_step_min_lsb = %.4f" % figures["step_min_lsb"])
+    print("threshold_monotonic = %d" % figures["monotonic"])
+    print("cpu_s = %.1f" % setup.cpu)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

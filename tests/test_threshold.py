@@ -1,0 +1,146 @@
+import os
+import unittest
+
+import numpy as np
+
+from tekpeak import threshold
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+class ReadSweep(unittest.TestCase):
+    def test_known_file(self):
+        scale, even, error = threshold.read_sweep(case("threshold_sweep_known.txt"), codes=2)
+        self.assertEqual(even.shape, (2, 5))
+        self.assertAlmostEqual(scale[1, 2], 0.5e-6)
+        np.testing.assert_allclose(even[0] - error[0], -0.005, atol=1e-9)
+        np.testing.assert_allclose(even[1] - error[1], 0.09, atol=1e-9)
+
+    def test_refuses_broken_files(self):
+        for name in ("threshold_sweep_nan.txt", "threshold_sweep_garbled.txt", "threshold_sweep_truncated.txt"):
+            with self.subTest(name=name), self.assertRaises(ValueError):
+                threshold.read_sweep(case(name), codes=2)
+
+    def test_refuses_wrong_code_count(self):
+        with self.assertRaises(ValueError):
+            threshold.read_sweep(case("threshold_sweep_known.txt"), codes=3)
+
+    def test_missing_file(self):
+        with self.assertRaises(FileNotFoundError):
+            threshold.read_sweep(case("no_such_sweep.txt"), codes=2)
+
+
+class DcThresholds(unittest.TestCase):
+    def test_known_answer_from_file(self):
+        _, even, error = threshold.read_sweep(case("threshold_sweep_known.txt"), codes=2)
+        values = threshold.dc_thresholds(even, error)
+        np.testing.assert_allclose(values, [-0.005, 0.09], atol=1e-9)
+
+    def test_gain_between_the_summers(self):
+        # error summer at half the even summer's gain: the trip lies where 0.5 y = h, at y = 2 h
+        y = np.linspace(-0.05, 0.3, 36)
+        values = threshold.dc_thresholds([y], [0.5 * y - 0.04])
+        self.assertAlmostEqual(values[0], 0.08, places=9)
+
+    def test_inverted_error_summer_is_refused(self):
+        y = np.linspace(-0.05, 0.3, 36)
+        with self.assertRaises(ValueError):
+            threshold.dc_thresholds([y], [0.04 - y])
+
+    def test_no_crossing_is_refused(self):
+        y = np.linspace(-0.05, 0.3, 36)
+        with self.assertRaises(ValueError):
+            threshold.dc_thresholds([y], [y - 0.5])
+
+    def test_two_crossings_are_refused(self):
+        y = np.linspace(-0.05, 0.3, 36)
+        with self.assertRaises(ValueError):
+            threshold.dc_thresholds([y], [(y - 0.05) * (y - 0.2)])
+
+
+class StairThreshold(unittest.TestCase):
+    def test_known_answer(self):
+        levels = 0.1 + 0.001 * np.arange(8)
+        decisions = (levels > 0.1035).astype(int)
+        self.assertAlmostEqual(threshold.stair_threshold(levels, decisions), 0.1035, places=9)
+
+    def test_order_of_levels_does_not_matter(self):
+        levels = 0.1 + 0.001 * np.arange(8)
+        decisions = (levels > 0.1035).astype(int)
+        value = threshold.stair_threshold(levels[::-1], decisions[::-1])
+        self.assertAlmostEqual(value, 0.1035, places=9)
+
+    def test_swapped_decisions_are_refused(self):
+        levels = 0.1 + 0.001 * np.arange(8)
+        with self.assertRaises(ValueError):
+            threshold.stair_threshold(levels, (levels < 0.1035).astype(int))
+
+    def test_one_sided_staircase_is_refused(self):
+        levels = 0.1 + 0.001 * np.arange(8)
+        with self.assertRaises(ValueError):
+            threshold.stair_threshold(levels, (levels > 0.1065).astype(int))
+
+    def test_bad_input(self):
+        with self.assertRaises(ValueError):
+            threshold.stair_threshold([0.1, 0.2, np.nan], [0, 1, 1], least=1)
+        with self.assertRaises(ValueError):
+            threshold.stair_threshold([0.1, 0.2, 0.3], [0, 2, 1], least=1)
+        with self.assertRaises(ValueError):
+            threshold.stair_threshold([0.1, 0.2], [0, 1, 1], least=1)
+
+
+class CurveFigures(unittest.TestCase):
+    def test_known_lsb_and_steps(self):
+        curve = 0.0034 * np.arange(64)
+        curve[33:] += 0.0017
+        figures = threshold.curve_figures(curve)
+        self.assertAlmostEqual(figures["lsb"], (0.0034 * 63 + 0.0017) / 63)
+        self.assertAlmostEqual(figures["step_max_lsb"], 0.0051 / figures["lsb"])
+        self.assertEqual(figures["monotonic"], 1)
+
+    def test_a_fall_is_not_monotonic(self):
+        curve = 0.0034 * np.arange(64)
+        curve[40] = curve[38]
+        figures = threshold.curve_figures(curve)
+        self.assertEqual(figures["monotonic"], 0)
+        self.assertLess(figures["step_min_lsb"], 0)
+
+    def test_refuses_short_or_falling_curves(self):
+        with self.assertRaises(ValueError):
+            threshold.curve_figures(np.arange(63) * 0.003)
+        with self.assertRaises(ValueError):
+            threshold.curve_figures(-0.003 * np.arange(64))
+        curve = 0.003 * np.arange(64)
+        curve[5] = np.nan
+        with self.assertRaises(ValueError):
+            threshold.curve_figures(curve)
+
+
+class Decks(unittest.TestCase):
+    def test_staircase_steps_land_before_their_edges(self):
+        text, count, start = threshold.stair_deck(0, 32, 16, 1e-7, 0.7)
+        self.assertEqual(count, threshold.STAIR_STEPS)
+        self.assertIn("vh4 h4 0 dc {1*vdd}", text)
+        self.assertIn("vh5 h5 0 dc {0*vdd}", text)
+        plus = text.split("vpad_p pad_src_p 0 pwl(")[1].split(")")[0].split()
+        times = np.array([float(word[:-1]) for word in plus[0::2]]) * 1e-12
+        period = 2 * threshold.UI
+        edges = start + period * np.arange(count)
+        # every level change ends at least a quarter period before the edge that samples it
+        for edge in edges:
+            before = times[times < edge]
+            self.assertGreater(edge - before.max(), period / 4)
+
+    def test_dc_sweep_covers_the_input_range(self):
+        start, stop, step = threshold.sweep_currents()
+        self.assertAlmostEqual(start * 2 * threshold.BIAS_RESISTANCE, threshold.SWEEP_LOW)
+        self.assertAlmostEqual(stop * 2 * threshold.BIAS_RESISTANCE, threshold.SWEEP_HIGH)
+        self.assertIn("vcode 0.25 63.25 1", threshold.dc_deck(0, 32))
+
+
+if __name__ == "__main__":
+    unittest.main()
