@@ -6,11 +6,12 @@ import shutil
 from tekpeak import channel, corners, ngspice, transmitter
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
-CELLS = ["term", "bias", "ctle", "summer", "dac6", "strongarm", "err_strongarm",
-         "srlatch", "deser4", "clkbuf"]
+CELLS = ["term", "bias", "ctle", "summer", "err_summer", "dac6", "err_dac", "strongarm", "srlatch", "deser4",
+         "clkbuf"]
 UI = transmitter.UNIT_INTERVAL
 IREF = 20e-6
 STEP = 1e-12
+BENCH_EDGE = 15e-12
 
 LANE_PINS = ("pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 "
              "h5 h4 h3 h2 h1 h0 e3 e2 e1 e0 o3 o2 o1 o0 x3 x2 x1 x0 vdd 0")
@@ -25,10 +26,12 @@ class Setup:
         self.corner = corner
         self.vdd = vdd
         self.cpu = 0.0
+        self.runs = {}
 
     def run(self, name, text):
         log, cpu = ngspice.run(self.folder, name + ".sp", text)
         self.cpu += cpu
+        self.runs[name] = cpu
         return log, cpu
 
 
@@ -91,24 +94,30 @@ def subckt(text, name):
 
 
 def static_lane():
-    """The lane and its paths as subcircuits lane_static and rx_path_static, without deserialisers.
+    """The lane and its paths without deserialisers, as subcircuits lane_static and rx_path_static,
+    and lane_unclocked, which also leaves out the clock buffer.
 
     The deserialisers sit behind the latches and draw no DC current, so
     operating points, AC and noise runs of the front end are the same
     without them, at a fraction of the cost. Everything else, routes
     included, is the lane's own text.
     """
-    text = ""
-    for name, path in (("rx_path", "rx_path.spice"), ("lane", "lane.spice")):
+    text = "* made by tekpeak.bench from spice/lane.spice and spice/rx_path.spice\n"
+    for name, path, cells in (("rx_path", "rx_path.spice", ("deser4",)), ("lane", "lane.spice", ("deser4",)),
+                              ("lane", "lane.spice", ("deser4", "clkbuf"))):
         body = subckt(open(os.path.join(ROOT, "spice", path)).read(), name)
-        lines = [line for line in body.splitlines() if not re.match(r"(?i)^x\S*\s.*\sdeser4(\s|$)", line)]
-        if len(lines) == len(body.splitlines()):
-            raise ValueError("%s holds no deserialiser instance" % path)
+        lines = body.splitlines()
+        for cell in cells:
+            kept = [line for line in lines if not re.match(r"(?i)^x\S*\s.*\s%s(\s|$)" % cell, line)]
+            if len(kept) == len(lines):
+                raise ValueError("%s holds no %s instance" % (path, cell))
+            lines = kept
         body = "\n".join(lines) + "\n"
-        body = re.sub(r"(?im)^(\.subckt\s+)%s\b" % name, r"\g<1>%s_static" % name, body)
+        new = name + ("_unclocked" if "clkbuf" in cells else "_static")
+        body = re.sub(r"(?im)^(\.subckt\s+)%s\b" % name, r"\g<1>%s" % new, body)
         body = re.sub(r"(?im)^(x\S*\s.*\s)rx_path(\s)", r"\g<1>rx_path_static\g<2>", body)
         text += body
-    return "* lane without deserialisers, made by tekpeak.bench from spice/lane.spice and spice/rx_path.spice\n" + text
+    return text
 
 
 def code_bits(value, width):

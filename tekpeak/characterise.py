@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from tekpeak import bench, lanemeasure, measure, sparam, transmitter
+from tekpeak import bench, lanemeasure, measure, sparam, threshold, transmitter
 from tekpeak.bench import UI
 
 SAMPLES_PER_UI = 16
@@ -22,6 +22,9 @@ FIR_LOW_WEIGHT = 5.0
 FIR_TOLERANCE = 0.02
 COMPRESSION_SPAN = 0.3
 COMPRESSION_STEP = 0.01
+# the sweep reaches a little past the span, so that the measured input, a hair short of the source
+# voltage, covers it; the curve is then read at the span's own grid
+COMPRESSION_SWEEP = 0.32
 CTLE_CODES = 16
 TAP_CODES = 64
 CODE_STEPS = 4
@@ -51,7 +54,6 @@ LANE_STEP = 2e-12
 
 # aperture deck: data edges of 120 mV differential and 25 ps, crossing zero at offsets swept across
 # the clock edge, in a coarse run and a fine run around the flip
-BENCH_EDGE = 15e-12
 APERTURE_SWING = 0.12
 APERTURE_RAMP = 25e-12
 APERTURE_SOURCE = 270.0
@@ -60,10 +62,7 @@ APERTURE_READ = 60e-12
 APERTURE_COARSE = np.arange(-12e-12, 24.1e-12, 4e-12)
 APERTURE_FINE_STEP = 0.5e-12
 
-# error thresholds measured by staircase at these codes, the rest follow the DAC's own output
-THRESHOLD_CODES = (0, 63)
-THRESHOLD_LEVELS = {0: np.arange(-0.02, 0.0201, 0.004), 63: np.arange(0.0, 0.4001, 0.008)}
-THRESHOLD_BAND = 0.010
+THRESHOLD_CTLE_CODE = 0
 
 JITTER_RMS = 0.5e-12
 SEED = 1
@@ -212,6 +211,20 @@ def compression_curve(x, y, span=COMPRESSION_SPAN):
         raise ValueError("the compression curve is not monotonic")
     slope = float(np.interp(0.0, (x[1:] + x[:-1]) / 2, np.diff(y) / np.diff(x)))
     return x, y, slope
+
+
+def resample_curve(x, y, grid):
+    """A measured static transfer read at the points of grid, which the measurement must cover."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or y.shape != x.shape or len(x) < 5:
+        raise ValueError("a transfer needs at least 5 points of x and y alike")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.any(np.diff(x) <= 0):
+        raise ValueError("the transfer's x must be finite and ascend")
+    if grid[0] < x[0] or grid[-1] > x[-1]:
+        raise ValueError("the transfer covers %g to %g V, short of %g to %g V" % (x[0], x[-1], grid[0], grid[-1]))
+    curve = compression_curve(grid, np.interp(grid, x, y), span=-grid[0])
+    return curve[0], curve[1]
 
 
 def compress(x, y, linear):
@@ -381,7 +394,7 @@ def read_parameters(path):
 
 # decks
 
-def _static_frontend(line=True):
+def _static_frontend(line=True, sweep=False):
     """Front end in place: the transmitter's source into the lane without deserialisers, through
     the channel, or straight onto the pads where only DC and supply current matter.
 
@@ -404,6 +417,11 @@ def _static_frontend(line=True):
     else:
         source += ["rsp src_p pad_p %g" % transmitter.SOURCE_RESISTANCE,
                    "rsn src_n pad_n %g" % transmitter.SOURCE_RESISTANCE]
+    if not sweep:
+        # a lone operating point converges under source stepping in half the time of gmin stepping,
+        # which an idle dummy load of the clock buffer slows with singular steps; a DC sweep needs gmin
+        # stepping to recover a missed point
+        source.append(".options gminsteps=0 noopiter")
     return source + [
         "vck6p ck6_p_src 0 0", "vck6n ck6_n_src 0 {vdd}", "vck1g5 ck1g5_src 0 0",
         "rck6p ck6_p_src ck6_p 100", "rck6n ck6_n_src ck6_n 100", "rck1g5 ck1g5_src ck1g5 100",
@@ -457,24 +475,23 @@ def noise_deck(vdd):
 
 
 def dc_deck(vdd):
-    """Lane without deserialisers swept over the tap and error codes together, each DAC feeding
-    only its own side. The even summer's tap sees the odd latch set and the odd summer's tap the
-    even latch reset, so the two summers, alike at DC, give the tap weight between them."""
-    lines = ["* tap weights, error dac output and summer offset in place", bench.includes(static=True)]
-    lines += _static_frontend(line=False)
+    """Lane without deserialisers swept over the tap codes. The even summer's tap sees the odd
+    latch set and the odd summer's tap the even latch reset, so the two summers, alike at DC,
+    give the tap weight between them."""
+    lines = ["* tap weights and summer offset in place", bench.includes(static=True)]
+    lines += _static_frontend(line=False, sweep=True)
     # a held latch has a metastable DC solution, so each latch is set or reset through its own
     # input, pulled down as a StrongARM decision pulls it; the summers see only the latch outputs
     lines += [bench.code_sources("c", 0, 4), "vcode code 0 0", bench.swept_code("t", 6, "code"),
-              bench.swept_code("h", 6, "code"), "xlane %s lane_static" % STATIC_PINS,
+              bench.code_sources("h", 0, 6), "xlane %s lane_static" % STATIC_PINS,
               "rdecide_odd xlane.xodd.an 0 1k", "rdecide_even xlane.xeven.ap 0 1k", "rdecide_error xlane.xan 0 1k"]
     body = ["dc vcode 0 %d %g" % (TAP_CODES - 1, 1 / CODE_STEPS),
             "let high = v(xlane.sep)-v(xlane.sen)",
             "let low = v(xlane.sop)-v(xlane.son)",
             "let odd_latch = v(xlane.qo)",
             "let even_latch = v(xlane.qe)",
-            "let ith = v(xlane.ith)",
             "let common = (v(xlane.sep)+v(xlane.sen))/2",
-            "wrdata dc_codes.txt high low odd_latch even_latch ith common"]
+            "wrdata dc_codes.txt high low odd_latch even_latch common"]
     return "\n".join(lines + _control(body)) + "\n"
 
 
@@ -482,7 +499,7 @@ def compression_deck(vdd):
     """CTLE input driven at DC through the pad node's impedance about the bias cell's common mode,
     swept over every code."""
     lines = ["* ctle static transfer, every code", bench.includes(static=True)]
-    lines += _static_frontend(line=False)
+    lines += _static_frontend(line=False, sweep=True)
     lines += ["vcode code 0 0", bench.swept_code("c", 4, "code"), bench.code_sources("t", 0, 6),
               bench.code_sources("h", 0, 6), "xlane %s lane_static" % STATIC_PINS,
               "vmid mid 0 dc 0.5",
@@ -490,7 +507,7 @@ def compression_deck(vdd):
               "edrive mid drive_n drive_p mid 1",
               "rdrive_p drive_p xlane.inp %g" % COMPRESSION_SOURCE,
               "rdrive_n drive_n xlane.inn %g" % COMPRESSION_SOURCE]
-    half = COMPRESSION_SPAN / 2
+    half = COMPRESSION_SWEEP / 2
     body = ["op", "let common = v(xlane.vcm)", "echo common = $&common", "alter vmid dc = $&common", "destroy all",
             "dc vdrive %g %g %g vcode 0 %d 1" % (-half, half + 1e-9, COMPRESSION_STEP / 2, CTLE_CODES - 1),
             "let x = v(xlane.inp)-v(xlane.inn)",
@@ -503,14 +520,16 @@ def compression_deck(vdd):
 
 
 def wake_deck(vdd):
+    """Idle set and released in the lane without deserialisers and clock buffer. Idle gates the
+    clock buffer as well, whose switching at release would sit on the supply current that measures
+    the tails, so the slicer clocks are held at their static levels instead."""
     lines = ["* bias wake from idle", bench.includes(static=True)]
-    lines += _static_frontend(line=False)
-    lines = [line for line in lines if not line.startswith("vidle")]
-    lines = [line.replace("\nvidle idle 0 0", "") for line in lines]
+    lines += [line.replace("\nvidle idle 0 0", "") for line in _static_frontend(line=False, sweep=True)]
     lines += ["vidle idle 0 pwl(0 0 %gp 0 %gp {vdd} %gp {vdd} %gp 0)"
               % (WAKE_IDLE * 1e12, WAKE_IDLE * 1e12 + 20, WAKE_RELEASE * 1e12, WAKE_RELEASE * 1e12 + 20),
               bench.code_sources("c", TIMING_CTLE_CODE, 4), bench.code_sources("t", TIMING_TAP_CODE, 6),
-              bench.code_sources("h", 0, 6), "xlane %s lane_static" % STATIC_PINS,
+              bench.code_sources("h", 0, 6), "xlane %s lane_unclocked" % STATIC_PINS,
+              "vckp xlane.ckp 0 0", "vckn xlane.ckn 0 {vdd}",
               # the default reltol lets the step collapse at an idle edge (node iref)
               ".options reltol=1e-4",
               ".tran 10p %gp 0 20p" % (WAKE_STOP * 1e12)]
@@ -553,7 +572,7 @@ def aperture_deck(vdd, phase, clock_delay, offsets, common, name):
     plan = []
     level = -1.0
     points = [(0.0, level)]
-    first = phase + APERTURE_SETTLE_CYCLES * period + BENCH_EDGE / 2 + clock_delay
+    first = phase + APERTURE_SETTLE_CYCLES * period + bench.BENCH_EDGE / 2 + clock_delay
     for index, offset in enumerate(np.repeat(offsets, 2)):
         edge = first + index * period
         crossing = edge + offset
@@ -569,7 +588,7 @@ def aperture_deck(vdd, phase, clock_delay, offsets, common, name):
         "rck6p ck6_p_src ck6_p 100", "rck6n ck6_n_src ck6_n 100",
         "xclk ck6_p ck6_n 0 ckp ckn vdd 0 clkbuf",
         # the lane's other clock loads: error slicer and two deserialiser inputs on ckp, odd slicer and one on ckn
-        "xload_err sp sn ckp ith xap xan vdd 0 err_strongarm",
+        "xload_err quiet quiet ckp xap xan vdd 0 strongarm",
         "xload_de ckp vdd 0 nde INVx1_ASAP7_75t_L",
         "xload_dx ckp vdd 0 ndx INVx1_ASAP7_75t_L",
         "xload_odd quiet quiet ckn oap oan vdd 0 strongarm",
@@ -622,50 +641,6 @@ def aperture_decisions(path, plan, vdd, lag=None):
     return result, lag
 
 
-def threshold_deck(err_code, vdd, levels, common=0.5):
-    """Error slicer with its DAC, fed a differential staircase through the
-    summer's load resistance, one level per clock period."""
-    period = 2 * UI
-    start = 200e-12
-    stair = [(0.0, levels[0])]
-    for index, level in enumerate(levels[1:], start=1):
-        edge = start + index * period - period / 2
-        stair += [(edge, levels[index - 1]), (edge + 10e-12, level)]
-    stop = start + len(levels) * period
-    lines = ["* error slicer threshold at one code", bench.includes()]
-    lines += [bench.SUPPLIES,
-              "vtp cm_src_p 0 %s" % transmitter.pwl(stair, 0.5, common),
-              "vtn cm_src_n 0 %s" % transmitter.pwl(stair, -0.5, common),
-              "rsp cm_src_p sp 270", "rsn cm_src_n sn 270",
-              "xbias iref idle vcm vb_ctle vb_sum vb_dac vdd 0 bias",
-              "xer sp sn ck ith xp xn vdd 0 err_strongarm",
-              "xhd h5 h4 h3 h2 h1 h0 vb_dac ith vdd 0 dac6",
-              "xsr xn xp q qb vdd 0 srlatch",
-              "vck ck_src 0 %s" % bench.clock_pwl(start, UI - 15e-12, period, stop, vdd),
-              "rck ck_src ck 100",
-              bench.code_sources("h", err_code, 6),
-              ".tran %gp %gp 0 %gp" % (LANE_STEP * 1e12, stop * 1e12, LANE_STEP * 1e12)]
-    body = ["run", "wrdata threshold.txt v(q) v(ck)"]
-    return "\n".join(lines + _control(body)) + "\n"
-
-
-def error_threshold(setup, err_code, levels=None):
-    """Differential input at which the error slicer's decision turns to 1."""
-    levels = list(np.arange(-0.02, 0.4001, 0.004) if levels is None else levels)
-    setup.run("threshold%d" % err_code, threshold_deck(err_code, setup.vdd, levels))
-    data = measure.read_wrdata(os.path.join(setup.folder, "threshold.txt"))
-    edges = measure.crossings(data["time"], data["v(ck)"], setup.vdd / 2, "rise")
-    if len(edges) < len(levels):
-        raise RuntimeError("the threshold run has %d clock edges for %d levels" % (len(edges), len(levels)))
-    decided = measure.sample(data["time"], data["v(q)"], edges[:len(levels)] + UI) > setup.vdd / 2
-    if decided[0] or not decided[-1]:
-        raise RuntimeError("the error slicer does not trip inside %g to %g V" % (levels[0], levels[-1]))
-    first_one = int(np.argmax(decided))
-    if not np.all(decided[first_one:]):
-        raise RuntimeError("the error slicer's decisions are not monotonic in its input")
-    return (levels[first_one - 1] + levels[first_one]) / 2
-
-
 # characterisation
 
 def _read(setup, name):
@@ -707,18 +682,18 @@ def static(setup, parameters, figures):
     parameters["tap_v"] = lanemeasure.tap_table(data["high"], data["low"])
     offset = (data["high"][0] + data["low"][0]) / 2
     parameters["summer"] = [figures["summer_gain"], figures["summer_pole_hz"], offset]
-    figures["err_dac_v"] = setup.vdd - data["ith"]
     figures["summer_common_v"] = float(data["common"][TIMING_TAP_CODE])
 
     setup.run("char_compression", compression_deck(setup.vdd))
     data = _read(setup, "compression.txt")
-    points = int(round(2 * COMPRESSION_SPAN / COMPRESSION_STEP)) + 1
+    points = int(round(2 * COMPRESSION_SWEEP / COMPRESSION_STEP)) + 1
     if len(data["x"]) != points * CTLE_CODES:
         raise RuntimeError("the compression sweep holds %d points, not %d" % (len(data["x"]), points * CTLE_CODES))
+    grid = np.linspace(-COMPRESSION_SPAN, COMPRESSION_SPAN, int(round(2 * COMPRESSION_SPAN / COMPRESSION_STEP)) + 1)
     curves = []
     for code in range(CTLE_CODES):
-        x, y, _ = compression_curve(data["x"][code * points:(code + 1) * points],
-                                    data["y"][code * points:(code + 1) * points])
+        x, y = resample_curve(data["x"][code * points:(code + 1) * points],
+                              data["y"][code * points:(code + 1) * points], grid)
         curves.append(np.column_stack([x, y]).reshape(-1))
     parameters["ctle_comp"] = curves
 
@@ -782,8 +757,10 @@ def timing(setup, parameters, figures):
     delay_p = lanemeasure.insertion_delay(time, tapped["v(ck6_p)"], tapped["v(xlane.ckp)"], half, after=settled)
     delay_n = lanemeasure.insertion_delay(time, tapped["v(ck6_n)"], tapped["v(xlane.ckn)"], half, after=settled)
     latch = lanemeasure.clock_to_output(time, tapped["v(xlane.ckn)"], tapped["v(xlane.qo)"], half, 2 * UI, least=4)
+    pins = measure.crossings(time, tapped["v(ck6_p)"], half, "rise")
+    sources = phase + bench.BENCH_EDGE / 2 + 2 * UI * np.round((pins - phase - bench.BENCH_EDGE / 2) / (2 * UI))
     parameters["tap_timing"] = [delay + delay_n, tau]
-    figures.update(tap_loop_s=loop, clock_delay_p_s=delay_p, clock_delay_n_s=delay_n, slicer_latch_s=latch,
+    figures.update(clock_pin_lag_s=float(np.median(pins - sources)), tap_loop_s=loop, clock_delay_p_s=delay_p, clock_delay_n_s=delay_n, slicer_latch_s=latch,
                    timing_phase_s=phase)
 
 
@@ -806,15 +783,14 @@ def sampling(setup, parameters, figures):
 
 
 def thresholds(setup, parameters, figures):
-    """Provisional error-threshold table: thresholds by staircase at a few codes, the other codes
-    interpolated against the error DAC's own output."""
-    drive = figures["err_dac_v"]
-    measured = [error_threshold(setup, code, THRESHOLD_LEVELS[code]) for code in THRESHOLD_CODES]
-    order = np.argsort(drive[list(THRESHOLD_CODES)])
-    if np.any(np.diff(drive) < 0):
-        raise RuntimeError("the error DAC's output is not monotonic in its code")
-    parameters["err_threshold"] = np.interp(drive, drive[list(THRESHOLD_CODES)][order], np.array(measured)[order])
-    figures["err_threshold_measured"] = dict(zip(THRESHOLD_CODES, measured))
+    """Error threshold of every code in place, from the DC curve of tekpeak.threshold. Its clocked
+    staircase check is not run here, so the table is provisional."""
+    setup.run("threshold_dc", threshold.dc_deck(THRESHOLD_CTLE_CODE, TIMING_TAP_CODE))
+    _, even, error = threshold.read_sweep(os.path.join(setup.folder, "threshold_dc.txt"))
+    curve = threshold.dc_thresholds(even, error)
+    threshold.curve_figures(curve)
+    parameters["err_threshold"] = curve
+    figures["err_threshold_source"] = "dc curve, provisional"
 
 
 def characterise(setup, path=None):

@@ -1,5 +1,6 @@
 """Batch ngspice runs that fail loudly."""
 import os
+import re
 import subprocess
 
 
@@ -11,6 +12,42 @@ def failure(line):
         return True
     return (line.startswith(("error", "fatal")) or "aborted" in line
             or "singular matrix" in line or "timestep too small" in line)
+
+
+def bad_lines(log):
+    """Log lines that void the run.
+
+    A singular matrix is left out when it names device-internal nodes and
+    branches alone (names holding #), or when it is met inside dynamic gmin
+    stepping that completes, because the solution was then reached at the
+    final gmin. An ASAP7 device whose terminals all sit on one supply (a
+    dummy load that is off) reports one on its internal nodes on the way
+    there. A singular matrix on a circuit node outside completed stepping
+    voids the run.
+    """
+    bad = []
+    pending = None
+    for line in log.splitlines():
+        lowered = line.lower()
+        if "starting dynamic gmin stepping" in lowered:
+            bad += pending or []
+            pending = []
+        elif "dynamic gmin stepping completed" in lowered:
+            pending = None
+        elif failure(line):
+            singular = lowered.startswith("warning") and "singular matrix" in lowered
+            if singular and _internal(line):
+                continue
+            if singular and pending is not None:
+                pending.append(line)
+            else:
+                bad.append(line)
+    return bad + (pending or [])
+
+
+def _internal(line):
+    nodes = re.findall(r"(?:node|nodes|and)\s+(\S+)", line.split("check", 1)[-1])
+    return bool(nodes) and all("#" in node for node in nodes)
 
 
 def run(folder, name, text, init=None):
@@ -29,7 +66,7 @@ def run(folder, name, text, init=None):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
-    bad = [line for line in log.splitlines() if failure(line)]
+    bad = bad_lines(log)
     if result.returncode != 0 or bad:
         raise RuntimeError("ngspice failed on %s in %s: %s" % (name, folder, bad[:3] or "exit %d" % result.returncode))
     return log, cpu

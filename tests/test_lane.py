@@ -5,97 +5,9 @@ import unittest
 
 import numpy as np
 
-from tekpeak import lane, transmitter
+from tekpeak import lane, prbs
 
 UI = lane.UI
-
-
-def write_response(folder, code, frequency, response):
-    with open(os.path.join(folder, "ac_code%d.txt" % code), "w") as handle:
-        handle.write(" frequency hr hi\n")
-        for f, h in zip(frequency, response):
-            handle.write(" %.9e %.9e %.9e\n" % (f, h.real, h.imag))
-
-
-def cursor_response(frequency, delay, post, pre=0.0):
-    """A delayed pulse with one post-cursor and one pre-cursor, band-limited to 40 GHz."""
-    shift = np.exp(-2j * np.pi * frequency * delay)
-    taps = 1 + post * np.exp(-2j * np.pi * frequency * UI) + pre * np.exp(2j * np.pi * frequency * UI)
-    return shift * taps * np.exp(-(frequency / 40e9) ** 2)
-
-
-def pwl_points(text):
-    pairs = re.findall(r"([-0-9.e]+)p ([-0-9.e]+)", text)
-    return np.array([[float(t) * 1e-12, float(v)] for t, v in pairs])
-
-
-class CodeBits(unittest.TestCase):
-    def test_msb_first(self):
-        self.assertEqual(lane.code_bits(5, 4), [0, 1, 0, 1])
-        self.assertEqual(lane.code_bits(32, 6), [1, 0, 0, 0, 0, 0])
-
-    def test_out_of_range(self):
-        with self.assertRaises(ValueError):
-            lane.code_bits(16, 4)
-        with self.assertRaises(ValueError):
-            lane.code_bits(-1, 4)
-
-
-class ClockSource(unittest.TestCase):
-    def test_edges_and_period(self):
-        points = pwl_points(lane.clock_pwl(100e-12, UI - 15e-12, 2 * UI, 2e-9, 0.7))
-        times, values = points[:, 0], points[:, 1]
-        self.assertTrue(np.all(np.diff(times) >= 0))
-        rising = [t for t, v, t2, v2 in zip(times, values, times[1:], values[1:]) if v == 0 and v2 == 0.7]
-        self.assertAlmostEqual(rising[0], 100e-12, delta=0.01e-12)
-        self.assertAlmostEqual(rising[1] - rising[0], 2 * UI, delta=0.02e-12)
-        self.assertAlmostEqual(max(values), 0.7)
-
-    def test_inverted_clock_starts_high(self):
-        points = pwl_points(lane.clock_pwl(100e-12, UI - 15e-12, 2 * UI, 1e-9, 0.7, low_first=False))
-        self.assertAlmostEqual(points[0, 1], 0.7)
-        falling = points[np.argmax(points[:, 1] < 0.35), 0]
-        self.assertAlmostEqual(falling, 115e-12, delta=0.01e-12)
-
-    def test_delay_inside_first_edge_moves_a_period(self):
-        points = pwl_points(lane.clock_pwl(5e-12, UI - 15e-12, 2 * UI, 1e-9, 0.7))
-        self.assertGreater(points[1, 0], 2 * UI)
-
-
-class PickCodes(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        self.frequency = np.arange(0, 3841) * lane.SWEEP_STEP
-
-    def test_cursors_known_pulse(self):
-        write_response(self.folder, 0, self.frequency, cursor_response(self.frequency, 600e-12, 0.3, 0.1))
-        peak_time, main, post, pre = lane.cursors(self.folder, 0)
-        self.assertAlmostEqual(main, 1.0, delta=0.03)
-        self.assertAlmostEqual(post[0], 0.3, delta=0.03)
-        self.assertAlmostEqual(pre[0], 0.1, delta=0.03)
-        self.assertAlmostEqual(peak_time, 600e-12 + UI / 2, delta=6e-12)
-
-    def test_best_code_has_least_residual_either_order(self):
-        for best_code in (3, 12):
-            for code in range(16):
-                pre = 0.02 if code == best_code else 0.15
-                write_response(self.folder, code, self.frequency,
-                               cursor_response(self.frequency, 600e-12, 0.2, pre))
-            best, table = lane.pick_codes(self.folder, 0.0016)
-            self.assertEqual(best["code"], best_code)
-            self.assertEqual(len(table), 16)
-            self.assertAlmostEqual(best["post1"], 0.2 * 2 * transmitter.SWING, delta=0.01)
-            self.assertEqual(best["tap_code"], int(round(best["post1"] / 0.0016)))
-
-    def test_missing_code_fails(self):
-        write_response(self.folder, 0, self.frequency, cursor_response(self.frequency, 600e-12, 0.2))
-        with self.assertRaises(FileNotFoundError):
-            lane.pick_codes(self.folder, 0.0016)
-
-    def test_early_peak_fails(self):
-        write_response(self.folder, 0, self.frequency, cursor_response(self.frequency, 100e-12, 0.2))
-        with self.assertRaises(RuntimeError):
-            lane.cursors(self.folder, 0)
 
 
 class ErrorPath(unittest.TestCase):
@@ -159,3 +71,112 @@ class ErrorPath(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class BenchPhase(unittest.TestCase):
+    def test_pin_edge_lands_on_the_model_phase(self):
+        lag = 1.3e-12
+        for phase in (-0.47, 0.0, 5.25, 31.5):
+            delay = lane.bench_phase(phase, lag)
+            pin = delay + lane.bench.BENCH_EDGE / 2 + lag
+            offset = (pin - lane.START - phase * UI / 16) / (2 * UI)
+            self.assertAlmostEqual(offset, round(offset), delta=1e-9)
+            self.assertGreater(delay, lane.bench.BENCH_EDGE)
+
+
+class Nibbles(unittest.TestCase):
+    def test_q3_is_bit_3(self):
+        even = np.array([[1, 0, 0, 0], [0, 0, 0, 1]])
+        odd = np.array([[0, 1, 0, 0], [1, 1, 1, 1]])
+        error = np.array([[0, 0, 1, 0], [0, 0, 0, 0]])
+        self.assertEqual(lane.nibbles(even, odd, error), [(1, 2, 4), (8, 15, 0)])
+
+
+def eye_case(sent, height, skew=0.0):
+    """Summer waveforms that sit at +-height/2 around each path's decision instants, sent bit by bit."""
+    time = np.arange(0, 2e-9 + (len(sent) + 20) * UI, 1e-12)
+    instants = 2e-9 + np.arange(len(sent) + 10) * UI
+    levels = np.where(np.r_[sent, np.zeros(10, int)] == 1, 1.0, -1.0) * height / 2
+    wave = np.interp(time, instants, levels)
+    even_edges, odd_edges = instants[1::2] - 5e-12, instants[0::2] - 5e-12 + skew
+    return time, wave, even_edges, odd_edges
+
+
+class SummerEye(unittest.TestCase):
+    sent = np.array(prbs.prbs7(254))
+
+    def test_known_height(self):
+        time, wave, even_edges, odd_edges = eye_case(self.sent, 0.1)
+        eye = lane.summer_eye(time, wave, wave, even_edges, odd_edges, self.sent, 5e-12)
+        self.assertAlmostEqual(eye["height"], 0.1, delta=2e-3)
+        self.assertAlmostEqual(eye["centre"], 0.0, delta=1e-12)
+        self.assertEqual(int(np.sum(eye["is_even"])), 127)
+
+    def test_aperture_moves_the_reading(self):
+        time, wave, even_edges, odd_edges = eye_case(self.sent, 0.1)
+        eye = lane.summer_eye(time, wave, wave, even_edges, odd_edges, self.sent, 25e-12)
+        self.assertAlmostEqual(eye["centre"], -20e-12, delta=1e-12)
+        self.assertLess(eye["height"], 0.08)
+
+    def test_worse_path_either_order(self):
+        time, wave, even_edges, odd_edges = eye_case(self.sent, 0.1)
+        small = wave / 2
+        for even, odd in ((wave, small), (small, wave)):
+            eye = lane.summer_eye(time, even, odd, even_edges, odd_edges, self.sent, 5e-12)
+            self.assertAlmostEqual(eye["height"], 0.05, delta=1e-3)
+
+    def test_short_run_fails(self):
+        time, wave, even_edges, odd_edges = eye_case(self.sent, 0.1)
+        with self.assertRaises((RuntimeError, ValueError)):
+            lane.summer_eye(time[:len(time) // 2], wave[:len(time) // 2], wave[:len(time) // 2], even_edges,
+                            odd_edges, self.sent, 5e-12)
+
+
+class Replay(unittest.TestCase):
+    sent = np.array(prbs.prbs7(254))
+
+    def setUp(self):
+        # even-path flags and summer levels of the sent bits, odd path first in each pair
+        self.eye = {"is_even": np.arange(len(self.sent)) % 2 == 1,
+                    "levels": np.where(self.sent == 1, 0.1, -0.1) + 0.05 * np.cos(np.arange(len(self.sent)))}
+        self.threshold = 0.11
+
+    def words(self, latency=4, error_shift=0, invert_error=False):
+        words = []
+        for index in range(len(self.sent) // 16 + 1):
+            first = 16 * index - latency
+            bits = [self.sent[k] if 0 <= k < len(self.sent) else 0 for k in range(first, first + 16)]
+            word = sum(int(bit) << k for k, bit in enumerate(bits))
+            errors = 0
+            for k in range(8):
+                position = first + 2 * k + 1 - 2 * error_shift
+                if 0 <= position < len(self.sent):
+                    decided = int(self.eye["levels"][position] > self.threshold)
+                    errors |= (decided ^ int(invert_error)) << k
+            words.append((word, errors))
+        return words
+
+    def test_clean(self):
+        wrong, mismatches, checked, ones = lane.replay_mismatches(self.words(), self.sent, self.eye, self.threshold)
+        self.assertEqual((wrong, mismatches), (0, 0))
+        self.assertGreater(checked, 100)
+        self.assertGreater(ones, 8)
+
+    def test_wrong_data_word(self):
+        words = self.words()
+        words[5] = (words[5][0] ^ 0x0100, words[5][1])
+        self.assertEqual(lane.replay_mismatches(words, self.sent, self.eye, self.threshold)[0], 1)
+
+    def test_swapped_and_late_error_words(self):
+        for words in (self.words(invert_error=True), self.words(error_shift=1)):
+            _, mismatches, _, _ = lane.replay_mismatches(words, self.sent, self.eye, self.threshold)
+            self.assertGreater(mismatches, 8)
+
+    def test_no_words_fails(self):
+        with self.assertRaises(ValueError):
+            lane.replay_mismatches([], self.sent, self.eye, self.threshold)
+
+    def test_error_bits_on_odd_path_fail(self):
+        # a word that starts on an even-path bit pairs the paths the wrong way round
+        with self.assertRaises(ValueError):
+            lane.replay_mismatches(self.words(latency=3), self.sent, self.eye, self.threshold)

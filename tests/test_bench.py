@@ -1,0 +1,88 @@
+import re
+import unittest
+
+import numpy as np
+
+from tekpeak import bench
+
+UI = bench.UI
+
+
+def pwl_points(text):
+    pairs = re.findall(r"([-0-9.e]+)p ([-0-9.e]+)", text)
+    return np.array([[float(t) * 1e-12, float(v)] for t, v in pairs])
+
+
+class CodeBits(unittest.TestCase):
+    def test_msb_first(self):
+        self.assertEqual(bench.code_bits(5, 4), [0, 1, 0, 1])
+        self.assertEqual(bench.code_bits(32, 6), [1, 0, 0, 0, 0, 0])
+
+    def test_out_of_range(self):
+        with self.assertRaises(ValueError):
+            bench.code_bits(16, 4)
+        with self.assertRaises(ValueError):
+            bench.code_bits(-1, 4)
+
+
+class ClockSource(unittest.TestCase):
+    def test_edges_and_period(self):
+        points = pwl_points(bench.clock_pwl(100e-12, UI - 15e-12, 2 * UI, 2e-9, 0.7))
+        times, values = points[:, 0], points[:, 1]
+        self.assertTrue(np.all(np.diff(times) >= 0))
+        rising = [t for t, v, t2, v2 in zip(times, values, times[1:], values[1:]) if v == 0 and v2 == 0.7]
+        self.assertAlmostEqual(rising[0], 100e-12, delta=0.01e-12)
+        self.assertAlmostEqual(rising[1] - rising[0], 2 * UI, delta=0.02e-12)
+        self.assertAlmostEqual(max(values), 0.7)
+
+    def test_inverted_clock_starts_high(self):
+        points = pwl_points(bench.clock_pwl(100e-12, UI - 15e-12, 2 * UI, 1e-9, 0.7, low_first=False))
+        self.assertAlmostEqual(points[0, 1], 0.7)
+        falling = points[np.argmax(points[:, 1] < 0.35), 0]
+        self.assertAlmostEqual(falling, 115e-12, delta=0.01e-12)
+
+    def test_delay_inside_first_edge_moves_a_period(self):
+        points = pwl_points(bench.clock_pwl(5e-12, UI - 15e-12, 2 * UI, 1e-9, 0.7))
+        self.assertGreater(points[1, 0], 2 * UI)
+
+
+class StaticLane(unittest.TestCase):
+    def test_no_deserialiser_or_clock_buffer(self):
+        text = bench.static_lane()
+        self.assertEqual(len(re.findall(r"(?im)^\.subckt", text)), 3)
+        self.assertNotRegex(text, r"(?im)^x.*\sdeser4\s*$")
+        unclocked = bench.subckt(text, "lane_unclocked")
+        self.assertNotRegex(unclocked, r"(?im)^x.*\sclkbuf\s*$")
+        self.assertRegex(bench.subckt(text, "lane_static"), r"(?im)^x.*\sclkbuf\s*$")
+        self.assertRegex(bench.subckt(text, "lane_static"), r"(?im)^x.*\srx_path_static\s")
+
+    def test_routes_kept(self):
+        lane = open(bench.os.path.join(bench.ROOT, "spice", "lane.spice")).read()
+        static = bench.subckt(bench.static_lane(), "lane_static")
+        for line in lane.splitlines():
+            if line.startswith("C"):
+                self.assertIn(line, static)
+
+
+class SweptCode(unittest.TestCase):
+    def level(self, text, bit, code):
+        expression = re.search(r"(?m)^bt%d t%d 0 v=\{vdd\}\*(.*)$" % (bit, bit), text).group(1)
+        expression = expression.replace("v(code)", repr(code)).replace("floor", "np.floor")
+        return eval(expression)
+
+    def test_whole_codes(self):
+        text = bench.swept_code("t", 6, "code")
+        for code in (0, 1, 5, 31, 32, 63):
+            self.assertEqual([self.level(text, bit, code) for bit in range(6)],
+                             [(code >> bit) & 1 for bit in range(6)])
+
+    def test_ramps_between_codes(self):
+        text = bench.swept_code("t", 6, "code")
+        self.assertAlmostEqual(self.level(text, 0, 0.25), 0.25)
+        self.assertAlmostEqual(self.level(text, 0, 1.5), 0.5)
+        self.assertAlmostEqual(self.level(text, 5, 31.75), 0.75)
+        self.assertAlmostEqual(self.level(text, 4, 31.75), 0.25)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,45 @@
+import unittest
+
+from tekpeak import ngspice
+
+STEPPING = ["Note: Starting dynamic gmin stepping",
+            "Warning: singular matrix:  check node xlane.xodd.itap",
+            "", "Note: Dynamic gmin stepping completed"]
+
+
+class BadLines(unittest.TestCase):
+    def test_clean(self):
+        self.assertEqual(ngspice.bad_lines("No. of Data Rows : 81\nNote: Simulation executed\n"), [])
+
+    def test_singular_inside_completed_stepping(self):
+        self.assertEqual(ngspice.bad_lines("\n".join(STEPPING)), [])
+
+    def test_singular_in_stepping_that_never_completes(self):
+        self.assertEqual(len(ngspice.bad_lines("\n".join(STEPPING[:2]))), 1)
+        self.assertEqual(len(ngspice.bad_lines("\n".join(STEPPING[:2] + STEPPING[:1] + STEPPING[3:]))), 1)
+
+    def test_singular_outside_stepping(self):
+        self.assertEqual(len(ngspice.bad_lines("\n".join(STEPPING + [STEPPING[1]]))), 1)
+        self.assertEqual(len(ngspice.bad_lines(STEPPING[1])), 1)
+
+    def test_other_failures_inside_stepping(self):
+        lines = STEPPING[:1] + ["doAnalyses: TRAN:  Timestep too small; time = 2e-10"] + STEPPING[3:]
+        self.assertEqual(len(ngspice.bad_lines("\n".join(lines))), 1)
+        lines = STEPPING[:1] + ["Error: no such vector"] + STEPPING[3:]
+        self.assertEqual(len(ngspice.bad_lines("\n".join(lines))), 1)
+
+
+class InternalNodes(unittest.TestCase):
+    def test_internal_only_is_left_out(self):
+        self.assertEqual(ngspice.bad_lines("Warning: singular matrix:  check nodes n.xlane.xclk.ndum_p#t and vdd#branch"),
+                         [])
+        self.assertEqual(ngspice.bad_lines("Warning: singular matrix:  check node n.xlane.xclk.ndum_p#di"), [])
+
+    def test_circuit_node_voids(self):
+        self.assertEqual(len(ngspice.bad_lines("Warning: singular matrix:  check node iref")), 1)
+        self.assertEqual(len(ngspice.bad_lines(
+            "Warning: singular matrix:  check nodes xlane.xodd.itap and n.xlane.xclk.ndum_p#t")), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
