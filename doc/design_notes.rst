@@ -191,6 +191,60 @@ Bench header copied onto itself
    Under signoff the header and cell list already lie in the run folder, and copying them there failed.
    The bench copies them only from elsewhere.
 
+Error-path check passed a stuck error path
+   Where the threshold lay above every 1 (ff_hot and ff_cold), every checked decision was expected 0, so a
+   stuck-at-0, swapped or late error path passed alike. The check now refuses to judge unless it holds at
+   least eight expected ones and eight expected zeros, and a unit test feeds it levels that all lie below
+   the threshold.
+
+Bench measurements without tests
+   The odd-first pairing, the even-bit position in the words, the slower of the two tap edges, the larger of
+   the two eye-centre offsets and the scale of the coupling offset, clock delay, latch delay and tap step
+   sat inline in the bench, where no test saw them. Each is now a function in ``tekpeak.lanemeasure`` with a
+   known-answer test, both orders where it picks a worst, and garbled input. Each was broken once on a copy
+   (pairing reversed, even bit k taken at position 2k, fastest edge, smaller offset, and a factor of 2 in
+   the rest), and a test failed every time.
+
+Held latches solve to their metastable point
+   In the operating point for the tap table the StrongARMs are precharged and the SR latches hold, and the
+   solver returned each latch at its metastable point (0.32 V on both outputs), so the tap pair saw no
+   decision. A 100 kOhm pull on the output did not move it. Each latch is now set or reset through its own
+   input, pulled down by 1 kOhm as a StrongARM decision pulls it. The summers see only the latch outputs.
+
+DC sweep over the DAC codes fell back to gmin stepping at every code
+   With the DAC switches jumping between codes, Newton's method found no start from the previous code, and
+   a sweep of 64 tap codes took 147 CPU seconds. The code bits now ramp linearly between whole codes and
+   the sweep runs in quarter codes, which takes 13 CPU seconds and matches single operating points within
+   0.01 %.
+
+Wake transient stalled at the idle edges
+   The time step collapsed at node ``iref`` just after idle was set or released (timestep 1e-23 s), with
+   or without the channel, with gear integration and with 20 fF on ``iref``. A reltol of 1e-4 clears it.
+   The clock buffer, which idle also gates, is left out of the wake run, because its switching at release
+   sits on the supply current that measures the tails. The slicer clocks hold their static levels there.
+
+Singular matrix on the clock buffer's dummy load
+   The clock buffer's dummy load on ``ckn`` has drain, source and bulk on one supply, and whichever of
+   its two devices is off reports a singular matrix on its internal nodes while an operating point is
+   sought with the slicer clocks static. ngspice then reaches the operating point by gmin stepping. The
+   run check now leaves out a singular matrix that names device-internal nodes alone, or that falls inside
+   gmin stepping that completes, and voids the run on any other. A lone operating point runs under source
+   stepping, which takes half the time.
+
+CTLE impulse response started before time 0
+   An inverse transform of a CTLE code's swept response put 0.4 % of its energy before time 0, because the
+   block answers faster than one sample, and the truncated FIR missed the sweep by 3 to 7 % at every
+   frequency. The 96 taps are now a least-squares fit to the sweep up to 40 GHz, within 0.7 % below 30 GHz
+   and 1.4 % at 40 GHz. The channel passes next to nothing above 40 GHz.
+
+StrongARM response to a narrow pulse remembered the last decision
+   The aperture was first read from the StrongARM's differential output at a fixed instant after the
+   clock, with a 2 mV, 4 ps pulse swept across the edge. The previous decision left 0.5 mV at the outputs
+   at the start of the next evaluation, as large as the pulse's own effect. The aperture is now the instant
+   at which a data edge of 120 mV in 25 ps, crossing zero at a swept offset from the clock pin edge, turns
+   the decision from the new level to the old one. Rising and falling edges flip together to 0.5 ps at tt,
+   and the mean of the two is the sampling instant.
+
 Receive logic
 -------------
 

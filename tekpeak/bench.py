@@ -83,6 +83,9 @@ def cell_library(standins=()):
         parts.append(open(path).read())
     if "deser4" in standins:
         parts.append(subckt(behave, "bflop"))
+        # the kit cells ride with the deserialiser's netlist, and the aperture deck loads ckp with them
+        kit = open(os.path.join(ROOT, "build", "netlist", "deser4.spice")).read()
+        parts.append(kit.replace(subckt(kit, "deser4"), ""))
     return "\n".join(parts)
 
 

@@ -102,25 +102,27 @@ def error_path_mismatches(error_bits, positions, levels, threshold, band, least=
 
 
 def summer_eye(time, even, odd, even_edges, odd_edges, sent, aperture, offsets=EYE_OFFSETS):
-    """Eye of both summers read at each slicer's sampling instant (its clock pin edge plus the
-    aperture), over the decisions that belong to the sent bits.
+    """Eye of both summers read at each slicer's clock pin edge, over the decisions that belong to
+    the sent bits.
 
     The decisions of both paths, in time order, are locked to sent; every
-    path's samples at its own instants plus each offset then make its eye.
+    path's samples at its own edges plus each offset then make its eye.
     Returns a dict with height and width (the worse path), the larger
-    centre offset, per-path samples and bits, the instants of the sent bits
-    and their even-path flags and summer levels.
+    centre offset, per-path samples and bits, the edges of the sent bits,
+    their even-path flags, and their levels at the slicer's sampling
+    instant (the edge plus the aperture). The summer output after the edge
+    carries the StrongARM's kickback, so that level is extrapolated from
+    the slope over the aperture before the edge.
     """
-    paths = {"even": (np.asarray(even_edges) + aperture, even), "odd": (np.asarray(odd_edges) + aperture, odd)}
-    margin = offsets[-1] + 1e-12
-    levels = {}
-    for name, (instants, wave) in paths.items():
-        instants = instants[(instants > time[0] - offsets[0]) & (instants < time[-1] - margin)]
-        paths[name] = (instants, wave)
-        levels[name] = measure.sample(time, wave, instants)
+    paths = {}
+    for name, edges, wave in (("even", even_edges, even), ("odd", odd_edges, odd)):
+        edges = np.asarray(edges, dtype=float)
+        edges = edges[(edges > time[0] - offsets[0] + aperture) & (edges < time[-1] - offsets[-1])]
+        before, at = measure.sample(time, wave, edges - aperture), measure.sample(time, wave, edges)
+        paths[name] = (edges, wave, 2 * at - before)
     instants = np.concatenate([paths["even"][0], paths["odd"][0]])
     is_even = np.concatenate([np.ones(len(paths["even"][0]), bool), np.zeros(len(paths["odd"][0]), bool)])
-    values = np.concatenate([levels["even"], levels["odd"]])
+    values = np.concatenate([paths["even"][2], paths["odd"][2]])
     order = np.argsort(instants)
     instants, is_even, values = instants[order], is_even[order], values[order]
     _, _, latency = measure.compare(sent, (values > 0).astype(int), max_latency=MAX_LATENCY, min_bits=64)
@@ -128,12 +130,11 @@ def summer_eye(time, even, odd, even_edges, odd_edges, sent, aperture, offsets=E
     if len(instants[window]) < len(sent):
         raise RuntimeError("the run ends before every sent bit is decided")
     result = {"instants": instants[window], "is_even": is_even[window], "levels": values[window]}
-    heights, widths, centres = [], [], []
+    heights, centres = [], []
     for name in ("even", "odd"):
         chosen = result["is_even"] == (name == "even")
         samples = measure.eye_samples(time, paths[name][1], result["instants"][chosen], offsets)
-        height, width = measure.eye(samples, np.asarray(sent)[chosen], offsets)
-        heights.append((height, width))
+        heights.append(measure.eye(samples, np.asarray(sent)[chosen], offsets))
         centres.append(measure.eye_centre_offset(samples, np.asarray(sent)[chosen], offsets))
         result[name] = (samples, np.asarray(sent)[chosen])
     result["height"], result["width"] = measure.worse_eye(*heights)
@@ -159,14 +160,14 @@ def analyse(setup, bits, parameters, figures, err_code):
     errors, compared, latency = measure.compare(sent, stream, max_latency=MAX_LATENCY, min_bits=64)
     results.update(data_errors=errors, bits=compared)
 
-    # summer eye at each slicer's sampling instant
+    # summer eye at each slicer's clock pin edge
     aperture = parameters["clock"][1]
     ckp = measure.crossings(time, data["v(xlane.ckp)"], half, "rise")
     ckn = measure.crossings(time, data["v(xlane.ckn)"], half, "rise")
     eye = summer_eye(time, data["v(xlane.sep)"] - data["v(xlane.sen)"], data["v(xlane.sop)"] - data["v(xlane.son)"],
                      ckp[ckp > START], ckn[ckn > START], sent, aperture)
     results.update(eye_height_mv=eye["height"] * 1e3, eye_width_ui=eye["width"] / UI,
-                   edge_offset_ps=eye["centre"] * 1e12)
+                   edge_offset_ps=eye["centre"] * 1e12, sampling_offset_ps=(eye["centre"] - aperture) * 1e12)
 
     # error slicer against the even summer level and the threshold of its code
     threshold = float(parameters["err_threshold"][err_code])
@@ -235,8 +236,12 @@ def replay_mismatches(words_out, sent, eye, threshold, band=THRESHOLD_BAND):
 # model
 
 def model_runner(setup):
+    """The model runner built in the run folder, and the CPU seconds of the build."""
     from tekpeak import model
-    return model, model.build(os.path.join(setup.folder, "model_build"))
+    before = os.times()
+    runner = model.build(os.path.join(setup.folder, "model_build"))
+    after = os.times()
+    return model, runner, (after.children_user + after.children_system) - (before.children_user + before.children_system)
 
 
 def model_eye(model, runner, setup, params, bits, codes, phase, aperture):
@@ -274,9 +279,10 @@ def main(argv=None):
     for name, value in characterise.summary(parameters, figures).items():
         results[name] = value
 
-    model, runner = model_runner(setup)
+    model, runner, build_cpu = model_runner(setup)
     bits = MODEL_BITS if args.bench == "model" else LANE_TRAINING_BITS
     trained, model_cpu = model.train(runner, setup.folder, params, bits=bits)
+    model_cpu += build_cpu
     if not trained["trained"]:
         raise RuntimeError("training on the model ended failed")
     codes = (trained["ctle_code"], trained["tap_code"], trained["err_code"])
@@ -313,7 +319,7 @@ def main(argv=None):
                  "replay_wrong_words", "replay_error_bits_wrong", "replay_error_bits_checked", "replay_error_ones",
                  "ctle_code", "tap_code", "err_code", "phase_samples", "threshold_mv", "clock_delay_p_ps",
                  "clock_delay_n_ps", "clock_skew_ps", "clock_duty_p_pct", "clock_duty_n_pct", "tap_loop_ps",
-                 "slicer_latch_ps", "coupling_offset_mv", "edge_offset_ps", "cpu_s_per_ui"]
+                 "slicer_latch_ps", "coupling_offset_mv", "edge_offset_ps", "sampling_offset_ps", "cpu_s_per_ui"]
     order += [name for name in results if name not in order and name != "cpu_s"] + ["cpu_s"]
     for name in order:
         value = results[name]

@@ -92,14 +92,14 @@ class Nibbles(unittest.TestCase):
         self.assertEqual(lane.nibbles(even, odd, error), [(1, 2, 4), (8, 15, 0)])
 
 
-def eye_case(sent, height, skew=0.0):
-    """Summer waveforms that sit at +-height/2 around each path's decision instants, sent bit by bit."""
+def eye_case(sent, height, early=0.0):
+    """Summer waveforms that peak at +-height/2 on each path's decision instants, sent bit by bit,
+    with the clock edges early before the peaks."""
     time = np.arange(0, 2e-9 + (len(sent) + 20) * UI, 1e-12)
     instants = 2e-9 + np.arange(len(sent) + 10) * UI
     levels = np.where(np.r_[sent, np.zeros(10, int)] == 1, 1.0, -1.0) * height / 2
     wave = np.interp(time, instants, levels)
-    even_edges, odd_edges = instants[1::2] - 5e-12, instants[0::2] - 5e-12 + skew
-    return time, wave, even_edges, odd_edges
+    return time, wave, instants[1::2] - early, instants[0::2] - early
 
 
 class SummerEye(unittest.TestCase):
@@ -112,11 +112,18 @@ class SummerEye(unittest.TestCase):
         self.assertAlmostEqual(eye["centre"], 0.0, delta=1e-12)
         self.assertEqual(int(np.sum(eye["is_even"])), 127)
 
-    def test_aperture_moves_the_reading(self):
-        time, wave, even_edges, odd_edges = eye_case(self.sent, 0.1)
-        eye = lane.summer_eye(time, wave, wave, even_edges, odd_edges, self.sent, 25e-12)
-        self.assertAlmostEqual(eye["centre"], -20e-12, delta=1e-12)
+    def test_read_at_the_clock_edge(self):
+        time, wave, even_edges, odd_edges = eye_case(self.sent, 0.1, early=20e-12)
+        eye = lane.summer_eye(time, wave, wave, even_edges, odd_edges, self.sent, 5e-12)
+        self.assertAlmostEqual(eye["centre"], 20e-12, delta=1e-12)
         self.assertLess(eye["height"], 0.08)
+
+    def test_levels_at_the_sampling_instant(self):
+        time, wave, even_edges, odd_edges = eye_case(self.sent, 0.1, early=20e-12)
+        eye = lane.summer_eye(time, wave, wave, even_edges, odd_edges, self.sent, 8e-12)
+        expected = np.interp(eye["instants"] + 8e-12, time, wave)
+        self.assertLess(np.max(np.abs(eye["levels"] - expected)), 1e-4)
+        self.assertGreater(np.max(np.abs(eye["levels"] - np.interp(eye["instants"], time, wave))), 0.005)
 
     def test_worse_path_either_order(self):
         time, wave, even_edges, odd_edges = eye_case(self.sent, 0.1)
