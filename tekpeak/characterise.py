@@ -45,7 +45,9 @@ COMPRESSION_SOURCE = 25.0
 # tap deck: code whose step is timed, data pattern, length
 TIMING_TAP_CODE = 32
 TIMING_CTLE_CODE = 8
-TIMING_PATTERN = (0, 0, 1, 1)
+# the even path takes the even bits, so every odd bit follows an even bit of the other value and the
+# tap helps each odd decision, which then toggles at any tap code
+TIMING_PATTERN = (0, 1, 1, 0)
 TIMING_START = 50e-12
 TIMING_STOP = 1.35e-9
 TIMING_CLOCKS = 0.3e-9
@@ -60,7 +62,7 @@ APERTURE_SOURCE = 270.0
 APERTURE_SETTLE_CYCLES = 2
 APERTURE_READ = 60e-12
 APERTURE_COARSE = np.arange(-12e-12, 24.1e-12, 4e-12)
-APERTURE_FINE_STEP = 0.5e-12
+APERTURE_FINE_STEP = 0.25e-12
 
 THRESHOLD_CTLE_CODE = 0
 
@@ -538,7 +540,7 @@ def wake_deck(vdd):
 
 
 def timing_deck(phase, vdd, tap_code, name):
-    """A 0011 pattern through the channel into the lane, for the first tap loop and the clock
+    """A 0110 pattern through the channel into the lane, for the first tap loop and the clock
     insertion delay. With a tap code it is the whole lane; with tap code 0 it is the reference
     whose even summer output is subtracted to leave the tap step alone, and it needs no
     deserialisers because they sit behind the latches.

@@ -18,21 +18,21 @@ def bad_lines(log):
     """Log lines that void the run.
 
     A singular matrix is left out when it names device-internal nodes and
-    branches alone (names holding #), or when it is met inside dynamic gmin
-    stepping that completes, because the solution was then reached at the
-    final gmin. An ASAP7 device whose terminals all sit on one supply (a
+    branches alone (names holding #), or when it is met inside gmin or
+    source stepping that completes, because the stepping then reached the
+    solution of the full circuit. An ASAP7 device whose terminals all sit on one supply (a
     dummy load that is off) reports one on its internal nodes on the way
     there. A singular matrix on a circuit node outside completed stepping
-    voids the run.
+    voids the run, and so does stepping that never completes.
     """
     bad = []
     pending = None
     for line in log.splitlines():
         lowered = line.lower()
-        if "starting dynamic gmin stepping" in lowered:
+        if re.search(r"starting (dynamic gmin|source) stepping", lowered):
             bad += pending or []
             pending = []
-        elif "dynamic gmin stepping completed" in lowered:
+        elif re.search(r"(gmin|source) stepping completed", lowered):
             pending = None
         elif failure(line):
             singular = lowered.startswith("warning") and "singular matrix" in lowered

@@ -14,6 +14,11 @@ class BadLines(unittest.TestCase):
     def test_singular_inside_completed_stepping(self):
         self.assertEqual(ngspice.bad_lines("\n".join(STEPPING)), [])
 
+    def test_singular_inside_completed_source_stepping(self):
+        lines = ["Note: Starting source stepping", STEPPING[1], "Note: Source stepping completed"]
+        self.assertEqual(ngspice.bad_lines("\n".join(lines)), [])
+        self.assertEqual(len(ngspice.bad_lines("\n".join(lines[:2]))), 1)
+
     def test_singular_in_stepping_that_never_completes(self):
         self.assertEqual(len(ngspice.bad_lines("\n".join(STEPPING[:2]))), 1)
         self.assertEqual(len(ngspice.bad_lines("\n".join(STEPPING[:2] + STEPPING[:1] + STEPPING[3:]))), 1)
