@@ -792,6 +792,126 @@ The route loads of ``spice/lane.spice`` and ``spice/rx_path.spice`` use these le
    * - bias lines vb_ctle, vb_sum, vb_dac, vcm
      - 20, 30, 40, 30
 
+Block characterisation
+----------------------
+
+``tekpeak.characterise`` measures every block at the bench's corner, in the bench's own run folder, and
+writes the model's parameter file (``params.txt``) there. The model bench and the lane bench both run it
+first, with ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` under signoff, so no bench uses another's results.
+Every run is ngspice on the schematic with junction geometry and wire loads. Operating points, AC, noise
+and DC runs use the lane without its deserialisers (``lane_static``, made from ``spice/lane.spice`` by
+``tekpeak.bench``), because the deserialisers sit behind the latches and draw no DC current. The tap loop
+runs the whole lane. The slicer clocks are held static in the small-signal runs, ckp low (even StrongARM
+precharged, as before its decision) and ckn high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - item
+     - measurement
+   * - channel_pulse
+     - AC from the transmitter's source through the channel into the pads with the lane attached, 0 to
+       60 GHz in 50 MHz steps, then an inverse FFT against the spectrum of one 20 ps-edged bit, 1024
+       samples (64 UI)
+   * - term
+     - AC of v(inp,inn)/v(pad_p,pad_n) from 10 kHz to 1 GHz: the largest gain and the lower -3 dB frequency
+   * - ctle_fir
+     - AC of v(cp,cn)/v(inp,inn) in place for every code, 10 MHz to 100 GHz at 20 points a decade, with the
+       three summers as load. The 96 taps are fitted by least squares to the sweep up to 40 GHz, weakly
+       above it, and must match it within 2 % up to 40 GHz
+   * - ctle_comp
+     - DC sweep of each code with the CTLE input driven through 25 ohm a side (the pad node) about the bias
+       cell's common mode, to +-0.32 V, read at -0.3 to 0.3 V in 10 mV steps
+   * - summer
+     - gain and -3 dB frequency of v(sep,sen)/v(cp,cn) at CTLE code 0, and the output at tap code 0 from
+       the DC sweep below
+   * - tap_v
+     - DC sweep over the tap codes in quarter codes, the even summer's tap seeing the odd latch set and the
+       odd summer's tap the even latch reset (each latch set through its own input), half the difference of
+       the two summer outputs
+   * - tap_timing
+     - two transients of a repeated 0110 pattern through the channel, the whole lane at tap code 32 and the
+       lane without deserialisers at tap code 0, ck1g5 held high. The difference of the even summer outputs
+       is the tap step. The delay runs from the ck6_n pin crossing to 50 % of the step, the time constant
+       is the mean 50 to 90 % time over ln 5, and the tap loop is the slowest ckn crossing to 90 %
+   * - clock
+     - insertion delay: the mean of ck6_p to ckp and ck6_n to ckn in the same transient. Aperture: a
+       StrongARM and its SR latch on ckp from the clock buffer (with the lane's other ckp and ckn loads),
+       its input driven through 270 ohm a side with one data edge of 120 mV in 25 ps a cycle, rising and
+       falling in turn. Each edge crosses zero at an offset from the ckp crossing, swept in 4 ps and then
+       0.25 ps steps, and the aperture is the mean of the offsets at which rising and falling edges stop
+       being decided at their new level
+   * - slicer
+     - from the same flips, the edge slope times half the difference of the falling and rising flips
+   * - err_threshold
+     - the DC curve of ``tekpeak.threshold`` (error summer outputs crossing) at CTLE code 0 and tap code 32.
+       Its clocked staircase check is not run, so the table is provisional
+   * - bias
+     - idle set from 0.2 to 6 ns and released, in the lane without deserialisers and clock buffer: release
+       to 90 % of the supply current's step
+   * - noise
+     - .noise of v(sep,sen) from the transmitter's source, integrated from 10 MHz to 100 GHz, the larger of
+       CTLE codes 0 and 15
+   * - jitter
+     - 0.5 ps rms, assumed
+   * - seed
+     - 1
+
+The runs below come from the schematic at commit adb49b4: tt from the lane bench's own characterisation,
+ss_hot and ss_cold from ``python3 -m tekpeak.characterise --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+   * - clock insertion delay, ps
+     - TT_CLOCK
+     - SH_CLOCK
+     - SC_CLOCK
+   * - StrongARM aperture after its clock pin, ps
+     - TT_APERTURE
+     - SH_APERTURE
+     - SC_APERTURE
+   * - first tap loop, ckn crossing to 90 % of the tap step, ps
+     - TT_LOOP
+     - SH_LOOP
+     - SC_LOOP
+   * - tap delay from the ck6_n pin to 50 %, and time constant, ps
+     - TT_TAPD
+     - SH_TAPD
+     - SC_TAPD
+   * - summer gain and -3 dB frequency, GHz
+     - TT_SUMMER
+     - SH_SUMMER
+     - SC_SUMMER
+   * - tap LSB (code 63 / 63), mV
+     - TT_LSB
+     - SH_LSB
+     - SC_LSB
+   * - coupling corner, MHz
+     - TT_HP
+     - SH_HP
+     - SC_HP
+   * - noise at the summer output, mV rms
+     - TT_NOISE
+     - SH_NOISE
+     - SC_NOISE
+   * - wake from idle, ns
+     - TT_WAKE
+     - SH_WAKE
+     - SC_WAKE
+   * - CPU seconds
+     - TT_CPU
+     - SH_CPU
+     - SC_CPU
+
+The first tap loop must settle within 70 ps at both slow corners (design review R1), and it does.
+
 Lane
 ----
 

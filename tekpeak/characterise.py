@@ -63,6 +63,8 @@ APERTURE_SETTLE_CYCLES = 2
 APERTURE_READ = 60e-12
 APERTURE_COARSE = np.arange(-12e-12, 24.1e-12, 4e-12)
 APERTURE_FINE_STEP = 0.25e-12
+# widest interleaving of early and late decisions accepted at the flip
+FLIP_MIXED = 1e-12
 
 THRESHOLD_CTLE_CODE = 0
 
@@ -235,13 +237,17 @@ def compress(x, y, linear):
     return np.interp(np.asarray(linear, dtype=float) / slope, x, y)
 
 
-def flip_instant(offsets, early):
+def flip_instant(offsets, early, mixed=FLIP_MIXED):
     """Offset at which a slicer's decision turns from the edge's new level to its old one.
 
     early[k] is true where the slicer decided the level after an input edge
-    that crossed zero offsets[k] after the clock pin crossing. Every early
-    offset must lie below every late one. Returns the midpoint between the
-    last early and the first late offset, and the gap between them.
+    that crossed zero offsets[k] after the clock pin crossing. Near the flip
+    the slicer is close to metastable and its last decision can tip it, so
+    early and late decisions may interleave over at most mixed. With k early
+    decisions the flip lies midway between the k-th and the (k+1)-th offset.
+    Returns the flip and its uncertainty: the gap between the last early and
+    the first late offset, or where they interleave, their span plus the
+    step on either side.
     """
     offsets = np.asarray(offsets, dtype=float)
     early = np.asarray(early)
@@ -251,13 +257,19 @@ def flip_instant(offsets, early):
         raise ValueError("decisions must be true or false and offsets finite")
     order = np.argsort(offsets)
     offsets, early = offsets[order], early[order]
-    if not early.any() or early.all():
+    count = int(np.count_nonzero(early))
+    if count == 0 or count == len(early):
         raise ValueError("the decisions do not flip inside %g to %g s" % (offsets[0], offsets[-1]))
-    last_early = offsets[early].max()
     first_late = offsets[~early].min()
-    if last_early > first_late:
-        raise ValueError("early and late decisions interleave between %g and %g s" % (first_late, last_early))
-    return float(last_early + first_late) / 2, float(first_late - last_early)
+    last_early = offsets[early].max()
+    if last_early - first_late > mixed:
+        raise ValueError("early and late decisions interleave from %g to %g s" % (first_late, last_early))
+    if last_early < first_late:
+        span = first_late - last_early
+    else:
+        below, above = offsets[offsets < first_late], offsets[offsets > last_early]
+        span = (above[0] if len(above) else last_early) - (below[-1] if len(below) else first_late)
+    return float(offsets[count - 1] + offsets[count]) / 2, float(span)
 
 
 def aperture(rising_offsets, rising_early, falling_offsets, falling_early, slope):

@@ -162,7 +162,15 @@ class Aperture(unittest.TestCase):
         with self.assertRaises(ValueError):
             characterise.flip_instant(self.offsets, np.ones(len(self.offsets), bool))
 
-    def test_interleaved_fails(self):
+    def test_interleaved_near_the_flip(self):
+        fine = np.arange(8e-12, 12e-12, 0.25e-12)
+        early = fine < 10.1e-12
+        early[8], early[9] = False, True
+        middle, gap = characterise.flip_instant(fine, early)
+        self.assertAlmostEqual(middle, 10.125e-12, delta=1e-15)
+        self.assertAlmostEqual(gap, 0.75e-12, delta=1e-15)
+
+    def test_interleaved_far_from_the_flip_fails(self):
         early = self.decisions(10e-12)
         early[3] = False
         with self.assertRaises(ValueError):
