@@ -858,8 +858,10 @@ precharged, as before its decision) and ckn high.
    * - seed
      - 1
 
-The runs below come from the schematic at commit adb49b4: tt from the lane bench's own characterisation,
-ss_hot and ss_cold from ``python3 -m tekpeak.characterise --corner CORNER``.
+The figures below come from the schematic: tt from the lane bench's own characterisation at commit adb49b4,
+ss_cold from ``python3 -m tekpeak.characterise --corner ss_cold`` on the same code, and ss_hot from the same
+command at commit acd0344, which only lets the aperture's decisions interleave within 1 ps of the flip. The
+ff corners were not run on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -870,170 +872,162 @@ ss_hot and ss_cold from ``python3 -m tekpeak.characterise --corner CORNER``.
      - ss_hot
      - ss_cold
    * - clock insertion delay, ps
-     - TT_CLOCK
-     - SH_CLOCK
-     - SC_CLOCK
+     - 32.2
+     - 44.6
+     - 41.2
    * - StrongARM aperture after its clock pin, ps
-     - TT_APERTURE
-     - SH_APERTURE
-     - SC_APERTURE
+     - 11.3
+     - 14.3
+     - 15.7
    * - first tap loop, ckn crossing to 90 % of the tap step, ps
-     - TT_LOOP
-     - SH_LOOP
-     - SC_LOOP
+     - 36.6
+     - 55.5
+     - 48.2
    * - tap delay from the ck6_n pin to 50 %, and time constant, ps
-     - TT_TAPD
-     - SH_TAPD
-     - SC_TAPD
+     - 64.3, 2.48
+     - 92.1, 3.77
+     - 83.6, 3.07
    * - summer gain and -3 dB frequency, GHz
-     - TT_SUMMER
-     - SH_SUMMER
-     - SC_SUMMER
+     - 1.508, 91.2
+     - 1.303, 74.2
+     - 1.524, 73.7
    * - tap LSB (code 63 / 63), mV
-     - TT_LSB
-     - SH_LSB
-     - SC_LSB
+     - 1.547
+     - 1.576
+     - 1.495
    * - coupling corner, MHz
-     - TT_HP
-     - SH_HP
-     - SC_HP
+     - 0.99
+     - 0.69
+     - 0.69
    * - noise at the summer output, mV rms
-     - TT_NOISE
-     - SH_NOISE
-     - SC_NOISE
+     - 1.78
+     - 1.82
+     - 1.74
    * - wake from idle, ns
-     - TT_WAKE
-     - SH_WAKE
-     - SC_WAKE
+     - 4.34
+     - 5.04
+     - 5.13
    * - CPU seconds
-     - TT_CPU
-     - SH_CPU
-     - SC_CPU
+     - 265
+     - 209
+     - 297
 
-The first tap loop must settle within 70 ps at both slow corners (design review R1), and it does.
+The first tap loop must settle within 70 ps at both slow corners (design review R1), and it does with 14.5
+ps to spare at ss_hot. It is measured where the tap helps every odd decision, and a decision on a small
+input resolves later. The slicer offset from the edge flips is below its 0.6 mV resolution at all three
+corners (0.6 mV at ss_hot is one fine step between the rising and falling flips).
 
 Lane
 ----
 
-The lane bench (``python3 -m tekpeak.lane``, bench ``lane`` of ``signoff/lane.toml``) runs the whole
-transistor lane at one corner. It first measures every CTLE code's response on transistors (an AC run from
-the transmitter through the channel, term, CTLE and summer), the tap step of the summer and the clock path's
-insertion delay. It picks the CTLE code whose eye is largest after the tap cancels the first post-cursor
-at the tap's own resolution, and the tap code nearest that post-cursor. The error threshold code is set
-near the main cursor from the nominal full scale, and the threshold it gives is then measured in place.
-The bench clocks are placed so that the clock buffer's output edge lands on the peak of the measured pulse
-response. The transient sends 324 PRBS7 bits and compares 254 of them, two sequence periods after 30 bits
-of channel fill, at the deserialiser outputs. A transient proves no low error rate, and ngspice's devices
-are noiseless in transient.
+The lane bench (``python3 -m tekpeak.lane lane``, bench ``lane`` of ``signoff/lane.toml``) runs the block
+characterisation at its corner, builds the model runner in its run folder and trains ``rx_logic`` on the
+model, with 4,096 bits after training in place of the long run. It then runs the corner's whole transistor
+lane with the codes that the logic found and the model's sampling phase. The bench's ck6_p pin crossing is
+placed the model's phase after a bit boundary of the transmitter, with the pin's lag behind its 100 ohm
+source taken from the characterisation, so the transistor clock edges land on the model's within 0.1 ps.
+The transient sends 324 PRBS7 bits and compares 254 of them, two sequence periods after 30 bits of channel
+fill, at the deserialiser outputs. A transient proves no low error rate, and ngspice's devices are
+noiseless in transient.
 
-The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` that ``.ci/run``
-made on a clean clone, at all five corners.
+The model bench (``python3 -m tekpeak.lane model``, bench ``model``) runs the same characterisation and
+training, then the model's run of 100,000 bits with its assumed noise (1.78 mV rms at tt, measured) and
+jitter (0.5 ps rms, assumed), and its idle exit. At tt (commit acd0344) it trained codes 14, 8 and 25, found
+0 errors in 100,000 bits and error-free data 2 word clocks after idle release. An error-free run of 100,000
+bits is an estimate from the model for those two rms values alone, and bounds the error rate only at about
+3e-5.
+
+``errors`` of the lane bench is the sum of four counts, each of which has its own figure:
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 13 13 13 13 14
+   :widths: 28 72
+
+   * - figure
+     - what it counts
+   * - ``data_errors``
+     - deserialiser bits, paired odd first as in Deserialiser words, that differ from the bits sent at the
+       best latency
+   * - ``error_path_errors``
+     - error-slicer bits that disagree with the even summer's level at the slicer's sampling instant
+       against the threshold of the error code (``err_threshold`` of the parameter file)
+   * - ``replay_wrong_words``
+     - words that ``rx_logic``'s word stage built from the lane's nibbles (the runner's replay mode, one
+       line a rising ck1g5 edge) and that differ from the bits sent
+   * - ``replay_error_bits_wrong``
+     - bits of those error words that disagree with the level of the even bit they belong to, as above
+
+The level at the sampling instant (the clock pin edge plus the aperture) is extrapolated from the slope over
+the aperture before the edge, because the summer output after the edge carries the StrongARM's kickback.
+Both error checks leave out levels within 10 mV of the threshold, and each fails the bench unless it holds
+at least eight expected ones and eight expected zeros, because a check that sees one value passes a stuck,
+swapped or late error path alike.
+
+The eye is read at each summer's differential output at its slicer's clock pin edge, over the 127 bits that
+path decides, and its height is the lowest 1 less the highest 0, the worse of the two paths. Its width is
+the span of offsets, in 1 ps steps around the clock edge, over which that height stays above zero.
+``model_eye_error_pct`` compares the model's eye, from the runner's eye mode at the same codes, phase and
+bits and by the same measurement, with the transistors', in percent of the latter. The coupling offset is
+the mean differential input of the CTLE over the PRBS7 period from bit 30 less its mean over the next
+period. The clock figures come from ``tekpeak.clocking`` on the lane transient.
+
+The figures below come from the schematic, from ``python3 -m tekpeak.lane lane --corner tt`` at commit
+adb49b4. No other corner of the lane was run on this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
 
    * - figure
      - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
    * - errors in bits compared
      - 0 in 254
-     - 0 in 254
-     - 0 in 254
-     - 0 in 254
-     - 0 in 254
-   * - summer eye height, mV
-     - 112.0
-     - 113.7
-     - 155.8
-     - 58.0
-     - 84.4
-   * - summer eye width, UI
-     - 0.868
-     - 0.855
-     - 0.869
-     - 0.848
-     - 0.713
+   * - codes found by the logic (CTLE, tap, error), sampling phase in samples
+     - 14, 8, 25, 28.20
+   * - summer eye height, mV, and width, UI
+     - 106.1, 0.882
+   * - model eye height, mV, and its error against the transistors', %
+     - 118.3, 11.5
    * - supply energy, pJ/bit
-     - 0.246
-     - 0.191
-     - 0.191
-     - 0.304
-     - 0.329
-   * - CTLE, tap and error codes
-     - 12, 10, 35
-     - 14, 10, 36
-     - 14, 11, 45
-     - 12, 8, 21
-     - 0, 38, 51
-   * - error threshold in place, mV
-     - 194
-     - 118
-     - 158
-     - 166
-     - 298
-   * - error-slicer decisions checked, disagreeing
-     - 127, 0
-     - 124, 0
-     - 127, 0
-     - 127, 0
-     - 127, 0
-   * - clock insertion delay, ps
-     - 27.1
-     - 37.8
-     - 34.7
-     - 22.7
-     - 20.9
-   * - sampling edge against the eye centre, ps
-     - -7.7
-     - -7.5
-     - -5.7
-     - -10.9
-     - -10.4
-   * - first tap loop (clock to latch, latch to 90 % tap), ps
-     - 27.6
-     - 36.9
-     - 35.4
-     - 22.6
-     - 20.8
+     - 0.359
+   * - error-path bits checked, expected ones, disagreeing
+     - 75, 8, 0
+   * - replayed words wrong, error-word bits checked, expected ones, disagreeing
+     - 0, 72, 8, 0
+   * - error threshold of code 25, mV (provisional table)
+     - 86.9
+   * - clock insertion delay ck6_p to ckp and ck6_n to ckn, ps
+     - 32.3, 32.1
+   * - clock skew, ps, and duty of ckp and ckn, %
+     - -0.28, 50.01, 49.98
+   * - first tap loop from the characterisation, ps
+     - 36.6
+   * - odd slicer and latch, ckn to qo (median), ps
+     - 32.1
    * - coupling offset at bit 30, mV
      - -0.29
-     - -0.33
-     - -0.34
-     - -0.18
-     - -0.18
-   * - CPU seconds of the bench, per simulated UI of the lane transient
-     - 1148, 2.82
-     - 1108, 2.71
-     - 1121, 2.74
-     - 1177, 2.94
-     - 1188, 2.95
+   * - eye centre after the clock edge, and after the sampling instant, ps
+     - 13.7, 2.4
+   * - CPU seconds of the bench, and per simulated UI of the lane transient
+     - 1403, 3.22
 
-The eye is read at each summer's differential output at its slicer's clock edge, over the 127 bits that
-path decides, and its height is the lowest 1 less the highest 0, the worse of the two paths. Its width is
-the span of sampling offsets, in 1 ps steps around the clock edge, over which that height stays above
-zero. The coupling offset is the mean differential input of the CTLE over the PRBS7 period that starts at
-bit 30 less its mean over the next period, so a charge left on the coupling capacitors shows as a
-difference. The error-path check compares each error-slicer bit with the even summer's voltage at the same
-edge against the measured threshold, leaving out decisions within 10 mV of it, and its disagreements are
-added to ``errors``. Where the threshold lies above every 1 (ff_hot, ff_cold), the check sees only zeros and
-tests polarity and alignment, not the threshold.
-
-At ff_cold the pick is CTLE code 0 with a tap code of 38, the large-tap case that is most exposed to a late
-tap. Its eye is still 0.71 UI wide, against 0.85 UI or more at the other corners.
+The eye centre lies 13.7 ps after the clock pin edge, and 2.4 ps after the sampling instant that the
+model centres. The model's eye is 11.5 % above the transistors', inside the specification's 20 %, because
+its summer output leads by about 1.5 ps (design notes, Lane bench). Each error check holds exactly the least
+count of expected ones (8), because the threshold trained on the model sits near the top of the
+transistors' 1 levels.
 
 .. image:: plots/eye_tt.png
 
-The eye plot is made from the tt run's ``eye.npz`` by ``python3 -m tekpeak.plots eye``.
+The eye plot is made from the tt run's ``eye.npz`` by ``python3 -m tekpeak.plots eye``. The dip just after
+each clock edge is the StrongARM's kickback.
 
 CPU ledger
 ----------
 
-CPU seconds of each bench at each corner. The lane figures come from the ``.ci/run`` sign-off run named
-above. The ctle and input decks were timed with ``signoff sim`` at tt, signoff's own time included.
+CPU seconds of each bench at each corner. The lane and model figures come from the runs named under Lane
+and Block characterisation, with other work on the machine. The ctle and input decks were timed with
+``signoff sim`` at tt, signoff's own time included.
 
 .. list-table::
    :header-rows: 1
@@ -1041,9 +1035,15 @@ above. The ctle and input decks were timed with ``signoff sim`` at tt, signoff's
    * - bench
      - CPU seconds a corner
      - corners
-   * - lane
-     - 1108 to 1188
+   * - lane (characterisation 265, transient 1073, model build, training, eye and replay 65)
+     - 1403 at tt
      - 5
+   * - model (characterisation 304, model build, training and 100,000 bits 72)
+     - 376 at tt
+     - 5
+   * - block characterisation alone
+     - 209 (ss_hot) to 304 (tt)
+     - in both benches
    * - ctle
      - 28
      - 5
@@ -1051,4 +1051,5 @@ above. The ctle and input decks were timed with ``signoff sim`` at tt, signoff's
      - 3
      - 5
 
-The five lane corners run in parallel, so ``.ci/run`` took 20 minutes on 8 cores.
+The earlier lane run before junction geometry took 20 minutes in ``.ci/run`` with the five corners in
+parallel on 8 cores. That time was not measured again on this revision.

@@ -245,6 +245,27 @@ StrongARM response to a narrow pulse remembered the last decision
    the decision from the new level to the old one. Rising and falling edges flip together to 0.5 ps at tt,
    and the mean of the two is the sampling instant.
 
+Tap timing pattern stuck the odd path at ss_hot
+   The tap deck sent 0011, so every other odd bit followed an even bit of the same value, and the tap at
+   code 32 pushed those decisions the wrong way. At ss_hot the odd latch stopped toggling after its first
+   decision. The pattern is now 0110 with the even path on the even bits, so the tap helps every odd
+   decision at any tap code.
+
+Summer eye read after the clock edge carried the kickback
+   Reading the eye at the clock pin edge plus the aperture (11.5 ps at tt) put the transistor summer
+   output inside the StrongARM's kickback: it stalls near 65 mV from 2 to 10 ps after the edge while the
+   model, which has no kickback, rises to 81 mV, and the model's eye came out 21 % above the transistors'.
+   The eye is read at the clock pin edge, as the plan defines it. The error-path checks need the level at
+   the sampling instant, so they extrapolate it from the slope over the aperture before the edge.
+
+Model eye 11.6 % above the transistors' at tt
+   Over the 70 ps before each ckp edge the transistor even summer output lags the model's by 1.5 to 2.0
+   ps and is 2.5 % smaller. The model's summer is a one-pole recursion y[n] = y[n-1] + a (x[n] - y[n-1]),
+   whose delay at low frequency is (1 - a) / a samples, 0.28 ps for the measured 91 GHz pole against the
+   pole's own 1.75 ps, so the model leads by about 1.5 ps. At the clock edge the signal still rises
+   (the eye centre is 13.8 ps later), and the lead shows as height. The parameter file states the
+   measured pole. The discretization is the model's.
+
 Receive logic
 -------------
 

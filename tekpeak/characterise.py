@@ -34,8 +34,8 @@ PULSE_SWEEP_STEP = 50e6
 PULSE_SWEEP_POINTS = 1200
 BLOCK_SWEEP = "dec 20 10meg 100g"
 TERM_SWEEP = "dec 40 10k 1g"
+# noise integrated from 10 MHz to 100 GHz
 NOISE_SWEEP = "dec 20 10meg 100g"
-NOISE_BAND = (10e6, 100e9)
 # the noise moves by under 1 % across the codes at tt, so the two ends of the bank stand for all
 NOISE_CODES = (0, 15)
 
@@ -229,12 +229,6 @@ def resample_curve(x, y, grid):
         raise ValueError("the transfer covers %g to %g V, short of %g to %g V" % (x[0], x[-1], grid[0], grid[-1]))
     curve = compression_curve(grid, np.interp(grid, x, y), span=-grid[0])
     return curve[0], curve[1]
-
-
-def compress(x, y, linear):
-    """The model's use of a curve: y = F(linear / F'(0)), F interpolated and held at its ends."""
-    x, y, slope = compression_curve(x, y, span=x[-1])
-    return np.interp(np.asarray(linear, dtype=float) / slope, x, y)
 
 
 def flip_instant(offsets, early, mixed=FLIP_MIXED):

@@ -106,13 +106,16 @@ class Compression(unittest.TestCase):
     grid = np.linspace(-0.3, 0.3, 61)
 
     def test_known_curve(self):
-        # y = 0.2 tanh(5 x): slope 1 at 0, so F(linear / 1) = 0.2 tanh(5 linear)
+        # y = 0.2 tanh(5 x) has a slope of 1 at 0, and three times the curve three times the slope
         y = 0.2 * np.tanh(5 * self.grid)
-        x, _, slope = characterise.compression_curve(self.grid, y)
+        _, _, slope = characterise.compression_curve(self.grid, y)
         self.assertAlmostEqual(slope, 1.0, delta=0.01)
-        self.assertAlmostEqual(float(characterise.compress(self.grid, y, 0.1)), 0.2 * math.tanh(0.5), delta=1e-3)
-        self.assertAlmostEqual(float(characterise.compress(self.grid, 3 * y, 0.1)), 0.6 * math.tanh(0.5 / 3),
-                               delta=2e-3)
+        self.assertAlmostEqual(characterise.compression_curve(self.grid, 3 * y)[2], 3.0, delta=0.03)
+
+    def test_resample_known_curve(self):
+        measured = np.linspace(-0.31, 0.31, 32)
+        x, y = characterise.resample_curve(measured, 0.2 * np.tanh(5 * measured), self.grid)
+        self.assertLess(np.max(np.abs(y - 0.2 * np.tanh(5 * self.grid))), 1e-3)
 
     def test_resample(self):
         measured = np.linspace(-0.31, 0.31, 63)
