@@ -263,8 +263,15 @@ Model eye 11.6 % above the transistors' at tt
    ps and is 2.5 % smaller. The model's summer is a one-pole recursion y[n] = y[n-1] + a (x[n] - y[n-1]),
    whose delay at low frequency is (1 - a) / a samples, 0.28 ps for the measured 91 GHz pole against the
    pole's own 1.75 ps, so the model leads by about 1.5 ps. At the clock edge the signal still rises
-   (the eye centre is 13.8 ps later), and the lead shows as height. The parameter file states the
-   measured pole. The discretization is the model's.
+   (the eye centre is 13.7 ps later), and the lead shows as height. The parameter file states the
+   measured pole, and the fix belongs in the model's summer, where it is open.
+
+Error threshold table provisional
+   The table is the DC curve of ``tekpeak.threshold``. Its clocked staircase check disagreed with the curve
+   at tt (6 decisions of 0 and 2 of 1 where 3 of each are needed), so the lane bench leaves the check out
+   and the error-path figures rest on the DC curve. At tt the error slicer decided 1 on 18 of the 64 even
+   1s, against 33 whose level at the sampling instant lies above the curve's 86.9 mV at code 25, which
+   puts its trip a few mV above the curve.
 
 Receive logic
 -------------
