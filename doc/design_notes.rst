@@ -270,7 +270,7 @@ Error threshold table provisional
    The table is the DC curve of ``tekpeak.threshold``. Its clocked staircase check disagreed with the curve
    at tt (6 decisions of 0 and 2 of 1 where 3 of each are needed), so the lane bench leaves the check out
    and the error-path figures rest on the DC curve. At tt the error slicer decided 1 on 18 of the 64 even
-   1s, against 33 whose level at the sampling instant lies above the curve's 86.9 mV at code 25, which
+   1s, against 35 whose level at the sampling instant lies above the curve's 86.9 mV at code 25, which
    puts its trip a few mV above the curve.
 
 Receive logic
