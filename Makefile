@@ -1,4 +1,4 @@
-CELLS := term bias ctle summer err_summer dac6 err_dac strongarm srlatch deser4 clkbuf
+CELLS := term bias ctle summer err_summer dac6 err_dec err_dac strongarm srlatch deser4 clkbuf
 CWIRE ?= 0.15f
 PYTHON ?= python3
 NETDIR := build/netlist

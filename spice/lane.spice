@@ -16,7 +16,8 @@ Xodd cp cn qe qbe ckn ck1g5 t5 t4 t3 t2 t1 t0 sop son qo qbo o3 o2 o1 o0 tap_gat
 
 * error path: a copy of the even summer less h, with the even summer's tap current, decided on ckp
 Xxsum cp cn qo qbo xsp xsn tap_gate isink vb_source vb_sum vdd vss err_summer
-Xxdac h5 h4 h3 h2 h1 h0 vb_dac isink vb_source vdd vss err_dac
+Xxdec h5 h4 h3 th7 th6 th5 th4 th3 th2 th1 vdd vss err_dec
+Xxdac th7 th6 th5 th4 th3 th2 th1 h2 h1 h0 vb_dac isink vb_source vdd vss err_dac
 Xxsa xsp xsn ckp xap xan vdd vss strongarm
 Xxsr xan xap qx qbx vdd vss srlatch
 Xxdes qx ckp ck1g5 x3 x2 x1 x0 vdd vss deser4

@@ -16,7 +16,7 @@ import numpy as np
 from tekpeak import corners, measure, ngspice
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
-CELLS = ["term", "bias", "ctle", "summer", "dac6", "err_summer", "err_dac", "strongarm", "srlatch"]
+CELLS = ["term", "bias", "ctle", "summer", "dac6", "err_summer", "err_dec", "err_dac", "strongarm", "srlatch"]
 CODES = 64
 IREF = 20e-6
 UI = 1 / 12e9
@@ -69,7 +69,8 @@ def inplace(ctle_code, tap_code, clock):
         "xodd_sa op on 0 oap oan vdd 0 strongarm",
         "xodd_sr oan oap oq oqb vdd 0 srlatch",
         "xerr cp cn tapp tapn xp xn tap_gate isink vb_source vb_sum vdd 0 err_summer",
-        "xerr_dac h5 h4 h3 h2 h1 h0 vb_dac isink vb_source vdd 0 err_dac",
+        "xerr_dec h5 h4 h3 th7 th6 th5 th4 th3 th2 th1 vdd 0 err_dec",
+        "xerr_dac th7 th6 th5 th4 th3 th2 th1 h2 h1 h0 vb_dac isink vb_source vdd 0 err_dac",
         "xerr_sa xp xn %s xap xan vdd 0 strongarm" % clock,
         "xerr_sr xan xap xq xqb vdd 0 srlatch",
         "vtapp tapp 0 {vdd}",

@@ -31,7 +31,7 @@ vc3 code3 0 0
 vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
-xdut inp inn tapp tapn outp outn itap vb_sum vdd_sum 0 summer
+xdut inp inn tapp tapn outp outn itap vb_sum tap_gate vdd_sum 0 summer
 xdac code5 code4 code3 code2 code1 code0 vb_dac itap vdd 0 dac6
 xloadp outp slicer_pair_load
 xloadn outn slicer_pair_load
@@ -39,7 +39,7 @@ xloadn outn slicer_pair_load
 * tap step copy, complementary tap gates with 10 ps edges, code 63
 vstep_p step_tapp 0 pwl(0 {vdd} 150p {vdd} 162.5p 0 300p 0 312.5p {vdd})
 vstep_n step_tapn 0 pwl(0 0 150p 0 162.5p {vdd} 300p {vdd} 312.5p 0)
-xstep inp inn step_tapp step_tapn step_outp step_outn step_itap vb_sum vdd 0 summer
+xstep inp inn step_tapp step_tapn step_outp step_outn step_itap vb_sum step_tap_gate vdd 0 summer
 xstep_dac vdd vdd vdd vdd vdd vdd vb_dac step_itap vdd 0 dac6
 xstep_loadp step_outp slicer_pair_load
 xstep_loadn step_outn slicer_pair_load
@@ -48,7 +48,7 @@ xstep_loadn step_outn slicer_pair_load
 vset set_n 0 pwl(0 0 20p 0 32.5p {vdd} 300p {vdd} 312.5p 0 360p 0 372.5p {vdd})
 vreset reset_n 0 pwl(0 {vdd} 150p {vdd} 162.5p 0 210p 0 222.5p {vdd})
 xlatch set_n reset_n loop_tapp loop_tapn vdd 0 srlatch
-xloop inp inn loop_tapp loop_tapn loop_outp loop_outn loop_itap vb_sum vdd 0 summer
+xloop inp inn loop_tapp loop_tapn loop_outp loop_outn loop_itap vb_sum loop_tap_gate vdd 0 summer
 xloop_dac vdd vdd vdd vdd vdd vdd vb_dac loop_itap vdd 0 dac6
 xloop_loadp loop_outp slicer_pair_load
 xloop_loadn loop_outn slicer_pair_load

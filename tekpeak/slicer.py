@@ -1,0 +1,525 @@
+"""Slicer offset under device mismatch, every seed in one ngspice session.
+
+Each seed draws a threshold offset for every device of both slicers, their
+SR latches, both summers, the tap DAC and the error DAC from a Gaussian of
+15 mV over the root of the fin count. The data slicer's and the error
+slicer's trip points are searched by bisection on a running clocked
+transient; DC operating points at the trip inputs then refer them.
+"""
+import argparse
+import os
+import re
+import shutil
+import sys
+
+import numpy as np
+
+from tekpeak import corners, ngspice
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
+CELLS = ["term", "bias", "ctle", "summer", "dac6", "err_summer", "err_dac", "strongarm", "srlatch"]
+
+SEED = 1
+SAMPLES = 50
+SIGMA_ONE_FIN = 0.015
+IREF = 20e-6
+PERIOD = 2 / 12e9
+
+# search in volts of the differential source in front of each summer
+RANGE = 0.010
+HALVINGS = 8
+# confirmation probes lie this far outside the final bracket, above the latch hysteresis
+CONFIRM = 0.0002
+MID_CODE = 32
+TAP_CODE = 32
+TAP_FIGURE_CODE = 63
+# decisions are read this long after the clock pin's rising edge
+READ_DELAY = 75e-12
+TRAN_STEP = 4e-12
+
+# instance, cell; the second error path repeats the first one's mismatch at the mid-scale code
+MISMATCHED = [("xeven", "summer"), ("xtap", "dac6"), ("xsa", "strongarm"), ("xsr", "srlatch"),
+              ("xerr", "err_summer"), ("xdac", "err_dac"), ("xxa", "strongarm"), ("xxr", "srlatch")]
+COPIES = {"xerr": "xerr_mid", "xdac": "xdac_mid", "xxa": "xxa_mid", "xxr": "xxr_mid"}
+
+
+def devices(netlist, cells):
+    """Devices of each cell as (name, nfin), from the netlist text."""
+    found = {}
+    current = None
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            current = words[1] if words[1] in cells else None
+            if current:
+                found[current] = []
+        elif key == ".ends":
+            current = None
+        elif current and key.startswith("n"):
+            fins = [word for word in words if word.lower().startswith("nfin=")]
+            if len(fins) != 1:
+                raise ValueError("device %s of %s has no single nfin" % (words[0], current))
+            found[current].append((key, int(fins[0].split("=")[1])))
+    missing = [cell for cell in cells if not found.get(cell)]
+    if missing:
+        raise ValueError("no devices found for %s" % ", ".join(missing))
+    return found
+
+
+def draws(found, samples=SAMPLES, seed=SEED):
+    """delvtrand of every mismatched device, one dict per sample."""
+    generator = np.random.default_rng(seed)
+    table = []
+    for _ in range(samples):
+        values = {}
+        for instance, cell in MISMATCHED:
+            for name, nfin in found[cell]:
+                values["n.%s.%s" % (instance, name)] = generator.normal(0.0, SIGMA_ONE_FIN / np.sqrt(nfin))
+        table.append(values)
+    return table
+
+
+def alters(values):
+    lines = []
+    for device, value in values.items():
+        lines.append("alter %s delvtrand=%.6e" % (device, value))
+        instance = device.split(".")[1]
+        if instance in COPIES:
+            lines.append("alter %s delvtrand=%.6e" % (device.replace(".%s." % instance, ".%s." % COPIES[instance]), value))
+    return lines
+
+
+def code_bits(name, control, width=6):
+    """B-source bits of a code held as a voltage on node control (code + 0.25)."""
+    return ["b%s%d %s%d 0 v={vdd*(floor(v(%s)/%d) - 2*floor(v(%s)/%d))}"
+            % (name, bit, name, bit, control, 1 << bit, control, 2 << bit) for bit in range(width)]
+
+
+def therm_sources(prefix, code):
+    """Static decoder outputs for one code, as the decoder holds them."""
+    count = code >> 3
+    levels = [int(count >= k) for k in range(7, 0, -1)] + [(code >> bit) & 1 for bit in (2, 1, 0)]
+    names = ["%s_th%d" % (prefix, k) for k in range(7, 0, -1)] + ["%s_b%d" % (prefix, bit) for bit in (2, 1, 0)]
+    lines = ["v%s %s 0 {%d*vdd}" % (name, name, level) for name, level in zip(names, levels)]
+    return lines, " ".join(names)
+
+
+def circuit(common_mode, decoder):
+    """Both summers fed from sources behind the CTLE's load resistance. The
+    error DACs take the thermometer decoder's outputs as static levels, and
+    with decoder the first one follows the code on node code."""
+    lines = [
+        ".include header.spice",
+        ".include cells.spice",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref %g" % IREF,
+        "vidle idle 0 0",
+        "xbias iref idle vcm vb_ctle vb_sum vb_dac vdd 0 bias",
+        "vck ck_src 0 pulse(0 {vdd} 50p 15p 15p %.3fp %.3fp)" % ((PERIOD / 2 - 15e-12) * 1e12, PERIOD * 1e12),
+        "rck ck_src ck 100",
+        "vtapp tapp 0 {vdd}",
+        "vtapn tapn 0 0",
+        "vtcode tcode 0 %d.25" % TAP_CODE,
+    ]
+    lines += code_bits("t", "tcode")
+    if decoder:
+        # the decoder's outputs as functions of the code, so a code sweep flips no gate chain
+        lines += ["vcode code 0 0.25"] + code_bits("h", "code")[:3]
+        lines += ["bz_th%d z_th%d 0 v={vdd*u(floor(v(code)/8) - %g)}" % (k, k, k - 0.5) for k in range(7, 0, -1)]
+        zero = "z_th7 z_th6 z_th5 z_th4 z_th3 z_th2 z_th1 h2 h1 h0"
+    else:
+        sources, zero = therm_sources("z", 0)
+        lines += sources
+    sources, mid = therm_sources("m", MID_CODE)
+    lines += sources
+    for name, node in (("xd", ("cp", "cn")), ("xe", ("ecp", "ecn")), ("xm", ("mcp", "mcn"))):
+        lines += ["v%s %s 0 0" % (name, name),
+                  "b%sp %s_src_p 0 v={%.6g+v(%s)/2}" % (name, name, common_mode, name),
+                  "b%sn %s_src_n 0 v={%.6g-v(%s)/2}" % (name, name, common_mode, name),
+                  "r%sp %s_src_p %s {600*rscale}" % (name, name, node[0]),
+                  "r%sn %s_src_n %s {600*rscale}" % (name, name, node[1])]
+    lines += [
+        "xeven cp cn tapp tapn sp sn itap vb_sum tap_gate vdd 0 summer",
+        "xtap t5 t4 t3 t2 t1 t0 vb_dac itap vdd 0 dac6",
+        "xsa sp sn ck ap an vdd 0 strongarm",
+        "xsr an ap q qb vdd 0 srlatch",
+        "xerr ecp ecn tapp tapn xp xn tap_gate isink vb_source vb_sum vdd 0 err_summer",
+        "xdac %s vb_dac isink vb_source vdd 0 err_dac" % zero,
+        "xxa xp xn ck xap xan vdd 0 strongarm",
+        "xxr xan xap xq xqb vdd 0 srlatch",
+        "xerr_mid mcp mcn tapp tapn mp mn tap_gate misink mvb_source vb_sum vdd 0 err_summer",
+        "xdac_mid %s vb_dac misink mvb_source vdd 0 err_dac" % mid,
+        "xxa_mid mp mn ck map man vdd 0 strongarm",
+        "xxr_mid man map mq mqb vdd 0 srlatch",
+        # routes of the floorplan sketch
+        "csp sp 0 {1.2f*cscale}", "csn sn 0 {1.2f*cscale}",
+        "cxp xp 0 {1.2f*cscale}", "cxn xn 0 {1.2f*cscale}",
+        "cmp mp 0 {1.2f*cscale}", "cmn mn 0 {1.2f*cscale}",
+        "cq q 0 {2.4f*cscale}", "cqb qb 0 {1.6f*cscale}",
+        "cxq xq 0 {2f*cscale}", "cmq mq 0 {2f*cscale}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def nominal_deck(common_mode):
+    """Operating point for the node sets, and the mid-scale trip input from DC."""
+    lines = ["* slicer bench, nominal operating point", circuit(common_mode, True), ".option noopiter",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "op", "set width=300",
+             "print all > nominal_op.txt",
+             "alter vxd dc = 0", "alter vxe dc = 0",
+             "dc vxm %g %g %g" % (-0.05, 0.35, 0.0025),
+             "wrdata nominal_mid.txt v(mp,mn)",
+             "dc vxd %g %g %g" % (-0.1, 0.1, 0.0025),
+             "wrdata nominal_data.txt v(sp,sn)",
+             "dc vxe %g %g %g" % (-0.1, 0.1, 0.0025),
+             "wrdata nominal_error.txt v(xp,xn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def node_sets(path, skip=()):
+    """.nodeset lines from a printed operating point, less nodes that start with skip."""
+    sets = []
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*([A-Za-z0-9_.#]+) = (\S+)\s*$", line)
+            if not match:
+                continue
+            name, value = match.groups()
+            if "#" in name or name.endswith("branch") or name.startswith(("v(", "i(") + tuple(skip)):
+                continue
+            sets.append(".nodeset v(%s)=%s" % (name, value))
+    if len(sets) < 50:
+        raise ValueError("%s holds only %d node voltages" % (path, len(sets)))
+    return "\n".join(sets) + "\n"
+
+
+def first_crossing(x, y):
+    """x where y first crosses 0 upwards, linearly interpolated."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    index = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    if len(index) != 1:
+        raise ValueError("the curve crosses 0 upwards %d times" % len(index))
+    i = index[0]
+    return x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])
+
+
+def crossing_of(path):
+    """Input of a nominal DC sweep at which its output crosses 0 upwards, and
+    the output's slope there."""
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()][1:]
+    sweep = np.array([[float(word) for word in row] for row in rows])
+    x, y = sweep[:, 0], sweep[:, 1]
+    where = first_crossing(x, y)
+    slope = float(np.interp(where, (x[1:] + x[:-1]) / 2, np.diff(y) / np.diff(x)))
+    if slope <= 0:
+        raise ValueError("%s falls where it crosses 0" % path)
+    return where, slope
+
+
+def search_lines(searches, seed, vdd):
+    """Control lines of a bisection on one clocked transient. searches holds
+    (label, source, latch output, centre). Each probe sets the sources while
+    the clock is high and reads the latches after the next rising edge."""
+    lines = []
+    # the rising clock edges cross vdd/2 at 57.5 ps and every period after
+    first_read = 57.5e-12 + READ_DELAY
+
+    def read():
+        for label, _, output, _ in searches:
+            lines.append("let dec_%s = v(%s)[length(v(%s)) - 1] > %g" % (label, output, output, vdd / 2))
+
+    def probe(settings):
+        lines.extend("alter %s dc = $&%s" % (source, value) for source, value in settings)
+        lines.extend(["let tnext = tnext + %g" % PERIOD, "delete all", "stop when time > $&tnext", "resume"])
+        read()
+
+    # the bracket is centred on this seed's DC trip input, a step of the summer's slope from the nominal one
+    lines += ["alter %s dc = %.6e" % (source, centre) for _, source, _, (centre, _, _) in searches]
+    # every vector of the search lives in the constants plot, which outlasts the analyses' own plots
+    lines += ["op", "set opplot = $curplot", "setplot const", "let tnext = 0", "let step = 0"]
+    for label, source, output, (centre, slope, node) in searches:
+        lines += ["let centre_%s = %.6e - ({$opplot}.v(%s) - {$opplot}.v(%s)) / %.6e" % (label, centre, node[0], node[1], slope),
+                  "let lo_%s = centre_%s - %g" % (label, label, RANGE), "let hi_%s = centre_%s + %g" % (label, label, RANGE),
+                  "let ok_%s = 1" % label]
+        lines += ["let %s_%s = 0" % (name, label) for name in ("dec", "mid", "below", "above")]
+    lines += ["alter %s dc = $&lo_%s" % (source, label) for label, source, _, _ in searches]
+    lines += ["let tnext = %g" % first_read, "delete all", "stop when time > $&tnext",
+              "tran %gp 20n 0 %gp" % (TRAN_STEP * 1e12, TRAN_STEP * 1e12)]
+    read()
+    lines += ["if dec_%s > 0.5\n  let ok_%s = 0\n  echo bracket %d %s low\nend" % (s[0], s[0], seed, s[0]) for s in searches]
+    probe([(s[1], "hi_%s" % s[0]) for s in searches])
+    lines += ["if dec_%s < 0.5\n  let ok_%s = 0\n  echo bracket %d %s high\nend" % (s[0], s[0], seed, s[0]) for s in searches]
+    lines.append("let step = 0")
+    lines.append("while step < %d" % HALVINGS)
+    for label, _, _, _ in searches:
+        lines.append("let mid_%s = (lo_%s + hi_%s) / 2" % (label, label, label))
+    probe([(s[1], "mid_%s" % s[0]) for s in searches])
+    for label, _, _, _ in searches:
+        lines.append("if dec_%s > 0.5\n  let hi_%s = mid_%s\nelse\n  let lo_%s = mid_%s\nend" % (label, label, label, label, label))
+    lines += ["let step = step + 1", "end"]
+    for label, _, _, _ in searches:
+        lines += ["let below_%s = lo_%s - %g" % (label, label, CONFIRM), "let above_%s = hi_%s + %g" % (label, label, CONFIRM)]
+    probe([(s[1], "below_%s" % s[0]) for s in searches])
+    lines += ["if dec_%s > 0.5\n  let ok_%s = 0\n  echo confirm %d %s below\nend" % (s[0], s[0], seed, s[0]) for s in searches]
+    probe([(s[1], "above_%s" % s[0]) for s in searches])
+    lines += ["if dec_%s < 0.5\n  let ok_%s = 0\n  echo confirm %d %s above\nend" % (s[0], s[0], seed, s[0]) for s in searches]
+    for label, _, _, _ in searches:
+        lines.append("echo search %d %s $&lo_%s $&hi_%s $&ok_%s" % (seed, label, label, label, label))
+    return lines
+
+
+def search_deck(common_mode, sets, table, centres, vdd):
+    """Every seed's searches, the nominal first, each seed on its own transient
+    so that its operating point is solved afresh. centres holds the nominal
+    DC trip input and the summer's slope there for each search."""
+    searches = [("d", "vxd", "q", centres[0] + (("sp", "sn"),)), ("e", "vxe", "xq", centres[1] + (("xp", "xn"),)),
+                ("m", "vxm", "mq", centres[2] + (("mp", "mn"),))]
+    lines = ["* slicer bench, bisection of every seed", circuit(common_mode, False), sets,
+             ".option bypass=1",
+             ".control", "save v(q) v(xq) v(mq) v(sp) v(sn) v(xp) v(xn) v(mp) v(mn)"]
+    for seed, values in enumerate(table):
+        # reset drops the paused transient, and with it every alter, so the seed's values follow it
+        lines += ["reset", "save v(q) v(xq) v(mq) v(sp) v(sn) v(xp) v(xn) v(mp) v(mn)"]
+        lines += alters(values)
+        lines += search_lines(searches, seed, vdd)
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_searches(log, samples):
+    """Trip inputs (bracket midpoints) of every seed and search, from the log.
+    A seed whose bracket failed its checks, or is missing, is an error."""
+    found = {}
+    for match in re.finditer(r"(?m)^search (\d+) ([dem]) (\S+) (\S+) (\S+)$", log):
+        seed, label = int(match.group(1)), match.group(2)
+        low, high, ok = float(match.group(3)), float(match.group(4)), float(match.group(5))
+        if (seed, label) in found:
+            raise ValueError("seed %d search %s is reported twice" % (seed, label))
+        found[(seed, label)] = (low, high, ok)
+    trips = np.zeros((samples, 3))
+    for seed in range(samples):
+        for column, label in enumerate("dem"):
+            if (seed, label) not in found:
+                raise ValueError("seed %d has no result for search %s" % (seed, label))
+            low, high, ok = found[(seed, label)]
+            if ok != 1:
+                raise ValueError("seed %d search %s did not converge" % (seed, label))
+            if not (0 < high - low <= 2 * RANGE / 2 ** HALVINGS * 1.01):
+                raise ValueError("seed %d search %s ends on a bracket of %g V" % (seed, label, high - low))
+            trips[seed, column] = (low + high) / 2
+    return trips
+
+
+def referral_deck(common_mode, sets, table, trips, mid_nominal, vdd):
+    """DC operating points at each seed's trip inputs, the tap steps, and the
+    error DAC's transfer at the nominal mid-scale trip input."""
+    lines = ["* slicer bench, dc referral of every seed", circuit(common_mode, True), sets,
+             ".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite", "option numdgt=8"]
+    for seed, (values, (data, error, mid)) in enumerate(zip(table, trips)):
+        lines += alters(values)
+        lines += ["alter vxd dc = %.6e" % data, "alter vxe dc = %.6e" % error, "op",
+                  "let y_data = v(sp) - v(sn)", "let u_zero = v(xp) - v(xn)",
+                  "echo refer %d a $&y_data $&u_zero" % seed,
+                  "alter vxd dc = %.6e" % error, "alter vxe dc = %.6e" % mid, "op",
+                  "let y_zero = v(sp) - v(sn)", "let u_mid = v(xp) - v(xn)",
+                  "echo refer %d b $&u_mid $&y_zero" % seed,
+                  "alter vxd dc = %.6e" % mid, "op", "let y_mid = v(sp) - v(sn)",
+                  "echo refer %d c $&y_mid" % seed,
+                  "alter vxd dc = 0", "alter vxe dc = 0", "alter vtcode dc = %d.25" % TAP_FIGURE_CODE, "op",
+                  "let even_high = v(sp) - v(sn)", "let error_high = v(xp) - v(xn)",
+                  "echo refer %d d $&even_high $&error_high" % seed,
+                  "alter vtapp dc = 0", "alter vtapn dc = $&vsupply", "op",
+                  "let even_low = v(sp) - v(sn)", "let error_low = v(xp) - v(xn)",
+                  "echo refer %d e $&even_low $&error_low" % seed,
+                  "alter vtapp dc = $&vsupply", "alter vtapn dc = 0", "alter vtcode dc = %d.25" % TAP_CODE,
+                  "alter vxe dc = %.6e" % mid_nominal,
+                  "dc vcode 0.25 63.25 1", "wrdata transfer.txt v(xp,xn)", "alter vcode dc = 0.25"]
+    lines += [".endc", ".end"]
+    text = "\n".join(lines) + "\n"
+    return text.replace(".control\n", ".control\nlet vsupply = %g\n" % vdd, 1)
+
+
+def common_mode_deck():
+    """CTLE output common mode with the term and bias at rest."""
+    return "\n".join(["* ctle output common mode", ".include header.spice", ".include cells.spice",
+                      "vdd vdd 0 {vdd}", "iref vdd iref %g" % IREF, "vidle idle 0 0",
+                      "xbias iref idle vcm vb_ctle vb_sum vb_dac vdd 0 bias",
+                      "vpad pad 0 0.35", "rpad_p pad pad_p 50", "rpad_n pad pad_n 50",
+                      "xterm pad_p pad_n inp inn vcm 0 term",
+                      "xctle inp inn cp cn 0 0 0 0 vb_ctle vdd 0 ctle",
+                      ".control", "op", "let cm = (v(cp) + v(cn)) / 2", "echo common_mode = $&cm", ".endc", ".end"]) + "\n"
+
+
+def read_referral(log, samples):
+    """Rows of y_data, u_zero, u_mid, y_zero, y_mid, even_high, even_low,
+    error_high, error_low, one per seed, from the log."""
+    parts = {"a": 2, "b": 2, "c": 1, "d": 2, "e": 2}
+    found = {}
+    for match in re.finditer(r"(?m)^refer (\d+) ([a-e])((?: \S+)+)$", log):
+        key = (int(match.group(1)), match.group(2))
+        if key in found:
+            raise ValueError("seed %d part %s is referred twice" % key)
+        values = [float(word) for word in match.group(3).split()]
+        if len(values) != parts[key[1]]:
+            raise ValueError("seed %d part %s has %d values" % (key[0], key[1], len(values)))
+        found[key] = values
+    rows = []
+    for seed in range(samples):
+        missing = [part for part in parts if (seed, part) not in found]
+        if missing:
+            raise ValueError("seed %d has no dc referral part %s" % (seed, missing[0]))
+        a, b, c, d, e = (found[(seed, part)] for part in "abcde")
+        rows.append([a[0], a[1], b[0], b[1], c[0], d[0], e[0], d[1], e[1]])
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError("a dc referral holds a value that is not finite")
+    return table
+
+
+def read_transfer(path, samples, codes=64):
+    """The error DAC transfer of every seed, one row of codes per seed."""
+    values = []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0] == "v-sweep":
+                continue
+            if len(words) != 2:
+                raise ValueError("%s has a row of %d columns" % (path, len(words)))
+            values.append(float(words[1]))
+    if len(values) != samples * codes:
+        raise ValueError("%s holds %d points for %d seeds of %d codes" % (path, len(values), samples, codes))
+    values = np.array(values).reshape(samples, codes)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("%s holds a value that is not finite" % path)
+    return values
+
+
+def worst_dnl(transfer):
+    """Largest |step / LSB - 1| of each seed's threshold DAC, h = output at code 0 less output at the code."""
+    transfer = np.asarray(transfer, dtype=float)
+    h = transfer[:, :1] - transfer
+    lsb = (h[:, -1] - h[:, 0]) / (h.shape[1] - 1)
+    if np.any(lsb <= 0):
+        raise ValueError("a seed's threshold does not rise from the first code to the last")
+    steps = np.diff(h, axis=1) / lsb[:, None]
+    return np.abs(steps - 1).max(axis=1)
+
+
+def sigma(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("a sigma needs two or more finite values")
+    return float(np.std(values, ddof=1))
+
+
+def figures(referral, transfer):
+    """Bench figures from the nominal row 0 and the seeds after it."""
+    nominal, seeds = referral[0], referral[1:]
+    y_data, u_zero, u_mid, y_zero, y_mid, even_high, even_low, error_high, error_low = seeds.T
+    tap_even = (even_low - even_high) / 2
+    tap_error = (error_low - error_high) / 2
+    result = {
+        "data_sigma_mv": 1e3 * sigma(y_data - nominal[0]),
+        "error_code0_sigma_mv": 1e3 * sigma(u_zero - nominal[1]),
+        "error_mid_sigma_mv": 1e3 * sigma(u_mid - nominal[2]),
+        "whole_path_code0_sigma_mv": 1e3 * sigma(y_zero - nominal[3]),
+        "whole_path_mid_sigma_mv": 1e3 * sigma(y_mid - nominal[4]),
+        "tap_difference_sigma_mv": 1e3 * sigma(tap_even - tap_error),
+        "tap_mv": 1e3 * float(np.mean(tap_even)),
+        "threshold_dnl_worst_lsb": float(worst_dnl(transfer[1:]).max()),
+        "threshold_dnl_nominal_lsb": float(worst_dnl(transfer[:1]).max()),
+        "samples": len(seeds),
+    }
+    result["error_sigma_mv"] = max(result["error_code0_sigma_mv"], result["error_mid_sigma_mv"])
+    return result
+
+
+class Setup:
+    def __init__(self, folder, corner, vdd):
+        self.folder = folder
+        self.corner = corner
+        self.vdd = vdd
+        self.cpu = 0.0
+
+    def run(self, name, text):
+        log, cpu = ngspice.run(self.folder, name + ".sp", text)
+        self.cpu += cpu
+        return log
+
+
+def prepare(corner, folder):
+    if "SIGNOFF_DIR" in os.environ:
+        folder = os.environ["SIGNOFF_DIR"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        for source, name in ((os.environ["SIGNOFF_HEADER"], "header.spice"),
+                             (os.environ["SIGNOFF_NETLIST"], "cells.spice")):
+            target = os.path.join(folder, name)
+            if not (os.path.exists(target) and os.path.samefile(source, target)):
+                shutil.copyfile(source, target)
+    else:
+        vdd = float(corners.corners()[corner]["vdd"])
+        if os.path.isdir(folder):
+            shutil.rmtree(folder)
+        os.makedirs(folder)
+        with open(os.path.join(folder, "header.spice"), "w") as handle:
+            handle.write(corners.header(corner))
+        parts = []
+        for cell in CELLS:
+            path = os.path.join(ROOT, "build", "netlist", cell + ".spice")
+            if not os.path.exists(path):
+                raise FileNotFoundError("%s is missing, run make netlist" % path)
+            parts.append(open(path).read())
+        with open(os.path.join(folder, "cells.spice"), "w") as handle:
+            handle.write("\n".join(parts))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(corners.spiceinit())
+    return Setup(folder, corner, vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="slicer offsets under mismatch, seeds looped in one session")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    args = parser.parse_args(argv)
+    setup = prepare(args.corner, args.folder or os.path.join(ROOT, "build", "slicer", args.corner))
+    with open(os.path.join(setup.folder, "cells.spice")) as handle:
+        found = devices(handle.read(), sorted({cell for _, cell in MISMATCHED}))
+
+    log = setup.run("common_mode", common_mode_deck())
+    common_mode = float(re.search(r"(?m)^common_mode = (\S+)", log).group(1))
+    setup.run("nominal", nominal_deck(common_mode))
+    sets = node_sets(os.path.join(setup.folder, "nominal_op.txt"))
+    search_sets = node_sets(os.path.join(setup.folder, "nominal_op.txt"), ("h0", "h1", "h2", "code", "z_th"))
+    centres = [crossing_of(os.path.join(setup.folder, "nominal_%s.txt" % name)) for name in ("data", "error", "mid")]
+
+    nominal = {device: 0.0 for device in draws(found, 1)[0]}
+    table = [nominal] + draws(found, args.samples)
+    log = setup.run("search", search_deck(common_mode, search_sets, table, centres, setup.vdd))
+    trips = read_searches(log, len(table))
+    transfer_path = os.path.join(setup.folder, "transfer.txt")
+    if os.path.exists(transfer_path):
+        os.remove(transfer_path)
+    log = setup.run("referral", referral_deck(common_mode, sets, table, trips, trips[0, 2], setup.vdd))
+    result = figures(read_referral(log, len(table)), read_transfer(transfer_path, len(table)))
+
+    print("seed = %d" % SEED)
+    for name in ("data_sigma_mv", "error_sigma_mv", "samples", "error_code0_sigma_mv", "error_mid_sigma_mv",
+                 "whole_path_code0_sigma_mv", "whole_path_mid_sigma_mv", "tap_difference_sigma_mv", "tap_mv",
+                 "threshold_dnl_worst_lsb", "threshold_dnl_nominal_lsb"):
+        value = result[name]
+        print("%s = %s" % (name, value if isinstance(value, int) else "%.4f" % value))
+    print("cpu_s = %.1f" % setup.cpu)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
