@@ -159,8 +159,8 @@ foreach code 0 32 63
     stop when time > $&tread
     resume
     let last = length(v(q_a)) - 1
-    let d_a = v(q_a)[last] > half
-    let d_b = v(q_b)[last] > half
+    let d_a = v(q_a)[last] gt half
+    let d_b = v(q_b)[last] gt half
     if probe = 0
       if d_a > 0.5
         let failed = 1

@@ -6,15 +6,26 @@ import tomllib
 LIMITS = os.path.join(os.path.dirname(__file__), "..", "signoff", "lane.limits.toml")
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
+# crossed corners for block decks outside sign-off: devices, supply and temperature against the passives
+CROSSED = [
+    {"name": "ss_0c_0665_p08", "process": "ss", "vdd": 0.665, "temp": 0, "params": {"rscale": 0.8, "cscale": 0.8}},
+    {"name": "ff_100c_0665_p10", "process": "ff", "vdd": 0.665, "temp": 100, "params": {"rscale": 1.0, "cscale": 1.0}},
+    {"name": "ff_0c_0735_p12", "process": "ff", "vdd": 0.735, "temp": 0, "params": {"rscale": 1.2, "cscale": 1.2}},
+    {"name": "ss_100c_0665_p08", "process": "ss", "vdd": 0.665, "temp": 100, "params": {"rscale": 0.8, "cscale": 0.8}},
+]
 
-def corners(path=LIMITS):
+
+def corners(path=LIMITS, crossed=False):
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
-    return {c["name"]: c for c in table["corner"]}
+    found = {c["name"]: c for c in table["corner"]}
+    if crossed:
+        found.update({c["name"]: c for c in CROSSED})
+    return found
 
 
 def header(name, path=LIMITS):
-    table = corners(path)
+    table = corners(path, crossed=True)
     if name not in table:
         raise KeyError("no corner %s in %s" % (name, path))
     corner = table[name]

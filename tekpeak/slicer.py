@@ -27,12 +27,11 @@ PERIOD = 2 / 12e9
 
 # search in volts of the differential source in front of each summer
 RANGE = 0.010
-HALVINGS = 8
+HALVINGS = 7
 # confirmation probes lie this far outside the final bracket, above the latch hysteresis
 CONFIRM = 0.0002
 MID_CODE = 32
 TAP_CODE = 32
-TAP_FIGURE_CODE = 63
 # decisions are read this long after the clock pin's rising edge
 READ_DELAY = 75e-12
 TRAN_STEP = 4e-12
@@ -67,6 +66,24 @@ def devices(netlist, cells):
     if missing:
         raise ValueError("no devices found for %s" % ", ".join(missing))
     return found
+
+
+def expanded(path, depth=0):
+    """Netlist text with its .include lines replaced by the files they name."""
+    if depth > 4:
+        raise ValueError("includes nest too deep at %s" % path)
+    parts = []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].lower() == ".include":
+                name = line.split(None, 1)[1].strip().strip('"').strip("'")
+                if not os.path.isabs(name):
+                    name = os.path.join(os.path.dirname(path), name)
+                parts.append(expanded(name, depth + 1))
+            else:
+                parts.append(line)
+    return "".join(parts)
 
 
 def draws(found, samples=SAMPLES, seed=SEED):
@@ -121,7 +138,7 @@ def circuit(common_mode, decoder):
         "vck ck_src 0 pulse(0 {vdd} 50p 15p 15p %.3fp %.3fp)" % ((PERIOD / 2 - 15e-12) * 1e12, PERIOD * 1e12),
         "rck ck_src ck 100",
         "vtapp tapp 0 {vdd}",
-        "vtapn tapn 0 0",
+        "btapn tapn 0 v={vdd-v(tapp)}",
         "vtcode tcode 0 %d.25" % TAP_CODE,
     ]
     lines += code_bits("t", "tcode")
@@ -165,17 +182,23 @@ def circuit(common_mode, decoder):
 
 
 def nominal_deck(common_mode):
-    """Operating point for the node sets, and the mid-scale trip input from DC."""
-    lines = ["* slicer bench, nominal operating point", circuit(common_mode, True), ".option noopiter",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "op", "set width=300",
-             "print all > nominal_op.txt",
-             "alter vxd dc = 0", "alter vxe dc = 0",
+    """Nominal DC sweeps for the trip inputs of the three searches."""
+    lines = ["* slicer bench, nominal trip inputs", circuit(common_mode, True), ".option noopiter",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
              "dc vxm %g %g %g" % (-0.05, 0.35, 0.0025),
              "wrdata nominal_mid.txt v(mp,mn)",
              "dc vxd %g %g %g" % (-0.1, 0.1, 0.0025),
              "wrdata nominal_data.txt v(sp,sn)",
              "dc vxe %g %g %g" % (-0.1, 0.1, 0.0025),
              "wrdata nominal_error.txt v(xp,xn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trip_deck(common_mode, centres):
+    """Nominal operating point with every input at its trip, for the node sets."""
+    lines = ["* slicer bench, nominal operating point at the trip inputs", circuit(common_mode, True), ".option noopiter",
+             ".control"] + ["alter %s dc = %.6e" % (source, centre[0]) for source, centre in zip(("vxd", "vxe", "vxm"), centres)]
+    lines += ["op", "set width=300", "print all > nominal_op.txt", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -231,7 +254,7 @@ def search_lines(searches, seed, vdd):
 
     def read():
         for label, _, output, _ in searches:
-            lines.append("let dec_%s = v(%s)[length(v(%s)) - 1] > %g" % (label, output, output, vdd / 2))
+            lines.append("let dec_%s = v(%s)[length(v(%s)) - 1] gt %g" % (label, output, output, vdd / 2))
 
     def probe(settings):
         lines.extend("alter %s dc = $&%s" % (source, value) for source, value in settings)
@@ -310,7 +333,8 @@ def read_searches(log, samples):
             low, high, ok = found[(seed, label)]
             if ok != 1:
                 raise ValueError("seed %d search %s did not converge" % (seed, label))
-            if not (0 < high - low <= 2 * RANGE / 2 ** HALVINGS * 1.01):
+            # echo prints six digits, so the width is checked to within 2 uV
+            if not (0 < high - low <= 2 * RANGE / 2 ** HALVINGS + 2e-6):
                 raise ValueError("seed %d search %s ends on a bracket of %g V" % (seed, label, high - low))
             trips[seed, column] = (low + high) / 2
     return trips
@@ -323,21 +347,23 @@ def referral_deck(common_mode, sets, table, trips, mid_nominal, vdd):
              ".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite", "option numdgt=8"]
     for seed, (values, (data, error, mid)) in enumerate(zip(table, trips)):
         lines += alters(values)
+        # the operating point lies near the node sets, and sweeps carry it to the other inputs
         lines += ["alter vxd dc = %.6e" % data, "alter vxe dc = %.6e" % error, "op",
                   "let y_data = v(sp) - v(sn)", "let u_zero = v(xp) - v(xn)",
-                  "echo refer %d a $&y_data $&u_zero" % seed,
-                  "alter vxd dc = %.6e" % error, "alter vxe dc = %.6e" % mid, "op",
-                  "let y_zero = v(sp) - v(sn)", "let u_mid = v(xp) - v(xn)",
-                  "echo refer %d b $&u_mid $&y_zero" % seed,
-                  "alter vxd dc = %.6e" % mid, "op", "let y_mid = v(sp) - v(sn)",
-                  "echo refer %d c $&y_mid" % seed,
-                  "alter vxd dc = 0", "alter vxe dc = 0", "alter vtcode dc = %d.25" % TAP_FIGURE_CODE, "op",
-                  "let even_high = v(sp) - v(sn)", "let error_high = v(xp) - v(xn)",
+                  "echo refer %d a $&y_data $&u_zero" % seed]
+        lines += sweep_to("vxe", error, mid, "v(xp) - v(xn)", "u_mid") + ["echo refer %d b $&u_mid" % seed]
+        lines += sweep_to("vxd", data, error, "v(sp) - v(sn)", "y_zero") + ["echo refer %d c $&y_zero" % seed]
+        lines += sweep_to("vxd", error, mid, "v(sp) - v(sn)", "y_mid") + ["echo refer %d f $&y_mid" % seed]
+        lines += ["alter vxe dc = %.6e" % error]
+        lines += [
+                  # the odd latch flips in a two-point sweep, which starts from the first point's solution
+                  "alter vxd dc = %.6e" % data, "dc vtapp $&vsupply 0 -$&vsupply",
+                  "let even_tap = v(sp) - v(sn)", "let error_tap = v(xp) - v(xn)",
+                  "let even_high = even_tap[0]", "let error_high = error_tap[0]",
+                  "let even_low = even_tap[1]", "let error_low = error_tap[1]",
                   "echo refer %d d $&even_high $&error_high" % seed,
-                  "alter vtapp dc = 0", "alter vtapn dc = $&vsupply", "op",
-                  "let even_low = v(sp) - v(sn)", "let error_low = v(xp) - v(xn)",
                   "echo refer %d e $&even_low $&error_low" % seed,
-                  "alter vtapp dc = $&vsupply", "alter vtapn dc = 0", "alter vtcode dc = %d.25" % TAP_CODE,
+                  "alter vtapp dc = $&vsupply",
                   "alter vxe dc = %.6e" % mid_nominal,
                   "dc vcode 0.25 63.25 1", "wrdata transfer.txt v(xp,xn)", "alter vcode dc = 0.25"]
     lines += [".endc", ".end"]
@@ -356,12 +382,22 @@ def common_mode_deck():
                       ".control", "op", "let cm = (v(cp) + v(cn)) / 2", "echo common_mode = $&cm", ".endc", ".end"]) + "\n"
 
 
+def sweep_to(source, start, stop, expression, name, points=4):
+    """Control lines that sweep source from start to stop and keep expression
+    at stop as name; an op when the two lie within a microvolt."""
+    if abs(stop - start) < 1e-6:
+        lines = ["alter %s dc = %.6e" % (source, stop), "op"]
+    else:
+        lines = ["dc %s %.6e %.6e %.6e" % (source, start, stop + (stop - start) / (4 * points), (stop - start) / points)]
+    return lines + ["let sweep_value = %s" % expression, "let %s = sweep_value[length(sweep_value) - 1]" % name]
+
+
 def read_referral(log, samples):
     """Rows of y_data, u_zero, u_mid, y_zero, y_mid, even_high, even_low,
     error_high, error_low, one per seed, from the log."""
-    parts = {"a": 2, "b": 2, "c": 1, "d": 2, "e": 2}
+    parts = {"a": 2, "b": 1, "c": 1, "f": 1, "d": 2, "e": 2}
     found = {}
-    for match in re.finditer(r"(?m)^refer (\d+) ([a-e])((?: \S+)+)$", log):
+    for match in re.finditer(r"(?m)^refer (\d+) ([a-f])((?: \S+)+)$", log):
         key = (int(match.group(1)), match.group(2))
         if key in found:
             raise ValueError("seed %d part %s is referred twice" % key)
@@ -374,8 +410,8 @@ def read_referral(log, samples):
         missing = [part for part in parts if (seed, part) not in found]
         if missing:
             raise ValueError("seed %d has no dc referral part %s" % (seed, missing[0]))
-        a, b, c, d, e = (found[(seed, part)] for part in "abcde")
-        rows.append([a[0], a[1], b[0], b[1], c[0], d[0], e[0], d[1], e[1]])
+        a, b, c, f, d, e = (found[(seed, part)] for part in "abcfde")
+        rows.append([a[0], a[1], b[0], c[0], f[0], d[0], e[0], d[1], e[1]])
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise ValueError("a dc referral holds a value that is not finite")
@@ -491,15 +527,15 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=SAMPLES)
     args = parser.parse_args(argv)
     setup = prepare(args.corner, args.folder or os.path.join(ROOT, "build", "slicer", args.corner))
-    with open(os.path.join(setup.folder, "cells.spice")) as handle:
-        found = devices(handle.read(), sorted({cell for _, cell in MISMATCHED}))
+    found = devices(expanded(os.path.join(setup.folder, "cells.spice")), sorted({cell for _, cell in MISMATCHED}))
 
     log = setup.run("common_mode", common_mode_deck())
     common_mode = float(re.search(r"(?m)^common_mode = (\S+)", log).group(1))
     setup.run("nominal", nominal_deck(common_mode))
+    centres = [crossing_of(os.path.join(setup.folder, "nominal_%s.txt" % name)) for name in ("data", "error", "mid")]
+    setup.run("trip", trip_deck(common_mode, centres))
     sets = node_sets(os.path.join(setup.folder, "nominal_op.txt"))
     search_sets = node_sets(os.path.join(setup.folder, "nominal_op.txt"), ("h0", "h1", "h2", "code", "z_th"))
-    centres = [crossing_of(os.path.join(setup.folder, "nominal_%s.txt" % name)) for name in ("data", "error", "mid")]
 
     nominal = {device: 0.0 for device in draws(found, 1)[0]}
     table = [nominal] + draws(found, args.samples)

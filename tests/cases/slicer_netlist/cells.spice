@@ -1,0 +1,2 @@
+* the cells of a bench
+.include "pair.spice"

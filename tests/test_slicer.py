@@ -1,0 +1,179 @@
+import os
+import unittest
+
+import numpy as np
+
+from tekpeak import slicer
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def read(name):
+    with open(case(name)) as handle:
+        return handle.read()
+
+
+class Netlist(unittest.TestCase):
+    def test_includes_and_devices(self):
+        text = slicer.expanded(case("slicer_netlist/cells.spice"))
+        found = slicer.devices(text, ["pair", "other"])
+        self.assertEqual(found["pair"], [("nin_p", 64), ("nin_n", 16)])
+        self.assertEqual(found["other"], [("nx", 4)])
+
+    def test_missing_cell_or_file(self):
+        text = slicer.expanded(case("slicer_netlist/cells.spice"))
+        with self.assertRaises(ValueError):
+            slicer.devices(text, ["pair", "strongarm"])
+        with self.assertRaises(FileNotFoundError):
+            slicer.expanded(case("slicer_netlist/none.spice"))
+
+    def test_device_without_fins(self):
+        with self.assertRaises(ValueError):
+            slicer.devices(".subckt pair a vss\nNx a a vss vss nmos_lvt l=20n\n.ends\n", ["pair"])
+
+
+class Draws(unittest.TestCase):
+    def setUp(self):
+        self.found = {cell: [("na", 1), ("nb", 16)] for _, cell in slicer.MISMATCHED}
+
+    def test_sigma_scales_with_fins(self):
+        table = slicer.draws(self.found, samples=4000)
+        one = np.array([row["n.xsa.na"] for row in table])
+        sixteen = np.array([row["n.xsa.nb"] for row in table])
+        self.assertAlmostEqual(np.std(one), 0.015, delta=0.0008)
+        self.assertAlmostEqual(np.std(sixteen), 0.015 / 4, delta=0.0002)
+
+    def test_fixed_seed(self):
+        first = slicer.draws(self.found, samples=3)
+        again = slicer.draws(self.found, samples=3)
+        self.assertEqual(first, again)
+        self.assertNotEqual(first[0], first[1])
+
+    def test_copies_repeat_the_error_path(self):
+        lines = slicer.alters({"n.xerr.nin_p": 0.001, "n.xsa.ninp": -0.002})
+        self.assertIn("alter n.xerr.nin_p delvtrand=1.000000e-03", lines)
+        self.assertIn("alter n.xerr_mid.nin_p delvtrand=1.000000e-03", lines)
+        self.assertIn("alter n.xsa.ninp delvtrand=-2.000000e-03", lines)
+        self.assertEqual(len(lines), 3)
+
+
+class Searches(unittest.TestCase):
+    def test_known_log(self):
+        trips = slicer.read_searches(read("slicer_search_known.log"), 2)
+        self.assertAlmostEqual(trips[1, 0], (0.04388 + 0.0439737) / 2)
+        self.assertAlmostEqual(trips[0, 2], (0.114419 + 0.114512) / 2)
+
+    def test_refused_logs(self):
+        for name in ("slicer_search_unconverged.log", "slicer_search_missing.log", "slicer_search_wide.log"):
+            with self.subTest(name=name), self.assertRaises(ValueError):
+                slicer.read_searches(read(name), 2)
+
+    def test_repeated_result(self):
+        text = read("slicer_search_known.log") + "search 1 d 0.04388 0.0439737 1\n"
+        with self.assertRaises(ValueError):
+            slicer.read_searches(text, 2)
+
+
+class Referral(unittest.TestCase):
+    def log(self, seeds, skip=None):
+        lines = []
+        for seed in range(seeds):
+            values = {"a": "0.001 0.002", "b": "0.11", "c": "0.003", "f": "0.112", "d": "-0.05 -0.048", "e": "0.05 0.049"}
+            for part, text in values.items():
+                if (seed, part) != skip:
+                    lines.append("refer %d %s %s" % (seed, part, text))
+        return "\n".join(lines) + "\n"
+
+    def test_known(self):
+        table = slicer.read_referral(self.log(2), 2)
+        self.assertEqual(table.shape, (2, 9))
+        np.testing.assert_allclose(table[1], [0.001, 0.002, 0.11, 0.003, 0.112, -0.05, 0.05, -0.048, 0.049])
+
+    def test_missing_part(self):
+        with self.assertRaises(ValueError):
+            slicer.read_referral(self.log(2, skip=(1, "f")), 2)
+
+    def test_garbled_value(self):
+        with self.assertRaises(ValueError):
+            slicer.read_referral(self.log(1).replace("0.11", "nan"), 1)
+
+
+class Figures(unittest.TestCase):
+    def test_dnl_known_answer(self):
+        codes = np.arange(64.0)
+        h = 0.003 * codes
+        h[8:] += 0.0015
+        transfer = np.array([0.2 - h])
+        lsb = (h[-1] - h[0]) / 63
+        self.assertAlmostEqual(slicer.worst_dnl(transfer)[0], abs(0.0045 / lsb - 1))
+
+    def test_dnl_refuses_a_falling_dac(self):
+        with self.assertRaises(ValueError):
+            slicer.worst_dnl(np.array([0.003 * np.arange(64.0)]))
+
+    def test_sigma(self):
+        self.assertAlmostEqual(slicer.sigma([1.0, 3.0]), np.sqrt(2))
+        with self.assertRaises(ValueError):
+            slicer.sigma([1.0])
+        with self.assertRaises(ValueError):
+            slicer.sigma([1.0, np.nan])
+
+    def test_figures_known_answer(self):
+        nominal = [0, -0.0008, 0.111, -0.0008, 0.111, -0.05, 0.05, -0.048, 0.048]
+        rows = [nominal]
+        offsets = [0.002, -0.002, 0.004, -0.004]
+        for offset in offsets:
+            rows.append([offset, -0.0008 + 2 * offset, 0.111 + 3 * offset, -0.0008 + 4 * offset, 0.111 + 5 * offset,
+                         -0.05, 0.05, -0.048 - offset, 0.048 + offset])
+        h = 0.0034 * np.arange(64.0)
+        transfer = np.array([0.3 - h for _ in rows])
+        result = slicer.figures(np.array(rows), transfer)
+        spread = 1e3 * np.std(offsets, ddof=1)
+        self.assertAlmostEqual(result["data_sigma_mv"], spread)
+        self.assertAlmostEqual(result["error_code0_sigma_mv"], 2 * spread)
+        self.assertAlmostEqual(result["error_mid_sigma_mv"], 3 * spread)
+        self.assertAlmostEqual(result["error_sigma_mv"], 3 * spread)
+        self.assertAlmostEqual(result["whole_path_code0_sigma_mv"], 4 * spread)
+        self.assertAlmostEqual(result["whole_path_mid_sigma_mv"], 5 * spread)
+        self.assertAlmostEqual(result["tap_difference_sigma_mv"], spread)
+        self.assertAlmostEqual(result["tap_mv"], 50.0)
+        self.assertEqual(result["samples"], 4)
+
+    def test_worse_of_code0_and_mid_in_both_orders(self):
+        nominal = [0.0] * 9
+        rows = [nominal, [0, 0.004, 0.001, 0, 0, -0.05, 0.05, -0.05, 0.05], [0, -0.004, -0.001, 0, 0, -0.05, 0.05, -0.05, 0.05]]
+        h = 0.0034 * np.arange(64.0)
+        transfer = np.array([0.3 - h for _ in rows])
+        result = slicer.figures(np.array(rows), transfer)
+        self.assertAlmostEqual(result["error_sigma_mv"], result["error_code0_sigma_mv"])
+        swapped = np.array(rows)[:, [0, 2, 1, 3, 4, 5, 6, 7, 8]]
+        result = slicer.figures(swapped, transfer)
+        self.assertAlmostEqual(result["error_sigma_mv"], result["error_mid_sigma_mv"])
+
+
+class Stimulus(unittest.TestCase):
+    def test_decoder_levels(self):
+        lines, pins = slicer.therm_sources("m", 32)
+        levels = dict((line.split()[0][1:], line.split()[-1]) for line in lines)
+        self.assertEqual(pins.split()[0], "m_th7")
+        self.assertEqual(levels["m_th4"], "{1*vdd}")
+        self.assertEqual(levels["m_th5"], "{0*vdd}")
+        self.assertEqual(levels["m_b2"], "{0*vdd}")
+        lines, _ = slicer.therm_sources("z", 13)
+        levels = dict((line.split()[0][1:], line.split()[-1]) for line in lines)
+        self.assertEqual([levels["z_th1"], levels["z_th2"], levels["z_b2"], levels["z_b1"], levels["z_b0"]],
+                         ["{1*vdd}", "{0*vdd}", "{1*vdd}", "{0*vdd}", "{1*vdd}"])
+
+    def test_first_crossing(self):
+        x = np.linspace(-0.05, 0.05, 11)
+        self.assertAlmostEqual(slicer.first_crossing(x, 2 * (x - 0.013)), 0.013)
+        with self.assertRaises(ValueError):
+            slicer.first_crossing(x, 0.013 - x)
+
+
+if __name__ == "__main__":
+    unittest.main()
