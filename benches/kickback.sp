@@ -104,7 +104,7 @@ cckn_b ckn_b 0 {6f*cscale}
 .tran 2p 40n 0 2p
 
 .control
-save v(q_a) v(q_b) v(sp_a) v(sn_a) v(sp_b) v(sn_b)
+save v(ap_a) v(an_a) v(ap_b) v(an_b) v(sp_a) v(sn_a) v(sp_b) v(sn_b)
 let half = vsupply/2
 let worst = 0
 let failed = 0
@@ -112,7 +112,7 @@ let failed = 0
 foreach code 0 32 63
   reset
   delete all
-  save v(q_a) v(q_b) v(sp_a) v(sn_a) v(sp_b) v(sn_b)
+  save v(ap_a) v(an_a) v(ap_b) v(an_b) v(sp_a) v(sn_a) v(sp_b) v(sn_b)
   let code_level = $code + 0.25
   alter vcode dc = $&code_level
   let lo_a = -0.004
@@ -158,9 +158,10 @@ foreach code 0 32 63
     delete all
     stop when time > $&tread
     resume
-    let last = length(v(q_a)) - 1
-    let d_a = v(q_a)[last] gt half
-    let d_b = v(q_b)[last] gt half
+    * the slicers' own outputs give the decision before the latches have settled near the trip
+    let last = length(v(ap_a)) - 1
+    let d_a = (v(ap_a)[last] - v(an_a)[last]) gt 0
+    let d_b = (v(ap_b)[last] - v(an_b)[last]) gt 0
     if probe = 0
       if d_a > 0.5
         let failed = 1

@@ -78,6 +78,80 @@ Kickback offset at code 0
    One threshold gate tied to vdd and the other through R and C let kickback pump ``ith`` above vdd, an
    offset of -8 mV. Both gates now have the same R and C.
 
+Error path
+----------
+
+The figures below come from the in-place DC sweep of ``tekpeak.threshold`` and the decks named, on the
+schematic.
+
+Threshold DAC gain error of 4 % at mid-scale
+   The first draft mirrored one DAC current into a 64-fin pmos source and a 64-fin nmos sink. At code 32
+   the pmos pair ran at 1.7 uA per fin, deep enough in subthreshold that its threshold mismatch alone gave
+   2.4 mV sigma on a 58 mV threshold (sensitivity to each device's threshold, DC, tt). The sink now comes
+   from its own switched core through the cascode ``Ncas``, and a second core feeds the pmos replica
+   diode, so no mirror is shared by both sides. The sensitivity estimate fell to 1.6 mV at tt.
+
+Compressed threshold curve at ss_cold
+   With stacked 2 x 64-fin pmos sources the replica diode sat 0.4 V below vdd at full current, the core
+   units under it ran out of drain voltage, and the steps fell from 3.1 to 2.3 mV over the codes. Full
+   scale reached 171 mV at ss_cold against the 170 mV main cursor of CTLE code 0 there. A single 80-fin
+   source with an 80-fin replica keeps ``vb_source`` at 0.27 V at full scale, and 2 fins with 11 kOhm per
+   LSB in the cores give 218 mV full scale at ss_cold.
+
+Replica diode off the source's drain voltage
+   Without the 500 Ohm shift resistor the replica diode sat at a drain voltage 0.15 V away from the
+   source's, and the DNL at ss_hot reached -0.96 LSB. The resistor puts its drain near the summer's
+   output common mode, and the DNL is within 0.25 LSB at every corner.
+
+Operating points by gmin stepping
+   Every fresh operating point of the slicer bench took 0.5 to 1 s of gmin stepping, because the bias
+   loop has no good starting point. Node sets from one nominal operating point at the trip inputs bring
+   it to 20 ms.
+
+Mismatch changed in a running transient
+   Altering every device's ``delvtrand`` while a transient was paused moved the stored charges at once.
+   The bias lines, with 0.35 to 0.5 pF and about 2.5 ns of time constant, were kicked, and the even
+   summer output sat 28 mV off for a nanosecond, so brackets failed. Each seed now starts its own
+   transient from an operating point.
+
+Brackets missed by all three searches at once
+   The tap DAC and the summer's tap mirror carry mismatch too, and the shared tap current moves every
+   trip input together by up to 10 mV. Each seed's bracket is now centred on its own DC trip input from
+   an operating point, a step of the summer's slope from the nominal.
+
+Transient steps of 8 ps
+   The slicer bench's transient stopped with a time step too small at node ``iref`` at 8 ps. It runs at
+   4 ps, which took no longer.
+
+Decisions written to a file
+   In the control language ``let d = v(q) > 0.35`` redirects output to a file named ``0.35``, and ``d``
+   held the voltage. The decisions happened to compare against 0.5 V instead of vdd/2. They now use
+   ``gt``.
+
+Kickback probe at the operating point's level
+   The first probe of the kickback deck set the pads before the operating point, which charged the
+   coupling capacitors to that level, so the CTLE saw 0 V. One cycle at rest now precedes the probes.
+
+Error summer off the even summer at decided zeros
+   A 100 mV square on the pads puts the even summer at -174 and +174 mV on the ckp edges (tt,
+   ``err_path``). At the ones, the error summer less the even summer stays within 0.45 mV of its DC value
+   at the same level. At the zeros it is 7.7 mV off, because ``outn`` of the error summer rises by h and
+   the source leaves saturation. The error slicer decides 0 there whatever the threshold, so the deck
+   prints the ones and the zeros apart.
+
+Tap 4 % lower in the error summer
+   At tap code 63 the error summer's tap step is 95.3 mV against 99.3 mV in the even summer (tt,
+   ``err_path``). The source's output conductance loads ``outn``, and the whole error summer has about
+   4 % less gain. The signal, the tap and the threshold scale together, and the curve measured in place
+   carries the ratio.
+
+Summer headroom at y = h
+   With error code 63 and tap code 63 at ss_cold, the input that puts the error summer at its trip puts
+   the even summer at 218 mV. There the three summers' tails sit 37 to 57 mV under their vdssat and the
+   odd summer's tap pair 110 mV under (``err_headroom``). The error summer's own ``Ncas`` and ``Nsource``
+   keep 27 to 48 mV of margin. The tails and the tap pairs are the summer cell's, which the error summer
+   copies size for size.
+
 Deserialiser and clock buffers
 ------------------------------
 
@@ -167,7 +241,8 @@ Error threshold depends on the source resistance
    At code 35 the error slicer trips at 138 mV from ideal sources but at 194 mV through the summer's 270 Ohm
    (both with an ideal 28 uA in ``ith``, tt). Kickback through the source resistance, unbalanced by the
    threshold pair, moves the trip point. The lane bench therefore measures the threshold in place, through
-   270 Ohm with the real DAC and bias. The threshold scheme is still open, together with its offset.
+   270 Ohm with the real DAC and bias. The threshold pair was later replaced by the error summer (see
+   Error path).
 
 Lane bench
 ----------

@@ -28,8 +28,8 @@ PERIOD = 2 / 12e9
 # search in volts of the differential source in front of each summer
 RANGE = 0.010
 HALVINGS = 7
-# confirmation probes lie this far outside the final bracket, above the latch hysteresis
-CONFIRM = 0.0002
+# widest gap between the summer levels decided 0 and 1 that counts as converged
+GAP = 0.0005
 MID_CODE = 32
 TAP_CODE = 32
 # decisions are read this long after the clock pin's rising edge
@@ -246,34 +246,49 @@ def crossing_of(path):
 
 def search_lines(searches, seed, vdd):
     """Control lines of a bisection on one clocked transient. searches holds
-    (label, source, latch output, centre). Each probe sets the sources while
-    the clock is high and reads the latches after the next rising edge."""
+    (label, source, slicer outputs, (centre, slope, summer outputs)). Each
+    probe sets the sources while the clock is high, reads the summer just
+    before the next rising edge and the slicer after it. The bracket moves on
+    the source, and the trip is taken from the summer levels that the
+    decisions saw, which every bias drift in the run has already moved."""
     lines = []
-    # the rising clock edges cross vdd/2 at 57.5 ps and every period after
-    first_read = 57.5e-12 + READ_DELAY
 
     def read():
-        for label, _, output, _ in searches:
-            lines.append("let dec_%s = v(%s)[length(v(%s)) - 1] gt %g" % (label, output, output, vdd / 2))
+        lines.extend(["let edge = edge + %g" % PERIOD, "let tnext = edge - 1e-12",
+                      "delete all", "stop when time > $&tnext", "resume"])
+        for label, _, _, (_, _, (plus, minus)) in searches:
+            lines.append("let y_%s = v(%s)[length(v(%s)) - 1] - v(%s)[length(v(%s)) - 1]" % (label, plus, plus, minus, minus))
+        lines.extend(["let tnext = edge + %g" % READ_DELAY, "delete all", "stop when time > $&tnext", "resume"])
+        # the slicer's own outputs give the decision before its latch has settled near the trip
+        for label, _, (plus, minus), _ in searches:
+            lines.append("let dec_%s = (v(%s)[length(v(%s)) - 1] - v(%s)[length(v(%s)) - 1]) gt 0"
+                         % (label, plus, plus, minus, minus))
+            lines.append("if dec_%s > 0.5\n  if y_%s < y_one_%s\n    let y_one_%s = y_%s\n  end\nelse\n"
+                         "  if y_%s > y_zero_%s\n    let y_zero_%s = y_%s\n  end\nend" % ((label,) * 9))
 
     def probe(settings):
         lines.extend("alter %s dc = $&%s" % (source, value) for source, value in settings)
-        lines.extend(["let tnext = tnext + %g" % PERIOD, "delete all", "stop when time > $&tnext", "resume"])
         read()
 
     # the bracket is centred on this seed's DC trip input, a step of the summer's slope from the nominal one
     lines += ["alter %s dc = %.6e" % (source, centre) for _, source, _, (centre, _, _) in searches]
     # every vector of the search lives in the constants plot, which outlasts the analyses' own plots
-    lines += ["op", "set opplot = $curplot", "setplot const", "let tnext = 0", "let step = 0"]
+    lines += ["op", "set opplot = $curplot", "setplot const", "let tnext = 0", "let step = 0",
+              "let edge = %g" % (57.5e-12 - PERIOD)]
     for label, source, output, (centre, slope, node) in searches:
         lines += ["let centre_%s = %.6e - ({$opplot}.v(%s) - {$opplot}.v(%s)) / %.6e" % (label, centre, node[0], node[1], slope),
                   "let lo_%s = centre_%s - %g" % (label, label, RANGE), "let hi_%s = centre_%s + %g" % (label, label, RANGE),
-                  "let ok_%s = 1" % label]
-        lines += ["let %s_%s = 0" % (name, label) for name in ("dec", "mid", "below", "above")]
+                  "let ok_%s = 1" % label, "let y_zero_%s = -1" % label, "let y_one_%s = 1" % label]
+        lines += ["let %s_%s = 0" % (name, label) for name in ("dec", "mid", "y")]
     lines += ["alter %s dc = $&lo_%s" % (source, label) for label, source, _, _ in searches]
-    lines += ["let tnext = %g" % first_read, "delete all", "stop when time > $&tnext",
+    # the rising clock edges cross vdd/2 at 57.5 ps and every period after; the run starts at the first
+    lines += ["let tnext = %g" % (57.5e-12 - 1e-12), "delete all", "stop when time > $&tnext",
               "tran %gp 20n 0 %gp" % (TRAN_STEP * 1e12, TRAN_STEP * 1e12)]
+    read_first = len(lines)
     read()
+    # the first read resumes a run that has already stopped before its first edge
+    del lines[read_first:read_first + 5]
+    lines.insert(read_first, "let edge = edge + %g" % PERIOD)
     lines += ["if dec_%s > 0.5\n  let ok_%s = 0\n  echo bracket %d %s low\nend" % (s[0], s[0], seed, s[0]) for s in searches]
     probe([(s[1], "hi_%s" % s[0]) for s in searches])
     lines += ["if dec_%s < 0.5\n  let ok_%s = 0\n  echo bracket %d %s high\nend" % (s[0], s[0], seed, s[0]) for s in searches]
@@ -286,13 +301,7 @@ def search_lines(searches, seed, vdd):
         lines.append("if dec_%s > 0.5\n  let hi_%s = mid_%s\nelse\n  let lo_%s = mid_%s\nend" % (label, label, label, label, label))
     lines += ["let step = step + 1", "end"]
     for label, _, _, _ in searches:
-        lines += ["let below_%s = lo_%s - %g" % (label, label, CONFIRM), "let above_%s = hi_%s + %g" % (label, label, CONFIRM)]
-    probe([(s[1], "below_%s" % s[0]) for s in searches])
-    lines += ["if dec_%s > 0.5\n  let ok_%s = 0\n  echo confirm %d %s below\nend" % (s[0], s[0], seed, s[0]) for s in searches]
-    probe([(s[1], "above_%s" % s[0]) for s in searches])
-    lines += ["if dec_%s < 0.5\n  let ok_%s = 0\n  echo confirm %d %s above\nend" % (s[0], s[0], seed, s[0]) for s in searches]
-    for label, _, _, _ in searches:
-        lines.append("echo search %d %s $&lo_%s $&hi_%s $&ok_%s" % (seed, label, label, label, label))
+        lines.append("echo search %d %s $&lo_%s $&hi_%s $&ok_%s $&y_zero_%s $&y_one_%s" % ((seed,) + (label,) * 6))
     return lines
 
 
@@ -300,14 +309,15 @@ def search_deck(common_mode, sets, table, centres, vdd):
     """Every seed's searches, the nominal first, each seed on its own transient
     so that its operating point is solved afresh. centres holds the nominal
     DC trip input and the summer's slope there for each search."""
-    searches = [("d", "vxd", "q", centres[0] + (("sp", "sn"),)), ("e", "vxe", "xq", centres[1] + (("xp", "xn"),)),
-                ("m", "vxm", "mq", centres[2] + (("mp", "mn"),))]
+    searches = [("d", "vxd", ("ap", "an"), centres[0] + (("sp", "sn"),)),
+                ("e", "vxe", ("xap", "xan"), centres[1] + (("xp", "xn"),)),
+                ("m", "vxm", ("map", "man"), centres[2] + (("mp", "mn"),))]
     lines = ["* slicer bench, bisection of every seed", circuit(common_mode, False), sets,
              ".option bypass=1",
-             ".control", "save v(q) v(xq) v(mq) v(sp) v(sn) v(xp) v(xn) v(mp) v(mn)"]
+             ".control", "save v(ap) v(an) v(xap) v(xan) v(map) v(man) v(sp) v(sn) v(xp) v(xn) v(mp) v(mn)"]
     for seed, values in enumerate(table):
         # reset drops the paused transient, and with it every alter, so the seed's values follow it
-        lines += ["reset", "save v(q) v(xq) v(mq) v(sp) v(sn) v(xp) v(xn) v(mp) v(mn)"]
+        lines += ["reset", "save v(ap) v(an) v(xap) v(xan) v(map) v(man) v(sp) v(sn) v(xp) v(xn) v(mp) v(mn)"]
         lines += alters(values)
         lines += search_lines(searches, seed, vdd)
         lines.append("destroy all")
@@ -316,55 +326,59 @@ def search_deck(common_mode, sets, table, centres, vdd):
 
 
 def read_searches(log, samples):
-    """Trip inputs (bracket midpoints) of every seed and search, from the log.
-    A seed whose bracket failed its checks, or is missing, is an error."""
+    """Trip inputs (bracket midpoints) and trip levels at the slicer inputs
+    of every seed and search, from the log. The trip level lies between the
+    highest summer level decided 0 and the lowest decided 1. A seed whose
+    bracket failed its checks, whose levels overlap or lie further apart
+    than GAP, or that is missing, is an error."""
     found = {}
-    for match in re.finditer(r"(?m)^search (\d+) ([dem]) (\S+) (\S+) (\S+)$", log):
+    pattern = r"(?m)^search (\d+) ([dem]) (\S+) (\S+) (\S+) (\S+) (\S+)$"
+    for match in re.finditer(pattern, log):
         seed, label = int(match.group(1)), match.group(2)
-        low, high, ok = float(match.group(3)), float(match.group(4)), float(match.group(5))
         if (seed, label) in found:
             raise ValueError("seed %d search %s is reported twice" % (seed, label))
-        found[(seed, label)] = (low, high, ok)
+        found[(seed, label)] = [float(match.group(k)) for k in range(3, 8)]
     trips = np.zeros((samples, 3))
+    levels = np.zeros((samples, 3))
     for seed in range(samples):
         for column, label in enumerate("dem"):
             if (seed, label) not in found:
                 raise ValueError("seed %d has no result for search %s" % (seed, label))
-            low, high, ok = found[(seed, label)]
+            low, high, ok, zero, one = found[(seed, label)]
             if ok != 1:
-                raise ValueError("seed %d search %s did not converge" % (seed, label))
+                raise ValueError("seed %d search %s lost its bracket" % (seed, label))
             # echo prints six digits, so the width is checked to within 2 uV
             if not (0 < high - low <= 2 * RANGE / 2 ** HALVINGS + 2e-6):
                 raise ValueError("seed %d search %s ends on a bracket of %g V" % (seed, label, high - low))
+            if not 0 < one - zero <= GAP:
+                raise ValueError("seed %d search %s did not converge: decided 0 up to %.4g V and 1 from %.4g V"
+                                 % (seed, label, zero, one))
             trips[seed, column] = (low + high) / 2
-    return trips
+            levels[seed, column] = (zero + one) / 2
+    return trips, levels
 
 
 def referral_deck(common_mode, sets, table, trips, mid_nominal, vdd):
-    """DC operating points at each seed's trip inputs, the tap steps, and the
-    error DAC's transfer at the nominal mid-scale trip input."""
+    """DC operating points of each seed: the threshold injection at the
+    nominal mid-scale trip input, the even summer at the error path's trip
+    inputs, the tap steps, and the error DAC's transfer."""
     lines = ["* slicer bench, dc referral of every seed", circuit(common_mode, True), sets,
              ".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite", "option numdgt=8"]
     for seed, (values, (data, error, mid)) in enumerate(zip(table, trips)):
         lines += alters(values)
-        # the operating point lies near the node sets, and sweeps carry it to the other inputs
-        lines += ["alter vxd dc = %.6e" % data, "alter vxe dc = %.6e" % error, "op",
-                  "let y_data = v(sp) - v(sn)", "let u_zero = v(xp) - v(xn)",
-                  "echo refer %d a $&y_data $&u_zero" % seed]
-        lines += sweep_to("vxe", error, mid, "v(xp) - v(xn)", "u_mid") + ["echo refer %d b $&u_mid" % seed]
-        lines += sweep_to("vxd", data, error, "v(sp) - v(sn)", "y_zero") + ["echo refer %d c $&y_zero" % seed]
-        lines += sweep_to("vxd", error, mid, "v(sp) - v(sn)", "y_mid") + ["echo refer %d f $&y_mid" % seed]
-        lines += ["alter vxe dc = %.6e" % error]
+        # both error paths see one input, so their difference is the injected threshold
+        lines += ["alter vxd dc = %.6e" % error, "alter vxe dc = %.6e" % mid_nominal, "alter vxm dc = %.6e" % mid_nominal,
+                  "op", "let h_mid = (v(xp) - v(xn)) - (v(mp) - v(mn))", "let y_zero = v(sp) - v(sn)",
+                  "echo refer %d a $&h_mid $&y_zero" % seed]
+        lines += sweep_to("vxd", error, mid, "v(sp) - v(sn)", "y_mid") + ["echo refer %d b $&y_mid" % seed]
         lines += [
                   # the odd latch flips in a two-point sweep, which starts from the first point's solution
                   "alter vxd dc = %.6e" % data, "dc vtapp $&vsupply 0 -$&vsupply",
                   "let even_tap = v(sp) - v(sn)", "let error_tap = v(xp) - v(xn)",
                   "let even_high = even_tap[0]", "let error_high = error_tap[0]",
                   "let even_low = even_tap[1]", "let error_low = error_tap[1]",
-                  "echo refer %d d $&even_high $&error_high" % seed,
-                  "echo refer %d e $&even_low $&error_low" % seed,
+                  "echo refer %d c $&even_high $&even_low $&error_high $&error_low" % seed,
                   "alter vtapp dc = $&vsupply",
-                  "alter vxe dc = %.6e" % mid_nominal,
                   "dc vcode 0.25 63.25 1", "wrdata transfer.txt v(xp,xn)", "alter vcode dc = 0.25"]
     lines += [".endc", ".end"]
     text = "\n".join(lines) + "\n"
@@ -393,11 +407,11 @@ def sweep_to(source, start, stop, expression, name, points=4):
 
 
 def read_referral(log, samples):
-    """Rows of y_data, u_zero, u_mid, y_zero, y_mid, even_high, even_low,
-    error_high, error_low, one per seed, from the log."""
-    parts = {"a": 2, "b": 1, "c": 1, "f": 1, "d": 2, "e": 2}
+    """Rows of h_mid, y_zero, y_mid, even_high, even_low, error_high,
+    error_low, one per seed, from the log."""
+    parts = {"a": 2, "b": 1, "c": 4}
     found = {}
-    for match in re.finditer(r"(?m)^refer (\d+) ([a-f])((?: \S+)+)$", log):
+    for match in re.finditer(r"(?m)^refer (\d+) ([a-c])((?: \S+)+)$", log):
         key = (int(match.group(1)), match.group(2))
         if key in found:
             raise ValueError("seed %d part %s is referred twice" % key)
@@ -410,8 +424,7 @@ def read_referral(log, samples):
         missing = [part for part in parts if (seed, part) not in found]
         if missing:
             raise ValueError("seed %d has no dc referral part %s" % (seed, missing[0]))
-        a, b, c, f, d, e = (found[(seed, part)] for part in "abcfde")
-        rows.append([a[0], a[1], b[0], c[0], f[0], d[0], e[0], d[1], e[1]])
+        rows.append(found[(seed, "a")] + found[(seed, "b")] + found[(seed, "c")])
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise ValueError("a dc referral holds a value that is not finite")
@@ -455,18 +468,22 @@ def sigma(values):
     return float(np.std(values, ddof=1))
 
 
-def figures(referral, transfer):
-    """Bench figures from the nominal row 0 and the seeds after it."""
+def figures(levels, referral, transfer):
+    """Bench figures from the nominal row 0 and the seeds after it. levels
+    holds the trip levels at the data slicer, the error slicer at code 0 and
+    the error slicer at mid-scale, each at its own input."""
+    levels = np.asarray(levels, dtype=float)
     nominal, seeds = referral[0], referral[1:]
-    y_data, u_zero, u_mid, y_zero, y_mid, even_high, even_low, error_high, error_low = seeds.T
+    h_mid, y_zero, y_mid, even_high, even_low, error_high, error_low = seeds.T
     tap_even = (even_low - even_high) / 2
     tap_error = (error_low - error_high) / 2
     result = {
-        "data_sigma_mv": 1e3 * sigma(y_data - nominal[0]),
-        "error_code0_sigma_mv": 1e3 * sigma(u_zero - nominal[1]),
-        "error_mid_sigma_mv": 1e3 * sigma(u_mid - nominal[2]),
-        "whole_path_code0_sigma_mv": 1e3 * sigma(y_zero - nominal[3]),
-        "whole_path_mid_sigma_mv": 1e3 * sigma(y_mid - nominal[4]),
+        "data_sigma_mv": 1e3 * sigma(levels[1:, 0] - levels[0, 0]),
+        "error_code0_sigma_mv": 1e3 * sigma(levels[1:, 1] - levels[0, 1]),
+        # at mid-scale the threshold's own error adds to the slicer's
+        "error_mid_sigma_mv": 1e3 * sigma(levels[1:, 2] - levels[0, 2] + h_mid - nominal[0]),
+        "whole_path_code0_sigma_mv": 1e3 * sigma(y_zero - nominal[1]),
+        "whole_path_mid_sigma_mv": 1e3 * sigma(y_mid - nominal[2]),
         "tap_difference_sigma_mv": 1e3 * sigma(tap_even - tap_error),
         "tap_mv": 1e3 * float(np.mean(tap_even)),
         "threshold_dnl_worst_lsb": float(worst_dnl(transfer[1:]).max()),
@@ -540,12 +557,12 @@ def main(argv=None):
     nominal = {device: 0.0 for device in draws(found, 1)[0]}
     table = [nominal] + draws(found, args.samples)
     log = setup.run("search", search_deck(common_mode, search_sets, table, centres, setup.vdd))
-    trips = read_searches(log, len(table))
+    trips, levels = read_searches(log, len(table))
     transfer_path = os.path.join(setup.folder, "transfer.txt")
     if os.path.exists(transfer_path):
         os.remove(transfer_path)
     log = setup.run("referral", referral_deck(common_mode, sets, table, trips, trips[0, 2], setup.vdd))
-    result = figures(read_referral(log, len(table)), read_transfer(transfer_path, len(table)))
+    result = figures(levels, read_referral(log, len(table)), read_transfer(transfer_path, len(table)))
 
     print("seed = %d" % SEED)
     for name in ("data_sigma_mv", "error_sigma_mv", "samples", "error_code0_sigma_mv", "error_mid_sigma_mv",

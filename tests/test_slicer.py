@@ -63,17 +63,21 @@ class Draws(unittest.TestCase):
 
 class Searches(unittest.TestCase):
     def test_known_log(self):
-        trips = slicer.read_searches(read("slicer_search_known.log"), 2)
-        self.assertAlmostEqual(trips[1, 0], (0.04388 + 0.0439737) / 2)
-        self.assertAlmostEqual(trips[0, 2], (0.114419 + 0.114512) / 2)
+        trips, levels = slicer.read_searches(read("slicer_search_known.log"), 2)
+        self.assertAlmostEqual(trips[1, 0], (0.0510539 + 0.0512102) / 2)
+        self.assertAlmostEqual(trips[0, 2], (0.141788 + 0.141944) / 2)
+        self.assertAlmostEqual(levels[1, 1], (-0.00299311 - 0.0028679) / 2)
+        self.assertAlmostEqual(levels[0, 0], (-0.000133932 + 2.31687e-05) / 2)
 
     def test_refused_logs(self):
-        for name in ("slicer_search_unconverged.log", "slicer_search_missing.log", "slicer_search_wide.log"):
+        names = ("slicer_search_unconverged.log", "slicer_search_missing.log", "slicer_search_wide.log",
+                 "slicer_search_lost.log")
+        for name in names:
             with self.subTest(name=name), self.assertRaises(ValueError):
                 slicer.read_searches(read(name), 2)
 
     def test_repeated_result(self):
-        text = read("slicer_search_known.log") + "search 1 d 0.04388 0.0439737 1\n"
+        text = read("slicer_search_known.log") + "search 1 d 0.0510539 0.0512102 1 -0.0001 -0.00001\n"
         with self.assertRaises(ValueError):
             slicer.read_searches(text, 2)
 
@@ -82,7 +86,7 @@ class Referral(unittest.TestCase):
     def log(self, seeds, skip=None):
         lines = []
         for seed in range(seeds):
-            values = {"a": "0.001 0.002", "b": "0.11", "c": "0.003", "f": "0.112", "d": "-0.05 -0.048", "e": "0.05 0.049"}
+            values = {"a": "0.11 0.002", "b": "0.112", "c": "-0.05 0.05 -0.048 0.049"}
             for part, text in values.items():
                 if (seed, part) != skip:
                     lines.append("refer %d %s %s" % (seed, part, text))
@@ -90,16 +94,16 @@ class Referral(unittest.TestCase):
 
     def test_known(self):
         table = slicer.read_referral(self.log(2), 2)
-        self.assertEqual(table.shape, (2, 9))
-        np.testing.assert_allclose(table[1], [0.001, 0.002, 0.11, 0.003, 0.112, -0.05, 0.05, -0.048, 0.049])
+        self.assertEqual(table.shape, (2, 7))
+        np.testing.assert_allclose(table[1], [0.11, 0.002, 0.112, -0.05, 0.05, -0.048, 0.049])
 
     def test_missing_part(self):
         with self.assertRaises(ValueError):
-            slicer.read_referral(self.log(2, skip=(1, "f")), 2)
+            slicer.read_referral(self.log(2, skip=(1, "b")), 2)
 
     def test_garbled_value(self):
         with self.assertRaises(ValueError):
-            slicer.read_referral(self.log(1).replace("0.11", "nan"), 1)
+            slicer.read_referral(self.log(1).replace("0.112", "nan"), 1)
 
 
 class Figures(unittest.TestCase):
@@ -123,18 +127,20 @@ class Figures(unittest.TestCase):
             slicer.sigma([1.0, np.nan])
 
     def test_figures_known_answer(self):
-        nominal = [0, -0.0008, 0.111, -0.0008, 0.111, -0.05, 0.05, -0.048, 0.048]
-        rows = [nominal]
         offsets = [0.002, -0.002, 0.004, -0.004]
+        levels = [[0.0, -0.0008, 0.0001]]
+        referral = [[0.111, -0.0008, 0.111, -0.05, 0.05, -0.048, 0.048]]
         for offset in offsets:
-            rows.append([offset, -0.0008 + 2 * offset, 0.111 + 3 * offset, -0.0008 + 4 * offset, 0.111 + 5 * offset,
-                         -0.05, 0.05, -0.048 - offset, 0.048 + offset])
+            levels.append([offset, -0.0008 + 2 * offset, 0.0001 + offset])
+            referral.append([0.111 + 2 * offset, -0.0008 + 4 * offset, 0.111 + 5 * offset,
+                             -0.05, 0.05, -0.048 - offset, 0.048 + offset])
         h = 0.0034 * np.arange(64.0)
-        transfer = np.array([0.3 - h for _ in rows])
-        result = slicer.figures(np.array(rows), transfer)
+        transfer = np.array([0.3 - h for _ in levels])
+        result = slicer.figures(np.array(levels), np.array(referral), transfer)
         spread = 1e3 * np.std(offsets, ddof=1)
         self.assertAlmostEqual(result["data_sigma_mv"], spread)
         self.assertAlmostEqual(result["error_code0_sigma_mv"], 2 * spread)
+        # the slicer and the threshold error add at mid-scale
         self.assertAlmostEqual(result["error_mid_sigma_mv"], 3 * spread)
         self.assertAlmostEqual(result["error_sigma_mv"], 3 * spread)
         self.assertAlmostEqual(result["whole_path_code0_sigma_mv"], 4 * spread)
@@ -144,15 +150,16 @@ class Figures(unittest.TestCase):
         self.assertEqual(result["samples"], 4)
 
     def test_worse_of_code0_and_mid_in_both_orders(self):
-        nominal = [0.0] * 9
-        rows = [nominal, [0, 0.004, 0.001, 0, 0, -0.05, 0.05, -0.05, 0.05], [0, -0.004, -0.001, 0, 0, -0.05, 0.05, -0.05, 0.05]]
+        referral = np.array([[0.11, 0, 0.11, -0.05, 0.05, -0.05, 0.05]] * 3)
+        levels = np.array([[0, 0, 0], [0, 0.004, 0.001], [0, -0.004, -0.001]])
         h = 0.0034 * np.arange(64.0)
-        transfer = np.array([0.3 - h for _ in rows])
-        result = slicer.figures(np.array(rows), transfer)
+        transfer = np.array([0.3 - h for _ in levels])
+        result = slicer.figures(levels, referral, transfer)
         self.assertAlmostEqual(result["error_sigma_mv"], result["error_code0_sigma_mv"])
-        swapped = np.array(rows)[:, [0, 2, 1, 3, 4, 5, 6, 7, 8]]
-        result = slicer.figures(swapped, transfer)
+        self.assertGreater(result["error_code0_sigma_mv"], result["error_mid_sigma_mv"])
+        result = slicer.figures(levels[:, [0, 2, 1]], referral, transfer)
         self.assertAlmostEqual(result["error_sigma_mv"], result["error_mid_sigma_mv"])
+        self.assertGreater(result["error_mid_sigma_mv"], result["error_code0_sigma_mv"])
 
 
 class Stimulus(unittest.TestCase):
