@@ -195,10 +195,14 @@ def nominal_deck(common_mode):
 
 
 def trip_deck(common_mode, centres):
-    """Nominal operating point with every input at its trip, for the node sets."""
-    lines = ["* slicer bench, nominal operating point at the trip inputs", circuit(common_mode, True), ".option noopiter",
-             ".control"] + ["alter %s dc = %.6e" % (source, centre[0]) for source, centre in zip(("vxd", "vxe", "vxm"), centres)]
-    lines += ["op", "set width=300", "print all > nominal_op.txt", ".endc", ".end"]
+    """Nominal operating points for the node sets: every input at its trip for
+    the searches, and both error paths at the mid-scale trip for the referral."""
+    lines = ["* slicer bench, nominal operating points", circuit(common_mode, True), ".option noopiter",
+             ".control", "set width=300"]
+    lines += ["alter %s dc = %.6e" % (source, centre[0]) for source, centre in zip(("vxd", "vxe", "vxm"), centres)]
+    lines += ["op", "print all > nominal_op.txt",
+              "alter vxd dc = %.6e" % centres[1][0], "alter vxe dc = %.6e" % centres[2][0], "op",
+              "print all > referral_op.txt", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -363,7 +367,7 @@ def referral_deck(common_mode, sets, table, trips, mid_nominal, vdd):
     nominal mid-scale trip input, the even summer at the error path's trip
     inputs, the tap steps, and the error DAC's transfer."""
     lines = ["* slicer bench, dc referral of every seed", circuit(common_mode, True), sets,
-             ".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite", "option numdgt=8"]
+             ".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite", "option numdgt=8 itl2=300"]
     for seed, (values, (data, error, mid)) in enumerate(zip(table, trips)):
         lines += alters(values)
         # both error paths see one input, so their difference is the injected threshold
@@ -551,7 +555,7 @@ def main(argv=None):
     setup.run("nominal", nominal_deck(common_mode))
     centres = [crossing_of(os.path.join(setup.folder, "nominal_%s.txt" % name)) for name in ("data", "error", "mid")]
     setup.run("trip", trip_deck(common_mode, centres))
-    sets = node_sets(os.path.join(setup.folder, "nominal_op.txt"))
+    sets = node_sets(os.path.join(setup.folder, "referral_op.txt"))
     search_sets = node_sets(os.path.join(setup.folder, "nominal_op.txt"), ("h0", "h1", "h2", "code", "z_th"))
 
     nominal = {device: 0.0 for device in draws(found, 1)[0]}
