@@ -28,9 +28,9 @@ SWEEP_HIGH = 0.45
 SWEEP_STEP = 0.01
 
 CHECK_CODES = (16, 48)
-# staircase about the dc threshold, in volts at the pads, one step per ckp period
-STAIR_STEPS = 8
-STAIR_STEP = 0.001
+# staircase about the dc threshold, one step per ckp period, its step given at the even summer output
+STAIR_STEPS = 10
+STAIR_STEP = 0.0006
 STAIR_SETTLE = 2
 # agreement asked of the staircase with the dc curve
 CHECK_TOLERANCE = 1.5e-3
@@ -157,18 +157,18 @@ def dc_thresholds(even, error):
     return np.array(values)
 
 
-def stair_levels(steps=STAIR_STEPS, step=STAIR_STEP):
+def stair_levels(step, steps=STAIR_STEPS):
     """Pad levels of the staircase, centred on 0."""
     return (np.arange(steps) - (steps - 1) / 2) * step
 
 
-def stair_deck(ctle_code, tap_code, err_code, current, vdd):
+def stair_deck(ctle_code, tap_code, err_code, current, vdd, pad_step):
     """Clocked staircase about the dc threshold: the injection holds the
-    input near it and the pads add one small step each ckp period."""
+    input near it and the pads add one step of pad_step each ckp period."""
     period = 2 * UI
     start = STAIR_SETTLE * period
     edge = 15e-12
-    levels = stair_levels()
+    levels = stair_levels(pad_step)
     # clock edge k at start + k periods samples level k; each step lands in the low half before it
     times, values = [0.0], [0.0]
     for index, level in enumerate(levels):
@@ -210,9 +210,9 @@ def stair_threshold(levels, decisions, least=3):
     return (zeros.max() + ones.min()) / 2
 
 
-def stair_check(setup, ctle_code, tap_code, err_code, current):
+def stair_check(setup, ctle_code, tap_code, err_code, current, pad_step):
     """Threshold at one code from the clocked staircase."""
-    text, count, start = stair_deck(ctle_code, tap_code, err_code, current, setup.vdd)
+    text, count, start = stair_deck(ctle_code, tap_code, err_code, current, setup.vdd, pad_step)
     setup.run("stair_%d" % err_code, text)
     data = measure.read_wrdata(os.path.join(setup.folder, "stair_%d.txt" % err_code))
     time = data["time"]
@@ -233,10 +233,17 @@ def measure_curve(setup, ctle_code=0, tap_code=32, check_codes=CHECK_CODES):
     scale, even, error = read_sweep(os.path.join(setup.folder, "threshold_dc.txt"))
     curve = dc_thresholds(even, error)
     checks = {}
+    rscale = float(corners.corners(crossed=True)[setup.corner].get("params", {}).get("rscale", 1.0))
     for code in check_codes:
-        # injection that puts the even summer at the dc threshold of this code
+        # injection that puts the even summer at the dc threshold of this code, and the pad step that moves it
+        # by STAIR_STEP there; the ctle input takes the pad step whole through the coupling capacitors
         current = float(np.interp(curve[code], even[code], scale[code]))
-        clocked = stair_check(setup, ctle_code, tap_code, code, current)
+        slope = float(np.interp(current, (scale[code][1:] + scale[code][:-1]) / 2,
+                                np.diff(even[code]) / np.diff(scale[code])))
+        slope /= 2 * BIAS_RESISTANCE * rscale
+        if slope <= 0:
+            raise RuntimeError("the even summer falls with its input at code %d" % code)
+        clocked = stair_check(setup, ctle_code, tap_code, code, current, STAIR_STEP / slope)
         checks[code] = clocked
         if abs(clocked - curve[code]) > CHECK_TOLERANCE:
             raise RuntimeError("code %d trips at %.2f mV clocked against %.2f mV from the dc curve"
@@ -286,7 +293,7 @@ def prepare(corner, folder):
         parts.append(open(path).read())
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
         handle.write("\n".join(parts))
-    return Setup(folder, corner, float(corners.corners()[corner]["vdd"]))
+    return Setup(folder, corner, float(corners.corners(crossed=True)[corner]["vdd"]))
 
 
 def main(argv=None):

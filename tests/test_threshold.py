@@ -122,7 +122,7 @@ class CurveFigures(unittest.TestCase):
 
 class Decks(unittest.TestCase):
     def test_staircase_steps_land_before_their_edges(self):
-        text, count, start = threshold.stair_deck(0, 32, 16, 1e-7, 0.7)
+        text, count, start = threshold.stair_deck(0, 32, 16, 1e-7, 0.7, 0.001)
         self.assertEqual(count, threshold.STAIR_STEPS)
         self.assertIn("vh4 h4 0 dc {1*vdd}", text)
         self.assertIn("vh5 h5 0 dc {0*vdd}", text)

@@ -34,6 +34,7 @@ vtapn tapn 0 0
 
 .control
 let least = 1
+let reached = 0
 * both states of the odd latch, the input where the error summer's outputs cross, y = h
 foreach state 1 0
   if $state = 1
@@ -45,7 +46,13 @@ foreach state 1 0
   end
   dc iinject 0 2u 0.02u
   let ex = v(xp) - v(xn)
+  * with the full tap against it the summers may not reach y = h; the measure runs only when they do
+  if vecmax(ex) < 0
+    echo "tap state $state: the summers cannot reach y = h against the tap"
+    continue
+  end
   meas dc itrip when ex=0 cross=1
+  let reached = reached + 1
   alter iinject dc = $&itrip
   op
   let y = 1e3*(v(sp) - v(sn))
@@ -183,7 +190,10 @@ foreach state 1 0
     let least = margin
   end
 end
-let least_mv = 1e3*least
-echo "headroom_least_mv = $&least_mv"
+echo "tap_states_reached = $&reached"
+if reached > 0
+  let least_mv = 1e3*least
+  echo "headroom_least_mv = $&least_mv"
+end
 .endc
 .end
