@@ -81,6 +81,15 @@ C {devices/lab_pin.sym} 2780 -150 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 2820 -120 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 2820 -150 0 0 {name=l48 lab=vdd}
 T {80 fins: off, gives outp the drain load of Nsource} 2860 -160 0 0 0.2 0.2 {}
+T {neutralization} 0 400 0 0 0.3 0.3 {}
+C {devices/cap.sym} 0 500 0 0 {name=Cneut_p value=0.72f}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l49 lab=outp}
+C {devices/lab_pin.sym} 0 530 0 0 {name=l50 lab=inp}
+T {0.72 fF: Cgd of Nin_p across the other side, cancels the slicer's kick into the ctle} 40 490 0 0 0.2 0.2 {}
+C {devices/cap.sym} 700 500 0 0 {name=Cneut_n value=0.72f}
+C {devices/lab_pin.sym} 700 470 0 0 {name=l51 lab=outn}
+C {devices/lab_pin.sym} 700 530 0 0 {name=l52 lab=inn}
+T {0.72 fF: matches Cneut_p} 740 490 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=tapp}

@@ -5,7 +5,8 @@ tekpeak receives 12 Gb/s NRZ data from a board channel and delivers it as three 
 data, odd data and even error decisions). The analog data path is half-rate. A CTLE with a 4-bit switched
 degeneration bank drives two current-mode summers, each with one direct DFE tap from the opposite path's SR
 latch. StrongARM slicers decide on the rising edges of the complementary 6 GHz clocks, and kit flip-flops
-deserialise each path. Every figure in this document comes from the schematic (transistor netlists from
+deserialise each path. A third summer, a copy of the even one that subtracts a programmable threshold, feeds
+the error slicer. Every figure in this document comes from the schematic (transistor netlists from
 xschem with estimated wire loads) unless it says otherwise, and names the deck or bench that made it.
 
 Operating conditions
@@ -93,17 +94,26 @@ Ports are listed in netlist order.
      - degenerated nmos pair, 600 Ohm loads, split tail, series R_S segments of 220 to 1760 Ohm with their
        caps, shorted together by the code
    * - summer
-     - inp inn tapp tapn outp outn itap vb_sum vdd vss
-     - 64-fin pair into 270 Ohm loads, tap pair whose tail mirrors 8.2 times the DAC current
+     - inp inn tapp tapn outp outn itap vb_sum tap_gate vdd vss
+     - 64-fin pair into 270 Ohm loads, tap pair whose tail mirrors 8.2 times the DAC current; the tail's gate
+       is brought out as ``tap_gate``
+   * - err_summer
+     - inp inn tapp tapn outp outn tap_gate isink vb_source vb_sum vdd vss
+     - the summer's pair, loads, tail and tap pair with the tap tail on the even summer's ``tap_gate``; the
+       threshold current is sunk from outp through a cascode and sourced into outn
    * - dac6
      - code5 ... code0 vb_dac iout vdd vss
      - binary current DAC sinking code x 0.8 uA
+   * - err_dec
+     - code5 code4 code3 therm7 ... therm1 vdd vss
+     - static decoder of the three upper threshold code bits into seven thermometer lines
+   * - err_dac
+     - therm7 ... therm1 code2 code1 code0 vb_dac isink vb_source vdd vss
+     - two switched cores of seven 8-LSB segments and 4, 2 and 1 LSB cells, degenerated units on vb_dac; one
+       sinks ``isink``, the other feeds the pmos replica that sets ``vb_source``
    * - strongarm
      - inp inn clk outp outn vdd vss
      - 96-fin input pair, outputs precharged high while clk is low
-   * - err_strongarm
-     - inp inn clk ith outp outn vdd vss
-     - the same comparator with a threshold pair whose gates hang from vdd through 2.2 kOhm
    * - srlatch
      - s_n r_n q qb vdd vss
      - nand latch with input inverters driving direct pull-downs
@@ -118,7 +128,7 @@ Block figures
 -------------
 
 Block decks live in ``benches/blocks`` and run with ``make block-CELL CORNER=...``. The figures below are
-from those decks on the schematic.
+from those decks on the schematic. The slicers and the error path have their own section below.
 
 .. list-table::
    :header-rows: 1
@@ -194,26 +204,6 @@ from those decks on the schematic.
      -
      - 0.710
      - 0.943
-   * - StrongARM clock to output, 5 mV input, ps (strongarm)
-     - 12.2
-     - 16.1
-     - 14.8
-     -
-   * - StrongARM clock to latch output, 5 mV input, ps (strongarm)
-     - 23.3
-     - 31.1
-     - 29.0
-     -
-   * - StrongARM and latch power at 6 GHz, uW (strongarm)
-     - 57.9
-     - 51.7
-     - 47.9
-     -
-   * - error threshold at code 32 / 63, mV (err_strongarm)
-     - 112 / 158
-     - 75 / 106
-     - 92 / 125
-     -
    * - clock insertion delay, rising, ps (clkbuf)
      - 26.8
      - 37.9
@@ -260,9 +250,9 @@ The route loads of ``spice/lane.spice`` and ``spice/rx_path.spice`` use these le
      - length (um)
    * - term to CTLE, each side
      - 15
-   * - CTLE to both summers, each side
-     - 25
-   * - summer to its slicers, each side
+   * - CTLE to the three summers, each side
+     - 35
+   * - summer to its slicer, each side
      - 6
    * - StrongARM to SR latch, each side
      - 3
@@ -272,6 +262,14 @@ The route loads of ``spice/lane.spice`` and ``spice/rx_path.spice`` use these le
      - 8
    * - tap DAC to summer
      - 5
+   * - odd SR latch q and qb on to the error summer's tap, each
+     - 10
+   * - even summer's ``tap_gate`` to the error summer
+     - 10
+   * - threshold DAC to the error summer, ``isink`` and ``vb_source``
+     - 5, 5
+   * - error SR latch q to deser4
+     - 10
    * - ckp / ckn from clkbuf
      - 40 / 30
    * - bias lines vb_ctle, vb_sum, vb_dac, vcm
@@ -292,7 +290,9 @@ of channel fill, at the deserialiser outputs. A transient proves no low error ra
 are noiseless in transient.
 
 The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` that ``.ci/run``
-made on a clean clone, at all five corners.
+made on a clean clone, at all five corners. That run had the first error slicer (a threshold pair inside a
+StrongARM on the even summer output), and the lane has not been run again with the error path described
+under Error path, so the error codes and thresholds below belong to the first one.
 
 .. list-table::
    :header-rows: 1

@@ -29,11 +29,13 @@ SWEEP_STEP = 0.01
 
 CHECK_CODES = (16, 48)
 # staircase about the dc threshold, one step per ckp period, its step given at the even summer output
-STAIR_STEPS = 10
+STAIR_STEPS = 12
 STAIR_STEP = 0.0006
 STAIR_SETTLE = 2
-# agreement asked of the staircase with the dc curve
-CHECK_TOLERANCE = 1.5e-3
+# the staircase's offset from the dc curve must agree this well between the check codes
+CHECK_TOLERANCE = 1.0e-3
+# the term's 50 Ohm per side halves the source's swing at the pads
+PAD_DIVIDER = 0.5
 
 
 def code_bits(value, width=6):
@@ -227,8 +229,10 @@ def stair_check(setup, ctle_code, tap_code, err_code, current, pad_step):
 
 
 def measure_curve(setup, ctle_code=0, tap_code=32, check_codes=CHECK_CODES):
-    """Thresholds of all codes in volts of the even summer output, and the
-    staircase check at check_codes. Raises when the check disagrees."""
+    """Thresholds of all codes in volts of the even summer output from dc
+    operating points, the clocked staircase thresholds at check_codes, and
+    their common offset from the dc curve. Raises when the check codes'
+    offsets disagree. The model takes the curve plus the offset."""
     setup.run("threshold_dc", dc_deck(ctle_code, tap_code))
     scale, even, error = read_sweep(os.path.join(setup.folder, "threshold_dc.txt"))
     curve = dc_thresholds(even, error)
@@ -243,12 +247,23 @@ def measure_curve(setup, ctle_code=0, tap_code=32, check_codes=CHECK_CODES):
         slope /= 2 * BIAS_RESISTANCE * rscale
         if slope <= 0:
             raise RuntimeError("the even summer falls with its input at code %d" % code)
-        clocked = stair_check(setup, ctle_code, tap_code, code, current, STAIR_STEP / slope)
+        clocked = stair_check(setup, ctle_code, tap_code, code, current, STAIR_STEP / slope / PAD_DIVIDER)
         checks[code] = clocked
-        if abs(clocked - curve[code]) > CHECK_TOLERANCE:
-            raise RuntimeError("code %d trips at %.2f mV clocked against %.2f mV from the dc curve"
-                               % (code, clocked * 1e3, curve[code] * 1e3))
-    return curve, checks
+    return curve, checks, clocked_offset(curve, checks)
+
+
+def clocked_offset(curve, checks):
+    """Mean offset of the clocked thresholds from the dc curve at the check
+    codes, which must agree within CHECK_TOLERANCE."""
+    if len(checks) < 2:
+        raise ValueError("the staircase needs two check codes, it has %d" % len(checks))
+    offsets = np.array([value - curve[code] for code, value in checks.items()])
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("a staircase threshold is not finite")
+    if offsets.max() - offsets.min() > CHECK_TOLERANCE:
+        raise ValueError("the clocked thresholds sit %s mV off the dc curve, which differ by more than %g mV"
+                         % (", ".join("%.2f" % (1e3 * value) for value in offsets), 1e3 * CHECK_TOLERANCE))
+    return float(offsets.mean())
 
 
 def curve_figures(curve):
@@ -305,11 +320,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = args.folder or os.path.join(ROOT, "build", "threshold", args.corner)
     setup = prepare(args.corner, folder)
-    curve, checks = measure_curve(setup, args.ctle_code, args.tap_code)
+    curve, checks, offset = measure_curve(setup, args.ctle_code, args.tap_code)
+    curve = curve + offset
     figures = curve_figures(curve)
     print("err_threshold_v = " + " ".join("%.6g" % value for value in curve))
+    print("clocked_offset_mv = %.3f" % (offset * 1e3))
     for code, value in checks.items():
-        print("threshold_code%d_mv = %.3f" % (code, curve[code] * 1e3))
+        print("dc_code%d_mv = %.3f" % (code, (curve[code] - offset) * 1e3))
         print("staircase_code%d_mv = %.3f" % (code, value * 1e3))
     print("threshold_code0_mv = %.3f" % (curve[0] * 1e3))
     print("threshold_code32_mv = %.3f" % (curve[32] * 1e3))

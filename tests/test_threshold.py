@@ -120,6 +120,24 @@ class CurveFigures(unittest.TestCase):
             threshold.curve_figures(curve)
 
 
+class ClockedOffset(unittest.TestCase):
+    def test_known_offset(self):
+        curve = 0.0034 * np.arange(64)
+        checks = {16: curve[16] + 0.0012, 48: curve[48] + 0.0008}
+        self.assertAlmostEqual(threshold.clocked_offset(curve, checks), 0.0010)
+
+    def test_disagreeing_codes_in_both_orders(self):
+        curve = 0.0034 * np.arange(64)
+        for first, second in ((0.0002, 0.0015), (0.0015, 0.0002)):
+            with self.subTest(first=first), self.assertRaises(ValueError):
+                threshold.clocked_offset(curve, {16: curve[16] + first, 48: curve[48] + second})
+
+    def test_one_code_is_not_enough(self):
+        curve = 0.0034 * np.arange(64)
+        with self.assertRaises(ValueError):
+            threshold.clocked_offset(curve, {16: curve[16]})
+
+
 class Decks(unittest.TestCase):
     def test_staircase_steps_land_before_their_edges(self):
         text, count, start = threshold.stair_deck(0, 32, 16, 1e-7, 0.7, 0.001)
