@@ -5,7 +5,8 @@ tekpeak receives 12 Gb/s NRZ data from a board channel and delivers it as three 
 data, odd data and even error decisions). The analog data path is half-rate. A CTLE with a 4-bit switched
 degeneration bank drives two current-mode summers, each with one direct DFE tap from the opposite path's SR
 latch. StrongARM slicers decide on the rising edges of the complementary 6 GHz clocks, and kit flip-flops
-deserialise each path. Every figure in this document comes from the schematic (transistor netlists from
+deserialise each path. A third summer, a copy of the even one that subtracts a programmable threshold, feeds
+the error slicer. Every figure in this document comes from the schematic (transistor netlists from
 xschem with estimated wire loads) unless it says otherwise, and names the deck or bench that made it.
 
 Operating conditions
@@ -98,17 +99,26 @@ Ports are listed in netlist order.
      - degenerated 120-fin nmos pair, 225 Ohm loads, split tail of 2 x 600 uA, series R_S segments of 74 to
        432 Ohm with their caps, each shorted by an equal 300-fin switch when its code bit is 0
    * - summer
-     - inp inn tapp tapn outp outn itap vb_sum vdd vss
-     - 100-fin pair at 1 mA into 270 Ohm loads, tap pair whose tail mirrors 8.2 times the DAC current
+     - inp inn tapp tapn outp outn itap vb_sum tap_gate vdd vss
+     - 100-fin pair at 1 mA into 270 Ohm loads, tap pair whose tail mirrors 8.2 times the DAC current; the tail's
+       gate is brought out as ``tap_gate``
+   * - err_summer
+     - inp inn tapp tapn outp outn tap_gate isink vb_source vb_sum vdd vss
+     - the summer's pair, loads, tail and tap pair with the tap tail on the even summer's ``tap_gate``; the
+       threshold current is sunk from outp through a cascode and sourced into outn
    * - dac6
      - code5 ... code0 vb_dac iout vdd vss
      - binary current DAC sinking code x 0.8 uA
+   * - err_dec
+     - code5 code4 code3 therm7 ... therm1 vdd vss
+     - static decoder of the three upper threshold code bits into seven thermometer lines
+   * - err_dac
+     - therm7 ... therm1 code2 code1 code0 vb_dac isink vb_source vdd vss
+     - two switched cores of seven 8-LSB segments and 4, 2 and 1 LSB cells, degenerated units on vb_dac; one
+       sinks ``isink``, the other feeds the pmos replica that sets ``vb_source``
    * - strongarm
      - inp inn clk outp outn vdd vss
      - 96-fin input pair, outputs precharged high while clk is low
-   * - err_strongarm
-     - inp inn clk ith outp outn vdd vss
-     - the same comparator with a threshold pair whose gates hang from vdd through 2.2 kOhm
    * - srlatch
      - s_n r_n q qb vdd vss
      - nand latch with input inverters driving 24-fin direct pull-downs
@@ -655,35 +665,6 @@ rows bind at the slow corners, whose passives are slow too, so this is not a mis
 as an open item. The tap's full scale falls to 63 mV there for the same reason. With fast devices and slow
 passives the largest step grows to 1.26 dB, inside 1.5 dB.
 
-.. list-table:: Other blocks, schematic
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - figure (deck)
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-   * - StrongARM clock to output, 5 mV input, ps (strongarm)
-     - 12.2
-     - 16.1
-     - 14.8
-     -
-   * - StrongARM clock to latch output, 5 mV input, ps (strongarm)
-     - 23.3
-     - 31.1
-     - 29.0
-     -
-   * - StrongARM and latch power at 6 GHz, uW (strongarm)
-     - 57.9
-     - 51.7
-     - 47.9
-     -
-   * - error threshold at code 32 / 63, mV (err_strongarm)
-     - 112 / 158
-     - 75 / 106
-     - 92 / 125
-     -
 
 Clock path, SR latch and deserialiser
 -------------------------------------
@@ -1512,9 +1493,9 @@ The route loads of ``spice/lane.spice`` and ``spice/rx_path.spice`` use these le
      - length (um)
    * - term to CTLE, each side
      - 15
-   * - CTLE to both summers, each side
-     - 25
-   * - summer to its slicers, each side
+   * - CTLE to the three summers, each side
+     - 35
+   * - summer to its slicer, each side
      - 6
    * - StrongARM to SR latch, each side
      - 3
@@ -1524,6 +1505,14 @@ The route loads of ``spice/lane.spice`` and ``spice/rx_path.spice`` use these le
      - 8
    * - tap DAC to summer
      - 5
+   * - odd SR latch q and qb on to the error summer's tap, each
+     - 10
+   * - even summer's ``tap_gate`` to the error summer
+     - 10
+   * - threshold DAC to the error summer, ``isink`` and ``vb_source``
+     - 5, 5
+   * - error SR latch q to deser4
+     - 10
    * - ckp / ckn from clkbuf
      - 40 / 30
    * - bias lines vb_ctle, vb_sum, vb_dac, vcm

@@ -15,19 +15,20 @@ CROSSINGS = {
 }
 
 
-def corners(path=LIMITS):
+def corners(path=LIMITS, crossings=False):
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
-    return {c["name"]: c for c in table["corner"]}
+    found = {c["name"]: c for c in table["corner"]}
+    if crossings:
+        clash = set(found) & set(CROSSINGS)
+        if clash:
+            raise KeyError("crossing named like a locked corner: %s" % ", ".join(sorted(clash)))
+        found.update({name: dict(corner, name=name) for name, corner in CROSSINGS.items()})
+    return found
 
 
 def header(name, path=LIMITS, crossings=False):
-    table = corners(path)
-    if crossings:
-        clash = set(table) & set(CROSSINGS)
-        if clash:
-            raise KeyError("crossing named like a locked corner: %s" % ", ".join(sorted(clash)))
-        table = dict(table, **CROSSINGS)
+    table = corners(path, crossings)
     if name not in table:
         raise KeyError("no corner %s in %s" % (name, path))
     corner = table[name]

@@ -16,7 +16,7 @@ import numpy as np
 from tekpeak import corners, measure, ngspice
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
-CELLS = ["term", "bias", "ctle", "summer", "dac6", "err_summer", "err_dac", "strongarm", "srlatch"]
+CELLS = ["term", "bias", "ctle", "summer", "dac6", "err_summer", "err_dec", "err_dac", "strongarm", "srlatch"]
 CODES = 64
 IREF = 20e-6
 UI = 1 / 12e9
@@ -28,12 +28,14 @@ SWEEP_HIGH = 0.45
 SWEEP_STEP = 0.01
 
 CHECK_CODES = (16, 48)
-# staircase about the dc threshold, in volts at the pads, one step per ckp period
-STAIR_STEPS = 8
-STAIR_STEP = 0.001
+# staircase about the dc threshold, one step per ckp period, its step given at the even summer output
+STAIR_STEPS = 12
+STAIR_STEP = 0.0006
 STAIR_SETTLE = 2
-# agreement asked of the staircase with the dc curve
-CHECK_TOLERANCE = 1.5e-3
+# the staircase's offset from the dc curve must agree this well between the check codes
+CHECK_TOLERANCE = 1.0e-3
+# the term's 50 Ohm per side halves the source's swing at the pads
+PAD_DIVIDER = 0.5
 
 
 def code_bits(value, width=6):
@@ -69,7 +71,8 @@ def inplace(ctle_code, tap_code, clock):
         "xodd_sa op on 0 oap oan vdd 0 strongarm",
         "xodd_sr oan oap oq oqb vdd 0 srlatch",
         "xerr cp cn tapp tapn xp xn tap_gate isink vb_source vb_sum vdd 0 err_summer",
-        "xerr_dac h5 h4 h3 h2 h1 h0 vb_dac isink vb_source vdd 0 err_dac",
+        "xerr_dec h5 h4 h3 th7 th6 th5 th4 th3 th2 th1 vdd 0 err_dec",
+        "xerr_dac th7 th6 th5 th4 th3 th2 th1 h2 h1 h0 vb_dac isink vb_source vdd 0 err_dac",
         "xerr_sa xp xn %s xap xan vdd 0 strongarm" % clock,
         "xerr_sr xan xap xq xqb vdd 0 srlatch",
         "vtapp tapp 0 {vdd}",
@@ -156,18 +159,18 @@ def dc_thresholds(even, error):
     return np.array(values)
 
 
-def stair_levels(steps=STAIR_STEPS, step=STAIR_STEP):
+def stair_levels(step, steps=STAIR_STEPS):
     """Pad levels of the staircase, centred on 0."""
     return (np.arange(steps) - (steps - 1) / 2) * step
 
 
-def stair_deck(ctle_code, tap_code, err_code, current, vdd):
+def stair_deck(ctle_code, tap_code, err_code, current, vdd, pad_step):
     """Clocked staircase about the dc threshold: the injection holds the
-    input near it and the pads add one small step each ckp period."""
+    input near it and the pads add one step of pad_step each ckp period."""
     period = 2 * UI
     start = STAIR_SETTLE * period
     edge = 15e-12
-    levels = stair_levels()
+    levels = stair_levels(pad_step)
     # clock edge k at start + k periods samples level k; each step lands in the low half before it
     times, values = [0.0], [0.0]
     for index, level in enumerate(levels):
@@ -209,9 +212,9 @@ def stair_threshold(levels, decisions, least=3):
     return (zeros.max() + ones.min()) / 2
 
 
-def stair_check(setup, ctle_code, tap_code, err_code, current):
+def stair_check(setup, ctle_code, tap_code, err_code, current, pad_step):
     """Threshold at one code from the clocked staircase."""
-    text, count, start = stair_deck(ctle_code, tap_code, err_code, current, setup.vdd)
+    text, count, start = stair_deck(ctle_code, tap_code, err_code, current, setup.vdd, pad_step)
     setup.run("stair_%d" % err_code, text)
     data = measure.read_wrdata(os.path.join(setup.folder, "stair_%d.txt" % err_code))
     time = data["time"]
@@ -226,21 +229,41 @@ def stair_check(setup, ctle_code, tap_code, err_code, current):
 
 
 def measure_curve(setup, ctle_code=0, tap_code=32, check_codes=CHECK_CODES):
-    """Thresholds of all codes in volts of the even summer output, and the
-    staircase check at check_codes. Raises when the check disagrees."""
+    """Thresholds of all codes in volts of the even summer output from dc
+    operating points, the clocked staircase thresholds at check_codes, and
+    their common offset from the dc curve. Raises when the check codes'
+    offsets disagree. The model takes the curve plus the offset."""
     setup.run("threshold_dc", dc_deck(ctle_code, tap_code))
     scale, even, error = read_sweep(os.path.join(setup.folder, "threshold_dc.txt"))
     curve = dc_thresholds(even, error)
     checks = {}
+    rscale = float(corners.corners(crossings=True)[setup.corner].get("params", {}).get("rscale", 1.0))
     for code in check_codes:
-        # injection that puts the even summer at the dc threshold of this code
+        # injection that puts the even summer at the dc threshold of this code, and the pad step that moves it
+        # by STAIR_STEP there; the ctle input takes the pad step whole through the coupling capacitors
         current = float(np.interp(curve[code], even[code], scale[code]))
-        clocked = stair_check(setup, ctle_code, tap_code, code, current)
+        slope = float(np.interp(current, (scale[code][1:] + scale[code][:-1]) / 2,
+                                np.diff(even[code]) / np.diff(scale[code])))
+        slope /= 2 * BIAS_RESISTANCE * rscale
+        if slope <= 0:
+            raise RuntimeError("the even summer falls with its input at code %d" % code)
+        clocked = stair_check(setup, ctle_code, tap_code, code, current, STAIR_STEP / slope / PAD_DIVIDER)
         checks[code] = clocked
-        if abs(clocked - curve[code]) > CHECK_TOLERANCE:
-            raise RuntimeError("code %d trips at %.2f mV clocked against %.2f mV from the dc curve"
-                               % (code, clocked * 1e3, curve[code] * 1e3))
-    return curve, checks
+    return curve, checks, clocked_offset(curve, checks)
+
+
+def clocked_offset(curve, checks):
+    """Mean offset of the clocked thresholds from the dc curve at the check
+    codes, which must agree within CHECK_TOLERANCE."""
+    if len(checks) < 2:
+        raise ValueError("the staircase needs two check codes, it has %d" % len(checks))
+    offsets = np.array([value - curve[code] for code, value in checks.items()])
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("a staircase threshold is not finite")
+    if offsets.max() - offsets.min() > CHECK_TOLERANCE:
+        raise ValueError("the clocked thresholds sit %s mV off the dc curve, which differ by more than %g mV"
+                         % (", ".join("%.2f" % (1e3 * value) for value in offsets), 1e3 * CHECK_TOLERANCE))
+    return float(offsets.mean())
 
 
 def curve_figures(curve):
@@ -285,7 +308,7 @@ def prepare(corner, folder):
         parts.append(open(path).read())
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
         handle.write("\n".join(parts))
-    return Setup(folder, corner, float(corners.corners()[corner]["vdd"]))
+    return Setup(folder, corner, float(corners.corners(crossings=True)[corner]["vdd"]))
 
 
 def main(argv=None):
@@ -297,11 +320,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = args.folder or os.path.join(ROOT, "build", "threshold", args.corner)
     setup = prepare(args.corner, folder)
-    curve, checks = measure_curve(setup, args.ctle_code, args.tap_code)
+    curve, checks, offset = measure_curve(setup, args.ctle_code, args.tap_code)
+    curve = curve + offset
     figures = curve_figures(curve)
     print("err_threshold_v = " + " ".join("%.6g" % value for value in curve))
+    print("clocked_offset_mv = %.3f" % (offset * 1e3))
     for code, value in checks.items():
-        print("threshold_code%d_mv = %.3f" % (code, curve[code] * 1e3))
+        print("dc_code%d_mv = %.3f" % (code, (curve[code] - offset) * 1e3))
         print("staircase_code%d_mv = %.3f" % (code, value * 1e3))
     print("threshold_code0_mv = %.3f" % (curve[0] * 1e3))
     print("threshold_code32_mv = %.3f" % (curve[32] * 1e3))
