@@ -10,7 +10,11 @@ export HOME_XSCHEM := $(HOME)/.xschem
 
 all: netlist
 
-netlist: $(CELLS:%=$(NETDIR)/%.spice)
+netlist: $(CELLS:%=$(NETDIR)/%.spice) build/spice/static.spice
+
+# the lane without deserialisers, for the sign-off decks and characterisation of the front end
+build/spice/static.spice: spice/lane.spice spice/rx_path.spice tekpeak/bench.py
+	$(PYTHON) -m tekpeak.bench $@
 
 $(RAWDIR)/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard cells/devices/*.sym cells/kit/*.sym)
 	@mkdir -p $(RAWDIR) $(HOME_XSCHEM)

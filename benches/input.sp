@@ -1,6 +1,5 @@
 input differential return loss in the lane, 100 ohm reference, every ctle code
-.include ../spice/rx_path.spice
-.include ../spice/lane.spice
+.include ../build/spice/static.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 20u
@@ -39,7 +38,7 @@ vh1 h1 0 0
 vh0 h0 0 0
 
 xlane pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0
-+ e3 e2 e1 e0 o3 o2 o1 o0 x3 x2 x1 x0 vdd 0 lane
++ e3 e2 e1 e0 o3 o2 o1 o0 x3 x2 x1 x0 vdd 0 lane_static
 
 .option noopiter
 

@@ -2,6 +2,7 @@
 import os
 import re
 import shutil
+import sys
 
 from tekpeak import channel, corners, ngspice, transmitter
 
@@ -204,3 +205,15 @@ def echoed(log, name):
     if not match:
         raise RuntimeError("%s was not printed" % name)
     return float(match.group(1))
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: python3 -m tekpeak.bench OUT (writes the lane without deserialisers)")
+    os.makedirs(os.path.dirname(os.path.abspath(argv[1])), exist_ok=True)
+    with open(argv[1], "w") as handle:
+        handle.write(static_lane())
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -283,15 +283,16 @@ def main(argv=None):
     bits = MODEL_BITS if args.bench == "model" else LANE_TRAINING_BITS
     trained, model_cpu = model.train(runner, setup.folder, params, bits=bits)
     model_cpu += build_cpu
-    if not trained["trained"]:
-        raise RuntimeError("training on the model ended failed")
+    # a failed training is a result of the model bench, whose long run then shows the codes left at reset
+    if not trained["trained"] and args.bench == "lane":
+        raise RuntimeError("training on the model ended failed, so the lane has no trained codes to run")
     codes = (trained["ctle_code"], trained["tap_code"], trained["err_code"])
     results.update(ctle_code=codes[0], tap_code=codes[1], err_code=codes[2], phase_samples=trained["phase_samples"])
 
     if args.bench == "model":
         results.update(errors=trained["errors"], bits=trained["bits"], idle_exit_words=trained["idle_exit_words"],
-                       model_cpu_s=model_cpu, cpu_s=setup.cpu + model_cpu)
-        order = ["errors", "bits", "idle_exit_words", "ctle_code", "tap_code", "err_code", "phase_samples"]
+                       trained=int(trained["trained"]), model_cpu_s=model_cpu, cpu_s=setup.cpu + model_cpu)
+        order = ["errors", "bits", "idle_exit_words", "trained", "ctle_code", "tap_code", "err_code", "phase_samples"]
     else:
         transmitted = prbs.prbs7(FILL_BITS + COMPARED_BITS + TAIL_BITS)
         stop = START + len(transmitted) * UI + 0.3e-9
