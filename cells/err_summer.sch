@@ -13,24 +13,24 @@ C {devices/res.sym} 700 -150 0 0 {name=R_outn value=270}
 C {devices/lab_pin.sym} 700 -180 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 700 -120 0 0 {name=l4 lab=outn}
 T {270 ohm: matches R_outp} 740 -160 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 0 0 0 0 {name=Nin_p model=nmos_lvt nfin=64}
+C {devices/nfet.sym} 0 0 0 0 {name=Nin_p model=nmos_lvt nfin=100}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l5 lab=outn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
-T {64 fins: the even summer's pair, same gain} 60 -10 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 700 0 0 0 {name=Nin_n model=nmos_lvt nfin=64}
+T {100 fins: the even summer's pair, same gain} 60 -10 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 700 0 0 0 {name=Nin_n model=nmos_lvt nfin=100}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l9 lab=outp}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l12 lab=vss}
-T {64 fins: matches Nin_p} 760 -10 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 0 120 0 0 {name=Ntail model=nmos_lvt nfin=160}
+T {100 fins: matches Nin_p} 760 -10 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 0 120 0 0 {name=Ntail model=nmos_lvt nfin=330}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l14 lab=vb_sum}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l16 lab=vss}
-T {160 fins: the even summer's tail, same output common mode} 60 110 0 0 0.2 0.2 {}
+T {330 fins: the even summer's tail, same output common mode} 60 110 0 0 0.2 0.2 {}
 T {tap pair} 1400 -100 0 0 0.3 0.3 {}
 C {devices/nfet.sym} 1400 0 0 0 {name=Ntap_p model=nmos_lvt nfin=32}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l17 lab=outp}
