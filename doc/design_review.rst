@@ -3,7 +3,8 @@ Design review
 
 The plan of the lane was reviewed before design work by reading and hand calculation, without simulation.
 Each fault below was shown with a failing case. The plan carries every fix, and no requirement was eased.
-A second reading of the plan added two cases (S1 and S2).
+A second reading of the plan added two cases (S1 and S2). The built lane was then reviewed in turn
+(second table), and the new error slicer scheme was reviewed by hand before it was drawn (E1 to E5).
 
 .. list-table::
    :header-rows: 1
@@ -50,37 +51,147 @@ A second reading of the plan added two cases (S1 and S2).
      - high
      - A tap at a rail is held and its code is scored as it stands. Training fails only when no code
        opens an eye.
-     - Not built yet. The logic bench will carry a case whose top codes over-equalize.
+     - The logic bench case ``tap_rail_held`` (a channel whose codes 8 to 15 over-equalize: their taps
+       are held at 0 and the lane still trains).
    * - R6
      - The error threshold adapted once goes stale when the CTLE code changes the low-frequency gain, and
        the tap random-walks.
      - high
-     - The threshold and the tap adapt together at every code until both dither within 2 LSB.
-     - Not built yet. The logic bench will check the trained tap against the model's first post-cursor.
+     - The threshold and the tap adapt together at every code, in gears from 4 LSB steps down to
+       16-word blocks of 1 LSB, until neither keeps moving the same way.
+     - The logic bench case ``tap_against_post_cursor`` (every code's tap within 2 LSB of the model's
+       first post-cursor, or at the rail where that lies beyond full scale) and the training trace plot.
    * - R7
      - The eye-only score keeps code 0, whose large tap is the first margin lost to a late tap.
      - medium
      - A code is scored by its eye less a share of its trained tap (a register field, 1/2 at reset).
-     - Not built yet. The logic bench will carry a case where eye and score pick different codes.
+     - The logic bench case ``score_against_eye`` (the eye alone would keep CTLE code 0 with a tap of 40,
+       the score keeps code 7 with a tap of 1).
    * - R8
      - Characterisation, training and faults repeated at every corner put CI at 250 to 330 CPU minutes.
      - medium
      - The lane bench runs no long model run, the slicer bench loops its seeds in one deck, and no fault
        is aimed at the lane bench. The CPU time of every bench is kept in the datasheet.
-     - The lane bench prints ``cpu_s_per_bit`` of its transient. The datasheet keeps the ledger.
+     - The lane bench prints ``cpu_s_per_ui`` of its transient. The datasheet keeps the ledger from the
+       ``.ci/run`` sign-off run.
    * - S1
      - With the transmitter off and an offset that reads 0 V as 0, no bit is decided 1, the threshold never
        moves and the eye search finds every threshold clean, so training reports ``trained``.
      - high
      - A code counts as closed unless its window holds both ones and zeros on each path, and ``trained``
        is set only after the PRBS7 checker, which rejects all-zero data, runs clean.
-     - Not built yet. The logic bench will carry a case with the transmitter off.
+     - The logic bench cases ``transmitter_off`` and ``transmitter_off_no_noise`` (both end ``failed``
+       with the codes at reset), and the unit test of the training on the stand-in lane.
    * - S2
      - No row exercises the transistor error path or its bit alignment with the logic. Swapped error
        slicer inputs or a late error nibble pass every row, yet sign-sign LMS would adapt the wrong way.
      - high
      - Nibble pairing is defined (see the datasheet, Deserialiser words). The lane bench compares every
-       error-slicer decision with the even summer's voltage against the threshold and counts
-       disagreements in ``errors``. Replaying the three nibbles through the logic's word stage waits for
-       the logic.
-     - The lane bench's ``error_path_errors`` figure, summed into ``errors``.
+       error-slicer decision with the error summer's level against the threshold measured in place, and
+       replays the three deserialiser words of the transistor lane through rx_logic's word stage. Wrong
+       words and disagreeing error bits are added to ``errors``.
+     - The lane bench's ``error_path_errors``, ``replay_wrong_words`` and ``replay_error_bits_wrong``
+       figures, all summed into ``errors``, and the error-path check's unit tests.
+
+Review of the built lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - No device carried junction geometry, so ``show`` printed cjst and cjdt of 0 on every transistor and
+       every drain node was too fast. With junctions the CTLE's code 0 read 1.04 dB at ss_hot.
+     - high
+     - Every device and every kit flip-flop gets ASEJ, ADEJ, PSEJ and PDEJ from nfin (datasheet,
+       Operating conditions), and every block was resized and rerun with them.
+     - ``tests/test_junctions.py`` (every device kind of the netlists, a bare device caught); every
+       figure of the datasheet comes from runs with junctions.
+   * - L2
+     - The error slicer's threshold pair lay above every decided 1 (194 mV at code 35 against a main
+       cursor of 88 mV at tt), moved with the source resistance, kicked back about 9 mV into the data
+       slicer's node and had about 12 mV of offset sigma.
+     - high
+     - A separate error summer on the even path, a copy of the even summer sharing its tap, with the
+       threshold injected symmetrically from a thermometer-coded DAC, decided by a plain StrongARM. The
+       scheme was reviewed before it was drawn (E1 to E5).
+     - The kickback row ``error_path_kickback`` (at most 0.5 mV at codes 0, 32 and 63, every corner), the
+       slicer bench's ``error_sigma_mv`` and the threshold curve measured in place by the characterisation.
+   * - L3
+     - ``error_path_mismatches`` passed when every checked decision was expected 0, so a stuck-at-0, swapped
+       or late error path passed.
+     - high
+     - The check needs at least eight expected ones and eight expected zeros.
+     - ``tests.test_lane`` (a case with every level below the threshold fails).
+   * - L4
+     - The ctle and input decks, the block decks and the lane bench's tap and threshold decks fed or loaded
+       their blocks from stand-ins (an ideal diode, an ideal common mode, a 24-fin pair on an ideal tail).
+     - high
+     - The sign-off decks run the lane without deserialisers, the block decks the lane's front end, and the
+       tap loop is measured in the whole lane from the real StrongARM and SR latch.
+     - The ctle and input rows at every corner. The tap loop figure of the characterisation (at most 70 ps
+       at ss).
+   * - L5
+     - With the lane's real clock loads ckn led ckp by 3.9 ps at ss_hot, past 2 ps.
+     - medium
+     - Matched output stages and a dummy inverter on ckn for the clock pins that ckp has in addition.
+     - The clkbuf block deck at the five corners and four crossings, and the lane bench's clock figures
+       from ``tekpeak.clocking`` with its tests.
+   * - L6
+     - At ss_hot the summer tail sat at 0.107 V and carried 1.0 mA against 1.6 mA at its bias density, so
+       the CTLE's output common mode set the summer's current.
+     - high
+     - The CTLE loads and the summer pair were resized so that the bias sets every tail's current.
+     - The ctle, summer and dac6 block decks print each tail's vds against its vdsat at ss_hot, ss_cold and
+       ff_hot (at least 50 mV of margin).
+   * - L7
+     - With the odd-first pairing, the even-bit position, the worse-edge or larger-offset pick reversed, or
+       a factor of 2 in the coupling offset, clock delay, latch delay or tap step, every test still passed.
+     - medium
+     - Each measurement is a function of ``tekpeak.lanemeasure`` with known-answer, both-orders and
+       garbled-input tests.
+     - ``tests/test_lanemeasure.py``; each planted bug was seen to fail a test.
+   * - L8
+     - The ctle deck seeded its worst compression at -1 dB, figures lacked the run that made them, block
+       tables had empty corners, and the library reason was wrong for the SR latch, deserialiser and clock
+       buffer.
+     - low
+     - Compression is seeded from the first counted code and printed as a size, and is no longer in
+       ``as_printed``. Every figure names its run. The library reason was rewritten.
+     - The ctle deck (a 1.2 Vppd check run prints 3.0 dB), the datasheet and README tables.
+   * - E1
+     - All of the threshold current into outp pulled the error summer's common mode down by h/2 (0.35 V at
+       ss_cold against 0.465 V on the even summer), so the error StrongARM's offset moved with the code.
+     - high
+     - The threshold current is sunk from outp and sourced into outn, with dummies for equal capacitance.
+     - The operating point at ss_cold and ff_hot with error and tap codes at 63.
+   * - E2
+     - Two tap DACs would make LMS fit the error summer's tap, not the data summer's (21 % sigma between
+       two DACs, a residual of 12.6 mV sigma at ff_cold).
+     - high
+     - One tap DAC: the error summer's tap tail hangs on the even summer's tap gate.
+     - The slicer bench's tap difference between the two summers over its seeds.
+   * - E3
+     - A third summer pair on the CTLE outputs costs 0.4 dB of top boost at ss_hot.
+     - medium
+     - The CTLE was resized with all three summers and their routes as its load.
+     - The ctle rows at ss_hot and ss_cold with the lane's own load.
+   * - E4
+     - Referring the error slicer's offset to the even summer output with the error summer's pair in it
+       misses 4 mV by construction (4.7 mV at code 0).
+     - medium
+     - The row holds the error StrongARM's own offset at its input with its threshold path and DAC, at code
+       0 and mid-scale. The whole-path figure is printed beside it.
+     - The slicer bench (``error_sigma_mv``) and the datasheet's whole-path figure.
+   * - E5
+     - The binary threshold DAC could be non-monotonic at 31 to 32 (step sigma 0.84 LSB).
+     - low
+     - The three upper bits are thermometer-coded (``err_dec``) and the units degenerated.
+     - The slicer bench's worst DNL over its seeds.
+
