@@ -229,6 +229,135 @@ The deserialiser figures were taken with the kit's extracted flip-flop netlists 
 schematic netlists (see the design notes). With the schematic netlists the deser4 deck at tt gives no bit
 mismatch on either path, 291 ps from a data edge to q3 and 76 uW for two deserialisers.
 
+Slicers and error path
+----------------------
+
+Error path
+~~~~~~~~~~
+
+The error slicer decides on its own summer, ``err_summer``, which is the even summer's circuit: the same
+64-fin pair on the CTLE outputs, the same 270 Ohm loads and tail, and the same tap pair on the odd SR
+latch. Its tap tail takes the even summer's ``tap_gate``, so one tap DAC sets both taps. The threshold is a
+current I sunk from ``outp`` through the cascode ``Ncas`` and an equal current sourced into ``outn`` by
+``Nsource``, so the error summer's output is y - h with h = 2 I R_D, and its common mode is the even
+summer's at every code. An off nmos on ``outn`` and an off pmos on ``outp`` give both outputs the same drain
+load. Two 0.72 fF capacitors across the pair (``outp`` to ``inp``, ``outn`` to ``inn``) cancel the pair's
+gate-drain capacitance, so the error slicer's kick does not reach the CTLE outputs that the data slicer's
+summer shares. The error slicer is a ``strongarm`` instance with its own SR latch and deser4 on ``ckp``,
+and it decides sgn(y - h) for the even bit of the same edge.
+
+``err_dec`` turns ``code5`` to ``code3`` into seven thermometer lines, and ``code2`` to ``code0`` stay
+binary. ``err_dac`` holds two cores, each of seven 8-LSB segments and cells of 4, 2 and 1 LSB. A cell is an
+nmos switch over an nmos unit on ``vb_dac`` (2 fins per LSB) with 11 kOhm per LSB of source resistance. One
+core sinks the threshold current through ``isink``, the other feeds the pmos replica of ``Nsource`` that
+sets ``vb_source``. No device is shared by the two halves of h, so their errors add in quadrature. The
+error summer and its DAC draw 0.92, 1.23 and 1.51 mW at codes 0, 32 and 63 (tt, ``err_path``).
+
+The threshold of a code is the even summer's differential output at which the error slicer's decision
+turns from 0 to 1. ``tekpeak.threshold`` measures all 64 codes in place: the term and the bias at the
+corner, the CTLE at code 0 driving the even, odd and error summers, every slicer on its summer, the tap DAC
+at code 32 and the passives of the corner. The curve comes from DC operating points, the trip taken where
+the error summer's outputs cross. A clocked staircase at codes 16 and 48, with the pads stepping once per
+ckp period, finds where the decisions turn. Its offset from the DC curve must agree between the two codes
+within 1 mV, and the curve given to the model is the DC curve plus that offset. Note that the main cursor
+at the summer output is largest at CTLE code 0 (170 mV at ss_cold), and that every corner's full scale
+clears it with its 3-sigma whole-path offset added.
+
+{THRESHOLD_TABLE}
+
+Slicer offset under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``slicer`` bench (``python3 -m tekpeak.slicer``) draws a threshold offset for every device of both
+StrongARMs and SR latches, both summers, the tap DAC and the threshold DAC, from a Gaussian of 15 mV over
+the root of the fin count, for 50 seeds from the fixed seed 1. The bias cell and the thermometer decoder
+stay nominal. Each summer is fed through 600 Ohm, the CTLE's load, at the CTLE's output common mode. For
+each seed a clocked transient searches three trip points by bisection on the summer input: the data
+slicer, the error slicer at code 0 and the error slicer at code 32, each with its own error path copy
+carrying the same mismatch. A trip point is read at the slicer's own input as the summer level between
+the highest decided 0 and the lowest decided 1, and the bench fails if a bracket loses its trip, if those
+levels overlap or if they lie more than 0.5 mV apart. At mid-scale the threshold's own error, the
+difference of the two error summers' outputs at one input from DC operating points, adds to the slicer's.
+The whole-path offset is the even summer's output at the error slicer's trip input, against the nominal.
+
+{SLICER_TABLE}
+
+The data and error rows hold the specification's limit of 4 mV at every corner run above. The whole-path
+sigma is larger because it holds the two summers' offsets, which the threshold training absorbs, and its
+3 sigma is part of the range margin above.
+
+Kickback
+~~~~~~~~
+
+The ``kickback`` deck builds two copies of the front end from the pads to the slicers, with the real bias,
+term, CTLE, even and odd paths in both and the error path in the first only. A bisection on each copy's
+pads finds the even data slicer's trip point, read at the even summer output, with the error code at 0, 32
+and 63. The figure is the worst difference between the copies.
+
+{KICKBACK_TABLE}
+
+Summer headroom
+~~~~~~~~~~~~~~~
+
+``err_headroom`` sets error code 63 and tap code 63, puts the input where the error summer's outputs cross
+(the even summer at y = h, 218 mV at ss_cold and 215 mV at ff_hot), and prints vds less vdssat of every
+summer device, a same-gate stack counted as one device from its top drain to its bottom source against the
+top device's vdssat. At ff_hot the summers cannot reach y = h with the full tap against the signal, so only
+the other tap state is checked there.
+
+.. list-table:: Least vds - vdssat, mV, schematic, ``err_headroom``
+   :header-rows: 1
+
+   * - device
+     - ss_cold
+     - ff_hot
+   * - error summer ``Ncas``, ``Nsource``
+     - 27, 34
+     - -10, 9
+   * - summer tails (even, odd, error)
+     - -57 to -37
+     - 40 to 46
+   * - tap pairs (even, odd, error)
+     - -110 (odd)
+     - -84 (even)
+   * - least of all
+     - -110
+     - -84
+
+Slicers in place
+~~~~~~~~~~~~~~~~
+
+The ``strongarm`` deck feeds the data slicer from the even summer, driven by the CTLE at code 0 from the
+pads through 50 Ohm. The odd and error summers load the CTLE, the slicer's SR latch drives the odd summer's
+tap pair and a deser4, and the clocks come through 100 Ohm with 15 ps edges. A square on the pads changes
+sign each ckp period, scaled from a first run so that the slicer sees 5 mV or 1 mV. Delays run from the
+clock pin at vdd/2 to the falling StrongARM output and to the latch output. The kickback is the largest
+move of the even summer output in the 40 ps after the clock edge.
+
+{STRONGARM_TABLE}
+
+At ss_hot and ss_cold the slicer in place does not resolve a 1 mV square correctly. Its decisions depend
+on the previous ones by a few tenths of a millivolt at the hot corner (see the design notes), which a
+square that changes sign every decision works against.
+
+The ``err_path`` deck runs the same front end with the error path at code 32 and the odd path on its own
+input toggling the odd latch every period at tap code 63. It prints the tap step of both summers, their
+settling from the latch edge to 90 %, and how far the error summer, less the even summer, moves from its DC
+value at the same even summer level when a 100 mV square drives the pads.
+
+{ERRPATH_TABLE}
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The ``strongarm`` and ``err_path`` decks were also run once, outside sign-off, at four crossed corners:
+x1 is ss devices at 0.665 V and 0 C with passives at 0.8, x2 ff devices at 0.665 V and 100 C with passives
+at 1.0, x3 ff devices at 0.735 V and 0 C with passives at 1.2, and x4 ss devices at 0.665 V and 100 C with
+passives at 0.8 (``tekpeak.corners``, names ``ss_0c_0665_p08``, ``ff_100c_0665_p10``, ``ff_0c_0735_p12``
+and ``ss_100c_0665_p08``).
+
+{CROSSED_TABLE}
+
 Deserialiser words
 ------------------
 

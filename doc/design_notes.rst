@@ -152,6 +152,34 @@ Summer headroom at y = h
    keep 27 to 48 mV of margin. The tails and the tap pairs are the summer cell's, which the error summer
    copies size for size.
 
+Error slicer's kick through the error summer at ss_hot
+   The ``kickback`` deck found the even data slicer's trip 0.67 mV off at error codes 32 and 63 at ss_hot,
+   against 0.5 mV allowed, and 0.34 mV at tt. With its input near -h the error slicer kicks its summer
+   hard the same way every cycle, and the error summer's pair passes the kick through its 0.72 fF of
+   gate-drain capacitance onto the CTLE outputs while the data slicer is deciding. Two 0.72 fF capacitors
+   from each output to the same side's input cancel it: a trial of the deck at ss_hot gave 0.002 mV.
+
+Staircase check too narrow at the slow and hot corners
+   The clocked staircase of ``tekpeak.threshold`` stepped the pads by a fixed 1 mV, which moved the even
+   summer by only 0.3 mV at ff_hot, and at ss_hot, ss_cold and ff_hot all but one or two decisions fell on
+   one side. The step is now set at the summer output from the DC curve's local gain, with the term's
+   50 Ohm halving the swing at the pads. At ff_hot, with 2 mV steps on the source, the clocked trip lay
+   0.3 mV from the DC curve at codes 16 and 48. The clocked offset, when both check codes agree on it within
+   1 mV, is added to the curve.
+
+Slicer decisions that depend on the last ones
+   At ss_hot the slicer bench found the data slicer's trip 0.6 mV higher after a run of zeros than after a
+   one, with the summer input stepping by 0.2 mV. Part of it is the tap current: the slicers' kicks reach
+   the bias lines, and the tap DAC's current follows them over nanoseconds. The bench therefore reads each
+   trip from the summer levels that its decisions saw, and the ``strongarm`` deck reports that a 1 mV square
+   is resolved wrongly at ss_hot and ss_cold. The hysteresis is not measured on its own yet.
+
+Slicer bench CPU time
+   The bench takes 570 to 600 CPU seconds a corner under ``signoff sim`` (50 seeds, about 11 clock cycles
+   of a 270-device circuit and 70 DC points each), against the few minutes aimed at. Node sets, seven
+   halvings instead of nine and the decoder's outputs held as levels during the transient have been done.
+   Most of what is left is the evaluation of about 270 BSIM-CMG devices through OSDI at every time step.
+
 Deserialiser and clock buffers
 ------------------------------
 

@@ -124,10 +124,11 @@ def therm_sources(prefix, code):
     return lines, " ".join(names)
 
 
-def circuit(common_mode, decoder):
+def circuit(common_mode, decoder, stepped=False):
     """Both summers fed from sources behind the CTLE's load resistance. The
     error DACs take the thermometer decoder's outputs as static levels, and
-    with decoder the first one follows the code on node code."""
+    with decoder the first one follows the code on node code. With stepped,
+    the inputs, the tap state and the code follow node step (see STEPS)."""
     lines = [
         ".include header.spice",
         ".include cells.spice",
@@ -137,14 +138,15 @@ def circuit(common_mode, decoder):
         "xbias iref idle vcm vb_ctle vb_sum vb_dac vdd 0 bias",
         "vck ck_src 0 pulse(0 {vdd} 50p 15p 15p %.3fp %.3fp)" % ((PERIOD / 2 - 15e-12) * 1e12, PERIOD * 1e12),
         "rck ck_src ck 100",
-        "vtapp tapp 0 {vdd}",
+        "btapp tapp 0 v={vdd*pwl(v(step), 0, 1, 66, 1, 68, 0, 100, 0)}" if stepped else "vtapp tapp 0 {vdd}",
         "btapn tapn 0 v={vdd-v(tapp)}",
         "vtcode tcode 0 %d.25" % TAP_CODE,
     ]
     lines += code_bits("t", "tcode")
     if decoder:
         # the decoder's outputs as functions of the code, so a code sweep flips no gate chain
-        lines += ["vcode code 0 0.25"] + code_bits("h", "code")[:3]
+        lines += ["bcode code 0 v={0.25 + min(max(v(step) - 3, 0), 63)}" if stepped else "vcode code 0 0.25"]
+        lines += code_bits("h", "code")[:3]
         lines += ["bz_th%d z_th%d 0 v={vdd*u(floor(v(code)/8) - %g)}" % (k, k, k - 0.5) for k in range(7, 0, -1)]
         zero = "z_th7 z_th6 z_th5 z_th4 z_th3 z_th2 z_th1 h2 h1 h0"
     else:
@@ -152,8 +154,14 @@ def circuit(common_mode, decoder):
         lines += sources
     sources, mid = therm_sources("m", MID_CODE)
     lines += sources
+    if stepped:
+        lines += ["vstep step 0 0", ".param at_data=0 at_error=0 at_mid=0 at_mid_nominal=0",
+                  "bxd xd 0 v={pwl(v(step), 0, at_error, 1, at_mid, 2, at_data, 100, at_data)}",
+                  "bxe xe 0 v={at_mid_nominal}", "bxm xm 0 v={at_mid_nominal}"]
     for name, node in (("xd", ("cp", "cn")), ("xe", ("ecp", "ecn")), ("xm", ("mcp", "mcn"))):
-        lines += ["v%s %s 0 0" % (name, name),
+        if not stepped:
+            lines.append("v%s %s 0 0" % (name, name))
+        lines += [
                   "b%sp %s_src_p 0 v={%.6g+v(%s)/2}" % (name, name, common_mode, name),
                   "b%sn %s_src_n 0 v={%.6g-v(%s)/2}" % (name, name, common_mode, name),
                   "r%sp %s_src_p %s {600*rscale}" % (name, name, node[0]),
@@ -207,7 +215,8 @@ def trip_deck(common_mode, centres):
 
 
 def node_sets(path, skip=()):
-    """.nodeset lines from a printed operating point, less nodes that start with skip."""
+    """.nodeset lines from a printed operating point, less the nodes named in
+    skip; a name that ends in * stands for every node that starts with it."""
     sets = []
     with open(path) as handle:
         for line in handle:
@@ -215,7 +224,9 @@ def node_sets(path, skip=()):
             if not match:
                 continue
             name, value = match.groups()
-            if "#" in name or name.endswith("branch") or name.startswith(("v(", "i(") + tuple(skip)):
+            if "#" in name or name.endswith("branch") or name.startswith(("v(", "i(")):
+                continue
+            if name in skip or any(item.endswith("*") and name.startswith(item[:-1]) for item in skip):
                 continue
             sets.append(".nodeset v(%s)=%s" % (name, value))
     if len(sets) < 50:
@@ -362,31 +373,56 @@ def read_searches(log, samples):
     return trips, levels
 
 
-def referral_deck(common_mode, sets, table, trips, mid_nominal, vdd):
-    """DC operating points of each seed: the threshold injection at the
-    nominal mid-scale trip input, the even summer at the error path's trip
-    inputs, the tap steps, and the error DAC's transfer."""
-    lines = ["* slicer bench, dc referral of every seed", circuit(common_mode, True), sets,
+# the referral sweeps node step: at 0 the even summer sits at the error slicer's trip input and both
+# error paths at the nominal mid-scale trip input, at 1 the even summer moves to the mid-scale trip
+# input and at 2 to the data trip input, from 3 to 66 the code runs from 0 to 63, and at 68 the odd
+# latch is low, step 67 halving that jump
+STEPS = 3 + 64 + 2
+
+
+def referral_deck(common_mode, sets, table, trips, mid_nominal):
+    """DC points of each seed on one sweep of node step, which starts from
+    the node sets and carries its solution from point to point."""
+    lines = ["* slicer bench, dc referral of every seed", circuit(common_mode, True, stepped=True), sets,
              ".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite", "option numdgt=8 itl2=300"]
     for seed, (values, (data, error, mid)) in enumerate(zip(table, trips)):
+        # reset parses the parameters afresh and drops the last seed's values, so these follow it
+        lines += ["alterparam at_data = %.6e" % data, "alterparam at_error = %.6e" % error,
+                  "alterparam at_mid = %.6e" % mid, "alterparam at_mid_nominal = %.6e" % mid_nominal, "reset"]
         lines += alters(values)
-        # both error paths see one input, so their difference is the injected threshold
-        lines += ["alter vxd dc = %.6e" % error, "alter vxe dc = %.6e" % mid_nominal, "alter vxm dc = %.6e" % mid_nominal,
-                  "op", "let h_mid = (v(xp) - v(xn)) - (v(mp) - v(mn))", "let y_zero = v(sp) - v(sn)",
-                  "echo refer %d a $&h_mid $&y_zero" % seed]
-        lines += sweep_to("vxd", error, mid, "v(sp) - v(sn)", "y_mid") + ["echo refer %d b $&y_mid" % seed]
-        lines += [
-                  # the odd latch flips in a two-point sweep, which starts from the first point's solution
-                  "alter vxd dc = %.6e" % data, "dc vtapp $&vsupply 0 -$&vsupply",
-                  "let even_tap = v(sp) - v(sn)", "let error_tap = v(xp) - v(xn)",
-                  "let even_high = even_tap[0]", "let error_high = error_tap[0]",
-                  "let even_low = even_tap[1]", "let error_low = error_tap[1]",
-                  "echo refer %d c $&even_high $&even_low $&error_high $&error_low" % seed,
-                  "alter vtapp dc = $&vsupply",
-                  "dc vcode 0.25 63.25 1", "wrdata transfer.txt v(xp,xn)", "alter vcode dc = 0.25"]
+        lines += ["dc vstep 0 %d 1" % (STEPS - 1), "wrdata referral.txt v(sp,sn) v(xp,xn) v(mp,mn) v(xd)"]
     lines += [".endc", ".end"]
-    text = "\n".join(lines) + "\n"
-    return text.replace(".control\n", ".control\nlet vsupply = %g\n" % vdd, 1)
+    return "\n".join(lines) + "\n"
+
+
+def read_referral_sweeps(path, samples):
+    """Rows of h_mid, y_zero, y_mid, even_high, even_low, error_high and
+    error_low, and the error path's output at every code, one row per seed."""
+    values = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            words = line.split()
+            if not words or words[0] == "v-sweep":
+                continue
+            if len(words) != 5:
+                raise ValueError("%s line %d has %d columns" % (path, number, len(words)))
+            try:
+                values.append([float(word) for word in words])
+            except ValueError:
+                raise ValueError("%s line %d holds a word that is not a number" % (path, number)) from None
+    data = np.array(values)
+    if len(data) != samples * STEPS:
+        raise ValueError("%s holds %d points for %d seeds of %d steps" % (path, len(data), samples, STEPS))
+    if not np.all(np.isfinite(data)):
+        raise ValueError("%s holds a value that is not finite" % path)
+    data = data.reshape(samples, STEPS, 5)
+    if not np.allclose(data[:, :, 0], np.arange(STEPS)):
+        raise ValueError("%s does not hold one sweep of every step for each seed" % path)
+    even, error, mid = data[:, :, 1], data[:, :, 2], data[:, :, 3]
+    # the mid-scale path, which carries the same mismatch, gives the error summer's tap step
+    table = np.column_stack([error[:, 0] - mid[:, 0], even[:, 0], even[:, 1],
+                             even[:, 2], even[:, 68], mid[:, 2], mid[:, 68]])
+    return table, error[:, 3:67]
 
 
 def common_mode_deck():
@@ -398,60 +434,6 @@ def common_mode_deck():
                       "xterm pad_p pad_n inp inn vcm 0 term",
                       "xctle inp inn cp cn 0 0 0 0 vb_ctle vdd 0 ctle",
                       ".control", "op", "let cm = (v(cp) + v(cn)) / 2", "echo common_mode = $&cm", ".endc", ".end"]) + "\n"
-
-
-def sweep_to(source, start, stop, expression, name, points=4):
-    """Control lines that sweep source from start to stop and keep expression
-    at stop as name; an op when the two lie within a microvolt."""
-    if abs(stop - start) < 1e-6:
-        lines = ["alter %s dc = %.6e" % (source, stop), "op"]
-    else:
-        lines = ["dc %s %.6e %.6e %.6e" % (source, start, stop + (stop - start) / (4 * points), (stop - start) / points)]
-    return lines + ["let sweep_value = %s" % expression, "let %s = sweep_value[length(sweep_value) - 1]" % name]
-
-
-def read_referral(log, samples):
-    """Rows of h_mid, y_zero, y_mid, even_high, even_low, error_high,
-    error_low, one per seed, from the log."""
-    parts = {"a": 2, "b": 1, "c": 4}
-    found = {}
-    for match in re.finditer(r"(?m)^refer (\d+) ([a-c])((?: \S+)+)$", log):
-        key = (int(match.group(1)), match.group(2))
-        if key in found:
-            raise ValueError("seed %d part %s is referred twice" % key)
-        values = [float(word) for word in match.group(3).split()]
-        if len(values) != parts[key[1]]:
-            raise ValueError("seed %d part %s has %d values" % (key[0], key[1], len(values)))
-        found[key] = values
-    rows = []
-    for seed in range(samples):
-        missing = [part for part in parts if (seed, part) not in found]
-        if missing:
-            raise ValueError("seed %d has no dc referral part %s" % (seed, missing[0]))
-        rows.append(found[(seed, "a")] + found[(seed, "b")] + found[(seed, "c")])
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ValueError("a dc referral holds a value that is not finite")
-    return table
-
-
-def read_transfer(path, samples, codes=64):
-    """The error DAC transfer of every seed, one row of codes per seed."""
-    values = []
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words or words[0] == "v-sweep":
-                continue
-            if len(words) != 2:
-                raise ValueError("%s has a row of %d columns" % (path, len(words)))
-            values.append(float(words[1]))
-    if len(values) != samples * codes:
-        raise ValueError("%s holds %d points for %d seeds of %d codes" % (path, len(values), samples, codes))
-    values = np.array(values).reshape(samples, codes)
-    if not np.all(np.isfinite(values)):
-        raise ValueError("%s holds a value that is not finite" % path)
-    return values
 
 
 def worst_dnl(transfer):
@@ -555,18 +537,21 @@ def main(argv=None):
     setup.run("nominal", nominal_deck(common_mode))
     centres = [crossing_of(os.path.join(setup.folder, "nominal_%s.txt" % name)) for name in ("data", "error", "mid")]
     setup.run("trip", trip_deck(common_mode, centres))
-    sets = node_sets(os.path.join(setup.folder, "referral_op.txt"))
-    search_sets = node_sets(os.path.join(setup.folder, "nominal_op.txt"), ("h0", "h1", "h2", "code", "z_th"))
+    # the stepped referral drives these nodes from behavioural sources, which take no node set
+    sets = node_sets(os.path.join(setup.folder, "referral_op.txt"),
+                     ("xd", "xe", "xm", "tapp", "tapn", "code", "h0", "h1", "h2", "z_th*"))
+    search_sets = node_sets(os.path.join(setup.folder, "nominal_op.txt"), ("h0", "h1", "h2", "code", "z_th*"))
 
     nominal = {device: 0.0 for device in draws(found, 1)[0]}
     table = [nominal] + draws(found, args.samples)
     log = setup.run("search", search_deck(common_mode, search_sets, table, centres, setup.vdd))
     trips, levels = read_searches(log, len(table))
-    transfer_path = os.path.join(setup.folder, "transfer.txt")
-    if os.path.exists(transfer_path):
-        os.remove(transfer_path)
-    log = setup.run("referral", referral_deck(common_mode, sets, table, trips, trips[0, 2], setup.vdd))
-    result = figures(levels, read_referral(log, len(table)), read_transfer(transfer_path, len(table)))
+    referral_path = os.path.join(setup.folder, "referral.txt")
+    if os.path.exists(referral_path):
+        os.remove(referral_path)
+    setup.run("referral", referral_deck(common_mode, sets, table, trips, trips[0, 2]))
+    referral, transfer = read_referral_sweeps(referral_path, len(table))
+    result = figures(levels, referral, transfer)
 
     print("seed = %d" % SEED)
     for name in ("data_sigma_mv", "error_sigma_mv", "samples", "error_code0_sigma_mv", "error_mid_sigma_mv",

@@ -1,4 +1,5 @@
 import os
+import tempfile
 import unittest
 
 import numpy as np
@@ -83,27 +84,43 @@ class Searches(unittest.TestCase):
 
 
 class Referral(unittest.TestCase):
-    def log(self, seeds, skip=None):
-        lines = []
-        for seed in range(seeds):
-            values = {"a": "0.11 0.002", "b": "0.112", "c": "-0.05 0.05 -0.048 0.049"}
-            for part, text in values.items():
-                if (seed, part) != skip:
-                    lines.append("refer %d %s %s" % (seed, part, text))
-        return "\n".join(lines) + "\n"
+    def write(self, folder, seeds, garble=None, drop=0):
+        path = os.path.join(folder, "referral.txt")
+        with open(path, "w") as handle:
+            for seed in range(seeds):
+                handle.write(" v-sweep v(sp,sn) v(xp,xn) v(mp,mn) v(xd)\n")
+                for step in range(slicer.STEPS):
+                    even = 0.001 * seed + 0.0001 * step
+                    error = -0.0034 * min(max(step - 3, 0), 63) + 0.002 * seed
+                    mid = error - 0.11 - 0.001 * seed
+                    if step == 68:
+                        even, mid = even + 0.1, mid + 0.095
+                    handle.write(" %d %.8e %.8e %.8e 0.04\n" % (step, even, error, mid))
+        with open(path) as handle:
+            lines = handle.readlines()
+        if garble is not None:
+            lines[garble] = lines[garble].replace("e-", "x-", 1)
+        with open(path, "w") as handle:
+            handle.writelines(lines[:len(lines) - drop])
+        return path
 
     def test_known(self):
-        table = slicer.read_referral(self.log(2), 2)
+        with tempfile.TemporaryDirectory() as folder:
+            table, transfer = slicer.read_referral_sweeps(self.write(folder, 2), 2)
         self.assertEqual(table.shape, (2, 7))
-        np.testing.assert_allclose(table[1], [0.11, 0.002, 0.112, -0.05, 0.05, -0.048, 0.049])
+        self.assertEqual(transfer.shape, (2, 64))
+        # h_mid, y_zero, y_mid, even high and low, error high and low of seed 1
+        np.testing.assert_allclose(table[1], [0.111, 0.001, 0.0011, 0.0012, 0.1078, -0.109, -0.2282], atol=1e-9)
+        self.assertAlmostEqual(transfer[1, 63] - transfer[1, 0], -0.0034 * 63)
 
-    def test_missing_part(self):
-        with self.assertRaises(ValueError):
-            slicer.read_referral(self.log(2, skip=(1, "b")), 2)
-
-    def test_garbled_value(self):
-        with self.assertRaises(ValueError):
-            slicer.read_referral(self.log(1).replace("0.112", "nan"), 1)
+    def test_garbled_or_short_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(ValueError):
+                slicer.read_referral_sweeps(self.write(folder, 2, garble=5), 2)
+            with self.assertRaises(ValueError):
+                slicer.read_referral_sweeps(self.write(folder, 2, drop=1), 2)
+            with self.assertRaises(FileNotFoundError):
+                slicer.read_referral_sweeps(os.path.join(folder, "none.txt"), 2)
 
 
 class Figures(unittest.TestCase):
