@@ -29,7 +29,7 @@ SWEEP_STEP = 0.01
 
 CHECK_CODES = (16, 48)
 # staircase about the dc threshold, one step per ckp period, its step given at the even summer output
-STAIR_STEPS = 12
+STAIR_STEPS = 16
 STAIR_STEP = 0.0006
 STAIR_SETTLE = 2
 # the staircase's offset from the dc curve must agree this well between the check codes
@@ -160,8 +160,12 @@ def dc_thresholds(even, error):
 
 
 def stair_levels(step, steps=STAIR_STEPS):
-    """Pad levels of the staircase, centred on 0."""
-    return (np.arange(steps) - (steps - 1) / 2) * step
+    """Pad levels of the staircase, centred on 0, taken from the centre out on
+    alternate sides. A slicer's trip moves with its last decisions, most at
+    ss_hot, and a ramp that decides 0 many times running pushes it up."""
+    levels = (np.arange(steps) - (steps - 1) / 2) * step
+    order = sorted(range(steps), key=lambda index: (abs(levels[index]), -levels[index]))
+    return levels[order]
 
 
 def stair_deck(ctle_code, tap_code, err_code, current, vdd, pad_step):

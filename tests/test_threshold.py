@@ -138,6 +138,12 @@ class ClockedOffset(unittest.TestCase):
             threshold.clocked_offset(curve, {16: curve[16]})
 
 
+class Staircase(unittest.TestCase):
+    def test_levels_alternate_from_the_centre(self):
+        levels = threshold.stair_levels(0.001, steps=6)
+        np.testing.assert_allclose(levels, [0.0005, -0.0005, 0.0015, -0.0015, 0.0025, -0.0025])
+
+
 class Decks(unittest.TestCase):
     def test_staircase_steps_land_before_their_edges(self):
         text, count, start = threshold.stair_deck(0, 32, 16, 1e-7, 0.7, 0.001)
