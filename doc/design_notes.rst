@@ -174,6 +174,14 @@ Slicer decisions that depend on the last ones
    trip from the summer levels that its decisions saw, and the ``strongarm`` deck reports that a 1 mV square
    is resolved wrongly at ss_hot and ss_cold. The hysteresis is not measured on its own yet.
 
+Error slicer's trip moves with its last decisions at ss_hot
+   With the staircase of ``tekpeak.threshold`` at ss_hot, the clocked trip sat 1.36 mV under the DC curve at
+   code 16, where most decisions were ones, and 2.44 mV over it at code 48, where most were zeros. Taking
+   the levels from the centre out on alternate sides did not remove it, so the check refuses ss_hot and the
+   function gives no curve there. The likely path is the slicer's kick through ``Ncas`` and the sink core
+   onto ``vb_dac``, whose decoupling holds a decision-weighted shift for nanoseconds. A local RC on the
+   error DAC's ``vb_dac`` and balancing probes in the staircase are the next steps; neither is built.
+
 Slicer bench CPU time
    The bench takes 570 to 600 CPU seconds a corner under ``signoff sim`` (50 seeds, about 11 clock cycles
    of a 270-device circuit and 70 DC points each), against the few minutes aimed at. Node sets, seven
