@@ -259,11 +259,87 @@ corner, the CTLE at code 0 driving the even, odd and error summers, every slicer
 at code 32 and the passives of the corner. The curve comes from DC operating points, the trip taken where
 the error summer's outputs cross. A clocked staircase at codes 16 and 48, with the pads stepping once per
 ckp period, finds where the decisions turn. Its offset from the DC curve must agree between the two codes
-within 1 mV, and the curve given to the model is the DC curve plus that offset. Note that the main cursor
+within 1 mV, and the curve given to the model is the DC curve plus that offset. At ss_hot the two offsets
+differ by 3.8 mV, because the error slicer's trip there moves with its last decisions, so the function
+refuses that corner and the table gives the DC curve alone (see the design notes). Note that the main cursor
 at the summer output is largest at CTLE code 0 (170 mV at ss_cold), and that every corner's full scale
 clears it with its 3-sigma whole-path offset added.
 
-{THRESHOLD_TABLE}
+.. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold``; code 0 is 0 mV
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - code 1, mV
+     - 4.0
+     - 4.2
+     - 4.2
+     - 3.7
+     - 3.2
+   * - code 8, mV
+     - 28.4
+     - 30.7
+     - 29.1
+     - 27.8
+     - 24.3
+   * - code 16, mV
+     - 56.1
+     - 60.4
+     - 57.4
+     - 55.1
+     - 48.4
+   * - code 32, mV
+     - 111.2
+     - 118.1
+     - 113.3
+     - 109.1
+     - 96.6
+   * - code 48, mV
+     - 166.0
+     - 172.7
+     - 167.9
+     - 162.5
+     - 144.7
+   * - code 63, mV
+     - 217.7
+     - 220.6
+     - 218.4
+     - 213.5
+     - 190.5
+   * - LSB, mV
+     - 3.45
+     - 3.50
+     - 3.46
+     - 3.39
+     - 3.02
+   * - largest / smallest step, LSB
+     - 1.06 / 0.96
+     - 1.21 / 0.77
+     - 1.09 / 0.90
+     - 1.08 / 0.96
+     - 1.04 / 0.98
+   * - staircase against dc at code 16 / 48, mV
+     - -0.03 / +0.78
+     - -1.36 / +2.44, refused
+     - +0.03 / +0.76
+     - -0.21 / +0.22
+     - -0.11 / +0.25
+   * - offset added to the dc curve, mV
+     - +0.38
+     - none, dc only
+     - +0.40
+     - +0.00
+     - +0.07
+   * - CPU seconds
+     - 84
+     - -
+     - 92
+     - 52
+     - 91
 
 Slicer offset under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -294,7 +370,27 @@ term, CTLE, even and odd paths in both and the error path in the first only. A b
 pads finds the even data slicer's trip point, read at the even summer output, with the error code at 0, 32
 and 63. The figure is the worst difference between the copies.
 
-{KICKBACK_TABLE}
+.. list-table:: Even data slicer trip shift from the error path, schematic, ``kickback`` deck run by ``signoff sim``
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - shift at code 0 / 32 / 63, mV
+     - -0.000 / -0.001 / 0.000
+     - 0.000 / -0.003 / -0.005
+     - -0.000 / 0.002 / -0.001
+     - 0.000 / 0.059 / 0.061
+     - 0.005 / 0.095 / 0.101
+   * - worst shift, mV (at most 0.5)
+     - 0.001
+     - 0.005
+     - 0.002
+     - 0.061
+     - 0.101
 
 Summer headroom
 ~~~~~~~~~~~~~~~
@@ -334,7 +430,63 @@ sign each ckp period, scaled from a first run so that the slicer sees 5 mV or 1 
 clock pin at vdd/2 to the falling StrongARM output and to the latch output. The kickback is the largest
 move of the even summer output in the 40 ps after the clock edge.
 
-{STRONGARM_TABLE}
+.. list-table:: Data slicer in place, schematic, ``strongarm`` deck
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - slicer input, mV
+     - 5.00
+     - 4.91
+     - 4.99
+     - 4.86
+     - 4.99
+   * - clock to StrongARM output, 5 mV, ps
+     - 23.5
+     - 38.3
+     - 30.0
+     - 20.3
+     - 18.3
+   * - clock to latch output, 5 mV, ps
+     - 35.4
+     - 57.2
+     - 45.7
+     - 29.6
+     - 27.0
+   * - latch delay, 5 mV, ps
+     - 12.0
+     - 18.9
+     - 16.2
+     - 9.4
+     - 8.9
+   * - clock to latch output, 1 mV, ps
+     - 41.1
+     - wrong decision
+     - wrong decision
+     - 34.4
+     - 30.6
+   * - StrongARM and latch power at 6 GHz, uW
+     - 86
+     - 81
+     - 74
+     - 107
+     - 101
+   * - clock pin charge as capacitance, fF
+     - 9.9
+     - 11.2
+     - 11.2
+     - 8.6
+     - 8.6
+   * - kickback at the summer output, mV
+     - 1.11
+     - 0.97
+     - 1.09
+     - 3.32
+     - 3.31
 
 At ss_hot and ss_cold the slicer in place does not resolve a 1 mV square correctly. Its decisions depend
 on the previous ones by a few tenths of a millivolt at the hot corner (see the design notes), which a
@@ -345,7 +497,39 @@ input toggling the odd latch every period at tap code 63. It prints the tap step
 settling from the latch edge to 90 %, and how far the error summer, less the even summer, moves from its DC
 value at the same even summer level when a 100 mV square drives the pads.
 
-{ERRPATH_TABLE}
+.. list-table:: Error path in place, schematic, ``err_path`` deck
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - error summer and DAC power, code 0 / 32 / 63, mW
+     - 0.92 / 1.23 / 1.51
+     - 0.67 / 0.92 / 1.14
+     - 0.67 / 0.92 / 1.14
+     - 1.17 / 1.57 / 1.94
+     - 1.14 / 1.49 / 1.83
+   * - tap step at code 63, even / error summer, mV
+     - 99.3 / 95.3
+     - 103.2 / 96.4
+     - 97.9 / 94.5
+     - 102.2 / 96.6
+     - 93.5 / 90.4
+   * - tap settling to 90 %, even / error summer, ps
+     - 7.4 / 10.6
+     - 14.0 / 17.5
+     - 11.7 / 14.9
+     - 6.0 / 8.9
+     - 5.2 / 7.7
+   * - error summer tracking at the ones / zeros, mV
+     - 0.38 / 7.8
+     - 1.25 / 7.6
+     - 1.02 / 9.1
+     - 0.60 / 7.9
+     - 0.58 / 6.9
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -356,7 +540,54 @@ at 1.0, x3 ff devices at 0.735 V and 0 C with passives at 1.2, and x4 ss devices
 passives at 0.8 (``tekpeak.corners``, names ``ss_0c_0665_p08``, ``ff_100c_0665_p10``, ``ff_0c_0735_p12``
 and ``ss_100c_0665_p08``).
 
-{CROSSED_TABLE}
+.. list-table:: Crossed corners, schematic, ``strongarm`` and ``err_path`` decks
+   :header-rows: 1
+
+   * - figure
+     - x1
+     - x2
+     - x3
+     - x4
+   * - StrongARM clock to latch output, 5 mV, ps
+     - 43.0
+     - 34.3
+     - 29.8
+     - 52.7
+   * - StrongARM 1 mV decisions
+     - wrong
+     - right
+     - wrong
+     - wrong
+   * - StrongARM and latch power, uW
+     - 71
+     - 85
+     - 101
+     - 78
+   * - kickback at the summer output, mV
+     - 0.81
+     - 1.38
+     - 5.63
+     - 0.65
+   * - error summer and DAC power at code 32, mW
+     - 1.06
+     - 1.19
+     - 1.35
+     - 1.05
+   * - tap step at code 63, even / error summer, mV
+     - 63.9 / 60.8
+     - 109.6 / 103.1
+     - 138.9 / 133.4
+     - 68.2 / 63.8
+   * - tap settling, error summer, ps
+     - 9.3
+     - 12.6
+     - 16.2
+     - 11.0
+   * - error summer tracking at the ones, mV
+     - 1.80
+     - 1.42
+     - 7.28
+     - not printed
 
 Deserialiser words
 ------------------
@@ -544,5 +775,13 @@ above. The ctle and input decks were timed with ``signoff sim`` at tt, signoff's
    * - input
      - 3
      - 5
+   * - slicer
+     - 349 at tt (``signoff sim``)
+     - 5
+   * - kickback
+     - about 60 (wall time of ``signoff sim`` on the shared machine)
+     - 5
 
-The five lane corners run in parallel, so ``.ci/run`` took 20 minutes on 8 cores.
+The five lane corners run in parallel, so ``.ci/run`` took 20 minutes on 8 cores. The slicer and kickback
+benches were not part of that run. ``tekpeak.threshold``, which the lane's characterisation calls, takes 80
+to 95 CPU seconds a corner.

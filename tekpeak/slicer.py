@@ -10,6 +10,7 @@ import argparse
 import os
 import re
 import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -480,6 +481,18 @@ def figures(levels, referral, transfer):
     return result
 
 
+def stepping_warnings_only(log):
+    """True when every line that voids a run is a singular-matrix warning and
+    every gmin stepping in the log completed. ngspice prints such warnings
+    on the way through gmin stepping from a fresh operating point, and the
+    stepping then converges."""
+    lines = log.splitlines()
+    bad = [line for line in lines if ngspice.failure(line)]
+    started = sum("Starting dynamic gmin stepping" in line for line in lines)
+    completed = sum("Dynamic gmin stepping completed" in line for line in lines)
+    return bool(bad) and started == completed and all(line.startswith("Warning: singular matrix") for line in bad)
+
+
 class Setup:
     def __init__(self, folder, corner, vdd):
         self.folder = folder
@@ -487,9 +500,27 @@ class Setup:
         self.vdd = vdd
         self.cpu = 0.0
 
-    def run(self, name, text):
-        log, cpu = ngspice.run(self.folder, name + ".sp", text)
-        self.cpu += cpu
+    def run(self, name, text, stepping=False):
+        """Run a deck; with stepping, singular-matrix warnings inside gmin
+        steppings that all completed do not void it."""
+        if not stepping:
+            log, cpu = ngspice.run(self.folder, name + ".sp", text)
+            self.cpu += cpu
+            return log
+        with open(os.path.join(self.folder, name + ".sp"), "w") as handle:
+            handle.write(text)
+        before = os.times()
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder, capture_output=True, text=True)
+        after = os.times()
+        self.cpu += (after.children_user + after.children_system) - (before.children_user + before.children_system)
+        log = result.stdout + result.stderr
+        with open(os.path.join(self.folder, name + ".sp.log"), "w") as handle:
+            handle.write(log)
+        bad = [line for line in log.splitlines() if ngspice.failure(line)]
+        if result.returncode != 0 or (bad and not stepping_warnings_only(log)):
+            raise RuntimeError("ngspice failed on %s in %s: %s" % (name, self.folder, bad[:3] or "exit %d" % result.returncode))
+        if bad:
+            print("%s: %d singular-matrix warnings inside gmin steppings that completed" % (name, len(bad)))
         return log
 
 
@@ -532,7 +563,7 @@ def main(argv=None):
     setup = prepare(args.corner, args.folder or os.path.join(ROOT, "build", "slicer", args.corner))
     found = devices(expanded(os.path.join(setup.folder, "cells.spice")), sorted({cell for _, cell in MISMATCHED}))
 
-    log = setup.run("common_mode", common_mode_deck())
+    log = setup.run("common_mode", common_mode_deck(), stepping=True)
     common_mode = float(re.search(r"(?m)^common_mode = (\S+)", log).group(1))
     setup.run("nominal", nominal_deck(common_mode))
     centres = [crossing_of(os.path.join(setup.folder, "nominal_%s.txt" % name)) for name in ("data", "error", "mid")]
@@ -549,7 +580,7 @@ def main(argv=None):
     referral_path = os.path.join(setup.folder, "referral.txt")
     if os.path.exists(referral_path):
         os.remove(referral_path)
-    setup.run("referral", referral_deck(common_mode, sets, table, trips, trips[0, 2]))
+    setup.run("referral", referral_deck(common_mode, sets, table, trips, trips[0, 2]), stepping=True)
     referral, transfer = read_referral_sweeps(referral_path, len(table))
     result = figures(levels, referral, transfer)
 

@@ -179,6 +179,21 @@ class Figures(unittest.TestCase):
         self.assertGreater(result["error_mid_sigma_mv"], result["error_code0_sigma_mv"])
 
 
+class Warnings(unittest.TestCase):
+    def test_warnings_inside_completed_stepping(self):
+        log = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node iref\n" \
+              "Note: Dynamic gmin stepping completed\n"
+        self.assertTrue(slicer.stepping_warnings_only(log))
+
+    def test_unfinished_stepping_or_other_failure(self):
+        log = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node iref\n"
+        self.assertFalse(slicer.stepping_warnings_only(log))
+        log = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node iref\n"
+               "Note: Dynamic gmin stepping completed\nError: measure failed\n")
+        self.assertFalse(slicer.stepping_warnings_only(log))
+        self.assertFalse(slicer.stepping_warnings_only("Note: Dynamic gmin stepping completed\n"))
+
+
 class Stimulus(unittest.TestCase):
     def test_decoder_levels(self):
         lines, pins = slicer.therm_sources("m", 32)
