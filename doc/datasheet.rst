@@ -355,8 +355,60 @@ the highest decided 0 and the lowest decided 1, and the bench fails if a bracket
 levels overlap or if they lie more than 0.5 mV apart. At mid-scale the threshold's own error, the
 difference of the two error summers' outputs at one input from DC operating points, adds to the slicer's.
 The whole-path offset is the even summer's output at the error slicer's trip input, against the nominal.
+The DNL comes from the error summer's output at all 64 codes with its input held at the nominal mid-scale
+trip, from DC operating points.
 
-{SLICER_TABLE}
+.. list-table:: Offsets under mismatch, schematic, ``slicer`` bench (tt by ``signoff sim``, the other corners by ``python3 -m tekpeak.slicer``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - data slicer, sigma, mV
+     - 2.39
+     - 2.30
+     - 2.36
+     - 2.59
+     - 2.46
+   * - error slicer at code 0 / 32, sigma, mV
+     - 2.24 / 2.78
+     - 1.95 / 2.24
+     - 2.20 / 2.74
+     - 2.35 / 2.71
+     - 2.28 / 2.84
+   * - whole error path at code 0 / 32, sigma, mV
+     - 5.86 / 5.35
+     - 4.95 / 4.43
+     - 5.90 / 5.49
+     - 5.21 / 4.60
+     - 5.98 / 5.53
+   * - tap difference between the summers at tap code 32, sigma, mV
+     - 1.20
+     - 1.08
+     - 1.22
+     - 1.07
+     - 1.23
+   * - threshold DAC DNL, worst over the seeds / nominal, LSB
+     - 0.73 / 0.10
+     - 0.48 / 0.31
+     - 0.65 / 0.19
+     - 0.70 / 0.11
+     - 0.86 / 0.08
+   * - seeds
+     - 50
+     - 50
+     - 50
+     - 50
+     - 50
+   * - CPU seconds
+     - 349
+     - 339
+     - 344
+     - 302
+     - 369
 
 The data and error rows hold the specification's limit of 4 mV at every corner run above. The whole-path
 sigma is larger because it holds the two summers' offsets, which the threshold training absorbs, and its
@@ -776,7 +828,7 @@ above. The ctle and input decks were timed with ``signoff sim`` at tt, signoff's
      - 3
      - 5
    * - slicer
-     - 349 at tt (``signoff sim``)
+     - 302 to 369
      - 5
    * - kickback
      - about 60 (wall time of ``signoff sim`` on the shared machine)

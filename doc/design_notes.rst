@@ -183,10 +183,19 @@ Error slicer's trip moves with its last decisions at ss_hot
    error DAC's ``vb_dac`` and balancing probes in the staircase are the next steps; neither is built.
 
 Slicer bench CPU time
-   The bench takes 570 to 600 CPU seconds a corner under ``signoff sim`` (50 seeds, about 11 clock cycles
-   of a 270-device circuit and 70 DC points each), against the few minutes aimed at. Node sets, seven
-   halvings instead of nine and the decoder's outputs held as levels during the transient have been done.
-   Most of what is left is the evaluation of about 270 BSIM-CMG devices through OSDI at every time step.
+   The first full run took 545 CPU seconds at tt (50 seeds, nine halvings, a DC referral of single
+   operating points, many of them by gmin stepping). Node sets at the trip inputs, seven halvings, the
+   decoder's outputs held as levels in the transient and one stepped DC sweep a seed for the referral
+   bring it to 349 CPU seconds at tt under ``signoff sim``, against the few minutes aimed at. Most of what
+   is left is the evaluation of about 270 BSIM-CMG devices through OSDI at every time step.
+
+Singular-matrix warnings in the slicer bench's referral
+   Each seed's stepped DC sweep starts from a fresh operating point, which ngspice reaches by gmin stepping
+   even with node sets, and at ss_hot and ff_hot that stepping printed singular-matrix warnings on device
+   nodes on its way before it completed. The project's runs treat any such line as a failed run. The
+   slicer bench accepts them only for the common-mode and referral decks, and only when every gmin stepping
+   in the log completed and no other bad line is present; the referral's data must still hold every step
+   of every seed.
 
 Deserialiser and clock buffers
 ------------------------------
