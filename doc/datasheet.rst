@@ -583,6 +583,11 @@ value at the same even summer level when a 100 mV square drives the pads.
      - 0.60 / 7.9
      - 0.58 / 6.9
 
+The tt column was run with the neutralization capacitors in the error summer. The other corners, the
+``strongarm`` figures and the crossed corners below were run before they were added and have not been run
+again. At tt they moved the tap settling of the error summer from 11.1 to 10.6 ps and the tracking at the
+ones from 0.47 to 0.38 mV.
+
 Crossed corners
 ~~~~~~~~~~~~~~~
 
