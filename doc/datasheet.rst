@@ -925,6 +925,423 @@ and the first tap loop at most 53.0 ps. The tap step that the srlatch deck reads
 shrinks to 128 mV peak to peak at x_ss_cold_fast_rc, against 190 to 210 mV at the locked corners, because the
 summer load falls with rscale while the slow devices at 0 C give less tap current.
 
+Slicers and error path
+----------------------
+
+Error path
+~~~~~~~~~~
+
+The error slicer decides on its own summer, ``err_summer``, which is the even summer's circuit: the same
+64-fin pair on the CTLE outputs, the same 270 Ohm loads and tail, and the same tap pair on the odd SR
+latch. Its tap tail takes the even summer's ``tap_gate``, so one tap DAC sets both taps. The threshold is a
+current I sunk from ``outp`` through the cascode ``Ncas`` and an equal current sourced into ``outn`` by
+``Nsource``, so the error summer's output is y - h with h = 2 I R_D, and its common mode is the even
+summer's at every code. An off nmos on ``outn`` and an off pmos on ``outp`` give both outputs the same drain
+load. Two 0.72 fF capacitors across the pair (``outp`` to ``inp``, ``outn`` to ``inn``) cancel the pair's
+gate-drain capacitance, so the error slicer's kick does not reach the CTLE outputs that the data slicer's
+summer shares. The error slicer is a ``strongarm`` instance with its own SR latch and deser4 on ``ckp``,
+and it decides sgn(y - h) for the even bit of the same edge.
+
+``err_dec`` turns ``code5`` to ``code3`` into seven thermometer lines, and ``code2`` to ``code0`` stay
+binary. ``err_dac`` holds two cores, each of seven 8-LSB segments and cells of 4, 2 and 1 LSB. A cell is an
+nmos switch over an nmos unit on ``vb_dac`` (2 fins per LSB) with 11 kOhm per LSB of source resistance. One
+core sinks the threshold current through ``isink``, the other feeds the pmos replica of ``Nsource`` that
+sets ``vb_source``. No device is shared by the two halves of h, so their errors add in quadrature. The
+error summer and its DAC draw 0.92, 1.23 and 1.51 mW at codes 0, 32 and 63 (tt, ``err_path``).
+
+The threshold of a code is the even summer's differential output at which the error slicer's decision
+turns from 0 to 1. ``tekpeak.threshold`` measures all 64 codes in place: the term and the bias at the
+corner, the CTLE at code 0 driving the even, odd and error summers, every slicer on its summer, the tap DAC
+at code 32 and the passives of the corner. The curve comes from DC operating points, the trip taken where
+the error summer's outputs cross. A clocked staircase at codes 16 and 48, with the pads stepping once per
+ckp period, finds where the decisions turn. Its offset from the DC curve must agree between the two codes
+within 1 mV, and the curve given to the model is the DC curve plus that offset. At ss_hot the two offsets
+differ by 3.8 mV, because the error slicer's trip there moves with its last decisions, so the function
+refuses that corner and the table gives the DC curve alone (see the design notes). Note that the main cursor
+at the summer output is largest at CTLE code 0 (170 mV at ss_cold), and that every corner's full scale
+clears it with its 3-sigma whole-path offset added.
+
+.. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold``; code 0 is 0 mV
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - code 1, mV
+     - 4.0
+     - 4.2
+     - 4.2
+     - 3.7
+     - 3.2
+   * - code 8, mV
+     - 28.4
+     - 30.7
+     - 29.1
+     - 27.8
+     - 24.3
+   * - code 16, mV
+     - 56.1
+     - 60.4
+     - 57.4
+     - 55.1
+     - 48.4
+   * - code 32, mV
+     - 111.2
+     - 118.1
+     - 113.3
+     - 109.1
+     - 96.6
+   * - code 48, mV
+     - 166.0
+     - 172.7
+     - 167.9
+     - 162.5
+     - 144.7
+   * - code 63, mV
+     - 217.7
+     - 220.6
+     - 218.4
+     - 213.5
+     - 190.5
+   * - LSB, mV
+     - 3.45
+     - 3.50
+     - 3.46
+     - 3.39
+     - 3.02
+   * - largest / smallest step, LSB
+     - 1.06 / 0.96
+     - 1.21 / 0.77
+     - 1.09 / 0.90
+     - 1.08 / 0.96
+     - 1.04 / 0.98
+   * - staircase against dc at code 16 / 48, mV
+     - -0.03 / +0.78
+     - -1.36 / +2.44, refused
+     - +0.03 / +0.76
+     - -0.21 / +0.22
+     - -0.11 / +0.25
+   * - offset added to the dc curve, mV
+     - +0.38
+     - none, dc only
+     - +0.40
+     - +0.00
+     - +0.07
+   * - CPU seconds
+     - 84
+     - -
+     - 92
+     - 52
+     - 91
+
+Slicer offset under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``slicer`` bench (``python3 -m tekpeak.slicer``) draws a threshold offset for every device of both
+StrongARMs and SR latches, both summers, the tap DAC and the threshold DAC, from a Gaussian of 15 mV over
+the root of the fin count, for 50 seeds from the fixed seed 1. The bias cell and the thermometer decoder
+stay nominal. Each summer is fed through 600 Ohm, the CTLE's load, at the CTLE's output common mode. For
+each seed a clocked transient searches three trip points by bisection on the summer input: the data
+slicer, the error slicer at code 0 and the error slicer at code 32, each with its own error path copy
+carrying the same mismatch. A trip point is read at the slicer's own input as the summer level between
+the highest decided 0 and the lowest decided 1, and the bench fails if a bracket loses its trip, if those
+levels overlap or if they lie more than 0.5 mV apart. At mid-scale the threshold's own error, the
+difference of the two error summers' outputs at one input from DC operating points, adds to the slicer's.
+The whole-path offset is the even summer's output at the error slicer's trip input, against the nominal.
+The DNL comes from the error summer's output at all 64 codes with its input held at the nominal mid-scale
+trip, from DC operating points.
+
+.. list-table:: Offsets under mismatch, schematic, ``slicer`` bench (tt by ``signoff sim``, the other corners by ``python3 -m tekpeak.slicer``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - data slicer, sigma, mV
+     - 2.39
+     - 2.30
+     - 2.36
+     - 2.59
+     - 2.46
+   * - error slicer at code 0 / 32, sigma, mV
+     - 2.24 / 2.78
+     - 1.95 / 2.24
+     - 2.20 / 2.74
+     - 2.35 / 2.71
+     - 2.28 / 2.84
+   * - whole error path at code 0 / 32, sigma, mV
+     - 5.86 / 5.35
+     - 4.95 / 4.43
+     - 5.90 / 5.49
+     - 5.21 / 4.60
+     - 5.98 / 5.53
+   * - tap difference between the summers at tap code 32, sigma, mV
+     - 1.20
+     - 1.08
+     - 1.22
+     - 1.07
+     - 1.23
+   * - threshold DAC DNL, worst over the seeds / nominal, LSB
+     - 0.73 / 0.10
+     - 0.48 / 0.31
+     - 0.65 / 0.19
+     - 0.70 / 0.11
+     - 0.86 / 0.08
+   * - seeds
+     - 50
+     - 50
+     - 50
+     - 50
+     - 50
+   * - CPU seconds
+     - 349
+     - 339
+     - 344
+     - 302
+     - 369
+
+The data and error rows hold the specification's limit of 4 mV at every corner run above. The whole-path
+sigma is larger because it holds the two summers' offsets, which the threshold training absorbs, and its
+3 sigma is part of the range margin above.
+
+Kickback
+~~~~~~~~
+
+The ``kickback`` deck builds two copies of the front end from the pads to the slicers, with the real bias,
+term, CTLE, even and odd paths in both and the error path in the first only. A bisection on each copy's
+pads finds the even data slicer's trip point, read at the even summer output, with the error code at 0, 32
+and 63. The figure is the worst difference between the copies.
+
+.. list-table:: Even data slicer trip shift from the error path, schematic, ``kickback`` deck run by ``signoff sim``
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - shift at code 0 / 32 / 63, mV
+     - -0.000 / -0.001 / 0.000
+     - 0.000 / -0.003 / -0.005
+     - -0.000 / 0.002 / -0.001
+     - 0.000 / 0.059 / 0.061
+     - 0.005 / 0.095 / 0.101
+   * - worst shift, mV (at most 0.5)
+     - 0.001
+     - 0.005
+     - 0.002
+     - 0.061
+     - 0.101
+
+Summer headroom
+~~~~~~~~~~~~~~~
+
+``err_headroom`` sets error code 63 and tap code 63, puts the input where the error summer's outputs cross
+(the even summer at y = h, 218 mV at ss_cold and 215 mV at ff_hot), and prints vds less vdssat of every
+summer device, a same-gate stack counted as one device from its top drain to its bottom source against the
+top device's vdssat. At ff_hot the summers cannot reach y = h with the full tap against the signal, so only
+the other tap state is checked there.
+
+.. list-table:: Least vds - vdssat, mV, schematic, ``err_headroom``
+   :header-rows: 1
+
+   * - device
+     - ss_cold
+     - ff_hot
+   * - error summer ``Ncas``, ``Nsource``
+     - 27, 34
+     - -10, 9
+   * - summer tails (even, odd, error)
+     - -57 to -37
+     - 40 to 46
+   * - tap pairs (even, odd, error)
+     - -110 (odd)
+     - -84 (even)
+   * - least of all
+     - -110
+     - -84
+
+Slicers in place
+~~~~~~~~~~~~~~~~
+
+The ``strongarm`` deck feeds the data slicer from the even summer, driven by the CTLE at code 0 from the
+pads through 50 Ohm. The odd and error summers load the CTLE, the slicer's SR latch drives the odd summer's
+tap pair and a deser4, and the clocks come through 100 Ohm with 15 ps edges. A square on the pads changes
+sign each ckp period, scaled from a first run so that the slicer sees 5 mV or 1 mV. Delays run from the
+clock pin at vdd/2 to the falling StrongARM output and to the latch output. The kickback is the largest
+move of the even summer output in the 40 ps after the clock edge.
+
+.. list-table:: Data slicer in place, schematic, ``strongarm`` deck
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - slicer input, mV
+     - 5.00
+     - 4.91
+     - 4.99
+     - 4.86
+     - 4.99
+   * - clock to StrongARM output, 5 mV, ps
+     - 23.5
+     - 38.3
+     - 30.0
+     - 20.3
+     - 18.3
+   * - clock to latch output, 5 mV, ps
+     - 35.4
+     - 57.2
+     - 45.7
+     - 29.6
+     - 27.0
+   * - latch delay, 5 mV, ps
+     - 12.0
+     - 18.9
+     - 16.2
+     - 9.4
+     - 8.9
+   * - clock to latch output, 1 mV, ps
+     - 41.1
+     - wrong decision
+     - wrong decision
+     - 34.4
+     - 30.6
+   * - StrongARM and latch power at 6 GHz, uW
+     - 86
+     - 81
+     - 74
+     - 107
+     - 101
+   * - clock pin charge as capacitance, fF
+     - 9.9
+     - 11.2
+     - 11.2
+     - 8.6
+     - 8.6
+   * - kickback at the summer output, mV
+     - 1.11
+     - 0.97
+     - 1.09
+     - 3.32
+     - 3.31
+
+At ss_hot and ss_cold the slicer in place does not resolve a 1 mV square correctly. Its decisions depend
+on the previous ones by a few tenths of a millivolt at the hot corner (see the design notes), which a
+square that changes sign every decision works against.
+
+The ``err_path`` deck runs the same front end with the error path at code 32 and the odd path on its own
+input toggling the odd latch every period at tap code 63. It prints the tap step of both summers, their
+settling from the latch edge to 90 %, and how far the error summer, less the even summer, moves from its DC
+value at the same even summer level when a 100 mV square drives the pads.
+
+.. list-table:: Error path in place, schematic, ``err_path`` deck
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - error summer and DAC power, code 0 / 32 / 63, mW
+     - 0.92 / 1.23 / 1.51
+     - 0.67 / 0.92 / 1.14
+     - 0.67 / 0.92 / 1.14
+     - 1.17 / 1.57 / 1.94
+     - 1.14 / 1.49 / 1.83
+   * - tap step at code 63, even / error summer, mV
+     - 99.3 / 95.3
+     - 103.2 / 96.4
+     - 97.9 / 94.5
+     - 102.2 / 96.6
+     - 93.5 / 90.4
+   * - tap settling to 90 %, even / error summer, ps
+     - 7.4 / 10.6
+     - 14.0 / 17.5
+     - 11.7 / 14.9
+     - 6.0 / 8.9
+     - 5.2 / 7.7
+   * - error summer tracking at the ones / zeros, mV
+     - 0.38 / 7.8
+     - 1.25 / 7.6
+     - 1.02 / 9.1
+     - 0.60 / 7.9
+     - 0.58 / 6.9
+
+The tt column was run with the neutralization capacitors in the error summer. The other corners, the
+``strongarm`` figures and the crossed corners below were run before they were added and have not been run
+again. At tt they moved the tap settling of the error summer from 11.1 to 10.6 ps and the tracking at the
+ones from 0.47 to 0.38 mV.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The ``strongarm`` and ``err_path`` decks were also run once, outside sign-off, at four crossed corners:
+x1 is ss devices at 0.665 V and 0 C with passives at 0.8, x2 ff devices at 0.665 V and 100 C with passives
+at 1.0, x3 ff devices at 0.735 V and 0 C with passives at 1.2, and x4 ss devices at 0.665 V and 100 C with
+passives at 0.8 (``tekpeak.corners``, names ``ss_0c_0665_p08``, ``ff_100c_0665_p10``, ``ff_0c_0735_p12``
+and ``ss_100c_0665_p08``).
+
+.. list-table:: Crossed corners, schematic, ``strongarm`` and ``err_path`` decks
+   :header-rows: 1
+
+   * - figure
+     - x1
+     - x2
+     - x3
+     - x4
+   * - StrongARM clock to latch output, 5 mV, ps
+     - 43.0
+     - 34.3
+     - 29.8
+     - 52.7
+   * - StrongARM 1 mV decisions
+     - wrong
+     - right
+     - wrong
+     - wrong
+   * - StrongARM and latch power, uW
+     - 71
+     - 85
+     - 101
+     - 78
+   * - kickback at the summer output, mV
+     - 0.81
+     - 1.38
+     - 5.63
+     - 0.65
+   * - error summer and DAC power at code 32, mW
+     - 1.06
+     - 1.19
+     - 1.35
+     - 1.05
+   * - tap step at code 63, even / error summer, mV
+     - 63.9 / 60.8
+     - 109.6 / 103.1
+     - 138.9 / 133.4
+     - 68.2 / 63.8
+   * - tap settling, error summer, ps
+     - 9.3
+     - 12.6
+     - 16.2
+     - 11.0
+   * - error summer tracking at the ones, mV
+     - 1.80
+     - 1.42
+     - 7.28
+     - not printed
+
 Deserialiser words
 ------------------
 
@@ -1778,6 +2195,13 @@ of the three deserialisers' kit flip-flops, which gmin stepping solves again for
    * - input
      - 154 to 236
      - 5
+   * - slicer
+     - 302 to 369
+     - 5
+   * - kickback
+     - about 60 (wall time of ``signoff sim`` on the shared machine)
+     - 5
 
 The earlier lane run before junction geometry took 20 minutes in ``.ci/run`` with the five corners in
 parallel on 8 cores. That time was not measured again on this revision.
+``tekpeak.threshold``, which the characterisation calls, takes 80 to 95 CPU seconds a corner.

@@ -212,6 +212,51 @@ Summer headroom at y = h
    keep 27 to 48 mV of margin. The tails and the tap pairs are the summer cell's, which the error summer
    copies size for size.
 
+Error slicer's kick through the error summer at ss_hot
+   The ``kickback`` deck found the even data slicer's trip 0.67 mV off at error codes 32 and 63 at ss_hot,
+   against 0.5 mV allowed, and 0.34 mV at tt. With its input near -h the error slicer kicks its summer
+   hard the same way every cycle, and the error summer's pair passes the kick through its 0.72 fF of
+   gate-drain capacitance onto the CTLE outputs while the data slicer is deciding. Two 0.72 fF capacitors
+   from each output to the same side's input cancel it: a trial of the deck at ss_hot gave 0.002 mV.
+
+Staircase check too narrow at the slow and hot corners
+   The clocked staircase of ``tekpeak.threshold`` stepped the pads by a fixed 1 mV, which moved the even
+   summer by only 0.3 mV at ff_hot, and at ss_hot, ss_cold and ff_hot all but one or two decisions fell on
+   one side. The step is now set at the summer output from the DC curve's local gain, with the term's
+   50 Ohm halving the swing at the pads. At ff_hot, with 2 mV steps on the source, the clocked trip lay
+   0.3 mV from the DC curve at codes 16 and 48. The clocked offset, when both check codes agree on it within
+   1 mV, is added to the curve.
+
+Slicer decisions that depend on the last ones
+   At ss_hot the slicer bench found the data slicer's trip 0.6 mV higher after a run of zeros than after a
+   one, with the summer input stepping by 0.2 mV. Part of it is the tap current: the slicers' kicks reach
+   the bias lines, and the tap DAC's current follows them over nanoseconds. The bench therefore reads each
+   trip from the summer levels that its decisions saw, and the ``strongarm`` deck reports that a 1 mV square
+   is resolved wrongly at ss_hot and ss_cold. The hysteresis is not measured on its own yet.
+
+Error slicer's trip moves with its last decisions at ss_hot
+   With the staircase of ``tekpeak.threshold`` at ss_hot, the clocked trip sat 1.36 mV under the DC curve at
+   code 16, where most decisions were ones, and 2.44 mV over it at code 48, where most were zeros. Taking
+   the levels from the centre out on alternate sides did not remove it, so the check refuses ss_hot and the
+   function gives no curve there. The likely path is the slicer's kick through ``Ncas`` and the sink core
+   onto ``vb_dac``, whose decoupling holds a decision-weighted shift for nanoseconds. A local RC on the
+   error DAC's ``vb_dac`` and balancing probes in the staircase are the next steps; neither is built.
+
+Slicer bench CPU time
+   The first full run took 545 CPU seconds at tt (50 seeds, nine halvings, a DC referral of single
+   operating points, many of them by gmin stepping). Node sets at the trip inputs, seven halvings, the
+   decoder's outputs held as levels in the transient and one stepped DC sweep a seed for the referral
+   bring it to 349 CPU seconds at tt under ``signoff sim``, against the few minutes aimed at. Most of what
+   is left is the evaluation of about 270 BSIM-CMG devices through OSDI at every time step.
+
+Singular-matrix warnings in the slicer bench's referral
+   Each seed's stepped DC sweep starts from a fresh operating point, which ngspice reaches by gmin stepping
+   even with node sets, and at ss_hot and ff_hot that stepping printed singular-matrix warnings on device
+   nodes on its way before it completed. The project's runs treat any such line as a failed run. The
+   slicer bench accepts them only for the common-mode and referral decks, and only when every gmin stepping
+   in the log completed and no other bad line is present; the referral's data must still hold every step
+   of every seed.
+
 Deserialiser and clock buffers
 ------------------------------
 
