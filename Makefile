@@ -62,7 +62,7 @@ signoff: netlist
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config; done
 
-test: deps netlist unit signoff
+test: deps netlist logic-check unit signoff
 
 # committed plot, remade by hand from the last sign-off run at tt
 doc/plots/eye_tt.png: build/signoff/lane/spec/lane/tt/eye.npz tekpeak/plots.py

@@ -1290,8 +1290,8 @@ Crossed corners
 The ``strongarm`` and ``err_path`` decks were also run once, outside sign-off, at four crossed corners:
 x1 is ss devices at 0.665 V and 0 C with passives at 0.8, x2 ff devices at 0.665 V and 100 C with passives
 at 1.0, x3 ff devices at 0.735 V and 0 C with passives at 1.2, and x4 ss devices at 0.665 V and 100 C with
-passives at 0.8 (``tekpeak.corners``, names ``ss_0c_0665_p08``, ``ff_100c_0665_p10``, ``ff_0c_0735_p12``
-and ``ss_100c_0665_p08``).
+passives at 0.8 (``tekpeak.corners``, names ``x_ss_cold_fast_rc``, ``x_ff_hot_low_vdd``, ``x_ff_cold_slow_rc``
+and ``x_ss_hot_fast_rc``).
 
 .. list-table:: Crossed corners, schematic, ``strongarm`` and ``err_path`` decks
    :header-rows: 1
