@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 1980 -50 0 0 {name=l6 lab=vb_dac}
 C {devices/lab_pin.sym} 2020 -20 0 0 {name=l7 lab=src_deg0}
 C {devices/lab_pin.sym} 2020 -50 0 0 {name=l8 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 2060 -60 0 0 0.2 0.2 {}
-C {devices/res.sym} 2000 100 0 0 {name=Rsrc_unit0 value=1.375k}
+C {devices/res.sym} 2000 100 0 0 {name=Rsrc_unit0 value=2.2k}
 C {devices/lab_pin.sym} 2000 70 0 0 {name=l9 lab=src_deg0}
 C {devices/lab_pin.sym} 2000 130 0 0 {name=l10 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 2040 90 0 0 0.2 0.2 {}
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 2580 -50 0 0 {name=l16 lab=vb_dac}
 C {devices/lab_pin.sym} 2620 -20 0 0 {name=l17 lab=src_deg1}
 C {devices/lab_pin.sym} 2620 -50 0 0 {name=l18 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 2660 -60 0 0 0.2 0.2 {}
-C {devices/res.sym} 2600 100 0 0 {name=Rsrc_unit1 value=1.375k}
+C {devices/res.sym} 2600 100 0 0 {name=Rsrc_unit1 value=2.2k}
 C {devices/lab_pin.sym} 2600 70 0 0 {name=l19 lab=src_deg1}
 C {devices/lab_pin.sym} 2600 130 0 0 {name=l20 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 2640 90 0 0 0.2 0.2 {}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 3180 -50 0 0 {name=l26 lab=vb_dac}
 C {devices/lab_pin.sym} 3220 -20 0 0 {name=l27 lab=src_deg2}
 C {devices/lab_pin.sym} 3220 -50 0 0 {name=l28 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 3260 -60 0 0 0.2 0.2 {}
-C {devices/res.sym} 3200 100 0 0 {name=Rsrc_unit2 value=1.375k}
+C {devices/res.sym} 3200 100 0 0 {name=Rsrc_unit2 value=2.2k}
 C {devices/lab_pin.sym} 3200 70 0 0 {name=l29 lab=src_deg2}
 C {devices/lab_pin.sym} 3200 130 0 0 {name=l30 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 3240 90 0 0 0.2 0.2 {}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 3780 -50 0 0 {name=l36 lab=vb_dac}
 C {devices/lab_pin.sym} 3820 -20 0 0 {name=l37 lab=src_deg3}
 C {devices/lab_pin.sym} 3820 -50 0 0 {name=l38 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 3860 -60 0 0 0.2 0.2 {}
-C {devices/res.sym} 3800 100 0 0 {name=Rsrc_unit3 value=1.375k}
+C {devices/res.sym} 3800 100 0 0 {name=Rsrc_unit3 value=2.2k}
 C {devices/lab_pin.sym} 3800 70 0 0 {name=l39 lab=src_deg3}
 C {devices/lab_pin.sym} 3800 130 0 0 {name=l40 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 3840 90 0 0 0.2 0.2 {}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 4380 -50 0 0 {name=l46 lab=vb_dac}
 C {devices/lab_pin.sym} 4420 -20 0 0 {name=l47 lab=src_deg4}
 C {devices/lab_pin.sym} 4420 -50 0 0 {name=l48 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 4460 -60 0 0 0.2 0.2 {}
-C {devices/res.sym} 4400 100 0 0 {name=Rsrc_unit4 value=1.375k}
+C {devices/res.sym} 4400 100 0 0 {name=Rsrc_unit4 value=2.2k}
 C {devices/lab_pin.sym} 4400 70 0 0 {name=l49 lab=src_deg4}
 C {devices/lab_pin.sym} 4400 130 0 0 {name=l50 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 4440 90 0 0 0.2 0.2 {}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 4980 -50 0 0 {name=l56 lab=vb_dac}
 C {devices/lab_pin.sym} 5020 -20 0 0 {name=l57 lab=src_deg5}
 C {devices/lab_pin.sym} 5020 -50 0 0 {name=l58 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 5060 -60 0 0 0.2 0.2 {}
-C {devices/res.sym} 5000 100 0 0 {name=Rsrc_unit5 value=1.375k}
+C {devices/res.sym} 5000 100 0 0 {name=Rsrc_unit5 value=2.2k}
 C {devices/lab_pin.sym} 5000 70 0 0 {name=l59 lab=src_deg5}
 C {devices/lab_pin.sym} 5000 130 0 0 {name=l60 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 5040 90 0 0 0.2 0.2 {}
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 5580 -50 0 0 {name=l66 lab=vb_dac}
 C {devices/lab_pin.sym} 5620 -20 0 0 {name=l67 lab=src_deg6}
 C {devices/lab_pin.sym} 5620 -50 0 0 {name=l68 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 5660 -60 0 0 0.2 0.2 {}
-C {devices/res.sym} 5600 100 0 0 {name=Rsrc_unit6 value=1.375k}
+C {devices/res.sym} 5600 100 0 0 {name=Rsrc_unit6 value=2.2k}
 C {devices/lab_pin.sym} 5600 70 0 0 {name=l69 lab=src_deg6}
 C {devices/lab_pin.sym} 5600 130 0 0 {name=l70 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 5640 90 0 0 0.2 0.2 {}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 6180 -50 0 0 {name=l76 lab=vb_dac}
 C {devices/lab_pin.sym} 6220 -20 0 0 {name=l77 lab=src_deg7}
 C {devices/lab_pin.sym} 6220 -50 0 0 {name=l78 lab=vss}
 T {8 fins: 4 lsb, 2 fins per lsb} 6260 -60 0 0 0.2 0.2 {}
-C {devices/res.sym} 6200 100 0 0 {name=Rsrc_unit7 value=2.75k}
+C {devices/res.sym} 6200 100 0 0 {name=Rsrc_unit7 value=4.4k}
 C {devices/lab_pin.sym} 6200 70 0 0 {name=l79 lab=src_deg7}
 C {devices/lab_pin.sym} 6200 130 0 0 {name=l80 lab=vss}
 T {2.75k: 11k per lsb, 7 % per lsb from mismatch} 6240 90 0 0 0.2 0.2 {}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 6780 -50 0 0 {name=l86 lab=vb_dac}
 C {devices/lab_pin.sym} 6820 -20 0 0 {name=l87 lab=src_deg8}
 C {devices/lab_pin.sym} 6820 -50 0 0 {name=l88 lab=vss}
 T {4 fins: 2 lsb, 2 fins per lsb} 6860 -60 0 0 0.2 0.2 {}
-C {devices/res.sym} 6800 100 0 0 {name=Rsrc_unit8 value=5.5k}
+C {devices/res.sym} 6800 100 0 0 {name=Rsrc_unit8 value=8.8k}
 C {devices/lab_pin.sym} 6800 70 0 0 {name=l89 lab=src_deg8}
 C {devices/lab_pin.sym} 6800 130 0 0 {name=l90 lab=vss}
 T {5.5k: 11k per lsb, 7 % per lsb from mismatch} 6840 90 0 0 0.2 0.2 {}
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 7380 -50 0 0 {name=l96 lab=vb_dac}
 C {devices/lab_pin.sym} 7420 -20 0 0 {name=l97 lab=src_deg9}
 C {devices/lab_pin.sym} 7420 -50 0 0 {name=l98 lab=vss}
 T {2 fins: 1 lsb, 2 fins per lsb} 7460 -60 0 0 0.2 0.2 {}
-C {devices/res.sym} 7400 100 0 0 {name=Rsrc_unit9 value=11k}
+C {devices/res.sym} 7400 100 0 0 {name=Rsrc_unit9 value=17.6k}
 C {devices/lab_pin.sym} 7400 70 0 0 {name=l99 lab=src_deg9}
 C {devices/lab_pin.sym} 7400 130 0 0 {name=l100 lab=vss}
 T {11k: 11k per lsb, 7 % per lsb from mismatch} 7440 90 0 0 0.2 0.2 {}
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 1980 1750 0 0 {name=l106 lab=vb_dac}
 C {devices/lab_pin.sym} 2020 1780 0 0 {name=l107 lab=snk_deg0}
 C {devices/lab_pin.sym} 2020 1750 0 0 {name=l108 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 2060 1740 0 0 0.2 0.2 {}
-C {devices/res.sym} 2000 1900 0 0 {name=Rsnk_unit0 value=1.375k}
+C {devices/res.sym} 2000 1900 0 0 {name=Rsnk_unit0 value=2.2k}
 C {devices/lab_pin.sym} 2000 1870 0 0 {name=l109 lab=snk_deg0}
 C {devices/lab_pin.sym} 2000 1930 0 0 {name=l110 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 2040 1890 0 0 0.2 0.2 {}
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 2580 1750 0 0 {name=l116 lab=vb_dac}
 C {devices/lab_pin.sym} 2620 1780 0 0 {name=l117 lab=snk_deg1}
 C {devices/lab_pin.sym} 2620 1750 0 0 {name=l118 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 2660 1740 0 0 0.2 0.2 {}
-C {devices/res.sym} 2600 1900 0 0 {name=Rsnk_unit1 value=1.375k}
+C {devices/res.sym} 2600 1900 0 0 {name=Rsnk_unit1 value=2.2k}
 C {devices/lab_pin.sym} 2600 1870 0 0 {name=l119 lab=snk_deg1}
 C {devices/lab_pin.sym} 2600 1930 0 0 {name=l120 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 2640 1890 0 0 0.2 0.2 {}
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 3180 1750 0 0 {name=l126 lab=vb_dac}
 C {devices/lab_pin.sym} 3220 1780 0 0 {name=l127 lab=snk_deg2}
 C {devices/lab_pin.sym} 3220 1750 0 0 {name=l128 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 3260 1740 0 0 0.2 0.2 {}
-C {devices/res.sym} 3200 1900 0 0 {name=Rsnk_unit2 value=1.375k}
+C {devices/res.sym} 3200 1900 0 0 {name=Rsnk_unit2 value=2.2k}
 C {devices/lab_pin.sym} 3200 1870 0 0 {name=l129 lab=snk_deg2}
 C {devices/lab_pin.sym} 3200 1930 0 0 {name=l130 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 3240 1890 0 0 0.2 0.2 {}
@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 3780 1750 0 0 {name=l136 lab=vb_dac}
 C {devices/lab_pin.sym} 3820 1780 0 0 {name=l137 lab=snk_deg3}
 C {devices/lab_pin.sym} 3820 1750 0 0 {name=l138 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 3860 1740 0 0 0.2 0.2 {}
-C {devices/res.sym} 3800 1900 0 0 {name=Rsnk_unit3 value=1.375k}
+C {devices/res.sym} 3800 1900 0 0 {name=Rsnk_unit3 value=2.2k}
 C {devices/lab_pin.sym} 3800 1870 0 0 {name=l139 lab=snk_deg3}
 C {devices/lab_pin.sym} 3800 1930 0 0 {name=l140 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 3840 1890 0 0 0.2 0.2 {}
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 4380 1750 0 0 {name=l146 lab=vb_dac}
 C {devices/lab_pin.sym} 4420 1780 0 0 {name=l147 lab=snk_deg4}
 C {devices/lab_pin.sym} 4420 1750 0 0 {name=l148 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 4460 1740 0 0 0.2 0.2 {}
-C {devices/res.sym} 4400 1900 0 0 {name=Rsnk_unit4 value=1.375k}
+C {devices/res.sym} 4400 1900 0 0 {name=Rsnk_unit4 value=2.2k}
 C {devices/lab_pin.sym} 4400 1870 0 0 {name=l149 lab=snk_deg4}
 C {devices/lab_pin.sym} 4400 1930 0 0 {name=l150 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 4440 1890 0 0 0.2 0.2 {}
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 4980 1750 0 0 {name=l156 lab=vb_dac}
 C {devices/lab_pin.sym} 5020 1780 0 0 {name=l157 lab=snk_deg5}
 C {devices/lab_pin.sym} 5020 1750 0 0 {name=l158 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 5060 1740 0 0 0.2 0.2 {}
-C {devices/res.sym} 5000 1900 0 0 {name=Rsnk_unit5 value=1.375k}
+C {devices/res.sym} 5000 1900 0 0 {name=Rsnk_unit5 value=2.2k}
 C {devices/lab_pin.sym} 5000 1870 0 0 {name=l159 lab=snk_deg5}
 C {devices/lab_pin.sym} 5000 1930 0 0 {name=l160 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 5040 1890 0 0 0.2 0.2 {}
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 5580 1750 0 0 {name=l166 lab=vb_dac}
 C {devices/lab_pin.sym} 5620 1780 0 0 {name=l167 lab=snk_deg6}
 C {devices/lab_pin.sym} 5620 1750 0 0 {name=l168 lab=vss}
 T {16 fins: segment of 8 lsb, 2 fins per lsb} 5660 1740 0 0 0.2 0.2 {}
-C {devices/res.sym} 5600 1900 0 0 {name=Rsnk_unit6 value=1.375k}
+C {devices/res.sym} 5600 1900 0 0 {name=Rsnk_unit6 value=2.2k}
 C {devices/lab_pin.sym} 5600 1870 0 0 {name=l169 lab=snk_deg6}
 C {devices/lab_pin.sym} 5600 1930 0 0 {name=l170 lab=vss}
 T {1.375k: 11k per lsb, 7 % per lsb from mismatch} 5640 1890 0 0 0.2 0.2 {}
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 6180 1750 0 0 {name=l176 lab=vb_dac}
 C {devices/lab_pin.sym} 6220 1780 0 0 {name=l177 lab=snk_deg7}
 C {devices/lab_pin.sym} 6220 1750 0 0 {name=l178 lab=vss}
 T {8 fins: 4 lsb, 2 fins per lsb} 6260 1740 0 0 0.2 0.2 {}
-C {devices/res.sym} 6200 1900 0 0 {name=Rsnk_unit7 value=2.75k}
+C {devices/res.sym} 6200 1900 0 0 {name=Rsnk_unit7 value=4.4k}
 C {devices/lab_pin.sym} 6200 1870 0 0 {name=l179 lab=snk_deg7}
 C {devices/lab_pin.sym} 6200 1930 0 0 {name=l180 lab=vss}
 T {2.75k: 11k per lsb, 7 % per lsb from mismatch} 6240 1890 0 0 0.2 0.2 {}
@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 6780 1750 0 0 {name=l186 lab=vb_dac}
 C {devices/lab_pin.sym} 6820 1780 0 0 {name=l187 lab=snk_deg8}
 C {devices/lab_pin.sym} 6820 1750 0 0 {name=l188 lab=vss}
 T {4 fins: 2 lsb, 2 fins per lsb} 6860 1740 0 0 0.2 0.2 {}
-C {devices/res.sym} 6800 1900 0 0 {name=Rsnk_unit8 value=5.5k}
+C {devices/res.sym} 6800 1900 0 0 {name=Rsnk_unit8 value=8.8k}
 C {devices/lab_pin.sym} 6800 1870 0 0 {name=l189 lab=snk_deg8}
 C {devices/lab_pin.sym} 6800 1930 0 0 {name=l190 lab=vss}
 T {5.5k: 11k per lsb, 7 % per lsb from mismatch} 6840 1890 0 0 0.2 0.2 {}
@@ -322,7 +322,7 @@ C {devices/lab_pin.sym} 7380 1750 0 0 {name=l196 lab=vb_dac}
 C {devices/lab_pin.sym} 7420 1780 0 0 {name=l197 lab=snk_deg9}
 C {devices/lab_pin.sym} 7420 1750 0 0 {name=l198 lab=vss}
 T {2 fins: 1 lsb, 2 fins per lsb} 7460 1740 0 0 0.2 0.2 {}
-C {devices/res.sym} 7400 1900 0 0 {name=Rsnk_unit9 value=11k}
+C {devices/res.sym} 7400 1900 0 0 {name=Rsnk_unit9 value=17.6k}
 C {devices/lab_pin.sym} 7400 1870 0 0 {name=l199 lab=snk_deg9}
 C {devices/lab_pin.sym} 7400 1930 0 0 {name=l200 lab=vss}
 T {11k: 11k per lsb, 7 % per lsb from mismatch} 7440 1890 0 0 0.2 0.2 {}

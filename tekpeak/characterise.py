@@ -791,14 +791,15 @@ def sampling(setup, parameters, figures):
 
 
 def thresholds(setup, parameters, figures):
-    """Error threshold of every code in place, from the DC curve of tekpeak.threshold. Its clocked
-    staircase check is not run here, so the table is provisional."""
-    setup.run("threshold_dc", threshold.dc_deck(THRESHOLD_CTLE_CODE, TIMING_TAP_CODE))
-    _, even, error = threshold.read_sweep(os.path.join(setup.folder, "threshold_dc.txt"))
-    curve = threshold.dc_thresholds(even, error)
+    """Error threshold of every code in place: the dc curve of tekpeak.threshold moved by the offset
+    and gain of its clocked staircases."""
+    dc, checks, correction, hysteresis = threshold.measure_curve(setup, THRESHOLD_CTLE_CODE, TIMING_TAP_CODE)
+    curve = threshold.corrected(dc, correction)
     threshold.curve_figures(curve)
     parameters["err_threshold"] = curve
-    figures["err_threshold_source"] = "dc curve, provisional"
+    figures.update(threshold_offset_v=correction[0], threshold_slope_v=correction[1],
+                   threshold_hysteresis_v=max(hysteresis.values()))
+    figures["err_threshold_source"] = "dc curve with the clocked offset and gain"
 
 
 def characterise(setup, path=None):
@@ -846,6 +847,9 @@ def summary(parameters, figures):
         "noise_mv_rms": parameters["noise"] * 1e3,
         "wake_ns": parameters["bias"] * 1e9,
         "slicer_offset_mv": parameters["slicer"] * 1e3,
+        "threshold_lsb_mv": (parameters["err_threshold"][-1] - parameters["err_threshold"][0]) / 63 * 1e3,
+        "threshold_clocked_offset_mv": figures["threshold_offset_v"] * 1e3,
+        "threshold_hysteresis_mv": figures["threshold_hysteresis_v"] * 1e3,
         "char_cpu_s": figures.get("cpu_s", 0.0),
     }
 

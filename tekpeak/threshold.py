@@ -4,7 +4,10 @@ The threshold is the even summer's differential output at which the error
 slicer's decision turns from 0 to 1, with the real CTLE driving the even,
 odd and error summers and every slicer on its summer. The curve comes from
 DC operating points, with the trip taken where the error summer's outputs
-cross, and a clocked staircase checks it at a few codes.
+cross. Clocked staircases at three codes then give the curve's offset and
+gain in operation: the clocked trip differs from the DC one by an offset and
+a gain (at ss_hot about -3 mV at code 16 and +3.5 mV at code 48), and the
+middle code must lie on the line through the outer two.
 """
 import argparse
 import os
@@ -27,12 +30,13 @@ SWEEP_LOW = -0.03
 SWEEP_HIGH = 0.45
 SWEEP_STEP = 0.01
 
-CHECK_CODES = (16, 48)
-# staircase about the dc threshold, one step per ckp period, its step given at the even summer output
-STAIR_STEPS = 16
+CHECK_CODES = (16, 32, 48)
+# staircase about the dc threshold, one step per ckp period, its step given at the even summer output;
+# each ramp's 24 steps of 0.6 mV span +-6.9 mV, past the clocked trip's distance from the dc curve
+STAIR_STEPS = 24
 STAIR_STEP = 0.0006
 STAIR_SETTLE = 2
-# the staircase's offset from the dc curve must agree this well between the check codes
+# the middle check code's clocked trip must lie this close to the line through the outer two
 CHECK_TOLERANCE = 1.0e-3
 # the term's 50 Ohm per side halves the source's swing at the pads
 PAD_DIVIDER = 0.5
@@ -160,12 +164,28 @@ def dc_thresholds(even, error):
 
 
 def stair_levels(step, steps=STAIR_STEPS):
-    """Pad levels of the staircase, centred on 0, taken from the centre out on
-    alternate sides. A slicer's trip moves with its last decisions, most at
-    ss_hot, and a ramp that decides 0 many times running pushes it up."""
-    levels = (np.arange(steps) - (steps - 1) / 2) * step
-    order = sorted(range(steps), key=lambda index: (abs(levels[index]), -levels[index]))
-    return levels[order]
+    """Pad levels of the staircase, centred on 0: a ramp up in steps of step,
+    then the same ramp down. A slicer's trip moves with its last decisions
+    (at ss_hot by about 2.5 mV), so the up ramp, decided 0 until it trips,
+    finds the trip after zeros and the down ramp the trip after ones; their
+    mean is the threshold that random data sees."""
+    up = (np.arange(steps) - (steps - 1) / 2) * step
+    return np.concatenate([up, up[::-1]])
+
+
+def ramp_trips(levels, decisions, steps=STAIR_STEPS):
+    """Threshold and hysteresis from the up ramp and the down ramp of a
+    staircase: the mean of their trips, and half the up trip less the down
+    trip."""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.shape != (2 * steps,) or decisions.shape != (2 * steps,):
+        raise ValueError("a staircase has %d levels and decisions, not %d" % (len(levels), 2 * steps))
+    if np.any(np.diff(levels[:steps]) <= 0) or np.any(np.diff(levels[steps:]) >= 0):
+        raise ValueError("the staircase does not ramp up and then down")
+    up = stair_threshold(levels[:steps], decisions[:steps])
+    down = stair_threshold(levels[steps:], decisions[steps:])
+    return (up + down) / 2, (up - down) / 2
 
 
 def stair_deck(ctle_code, tap_code, err_code, current, vdd, pad_step):
@@ -217,7 +237,7 @@ def stair_threshold(levels, decisions, least=3):
 
 
 def stair_check(setup, ctle_code, tap_code, err_code, current, pad_step):
-    """Threshold at one code from the clocked staircase."""
+    """Threshold and hysteresis at one code from the clocked staircase."""
     text, count, start = stair_deck(ctle_code, tap_code, err_code, current, setup.vdd, pad_step)
     setup.run("stair_%d" % err_code, text)
     data = measure.read_wrdata(os.path.join(setup.folder, "stair_%d.txt" % err_code))
@@ -229,18 +249,19 @@ def stair_check(setup, ctle_code, tap_code, err_code, current, pad_step):
     edges = edges[:count]
     levels = measure.sample(time, data["v(sp,sn)"], edges)
     decisions = (measure.sample(time, data["v(xq)"], edges + UI) > setup.vdd / 2).astype(int)
-    return stair_threshold(levels, decisions)
+    return ramp_trips(levels, decisions)
 
 
 def measure_curve(setup, ctle_code=0, tap_code=32, check_codes=CHECK_CODES):
     """Thresholds of all codes in volts of the even summer output from dc
-    operating points, the clocked staircase thresholds at check_codes, and
-    their common offset from the dc curve. Raises when the check codes'
-    offsets disagree. The model takes the curve plus the offset."""
+    operating points, the clocked staircase thresholds at check_codes, the
+    clocked correction (offset at code 0, slope per code) of the dc curve,
+    and the staircases' hysteresis at check_codes. Raises when the middle check code lies off the correction. The
+    model takes the corrected curve."""
     setup.run("threshold_dc", dc_deck(ctle_code, tap_code))
     scale, even, error = read_sweep(os.path.join(setup.folder, "threshold_dc.txt"))
     curve = dc_thresholds(even, error)
-    checks = {}
+    checks, hysteresis = {}, {}
     rscale = float(corners.corners(crossings=True)[setup.corner].get("params", {}).get("rscale", 1.0))
     for code in check_codes:
         # injection that puts the even summer at the dc threshold of this code, and the pad step that moves it
@@ -251,23 +272,37 @@ def measure_curve(setup, ctle_code=0, tap_code=32, check_codes=CHECK_CODES):
         slope /= 2 * BIAS_RESISTANCE * rscale
         if slope <= 0:
             raise RuntimeError("the even summer falls with its input at code %d" % code)
-        clocked = stair_check(setup, ctle_code, tap_code, code, current, STAIR_STEP / slope / PAD_DIVIDER)
-        checks[code] = clocked
-    return curve, checks, clocked_offset(curve, checks)
+        checks[code], hysteresis[code] = stair_check(setup, ctle_code, tap_code, code, current,
+                                                     STAIR_STEP / slope / PAD_DIVIDER)
+    return curve, checks, clocked_correction(curve, checks), hysteresis
 
 
-def clocked_offset(curve, checks):
-    """Mean offset of the clocked thresholds from the dc curve at the check
-    codes, which must agree within CHECK_TOLERANCE."""
-    if len(checks) < 2:
-        raise ValueError("the staircase needs two check codes, it has %d" % len(checks))
-    offsets = np.array([value - curve[code] for code, value in checks.items()])
-    if not np.all(np.isfinite(offsets)):
+def clocked_correction(curve, checks, tolerance=CHECK_TOLERANCE):
+    """Offset at code 0 and slope per code of the clocked thresholds against
+    the dc curve, from the line through the lowest and highest check codes.
+    Every other check code's clocked offset must lie within tolerance of
+    that line."""
+    if len(checks) < 3:
+        raise ValueError("the staircase needs three check codes, it has %d" % len(checks))
+    codes = sorted(checks)
+    offsets = {code: checks[code] - curve[code] for code in codes}
+    if not all(np.isfinite(value) for value in offsets.values()):
         raise ValueError("a staircase threshold is not finite")
-    if offsets.max() - offsets.min() > CHECK_TOLERANCE:
-        raise ValueError("the clocked thresholds sit %s mV off the dc curve, which differ by more than %g mV"
-                         % (", ".join("%.2f" % (1e3 * value) for value in offsets), 1e3 * CHECK_TOLERANCE))
-    return float(offsets.mean())
+    low, high = codes[0], codes[-1]
+    slope = (offsets[high] - offsets[low]) / (high - low)
+    offset = offsets[low] - slope * low
+    for code in codes[1:-1]:
+        miss = offsets[code] - (offset + slope * code)
+        if abs(miss) > tolerance:
+            raise ValueError("the clocked threshold of code %d lies %.2f mV off the line through codes %d and %d, "
+                             "more than %g mV" % (code, 1e3 * miss, low, high, 1e3 * tolerance))
+    return float(offset), float(slope)
+
+
+def corrected(curve, correction):
+    """The dc curve moved by the clocked offset and slope."""
+    offset, slope = correction
+    return np.asarray(curve, dtype=float) + offset + slope * np.arange(len(curve))
 
 
 def curve_figures(curve):
@@ -324,14 +359,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = args.folder or os.path.join(ROOT, "build", "threshold", args.corner)
     setup = prepare(args.corner, folder)
-    curve, checks, offset = measure_curve(setup, args.ctle_code, args.tap_code)
-    curve = curve + offset
+    dc, checks, correction, hysteresis = measure_curve(setup, args.ctle_code, args.tap_code)
+    curve = corrected(dc, correction)
     figures = curve_figures(curve)
     print("err_threshold_v = " + " ".join("%.6g" % value for value in curve))
-    print("clocked_offset_mv = %.3f" % (offset * 1e3))
+    print("clocked_offset_mv = %.3f" % (correction[0] * 1e3))
+    print("clocked_slope_uv_per_code = %.3f" % (correction[1] * 1e6))
     for code, value in checks.items():
-        print("dc_code%d_mv = %.3f" % (code, (curve[code] - offset) * 1e3))
+        print("dc_code%d_mv = %.3f" % (code, dc[code] * 1e3))
         print("staircase_code%d_mv = %.3f" % (code, value * 1e3))
+        print("hysteresis_code%d_mv = %.3f" % (code, hysteresis[code] * 1e3))
     print("threshold_code0_mv = %.3f" % (curve[0] * 1e3))
     print("threshold_code32_mv = %.3f" % (curve[32] * 1e3))
     print("threshold_code63_mv = %.3f" % (curve[63] * 1e3))

@@ -120,34 +120,76 @@ class CurveFigures(unittest.TestCase):
             threshold.curve_figures(curve)
 
 
-class ClockedOffset(unittest.TestCase):
-    def test_known_offset(self):
+class ClockedCorrection(unittest.TestCase):
+    def test_known_offset_and_slope(self):
         curve = 0.0034 * np.arange(64)
-        checks = {16: curve[16] + 0.0012, 48: curve[48] + 0.0008}
-        self.assertAlmostEqual(threshold.clocked_offset(curve, checks), 0.0010)
+        # offset 1 mV at code 0, 50 uV per code
+        checks = {code: curve[code] + 0.0010 + 50e-6 * code for code in (16, 32, 48)}
+        offset, slope = threshold.clocked_correction(curve, checks)
+        self.assertAlmostEqual(offset, 0.0010, places=9)
+        self.assertAlmostEqual(slope, 50e-6, places=12)
+        moved = threshold.corrected(curve, (offset, slope))
+        self.assertAlmostEqual(moved[63] - curve[63], 0.0010 + 63 * 50e-6, places=9)
 
-    def test_disagreeing_codes_in_both_orders(self):
+    def test_falling_offset_keeps_its_sign(self):
         curve = 0.0034 * np.arange(64)
-        for first, second in ((0.0002, 0.0015), (0.0015, 0.0002)):
-            with self.subTest(first=first), self.assertRaises(ValueError):
-                threshold.clocked_offset(curve, {16: curve[16] + first, 48: curve[48] + second})
+        checks = {16: curve[16] + 0.003, 32: curve[32], 48: curve[48] - 0.003}
+        offset, slope = threshold.clocked_correction(curve, checks)
+        self.assertAlmostEqual(slope, -0.006 / 32, places=12)
+        self.assertAlmostEqual(offset, 0.006, places=9)
 
-    def test_one_code_is_not_enough(self):
+    def test_middle_code_off_the_line_in_both_directions(self):
+        curve = 0.0034 * np.arange(64)
+        for miss in (0.0015, -0.0015):
+            with self.subTest(miss=miss), self.assertRaises(ValueError):
+                threshold.clocked_correction(curve, {16: curve[16], 32: curve[32] + miss, 48: curve[48]})
+
+    def test_two_codes_are_not_enough(self):
         curve = 0.0034 * np.arange(64)
         with self.assertRaises(ValueError):
-            threshold.clocked_offset(curve, {16: curve[16]})
+            threshold.clocked_correction(curve, {16: curve[16], 48: curve[48]})
+
+    def test_a_lost_staircase_fails(self):
+        curve = 0.0034 * np.arange(64)
+        with self.assertRaises(ValueError):
+            threshold.clocked_correction(curve, {16: curve[16], 32: np.nan, 48: curve[48]})
 
 
 class Staircase(unittest.TestCase):
-    def test_levels_alternate_from_the_centre(self):
-        levels = threshold.stair_levels(0.001, steps=6)
-        np.testing.assert_allclose(levels, [0.0005, -0.0005, 0.0015, -0.0015, 0.0025, -0.0025])
+    def test_levels_ramp_up_then_down(self):
+        levels = threshold.stair_levels(0.001, steps=4)
+        np.testing.assert_allclose(levels, [-0.0015, -0.0005, 0.0005, 0.0015, 0.0015, 0.0005, -0.0005, -0.0015])
+
+    def test_known_threshold_and_hysteresis(self):
+        levels = threshold.stair_levels(0.001, steps=12)
+        # trips after zeros at +2 mV and after ones at -1 mV: threshold +0.5 mV, hysteresis 1.5 mV
+        decisions = np.concatenate([levels[:12] > 0.002, levels[12:] > -0.001]).astype(int)
+        value, hysteresis = threshold.ramp_trips(levels, decisions, steps=12)
+        self.assertAlmostEqual(value, 0.0005, places=9)
+        self.assertAlmostEqual(hysteresis, 0.0015, places=9)
+
+    def test_ramps_in_the_wrong_order_are_refused(self):
+        levels = threshold.stair_levels(0.001, steps=12)
+        levels = np.concatenate([levels[12:], levels[:12]])
+        decisions = (levels > 0).astype(int)
+        with self.assertRaises(ValueError):
+            threshold.ramp_trips(levels, decisions, steps=12)
+
+    def test_a_ramp_that_never_trips_is_refused(self):
+        levels = threshold.stair_levels(0.001, steps=12)
+        decisions = np.concatenate([np.zeros(12), levels[12:] > 0]).astype(int)
+        with self.assertRaises(ValueError):
+            threshold.ramp_trips(levels, decisions, steps=12)
+
+    def test_short_staircase_is_refused(self):
+        with self.assertRaises(ValueError):
+            threshold.ramp_trips([0.0, 0.001], [0, 1], steps=12)
 
 
 class Decks(unittest.TestCase):
     def test_staircase_steps_land_before_their_edges(self):
         text, count, start = threshold.stair_deck(0, 32, 16, 1e-7, 0.7, 0.001)
-        self.assertEqual(count, threshold.STAIR_STEPS)
+        self.assertEqual(count, 2 * threshold.STAIR_STEPS)
         self.assertIn("vh4 h4 0 dc {1*vdd}", text)
         self.assertIn("vh5 h5 0 dc {0*vdd}", text)
         plus = text.split("vpad_p pad_src_p 0 pwl(")[1].split(")")[0].split()
