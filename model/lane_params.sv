@@ -167,7 +167,11 @@ package lane_params;
     if (term_gain <= 0.0 || term_hp_hz <= 0.0) $fatal(1, "%s: term gain and corner must be positive", source);
     if (summer_gain <= 0.0 || summer_pole_hz <= 0.0) $fatal(1, "%s: summer gain and pole must be positive", source);
     foreach (tap_v[k]) if (tap_v[k] < 0.0) $fatal(1, "%s: tap_v of code %0d is negative", source, k);
-    foreach (err_threshold[k]) if (err_threshold[k] < 0.0) $fatal(1, "%s: err_threshold of code %0d is negative", source, k);
+    // code 0 sits at the error slicer's own offset, which may lie either side of 0
+    if (err_threshold[0] < -0.01 || err_threshold[0] > 0.01)
+      $fatal(1, "%s: err_threshold of code 0 lies %g V from 0, past a slicer offset", source, err_threshold[0]);
+    for (int k = 1; k < DAC_CODES; k++)
+      if (err_threshold[k] <= err_threshold[k - 1]) $fatal(1, "%s: err_threshold of code %0d does not rise", source, k);
     if (tap_tau <= 0.0 || tap_delay <= 0.0) $fatal(1, "%s: tap_timing must be positive", source);
     if (clock_delay < 0.0 || aperture < 0.0) $fatal(1, "%s: clock delay and aperture must not be negative", source);
     if (clock_delay + 10.0 * jitter_rms >= UI - 2 * DT) $fatal(1, "%s: clock delay leaves no room before the next pin edge", source);
