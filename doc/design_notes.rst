@@ -468,11 +468,34 @@ Model eye 11.6 % above the transistors' at tt
    measured pole, and the fix belongs in the model's summer, where it is open.
 
 Error threshold table provisional
-   The table is the DC curve of ``tekpeak.threshold``. Its clocked staircase check disagreed with the curve
-   at tt (6 decisions of 0 and 2 of 1 where 3 of each are needed), so the lane bench leaves the check out
-   and the error-path figures rest on the DC curve. At tt the error slicer decided 1 on 18 of the 64 even
-   1s, against 35 whose level at the sampling instant lies above the curve's 86.9 mV at code 25, which
-   puts its trip a few mV above the curve.
+   The table was the DC curve of ``tekpeak.threshold``. Its clocked staircase check disagreed with the
+   curve at tt (6 decisions of 0 and 2 of 1 where 3 of each are needed), so the lane bench left the check
+   out and the error-path figures rested on the DC curve. At tt the error slicer decided 1 on 18 of the 64
+   even 1s, against 35 whose level at the sampling instant lies above the curve's 86.9 mV at code 25,
+   which puts its trip a few mV above the curve. The three notes below close it.
+
+Threshold codes beyond the summer's swing
+   After the summers were resized to 100 fins, the threshold DAC's full scale (degeneration of 11 kOhm an
+   LSB) put codes 60 to 63 past the summer's largest differential output (216 mV at tt): the error summer's
+   outputs never crossed, and the characterisation stopped at code 61. The degeneration is now 17.6 kOhm
+   an LSB, so code 63 lies at 168 mV at tt (2.67 mV a code), inside the 80 % point of the summer's swing.
+   ``python3 -m tekpeak.threshold`` at tt, ss_hot and ss_cold.
+
+Clocked threshold moved with the last decisions at ss_hot
+   The staircase alternated levels about the DC point from the centre out. At ss_hot the clocked trips
+   sat 2.5 mV below the curve at code 16 and 2.7 and 3.8 mV above it at codes 32 and 48, and the code 32
+   check lay 2.15 mV off the line through the other two. The decisions showed why: the first decisions
+   near the centre repeated the same value and the trip followed them, by about 2.5 mV either way. The
+   staircase now ramps up (decided 0 until it trips) and then down (decided 1 until it trips), and the
+   threshold is the mean of the two trips, which random data sees; half their difference is printed as
+   the hysteresis. At ss_hot the three clocked thresholds then lie 0.05, 0.44 and 0.60 mV above the DC
+   curve and the hysteresis is 2.3 to 2.6 mV; at tt it is under 0.35 mV. The curve takes the offset and
+   gain of the line through codes 16 and 48, and code 32 must lie within 1 mV of it.
+
+Model refused a negative threshold at code 0
+   The model's parameter check refused any negative threshold, and the clocked offset at code 0 came out
+   at -0.26 mV at tt, so the model stopped before training. Code 0 sits at the error slicer's own offset,
+   which may lie either side of 0: the check now takes code 0 within 10 mV of 0 and the table rising.
 
 Receive logic
 -------------

@@ -7,8 +7,8 @@ import sys
 from tekpeak import channel, corners, ngspice, transmitter
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
-CELLS = ["term", "bias", "ctle", "summer", "err_summer", "dac6", "err_dac", "strongarm", "srlatch", "deser4",
-         "clkbuf"]
+CELLS = ["term", "bias", "ctle", "summer", "err_summer", "dac6", "err_dec", "err_dac", "strongarm", "srlatch",
+         "deser4", "clkbuf"]
 UI = transmitter.UNIT_INTERVAL
 IREF = 20e-6
 STEP = 1e-12
