@@ -71,10 +71,12 @@ THRESHOLD_CTLE_CODE = 0
 JITTER_RMS = 0.5e-12
 SEED = 1
 
-# idle from WAKE_IDLE to WAKE_RELEASE, then awake to the end
+# idle from WAKE_IDLE to WAKE_RELEASE, then awake to the end; a run whose current has not settled in
+# idle or awake is repeated with both spans stretched by each factor in turn
 WAKE_IDLE = 0.2e-9
 WAKE_RELEASE = 6e-9
 WAKE_STOP = 22e-9
+WAKE_STRETCH = (1, 5, 25)
 
 STATIC_PINS = bench.LANE_PINS.replace("e3 e2 e1 e0 o3 o2 o1 o0 x3 x2 x1 x0", " ".join(["0"] * 12))
 
@@ -527,20 +529,23 @@ def compression_deck(vdd):
     return "\n".join(lines + _control(body)) + "\n"
 
 
-def wake_deck(vdd):
+def wake_deck(vdd, stretch=1):
     """Idle set and released in the lane without deserialisers and clock buffer. Idle gates the
     clock buffer as well, whose switching at release would sit on the supply current that measures
-    the tails, so the slicer clocks are held at their static levels instead."""
+    the tails, so the slicer clocks are held at their static levels instead. stretch lengthens the
+    idle and awake spans."""
+    release, stop = wake_span(stretch)
     lines = ["* bias wake from idle", bench.includes(static=True)]
     lines += [line.replace("\nvidle idle 0 0", "") for line in _static_frontend(line=False, sweep=True)]
     lines += ["vidle idle 0 pwl(0 0 %gp 0 %gp {vdd} %gp {vdd} %gp 0)"
-              % (WAKE_IDLE * 1e12, WAKE_IDLE * 1e12 + 20, WAKE_RELEASE * 1e12, WAKE_RELEASE * 1e12 + 20),
+              % (WAKE_IDLE * 1e12, WAKE_IDLE * 1e12 + 20, release * 1e12, release * 1e12 + 20),
               bench.code_sources("c", TIMING_CTLE_CODE, 4), bench.code_sources("t", TIMING_TAP_CODE, 6),
               bench.code_sources("h", 0, 6), "xlane %s lane_unclocked" % STATIC_PINS,
               "vckp xlane.ckp 0 0", "vckn xlane.ckn 0 {vdd}",
               # the default reltol lets the step collapse at an idle edge (node iref)
               ".options reltol=1e-4",
-              ".tran 10p %gp 0 20p" % (WAKE_STOP * 1e12)]
+              # a longer largest step collapses the step at the idle edge when the bias line is slow
+              ".tran 10p %gp 0 20p" % (stop * 1e12)]
     body = ["run", "wrdata wake.txt i(vdd)"]
     return "\n".join(lines + _control(body)) + "\n"
 
@@ -715,24 +720,46 @@ def noise(setup, parameters, figures):
     parameters["noise"] = max(totals)
 
 
+def wake_span(stretch):
+    """Release and stop times of the wake run stretched by stretch."""
+    return WAKE_IDLE + (WAKE_RELEASE - WAKE_IDLE) * stretch, WAKE_RELEASE + (WAKE_STOP - WAKE_RELEASE) * stretch
+
+
+class Unsettled(ValueError):
+    """The supply current of the wake run still moves at the end of idle or of the record."""
+
+
 def wake(setup, parameters, figures):
-    setup.run("char_wake", wake_deck(setup.vdd))
-    data = _read(setup, "wake.txt")
-    time, drawn = data["time"], -data["i(vdd)"]
-    parameters["bias"] = wake_time(time, drawn, WAKE_RELEASE)
+    for stretch in WAKE_STRETCH:
+        setup.run("char_wake", wake_deck(setup.vdd, stretch))
+        data = _read(setup, "wake.txt")
+        release, stop = wake_span(stretch)
+        try:
+            parameters["bias"] = wake_time(data["time"], -data["i(vdd)"], release, tail=2e-9 * stretch)
+        except Unsettled as error:
+            unsettled = error
+            continue
+        figures["wake_stretch"] = stretch
+        return
+    raise RuntimeError("the wake run did not settle with its spans stretched %d times: %s"
+                       % (WAKE_STRETCH[-1], unsettled))
 
 
 def wake_time(time, drawn, release, tail=2e-9):
     """Time from release until the drawn current has covered 90 % of its step from the idle level
-    just before release, for good; the current must be flat over the last tail of the record."""
+    just before release, for good; the current must be flat over the tail before release and over
+    the last tail of the record."""
     time, drawn = measure._waveform(time, drawn)
-    idle = float(np.mean(measure.sample(time, drawn, release - np.linspace(0, tail, 16))))
+    before = measure.sample(time, drawn, release - np.linspace(0, tail, 16))
+    idle = float(np.mean(before))
     last = drawn[time > time[-1] - tail]
     final = float(np.mean(last))
     if final - idle <= 0:
         raise ValueError("the supply current does not rise on leaving idle")
+    if np.ptp(before) > 0.02 * (final - idle):
+        raise Unsettled("the supply current is still moving at the end of idle")
     if np.ptp(last) > 0.02 * (final - idle):
-        raise ValueError("the supply current is still moving at the end of the wake run")
+        raise Unsettled("the supply current is still moving at the end of the wake run")
     return measure.settle_time(time, drawn, release, final, idle)
 
 

@@ -22,9 +22,11 @@ MODEL_BITS = 100000
 # the lane bench trains only; the runner's long run after training is kept short
 LANE_TRAINING_BITS = 4096
 
-# band around the error threshold left out of the error-path checks, and the least count of
+# band around the error threshold left out of the error-path checks: the error slicer's hysteresis
+# measured by the characterisation at this corner, plus this margin for the threshold curve (its
+# clocked correction holds to 1 mV) and the level read before the clock edge; and the least count of
 # expected ones and of expected zeros that each check must hold
-THRESHOLD_BAND = 0.010
+THRESHOLD_MARGIN = 0.0015
 ERROR_PATH_LEAST = 8
 
 
@@ -112,14 +114,13 @@ def summer_eye(time, even, odd, even_edges, odd_edges, sent, aperture, offsets=E
     their even-path flags, and their levels at the slicer's sampling
     instant (the edge plus the aperture). The summer output after the edge
     carries the StrongARM's kickback, so that level is extrapolated from
-    the slope over the aperture before the edge.
+    the quadratic through three samples over the aperture before the edge.
     """
     paths = {}
     for name, edges, wave in (("even", even_edges, even), ("odd", odd_edges, odd)):
         edges = np.asarray(edges, dtype=float)
         edges = edges[(edges > time[0] - offsets[0] + aperture) & (edges < time[-1] - offsets[-1])]
-        before, at = measure.sample(time, wave, edges - aperture), measure.sample(time, wave, edges)
-        paths[name] = (edges, wave, 2 * at - before)
+        paths[name] = (edges, wave, lanemeasure.extrapolated_level(time, wave, edges, aperture))
     instants = np.concatenate([paths["even"][0], paths["odd"][0]])
     is_even = np.concatenate([np.ones(len(paths["even"][0]), bool), np.zeros(len(paths["odd"][0]), bool)])
     values = np.concatenate([paths["even"][2], paths["odd"][2]])
@@ -140,6 +141,14 @@ def summer_eye(time, even, odd, even_edges, odd_edges, sent, aperture, offsets=E
     result["height"], result["width"] = measure.worse_eye(*heights)
     result["centre"] = lanemeasure.larger_offset(centres)
     return result
+
+
+def threshold_band(figures):
+    """Band about the error threshold left out of the error-path checks at this corner."""
+    hysteresis = figures["threshold_hysteresis_v"]
+    if not np.isfinite(hysteresis) or hysteresis < 0:
+        raise ValueError("the threshold's hysteresis %g V is not a size" % hysteresis)
+    return THRESHOLD_MARGIN + hysteresis
 
 
 def analyse(setup, bits, parameters, figures, err_code):
@@ -171,11 +180,12 @@ def analyse(setup, bits, parameters, figures, err_code):
 
     # error slicer against the even summer level and the threshold of its code
     threshold = float(parameters["err_threshold"][err_code])
+    band = threshold_band(figures)
     positions = np.nonzero(eye["is_even"])[0] + latency
     mismatches, checked, ones = error_path_mismatches(errors_x.reshape(-1), lanemeasure.even_word_index(positions),
-                                                      eye["levels"][eye["is_even"]], threshold, THRESHOLD_BAND)
+                                                      eye["levels"][eye["is_even"]], threshold, band)
     results.update(error_path_errors=mismatches, error_path_checked=checked, error_path_ones=ones,
-                   threshold_mv=threshold * 1e3)
+                   threshold_mv=threshold * 1e3, threshold_band_mv=band * 1e3)
 
     # supply energy over the compared bits at the summer
     t_start = START + FILL_BITS * UI + figures["summer_pulse_peak_s"]
@@ -197,12 +207,12 @@ def analyse(setup, bits, parameters, figures, err_code):
 
     np.savez(os.path.join(setup.folder, "eye.npz"), offsets=EYE_OFFSETS,
              even_values=eye["even"][0], even_bits=eye["even"][1], odd_values=eye["odd"][0], odd_bits=eye["odd"][1])
-    lane = {"sent": sent, "latency": latency, "eye": eye, "threshold": threshold,
+    lane = {"sent": sent, "latency": latency, "eye": eye, "threshold": threshold, "band": band,
             "nibbles": nibbles(even, odd, errors_x)}
     return results, lane
 
 
-def replay_mismatches(words_out, sent, eye, threshold, band=THRESHOLD_BAND):
+def replay_mismatches(words_out, sent, eye, threshold, band):
     """Words that rx_logic built from the lane's nibbles, against the bits sent and the error
     decisions expected from the even summer levels.
 
@@ -308,7 +318,7 @@ def main(argv=None):
 
         replayed, replay_cpu = model.replay(runner, os.path.join(setup.folder, "replay"), params, lane["nibbles"])
         wrong, mismatches, checked, ones = replay_mismatches(replayed["words"], lane["sent"], lane["eye"],
-                                                             lane["threshold"])
+                                                             lane["threshold"], lane["band"])
         results.update(replay_wrong_words=wrong, replay_error_bits_wrong=mismatches, replay_error_bits_checked=checked,
                        replay_error_ones=ones)
         results["errors"] = (results["data_errors"] + results["error_path_errors"] + wrong + mismatches)

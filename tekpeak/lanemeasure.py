@@ -122,6 +122,32 @@ def tap_timing(time, wave, clock_edges, toggles, expected, least=2):
     return float(np.max(settle)), float(np.mean(half)), float(np.mean(settle - half)) / math.log(5)
 
 
+def extrapolated_level(time, wave, edges, aperture):
+    """Level of wave at each edge plus aperture, from the quadratic through its samples at the edge
+    less aperture, less half the aperture, and at the edge.
+
+    A slicer's kickback moves its input from the clock edge on, so the level
+    at the sampling instant is taken from before the edge. Where the summer
+    output still curves at the edge, a straight line over the aperture
+    misses by several mV (10 mV at tt in the lane), and the quadratic does
+    not: at tt the error decisions then split at the threshold curve's value.
+    """
+    time, wave = measure._waveform(time, wave)
+    aperture = measure._number(aperture, "aperture")
+    if aperture <= 0:
+        raise ValueError("the aperture must be positive")
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be a sequence of finite times")
+    if np.any(edges - aperture < time[0]) or np.any(edges > time[-1]):
+        raise ValueError("an edge less the aperture lies outside the waveform")
+    first = measure.sample(time, wave, edges - aperture)
+    middle = measure.sample(time, wave, edges - aperture / 2)
+    last = measure.sample(time, wave, edges)
+    # Lagrange weights of the nodes -1, -1/2 and 0 apertures, at +1
+    return 6 * last - 8 * middle + 3 * first
+
+
 def larger_offset(offsets):
     """The offset of larger magnitude among the paths' offsets, sign kept."""
     values = [measure._number(value, "offset") for value in offsets]

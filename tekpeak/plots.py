@@ -69,13 +69,36 @@ def training(trace_path, png_path, corner):
     _save(figure, png_path)
 
 
+def margin(npz_path, png_path, corner, title):
+    """Eye height of both paths against the sampling offset from the slicer clock edge (a margin scan),
+    from an eye file of the lane bench, with the specification's 35 mV eye row."""
+    from tekpeak import measure
+    data = np.load(npz_path)
+    offsets = data["offsets"] * 1e12
+    figure, axis = plt.subplots(figsize=(5.0, 3.0), dpi=80)
+    for path in ("even", "odd"):
+        heights = measure.eye_heights(data[path + "_values"], data[path + "_bits"]) * 1e3
+        axis.plot(offsets, heights, lw=0.9, label="%s path" % path)
+    axis.axhline(35, color="black", lw=0.6, ls="--", label="35 mV eye row")
+    axis.axhline(0, color="gray", lw=0.5)
+    axis.set_xlabel("sampling offset from slicer clock edge (ps)", fontsize=8)
+    axis.set_ylabel("inner eye height (mV)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=7)
+    axis.set_title("%s at %s" % (title, corner), fontsize=9)
+    _save(figure, png_path)
+
+
 def main(argv):
     if len(argv) == 5 and argv[1] == "eye":
         eye(argv[2], argv[3], argv[4])
     elif len(argv) == 5 and argv[1] == "training":
         training(argv[2], argv[3], argv[4])
+    elif len(argv) == 6 and argv[1] == "margin":
+        margin(argv[2], argv[3], argv[4], argv[5])
     else:
-        sys.exit("usage: python3 -m tekpeak.plots eye EYE.npz OUT.png CORNER | training TRACE OUT.png CORNER")
+        sys.exit("usage: python3 -m tekpeak.plots eye EYE.npz OUT.png CORNER | training TRACE OUT.png CORNER"
+                 " | margin EYE.npz OUT.png CORNER TITLE")
 
 
 if __name__ == "__main__":

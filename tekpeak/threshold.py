@@ -181,7 +181,9 @@ def ramp_trips(levels, decisions, steps=STAIR_STEPS):
     decisions = np.asarray(decisions)
     if levels.shape != (2 * steps,) or decisions.shape != (2 * steps,):
         raise ValueError("a staircase has %d levels and decisions, not %d" % (len(levels), 2 * steps))
-    if np.any(np.diff(levels[:steps]) <= 0) or np.any(np.diff(levels[steps:]) >= 0):
+    # the levels are read at the summer output, where the last decision's kickback leaves a trace, so
+    # only the direction of each half is checked, not every step
+    if not levels[steps - 1] > levels[0] or not levels[-1] < levels[steps]:
         raise ValueError("the staircase does not ramp up and then down")
     up = stair_threshold(levels[:steps], decisions[:steps])
     down = stair_threshold(levels[steps:], decisions[steps:])
@@ -336,7 +338,7 @@ def prepare(corner, folder):
         shutil.rmtree(folder)
     os.makedirs(folder)
     with open(os.path.join(folder, "header.spice"), "w") as handle:
-        handle.write(corners.header(corner))
+        handle.write(corners.header(corner, crossings=True))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(corners.spiceinit())
     parts = []

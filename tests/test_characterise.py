@@ -196,13 +196,26 @@ class Wake(unittest.TestCase):
     def test_still_moving_fails(self):
         time = np.arange(0, 30e-9, 20e-12)
         drawn = np.where(time < 6e-9, 70e-6, 70e-6 + 3.8e-3 * (1 - np.exp(-(time - 6e-9) / 10e-9)))
-        with self.assertRaises(ValueError):
+        with self.assertRaises(characterise.Unsettled):
             characterise.wake_time(time, drawn, 6e-9)
 
     def test_no_rise_fails(self):
         time = np.arange(0, 30e-9, 20e-12)
         with self.assertRaises(ValueError):
             characterise.wake_time(time, np.full(len(time), 1e-3), 6e-9)
+
+    def test_idle_still_falling_fails(self):
+        time = np.arange(0, 30e-9, 20e-12)
+        falling = 70e-6 + 3e-3 * np.exp(-time / 3e-9)
+        drawn = np.where(time < 6e-9, falling, 70e-6 + 3.8e-3 * (1 - np.exp(-(time - 6e-9) / 1e-9)))
+        with self.assertRaises(characterise.Unsettled):
+            characterise.wake_time(time, drawn, 6e-9)
+
+    def test_stretched_span(self):
+        release, stop = characterise.wake_span(5)
+        self.assertAlmostEqual(release, characterise.WAKE_IDLE + 5 * (characterise.WAKE_RELEASE - characterise.WAKE_IDLE))
+        self.assertAlmostEqual(stop - release, 5 * (characterise.WAKE_STOP - characterise.WAKE_RELEASE))
+        self.assertIn(".tran 10p %gp 0 20p" % (stop * 1e12), characterise.wake_deck(0.7, 5))
 
 
 class ParameterFile(unittest.TestCase):

@@ -69,6 +69,19 @@ class ErrorPath(unittest.TestCase):
             lane.error_path_mismatches(self.expected(), self.positions[:5], self.levels, self.threshold, 0.01)
 
 
+class ThresholdBand(unittest.TestCase):
+    def test_band_is_hysteresis_plus_margin(self):
+        self.assertAlmostEqual(lane.threshold_band({"threshold_hysteresis_v": 0.0025}), 0.0025 + lane.THRESHOLD_MARGIN)
+        self.assertAlmostEqual(lane.threshold_band({"threshold_hysteresis_v": 0.0}), lane.THRESHOLD_MARGIN)
+
+    def test_missing_or_garbled_hysteresis_fails(self):
+        with self.assertRaises(KeyError):
+            lane.threshold_band({})
+        for value in (float("nan"), -0.001):
+            with self.subTest(value=value), self.assertRaises(ValueError):
+                lane.threshold_band({"threshold_hysteresis_v": value})
+
+
 if __name__ == "__main__":
     unittest.main()
 
@@ -164,7 +177,7 @@ class Replay(unittest.TestCase):
         return words
 
     def test_clean(self):
-        wrong, mismatches, checked, ones = lane.replay_mismatches(self.words(), self.sent, self.eye, self.threshold)
+        wrong, mismatches, checked, ones = lane.replay_mismatches(self.words(), self.sent, self.eye, self.threshold, 0.01)
         self.assertEqual((wrong, mismatches), (0, 0))
         self.assertGreater(checked, 100)
         self.assertGreater(ones, 8)
@@ -172,18 +185,18 @@ class Replay(unittest.TestCase):
     def test_wrong_data_word(self):
         words = self.words()
         words[5] = (words[5][0] ^ 0x0100, words[5][1])
-        self.assertEqual(lane.replay_mismatches(words, self.sent, self.eye, self.threshold)[0], 1)
+        self.assertEqual(lane.replay_mismatches(words, self.sent, self.eye, self.threshold, 0.01)[0], 1)
 
     def test_swapped_and_late_error_words(self):
         for words in (self.words(invert_error=True), self.words(error_shift=1)):
-            _, mismatches, _, _ = lane.replay_mismatches(words, self.sent, self.eye, self.threshold)
+            _, mismatches, _, _ = lane.replay_mismatches(words, self.sent, self.eye, self.threshold, 0.01)
             self.assertGreater(mismatches, 8)
 
     def test_no_words_fails(self):
         with self.assertRaises(ValueError):
-            lane.replay_mismatches([], self.sent, self.eye, self.threshold)
+            lane.replay_mismatches([], self.sent, self.eye, self.threshold, 0.01)
 
     def test_error_bits_on_odd_path_fail(self):
         # a word that starts on an even-path bit pairs the paths the wrong way round
         with self.assertRaises(ValueError):
-            lane.replay_mismatches(self.words(latency=3), self.sent, self.eye, self.threshold)
+            lane.replay_mismatches(self.words(latency=3), self.sent, self.eye, self.threshold, 0.01)

@@ -132,6 +132,44 @@ class TapTiming(unittest.TestCase):
             lanemeasure.tap_timing(time, wave[:-1], edges, toggles, expected)
 
 
+class ExtrapolatedLevel(unittest.TestCase):
+    time = np.arange(0, 200e-12, 0.25e-12)
+
+    def test_curving_wave_known_answer(self):
+        # a quadratic rising into the edge at 100 ps: the level 10 ps after it is exact
+        wave = 0.02 + 4e8 * (self.time - 60e-12) - 2e18 * (self.time - 60e-12) ** 2
+        level = lanemeasure.extrapolated_level(self.time, wave, [100e-12], 10e-12)
+        expected = 0.02 + 4e8 * 50e-12 - 2e18 * (50e-12) ** 2
+        self.assertAlmostEqual(level[0], expected, places=6)
+        # a straight line over the aperture misses by 0.4 mV here
+        straight = 2 * np.interp(100e-12, self.time, wave) - np.interp(90e-12, self.time, wave)
+        self.assertGreater(abs(straight - expected), 0.3e-3)
+
+    def test_twice_the_aperture_reads_another_instant(self):
+        wave = 0.02 + 4e8 * (self.time - 60e-12) - 2e18 * (self.time - 60e-12) ** 2
+        right = lanemeasure.extrapolated_level(self.time, wave, [100e-12], 10e-12)[0]
+        doubled = lanemeasure.extrapolated_level(self.time, wave, [100e-12], 20e-12)[0]
+        self.assertGreater(abs(doubled - right), 1e-3)
+
+    def test_falling_wave_keeps_its_sign(self):
+        wave = -3e8 * self.time
+        level = lanemeasure.extrapolated_level(self.time, wave, [50e-12, 120e-12], 8e-12)
+        np.testing.assert_allclose(level, [-3e8 * 58e-12, -3e8 * 128e-12], atol=1e-9)
+
+    def test_garbled_input_fails(self):
+        wave = 1e8 * self.time
+        with self.assertRaises(ValueError):
+            lanemeasure.extrapolated_level(self.time, wave, [5e-12], 10e-12)
+        with self.assertRaises(ValueError):
+            lanemeasure.extrapolated_level(self.time, wave, [100e-12], -1e-12)
+        with self.assertRaises(ValueError):
+            lanemeasure.extrapolated_level(self.time, wave, [np.nan], 10e-12)
+        bad = wave.copy()
+        bad[10] = np.nan
+        with self.assertRaises(ValueError):
+            lanemeasure.extrapolated_level(self.time, bad, [100e-12], 10e-12)
+
+
 class LargerOffset(unittest.TestCase):
     def test_either_order_and_sign(self):
         self.assertEqual(lanemeasure.larger_offset([-3e-12, 5e-12]), 5e-12)
