@@ -497,6 +497,27 @@ Model refused a negative threshold at code 0
    at -0.26 mV at tt, so the model stopped before training. Code 0 sits at the error slicer's own offset,
    which may lie either side of 0: the check now takes code 0 within 10 mV of 0 and the table rising.
 
+Error path disagreed with the summer level by up to 11 mV
+   The first lane run on the trained codes at tt (signoff sim, lane bench) decided the data without error,
+   but 2 of 82 checked error decisions disagreed with the even summer's level against the threshold (113.6
+   and 112.9 mV decided 0 against 102.8 mV at code 39), and their replay through the logic's word stage
+   counted the same 2. A rerun of the lane's first 16 ns with the error summer's outputs saved showed the
+   error summer tracking the even one within 1 mV rms, and its StrongARM deciding by its own input. The
+   miss lay in the bench's level: it extrapolated the even summer output in a straight line over the
+   11.4 ps aperture, and where the output still curves at the clock edge the line overshot by up to 10 mV.
+   A quadratic through three samples over the aperture (``tekpeak.lanemeasure.extrapolated_level``)
+   splits the error decisions of the whole tt run at 102.6 and 103.5 mV, about the curve's 102.8 mV. The
+   band left out about the threshold is now the characterisation's hysteresis plus 1.5 mV instead of a
+   fixed 10 mV, which left too few expected ones (4 of 8 needed) once the levels were right.
+
+Wake run too short for a slow bias line
+   The wake measurement ran 5.8 ns of idle and 16 ns awake. With the summers' bias decoupling at 50 pF
+   instead of 0.5 pF, tried as a planted fault for the idle exit row, the current was still moving at both
+   ends, and at a longer largest step the transient stopped at the idle edge (timestep too small at node
+   iref). The run now stretches both spans 5 and then 25 times while the current moves at either end, and
+   keeps the 20 ps largest step. With that capacitor the current still moved after 25 times (400 ns awake),
+   so that fault would cost minutes of wake run at each corner, and the pad capacitance slip took its place.
+
 Receive logic
 -------------
 

@@ -49,7 +49,8 @@ TIMING_CTLE_CODE = 8
 # tap helps each odd decision, which then toggles at any tap code
 TIMING_PATTERN = (0, 1, 1, 0)
 TIMING_START = 50e-12
-TIMING_STOP = 1.35e-9
+# long enough for two tap steps of each sign after the channel fills, also with 5 dB more loss at 6 GHz
+TIMING_STOP = 1.7e-9
 TIMING_CLOCKS = 0.3e-9
 TIMING_SETTLE_CYCLES = 1
 LANE_STEP = 2e-12

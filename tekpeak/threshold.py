@@ -32,9 +32,10 @@ SWEEP_STEP = 0.01
 
 CHECK_CODES = (16, 32, 48)
 # staircase about the dc threshold, one step per ckp period, its step given at the even summer output;
-# each ramp's 24 steps of 0.6 mV span +-6.9 mV, past the clocked trip's distance from the dc curve
+# each ramp's 24 steps of 0.7 mV span +-8.1 mV, past the clocked trip's distance from the dc curve (3.7 mV
+# at the crossing of ss_hot devices with fast passives)
 STAIR_STEPS = 24
-STAIR_STEP = 0.0006
+STAIR_STEP = 0.0007
 STAIR_SETTLE = 2
 # the middle check code's clocked trip must lie this close to the line through the outer two
 CHECK_TOLERANCE = 1.0e-3
