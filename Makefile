@@ -54,6 +54,14 @@ deps:
 lane: deps netlist
 	$(PYTHON) -m tekpeak.lane --corner $(CORNER) --plot build/lane/eye_$(CORNER).png
 
+# the model bench at one corner: characterisation, training, 100,000 bits and idle exit on the model
+model-bench: deps netlist
+	$(PYTHON) -m tekpeak.lane model --corner $(CORNER)
+
+# the error threshold of every code in place at one corner (also x_ crossings of tekpeak.corners)
+threshold: deps netlist
+	$(PYTHON) -m tekpeak.threshold --corner $(CORNER)
+
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 

@@ -615,3 +615,21 @@ Model run at 10 us a sample
 Trained tap off the first post-cursor
    The logic bench's tap case failed at codes 0, 2 and 3 on the analytic tt file. The miss lay in the
    training sequencer, and the note under Receive logic gives its cause and fix.
+
+Planted faults
+--------------
+
+Pad capacitance slip absorbed by the model
+   The first planted fault meant to move a model row entered both pad capacitors as 1.5 pF instead of
+   150 fF. With the tap timing run at 1.35 ns the characterisation stopped (2 rising and 1 falling tap
+   steps where 2 of each are needed), so the run now lasts 1.7 ns. The model bench at tt then trained at
+   CTLE code 15, tap 16 and threshold 30 and found 0 errors in 100,000 bits: the lane absorbs the extra
+   5 dB at 6 GHz at tt. The input bench's return loss row catches the slip (-1.74 dB against -10 dB at
+   tt), so it stays as a fault aimed at that row. The fault aimed at the model is now a swap of two code
+   bits in the threshold DAC, whose falling threshold table the model refuses.
+
+Bias decoupling slip too slow to simulate
+   A 50 pF decoupling capacitor on the summers' bias line (0.5 pF drawn) was tried for the idle exit row.
+   Its wake run did not settle within 25 times the normal spans, and the model's slicers decide by sign
+   on a summer output scaled by the bias share, so errors would stop long before the bias reaches 90 %.
+   It was not kept.
