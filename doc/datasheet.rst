@@ -932,9 +932,9 @@ Error path
 ~~~~~~~~~~
 
 The error slicer decides on its own summer, ``err_summer``, which is the even summer's circuit: the same
-64-fin pair on the CTLE outputs, the same 270 Ohm loads and tail, and the same tap pair on the odd SR
-latch. Its tap tail takes the even summer's ``tap_gate``, so one tap DAC sets both taps. The threshold is a
-current I sunk from ``outp`` through the cascode ``Ncas`` and an equal current sourced into ``outn`` by
+100-fin pair on the CTLE outputs, the same 270 Ohm loads and 330-fin tail, and the same tap pair on the odd
+SR latch. Its tap tail takes the even summer's ``tap_gate``, so one tap DAC sets both taps. The threshold is
+a current I sunk from ``outp`` through the cascode ``Ncas`` and an equal current sourced into ``outn`` by
 ``Nsource``, so the error summer's output is y - h with h = 2 I R_D, and its common mode is the even
 summer's at every code. An off nmos on ``outn`` and an off pmos on ``outp`` give both outputs the same drain
 load. Two 0.72 fF capacitors across the pair (``outp`` to ``inp``, ``outn`` to ``inn``) cancel the pair's
@@ -944,98 +944,26 @@ and it decides sgn(y - h) for the even bit of the same edge.
 
 ``err_dec`` turns ``code5`` to ``code3`` into seven thermometer lines, and ``code2`` to ``code0`` stay
 binary. ``err_dac`` holds two cores, each of seven 8-LSB segments and cells of 4, 2 and 1 LSB. A cell is an
-nmos switch over an nmos unit on ``vb_dac`` (2 fins per LSB) with 11 kOhm per LSB of source resistance. One
-core sinks the threshold current through ``isink``, the other feeds the pmos replica of ``Nsource`` that
-sets ``vb_source``. No device is shared by the two halves of h, so their errors add in quadrature. The
-error summer and its DAC draw 0.92, 1.23 and 1.51 mW at codes 0, 32 and 63 (tt, ``err_path``).
+nmos switch over an nmos unit on ``vb_dac`` (2 fins per LSB) with 17.6 kOhm per LSB of source resistance.
+One core sinks the threshold current through ``isink``, the other feeds the pmos replica of ``Nsource``
+that sets ``vb_source``. No device is shared by the two halves of h, so their errors add in quadrature.
+The source resistance puts code 63 near 80 % of the summer's largest differential output (168 against
+216 mV at tt), so that every code's trip lies where the summer is still nearly linear.
 
 The threshold of a code is the even summer's differential output at which the error slicer's decision
 turns from 0 to 1. ``tekpeak.threshold`` measures all 64 codes in place: the term and the bias at the
 corner, the CTLE at code 0 driving the even, odd and error summers, every slicer on its summer, the tap DAC
 at code 32 and the passives of the corner. The curve comes from DC operating points, the trip taken where
-the error summer's outputs cross. A clocked staircase at codes 16 and 48, with the pads stepping once per
-ckp period, finds where the decisions turn. Its offset from the DC curve must agree between the two codes
-within 1 mV, and the curve given to the model is the DC curve plus that offset. At ss_hot the two offsets
-differ by 3.8 mV, because the error slicer's trip there moves with its last decisions, so the function
-refuses that corner and the table gives the DC curve alone (see the design notes). Note that the main cursor
-at the summer output is largest at CTLE code 0 (170 mV at ss_cold), and that every corner's full scale
-clears it with its 3-sigma whole-path offset added.
+the error summer's outputs cross. A clocked staircase at codes 16, 32 and 48 then ramps the pads up in 24
+steps of 0.7 mV at the even summer output, one step per ckp period, and back down. A StrongARM's trip
+moves with its last decisions (by 2.3 to 2.6 mV at ss_hot), so the up ramp finds the trip after zeros and
+the down ramp the trip after ones. Their mean is the clocked threshold, and half their difference the
+hysteresis. The clocked thresholds differ from the DC curve by an offset and a small gain, taken from the
+line through codes 16 and 48, and code 32 must lie within 1 mV of that line. The model takes the DC curve
+corrected by that line, and the lane bench leaves decisions within the hysteresis plus 1.5 mV of the
+threshold out of its error-path checks.
 
-.. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold``; code 0 is 0 mV
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - code 1, mV
-     - 4.0
-     - 4.2
-     - 4.2
-     - 3.7
-     - 3.2
-   * - code 8, mV
-     - 28.4
-     - 30.7
-     - 29.1
-     - 27.8
-     - 24.3
-   * - code 16, mV
-     - 56.1
-     - 60.4
-     - 57.4
-     - 55.1
-     - 48.4
-   * - code 32, mV
-     - 111.2
-     - 118.1
-     - 113.3
-     - 109.1
-     - 96.6
-   * - code 48, mV
-     - 166.0
-     - 172.7
-     - 167.9
-     - 162.5
-     - 144.7
-   * - code 63, mV
-     - 217.7
-     - 220.6
-     - 218.4
-     - 213.5
-     - 190.5
-   * - LSB, mV
-     - 3.45
-     - 3.50
-     - 3.46
-     - 3.39
-     - 3.02
-   * - largest / smallest step, LSB
-     - 1.06 / 0.96
-     - 1.21 / 0.77
-     - 1.09 / 0.90
-     - 1.08 / 0.96
-     - 1.04 / 0.98
-   * - staircase against dc at code 16 / 48, mV
-     - -0.03 / +0.78
-     - -1.36 / +2.44, refused
-     - +0.03 / +0.76
-     - -0.21 / +0.22
-     - -0.11 / +0.25
-   * - offset added to the dc curve, mV
-     - +0.38
-     - none, dc only
-     - +0.40
-     - +0.00
-     - +0.07
-   * - CPU seconds
-     - 84
-     - -
-     - 92
-     - 52
-     - 91
+THRESHOLD_TABLE
 
 Slicer offset under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1710,8 +1638,8 @@ item is measured on the schematic at the corner of the run, with the runs named 
      - data slicer offset, 0 in the nominal schematic, which has no mismatch
    * - err_threshold
      - 64 values in V
-     - error decision threshold at each DAC code, in volts of the even summer output, from a staircase
-       through the real summer with the data slicer on the same node
+     - error decision threshold at each DAC code, in volts of the even summer output, from operating
+       points in place with the data slicer on the same node, corrected by clocked ramps at three codes
    * - bias
      - wake time in s
      - idle release to tails at 90 % of their current, from a transient of the bias cell
@@ -1811,8 +1739,10 @@ Logic bench
 
 ``python3 -m tekpeak.logic_bench`` (bench ``logic``) builds the runner with ``rx_logic``, runs the cases
 below on the model at tt with the parameter file named under Model figures, runs the logic's Icarus reset
-test (``make logic-reset``) and prints ``failures``, ``cases`` and ``reset_unknowns``. Each special case
-changes that file in one stated way and writes the changed file into its run folder. The bench exits
+test (``make logic-reset``) and prints ``failures``, ``cases`` and ``reset_unknowns``. The file is a fixed
+test input, so the logic's cases do not move when a circuit changes, while the model and lane benches
+train the same logic on the parameters measured at their own corner. Each special case changes that file in
+one stated way and writes the changed file into its run folder. The bench exits
 non-zero when the runner cannot be built, a run stops or the reset test prints no figure.
 
 .. list-table::
@@ -1988,11 +1918,12 @@ precharged, as before its decision) and ckn high.
    * - slicer
      - from the same flips, the edge slope times half the difference of the falling and rising flips
    * - err_threshold
-     - the DC curve of ``tekpeak.threshold`` (error summer outputs crossing) at CTLE code 0 and tap code 32.
-       Its clocked staircase check is not run, so the table is provisional
+     - the curve of ``tekpeak.threshold`` at CTLE code 0 and tap code 32: the DC curve (error summer
+       outputs crossing) corrected by the offset and gain of the clocked ramps at codes 16, 32 and 48
    * - bias
      - idle set from 0.2 to 6 ns and released, in the lane without deserialisers and clock buffer: release
-       to 90 % of the supply current's step
+       to 90 % of the supply current's step. If the current still moves in the last 2 ns of idle or of the
+       record, the run is repeated with both spans 5 and then 25 times longer
    * - noise
      - .noise of v(sep,sen) from the transmitter's source, integrated from 10 MHz to 100 GHz, the larger of
        CTLE codes 0 and 15
@@ -2100,11 +2031,12 @@ bits is an estimate from the model for those two rms values alone, and bounds th
    * - ``replay_error_bits_wrong``
      - bits of those error words that disagree with the level of the even bit they belong to, as above
 
-The level at the sampling instant (the clock pin edge plus the aperture) is extrapolated from the slope over
-the aperture before the edge, because the summer output after the edge carries the StrongARM's kickback.
-Both error checks leave out levels within 10 mV of the threshold, and each fails the bench unless it holds
-at least eight expected ones and eight expected zeros, because a check that sees one value passes a stuck,
-swapped or late error path alike.
+The level at the sampling instant (the clock pin edge plus the aperture) is extrapolated by the quadratic
+through three samples over the aperture before the edge, because the summer output after the edge carries
+the StrongARM's kickback. Both error checks leave out levels within the characterisation's threshold
+hysteresis plus 1.5 mV of the threshold, and each fails the bench unless it holds at least eight expected
+ones and eight expected zeros, because a check that sees one value passes a stuck, swapped or late error
+path alike.
 
 The eye is read at each summer's differential output at its slicer's clock pin edge, over the 127 bits that
 path decides, and its height is the lowest 1 less the highest 0, the worse of the two paths. Its width is

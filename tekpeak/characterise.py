@@ -543,8 +543,6 @@ def wake_deck(vdd, stretch=1):
               bench.code_sources("c", TIMING_CTLE_CODE, 4), bench.code_sources("t", TIMING_TAP_CODE, 6),
               bench.code_sources("h", 0, 6), "xlane %s lane_unclocked" % STATIC_PINS,
               "vckp xlane.ckp 0 0", "vckn xlane.ckn 0 {vdd}",
-              # the default reltol lets the step collapse at an idle edge (node iref)
-              ".options reltol=1e-4",
               # a longer largest step collapses the step at the idle edge when the bias line is slow
               ".tran 10p %gp 0 20p" % (stop * 1e12)]
     body = ["run", "wrdata wake.txt i(vdd)"]
