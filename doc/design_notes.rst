@@ -516,7 +516,7 @@ Wake run too short for a slow bias line
    ends, and at a longer largest step the transient stopped at the idle edge (timestep too small at node
    iref). The run now stretches both spans 5 and then 25 times while the current moves at either end, and
    keeps the 20 ps largest step. With that capacitor the current still moved after 25 times (400 ns awake),
-   so that fault would cost minutes of wake run at each corner, and the pad capacitance slip took its place.
+   and the fault was not kept (see Planted faults).
    In the first sign-off run with the resized threshold DAC the wake run's operating point failed at
    ss_cold (timestep too small at the initial point, node iref) under the tighter relative tolerance of
    1e-4 that an earlier revision had needed at the idle edge. Without it every corner runs, and the wake
