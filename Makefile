@@ -72,9 +72,15 @@ signoff: netlist
 
 test: deps netlist logic-check unit signoff
 
-# committed plot, remade by hand from the last sign-off run at tt
+# committed plots, remade by hand from the last sign-off run at tt
 doc/plots/eye_tt.png: build/signoff/lane/spec/lane/tt/eye.npz tekpeak/plots.py
 	$(PYTHON) -m tekpeak.plots eye $< $@ tt
+
+doc/plots/model_eye_tt.png: build/signoff/lane/spec/lane/tt/model_eye.npz tekpeak/plots.py
+	$(PYTHON) -m tekpeak.plots model-eye $< $@ tt
+
+doc/plots/margin_tt.png: build/signoff/lane/spec/lane/tt/eye.npz tekpeak/plots.py
+	$(PYTHON) -m tekpeak.plots margin $< $@ tt "summer eye height against sampling offset, schematic, lane bench"
 
 clean:
 	rm -rf build

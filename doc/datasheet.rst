@@ -1072,10 +1072,11 @@ Summer headroom
 ~~~~~~~~~~~~~~~
 
 ``err_headroom`` sets error code 63 and tap code 63, puts the input where the error summer's outputs cross
-(the even summer at y = h, 218 mV at ss_cold and 215 mV at ff_hot), and prints vds less vdssat of every
-summer device, a same-gate stack counted as one device from its top drain to its bottom source against the
-top device's vdssat. At ff_hot the summers cannot reach y = h with the full tap against the signal, so only
-the other tap state is checked there.
+(the even summer at y = h, 170 and 176 mV at ss_cold for the two tap states and 165 mV at ff_hot), and
+prints vds less vdssat of every summer device, a same-gate stack counted as one device from its top drain
+to its bottom source against the top device's vdssat. At ff_hot the summers cannot reach y = h with the full
+tap against the signal, so only the other tap state is checked there. The figures below come from
+``make block-err_headroom`` with the resized threshold DAC.
 
 .. list-table:: Least vds - vdssat, mV, schematic, ``err_headroom``
    :header-rows: 1
@@ -1084,17 +1085,26 @@ the other tap state is checked there.
      - ss_cold
      - ff_hot
    * - error summer ``Ncas``, ``Nsource``
-     - 27, 34
-     - -10, 9
+     - 50, 32
+     - 18, -8
    * - summer tails (even, odd, error)
-     - -57 to -37
-     - 40 to 46
+     - 61 to 72
+     - 185 to 187
    * - tap pairs (even, odd, error)
-     - -110 (odd)
-     - -84 (even)
+     - -83 (odd)
+     - -21 (even)
+   * - input pairs
+     - -44 (odd)
+     - 41 (even)
    * - least of all
-     - -110
-     - -84
+     - -83
+     - -21
+
+Every tail keeps at least 61 mV. With both codes at full scale the device on the low output of a tap pair
+or input pair leaves saturation, and so does ``Nsource`` at ff_hot. That is the corner of the code space
+that training never reaches together, because the trained taps lie at codes 9 to 14 and the trained
+thresholds at codes 24 to 42 (model bench, every corner), but no run has checked where between those
+codes and 63 the margin crosses zero.
 
 Slicers in place
 ~~~~~~~~~~~~~~~~

@@ -313,6 +313,8 @@ def main(argv=None):
 
         eye, eye_cpu = model_eye(model, runner, setup, params, transmitted, codes, trained["phase_samples"],
                                  parameters["clock"][1])
+        np.savez(os.path.join(setup.folder, "model_eye.npz"), offsets=EYE_OFFSETS, even_values=eye["even"][0],
+                 even_bits=eye["even"][1], odd_values=eye["odd"][0], odd_bits=eye["odd"][1])
         results["model_eye_height_mv"] = eye["height"] * 1e3
         results["model_eye_error_pct"] = 100 * abs(eye["height"] * 1e3 - results["eye_height_mv"]) / results["eye_height_mv"]
 

@@ -7,7 +7,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 
-def eye(npz_path, png_path, corner, standins=()):
+def eye(npz_path, png_path, corner, standins=(), source=None):
     """Summer output of both paths around their own clock edges, one trace a decided bit."""
     data = np.load(npz_path)
     offsets = data["offsets"] * 1e12
@@ -23,7 +23,8 @@ def eye(npz_path, png_path, corner, standins=()):
         axis.set_xlabel("time from slicer clock edge (ps)", fontsize=8)
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("differential output (mV)", fontsize=8)
-    source = "schematic" if not standins else "stand-ins for " + ", ".join(standins)
+    if source is None:
+        source = "schematic" if not standins else "stand-ins for " + ", ".join(standins)
     figure.suptitle("summer eye at %s, %s, lane bench" % (corner, source), fontsize=9)
     figure.tight_layout()
     figure.canvas.draw()
@@ -92,12 +93,14 @@ def margin(npz_path, png_path, corner, title):
 def main(argv):
     if len(argv) == 5 and argv[1] == "eye":
         eye(argv[2], argv[3], argv[4])
+    elif len(argv) == 5 and argv[1] == "model-eye":
+        eye(argv[2], argv[3], argv[4], source="model at the lane's codes and phase")
     elif len(argv) == 5 and argv[1] == "training":
         training(argv[2], argv[3], argv[4])
     elif len(argv) == 6 and argv[1] == "margin":
         margin(argv[2], argv[3], argv[4], argv[5])
     else:
-        sys.exit("usage: python3 -m tekpeak.plots eye EYE.npz OUT.png CORNER | training TRACE OUT.png CORNER"
+        sys.exit("usage: python3 -m tekpeak.plots eye|model-eye EYE.npz OUT.png CORNER | training TRACE OUT.png CORNER"
                  " | margin EYE.npz OUT.png CORNER TITLE")
 
 

@@ -26,9 +26,10 @@ SIGMA_ONE_FIN = 0.015
 IREF = 20e-6
 PERIOD = 2 / 12e9
 
-# search in volts of the differential source in front of each summer
-RANGE = 0.010
-HALVINGS = 7
+# search in volts of the differential source in front of each summer; at the ff corners a seed's
+# mid-scale error trip lay more than 10 mV from its DC estimate, so the bracket is +-20 mV
+RANGE = 0.020
+HALVINGS = 8
 # widest gap between the summer levels decided 0 and 1 that counts as converged
 GAP = 0.0005
 MID_CODE = 32
