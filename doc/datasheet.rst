@@ -316,8 +316,8 @@ this text.
      - 51
 
 The ctle and input sign-off decks instantiate the lane top itself (``spice/lane.spice``) with its clocks held
-low, so the CTLE sees the term, the bias cell and the lane's own load. Their figures come from
-``signoff sim signoff/lane.toml ctle`` and ``input`` at each corner.
+low, so the CTLE sees the term, the bias cell and the lane's own load. Their figures come from the
+sign-off run at commit 6919a94.
 
 .. list-table:: CTLE and input sign-off decks, schematic
    :header-rows: 1
@@ -332,16 +332,16 @@ low, so the CTLE sees the term, the bias cell and the lane's own load. Their fig
      - ff_cold
    * - boost at 6 GHz, code 0 / 15, dB
      - ctle.sp
-     - 0.04 / 6.86
-     - 0.20 / 7.88
-     - 0.11 / 8.36
-     - 0.02 / 4.79
-     - -0.01 / 4.96
+     - -0.07 / 6.74
+     - 0.05 / 7.73
+     - -0.04 / 8.20
+     - -0.05 / 4.71
+     - -0.08 / 4.87
    * - largest step, dB
      - ctle.sp
      - 0.67
      - 0.90
-     - 1.03
+     - 1.02
      - 0.48
      - 0.52
    * - monotonic
@@ -355,7 +355,7 @@ low, so the CTLE sees the term, the bias cell and the lane's own load. Their fig
      - ctle.sp
      - 0.26
      - 0.50
-     - 0.45
+     - 0.39
      - 0.16
      - 0.11
    * - return loss to 6 GHz, worst code, dB
@@ -376,101 +376,101 @@ low, so the CTLE sees the term, the bias cell and the lane's own load. Their fig
      - ff_hot
      - ff_cold
    * - 0
-     - 0.04
-     - 0.20
-     - 0.11
-     - 0.02
-     - -0.01
+     - -0.07
+     - 0.05
+     - -0.04
+     - -0.05
+     - -0.08
    * - 1
-     - 0.71
-     - 1.10
-     - 1.14
-     - 0.35
-     - 0.35
+     - 0.60
+     - 0.96
+     - 0.99
+     - 0.28
+     - 0.27
    * - 2
-     - 1.34
-     - 1.88
-     - 1.99
-     - 0.72
-     - 0.75
+     - 1.22
+     - 1.73
+     - 1.83
+     - 0.65
+     - 0.67
    * - 3
-     - 1.94
-     - 2.61
-     - 2.80
-     - 1.07
-     - 1.12
+     - 1.83
+     - 2.46
+     - 2.64
+     - 1.00
+     - 1.05
    * - 4
-     - 2.49
-     - 3.22
-     - 3.42
-     - 1.47
-     - 1.54
+     - 2.37
+     - 3.07
+     - 3.27
+     - 1.40
+     - 1.46
    * - 5
-     - 2.99
-     - 3.82
-     - 4.08
+     - 2.87
+     - 3.67
+     - 3.92
+     - 1.70
      - 1.77
-     - 1.85
    * - 6
-     - 3.53
-     - 4.38
-     - 4.68
-     - 2.18
-     - 2.28
+     - 3.41
+     - 4.23
+     - 4.52
+     - 2.10
+     - 2.20
    * - 7
-     - 3.98
-     - 4.90
-     - 5.24
-     - 2.48
-     - 2.59
+     - 3.87
+     - 4.74
+     - 5.08
+     - 2.40
+     - 2.51
    * - 8
-     - 4.37
-     - 5.26
-     - 5.59
-     - 2.85
-     - 2.98
+     - 4.25
+     - 5.11
+     - 5.43
+     - 2.78
+     - 2.90
    * - 9
-     - 4.71
-     - 5.69
-     - 6.04
-     - 3.06
-     - 3.17
-   * - 10
-     - 5.12
-     - 6.11
-     - 6.49
-     - 3.39
-     - 3.52
-   * - 11
-     - 5.46
-     - 6.50
-     - 6.90
-     - 3.61
-     - 3.74
-   * - 12
-     - 5.93
-     - 6.90
-     - 7.32
-     - 4.09
-     - 4.26
-   * - 13
-     - 6.22
-     - 7.24
-     - 7.68
-     - 4.28
-     - 4.44
-   * - 14
-     - 6.58
-     - 7.57
-     - 8.03
      - 4.59
-     - 4.76
+     - 5.54
+     - 5.88
+     - 2.98
+     - 3.09
+   * - 10
+     - 5.00
+     - 5.96
+     - 6.33
+     - 3.31
+     - 3.44
+   * - 11
+     - 5.34
+     - 6.34
+     - 6.73
+     - 3.53
+     - 3.65
+   * - 12
+     - 5.81
+     - 6.75
+     - 7.16
+     - 4.01
+     - 4.17
+   * - 13
+     - 6.10
+     - 7.08
+     - 7.51
+     - 4.20
+     - 4.35
+   * - 14
+     - 6.45
+     - 7.42
+     - 7.87
+     - 4.51
+     - 4.68
    * - 15
-     - 6.86
-     - 7.88
-     - 8.36
-     - 4.79
-     - 4.96
+     - 6.74
+     - 7.73
+     - 8.20
+     - 4.71
+     - 4.87
 
 The compression row counts every code of at least 4 dB realized boost and prints the size of the gain
 change of the 100 MHz fundamental, 0.45 Vppd at the pads against the small-signal gain, so an expansion
@@ -701,7 +701,10 @@ drives two StrongARM and two deser4 clock pins and ckn one of each.
        power figure.
 
 The figures below come from the schematic, made by ``make block-clkbuf``, ``make block-srlatch`` and
-``make block-deser4`` at each corner on the netlists of this revision, with 1 ps time steps.
+``make block-deser4`` at each corner with 1 ps time steps. The clkbuf deck was run again at every corner
+on this revision, after its copies of the half-rate path were given the summer's ``tap_gate`` port, and
+gave the rows below to the printed digits. The srlatch and deser4 rows come from the revision before the
+error summer and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -963,7 +966,104 @@ line through codes 16 and 48, and code 32 must lie within 1 mV of that line. The
 corrected by that line, and the lane bench leaves decisions within the hysteresis plus 1.5 mV of the
 threshold out of its error-path checks.
 
-THRESHOLD_TABLE
+.. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold`` on commit 6919a94
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - code 0, mV
+     - -0.3
+     - -0.5
+     - -0.2
+     - -0.5
+     - 0.0
+   * - code 1, mV
+     - 2.4
+     - 2.8
+     - 2.6
+     - 2.3
+     - 2.4
+   * - code 8, mV
+     - 21.0
+     - 23.9
+     - 21.7
+     - 21.0
+     - 18.2
+   * - code 16, mV
+     - 42.1
+     - 47.7
+     - 43.5
+     - 42.1
+     - 36.4
+   * - code 32, mV
+     - 84.3
+     - 94.6
+     - 86.9
+     - 84.2
+     - 72.8
+   * - code 48, mV
+     - 126.9
+     - 140.8
+     - 130.2
+     - 126.9
+     - 109.7
+   * - code 63, mV
+     - 168.2
+     - 184.1
+     - 171.6
+     - 169.9
+     - 145.5
+   * - LSB, mV
+     - 2.675
+     - 2.930
+     - 2.728
+     - 2.705
+     - 2.310
+   * - largest / smallest step, LSB
+     - 1.07 / 0.97
+     - 1.11 / 0.92
+     - 1.05 / 0.97
+     - 1.17 / 0.96
+     - 1.07 / 0.97
+   * - DC curve at code 16 / 32 / 48, mV
+     - 42.1 / 84.0 / 126.3
+     - 47.7 / 94.1 / 139.7
+     - 43.4 / 86.5 / 129.5
+     - 42.3 / 84.0 / 126.2
+     - 36.3 / 72.6 / 109.5
+   * - clocked ramps at code 16 / 32 / 48, mV
+     - 42.1 / 84.3 / 126.9
+     - 47.7 / 94.6 / 140.8
+     - 43.5 / 86.7 / 130.2
+     - 42.1 / 84.2 / 126.9
+     - 36.4 / 73.0 / 109.7
+   * - ramp hysteresis at code 16 / 32 / 48, mV
+     - 0.05 / 0.40 / 0.06
+     - 2.32 / 2.70 / 2.59
+     - 0.80 / 0.81 / 0.43
+     - 0.38 / 0.38 / 0.38
+     - -0.23 / 0.07 / 0.08
+   * - clocked offset at code 0, mV, and slope, uV per code
+     - -0.31, 18.9
+     - -0.46, 31.8
+     - -0.24, 19.8
+     - -0.53, 24.4
+     - 0.02, 5.3
+   * - CPU seconds
+     - 177
+     - 171
+     - 180
+     - 163
+     - 172
+
+At the crossings, run once outside sign-off, code 63 lies at 132, 134, 180 and 177 mV (x_ss_cold_fast_rc,
+x_ss_hot_fast_rc, x_ff_hot_low_vdd and x_ff_cold_slow_rc), and the ramp hysteresis at code 32 is 0.85,
+4.04, 0.06 and 0.04 mV. At x_ss_hot_fast_rc a ramp of 0.6 mV steps did not reach the trip after zeros,
+so the step is now 0.7 mV. x_ss_cold_fast_rc was run with the 0.6 mV step and the others with 0.7 mV.
 
 Slicer offset under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -982,7 +1082,7 @@ The whole-path offset is the even summer's output at the error slicer's trip inp
 The DNL comes from the error summer's output at all 64 codes with its input held at the nominal mid-scale
 trip, from DC operating points.
 
-.. list-table:: Offsets under mismatch, schematic, ``slicer`` bench (tt by ``signoff sim``, the other corners by ``python3 -m tekpeak.slicer``)
+.. list-table:: Offsets under mismatch, schematic, ``slicer`` bench in the sign-off run at commit 6919a94
    :header-rows: 1
 
    * - figure
@@ -992,35 +1092,35 @@ trip, from DC operating points.
      - ff_hot
      - ff_cold
    * - data slicer, sigma, mV
-     - 2.39
-     - 2.30
-     - 2.36
+     - 2.51
+     - 1.31
+     - 2.35
+     - 2.83
      - 2.59
-     - 2.46
    * - error slicer at code 0 / 32, sigma, mV
-     - 2.24 / 2.78
-     - 1.95 / 2.24
-     - 2.20 / 2.74
-     - 2.35 / 2.71
-     - 2.28 / 2.84
+     - 2.23 / 2.65
+     - 1.42 / 2.16
+     - 2.21 / 2.71
+     - 2.44 / 2.69
+     - 2.30 / 2.68
    * - whole error path at code 0 / 32, sigma, mV
-     - 5.86 / 5.35
-     - 4.95 / 4.43
-     - 5.90 / 5.49
-     - 5.21 / 4.60
-     - 5.98 / 5.53
+     - 5.69 / 5.32
+     - 4.81 / 4.64
+     - 5.93 / 5.56
+     - 4.92 / 4.61
+     - 5.60 / 5.32
    * - tap difference between the summers at tap code 32, sigma, mV
+     - 1.19
+     - 1.03
      - 1.20
-     - 1.08
-     - 1.22
-     - 1.07
+     - 1.06
      - 1.23
    * - threshold DAC DNL, worst over the seeds / nominal, LSB
-     - 0.73 / 0.10
-     - 0.48 / 0.31
-     - 0.65 / 0.19
-     - 0.70 / 0.11
-     - 0.86 / 0.08
+     - 0.70 / 0.10
+     - 0.51 / 0.21
+     - 0.66 / 0.13
+     - 0.66 / 0.13
+     - 0.81 / 0.09
    * - seeds
      - 50
      - 50
@@ -1028,15 +1128,20 @@ trip, from DC operating points.
      - 50
      - 50
    * - CPU seconds
-     - 349
-     - 339
-     - 344
-     - 302
-     - 369
+     - 486
+     - 460
+     - 471
+     - 433
+     - 534
 
-The data and error rows hold the specification's limit of 4 mV at every corner run above. The whole-path
-sigma is larger because it holds the two summers' offsets, which the threshold training absorbs, and its
-3 sigma is part of the range margin above.
+The data and error rows hold the specification's limit of 4 mV at every corner. Each bisection brackets
++-20 mV about the seed's DC estimate, after a seed's mid-scale trip at the ff corners lay outside +-10 mV.
+The data slicer's sigma at ss_hot (1.31 mV) lies well below the other corners' and was not examined
+further. The bisection there runs with a StrongARM that keeps about 1.7 mV of its last strong decision
+(design notes, StrongARM memory at ss_hot). The whole-path sigma is larger because it holds the two
+summers' offsets, which the threshold training absorbs. Its 3 sigma (at most 17.8 mV) fits between the
+trained thresholds (63 to 141 mV, codes 24 to 52) and code 63 at each corner (146 to 185 mV), the least
+room being 31 mV at ss_cold.
 
 Kickback
 ~~~~~~~~
@@ -1046,7 +1151,7 @@ term, CTLE, even and odd paths in both and the error path in the first only. A b
 pads finds the even data slicer's trip point, read at the even summer output, with the error code at 0, 32
 and 63. The figure is the worst difference between the copies.
 
-.. list-table:: Even data slicer trip shift from the error path, schematic, ``kickback`` deck run by ``signoff sim``
+.. list-table:: Even data slicer trip shift from the error path, schematic, ``kickback`` deck in the sign-off run at commit 6919a94
    :header-rows: 1
 
    * - figure
@@ -1056,17 +1161,17 @@ and 63. The figure is the worst difference between the copies.
      - ff_hot
      - ff_cold
    * - shift at code 0 / 32 / 63, mV
+     - -0.000 / -0.002 / -0.000
+     - -0.001 / 0.000 / 0.001
      - -0.000 / -0.001 / 0.000
-     - 0.000 / -0.003 / -0.005
-     - -0.000 / 0.002 / -0.001
-     - 0.000 / 0.059 / 0.061
-     - 0.005 / 0.095 / 0.101
+     - 0.001 / -0.002 / -0.003
+     - 0.000 / 0.113 / 0.182
    * - worst shift, mV (at most 0.5)
-     - 0.001
-     - 0.005
      - 0.002
-     - 0.061
-     - 0.101
+     - 0.001
+     - 0.001
+     - 0.003
+     - 0.182
 
 Summer headroom
 ~~~~~~~~~~~~~~~
@@ -1741,8 +1846,10 @@ An error-free run of 100,000 bits bounds the error rate only at about 3e-5 with 
 
 .. image:: plots/model_training_tt.png
 
-The plot shows the codes of the last training round and the phase scan that followed it, from the run's
-training trace, made by ``python3 -m tekpeak.plots training trace.txt doc/plots/model_training_tt.png tt``.
+The plot shows the codes of the last training round and the phase scan that followed it. It comes from
+the model bench's training trace at tt in the sign-off run at commit 6919a94, on the parameters that its
+characterisation measured on the schematic, not from the analytic file above, made by
+``python3 -m tekpeak.plots training trace.txt doc/plots/model_training_tt.png tt``.
 
 Logic bench
 ~~~~~~~~~~~
@@ -1942,64 +2049,104 @@ precharged, as before its decision) and ckn high.
    * - seed
      - 1
 
-The figures below come from the schematic: tt from the lane bench's own characterisation at commit adb49b4,
-ss_cold from ``python3 -m tekpeak.characterise --corner ss_cold`` on the same code, and ss_hot from the same
-command at commit acd0344, which only lets the aperture's decisions interleave within 1 ps of the flip. The
-ff corners were not run on this revision.
+The figures below come from the schematic, from the model bench's characterisation in the sign-off run at
+commit 6919a94. The lane bench's own characterisation at each corner prints the same figures, in its own
+run folder.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 12 12 12 12 12
 
    * - figure
      - tt
      - ss_hot
      - ss_cold
+     - ff_hot
+     - ff_cold
    * - clock insertion delay, ps
      - 32.2
      - 44.6
      - 41.2
+     - 26.8
+     - 24.9
    * - StrongARM aperture after its clock pin, ps
-     - 11.3
-     - 14.3
-     - 15.7
+     - 10.6
+     - 13.4
+     - 14.9
+     - 7.3
+     - 7.1
    * - first tap loop, ckn crossing to 90 % of the tap step, ps
-     - 36.6
-     - 55.5
-     - 48.2
+     - 37.8
+     - 53.3
+     - 49.2
+     - 31.1
+     - 29.0
    * - tap delay from the ck6_n pin to 50 %, and time constant, ps
-     - 64.3, 2.48
-     - 92.1, 3.77
-     - 83.6, 3.07
+     - 65.4, 2.52
+     - 90.9, 3.76
+     - 84.6, 3.08
+     - 54.3, 2.01
+     - 50.5, 1.88
    * - summer gain and -3 dB frequency, GHz
-     - 1.508, 91.2
-     - 1.303, 74.2
-     - 1.524, 73.7
+     - 1.806, 76.8
+     - 1.633, 63.2
+     - 1.916, 62.8
+     - 1.504, 98.6
+     - 1.765, 97.6
    * - tap LSB (code 63 / 63), mV
-     - 1.547
-     - 1.576
+     - 1.565
+     - 1.574
      - 1.495
+     - 1.641
+     - 1.497
    * - coupling corner, MHz
      - 0.99
      - 0.69
      - 0.69
+     - 1.54
+     - 1.54
    * - noise at the summer output, mV rms
-     - 1.78
-     - 1.82
-     - 1.74
+     - 1.69
+     - 1.79
+     - 1.73
+     - 1.61
+     - 1.54
    * - wake from idle, ns
-     - 4.34
-     - 5.04
-     - 5.13
+     - 3.83
+     - 4.70
+     - 4.83
+     - 2.86
+     - 2.93
+   * - data slicer offset from the edge flips, mV
+     - -0.01
+     - 1.19
+     - -0.01
+     - 0.01
+     - -0.01
+   * - error threshold LSB (code 63 / 63), mV
+     - 2.675
+     - 2.930
+     - 2.728
+     - 2.705
+     - 2.310
+   * - clocked offset of the threshold at code 0, and ramp hysteresis, mV
+     - -0.31, 0.40
+     - -0.46, 2.70
+     - -0.24, 0.80
+     - -0.53, 0.38
+     - 0.02, 0.08
    * - CPU seconds
-     - 265
-     - 209
-     - 297
+     - 415
+     - 376
+     - 467
+     - 374
+     - 466
 
-The first tap loop must settle within 70 ps at both slow corners (design review R1), and it does with 14.5
+The first tap loop must settle within 70 ps at both slow corners (design review R1), and it does with 16.7
 ps to spare at ss_hot. It is measured where the tap helps every odd decision, and a decision on a small
-input resolves later. The slicer offset from the edge flips is below its 0.6 mV resolution at all three
-corners (0.6 mV at ss_hot is one fine step between the rising and falling flips).
+input resolves later. The data slicer's offset from the edge flips is 1.19 mV at ss_hot, where a
+StrongARM's trip moves with its last decisions, and within 0.01 mV elsewhere. The threshold's ramp
+hysteresis is that same memory seen by the error slicer.
 
 Lane
 ----
@@ -2016,10 +2163,50 @@ noiseless in transient.
 
 The model bench (``python3 -m tekpeak.lane model``, bench ``model``) runs the same characterisation and
 training, then the model's run of 100,000 bits with its assumed noise (1.78 mV rms at tt, measured) and
-jitter (0.5 ps rms, assumed), and its idle exit. At tt (commit acd0344) it trained codes 14, 8 and 25, found
-0 errors in 100,000 bits and error-free data 2 word clocks after idle release. An error-free run of 100,000
-bits is an estimate from the model for those two rms values alone, and bounds the error rate only at about
-3e-5.
+jitter (0.5 ps rms, assumed), and its idle exit. An error-free run of 100,000 bits is an estimate from the
+model for those two rms values alone, and bounds the error rate only at about 3e-5. The figures below come
+from the model bench in the sign-off run at commit 6919a94.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - trained codes (CTLE, tap, error threshold)
+     - 12, 12, 42
+     - 12, 10, 39
+     - 14, 10, 52
+     - 13, 9, 24
+     - 12, 14, 37
+   * - errors in bits, with the measured noise and the assumed jitter
+     - 0 in 100,000
+     - 0 in 100,000
+     - 0 in 100,000
+     - 0 in 100,000
+     - 0 in 100,000
+   * - noise at the summer output, mV rms
+     - 1.69
+     - 1.79
+     - 1.73
+     - 1.61
+     - 1.54
+   * - word clocks from idle release to error-free data
+     - 2
+     - 2
+     - 2
+     - 2
+     - 3
+   * - CPU seconds: characterisation, model build and runs
+     - 415, 73
+     - 376, 75
+     - 467, 69
+     - 374, 78
+     - 466, 73
 
 ``errors`` of the lane bench is the sum of four counts, each of which has its own figure:
 
@@ -2056,94 +2243,177 @@ bits and by the same measurement, with the transistors', in percent of the latte
 the mean differential input of the CTLE over the PRBS7 period from bit 30 less its mean over the next
 period. The clock figures come from ``tekpeak.clocking`` on the lane transient.
 
-The figures below come from the schematic, from ``python3 -m tekpeak.lane lane --corner tt`` at commit
-adb49b4. No other corner of the lane was run on this revision.
+The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` by ``.ci/run``
+on a clean clone at commit 6919a94.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 40 12 12 12 12 12
 
    * - figure
      - tt
-   * - errors in bits compared
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - errors in bits compared, all counts
      - 0 in 254
+     - 10 in 254
+     - 8 in 254
+     - 0 in 254
+     - 2 in 254
+   * - data bits wrong
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - codes found by the logic (CTLE, tap, error), sampling phase in samples
-     - 14, 8, 25, 28.20
+     - 12, 12, 42, 27.78
+     - 12, 10, 39, 25.45
+     - 14, 10, 52, 25.64
+     - 13, 9, 24, 29.50
+     - 12, 14, 37, 29.52
    * - summer eye height, mV, and width, UI
-     - 106.1, 0.882
+     - 128.0, 0.868
+     - 129.5, 0.889
+     - 173.9, 0.913
+     - 77.6, 0.826
+     - 98.3, 0.835
    * - model eye height, mV, and its error against the transistors', %
-     - 118.3, 11.5
+     - 139.9, 9.3
+     - 149.7, 15.6
+     - 193.1, 11.1
+     - 83.2, 7.2
+     - 105.3, 7.1
    * - supply energy, pJ/bit
-     - 0.359
+     - 0.355
+     - 0.305
+     - 0.300
+     - 0.414
+     - 0.405
+   * - error threshold of the trained code and the band left out, mV
+     - 110.8, 1.90
+     - 115.0, 4.20
+     - 141.1, 2.30
+     - 63.2, 1.88
+     - 84.3, 1.58
    * - error-path bits checked, expected ones, disagreeing
-     - 75, 8, 0
+     - 122, 18, 0
+     - 108, 8, 5
+     - 115, 10, 4
+     - 119, 24, 0
+     - 120, 22, 1
    * - replayed words wrong, error-word bits checked, expected ones, disagreeing
-     - 0, 72, 8, 0
-   * - error threshold of code 25, mV (provisional table)
-     - 86.9
+     - 0, 115, 18, 0
+     - 0, 101, 8, 5
+     - 0, 109, 10, 4
+     - 0, 112, 24, 0
+     - 0, 113, 22, 1
    * - clock insertion delay ck6_p to ckp and ck6_n to ckn, ps
      - 32.3, 32.1
+     - 44.7, 44.4
+     - 41.4, 41.0
+     - 26.8, 26.7
+     - 24.9, 24.8
    * - clock skew, ps, and duty of ckp and ckn, %
-     - -0.28, 50.01, 49.98
+     - -0.25, 50.01, 49.96
+     - -0.33, 49.65, 49.62
+     - -0.41, 49.86, 49.84
+     - -0.11, 50.06, 50.03
+     - -0.12, 50.10, 50.07
    * - first tap loop from the characterisation, ps
-     - 36.6
+     - 37.8
+     - 53.3
+     - 49.2
+     - 31.1
+     - 29.0
    * - odd slicer and latch, ckn to qo (median), ps
-     - 32.1
+     - 32.6
+     - 46.2
+     - 42.5
+     - 26.8
+     - 24.6
    * - coupling offset at bit 30, mV
      - -0.29
+     - -0.33
+     - -0.33
+     - -0.18
+     - -0.18
    * - eye centre after the clock edge, and after the sampling instant, ps
-     - 13.7, 2.4
+     - 13.6, 3.0
+     - 16.6, 3.2
+     - 16.5, 1.6
+     - 8.2, 0.9
+     - 9.9, 2.8
    * - CPU seconds of the bench, and per simulated UI of the lane transient
-     - 1403, 3.22
+     - 1548, 3.16
+     - 1406, 2.87
+     - 1579, 3.12
+     - 1461, 3.12
+     - 1573, 3.20
 
-The eye centre lies 13.7 ps after the clock pin edge, and 2.4 ps after the sampling instant that the
-model centres. The model's eye is 11.5 % above the transistors', inside the specification's 20 %, because
-its summer output leads by about 1.5 ps (design notes, Lane bench). Each error check holds exactly the least
-count of expected ones (8), because the threshold trained on the model sits near the top of the
-transistors' 1 levels.
+Every data bit is right at every corner. The error-path checks disagree at ss_hot, ss_cold and ff_cold,
+so ``errors`` misses its row there (design notes, Lane bench). At ss_hot the error StrongARM decided 0 up to
++14.3 mV and 1 only from +10.2 mV at its own summer output in a rerun of the first 16 ns, because its trip
+climbs in data, where it decides 0 on most cycles. The eye centre lies 0.9 to 3.2 ps after the sampling
+instant that the model centres, and the model's eye is 7.1 to 15.6 % above the transistors', inside the
+specification's 20 %, because its summer output leads by about 1.5 ps (design notes, Lane bench).
 
 .. image:: plots/eye_tt.png
 
-The eye plot is made from the tt run's ``eye.npz`` by ``python3 -m tekpeak.plots eye``. The dip just after
-each clock edge is the StrongARM's kickback.
+.. image:: plots/margin_tt.png
+
+.. image:: plots/model_eye_tt.png
+
+The eye and margin plots are made from the tt run's ``eye.npz`` by ``python3 -m tekpeak.plots eye`` and
+``margin``, and the model eye by ``python3 -m tekpeak.plots model-eye`` from the same run's
+``model_eye.npz``, which the lane bench writes from the runner's eye mode at its codes and phase. The dip just after each clock edge of the transistor eye is the
+StrongARM's kickback.
 
 CPU ledger
 ----------
 
-CPU seconds of each bench at each corner. The lane and model figures come from the runs named under Lane
-and Block characterisation, with other work on the machine. The ctle and input decks were timed with
-``signoff sim`` at tt, signoff's own time included.
-The ctle and input decks hold the whole lane top, and most of their time goes into the operating point
-of the three deserialisers' kit flip-flops, which gmin stepping solves again for every code.
+CPU seconds of each bench at each corner, from the sign-off run at commit 6919a94 (ngspice, Verilator and
+Python of the bench's own command; the block decks' figures are not printed by their decks).
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 12 12 12 12 12
 
    * - bench
-     - CPU seconds a corner
-     - corners
-   * - lane (characterisation 265, transient 1073, model build, training, eye and replay 65)
-     - 1403 at tt
-     - 5
-   * - model (characterisation 304, model build, training and 100,000 bits 72)
-     - 376 at tt
-     - 5
-   * - block characterisation alone
-     - 209 (ss_hot) to 304 (tt)
-     - in both benches
-   * - ctle
-     - 227 to 436
-     - 5
-   * - input
-     - 154 to 236
-     - 5
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - lane (the characterisation, then the transient and the model's training, eye and replay)
+     - 1548 (415)
+     - 1406 (377)
+     - 1579 (467)
+     - 1461 (374)
+     - 1573 (466)
+   * - model (the characterisation, then the model build, training, 100,000 bits and idle exit)
+     - 488 (415)
+     - 452 (376)
+     - 536 (467)
+     - 452 (374)
+     - 540 (466)
    * - slicer
-     - 302 to 369
-     - 5
-   * - kickback
-     - about 60 (wall time of ``signoff sim`` on the shared machine)
-     - 5
+     - 486
+     - 460
+     - 471
+     - 433
+     - 534
+   * - ``python3 -m tekpeak.threshold`` alone (run outside sign-off), which the characterisation calls
+     - 177
+     - 171
+     - 180
+     - 163
+     - 172
 
-The earlier lane run before junction geometry took 20 minutes in ``.ci/run`` with the five corners in
-parallel on 8 cores. That time was not measured again on this revision.
-``tekpeak.threshold``, which the characterisation calls, takes 80 to 95 CPU seconds a corner.
+The first sign-off run on a clean clone at commit 2f406d8, with the machine to itself, took 1709 seconds
+for the spec check (every bench at every corner, the lane being the long pole at 25 to 26 minutes of
+wall time) and 869 seconds for the faults, about 48 minutes with the unit tests, against the 30 minutes
+that CI aims at. The fault aimed at the model reruns the model bench at all five corners. The lane
+transient costs 2.9 to 3.2 CPU seconds a UI.

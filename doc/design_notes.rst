@@ -138,6 +138,20 @@ SR latch behind its budget once junctions were added
    inverters, with 16-fin pull-ups, give 10.6 ps at tt and 14.4 ps at ss_hot, and the tap loop at ss_hot
    went from 59.1 to 56.8 ps. The larger gates slow the StrongARM by 0.4 ps at tt.
 
+StrongARM memory at ss_hot
+   The error slicer in the lane decided 1 only from +10 mV at its own input at ss_hot, in data where it
+   decides 0 most of the time (Lane bench, Error path trips late in data). A StrongARM alone at ss_hot,
+   fed three cycles of -150 or +150 mV and then a probe, tripped at +1.7 and -1.7 mV: the 4-fin pmos that
+   reset the outputs and the input pair's drains leave part of the last decision at the start of the
+   next. With 8 fins on the drains alone the memory is 0.53 mV, with 8 on the outputs alone -0.29 mV,
+   and with 8 on both 0.06 mV. That change, with the clock buffer's output stages at 18 and 14 fins and
+   the ckn dummy's pmos at 35 fins for the extra clock load (skew -0.09 to -0.32 ps, duty 50.11 to
+   50.24 % in the clkbuf deck), was run in the lane at tt, ss_hot and ss_cold. The ramps' hysteresis fell
+   to about 0.05 mV and the error-path disagreements at ss_hot from 5 to 1, but ss_cold kept 4 and tt went
+   from 0 to 1 (a decision 2.0 mV below the threshold, outside the band that had lost the hysteresis).
+   With that change the error decisions scatter about the curve by 2 to 4 mV at tt and ss_cold, more
+   than the band allows, so it was not kept. This is the third recorded attempt on the error-path row.
+
 Error path
 ----------
 
@@ -509,6 +523,27 @@ Error path disagreed with the summer level by up to 11 mV
    splits the error decisions of the whole tt run at 102.6 and 103.5 mV, about the curve's 102.8 mV. The
    band left out about the threshold is now the characterisation's hysteresis plus 1.5 mV instead of a
    fixed 10 mV, which left too few expected ones (4 of 8 needed) once the levels were right.
+
+Error path trips late in data at the slow corners
+   The sign-off run on the trained codes decided every data bit right at every corner, but the error-path
+   check, with the quadratic level and the hysteresis band, disagreed on 5 of 108 decisions at ss_hot
+   (threshold 115.0 mV at code 39, decided 0 up to 127.6 mV and 1 from 121.0 mV), 4 of 115 at ss_cold
+   (141.2 mV at code 52, 0 up to 149.4 and 1 from 143.0 mV) and 1 of 120 at ff_cold (84.3 mV at code 37,
+   1 from 82.5 mV). A rerun of the first 16 ns at ss_hot with the error summer's outputs saved showed the
+   error summer following the even one (x = 0.903 y - 99.6 mV, 2.5 mV rms about the line), and its
+   StrongARM deciding 0 up to x = +14.3 mV and 1 only from x = +10.2 mV at its own input. In data the
+   error slicer decides 0 on most cycles, and at ss_hot its trip climbs about 10 mV, where the clocked
+   ramps, with 12 zeros before the trip, found 2.7 mV of hysteresis. The miss therefore lies in the slicer,
+   not in the threshold table or the bench's level. The row stays on the pending list after three
+   recorded attempts: a straight-line level with a 10 mV band, the quadratic level with the hysteresis
+   band, and wider reset devices in the StrongARM (Slicers and latch, StrongARM memory at ss_hot).
+
+Singular matrix before completed stepping
+   With the 8-fin reset devices, the threshold staircase at ff_cold stopped the lane bench on "singular
+   matrix: check node iref". The line was the operating point's first Newton attempt, and ngspice then
+   ran dynamic gmin stepping to completion. The log check forgave a singular matrix inside completed
+   stepping but not the one that starts it. It now forgives that one too, and still fails one that an
+   analysis passes without stepping (``tests/test_ngspice.py``).
 
 Wake run too short for a slow bias line
    The wake measurement ran 5.8 ns of idle and 16 ns awake. With the summers' bias decoupling at 50 pF

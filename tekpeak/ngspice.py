@@ -22,27 +22,38 @@ def bad_lines(log):
     source stepping that completes, because the stepping then reached the
     solution of the full circuit. An ASAP7 device whose terminals all sit on one supply (a
     dummy load that is off) reports one on its internal nodes on the way
-    there. A singular matrix on a circuit node outside completed stepping
-    voids the run, and so does stepping that never completes.
+    there. The first Newton attempt of an operating point reports a
+    singular matrix on a circuit node just before ngspice starts stepping,
+    and that line is left out too when the stepping completes. A singular
+    matrix on a circuit node that no completed stepping follows voids the
+    run, and so does stepping that never completes.
     """
     bad = []
     pending = None
+    held = []
     for line in log.splitlines():
         lowered = line.lower()
         if re.search(r"starting (dynamic gmin|source) stepping", lowered):
             bad += pending or []
-            pending = []
+            pending = held
+            held = []
         elif re.search(r"(gmin|source) stepping completed", lowered):
             pending = None
+        elif re.search(r"no\. of data rows|doing analysis|reference value", lowered):
+            # the analysis went on without stepping after the singular matrix
+            bad += held
+            held = []
         elif failure(line):
             singular = lowered.startswith("warning") and "singular matrix" in lowered
             if singular and _internal(line):
                 continue
             if singular and pending is not None:
                 pending.append(line)
+            elif singular:
+                held.append(line)
             else:
                 bad.append(line)
-    return bad + (pending or [])
+    return bad + (pending or []) + held
 
 
 def _internal(line):

@@ -27,6 +27,18 @@ class BadLines(unittest.TestCase):
         self.assertEqual(len(ngspice.bad_lines("\n".join(STEPPING + [STEPPING[1]]))), 1)
         self.assertEqual(len(ngspice.bad_lines(STEPPING[1])), 1)
 
+    def test_singular_that_starts_completed_stepping(self):
+        lines = ["Warning: singular matrix:  check node iref", ""] + STEPPING
+        self.assertEqual(ngspice.bad_lines("\n".join(lines)), [])
+
+    def test_singular_that_starts_stepping_that_never_completes(self):
+        lines = ["Warning: singular matrix:  check node iref", ""] + STEPPING[:2]
+        self.assertEqual(len(ngspice.bad_lines("\n".join(lines))), 2)
+
+    def test_singular_before_an_analysis_without_stepping(self):
+        lines = ["Warning: singular matrix:  check node iref", "No. of Data Rows : 81"] + STEPPING
+        self.assertEqual(len(ngspice.bad_lines("\n".join(lines))), 1)
+
     def test_other_failures_inside_stepping(self):
         lines = STEPPING[:1] + ["doAnalyses: TRAN:  Timestep too small; time = 2e-10"] + STEPPING[3:]
         self.assertEqual(len(ngspice.bad_lines("\n".join(lines))), 1)

@@ -48,9 +48,9 @@ xctle inp inn cp cn c3 c2 c1 c0 vb_ctle vdd 0 ctle
 
 * even and error paths on ckp, odd path on ckn, each a summer, StrongARM, SR latch and deser4
 * (the error path is a plain slicer on its own summer)
-xeven cp cn qo qbo ckp ck1g5 t5 t4 t3 t2 t1 t0 sep sen qe qbe e3 e2 e1 e0 vb_sum vb_dac vdd 0 rx_path croute={croute}
-xerr cp cn qo qbo ckp ck1g5 t5 t4 t3 t2 t1 t0 sxp sxn qx qbx x3 x2 x1 x0 vb_sum vb_dac vdd 0 rx_path croute={croute}
-xodd cp cn qe qbe ckn ck1g5 t5 t4 t3 t2 t1 t0 sop son qo qbo o3 o2 o1 o0 vb_sum vb_dac vdd 0 rx_path croute={croute}
+xeven cp cn qo qbo ckp ck1g5 t5 t4 t3 t2 t1 t0 sep sen qe qbe e3 e2 e1 e0 tg_even vb_sum vb_dac vdd 0 rx_path croute={croute}
+xerr cp cn qo qbo ckp ck1g5 t5 t4 t3 t2 t1 t0 sxp sxn qx qbx x3 x2 x1 x0 tg_err vb_sum vb_dac vdd 0 rx_path croute={croute}
+xodd cp cn qe qbe ckn ck1g5 t5 t4 t3 t2 t1 t0 sop son qo qbo o3 o2 o1 o0 tg_odd vb_sum vb_dac vdd 0 rx_path croute={croute}
 
 * routes of the lane top
 cckp ckp 0 {40*croute*cscale}

@@ -67,8 +67,8 @@ cde de 0 {12*croute*cscale}
 cdeb deb 0 {8*croute*cscale}
 
 * odd and error paths, tap codes 0
-xodd cp_o cn_o de deb ckn ck1g5 0 0 0 0 0 0 sop son do dob qo3 qo2 qo1 qo0 vb_sum vb_dac vdd 0 rx_path croute={croute}
-xerr cp_e cn_e do dob ckp ck1g5 0 0 0 0 0 0 sxp sxn qx qbx qx3 qx2 qx1 qx0 vb_sum vb_dac vdd 0 rx_path croute={croute}
+xodd cp_o cn_o de deb ckn ck1g5 0 0 0 0 0 0 sop son do dob qo3 qo2 qo1 qo0 tg_odd vb_sum vb_dac vdd 0 rx_path croute={croute}
+xerr cp_e cn_e do dob ckp ck1g5 0 0 0 0 0 0 sxp sxn qx qbx qx3 qx2 qx1 qx0 tg_err vb_sum vb_dac vdd 0 rx_path croute={croute}
 
 * routes of the lane top
 cckp ckp 0 {40*croute*cscale}

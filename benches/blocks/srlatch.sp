@@ -34,9 +34,9 @@ ron on cn_o {rsource}
 
 * tap code 63 on the odd summer, whose tap the latch under test drives, and 0 elsewhere
 vhi hi 0 {vdd}
-xeven cp_e cn_e qo qbo ckp ck1g5 0 0 0 0 0 0 sep sen qe qbe e3 e2 e1 e0 vb_sum vb_dac vdd 0 rx_path croute={croute}
-xerr cp_e cn_e qo qbo ckp ck1g5 0 0 0 0 0 0 sxp sxn qx qbx x3 x2 x1 x0 vb_sum vb_dac vdd 0 rx_path croute={croute}
-xodd cp_o cn_o qe qbe ckn ck1g5 hi hi hi hi hi hi sop son qo qbo o3 o2 o1 o0 vb_sum vb_dac vdd 0 rx_path croute={croute}
+xeven cp_e cn_e qo qbo ckp ck1g5 0 0 0 0 0 0 sep sen qe qbe e3 e2 e1 e0 tg_even vb_sum vb_dac vdd 0 rx_path croute={croute}
+xerr cp_e cn_e qo qbo ckp ck1g5 0 0 0 0 0 0 sxp sxn qx qbx x3 x2 x1 x0 tg_err vb_sum vb_dac vdd 0 rx_path croute={croute}
+xodd cp_o cn_o qe qbe ckn ck1g5 hi hi hi hi hi hi sop son qo qbo o3 o2 o1 o0 tg_odd vb_sum vb_dac vdd 0 rx_path croute={croute}
 
 * routes of the lane top
 cckp ckp 0 {40*croute*cscale}

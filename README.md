@@ -22,7 +22,57 @@ bench clocks: ck6_p/ck6_n (6 GHz) --> clkbuf --> slicers, deser4;   ck1g5, ck750
 
 ## Results
 
-RESULTS
+Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 6919a94,
+schematic (transistor netlists with junctions and wire loads) unless marked model. The lane bench trains
+`rx_logic` on the model with the parameters that it measures on the transistors at its corner, then sends
+PRBS7 at 12 Gb/s through the 14 dB channel into the transistor lane on the codes that the logic found and
+compares 254 bits at the deserialiser outputs. A transient proves no low error rate, and ngspice's devices
+are noiseless in transient. The model bench's 100,000 bits are an estimate that holds for its measured
+noise (1.5 to 1.8 mV rms) and assumed jitter (0.5 ps rms).
+
+| figure (bench) | specification | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| trained codes CTLE, tap, threshold (lane and model) | | 12, 12, 42 | 12, 10, 39 | 14, 10, 52 | 13, 9, 24 | 12, 14, 37 |
+| data bits wrong in bits compared (lane) | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 |
+| error-path decisions disagreeing, lane and replay (lane) | counted in errors | 0, 0 | 5, 5 | 4, 4 | 0, 0 | 1, 1 |
+| errors, all counts (lane) | 0 | 0 | 10 | 8 | 0 | 2 |
+| summer eye height, mV (lane) | at least 35 at ss | 128.0 | 129.5 | 173.9 | 77.6 | 98.3 |
+| summer eye width, UI (lane) | at least 0.45 at ss | 0.868 | 0.889 | 0.913 | 0.826 | 0.835 |
+| model eye height, mV, and its error against the lane's, % (lane, model) | at most 20 % | 139.9, 9.3 | 149.7, 15.6 | 193.1, 11.1 | 83.2, 7.2 | 105.3, 7.1 |
+| energy, pJ/bit (lane) | at most 0.85 at tt | 0.355 | 0.305 | 0.300 | 0.414 | 0.405 |
+| errors in bits, model with noise and jitter (model) | 0 in at least 100,000 | 0 in 100,000 | 0 in 100,000 | 0 in 100,000 | 0 in 100,000 | 0 in 100,000 |
+| word clocks from idle release to error-free data (model) | at most 64 | 2 | 2 | 2 | 2 | 3 |
+| CTLE boost at 6 GHz, code 0 and 15, dB (ctle) | at most 1 and at least 6 at ss | -0.07, 6.74 | 0.05, 7.73 | -0.04, 8.20 | -0.05, 4.71 | -0.08, 4.87 |
+| CTLE largest step, dB, monotonic (ctle) | at most 1.5 at ss | 0.67, yes | 0.90, yes | 1.02, yes | 0.48, yes | 0.52, yes |
+| CTLE compression at 0.45 Vppd, dB (ctle) | at most 1 | 0.26 | 0.50 | 0.39 | 0.16 | 0.11 |
+| input return loss to 6 GHz, dB (input) | at most -10 | -16.6 | -13.5 | -13.5 | -16.3 | -16.2 |
+| data and error slicer offset sigma, 50 seeds, mV (slicer) | at most 4 | 2.51, 2.65 | 1.31, 2.16 | 2.35, 2.71 | 2.83, 2.69 | 2.59, 2.68 |
+| data slicer shift from the error path, mV (kickback) | at most 0.5 | 0.002 | 0.001 | 0.001 | 0.003 | 0.18 |
+
+The logic bench (model, on the fixed tt parameter file `tests/cases/model_tt_analytic.txt`) passes its 9
+cases, and the logic's Icarus reset test finds no unknown output. The lane is error-free on its data at
+every corner, but the error-path check disagrees at ss_hot, ss_cold and ff_cold, because the error slicer's
+trip climbs in data, where it decides 0 most of the time (about 10 mV at ss_hot). The CTLE boost stretch of
+8 dB is missed at ss_hot (7.73 dB). `signoff/pending` lists these and every part not built yet (the logic's
+OpenROAD flow, the layout fault, the doubled wire loads and the idle power run).
+
+The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the block figures, the corner runs, the
+crossed corners and the CPU ledger. Design failures and their fixes are in
+[doc/design_notes.rst](doc/design_notes.rst), and the review of the plan and of the built lane in
+[doc/design_review.rst](doc/design_review.rst).
+
+![summer eye at tt](doc/plots/eye_tt.png)
+
+![model eye at tt](doc/plots/model_eye_tt.png)
+
+![eye height against sampling offset at tt](doc/plots/margin_tt.png)
+
+![model training at tt](doc/plots/model_training_tt.png)
+
+The plots come from the same sign-off run at tt: the summer eye and the margin scan from the lane bench's
+transient (schematic), the model eye from the lane bench's model run at the same codes and phase (model),
+and the training trace from the model bench (model). `make doc/plots/eye_tt.png` and its neighbours in the
+Makefile remake them from a sign-off run.
 
 ## Requirements
 
