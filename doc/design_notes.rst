@@ -665,7 +665,9 @@ Pad capacitance slip absorbed by the model
    CTLE code 15, tap 16 and threshold 30 and found 0 errors in 100,000 bits: the lane absorbs the extra
    5 dB at 6 GHz at tt. The input bench's return loss row catches the slip (-1.74 dB against -10 dB at
    tt), so it stays as a fault aimed at that row. The fault aimed at the model is now a swap of two code
-   bits in the threshold DAC, whose falling threshold table the model refuses.
+   bits in the threshold DAC, whose falling threshold table the model refuses. Signoff does not count
+   that as a catch, because the model bench then prints no value for the row, so the fault is listed as
+   open until a slip moves a model row by its value.
 
 Bias decoupling slip too slow to simulate
    A 50 pF decoupling capacitor on the summers' bias line (0.5 pF drawn) was tried for the idle exit row.

@@ -53,8 +53,9 @@ The logic bench (model, on the fixed tt parameter file `tests/cases/model_tt_ana
 cases, and the logic's Icarus reset test finds no unknown output. The lane is error-free on its data at
 every corner, but the error-path check disagrees at ss_hot, ss_cold and ff_cold, because the error slicer's
 trip climbs in data, where it decides 0 most of the time (about 10 mV at ss_hot). The CTLE boost stretch of
-8 dB is missed at ss_hot (7.73 dB). `signoff/pending` lists these and every part not built yet (the logic's
-OpenROAD flow, the layout fault, the doubled wire loads and the idle power run).
+8 dB is missed at ss_hot (7.73 dB). `signoff/pending` lists these, the fault aimed at the model (the model
+refuses its parameters and prints no value, which signoff does not count as a catch), and every part not
+built yet (the logic's OpenROAD flow, the layout fault, the doubled wire loads and the idle power run).
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the block figures, the corner runs, the
 crossed corners and the CPU ledger. Design failures and their fixes are in
