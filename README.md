@@ -52,7 +52,8 @@ noise (1.5 to 1.8 mV rms) and assumed jitter (0.5 ps rms).
 The logic bench (model, on the fixed tt parameter file `tests/cases/model_tt_analytic.txt`) passes its 9
 cases, and the logic's Icarus reset test finds no unknown output. The lane is error-free on its data at
 every corner, but the error-path check disagrees at ss_hot, ss_cold and ff_cold, because the error slicer's
-trip climbs in data, where it decides 0 most of the time (about 10 mV at ss_hot). The CTLE boost stretch of
+trip in data departs from the threshold curve measured in place (about 10 mV above it at ss_hot, where it
+decides 0 most of the time). The CTLE boost stretch of
 8 dB is missed at ss_hot (7.73 dB). `signoff/pending` lists these, the fault aimed at the model (the model
 refuses its parameters and prints no value, which signoff does not count as a catch), and every part not
 built yet (the logic's OpenROAD flow, the layout fault, the doubled wire loads and the idle power run).
@@ -85,7 +86,7 @@ Makefile remake them from a sign-off run.
 | python3 (3.11) with numpy, scipy and matplotlib | benches, measurements, channel, plots |
 | Verilator 5.046 | the real-number model with the logic (model and lane benches, logic bench) and lint |
 | Icarus Verilog 13 | the logic's reset test |
-| Yosys with `read_slang` | synthesis check of the logic |
+| Yosys 0.69 with `read_slang` | synthesis check of the logic |
 | `signoff` | sign-off of the specification's rows |
 
 `signoff` is a tool that the project needs. It judges what the project has built and prints a verdict on
