@@ -2412,8 +2412,8 @@ Python of the bench's own command; the block decks' figures are not printed by t
      - 163
      - 172
 
-The first sign-off run on a clean clone at commit 2f406d8, with the machine to itself, took 1709 seconds
-for the spec check (every bench at every corner, the lane being the long pole at 25 to 26 minutes of
-wall time) and 869 seconds for the faults, about 48 minutes with the unit tests, against the 30 minutes
-that CI aims at. The fault aimed at the model reruns the model bench at all five corners. The lane
+The sign-off run of ``.ci/run`` on a clean clone at commit b286487, with the machine to itself, took 1575
+seconds for the spec check (every bench at every corner, the lane being the long pole at about 26 minutes
+of wall time) and 1166 seconds for the faults, about 47 minutes with the unit tests, against the 30
+minutes that CI aims at. The fault aimed at the model reruns the model bench at all five corners. The lane
 transient costs 2.9 to 3.2 CPU seconds a UI.
