@@ -143,6 +143,12 @@ def summer_eye(time, even, odd, even_edges, odd_edges, sent, aperture, offsets=E
     return result
 
 
+def save_eye(path, eye):
+    """Both paths' eye samples and bits of summer_eye, as tekpeak.plots reads them."""
+    np.savez(path, offsets=EYE_OFFSETS, even_values=eye["even"][0], even_bits=eye["even"][1],
+             odd_values=eye["odd"][0], odd_bits=eye["odd"][1])
+
+
 def threshold_band(figures):
     """Band about the error threshold left out of the error-path checks at this corner."""
     hysteresis = figures["threshold_hysteresis_v"]
@@ -205,8 +211,7 @@ def analyse(setup, bits, parameters, figures, err_code):
     results["slicer_latch_ps"] = 1e12 * lanemeasure.clock_to_output(time, data["v(xlane.ckn)"], data["v(xlane.qo)"],
                                                                     half, 2 * UI)
 
-    np.savez(os.path.join(setup.folder, "eye.npz"), offsets=EYE_OFFSETS,
-             even_values=eye["even"][0], even_bits=eye["even"][1], odd_values=eye["odd"][0], odd_bits=eye["odd"][1])
+    save_eye(os.path.join(setup.folder, "eye.npz"), eye)
     lane = {"sent": sent, "latency": latency, "eye": eye, "threshold": threshold, "band": band,
             "nibbles": nibbles(even, odd, errors_x)}
     return results, lane
@@ -313,8 +318,7 @@ def main(argv=None):
 
         eye, eye_cpu = model_eye(model, runner, setup, params, transmitted, codes, trained["phase_samples"],
                                  parameters["clock"][1])
-        np.savez(os.path.join(setup.folder, "model_eye.npz"), offsets=EYE_OFFSETS, even_values=eye["even"][0],
-                 even_bits=eye["even"][1], odd_values=eye["odd"][0], odd_bits=eye["odd"][1])
+        save_eye(os.path.join(setup.folder, "model_eye.npz"), eye)
         results["model_eye_height_mv"] = eye["height"] * 1e3
         results["model_eye_error_pct"] = 100 * abs(eye["height"] * 1e3 - results["eye_height_mv"]) / results["eye_height_mv"]
 
