@@ -1,20 +1,23 @@
 CELLS := term bias ctle summer err_summer dac6 err_dec err_dac strongarm srlatch deser4 clkbuf
+# wire load on every local net and the route unit of the lane top; make doubled doubles both
 CWIRE ?= 0.15f
+CROUTE ?= 0.2f
 PYTHON ?= python3
 NETDIR := build/netlist
 RAWDIR := build/xschem
 
 export HOME_XSCHEM := $(HOME)/.xschem
 
-.PHONY: all deps netlist clean lane test unit signoff crossings
+.PHONY: all deps netlist clean lane test unit signoff crossings doubled margins
 
 all: netlist
 
 netlist: $(CELLS:%=$(NETDIR)/%.spice) build/spice/static.spice
 
-# the lane without deserialisers, for the sign-off decks and characterisation of the front end
-build/spice/static.spice: spice/lane.spice spice/rx_path.spice tekpeak/bench.py
-	$(PYTHON) -m tekpeak.bench $@
+# the lane top and paths at route unit CROUTE, the unit for decks that draw their own routes, and the
+# lane without deserialisers, for the sign-off decks and characterisation of the front end
+build/spice/static.spice: spice/lane.spice spice/rx_path.spice tekpeak/bench.py Makefile
+	$(PYTHON) -m tekpeak.bench $(CROUTE) build/spice
 
 $(RAWDIR)/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard cells/devices/*.sym cells/kit/*.sym)
 	@mkdir -p $(RAWDIR) $(HOME_XSCHEM)
@@ -61,6 +64,25 @@ model-bench: deps netlist
 # the error threshold of every code in place at one corner (also x_ crossings of tekpeak.corners)
 threshold: deps netlist
 	$(PYTHON) -m tekpeak.threshold --corner $(CORNER)
+
+# every bench of signoff/lane.toml at every corner with doubled wire loads (CWIRE 0.30f on every local
+# net, the kit flip-flops included) and doubled route loads (CROUTE 0.4f), in a copy of the project's
+# tracked files under build/doubled, so that both netlists stand side by side; outside CI. Its table
+# compares it with the signoff run of the estimated loads in ESTIMATED; RUNS names both runs.
+DOUBLED := build/doubled
+ESTIMATED ?= build/signoff/lane/spec
+RUNS ?= runs not named
+doubled: deps
+	rm -rf $(DOUBLED) && mkdir -p $(DOUBLED)
+	git ls-files -z | xargs -0 cp --parents -t $(DOUBLED)
+	$(MAKE) -C $(DOUBLED) netlist CWIRE=0.30f CROUTE=0.4f
+	cd $(DOUBLED) && signoff run signoff/lane.toml --only spec > signoff.log 2>&1; tail -3 signoff.log
+	$(MAKE) margins
+
+doc/margins/doubled_loads.csv margins:
+	@mkdir -p doc/margins
+	$(PYTHON) -m tekpeak.margins signoff/lane.toml $(ESTIMATED) $(DOUBLED)/build/signoff/lane/spec \
+	  doc/margins/doubled_loads.csv --runs "$(RUNS)"
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .

@@ -80,26 +80,28 @@ xodd_dac_b t5 t4 t3 t2 t1 t0 vb_dac_b oitap_b vdd 0 dac6
 xosa_b op_b on_b ckn_b oap_b oan_b vdd 0 strongarm
 xosr_b oan_b oap_b oq_b oqb_b vdd 0 srlatch
 
-* routes at 0.2 fF/um: ctle to the summers 35 um with the error summer and 25 um without
-ccp_a cp_a 0 {7f*cscale}
-ccn_a cn_a 0 {7f*cscale}
-ccp_b cp_b 0 {5f*cscale}
-ccn_b cn_b 0 {5f*cscale}
-csp_a sp_a 0 {1.2f*cscale}
-csn_a sn_a 0 {1.2f*cscale}
-csp_b sp_b 0 {1.2f*cscale}
-csn_b sn_b 0 {1.2f*cscale}
-cxp_a xp_a 0 {1.2f*cscale}
-cxn_a xn_a 0 {1.2f*cscale}
-cop_a op_a 0 {1.2f*cscale}
-con_a on_a 0 {1.2f*cscale}
-cop_b op_b 0 {1.2f*cscale}
-con_b on_b 0 {1.2f*cscale}
-ctg_a tg_a 0 {2f*cscale}
-cckp_a ckp_a 0 {8f*cscale}
-cckp_b ckp_b 0 {8f*cscale}
-cckn_a ckn_a 0 {6f*cscale}
-cckn_b ckn_b 0 {6f*cscale}
+* routes in um at croute a um (0.2 fF, make netlist; make doubled doubles it):
+.include ../build/spice/routes.spice
+* ctle to the summers 35 um with the error summer and 25 um without
+ccp_a cp_a 0 {35*croute*cscale}
+ccn_a cn_a 0 {35*croute*cscale}
+ccp_b cp_b 0 {25*croute*cscale}
+ccn_b cn_b 0 {25*croute*cscale}
+csp_a sp_a 0 {6*croute*cscale}
+csn_a sn_a 0 {6*croute*cscale}
+csp_b sp_b 0 {6*croute*cscale}
+csn_b sn_b 0 {6*croute*cscale}
+cxp_a xp_a 0 {6*croute*cscale}
+cxn_a xn_a 0 {6*croute*cscale}
+cop_a op_a 0 {6*croute*cscale}
+con_a on_a 0 {6*croute*cscale}
+cop_b op_b 0 {6*croute*cscale}
+con_b on_b 0 {6*croute*cscale}
+ctg_a tg_a 0 {10*croute*cscale}
+cckp_a ckp_a 0 {40*croute*cscale}
+cckp_b ckp_b 0 {40*croute*cscale}
+cckn_a ckn_a 0 {30*croute*cscale}
+cckn_b ckn_b 0 {30*croute*cscale}
 
 .tran 2p 40n 0 2p
 

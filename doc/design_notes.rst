@@ -377,6 +377,30 @@ Lane transient too slow for CI
    minutes at tt, about 5 CPU seconds a bit. A 2 ps largest step took 14 minutes and moved the eye by 1.2 %
    (113.4 against 112.0 mV) with the same width, errors and energy, so the lane transient runs at 2 ps.
 
+Lane transient cost
+   CI took about 47 minutes against its 30-minute aim, with the lane transient at 2.9 to 3.2 CPU seconds a
+   UI. A 5 ns run of the ss_cold lane deck showed where the time goes: 3021 time points, every one of them
+   set by the 2 ps largest step, with 3.4 Newton iterations a point at about 16 ms each (about 1500
+   BSIM-CMG devices, two thirds of them in the deserialisers). Measured on that run (CPU seconds,
+   difference on the summer outputs after 1.5 ns against a 1 ps run, which decides the same bits):
+
+   - default solver, 2 ps: 200 s, 0.26 mV rms;
+   - KLU, 2 ps: 177 s, the same waveforms;
+   - KLU with a Newton tolerance (reltol) of 0.5 %, 2 ps: 137 s, within 0.06 mV of the default run;
+   - KLU, 3 ps: 123 s, 0.65 mV rms; 5 ps: 127 s on the default solver, 1.8 mV rms;
+   - trtol 14 or Gear integration: no gain, or a larger error.
+
+   The lane transient and the characterisation's transients (tap timing, aperture and the threshold
+   staircases) now run with KLU and reltol 0.5 % at their former steps. The wake run does not: under them
+   its step collapsed at the idle edge at ff_cold (timestep too small on node ``iref``), as it once did at
+   a longer largest step (Wake run too short for a slow bias line). The characterisation at tt gave
+   the same figures to 0.001 mV and 0.001 ps (threshold offset 0.309 against 0.308 mV) in 321 instead of
+   352 CPU seconds. The slicer bench's operating points failed under KLU ("op simulation(s) aborted"),
+   and a reltol of 0.5 % alone gave it no gain (461 against 413 CPU s at tt, figures within 0.02 mV), so
+   it keeps the default settings. The first run that went wrong in the other direction is kept in mind:
+   KLU on the kit's extracted flip-flops needed gmin stepping (Kit flip-flops too slow to simulate); with
+   the schematic flip-flops the default solver steps there too, and both complete.
+
 Error threshold depends on the source resistance
    At code 35 the error slicer trips at 138 mV from ideal sources but at 194 mV through the summer's 270 Ohm
    (both with an ideal 28 uA in ``ith``, tt). Kickback through the source resistance, unbalanced by the
@@ -674,3 +698,27 @@ Bias decoupling slip too slow to simulate
    Its wake run did not settle within 25 times the normal spans, and the model's slicers decide by sign
    on a summer output scaled by the bias share, so errors would stop long before the bias reaches 90 %.
    It was not kept.
+
+Slips tried against the model rows at ss_hot
+   Seven more slips were planted in a copy and run through the model bench at ss_hot, the corner with the
+   smallest eye (``signoff sim`` of bench model, at commit c06b28d with the faults applied):
+
+   - the four CTLE segment capacitors a decade low (3.07 to 17.9 fF): trained at CTLE code 15, tap 8,
+     0 errors in 100,000 bits;
+   - the summer's tap pair at 320 fins instead of 32: the tap loop went from 53.5 to 65.4 ps and the
+     summer pole from 63 to 28 GHz; trained at 14, 8, 0 errors;
+   - the SR latch's two drive pull-ups at 2 fins instead of 16: the aperture run stopped (the decisions
+     did not flip inside the read window);
+   - the CTLE tail reference at 200 fins instead of 20 (a tenth of the tail current), and both CTLE loads
+     at 22.5 instead of 225 Ohm: the tap timing run stopped (the odd latch did not toggle alike with and
+     without the tap, because the tap outweighs the signal);
+   - both summer loads at 27 Ohm: the summer's response does not fall 3 dB inside the sweep;
+   - the summer tail at 33 fins instead of 330: the odd latch never toggled in the tap timing run, which
+     then stopped on an empty array; it now says so.
+
+   The model's rows have wide margins at every corner (at ss_hot a summer eye of 77.6 mV on the
+   transistors against a noise of 1.8 mV rms and a slicer offset of 1.2 mV), so a slip that leaves every
+   block measurable leaves the model error-free, and a slip large enough to close the eye stops a
+   measurement first, which signoff counts as no catch. The idle exit row moves only with a bias line
+   some hundreds of times slower, too slow to simulate (see above). No slip that moves a model row by
+   its value has been found; the row stays in the pending list with these records.

@@ -7,6 +7,8 @@ import sys
 from tekpeak import channel, corners, ngspice, transmitter
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
+# the lane top and paths with the build's route unit (make netlist; CROUTE doubles them)
+SPICE = os.path.join(ROOT, "build", "spice")
 CELLS = ["term", "bias", "ctle", "summer", "err_summer", "dac6", "err_dec", "err_dac", "strongarm", "srlatch",
          "deser4", "clkbuf"]
 UI = transmitter.UNIT_INTERVAL
@@ -16,6 +18,12 @@ BENCH_EDGE = 15e-12
 
 LANE_PINS = ("pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 "
              "h5 h4 h3 h2 h1 h0 e3 e2 e1 e0 o3 o2 o1 o0 x3 x2 x1 x0 vdd 0")
+
+# Transient runs of the lane and its in-place decks solve with KLU and a Newton tolerance of 0.5 %: a
+# 5 ns run of the ss_cold lane with them matched the default settings to 0.06 mV on the summer outputs
+# at 32 % less CPU, where its step is bound by the 2 ps largest step (design notes, "Lane transient
+# cost"). Never in a .noise run, which KLU breaks.
+TRANSIENT_OPTIONS = ".options klu reltol=5e-3"
 
 # supply, bias current, idle held low
 SUPPLIES = "vdd vdd 0 {vdd}\niref vdd iref %g\nvidle idle 0 0" % IREF
@@ -97,7 +105,37 @@ def subckt(text, name):
     return match.group(0) + "\n"
 
 
-def static_lane():
+ROUTED = ("lane.spice", "rx_path.spice")
+# the route unit that spice/lane.spice and spice/rx_path.spice give as their default
+DRAWN_ROUTE = "0.2f"
+
+
+def routed(text, croute):
+    """The text of spice/lane.spice or spice/rx_path.spice with the default route unit of every
+    subcircuit set to croute (make's CROUTE; 0.4f doubles every route load)."""
+    if not re.fullmatch(r"\d+(\.\d+)?[fp]", croute):
+        raise ValueError("route unit %r is not a capacitance such as 0.2f" % croute)
+    pattern = r"(?im)^((?:\.subckt|\+)\s(?:.*\s)?croute=)%s(\s*)$" % re.escape(DRAWN_ROUTE)
+    result, count = re.subn(pattern, r"\g<1>%s\g<2>" % croute, text)
+    if count != len(re.findall(r"(?im)^\.subckt\s", text)):
+        raise ValueError("%d subcircuits but %d route defaults of %s" % (len(re.findall(r"(?im)^\.subckt\s", text)),
+                                                                         count, DRAWN_ROUTE))
+    return "* made by tekpeak.bench with the route unit %s\n%s" % (croute, result)
+
+
+def write_routed(folder, croute):
+    """build/spice/lane.spice and rx_path.spice at route unit croute, and routes.spice, which gives
+    the unit to the decks that draw their own routes."""
+    os.makedirs(folder, exist_ok=True)
+    for name in ROUTED:
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(routed(open(os.path.join(ROOT, "spice", name)).read(), croute))
+    with open(os.path.join(folder, "routes.spice"), "w") as handle:
+        handle.write("* made by tekpeak.bench: route unit of the decks that draw their own routes\n"
+                     ".param croute=%s\n" % croute)
+
+
+def static_lane(folder=None):
     """The lane and its paths without deserialisers, as subcircuits lane_static and rx_path_static,
     and lane_unclocked, which also leaves out the clock buffer.
 
@@ -106,10 +144,12 @@ def static_lane():
     without them, at a fraction of the cost. Everything else, routes
     included, is the lane's own text.
     """
-    text = "* made by tekpeak.bench from spice/lane.spice and spice/rx_path.spice\n"
+    folder = folder or SPICE
+    text = "* made by tekpeak.bench from %s and %s\n" % (os.path.join(folder, "lane.spice"),
+                                                        os.path.join(folder, "rx_path.spice"))
     for name, path, cells in (("rx_path", "rx_path.spice", ("deser4",)), ("lane", "lane.spice", ("deser4",)),
                               ("lane", "lane.spice", ("deser4", "clkbuf"))):
-        body = subckt(open(os.path.join(ROOT, "spice", path)).read(), name)
+        body = subckt(open(os.path.join(folder, path)).read(), name)
         lines = body.splitlines()
         for cell in cells:
             kept = [line for line in lines if not re.match(r"(?i)^x\S*\s.*\s%s(\s|$)" % cell, line)]
@@ -164,8 +204,8 @@ def includes(static=False):
     if static:
         lines.append(".include static.spice")
     else:
-        lines += [".include %s" % os.path.join(ROOT, "spice", "rx_path.spice"),
-                  ".include %s" % os.path.join(ROOT, "spice", "lane.spice")]
+        lines += [".include %s" % os.path.join(SPICE, "rx_path.spice"),
+                  ".include %s" % os.path.join(SPICE, "lane.spice")]
     lines.append(".include channel.spice")
     return "\n".join(lines) + "\n"
 
@@ -208,11 +248,12 @@ def echoed(log, name):
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: python3 -m tekpeak.bench OUT (writes the lane without deserialisers)")
-    os.makedirs(os.path.dirname(os.path.abspath(argv[1])), exist_ok=True)
-    with open(argv[1], "w") as handle:
-        handle.write(static_lane())
+    if len(argv) != 3:
+        sys.exit("usage: python3 -m tekpeak.bench CROUTE FOLDER (writes lane.spice, rx_path.spice and routes.spice "
+                 "at route unit CROUTE, and static.spice, the lane without deserialisers, into FOLDER)")
+    write_routed(argv[2], argv[1])
+    with open(os.path.join(argv[2], "static.spice"), "w") as handle:
+        handle.write(static_lane(argv[2]))
 
 
 if __name__ == "__main__":

@@ -567,7 +567,8 @@ def timing_deck(phase, vdd, tap_code, name):
               bench.bench_clocks(phase, TIMING_STOP, vdd, ck1g5=False),
               bench.code_sources("c", TIMING_CTLE_CODE, 4), bench.code_sources("t", tap_code, 6),
               bench.code_sources("h", 0, 6),
-              "xlane %s %s" % (bench.LANE_PINS, "lane") if whole else "xlane %s lane_static" % STATIC_PINS]
+              "xlane %s %s" % (bench.LANE_PINS, "lane") if whole else "xlane %s lane_static" % STATIC_PINS,
+              bench.TRANSIENT_OPTIONS]
     saved = ("v(ck6_p) v(ck6_n) v(xlane.ckp) v(xlane.ckn) v(xlane.qo) v(xlane.qe) "
              "v(xlane.sep) v(xlane.sen)")
     body = ["tran %gp %gp 0 %gp" % (LANE_STEP * 1e12, TIMING_STOP * 1e12, LANE_STEP * 1e12),
@@ -615,7 +616,7 @@ def aperture_deck(vdd, phase, clock_delay, offsets, common, name):
         "vdn drive_n 0 %s" % transmitter.pwl(points, -APERTURE_SWING / 2, common),
         "rsp drive_p sp {%g*rscale}" % APERTURE_SOURCE,
         "rsn drive_n sn {%g*rscale}" % APERTURE_SOURCE,
-        ".tran 1p %gp 0 1p" % (stop * 1e12),
+        bench.TRANSIENT_OPTIONS, ".tran 1p %gp 0 1p" % (stop * 1e12),
     ]
     body = ["run", "wrdata %s.txt v(ckp) v(q) v(sp) v(sn)" % name]
     return "\n".join(lines + _control(body)) + "\n", plan
@@ -782,6 +783,8 @@ def timing(setup, parameters, figures):
     settled = max(phase + TIMING_SETTLE_CYCLES * 2 * UI, TIMING_START + figures["summer_pulse_peak_s"] + 2 * UI)
     # the odd summer's own tap and the missing deserialisers move the reference's decisions by a few ps
     toggles, reference = toggles[toggles > settled], reference[reference > settled]
+    if not len(toggles):
+        raise RuntimeError("the odd latch did not toggle in the tap timing run")
     if len(toggles) != len(reference) or np.max(np.abs(toggles - reference)) > 5e-12:
         raise RuntimeError("the odd latch did not toggle alike with and without the tap")
     clock_n = measure.crossings(time, tapped["v(xlane.ckn)"], half, "rise")

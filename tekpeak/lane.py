@@ -39,7 +39,7 @@ def lane_deck(bits, codes, phase, stop, vdd):
               bench.bench_clocks(phase, stop, vdd),
               bench.code_sources("c", ctle_code, 4), bench.code_sources("t", tap_code, 6),
               bench.code_sources("h", err_code, 6),
-              "xlane %s lane" % bench.LANE_PINS,
+              "xlane %s lane" % bench.LANE_PINS, bench.TRANSIENT_OPTIONS,
               ".tran %gp %gp 0 %gp" % (LANE_STEP * 1e12, stop * 1e12, LANE_STEP * 1e12),
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
               "wrdata lane.txt i(vdd) v(ck6_p) v(ck6_n) v(ck1g5) v(xlane.ckp) v(xlane.ckn) "

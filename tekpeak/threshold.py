@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from tekpeak import corners, measure, ngspice
+from tekpeak import bench, corners, measure, ngspice
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
 CELLS = ["term", "bias", "ctle", "summer", "dac6", "err_summer", "err_dec", "err_dac", "strongarm", "srlatch"]
@@ -212,7 +212,7 @@ def stair_deck(ctle_code, tap_code, err_code, current, vdd, pad_step):
     lines = ["* error threshold at code %d from a clocked staircase" % err_code, inplace(ctle_code, tap_code, "ck"),
              pads((plus, minus)), injection(current), code_sources("h", err_code, 6),
              "vck ck_src 0 %s" % clock, "rck ck_src ck 100",
-             ".tran 2p %.2fp 0 2p" % (stop * 1e12),
+             bench.TRANSIENT_OPTIONS, ".tran 2p %.2fp 0 2p" % (stop * 1e12),
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
              "wrdata stair_%d.txt v(ck) v(sp,sn) v(xq)" % err_code, ".endc", ".end"]
     return "\n".join(lines) + "\n", len(levels), start

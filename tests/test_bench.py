@@ -1,4 +1,7 @@
+import os
 import re
+import shutil
+import tempfile
 import unittest
 
 import numpy as np
@@ -47,8 +50,13 @@ class ClockSource(unittest.TestCase):
 
 
 class StaticLane(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+        bench.write_routed(self.folder, "0.2f")
+
     def test_no_deserialiser_or_clock_buffer(self):
-        text = bench.static_lane()
+        text = bench.static_lane(self.folder)
         self.assertEqual(len(re.findall(r"(?im)^\.subckt", text)), 3)
         self.assertNotRegex(text, r"(?im)^x.*\sdeser4\s*$")
         unclocked = bench.subckt(text, "lane_unclocked")
@@ -58,10 +66,44 @@ class StaticLane(unittest.TestCase):
 
     def test_routes_kept(self):
         lane = open(bench.os.path.join(bench.ROOT, "spice", "lane.spice")).read()
-        static = bench.subckt(bench.static_lane(), "lane_static")
+        static = bench.subckt(bench.static_lane(self.folder), "lane_static")
         for line in lane.splitlines():
             if line.startswith("C"):
                 self.assertIn(line, static)
+
+
+class Routed(unittest.TestCase):
+    SOURCE = (".subckt top a b vss croute=0.2f\nXp a b vss path croute={croute}\nCa a vss {15*croute*cscale}\n.ends\n"
+              ".subckt path a b vss\n+ croute=0.2f\nCb b vss {6*croute*cscale}\n.ends\n")
+
+    def test_doubled_unit_on_every_subcircuit(self):
+        text = bench.routed(self.SOURCE, "0.4f")
+        self.assertEqual(len(re.findall(r"croute=0\.4f\s*$", text, re.M)), 2)
+        self.assertNotIn("croute=0.2f", text)
+        # the instances and the route loads keep their expressions
+        self.assertIn("Xp a b vss path croute={croute}", text)
+        self.assertIn("{15*croute*cscale}", text)
+
+    def test_drawn_unit_leaves_the_text(self):
+        text = bench.routed(self.SOURCE, "0.2f")
+        self.assertEqual(text.split("\n", 1)[1], self.SOURCE)
+
+    def test_subcircuit_without_the_drawn_default_fails(self):
+        with self.assertRaises(ValueError):
+            bench.routed(self.SOURCE.replace("+ croute=0.2f", "+ croute=0.3f"), "0.4f")
+
+    def test_garbled_unit_fails(self):
+        for unit in ("0.4", "double", "0.4ff", ""):
+            with self.assertRaises(ValueError):
+                bench.routed(self.SOURCE, unit)
+
+    def test_lane_sources_take_the_switch(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        bench.write_routed(folder, "0.4f")
+        for name in bench.ROUTED:
+            self.assertRegex(open(os.path.join(folder, name)).read(), r"(?m)croute=0\.4f\s*$")
+        self.assertIn(".param croute=0.4f", open(os.path.join(folder, "routes.spice")).read())
 
 
 class SweptCode(unittest.TestCase):

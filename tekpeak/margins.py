@@ -1,0 +1,159 @@
+"""Margin of every specification row at estimated and doubled wire loads.
+
+Reads the rows and limits of a signoff configuration (the locked limits it includes and the project's
+own rows), the values.csv of two signoff runs (one row, corner and value a line) and, for the figures
+that are no row, the lane bench's command.log of each corner. Writes one CSV line a row and corner:
+the limit, both figures, the margin to the limit in both (positive where the row is met) and the change.
+
+    python3 -m tekpeak.margins CONFIG ESTIMATED DOUBLED OUT --runs "TEXT"
+
+ESTIMATED and DOUBLED are the spec folders of the two runs (build/signoff/lane/spec and its copy in
+the doubled tree); TEXT names both runs and is written at the top of OUT.
+"""
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+import tomllib
+
+# figures of the lane bench that no row holds but that a designer reads first
+LANE_FIGURES = [("tap_loop_ps", "ps"), ("clock_skew_ps", "ps"), ("clock_duty_p_pct", "%"), ("clock_duty_n_pct", "%"),
+                ("slicer_latch_ps", "ps"), ("clock_delay_p_ps", "ps"), ("threshold_mv", "mV"),
+                ("eye_height_mv", "mV"), ("eye_width_ui", "UI")]
+
+
+def rows(config):
+    """{name: (limit kind, limit, unit, about)} of every [[spec]] in config and the files it includes."""
+    found = {}
+
+    def read(path):
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        includes = data.get("include", [])
+        for name in [includes] if isinstance(includes, str) else includes:
+            read(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(path))), name)
+                 if not os.path.isabs(name) else name)
+        for spec in data.get("spec", []):
+            if ("min" in spec) == ("max" in spec):
+                raise ValueError("row %s needs one of min and max" % spec.get("name"))
+            kind = "min" if "min" in spec else "max"
+            found[spec["name"]] = (kind, float(spec[kind]), spec.get("unit", ""), spec.get("about", ""))
+
+    read(config)
+    if not found:
+        raise ValueError("%s holds no [[spec]] row" % config)
+    return found
+
+
+def values(path):
+    """{(row, corner): value} from a signoff values.csv."""
+    result = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError("%s is not a values.csv with row, where and value" % path)
+        for line in reader:
+            value = float(line["value"])
+            if not math.isfinite(value):
+                raise ValueError("%s: %s at %s is not a number" % (path, line["row"], line["where"]))
+            key = (line["row"], line["where"])
+            if key in result:
+                raise ValueError("%s: %s at %s is given twice" % (path, *key))
+            result[key] = value
+    if not result:
+        raise ValueError("%s holds no value" % path)
+    return result
+
+
+def margin(kind, limit, value):
+    """Distance from value to the limit, positive where the row is met."""
+    if value is None:
+        return None
+    return value - limit if kind == "min" else limit - value
+
+
+def table(limits, estimated, doubled):
+    """One dict a row and corner found in either run, in the order of the rows. A figure missing
+    from one run is None there, and so are its margin and change."""
+    keys = sorted(set(estimated) | set(doubled), key=lambda key: (list(limits).index(key[0])
+                                                                  if key[0] in limits else len(limits), key))
+    lines = []
+    for row, corner in keys:
+        if row not in limits:
+            raise ValueError("row %s of the runs has no limit in the configuration" % row)
+        kind, limit, unit, _ = limits[row]
+        low, high = estimated.get((row, corner)), doubled.get((row, corner))
+        lines.append({"row": row, "corner": corner, "unit": unit,
+                      "limit": ("at least " if kind == "min" else "at most ") + _number(limit),
+                      "estimated": low, "doubled": high,
+                      "margin_estimated": margin(kind, limit, low), "margin_doubled": margin(kind, limit, high),
+                      "change": None if low is None or high is None else high - low})
+    return lines
+
+
+def log_figures(path):
+    """name = value lines of a command.log."""
+    result = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^(\w+) = (\S+)\s*$", line)
+            if match:
+                result[match.group(1)] = float(match.group(2))
+    return result
+
+
+def lane_figures(estimated, doubled, corners):
+    """The lane bench's figures of LANE_FIGURES at every corner in both runs. A corner whose log is
+    missing in a run, or a figure missing from a log, is an error."""
+    lines = []
+    for corner in corners:
+        logs = [log_figures(os.path.join(folder, "lane", corner, "command.log")) for folder in (estimated, doubled)]
+        for name, unit in LANE_FIGURES:
+            for log, which in zip(logs, ("estimated", "doubled")):
+                if name not in log:
+                    raise ValueError("the %s run's lane log at %s has no %s" % (which, corner, name))
+            lines.append({"row": "lane." + name, "corner": corner, "unit": unit, "limit": "",
+                          "estimated": logs[0][name], "doubled": logs[1][name], "margin_estimated": None,
+                          "margin_doubled": None, "change": logs[1][name] - logs[0][name]})
+    return lines
+
+
+def _number(value):
+    return "" if value is None else "%.6g" % value
+
+
+def write(path, lines, runs):
+    fields = ["row", "corner", "unit", "limit", "estimated", "doubled", "margin_estimated", "margin_doubled", "change"]
+    with open(path, "w", newline="") as handle:
+        handle.write("# made by tekpeak.margins (make doubled); %s\n" % runs)
+        writer = csv.DictWriter(handle, fields)
+        writer.writeheader()
+        for line in lines:
+            writer.writerow({key: _number(value) if isinstance(value, float) or value is None else value
+                             for key, value in line.items()})
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("config")
+    parser.add_argument("estimated")
+    parser.add_argument("doubled")
+    parser.add_argument("out")
+    parser.add_argument("--runs", required=True)
+    args = parser.parse_args(argv)
+    limits = rows(args.config)
+    estimated = values(os.path.join(args.estimated, "values.csv"))
+    doubled = values(os.path.join(args.doubled, "values.csv"))
+    lines = table(limits, estimated, doubled)
+    corners = sorted({corner for (row, corner) in estimated if row == "prbs_errors"})
+    lines += lane_figures(args.estimated, args.doubled, corners)
+    write(args.out, lines, args.runs)
+    missed = [line for line in lines if line["margin_doubled"] is not None and line["margin_doubled"] < 0]
+    print("rows and corners: %d; missed with doubled loads: %d" % (len(lines), len(missed)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
