@@ -117,10 +117,11 @@ foreach code 0 32 63
   save v(ap_a) v(an_a) v(ap_b) v(an_b) v(sp_a) v(sn_a) v(sp_b) v(sn_b)
   let code_level = $code + 0.25
   alter vcode dc = $&code_level
-  let lo_a = -0.004
-  let hi_a = 0.004
-  let lo_b = -0.004
-  let hi_b = 0.004
+  * +-8 mV at the pads: with doubled wire loads the trip at ss_hot left a bracket of +-4 mV
+  let lo_a = -0.008
+  let hi_a = 0.008
+  let lo_b = -0.008
+  let hi_b = 0.008
   let ylo_a = 0
   let yhi_a = 0
   let ylo_b = 0

@@ -84,6 +84,19 @@ Compression printed as -1 dB
    10 mVppd the ctle block deck prints 0.0004 dB at ss_hot, and driven with 1.2 Vppd it prints 3.0 dB, so
    the figure can fail.
 
+Top boost under 8 dB at ss_hot (stretch)
+   With each segment's RC at 13.3 ps (zero near 12 GHz) the top code gave 7.73 dB at ss_hot and 8.20 dB
+   at ss_cold against the 8 dB stretch row. The ctle deck at ss_hot (``signoff sim``, schematic) gave
+   7.88 dB with the four segment capacitors 1.2 times larger, 8.96 dB with resistors and capacitors both
+   1.2 times larger (largest step 1.29 dB against 1.5), and 8.09 dB with the capacitors 1.5 times larger
+   (RC 20 ps, zero near 8 GHz). The last keeps the resistors, and so the DC gain and headroom of every
+   code: 0.14 / 8.09 dB at ss_hot and 0.04 / 8.60 dB at ss_cold for codes 0 and 15, largest step 1.23 dB,
+   compression 0.56 dB at most (ctle deck at all five corners, schematic). The lane bench at ss_hot then
+   trained CTLE code 15 and put the error threshold where only 3 of the even bits checked were expected
+   ones outside the band about it, against the 8 that the error-path check needs, so the bench stopped
+   without figures and the binding rows of the lane bench went unmeasured there. The capacitors were put
+   back; the stretch row stays open at 7.73 dB (one recorded attempt, as the issue on doubled loads asks).
+
 Summer and tap DAC
 ------------------
 
@@ -678,6 +691,28 @@ Model run at 10 us a sample
 Trained tap off the first post-cursor
    The logic bench's tap case failed at codes 0, 2 and 3 on the analytic tt file. The miss lay in the
    training sequencer, and the note under Receive logic gives its cause and fix.
+
+Doubled wire loads
+------------------
+
+First doubled run
+   ``make doubled`` at commit f154cad (a copy of the project under build/doubled, netlisted with 0.30 fF
+   on every local net and a route unit of 0.4 fF, then ``signoff run --only spec``) stopped the lane and
+   model benches at tt, ff_hot and ff_cold (too few early edges to read the delay to the slicer pins),
+   the lane bench at ss_hot (the odd latch did not toggle alike with and without the tap) and the
+   kickback deck at ss_hot (bracket failed). The causes:
+
+   - The aperture run of the characterisation and the slicer bench draw their own route loads, which
+     were written as fixed capacitances and so stayed at the estimated loads while the lane's clock
+     path, measured in place, carried the doubled ones. The aperture run's planned clock edges then
+     missed the real ones by enough to leave fewer than two early data edges. Both decks now take the
+     route unit from build/spice/routes.spice, which the build writes from CROUTE.
+   - In the tap timing run the whole lane and the reference lane without deserialisers started the odd
+     latch in opposite states at ss_hot, so the lane toggled at 586 ps and the reference at 178 ps; every
+     later toggle matched within 4.6 ps. The toggles are now matched from the first pair within 5 ps
+     (``tekpeak.lanemeasure.matched_toggles``, with tests), and any later difference still stops the run.
+   - The kickback deck's pad bracket of +-4 mV no longer held the even slicer's trip at ss_hot. It is now
+     +-8 mV with the same ten halvings.
 
 Planted faults
 --------------

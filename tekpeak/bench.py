@@ -106,6 +106,8 @@ def subckt(text, name):
 
 
 ROUTED = ("lane.spice", "rx_path.spice")
+# .param croute for the decks that draw their own routes (slicer bench, aperture run)
+ROUTES_INCLUDE = ".include %s" % os.path.join(SPICE, "routes.spice")
 # the route unit that spice/lane.spice and spice/rx_path.spice give as their default
 DRAWN_ROUTE = "0.2f"
 

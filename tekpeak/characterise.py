@@ -607,11 +607,11 @@ def aperture_deck(vdd, phase, clock_delay, offsets, common, name):
         "xload_odd quiet quiet ckn oap oan vdd 0 strongarm",
         "xload_do ckn vdd 0 ndo INVx1_ASAP7_75t_L",
         "vquiet quiet 0 %g" % common,
-        "cckp ckp 0 {40*0.2f*cscale}", "cckn ckn 0 {30*0.2f*cscale}",
+        bench.ROUTES_INCLUDE, "cckp ckp 0 {40*croute*cscale}", "cckn ckn 0 {30*croute*cscale}",
         "xsa sp sn ckp ap an vdd 0 strongarm",
         "xsr an ap q qb vdd 0 srlatch",
-        "cq q 0 {12*0.2f*cscale}", "cqb qb 0 {8*0.2f*cscale}",
-        "csp sp 0 {6*0.2f*cscale}", "csn sn 0 {6*0.2f*cscale}",
+        "cq q 0 {12*croute*cscale}", "cqb qb 0 {8*croute*cscale}",
+        "csp sp 0 {6*croute*cscale}", "csn sn 0 {6*croute*cscale}",
         "vdp drive_p 0 %s" % transmitter.pwl(points, APERTURE_SWING / 2, common),
         "vdn drive_n 0 %s" % transmitter.pwl(points, -APERTURE_SWING / 2, common),
         "rsp drive_p sp {%g*rscale}" % APERTURE_SOURCE,
@@ -781,12 +781,12 @@ def timing(setup, parameters, figures):
 
     # decisions count once the clock buffer has settled and the first bits have reached the slicers
     settled = max(phase + TIMING_SETTLE_CYCLES * 2 * UI, TIMING_START + figures["summer_pulse_peak_s"] + 2 * UI)
-    # the odd summer's own tap and the missing deserialisers move the reference's decisions by a few ps
+    # the odd summer's own tap and the missing deserialisers move the reference's decisions by a few ps,
+    # and the two runs may start the latch in opposite states
     toggles, reference = toggles[toggles > settled], reference[reference > settled]
     if not len(toggles):
         raise RuntimeError("the odd latch did not toggle in the tap timing run")
-    if len(toggles) != len(reference) or np.max(np.abs(toggles - reference)) > 5e-12:
-        raise RuntimeError("the odd latch did not toggle alike with and without the tap")
+    toggles = lanemeasure.matched_toggles(toggles, reference)
     clock_n = measure.crossings(time, tapped["v(xlane.ckn)"], half, "rise")
     clock_n = clock_n[clock_n > settled]
     toggles = toggles[toggles > clock_n[0]]

@@ -16,6 +16,9 @@ MAX_LATENCY = 120
 START = 0.5e-9
 # lane transient's largest step: 2 ps moved the tt eye by 1.2 % against 1 ps at half the CPU time
 LANE_STEP = 2e-12
+# the idle run: the lane's supply energy over IDLE_UIS unit intervals from IDLE_START, held in idle throughout
+IDLE_START = 0.6e-9
+IDLE_UIS = 12
 EYE_OFFSETS = np.arange(-80, 81) * 1e-12
 
 MODEL_BITS = 100000
@@ -32,20 +35,26 @@ ERROR_PATH_LEAST = 8
 
 # lane transient
 
-def lane_deck(bits, codes, phase, stop, vdd):
+def lane_deck(bits, codes, phase, stop, vdd, idle=False, name="lane"):
+    """The whole lane on PRBS7 through the channel at the trained codes; with idle, the lane held in
+    idle from the start (clock buffers and tails gated, codes held) while the data and the bench
+    clocks run on."""
     ctle_code, tap_code, err_code = codes
-    lines = ["* transistor lane, prbs7 through the channel", bench.includes()]
-    lines += [bench.SUPPLIES, transmitter.transmitter(bits, START).rstrip(), "xch tx_p tx_n pad_p pad_n 0 channel",
+    supplies = bench.SUPPLIES.replace("\nvidle idle 0 0", "\nvidle idle 0 {vdd}") if idle else bench.SUPPLIES
+    if supplies == bench.SUPPLIES and idle:
+        raise RuntimeError("the bench supplies hold no idle source to set")
+    lines = ["* transistor lane, prbs7 through the channel" + (", held in idle" if idle else ""), bench.includes()]
+    lines += [supplies, transmitter.transmitter(bits, START).rstrip(), "xch tx_p tx_n pad_p pad_n 0 channel",
               bench.bench_clocks(phase, stop, vdd),
               bench.code_sources("c", ctle_code, 4), bench.code_sources("t", tap_code, 6),
               bench.code_sources("h", err_code, 6),
               "xlane %s lane" % bench.LANE_PINS, bench.TRANSIENT_OPTIONS,
               ".tran %gp %gp 0 %gp" % (LANE_STEP * 1e12, stop * 1e12, LANE_STEP * 1e12),
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
-              "wrdata lane.txt i(vdd) v(ck6_p) v(ck6_n) v(ck1g5) v(xlane.ckp) v(xlane.ckn) "
+              "wrdata %s.txt i(vdd) v(ck6_p) v(ck6_n) v(ck1g5) v(xlane.ckp) v(xlane.ckn) "
               "v(xlane.sep) v(xlane.sen) v(xlane.sop) v(xlane.son) v(xlane.inp) v(xlane.inn) "
               "v(xlane.qe) v(xlane.qo) "
-              "v(e3) v(e2) v(e1) v(e0) v(o3) v(o2) v(o1) v(o0) v(x3) v(x2) v(x1) v(x0)",
+              "v(e3) v(e2) v(e1) v(e0) v(o3) v(o2) v(o1) v(o0) v(x3) v(x2) v(x1) v(x0)" % name,
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -328,10 +337,19 @@ def main(argv=None):
         results.update(replay_wrong_words=wrong, replay_error_bits_wrong=mismatches, replay_error_bits_checked=checked,
                        replay_error_ones=ones)
         results["errors"] = (results["data_errors"] + results["error_path_errors"] + wrong + mismatches)
+        # the lane held in idle: its supply energy a UI against the active energy a bit
+        idle_stop = IDLE_START + IDLE_UIS * UI + 0.1e-9
+        _, idle_cpu = setup.run("idle", lane_deck(transmitted, codes, phase, idle_stop, setup.vdd, idle=True,
+                                                  name="idle"))
+        idle = measure.read_wrdata(os.path.join(setup.folder, "idle.txt"))
+        results["idle_energy_pj_per_ui"] = measure.energy(idle["time"], idle["i(vdd)"], setup.vdd, IDLE_START,
+                                                          IDLE_START + IDLE_UIS * UI, IDLE_UIS)
+        results["idle_power_pct"] = 100 * results["idle_energy_pj_per_ui"] / results["energy_pj_per_bit"]
         results["tap_loop_ps"] = figures["tap_loop_s"] * 1e12
         results["cpu_s_per_ui"] = lane_cpu / (stop / UI)
         results["cpu_s"] = setup.cpu + model_cpu + eye_cpu + replay_cpu
-        order = ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "model_eye_error_pct",
+        order = ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "idle_power_pct",
+                 "idle_energy_pj_per_ui", "model_eye_error_pct",
                  "model_eye_height_mv", "data_errors", "error_path_errors", "error_path_checked", "error_path_ones",
                  "replay_wrong_words", "replay_error_bits_wrong", "replay_error_bits_checked", "replay_error_ones",
                  "ctle_code", "tap_code", "err_code", "phase_samples", "threshold_mv", "clock_delay_p_ps",

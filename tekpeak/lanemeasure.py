@@ -193,3 +193,26 @@ def clock_to_output(time, clock, output, level, window, least=16):
     if len(delays) < least:
         raise ValueError("the output changed after only %d clock edges, %d are needed" % (len(delays), least))
     return float(np.median(delays))
+
+
+def matched_toggles(toggles, reference, tolerance=5e-12, least=4):
+    """The latch toggles of a run that match those of a reference run of the same data: from the first
+    toggle with a reference toggle within tolerance, every toggle must pair in order with one. The
+    toggles before it come from the latch's state at the start, which the two runs may solve
+    differently. Fewer than least matched toggles is an error."""
+    toggles = np.sort(np.asarray(toggles, dtype=float))
+    reference = np.sort(np.asarray(reference, dtype=float))
+    if not (np.all(np.isfinite(toggles)) and np.all(np.isfinite(reference))):
+        raise ValueError("a toggle time is not finite")
+    for start, time in enumerate(toggles):
+        near = np.nonzero(np.abs(reference - time) <= tolerance)[0]
+        if len(near):
+            break
+    else:
+        raise RuntimeError("no toggle of the run lies within %g s of one of the reference" % tolerance)
+    ours, theirs = toggles[start:], reference[near[0]:]
+    if len(ours) != len(theirs) or np.max(np.abs(ours - theirs)) > tolerance:
+        raise RuntimeError("the latch did not toggle alike in the two runs after %g s" % ours[0])
+    if len(ours) < least:
+        raise RuntimeError("%d matched toggles, %d are needed" % (len(ours), least))
+    return ours

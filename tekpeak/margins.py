@@ -135,6 +135,29 @@ def write(path, lines, runs):
                              for key, value in line.items()})
 
 
+def write_rst(path, lines, runs):
+    """The same lines as an RST list-table for the datasheet."""
+    heads = ["row", "corner", "limit", "estimated loads", "doubled loads", "margin, estimated", "margin, doubled",
+             "change"]
+    keys = ["row", "corner", "limit", "estimated", "doubled", "margin_estimated", "margin_doubled", "change"]
+    out = [".. made by tekpeak.margins (make doubled) from the signoff runs named in the datasheet; %s" % runs, "",
+           ".. list-table::", "   :header-rows: 1", "   :widths: 24 9 12 11 11 11 11 11", ""]
+    for index, head in enumerate(heads):
+        out.append(("   * - " if index == 0 else "     - ") + head)
+    for line in lines:
+        for index, key in enumerate(keys):
+            value = line[key]
+            if key == "limit" and value:
+                value = "%s %s" % (value, line["unit"])
+            elif isinstance(value, float) or value is None:
+                value = "n/a" if value is None else _number(value)
+                if key in ("estimated", "doubled") and line["unit"] and value != "n/a":
+                    value = "%s %s" % (value, line["unit"])
+            out.append(("   * - " if index == 0 else "     - ") + (value or "-"))
+    with open(path, "w") as handle:
+        handle.write("\n".join(out) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("config")
@@ -150,6 +173,7 @@ def main(argv=None):
     corners = sorted({corner for (row, corner) in estimated if row == "prbs_errors"})
     lines += lane_figures(args.estimated, args.doubled, corners)
     write(args.out, lines, args.runs)
+    write_rst(os.path.splitext(args.out)[0] + ".rst", lines, args.runs)
     missed = [line for line in lines if line["margin_doubled"] is not None and line["margin_doubled"] < 0]
     print("rows and corners: %d; missed with doubled loads: %d" % (len(lines), len(missed)))
     return 0

@@ -349,3 +349,31 @@ def settle_time(t, v, t_edge, final, initial, fraction=0.9, t_stop=None):
     last = np.nonzero(~reached)[0][-1]
     part = (threshold - values[last]) / (values[last + 1] - values[last])
     return float(times[last] + part * (times[last + 1] - times[last]) - t_edge)
+
+
+def bathtub(phases, heights, noise_rms, jitter_rms, nodes=9):
+    """Estimated error rate of the worst data pattern against the sampling phase, from noise-free
+    inner eye heights: at each phase, the mean over a Gaussian sampling jitter (Gauss-Hermite nodes)
+    of Q(h / 2 / noise_rms), where h is the eye height at the jittered phase. A phase outside the
+    scan counts as a closed eye, and the rate of one pattern is at most 0.5. Units: phases and
+    jitter_rms alike, heights and noise_rms alike."""
+    from math import erfc, sqrt
+    phases = np.asarray(phases, dtype=float)
+    heights = np.asarray(heights, dtype=float)
+    if phases.ndim != 1 or phases.shape != heights.shape or len(phases) < 2:
+        raise ValueError("phases and heights must be sequences of one length, at least two")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(heights))):
+        raise ValueError("a phase or a height is not finite")
+    if np.any(np.diff(phases) <= 0):
+        raise ValueError("the phases do not rise")
+    if not noise_rms > 0 or not jitter_rms >= 0:
+        raise ValueError("the noise must be positive and the jitter not negative")
+    roots, weights = np.polynomial.hermite.hermgauss(nodes)
+    offsets, weights = roots * sqrt(2.0) * jitter_rms, weights / sqrt(np.pi)
+    closed = min(float(heights.min()), 0.0) - 1.0
+    rates = []
+    for phase in phases:
+        jittered = np.interp(phase + offsets, phases, heights, left=closed, right=closed)
+        pattern = [min(0.5, 0.5 * erfc(h / 2 / noise_rms / sqrt(2.0))) for h in jittered]
+        rates.append(float(np.dot(weights, pattern)))
+    return np.array(rates)

@@ -90,6 +90,85 @@ def margin(npz_path, png_path, corner, title):
     _save(figure, png_path)
 
 
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+
+
+def boost(spec_folder, png_path, run):
+    """Realized boost of every CTLE code at every corner, from the ctle bench's logs of a sign-off run."""
+    import os
+    import re
+    figure, axis = plt.subplots(figsize=(5.0, 3.0), dpi=80)
+    for corner in CORNERS:
+        text = open(os.path.join(spec_folder, "ctle", corner, "run.log")).read()
+        found = {int(code): float(value) for code, value in re.findall(r"(?m)^boost_code(\d+)_db = (\S+)$", text)}
+        if sorted(found) != list(range(16)):
+            raise ValueError("the ctle log at %s holds codes %s, not 0 to 15" % (corner, sorted(found)))
+        axis.plot(range(16), [found[code] for code in range(16)], marker=".", lw=0.9, label=corner)
+    axis.axhline(6, color="black", lw=0.6, ls="--", label="6 dB top-code row")
+    axis.axhline(1, color="gray", lw=0.6, ls=":", label="1 dB code-0 row")
+    axis.set_xlabel("CTLE code", fontsize=8)
+    axis.set_ylabel("boost at 6 GHz over DC (dB)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=6, ncol=2)
+    axis.set_title("realized CTLE boost, schematic, %s" % run, fontsize=8)
+    _save(figure, png_path)
+
+
+def eyes(estimated, doubled, png_path, corner, run):
+    """Summer eyes of both paths at estimated and at doubled wire loads, from two lane-bench eye files."""
+    figure, axes = plt.subplots(2, 2, figsize=(7.5, 5.0), sharey=True, sharex=True, dpi=80)
+    for row, (path_npz, loads) in enumerate(((estimated, "estimated loads"), (doubled, "doubled loads"))):
+        data = np.load(path_npz)
+        offsets = data["offsets"] * 1e12
+        for axis, path in zip(axes[row], ("even", "odd")):
+            values = data[path + "_values"] * 1e3
+            for column, bit in enumerate(data[path + "_bits"]):
+                axis.plot(offsets, values[:, column], color="#4a7fb5" if bit else "#c0504d", lw=0.5)
+            axis.axvline(0, color="black", lw=0.8)
+            axis.axhline(0, color="gray", lw=0.5)
+            axis.set_title("%s summer, %s" % (path, loads), fontsize=8)
+            axis.tick_params(labelsize=7)
+        axes[row][0].set_ylabel("differential output (mV)", fontsize=8)
+    for axis in axes[1]:
+        axis.set_xlabel("time from slicer clock edge (ps)", fontsize=8)
+    figure.suptitle("summer eye at %s, schematic, lane bench, %s" % (corner, run), fontsize=9)
+    _save(figure, png_path)
+
+
+def bathtub(spec_folder, png_path, corners, run):
+    """Estimated error rate of the worst pattern against the sampling phase, from the model bench's
+    last phase scan at each corner and its stated noise and jitter (tekpeak.measure.bathtub)."""
+    import os
+    from tekpeak import measure, model, transmitter
+    sample = transmitter.UNIT_INTERVAL / 16
+    figure, axis = plt.subplots(figsize=(5.0, 3.0), dpi=80)
+    for corner in corners:
+        folder = os.path.join(spec_folder, "model", corner)
+        scan = np.array(model.read_trace(os.path.join(folder, "trace.txt"))["scan"])
+        scan = scan[scan[:, 0] == scan[:, 0].max()]
+        params = {}
+        for line in open(os.path.join(folder, "params.txt")):
+            words = line.split()
+            if len(words) == 2 and words[0] in ("noise", "jitter"):
+                params[words[0]] = float(words[1])
+        if set(params) != {"noise", "jitter"}:
+            raise ValueError("%s/params.txt does not give one noise and one jitter" % folder)
+        phases = scan[:, 1] * sample
+        heights = np.minimum(scan[:, 2], scan[:, 3]) * 1e-3
+        rates = measure.bathtub(phases, heights, params["noise"], params["jitter"])
+        centre = phases[np.argmax(heights)]
+        axis.semilogy((phases - centre) * 1e12, np.maximum(rates, 1e-30), lw=0.9,
+                      label="%s (%.2f mV, %.2f ps rms)" % (corner, params["noise"] * 1e3, params["jitter"] * 1e12))
+    axis.axhline(1e-12, color="black", lw=0.6, ls="--")
+    axis.set_ylim(1e-30, 1)
+    axis.set_xlabel("sampling phase from the eye centre (ps)", fontsize=8)
+    axis.set_ylabel("estimated error rate, worst pattern", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=6)
+    axis.set_title("bathtub from the model's phase scan, %s" % run, fontsize=8)
+    _save(figure, png_path)
+
+
 def main(argv):
     if len(argv) == 5 and argv[1] == "eye":
         eye(argv[2], argv[3], argv[4])
@@ -99,9 +178,16 @@ def main(argv):
         training(argv[2], argv[3], argv[4])
     elif len(argv) == 6 and argv[1] == "margin":
         margin(argv[2], argv[3], argv[4], argv[5])
+    elif len(argv) == 5 and argv[1] == "boost":
+        boost(argv[2], argv[3], argv[4])
+    elif len(argv) == 7 and argv[1] == "eyes":
+        eyes(argv[2], argv[3], argv[4], argv[5], argv[6])
+    elif len(argv) == 6 and argv[1] == "bathtub":
+        bathtub(argv[2], argv[3], argv[4].split(","), argv[5])
     else:
         sys.exit("usage: python3 -m tekpeak.plots eye|model-eye EYE.npz OUT.png CORNER | training TRACE OUT.png CORNER"
-                 " | margin EYE.npz OUT.png CORNER TITLE")
+                 " | margin EYE.npz OUT.png CORNER TITLE | boost SPEC_FOLDER OUT.png RUN"
+                 " | eyes ESTIMATED.npz DOUBLED.npz OUT.png CORNER RUN | bathtub SPEC_FOLDER OUT.png CORNERS RUN")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from tekpeak import corners, ngspice
+from tekpeak import bench, corners, ngspice
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
 CELLS = ["term", "bias", "ctle", "summer", "dac6", "err_summer", "err_dac", "strongarm", "srlatch"]
@@ -181,12 +181,13 @@ def circuit(common_mode, decoder, stepped=False):
         "xdac_mid %s vb_dac misink mvb_source vdd 0 err_dac" % mid,
         "xxa_mid mp mn ck map man vdd 0 strongarm",
         "xxr_mid man map mq mqb vdd 0 srlatch",
-        # routes of the floorplan sketch
-        "csp sp 0 {1.2f*cscale}", "csn sn 0 {1.2f*cscale}",
-        "cxp xp 0 {1.2f*cscale}", "cxn xn 0 {1.2f*cscale}",
-        "cmp mp 0 {1.2f*cscale}", "cmn mn 0 {1.2f*cscale}",
-        "cq q 0 {2.4f*cscale}", "cqb qb 0 {1.6f*cscale}",
-        "cxq xq 0 {2f*cscale}", "cmq mq 0 {2f*cscale}",
+        # routes of the floorplan sketch, in um at the build's route unit
+        bench.ROUTES_INCLUDE,
+        "csp sp 0 {6*croute*cscale}", "csn sn 0 {6*croute*cscale}",
+        "cxp xp 0 {6*croute*cscale}", "cxn xn 0 {6*croute*cscale}",
+        "cmp mp 0 {6*croute*cscale}", "cmn mn 0 {6*croute*cscale}",
+        "cq q 0 {12*croute*cscale}", "cqb qb 0 {8*croute*cscale}",
+        "cxq xq 0 {10*croute*cscale}", "cmq mq 0 {10*croute*cscale}",
     ]
     return "\n".join(lines) + "\n"
 

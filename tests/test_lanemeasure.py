@@ -240,3 +240,35 @@ class ClockDelays(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class MatchedToggles(unittest.TestCase):
+    REFERENCE = np.array([178.4, 743.6, 915.2, 1076.9, 1248.6, 1410.2, 1581.9]) * 1e-12
+    RUN = np.array([586.1, 742.2, 919.5, 1075.5, 1252.8, 1408.8, 1586.2]) * 1e-12
+
+    def test_start_up_toggles_dropped(self):
+        # seen at ss_hot with doubled loads: the two runs start the latch in opposite states
+        matched = lanemeasure.matched_toggles(self.RUN, self.REFERENCE)
+        self.assertEqual(len(matched), 6)
+        self.assertAlmostEqual(matched[0], 742.2e-12)
+
+    def test_either_run_first(self):
+        self.assertEqual(len(lanemeasure.matched_toggles(self.REFERENCE, self.RUN)), 6)
+
+    def test_later_difference_fails(self):
+        run = self.RUN.copy()
+        run[4] += 6e-12
+        with self.assertRaises(RuntimeError):
+            lanemeasure.matched_toggles(run, self.REFERENCE)
+        with self.assertRaises(RuntimeError):
+            lanemeasure.matched_toggles(self.RUN[:-1], self.REFERENCE)
+
+    def test_too_few_or_none_fails(self):
+        with self.assertRaises(RuntimeError):
+            lanemeasure.matched_toggles(self.RUN[:4], self.REFERENCE[:4])
+        with self.assertRaises(RuntimeError):
+            lanemeasure.matched_toggles(self.RUN + 50e-12, self.REFERENCE)
+        with self.assertRaises(RuntimeError):
+            lanemeasure.matched_toggles([], self.REFERENCE)
+        with self.assertRaises(ValueError):
+            lanemeasure.matched_toggles([np.nan, 1e-9], self.REFERENCE)

@@ -73,6 +73,22 @@ class Table(unittest.TestCase):
             margins.table(self.limits, {("nothing", "tt"): 1.0}, {})
 
 
+class Written(unittest.TestCase):
+    def test_rst_holds_every_line(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        limits = margins.rows(CONFIG)
+        lines = margins.table(limits, {("eye", "tt"): 128.0, ("errors", "tt"): 0.0},
+                              {("eye", "tt"): 120.0, ("errors", "tt"): 3.0})
+        path = os.path.join(folder, "table.rst")
+        margins.write_rst(path, lines, "runs A and B")
+        text = open(path).read()
+        self.assertIn("runs A and B", text.splitlines()[0])
+        self.assertEqual(text.count("   * - "), 1 + len(lines))
+        self.assertIn("-3", text)
+        self.assertIn("at least 35 mV", text)
+
+
 class Values(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()

@@ -368,3 +368,44 @@ class SettleTime(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Bathtub(unittest.TestCase):
+    def test_known_rate_without_jitter(self):
+        # an eye of 2 x 4.753 sigma leaves Q(4.753) = 1.0e-6 to its worst pattern
+        rates = measure.bathtub([0.0, 1.0, 2.0], [2 * 4.753e-3, 2 * 4.753e-3, 0.0], 1e-3, 0.0)
+        self.assertAlmostEqual(rates[0] / 1.0e-6, 1.0, delta=0.01)
+        # a closed eye decides at random
+        self.assertAlmostEqual(rates[2], 0.5)
+
+    def test_factor_of_two_in_noise(self):
+        one = measure.bathtub([0.0, 1.0], [8e-3, 8e-3], 1e-3, 0.0)[0]
+        two = measure.bathtub([0.0, 1.0], [8e-3, 8e-3], 2e-3, 0.0)[0]
+        self.assertAlmostEqual(one / 3.17e-5, 1.0, delta=0.01)   # Q(4)
+        self.assertAlmostEqual(two / 0.0228, 1.0, delta=0.01)    # Q(2)
+
+    def test_jitter_raises_the_rate_on_a_slope(self):
+        phases = np.linspace(-10, 10, 81)
+        heights = 20e-3 - np.abs(phases) * 1e-3
+        still = measure.bathtub(phases, heights, 1e-3, 0.0)
+        shaken = measure.bathtub(phases, heights, 1e-3, 2.0)
+        centre = 40
+        self.assertGreater(shaken[centre], still[centre])
+        # a bathtub: lowest in the middle, rising to both sides, alike both ways
+        self.assertEqual(int(np.argmin(shaken)), centre)
+        self.assertAlmostEqual(shaken[centre - 20], shaken[centre + 20], places=12)
+        self.assertGreater(shaken[centre - 20], shaken[centre])
+
+    def test_edge_of_the_scan_counts_as_closed(self):
+        rates = measure.bathtub(np.arange(11.0), np.full(11, 20e-3), 1e-3, 0.5)
+        # the jitter nodes below the first phase fall outside the scan and decide at random
+        roots, weights = np.polynomial.hermite.hermgauss(9)
+        self.assertAlmostEqual(rates[0], 0.5 * weights[roots < 0].sum() / np.sqrt(np.pi), places=9)
+        self.assertLess(rates[5], 1e-12)
+
+    def test_garbled_input_fails(self):
+        for phases, heights, noise, jitter in (([0, 1], [1], 1e-3, 0), ([1, 0], [1, 1], 1e-3, 0),
+                                               ([0, 1], [1, np.nan], 1e-3, 0), ([0, 1], [1, 1], 0.0, 0),
+                                               ([0, 1], [1, 1], 1e-3, -1), ([0], [1], 1e-3, 0)):
+            with self.assertRaises(ValueError):
+                measure.bathtub(phases, heights, noise, jitter)
