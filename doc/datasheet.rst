@@ -29,9 +29,11 @@ Operating conditions
    * - passives
      - ideal R and C, x1.2 at ss and x0.8 at ff
    * - wire load
-     - 0.15 fF on every net of every cell, kit flip-flops included, scaled like the passives
+     - 0.15 fF on every net of every cell, kit flip-flops included, scaled like the passives (make's
+       ``CWIRE``; ``make doubled`` builds a second copy at 0.30 fF, see Margins at doubled wire loads)
    * - route load
-     - 0.2 fF/um on the inter-block routes of the lane top, lengths from the floorplan sketch below
+     - 0.2 fF/um on the inter-block routes of the lane top and of the decks that draw their own, lengths
+       from the floorplan sketch below (make's ``CROUTE``; 0.4 fF/um in the doubled copy)
    * - devices
      - nmos_lvt and pmos_lvt, L = 20 nm, BSIM-CMG through OSDI
    * - junctions
@@ -1948,7 +1950,9 @@ score_against_eye, three failures.
 Floorplan sketch
 ----------------
 
-The route loads of ``spice/lane.spice`` and ``spice/rx_path.spice`` use these lengths at 0.2 fF/um.
+The route loads of ``spice/lane.spice`` and ``spice/rx_path.spice`` use these lengths at 0.2 fF/um, the
+route unit ``croute`` that ``make netlist`` writes into build/spice (``CROUTE``), where the kickback deck,
+the slicer bench and the characterisation's aperture run also take it for the routes they draw.
 
 .. list-table::
    :header-rows: 1

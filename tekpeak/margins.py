@@ -106,17 +106,16 @@ def log_figures(path):
 
 def lane_figures(estimated, doubled, corners):
     """The lane bench's figures of LANE_FIGURES at every corner in both runs. A corner whose log is
-    missing in a run, or a figure missing from a log, is an error."""
+    missing in a run is an error; a figure that a stopped bench did not print is None, like a row
+    without a value."""
     lines = []
     for corner in corners:
         logs = [log_figures(os.path.join(folder, "lane", corner, "command.log")) for folder in (estimated, doubled)]
         for name, unit in LANE_FIGURES:
-            for log, which in zip(logs, ("estimated", "doubled")):
-                if name not in log:
-                    raise ValueError("the %s run's lane log at %s has no %s" % (which, corner, name))
+            low, high = logs[0].get(name), logs[1].get(name)
             lines.append({"row": "lane." + name, "corner": corner, "unit": unit, "limit": "",
-                          "estimated": logs[0][name], "doubled": logs[1][name], "margin_estimated": None,
-                          "margin_doubled": None, "change": logs[1][name] - logs[0][name]})
+                          "estimated": low, "doubled": high, "margin_estimated": None, "margin_doubled": None,
+                          "change": None if low is None or high is None else high - low})
     return lines
 
 
@@ -175,7 +174,11 @@ def main(argv=None):
     write(args.out, lines, args.runs)
     write_rst(os.path.splitext(args.out)[0] + ".rst", lines, args.runs)
     missed = [line for line in lines if line["margin_doubled"] is not None and line["margin_doubled"] < 0]
-    print("rows and corners: %d; missed with doubled loads: %d" % (len(lines), len(missed)))
+    unmeasured = [line for line in lines if line["doubled"] is None]
+    print("rows and corners: %d; missed with doubled loads: %d; without a doubled-load value: %d"
+          % (len(lines), len(missed), len(unmeasured)))
+    for line in missed + unmeasured:
+        print("  %s at %s: estimated %s, doubled %s" % (line["row"], line["corner"], line["estimated"], line["doubled"]))
     return 0
 
 

@@ -132,11 +132,13 @@ class LaneFigures(unittest.TestCase):
         self.assertAlmostEqual(first["change"], 1.0)
         self.assertAlmostEqual(lines[3]["change"], 4.0)
 
-    def test_missing_figure_or_log_fails(self):
+    def test_figure_of_a_stopped_bench_is_none_and_a_missing_log_fails(self):
         self.log("est", "tt")
         self.log("dbl", "tt", skip="tap_loop_ps")
-        with self.assertRaises(ValueError):
-            margins.lane_figures(os.path.join(self.folder, "est"), os.path.join(self.folder, "dbl"), ["tt"])
+        lines = margins.lane_figures(os.path.join(self.folder, "est"), os.path.join(self.folder, "dbl"), ["tt"])
+        self.assertIsNone(lines[0]["doubled"])
+        self.assertIsNone(lines[0]["change"])
+        self.assertAlmostEqual(lines[1]["change"], 0.0)
         with self.assertRaises(OSError):
             margins.lane_figures(os.path.join(self.folder, "est"), os.path.join(self.folder, "dbl"), ["ss_hot"])
 
