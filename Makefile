@@ -104,6 +104,17 @@ doc/plots/model_eye_tt.png: build/signoff/lane/spec/lane/tt/model_eye.npz tekpea
 doc/plots/margin_tt.png: build/signoff/lane/spec/lane/tt/eye.npz tekpeak/plots.py
 	$(PYTHON) -m tekpeak.plots margin $< $@ tt "summer eye height against sampling offset, schematic, lane bench"
 
+# committed plots from the last sign-off run and the doubled run; RUNS names them in the titles
+doc/plots/bathtub.png: build/signoff/lane/spec/model/tt/trace.txt tekpeak/plots.py tekpeak/measure.py
+	$(PYTHON) -m tekpeak.plots bathtub build/signoff/lane/spec $@ tt,ss_hot,ss_cold "$(RUNS)"
+
+doc/plots/ctle_boost.png: build/signoff/lane/spec/ctle/tt/run.log tekpeak/plots.py
+	$(PYTHON) -m tekpeak.plots boost build/signoff/lane/spec $@ "$(RUNS)"
+
+doc/plots/eye_doubled_ss_cold.png: build/signoff/lane/spec/lane/ss_cold/eye.npz \
+  $(DOUBLED)/build/signoff/lane/spec/lane/ss_cold/eye.npz tekpeak/plots.py
+	$(PYTHON) -m tekpeak.plots eyes $(word 1,$^) $(word 2,$^) $@ ss_cold "$(RUNS)"
+
 clean:
 	rm -rf build
 

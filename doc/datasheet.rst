@@ -2375,6 +2375,45 @@ The eye and margin plots are made from the tt run's ``eye.npz`` by ``python3 -m 
 ``model_eye.npz``, which the lane bench writes from the runner's eye mode at its codes and phase. The dip just after each clock edge of the transistor eye is the
 StrongARM's kickback.
 
+Margins at doubled wire loads
+-----------------------------
+
+No analog block of this lane is drawn, so the layout step is a run with every estimated wire load doubled.
+``make doubled`` copies the project's tracked files to build/doubled, builds their netlists with 0.30 fF on
+every local net (the kit flip-flops included) and a route unit of 0.4 fF/um on every route of the lane top
+and of the decks that draw their own, and runs every bench of ``signoff/lane.toml`` at every corner there
+(``signoff run --only spec``). ``make margins`` then writes ``doc/margins/doubled_loads.csv`` and the table
+below with ``tekpeak.margins``. CI runs the estimated loads only.
+
+The estimated figures come from the sign-off run of ``.ci/run`` on a clean clone at commit 13801a7, the
+doubled ones from ``make doubled`` at commit 8696609, whose circuits, benches and decks are those of
+13801a7 (that commit changes only the margin tool and the documents). All are from the schematic, and the
+model rows from the model on the parameters measured at each load. A margin is positive where the row is
+met. The lane bench's own figures follow the rows (``lane.`` names), with no limit.
+
+At ss_hot the doubled run has no lane or model figure: the characterisation refused the StrongARM's
+aperture there, because its early and late decisions interleave over 2.5 ps (review D1). Capacitance moves
+no operating point, so the DC figures (the CTLE output common mode, every tail's vds against its vdsat in
+Tail headroom, the error threshold curve's DC part) are the same at both loads and are not repeated.
+
+.. include:: margins/doubled_loads.rst
+
+PLACEHOLDER_MARGIN_TEXT
+
+.. image:: plots/eye_doubled_ss_cold.png
+
+.. image:: plots/bathtub.png
+
+.. image:: plots/ctle_boost.png
+
+The eye pair comes from the lane bench's ``eye.npz`` at ss_cold in both runs (``python3 -m tekpeak.plots
+eyes``); ss_cold stands for the slow corner because the doubled run has no eye at ss_hot. The bathtub
+comes from the model bench of the estimated run at tt, ss_hot and ss_cold (``python3 -m tekpeak.plots
+bathtub``): at each phase of the model's last phase scan, the noise-free inner eye height is turned into
+the error rate of the worst pattern, Q(h / 2 / sigma), averaged over the stated Gaussian jitter, with the
+noise measured at each corner (tekpeak.measure.bathtub). The boost plot comes from the ctle deck of the
+estimated run at every corner.
+
 CPU ledger
 ----------
 

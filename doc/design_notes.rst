@@ -94,8 +94,18 @@ Top boost under 8 dB at ss_hot (stretch)
    compression 0.56 dB at most (ctle deck at all five corners, schematic). The lane bench at ss_hot then
    trained CTLE code 15 and put the error threshold where only 3 of the even bits checked were expected
    ones outside the band about it, against the 8 that the error-path check needs, so the bench stopped
-   without figures and the binding rows of the lane bench went unmeasured there. The capacitors were put
-   back; the stretch row stays open at 7.73 dB (one recorded attempt, as the issue on doubled loads asks).
+   without figures. The capacitors were put back. The sign-off run at commit 13801a7, without the
+   change, stopped the same way at ss_hot (6 expected ones, CTLE code 14), so the stop was not the
+   change's; its effect on the lane's rows is not known, and the stretch row stays open at 7.73 dB (one
+   recorded attempt, as the issue on doubled loads asks).
+
+Error-path check stopping the lane bench
+   In the sign-off run at commit 13801a7 the logic trained CTLE code 14, tap 8 and threshold 38 at ss_hot
+   (12, 10 and 39 before the solver settings changed), and the error-path check then held 6 expected ones
+   against the 8 it needs. It raised, so the lane bench printed nothing at ss_hot and the eye, energy and
+   model rows there went unmeasured with it. A check that cannot judge now leaves ``errors`` unprinted
+   (``tekpeak.lane.ErrorPathUnchecked``, ``total_errors``), which fails the PRBS rows at that corner, and
+   the bench goes on to print its other figures.
 
 Summer and tap DAC
 ------------------
@@ -713,6 +723,15 @@ First doubled run
      (``tekpeak.lanemeasure.matched_toggles``, with tests), and any later difference still stops the run.
    - The kickback deck's pad bracket of +-4 mV no longer held the even slicer's trip at ss_hot. It is now
      +-8 mV with the same ten halvings.
+
+Second doubled run
+   At commit 8696609 every bench ran at tt, ss_cold, ff_hot and ff_cold, and the kickback deck at all
+   five corners. At ss_hot the characterisation stopped the lane and model benches: the StrongARM's
+   decisions interleave early and late over 2.5 ps about the aperture's flip (12.3 to 14.8 ps), against
+   1 ps accepted, because its memory near metastability (StrongARM memory at ss_hot) grows with the load
+   on its output nodes. Every data bit was right at the four corners that ran. The error path disagreed
+   on 1, 20, 1 and 3 bits (tt, ss_cold, ff_hot, ff_cold), and the model's eye lay 20.9 % above the
+   transistors' at ss_cold, past its 20 % row. The datasheet's margin tables give every row at both loads.
 
 Planted faults
 --------------

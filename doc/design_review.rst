@@ -5,6 +5,7 @@ The plan of the lane was reviewed before design work by reading and hand calcula
 Each fault below was shown with a failing case. The plan carries every fix, and no requirement was eased.
 A second reading of the plan added two cases (S1 and S2). The built lane was then reviewed in turn
 (second table), and the new error slicer scheme was reviewed by hand before it was drawn (E1 to E5).
+D1 to D3 are what the run with doubled wire loads broke; D1 and D2 have no fix.
 
 .. list-table::
    :header-rows: 1
@@ -194,4 +195,25 @@ Review of the built lane
      - low
      - The three upper bits are thermometer-coded (``err_dec``) and the units degenerated.
      - The slicer bench's worst DNL over its seeds.
-
+   * - D1
+     - With doubled wire loads (``make doubled`` at commit 8696609) the StrongARM's decisions at ss_hot
+       interleave early and late over 2.5 ps about the aperture's flip (12.3 to 14.8 ps), against the 1 ps
+       that the characterisation accepts, so the lane and model benches give no figure at ss_hot.
+     - high
+     - None kept. The StrongARM's memory at ss_hot (design notes) grows with the load on its output
+       nodes; 8-fin reset devices cut it from 1.7 to 0.06 mV alone but moved tt and ss_cold in the lane.
+     - The doubled run's lane and model benches at ss_hot.
+   * - D2
+     - With doubled loads the model's eye lies 20.9 % above the transistors' at ss_cold, past the 20 %
+       row, and the error path disagrees on 20 of 120 checked bits there (all data bits right).
+     - medium
+     - None made; both rows stand as figures of the doubled run in the datasheet's margin tables.
+     - The doubled run's lane bench at ss_cold.
+   * - D3
+     - Decks that draw their own routes (the characterisation's aperture run, the slicer bench) kept
+       fixed route capacitors, so the doubled switch missed them and the aperture run's planned clock
+       edges missed the lane's; the tap timing run and the kickback deck assumed the estimated loads.
+     - medium
+     - Every route load takes ``croute`` from the build; latch toggles are matched after start-up; the
+       kickback bracket is +-8 mV (design notes, Doubled wire loads).
+     - The second doubled run at commit 8696609 (every bench ran at tt, ss_cold, ff_hot and ff_cold).

@@ -80,6 +80,11 @@ def nibbles(even, odd, error):
             for row in zip(even @ weights, odd @ weights, error @ weights)]
 
 
+class ErrorPathUnchecked(ValueError):
+    """The error-path check holds too few decisions clear of the threshold band, or too few of one
+    expected value, to tell a working error path from a stuck, swapped or late one."""
+
+
 def error_path_mismatches(error_bits, positions, levels, threshold, band, least=32, least_each=ERROR_PATH_LEAST):
     """Error-slicer bits that disagree with the summer voltage against the
     threshold. positions[k] is the index in error_bits of the decision whose
@@ -105,10 +110,10 @@ def error_path_mismatches(error_bits, positions, levels, threshold, band, least=
         ones += expected
         mismatches += int(error_bits[position] != expected)
     if checked < least:
-        raise ValueError("only %d error-slicer decisions clear of the threshold band" % checked)
+        raise ErrorPathUnchecked("only %d error-slicer decisions clear of the threshold band" % checked)
     if min(ones, checked - ones) < least_each:
-        raise ValueError("the error-path check holds %d expected ones and %d expected zeros, %d of each are needed"
-                         % (ones, checked - ones, least_each))
+        raise ErrorPathUnchecked("the error-path check holds %d expected ones and %d expected zeros, %d of each "
+                                 "are needed" % (ones, checked - ones, least_each))
     return mismatches, checked, ones
 
 
@@ -197,10 +202,14 @@ def analyse(setup, bits, parameters, figures, err_code):
     threshold = float(parameters["err_threshold"][err_code])
     band = threshold_band(figures)
     positions = np.nonzero(eye["is_even"])[0] + latency
-    mismatches, checked, ones = error_path_mismatches(errors_x.reshape(-1), lanemeasure.even_word_index(positions),
-                                                      eye["levels"][eye["is_even"]], threshold, band)
-    results.update(error_path_errors=mismatches, error_path_checked=checked, error_path_ones=ones,
-                   threshold_mv=threshold * 1e3, threshold_band_mv=band * 1e3)
+    results.update(threshold_mv=threshold * 1e3, threshold_band_mv=band * 1e3)
+    try:
+        mismatches, checked, ones = error_path_mismatches(errors_x.reshape(-1),
+                                                          lanemeasure.even_word_index(positions),
+                                                          eye["levels"][eye["is_even"]], threshold, band)
+        results.update(error_path_errors=mismatches, error_path_checked=checked, error_path_ones=ones)
+    except ErrorPathUnchecked as error:
+        results["unchecked"] = ["error path: %s" % error]
 
     # supply energy over the compared bits at the summer
     t_start = START + FILL_BITS * UI + figures["summer_pulse_peak_s"]
@@ -226,13 +235,24 @@ def analyse(setup, bits, parameters, figures, err_code):
     return results, lane
 
 
+def total_errors(results):
+    """The lane's errors: wrong data bits, error-path disagreements, wrong replayed words and their
+    disagreeing error bits. None unless every one of the four counts is there."""
+    names = ("data_errors", "error_path_errors", "replay_wrong_words", "replay_error_bits_wrong")
+    if any(results.get(name) is None for name in names):
+        return None
+    return sum(int(results[name]) for name in names)
+
+
 def replay_mismatches(words_out, sent, eye, threshold, band):
     """Words that rx_logic built from the lane's nibbles, against the bits sent and the error
     decisions expected from the even summer levels.
 
     Word bit 0 is the first received, and error word bit k belongs to word
     bit 2k + 1, the k-th even bit. Returns (wrong data words, error bits
-    that disagree, error bits checked, expected ones among them).
+    that disagree, error bits checked, expected ones among them); where the
+    error bits are too few to judge (ErrorPathUnchecked), the second and
+    third are None and the fourth is the reason.
     """
     if not words_out:
         raise ValueError("rx_logic built no words")
@@ -253,7 +273,10 @@ def replay_mismatches(words_out, sent, eye, threshold, band):
             positions.append(len(error_bits))
             levels.append(eye["levels"][bit_index])
             error_bits.append((error_word >> k) & 1)
-    mismatches, checked, ones = error_path_mismatches(error_bits, positions, levels, threshold, band, least=24)
+    try:
+        mismatches, checked, ones = error_path_mismatches(error_bits, positions, levels, threshold, band, least=24)
+    except ErrorPathUnchecked as error:
+        return wrong_words, None, None, str(error)
     return wrong_words, mismatches, checked, ones
 
 
@@ -334,9 +357,14 @@ def main(argv=None):
         replayed, replay_cpu = model.replay(runner, os.path.join(setup.folder, "replay"), params, lane["nibbles"])
         wrong, mismatches, checked, ones = replay_mismatches(replayed["words"], lane["sent"], lane["eye"],
                                                              lane["threshold"], lane["band"])
-        results.update(replay_wrong_words=wrong, replay_error_bits_wrong=mismatches, replay_error_bits_checked=checked,
-                       replay_error_ones=ones)
-        results["errors"] = (results["data_errors"] + results["error_path_errors"] + wrong + mismatches)
+        unchecked = results.pop("unchecked", [])
+        results["replay_wrong_words"] = wrong
+        if mismatches is None:
+            unchecked.append("replayed error words: %s" % ones)
+        else:
+            results.update(replay_error_bits_wrong=mismatches, replay_error_bits_checked=checked,
+                           replay_error_ones=ones)
+        results["errors"] = total_errors(results)
         # the lane held in idle: its supply energy a UI against the active energy a bit
         idle_stop = IDLE_START + IDLE_UIS * UI + 0.1e-9
         _, idle_cpu = setup.run("idle", lane_deck(transmitted, codes, phase, idle_stop, setup.vdd, idle=True,
@@ -356,8 +384,14 @@ def main(argv=None):
                  "clock_delay_n_ps", "clock_skew_ps", "clock_duty_p_pct", "clock_duty_n_pct", "tap_loop_ps",
                  "slicer_latch_ps", "coupling_offset_mv", "edge_offset_ps", "sampling_offset_ps", "cpu_s_per_ui"]
     order += [name for name in results if name not in order and name != "cpu_s"] + ["cpu_s"]
+    if args.bench == "lane":
+        # a check that could not run leaves errors unprinted, so its row fails
+        for reason in unchecked:
+            print("not checked, so errors is not printed: %s" % reason)
     for name in order:
-        value = results[name]
+        value = results.get(name)
+        if value is None:
+            continue
         print("%s = %s" % (name, ("%d" % value) if isinstance(value, (int, np.integer)) else ("%.6g" % value)))
     if args.plot and args.bench == "lane":
         from tekpeak import plots

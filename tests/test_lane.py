@@ -41,18 +41,18 @@ class ErrorPath(unittest.TestCase):
     def test_every_level_below_threshold_fails(self):
         # a stuck-at-0 error path agrees with every decision here, so the check must refuse to judge it
         levels = [level - 0.2 for level in self.levels]
-        with self.assertRaises(ValueError):
+        with self.assertRaises(lane.ErrorPathUnchecked):
             lane.error_path_mismatches([0] * 48, self.positions, levels, self.threshold, 0.01)
 
     def test_every_level_above_threshold_fails(self):
         levels = [level + 0.2 for level in self.levels]
-        with self.assertRaises(ValueError):
+        with self.assertRaises(lane.ErrorPathUnchecked):
             lane.error_path_mismatches([1] * 48, self.positions, levels, self.threshold, 0.01)
 
     def test_least_count_of_each(self):
         # seven expected ones against a least count of eight
         levels = [0.10] * 7 + [-0.05] * 41
-        with self.assertRaises(ValueError):
+        with self.assertRaises(lane.ErrorPathUnchecked):
             lane.error_path_mismatches([int(level > self.threshold) for level in levels], self.positions, levels,
                                        self.threshold, 0.01)
         levels = [0.10] * 8 + [-0.05] * 40
@@ -65,8 +65,26 @@ class ErrorPath(unittest.TestCase):
                                        self.threshold, 0.01)
 
     def test_garbled_fails(self):
-        with self.assertRaises(ValueError):
+        with self.assertRaises(ValueError) as caught:
             lane.error_path_mismatches(self.expected(), self.positions[:5], self.levels, self.threshold, 0.01)
+        # a garbled input is an error of the bench, not a check that could not judge
+        self.assertNotIsInstance(caught.exception, lane.ErrorPathUnchecked)
+
+
+class TotalErrors(unittest.TestCase):
+    COUNTS = {"data_errors": 1, "error_path_errors": 2, "replay_wrong_words": 3, "replay_error_bits_wrong": 4}
+
+    def test_sum_of_the_four_counts(self):
+        self.assertEqual(lane.total_errors(dict(self.COUNTS)), 10)
+        self.assertEqual(lane.total_errors({name: 0 for name in self.COUNTS}), 0)
+
+    def test_a_check_that_could_not_run_leaves_no_total(self):
+        for name in self.COUNTS:
+            counts = dict(self.COUNTS)
+            counts[name] = None
+            self.assertIsNone(lane.total_errors(counts))
+            del counts[name]
+            self.assertIsNone(lane.total_errors(counts))
 
 
 class ThresholdBand(unittest.TestCase):

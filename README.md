@@ -104,7 +104,12 @@ make logic-bench             # the logic's self-checking bench around the model
 make logic-check             # Verilator lint, Yosys synthesis and the Icarus reset test of rx_logic
 make block-ctle CORNER=ff_hot  # one block deck of benches/blocks
 make crossings               # the block decks at the crossed corners, outside CI
+make doubled                 # every bench at every corner with doubled wire and route loads, in build/doubled,
+                             # and its margin table doc/margins/doubled_loads.csv (ESTIMATED=spec folder, RUNS=text)
 ```
+
+`CWIRE` (0.15f) and `CROUTE` (0.2f) of `make netlist` set the wire load on every local net and the route
+unit of the lane top; `make doubled` builds its copy with 0.30f and 0.4f.
 
 `make test` installs the Python packages first (`make deps`). Its unit tests are
 `python3 -m unittest discover -s tests -t .`, and its last step runs `signoff run` on each configuration in
