@@ -1849,7 +1849,7 @@ An error-free run of 100,000 bits bounds the error rate only at about 3e-5 with 
 .. image:: plots/model_training_tt.png
 
 The plot shows the codes of the last training round and the phase scan that followed it. It comes from
-the model bench's training trace at tt in the sign-off run at commit 6919a94, on the parameters that its
+the model bench's training trace at tt in the sign-off run at commit 3febcca, on the parameters that its
 characterisation measured on the schematic, not from the analytic file above, made by
 ``python3 -m tekpeak.plots training trace.txt doc/plots/model_training_tt.png tt``.
 
@@ -2169,7 +2169,7 @@ The model bench (``python3 -m tekpeak.lane model``, bench ``model``) runs the sa
 training, then the model's run of 100,000 bits with its assumed noise (1.78 mV rms at tt, measured) and
 jitter (0.5 ps rms, assumed), and its idle exit. An error-free run of 100,000 bits is an estimate from the
 model for those two rms values alone, and bounds the error rate only at about 3e-5. The figures below come
-from the model bench in the sign-off run at commit 6919a94.
+from the model bench in the sign-off run at commit 3febcca.
 
 .. list-table::
    :header-rows: 1
@@ -2183,7 +2183,7 @@ from the model bench in the sign-off run at commit 6919a94.
      - ff_cold
    * - trained codes (CTLE, tap, error threshold)
      - 12, 12, 42
-     - 12, 10, 39
+     - 14, 8, 38
      - 14, 10, 52
      - 13, 9, 24
      - 12, 14, 37
@@ -2204,13 +2204,13 @@ from the model bench in the sign-off run at commit 6919a94.
      - 2
      - 2
      - 2
-     - 3
+     - 2
    * - CPU seconds: characterisation, model build and runs
-     - 415, 73
-     - 376, 75
-     - 467, 69
-     - 374, 78
-     - 466, 73
+     - 403, 65
+     - 344, 74
+     - 435, 66
+     - 324, 69
+     - 392, 78
 
 ``errors`` of the lane bench is the sum of four counts, each of which has its own figure:
 
@@ -2248,7 +2248,7 @@ the mean differential input of the CTLE over the PRBS7 period from bit 30 less i
 period. The clock figures come from ``tekpeak.clocking`` on the lane transient.
 
 The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` by ``.ci/run``
-on a clean clone at commit 6919a94.
+on a clean clone at commit 3febcca.
 
 .. list-table::
    :header-rows: 1
@@ -2262,7 +2262,7 @@ on a clean clone at commit 6919a94.
      - ff_cold
    * - errors in bits compared, all counts
      - 0 in 254
-     - 10 in 254
+     - not printed (error path unchecked)
      - 8 in 254
      - 0 in 254
      - 2 in 254
@@ -2274,43 +2274,49 @@ on a clean clone at commit 6919a94.
      - 0
    * - codes found by the logic (CTLE, tap, error), sampling phase in samples
      - 12, 12, 42, 27.78
-     - 12, 10, 39, 25.45
+     - 14, 8, 38, 25.45
      - 14, 10, 52, 25.64
      - 13, 9, 24, 29.50
-     - 12, 14, 37, 29.52
+     - 12, 14, 37, 29.61
    * - summer eye height, mV, and width, UI
      - 128.0, 0.868
-     - 129.5, 0.889
+     - 136.7, 0.902
      - 173.9, 0.913
-     - 77.6, 0.826
-     - 98.3, 0.835
+     - 77.5, 0.826
+     - 99.7, 0.835
    * - model eye height, mV, and its error against the transistors', %
-     - 139.9, 9.3
-     - 149.7, 15.6
+     - 139.9, 9.4
+     - 155.5, 13.8
      - 193.1, 11.1
      - 83.2, 7.2
-     - 105.3, 7.1
+     - 106.6, 6.9
    * - supply energy, pJ/bit
      - 0.355
-     - 0.305
+     - 0.302
      - 0.300
      - 0.414
      - 0.405
+   * - idle power, % of active, and idle energy a UI, fJ
+     - 1.03, 3.7
+     - 1.53, 4.6
+     - 1.15, 3.5
+     - 1.29, 5.4
+     - 0.95, 3.9
    * - error threshold of the trained code and the band left out, mV
      - 110.8, 1.90
-     - 115.0, 4.20
+     - 112.0, 4.20
      - 141.1, 2.30
      - 63.2, 1.88
      - 84.3, 1.58
    * - error-path bits checked, expected ones, disagreeing
-     - 122, 18, 0
-     - 108, 8, 5
+     - 121, 17, 0
+     - too few to judge: 6 expected ones of 8 needed
      - 115, 10, 4
      - 119, 24, 0
      - 120, 22, 1
    * - replayed words wrong, error-word bits checked, expected ones, disagreeing
-     - 0, 115, 18, 0
-     - 0, 101, 8, 5
+     - 0, 114, 17, 0
+     - 0 wrong words; error bits too few to judge
      - 0, 109, 10, 4
      - 0, 112, 24, 0
      - 0, 113, 22, 1
@@ -2323,9 +2329,9 @@ on a clean clone at commit 6919a94.
    * - clock skew, ps, and duty of ckp and ckn, %
      - -0.25, 50.01, 49.96
      - -0.33, 49.65, 49.62
-     - -0.41, 49.86, 49.84
+     - -0.39, 49.86, 49.84
      - -0.11, 50.06, 50.03
-     - -0.12, 50.10, 50.07
+     - -0.13, 50.10, 50.08
    * - first tap loop from the characterisation, ps
      - 37.8
      - 53.3
@@ -2334,7 +2340,7 @@ on a clean clone at commit 6919a94.
      - 29.0
    * - odd slicer and latch, ckn to qo (median), ps
      - 32.6
-     - 46.2
+     - 46.4
      - 42.5
      - 26.8
      - 24.6
@@ -2346,23 +2352,29 @@ on a clean clone at commit 6919a94.
      - -0.18
    * - eye centre after the clock edge, and after the sampling instant, ps
      - 13.6, 3.0
-     - 16.6, 3.2
+     - 15.4, 2.0
      - 16.5, 1.6
-     - 8.2, 0.9
-     - 9.9, 2.8
+     - 8.3, 0.9
+     - 9.4, 2.3
    * - CPU seconds of the bench, and per simulated UI of the lane transient
-     - 1548, 3.16
-     - 1406, 2.87
-     - 1579, 3.12
-     - 1461, 3.12
-     - 1573, 3.20
+     - 1356, 2.57
+     - 1222, 2.28
+     - 1352, 2.46
+     - 1346, 2.66
+     - 1380, 2.61
 
-Every data bit is right at every corner. The error-path checks disagree at ss_hot, ss_cold and ff_cold,
-so ``errors`` misses its row there (design notes, Lane bench). At ss_hot the error StrongARM decided 0 up to
-+14.3 mV and 1 only from +10.2 mV at its own summer output in a rerun of the first 16 ns, because its trip
-climbs in data, where it decides 0 on most cycles. The eye centre lies 0.9 to 3.2 ps after the sampling
-instant that the model centres, and the model's eye is 7.1 to 15.6 % above the transistors', inside the
-specification's 20 %, because its summer output leads by about 1.5 ps (design notes, Lane bench).
+Every data bit is right at every corner. The error-path checks disagree at ss_cold (4 and 4) and ff_cold (1
+and 1), so ``errors`` misses its row there (design notes, Lane bench). At ss_hot the logic now trains CTLE
+code 14, tap 8 and threshold 38, and the even bits clear of the band about that threshold hold only 6
+expected ones against the 8 that the check needs, so it cannot judge the error path and ``errors`` is not
+printed there, which fails the PRBS row at ss_hot (design notes, Error-path check stopping the lane bench).
+In an earlier run at ss_hot the error StrongARM decided 0 up to +14.3 mV and 1 only from +10.2 mV at its own
+summer output, because its trip climbs in data, where it decides 0 on most cycles. The eye centre lies 0.9
+to 3.0 ps after the sampling instant that the model centres, and the model's eye is 6.9 to 13.8 % above the
+transistors', inside the specification's 20 %, because its summer output leads by about 1.5 ps (design
+notes, Lane bench). The idle run holds the whole lane in idle from its operating point while the data and
+the bench clocks run on, and reads its supply energy over 12 UI from 0.6 ns, against the active energy a
+bit: 1.03 % of the active power at tt, inside the 5 % stretch row.
 
 .. image:: plots/eye_tt.png
 
@@ -2398,7 +2410,16 @@ Tail headroom, the error threshold curve's DC part) are the same at both loads a
 
 .. include:: margins/doubled_loads.rst
 
-PLACEHOLDER_MARGIN_TEXT
+What the doubled loads move, from the table (schematic): every data bit stays right at the four corners
+that ran, but the error path disagrees more (tt 2, ss_cold 39, ff_hot 2, ff_cold 6 in ``errors``), so
+``prbs_errors_typical`` misses at tt with doubled loads (2 against 0). The slow corner's eye falls from
+173.9 to 140.7 mV at ss_cold, still 105.7 mV over its row, and the widths hold. The model's eye error at
+ss_cold rises from 11.1 to 20.9 %, past its 20 % row, and by 2 to 3.4 points elsewhere. The CTLE's top
+code loses 0.24 dB at both slow corners (7.49 and 7.95 dB, 1.49 and 1.95 dB over the 6 dB row). Return
+loss, compression, slicer offsets, kickback and energy move by less than 0.2 dB, 0.07 dB, 0.5 mV, 0.08 mV
+and 2 %. Of the figures that no row holds, the first tap loop grows by 8 ps at tt and 15.6 ps at ss_cold,
+to 64.8 ps against the 70 ps that design review R1 allows at the slow corners, and the clock skew grows
+to -1.9 ps at tt and -2.6 ps at ss_cold, past the plan's 2 ps, because ckp carries more route than ckn.
 
 .. image:: plots/eye_doubled_ss_cold.png
 
@@ -2417,7 +2438,7 @@ estimated run at every corner.
 CPU ledger
 ----------
 
-CPU seconds of each bench at each corner, from the sign-off run at commit 6919a94 (ngspice, Verilator and
+CPU seconds of each bench at each corner, from the sign-off run at commit 3febcca (ngspice, Verilator and
 Python of the bench's own command; the block decks' figures are not printed by their decks).
 
 .. list-table::
@@ -2430,30 +2451,31 @@ Python of the bench's own command; the block decks' figures are not printed by t
      - ss_cold
      - ff_hot
      - ff_cold
-   * - lane (the characterisation, then the transient and the model's training, eye and replay)
-     - 1548 (415)
-     - 1406 (377)
-     - 1579 (467)
-     - 1461 (374)
-     - 1573 (466)
+   * - lane (the characterisation, then the transient, the idle run and the model's training, eye and
+       replay; at ss_hot the error-path check could not judge, the rest ran)
+     - 1356 (397)
+     - 1222 (349)
+     - 1352 (433)
+     - 1346 (345)
+     - 1380 (405)
    * - model (the characterisation, then the model build, training, 100,000 bits and idle exit)
-     - 488 (415)
-     - 452 (376)
-     - 536 (467)
-     - 452 (374)
-     - 540 (466)
+     - 469 (403)
+     - 418 (344)
+     - 501 (435)
+     - 393 (324)
+     - 470 (392)
    * - slicer
-     - 486
-     - 460
-     - 471
-     - 433
-     - 534
-   * - ``python3 -m tekpeak.threshold`` alone (run outside sign-off), which the characterisation calls
-     - 177
-     - 171
-     - 180
-     - 163
-     - 172
+     - 424
+     - 397
+     - 398
+     - 436
+     - 541
+   * - lane transient per simulated UI
+     - 2.57
+     - 2.28
+     - 2.46
+     - 2.66
+     - 2.61
 
 The sign-off run of ``.ci/run`` on a clean clone at commit b286487, with the machine to itself, took 1575
 seconds for the spec check (every bench at every corner, the lane being the long pole at about 26 minutes

@@ -5,7 +5,7 @@ The plan of the lane was reviewed before design work by reading and hand calcula
 Each fault below was shown with a failing case. The plan carries every fix, and no requirement was eased.
 A second reading of the plan added two cases (S1 and S2). The built lane was then reviewed in turn
 (second table), and the new error slicer scheme was reviewed by hand before it was drawn (E1 to E5).
-D1 to D3 are what the run with doubled wire loads broke; D1 and D2 have no fix.
+D1 to D4 are what the run with doubled wire loads broke; D1, D2 and D4 have no fix.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +205,8 @@ Review of the built lane
      - The doubled run's lane and model benches at ss_hot.
    * - D2
      - With doubled loads the model's eye lies 20.9 % above the transistors' at ss_cold, past the 20 %
-       row, and the error path disagrees on 20 of 120 checked bits there (all data bits right).
+       row, and the error path disagrees on 20 of 120 checked bits there and on 1 at tt, so the typical
+       PRBS row misses with 2 errors (all data bits right at every corner that ran).
      - medium
      - None made; both rows stand as figures of the doubled run in the datasheet's margin tables.
      - The doubled run's lane bench at ss_cold.
@@ -217,3 +218,11 @@ Review of the built lane
      - Every route load takes ``croute`` from the build; latch toggles are matched after start-up; the
        kickback bracket is +-8 mV (design notes, Doubled wire loads).
      - The second doubled run at commit 8696609 (every bench ran at tt, ss_cold, ff_hot and ff_cold).
+   * - D4
+     - With doubled loads the clock skew between ckp and ckn reaches -1.9 ps at tt and -2.6 ps at ss_cold,
+       past the plan's 2 ps, because ckp carries 40 um of route against 30 um on ckn and doubling widens
+       the difference.
+     - low
+     - None made: the lane's decisions stay right, and the skew is no row. A dummy route load on ckn
+       that balances the two would be the fix.
+     - The doubled run's lane bench (``clock_skew_ps``) in the margin table.

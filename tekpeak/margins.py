@@ -1,8 +1,8 @@
 """Margin of every specification row at estimated and doubled wire loads.
 
 Reads the rows and limits of a signoff configuration (the locked limits it includes and the project's
-own rows), the values.csv of two signoff runs (one row, corner and value a line) and, for the figures
-that are no row, the lane bench's command.log of each corner. Writes one CSV line a row and corner:
+own rows) and the figures that each bench of two signoff runs printed in its log at each corner, for the
+rows and for the lane bench's figures that are no row. Writes one CSV line a row and corner:
 the limit, both figures, the margin to the limit in both (positive where the row is met) and the change.
 
     python3 -m tekpeak.margins CONFIG ESTIMATED DOUBLED OUT --runs "TEXT"
@@ -12,7 +12,6 @@ the doubled tree); TEXT names both runs and is written at the top of OUT.
 """
 import argparse
 import csv
-import math
 import os
 import re
 import sys
@@ -39,7 +38,8 @@ def rows(config):
             if ("min" in spec) == ("max" in spec):
                 raise ValueError("row %s needs one of min and max" % spec.get("name"))
             kind = "min" if "min" in spec else "max"
-            found[spec["name"]] = (kind, float(spec[kind]), spec.get("unit", ""), spec.get("about", ""))
+            found[spec["name"]] = (kind, float(spec[kind]), spec.get("unit", ""), spec.get("about", ""),
+                                   spec.get("figure", ""), spec.get("corners"))
 
     read(config)
     if not found:
@@ -47,23 +47,27 @@ def rows(config):
     return found
 
 
-def values(path):
-    """{(row, corner): value} from a signoff values.csv."""
+def bench_values(limits, spec_folder):
+    """{(row, corner): value} read from each bench's own log in a signoff spec folder (command.log of a
+    command bench, run.log of a deck), at the row's corners or, without them, at every corner the bench
+    ran. signoff's values.csv leaves out every corner of a row where one run gave no value, so the logs
+    are read instead; a figure that a run did not print is None, and a missing log is an error."""
     result = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ValueError("%s is not a values.csv with row, where and value" % path)
-        for line in reader:
-            value = float(line["value"])
-            if not math.isfinite(value):
-                raise ValueError("%s: %s at %s is not a number" % (path, line["row"], line["where"]))
-            key = (line["row"], line["where"])
-            if key in result:
-                raise ValueError("%s: %s at %s is given twice" % (path, *key))
-            result[key] = value
-    if not result:
-        raise ValueError("%s holds no value" % path)
+    for row, (_, _, _, _, figure, corners) in limits.items():
+        if "." not in figure:
+            continue
+        bench, name = figure.split(".", 1)
+        folder = os.path.join(spec_folder, bench)
+        if not os.path.isdir(folder):
+            continue
+        for corner in corners or sorted(os.listdir(folder)):
+            logs = [os.path.join(folder, corner, log) for log in ("command.log", "run.log")]
+            logs = [log for log in logs if os.path.exists(log)]
+            if not logs:
+                raise OSError("no log of bench %s at %s in %s" % (bench, corner, spec_folder))
+            result[(row, corner)] = log_figures(logs[0]).get(name)
+    if not any(value is not None for value in result.values()):
+        raise ValueError("no figure of any row in %s" % spec_folder)
     return result
 
 
@@ -83,7 +87,7 @@ def table(limits, estimated, doubled):
     for row, corner in keys:
         if row not in limits:
             raise ValueError("row %s of the runs has no limit in the configuration" % row)
-        kind, limit, unit, _ = limits[row]
+        kind, limit, unit = limits[row][:3]
         low, high = estimated.get((row, corner)), doubled.get((row, corner))
         lines.append({"row": row, "corner": corner, "unit": unit,
                       "limit": ("at least " if kind == "min" else "at most ") + _number(limit),
@@ -100,7 +104,10 @@ def log_figures(path):
         for line in handle:
             match = re.match(r"^(\w+) = (\S+)\s*$", line)
             if match:
-                result[match.group(1)] = float(match.group(2))
+                try:
+                    result[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise ValueError("%s: %s is not a number" % (path, line.strip())) from None
     return result
 
 
@@ -166,8 +173,8 @@ def main(argv=None):
     parser.add_argument("--runs", required=True)
     args = parser.parse_args(argv)
     limits = rows(args.config)
-    estimated = values(os.path.join(args.estimated, "values.csv"))
-    doubled = values(os.path.join(args.doubled, "values.csv"))
+    estimated = bench_values(limits, args.estimated)
+    doubled = bench_values(limits, args.doubled)
     lines = table(limits, estimated, doubled)
     corners = sorted({corner for (row, corner) in estimated if row == "prbs_errors"})
     lines += lane_figures(args.estimated, args.doubled, corners)

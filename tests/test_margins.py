@@ -73,6 +73,34 @@ class Table(unittest.TestCase):
             margins.table(self.limits, {("nothing", "tt"): 1.0}, {})
 
 
+class BenchValues(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+        self.limits = {"eye": ("min", 35.0, "mV", "", "lane.eye_mv", ["ss_hot"]),
+                       "errors": ("max", 0.0, "errors", "", "lane.errors", None),
+                       "kick": ("max", 0.5, "mV", "", "kickback.shift_mv", None)}
+        write(self.folder, "lane/ss_hot/command.log", "eye_mv = 77.6\nerrors = 3\n")
+        write(self.folder, "lane/tt/command.log", "eye_mv = 128\nnot checked, so errors is not printed\n")
+        write(self.folder, "kickback/tt/run.log", "shift_mv = 0.002\n")
+
+    def test_logs_at_the_row_corners(self):
+        found = margins.bench_values(self.limits, self.folder)
+        self.assertEqual(found[("eye", "ss_hot")], 77.6)
+        self.assertNotIn(("eye", "tt"), found)
+        self.assertEqual(found[("errors", "ss_hot")], 3.0)
+        self.assertIsNone(found[("errors", "tt")])
+        self.assertEqual(found[("kick", "tt")], 0.002)
+
+    def test_missing_log_or_garbled_figure_fails(self):
+        os.remove(os.path.join(self.folder, "kickback/tt/run.log"))
+        with self.assertRaises(OSError):
+            margins.bench_values(self.limits, self.folder)
+        write(self.folder, "kickback/tt/run.log", "shift_mv = lots\n")
+        with self.assertRaises(ValueError):
+            margins.bench_values(self.limits, self.folder)
+
+
 class Written(unittest.TestCase):
     def test_rst_holds_every_line(self):
         folder = tempfile.mkdtemp()
@@ -87,28 +115,6 @@ class Written(unittest.TestCase):
         self.assertEqual(text.count("   * - "), 1 + len(lines))
         self.assertIn("-3", text)
         self.assertIn("at least 35 mV", text)
-
-
-class Values(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        self.addCleanup(shutil.rmtree, self.folder)
-
-    def test_read(self):
-        path = write(self.folder, "values.csv", "row,where,value,unit,netlist\neye,tt,128.5,mV,configured\n"
-                                                "eye,ss_hot,77.6,mV,configured\n")
-        self.assertEqual(margins.values(path), {("eye", "tt"): 128.5, ("eye", "ss_hot"): 77.6})
-
-    def test_garbled_or_empty_fails(self):
-        for text in ("row,where,value\neye,tt,many\n", "name,corner\neye,tt\n", "row,where,value\n",
-                     "row,where,value\neye,tt,nan\n", "row,where,value\neye,tt,1\neye,tt,2\n"):
-            path = write(self.folder, "values.csv", text)
-            with self.assertRaises(ValueError, msg=text):
-                margins.values(path)
-
-    def test_missing_file_fails(self):
-        with self.assertRaises(OSError):
-            margins.values(os.path.join(self.folder, "values.csv"))
 
 
 class LaneFigures(unittest.TestCase):

@@ -1,4 +1,4 @@
-.. made by tekpeak.margins (make doubled) from the signoff runs named in the datasheet; provisional
+.. made by tekpeak.margins (make doubled) from the signoff runs named in the datasheet; estimated loads: sign-off run of .ci/run on a clean clone at commit 3febcca; doubled loads: make doubled at commit 8696609
 
 .. list-table::
    :header-rows: 1
@@ -24,66 +24,66 @@
      - ff_cold
      - at most 0 errors
      - 2 errors
-     - n/a
+     - 6 errors
      - -2
-     - n/a
-     - n/a
+     - -6
+     - 4
    * - prbs_errors
      - ff_hot
      - at most 0 errors
      - 0 errors
-     - n/a
+     - 2 errors
      - 0
-     - n/a
-     - n/a
+     - -2
+     - 2
    * - prbs_errors
      - ss_cold
      - at most 0 errors
      - 8 errors
-     - n/a
+     - 39 errors
      - -8
-     - n/a
-     - n/a
+     - -39
+     - 31
    * - prbs_errors
      - ss_hot
      - at most 0 errors
-     - 10 errors
      - n/a
-     - -10
+     - n/a
+     - n/a
      - n/a
      - n/a
    * - prbs_errors
      - tt
      - at most 0 errors
      - 0 errors
-     - n/a
+     - 2 errors
      - 0
-     - n/a
-     - n/a
+     - -2
+     - 2
    * - prbs_bits
      - ff_cold
      - at least 254 bits
      - 254 bits
-     - n/a
+     - 254 bits
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - prbs_bits
      - ff_hot
      - at least 254 bits
      - 254 bits
-     - n/a
+     - 254 bits
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - prbs_bits
      - ss_cold
      - at least 254 bits
      - 254 bits
-     - n/a
+     - 254 bits
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - prbs_bits
      - ss_hot
      - at least 254 bits
@@ -96,106 +96,106 @@
      - tt
      - at least 254 bits
      - 254 bits
-     - n/a
+     - 254 bits
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - summer_eye_height
      - ss_cold
      - at least 35 mV
-     - 173.87 mV
-     - n/a
-     - 138.87
-     - n/a
-     - n/a
+     - 173.871 mV
+     - 140.716 mV
+     - 138.871
+     - 105.716
+     - -33.155
    * - summer_eye_height
      - ss_hot
      - at least 35 mV
-     - 129.491 mV
+     - 136.669 mV
      - n/a
-     - 94.491
+     - 101.669
      - n/a
      - n/a
    * - summer_eye_width
      - ss_cold
      - at least 0.45 UI
      - 0.913345 UI
-     - n/a
+     - 0.907956 UI
      - 0.463345
-     - n/a
-     - n/a
+     - 0.457956
+     - -0.005389
    * - summer_eye_width
      - ss_hot
      - at least 0.45 UI
-     - 0.888839 UI
+     - 0.902176 UI
      - n/a
-     - 0.438839
+     - 0.452176
      - n/a
      - n/a
    * - model_eye_agreement
      - ff_cold
      - at most 20 %
-     - 7.06733 %
-     - n/a
-     - 12.9327
-     - n/a
-     - n/a
+     - 6.89762 %
+     - 8.88092 %
+     - 13.1024
+     - 11.1191
+     - 1.9833
    * - model_eye_agreement
      - ff_hot
      - at most 20 %
-     - 7.22088 %
-     - n/a
-     - 12.7791
-     - n/a
-     - n/a
+     - 7.23598 %
+     - 10.2592 %
+     - 12.764
+     - 9.7408
+     - 3.02322
    * - model_eye_agreement
      - ss_cold
      - at most 20 %
-     - 11.0513 %
-     - n/a
-     - 8.9487
-     - n/a
-     - n/a
+     - 11.0505 %
+     - 20.9193 %
+     - 8.9495
+     - -0.9193
+     - 9.8688
    * - model_eye_agreement
      - ss_hot
      - at most 20 %
-     - 15.6436 %
+     - 13.7994 %
      - n/a
-     - 4.3564
+     - 6.2006
      - n/a
      - n/a
    * - model_eye_agreement
      - tt
      - at most 20 %
-     - 9.32937 %
-     - n/a
-     - 10.6706
-     - n/a
-     - n/a
+     - 9.36626 %
+     - 12.7308 %
+     - 10.6337
+     - 7.2692
+     - 3.36454
    * - model_errors
      - ff_cold
      - at most 0 errors
      - 0 errors
-     - n/a
+     - 0 errors
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - model_errors
      - ff_hot
      - at most 0 errors
      - 0 errors
-     - n/a
+     - 0 errors
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - model_errors
      - ss_cold
      - at most 0 errors
      - 0 errors
-     - n/a
+     - 0 errors
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - model_errors
      - ss_hot
      - at most 0 errors
@@ -208,34 +208,34 @@
      - tt
      - at most 0 errors
      - 0 errors
-     - n/a
+     - 0 errors
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - model_bits
      - ff_cold
      - at least 100000 bits
      - 100000 bits
-     - n/a
+     - 100000 bits
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - model_bits
      - ff_hot
      - at least 100000 bits
      - 100000 bits
-     - n/a
+     - 100000 bits
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - model_bits
      - ss_cold
      - at least 100000 bits
      - 100000 bits
-     - n/a
+     - 100000 bits
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - model_bits
      - ss_hot
      - at least 100000 bits
@@ -248,20 +248,36 @@
      - tt
      - at least 100000 bits
      - 100000 bits
-     - n/a
+     - 100000 bits
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - idle_exit
      - ff_cold
      - at most 64 word clocks
-     - 3 word clocks
-     - n/a
-     - 61
-     - n/a
-     - n/a
+     - 2 word clocks
+     - 2 word clocks
+     - 62
+     - 62
+     - 0
    * - idle_exit
      - ff_hot
+     - at most 64 word clocks
+     - 2 word clocks
+     - 2 word clocks
+     - 62
+     - 62
+     - 0
+   * - idle_exit
+     - ss_cold
+     - at most 64 word clocks
+     - 2 word clocks
+     - 2 word clocks
+     - 62
+     - 62
+     - 0
+   * - idle_exit
+     - ss_hot
      - at most 64 word clocks
      - 2 word clocks
      - n/a
@@ -269,29 +285,13 @@
      - n/a
      - n/a
    * - idle_exit
-     - ss_cold
-     - at most 64 word clocks
-     - 2 word clocks
-     - n/a
-     - 62
-     - n/a
-     - n/a
-   * - idle_exit
-     - ss_hot
-     - at most 64 word clocks
-     - 2 word clocks
-     - n/a
-     - 62
-     - n/a
-     - n/a
-   * - idle_exit
      - tt
      - at most 64 word clocks
      - 2 word clocks
-     - n/a
+     - 2 word clocks
      - 62
-     - n/a
-     - n/a
+     - 62
+     - 0
    * - ctle_boost_low
      - ss_cold
      - at most 1 dB
@@ -575,19 +575,19 @@
    * - energy
      - tt
      - at most 0.85 pJ/bit
-     - 0.35473 pJ/bit
+     - 0.354727 pJ/bit
      - 0.360507 pJ/bit
-     - 0.49527
+     - 0.495273
      - 0.489493
-     - 0.005777
+     - 0.00578
    * - idle_power_stretch
      - tt
      - at most 5 %
-     - n/a
+     - 1.03403 %
      - 1.27008 %
-     - n/a
+     - 3.96597
      - 3.72992
-     - n/a
+     - 0.23605
    * - logic_failures
      - tt
      - at most 0 failures
@@ -615,235 +615,235 @@
    * - error_path_kickback
      - ff_cold
      - at most 0.5 mV
-     - 0.182213 mV
+     - 0.18193 mV
      - 0.104836 mV
-     - 0.317787
+     - 0.31807
      - 0.395164
-     - -0.077377
+     - -0.077094
    * - error_path_kickback
      - ff_hot
      - at most 0.5 mV
-     - 0.00272849 mV
+     - 0.0026887 mV
      - 0.00109759 mV
-     - 0.497272
+     - 0.497311
      - 0.498902
-     - -0.0016309
+     - -0.00159111
    * - error_path_kickback
      - ss_cold
      - at most 0.5 mV
-     - 0.00085948 mV
+     - 0.00100179 mV
      - 0.00267202 mV
-     - 0.499141
+     - 0.498998
      - 0.497328
-     - 0.00181254
+     - 0.00167023
    * - error_path_kickback
      - ss_hot
      - at most 0.5 mV
-     - 0.00149189 mV
+     - 0.00107906 mV
      - 0.00262668 mV
-     - 0.498508
+     - 0.498921
      - 0.497373
-     - 0.00113479
+     - 0.00154762
    * - error_path_kickback
      - tt
      - at most 0.5 mV
-     - 0.00167879 mV
+     - 0.0017023 mV
      - 0.0011779 mV
-     - 0.498321
+     - 0.498298
      - 0.498822
-     - -0.00050089
+     - -0.0005244
    * - lane.tap_loop_ps
      - ff_cold
      - -
-     - 28.9819 ps
+     - 28.9817 ps
      - 33.5946 ps
      - n/a
      - n/a
-     - 4.6127
+     - 4.6129
    * - lane.clock_skew_ps
      - ff_cold
      - -
-     - -0.12219 ps
+     - -0.128417 ps
      - -1.12528 ps
      - n/a
      - n/a
-     - -1.00309
+     - -0.996863
    * - lane.clock_duty_p_pct
      - ff_cold
      - -
-     - 50.0988 %
+     - 50.1043 %
      - 50.1846 %
      - n/a
      - n/a
-     - 0.0858
+     - 0.0803
    * - lane.clock_duty_n_pct
      - ff_cold
      - -
-     - 50.0712 %
+     - 50.0773 %
      - 50.1371 %
      - n/a
      - n/a
-     - 0.0659
+     - 0.0598
    * - lane.slicer_latch_ps
      - ff_cold
      - -
-     - 24.6018 ps
+     - 24.5926 ps
      - 29.0481 ps
      - n/a
      - n/a
-     - 4.4463
+     - 4.4555
    * - lane.clock_delay_p_ps
      - ff_cold
      - -
-     - 24.9209 ps
+     - 24.9151 ps
      - 29.7825 ps
      - n/a
      - n/a
-     - 4.8616
+     - 4.8674
    * - lane.threshold_mv
      - ff_cold
      - -
-     - 84.3178 mV
+     - 84.3209 mV
      - 84.2332 mV
      - n/a
      - n/a
-     - -0.0846
+     - -0.0877
    * - lane.eye_height_mv
      - ff_cold
      - -
-     - 98.3362 mV
+     - 99.6939 mV
      - 97.4139 mV
      - n/a
      - n/a
-     - -0.9223
+     - -2.28
    * - lane.eye_width_ui
      - ff_cold
      - -
-     - 0.835071 UI
+     - 0.83497 UI
      - 0.83315 UI
      - n/a
      - n/a
-     - -0.001921
+     - -0.00182
    * - lane.tap_loop_ps
      - ff_hot
      - -
-     - 31.0764 ps
+     - 31.0756 ps
      - 36.014 ps
      - n/a
      - n/a
-     - 4.9376
+     - 4.9384
    * - lane.clock_skew_ps
      - ff_hot
      - -
-     - -0.107563 ps
+     - -0.106924 ps
      - -1.17994 ps
      - n/a
      - n/a
-     - -1.07238
+     - -1.07302
    * - lane.clock_duty_p_pct
      - ff_hot
      - -
-     - 50.0642 %
+     - 50.064 %
      - 50.0783 %
      - n/a
      - n/a
-     - 0.0141
+     - 0.0143
    * - lane.clock_duty_n_pct
      - ff_hot
      - -
-     - 50.0288 %
+     - 50.0282 %
      - 50.0335 %
      - n/a
      - n/a
-     - 0.0047
+     - 0.0053
    * - lane.slicer_latch_ps
      - ff_hot
      - -
-     - 26.8073 ps
+     - 26.794 ps
      - 31.2588 ps
      - n/a
      - n/a
-     - 4.4515
+     - 4.4648
    * - lane.clock_delay_p_ps
      - ff_hot
      - -
-     - 26.8468 ps
+     - 26.8471 ps
      - 32.1872 ps
      - n/a
      - n/a
-     - 5.3404
+     - 5.3401
    * - lane.threshold_mv
      - ff_hot
      - -
-     - 63.1928 mV
+     - 63.1926 mV
      - 63.2111 mV
      - n/a
      - n/a
-     - 0.0183
+     - 0.0185
    * - lane.eye_height_mv
      - ff_hot
      - -
-     - 77.5676 mV
+     - 77.5493 mV
      - 71.5235 mV
      - n/a
      - n/a
-     - -6.0441
+     - -6.0258
    * - lane.eye_width_ui
      - ff_hot
      - -
-     - 0.82606 UI
+     - 0.826055 UI
      - 0.825022 UI
      - n/a
      - n/a
-     - -0.001038
+     - -0.001033
    * - lane.tap_loop_ps
      - ss_cold
      - -
-     - 49.2459 ps
+     - 49.2391 ps
      - 64.8152 ps
      - n/a
      - n/a
-     - 15.5693
+     - 15.5761
    * - lane.clock_skew_ps
      - ss_cold
      - -
-     - -0.411049 ps
+     - -0.394836 ps
      - -2.60161 ps
      - n/a
      - n/a
-     - -2.19056
+     - -2.20677
    * - lane.clock_duty_p_pct
      - ss_cold
      - -
-     - 49.864 %
+     - 49.8641 %
      - 49.3214 %
      - n/a
      - n/a
-     - -0.5426
+     - -0.5427
    * - lane.clock_duty_n_pct
      - ss_cold
      - -
-     - 49.8442 %
+     - 49.8427 %
      - 49.5352 %
      - n/a
      - n/a
-     - -0.309
+     - -0.3075
    * - lane.slicer_latch_ps
      - ss_cold
      - -
-     - 42.5035 ps
+     - 42.497 ps
      - 53.6829 ps
      - n/a
      - n/a
-     - 11.1794
+     - 11.1859
    * - lane.clock_delay_p_ps
      - ss_cold
      - -
-     - 41.3727 ps
+     - 41.3734 ps
      - 53.6372 ps
      - n/a
      - n/a
-     - 12.2645
+     - 12.2638
    * - lane.threshold_mv
      - ss_cold
      - -
@@ -855,11 +855,11 @@
    * - lane.eye_height_mv
      - ss_cold
      - -
-     - 173.87 mV
+     - 173.871 mV
      - 140.716 mV
      - n/a
      - n/a
-     - -33.154
+     - -33.155
    * - lane.eye_width_ui
      - ss_cold
      - -
@@ -871,7 +871,7 @@
    * - lane.tap_loop_ps
      - ss_hot
      - -
-     - 53.2982 ps
+     - 53.2964 ps
      - n/a
      - n/a
      - n/a
@@ -879,7 +879,7 @@
    * - lane.clock_skew_ps
      - ss_hot
      - -
-     - -0.326888 ps
+     - -0.326361 ps
      - n/a
      - n/a
      - n/a
@@ -887,7 +887,7 @@
    * - lane.clock_duty_p_pct
      - ss_hot
      - -
-     - 49.6476 %
+     - 49.6491 %
      - n/a
      - n/a
      - n/a
@@ -895,7 +895,7 @@
    * - lane.clock_duty_n_pct
      - ss_hot
      - -
-     - 49.6195 %
+     - 49.6201 %
      - n/a
      - n/a
      - n/a
@@ -903,7 +903,7 @@
    * - lane.slicer_latch_ps
      - ss_hot
      - -
-     - 46.1508 ps
+     - 46.4229 ps
      - n/a
      - n/a
      - n/a
@@ -911,7 +911,7 @@
    * - lane.clock_delay_p_ps
      - ss_hot
      - -
-     - 44.7294 ps
+     - 44.7282 ps
      - n/a
      - n/a
      - n/a
@@ -919,7 +919,7 @@
    * - lane.threshold_mv
      - ss_hot
      - -
-     - 115.026 mV
+     - 112.002 mV
      - n/a
      - n/a
      - n/a
@@ -927,7 +927,7 @@
    * - lane.eye_height_mv
      - ss_hot
      - -
-     - 129.491 mV
+     - 136.669 mV
      - n/a
      - n/a
      - n/a
@@ -935,7 +935,7 @@
    * - lane.eye_width_ui
      - ss_hot
      - -
-     - 0.888839 UI
+     - 0.902176 UI
      - n/a
      - n/a
      - n/a
@@ -943,19 +943,19 @@
    * - lane.tap_loop_ps
      - tt
      - -
-     - 37.8097 ps
+     - 37.8109 ps
      - 45.8531 ps
      - n/a
      - n/a
-     - 8.0434
+     - 8.0422
    * - lane.clock_skew_ps
      - tt
      - -
-     - -0.246995 ps
+     - -0.245756 ps
      - -1.87502 ps
      - n/a
      - n/a
-     - -1.62802
+     - -1.62926
    * - lane.clock_duty_p_pct
      - tt
      - -
@@ -967,43 +967,43 @@
    * - lane.clock_duty_n_pct
      - tt
      - -
-     - 49.9616 %
+     - 49.9627 %
      - 49.9223 %
      - n/a
      - n/a
-     - -0.0393
+     - -0.0404
    * - lane.slicer_latch_ps
      - tt
      - -
-     - 32.6375 ps
+     - 32.6321 ps
      - 39.7636 ps
      - n/a
      - n/a
-     - 7.1261
+     - 7.1315
    * - lane.clock_delay_p_ps
      - tt
      - -
-     - 32.3209 ps
+     - 32.3205 ps
      - 40.5701 ps
      - n/a
      - n/a
-     - 8.2492
+     - 8.2496
    * - lane.threshold_mv
      - tt
      - -
-     - 110.802 mV
+     - 110.804 mV
      - 100.184 mV
      - n/a
      - n/a
-     - -10.618
+     - -10.62
    * - lane.eye_height_mv
      - tt
      - -
-     - 128.006 mV
+     - 127.963 mV
      - 117.08 mV
      - n/a
      - n/a
-     - -10.926
+     - -10.883
    * - lane.eye_width_ui
      - tt
      - -

@@ -22,7 +22,7 @@ bench clocks: ck6_p/ck6_n (6 GHz) --> clkbuf --> slicers, deser4;   ck1g5, ck750
 
 ## Results
 
-Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 6919a94,
+Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 3febcca,
 schematic (transistor netlists with junctions and wire loads) unless marked model. The lane bench trains
 `rx_logic` on the model with the parameters that it measures on the transistors at its corner, then sends
 PRBS7 at 12 Gb/s through the 14 dB channel into the transistor lane on the codes that the logic found and
@@ -32,31 +32,42 @@ noise (1.5 to 1.8 mV rms) and assumed jitter (0.5 ps rms).
 
 | figure (bench) | specification | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| trained codes CTLE, tap, threshold (lane and model) | | 12, 12, 42 | 12, 10, 39 | 14, 10, 52 | 13, 9, 24 | 12, 14, 37 |
+| trained codes CTLE, tap, threshold (lane and model) |  | 12, 12, 42 | 14, 8, 38 | 14, 10, 52 | 13, 9, 24 | 12, 14, 37 |
 | data bits wrong in bits compared (lane) | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 |
-| error-path decisions disagreeing, lane and replay (lane) | counted in errors | 0, 0 | 5, 5 | 4, 4 | 0, 0 | 1, 1 |
-| errors, all counts (lane) | 0 | 0 | 10 | 8 | 0 | 2 |
-| summer eye height, mV (lane) | at least 35 at ss | 128.0 | 129.5 | 173.9 | 77.6 | 98.3 |
-| summer eye width, UI (lane) | at least 0.45 at ss | 0.868 | 0.889 | 0.913 | 0.826 | 0.835 |
-| model eye height, mV, and its error against the lane's, % (lane, model) | at most 20 % | 139.9, 9.3 | 149.7, 15.6 | 193.1, 11.1 | 83.2, 7.2 | 105.3, 7.1 |
-| energy, pJ/bit (lane) | at most 0.85 at tt | 0.355 | 0.305 | 0.300 | 0.414 | 0.405 |
+| error-path decisions disagreeing, lane and replay (lane) | counted in errors | 0, 0 | not checked (too few expected ones) | 4, 4 | 0, 0 | 1, 1 |
+| errors, all counts (lane) | 0 | 0 | not checked (too few expected ones) | 8 | 0 | 2 |
+| summer eye height, mV (lane) | at least 35 at ss | 128.0 | 136.7 | 173.9 | 77.5 | 99.7 |
+| summer eye width, UI (lane) | at least 0.45 at ss | 0.868 | 0.902 | 0.913 | 0.826 | 0.835 |
+| model eye height, mV, and its error against the lane's, % (lane, model) | at most 20 % | 139.9, 9.4 | 155.5, 13.8 | 193.1, 11.1 | 83.2, 7.2 | 106.6, 6.9 |
+| energy, pJ/bit (lane) | at most 0.85 at tt | 0.355 | 0.302 | 0.300 | 0.414 | 0.405 |
+| idle power, % of active (lane) | stretch: at most 5 at tt | 1.03 | 1.53 | 1.15 | 1.29 | 0.95 |
 | errors in bits, model with noise and jitter (model) | 0 in at least 100,000 | 0 in 100,000 | 0 in 100,000 | 0 in 100,000 | 0 in 100,000 | 0 in 100,000 |
-| word clocks from idle release to error-free data (model) | at most 64 | 2 | 2 | 2 | 2 | 3 |
+| word clocks from idle release to error-free data (model) | at most 64 | 2 | 2 | 2 | 2 | 2 |
 | CTLE boost at 6 GHz, code 0 and 15, dB (ctle) | at most 1 and at least 6 at ss | -0.07, 6.74 | 0.05, 7.73 | -0.04, 8.20 | -0.05, 4.71 | -0.08, 4.87 |
 | CTLE largest step, dB, monotonic (ctle) | at most 1.5 at ss | 0.67, yes | 0.90, yes | 1.02, yes | 0.48, yes | 0.52, yes |
 | CTLE compression at 0.45 Vppd, dB (ctle) | at most 1 | 0.26 | 0.50 | 0.39 | 0.16 | 0.11 |
 | input return loss to 6 GHz, dB (input) | at most -10 | -16.6 | -13.5 | -13.5 | -16.3 | -16.2 |
 | data and error slicer offset sigma, 50 seeds, mV (slicer) | at most 4 | 2.51, 2.65 | 1.31, 2.16 | 2.35, 2.71 | 2.83, 2.69 | 2.59, 2.68 |
-| data slicer shift from the error path, mV (kickback) | at most 0.5 | 0.002 | 0.001 | 0.001 | 0.003 | 0.18 |
+| data slicer shift from the error path, mV (kickback) | at most 0.5 | 0.002 | 0.001 | 0.001 | 0.003 | 0.182 |
 
 The logic bench (model, on the fixed tt parameter file `tests/cases/model_tt_analytic.txt`) passes its 9
 cases, and the logic's Icarus reset test finds no unknown output. The lane is error-free on its data at
-every corner, but the error-path check disagrees at ss_hot, ss_cold and ff_cold, because the error slicer's
-trip in data departs from the threshold curve measured in place (about 10 mV above it at ss_hot, where it
-decides 0 most of the time). The CTLE boost stretch of
-8 dB is missed at ss_hot (7.73 dB). `signoff/pending` lists these, the fault aimed at the model (the model
-refuses its parameters and prints no value, which signoff does not count as a catch), and every part not
-built yet (the logic's OpenROAD flow, the layout fault, the doubled wire loads and the idle power run).
+every corner, but the error-path check disagrees at ss_cold and ff_cold, because the error slicer's trip
+in data departs from the threshold curve measured in place, and at ss_hot it cannot judge at all: the
+even bits clear of the band about the trained threshold hold 6 expected ones against the 8 it needs, so
+`errors` is not printed there. The CTLE boost stretch of 8 dB is missed at ss_hot (7.73 dB); idle power
+is 1.03 % of active power at tt, inside its 5 % stretch row. `signoff/pending` lists these misses with
+their recorded attempts, the fault aimed at the model (nine slips tried: each was absorbed by the lane's
+margins or stopped a block measurement first, and the bit swap kept in the threshold DAC makes the model
+refuse its parameters, which signoff does not count as a catch), and every part not built yet (the
+logic's OpenROAD flow and the layout fault).
+
+With every wire and route load doubled (`make doubled`, schematic, run at commit 8696609), the
+datasheet's section Margins at doubled wire loads gives every row at both loads
+([doc/margins/doubled_loads.csv](doc/margins/doubled_loads.csv)). Data bits stay right, but the error
+path disagrees more (2 errors at tt, against 0), the model's eye error at ss_cold reaches 20.9 % against
+20 %, and at ss_hot the characterisation refuses the StrongARM's aperture, so that corner has no
+doubled-load lane figure.
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the block figures, the corner runs, the
 crossed corners and the CPU ledger. Design failures and their fixes are in
