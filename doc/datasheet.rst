@@ -2477,8 +2477,11 @@ Python of the bench's own command; the block decks' figures are not printed by t
      - 2.66
      - 2.61
 
-The sign-off run of ``.ci/run`` on a clean clone at commit b286487, with the machine to itself, took 1575
-seconds for the spec check (every bench at every corner, the lane being the long pole at about 26 minutes
-of wall time) and 1166 seconds for the faults, about 47 minutes with the unit tests, against the 30
-minutes that CI aims at. The fault aimed at the model reruns the model bench at all five corners. The lane
-transient costs 2.9 to 3.2 CPU seconds a UI.
+The sign-off run of ``.ci/run`` on a clean clone at commit 3febcca, with the machine to itself, took 1789
+seconds for the spec check (every bench at every corner, the lane being the long pole) and 1008 seconds for
+the faults, about 51 minutes from start to end, against the 30 minutes that CI aims at. The lane transient
+now costs 2.3 to 2.7 CPU seconds a UI, against 2.9 to 3.2 before KLU and the 0.5 % Newton tolerance
+(design notes, Lane transient cost), but the idle run adds to the lane bench. signoff gives each planted
+fault an equal share of the eight cores (two each for four faults), so the fault aimed at the model
+reruns the model bench at its five corners two at a time, about 17 minutes, most of it in the
+characterisation. CI stays over its aim; the characterisation's cost is the next lever.
