@@ -668,6 +668,23 @@ Latch check through read_slang
    runs ``check -assert`` (loops) and refuses every latch cell type, and ``tests/cases/latch_case.sv``
    shows it failing.
 
+Vote count and error count too slow for the word clock
+   In the first run of the logic through the asap7 flow the worst setup slack at the slow corner was
+   -1.52 ns after floorplan and -1.37 ns after the clock tree, with 1.33 ns of word clock. The path ran
+   from the word register through the eight conditional increments of the training votes, the vote sums,
+   the gear and step of both codes into tap_code, 2.67 ns in all. The votes are now counted by a new block,
+   ``rx_votes``, a load at a time on the ck1g5 edge that captures it, and the two loads of a word are
+   summed on the ck750 edge that loads the word, so the votes reach the sequencer with the word and the
+   settling count is unchanged. The logic bench gave the same codes and word counts in every case after
+   the change. The next run showed the checker's error count (a serial count of 16 mismatches ahead of a
+   16-bit add) at -0.31 ns and the score of a code (16 x eye - tap_share x tap against the best score) at
+   -0.21 ns after placement, and the code step itself at -0.17 ns after the clock tree. The checker now
+   counts mismatches as an adder tree and adds them to its count as a carry-select sum (the upper byte's
+   increment formed from the register alone), the product tap_share x tap is registered (the tap is steady
+   for the whole eye search before a code is scored), and every step a code can take is formed from the
+   code and gear registers, so that the votes only select one. The logic bench again gave the same codes
+   and word counts in every case.
+
 Model
 -----
 

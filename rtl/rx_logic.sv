@@ -18,7 +18,10 @@ module rx_logic (
 
     logic        rst1g5_n;
     logic        rst750_n;
-    logic [7:0]  err_word;
+    logic signed [4:0] threshold_vote;
+    logic signed [4:0] tap_vote;
+    logic        vote_below;
+    logic [3:0]  vote_seen;
 
     logic        enable;
     logic        start;
@@ -65,7 +68,25 @@ module rx_logic (
         .din_odd  (din_odd),
         .din_err  (din_err),
         .word     (word),
-        .err_word (err_word)
+        // the error word serves the replay of the error path; training counts its own votes
+        /* verilator lint_off PINCONNECTEMPTY */
+        .err_word ()
+        /* verilator lint_on PINCONNECTEMPTY */
+    );
+
+    // training votes, aligned with the word
+    rx_votes votes (
+        .ck1g5          (ck1g5),
+        .ck750          (ck750),
+        .rst1g5_n       (rst1g5_n),
+        .rst750_n       (rst750_n),
+        .din_even       (din_even),
+        .din_odd        (din_odd),
+        .din_err        (din_err),
+        .threshold_vote (threshold_vote),
+        .tap_vote       (tap_vote),
+        .below          (vote_below),
+        .seen           (vote_seen)
     );
 
     // checker
@@ -112,8 +133,10 @@ module rx_logic (
         .run           (enable && !manual),
         .start         (start),
         .idle          (idle),
-        .word          (word),
-        .err_word      (err_word),
+        .word_threshold (threshold_vote),
+        .word_tap       (tap_vote),
+        .word_below     (vote_below),
+        .word_seen      (vote_seen),
         .timeout       (timeout),
         .tap_share     (tap_share),
         .result_select (result_select),

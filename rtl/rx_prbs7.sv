@@ -20,8 +20,21 @@ module rx_prbs7 (
     logic [15:0] syndrome;
     logic [15:0] mismatch;
     logic [4:0]  mismatch_count;
-    logic [16:0] error_sum;
+    logic [8:0]  low_sum;
+    logic [7:0]  high_up;
+    logic [15:0] error_next;
     logic        clean;
+
+    // counted as a tree, because a serial count did not fit in a word clock at the slow corner
+    function automatic logic [4:0] ones(input logic [15:0] bits);
+        logic [1:0] twos [8];
+        logic [2:0] fours [4];
+        logic [3:0] eights [2];
+        for (int i = 0; i < 8; i++) twos[i] = 2'(bits[2*i]) + 2'(bits[2*i+1]);
+        for (int i = 0; i < 4; i++) fours[i] = 3'(twos[2*i]) + 3'(twos[2*i+1]);
+        for (int i = 0; i < 2; i++) eights[i] = 4'(fours[2*i]) + 4'(fours[2*i+1]);
+        return 5'(eights[0]) + 5'(eights[1]);
+    endfunction
 
     // x^7 + x^6 + 1: a[n] = a[n-6] ^ a[n-7], oldest bit at index 0
     always_comb begin
@@ -31,16 +44,20 @@ module rx_prbs7 (
             predicted[i+7] = predicted[i+1] ^ predicted[i];
         end
 
-        mismatch_count = '0;
         for (int i = 0; i < 16; i++) begin
-            syndrome[i]    = received[i+7] ^ received[i+1] ^ received[i];
-            mismatch[i]    = word[i] ^ predicted[i+7];
-            mismatch_count = mismatch_count + 5'(mismatch[i]);
+            syndrome[i] = received[i+7] ^ received[i+1] ^ received[i];
+            mismatch[i] = word[i] ^ predicted[i+7];
         end
+        mismatch_count = ones(mismatch);
 
         // all-zero data satisfies the recurrence, so it is refused here
         clean     = (syndrome == '0) && (word != '0);
-        error_sum = {1'b0, errors} + 17'(mismatch_count);
+        // carry-select: the upper byte's increment is formed from the register
+        // alone, and the saturated count is 16'hffff
+        low_sum    = {1'b0, errors[7:0]} + 9'(mismatch_count);
+        high_up    = errors[15:8] + 8'd1;
+        error_next = !low_sum[8] ? {errors[15:8], low_sum[7:0]}
+                   : (&errors[15:8]) ? 16'hffff : {high_up, low_sum[7:0]};
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -60,7 +77,7 @@ module rx_prbs7 (
             end else if (locked) begin
                 // run on the prediction so that one error counts once
                 state  <= predicted[22:16];
-                errors <= error_sum[16] ? 16'hffff : error_sum[15:0];
+                errors <= error_next;
                 if (int'(mismatch_count) >= LossBits) locked <= 1'b0;
             end else if (clean) begin
                 if (int'(clean_count) == LockWords - 1) begin

@@ -4,8 +4,10 @@ module rx_train (
     input  logic        run,
     input  logic        start,
     input  logic        idle,
-    input  logic [15:0] word,
-    input  logic [7:0]  err_word,
+    input  logic signed [4:0] word_threshold,
+    input  logic signed [4:0] word_tap,
+    input  logic        word_below,
+    input  logic [3:0]  word_seen,
     input  logic [15:0] timeout,
     input  logic [7:0]  tap_share,
     input  logic [3:0]  result_select,
@@ -85,26 +87,6 @@ module rx_train (
     logic [3:0]         best_code;
     logic signed [16:0] best_score;
 
-    // votes of one word, from the even bits decided 1
-    logic signed [4:0]  word_threshold;
-    logic signed [4:0]  word_tap;
-    logic               word_below;
-    logic [3:0]         word_seen;
-
-    always_comb begin
-        word_threshold = '0;
-        word_tap       = '0;
-        word_below     = 1'b0;
-        for (int k = 0; k < 8; k++) begin
-            if (word[2*k+1]) begin
-                word_threshold = err_word[k] ? word_threshold + 5'sd1 : word_threshold - 5'sd1;
-                word_tap       = (err_word[k] == word[2*k]) ? word_tap + 5'sd1 : word_tap - 5'sd1;
-                word_below     = word_below | !err_word[k];
-            end
-        end
-        word_seen = {|(word & 16'haaaa), |(~word & 16'haaaa), |(word & 16'h5555), |(~word & 16'h5555)};
-    end
-
     // one step of a code, clamped to its range
     function automatic logic [5:0] stepped(input logic [5:0] code, input logic down, input logic [1:0] gear);
         logic [6:0] size;
@@ -112,6 +94,20 @@ module rx_train (
         if (down) return (7'(code) > size) ? code - 6'(size) : 6'd0;
         return (7'(code) + size < 7'd63) ? code + 6'(size) : 6'd63;
     endfunction
+
+    // every step a code can take, by direction and turn, formed from the
+    // registers alone so that the votes only select one
+    logic [5:0] threshold_steps [4];
+    logic [5:0] tap_steps [4];
+
+    always_comb begin
+        for (int down = 0; down < 2; down++) begin
+            threshold_steps[2*down]   = stepped(err_code, down[0], threshold_gear);
+            threshold_steps[2*down+1] = stepped(err_code, down[0], threshold_gear == '0 ? threshold_gear : threshold_gear - 2'd1);
+            tap_steps[2*down]         = stepped(tap_code, down[0], tap_gear);
+            tap_steps[2*down+1]       = stepped(tap_code, down[0], tap_gear == '0 ? tap_gear : tap_gear - 2'd1);
+        end
+    end
 
     // A step against the previous one, or one held at a rail, is a turn and
     // halves the step. Once both steps are 1 LSB the blocks are fine ones.
@@ -156,9 +152,9 @@ module rx_train (
 
         threshold_gear_next = (threshold_turn && threshold_gear != '0) ? threshold_gear - 2'd1 : threshold_gear;
         tap_gear_next       = (tap_turn && tap_gear != '0) ? tap_gear - 2'd1 : tap_gear;
-        threshold_next      = threshold_ask ? stepped(err_code, threshold_ask_down, threshold_gear_next) : err_code;
-        tap_next            = tap_ask ? stepped(tap_code, tap_ask_down, tap_gear_next) : tap_code;
-        codes_move          = (threshold_next != err_code) || (tap_next != tap_code);
+        threshold_next      = threshold_ask ? threshold_steps[{threshold_ask_down, threshold_turn}] : err_code;
+        tap_next            = tap_ask ? tap_steps[{tap_ask_down, tap_turn}] : tap_code;
+        codes_move          = (threshold_ask && !threshold_held) || (tap_ask && !tap_held);
 
         // a fine block is quiet when neither code carries on in its direction
         block_quiet = (!threshold_ask || threshold_turn) && (!tap_ask || tap_turn);
@@ -187,7 +183,13 @@ module rx_train (
 
     assign closed   = !((&adapt_seen) && (&window_seen));
     assign open_eye = (eye != 6'd0) && !closed;
-    assign tap_cost = tap_share * tap_code;
+    // the cost is registered, because the product did not fit in a word clock
+    // ahead of the comparison; the tap is steady for the whole eye search
+    // before a code is scored
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) tap_cost <= '0;
+        else        tap_cost <= tap_share * tap_code;
+    end
     assign score    = $signed({7'b0, eye, 4'b0}) - $signed({3'b0, tap_cost});
 
     assign result = {result_rail[result_select], result_closed[result_select],
