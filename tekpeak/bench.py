@@ -12,21 +12,11 @@ SPICE = os.path.join(ROOT, "build", "spice")
 CELLS = ["term", "bias", "ctle", "summer", "err_summer", "dac6", "err_dec", "err_dac", "strongarm", "srlatch",
          "deser4", "clkbuf"]
 UI = transmitter.UNIT_INTERVAL
-IREF = 20e-6
 STEP = 1e-12
 BENCH_EDGE = 15e-12
 
-LANE_PINS = ("pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 "
-             "h5 h4 h3 h2 h1 h0 e3 e2 e1 e0 o3 o2 o1 o0 x3 x2 x1 x0 vdd 0")
-
-# Transient runs of the lane and its in-place decks solve with KLU and a Newton tolerance of 0.5 %: a
-# 5 ns run of the ss_cold lane with them matched the default settings to 0.06 mV on the summer outputs
-# at 32 % less CPU, where its step is bound by the 2 ps largest step (design notes, "Lane transient
-# cost"). Never in a .noise run, which KLU breaks.
-TRANSIENT_OPTIONS = ".options klu reltol=5e-3"
-
-# supply, bias current, idle held low
-SUPPLIES = "vdd vdd 0 {vdd}\niref vdd iref %g\nvidle idle 0 0" % IREF
+# the decks of the lane bench; each runs in the run folder, which holds its includes
+DECKS = os.path.join(ROOT, "benches", "lane")
 
 
 class Setup:
@@ -37,8 +27,13 @@ class Setup:
         self.cpu = 0.0
         self.runs = {}
 
-    def run(self, name, text):
-        log, cpu = ngspice.run(self.folder, name + ".sp", text)
+    def run(self, name, deck, includes=None):
+        """Write the includes (file name to text) into the run folder and run benches/lane/deck
+        there, logged as name.log."""
+        for file_name, text in (includes or {}).items():
+            with open(os.path.join(self.folder, file_name), "w") as handle:
+                handle.write(text)
+        log, cpu = ngspice.run_deck(self.folder, os.path.join(DECKS, deck), name + ".log")
         self.cpu += cpu
         self.runs[name] = cpu
         return log, cpu
@@ -76,6 +71,8 @@ def prepare(corner, folder=None, standins=()):
         handle.write(channel.subcircuit(channel.design()))
     with open(os.path.join(folder, "static.spice"), "w") as handle:
         handle.write(static_lane())
+    for name in ROUTED + ("routes.spice",):
+        shutil.copyfile(os.path.join(SPICE, name), os.path.join(folder, name))
     return Setup(folder, corner, vdd)
 
 
@@ -196,20 +193,11 @@ def swept_code(prefix, width, control):
     return "\n".join(lines)
 
 
-def alter_code(prefix, value, width, vdd):
-    return ["alter v%s%d dc = %g" % (prefix, bit, level * vdd)
-            for bit, level in zip(reversed(range(width)), code_bits(value, width))]
-
-
-def includes(static=False):
-    lines = [".include header.spice", ".include cells.spice"]
-    if static:
-        lines.append(".include static.spice")
-    else:
-        lines += [".include %s" % os.path.join(SPICE, "rx_path.spice"),
-                  ".include %s" % os.path.join(SPICE, "lane.spice")]
-    lines.append(".include channel.spice")
-    return "\n".join(lines) + "\n"
+def output_name(name):
+    """Control block that names the output of a deck writing $output.txt."""
+    if not re.fullmatch(r"\w+", name):
+        raise ValueError("output name %r is not a word" % (name,))
+    return ".control\nset output = %s\n.endc\n" % name
 
 
 def clock_pwl(delay, width, period, stop, vdd, low_first=True, edge=15e-12):
@@ -227,15 +215,12 @@ def clock_pwl(delay, width, period, stop, vdd, low_first=True, edge=15e-12):
 
 def bench_clocks(phase, stop, vdd, ck1g5=True):
     """ck6_p, ck6_n and ck1g5 through 100 ohm with 15 ps edges, ck6_p and ck1g5 rising at phase;
-    without ck1g5 its pin is held high."""
+    without ck1g5 the deck holds its pin."""
     period = 2 * UI
     lines = []
     clocks = [("ck6p", "ck6_p", True, UI - 15e-12, period), ("ck6n", "ck6_n", False, UI - 15e-12, period)]
     if ck1g5:
         clocks.append(("ck1g5", "ck1g5", True, 4 * UI - 15e-12, 8 * UI))
-    else:
-        lines.append("vck1g5 ck1g5_src 0 {vdd}")
-        lines.append("rck1g5 ck1g5_src ck1g5 100")
     for name, node, low_first, width, repeat in clocks:
         lines += ["v%s %s_src 0 %s" % (name, node, clock_pwl(phase, width, repeat, stop, vdd, low_first)),
                   "r%s %s_src %s 100" % (name, node, node)]

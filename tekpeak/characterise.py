@@ -27,24 +27,11 @@ COMPRESSION_STEP = 0.01
 COMPRESSION_SWEEP = 0.32
 CTLE_CODES = 16
 TAP_CODES = 64
-CODE_STEPS = 4
-
-# uniform sweep for the channel pulse, log sweeps for the blocks
-PULSE_SWEEP_STEP = 50e6
-PULSE_SWEEP_POINTS = 1200
-BLOCK_SWEEP = "dec 20 10meg 100g"
-TERM_SWEEP = "dec 40 10k 1g"
-# noise integrated from 10 MHz to 100 GHz
-NOISE_SWEEP = "dec 20 10meg 100g"
-# the noise moves by under 1 % across the codes at tt, so the two ends of the bank stand for all
+# the ctle codes of frontend_noise.sp
 NOISE_CODES = (0, 15)
 
-# source impedance of the CTLE input in the DC transfer: the pad node, 50 ohm of term against 50 ohm of line
-COMPRESSION_SOURCE = 25.0
-
-# tap deck: code whose step is timed, data pattern, length
+# tap decks: code whose step is timed (tap.sp holds it), data pattern, length
 TIMING_TAP_CODE = 32
-TIMING_CTLE_CODE = 8
 # the even path takes the even bits, so every odd bit follows an even bit of the other value and the
 # tap helps each odd decision, which then toggles at any tap code
 TIMING_PATTERN = (0, 1, 1, 0)
@@ -53,7 +40,6 @@ TIMING_START = 50e-12
 TIMING_STOP = 1.7e-9
 TIMING_CLOCKS = 0.3e-9
 TIMING_SETTLE_CYCLES = 1
-LANE_STEP = 2e-12
 
 # aperture deck: data edges of 120 mV differential and 25 ps, crossing zero at offsets swept across
 # the clock edge, in a coarse run and a fine run around the flip
@@ -78,8 +64,6 @@ WAKE_IDLE = 0.2e-9
 WAKE_RELEASE = 6e-9
 WAKE_STOP = 22e-9
 WAKE_STRETCH = (1, 5, 25)
-
-STATIC_PINS = bench.LANE_PINS.replace("e3 e2 e1 e0 o3 o2 o1 o0 x3 x2 x1 x0", " ".join(["0"] * 12))
 
 # model parameter file: name and the count of values (None: counted in the line, "code": one line a code)
 ITEMS = ["corner", "samples_per_ui", "channel_pulse", "term", "ctle_fir", "ctle_comp", "summer", "tap_v",
@@ -403,184 +387,30 @@ def read_parameters(path):
     return parameters
 
 
-# decks
+# run includes
 
-def _static_frontend(line=True, sweep=False):
-    """Front end in place: the transmitter's source into the lane without deserialisers, through
-    the channel, or straight onto the pads where only DC and supply current matter.
-
-    The clocks are held static, ck6_p low and ck6_n high as at one instant of the lane, so the
-    even StrongARM is precharged and the odd one is deciding.
-    """
-    source = [
-        bench.SUPPLIES,
-        "vsp src_p 0 dc %g ac 0.5" % transmitter.COMMON_MODE,
-        "vsn src_n 0 dc %g ac -0.5" % transmitter.COMMON_MODE,
-    ]
-    if line:
-        source += [
-            "rsp src_p tx_p %g" % transmitter.SOURCE_RESISTANCE,
-            "rsn src_n tx_n %g" % transmitter.SOURCE_RESISTANCE,
-            "ctp tx_p 0 %g" % transmitter.PAD_CAPACITANCE,
-            "ctn tx_n 0 %g" % transmitter.PAD_CAPACITANCE,
-            "xch tx_p tx_n pad_p pad_n 0 channel",
-        ]
-    else:
-        source += ["rsp src_p pad_p %g" % transmitter.SOURCE_RESISTANCE,
-                   "rsn src_n pad_n %g" % transmitter.SOURCE_RESISTANCE]
-    if not sweep:
-        # a lone operating point converges under source stepping in half the time of gmin stepping,
-        # which an idle dummy load of the clock buffer slows with singular steps; a DC sweep needs gmin
-        # stepping to recover a missed point
-        source.append(".options gminsteps=0 noopiter")
-    return source + [
-        "vck6p ck6_p_src 0 0", "vck6n ck6_n_src 0 {vdd}", "vck1g5 ck1g5_src 0 0",
-        "rck6p ck6_p_src ck6_p 100", "rck6n ck6_n_src ck6_n 100", "rck1g5 ck1g5_src ck1g5 100",
-    ]
-
-
-def _control(lines):
-    return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"] + lines + [".endc", ".end"]
-
-
-def ac_deck(vdd):
-    lines = ["* front-end responses in place, every ctle code", bench.includes(static=True)]
-    lines += _static_frontend()
-    lines += [bench.code_sources("c", TIMING_CTLE_CODE, 4), bench.code_sources("t", 0, 6),
-              bench.code_sources("h", 0, 6), "xlane %s lane_static" % STATIC_PINS]
-    body = [
-        "ac lin %d 0 %g" % (PULSE_SWEEP_POINTS + 1, PULSE_SWEEP_POINTS * PULSE_SWEEP_STEP),
-        "let pad = v(pad_p)-v(pad_n)",
-        "let summer = v(xlane.sep)-v(xlane.sen)",
-        "wrdata pulse_sweep.txt pad summer",
-        "ac %s" % TERM_SWEEP,
-        "let pad = v(pad_p)-v(pad_n)",
-        "let ctle_in = v(xlane.inp)-v(xlane.inn)",
-        "wrdata term_sweep.txt pad ctle_in",
-    ]
-    for code in range(CTLE_CODES):
-        body += bench.alter_code("c", code, 4, vdd)
-        body += [
-            "ac %s" % BLOCK_SWEEP,
-            "let ctle_in = v(xlane.inp)-v(xlane.inn)",
-            "let ctle_out = v(xlane.cp)-v(xlane.cn)",
-            "let summer = v(xlane.sep)-v(xlane.sen)",
-            "wrdata ctle_sweep%d.txt ctle_in ctle_out summer" % code,
-        ]
-    return "\n".join(lines + _control(body)) + "\n"
-
-
-def noise_deck(vdd):
-    lines = ["* output noise of the even summer, every ctle code", bench.includes(static=True)]
-    lines += _static_frontend()
-    lines += [bench.code_sources("c", 0, 4), bench.code_sources("t", 0, 6),
-              bench.code_sources("h", 0, 6), "xlane %s lane_static" % STATIC_PINS]
-    body = []
-    for code in NOISE_CODES:
-        body += bench.alter_code("c", code, 4, vdd)
-        body += ["noise v(xlane.sep,xlane.sen) vsp %s" % NOISE_SWEEP,
-                 "let total = onoise_total",
-                 "echo noise_code%d = $&total" % code,
-                 "destroy all"]
-    return "\n".join(lines + _control(body)) + "\n"
-
-
-def dc_deck(vdd):
-    """Lane without deserialisers swept over the tap codes. The even summer's tap sees the odd
-    latch set and the odd summer's tap the even latch reset, so the two summers, alike at DC,
-    give the tap weight between them."""
-    lines = ["* tap weights and summer offset in place", bench.includes(static=True)]
-    lines += _static_frontend(line=False, sweep=True)
-    # a held latch has a metastable DC solution, so each latch is set or reset through its own
-    # input, pulled down as a StrongARM decision pulls it; the summers see only the latch outputs
-    lines += [bench.code_sources("c", 0, 4), "vcode code 0 0", bench.swept_code("t", 6, "code"),
-              bench.code_sources("h", 0, 6), "xlane %s lane_static" % STATIC_PINS,
-              "rdecide_odd xlane.xodd.an 0 1k", "rdecide_even xlane.xeven.ap 0 1k", "rdecide_error xlane.xan 0 1k"]
-    body = ["dc vcode 0 %d %g" % (TAP_CODES - 1, 1 / CODE_STEPS),
-            "let high = v(xlane.sep)-v(xlane.sen)",
-            "let low = v(xlane.sop)-v(xlane.son)",
-            "let odd_latch = v(xlane.qo)",
-            "let even_latch = v(xlane.qe)",
-            "let common = (v(xlane.sep)+v(xlane.sen))/2",
-            "wrdata dc_codes.txt high low odd_latch even_latch common"]
-    return "\n".join(lines + _control(body)) + "\n"
-
-
-def compression_deck(vdd):
-    """CTLE input driven at DC through the pad node's impedance about the bias cell's common mode,
-    swept over every code."""
-    lines = ["* ctle static transfer, every code", bench.includes(static=True)]
-    lines += _static_frontend(line=False, sweep=True)
-    lines += ["vcode code 0 0", bench.swept_code("c", 4, "code"), bench.code_sources("t", 0, 6),
-              bench.code_sources("h", 0, 6), "xlane %s lane_static" % STATIC_PINS,
-              "vmid mid 0 dc 0.5",
-              "vdrive drive_p mid dc 0",
-              "edrive mid drive_n drive_p mid 1",
-              "rdrive_p drive_p xlane.inp %g" % COMPRESSION_SOURCE,
-              "rdrive_n drive_n xlane.inn %g" % COMPRESSION_SOURCE]
-    half = COMPRESSION_SWEEP / 2
-    body = ["op", "let common = v(xlane.vcm)", "echo common = $&common", "alter vmid dc = $&common", "destroy all",
-            "dc vdrive %g %g %g vcode 0 %d 1" % (-half, half + 1e-9, COMPRESSION_STEP / 2, CTLE_CODES - 1),
-            "let x = v(xlane.inp)-v(xlane.inn)",
-            "let y = v(xlane.cp)-v(xlane.cn)",
-            # the nested sweep's own scale restarts with every code
-            "let point = vector(length(x))",
-            "setscale point",
-            "wrdata compression.txt x y"]
-    return "\n".join(lines + _control(body)) + "\n"
-
-
-def wake_deck(vdd, stretch=1):
-    """Idle set and released in the lane without deserialisers and clock buffer. Idle gates the
-    clock buffer as well, whose switching at release would sit on the supply current that measures
-    the tails, so the slicer clocks are held at their static levels instead. stretch lengthens the
-    idle and awake spans."""
+def wake_run(stretch=1):
+    """The wake deck's idle pin, set from WAKE_IDLE until the release, and its transient, with the idle
+    and awake spans stretched by stretch."""
     release, stop = wake_span(stretch)
-    lines = ["* bias wake from idle", bench.includes(static=True)]
-    lines += [line.replace("\nvidle idle 0 0", "") for line in _static_frontend(line=False, sweep=True)]
-    lines += ["vidle idle 0 pwl(0 0 %gp 0 %gp {vdd} %gp {vdd} %gp 0)"
-              % (WAKE_IDLE * 1e12, WAKE_IDLE * 1e12 + 20, release * 1e12, release * 1e12 + 20),
-              bench.code_sources("c", TIMING_CTLE_CODE, 4), bench.code_sources("t", TIMING_TAP_CODE, 6),
-              bench.code_sources("h", 0, 6), "xlane %s lane_unclocked" % STATIC_PINS,
-              "vckp xlane.ckp 0 0", "vckn xlane.ckn 0 {vdd}",
-              # a longer largest step collapses the step at the idle edge when the bias line is slow
-              ".tran 10p %gp 0 20p" % (stop * 1e12)]
-    body = ["run", "wrdata wake.txt i(vdd)"]
-    return "\n".join(lines + _control(body)) + "\n"
+    return ("vidle idle 0 pwl(0 0 %gp 0 %gp {vdd} %gp {vdd} %gp 0)\n"
+            % (WAKE_IDLE * 1e12, WAKE_IDLE * 1e12 + 20, release * 1e12, release * 1e12 + 20)
+            # a longer largest step collapses the step at the idle edge when the bias line is slow
+            + ".tran 10p %gp 0 20p\n" % (stop * 1e12))
 
 
-def timing_deck(phase, vdd, tap_code, name):
-    """A 0110 pattern through the channel into the lane, for the first tap loop and the clock
-    insertion delay. With a tap code it is the whole lane; with tap code 0 it is the reference
-    whose even summer output is subtracted to leave the tap step alone, and it needs no
-    deserialisers because they sit behind the latches.
-
-    The bench clocks start once the first bits are in the channel, and ck1g5 is held high so that
-    the deserialisers' output flops keep still; their shift registers, clock and data pins load
-    the latches and clock buffers as in the lane.
-    """
+def tap_includes(phase, vdd):
+    """Transmitter and bench clocks of the tap decks. The 0110 pattern goes into the lane from
+    TIMING_START, and the bench clocks start at phase, once the first bits are in the channel."""
     pattern = list(TIMING_PATTERN) * int(math.ceil((TIMING_STOP - TIMING_START) / UI / len(TIMING_PATTERN)))
-    whole = tap_code > 0
-    lines = ["* first tap loop and clock insertion delay in the lane", bench.includes(static=not whole)]
-    lines += [bench.SUPPLIES, transmitter.transmitter(pattern, TIMING_START).rstrip(),
-              "xch tx_p tx_n pad_p pad_n 0 channel",
-              bench.bench_clocks(phase, TIMING_STOP, vdd, ck1g5=False),
-              bench.code_sources("c", TIMING_CTLE_CODE, 4), bench.code_sources("t", tap_code, 6),
-              bench.code_sources("h", 0, 6),
-              "xlane %s %s" % (bench.LANE_PINS, "lane") if whole else "xlane %s lane_static" % STATIC_PINS,
-              bench.TRANSIENT_OPTIONS]
-    saved = ("v(ck6_p) v(ck6_n) v(xlane.ckp) v(xlane.ckn) v(xlane.qo) v(xlane.qe) "
-             "v(xlane.sep) v(xlane.sen)")
-    body = ["tran %gp %gp 0 %gp" % (LANE_STEP * 1e12, TIMING_STOP * 1e12, LANE_STEP * 1e12),
-            "wrdata %s.txt %s" % (name, saved)]
-    return "\n".join(lines + _control(body)) + "\n"
+    return {"tap_source.spice": transmitter.transmitter(pattern, TIMING_START),
+            "tap_clocks.spice": bench.bench_clocks(phase, TIMING_STOP, vdd, ck1g5=False) + "\n"}
 
 
-def aperture_deck(vdd, phase, clock_delay, offsets, common, name):
-    """StrongARM and SR latch on ckp from the real clkbuf, its input driven through the summer's load
-    resistance with one data edge a clock cycle, rising and falling in turn, each crossing zero at
-    its offset from the planned clock pin crossing. Returns the deck and the plan of cycles as
-    (planned clock crossing, source zero crossing, rising)."""
+def aperture_includes(vdd, phase, clock_delay, offsets, common, name):
+    """Clocks, load level and data edges of the aperture deck: one data edge a clock cycle, rising and
+    falling in turn, each crossing zero at its offset from the planned clock pin crossing. Returns the
+    includes and the plan of cycles as (planned clock crossing, source zero crossing, rising)."""
     period = 2 * UI
     plan = []
     level = -1.0
@@ -593,33 +423,15 @@ def aperture_deck(vdd, phase, clock_delay, offsets, common, name):
         level = -level
         plan.append((edge, crossing, level > 0))
     stop = first + len(plan) * period + 60e-12
-    lines = ["* strongarm aperture, one data edge a clock cycle", bench.includes(static=True)]
-    lines += [
-        "vdd vdd 0 {vdd}",
-        "vck6p ck6_p_src 0 %s" % bench.clock_pwl(phase, UI - 15e-12, period, stop, vdd, True),
-        "vck6n ck6_n_src 0 %s" % bench.clock_pwl(phase, UI - 15e-12, period, stop, vdd, False),
-        "rck6p ck6_p_src ck6_p 100", "rck6n ck6_n_src ck6_n 100",
-        "xclk ck6_p ck6_n 0 ckp ckn vdd 0 clkbuf",
-        # the lane's other clock loads: error slicer and two deserialiser inputs on ckp, odd slicer and one on ckn
-        "xload_err quiet quiet ckp xap xan vdd 0 strongarm",
-        "xload_de ckp vdd 0 nde INVx1_ASAP7_75t_L",
-        "xload_dx ckp vdd 0 ndx INVx1_ASAP7_75t_L",
-        "xload_odd quiet quiet ckn oap oan vdd 0 strongarm",
-        "xload_do ckn vdd 0 ndo INVx1_ASAP7_75t_L",
-        "vquiet quiet 0 %g" % common,
-        bench.ROUTES_INCLUDE, "cckp ckp 0 {40*croute*cscale}", "cckn ckn 0 {30*croute*cscale}",
-        "xsa sp sn ckp ap an vdd 0 strongarm",
-        "xsr an ap q qb vdd 0 srlatch",
-        "cq q 0 {12*croute*cscale}", "cqb qb 0 {8*croute*cscale}",
-        "csp sp 0 {6*croute*cscale}", "csn sn 0 {6*croute*cscale}",
-        "vdp drive_p 0 %s" % transmitter.pwl(points, APERTURE_SWING / 2, common),
-        "vdn drive_n 0 %s" % transmitter.pwl(points, -APERTURE_SWING / 2, common),
-        "rsp drive_p sp {%g*rscale}" % APERTURE_SOURCE,
-        "rsn drive_n sn {%g*rscale}" % APERTURE_SOURCE,
-        bench.TRANSIENT_OPTIONS, ".tran 1p %gp 0 1p" % (stop * 1e12),
-    ]
-    body = ["run", "wrdata %s.txt v(ckp) v(q) v(sp) v(sn)" % name]
-    return "\n".join(lines + _control(body)) + "\n", plan
+    clocks = ["vck6p ck6_p_src 0 %s" % bench.clock_pwl(phase, UI - 15e-12, period, stop, vdd, True),
+              "vck6n ck6_n_src 0 %s" % bench.clock_pwl(phase, UI - 15e-12, period, stop, vdd, False)]
+    data = ["vdp drive_p 0 %s" % transmitter.pwl(points, APERTURE_SWING / 2, common),
+            "vdn drive_n 0 %s" % transmitter.pwl(points, -APERTURE_SWING / 2, common),
+            ".tran 1p %gp 0 1p" % (stop * 1e12)]
+    includes = {"aperture_clocks.spice": "\n".join(clocks) + "\n",
+                "aperture_common.spice": "vquiet quiet 0 %g\n" % common,
+                "aperture_data.spice": "\n".join(data) + "\n" + bench.output_name(name)}
+    return includes, plan
 
 
 def aperture_decisions(path, plan, vdd, lag=None):
@@ -665,7 +477,7 @@ def _transfer(data, output, source):
 
 
 def frontend(setup, parameters, figures):
-    setup.run("char_ac", ac_deck(setup.vdd))
+    setup.run("char_ac", "frontend_ac.sp")
     sweep = _read(setup, "pulse_sweep.txt")
     parameters["channel_pulse"] = channel_pulse(sweep["frequency"], sweep["pad"])
     time, pulse = sparam.pulse_response(sweep["frequency"], sweep["summer"], UI, transmitter.EDGE, bench.STEP)
@@ -684,7 +496,7 @@ def frontend(setup, parameters, figures):
 
 
 def static(setup, parameters, figures):
-    setup.run("char_dc", dc_deck(setup.vdd))
+    setup.run("char_dc", "frontend_dc.sp")
     data = _read(setup, "dc_codes.txt")
     whole = np.abs(data["v-sweep"] - np.round(data["v-sweep"])) < 1e-6
     data = {name: vector[whole] for name, vector in data.items()}
@@ -697,7 +509,7 @@ def static(setup, parameters, figures):
     parameters["summer"] = [figures["summer_gain"], figures["summer_pole_hz"], offset]
     figures["summer_common_v"] = float(data["common"][TIMING_TAP_CODE])
 
-    setup.run("char_compression", compression_deck(setup.vdd))
+    setup.run("char_compression", "frontend_compression.sp")
     data = _read(setup, "compression.txt")
     points = int(round(2 * COMPRESSION_SWEEP / COMPRESSION_STEP)) + 1
     if len(data["x"]) != points * CTLE_CODES:
@@ -712,7 +524,7 @@ def static(setup, parameters, figures):
 
 
 def noise(setup, parameters, figures):
-    log, _ = setup.run("char_noise", noise_deck(setup.vdd))
+    log, _ = setup.run("char_noise", "frontend_noise.sp")
     totals = [bench.echoed(log, "noise_code%d" % code) for code in NOISE_CODES]
     if min(totals) <= 0:
         raise RuntimeError("a noise total is not positive")
@@ -731,7 +543,7 @@ class Unsettled(ValueError):
 
 def wake(setup, parameters, figures):
     for stretch in WAKE_STRETCH:
-        setup.run("char_wake", wake_deck(setup.vdd, stretch))
+        setup.run("char_wake", "wake.sp", {"wake_run.spice": wake_run(stretch)})
         data = _read(setup, "wake.txt")
         release, stop = wake_span(stretch)
         try:
@@ -767,8 +579,10 @@ def timing(setup, parameters, figures):
     guess = 32e-12 + 10e-12
     phase = (TIMING_START + figures["summer_pulse_peak_s"] - guess) % (2 * UI)
     phase += 2 * UI * math.ceil((TIMING_CLOCKS - phase) / (2 * UI))
-    setup.run("char_timing_tap", timing_deck(phase, setup.vdd, TIMING_TAP_CODE, "timing_tap"))
-    setup.run("char_timing_zero", timing_deck(phase, setup.vdd, 0, "timing_zero"))
+    # tap.sp holds TIMING_TAP_CODE, and tap_reference.sp tap code 0 in the lane without deserialisers
+    includes = tap_includes(phase, setup.vdd)
+    setup.run("char_timing_tap", "tap.sp", includes)
+    setup.run("char_timing_zero", "tap_reference.sp", includes)
     tapped, zero = _read(setup, "timing_tap.txt"), _read(setup, "timing_zero.txt")
     time = tapped["time"]
     half = setup.vdd / 2
@@ -805,13 +619,15 @@ def sampling(setup, parameters, figures):
     clock_delay = (figures["clock_delay_p_s"] + figures["clock_delay_n_s"]) / 2
     phase = 100e-12
     common = figures["summer_common_v"]
-    deck, plan = aperture_deck(setup.vdd, phase, figures["clock_delay_p_s"], APERTURE_COARSE, common, "aperture_coarse")
-    setup.run("char_aperture_coarse", deck)
+    includes, plan = aperture_includes(setup.vdd, phase, figures["clock_delay_p_s"], APERTURE_COARSE, common,
+                                       "aperture_coarse")
+    setup.run("char_aperture_coarse", "aperture.sp", includes)
     coarse, lag = aperture_decisions(os.path.join(setup.folder, "aperture_coarse.txt"), plan, setup.vdd)
     rough, _, _ = aperture(*coarse[True], *coarse[False], APERTURE_SWING / APERTURE_RAMP)
     fine_offsets = rough - lag + coarse["clock_error"] + np.arange(-2e-12, 2.01e-12, APERTURE_FINE_STEP)
-    deck, plan = aperture_deck(setup.vdd, phase, figures["clock_delay_p_s"], fine_offsets, common, "aperture_fine")
-    setup.run("char_aperture_fine", deck)
+    includes, plan = aperture_includes(setup.vdd, phase, figures["clock_delay_p_s"], fine_offsets, common,
+                                       "aperture_fine")
+    setup.run("char_aperture_fine", "aperture.sp", includes)
     fine, _ = aperture_decisions(os.path.join(setup.folder, "aperture_fine.txt"), plan, setup.vdd, lag)
     instant, offset, resolution = aperture(*fine[True], *fine[False], APERTURE_SWING / APERTURE_RAMP)
     parameters["clock"] = [clock_delay, instant]

@@ -35,28 +35,17 @@ ERROR_PATH_LEAST = 8
 
 # lane transient
 
-def lane_deck(bits, codes, phase, stop, vdd, idle=False, name="lane"):
-    """The whole lane on PRBS7 through the channel at the trained codes; with idle, the lane held in
-    idle from the start (clock buffers and tails gated, codes held) while the data and the bench
-    clocks run on."""
+def lane_includes(bits, codes, phase, stop, vdd, idle=False, name="lane"):
+    """Run, clock and code includes of lane.sp: the whole lane on PRBS7 through the channel at the
+    trained codes; with idle, the lane held in idle from the start (clock buffers and tails gated,
+    codes held) while the data and the bench clocks run on. The run writes name.txt."""
     ctle_code, tap_code, err_code = codes
-    supplies = bench.SUPPLIES.replace("\nvidle idle 0 0", "\nvidle idle 0 {vdd}") if idle else bench.SUPPLIES
-    if supplies == bench.SUPPLIES and idle:
-        raise RuntimeError("the bench supplies hold no idle source to set")
-    lines = ["* transistor lane, prbs7 through the channel" + (", held in idle" if idle else ""), bench.includes()]
-    lines += [supplies, transmitter.transmitter(bits, START).rstrip(), "xch tx_p tx_n pad_p pad_n 0 channel",
-              bench.bench_clocks(phase, stop, vdd),
-              bench.code_sources("c", ctle_code, 4), bench.code_sources("t", tap_code, 6),
-              bench.code_sources("h", err_code, 6),
-              "xlane %s lane" % bench.LANE_PINS, bench.TRANSIENT_OPTIONS,
-              ".tran %gp %gp 0 %gp" % (LANE_STEP * 1e12, stop * 1e12, LANE_STEP * 1e12),
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
-              "wrdata %s.txt i(vdd) v(ck6_p) v(ck6_n) v(ck1g5) v(xlane.ckp) v(xlane.ckn) "
-              "v(xlane.sep) v(xlane.sen) v(xlane.sop) v(xlane.son) v(xlane.inp) v(xlane.inn) "
-              "v(xlane.qe) v(xlane.qo) "
-              "v(e3) v(e2) v(e1) v(e0) v(o3) v(o2) v(o1) v(o0) v(x3) v(x2) v(x1) v(x0)" % name,
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    run = ["vidle idle 0 %s" % ("{vdd}" if idle else "0"), transmitter.transmitter(bits, START).rstrip(),
+           ".tran %gp %gp 0 %gp" % (LANE_STEP * 1e12, stop * 1e12, LANE_STEP * 1e12)]
+    return {"lane_run.spice": "\n".join(run) + "\n" + bench.output_name(name),
+            "lane_clocks.spice": bench.bench_clocks(phase, stop, vdd) + "\n",
+            "lane_codes.spice": "\n".join([bench.code_sources("c", ctle_code, 4), bench.code_sources("t", tap_code, 6),
+                                           bench.code_sources("h", err_code, 6)]) + "\n"}
 
 
 def bench_phase(phase_samples, pin_lag):
@@ -344,7 +333,7 @@ def main(argv=None):
         transmitted = prbs.prbs7(FILL_BITS + COMPARED_BITS + TAIL_BITS)
         stop = START + len(transmitted) * UI + 0.3e-9
         phase = bench_phase(trained["phase_samples"], figures["clock_pin_lag_s"])
-        _, lane_cpu = setup.run("lane", lane_deck(transmitted, codes, phase, stop, setup.vdd))
+        _, lane_cpu = setup.run("lane", "lane.sp", lane_includes(transmitted, codes, phase, stop, setup.vdd))
         lane_results, lane = analyse(setup, transmitted, parameters, figures, codes[2])
         results.update(lane_results)
 
@@ -367,8 +356,8 @@ def main(argv=None):
         results["errors"] = total_errors(results)
         # the lane held in idle: its supply energy a UI against the active energy a bit
         idle_stop = IDLE_START + IDLE_UIS * UI + 0.1e-9
-        _, idle_cpu = setup.run("idle", lane_deck(transmitted, codes, phase, idle_stop, setup.vdd, idle=True,
-                                                  name="idle"))
+        _, idle_cpu = setup.run("idle", "lane.sp", lane_includes(transmitted, codes, phase, idle_stop, setup.vdd,
+                                                                 idle=True, name="idle"))
         idle = measure.read_wrdata(os.path.join(setup.folder, "idle.txt"))
         results["idle_energy_pj_per_ui"] = measure.energy(idle["time"], idle["i(vdd)"], setup.vdd, IDLE_START,
                                                           IDLE_START + IDLE_UIS * UI, IDLE_UIS)

@@ -70,14 +70,20 @@ def run(folder, name, text, init=None):
             handle.write("\n".join(init) + "\n")
     with open(os.path.join(folder, name), "w") as handle:
         handle.write(text)
+    return run_deck(folder, name, name + ".log")
+
+
+def run_deck(folder, deck, log_name):
+    """Run the deck file deck (a path, or a name in folder) with folder as working folder, where
+    its includes are looked up first, and write the log as log_name there."""
     before = os.times()
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     after = os.times()
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
     log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
+    with open(os.path.join(folder, log_name), "w") as handle:
         handle.write(log)
     bad = bad_lines(log)
     if result.returncode != 0 or bad:
-        raise RuntimeError("ngspice failed on %s in %s: %s" % (name, folder, bad[:3] or "exit %d" % result.returncode))
+        raise RuntimeError("ngspice failed on %s in %s: %s" % (deck, folder, bad[:3] or "exit %d" % result.returncode))
     return log, cpu

@@ -16,12 +16,11 @@ import sys
 
 import numpy as np
 
-from tekpeak import bench, corners, measure, ngspice
+from tekpeak import bench, corners, measure
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
 CELLS = ["term", "bias", "ctle", "summer", "dac6", "err_summer", "err_dec", "err_dac", "strongarm", "srlatch"]
 CODES = 64
-IREF = 20e-6
 UI = 1 / 12e9
 
 # differential input from a current through the term's two 160 kOhm bias resistors
@@ -54,68 +53,21 @@ def code_sources(prefix, value, width):
                      for bit, level in zip(reversed(range(width)), code_bits(value, width)))
 
 
-def inplace(ctle_code, tap_code, clock):
-    """The front end in place: term, bias, ctle, both data summers with their
-    slicers and the error path. The tap gates hold one latch state, which
-    moves the even and error summers alike."""
-    lines = [
-        ".include header.spice",
-        ".include cells.spice",
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref %g" % IREF,
-        "vidle idle 0 0",
-        "xbias iref idle vcm vb_ctle vb_sum vb_dac vdd 0 bias",
-        "xterm pad_p pad_n inp inn vcm 0 term",
-        "xctle inp inn cp cn c3 c2 c1 c0 vb_ctle vdd 0 ctle",
-        "xeven cp cn tapp tapn sp sn itap vb_sum tap_gate vdd 0 summer",
-        "xeven_dac t5 t4 t3 t2 t1 t0 vb_dac itap vdd 0 dac6",
-        "xeven_sa sp sn %s ap an vdd 0 strongarm" % clock,
-        "xeven_sr an ap q qb vdd 0 srlatch",
-        "xodd cp cn tapn tapp op on oitap vb_sum odd_tap_gate vdd 0 summer",
-        "xodd_dac t5 t4 t3 t2 t1 t0 vb_dac oitap vdd 0 dac6",
-        "xodd_sa op on 0 oap oan vdd 0 strongarm",
-        "xodd_sr oan oap oq oqb vdd 0 srlatch",
-        "xerr cp cn tapp tapn xp xn tap_gate isink vb_source vb_sum vdd 0 err_summer",
-        "xerr_dec h5 h4 h3 th7 th6 th5 th4 th3 th2 th1 vdd 0 err_dec",
-        "xerr_dac th7 th6 th5 th4 th3 th2 th1 h2 h1 h0 vb_dac isink vb_source vdd 0 err_dac",
-        "xerr_sa xp xn %s xap xan vdd 0 strongarm" % clock,
-        "xerr_sr xan xap xq xqb vdd 0 srlatch",
-        "vtapp tapp 0 {vdd}",
-        "vtapn tapn 0 0",
-        code_sources("c", ctle_code, 4),
-        code_sources("t", tap_code, 6),
-    ]
-    return "\n".join(lines) + "\n"
+def codes_include(ctle_code, tap_code):
+    """ctle and tap codes of threshold_dc.sp and threshold_stair.sp, the front end in place: term,
+    bias, ctle, both data summers with their slicers and the error path."""
+    return code_sources("c", ctle_code, 4) + "\n" + code_sources("t", tap_code, 6) + "\n"
 
 
 def pads(level):
-    """The far end at rest behind 50 Ohm and the pad capacitance."""
-    return "\n".join(["vpad_p pad_src_p 0 %s" % level[0], "vpad_n pad_src_n 0 %s" % level[1],
-                      "rpad_p pad_src_p pad_p 50", "rpad_n pad_src_n pad_n 50",
-                      "cpad_p pad_src_p 0 150f", "cpad_n pad_src_n 0 150f"]) + "\n"
-
-
-def injection(current):
-    # the current flows into inp and out of inn through the bias resistors
-    return "iinject inn inp dc %g\n" % current
+    """The far end's sources behind 50 Ohm and the pad capacitance."""
+    return "vpad_p pad_src_p 0 %s\nvpad_n pad_src_n 0 %s\n" % level
 
 
 def sweep_currents():
     """Injected currents of the dc sweep, as start, stop and step."""
     scale = 1 / (2 * BIAS_RESISTANCE)
     return SWEEP_LOW * scale, SWEEP_HIGH * scale, SWEEP_STEP * scale
-
-
-def dc_deck(ctle_code, tap_code):
-    start, stop, step = sweep_currents()
-    lines = ["* error threshold of every code from dc operating points", inplace(ctle_code, tap_code, "0"),
-             pads(("0.35", "0.35")), injection(0), "vcode code 0 0"]
-    for bit in range(6):
-        lines.append("bh%d h%d 0 v={vdd*(floor(v(code)/%d) - 2*floor(v(code)/%d))}" % (bit, bit, 1 << bit, 2 << bit))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8 itl2=300",
-              "dc iinject %.6e %.6e %.6e vcode 0.25 %d.25 1" % (start, stop + step / 2, step, CODES - 1),
-              "wrdata threshold_dc.txt v(sp,sn) v(xp,xn)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def read_sweep(path, codes=CODES):
@@ -191,11 +143,17 @@ def ramp_trips(levels, decisions, steps=STAIR_STEPS):
     return (up + down) / 2, (up - down) / 2
 
 
-def stair_deck(ctle_code, tap_code, err_code, current, vdd, pad_step):
-    """Clocked staircase about the dc threshold: the injection holds the
-    input near it and the pads add one step of pad_step each ckp period."""
+def stair_start():
+    """Time of the staircase's first clock edge, which threshold_stair.sp holds."""
+    return STAIR_SETTLE * 2 * UI
+
+
+def stair_includes(err_code, current, pad_step):
+    """Clocked staircase about the dc threshold of err_code: the injection holds the input near it
+    and the pads add one step of pad_step each ckp period. Returns the includes of threshold_stair.sp
+    and the count of levels."""
     period = 2 * UI
-    start = STAIR_SETTLE * period
+    start = stair_start()
     edge = 15e-12
     levels = stair_levels(pad_step)
     # clock edge k at start + k periods samples level k; each step lands in the low half before it
@@ -204,18 +162,11 @@ def stair_deck(ctle_code, tap_code, err_code, current, vdd, pad_step):
         at = start + (index - 0.45) * period
         times += [at, at + edge]
         values += [values[-1], level]
-    stop = start + len(levels) * period
     plus = "pwl(" + " ".join("%.2fp %.6g" % (t * 1e12, 0.35 + v / 2) for t, v in zip(times, values)) + ")"
     minus = "pwl(" + " ".join("%.2fp %.6g" % (t * 1e12, 0.35 - v / 2) for t, v in zip(times, values)) + ")"
-    clock = ("pulse(0 {vdd} %.2fp %.2fp %.2fp %.2fp %.2fp)"
-             % ((start - edge / 2) * 1e12, edge * 1e12, edge * 1e12, (UI - edge) * 1e12, period * 1e12))
-    lines = ["* error threshold at code %d from a clocked staircase" % err_code, inplace(ctle_code, tap_code, "ck"),
-             pads((plus, minus)), injection(current), code_sources("h", err_code, 6),
-             "vck ck_src 0 %s" % clock, "rck ck_src ck 100",
-             bench.TRANSIENT_OPTIONS, ".tran 2p %.2fp 0 2p" % (stop * 1e12),
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
-             "wrdata stair_%d.txt v(ck) v(sp,sn) v(xq)" % err_code, ".endc", ".end"]
-    return "\n".join(lines) + "\n", len(levels), start
+    run = ("iinject inn inp dc %g\n" % current + code_sources("h", err_code, 6) + "\n"
+           + bench.output_name("stair_%d" % err_code))
+    return {"stair_pads.spice": pads((plus, minus)), "stair_run.spice": run}, len(levels)
 
 
 def stair_threshold(levels, decisions, least=3):
@@ -241,8 +192,10 @@ def stair_threshold(levels, decisions, least=3):
 
 def stair_check(setup, ctle_code, tap_code, err_code, current, pad_step):
     """Threshold and hysteresis at one code from the clocked staircase."""
-    text, count, start = stair_deck(ctle_code, tap_code, err_code, current, setup.vdd, pad_step)
-    setup.run("stair_%d" % err_code, text)
+    includes, count = stair_includes(err_code, current, pad_step)
+    includes["threshold_codes.spice"] = codes_include(ctle_code, tap_code)
+    setup.run("stair_%d" % err_code, "threshold_stair.sp", includes)
+    start = stair_start()
     data = measure.read_wrdata(os.path.join(setup.folder, "stair_%d.txt" % err_code))
     time = data["time"]
     edges = measure.crossings(time, data["v(ck)"], setup.vdd / 2, "rise")
@@ -261,7 +214,7 @@ def measure_curve(setup, ctle_code=0, tap_code=32, check_codes=CHECK_CODES):
     clocked correction (offset at code 0, slope per code) of the dc curve,
     and the staircases' hysteresis at check_codes. Raises when the middle check code lies off the correction. The
     model takes the corrected curve."""
-    setup.run("threshold_dc", dc_deck(ctle_code, tap_code))
+    setup.run("threshold_dc", "threshold_dc.sp", {"threshold_codes.spice": codes_include(ctle_code, tap_code)})
     scale, even, error = read_sweep(os.path.join(setup.folder, "threshold_dc.txt"))
     curve = dc_thresholds(even, error)
     checks, hysteresis = {}, {}
@@ -321,19 +274,6 @@ def curve_figures(curve):
             "monotonic": int(np.all(steps > 0))}
 
 
-class Setup:
-    def __init__(self, folder, corner, vdd):
-        self.folder = folder
-        self.corner = corner
-        self.vdd = vdd
-        self.cpu = 0.0
-
-    def run(self, name, text):
-        log, cpu = ngspice.run(self.folder, name + ".sp", text)
-        self.cpu += cpu
-        return log, cpu
-
-
 def prepare(corner, folder):
     if os.path.isdir(folder):
         shutil.rmtree(folder)
@@ -350,7 +290,7 @@ def prepare(corner, folder):
         parts.append(open(path).read())
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
         handle.write("\n".join(parts))
-    return Setup(folder, corner, float(corners.corners(crossings=True)[corner]["vdd"]))
+    return bench.Setup(folder, corner, float(corners.corners(crossings=True)[corner]["vdd"]))
 
 
 def main(argv=None):

@@ -1,9 +1,10 @@
 import os
+import re
 import unittest
 
 import numpy as np
 
-from tekpeak import threshold
+from tekpeak import bench, threshold
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -188,11 +189,13 @@ class Staircase(unittest.TestCase):
 
 class Decks(unittest.TestCase):
     def test_staircase_steps_land_before_their_edges(self):
-        text, count, start = threshold.stair_deck(0, 32, 16, 1e-7, 0.7, 0.001)
+        includes, count = threshold.stair_includes(16, 1e-7, 0.001)
+        start = threshold.stair_start()
         self.assertEqual(count, 2 * threshold.STAIR_STEPS)
-        self.assertIn("vh4 h4 0 dc {1*vdd}", text)
-        self.assertIn("vh5 h5 0 dc {0*vdd}", text)
-        plus = text.split("vpad_p pad_src_p 0 pwl(")[1].split(")")[0].split()
+        self.assertIn("vh4 h4 0 dc {1*vdd}", includes["stair_run.spice"])
+        self.assertIn("vh5 h5 0 dc {0*vdd}", includes["stair_run.spice"])
+        self.assertIn("set output = stair_16", includes["stair_run.spice"])
+        plus = includes["stair_pads.spice"].split("vpad_p pad_src_p 0 pwl(")[1].split(")")[0].split()
         times = np.array([float(word[:-1]) for word in plus[0::2]]) * 1e-12
         period = 2 * threshold.UI
         edges = start + period * np.arange(count)
@@ -201,11 +204,24 @@ class Decks(unittest.TestCase):
             before = times[times < edge]
             self.assertGreater(edge - before.max(), period / 4)
 
+    def test_staircase_deck_clocks_every_level(self):
+        text = open(os.path.join(bench.DECKS, "threshold_stair.sp")).read()
+        period = 2 * threshold.UI
+        start = threshold.stair_start()
+        clock = re.search(r"(?m)^vck ck_src 0 pulse\(0 \{vdd\} (\S+)p 15.00p 15.00p (\S+)p (\S+)p\)", text)
+        self.assertIsNotNone(clock)
+        self.assertAlmostEqual(float(clock.group(1)) * 1e-12, start - 7.5e-12, delta=0.01e-12)
+        self.assertAlmostEqual(float(clock.group(3)) * 1e-12, period, delta=0.01e-12)
+        stop = re.search(r"(?m)^\.tran 2p (\S+)p 0 2p", text)
+        self.assertAlmostEqual(float(stop.group(1)) * 1e-12, start + 2 * threshold.STAIR_STEPS * period, delta=0.01e-12)
+
     def test_dc_sweep_covers_the_input_range(self):
         start, stop, step = threshold.sweep_currents()
         self.assertAlmostEqual(start * 2 * threshold.BIAS_RESISTANCE, threshold.SWEEP_LOW)
         self.assertAlmostEqual(stop * 2 * threshold.BIAS_RESISTANCE, threshold.SWEEP_HIGH)
-        self.assertIn("vcode 0.25 63.25 1", threshold.dc_deck(0, 32))
+        text = open(os.path.join(bench.DECKS, "threshold_dc.sp")).read()
+        self.assertIn("dc iinject %.6e %.6e %.6e vcode 0.25 %d.25 1" % (start, stop + step / 2, step, threshold.CODES - 1),
+                      text)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,79 @@
+output noise of the even summer, ctle codes 0 and 15
+* run in a lane bench folder (build/lane/tt), which holds every include: ngspice -b ../../../benches/lane/frontend_noise.sp
+.include header.spice
+.include cells.spice
+.include static.spice
+.include channel.spice
+
+* supply, bias current, idle low
+vdd vdd 0 {vdd}
+iref vdd iref 2e-05
+vidle idle 0 0
+
+* transmitter source, 50 ohm and pad capacitance a side, through the channel
+vsp src_p 0 dc 0.35 ac 0.5
+vsn src_n 0 dc 0.35 ac -0.5
+rsp src_p tx_p 50
+rsn src_n tx_n 50
+ctp tx_p 0 1.5e-13
+ctn tx_n 0 1.5e-13
+xch tx_p tx_n pad_p pad_n 0 channel
+
+* a lone operating point converges under source stepping in half the time of gmin stepping,
+* which an idle dummy load of the clock buffer slows with singular steps
+.options gminsteps=0 noopiter
+
+* ck6_p low and ck6_n high as at one instant of the lane: even slicer precharged, odd deciding
+vck6p ck6_p_src 0 0
+vck6n ck6_n_src 0 {vdd}
+vck1g5 ck1g5_src 0 0
+rck6p ck6_p_src ck6_p 100
+rck6n ck6_n_src ck6_n 100
+rck1g5 ck1g5_src ck1g5 100
+
+* codes 0, the ctle code set below
+vc3 c3 0 dc {0*vdd}
+vc2 c2 0 dc {0*vdd}
+vc1 c1 0 dc {0*vdd}
+vc0 c0 0 dc {0*vdd}
+vt5 t5 0 dc {0*vdd}
+vt4 t4 0 dc {0*vdd}
+vt3 t3 0 dc {0*vdd}
+vt2 t2 0 dc {0*vdd}
+vt1 t1 0 dc {0*vdd}
+vt0 t0 0 dc {0*vdd}
+vh5 h5 0 dc {0*vdd}
+vh4 h4 0 dc {0*vdd}
+vh3 h3 0 dc {0*vdd}
+vh2 h2 0 dc {0*vdd}
+vh1 h1 0 dc {0*vdd}
+vh0 h0 0 dc {0*vdd}
+
+* lane without deserialisers, their outputs grounded
+xlane pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 lane_static
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+let supply = @vdd[dc]
+
+* the noise moves by under 1 % across the codes at tt, so the two ends of the bank stand for all;
+* it is integrated from 10 MHz to 100 GHz
+foreach c 0 15
+  let code = $c
+  let level = supply * (floor(code / 8) % 2)
+  alter vc3 dc = $&level
+  let level = supply * (floor(code / 4) % 2)
+  alter vc2 dc = $&level
+  let level = supply * (floor(code / 2) % 2)
+  alter vc1 dc = $&level
+  let level = supply * (code % 2)
+  alter vc0 dc = $&level
+  noise v(xlane.sep,xlane.sen) vsp dec 20 10meg 100g
+  let total = onoise_total
+  echo noise_code{$c} = $&total
+  destroy all
+end
+.endc
+.end
