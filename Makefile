@@ -55,7 +55,7 @@ deps:
 
 # the transistor lane at one corner, with its eye plot
 lane: deps netlist
-	$(PYTHON) -m tekpeak.lane --corner $(CORNER) --plot build/lane/eye_$(CORNER).png
+	$(PYTHON) -m tekpeak.lane lane --corner $(CORNER) --plot build/lane/eye_$(CORNER).png
 
 # the model bench at one corner: characterisation, training, 100,000 bits and idle exit on the model
 model-bench: deps netlist

@@ -1998,6 +1998,48 @@ and DC runs use the lane without its deserialisers (``lane_static``, made from `
 runs the whole lane. The slicer clocks are held static in the small-signal runs, ckp low (even StrongARM
 precharged, as before its decision) and ckn high.
 
+The runs are the plain ngspice decks in ``benches/lane``, which the lane bench also uses for its transient.
+Each deck runs in the bench's run folder, where ``tekpeak.bench`` puts the corner header, the cells, the
+channel and the lane netlists. What changes from run to run is written there by the Python as small include
+files before each run, so a deck can be run again by hand in that folder with ``ngspice -b`` and its path.
+
+.. list-table:: Decks of the characterisation and the lane bench
+   :header-rows: 1
+
+   * - deck
+     - measures
+     - includes written for each run
+   * - ``frontend_ac.sp``
+     - channel pulse, term, CTLE and summer responses, every CTLE code
+     - none
+   * - ``frontend_noise.sp``
+     - output noise of the even summer, CTLE codes 0 and 15
+     - none
+   * - ``frontend_dc.sp``
+     - tap weights and summer offset over the tap codes
+     - none
+   * - ``frontend_compression.sp``
+     - CTLE static transfer, every code
+     - none
+   * - ``wake.sp``
+     - bias wake from idle
+     - ``wake_run.spice`` (idle pin, transient)
+   * - ``tap.sp``, ``tap_reference.sp``
+     - first tap loop and clock insertion delay, at tap codes 32 and 0
+     - ``tap_source.spice``, ``tap_clocks.spice`` (transmitter, bench clocks)
+   * - ``aperture.sp``
+     - StrongARM aperture and offset
+     - ``aperture_clocks.spice``, ``aperture_common.spice``, ``aperture_data.spice``
+   * - ``threshold_dc.sp``
+     - error threshold of every code from DC operating points
+     - ``threshold_codes.spice``
+   * - ``threshold_stair.sp``
+     - error threshold at one code from a clocked staircase
+     - ``threshold_codes.spice``, ``stair_pads.spice``, ``stair_run.spice``
+   * - ``lane.sp``
+     - lane transient, active or held in idle
+     - ``lane_run.spice``, ``lane_clocks.spice``, ``lane_codes.spice``
+
 .. list-table::
    :header-rows: 1
    :widths: 16 84

@@ -132,7 +132,7 @@ unit of the lane top; `make doubled` builds its copy with 0.30f and 0.4f.
 |---|---|
 | `cells/` | xschem leaf cells, one block a file, with their symbols; `cells/devices` holds the device symbols |
 | `spice/` | hand-written lane top and half-rate path; `spice/standin` holds behavioural stand-ins for bring-up only |
-| `benches/` | sign-off decks (`ctle.sp`, `input.sp`, `kickback.sp`), block decks (`blocks/`) and the logic's reset test (`logic/`) |
+| `benches/` | sign-off decks (`ctle.sp`, `input.sp`, `kickback.sp`), decks of the characterisation and the lane bench (`lane/`), block decks (`blocks/`) and the logic's reset test (`logic/`) |
 | `rtl/` | `rx_logic`: word stage, PRBS7 checker, registers, training sequencer, idle |
 | `model/` | real-number SystemVerilog model of the channel and every block, and the bench that runs it |
 | `tekpeak/` | lane, model, slicer and logic benches, block characterisation, threshold, channel and transmitter, measurements, plots |
