@@ -194,7 +194,7 @@ def swept_code(prefix, width, control):
 
 
 def output_name(name):
-    """Control block that names the output of a deck writing $output.txt."""
+    """Control block that names the output of a deck writing {$output}.txt."""
     if not re.fullmatch(r"\w+", name):
         raise ValueError("output name %r is not a word" % (name,))
     return ".control\nset output = %s\n.endc\n" % name

@@ -50,7 +50,7 @@ class LaneDecks(unittest.TestCase):
                                ("aperture.sp", characterise.aperture_includes(0.7, 100e-12, 30e-12, [0.0], 0.45,
                                                                               "aperture_fine")[0]),
                                ("threshold_stair.sp", threshold.stair_includes(48, 1e-7, 0.001)[0])):
-            self.assertIn("wrdata $output.txt", deck(name))
+            self.assertIn("wrdata {$output}.txt", deck(name))
             self.assertEqual(len(re.findall(r"(?m)^set output = \w+$", "".join(includes.values()))), 1)
 
     def test_idle_run_holds_idle_high(self):

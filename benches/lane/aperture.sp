@@ -47,6 +47,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 run
-wrdata $output.txt v(ckp) v(q) v(sp) v(sn)
+wrdata {$output}.txt v(ckp) v(q) v(sp) v(sn)
 .endc
 .end

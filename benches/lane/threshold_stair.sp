@@ -57,6 +57,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata $output.txt v(ck) v(sp,sn) v(xq)
+wrdata {$output}.txt v(ck) v(sp,sn) v(xq)
 .endc
 .end
