@@ -679,8 +679,10 @@ Vote count and error count too slow for the word clock
    the change. The next run showed the checker's error count (a serial count of 16 mismatches ahead of a
    16-bit add) at -0.31 ns and the score of a code (16 x eye - tap_share x tap against the best score) at
    -0.21 ns after placement, and the code step itself at -0.17 ns after the clock tree. The checker now
-   counts mismatches as an adder tree and adds them to its count as a carry-select sum (the upper byte's
-   increment formed from the register alone), the product tap_share x tap is registered (the tap is steady
+   counts mismatches as an adder tree against the expected word, which it keeps one word ahead in a
+   register instead of forming it from the generator state, and adds them to its count as a
+   carry-select sum (the upper byte's increment formed from the register alone). The product
+   tap_share x tap is registered (the tap is steady
    for the whole eye search before a code is scored), and every step a code can take is formed from the
    code and gear registers, so that the votes only select one. The logic bench again gave the same codes
    and word counts in every case.

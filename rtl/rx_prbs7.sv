@@ -13,10 +13,9 @@ module rx_prbs7 (
     localparam int LossBits  = 8;
 
     logic [6:0]  history;
-    logic [6:0]  state;
+    logic [15:0] expected;
     logic [1:0]  clean_count;
     logic [22:0] received;
-    logic [22:0] predicted;
     logic [15:0] syndrome;
     logic [15:0] mismatch;
     logic [4:0]  mismatch_count;
@@ -37,16 +36,20 @@ module rx_prbs7 (
     endfunction
 
     // x^7 + x^6 + 1: a[n] = a[n-6] ^ a[n-7], oldest bit at index 0
-    always_comb begin
-        received  = {word, history};
-        predicted = {16'b0, state};
-        for (int i = 0; i < 16; i++) begin
-            predicted[i+7] = predicted[i+1] ^ predicted[i];
-        end
+    function automatic logic [15:0] following(input logic [6:0] last);
+        logic [22:0] bits;
+        bits = {16'b0, last};
+        for (int i = 0; i < 16; i++) bits[i+7] = bits[i+1] ^ bits[i];
+        return bits[22:7];
+    endfunction
 
+    // The word expected next is kept in a register, one word ahead, so that
+    // the mismatch count starts from a register at the slow corner.
+    always_comb begin
+        received = {word, history};
         for (int i = 0; i < 16; i++) begin
             syndrome[i] = received[i+7] ^ received[i+1] ^ received[i];
-            mismatch[i] = word[i] ^ predicted[i+7];
+            mismatch[i] = word[i] ^ expected[i];
         end
         mismatch_count = ones(mismatch);
 
@@ -63,7 +66,7 @@ module rx_prbs7 (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             history     <= '0;
-            state       <= '0;
+            expected    <= '0;
             clean_count <= '0;
             locked      <= 1'b0;
             errors      <= '0;
@@ -76,13 +79,13 @@ module rx_prbs7 (
                 if (clear) errors <= '0;
             end else if (locked) begin
                 // run on the prediction so that one error counts once
-                state  <= predicted[22:16];
+                expected <= following(expected[15:9]);
                 errors <= error_next;
                 if (int'(mismatch_count) >= LossBits) locked <= 1'b0;
             end else if (clean) begin
                 if (int'(clean_count) == LockWords - 1) begin
                     locked      <= 1'b1;
-                    state       <= word[15:9];
+                    expected    <= following(word[15:9]);
                     clean_count <= '0;
                 end else begin
                     clean_count <= clean_count + 2'd1;
