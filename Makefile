@@ -8,7 +8,7 @@ RAWDIR := build/xschem
 
 export HOME_XSCHEM := $(HOME)/.xschem
 
-.PHONY: all deps netlist clean lane test unit signoff crossings doubled margins
+.PHONY: all deps netlist clean lane test unit signoff crossings doubled margins flow
 
 all: netlist
 
@@ -84,6 +84,10 @@ doc/margins/doubled_loads.csv margins:
 	$(PYTHON) -m tekpeak.margins signoff/lane.toml $(ESTIMATED) $(DOUBLED)/build/signoff/lane/spec \
 	  doc/margins/doubled_loads.csv --runs "$(RUNS)"
 
+# rx_logic through the asap7 platform's OpenROAD flow, timed at its slow and fast corners
+flow:
+	bash flow/run
+
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
@@ -144,3 +148,8 @@ crossings:
 
 include rtl/rtl.mk
 include model/model.mk
+
+# routed logic from a flow run's GDS (make flow, or the sign-off run's own flow folder in FLOW_RESULTS)
+FLOW_RESULTS ?= build/flow/results/asap7/rx_logic/base
+doc/plots/logic_layout.png: flow/layout_png.py
+	$(PYTHON_EXE) flow/layout_png.py $(FLOW_RESULTS)/6_final.gds $@ "rx_logic routed on M2 to M7, $(RUNS)"

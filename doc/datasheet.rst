@@ -1474,6 +1474,12 @@ The pair register is read by the ck750 flops as an ordinary synchronous path, be
 from one source. It has a full ck1g5 period of setup and the usual same-edge hold check, and it needs no
 synchroniser.
 
+The training votes of each word are counted by ``rx_votes`` from the same loads. Each load's counts (even
+bits decided 1, those among them whose error decision is 1, and those whose error decision equals the odd
+decision before them) are registered on the ck1g5 edge that captures the load, and the two loads of a word
+are summed on the ck750 edge that loads the word. The votes therefore reach the sequencer with the word,
+and no count of eight bits lies ahead of the code step within one word clock.
+
 Registers
 ~~~~~~~~~
 
@@ -1651,7 +1657,7 @@ and the transistor lane are not part of these figures.
    * - ``verilator --lint-only -Wall``
      - no warning
    * - Yosys generic synthesis
-     - 624 flip-flops, no latch
+     - 650 flip-flops, no latch
 
 Model
 -----

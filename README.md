@@ -98,6 +98,7 @@ Makefile remake them from a sign-off run.
 | Verilator 5.046 | the real-number model with the logic (model and lane benches, logic bench) and lint |
 | Icarus Verilog 13 | the logic's reset test |
 | Yosys 0.69 with `read_slang` | synthesis check of the logic |
+| OpenROAD flow scripts under `$FLOW_HOME` with their asap7 platform, OpenROAD and KLayout | the logic's place and route, and its layout plot |
 | `signoff` | sign-off of the specification's rows |
 
 `signoff` is a tool that the project needs. It judges what the project has built and prints a verdict on
@@ -113,6 +114,7 @@ make model-bench CORNER=tt   # characterisation, training, 100,000 bits and idle
 make threshold CORNER=tt     # error threshold of every code in place
 make logic-bench             # the logic's self-checking bench around the model
 make logic-check             # Verilator lint, Yosys synthesis and the Icarus reset test of rx_logic
+make flow                    # rx_logic through the asap7 platform's OpenROAD flow, timed at slow and fast
 make block-ctle CORNER=ff_hot  # one block deck of benches/blocks
 make crossings               # the block decks at the crossed corners, outside CI
 make doubled                 # every bench at every corner with doubled wire and route loads, in build/doubled,
@@ -133,7 +135,8 @@ unit of the lane top; `make doubled` builds its copy with 0.30f and 0.4f.
 | `cells/` | xschem leaf cells, one block a file, with their symbols; `cells/devices` holds the device symbols |
 | `spice/` | hand-written lane top and half-rate path; `spice/standin` holds behavioural stand-ins for bring-up only |
 | `benches/` | sign-off decks (`ctle.sp`, `input.sp`, `kickback.sp`), decks of the characterisation and the lane bench (`lane/`), block decks (`blocks/`) and the logic's reset test (`logic/`) |
-| `rtl/` | `rx_logic`: word stage, PRBS7 checker, registers, training sequencer, idle |
+| `rtl/` | `rx_logic`: word stage, training votes, PRBS7 checker, registers, training sequencer, idle |
+| `flow/` | the logic's OpenROAD flow: script, flow configuration, constraints, post-tree repair, sign-off timing |
 | `model/` | real-number SystemVerilog model of the channel and every block, and the bench that runs it |
 | `tekpeak/` | lane, model, slicer and logic benches, block characterisation, threshold, channel and transmitter, measurements, plots |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
