@@ -774,5 +774,56 @@ Slips tried against the model rows at ss_hot
    transistors against a noise of 1.8 mV rms and a slicer offset of 1.2 mV), so a slip that leaves every
    block measurable leaves the model error-free, and a slip large enough to close the eye stops a
    measurement first, which signoff counts as no catch. The idle exit row moves only with a bias line
-   some hundreds of times slower, too slow to simulate (see above). No slip that moves a model row by
-   its value has been found; the row stays in the pending list with these records.
+   some hundreds of times slower, too slow to simulate (see above). None of these slips moved a model row
+   by its value.
+
+Idle exit out of reach of a bias slip
+   The model scales both summers' outputs by a share of 1 - exp(-t ln 10 / wake) after release, and its
+   slicers decide by sign, so errors stop once the share lifts the inner eye clear of the slicer offset
+   and noise, long before the bias settles. Model runs on the ss_hot parameter file of the sign-off run
+   at 3febcca, with only the wake changed, put the first error-free word at 2 word clocks for a wake of
+   50 ns, 5 for 300 ns, 47 for 3 us and 175 for 10 us (20,000 bits each, trained at CTLE code 14, tap 8).
+   The row therefore needs a wake near 4 us at ss_hot, about 850 times the drawn 4.7 ns, while the wake
+   run stretches its spans at most 25 times (400 ns awake). A 5 pF decoupling capacitor on the summers'
+   bias line (0.5 pF drawn), a slip of the decimal point, was run through the model bench at ss_hot (at
+   commit 555805f with the fault applied): the wake rose from 4.70 to 28.0 ns, the lane trained at CTLE
+   code 12, tap 10, and found 0 errors in 100,000 bits and the first error-free word 2 word clocks after
+   release. It was not kept.
+
+   The same file shows how wide the model's margins are. With 20,000 bits each, it trained without
+   errors with a summer offset of 90 mV, a noise of 20 mV rms, the error thresholds scaled by 0.01
+   (trained at CTLE code 0, tap 5), or the coupling corner at 2 GHz. It failed with a summer offset of
+   120 mV (3,150 errors, not trained) and with a tap delay of 170 ps instead of 91 ps (2 errors, not
+   trained). Of the parameters tried, only an offset near 100 mV at the summer output or a tap delay
+   longer by about a unit interval moved a row.
+
+CTLE tail slip caught by the model at ss_hot
+   The n-side tail of the CTLE drawn with 100 fins instead of 200 is the fault kept for the model rows.
+   That tail sinks roughly half the current of the other, and the difference flows through the
+   degeneration chain between the sources, so the CTLE output sits off zero, the more so at the codes
+   that switch in more degeneration, and clips early on one side. At ss_hot its static transfer read
+   21 mV at 0 V in at code 0 and 55 mV at code 14, where it clipped at -69 and +169 mV. The model bench was
+   run at every corner at commit 555805f with the fault applied:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - result
+      * - ss_hot
+        - not trained, codes 0, 7,648 errors in 100,000 bits, idle exit at 511 of the 512 word clocks
+          watched, wake 4.74 ns
+      * - tt
+        - trained at CTLE code 1, tap 47, threshold 63, 0 errors, 2 word clocks, wake 3.86 ns
+      * - ss_cold
+        - trained at CTLE code 2, tap 58, threshold 63, 0 errors, 2 word clocks, wake 4.87 ns
+      * - ff_hot
+        - stopped in the tap timing run (no toggle within 5 ps of the reference run)
+      * - ff_cold
+        - stopped as at ff_hot
+
+   The row fails by its value at ss_hot only. The summer offset that the characterisation hands the
+   model is measured behind the real CTLE at code 0, so it carries the CTLE's offset as well (35.1 mV at
+   ss_hot, the summer gain times 21 mV), and the model adds it to a CTLE output that already holds that
+   offset. With the summer offset set to 0 in the ss_hot parameter file the model still did not train
+   and found 2,191 errors in 100,000 bits, so the catch does not rest on the double count.
