@@ -1953,6 +1953,84 @@ code. With the logic's deliberate test bug ``tests/faults/rx_train_tap_pairing.p
 the same bench failed tap_rail_held, tap_against_post_cursor (14 codes off by 3 to 52 LSB) and
 score_against_eye, three failures.
 
+Logic layout
+------------
+
+``rx_logic`` is placed and routed by the stock OpenROAD flow of the asap7 platform (``make flow``, which
+runs ``flow/run``). The script runs synthesis, floorplan, placement, clock tree, global and detailed
+routing and the final report with the flow's own Makefile and ``flow/config.mk``, then times the routed
+design with its extracted parasitics once at the slow corner and once at the fast corner, each in its
+own OpenROAD session. It prints the detailed router's violation count, the worst setup and hold slack of
+the two corners, and the derate read back from the timer, and it fails when a step fails or a figure is
+missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - setting
+     - value
+   * - clocks (``flow/constraint.sdc``, ps)
+     - ck1g5 at 666 ps and ck750 at 1332 ps, edge-aligned at the pins (periods rounded down to keep them
+       exactly 2:1), 10 ps uncertainty, propagated once the tree is built
+   * - derate
+     - 0.95 early and 1.05 late on every cell and net, in the constraints that the flow repairs against
+   * - deserialiser inputs
+     - 333 ps latest and 30 ps earliest after ck1g5
+   * - register port and outputs
+     - 400 ps latest and 30 ps earliest (0 ps for outputs) on ck750; rst_n is a false path
+   * - synthesis corner
+     - slow (``CORNER = WC``)
+   * - repair corners
+     - slow and fast (``CORNERS``, the platform's WC and BC NLDM libraries), setup margin 10 ps, hold
+       margin 15 ps
+   * - repair after the tree
+     - the stock step builds the tree without repair; ``flow/post_cts.tcl`` re-reads the constraints on
+       the built tree and repairs setup and hold
+   * - floorplan
+     - 40 % core utilization, aspect 1, 2 um margin, placement density 0.60
+   * - sign-off timing (``flow/timing.tcl``)
+     - the platform's WC libraries (slow) and BC libraries (fast), the routed database and its SPEF, the
+       same constraints with propagated clocks
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure (flow bench, layout, sign-off run at commit 94e6c98)
+     - value
+   * - detailed routing violations
+     - 0
+   * - worst setup slack, slow / fast corner, ns
+     - 0.0107 / 0.1969
+   * - worst hold slack, slow / fast corner, ns
+     - 0.0239 / 0.0161
+   * - derate read back, %
+     - 5.00 late and 5.00 early at both corners
+   * - standard cells (sequential, repair buffers, tie cells), fill excluded
+     - 5634 (673, 574, 675)
+   * - cell area / core area, um2
+     - 680 / 1497 (45 %)
+   * - die, um
+     - 42.9 x 42.9
+   * - clock skew at setup / hold, ps (flow's final report)
+     - 38 / 65
+   * - flow time on 2 threads
+     - 26 minutes in the sign-off run, 18 of them in detailed routing
+
+The sign-off timing reads the derate back rather than trusting the constraints: it takes the worst setup
+and hold path, sets the derate to 1 and times the same path again, and the figure is the smaller of the
+late and early ratio. Without the derate lines in the constraints it reads 0 %, and with a late derate of
+1.02 it reads 2 %. The flow's repair inserts 574 buffers, 296 of them for hold at 90 endpoints once the tree
+is built. The logic's power is not estimated, and the lane's energy
+row counts the transistor blocks only.
+
+.. image:: plots/logic_layout.png
+   :width: 360
+
+The routed logic on M2 to M7 (layout, from the flow bench of the sign-off run at commit 94e6c98). The
+power straps run on M5 (vertical) and M6 (horizontal), and M2 carries most of the signal routing.
+
 Floorplan sketch
 ----------------
 
@@ -2296,7 +2374,9 @@ the mean differential input of the CTLE over the PRBS7 period from bit 30 less i
 period. The clock figures come from ``tekpeak.clocking`` on the lane transient.
 
 The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` by ``.ci/run``
-on a clean clone at commit 3febcca.
+on a clean clone at commit 3febcca. The sign-off run at commit 94e6c98, after the lane's decks moved to
+``benches/lane``, printed the same trained codes, eye heights and widths, errors, energies, idle power,
+clock skews, first tap loops and model eye heights at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -2486,7 +2566,7 @@ estimated run at every corner.
 CPU ledger
 ----------
 
-CPU seconds of each bench at each corner, from the sign-off run at commit 3febcca (ngspice, Verilator and
+CPU seconds of each bench at each corner, from the sign-off run at commit 94e6c98 (ngspice, Verilator and
 Python of the bench's own command; the block decks' figures are not printed by their decks).
 
 .. list-table::
@@ -2501,35 +2581,40 @@ Python of the bench's own command; the block decks' figures are not printed by t
      - ff_cold
    * - lane (the characterisation, then the transient, the idle run and the model's training, eye and
        replay; at ss_hot the error-path check could not judge, the rest ran)
-     - 1356 (397)
-     - 1222 (349)
-     - 1352 (433)
-     - 1346 (345)
-     - 1380 (405)
+     - 1273 (364)
+     - 1097 (298)
+     - 1269 (404)
+     - 1239 (315)
+     - 1320 (364)
    * - model (the characterisation, then the model build, training, 100,000 bits and idle exit)
-     - 469 (403)
-     - 418 (344)
-     - 501 (435)
-     - 393 (324)
-     - 470 (392)
+     - 429 (370)
+     - 380 (319)
+     - 448 (397)
+     - 349 (290)
+     - 402 (336)
    * - slicer
-     - 424
-     - 397
-     - 398
-     - 436
-     - 541
+     - 387
+     - 368
+     - 392
+     - 481
+     - 598
    * - lane transient per simulated UI
-     - 2.57
-     - 2.28
-     - 2.46
-     - 2.66
-     - 2.61
+     - 2.41
+     - 2.08
+     - 2.29
+     - 2.43
+     - 2.53
+   * - flow (no corner: the ORFS steps on two threads, summed from their logs)
+     - 2725
+     -
+     -
+     -
+     -
 
-The sign-off run of ``.ci/run`` on a clean clone at commit 3febcca, with the machine to itself, took 1789
-seconds for the spec check (every bench at every corner, the lane being the long pole) and 1008 seconds for
-the faults, about 51 minutes from start to end, against the 30 minutes that CI aims at. The lane transient
-now costs 2.3 to 2.7 CPU seconds a UI, against 2.9 to 3.2 before KLU and the 0.5 % Newton tolerance
-(design notes, Lane transient cost), but the idle run adds to the lane bench. signoff gives each planted
-fault an equal share of the eight cores (two each for four faults), so the fault aimed at the model
-reruns the model bench at its five corners two at a time, about 17 minutes, most of it in the
-characterisation. CI stays over its aim; the characterisation's cost is the next lever.
+The sign-off run of ``.ci/run`` on a clean clone at commit 94e6c98, with the machine to itself, took 2831
+seconds for the spec check (every bench at every corner; the flow bench took 26 minutes on two threads) and
+2193 seconds for the faults, about 87 minutes from start to end, against the 30 minutes that CI aims at.
+signoff gives each planted fault an equal share of the eight cores, one each for six faults, so each of
+the two faults aimed at the model reruns the model bench at its five corners one after another (about 30
+minutes, most of it in the characterisation), and the layout fault reruns the flow. CI stays over its
+aim. The characterisation's cost and the detailed router's time are the levers.

@@ -846,3 +846,8 @@ CTLE tail slip caught by the model at ss_hot
    ss_hot, the summer gain times 21 mV), and the model adds it to a CTLE output that already holds that
    offset. With the summer offset set to 0 in the ss_hot parameter file the model still did not train
    and found 2,191 errors in 100,000 bits, so the catch does not rest on the double count.
+
+   In the sign-off run at commit 94e6c98 signoff reported the row as an error, not a failure, because
+   two of its five runs (ff_hot and ff_cold) gave no value, so the fault does not count as caught and is
+   listed in the pending list. The tap timing run pairs each latch toggle with one of the reference run
+   within 5 ps, and with the CTLE this far off balance the faulted lane toggles elsewhere.

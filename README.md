@@ -22,8 +22,8 @@ bench clocks: ck6_p/ck6_n (6 GHz) --> clkbuf --> slicers, deser4;   ck1g5, ck750
 
 ## Results
 
-Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 3febcca,
-schematic (transistor netlists with junctions and wire loads) unless marked model. The lane bench trains
+Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 94e6c98,
+schematic (transistor netlists with junctions and wire loads) unless marked model or layout. The lane bench trains
 `rx_logic` on the model with the parameters that it measures on the transistors at its corner, then sends
 PRBS7 at 12 Gb/s through the 14 dB channel into the transistor lane on the codes that the logic found and
 compares 254 bits at the deserialiser outputs. A transient proves no low error rate, and ngspice's devices
@@ -50,17 +50,29 @@ noise (1.5 to 1.8 mV rms) and assumed jitter (0.5 ps rms).
 | data and error slicer offset sigma, 50 seeds, mV (slicer) | at most 4 | 2.51, 2.65 | 1.31, 2.16 | 2.35, 2.71 | 2.83, 2.69 | 2.59, 2.68 |
 | data slicer shift from the error path, mV (kickback) | at most 0.5 | 0.002 | 0.001 | 0.001 | 0.003 | 0.182 |
 
+The logic's layout is timed once at its own slow and fast corners (flow bench, layout, same run):
+
+| figure (flow) | specification | value |
+|---|---|---|
+| detailed routing violations | 0 | 0 |
+| worst setup slack at slow and fast with 5 % derate, ns | at least 0 | 0.0107 (slow) |
+| worst hold slack at slow and fast with 5 % derate, ns | at least 0 | 0.0161 (fast) |
+| derate read back from the timer, % | at least 5 | 5.00 |
+
 The logic bench (model, on the fixed tt parameter file `tests/cases/model_tt_analytic.txt`) passes its 9
 cases, and the logic's Icarus reset test finds no unknown output. The lane is error-free on its data at
 every corner, but the error-path check disagrees at ss_cold and ff_cold, because the error slicer's trip
 in data departs from the threshold curve measured in place, and at ss_hot it cannot judge at all: the
 even bits clear of the band about the trained threshold hold 6 expected ones against the 8 it needs, so
-`errors` is not printed there. The CTLE boost stretch of 8 dB is missed at ss_hot (7.73 dB); idle power
-is 1.03 % of active power at tt, inside its 5 % stretch row. `signoff/pending` lists these misses with
-their recorded attempts, the fault aimed at the model (nine slips tried: each was absorbed by the lane's
-margins or stopped a block measurement first, and the bit swap kept in the threshold DAC makes the model
-refuse its parameters, which signoff does not count as a catch), and every part not built yet (the
-logic's OpenROAD flow and the layout fault).
+`errors` is not printed there. This is the one binding row that stands unmet (`prbs_errors`), with three
+recorded attempts in the design notes. The CTLE boost stretch of 8 dB is missed at ss_hot (7.73 dB); idle
+power is 1.03 % of active power at tt, inside its 5 % stretch row. The planted fault in the threshold
+DAC's bits (`err_dac_bits_swapped`) stays in as a listed miss, because the model refuses the parameters it
+makes and signoff counts a bench that prints no value as no catch. The fault kept for the model rows, a
+CTLE tail drawn at half its fins, fails the model's error row by value at ss_hot, but at ff_hot and
+ff_cold the characterisation stops before the model runs, so it is listed as a miss too. The layout
+fault (detailed routing ended after two passes) leaves 95 violations and is caught. `signoff/pending`
+lists the misses with their reasons.
 
 With every wire and route load doubled (`make doubled`, schematic, run at commit 8696609), the
 datasheet's section Margins at doubled wire loads gives every row at both loads
