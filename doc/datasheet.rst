@@ -1997,7 +1997,7 @@ missing.
    :header-rows: 1
    :widths: 60 40
 
-   * - figure (flow bench, layout, sign-off run at commit 94e6c98)
+   * - figure (flow bench, extracted layout, sign-off run at commit 94e6c98)
      - value
    * - detailed routing violations
      - 0
@@ -2028,7 +2028,7 @@ row counts the transistor blocks only.
 .. image:: plots/logic_layout.png
    :width: 360
 
-The routed logic on M2 to M7 (layout, from the flow bench of the sign-off run at commit 94e6c98). The
+The routed logic on M2 to M7 (routed layout, from the flow bench of the sign-off run at commit 94e6c98). The
 power straps run on M5 (vertical) and M6 (horizontal), and M2 carries most of the signal routing.
 
 Floorplan sketch

@@ -23,7 +23,7 @@ bench clocks: ck6_p/ck6_n (6 GHz) --> clkbuf --> slicers, deser4;   ck1g5, ck750
 ## Results
 
 Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 94e6c98,
-schematic (transistor netlists with junctions and wire loads) unless marked model or layout. The lane bench trains
+schematic (transistor netlists with junctions and wire loads) unless marked model or extracted layout. The lane bench trains
 `rx_logic` on the model with the parameters that it measures on the transistors at its corner, then sends
 PRBS7 at 12 Gb/s through the 14 dB channel into the transistor lane on the codes that the logic found and
 compares 254 bits at the deserialiser outputs. A transient proves no low error rate, and ngspice's devices
@@ -50,7 +50,7 @@ noise (1.5 to 1.8 mV rms) and assumed jitter (0.5 ps rms).
 | data and error slicer offset sigma, 50 seeds, mV (slicer) | at most 4 | 2.51, 2.65 | 1.31, 2.16 | 2.35, 2.71 | 2.83, 2.69 | 2.59, 2.68 |
 | data slicer shift from the error path, mV (kickback) | at most 0.5 | 0.002 | 0.001 | 0.001 | 0.003 | 0.182 |
 
-The logic's layout is timed once at its own slow and fast corners (flow bench, layout, same run):
+The logic's layout is timed once at its own slow and fast corners (flow bench, routed layout with parasitics extracted by OpenRCX, same run):
 
 | figure (flow) | specification | value |
 |---|---|---|
