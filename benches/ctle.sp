@@ -69,7 +69,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   ac lin 3 100meg 6g
   set point = $curplot
   setplot $store
-  let ratio = ({$point}.v(xlane.cp) - {$point}.v(xlane.cn)) / ({$point}.v(xlane.inp) - {$point}.v(xlane.inn))
+  let ratio = ({$point}.v(xlane.cp_e) - {$point}.v(xlane.cn_e)) / ({$point}.v(xlane.inp) - {$point}.v(xlane.inn))
   let boost[code] = db(ratio[2]) - db(ratio[0])
   let gain_small[code] = abs(ratio[0])
   let value = boost[code]
@@ -116,7 +116,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set point = $curplot
     setplot $store
     let phase = 2 * pi * 1e8 * {$point}.time[50,249]
-    let output = {$point}.v(xlane.cp)[50,249] - {$point}.v(xlane.cn)[50,249]
+    let output = {$point}.v(xlane.cp_e)[50,249] - {$point}.v(xlane.cn_e)[50,249]
     let input = {$point}.v(xlane.inp)[50,249] - {$point}.v(xlane.inn)[50,249]
     let output_amp = sqrt(mean(output * sin(phase))^2 + mean(output * cos(phase))^2)
     let input_amp = sqrt(mean(input * sin(phase))^2 + mean(input * cos(phase))^2)

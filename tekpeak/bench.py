@@ -122,16 +122,21 @@ def routed(text, croute):
     return "* made by tekpeak.bench with the route unit %s\n%s" % (croute, result)
 
 
+def route_text():
+    """The route subcircuit and the layer resistances of spice/route.spice."""
+    return open(os.path.join(ROOT, "spice", "route.spice")).read()
+
+
 def write_routed(folder, croute):
-    """build/spice/lane.spice and rx_path.spice at route unit croute, and routes.spice, which gives
-    the unit to the decks that draw their own routes."""
+    """build/spice/lane.spice and rx_path.spice at route unit croute, and routes.spice, which holds
+    the route subcircuit for them and gives the unit to the decks that draw their own routes."""
     os.makedirs(folder, exist_ok=True)
     for name in ROUTED:
         with open(os.path.join(folder, name), "w") as handle:
             handle.write(routed(open(os.path.join(ROOT, "spice", name)).read(), croute))
     with open(os.path.join(folder, "routes.spice"), "w") as handle:
-        handle.write("* made by tekpeak.bench: route unit of the decks that draw their own routes\n"
-                     ".param croute=%s\n" % croute)
+        handle.write("* made by tekpeak.bench from spice/route.spice: route subcircuit, and the route unit of the\n"
+                     "* decks that draw their own routes\n.param croute=%s\n%s" % (croute, route_text()))
 
 
 def static_lane(folder=None):
@@ -144,8 +149,9 @@ def static_lane(folder=None):
     included, is the lane's own text.
     """
     folder = folder or SPICE
-    text = "* made by tekpeak.bench from %s and %s\n" % (os.path.join(folder, "lane.spice"),
-                                                        os.path.join(folder, "rx_path.spice"))
+    text = "* made by tekpeak.bench from %s, %s and spice/route.spice\n" % (os.path.join(folder, "lane.spice"),
+                                                                         os.path.join(folder, "rx_path.spice"))
+    text += route_text()
     for name, path, cells in (("rx_path", "rx_path.spice", ("deser4",)), ("lane", "lane.spice", ("deser4",)),
                               ("lane", "lane.spice", ("deser4", "clkbuf"))):
         body = subckt(open(os.path.join(folder, path)).read(), name)

@@ -57,7 +57,7 @@ class StaticLane(unittest.TestCase):
 
     def test_no_deserialiser_or_clock_buffer(self):
         text = bench.static_lane(self.folder)
-        self.assertEqual(len(re.findall(r"(?im)^\.subckt", text)), 3)
+        self.assertEqual(len(re.findall(r"(?im)^\.subckt", text)), 4)
         self.assertNotRegex(text, r"(?im)^x.*\sdeser4\s*$")
         unclocked = bench.subckt(text, "lane_unclocked")
         self.assertNotRegex(unclocked, r"(?im)^x.*\sclkbuf\s*$")
@@ -67,9 +67,11 @@ class StaticLane(unittest.TestCase):
     def test_routes_kept(self):
         lane = open(bench.os.path.join(bench.ROOT, "spice", "lane.spice")).read()
         static = bench.subckt(bench.static_lane(self.folder), "lane_static")
-        for line in lane.splitlines():
-            if line.startswith("C"):
-                self.assertIn(line, static)
+        routes = [line for line in lane.splitlines() if re.match(r"Xr_\S+ .* route ", line)]
+        self.assertGreater(len(routes), 20)
+        for line in routes:
+            self.assertIn(line, static)
+        self.assertIn(".subckt route a b vss", bench.static_lane(self.folder))
 
 
 class Routed(unittest.TestCase):

@@ -2,6 +2,7 @@ transistor lane, prbs7 through the channel at the trained codes
 * run in a lane bench folder (build/lane/tt), which holds every include: ngspice -b ../../../benches/lane/lane.sp
 .include header.spice
 .include cells.spice
+.include routes.spice
 .include rx_path.spice
 .include lane.spice
 .include channel.spice

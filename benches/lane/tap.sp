@@ -2,6 +2,7 @@ first tap loop and clock insertion delay in the lane
 * run in a lane bench folder (build/lane/tt), which holds every include: ngspice -b ../../../benches/lane/tap.sp
 .include header.spice
 .include cells.spice
+.include routes.spice
 .include rx_path.spice
 .include lane.spice
 .include channel.spice
