@@ -16,7 +16,7 @@ netlist: $(CELLS:%=$(NETDIR)/%.spice) build/spice/static.spice
 
 # the lane top and paths at route unit CROUTE, the unit for decks that draw their own routes, and the
 # lane without deserialisers, for the sign-off decks and characterisation of the front end
-build/spice/static.spice: spice/lane.spice spice/rx_path.spice spice/route.spice tekpeak/bench.py Makefile
+build/spice/static.spice: spice/lane.spice spice/rx_path.spice spice/route.spice $(NETDIR)/deser4.spice tekpeak/bench.py Makefile
 	$(PYTHON) -m tekpeak.bench $(CROUTE) build/spice
 
 $(RAWDIR)/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard cells/devices/*.sym cells/kit/*.sym)

@@ -139,28 +139,53 @@ def write_routed(folder, croute):
                      "* decks that draw their own routes\n.param croute=%s\n%s" % (croute, route_text()))
 
 
-def static_lane(folder=None):
+# the clock inverters; the first flip-flop is left out, because its bistable nodes stop the operating
+# points of the held-clock decks
+FRONT_INSTANCES = ("xck1", "xck2", "xck3")
+
+
+def deser4_front(netlist):
+    """The deserialiser's clock input stage, subcircuit deser4_front (d ck6 vdd vss): its clock
+    inverters with their wire loads and the wire load of d, cut from the deser4 netlist, so that a
+    lane without deserialisers keeps their load on the clock."""
+    body = subckt(netlist, "deser4").splitlines()
+    kept = [line for line in body[1:] if line.split() and line.split()[0].lower() in FRONT_INSTANCES]
+    if len(kept) != len(FRONT_INSTANCES):
+        raise ValueError("the deser4 netlist holds %d of the input stage's %d instances" % (len(kept), len(FRONT_INSTANCES)))
+    nets = {word for line in kept for word in line.split()[1:-1]} - {"vdd", "vss"} | {"d"}
+    loads = [line for line in body if re.match(r"(?i)^cw_(\S+)\s+(\S+)\s", line)
+             and line.split()[1] in nets]
+    return "\n".join([".subckt deser4_front d ck6 vdd vss"] + kept + loads + [".ends"]) + "\n"
+
+
+def static_lane(folder=None, netlist=None):
     """The lane and its paths without deserialisers, as subcircuits lane_static and rx_path_static,
     and lane_unclocked, which also leaves out the clock buffer.
 
     The deserialisers sit behind the latches and draw no DC current, so
     operating points, AC and noise runs of the front end are the same
-    without them, at a fraction of the cost. Everything else, routes
-    included, is the lane's own text.
+    without them, at a fraction of the cost. Each keeps its input stage
+    (deser4_front) as the load of its clock and latch. Everything else,
+    routes included, is the lane's own text.
     """
     folder = folder or SPICE
-    text = "* made by tekpeak.bench from %s, %s and spice/route.spice\n" % (os.path.join(folder, "lane.spice"),
-                                                                         os.path.join(folder, "rx_path.spice"))
-    text += route_text()
+    netlist = netlist or os.path.join(ROOT, "build", "netlist", "deser4.spice")
+    text = "* made by tekpeak.bench from %s, %s, %s and spice/route.spice\n" % tuple(
+        os.path.relpath(path, ROOT) for path in (os.path.join(folder, "lane.spice"),
+                                                 os.path.join(folder, "rx_path.spice"), netlist))
+    text += route_text() + deser4_front(open(netlist).read())
     for name, path, cells in (("rx_path", "rx_path.spice", ("deser4",)), ("lane", "lane.spice", ("deser4",)),
                               ("lane", "lane.spice", ("deser4", "clkbuf"))):
         body = subckt(open(os.path.join(folder, path)).read(), name)
         lines = body.splitlines()
         for cell in cells:
-            kept = [line for line in lines if not re.match(r"(?i)^x\S*\s.*\s%s(\s|$)" % cell, line)]
-            if len(kept) == len(lines):
+            pattern = r"(?i)^(x\S*)\s+(\S+)\s+(\S+)\s.*\s(\S+)\s+(\S+)\s+%s\s*$" % cell
+            if not any(re.match(pattern, line) for line in lines):
                 raise ValueError("%s holds no %s instance" % (path, cell))
-            lines = kept
+            if cell == "deser4":
+                lines = [re.sub(pattern, r"\1 \2 \3 \4 \5 deser4_front", line) for line in lines]
+            else:
+                lines = [line for line in lines if not re.match(pattern, line)]
         body = "\n".join(lines) + "\n"
         new = name + ("_unclocked" if "clkbuf" in cells else "_static")
         body = re.sub(r"(?im)^(\.subckt\s+)%s\b" % name, r"\g<1>%s" % new, body)

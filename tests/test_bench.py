@@ -54,11 +54,13 @@ class StaticLane(unittest.TestCase):
         self.folder = tempfile.mkdtemp()
         self.addCleanup(shutil.rmtree, self.folder)
         bench.write_routed(self.folder, "0.2f")
+        self.netlist = os.path.join(bench.ROOT, "tests", "cases", "deser4_netlist.spice")
 
     def test_no_deserialiser_or_clock_buffer(self):
-        text = bench.static_lane(self.folder)
-        self.assertEqual(len(re.findall(r"(?im)^\.subckt", text)), 4)
+        text = bench.static_lane(self.folder, self.netlist)
+        self.assertEqual(len(re.findall(r"(?im)^\.subckt", text)), 5)
         self.assertNotRegex(text, r"(?im)^x.*\sdeser4\s*$")
+        self.assertEqual(len(re.findall(r"(?im)^x\S*\s.*\sdeser4_front\s*$", text)), 3)
         unclocked = bench.subckt(text, "lane_unclocked")
         self.assertNotRegex(unclocked, r"(?im)^x.*\sclkbuf\s*$")
         self.assertRegex(bench.subckt(text, "lane_static"), r"(?im)^x.*\sclkbuf\s*$")
@@ -66,12 +68,23 @@ class StaticLane(unittest.TestCase):
 
     def test_routes_kept(self):
         lane = open(bench.os.path.join(bench.ROOT, "spice", "lane.spice")).read()
-        static = bench.subckt(bench.static_lane(self.folder), "lane_static")
+        static = bench.subckt(bench.static_lane(self.folder, self.netlist), "lane_static")
         routes = [line for line in lane.splitlines() if re.match(r"Xr_\S+ .* route ", line)]
         self.assertGreater(len(routes), 20)
         for line in routes:
             self.assertIn(line, static)
-        self.assertIn(".subckt route a b vss", bench.static_lane(self.folder))
+        self.assertIn(".subckt route a b vss", bench.static_lane(self.folder, self.netlist))
+
+    def test_deserialiser_front(self):
+        front = bench.deser4_front(open(self.netlist).read())
+        names = [line.split()[0] for line in front.splitlines()[1:-1]]
+        self.assertEqual(names, ["xck1", "xck2", "xck3", "Cw_ck6", "Cw_cka", "Cw_d"])
+        self.assertTrue(front.startswith(".subckt deser4_front d ck6 vdd vss\n"))
+
+    def test_deserialiser_front_missing_stage(self):
+        text = open(self.netlist).read().replace("xck3 ", "xck9 ")
+        with self.assertRaises(ValueError):
+            bench.deser4_front(text)
 
 
 class Routed(unittest.TestCase):
