@@ -2034,41 +2034,83 @@ power straps run on M5 (vertical) and M6 (horizontal), and M2 carries most of th
 Floorplan sketch
 ----------------
 
-The route loads of ``spice/lane.spice`` and ``spice/rx_path.spice`` use these lengths at 0.2 fF/um, the
-route unit ``croute`` that ``make netlist`` writes into build/spice (``CROUTE``), where the kickback deck,
-the slicer bench and the characterisation's aperture run also take it for the routes they draw.
+Every route of ``spice/lane.spice`` and ``spice/rx_path.spice`` is a ``route`` subcircuit of
+``spice/route.spice``: two pi sections with the length, layer and width below. The resistance a um is the
+asap7 platform's value for the layer at its minimum width (``setRC.tcl`` of the OpenROAD flow: M4 20.3,
+M5 19.3, M6 11.9 and M7 12.5 Ohm/um), divided by the width in minimum widths. The capacitance a um is the
+route unit ``croute`` (0.2 fF/um at minimum width, written into build/spice by ``make netlist``, 0.4 fF/um
+with ``make doubled``), with half of it taken as plate capacitance that grows with the width. Both scale
+with the corner's ``rscale`` and ``cscale``.
+
+A route from one driver to several blocks is a trunk to the middle of the row and a spur to each block.
+Routes in series with a gate and a low source resistance (the CTLE's input, its outputs, the clocks) are
+widened until the stage they feed loses little. The CTLE's output trunk on M6 gave 7.17 dB of boost at code 15
+at ss_hot at both two and four minimum widths and 6.78 dB at one (ctle deck at commit 1a44519, schematic),
+so it is drawn at two widths, which adds less capacitance to the CTLE's output.
 
 .. list-table::
    :header-rows: 1
 
    * - route
      - length (um)
-   * - term to CTLE, each side
+     - layer, width (minimum widths)
+     - resistance, capacitance at tt
+   * - term to CTLE input, each side
      - 15
-   * - CTLE to the three summers, each side
-     - 35
-   * - summer to its slicer, each side
+     - M6, 4
+     - 44 Ohm, 7.5 fF
+   * - CTLE to the summer row, each side
+     - 29
+     - M6, 2
+     - 172 Ohm, 8.7 fF
+   * - summer row to each of the three summers, each side
+     - 2
+     - M4, 2
+     - 20 Ohm, 0.6 fF
+   * - summer to its StrongARM, each side (data and error)
      - 6
+     - M4, 2
+     - 61 Ohm, 1.8 fF
    * - StrongARM to SR latch, each side
      - 3
-   * - SR latch q to the opposite summer's tap and to deser4
-     - 12
-   * - SR latch qb to the opposite summer's tap
-     - 8
-   * - tap DAC to summer
-     - 5
-   * - odd SR latch q and qb on to the error summer's tap, each
+     - M4, 2
+     - 30 Ohm, 0.9 fF
+   * - SR latch q to its deser4
+     - 12 (10 on the error path)
+     - M4, 2
+     - 122 Ohm, 3.6 fF
+   * - SR latch q and qb to the opposite summer's tap
      - 10
+     - M4, 2
+     - 102 Ohm, 3.0 fF
+   * - odd tap q and qb on to the error summer's tap
+     - 10
+     - M4, 2
+     - 102 Ohm, 3.0 fF
+   * - tap DAC to summer (``itap``)
+     - 5
+     - M4, 1
+     - 102 Ohm, 1.0 fF
    * - even summer's ``tap_gate`` to the error summer
      - 10
+     - M4, 1
+     - 203 Ohm, 2.0 fF
    * - threshold DAC to the error summer, ``isink`` and ``vb_source``
      - 5, 5
-   * - error SR latch q to deser4
-     - 10
-   * - ckp / ckn from clkbuf
-     - 40 / 30
-   * - bias lines vb_ctle, vb_sum, vb_dac, vcm
-     - 20, 30, 40, 30
+     - M4, 1
+     - 102 Ohm, 1.0 fF each
+   * - clkbuf to the slicer row, ckp and ckn
+     - 30
+     - M7, 3
+     - 125 Ohm, 12 fF
+   * - slicer row to each path's StrongARM and deser4 clock pins
+     - 5
+     - M5, 2
+     - 48 Ohm, 1.5 fF
+   * - bias lines vcm, vb_ctle, vb_sum, vb_dac
+     - 30, 20, 30, 40
+     - M4, 1
+     - 20.3 Ohm/um, 0.2 fF/um
 
 Block characterisation
 ----------------------

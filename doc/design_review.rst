@@ -5,8 +5,9 @@ The plan of the lane was reviewed before design work by reading and hand calcula
 Each fault below was shown with a failing case. The plan carries every fix, and no requirement was eased.
 A second reading of the plan added two cases (S1 and S2). The built lane was then reviewed in turn
 (second table), and the new error slicer scheme was reviewed by hand before it was drawn (E1 to E5).
-D1 to D4 are what the run with doubled wire loads broke; D1, D2 and D4 have no fix. L1 is what the
-logic's layout broke.
+D1 to D4 are what the run with doubled wire loads broke; D1, D2 and D4 have no fix. F1 is what the
+logic's layout broke. The trained lane was reviewed last (V1 to V10), and a reading of those fixes added
+W1 to W5.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +228,7 @@ Review of the built lane
      - None made: the lane's decisions stay right, and the skew is no row. A dummy route load on ckn
        that balances the two would be the fix.
      - The doubled run's lane bench (``clock_skew_ps``) in the margin table.
-   * - L1
+   * - F1
      - The first run of the logic through the asap7 flow missed setup at the slow corner by 1.37 ns after
        the clock tree: the training sequencer counted the eight votes of a word and stepped both codes in
        one 1.33 ns word clock, and the checker counted 16 mismatches and added them in the same clock.

@@ -29,7 +29,7 @@ Xxdes qx_d ckp_x ck1g5 x3 x2 x1 x0 vdd vss deser4
 Xr_inp inp_t inp vss route len=15 r={m6} w=4 c={croute}
 Xr_inn inn_t inn vss route len=15 r={m6} w=4 c={croute}
 
-* ctle to the summer row on m6 at twice the minimum width, which gave the most boost at ss_hot, then a spur to each summer
+* ctle to the summer row on m6, then a spur to each summer; two widths boost as much as four at ss_hot
 Xr_cp cp cp_r vss route len=29 r={m6} w=2 c={croute}
 Xr_cn cn cn_r vss route len=29 r={m6} w=2 c={croute}
 Xr_cpe cp_r cp_e vss route len=2 r={m4} w=2 c={croute}
