@@ -160,12 +160,12 @@ def deser4_front(netlist):
 
 def static_lane(folder=None, netlist=None):
     """The lane and its paths without deserialisers, as subcircuits lane_static and rx_path_static,
-    and lane_unclocked, which also leaves out the clock buffer.
+    and lane_unclocked (with rx_path_unclocked), which also leaves out the clock buffer.
 
     The deserialisers sit behind the latches and draw no DC current, so
     operating points, AC and noise runs of the front end are the same
-    without them, at a fraction of the cost. Each keeps its input stage
-    (deser4_front) as the load of its clock and latch. Everything else,
+    without them, at a fraction of the cost. In lane_static each keeps its
+    clock inverters (deser4_front) as the load of its clock. Everything else,
     routes included, is the lane's own text.
     """
     folder = folder or SPICE
@@ -174,22 +174,23 @@ def static_lane(folder=None, netlist=None):
         os.path.relpath(path, ROOT) for path in (os.path.join(folder, "lane.spice"),
                                                  os.path.join(folder, "rx_path.spice"), netlist))
     text += route_text() + deser4_front(open(netlist).read())
-    for name, path, cells in (("rx_path", "rx_path.spice", ("deser4",)), ("lane", "lane.spice", ("deser4",)),
-                              ("lane", "lane.spice", ("deser4", "clkbuf"))):
+    # the unclocked lane leaves its clock nets undriven, where inverters would stop the transient, so it
+    # drops the deserialisers whole
+    for name, path, suffix in (("rx_path", "rx_path.spice", "_static"), ("rx_path", "rx_path.spice", "_unclocked"),
+                               ("lane", "lane.spice", "_static"), ("lane", "lane.spice", "_unclocked")):
         body = subckt(open(os.path.join(folder, path)).read(), name)
         lines = body.splitlines()
-        for cell in cells:
+        for cell in ("deser4", "clkbuf") if suffix == "_unclocked" and name == "lane" else ("deser4",):
             pattern = r"(?i)^(x\S*)\s+(\S+)\s+(\S+)\s.*\s(\S+)\s+(\S+)\s+%s\s*$" % cell
             if not any(re.match(pattern, line) for line in lines):
                 raise ValueError("%s holds no %s instance" % (path, cell))
-            if cell == "deser4":
+            if cell == "deser4" and suffix == "_static":
                 lines = [re.sub(pattern, r"\1 \2 \3 \4 \5 deser4_front", line) for line in lines]
             else:
                 lines = [line for line in lines if not re.match(pattern, line)]
         body = "\n".join(lines) + "\n"
-        new = name + ("_unclocked" if "clkbuf" in cells else "_static")
-        body = re.sub(r"(?im)^(\.subckt\s+)%s\b" % name, r"\g<1>%s" % new, body)
-        body = re.sub(r"(?im)^(x\S*\s.*\s)rx_path(\s)", r"\g<1>rx_path_static\g<2>", body)
+        body = re.sub(r"(?im)^(\.subckt\s+)%s\b" % name, r"\g<1>%s%s" % (name, suffix), body)
+        body = re.sub(r"(?im)^(x\S*\s.*\s)rx_path(\s)", r"\g<1>rx_path%s\g<2>" % suffix, body)
         text += body
     return text
 

@@ -58,10 +58,12 @@ class StaticLane(unittest.TestCase):
 
     def test_no_deserialiser_or_clock_buffer(self):
         text = bench.static_lane(self.folder, self.netlist)
-        self.assertEqual(len(re.findall(r"(?im)^\.subckt", text)), 5)
+        self.assertEqual(len(re.findall(r"(?im)^\.subckt", text)), 6)
         self.assertNotRegex(text, r"(?im)^x.*\sdeser4\s*$")
-        self.assertEqual(len(re.findall(r"(?im)^x\S*\s.*\sdeser4_front\s*$", text)), 3)
+        self.assertEqual(len(re.findall(r"(?im)^x\S*\s.*\sdeser4_front\s*$", text)), 2)
         unclocked = bench.subckt(text, "lane_unclocked")
+        self.assertNotIn("deser4_front", unclocked + bench.subckt(text, "rx_path_unclocked"))
+        self.assertRegex(unclocked, r"(?im)^x.*\srx_path_unclocked\s")
         self.assertNotRegex(unclocked, r"(?im)^x.*\sclkbuf\s*$")
         self.assertRegex(bench.subckt(text, "lane_static"), r"(?im)^x.*\sclkbuf\s*$")
         self.assertRegex(bench.subckt(text, "lane_static"), r"(?im)^x.*\srx_path_static\s")
