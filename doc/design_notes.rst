@@ -107,6 +107,28 @@ Error-path check stopping the lane bench
    (``tekpeak.lane.ErrorPathUnchecked``, ``total_errors``), which fails the PRBS rows at that corner, and
    the bench goes on to print its other figures.
 
+Routes
+------
+
+Boost lost to route resistance
+   The routes of the lane top were capacitors alone. As RC sections with the asap7 platform's per-layer
+   resistance (datasheet, Floorplan sketch) the CTLE's 35 um output route at minimum width on M6 took the
+   top boost at ss_hot from 7.73 to 6.78 dB and code 0 from +0.05 to -0.90 dB. The route is now a 29 um
+   trunk at two minimum widths with a 2 um spur to each summer, and the CTLE's input route is drawn at four
+   widths, which gives 7.17 dB at ss_hot and 7.59 dB at ss_cold (ctle deck at commit 1a44519). The boost is
+   now read at the even summer's pins, so the route sits inside the figure.
+
+Flip-flop in the lane without deserialisers
+   The lane without deserialisers kept no load of theirs on its clocks. The first cut of their input stage
+   (``deser4_front``) held the clock inverters and the first flip-flop, whose bistable nodes stopped the
+   operating point of the ctle deck with its clocks held low. It now holds the clock inverters and the
+   wire load of the data pin alone.
+
+Inverters on undriven clock nets
+   The wake run uses the lane without its clock buffer, whose clock nets are left undriven. With the
+   deserialisers' clock inverters on them its transient stopped at 244 ps (time step too small) at tt.
+   The unclocked lane now drops the deserialisers whole, as it did before.
+
 Summer and tap DAC
 ------------------
 
