@@ -83,7 +83,8 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vc0 dc = $&level
   ac dec 20 10meg 100g
   let ctle_in = v(xlane.inp)-v(xlane.inn)
-  let ctle_out = v(xlane.cp)-v(xlane.cn)
+  * the ctle is read at the even summer's pins, so its fit holds the route to the summers
+  let ctle_out = v(xlane.cp_e)-v(xlane.cn_e)
   let summer = v(xlane.sep)-v(xlane.sen)
   wrdata ctle_sweep{$c}.txt ctle_in ctle_out summer
 end

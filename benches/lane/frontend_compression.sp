@@ -65,7 +65,7 @@ destroy all
 * the sweep reaches a little past +-0.15 V so that the measured input covers it
 dc vdrive -0.16 0.16 0.005 vcode 0 15 1
 let x = v(xlane.inp)-v(xlane.inn)
-let y = v(xlane.cp)-v(xlane.cn)
+let y = v(xlane.cp_e)-v(xlane.cn_e)
 
 * the nested sweep's own scale restarts with every code
 let point = vector(length(x))
