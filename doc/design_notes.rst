@@ -118,6 +118,13 @@ Boost lost to route resistance
    widths, which gives 7.17 dB at ss_hot and 7.59 dB at ss_cold (ctle deck at commit 1a44519). The boost is
    now read at the even summer's pins, so the route sits inside the figure.
 
+Model eye high once the routes had resistance
+   With the RC routes the characterisation still read the CTLE at its own output, so the route to the
+   summers fell into the model summer's one-pole fit, which cannot hold it. The model's eye at tt rose to
+   15.9 % above the transistors' (lane bench, codes 14, 11, 38). The characterisation now reads the CTLE
+   at the even summer's pins, so the fitted response of each code holds the route, and the error at tt
+   fell to 9.7 % (lane bench at commit 1bab4a1, codes 14, 10, 38).
+
 Flip-flop in the lane without deserialisers
    The lane without deserialisers kept no load of theirs on its clocks. The first cut of their input stage
    (``deser4_front``) held the clock inverters and the first flip-flop, whose bistable nodes stopped the
