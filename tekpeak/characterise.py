@@ -48,7 +48,10 @@ APERTURE_RAMP = 25e-12
 APERTURE_SOURCE = 270.0
 APERTURE_SETTLE_CYCLES = 2
 APERTURE_READ = 60e-12
-APERTURE_COARSE = np.arange(-12e-12, 24.1e-12, 4e-12)
+# the coarse sweep is planned on the lane's insertion delay to the far end of the ckp route, which the
+# deck's lumped clock load reaches up to 9 ps sooner (ss_hot), so it starts early enough to keep edges
+# clear before the deck's own clock edge
+APERTURE_COARSE = np.arange(-24e-12, 24.1e-12, 4e-12)
 APERTURE_FINE_STEP = 0.25e-12
 # widest interleaving of early and late decisions accepted at the flip
 FLIP_MIXED = 1e-12
@@ -395,8 +398,9 @@ def wake_run(stretch=1):
     release, stop = wake_span(stretch)
     return ("vidle idle 0 pwl(0 0 %gp 0 %gp {vdd} %gp {vdd} %gp 0)\n"
             % (WAKE_IDLE * 1e12, WAKE_IDLE * 1e12 + 20, release * 1e12, release * 1e12 + 20)
-            # a longer largest step collapses the step at the idle edge when the bias line is slow
-            + ".tran 10p %gp 0 20p\n" % (stop * 1e12))
+            # a longer largest step collapses the step at the idle edge when the bias line is slow, and a
+            # 10 ps print step let the step collapse at the idle edge at tt with the routes' resistance
+            + ".tran 5p %gp 0 20p\n" % (stop * 1e12))
 
 
 def tap_includes(phase, vdd):
