@@ -69,8 +69,11 @@ def prepare(corner, folder=None, standins=()):
         handle.write(corners.spiceinit())
     with open(os.path.join(folder, "channel.spice"), "w") as handle:
         handle.write(channel.subcircuit(channel.design()))
+    static = static_lane()
     with open(os.path.join(folder, "static.spice"), "w") as handle:
-        handle.write(static_lane())
+        handle.write(static)
+    with open(os.path.join(folder, "companion.spice"), "w") as handle:
+        handle.write(companion_lane(static))
     for name in ROUTED + ("routes.spice",):
         shutil.copyfile(os.path.join(SPICE, name), os.path.join(folder, name))
     return Setup(folder, corner, vdd)
@@ -192,6 +195,46 @@ def static_lane(folder=None, netlist=None):
         body = re.sub(r"(?im)^(x\S*\s.*\s)rx_path(\s)", r"\g<1>rx_path_static\g<2>", body)
         text += body
     return text
+
+
+
+# replayed decisions enter the even latch through this resistance: the replay is the loaded voltage of the
+# StrongARM output node, so a stiff source reproduces what the latch saw
+REPLAY_OHMS = 10
+
+
+def companion_lane(static):
+    """Subcircuit lane_companion (lane_static's ports and quiet ap_src an_src before vdd vss) and
+    rx_path_held, cut from the text of static_lane.
+
+    The even data StrongARM and the error StrongARM are held in reset with
+    their inputs on their summers, so the summer outputs carry no kick from
+    them, and each clock spur keeps its load in a StrongARM with both inputs
+    on quiet. The even SR latch takes ap_src and an_src through REPLAY_OHMS
+    in place of the held StrongARM's outputs, so the odd path's tap follows
+    the decisions of the run that is replayed.
+    """
+    held = subckt(static, "rx_path_static")
+    replace = [(r"(?im)^(\.subckt\s+)rx_path_static(\s.*\s)vdd vss(\s)", r"\g<1>rx_path_held\g<2>quiet ap_src an_src vdd vss\3"),
+               (r"(?im)^Xsa sp_s sn_s clk ap an vdd vss strongarm$",
+                "Xsa sp_s sn_s vss ap_held an_held vdd vss strongarm\n"
+                "Xsa_load quiet quiet clk ap_load an_load vdd vss strongarm\n"
+                "Rap_src ap_src ap {%g*rscale}\nRan_src an_src an {%g*rscale}" % (REPLAY_OHMS, REPLAY_OHMS))]
+    lane = subckt(static, "lane_static")
+    replace_lane = [(r"(?im)^(\.subckt\s+)lane_static\b", r"\g<1>lane_companion"),
+                    (r"(?im)^(\+.*\s)vdd vss(\s+croute=)", r"\g<1>quiet ap_src an_src vdd vss\2"),
+                    (r"(?im)^(Xeven\s.*\s)vdd vss rx_path_static$", r"\g<1>quiet ap_src an_src vdd vss rx_path_held"),
+                    (r"(?im)^Xxsa xsp_s xsn_s ckp_x xap xan vdd vss strongarm$",
+                     "Xxsa xsp_s xsn_s vss xap xan vdd vss strongarm\n"
+                     "Xxsa_load quiet quiet ckp_x xap_load xan_load vdd vss strongarm")]
+    parts = []
+    for text, rules in ((held, replace), (lane, replace_lane)):
+        for pattern, replacement in rules:
+            text, count = re.subn(pattern, replacement, text)
+            if count != 1:
+                raise ValueError("the static lane holds %d places for %s" % (count, pattern))
+        parts.append(text)
+    return "* made by tekpeak.bench from the lane without deserialisers\n" + "".join(parts)
 
 
 def code_bits(value, width):

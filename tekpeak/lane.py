@@ -9,7 +9,9 @@ from tekpeak import bench, characterise, clocking, lanemeasure, measure, prbs, t
 from tekpeak.bench import UI
 
 FILL_BITS = 30
-COMPARED_BITS = 254
+# the compared bits are whole PRBS7 periods, at least two so that every sequence bit visits both paths
+LEAST_PERIODS = 2
+MOST_PERIODS = 3
 TAIL_BITS = 40
 # latency search below one PRBS7 period, so the lock is unique
 MAX_LATENCY = 120
@@ -25,13 +27,26 @@ MODEL_BITS = 100000
 # the lane bench trains only; the runner's long run after training is kept short
 LANE_TRAINING_BITS = 4096
 
-# band around the error threshold left out of the error-path checks: the error slicer's hysteresis
-# measured by the characterisation at this corner, plus this margin for the threshold curve (its
-# clocked correction holds to 1 mV) and the level read before the clock edge; and the least count of
-# expected ones and of expected zeros that each check must hold
-THRESHOLD_MARGIN = 0.0015
+# band about the error slicer's trip left out of the error-path check: the characterisation's hysteresis
+# plus the margin of the level reading; and the least count of expected ones and of expected zeros.
+# The margin holds the even slicer's kick through the ctle into the error summer (0.16 to 0.34 mV at
+# ss_hot and tt), the aperture's 0.25 ps resolution on x's slope near the trip (up to 0.4 mV) and the
+# companion's departure from the lane run, which the odd summer bounds (0.4 to 0.5 mV)
+LEVEL_MARGIN = 0.001
 ERROR_PATH_LEAST = 8
-
+# the companion run stands for the lane run only while its clock pin edges fall on the lane run's
+# within COMPANION_EDGE_TOLERANCE and its latches toggle within COMPANION_TOGGLE_TOLERANCE of them
+COMPANION_EDGE_TOLERANCE = 0.1e-12
+COMPANION_TOGGLE_TOLERANCE = 1e-12
+# a clock pin edge belongs to the trunk edge within this
+PIN_PAIRING = 5e-12
+# the companion run ends this long after the last sampling instant it reads
+COMPANION_TAIL = 0.1e-9
+# the replayed strongarm outputs are straight lines within this of the lane run's
+REPLAY_TOLERANCE = 0.5e-3
+# the transistors' ones against the model's at the sampling instant, for the run length: the median
+# ratio was 0.951 at tt and 0.942 at ss_hot
+MODEL_LEVEL_SCALE = 0.92
 
 # lane transient
 
@@ -47,6 +62,33 @@ def lane_includes(bits, codes, phase, stop, vdd, idle=False, name="lane"):
             "lane_codes.spice": "\n".join([bench.code_sources("c", ctle_code, 4), bench.code_sources("t", tap_code, 6),
                                            bench.code_sources("h", err_code, 6)]) + "\n"}
 
+
+
+def replay_source(name, node, time, wave):
+    """Behavioural source name on node following wave within REPLAY_TOLERANCE, its times on the
+    10 fs grid of the bench's sources.
+
+    A pwl() of time in a B source sets no breakpoints. A PWL voltage source
+    breaks the time step at every corner, and the companion run took 2.8
+    CPU s a UI with it against 1.1 with this (ss_hot).
+    """
+    time, wave = lanemeasure.decimated(time, wave, REPLAY_TOLERANCE)
+    grid = np.round(time * 1e14)
+    kept = np.r_[True, np.diff(grid) > 0]
+    pairs = ["%.2fp, %.6g" % (instant * 1e12, value) for instant, value in zip(time[kept], wave[kept])]
+    rows = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return "%s %s 0 v=pwl(time, %s)" % (name, node, ",\n+ ".join(rows))
+
+
+def companion_includes(lane_run, bits, codes, phase, stop, vdd, common):
+    """Includes of companion.sp: the lane run's stimulus, clocks and codes, the level of the clock loads'
+    inputs, and the lane run's even StrongARM outputs (lane_run, its read wrdata) as sources."""
+    includes = lane_includes(bits, codes, phase, stop, vdd, name="companion")
+    lines = ["vquiet quiet 0 %g" % common,
+             replay_source("bap_src", "ap_src", lane_run["time"], lane_run["v(xlane.xeven.ap)"]),
+             replay_source("ban_src", "an_src", lane_run["time"], lane_run["v(xlane.xeven.an)"])]
+    includes["companion_drive.spice"] = "\n".join(lines) + "\n"
+    return includes
 
 def bench_phase(phase_samples, pin_lag):
     """Source delay of the bench ck6_p that puts its pin crossing phase_samples samples after a bit
@@ -70,40 +112,79 @@ def nibbles(even, odd, error):
 
 
 class ErrorPathUnchecked(ValueError):
-    """The error-path check holds too few decisions clear of the threshold band, or too few of one
-    expected value, to tell a working error path from a stuck, swapped or late one."""
+    """The error-path check holds too few decisions of one expected value clear of the band to tell a
+    working error path from a stuck, swapped, late or offset one. check holds the counts it found."""
+
+    def __init__(self, reason, check=None):
+        super().__init__(reason)
+        self.check = check
 
 
-def error_path_mismatches(error_bits, positions, levels, threshold, band, least=32, least_each=ERROR_PATH_LEAST):
-    """Error-slicer bits that disagree with the summer voltage against the
-    threshold. positions[k] is the index in error_bits of the decision whose
-    summer voltage is levels[k], or -1 where it has none. Decisions within
-    band of the threshold are left out. Returns (mismatches, checked, ones),
-    ones being the checked decisions expected to be 1.
+def error_path_check(decisions, data, levels, band, least_each=ERROR_PATH_LEAST):
+    """Error decisions against the bits sent and the error slicer's input level less its trip, one
+    entry an even decision.
 
-    A check that saw only one expected value passes a stuck, swapped or late
-    error path alike, so the checked decisions must hold at least least_each
-    expected ones and as many expected zeros.
+    Every decision on a data zero must be 0. On a data one a decision is
+    expected 1 where its level lies above band and 0 where it lies below
+    -band; within the band it is left out. Returns a dict: errors (both
+    parts), zero_ones (ones on data zeros), checked, ones and zeros (the
+    data ones judged by level and their expected values), decided_ones
+    (ones decided on data ones) and the mask of the data ones judged.
+
+    A stuck-at-0 path passes where no decision is expected 1 and a late or
+    offset one where none lies near the trip on either side, so the data
+    ones judged must hold least_each expected ones and as many zeros.
     """
-    error_bits = np.asarray(error_bits)
-    if len(positions) != len(levels):
-        raise ValueError("%d positions for %d levels" % (len(positions), len(levels)))
-    if band < 0:
-        raise ValueError("negative band")
-    mismatches = checked = ones = 0
-    for position, level in zip(positions, levels):
-        if position < 0 or position >= len(error_bits) or abs(level - threshold) < band:
-            continue
-        expected = int(level > threshold)
-        checked += 1
-        ones += expected
-        mismatches += int(error_bits[position] != expected)
-    if checked < least:
-        raise ErrorPathUnchecked("only %d error-slicer decisions clear of the threshold band" % checked)
-    if min(ones, checked - ones) < least_each:
-        raise ErrorPathUnchecked("the error-path check holds %d expected ones and %d expected zeros, %d of each "
-                                 "are needed" % (ones, checked - ones, least_each))
-    return mismatches, checked, ones
+    decisions = np.asarray(decisions)
+    data = np.asarray(data)
+    levels = np.asarray(levels, dtype=float)
+    if decisions.ndim != 1 or decisions.shape != data.shape or decisions.shape != levels.shape or not len(decisions):
+        raise ValueError("%s decisions, %s data bits and %s levels" % (decisions.shape, data.shape, levels.shape))
+    if not (np.all(np.isin(decisions, (0, 1))) and np.all(np.isin(data, (0, 1)))):
+        raise ValueError("decisions and data bits must be 0 or 1")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("a level is not finite")
+    if not band >= 0:
+        raise ValueError("the band %r is not a size" % band)
+    zeros_sent = data == 0
+    judged = (data == 1) & (np.abs(levels) >= band)
+    expected = (levels > 0).astype(int)
+    zero_ones = int(np.count_nonzero(decisions[zeros_sent] == 1))
+    level_errors = int(np.count_nonzero(decisions[judged] != expected[judged]))
+    ones = int(np.count_nonzero(expected[judged] == 1))
+    check = {"errors": zero_ones + level_errors, "zero_ones": zero_ones, "checked": int(np.count_nonzero(judged)),
+             "ones": ones, "zeros": int(np.count_nonzero(judged)) - ones,
+             "decided_ones": int(np.count_nonzero(decisions[data == 1] == 1)), "judged": judged}
+    if min(check["ones"], check["zeros"]) < least_each:
+        raise ErrorPathUnchecked("the data ones clear of the band hold %d expected ones and %d expected zeros, "
+                                 "%d of each are needed" % (check["ones"], check["zeros"], least_each), check)
+    return check
+
+def compared_periods(levels, positions, data, trip, band, scale=None, least=ERROR_PATH_LEAST):
+    """Fewest whole PRBS7 periods, from LEAST_PERIODS to MOST_PERIODS, whose even data ones are
+    predicted to hold least expected ones and least expected zeros clear of the band about trip.
+
+    levels are the model's even summer levels at the sampling instants of
+    the even bits at positions (counted from the first compared bit), with
+    their data bits. The transistors' ones sit below the model's, so each
+    level is scaled by scale before it is judged. Returns the periods and
+    the predicted expected ones; where even MOST_PERIODS fall short, those.
+    """
+    scale = MODEL_LEVEL_SCALE if scale is None else scale
+    levels = np.asarray(levels, dtype=float) * scale
+    positions = np.asarray(positions)
+    data = np.asarray(data)
+    if levels.ndim != 1 or levels.shape != positions.shape or levels.shape != data.shape:
+        raise ValueError("levels, positions and data bits must be equal 1-D arrays")
+    if not positions.size or positions.max() < MOST_PERIODS * prbs.PERIOD - 2:
+        raise ValueError("the model's levels end before %d PRBS7 periods" % MOST_PERIODS)
+    for periods in range(LEAST_PERIODS, MOST_PERIODS + 1):
+        inside = (positions < periods * prbs.PERIOD) & (data == 1)
+        ones = int(np.count_nonzero(levels[inside] - trip >= band))
+        zeros = int(np.count_nonzero(levels[inside] - trip <= -band))
+        if min(ones, zeros) >= least:
+            break
+    return periods, ones
 
 
 def summer_eye(time, even, odd, even_edges, odd_edges, sent, aperture, offsets=EYE_OFFSETS):
@@ -153,20 +234,20 @@ def save_eye(path, eye):
 
 
 def threshold_band(figures):
-    """Band about the error threshold left out of the error-path checks at this corner."""
+    """Band about the error slicer's trip left out of the error-path check at this corner."""
     hysteresis = figures["threshold_hysteresis_v"]
     if not np.isfinite(hysteresis) or hysteresis < 0:
         raise ValueError("the threshold's hysteresis %g V is not a size" % hysteresis)
-    return THRESHOLD_MARGIN + hysteresis
+    return LEVEL_MARGIN + hysteresis
 
 
-def analyse(setup, bits, parameters, figures, err_code):
+def analyse(setup, bits, compared_bits, parameters, figures):
     data = measure.read_wrdata(os.path.join(setup.folder, "lane.txt"))
     time = data["time"]
     vdd = setup.vdd
     half = vdd / 2
     results = {}
-    sent = np.array(bits[FILL_BITS:FILL_BITS + COMPARED_BITS])
+    sent = np.array(bits[FILL_BITS:FILL_BITS + compared_bits])
 
     # deserialiser words at the rising ck1g5, where the logic captures them
     word_times = measure.crossings(time, data["v(ck1g5)"], half, "rise")
@@ -187,23 +268,22 @@ def analyse(setup, bits, parameters, figures, err_code):
     results.update(eye_height_mv=eye["height"] * 1e3, eye_width_ui=eye["width"] / UI,
                    edge_offset_ps=eye["centre"] * 1e12, sampling_offset_ps=(eye["centre"] - aperture) * 1e12)
 
-    # error slicer against the even summer level and the threshold of its code
-    threshold = float(parameters["err_threshold"][err_code])
-    band = threshold_band(figures)
-    positions = np.nonzero(eye["is_even"])[0] + latency
-    results.update(threshold_mv=threshold * 1e3, threshold_band_mv=band * 1e3)
-    try:
-        mismatches, checked, ones = error_path_mismatches(errors_x.reshape(-1),
-                                                          lanemeasure.even_word_index(positions),
-                                                          eye["levels"][eye["is_even"]], threshold, band)
-        results.update(error_path_errors=mismatches, error_path_checked=checked, error_path_ones=ones)
-    except ErrorPathUnchecked as error:
-        results["unchecked"] = ["error path: %s" % error]
+    # error decision of each even bit, and its clock pin edges
+    even_bits = np.nonzero(eye["is_even"])[0]
+    flat = errors_x.reshape(-1)
+    indices = lanemeasure.even_word_index(even_bits + latency)
+    if np.any(indices >= len(flat)):
+        raise RuntimeError("the error words end before the last even bit compared")
+    trunk = eye["instants"][even_bits]
+    pins = {}
+    for name in ("ckp_e", "ckp_x"):
+        edges = measure.crossings(time, data["v(xlane.%s)" % name], half, "rise")
+        pins[name] = lanemeasure.paired_edges(trunk, edges, PIN_PAIRING)
 
     # supply energy over the compared bits at the summer
     t_start = START + FILL_BITS * UI + figures["summer_pulse_peak_s"]
-    t_stop = t_start + COMPARED_BITS * UI
-    results["energy_pj_per_bit"] = measure.energy(time, data["i(vdd)"], vdd, t_start, t_stop, COMPARED_BITS)
+    t_stop = t_start + compared_bits * UI
+    results["energy_pj_per_bit"] = measure.energy(time, data["i(vdd)"], vdd, t_start, t_stop, compared_bits)
 
     # coupling offset: the input's mean over the PRBS7 period from bit 30 against the next period
     results["coupling_offset_mv"] = 1e3 * lanemeasure.coupling_offset(
@@ -219,10 +299,83 @@ def analyse(setup, bits, parameters, figures, err_code):
                                                                     half, 2 * UI)
 
     save_eye(os.path.join(setup.folder, "eye.npz"), eye)
-    lane = {"sent": sent, "latency": latency, "eye": eye, "threshold": threshold, "band": band,
-            "nibbles": nibbles(even, odd, errors_x)}
+    lane = {"data": data, "sent": sent, "latency": latency, "eye": eye, "even_bits": even_bits,
+            "error_decisions": flat[indices], "pins": pins, "ckn": ckn[ckn > START], "nibbles": nibbles(even, odd, errors_x)}
     return results, lane
 
+
+def companion_levels(lane, companion, aperture, vdd):
+    """Kick-free levels from the companion run at the lane run's sampling instants (clock pin edge
+    plus aperture): the error summer's at the error slicer's pins (x) and the even summer's at the
+    even slicer's (y) and at the trunk edges that the eye reads (y_trunk). Returns the levels and the
+    companion's agreement with the lane run: the largest shift of a clock pin edge, of a latch toggle
+    and of the odd summer's level at its sampling instants. Raises RuntimeError where the companion
+    does not stand for the lane run."""
+    data, pins = lane["data"], lane["pins"]
+    time = companion["time"]
+    half = vdd / 2
+    shifts = []
+    for name in ("ckp_e", "ckp_x"):
+        edges = measure.crossings(time, companion["v(xlane.%s)" % name], half, "rise")
+        shifts.append(np.max(np.abs(lanemeasure.paired_edges(pins[name], edges, PIN_PAIRING) - pins[name])))
+    clock_shift = float(max(shifts))
+    if clock_shift > COMPANION_EDGE_TOLERANCE:
+        raise RuntimeError("the companion run's clock pin edges lie up to %.3g ps off the lane run's"
+                           % (clock_shift * 1e12))
+    first, last = lane["eye"]["instants"][0], time[-1] - PIN_PAIRING
+    toggle_shift = 0.0
+    for name in ("qe", "qo"):
+        toggles = [np.sort(np.concatenate([measure.crossings(run["time"], run["v(xlane.%s)" % name], half, edge)
+                                           for edge in ("rise", "fall")])) for run in (companion, data)]
+        ours, theirs = (values[(values > first) & (values < last)] for values in toggles)
+        matched = lanemeasure.matched_toggles(ours, theirs, COMPANION_TOGGLE_TOLERANCE)
+        if len(matched) != len(ours):
+            raise RuntimeError("the companion run's %s toggles before it matches the lane run's" % name)
+        toggle_shift = max(toggle_shift, float(np.max(np.abs(matched - theirs[-len(matched):]))))
+    instants = lane["ckn"][(lane["ckn"] > first) & (lane["ckn"] + aperture < min(time[-1], data["time"][-1]))]
+    odd = [measure.sample(run["time"], run["v(xlane.sop)"] - run["v(xlane.son)"], instants + aperture)
+           for run in (companion, data)]
+    odd_shift = float(np.max(np.abs(odd[0] - odd[1])))
+    if odd_shift > LEVEL_MARGIN:
+        raise RuntimeError("the companion run's odd summer lies up to %.3g mV off the lane run's, beyond the "
+                           "level margin" % (odd_shift * 1e3))
+    trunk = lane["eye"]["instants"][lane["even_bits"]]
+    return {"x": measure.sample(time, companion["v(xlane.xsp_s)"] - companion["v(xlane.xsn_s)"],
+                                pins["ckp_x"] + aperture),
+            "y": measure.sample(time, companion["v(xlane.sep)"] - companion["v(xlane.sen)"], pins["ckp_e"] + aperture),
+            "y_trunk": measure.sample(time, companion["v(xlane.sep)"] - companion["v(xlane.sen)"], trunk + aperture),
+            "clock_shift": clock_shift, "toggle_shift": toggle_shift, "odd_shift": odd_shift}
+
+
+def error_path(lane, levels, parameters, figures, threshold):
+    """Error-path figures from the lane run's error decisions and the companion's levels."""
+    band = threshold_band(figures)
+    trip = float(parameters["slicer"])
+    data = lane["sent"][lane["even_bits"]]
+    table = np.asarray(parameters["err_threshold"], dtype=float)
+    lsb = (table[-1] - table[0]) / (len(table) - 1)
+    results = {"threshold_mv": threshold * 1e3, "threshold_band_mv": band * 1e3, "level_margin_mv": LEVEL_MARGIN * 1e3,
+               "threshold_lsb_mv": lsb * 1e3, "companion_clock_shift_ps": levels["clock_shift"] * 1e12,
+               "companion_toggle_shift_ps": levels["toggle_shift"] * 1e12,
+               "companion_odd_shift_mv": levels["odd_shift"] * 1e3}
+    mean, rms, low, high = lanemeasure.reading_error(lane["eye"]["levels"][lane["even_bits"]], levels["y_trunk"])
+    results.update(quadratic_error_mean_mv=mean * 1e3, quadratic_error_rms_mv=rms * 1e3,
+                   quadratic_error_low_mv=low * 1e3, quadratic_error_high_mv=high * 1e3)
+    ones = data == 1
+    results["ones_median_mv"] = (float(np.median(levels["y"][ones])) - threshold) * 1e3
+    results["error_ones_decided"] = int(np.count_nonzero(lane["error_decisions"][ones] == 1))
+    try:
+        check = error_path_check(lane["error_decisions"], data, levels["x"] - trip, band)
+        results["error_path_errors"] = check["errors"]
+    except ErrorPathUnchecked as error:
+        check = error.check
+        results["unchecked"] = ["error path: %s" % error]
+    judged = check["judged"]
+    rms, worst = lanemeasure.tracking(levels["x"][judged], levels["y"][judged], threshold)
+    results.update(error_path_zero_ones=check["zero_ones"], error_path_checked=check["checked"],
+                   error_path_ones=check["ones"], error_path_zeros=check["zeros"], tracking_rms_mv=rms * 1e3,
+                   tracking_worst_mv=worst * 1e3, tracking_rms_lsb=rms / lsb, tracking_worst_lsb=worst / lsb)
+    return results
 
 def total_errors(results):
     """The lane's errors: wrong data bits, error-path disagreements, wrong replayed words and their
@@ -233,41 +386,43 @@ def total_errors(results):
     return sum(int(results[name]) for name in names)
 
 
-def replay_mismatches(words_out, sent, eye, threshold, band):
-    """Words that rx_logic built from the lane's nibbles, against the bits sent and the error
-    decisions expected from the even summer levels.
+def replay_mismatches(words_out, sent, is_even, levels, band):
+    """Words that rx_logic built from the lane's nibbles, against the bits sent, and their error bits
+    judged as error_path_check judges the lane's.
 
     Word bit 0 is the first received, and error word bit k belongs to word
-    bit 2k + 1, the k-th even bit. Returns (wrong data words, error bits
-    that disagree, error bits checked, expected ones among them); where the
-    error bits are too few to judge (ErrorPathUnchecked), the second and
-    third are None and the fourth is the reason.
+    bit 2k + 1, the k-th even bit. levels[j] is the level of sent bit j
+    (even bits only) less the trip. Returns (wrong data words, the check's
+    dict); the check is None where its decisions are too few to judge, and
+    the reason then comes third.
     """
     if not words_out:
         raise ValueError("rx_logic built no words")
     stream = np.array([(word >> bit) & 1 for word, _ in words_out for bit in range(16)])
     _, _, latency = measure.compare(sent, stream, max_latency=MAX_LATENCY, min_bits=64)
     wrong_words = 0
-    positions, levels, error_bits = [], [], []
+    positions, error_bits = [], []
     for index, (word, error_word) in enumerate(words_out):
         first = 16 * index - latency
-        if first < 0 or first + 16 > len(sent):
-            continue
-        expected = sum(int(bit) << k for k, bit in enumerate(sent[first:first + 16]))
-        wrong_words += int(word != expected)
+        if 0 <= first and first + 16 <= len(sent):
+            expected = sum(int(bit) << k for k, bit in enumerate(sent[first:first + 16]))
+            wrong_words += int(word != expected)
         for k in range(8):
             bit_index = first + 2 * k + 1
-            if not eye["is_even"][bit_index]:
+            if not 0 <= bit_index < len(sent):
+                continue
+            if not is_even[bit_index]:
                 raise ValueError("error word bit %d of word %d lies on an odd-path bit" % (k, index))
-            positions.append(len(error_bits))
-            levels.append(eye["levels"][bit_index])
+            positions.append(bit_index)
             error_bits.append((error_word >> k) & 1)
+    if not positions:
+        raise ValueError("no replayed error bit lies within the bits compared")
+    positions = np.array(positions)
     try:
-        mismatches, checked, ones = error_path_mismatches(error_bits, positions, levels, threshold, band, least=24)
+        check = error_path_check(error_bits, np.asarray(sent)[positions], np.asarray(levels)[positions], band)
     except ErrorPathUnchecked as error:
-        return wrong_words, None, None, str(error)
-    return wrong_words, mismatches, checked, ones
-
+        return wrong_words, None, str(error)
+    return wrong_words, check, None
 
 # model
 
@@ -280,13 +435,15 @@ def model_runner(setup):
     return model, runner, (after.children_user + after.children_system) - (before.children_user + before.children_system)
 
 
-def model_eye(model, runner, setup, params, bits, codes, phase, aperture):
+def model_eye(model, runner, setup, params, bits, compared_bits, codes, phase, aperture):
+    """The model's summer eye over the compared bits, and its even summer's level at each even
+    decision's sampling instant (the model has no kick)."""
     figures, cpu = model.eye(runner, os.path.join(setup.folder, "model_eye"), params, list(bits), codes, phase)
     summer, edges = figures["summer"], figures["edges"]
-    sent = np.array(bits[FILL_BITS:FILL_BITS + COMPARED_BITS])
+    sent = np.array(bits[FILL_BITS:FILL_BITS + compared_bits])
     eye = summer_eye(summer["time"], summer["even"], summer["odd"], edges["ckp"], edges["ckn"], sent, aperture)
-    return eye, cpu
-
+    even = eye["instants"][eye["is_even"]] + aperture
+    return eye, measure.sample(summer["time"], summer["even"], even), cpu
 
 # benches
 
@@ -330,29 +487,62 @@ def main(argv=None):
                        trained=int(trained["trained"]), model_cpu_s=model_cpu, cpu_s=setup.cpu + model_cpu)
         order = ["errors", "bits", "idle_exit_words", "trained", "ctle_code", "tap_code", "err_code", "phase_samples"]
     else:
-        transmitted = prbs.prbs7(FILL_BITS + COMPARED_BITS + TAIL_BITS)
-        stop = START + len(transmitted) * UI + 0.3e-9
+        aperture = parameters["clock"][1]
+        threshold = float(parameters["err_threshold"][codes[2]])
+        band = threshold_band(figures)
         phase = bench_phase(trained["phase_samples"], figures["clock_pin_lag_s"])
-        _, lane_cpu = setup.run("lane", "lane.sp", lane_includes(transmitted, codes, phase, stop, setup.vdd))
-        lane_results, lane = analyse(setup, transmitted, parameters, figures, codes[2])
-        results.update(lane_results)
 
-        eye, eye_cpu = model_eye(model, runner, setup, params, transmitted, codes, trained["phase_samples"],
-                                 parameters["clock"][1])
+        # run length from the model's levels at the trained codes, before the transient
+        longest = prbs.prbs7(FILL_BITS + MOST_PERIODS * prbs.PERIOD + TAIL_BITS)
+        eye, model_levels, eye_cpu = model_eye(model, runner, setup, params, longest, MOST_PERIODS * prbs.PERIOD,
+                                               codes, trained["phase_samples"], aperture)
+        even_bits = np.nonzero(eye["is_even"])[0]
+        periods, predicted = compared_periods(model_levels, even_bits, np.array(longest[FILL_BITS:])[even_bits],
+                                              threshold + float(parameters["slicer"]), band)
+        compared_bits = periods * prbs.PERIOD
+        transmitted = longest[:FILL_BITS + compared_bits + TAIL_BITS]
+        stop = START + len(transmitted) * UI + 0.3e-9
+        _, lane_cpu = setup.run("lane", "lane.sp", lane_includes(transmitted, codes, phase, stop, setup.vdd))
+        lane_results, lane = analyse(setup, transmitted, compared_bits, parameters, figures)
+        results.update(lane_results, compared_periods=periods, predicted_ones=predicted)
+
+        # kick-free levels from the companion run, and the error path judged on them
+        unchecked = []
+        companion_stop = max(lane["pins"]["ckp_e"][-1], lane["pins"]["ckp_x"][-1]) + aperture + COMPANION_TAIL
+        _, companion_cpu = setup.run("companion", "companion.sp",
+                                     companion_includes(lane["data"], transmitted, codes, phase, companion_stop,
+                                                        setup.vdd, figures["summer_common_v"]))
+        levels = None
+        try:
+            companion = measure.read_wrdata(os.path.join(setup.folder, "companion.txt"))
+            levels = companion_levels(lane, companion, aperture, setup.vdd)
+        except RuntimeError as error:
+            unchecked.append("companion run: %s" % error)
+        if levels is not None:
+            checked = error_path(lane, levels, parameters, figures, threshold)
+            unchecked += checked.pop("unchecked", [])
+            results.update(checked)
+
+        if periods < MOST_PERIODS:
+            eye, _, more_cpu = model_eye(model, runner, setup, params, transmitted, compared_bits, codes,
+                                         trained["phase_samples"], aperture)
+            eye_cpu += more_cpu
         save_eye(os.path.join(setup.folder, "model_eye.npz"), eye)
         results["model_eye_height_mv"] = eye["height"] * 1e3
         results["model_eye_error_pct"] = 100 * abs(eye["height"] * 1e3 - results["eye_height_mv"]) / results["eye_height_mv"]
 
         replayed, replay_cpu = model.replay(runner, os.path.join(setup.folder, "replay"), params, lane["nibbles"])
-        wrong, mismatches, checked, ones = replay_mismatches(replayed["words"], lane["sent"], lane["eye"],
-                                                             lane["threshold"], lane["band"])
-        unchecked = results.pop("unchecked", [])
+        sent_levels = np.full(len(lane["sent"]), np.nan)
+        if levels is not None:
+            sent_levels[lane["even_bits"]] = levels["x"] - float(parameters["slicer"])
+        wrong, check, reason = replay_mismatches(replayed["words"], lane["sent"], lane["eye"]["is_even"],
+                                                 sent_levels, band)
         results["replay_wrong_words"] = wrong
-        if mismatches is None:
-            unchecked.append("replayed error words: %s" % ones)
+        if check is None:
+            unchecked.append("replayed error words: %s" % reason)
         else:
-            results.update(replay_error_bits_wrong=mismatches, replay_error_bits_checked=checked,
-                           replay_error_ones=ones)
+            results.update(replay_error_bits_wrong=check["errors"], replay_error_bits_checked=check["checked"],
+                           replay_error_ones=check["ones"])
         results["errors"] = total_errors(results)
         # the lane held in idle: its supply energy a UI against the active energy a bit
         idle_stop = IDLE_START + IDLE_UIS * UI + 0.1e-9
@@ -364,14 +554,21 @@ def main(argv=None):
         results["idle_power_pct"] = 100 * results["idle_energy_pj_per_ui"] / results["energy_pj_per_bit"]
         results["tap_loop_ps"] = figures["tap_loop_s"] * 1e12
         results["cpu_s_per_ui"] = lane_cpu / (stop / UI)
+        results["companion_cpu_s_per_ui"] = companion_cpu / (companion_stop / UI)
         results["cpu_s"] = setup.cpu + model_cpu + eye_cpu + replay_cpu
         order = ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "idle_power_pct",
                  "idle_energy_pj_per_ui", "model_eye_error_pct",
-                 "model_eye_height_mv", "data_errors", "error_path_errors", "error_path_checked", "error_path_ones",
+                 "model_eye_height_mv", "compared_periods", "predicted_ones", "data_errors", "error_path_errors",
+                 "error_path_zero_ones", "error_path_checked", "error_path_ones", "error_path_zeros",
                  "replay_wrong_words", "replay_error_bits_wrong", "replay_error_bits_checked", "replay_error_ones",
+                 "error_ones_decided", "ones_median_mv", "tracking_rms_mv", "tracking_worst_mv", "tracking_rms_lsb",
+                 "tracking_worst_lsb", "quadratic_error_mean_mv", "quadratic_error_rms_mv", "quadratic_error_low_mv",
+                 "quadratic_error_high_mv", "threshold_band_mv", "level_margin_mv", "threshold_lsb_mv",
+                 "companion_clock_shift_ps", "companion_toggle_shift_ps", "companion_odd_shift_mv",
                  "ctle_code", "tap_code", "err_code", "phase_samples", "threshold_mv", "clock_delay_p_ps",
                  "clock_delay_n_ps", "clock_skew_ps", "clock_duty_p_pct", "clock_duty_n_pct", "tap_loop_ps",
-                 "slicer_latch_ps", "coupling_offset_mv", "edge_offset_ps", "sampling_offset_ps", "cpu_s_per_ui"]
+                 "slicer_latch_ps", "coupling_offset_mv", "edge_offset_ps", "sampling_offset_ps", "cpu_s_per_ui",
+                 "companion_cpu_s_per_ui"]
     order += [name for name in results if name not in order and name != "cpu_s"] + ["cpu_s"]
     if args.bench == "lane":
         # a check that could not run leaves errors unprinted, so its row fails

@@ -216,3 +216,68 @@ def matched_toggles(toggles, reference, tolerance=5e-12, least=4):
     if len(ours) < least:
         raise RuntimeError("%d matched toggles, %d are needed" % (len(ours), least))
     return ours
+
+
+def paired_edges(reference, edges, tolerance):
+    """The edge of edges nearest each reference edge; every reference edge must have one within
+    tolerance."""
+    reference = np.asarray(reference, dtype=float)
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if reference.ndim != 1 or edges.ndim != 1 or len(edges) == 0:
+        raise ValueError("edges must be 1-D and not empty")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(edges))):
+        raise ValueError("an edge time is not finite")
+    index = np.searchsorted(edges, reference)
+    lower = edges[np.clip(index - 1, 0, len(edges) - 1)]
+    upper = edges[np.clip(index, 0, len(edges) - 1)]
+    nearest = np.where(np.abs(lower - reference) <= np.abs(upper - reference), lower, upper)
+    far = np.abs(nearest - reference) > tolerance
+    if np.any(far):
+        raise RuntimeError("no edge within %g s of %g s" % (tolerance, reference[far][0]))
+    return nearest
+
+
+def decimated(time, wave, tolerance):
+    """The fewest samples of wave whose straight lines stay within tolerance of every sample
+    (Ramer-Douglas-Peucker), first and last kept."""
+    time, wave = measure._waveform(time, wave)
+    tolerance = measure._number(tolerance, "tolerance")
+    if tolerance <= 0:
+        raise ValueError("the tolerance must be positive")
+    keep = np.zeros(len(time), bool)
+    keep[[0, -1]] = True
+    spans = [(0, len(time) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = np.arange(first + 1, last)
+        line = wave[first] + (wave[last] - wave[first]) * (time[inner] - time[first]) / (time[last] - time[first])
+        miss = np.abs(wave[inner] - line)
+        worst = int(np.argmax(miss))
+        if miss[worst] > tolerance:
+            split = inner[worst]
+            keep[split] = True
+            spans += [(first, split), (split, last)]
+    return time[keep], wave[keep]
+
+
+def reading_error(read, reference):
+    """Mean, rms, lowest and highest of read less reference."""
+    read = np.asarray(read, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if read.ndim != 1 or read.shape != reference.shape or len(read) == 0:
+        raise ValueError("the readings and their references must be equal, non-empty 1-D arrays")
+    difference = read - reference
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("a reading is not finite")
+    return (float(np.mean(difference)), float(np.sqrt(np.mean(difference ** 2))), float(np.min(difference)),
+            float(np.max(difference)))
+
+
+def tracking(error_levels, even_levels, threshold):
+    """Rms and largest magnitude of the error summer's level less the even summer's level less the
+    threshold, over paired decisions."""
+    _, rms, low, high = reading_error(error_levels, np.asarray(even_levels, dtype=float) - threshold)
+    return rms, max(abs(low), abs(high))
+

@@ -87,6 +87,40 @@ class StaticLane(unittest.TestCase):
             bench.deser4_front(text)
 
 
+class CompanionLane(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+        bench.write_routed(self.folder, "0.2f")
+        netlist = os.path.join(bench.ROOT, "tests", "cases", "deser4_netlist.spice")
+        self.static = bench.static_lane(self.folder, netlist)
+        self.text = bench.companion_lane(self.static)
+
+    def test_held_strongarms_and_their_clock_loads(self):
+        held = bench.subckt(self.text, "rx_path_held")
+        self.assertIn("\nXsa sp_s sn_s vss ap_held an_held vdd vss strongarm\n", held)
+        self.assertIn("\nXsa_load quiet quiet clk ap_load an_load vdd vss strongarm\n", held)
+        self.assertRegex(held, r"(?m)^Rap_src ap_src ap \{10\*rscale\}$")
+        self.assertRegex(held, r"(?m)^Xsr an_l ap_l q qb vdd vss srlatch$")
+        top = bench.subckt(self.text, "lane_companion")
+        self.assertIn("\nXxsa xsp_s xsn_s vss xap xan vdd vss strongarm\n", top)
+        self.assertIn("\nXxsa_load quiet quiet ckp_x xap_load xan_load vdd vss strongarm\n", top)
+        self.assertRegex(top, r"(?m)^Xeven .* quiet ap_src an_src vdd vss rx_path_held$")
+        self.assertRegex(top, r"(?m)^Xodd .* vdd vss rx_path_static$")
+        self.assertRegex(top, r"(?m)^\+ e3 .* x0 quiet ap_src an_src vdd vss croute=0\.2f$")
+
+    def test_everything_else_is_the_static_lane(self):
+        static = bench.subckt(self.static, "lane_static").splitlines()
+        companion = bench.subckt(self.text, "lane_companion").splitlines()
+        changed = [line for line in companion if line not in static]
+        self.assertEqual(len(changed), 5)
+        self.assertEqual(len(companion), len(static) + 1)
+
+    def test_missing_strongarm_fails(self):
+        with self.assertRaises(ValueError):
+            bench.companion_lane(self.static.replace("Xxsa xsp_s", "Xxsa2 xsp_s"))
+
+
 class Routed(unittest.TestCase):
     SOURCE = (".subckt top a b vss croute=0.2f\nXp a b vss path croute={croute}\nCa a vss {15*croute*cscale}\n.ends\n"
               ".subckt path a b vss\n+ croute=0.2f\nCb b vss {6*croute*cscale}\n.ends\n")

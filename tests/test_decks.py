@@ -9,8 +9,8 @@ from tekpeak import bench, characterise, lane, prbs, threshold
 from tekpeak.bench import UI
 
 # written into every run folder by bench.prepare (header.spice and cells.spice by signoff under it)
-PREPARED = {"header.spice", "cells.spice", "channel.spice", "static.spice", "lane.spice", "rx_path.spice",
-            "routes.spice"}
+PREPARED = {"header.spice", "cells.spice", "channel.spice", "static.spice", "companion.spice", "lane.spice",
+            "rx_path.spice", "routes.spice"}
 
 
 def deck(name):
@@ -23,6 +23,9 @@ def written():
     names = set(PREPARED)
     bits = prbs.prbs7(40)
     names |= set(lane.lane_includes(bits, (3, 5, 40), 200e-12, 4e-9, 0.7))
+    run = {"time": np.arange(0, 4e-9, 1e-12)}
+    run["v(xlane.xeven.ap)"] = run["v(xlane.xeven.an)"] = 0.7 * (run["time"] > 1e-9)
+    names |= set(lane.companion_includes(run, bits, (3, 5, 40), 200e-12, 4e-9, 0.7, 0.45))
     names |= set(characterise.tap_includes(200e-12, 0.7))
     names |= set(characterise.aperture_includes(0.7, 100e-12, 30e-12, [0.0, 1e-12], 0.45, "aperture_coarse")[0])
     names |= set(threshold.stair_includes(16, 1e-7, 0.001)[0])
@@ -45,8 +48,12 @@ class LaneDecks(unittest.TestCase):
             bench.output_name("lane.txt; quit")
 
     def test_decks_writing_output_are_given_its_name(self):
+        run = {"time": np.arange(0, 4e-9, 1e-12)}
+        run["v(xlane.xeven.ap)"] = run["v(xlane.xeven.an)"] = 0.7 * (run["time"] > 1e-9)
         for name, includes in (("lane.sp", lane.lane_includes(prbs.prbs7(40), (3, 5, 40), 200e-12, 4e-9, 0.7,
                                                                idle=True, name="idle")),
+                               ("companion.sp", lane.companion_includes(run, prbs.prbs7(40), (3, 5, 40), 200e-12,
+                                                                        4e-9, 0.7, 0.45)),
                                ("aperture.sp", characterise.aperture_includes(0.7, 100e-12, 30e-12, [0.0], 0.45,
                                                                               "aperture_fine")[0]),
                                ("threshold_stair.sp", threshold.stair_includes(48, 1e-7, 0.001)[0])):

@@ -10,65 +10,103 @@ from tekpeak import lane, prbs
 UI = lane.UI
 
 
-class ErrorPath(unittest.TestCase):
-    levels = [0.10, 0.02, -0.08, 0.15, 0.04, 0.09] * 8
-    positions = list(range(48))
-    threshold = 0.06
+def error_path_case(sent=None, shift=0.0):
+    """Even data bits of two PRBS7 periods (odd path first), the error slicer's input level of each
+    (data ones spread over +-40 mV about the trip, data zeros near -200 mV) and a slicer that decides
+    on it exactly."""
+    sent = np.array(prbs.prbs7(254)) if sent is None else sent
+    data = sent[1::2]
+    spread = np.cos(np.arange(len(data)) * 2.0)
+    levels = np.where(data == 1, 0.04 * spread + shift, -0.2 + 0.02 * spread)
+    return data, levels, (levels > 0).astype(int)
 
-    def expected(self):
-        return [int(level > self.threshold) for level in self.levels]
 
-    def test_clean(self):
-        self.assertEqual(lane.error_path_mismatches(self.expected(), self.positions, self.levels,
-                                                    self.threshold, 0.01), (0, 48, 24))
+class ErrorPathCheck(unittest.TestCase):
+    band = 0.002
 
-    def test_swapped_polarity(self):
-        swapped = [1 - bit for bit in self.expected()]
-        mismatches, checked, _ = lane.error_path_mismatches(swapped, self.positions, self.levels,
-                                                            self.threshold, 0.01)
-        self.assertEqual((mismatches, checked), (48, 48))
+    def setUp(self):
+        self.data, self.levels, self.clean = error_path_case()
+        ones = self.data == 1
+        self.expected_ones = int(np.count_nonzero(ones & (self.levels >= self.band)))
+        self.expected_zeros = int(np.count_nonzero(ones & (self.levels <= -self.band)))
+        self.data_zeros = int(np.count_nonzero(self.data == 0))
 
-    def test_late_nibble(self):
-        late = [0] + self.expected()[:-1]
-        mismatches, _, _ = lane.error_path_mismatches(late, self.positions, self.levels, self.threshold, 0.01)
-        self.assertGreater(mismatches, 20)
+    def check(self, decisions, levels=None):
+        return lane.error_path_check(decisions, self.data, self.levels if levels is None else levels, self.band)
 
-    def test_band_and_missing_positions_skip(self):
-        positions = [-1 if k % 6 == 1 else k for k in self.positions]
-        _, checked, ones = lane.error_path_mismatches(self.expected(), positions, self.levels, self.threshold, 0.025)
-        self.assertEqual((checked, ones), (32, 24))
+    def test_clean_passes(self):
+        check = self.check(self.clean)
+        self.assertEqual((check["errors"], check["zero_ones"]), (0, 0))
+        self.assertEqual((check["ones"], check["zeros"]), (self.expected_ones, self.expected_zeros))
+        self.assertEqual(check["checked"], self.expected_ones + self.expected_zeros)
+        self.assertGreaterEqual(min(check["ones"], check["zeros"]), lane.ERROR_PATH_LEAST)
+        self.assertEqual(check["decided_ones"], int(np.count_nonzero((self.data == 1) & (self.levels > 0))))
 
-    def test_every_level_below_threshold_fails(self):
-        # a stuck-at-0 error path agrees with every decision here, so the check must refuse to judge it
-        levels = [level - 0.2 for level in self.levels]
+    def test_swapped_error_path_fails(self):
+        check = self.check(1 - self.clean)
+        self.assertEqual(check["zero_ones"], self.data_zeros)
+        self.assertEqual(check["errors"], self.data_zeros + self.expected_ones + self.expected_zeros)
+
+    def test_nibble_one_cycle_late_fails(self):
+        late = np.r_[0, self.clean[:-1]]
+        check = self.check(late)
+        after_one = int(np.count_nonzero((self.data[1:] == 0) & (self.clean[:-1] == 1)))
+        self.assertGreater(after_one, 8)
+        self.assertEqual(check["zero_ones"], after_one)
+        self.assertGreater(check["errors"], after_one)
+
+    def test_stuck_at_zero_fails(self):
+        check = self.check(np.zeros(len(self.clean), int))
+        self.assertEqual((check["errors"], check["zero_ones"]), (self.expected_ones, 0))
+
+    def test_stuck_at_one_fails(self):
+        check = self.check(np.ones(len(self.clean), int))
+        self.assertEqual(check["errors"], self.data_zeros + self.expected_zeros)
+
+    def test_slicer_tripping_9_mv_off_fails(self):
+        ones = self.data == 1
+        for trip in (0.009, -0.009):
+            with self.subTest(trip=trip):
+                check = self.check((self.levels > trip).astype(int))
+                between = ones & (np.abs(self.levels) >= self.band) & ((self.levels > 0) != (self.levels > trip))
+                self.assertGreater(int(np.count_nonzero(between)), 4)
+                self.assertEqual(check["errors"], int(np.count_nonzero(between)))
+        # inside the band a decision is not judged
+        self.assertEqual(self.check((self.levels > self.band * 0.9).astype(int))["errors"], 0)
+
+    def test_one_on_a_data_zero_counts_whatever_its_level(self):
+        decisions = self.clean.copy()
+        levels = self.levels.copy()
+        zero = int(np.nonzero(self.data == 0)[0][3])
+        levels[zero] = 0.05
+        decisions[zero] = 1
+        self.assertEqual(self.check(decisions, levels)["zero_ones"], 1)
+
+    def test_too_few_expected_ones_refuses(self):
+        # the ones sit 36 mV lower, so that six clear the band above the trip
+        data, levels, decisions = error_path_case(shift=-0.036)
+        with self.assertRaises(lane.ErrorPathUnchecked) as caught:
+            lane.error_path_check(decisions, data, levels, self.band)
+        self.assertLess(caught.exception.check["ones"], lane.ERROR_PATH_LEAST)
+        data, levels, decisions = error_path_case(shift=0.037)
         with self.assertRaises(lane.ErrorPathUnchecked):
-            lane.error_path_mismatches([0] * 48, self.positions, levels, self.threshold, 0.01)
+            lane.error_path_check(decisions, data, levels, self.band)
 
-    def test_every_level_above_threshold_fails(self):
-        levels = [level + 0.2 for level in self.levels]
+    def test_stuck_path_with_one_value_only_refuses(self):
+        levels = np.where(self.data == 1, -0.05, -0.2)
         with self.assertRaises(lane.ErrorPathUnchecked):
-            lane.error_path_mismatches([1] * 48, self.positions, levels, self.threshold, 0.01)
-
-    def test_least_count_of_each(self):
-        # seven expected ones against a least count of eight
-        levels = [0.10] * 7 + [-0.05] * 41
-        with self.assertRaises(lane.ErrorPathUnchecked):
-            lane.error_path_mismatches([int(level > self.threshold) for level in levels], self.positions, levels,
-                                       self.threshold, 0.01)
-        levels = [0.10] * 8 + [-0.05] * 40
-        self.assertEqual(lane.error_path_mismatches([int(level > self.threshold) for level in levels],
-                                                    self.positions, levels, self.threshold, 0.01), (0, 48, 8))
-
-    def test_too_few_fails(self):
-        with self.assertRaises(ValueError):
-            lane.error_path_mismatches(self.expected()[:10], self.positions[:10], self.levels[:10],
-                                       self.threshold, 0.01)
+            lane.error_path_check(np.zeros(len(levels), int), self.data, levels, self.band)
 
     def test_garbled_fails(self):
-        with self.assertRaises(ValueError) as caught:
-            lane.error_path_mismatches(self.expected(), self.positions[:5], self.levels, self.threshold, 0.01)
-        # a garbled input is an error of the bench, not a check that could not judge
-        self.assertNotIsInstance(caught.exception, lane.ErrorPathUnchecked)
+        for decisions, data, levels, band in ((self.clean[:-1], self.data, self.levels, self.band),
+                                              (self.clean, self.data, np.r_[self.levels[:-1], np.nan], self.band),
+                                              (self.clean * 2, self.data, self.levels, self.band),
+                                              (self.clean, self.data, self.levels, -0.001),
+                                              ([], [], [], self.band)):
+            with self.subTest(band=band), self.assertRaises(ValueError) as caught:
+                lane.error_path_check(decisions, data, levels, band)
+            # a garbled input is an error of the bench, not a check that could not judge
+            self.assertNotIsInstance(caught.exception, lane.ErrorPathUnchecked)
 
 
 class TotalErrors(unittest.TestCase):
@@ -89,8 +127,8 @@ class TotalErrors(unittest.TestCase):
 
 class ThresholdBand(unittest.TestCase):
     def test_band_is_hysteresis_plus_margin(self):
-        self.assertAlmostEqual(lane.threshold_band({"threshold_hysteresis_v": 0.0025}), 0.0025 + lane.THRESHOLD_MARGIN)
-        self.assertAlmostEqual(lane.threshold_band({"threshold_hysteresis_v": 0.0}), lane.THRESHOLD_MARGIN)
+        self.assertAlmostEqual(lane.threshold_band({"threshold_hysteresis_v": 0.0025}), 0.0025 + lane.LEVEL_MARGIN)
+        self.assertAlmostEqual(lane.threshold_band({"threshold_hysteresis_v": 0.0}), lane.LEVEL_MARGIN)
 
     def test_missing_or_garbled_hysteresis_fails(self):
         with self.assertRaises(KeyError):
@@ -98,10 +136,6 @@ class ThresholdBand(unittest.TestCase):
         for value in (float("nan"), -0.001):
             with self.subTest(value=value), self.assertRaises(ValueError):
                 lane.threshold_band({"threshold_hysteresis_v": value})
-
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 class BenchPhase(unittest.TestCase):
@@ -172,16 +206,18 @@ class SummerEye(unittest.TestCase):
 
 class Replay(unittest.TestCase):
     sent = np.array(prbs.prbs7(254))
+    band = 0.002
 
     def setUp(self):
-        # even-path flags and summer levels of the sent bits, odd path first in each pair
-        self.eye = {"is_even": np.arange(len(self.sent)) % 2 == 1,
-                    "levels": np.where(self.sent == 1, 0.1, -0.1) + 0.05 * np.cos(np.arange(len(self.sent)))}
-        self.threshold = 0.11
+        # odd path first in each pair; the error slicer's levels of the even bits as in error_path_case
+        self.is_even = np.arange(len(self.sent)) % 2 == 1
+        _, even_levels, _ = error_path_case(self.sent)
+        self.levels = np.full(len(self.sent), np.nan)
+        self.levels[self.is_even] = even_levels
 
     def words(self, latency=4, error_shift=0, invert_error=False):
         words = []
-        for index in range(len(self.sent) // 16 + 1):
+        for index in range(len(self.sent) // 16 + 2):
             first = 16 * index - latency
             bits = [self.sent[k] if 0 <= k < len(self.sent) else 0 for k in range(first, first + 16)]
             word = sum(int(bit) << k for k, bit in enumerate(bits))
@@ -189,32 +225,198 @@ class Replay(unittest.TestCase):
             for k in range(8):
                 position = first + 2 * k + 1 - 2 * error_shift
                 if 0 <= position < len(self.sent):
-                    decided = int(self.eye["levels"][position] > self.threshold)
+                    decided = int(self.levels[position] > 0)
                     errors |= (decided ^ int(invert_error)) << k
             words.append((word, errors))
         return words
 
+    def replay(self, words):
+        return lane.replay_mismatches(words, self.sent, self.is_even, self.levels, self.band)
+
     def test_clean(self):
-        wrong, mismatches, checked, ones = lane.replay_mismatches(self.words(), self.sent, self.eye, self.threshold, 0.01)
-        self.assertEqual((wrong, mismatches), (0, 0))
-        self.assertGreater(checked, 100)
-        self.assertGreater(ones, 8)
+        wrong, check, reason = self.replay(self.words())
+        self.assertEqual((wrong, check["errors"], reason), (0, 0, None))
+        # every even bit compared is judged, those of part-filled words too
+        self.assertEqual(check["checked"],
+                         int(np.count_nonzero((self.sent[1::2] == 1) & (np.abs(self.levels[1::2]) >= self.band))))
 
     def test_wrong_data_word(self):
         words = self.words()
         words[5] = (words[5][0] ^ 0x0100, words[5][1])
-        self.assertEqual(lane.replay_mismatches(words, self.sent, self.eye, self.threshold, 0.01)[0], 1)
+        self.assertEqual(self.replay(words)[0], 1)
 
     def test_swapped_and_late_error_words(self):
         for words in (self.words(invert_error=True), self.words(error_shift=1)):
-            _, mismatches, _, _ = lane.replay_mismatches(words, self.sent, self.eye, self.threshold, 0.01)
-            self.assertGreater(mismatches, 8)
+            _, check, _ = self.replay(words)
+            self.assertGreater(check["zero_ones"], 8)
+
+    def test_too_few_expected_ones_is_a_reason(self):
+        self.levels[self.is_even] -= 0.036
+        wrong, check, reason = self.replay(self.words())
+        self.assertIsNone(check)
+        self.assertIn("expected ones", reason)
 
     def test_no_words_fails(self):
         with self.assertRaises(ValueError):
-            lane.replay_mismatches([], self.sent, self.eye, self.threshold, 0.01)
+            self.replay([])
 
     def test_error_bits_on_odd_path_fail(self):
         # a word that starts on an even-path bit pairs the paths the wrong way round
         with self.assertRaises(ValueError):
-            lane.replay_mismatches(self.words(latency=3), self.sent, self.eye, self.threshold, 0.01)
+            self.replay(self.words(latency=3))
+
+
+def square(time, period, delay, high=0.7, edge=10e-12):
+    """Clock of the given period, first rising edge centred on delay, linear edges."""
+    phase = np.mod(time - delay + edge / 2, period)
+    return high * (np.clip(phase / edge, 0, 1) - np.clip((phase - period / 2) / edge, 0, 1))
+
+
+class CompanionLevels(unittest.TestCase):
+    """A lane run and its companion on one time grid: the pins rise at known instants, the summers are
+    slow sines whose level at each pin edge plus the aperture is known, and the companion's summers
+    lack a kick that the lane run's carry after each edge."""
+    aperture = 8e-12
+    time = np.arange(0, 2.2e-9, 0.2e-12)
+    period = 2 * UI
+
+    def waves(self, pin_delay=0.0, toggle_delay=0.0, kick=0.0, odd_offset=0.0):
+        time = self.time
+        ckp = square(time, self.period, 0.3e-9)
+        kicked = kick * (np.mod(time - 0.3e-9 - 1e-12, self.period) < 20e-12)
+        latch = square(time, 4 * self.period, 0.3e-9 + 30e-12 + toggle_delay)
+        return {"time": time, "v(xlane.ckp_e)": square(time, self.period, 0.3e-9 + 1e-12 + pin_delay),
+                "v(xlane.ckp_x)": square(time, self.period, 0.3e-9 + 2e-12 + pin_delay), "v(xlane.ckp)": ckp,
+                "v(xlane.sep)": 0.05 * np.sin(time / 150e-12) + kicked, "v(xlane.sen)": 0 * time,
+                "v(xlane.xsp_s)": 0.05 * np.sin(time / 150e-12) - 0.02 + kicked, "v(xlane.xsn_s)": 0 * time,
+                "v(xlane.sop)": 0.04 * np.cos(time / 100e-12) + odd_offset, "v(xlane.son)": 0 * time,
+                "v(xlane.qe)": latch, "v(xlane.qo)": square(time, 4 * self.period, 0.3e-9 + UI + 30e-12)}
+
+    def lane_run(self):
+        data = self.waves(kick=-0.01)
+        trunk = lane.measure.crossings(self.time, data["v(xlane.ckp)"], 0.35, "rise")[1:-1]
+        pins = {name: lane.measure.crossings(self.time, data["v(xlane.%s)" % name], 0.35, "rise")[1:-1]
+                for name in ("ckp_e", "ckp_x")}
+        ckn = trunk + UI
+        return {"data": data, "pins": pins, "ckn": ckn, "eye": {"instants": trunk}, "even_bits": np.arange(len(trunk))}
+
+    def test_known_levels(self):
+        lane_run = self.lane_run()
+        levels = lane.companion_levels(lane_run, self.waves(), self.aperture, 0.7)
+        instants = lane_run["pins"]["ckp_x"] + self.aperture
+        self.assertTrue(np.allclose(levels["x"], 0.05 * np.sin(instants / 150e-12) - 0.02, atol=2e-5))
+        instants = lane_run["pins"]["ckp_e"] + self.aperture
+        self.assertTrue(np.allclose(levels["y"], 0.05 * np.sin(instants / 150e-12), atol=2e-5))
+        self.assertTrue(np.allclose(lane_run["pins"]["ckp_x"] - lane_run["pins"]["ckp_e"], 1e-12, atol=0.05e-12))
+        self.assertLess(levels["clock_shift"], 0.02e-12)
+        self.assertLess(levels["odd_shift"], 1e-6)
+
+    def test_moved_clock_pins_fail(self):
+        with self.assertRaises(RuntimeError):
+            lane.companion_levels(self.lane_run(), self.waves(pin_delay=0.2e-12), self.aperture, 0.7)
+
+    def test_odd_summer_off_beyond_the_margin_fails(self):
+        lane.companion_levels(self.lane_run(), self.waves(odd_offset=0.9 * lane.LEVEL_MARGIN), self.aperture, 0.7)
+        with self.assertRaises(RuntimeError):
+            lane.companion_levels(self.lane_run(), self.waves(odd_offset=1.2 * lane.LEVEL_MARGIN), self.aperture, 0.7)
+
+    def test_latch_toggling_apart_fails(self):
+        with self.assertRaises(RuntimeError):
+            lane.companion_levels(self.lane_run(), self.waves(toggle_delay=3e-12), self.aperture, 0.7)
+
+
+class ErrorPathFigures(unittest.TestCase):
+    def setUp(self):
+        sent = np.array(prbs.prbs7(254))
+        data, self.x, self.decisions = error_path_case(sent)
+        self.threshold = 0.1
+        self.table = np.arange(64) * 0.0025
+        even_bits = np.arange(1, len(sent), 2)
+        # the quadratic reading lies 1 mV under the kick-free level, and the error summer tracks y - h
+        # with 0.5 mV more gain than its own
+        y = self.x * 1.0125 + self.threshold
+        self.lane_run = {"sent": sent, "even_bits": even_bits, "error_decisions": self.decisions,
+                    "eye": {"levels": np.zeros(len(sent))}}
+        self.lane_run["eye"]["levels"][even_bits] = y - 0.001
+        self.levels = {"x": self.x, "y": y, "y_trunk": y, "clock_shift": 0.01e-12, "toggle_shift": 0.2e-12,
+                       "odd_shift": 0.1e-3}
+        self.parameters = {"err_threshold": self.table, "slicer": 0.0}
+        self.figures = {"threshold_hysteresis_v": 0.0015}
+
+    def test_known_figures(self):
+        results = lane.error_path(self.lane_run, self.levels, self.parameters, self.figures, self.threshold)
+        self.assertEqual((results["error_path_errors"], results["error_path_zero_ones"]), (0, 0))
+        self.assertAlmostEqual(results["quadratic_error_mean_mv"], -1.0, delta=1e-9)
+        self.assertAlmostEqual(results["threshold_lsb_mv"], 2.5, delta=1e-9)
+        self.assertAlmostEqual(results["threshold_band_mv"], 1.5 + lane.LEVEL_MARGIN * 1e3, delta=1e-9)
+        judged = (self.lane_run["sent"][1::2] == 1) & (np.abs(self.x) >= 0.0015 + lane.LEVEL_MARGIN)
+        worst = np.max(np.abs(self.x[judged] * 0.0125))
+        self.assertAlmostEqual(results["tracking_worst_mv"], worst * 1e3, delta=1e-9)
+        self.assertAlmostEqual(results["tracking_worst_lsb"], worst / 0.0025, delta=1e-9)
+        ones = self.lane_run["sent"][1::2] == 1
+        self.assertAlmostEqual(results["ones_median_mv"], np.median(self.levels["y"][ones] - self.threshold) * 1e3)
+        self.assertEqual(results["error_ones_decided"], int(np.count_nonzero(self.x[ones] > 0)))
+
+    def test_slicer_offset_moves_the_trip(self):
+        # a 12 mV trip of the characterised slicer makes the exact decisions on x disagree
+        self.parameters["slicer"] = 0.012
+        results = lane.error_path(self.lane_run, self.levels, self.parameters, self.figures, self.threshold)
+        band = 0.0015 + lane.LEVEL_MARGIN
+        ones = self.lane_run["sent"][1::2] == 1
+        between = int(np.count_nonzero(ones & (self.x > 0) & (self.x <= 0.012 - band)))
+        self.assertGreater(between, 2)
+        self.assertEqual(results["error_path_errors"], between)
+
+    def test_too_few_ones_leaves_no_count(self):
+        self.levels["x"] = np.where(self.lane_run["sent"][1::2] == 1, self.x - 0.036, self.x)
+        results = lane.error_path(self.lane_run, self.levels, self.parameters, self.figures, self.threshold)
+        self.assertNotIn("error_path_errors", results)
+        self.assertIn("expected ones", results["unchecked"][0])
+        self.assertIsNone(lane.total_errors(dict(results, data_errors=0, replay_wrong_words=0,
+                                                 replay_error_bits_wrong=0)))
+
+
+class ComparedPeriods(unittest.TestCase):
+    def case(self, ones_per_period):
+        """Even positions of three periods, data ones, and model levels: ones_per_period ones well above
+        the trip in each period, the other ones and the zeros well under it."""
+        positions = np.arange(1, 3 * prbs.PERIOD, 2)
+        data = np.array(prbs.prbs7(3 * prbs.PERIOD))[positions]
+        levels = np.where(data == 1, 0.05, -0.2)
+        for period in range(3):
+            chosen = np.nonzero((data == 1) & (positions // prbs.PERIOD == period))[0][:ones_per_period]
+            levels[chosen] = 0.2
+        return levels, positions, data
+
+    def test_grows_by_whole_periods(self):
+        self.assertEqual(lane.compared_periods(*self.case(4), 0.1, 0.002, scale=1.0), (2, 8))
+        self.assertEqual(lane.compared_periods(*self.case(3), 0.1, 0.002, scale=1.0), (3, 9))
+        self.assertEqual(lane.compared_periods(*self.case(2), 0.1, 0.002, scale=1.0), (3, 6))
+
+    def test_scale_lowers_the_ones(self):
+        # at 0.45 of the model's levels the ones at 0.2 V fall under the 0.1 V trip
+        self.assertEqual(lane.compared_periods(*self.case(4), 0.1, 0.002, scale=0.45)[1], 0)
+
+    def test_short_model_run_fails(self):
+        levels, positions, data = self.case(4)
+        inside = positions < 2 * prbs.PERIOD
+        with self.assertRaises(ValueError):
+            lane.compared_periods(levels[inside], positions[inside], data[inside], 0.1, 0.002)
+
+
+class ReplaySource(unittest.TestCase):
+    def test_follows_the_wave_on_the_grid(self):
+        time = np.arange(0, 1e-9, 0.37e-12)
+        wave = 0.35 + 0.35 * np.tanh((time - 0.5e-9) / 4e-12)
+        text = lane.replay_source("bap_src", "ap_src", time, wave)
+        self.assertTrue(text.startswith("bap_src ap_src 0 v=pwl(time, "))
+        pairs = re.findall(r"([-0-9.e]+)p, ([-0-9.e]+)", text)
+        times = np.array([float(t) * 1e-12 for t, _ in pairs])
+        values = np.array([float(v) for _, v in pairs])
+        self.assertTrue(np.all(np.diff(times) > 0))
+        self.assertLess(np.max(np.abs(np.interp(time, times, values) - wave)), lane.REPLAY_TOLERANCE + 1e-4)
+        self.assertLess(len(times), 200)
+
+
+if __name__ == "__main__":
+    unittest.main()

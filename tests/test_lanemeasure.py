@@ -272,3 +272,69 @@ class MatchedToggles(unittest.TestCase):
             lanemeasure.matched_toggles([], self.REFERENCE)
         with self.assertRaises(ValueError):
             lanemeasure.matched_toggles([np.nan, 1e-9], self.REFERENCE)
+
+class PairedEdges(unittest.TestCase):
+    def test_nearest_either_side(self):
+        paired = lanemeasure.paired_edges([1.0e-9, 2.1e-9, 2.96e-9], [0.97e-9, 2.0e-9, 2.12e-9, 3.0e-9, 5e-9], 0.05e-9)
+        self.assertTrue(np.allclose(paired, [0.97e-9, 2.12e-9, 3.0e-9]))
+
+    def test_edge_too_far_fails(self):
+        with self.assertRaises(RuntimeError):
+            lanemeasure.paired_edges([1.0e-9, 2.0e-9], [1.0e-9, 2.2e-9], 0.1e-9)
+
+    def test_garbled(self):
+        for reference, edges in (([1.0e-9], []), ([np.nan], [1.0e-9]), ([[1.0e-9]], [1.0e-9])):
+            with self.subTest(reference=reference, edges=edges), self.assertRaises(ValueError):
+                lanemeasure.paired_edges(reference, edges, 1e-12)
+
+
+class Decimated(unittest.TestCase):
+    time = np.arange(0, 1e-9, 0.5e-12)
+
+    def test_within_tolerance_with_few_points(self):
+        wave = 0.35 + 0.35 * np.tanh((self.time - 0.4e-9) / 5e-12) + 1e-3 * np.sin(self.time / 50e-12)
+        kept_time, kept_wave = lanemeasure.decimated(self.time, wave, 0.5e-3)
+        self.assertLess(np.max(np.abs(np.interp(self.time, kept_time, kept_wave) - wave)), 0.5e-3 + 1e-12)
+        self.assertLess(len(kept_time), len(self.time) / 5)
+        self.assertEqual((kept_time[0], kept_time[-1]), (self.time[0], self.time[-1]))
+
+    def test_straight_line_keeps_its_ends(self):
+        self.assertEqual(len(lanemeasure.decimated(self.time, 2 * self.time, 1e-6)[0]), 2)
+
+    def test_garbled(self):
+        with self.assertRaises(ValueError):
+            lanemeasure.decimated(self.time, self.time, 0)
+        with self.assertRaises(ValueError):
+            lanemeasure.decimated(self.time, self.time[:-1], 1e-3)
+
+
+class ReadingError(unittest.TestCase):
+    def test_known_spread(self):
+        mean, rms, low, high = lanemeasure.reading_error([0.011, 0.018, 0.031], [0.010, 0.020, 0.030])
+        self.assertAlmostEqual(mean, 0.0, delta=1e-12)
+        self.assertAlmostEqual(rms, math.sqrt(2e-6), delta=1e-12)
+        self.assertAlmostEqual(low, -0.002)
+        self.assertAlmostEqual(high, 0.001)
+
+    def test_garbled(self):
+        with self.assertRaises(ValueError):
+            lanemeasure.reading_error([0.01, 0.02], [0.01])
+        with self.assertRaises(ValueError):
+            lanemeasure.reading_error([0.01, np.nan], [0.01, 0.02])
+        with self.assertRaises(ValueError):
+            lanemeasure.reading_error([], [])
+
+
+class Tracking(unittest.TestCase):
+    def test_known_answer_and_worst_of_either_sign(self):
+        even = np.array([0.10, 0.12, 0.14])
+        for offsets in ([0.001, -0.003, 0.0], [0.003, -0.001, 0.0]):
+            rms, worst = lanemeasure.tracking(even - 0.1 + np.array(offsets), even, 0.1)
+            self.assertAlmostEqual(rms, math.sqrt(10e-6 / 3), delta=1e-12)
+            self.assertAlmostEqual(worst, 0.003, delta=1e-12)
+
+    def test_threshold_sign(self):
+        # an error summer that adds the threshold tracks y - h by 2 h
+        rms, worst = lanemeasure.tracking([0.15, 0.16], [0.10, 0.11], 0.05)
+        self.assertAlmostEqual(worst, 0.1, delta=1e-12)
+

@@ -31,6 +31,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata {$output}.txt i(vdd) v(ck6_p) v(ck6_n) v(ck1g5) v(xlane.ckp) v(xlane.ckn) v(xlane.sep) v(xlane.sen) v(xlane.sop) v(xlane.son) v(xlane.inp) v(xlane.inn) v(xlane.qe) v(xlane.qo) v(e3) v(e2) v(e1) v(e0) v(o3) v(o2) v(o1) v(o0) v(x3) v(x2) v(x1) v(x0)
+wrdata {$output}.txt i(vdd) v(ck6_p) v(ck6_n) v(ck1g5) v(xlane.ckp) v(xlane.ckn) v(xlane.sep) v(xlane.sen) v(xlane.sop) v(xlane.son) v(xlane.inp) v(xlane.inn) v(xlane.qe) v(xlane.qo) v(e3) v(e2) v(e1) v(e0) v(o3) v(o2) v(o1) v(o0) v(x3) v(x2) v(x1) v(x0) v(xlane.ckp_e) v(xlane.ckp_x) v(xlane.xsp_s) v(xlane.xsn_s) v(xlane.xeven.ap) v(xlane.xeven.an) v(xlane.qx)
 .endc
 .end
