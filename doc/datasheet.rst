@@ -965,8 +965,8 @@ moves with its last decisions (by 2.3 to 2.6 mV at ss_hot), so the up ramp finds
 the down ramp the trip after ones. Their mean is the clocked threshold, and half their difference the
 hysteresis. The clocked thresholds differ from the DC curve by an offset and a small gain, taken from the
 line through codes 16 and 48, and code 32 must lie within 1 mV of that line. The model takes the DC curve
-corrected by that line, and the lane bench leaves decisions within the hysteresis plus 1.5 mV of the
-threshold out of its error-path checks.
+corrected by that line. The lane bench judges the error slicer against its own summer's output instead
+(Error-path check), so the curve enters that check only through the hysteresis.
 
 .. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold`` on commit 6919a94
    :header-rows: 1
@@ -1066,6 +1066,160 @@ At the crossings, run once outside sign-off, code 63 lies at 132, 134, 180 and 1
 x_ss_hot_fast_rc, x_ff_hot_low_vdd and x_ff_cold_slow_rc), and the ramp hysteresis at code 32 is 0.85,
 4.04, 0.06 and 0.04 mV. At x_ss_hot_fast_rc a ramp of 0.6 mV steps did not reach the trip after zeros,
 so the step is now 0.7 mV. x_ss_cold_fast_rc was run with the 0.6 mV step and the others with 0.7 mV.
+
+Error-path check
+~~~~~~~~~~~~~~~~
+
+The lane bench judges each decision of the error slicer against the signal that the slicer decides on:
+the error summer's differential output x at the slicer's pins (``xsp_s`` less ``xsn_s``), at the slicer's
+own sampling instant, which is the rising edge of its clock pin (``ckp_x``) plus the characterised
+aperture. The level is compared with the StrongARM's characterised offset, so that x above the offset is
+expected to give a 1.
+
+x is read without the slicers' kick from a companion run. The companion repeats the lane transient with the
+same stimulus, clocks, codes and solver settings on the lane without deserialisers (``lane_companion``,
+made by ``tekpeak.bench`` from the lane's own text, each deserialiser replaced by its clock inverters).
+Two StrongARMs are held in reset there, with their clock pins on vss and their inputs left on their
+summers, so that x and the even summer's output y keep their loads:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - StrongARM
+     - in the companion run
+   * - error slicer
+     - held in reset. The error path drives only its own latch and deserialiser, so nothing upstream
+       changes.
+   * - even data slicer
+     - held in reset. Its decisions set the odd path's tap, so the even SR latch is driven instead from the
+       lane run's even StrongARM outputs through 10 Ohm, by a behavioural source that follows them within
+       0.5 mV. The replayed voltage already carries the StrongARM's load, so a stiff source reproduces it.
+   * - loads of ``ckp_e`` and ``ckp_x``
+     - one more StrongARM on each spur, both inputs at the summer's common mode, so the clock edges keep
+       their load
+   * - odd data slicer
+     - runs as in the lane
+
+The companion stands for the lane run only while its slicer clock pins cross within 0.1 ps of the lane
+run's, both SR latches toggle within 1 ps of the lane run's toggles, and the odd summer, whose slicer
+runs in both, lies within the level margin of the lane run's at the odd sampling instants. Otherwise the
+bench prints why, and ``errors`` is not printed. The companion ends 0.1 ns after the last sampling
+instant that it reads.
+
+The check has two parts, both counted in ``error_path_errors``:
+
+* every error decision on an even data zero must be 0 (``error_path_zero_ones`` counts the ones there),
+  whatever the level reads;
+* on an even data one, a decision is expected to be 1 where x less the offset lies above the band and 0
+  where it lies below minus the band. Decisions within the band are left out.
+
+The band is the characterisation's threshold hysteresis plus a level margin of 1.0 mV. The margin holds the
+even slicer's kick, which reaches x through the CTLE outputs (at most 0.34 mV at tt and 0.16 mV at
+ss_hot, from a companion with the error slicer alone held), the aperture's 0.25 ps resolution on the slope
+of x near the trip (at most 1.6 mV/ps, so 0.4 mV), and the companion's departure from the lane run, which
+the odd summer bounds (0.4 to 0.5 mV). The data ones judged must hold at least 8 expected ones and 8
+expected zeros. Otherwise ``errors`` is not printed, because a stuck path passes where no 1 is expected,
+and a late or offset one passes where no decision lies near the trip on either side. The replayed error
+words of ``rx_logic`` are judged the same way over every even bit compared.
+
+The compared bits are whole PRBS7 periods, two or three. The number is chosen before the transient, from
+the model's even summer levels at the sampling instants of its eye run at the trained codes and phase,
+each scaled by 0.92 because the transistors' ones sat at 0.94 to 0.95 of the model's (median ratio at
+ss_hot and tt). The run is two periods where those levels predict at least 8 expected ones and 8 expected
+zeros clear of the band, and three otherwise. A transient cannot be extended once it ends, and a second
+lane and companion run would cost about 1,100 CPU seconds more, which the bench's 45 minutes do not hold.
+Where three periods still leave too few expected ones, the check says so. The bench prints the periods
+(``compared_periods``), the bits compared (``bits``) and the predicted expected ones
+(``predicted_ones``).
+
+The companion also gives y without the kick, at the even slicer's pins. The bench prints two comparisons
+from it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - figure
+     - meaning
+   * - ``tracking_rms_mv``, ``tracking_worst_mv``, ``tracking_rms_lsb``, ``tracking_worst_lsb``
+     - x less (y less the threshold of the trained code), each at its own slicer's sampling instant, over
+       the data ones judged, rms and largest magnitude, in mV and in LSB of the threshold DAC (h(63) less
+       h(0), divided by 63). The model takes this tracking error as zero, and the row ``error_tracking``
+       holds its largest value to 1 LSB at every corner.
+   * - ``quadratic_error_mean_mv``, ``quadratic_error_rms_mv``, ``quadratic_error_low_mv``, ``quadratic_error_high_mv``
+     - the quadratic extrapolation of y over the aperture before the clock edge (the eye's level at the
+       sampling instant) less y without the kick at the same instants, over every even bit
+   * - ``error_ones_decided``, ``ones_median_mv``
+     - error decisions of 1 on even data ones, and the median of the transistors' ones (y without the kick)
+       less the threshold
+   * - ``companion_clock_shift_ps``, ``companion_toggle_shift_ps``, ``companion_odd_shift_mv``
+     - the companion's largest departures from the lane run, as above
+
+The data zeros are left out of the tracking figure. There the error summer's source leaves saturation
+and x sits several mV off y less h (design notes, Error summer off the even summer at decided zeros),
+while every decision is 0 whatever the threshold.
+
+The figures below come from ``signoff sim signoff/lane.toml lane`` at tt and ss_hot on commit f1eb985,
+schematic, with the present StrongARM and the RC routes, outside a sign-off run. The other corners were not
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - figure
+     - tt
+     - ss_hot
+   * - PRBS7 periods compared, bits, and expected ones predicted from the model
+     - 2, 254, 20
+     - 3, 381, 8
+   * - threshold of the trained code, mV, its band, mV, and the DAC's LSB, mV
+     - 100.2, 1.40, 2.675
+     - 106.2, 3.70, 2.930
+   * - data ones judged, expected ones, expected zeros
+     - 53, 26, 27
+     - 67, 19, 48
+   * - error-path disagreements, of which ones on data zeros
+     - 3, 0
+     - 19, 0
+   * - replayed error bits judged, disagreeing, and wrong replayed words
+     - 53, 3, 0
+     - 67, 19, 0
+   * - data bits wrong, and ``errors``
+     - 0, 6
+     - 0, 38
+   * - ones decided 1, and ones with x above the offset
+     - 23, 33
+     - 0, 29
+   * - median of the ones less the threshold, mV
+     - -0.50
+     - -2.87
+   * - tracking of x against y - h, rms and worst, mV
+     - 1.44, 3.02
+     - 2.05, 3.79
+   * - tracking, rms and worst, LSB
+     - 0.54, 1.13
+     - 0.70, 1.29
+   * - quadratic reading less y without the kick, mean, rms, lowest, highest, mV
+     - -0.11, 2.57, -4.17, 4.18
+     - -0.71, 16.28, -33.70, 26.67
+   * - companion against the lane run: clock pins, ps, latch toggles, ps, odd summer, mV
+     - 0.057, 0.30, 0.17
+     - 0.077, 0.43, 0.22
+   * - CPU seconds a UI, lane run and companion run
+     - 2.72, 0.96
+     - 2.46, 0.97
+   * - CPU seconds of the bench, and wall minutes
+     - 1796, 29.7
+     - 2082, 34.5
+
+Every data bit is right at both corners, and every error decision on a data zero is 0. At tt the error
+slicer decides 1 from x = +2.6 mV and 0 up to +4.4 mV above its offset, so three ones just outside the
+1.40 mV band are decided 0. At ss_hot it decides 0 on every data one, up to x = +13.2 mV, which is the
+present StrongARM's memory on the lane's clock (design review, V1). These disagreements stand until the
+StrongARM is replaced. The tracking error reaches 1.13 LSB at tt and 1.29 LSB at ss_hot, so the row
+``error_tracking`` is missed at both.
 
 Slicer offset under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2287,9 +2441,9 @@ model, with 4,096 bits after training in place of the long run. It then runs the
 lane with the codes that the logic found and the model's sampling phase. The bench's ck6_p pin crossing is
 placed the model's phase after a bit boundary of the transmitter, with the pin's lag behind its 100 ohm
 source taken from the characterisation, so the transistor clock edges land on the model's within 0.1 ps.
-The transient sends 324 PRBS7 bits and compares 254 of them, two sequence periods after 30 bits of channel
-fill, at the deserialiser outputs. A transient proves no low error rate, and ngspice's devices are
-noiseless in transient.
+The transient sends 30 bits of channel fill, two or three PRBS7 periods that it compares at the
+deserialiser outputs (254 or 381 bits, Error-path check) and 40 more bits. A transient proves no low error
+rate, and ngspice's devices are noiseless in transient.
 
 The model bench (``python3 -m tekpeak.lane model``, bench ``model``) runs the same characterisation and
 training, then the model's run of 100,000 bits with its assumed noise (1.78 mV rms at tt, measured) and
@@ -2350,20 +2504,17 @@ from the model bench in the sign-off run at commit 3febcca.
      - deserialiser bits, paired odd first as in Deserialiser words, that differ from the bits sent at the
        best latency
    * - ``error_path_errors``
-     - error-slicer bits that disagree with the even summer's level at the slicer's sampling instant
-       against the threshold of the error code (``err_threshold`` of the parameter file)
+     - error-slicer bits that disagree with the error summer's own level, and ones on even data zeros
+       (Error-path check)
    * - ``replay_wrong_words``
      - words that ``rx_logic``'s word stage built from the lane's nibbles (the runner's replay mode, one
        line a rising ck1g5 edge) and that differ from the bits sent
    * - ``replay_error_bits_wrong``
-     - bits of those error words that disagree with the level of the even bit they belong to, as above
+     - bits of those error words that disagree, judged as ``error_path_errors`` is
 
-The level at the sampling instant (the clock pin edge plus the aperture) is extrapolated by the quadratic
-through three samples over the aperture before the edge, because the summer output after the edge carries
-the StrongARM's kickback. Both error checks leave out levels within the characterisation's threshold
-hysteresis plus 1.5 mV of the threshold, and each fails the bench unless it holds at least eight expected
-ones and eight expected zeros, because a check that sees one value passes a stuck, swapped or late error
-path alike.
+The error checks are described in Error-path check. The eye's level at the sampling instant, which the
+model comparison uses, is the quadratic extrapolation through three samples over the aperture before the
+edge, because the summer output after the edge carries the StrongARM's kickback.
 
 The eye is read at each summer's differential output at its slicer's clock pin edge, over the 127 bits that
 path decides, and its height is the lowest 1 less the highest 0, the worse of the two paths. Its width is

@@ -604,6 +604,51 @@ Wake run too short for a slow bias line
    1e-4 that an earlier revision had needed at the idle edge. Without it every corner runs, and the wake
    times at tt, ss_hot, ff_hot and ff_cold equal those of the runs with it to four digits.
 
+Error-path check against a signal the slicer never sees
+   The check compared each error decision with the even summer's output y at the sampling instant less the
+   threshold curve h(code). The error slicer decides on its own summer's output x, which tracks y - h
+   within about 1 mV rms at tt and 2.5 mV rms at ss_hot, while about 26 of the ones lie within 4 mV of h,
+   so a correct lane could not pass once the band shrank to the slicer's hysteresis. The check now reads
+   x at the error slicer's pins at its own clock pin edge plus the aperture, from a companion run with the
+   even data and error StrongARMs held in reset and the even latch on the lane run's replayed decisions
+   (datasheet, Error-path check). The tracking of x against y - h is its own figure and row.
+
+Quadratic level reading off by up to 34 mV at ss_hot with the RC routes
+   With the routes' resistance the ckp trunk edge at ss_hot rises over about 60 ps and the aperture grew
+   to 13.6 ps, and over the aperture before the edge the summer output still climbs steeply and curves. The
+   quadratic through three samples there read y at the sampling instant 33.6 mV under to 26.5 mV over its
+   kick-free level (16.3 mV rms) at ss_hot and within 4.0 mV (2.6 mV rms) at tt, against the companion
+   run's y (first lane runs on the RC routes, schematic, outside sign-off). The eye still uses it for the
+   model comparison, and the bench prints its error.
+
+Replayed decisions as PWL sources
+   The companion's even latch was first driven by PWL voltage sources, about 7,000 corners each after
+   thinning to 0.5 mV. Every corner is a breakpoint, so the run took 54,000 time points against the lane
+   run's 17,000 and 2.8 CPU seconds a UI against 2.5 for the whole lane (ss_hot). A B source with pwl() of
+   time sets no breakpoints and takes 1.0 to 1.1 CPU seconds a UI; its latch toggles and levels agreed
+   with the PWL run's within 0.1 ps and 0.17 mV over 6 ns.
+
+Characterisation stopped after the RC routes
+   On the netlists with route resistance the wake run at tt stopped on "timestep too small" at node
+   ``iref`` 24 ps after the idle edge, and at ss_hot the aperture deck found no data edge early enough
+   to read its delay to the slicer pins, because it plans its edges on the lane's insertion delay to the
+   far end of the ckp route, which its lumped clock load reaches about 9 ps sooner. A print step of 5 ps
+   in place of 10 ps lets the wake run through at every corner (a relative tolerance of 1e-4 also did at
+   tt, and failed at ss_cold), and the coarse aperture sweep now starts at -24 ps.
+
+Error slicer judged on its own summer at tt and ss_hot
+   The first lane bench runs with the companion (``signoff sim``, tt and ss_hot, schematic, commit
+   f1eb985) decided every data bit right and put no 1 on a data zero. At tt the error slicer decided 1
+   from x = +2.6 mV and 0 up to +4.4 mV above its offset, wider than the 0.40 mV hysteresis of the
+   characterisation's ramps on a 15 ps clock, and 3 of 53 decisions disagreed. At ss_hot it decided 0 on
+   all 29 ones with x above its offset, up to +13.2 mV, and 19 of 67 disagreed. The band is not widened
+   for this. The trip follows the last decisions (StrongARM memory at ss_hot, and the review's V1), and
+   the row stays open until the StrongARM and its clock are replaced. The tracking of x against y - h
+   reached 3.0 and 3.8 mV (1.13 and 1.29 LSB), which misses the new ``error_tracking`` row. On the ones,
+   x follows y with a slope of 0.965 (tt) and 0.963 (ss_hot), reads +0.9 and +1.2 mV at y = h, and
+   scatters by 1.0 and 1.4 mV rms about that line. The slope is the error summer's lower gain
+   (Tap 4 % lower in the error summer).
+
 Receive logic
 -------------
 

@@ -63,7 +63,6 @@ def lane_includes(bits, codes, phase, stop, vdd, idle=False, name="lane"):
                                            bench.code_sources("h", err_code, 6)]) + "\n"}
 
 
-
 def replay_source(name, node, time, wave):
     """Behavioural source name on node following wave within REPLAY_TOLERANCE, its times on the
     10 fs grid of the bench's sources.
@@ -89,6 +88,7 @@ def companion_includes(lane_run, bits, codes, phase, stop, vdd, common):
              replay_source("ban_src", "an_src", lane_run["time"], lane_run["v(xlane.xeven.an)"])]
     includes["companion_drive.spice"] = "\n".join(lines) + "\n"
     return includes
+
 
 def bench_phase(phase_samples, pin_lag):
     """Source delay of the bench ck6_p that puts its pin crossing phase_samples samples after a bit
@@ -363,13 +363,13 @@ def error_path(lane, levels, parameters, figures, threshold):
                    quadratic_error_low_mv=low * 1e3, quadratic_error_high_mv=high * 1e3)
     ones = data == 1
     results["ones_median_mv"] = (float(np.median(levels["y"][ones])) - threshold) * 1e3
-    results["error_ones_decided"] = int(np.count_nonzero(lane["error_decisions"][ones] == 1))
     try:
         check = error_path_check(lane["error_decisions"], data, levels["x"] - trip, band)
         results["error_path_errors"] = check["errors"]
     except ErrorPathUnchecked as error:
         check = error.check
         results["unchecked"] = ["error path: %s" % error]
+    results["error_ones_decided"] = check["decided_ones"]
     judged = check["judged"]
     rms, worst = lanemeasure.tracking(levels["x"][judged], levels["y"][judged], threshold)
     results.update(error_path_zero_ones=check["zero_ones"], error_path_checked=check["checked"],
