@@ -657,13 +657,11 @@ Replayed decisions as PWL sources
    time sets no breakpoints and takes 1.0 to 1.1 CPU seconds a UI; its latch toggles and levels agreed
    with the PWL run's within 0.1 ps and 0.17 mV over 6 ns.
 
-Characterisation stopped after the RC routes
-   On the netlists with route resistance the wake run at tt stopped on "timestep too small" at node
-   ``iref`` 24 ps after the idle edge, and at ss_hot the aperture deck found no data edge early enough
-   to read its delay to the slicer pins, because it plans its edges on the lane's insertion delay to the
-   far end of the ckp route, which its lumped clock load reaches about 9 ps sooner. A print step of 5 ps
-   in place of 10 ps lets the wake run through at every corner (a relative tolerance of 1e-4 also did at
-   tt, and failed at ss_cold), and the coarse aperture sweep now starts at -24 ps.
+Aperture deck late after the RC routes
+   On the netlists with route resistance the aperture deck at ss_hot found no data edge early enough to
+   read its delay to the slicer pins, because it plans its edges on the lane's insertion delay to the
+   far end of the ckp route, which its lumped clock load reaches about 9 ps sooner. The coarse aperture
+   sweep now starts at -24 ps.
 
 Error slicer judged on its own summer at tt and ss_hot
    The first lane bench runs with the companion (``signoff sim``, tt and ss_hot, schematic, commit

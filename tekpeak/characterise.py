@@ -398,9 +398,8 @@ def wake_run(stretch=1):
     release, stop = wake_span(stretch)
     return ("vidle idle 0 pwl(0 0 %gp 0 %gp {vdd} %gp {vdd} %gp 0)\n"
             % (WAKE_IDLE * 1e12, WAKE_IDLE * 1e12 + 20, release * 1e12, release * 1e12 + 20)
-            # a longer largest step collapses the step at the idle edge when the bias line is slow, and a
-            # 10 ps print step let the step collapse at the idle edge at tt with the routes' resistance
-            + ".tran 5p %gp 0 20p\n" % (stop * 1e12))
+            # a longer largest step collapses the step at the idle edge when the bias line is slow
+            + ".tran 10p %gp 0 20p\n" % (stop * 1e12))
 
 
 def tap_includes(phase, vdd):

@@ -215,7 +215,7 @@ class Wake(unittest.TestCase):
         release, stop = characterise.wake_span(5)
         self.assertAlmostEqual(release, characterise.WAKE_IDLE + 5 * (characterise.WAKE_RELEASE - characterise.WAKE_IDLE))
         self.assertAlmostEqual(stop - release, 5 * (characterise.WAKE_STOP - characterise.WAKE_RELEASE))
-        self.assertIn(".tran 5p %gp 0 20p" % (stop * 1e12), characterise.wake_run(5))
+        self.assertIn(".tran 10p %gp 0 20p" % (stop * 1e12), characterise.wake_run(5))
 
 
 class ParameterFile(unittest.TestCase):
