@@ -46,6 +46,13 @@ Xr_ckpe ckp ckp_e vss route len=5 r={m5} w=2 c={croute}
 Xr_ckpx ckp ckp_x vss route len=5 r={m5} w=2 c={croute}
 Xr_ckno ckn ckn_o vss route len=5 r={m5} w=2 c={croute}
 
+* ckn dummy: ckp's second path as a clock load, a strongarm that decides 1 every cycle and a
+* deserialiser's first two clock inverters, on a spur like the others, so both trunks end alike
+Xr_cknd ckn ckn_d vss route len=5 r={m5} w=2 c={croute}
+Xdum_sa vdd vss ckn_d dum_p dum_n vdd vss strongarm
+Xdum_ck1 ckn_d vdd vss dum_a INVx1_ASAP7_75t_L
+Xdum_ck2 dum_a vdd vss dum_c INVx1_ASAP7_75t_L
+
 * latch outputs to the opposite summer's tap
 Xr_qo qo qo_e vss route len=10 r={m4} w=2 c={croute}
 Xr_qbo qbo qbo_e vss route len=10 r={m4} w=2 c={croute}

@@ -1,9 +1,11 @@
 deser4 bit order, latency, margins and power, fed by the lane's slicers and latches
 .include header.spice
 .include cells.spice
+.include ../../spice/routes.spice
 .include ../../spice/rx_path.spice
+.include ../../../benches/blocks/clock_tree.spice
 
-.param period={1/6e9} edge=15p croute=0.2f
+.param period={1/6e9} edge=15p
 * differential input of each summer, through the ctle load resistance at the ctle output common mode
 .param vin=50m cm=0.5 rsource={600*rscale}
 
@@ -11,7 +13,7 @@ vdd vdd 0 {vdd}
 vdde vdde 0 {vdd}
 iref vdd iref 20u
 vidle idle 0 0
-xbias iref idle vcm vb_ctle vb_sum vb_dac vdd 0 bias
+xbias iref idle vcm vb_ctle vb_sum_b vb_dac_b vdd 0 bias
 
 * bench clocks through 100 ohm, ck1g5 rising with every fourth ck6_p rising edge
 vckp ck6_ps 0 pulse(0 {vdd} 100p {edge} {edge} {period/2-edge} {period})
@@ -21,6 +23,7 @@ rckp ck6_ps ck6_p 100
 rckn ck6_ns ck6_n 100
 rck1 ck1g5_s ck1g5 100
 xclk ck6_p ck6_n idle ckp ckn vdd 0 clkbuf
+xtree ckp ckn ckp_e ckp_x ckn_o vdd 0 clock_tree croute={croute}
 
 * data: even bits 10110010 11100101 00110 decided on ckp rising edges from 100 ps,
 * odd bits 01101000 11011100 10100 half a cycle later, each bit centred on its
@@ -47,44 +50,52 @@ von bon 0 pwl(0 {cm+vin/2} 285.00p {cm+vin/2} 305.00p {cm-vin/2} 618.34p {cm-vin
 + 1471.67p {cm-vin/2} 1785.00p {cm-vin/2} 1805.00p {cm+vin/2} 1951.67p {cm+vin/2} 1971.67p {cm-vin/2}
 + 2451.67p {cm-vin/2} 2471.67p {cm+vin/2} 2785.00p {cm+vin/2} 2805.00p {cm-vin/2} 2951.67p {cm-vin/2}
 + 2971.67p {cm+vin/2} 3118.34p {cm+vin/2} 3138.34p {cm-vin/2} 3285.00p {cm-vin/2} 3305.00p {cm+vin/2})
-rep bep cp_e {rsource}
-ren ben cn_e {rsource}
-rop bop cp_o {rsource}
-ron bon cn_o {rsource}
+rep bep cp_t {rsource}
+ren ben cn_t {rsource}
+rop bop cpo_t {rsource}
+ron bon cno_t {rsource}
 
 * even path written out, so its deser4 has its own supply for the power figure
-xsume cp_e cn_e do dob sep sen itap_e vb_sum vdd 0 summer
+xsume cp_e cn_e do_e dob_e sep sen itap_s vb_sum tg_even vdd 0 summer
 xdace 0 0 0 0 0 0 vb_dac itap_e vdd 0 dac6
-xsae sep sen ckp ape ane vdd 0 strongarm
-xle ane ape de deb vdd 0 srlatch
-xde de ckp ck1g5 qe3 qe2 qe1 qe0 vdde 0 deser4
-citape itap_e 0 {5*croute*cscale}
-cspe sep 0 {6*croute*cscale}
-csne sen 0 {6*croute*cscale}
-cape ape 0 {3*croute*cscale}
-cane ane 0 {3*croute*cscale}
-cde de 0 {12*croute*cscale}
-cdeb deb 0 {8*croute*cscale}
+xsae sep_s sen_s ckp_e ape ane vdd 0 strongarm
+xle ane_l ape_l de deb vdd 0 srlatch
+xde de_d ckp_e ck1g5 qe3 qe2 qe1 qe0 vdde 0 deser4
+xr_itap itap_e itap_s 0 route len=5 r={m4} w=1 c={croute}
+xr_sp sep sep_s 0 route len=6 r={m4} w=2 c={croute}
+xr_sn sen sen_s 0 route len=6 r={m4} w=2 c={croute}
+xr_ap ape ape_l 0 route len=3 r={m4} w=2 c={croute}
+xr_an ane ane_l 0 route len=3 r={m4} w=2 c={croute}
+xr_q de de_d 0 route len=12 r={m4} w=2 c={croute}
 
 * odd and error paths, tap codes 0
-xodd cp_o cn_o de deb ckn ck1g5 0 0 0 0 0 0 sop son do dob qo3 qo2 qo1 qo0 tg_odd vb_sum vb_dac vdd 0 rx_path croute={croute}
-xerr cp_e cn_e do dob ckp ck1g5 0 0 0 0 0 0 sxp sxn qx qbx qx3 qx2 qx1 qx0 tg_err vb_sum vb_dac vdd 0 rx_path croute={croute}
+xodd cp_o cn_o de_o deb_o ckn_o ck1g5 0 0 0 0 0 0 sop son do dob qo3 qo2 qo1 qo0 tg_odd vb_sum vb_dac vdd 0 rx_path croute={croute}
+xerr cp_x cn_x do_x dob_x ckp_x ck1g5 0 0 0 0 0 0 sxp sxn qx qbx qx3 qx2 qx1 qx0 tg_err vb_sum vb_dac vdd 0 rx_path croute={croute}
 
-* routes of the lane top
-cckp ckp 0 {40*croute*cscale}
-cckn ckn 0 {30*croute*cscale}
-ccpe cp_e 0 {25*croute*cscale}
-ccne cn_e 0 {25*croute*cscale}
-ccpo cp_o 0 {25*croute*cscale}
-ccno cn_o 0 {25*croute*cscale}
-cqx qx 0 {10*croute*cscale}
-cvbs vb_sum 0 {30*croute*cscale}
-cvbd vb_dac 0 {40*croute*cscale}
+* routes of the lane top, each summer pair behind the ctle's trunk and spur
+xr_cp cp_t cp_r 0 route len=29 r={m6} w=2 c={croute}
+xr_cn cn_t cn_r 0 route len=29 r={m6} w=2 c={croute}
+xr_cpe cp_r cp_e 0 route len=2 r={m4} w=2 c={croute}
+xr_cne cn_r cn_e 0 route len=2 r={m4} w=2 c={croute}
+xr_cpx cp_r cp_x 0 route len=2 r={m4} w=2 c={croute}
+xr_cnx cn_r cn_x 0 route len=2 r={m4} w=2 c={croute}
+xr_cpo_t cpo_t cpo_r 0 route len=29 r={m6} w=2 c={croute}
+xr_cno_t cno_t cno_r 0 route len=29 r={m6} w=2 c={croute}
+xr_cpo cpo_r cp_o 0 route len=2 r={m4} w=2 c={croute}
+xr_cno cno_r cn_o 0 route len=2 r={m4} w=2 c={croute}
+xr_qo do do_e 0 route len=10 r={m4} w=2 c={croute}
+xr_qbo dob dob_e 0 route len=10 r={m4} w=2 c={croute}
+xr_qe de de_o 0 route len=10 r={m4} w=2 c={croute}
+xr_qbe deb deb_o 0 route len=10 r={m4} w=2 c={croute}
+xr_qox do_e do_x 0 route len=10 r={m4} w=2 c={croute}
+xr_qbox dob_e dob_x 0 route len=10 r={m4} w=2 c={croute}
+xr_vbsum vb_sum_b vb_sum 0 route len=30 r={m4} w=1 c={croute}
+xr_vbd vb_dac_b vb_dac 0 route len=40 r={m4} w=1 c={croute}
 
 * word capture flops of the logic on ck1g5, 5 um from each output
 .subckt capture ck d vdd vss
-xflop ck d qn vdd vss DFFHQNx1_ASAP7_75t_L
-cd d vss {5*0.2f*cscale}
+xflop ck d_f qn vdd vss DFFHQNx1_ASAP7_75t_L
+xr_d d d_f vss route len=5 r={m4} w=1 c={croute}
 .ends
 xce3 ck1g5 qe3 vdd 0 capture
 xce2 ck1g5 qe2 vdd 0 capture

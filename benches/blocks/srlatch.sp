@@ -1,16 +1,18 @@
 srlatch delay in place and the first tap loop
 .include header.spice
 .include cells.spice
+.include ../../spice/routes.spice
 .include ../../spice/rx_path.spice
+.include ../../../benches/blocks/clock_tree.spice
 
-.param period={1/6e9} edge=15p croute=0.2f
+.param period={1/6e9} edge=15p
 * differential input of each summer, through the ctle load resistance at the ctle output common mode
 .param vin=20m cm=0.5 rsource={600*rscale}
 
 vdd vdd 0 {vdd}
 iref vdd iref 20u
 vidle idle 0 0
-xbias iref idle vcm vb_ctle vb_sum vb_dac vdd 0 bias
+xbias iref idle vcm vb_ctle vb_sum_b vb_dac_b vdd 0 bias
 
 * bench clocks through 100 ohm into the clock buffers
 vckp ck6_ps 0 pulse(0 {vdd} 100p {edge} {edge} {period/2-edge} {period})
@@ -20,6 +22,7 @@ rckp ck6_ps ck6_p 100
 rckn ck6_ns ck6_n 100
 rck1 ck1g5_s ck1g5 100
 xclk ck6_p ck6_n idle ckp ckn vdd 0 clkbuf
+xtree ckp ckn ckp_e ckp_x ckn_o vdd 0 clock_tree croute={croute}
 
 * even and error summers see 1010 on the ckp edges, and the odd summer a steady input
 * so that its output moves only with the tap
@@ -27,27 +30,36 @@ vep ep 0 pulse({cm-vin/2} {cm+vin/2} 50p 20p 20p {period-20p} {2*period})
 ven en 0 pulse({cm+vin/2} {cm-vin/2} 50p 20p 20p {period-20p} {2*period})
 vop op 0 {cm+vin/2}
 von on 0 {cm-vin/2}
-rep ep cp_e {rsource}
-ren en cn_e {rsource}
-rop op cp_o {rsource}
-ron on cn_o {rsource}
+rep ep cp_t {rsource}
+ren en cn_t {rsource}
+rop op cpo_t {rsource}
+ron on cno_t {rsource}
 
 * tap code 63 on the odd summer, whose tap the latch under test drives, and 0 elsewhere
 vhi hi 0 {vdd}
-xeven cp_e cn_e qo qbo ckp ck1g5 0 0 0 0 0 0 sep sen qe qbe e3 e2 e1 e0 tg_even vb_sum vb_dac vdd 0 rx_path croute={croute}
-xerr cp_e cn_e qo qbo ckp ck1g5 0 0 0 0 0 0 sxp sxn qx qbx x3 x2 x1 x0 tg_err vb_sum vb_dac vdd 0 rx_path croute={croute}
-xodd cp_o cn_o qe qbe ckn ck1g5 hi hi hi hi hi hi sop son qo qbo o3 o2 o1 o0 tg_odd vb_sum vb_dac vdd 0 rx_path croute={croute}
+xeven cp_e cn_e qo_e qbo_e ckp_e ck1g5 0 0 0 0 0 0 sep sen qe qbe e3 e2 e1 e0 tg_even vb_sum vb_dac vdd 0 rx_path croute={croute}
+xerr cp_x cn_x qo_x qbo_x ckp_x ck1g5 0 0 0 0 0 0 sxp sxn qx qbx x3 x2 x1 x0 tg_err vb_sum vb_dac vdd 0 rx_path croute={croute}
+xodd cp_o cn_o qe_o qbe_o ckn_o ck1g5 hi hi hi hi hi hi sop son qo qbo o3 o2 o1 o0 tg_odd vb_sum vb_dac vdd 0 rx_path croute={croute}
 
-* routes of the lane top
-cckp ckp 0 {40*croute*cscale}
-cckn ckn 0 {30*croute*cscale}
-ccpe cp_e 0 {25*croute*cscale}
-ccne cn_e 0 {25*croute*cscale}
-ccpo cp_o 0 {25*croute*cscale}
-ccno cn_o 0 {25*croute*cscale}
-cqx qx 0 {10*croute*cscale}
-cvbs vb_sum 0 {30*croute*cscale}
-cvbd vb_dac 0 {40*croute*cscale}
+* routes of the lane top, each summer pair behind the ctle's trunk and spur
+xr_cp cp_t cp_r 0 route len=29 r={m6} w=2 c={croute}
+xr_cn cn_t cn_r 0 route len=29 r={m6} w=2 c={croute}
+xr_cpe cp_r cp_e 0 route len=2 r={m4} w=2 c={croute}
+xr_cne cn_r cn_e 0 route len=2 r={m4} w=2 c={croute}
+xr_cpx cp_r cp_x 0 route len=2 r={m4} w=2 c={croute}
+xr_cnx cn_r cn_x 0 route len=2 r={m4} w=2 c={croute}
+xr_cpo_t cpo_t cpo_r 0 route len=29 r={m6} w=2 c={croute}
+xr_cno_t cno_t cno_r 0 route len=29 r={m6} w=2 c={croute}
+xr_cpo cpo_r cp_o 0 route len=2 r={m4} w=2 c={croute}
+xr_cno cno_r cn_o 0 route len=2 r={m4} w=2 c={croute}
+xr_qo qo qo_e 0 route len=10 r={m4} w=2 c={croute}
+xr_qbo qbo qbo_e 0 route len=10 r={m4} w=2 c={croute}
+xr_qe qe qe_o 0 route len=10 r={m4} w=2 c={croute}
+xr_qbe qbe qbe_o 0 route len=10 r={m4} w=2 c={croute}
+xr_qox qo_e qo_x 0 route len=10 r={m4} w=2 c={croute}
+xr_qbox qbo_e qbo_x 0 route len=10 r={m4} w=2 c={croute}
+xr_vbsum vb_sum_b vb_sum 0 route len=30 r={m4} w=1 c={croute}
+xr_vbd vb_dac_b vb_dac 0 route len=40 r={m4} w=1 c={croute}
 
 .csparam vsupply={vdd}
 .csparam tperiod={period}
@@ -76,7 +88,7 @@ while k < cycles
   let qb_edge = -1
   let settled = -1
   meas tran pin when v(ck6_p)=$&half rise=1 td=$&start > /dev/null
-  meas tran slicer_pin when v(ckp)=$&half rise=1 td=$&pin > /dev/null
+  meas tran slicer_pin when v(ckp_e)=$&half rise=1 td=$&pin > /dev/null
   meas tran t_set when v(xeven.an)=$&half fall=1 td=$&slicer_pin > /dev/null
   meas tran t_reset when v(xeven.ap)=$&half fall=1 td=$&slicer_pin > /dev/null
 

@@ -1,0 +1,222 @@
+import os
+import tempfile
+import unittest
+
+import numpy as np
+
+from tekpeak import history
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+KNOWN = os.path.join(CASES, "history_known.txt")
+VDD = 0.7
+
+
+def known_columns():
+    with open(KNOWN) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(KNOWN, skiprows=1)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def known_lines():
+    with open(KNOWN) as handle:
+        return handle.read().splitlines()
+
+
+def known_levels(slicer):
+    """The levels and decisions that tests/cases/history_case.py writes, less the last symbol."""
+    from tests.cases import history_case
+    return history_case.LEVELS[slicer][:-1], history_case.DECISIONS[slicer][:-1]
+
+
+class Samples(unittest.TestCase):
+    def test_known_run(self):
+        found = history.read_run(KNOWN, VDD)
+        for slicer in ("data", "error"):
+            levels, decisions = known_levels(slicer)
+            self.assertEqual(sorted(found[slicer]), list(range(len(levels))))
+            for index, (level, decision) in found[slicer].items():
+                self.assertAlmostEqual(level, levels[index], delta=1e-5)
+                self.assertEqual(decision, decisions[index])
+
+    def test_level_read_after_the_kick(self):
+        # the case adds a 20 mV kick while the pin rises from 20 to 80 % of vdd
+        found = history.read_run(KNOWN, VDD)
+        self.assertAlmostEqual(found["data"][2][0], 0.003, delta=1e-5)
+
+    def test_level_read_before_the_kick(self):
+        found = history.read_run(KNOWN, VDD, history.BEFORE)
+        self.assertAlmostEqual(found["error"][3][0], 0.002, delta=1e-5)
+        late = history.read_run(KNOWN, VDD, 0.3)
+        self.assertAlmostEqual(late["error"][3][0], 0.042, delta=1e-5)
+
+    def test_swapped_inputs_swap_the_sign(self):
+        column = known_columns()
+        swapped = history.slicer_samples(column["time"], column["v(xlane.ckp_e)"], column["v(xlane.xeven.sn_s)"],
+                                         column["v(xlane.xeven.sp_s)"], column["v(xlane.qe)"], VDD)
+        self.assertAlmostEqual(swapped[0][0], -0.15, delta=1e-5)
+
+    def test_unresolved_decision_is_none(self):
+        column = known_columns()
+        q = column["v(xlane.qe)"].copy()
+        q[column["time"] > 0.6e-9] = VDD / 2
+        found = history.slicer_samples(column["time"], column["v(xlane.ckp_e)"], column["v(xlane.xeven.sp_s)"],
+                                       column["v(xlane.xeven.sn_s)"], q, VDD)
+        self.assertEqual(found[1][1], 0)
+        self.assertIsNone(found[3][1])
+
+    def test_missing_or_garbled_file_is_refused(self):
+        lines = known_lines()
+        with tempfile.TemporaryDirectory() as folder:
+            missing = os.path.join(folder, "missing.txt")
+            header = lines[0].split()
+            keep = [index for index, name in enumerate(header) if name != "v(xlane.qx)"]
+            with open(missing, "w") as handle:
+                handle.write("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+            with self.assertRaises(ValueError):
+                history.read_run(missing, VDD)
+            garbled = os.path.join(folder, "garbled.txt")
+            with open(garbled, "w") as handle:
+                handle.write("\n".join(lines[:40] + [lines[40].replace(lines[40].split()[3], "1.2x-3")] + lines[41:]))
+            with self.assertRaises(ValueError):
+                history.read_run(garbled, VDD)
+            with self.assertRaises(FileNotFoundError):
+                history.read_run(os.path.join(folder, "none.txt"), VDD)
+
+    def test_missing_trace_is_refused(self):
+        time = np.linspace(0, 1e-9, 100)
+        with self.assertRaises(ValueError):
+            history.slicer_samples(time, None, time, time, time, VDD)
+
+
+class Trip(unittest.TestCase):
+    def test_known_trip(self):
+        levels = [0.0, 0.004, 0.002, 0.001, 0.0015]
+        decisions = [0, 1, 1, 0, 1]
+        self.assertAlmostEqual(history.trip(levels, decisions, 0.6e-3), 0.00125)
+
+    def test_trip_outside_the_search(self):
+        with self.assertRaises(ValueError):
+            history.trip([0.001, 0.002], [1, 1], 1e-3)
+        with self.assertRaises(ValueError):
+            history.trip([0.001, 0.002], [0, 0], 1e-3)
+
+    def test_overlap_and_wide_bracket(self):
+        with self.assertRaises(ValueError):
+            history.trip([0.002, 0.001], [0, 1], 1e-3)
+        with self.assertRaises(ValueError):
+            history.trip([0.0, 0.004], [0, 1], 1e-3)
+
+    def test_garbled_input(self):
+        with self.assertRaises(ValueError):
+            history.trip([0.0, float("nan")], [0, 1], 1e-3)
+        with self.assertRaises(ValueError):
+            history.trip([0.0, 0.001], [0, 2], 1e-3)
+        with self.assertRaises(ValueError):
+            history.trip([], [], 1e-3)
+
+
+class Memory(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        first = {"data": (-0.0003, 0.0005), "error": (-0.009, 0.008)}
+        second = {"data": (-0.009, 0.008), "error": (-0.0003, 0.0005)}
+        self.assertAlmostEqual(history.memory(first)[0], 0.017)
+        self.assertEqual(history.memory(first)[1], "error")
+        self.assertAlmostEqual(history.memory(second)[0], 0.017)
+        self.assertEqual(history.memory(second)[1], "data")
+
+    def test_a_size_whatever_the_sign(self):
+        self.assertAlmostEqual(history.memory({"data": (0.002, -0.001)})[0], 0.003)
+        self.assertAlmostEqual(history.memory({"data": (-0.002, 0.001)})[0], 0.003)
+
+    def test_missing_or_garbled(self):
+        with self.assertRaises(ValueError):
+            history.memory({})
+        with self.assertRaises(ValueError):
+            history.memory({"data": (float("nan"), 0.0)})
+        with self.assertRaises(ValueError):
+            history.memory({"data": (0.001,)})
+
+
+class Alternating(unittest.TestCase):
+    def test_known_count(self):
+        levels = [0.005, -0.005, 0.0051, -0.0049, 0.005, -0.005]
+        self.assertEqual(history.alternating_wrong(levels, [1, 0, 1, 0, 1, 0]), (0, 6))
+        self.assertEqual(history.alternating_wrong(levels, [1, 1, 1, 1, 1, 1]), (3, 6))
+        self.assertEqual(history.alternating_wrong(levels, [0, 1, 0, 1, 0, 1]), (6, 6))
+        self.assertEqual(history.alternating_wrong(levels, [1, 0, None, 0, 1, None]), (2, 6))
+
+    def test_levels_off_their_aim_or_not_alternating(self):
+        with self.assertRaises(ValueError):
+            history.alternating_wrong([0.005, -0.001, 0.005, -0.005], [1, 0, 1, 0])
+        with self.assertRaises(ValueError):
+            history.alternating_wrong([0.005, 0.005, -0.005, 0.005], [1, 1, 0, 1])
+
+    def test_garbled(self):
+        with self.assertRaises(ValueError):
+            history.alternating_wrong([0.005, float("nan")], [1, 0])
+        with self.assertRaises(ValueError):
+            history.alternating_wrong([0.005, -0.005], [1, 0.5])
+        with self.assertRaises(ValueError):
+            history.alternating_wrong([0.005], [1])
+
+
+class Calibration(unittest.TestCase):
+    def test_known_source(self):
+        sources = [0.0, 0.1, -0.1, 0.2, -0.2]
+        levels = [0.001, 0.21, -0.19, 0.35, -0.33]
+        self.assertAlmostEqual(history.source_for(sources, levels, 0.001), 0.0)
+        self.assertAlmostEqual(history.source_for(sources, levels, 0.1055), 0.05)
+        self.assertAlmostEqual(history.source_for(sources, levels, -0.26), -0.15)
+
+    def test_out_of_reach_or_not_rising(self):
+        with self.assertRaises(ValueError):
+            history.source_for([0.0, 0.1], [0.0, 0.1], 0.15)
+        with self.assertRaises(ValueError):
+            history.source_for([0.0, 0.1, 0.2], [0.0, 0.1, 0.05], 0.02)
+
+    def test_calibration_order_stays_balanced(self):
+        sources = history.calibration_sources(0.4, 9)
+        self.assertEqual(len(sources), 9)
+        self.assertAlmostEqual(sum(sources), 0.0)
+        self.assertTrue(all(abs(value) <= 0.4 + 1e-12 for value in sources))
+        self.assertLess(max(abs(sum(sources[:k])) for k in range(1, 10)), 0.41)
+
+
+class Plans(unittest.TestCase):
+    def setUp(self):
+        self.maps = {"data": lambda level: level * 2, "error": lambda level: level * 2 + 0.05}
+
+    def test_calibration_starts_after_its_lead_in(self):
+        sources, first = history.calibration_plan()
+        self.assertEqual(first, history.LEAD_IN)
+        self.assertEqual(sources[first:], history.calibration_sources())
+        self.assertAlmostEqual(sum(sources[:first]), 0.0)
+
+    def test_probe_follows_its_priors(self):
+        probes = {("data", 1): 0.001, ("data", -1): 0.002, ("error", 1): 0.003, ("error", -1): 0.004}
+        sources, where = history.probe_plan(self.maps, probes)
+        for (slicer, sign), index in where.items():
+            self.assertAlmostEqual(sources[index], self.maps[slicer](probes[(slicer, sign)]))
+            for before in range(1, history.PRIORS + 1):
+                self.assertAlmostEqual(sources[index - before], self.maps[slicer](sign * history.PRIOR))
+
+    def test_alternating_plan(self):
+        sources, judged = history.alternating_plan(self.maps)
+        for slicer, plan in judged.items():
+            self.assertEqual(len(plan), history.ALTERNATE_CYCLES - history.ALTERNATE_SETTLE)
+            aims = [aim for _, aim in plan]
+            self.assertTrue(all(a == -b for a, b in zip(aims[:-1], aims[1:])))
+            for index, aim in plan:
+                self.assertAlmostEqual(sources[index], self.maps[slicer](aim))
+
+    def test_run_includes(self):
+        includes = history.run_includes([0.0, 0.1, -0.1], 0.7, "probe_0")
+        self.assertIn("set output = probe_0", includes["history_run.spice"])
+        self.assertIn("vh3 h3 0 dc {1*vdd}", includes["history_codes.spice"])
+        self.assertIn("vc0 c0 0 dc {0*vdd}", includes["history_codes.spice"])
+        self.assertIn("rtx_p tx_source_p pad_p 50", includes["history_run.spice"])
+
+
+if __name__ == "__main__":
+    unittest.main()
