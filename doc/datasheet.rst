@@ -120,7 +120,8 @@ Ports are listed in netlist order.
        sinks ``isink``, the other feeds the pmos replica that sets ``vb_source``
    * - strongarm
      - inp inn clk outp outn vdd vss
-     - 96-fin input pair, outputs precharged high while clk is low
+     - 96-fin input pair on a 16-fin tail, 24-fin nmos and 8-fin pmos latch; while clk is low 8-fin pmos
+       reset the outputs and the pair's drains to vdd and 8-fin pmos equalise the outputs and the drains
    * - srlatch
      - s_n r_n q qb vdd vss
      - nand latch with input inverters driving 24-fin direct pull-downs
@@ -129,8 +130,9 @@ Ports are listed in netlist order.
      - four shift flops on the falling ck6, output flops loaded through a kit clock gate once per ck1g5
    * - clkbuf
      - ckin_p ckin_n idle ckp ckn vdd vss
-     - NAND-gated inverter chains with cross-coupled tristate inverters, both outputs low in idle, a dummy
-       load on ckn for the clock pins and route that ckp has in addition
+     - NAND-gated inverter chains tapering to 72-fin pmos and 58-fin nmos output stages, 12-fin
+       cross-coupled tristate inverters between the rails, both outputs low in idle; the lane top carries
+       the ckn dummy at the far end of ckn
 
 Block figures
 -------------
@@ -672,10 +674,13 @@ Clock path, SR latch and deserialiser
 -------------------------------------
 
 These blocks are measured in place. Each of their decks holds the three paths of the lane (summer with its
-tap DAC, StrongARM, SR latch and deser4, as in ``spice/rx_path.spice``), the clock buffers fed by the bench
-clocks through 100 Ohm with 15 ps edges, the bias cell on 20 uA and the route loads of the lane top. The
-error path is a plain StrongARM on its own summer, clocked by ckp with its own latch and deser4, so ckp
-drives two StrongARM and two deser4 clock pins and ckn one of each.
+tap DAC, StrongARM, SR latch and deser4, as in ``spice/rx_path.spice``), the clock buffer fed by the bench
+clocks through 100 Ohm with 15 ps edges, the bias cell on 20 uA and the lane top's routes as RC sections
+of ``spice/route.spice`` at the build's route unit. The clock trunks, their spurs and the ckn dummy are
+the lane top's own lines, held for the decks in ``benches/blocks/clock_tree.spice``, which a unit test
+keeps equal to the lane top. The error path is a plain StrongARM on its own summer, on its own spur of ckp
+with its own latch and deser4, so each trunk ends in two equal spurs: ckp in the even and error slicers
+with their deser4, ckn in the odd slicer with its deser4 and the dummy.
 
 .. list-table::
    :header-rows: 1
@@ -685,12 +690,15 @@ drives two StrongARM and two deser4 clock pins and ckn one of each.
      - stimulus and figures
    * - clkbuf
      - The summers are driven by the term and the CTLE (code 8) from a 50 Ohm transmitter sending 1100 with
-       no channel. Figures cover seven clock cycles from 0.7 ns. Insertion delays are means from the bench
-       pin to the output, at vdd/2. Skew is the delay of ckn less that of ckp at the worst edge, so it is
-       positive when ckn lags. Duty is that of the worst cycle. Idle is asserted at 2.2 ns and the outputs
-       are read from 2.4 to 2.8 ns.
+       no channel. Figures cover seven clock cycles from 0.7 ns, at each slicer clock pin (even, error and
+       odd) and at the buffer outputs. Insertion delays are means from the bench pin to the slicer pin, at
+       vdd/2. Edges are 10 to 90 %, the slowest of the seven. Skew is the delay to the odd slicer pin less
+       that to the even or error slicer pin at the worst edge, so it is positive when ckn lags. Duty is
+       that of the worst cycle. The power is the clock buffer's own supply, which charges every clock load.
+       Idle is asserted at 2.2 ns and the slicer pins are read from 2.4 to 2.8 ns.
    * - srlatch
-     - Each summer is driven through 600 Ohm (the CTLE load, scaled with the passives) at 0.5 V. The even
+     - Each summer is driven through 600 Ohm (the CTLE load, scaled with the passives) at 0.5 V and the
+       lane's CTLE trunk and spur. The even
        and error summers see a 1010 pattern of 20 mV differential amplitude, so the even latch toggles every
        cycle. The odd summer sees a steady input at tap code 63, so its output moves only with the tap that
        the even latch drives. Figures are the worst of four cycles. The tap loop runs from the even
@@ -699,14 +707,11 @@ drives two StrongARM and two deser4 clock pins and ckn one of each.
    * - deser4
      - The summers are driven as in the srlatch deck with 21 bits on each path at 50 mV amplitude, each bit
        centred on its sampling edge. Every deser4 output drives a kit DFFHQNx1 capture flop on ck1g5 through
-       5 um of route. Words are checked at three ck1g5 edges. The even deser4 has its own supply for the
+       5 um of M4. Words are checked at three ck1g5 edges. The even deser4 has its own supply for the
        power figure.
 
 The figures below come from the schematic, made by ``make block-clkbuf``, ``make block-srlatch`` and
-``make block-deser4`` at each corner with 1 ps time steps. The clkbuf deck was run again at every corner
-on this revision, after its copies of the half-rate path were given the summer's ``tap_gate`` port, and
-gave the rows below to the printed digits. The srlatch and deser4 rows come from the revision before the
-error summer and were not run again.
+``make block-deser4`` at each corner with 1 ps time steps, on the circuits and decks of commit 09371a6.
 
 .. list-table::
    :header-rows: 1
@@ -718,72 +723,90 @@ error summer and were not run again.
      - ss_cold
      - ff_hot
      - ff_cold
-   * - insertion delay p / n, rising, ps (clkbuf)
-     - 32.2 / 32.0
-     - 44.6 / 44.4
-     - 41.3 / 40.9
-     - 26.7 / 26.6
-     - 24.8 / 24.7
-   * - insertion delay p / n, falling, ps (clkbuf)
-     - 32.2 / 31.9
-     - 44.1 / 43.7
-     - 41.1 / 40.7
-     - 26.8 / 26.6
-     - 24.9 / 24.8
-   * - skew p to n, worst edge, ps (clkbuf)
-     - -0.22
-     - -0.27
-     - -0.35
-     - -0.09
-     - -0.11
-   * - duty cycle p / n, worst cycle, % (clkbuf)
-     - 50.02 / 49.98
-     - 49.66 / 49.62
-     - 49.88 / 49.87
-     - 50.07 / 50.02
-     - 50.11 / 50.07
-   * - clock buffer power, uW (clkbuf)
-     - 128
-     - 121
-     - 117
-     - 145
-     - 140
+   * - edges 10 to 90 % at the even / error / odd slicer pin, slower of rise and fall, ps (clkbuf)
+     - 12.4 / 12.4 / 12.3
+     - 18.8 / 18.8 / 18.7
+     - 16.2 / 16.2 / 16.1
+     - 10.3 / 10.3 / 10.2
+     - 9.2 / 9.2 / 9.2
+   * - edges 10 to 90 % at the buffer outputs ckp / ckn, slower edge, ps (clkbuf)
+     - 11.2 / 11.1
+     - 17.3 / 17.2
+     - 14.7 / 14.6
+     - 9.4 / 9.3
+     - 8.1 / 8.1
+   * - insertion delay to the even / error / odd slicer pin, rising, ps (clkbuf)
+     - 32.1 / 32.1 / 32.0
+     - 42.0 / 42.0 / 42.0
+     - 39.2 / 39.2 / 39.1
+     - 28.0 / 28.0 / 27.9
+     - 26.1 / 26.1 / 26.1
+   * - insertion delay to the even / error / odd slicer pin, falling, ps (clkbuf)
+     - 31.7 / 31.7 / 31.7
+     - 42.0 / 42.0 / 42.0
+     - 38.8 / 38.8 / 38.8
+     - 27.5 / 27.5 / 27.5
+     - 25.5 / 25.5 / 25.5
+   * - skew odd pin to even / error pin, worst edge, ps (clkbuf)
+     - -0.04 / -0.04
+     - -0.06 / -0.06
+     - -0.05 / -0.05
+     - -0.04 / -0.04
+     - -0.03 / -0.03
+   * - skew at the buffer outputs, worst edge, ps (clkbuf)
+     - -0.01
+     - -0.03
+     - -0.02
+     - -0.03
+     - -0.01
+   * - duty cycle at the even / error / odd slicer pin, worst cycle, % (clkbuf)
+     - 49.77 / 49.77 / 49.79
+     - 49.97 / 49.97 / 50.01
+     - 49.79 / 49.79 / 49.81
+     - 49.73 / 49.73 / 49.75
+     - 49.67 / 49.67 / 49.67
+   * - clock buffer power with every clock load, uW (clkbuf)
+     - 307
+     - 281
+     - 273
+     - 362
+     - 348
    * - clock buffer power in idle, uW (clkbuf)
-     - 0.10
-     - 0.21
-     - 0.09
-     - 0.32
-     - 0.08
-   * - highest ckp / ckn in idle, mV (clkbuf)
-     - 0.04 / 0.02
-     - 0.08 / 0.09
-     - 0.04 / 0.02
-     - 0.08 / 0.06
-     - 0.03 / 0.02
+     - 0.17
+     - 0.55
+     - 0.15
+     - 0.97
+     - 0.14
+   * - highest even / odd slicer pin in idle, mV (clkbuf)
+     - 0.03 / 0.03
+     - 0.07 / 0.09
+     - 0.04 / 0.04
+     - 0.06 / 0.06
+     - 0.02 / 0.02
    * - StrongARM clock pin to output, ps (srlatch)
-     - 21.8
-     - 32.7
-     - 29.0
-     - 18.4
-     - 16.1
+     - 21.2
+     - 30.5
+     - 27.2
+     - 18.5
+     - 16.0
    * - SR latch delay, slower output, ps (srlatch)
-     - 10.6
-     - 14.4
-     - 14.3
-     - 8.1
-     - 7.9
+     - 14.2
+     - 20.7
+     - 20.0
+     - 10.2
+     - 9.9
    * - bench ck6_p pin to latch output, ps (srlatch)
-     - 64.7
-     - 91.7
-     - 84.6
-     - 53.2
-     - 48.8
-   * - first tap loop, slicer clock to 90 % tap, ps (srlatch)
-     - 38.4
-     - 56.8
-     - 51.5
-     - 31.2
-     - 28.3
+     - 67.4
+     - 93.3
+     - 86.3
+     - 56.6
+     - 52.0
+   * - first tap loop, slicer clock pin to 90 % tap, ps (srlatch)
+     - 43.9
+     - 66.2
+     - 59.8
+     - 35.4
+     - 31.7
    * - word bits wrong, even / odd / error, of 12 each (deser4)
      - 0 / 0 / 0
      - 0 / 0 / 0
@@ -791,29 +814,29 @@ error summer and were not run again.
      - 0 / 0 / 0
      - 0 / 0 / 0
    * - latch output to q3, even / odd, ps (deser4)
-     - 298 / 297
-     - 319 / 318
-     - 315 / 314
-     - 287 / 287
-     - 285 / 284
+     - 292 / 289
+     - 312 / 307
+     - 308 / 303
+     - 283 / 281
+     - 280 / 278
    * - ck1g5 sample, least setup or hold, ps (deser4)
-     - 41.3
-     - 23.6
-     - 27.9
-     - 34.2
-     - 31.5
+     - 39.6
+     - 28.7
+     - 33.2
+     - 33.7
+     - 30.9
    * - d sample setup / hold, even, ps (deser4)
-     - 78.0 / 88.6
-     - 75.8 / 90.8
-     - 77.1 / 89.6
-     - 78.7 / 88.0
-     - 79.3 / 87.4
+     - 72.3 / 94.4
+     - 68.2 / 98.5
+     - 69.5 / 97.1
+     - 74.0 / 92.6
+     - 74.8 / 91.9
    * - output load hold margin, ps (deser4)
-     - 18.8
+     - 18.9
      - 26.7
      - 25.3
-     - 15.2
-     - 14.2
+     - 15.3
+     - 14.1
    * - power of one deser4, uW (deser4)
      - 102
      - 95
@@ -821,9 +844,14 @@ error summer and were not run again.
      - 121
      - 114
 
-The first tap loop is 38.4 ps at tt against its 52 ps budget, and 56.8 ps at ss_hot and 51.5 ps at ss_cold
-against 70 ps. The SR latch takes 10.6 ps at tt against its 10 ps share, and the StrongARM 21.8 ps against
-20 ps.
+Every slicer pin's edge is at most 18.8 ps (10 to 90 %) at ss_hot against 20 ps, the duty is within
+0.33 % of 50 % and the skew within 0.06 ps at every corner. The clock buffer takes 307 uW at tt with every
+clock load, inside the 1.2 mW allowed. The first tap loop is 43.9 ps at tt against its 52 ps budget, and
+66.2 ps at ss_hot and 59.8 ps at ss_cold against 70 ps. Against the decks' earlier capacitor-only routes
+and the StrongARM without equalisers (56.8 ps at ss_hot), the loop lost about 9 ps, most of it in the SR
+latch (20.7 against 14.4 ps at ss_hot, 14.2 against 10.6 ps at tt, where its share is 10 ps). Its input
+now falls from the StrongARM's larger output node and its outputs drive the tap and deser4 routes as RC
+sections; no run separates the two. The StrongARM takes 21.2 ps at tt against 20 ps.
 
 Crossed corners
 ---------------
@@ -1233,55 +1261,57 @@ move of the even summer output in the 40 ps after the clock edge.
      - ff_hot
      - ff_cold
    * - slicer input, mV
-     - 5.00
+     - 4.98
      - 4.91
      - 4.99
      - 4.86
      - 4.99
    * - clock to StrongARM output, 5 mV, ps
-     - 23.5
+     - 25.5
      - 38.3
      - 30.0
      - 20.3
      - 18.3
    * - clock to latch output, 5 mV, ps
-     - 35.4
+     - 36.0
      - 57.2
      - 45.7
      - 29.6
      - 27.0
    * - latch delay, 5 mV, ps
-     - 12.0
+     - 10.5
      - 18.9
      - 16.2
      - 9.4
      - 8.9
    * - clock to latch output, 1 mV, ps
-     - 41.1
+     - 41.6
      - wrong decision
      - wrong decision
      - 34.4
      - 30.6
    * - StrongARM and latch power at 6 GHz, uW
-     - 86
+     - 100
      - 81
      - 74
      - 107
      - 101
    * - clock pin charge as capacitance, fF
-     - 9.9
+     - 11.8
      - 11.2
      - 11.2
      - 8.6
      - 8.6
    * - kickback at the summer output, mV
-     - 1.11
+     - 1.07
      - 0.97
      - 1.09
      - 3.32
      - 3.31
 
-At ss_hot and ss_cold the slicer in place does not resolve a 1 mV square correctly. Its decisions depend
+The tt column comes from the StrongARM with equalisers and 8-fin resets (Blocks); the other corners are
+from the StrongARM before them and were not run again. At ss_hot and ss_cold that earlier slicer did not
+resolve a 1 mV square correctly. Its decisions depend
 on the previous ones by a few tenths of a millivolt at the hot corner (see the design notes), which a
 square that changes sign every decision works against.
 
@@ -1386,6 +1416,77 @@ and ``x_ss_hot_fast_rc``).
      - 1.42
      - 7.28
      - not printed
+
+StrongARM memory on the lane's clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``history`` bench (``python3 -m tekpeak.history``, deck ``benches/history.sp``) runs the lane without
+deserialisers (``lane_static``): the term, the bias cell and the CTLE at code 0 drive the even, odd and
+error summers, each slicer carries its SR latch and every route of the lane top, and clkbuf clocks them
+from the bench clocks through 100 Ohm, with each deserialiser's clock inverters on its pin. The tap code
+is 0 and the error threshold code 8, low enough that the summer reaches +-150 mV at the error slicer's
+input at every corner. The transmitter holds each level for one ckp period behind 50 Ohm and the pad
+capacitance, changing it just after the slicers' aperture. A first run maps the source to each slicer's
+input. Each later run feeds every slicer two decisions of +150 mV and a probe, then two of -150 mV and a
+probe, and nine runs halve the probes' brackets of +-40 mV. A probe's level is read at the slicer's input
+where its clock pin passes 90 % of vdd, close to its sampling instant, so that the error summer's
+settling after a 150 mV step is not counted as the slicer's (design notes, Error summer settling read as
+slicer memory), and the trip lies between the highest level decided 0 and the lowest decided 1. A last
+run alternates +-5 mV on each slicer in turn, read before the kick and corrected at the source until
+every level lies within 1.5 mV of its aim, and counts the wrong decisions of the last 10 on each slicer.
+
+.. list-table:: StrongARM memory, schematic, ``history`` bench under ``signoff sim`` on commit 09371a6
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - data slicer trip after +150 / -150 mV, mV
+     - 0.037 / 0.019
+     - 0.005 / -0.057
+     - -0.087 / 0.054
+     - 0.068 / 0.031
+     - 0.040 / 0.059
+   * - error slicer trip after +150 / -150 mV, mV
+     - -0.005 / -0.013
+     - 0.051 / 0.045
+     - 0.061 / 0.016
+     - 0.102 / 0.086
+     - 0.063 / 0.045
+   * - memory, worse slicer, mV (at most 1)
+     - 0.017
+     - 0.062
+     - 0.141
+     - 0.037
+     - 0.019
+   * - alternating +-5 mV decisions wrong, of 20 (at most 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - smallest prior at the probes' instant, data / error, mV
+     - 129.9 / 132.3
+     - 131.5 / 134.0
+     - 132.6 / 134.9
+     - 127.8 / 131.1
+     - 125.2 / 129.4
+   * - CPU seconds
+     - 339
+     - 496
+     - 299
+     - 353
+     - 395
+
+The priors are set to 150 mV where the clock pin passes 10 % of vdd, and the slicer's own kick takes
+about 20 mV off them by the probes' instant. On the StrongARM and clock buffer before the equalisers
+(commit e4a2ad8) the same bench code at ss_hot read the data slicer's trip at -65.7 and +76.3 mV after the two
+priors and the error slicer's at -61.0 and +19.0 mV, a memory of 142.0 mV, and decided 10 of the 20
+alternating decisions wrong. Its 60 ps clock edges put the 90 % instant after the decision's own kick,
+which inflates that figure; read where the pin left 10 % of vdd, the same circuit kept 34.8 and 43.2 mV.
 
 Deserialiser words
 ------------------
@@ -2065,10 +2166,18 @@ the slicer bench and the characterisation's aperture run also take it for the ro
      - 5, 5
    * - error SR latch q to deser4
      - 10
-   * - ckp / ckn from clkbuf
-     - 40 / 30
+   * - ckp and ckn trunks from clkbuf to the slicer row, each on M7 at 3 minimum widths
+     - 30
+   * - clock spurs from each trunk to the even and error slicers (ckp) and to the odd slicer and the
+       ckn dummy (ckn), each on M5 at 2 minimum widths
+     - 5
    * - bias lines vb_ctle, vb_sum, vb_dac, vcm
      - 20, 30, 40, 30
+
+Both clock trunks end in two equal spurs: ckp in the even and error slicers, each with its deser4's clock
+inverter, and ckn in the odd slicer with its deser4 and the ckn dummy, a StrongARM that decides every
+cycle and a deserialiser's first two clock inverters. The trunk and spur add about 1.5 ps to each edge at
+ss_hot (clkbuf deck, Clock path, SR latch and deserialiser).
 
 Block characterisation
 ----------------------
@@ -2598,6 +2707,12 @@ Python of the bench's own command; the block decks' figures are not printed by t
      - 392
      - 481
      - 598
+   * - history (``signoff sim`` of each corner at commit 09371a6, not the sign-off run)
+     - 339
+     - 496
+     - 299
+     - 353
+     - 395
    * - lane transient per simulated UI
      - 2.41
      - 2.08

@@ -175,6 +175,31 @@ StrongARM memory at ss_hot
    With that change the error decisions scatter about the curve by 2 to 4 mV at tt and ss_cold, more
    than the band allows, so it was not kept. This is the third recorded attempt on the error-path row.
 
+StrongARM memory on the lane's clock
+   Once the routes became RC sections, the clock buffer gave 60 ps rising and 51 ps falling edges (10 to
+   90 %) at the slicer pins at ss_hot, and the 4-fin reset devices left 100 to 216 mV between the
+   StrongARM's outputs and 165 to 207 mV between dn and dp at the next rising edge. On the ``history``
+   bench, which clocks the data and error slicers through clkbuf with the lane's loads and routes, the data
+   slicer tripped at -17.7 mV after a +150 mV decision and at +17.1 mV after a -150 mV one, the error slicer
+   at -18.2 and +25.0 mV, and 10 of 20 decisions of a +-5 mV alternating input were wrong (levels read
+   where the clock pin left 10 % of vdd). The clock's low phase was too short for 4-fin devices to reset
+   outputs that carry the SR latch. The StrongARM now has 8-fin pmos resets on the outputs and on dn and dp, and 8-fin pmos
+   equalisers across the outputs and across dn and dp, and the clock buffer gives edges of at most 18.8 ps
+   at ss_hot (Deserialiser and clock buffers, Slicer clock edges of 60 ps at ss_hot). The memory is now at
+   most 0.14 mV at every corner and no alternating decision is wrong. With 4-fin equalisers it was
+   0.16 mV at ss_hot, and with 12-fin resets and 6 and 8-fin equalisers 0.21 mV. The larger output node
+   costs 2 ps of regeneration at tt in the ``strongarm`` deck (25.5 against 23.5 ps) and 14 uW.
+
+Error summer settling read as slicer memory
+   The ``history`` bench first read each level where the slicer's clock pin left 10 % of vdd, before any
+   kick. The error slicer then kept 1.3 mV at ss_hot with 8 or 12-fin resets, while the data slicer kept
+   under 0.15 mV. Reading the same runs 10 ps earlier doubled it, and reading 10 ps after the pin's
+   vdd/2 crossing left 0.03 mV: the error summer's output still moves after a 150 mV step while the slicer
+   samples, which is the summer's settling and not the slicer's memory. Levels are now read where the
+   clock pin passes 90 % of vdd, close to the aperture. With the old 60 ps edges that instant falls after
+   the decision's own kick, so the old design reads 142 mV there (datasheet, Slicers and error path,
+   StrongARM memory on the lane's clock).
+
 Error path
 ----------
 
@@ -325,6 +350,23 @@ ckn ahead of ckp with the lane's clock loads
    and moved the ckn duty cycle to 50.3 %, because the smaller stage also unloads the stage before it. Both
    output stages are now the same, and a dummy on ckn carries the gates that ckn lacks (19 pmos and 19 nmos
    fins) and 2 fF for the shorter route. The skew is now within 0.4 ps at every corner.
+
+Slicer clock edges of 60 ps at ss_hot
+   The output stages of 14 and 12 fins were sized when the routes were capacitors of 8 and 6 fF. With the
+   trunks as 30 um of M7 and the spurs as 5 um of M5, the slicer pins rose in 60 ps and fell in 51 ps at
+   ss_hot, with 48.6 % duty, and most of it was the buffer, whose own outputs rose in 59.7 ps. The
+   StrongARM's reset then grew its clock pin from 16 nmos and 16 pmos fins to 16 and 48. The chain now
+   tapers 12/10, 30/24 and 72/58 fins (pmos and nmos) with 12-fin couplers, which gives 18.8 and 17.4 ps
+   at the slicer pins at ss_hot and 12.4 ps at tt, duty within 0.3 % of 50 % and 307 uW at tt (clkbuf
+   deck). The route adds about 1.5 ps to each edge.
+
+ckn dummy at the near end of an RC trunk
+   The ckn dummy (19 pmos and 19 nmos fins and 2 fF) sat inside clkbuf, at the near end of the trunk,
+   while ckp's second slicer and deserialiser hang at the far end, behind the trunk's resistance, about
+   22 fF more at the far end of ckp (design review W3). The dummy is now in the lane top: a StrongARM that
+   decides 1 every cycle and a deserialiser's first two clock inverters on their own 5 um spur at the far
+   end of ckn, so both trunks end in two equal spurs. The skew at the slicer pins is within 0.1 ps at every
+   corner (clkbuf deck).
 
 Singular first iteration with a shorted dummy
    The first ckn dummy had the drain, source and body of each device on its own rail. At ff_cold the deser4
