@@ -238,3 +238,124 @@ Review of the built lane
        from registers (design notes, Vote count and error count too slow for the word clock).
      - The flow bench's setup, hold and violation rows; the logic bench and the RTL tests gave the same
        codes and word counts as before.
+
+Review of the trained lane
+--------------------------
+
+The lane was reviewed again with training, the model, the doubled loads and the logic's layout in place,
+when every data bit was right at every corner and only ``prbs_errors`` was unmet. The reviewers read the
+circuits, benches and measurement code and ran small decks at one corner each. A second reading of their
+fixes added W1 to W5. V6, V9, V10 and W5, and the model's part of W3, belong to the model and margins
+work that follows this one and are not fixed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - At ss_hot the StrongARM kept about 9 mV of its last decision on the lane's clock (edges of 32 and
+       38 ps, 4-fin resets, no equaliser), and the data slicer decided a +-5 mV alternating input wrongly
+       on every edge.
+     - high
+     - Resets of 8 fins, equalisers across the outputs and across the internal nodes, and a clock buffer
+       that gives edges of at most 20 ps at every slicer pin at ss_hot (design notes, StrongARM memory on
+       the lane's clock).
+     - The ``history`` bench's rows ``slicer_memory`` (at most 1 mV) and ``slicer_alternating`` (0 wrong)
+       at every corner, and the clkbuf deck's edges at the slicer pins.
+   * - V2
+     - The slicer, kickback and threshold benches clocked their StrongARMs from an ideal 15 ps edge, and
+       the slicer bench fed the summers through 600 Ohm from behavioural sources.
+     - high
+     - The three benches run on the lane without deserialisers (``lane_static``), with its clock buffer,
+       clock loads, RC routes, term and CTLE.
+     - ``slicer_offset`` rows, ``error_path_kickback`` and the characterisation's threshold checks at
+       every corner.
+   * - V3
+     - The threshold staircase probed after decisions of a few mV, so its hysteresis missed the memory
+       that data leaves, and the error-path band was built on it.
+     - high
+     - Every probe follows a decision of each sign of equal size, the largest the summer reaches at that
+       code; the centre is the mean of the trips after a 0 and after a 1, the hysteresis their difference.
+     - The characterisation's threshold figures; ``slicer_memory`` bounds the hysteresis.
+   * - V4
+     - The level at the sampling instant, read from a quadratic over the aperture, was up to 4.1 mV off
+       the kick-free level at ss_hot.
+     - medium
+     - Levels are read from a companion run with the even data and error StrongARMs held in reset and
+       the even latch on the replayed decisions; the quadratic's distance from it is printed.
+     - The companion's agreement checks in the lane bench and their unit tests.
+   * - V5
+     - At ss_hot only 6 expected ones lay clear of the band against 8 needed, so the check could not
+       judge.
+     - high
+     - Each error decision is judged against the error summer's own output; every decision on a data zero
+       must be 0; the run grows by whole PRBS7 periods, chosen from the model's levels before the
+       transient.
+     - ``prbs_errors`` at every corner; the unit tests of a swapped, late, stuck and offset error path.
+   * - V6
+     - At ss_cold with the trained codes the odd summer's tap pair has -14.1 mV of vds - vdsat.
+     - medium
+     - Not fixed here; the model and margins work sizes the tap pairs and Nsource at the trained codes.
+     - Waits for that work.
+   * - V7
+     - CI took 78 to 87 minutes: the flow started 22nd and the two model faults reran five corners one
+       after another.
+     - high
+     - The lock lists the flow first, the flow takes the cores it finds, and each model fault is aimed at
+       ``model_errors_ss_hot``, one corner of the project's configuration.
+     - The CPU ledger of the datasheet, from the clean-clone CI run.
+   * - V8
+     - Routes carried capacitance and no resistance; 415 Ohm on the CTLE's output route took 0.84 dB of
+       boost at ss_hot.
+     - high
+     - Every route is two pi sections of the platform's per-layer values, with its layer and width in the
+       floorplan sketch; the CTLE trunk and input routes are widened.
+     - ``ctle`` and ``input`` rows at every corner with the RC routes.
+   * - V9
+     - The summer compresses 0.79 dB at 0.45 Vppd at tt, and the model's summer is linear.
+     - medium
+     - Not fixed here; the model and margins work carries the summer's static transfer.
+     - Waits for that work.
+   * - V10
+     - The code score separates the upper codes by one eye code.
+     - medium
+     - Not fixed here; the model and margins work repeats each eye search and prints the pick's margin.
+     - Waits for that work.
+   * - W1
+     - Judging error decisions against the even summer less the threshold cannot pass a correct lane
+       once the band shrinks, because the error slicer decides on its own summer.
+     - high
+     - As V5, and the tracking of the error summer against the even summer less the threshold is a
+       figure of its own.
+     - ``error_tracking`` (at most 1 LSB) at every corner.
+   * - W2
+     - The threshold sits at the median of the model's ones, which lie above the transistors'.
+     - medium
+     - The lane bench prints the ones decided 1 and the transistors' median of the ones against the
+       threshold, and chooses the run length from the model's levels scaled to the transistors'.
+     - The lane bench's printed figures at every corner.
+   * - W3
+     - RC clock routes with more load at the far end of ckp than of ckn give about 2 ps of skew at the
+       slicer pins.
+     - medium
+     - Both trunks end in two equal spurs (a dummy StrongARM and clock inverters on ckn), and the clkbuf
+       deck measures at every slicer pin. The model's delay for each path waits for the model work.
+     - The clkbuf deck's skew and edges at the slicer pins.
+   * - W4
+     - At threshold codes 32 and 48 a +150 mV prior is out of the summer's reach, so the priors of the
+       two signs were unequal.
+     - medium
+     - Priors of both signs have the size the summer reaches at that code; the history bench runs the
+       error slicer at code 8.
+     - The characterisation's threshold checks and the history bench.
+   * - W5
+     - The model's one-pole summer leads the transistors by about 1.5 ps at 16 samples a UI.
+     - medium
+     - In part here: the characterisation reads the CTLE at the summer pins, so the route sits in the
+       CTLE's fit. The summer's discretisation waits for the model work.
+     - ``model_eye_agreement`` at every corner.
