@@ -20,7 +20,9 @@ def bad_lines(log):
     A singular matrix is left out when it names device-internal nodes and
     branches alone (names holding #), or when it is met inside gmin or
     source stepping that completes, because the stepping then reached the
-    solution of the full circuit. An ASAP7 device whose terminals all sit on one supply (a
+    solution of the full circuit. A stepping that reports its failure hands
+    over to the next kind (dynamic gmin, true gmin, source), and its lines
+    count as the next one's. An ASAP7 device whose terminals all sit on one supply (a
     dummy load that is off) reports one on its internal nodes on the way
     there. The first Newton attempt of an operating point reports a
     singular matrix on a circuit node just before ngspice starts stepping,
@@ -31,12 +33,17 @@ def bad_lines(log):
     bad = []
     pending = None
     held = []
+    fell_back = False
     for line in log.splitlines():
         lowered = line.lower()
-        if re.search(r"starting (dynamic gmin|source) stepping", lowered):
-            bad += pending or []
-            pending = held
+        if re.search(r"starting (dynamic gmin|true gmin|source) stepping", lowered):
+            # after a stepping that says it failed, ngspice tries the next kind for the same solution
+            bad += [] if fell_back else pending or []
+            pending = (pending or [] if fell_back else []) + held
             held = []
+            fell_back = False
+        elif re.search(r"(gmin|source) stepping failed", lowered):
+            fell_back = True
         elif re.search(r"(gmin|source) stepping completed", lowered):
             pending = None
         elif re.search(r"no\. of data rows|doing analysis|reference value", lowered):

@@ -23,6 +23,16 @@ class BadLines(unittest.TestCase):
         self.assertEqual(len(ngspice.bad_lines("\n".join(STEPPING[:2]))), 1)
         self.assertEqual(len(ngspice.bad_lines("\n".join(STEPPING[:2] + STEPPING[:1] + STEPPING[3:]))), 1)
 
+    def test_singular_inside_stepping_chain_that_completes(self):
+        lines = ["Warning: singular matrix:  check node xlane.xxsa.eqd", "Note: Starting dynamic gmin stepping",
+                 "Warning: singular matrix:  check node xlane.xodd.xdes.xo3.clkb", "Warning: Dynamic gmin stepping failed",
+                 "Note: Starting true gmin stepping", "Warning: singular matrix:  check node xlane.xodd.itap",
+                 "Warning: True gmin stepping failed", "Note: Starting source stepping",
+                 "Warning: singular matrix:  check node xlane.xodd.xdes.xs4.pd5", "Note: Source stepping completed"]
+        self.assertEqual(ngspice.bad_lines("\n".join(lines)), [])
+        self.assertEqual(len(ngspice.bad_lines("\n".join(lines[:-1]))), 4)
+        self.assertEqual(len(ngspice.bad_lines("\n".join(lines[:3] + lines[4:]))), 2)
+
     def test_singular_outside_stepping(self):
         self.assertEqual(len(ngspice.bad_lines("\n".join(STEPPING + [STEPPING[1]]))), 1)
         self.assertEqual(len(ngspice.bad_lines(STEPPING[1])), 1)
