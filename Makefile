@@ -12,12 +12,16 @@ export HOME_XSCHEM := $(HOME)/.xschem
 
 all: netlist
 
-netlist: $(CELLS:%=$(NETDIR)/%.spice) build/spice/static.spice
+netlist: $(CELLS:%=$(NETDIR)/%.spice) build/spice/static.spice build/spice/kickback.spice
 
 # the lane top and paths at route unit CROUTE, the unit for decks that draw their own routes, and the
 # lane without deserialisers, for the sign-off decks and characterisation of the front end
 build/spice/static.spice: spice/lane.spice spice/rx_path.spice spice/route.spice $(NETDIR)/deser4.spice tekpeak/bench.py Makefile
 	$(PYTHON) -m tekpeak.bench $(CROUTE) build/spice
+
+# the same lane without its error path, for the kickback deck
+build/spice/kickback.spice: build/spice/static.spice tekpeak/kickback.py
+	$(PYTHON) -m tekpeak.kickback $< $@
 
 $(RAWDIR)/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard cells/devices/*.sym cells/kit/*.sym)
 	@mkdir -p $(RAWDIR) $(HOME_XSCHEM)

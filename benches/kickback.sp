@@ -1,32 +1,28 @@
 kickback of the error path on the even data slicer's trip point
 
-* two copies of the front end from pads to slicers, copy a with the error path and copy b without it.
-* each copy's pads are set by bisection on a running clocked transient, and the trip point is read
-* as the even summer output at the sampling edge, so the coupling capacitors' droop drops out.
+* two copies of the lane without deserialisers, copy a whole (lane_static) and copy b without its error
+* path (lane_data_only), each on its own clock buffer, routes and pads. each copy's even data slicer is
+* searched by bisection on a running clocked transient, every probe after a decision of each sign, and
+* its trip is read at its own pins
+.include ../build/spice/static.spice
+.include ../build/spice/kickback.spice
 
 vdd vdd 0 {vdd}
 vidle idle 0 0
 .csparam vsupply={vdd}
 
-* clocks through 100 ohm with 15 ps edges, ckn the complement of ckp
-vckp_a ckp_a_src 0 pulse(0 {vdd} 50p 15p 15p 68.33p 166.67p)
-vckn_a ckn_a_src 0 pulse({vdd} 0 50p 15p 15p 68.33p 166.67p)
-vckp_b ckp_b_src 0 pulse(0 {vdd} 50p 15p 15p 68.33p 166.67p)
-vckn_b ckn_b_src 0 pulse({vdd} 0 50p 15p 15p 68.33p 166.67p)
-rckp_a ckp_a_src ckp_a 100
-rckn_a ckn_a_src ckn_a 100
-rckp_b ckp_b_src ckp_b 100
-rckn_b ckn_b_src ckn_b 100
+* bench clocks through 100 ohm with 15 ps edges into each copy's clock buffer, ck6_n the complement of ck6_p
+vckp ckp_src 0 pulse(0 {vdd} 50p 15p 15p 68.33p 166.67p)
+vckn ckn_src 0 pulse({vdd} 0 50p 15p 15p 68.33p 166.67p)
+rckp_a ckp_src ck6p_a 100
+rckn_a ckn_src ck6n_a 100
+rckp_b ckp_src ck6p_b 100
+rckn_b ckn_src ck6n_b 100
+vck1g5 ck1g5 0 {vdd}
 
-* held tap state at tap code 0, so the trip lies near 0 V, and the error code on node code
-vtapp tapp 0 {vdd}
-vtapn tapn 0 0
-vt5 t5 0 0
-vt4 t4 0 0
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
+* ctle code 0, tap code 0, so that the odd latch leaves the trip alone, and the error code on node code
+vc c 0 0
+vt t 0 0
 vcode code 0 0.25
 bh5 h5 0 v={vdd*(floor(v(code)/32) - 2*floor(v(code)/64))}
 bh4 h4 0 v={vdd*(floor(v(code)/16) - 2*floor(v(code)/32))}
@@ -35,188 +31,192 @@ bh2 h2 0 v={vdd*(floor(v(code)/4) - 2*floor(v(code)/8))}
 bh1 h1 0 v={vdd*(floor(v(code)/2) - 2*floor(v(code)/4))}
 bh0 h0 0 v={vdd*(floor(v(code)/1) - 2*floor(v(code)/2))}
 
-* pads of each copy behind 50 ohm, differential level from pad_a and pad_b
-vpad_a pad_a 0 0
-vpad_b pad_b 0 0
-bpa_p pa_src_p 0 v={0.35+v(pad_a)/2}
-bpa_n pa_src_n 0 v={0.35-v(pad_a)/2}
-bpb_p pb_src_p 0 v={0.35+v(pad_b)/2}
-bpb_n pb_src_n 0 v={0.35-v(pad_b)/2}
+* pads behind 50 ohm; each level holds one ckp period and changes 120 ps after the bench clock's rising
+* crossing, which is 64 to 88 ps after the slicer pins' ckp crossing at every corner, so every probe is
+* held for more than a unit interval before it is decided. the masks are tanh edges of 20 ps (10 to 90 %),
+* which put no breakpoints in the run
+bprior mask_prior 0 v={(time>94.17p)*0.5*(tanh((time-177.5p-333.33p*floor((time-94.17p)/333.33p))/9.1e-12)-tanh((time-344.17p-333.33p*floor((time-94.17p)/333.33p))/9.1e-12))}
+bprobe mask_probe 0 v={(time>260.83p)*0.5*(tanh((time-344.17p-333.33p*floor((time-260.83p)/333.33p))/9.1e-12)-tanh((time-510.83p-333.33p*floor((time-260.83p)/333.33p))/9.1e-12))}
+vprior_a prior_a 0 0
+vprobe_a probe_a 0 0
+vprior_b prior_b 0 0
+vprobe_b probe_b 0 0
+bpa_p pa_src_p 0 v={vdd/2 + (v(mask_prior)*v(prior_a) + v(mask_probe)*v(probe_a))/2}
+bpa_n pa_src_n 0 v={vdd/2 - (v(mask_prior)*v(prior_a) + v(mask_probe)*v(probe_a))/2}
+bpb_p pb_src_p 0 v={vdd/2 + (v(mask_prior)*v(prior_b) + v(mask_probe)*v(probe_b))/2}
+bpb_n pb_src_n 0 v={vdd/2 - (v(mask_prior)*v(prior_b) + v(mask_probe)*v(probe_b))/2}
 rpa_p pa_src_p pa_p 50
 rpa_n pa_src_n pa_n 50
 rpb_p pb_src_p pb_p 50
 rpb_n pb_src_n pb_n 50
 
-* copy a: term, bias, ctle code 0, even and odd paths, error path
 iref_a vdd iref_a 20u
-xbias_a iref_a idle vcm_a vb_ctle_a vb_sum_a vb_dac_a vdd 0 bias
-xterm_a pa_p pa_n inp_a inn_a vcm_a 0 term
-xctle_a inp_a inn_a cp_a cn_a 0 0 0 0 vb_ctle_a vdd 0 ctle
-xeven_a cp_a cn_a tapp tapn sp_a sn_a itap_a vb_sum_a tg_a vdd 0 summer
-xeven_dac_a t5 t4 t3 t2 t1 t0 vb_dac_a itap_a vdd 0 dac6
-xsa_a sp_a sn_a ckp_a ap_a an_a vdd 0 strongarm
-xsr_a an_a ap_a q_a qb_a vdd 0 srlatch
-xodd_a cp_a cn_a tapn tapp op_a on_a oitap_a vb_sum_a otg_a vdd 0 summer
-xodd_dac_a t5 t4 t3 t2 t1 t0 vb_dac_a oitap_a vdd 0 dac6
-xosa_a op_a on_a ckn_a oap_a oan_a vdd 0 strongarm
-xosr_a oan_a oap_a oq_a oqb_a vdd 0 srlatch
-xerr_a cp_a cn_a tapp tapn xp_a xn_a tg_a isink_a vbs_a vb_sum_a vdd 0 err_summer
-xdec_a h5 h4 h3 th7_a th6_a th5_a th4_a th3_a th2_a th1_a vdd 0 err_dec
-xdac_a th7_a th6_a th5_a th4_a th3_a th2_a th1_a h2 h1 h0 vb_dac_a isink_a vbs_a vdd 0 err_dac
-xxa_a xp_a xn_a ckp_a xap_a xan_a vdd 0 strongarm
-xxr_a xan_a xap_a xq_a xqb_a vdd 0 srlatch
-
-* copy b: the same without the error path
 iref_b vdd iref_b 20u
-xbias_b iref_b idle vcm_b vb_ctle_b vb_sum_b vb_dac_b vdd 0 bias
-xterm_b pb_p pb_n inp_b inn_b vcm_b 0 term
-xctle_b inp_b inn_b cp_b cn_b 0 0 0 0 vb_ctle_b vdd 0 ctle
-xeven_b cp_b cn_b tapp tapn sp_b sn_b itap_b vb_sum_b tg_b vdd 0 summer
-xeven_dac_b t5 t4 t3 t2 t1 t0 vb_dac_b itap_b vdd 0 dac6
-xsa_b sp_b sn_b ckp_b ap_b an_b vdd 0 strongarm
-xsr_b an_b ap_b q_b qb_b vdd 0 srlatch
-xodd_b cp_b cn_b tapn tapp op_b on_b oitap_b vb_sum_b otg_b vdd 0 summer
-xodd_dac_b t5 t4 t3 t2 t1 t0 vb_dac_b oitap_b vdd 0 dac6
-xosa_b op_b on_b ckn_b oap_b oan_b vdd 0 strongarm
-xosr_b oan_b oap_b oq_b oqb_b vdd 0 srlatch
+xa pa_p pa_n ck6p_a ck6n_a ck1g5 iref_a idle c c c c t t t t t t h5 h4 h3 h2 h1 h0
++ 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 lane_static
+xb pb_p pb_n ck6p_b ck6n_b ck1g5 iref_b idle c c c c t t t t t t h5 h4 h3 h2 h1 h0
++ 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 lane_data_only
 
-* routes in um at croute a um (0.2 fF, make netlist; make doubled doubles it):
-.include ../build/spice/routes.spice
-* ctle to the summers 35 um with the error summer and 25 um without
-ccp_a cp_a 0 {35*croute*cscale}
-ccn_a cn_a 0 {35*croute*cscale}
-ccp_b cp_b 0 {25*croute*cscale}
-ccn_b cn_b 0 {25*croute*cscale}
-csp_a sp_a 0 {6*croute*cscale}
-csn_a sn_a 0 {6*croute*cscale}
-csp_b sp_b 0 {6*croute*cscale}
-csn_b sn_b 0 {6*croute*cscale}
-cxp_a xp_a 0 {6*croute*cscale}
-cxn_a xn_a 0 {6*croute*cscale}
-cop_a op_a 0 {6*croute*cscale}
-con_a on_a 0 {6*croute*cscale}
-cop_b op_b 0 {6*croute*cscale}
-con_b on_b 0 {6*croute*cscale}
-ctg_a tg_a 0 {10*croute*cscale}
-cckp_a ckp_a 0 {40*croute*cscale}
-cckp_b ckp_b 0 {40*croute*cscale}
-cckn_a ckn_a 0 {30*croute*cscale}
-cckn_b ckn_b 0 {30*croute*cscale}
-
-.tran 2p 40n 0 2p
+.options klu reltol=5e-3
 
 .control
-save v(ap_a) v(an_a) v(ap_b) v(an_b) v(sp_a) v(sn_a) v(sp_b) v(sn_b)
+save v(xa.xeven.sp_s) v(xa.xeven.sn_s) v(xb.xeven.sp_s) v(xb.xeven.sn_s) v(xa.qe) v(xb.qe) v(xa.ckp_e)
 let half = vsupply/2
 let worst = 0
 let failed = 0
-* the rising ckp edges cross vdd/2 at 57.5 ps and every 166.67 ps after
+let period = 166.67e-12
+* search index i = 2*copy + side: copy a 0, b 1; side 0 after a 1, side 1 after a 0
 foreach code 0 32 63
   reset
   delete all
-  save v(ap_a) v(an_a) v(ap_b) v(an_b) v(sp_a) v(sn_a) v(sp_b) v(sn_b)
+  save v(xa.xeven.sp_s) v(xa.xeven.sn_s) v(xb.xeven.sp_s) v(xb.xeven.sn_s) v(xa.qe) v(xb.qe) v(xa.ckp_e)
   let code_level = $code + 0.25
   alter vcode dc = $&code_level
-  * +-8 mV at the pads: with doubled wire loads the trip at ss_hot left a bracket of +-4 mV
-  let lo_a = -0.008
-  let hi_a = 0.008
-  let lo_b = -0.008
-  let hi_b = 0.008
-  let ylo_a = 0
-  let yhi_a = 0
-  let ylo_b = 0
-  let yhi_b = 0
-  * one cycle at 0 V charges the coupling capacitors as the operating point left them
-  alter vpad_a dc = 0
-  alter vpad_b dc = 0
-  let tread = 57.5e-12 + 75e-12
-  stop when time > $&tread
-  run
-  let edge = 57.5e-12 + 166.67e-12
-  let probe = 0
-  * probes 0 and 1 are the bracket ends, the next ten halve it
-  while probe < 12
-    if probe = 0
-      let set_a = lo_a
-      let set_b = lo_b
-    end
-    if probe = 1
-      let set_a = hi_a
-      let set_b = hi_b
-    end
-    if probe > 1
-      let set_a = (lo_a + hi_a)/2
-      let set_b = (lo_b + hi_b)/2
-    end
-    alter vpad_a dc = $&set_a
-    alter vpad_b dc = $&set_b
-    let tread = edge - 2e-12
+  * brackets of +-60 mV of pad source level hold trips that a memory of 15 mV at the pins moves
+  let lok = vector(4) * 0
+  let hik = vector(4) * 0
+  let sn = vector(4) * 0
+  let sp = vector(4) * 0
+  let sy = vector(4) * 0
+  let spp = vector(4) * 0
+  let spy = vector(4) * 0
+  let lo = vector(4) * 0 - 0.06
+  let hi = vector(4) * 0 + 0.06
+  alter vprior_a dc = 0.6
+  alter vprior_b dc = 0.6
+  alter vprobe_a dc = 0
+  alter vprobe_b dc = 0
+  * the second ckp crossing at copy a's slicer pins times every read; slot 0, its prior, is a warm-up
+  let tnext = 300e-12
+  stop when time > $&tnext
+  tran 4p 8n 0 4p
+  meas tran tedge when v(xa.ckp_e)=half rise=2
+  let edge = tedge
+  let pad_a = 0
+  let pad_b = 0
+  let y_a = 0
+  let y_b = 0
+  let slot = 0
+  * slots: even ones priors (+ in even pairs, - in odd pairs), odd ones probes; 22 pairs, the first a warm-up
+  while slot < 45
+    let tnext = edge - 1e-12
     delete all
-    stop when time > $&tread
+    stop when time > $&tnext
     resume
-    let last = length(v(sp_a)) - 1
-    let y_a = v(sp_a)[last] - v(sn_a)[last]
-    let y_b = v(sp_b)[last] - v(sn_b)[last]
-    let tread = edge + 75e-12
-    delete all
-    stop when time > $&tread
-    resume
-    * the slicers' own outputs give the decision before the latches have settled near the trip
-    let last = length(v(ap_a)) - 1
-    let d_a = (v(ap_a)[last] - v(an_a)[last]) gt 0
-    let d_b = (v(ap_b)[last] - v(an_b)[last]) gt 0
-    if probe = 0
-      if d_a > 0.5
-        let failed = 1
+    let n = length(time) - 1
+    let f = (tnext - time[n-1]) / (time[n] - time[n-1])
+    let ya_now = v(xa.xeven.sp_s)[n-1] - v(xa.xeven.sn_s)[n-1] + f * (v(xa.xeven.sp_s)[n] - v(xa.xeven.sn_s)[n] - v(xa.xeven.sp_s)[n-1] + v(xa.xeven.sn_s)[n-1])
+    let yb_now = v(xb.xeven.sp_s)[n-1] - v(xb.xeven.sn_s)[n-1] + f * (v(xb.xeven.sp_s)[n] - v(xb.xeven.sn_s)[n] - v(xb.xeven.sp_s)[n-1] + v(xb.xeven.sn_s)[n-1])
+    let d_a = v(xa.qe)[n] gt half
+    let d_b = v(xb.qe)[n] gt half
+    let pair = floor((slot - 1) / 2)
+    let side = pair - 2 * floor(pair / 2)
+    * the slot before this edge: a prior must take its sign, a probe moves its search
+    if slot > 0
+      let kind = slot - 1 - 2 * floor((slot - 1) / 2)
+      if kind < 0.5
+        if side < 0.5
+          if d_a < 0.5
+            let failed = 1
+          end
+          if d_b < 0.5
+            let failed = 1
+          end
+        else
+          if d_a > 0.5
+            let failed = 1
+          end
+          if d_b > 0.5
+            let failed = 1
+          end
+        end
       end
-      if d_b > 0.5
-        let failed = 1
+      if kind > 0.5
+        if pair > 0.5
+          let ia = side
+          let ib = 2 + side
+          let sn[ia] = sn[ia] + 1
+          let sp[ia] = sp[ia] + pad_a
+          let sy[ia] = sy[ia] + y_a
+          let spp[ia] = spp[ia] + pad_a * pad_a
+          let spy[ia] = spy[ia] + pad_a * y_a
+          let sn[ib] = sn[ib] + 1
+          let sp[ib] = sp[ib] + pad_b
+          let sy[ib] = sy[ib] + y_b
+          let spp[ib] = spp[ib] + pad_b * pad_b
+          let spy[ib] = spy[ib] + pad_b * y_b
+          if d_a > 0.5
+            let hi[ia] = pad_a
+            let hik[ia] = 1
+          else
+            let lo[ia] = pad_a
+            let lok[ia] = 1
+          end
+          if d_b > 0.5
+            let hi[ib] = pad_b
+            let hik[ib] = 1
+          else
+            let lo[ib] = pad_b
+            let lok[ib] = 1
+          end
+        end
       end
-      let ylo_a = y_a
-      let ylo_b = y_b
     end
-    if probe = 1
-      if d_a < 0.5
-        let failed = 1
-      end
-      if d_b < 0.5
-        let failed = 1
-      end
-      let yhi_a = y_a
-      let yhi_b = y_b
-    end
-    if probe > 1
-      if d_a > 0.5
-        let hi_a = set_a
-        let yhi_a = y_a
+    let y_a = ya_now
+    let y_b = yb_now
+    * the next slot's level, set while its mask is low
+    let next = slot + 1
+    let pair = floor(next / 2)
+    let side = pair - 2 * floor(pair / 2)
+    if next - 2 * pair < 0.5
+      if side < 0.5
+        alter vprior_a dc = 0.6
+        alter vprior_b dc = 0.6
       else
-        let lo_a = set_a
-        let ylo_a = y_a
+        alter vprior_a dc = -0.6
+        alter vprior_b dc = -0.6
       end
-      if d_b > 0.5
-        let hi_b = set_b
-        let yhi_b = y_b
-      else
-        let lo_b = set_b
-        let ylo_b = y_b
-      end
+    else
+      let ia = side
+      let ib = 2 + side
+      let pad_a = (lo[ia] + hi[ia]) / 2
+      let pad_b = (lo[ib] + hi[ib]) / 2
+      alter vprobe_a dc = $&pad_a
+      alter vprobe_b dc = $&pad_b
     end
-    let edge = edge + 166.67e-12
-    let probe = probe + 1
+    let edge = edge + period
+    let slot = slot + 1
   end
-  let trip_a = 1e3*(ylo_a + yhi_a)/2
-  let trip_b = 1e3*(ylo_b + yhi_b)/2
-  let shift = trip_a - trip_b
-  echo "trip_with_code{$code}_mv = $&trip_a"
-  echo "trip_without_code{$code}_mv = $&trip_b"
+  * each search's trip read at its pins off a line fitted to its probes' levels against their pad levels
+  let trip = vector(4)
+  let i = 0
+  while i < 4
+    if lok[i] < 0.5
+      let failed = 1
+    end
+    if hik[i] < 0.5
+      let failed = 1
+    end
+    let slope = (sn[i] * spy[i] - sp[i] * sy[i]) / (sn[i] * spp[i] - sp[i] * sp[i])
+    let cross = (sy[i] - slope * sp[i]) / sn[i]
+    let trip[i] = cross + slope * (lo[i] + hi[i]) / 2
+    let i = i + 1
+  end
+  let with = 1e3 * (trip[0] + trip[1]) / 2
+  let without = 1e3 * (trip[2] + trip[3]) / 2
+  let memory = 1e3 * (trip[1] - trip[0]) / 2
+  let shift = with - without
+  echo "trip_with_code{$code}_mv = $&with"
+  echo "trip_without_code{$code}_mv = $&without"
+  echo "hysteresis_with_code{$code}_mv = $&memory"
   echo "kickback_code{$code}_mv = $&shift"
   if abs(shift) > worst
     let worst = abs(shift)
   end
 end
-* a bracket that held no trip point leaves the figure unprinted, so the row fails
+* a bracket that held no trip point or a prior decided against its sign leaves the figure unprinted
 if failed > 0
-  echo "kickback bracket failed"
+  echo "kickback search failed"
 else
   echo "kickback_shift_mv = $&worst"
 end

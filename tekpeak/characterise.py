@@ -637,13 +637,14 @@ def sampling(setup, parameters, figures):
 
 def thresholds(setup, parameters, figures):
     """Error threshold of every code in place: the dc curve of tekpeak.threshold moved by the offset
-    and gain of its clocked staircases."""
-    dc, checks, correction, hysteresis = threshold.measure_curve(setup, THRESHOLD_CTLE_CODE, TIMING_TAP_CODE)
+    and gain of its clocked searches after priors."""
+    dc, checks, correction = threshold.measure_curve(setup, THRESHOLD_CTLE_CODE, TIMING_TAP_CODE)
     curve = threshold.corrected(dc, correction)
     threshold.curve_figures(curve)
     parameters["err_threshold"] = curve
     figures.update(threshold_offset_v=correction[0], threshold_slope_v=correction[1],
-                   threshold_hysteresis_v=max(hysteresis.values()))
+                   threshold_hysteresis_v=max(item["hysteresis"] for item in checks.values()),
+                   threshold_prior_v=min(min(item["prior_plus"], item["prior_minus"]) for item in checks.values()))
     figures["err_threshold_source"] = "dc curve with the clocked offset and gain"
 
 
@@ -695,6 +696,7 @@ def summary(parameters, figures):
         "threshold_lsb_mv": (parameters["err_threshold"][-1] - parameters["err_threshold"][0]) / 63 * 1e3,
         "threshold_clocked_offset_mv": figures["threshold_offset_v"] * 1e3,
         "threshold_hysteresis_mv": figures["threshold_hysteresis_v"] * 1e3,
+        "threshold_prior_least_mv": figures["threshold_prior_v"] * 1e3,
         "char_cpu_s": figures.get("cpu_s", 0.0),
     }
 

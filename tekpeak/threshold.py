@@ -4,10 +4,15 @@ The threshold is the even summer's differential output at which the error
 slicer's decision turns from 0 to 1, with the real CTLE driving the even,
 odd and error summers and every slicer on its summer. The curve comes from
 DC operating points, with the trip taken where the error summer's outputs
-cross. Clocked staircases at three codes then give the curve's offset and
-gain in operation: the clocked trip differs from the DC one by an offset and
-a gain (at ss_hot about -3 mV at code 16 and +3.5 mV at code 48), and the
-middle code must lie on the line through the outer two.
+cross. Clocked searches at three codes in the lane without deserialisers,
+on its clock buffer and routes, then give the curve's offset and gain in
+operation, and the middle code must lie on the line through the outer two.
+At each of those codes every probe follows a decision of each sign, of one
+size at the error slicer pins: the largest that the summer reaches on both
+sides of the threshold at that code, which is the error summer's reach on
+its short side (the positive side at every check code, where the summer
+saturates). The centre is the mean of the trips after a 0 and after a 1,
+and the hysteresis half their difference.
 """
 import argparse
 import os
@@ -16,10 +21,11 @@ import sys
 
 import numpy as np
 
-from tekpeak import bench, corners, measure
+from tekpeak import bench, corners, priors
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
-CELLS = ["term", "bias", "ctle", "summer", "dac6", "err_summer", "err_dec", "err_dac", "strongarm", "srlatch"]
+CELLS = ["term", "bias", "ctle", "summer", "dac6", "err_summer", "err_dec", "err_dac", "strongarm", "srlatch",
+         "deser4", "clkbuf"]
 CODES = 64
 UI = 1 / 12e9
 
@@ -30,12 +36,25 @@ SWEEP_HIGH = 0.45
 SWEEP_STEP = 0.01
 
 CHECK_CODES = (16, 32, 48)
-# staircase about the dc threshold, one step per ckp period, its step given at the even summer output;
-# each ramp's 24 steps of 0.7 mV span +-8.1 mV, past the clocked trip's distance from the dc curve (3.7 mV
-# at the crossing of ss_hot devices with fast passives)
-STAIR_STEPS = 24
-STAIR_STEP = 0.0007
-STAIR_SETTLE = 2
+# searches at each check code, in the lane without deserialisers on its clock buffer (tekpeak.priors).
+# Each probe follows a prior of either sign, at the pad level PRIOR (source, differential) on the side
+# that reaches less far at the error slicer pins, which is where the summer saturates, and on the other
+# side at the level that gives the same size there (scaled onto it over the warm-up pairs).
+PRIOR = 0.6
+PRIOR_TOLERANCE = 0.1
+WARMUP = 10
+PAIRS = 40
+STEP = 4e-12
+# bracket about the dc threshold and the width it is searched to, at the even summer output; the trips
+# after a 0 and after a 1 lay 14 to 15 mV either side of their mean at ss_hot
+SPAN = 0.016
+WIDTH = 0.0005
+# the odd slots sit this far above the probes at the even summer output, so that the odd slicer decides
+# 1 after either even decision and the summers' tap is the same at every probe
+ODD_ABOVE = 0.02
+CLOCK_PHASE = 50e-12
+CLOCK_STOP = 1.2e-9
+CLOCK_OUTPUT = "stair_clock"
 # the middle check code's clocked trip must lie this close to the line through the outer two
 CHECK_TOLERANCE = 1.0e-3
 # the term's 50 Ohm per side halves the source's swing at the pads
@@ -57,11 +76,6 @@ def codes_include(ctle_code, tap_code):
     """ctle and tap codes of threshold_dc.sp and threshold_stair.sp, the front end in place: term,
     bias, ctle, both data summers with their slicers and the error path."""
     return code_sources("c", ctle_code, 4) + "\n" + code_sources("t", tap_code, 6) + "\n"
-
-
-def pads(level):
-    """The far end's sources behind 50 Ohm and the pad capacitance."""
-    return "vpad_p pad_src_p 0 %s\nvpad_n pad_src_n 0 %s\n" % level
 
 
 def sweep_currents():
@@ -116,121 +130,88 @@ def dc_thresholds(even, error):
     return np.array(values)
 
 
-def stair_levels(step, steps=STAIR_STEPS):
-    """Pad levels of the staircase, centred on 0: a ramp up in steps of step,
-    then the same ramp down. A slicer's trip moves with its last decisions
-    (at ss_hot by about 2.5 mV), so the up ramp, decided 0 until it trips,
-    finds the trip after zeros and the down ramp the trip after ones; their
-    mean is the threshold that random data sees."""
-    up = (np.arange(steps) - (steps - 1) / 2) * step
-    return np.concatenate([up, up[::-1]])
+def stair_includes(vdd, first_edge, odd_level, stop):
+    """Clocks and pads of threshold_stair.sp: the bench clocks into the lane's clock buffer, and the
+    pads' slot masks with the odd slots at odd_level."""
+    return {"stair_clocks.spice": bench.bench_clocks(CLOCK_PHASE, stop, vdd, ck1g5=False) + "\n",
+            "stair_pads.spice": priors.pad_sources(first_edge, odd_level)}
 
 
-def ramp_trips(levels, decisions, steps=STAIR_STEPS):
-    """Threshold and hysteresis from the up ramp and the down ramp of a
-    staircase: the mean of their trips, and half the up trip less the down
-    trip."""
-    levels = np.asarray(levels, dtype=float)
-    decisions = np.asarray(decisions)
-    if levels.shape != (2 * steps,) or decisions.shape != (2 * steps,):
-        raise ValueError("a staircase has %d levels and decisions, not %d" % (len(levels), 2 * steps))
-    # the levels are read at the summer output, where the last decision's kickback leaves a trace, so
-    # only the direction of each half is checked, not every step
-    if not levels[steps - 1] > levels[0] or not levels[-1] < levels[steps]:
-        raise ValueError("the staircase does not ramp up and then down")
-    up = stair_threshold(levels[:steps], decisions[:steps])
-    down = stair_threshold(levels[steps:], decisions[steps:])
-    return (up + down) / 2, (up - down) / 2
+def clock_run(name=CLOCK_OUTPUT):
+    """Control block of the calibration run: the pads at rest, the ckp crossings at the slicer pins."""
+    return (bench.output_name(name) + "iinject xlane.inn_t xlane.inp_t dc 0\n" + code_sources("h", 0, 6) + "\n"
+            + ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\nsave v(xlane.ckp_e)\n"
+            + "tran 4p %gp 0 4p\nwrdata {$output}.txt v(xlane.ckp_e)\n.endc\n" % (CLOCK_STOP * 1e12))
 
 
-def stair_start():
-    """Time of the staircase's first clock edge, which threshold_stair.sp holds."""
-    return STAIR_SETTLE * 2 * UI
+def search_run(vdd, err_code, current, gain, first_edge):
+    """Injection, threshold code and control block of one code's searches: the error slicer after
+    priors of each sign, each probe preceded by a prior of equal size at the error slicer pins.
+    gain is the pad level's gain to the even summer output at the code's threshold."""
+    searches = [priors.Search("after_one", "error", 1, 0.0, SPAN / gain, WIDTH / gain),
+                priors.Search("after_zero", "error", -1, 0.0, SPAN / gain, WIDTH / gain)]
+    lines = priors.control(0, searches, first_edge, vdd, PRIOR, STEP, warmup=WARMUP, pairs=PAIRS, servo=True)
+    return ("iinject xlane.inn_t xlane.inp_t dc %g\n" % current + code_sources("h", err_code, 6) + "\n"
+            + ".control\n" + "\n".join(lines) + "\n.endc\n")
 
 
-def stair_includes(err_code, current, pad_step):
-    """Clocked staircase about the dc threshold of err_code: the injection holds the input near it
-    and the pads add one step of pad_step each ckp period. Returns the includes of threshold_stair.sp
-    and the count of levels."""
-    period = 2 * UI
-    start = stair_start()
-    edge = 15e-12
-    levels = stair_levels(pad_step)
-    # clock edge k at start + k periods samples level k; each step lands in the low half before it
-    times, values = [0.0], [0.0]
-    for index, level in enumerate(levels):
-        at = start + (index - 0.45) * period
-        times += [at, at + edge]
-        values += [values[-1], level]
-    plus = "pwl(" + " ".join("%.2fp %.6g" % (t * 1e12, 0.35 + v / 2) for t, v in zip(times, values)) + ")"
-    minus = "pwl(" + " ".join("%.2fp %.6g" % (t * 1e12, 0.35 - v / 2) for t, v in zip(times, values)) + ")"
-    run = ("iinject inn inp dc %g\n" % current + code_sources("h", err_code, 6) + "\n"
-           + bench.output_name("stair_%d" % err_code))
-    return {"stair_pads.spice": pads((plus, minus)), "stair_run.spice": run}, len(levels)
+def code_trips(table, gain):
+    """Centre and hysteresis of one code's searches at the even summer output, and the priors' sizes
+    at the error slicer pins. The centre is the mean of the trips after a 0 and after a 1, the
+    hysteresis half the trip after a 0 less the trip after a 1. Priors of the two signs that differ
+    by more than PRIOR_TOLERANCE of their mean are an error."""
+    priors.check_priors(table, ("error",))
+    width = 1.01 * WIDTH / gain
+    after_one = priors.trip(table, "error", 1, level="summer", width=width)["level"]
+    after_zero = priors.trip(table, "error", -1, level="summer", width=width)["level"]
+    plus, minus, worst = priors.prior_sizes(table)
+    if worst > PRIOR_TOLERANCE * (plus + minus) / 2:
+        raise ValueError("priors of %.1f and %.1f mV differ by up to %.1f mV" % (1e3 * plus, 1e3 * minus, 1e3 * worst))
+    return {"centre": (after_one + after_zero) / 2, "hysteresis": (after_zero - after_one) / 2,
+            "after_one": after_one, "after_zero": after_zero, "prior_plus": plus, "prior_minus": minus}
 
 
-def stair_threshold(levels, decisions, least=3):
-    """Threshold from decisions taken at known input levels: the midpoint
-    between the highest level decided 0 and the lowest decided 1. Every 0
-    must lie below every 1, and each side needs least decisions."""
-    levels = np.asarray(levels, dtype=float)
-    decisions = np.asarray(decisions)
-    if levels.ndim != 1 or levels.shape != decisions.shape:
-        raise ValueError("levels and decisions must be sequences of one length")
-    if not np.all(np.isfinite(levels)):
-        raise ValueError("a level is not finite")
-    if not np.all((decisions == 0) | (decisions == 1)):
-        raise ValueError("a decision is not 0 or 1")
-    zeros, ones = levels[decisions == 0], levels[decisions == 1]
-    if len(zeros) < least or len(ones) < least:
-        raise ValueError("the staircase has %d decisions of 0 and %d of 1, %d of each are needed"
-                         % (len(zeros), len(ones), least))
-    if zeros.max() >= ones.min():
-        raise ValueError("a level of %.4g V decided 0 lies above one of %.4g V decided 1" % (zeros.max(), ones.min()))
-    return (zeros.max() + ones.min()) / 2
+def first_edge(setup):
+    """First ckp crossing at the even slicer pins that the searches time their slots from."""
+    includes = stair_includes(setup.vdd, CLOCK_STOP / 2, 0.0, CLOCK_STOP)
+    includes["stair_run.spice"] = clock_run()
+    setup.run(CLOCK_OUTPUT, "threshold_stair.sp", includes)
+    return float(priors.pin_edges(os.path.join(setup.folder, CLOCK_OUTPUT + ".txt"), setup.vdd)[0])
 
 
-def stair_check(setup, ctle_code, tap_code, err_code, current, pad_step):
-    """Threshold and hysteresis at one code from the clocked staircase."""
-    includes, count = stair_includes(err_code, current, pad_step)
+def stair_check(setup, ctle_code, tap_code, err_code, current, gain, edge):
+    """Centre, hysteresis and prior sizes at one code from its searches after priors."""
+    stop = edge + (2 * PAIRS + 2) * priors.PERIOD
+    includes = stair_includes(setup.vdd, edge, ODD_ABOVE / gain, stop)
     includes["threshold_codes.spice"] = codes_include(ctle_code, tap_code)
-    setup.run("stair_%d" % err_code, "threshold_stair.sp", includes)
-    start = stair_start()
-    data = measure.read_wrdata(os.path.join(setup.folder, "stair_%d.txt" % err_code))
-    time = data["time"]
-    edges = measure.crossings(time, data["v(ck)"], setup.vdd / 2, "rise")
-    edges = edges[edges > start - UI / 2]
-    if len(edges) < count:
-        raise RuntimeError("the staircase at code %d has %d clock edges for %d levels" % (err_code, len(edges), count))
-    edges = edges[:count]
-    levels = measure.sample(time, data["v(sp,sn)"], edges)
-    decisions = (measure.sample(time, data["v(xq)"], edges + UI) > setup.vdd / 2).astype(int)
-    return ramp_trips(levels, decisions)
+    includes["stair_run.spice"] = search_run(setup.vdd, err_code, current, gain, edge)
+    log, _ = setup.run("stair_%d" % err_code, "threshold_stair.sp", includes)
+    return code_trips(priors.read_records(log, 0), gain)
 
 
 def measure_curve(setup, ctle_code=0, tap_code=32, check_codes=CHECK_CODES):
-    """Thresholds of all codes in volts of the even summer output from dc
-    operating points, the clocked staircase thresholds at check_codes, the
-    clocked correction (offset at code 0, slope per code) of the dc curve,
-    and the staircases' hysteresis at check_codes. Raises when the middle check code lies off the correction. The
-    model takes the corrected curve."""
+    """Thresholds of all codes in volts of the even summer output from dc operating points, the
+    clocked thresholds at check_codes (dicts of code_trips()), and the clocked correction (offset
+    at code 0, slope per code) of the dc curve. Raises when the middle check code lies off the
+    correction. The model takes the corrected curve."""
     setup.run("threshold_dc", "threshold_dc.sp", {"threshold_codes.spice": codes_include(ctle_code, tap_code)})
     scale, even, error = read_sweep(os.path.join(setup.folder, "threshold_dc.txt"))
     curve = dc_thresholds(even, error)
-    checks, hysteresis = {}, {}
     rscale = float(corners.corners(crossings=True)[setup.corner].get("params", {}).get("rscale", 1.0))
+    edge = first_edge(setup)
+    checks = {}
     for code in check_codes:
-        # injection that puts the even summer at the dc threshold of this code, and the pad step that moves it
-        # by STAIR_STEP there; the ctle input takes the pad step whole through the coupling capacitors
+        # injection that puts the even summer at the dc threshold of this code, and the gain from the pad
+        # source there; the ctle input takes the pads' swing whole through the coupling capacitors
         current = float(np.interp(curve[code], even[code], scale[code]))
         slope = float(np.interp(current, (scale[code][1:] + scale[code][:-1]) / 2,
                                 np.diff(even[code]) / np.diff(scale[code])))
         slope /= 2 * BIAS_RESISTANCE * rscale
         if slope <= 0:
             raise RuntimeError("the even summer falls with its input at code %d" % code)
-        checks[code], hysteresis[code] = stair_check(setup, ctle_code, tap_code, code, current,
-                                                     STAIR_STEP / slope / PAD_DIVIDER)
-    return curve, checks, clocked_correction(curve, checks), hysteresis
+        checks[code] = stair_check(setup, ctle_code, tap_code, code, current, slope * PAD_DIVIDER, edge)
+    centres = {code: item["centre"] for code, item in checks.items()}
+    return curve, checks, clocked_correction(curve, centres)
 
 
 def clocked_correction(curve, checks, tolerance=CHECK_TOLERANCE):
@@ -290,6 +271,8 @@ def prepare(corner, folder):
         parts.append(open(path).read())
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
         handle.write("\n".join(parts))
+    with open(os.path.join(folder, "static.spice"), "w") as handle:
+        handle.write(bench.static_lane())
     return bench.Setup(folder, corner, float(corners.corners(crossings=True)[corner]["vdd"]))
 
 
@@ -302,16 +285,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = args.folder or os.path.join(ROOT, "build", "threshold", args.corner)
     setup = prepare(args.corner, folder)
-    dc, checks, correction, hysteresis = measure_curve(setup, args.ctle_code, args.tap_code)
+    dc, checks, correction = measure_curve(setup, args.ctle_code, args.tap_code)
     curve = corrected(dc, correction)
     figures = curve_figures(curve)
     print("err_threshold_v = " + " ".join("%.6g" % value for value in curve))
     print("clocked_offset_mv = %.3f" % (correction[0] * 1e3))
     print("clocked_slope_uv_per_code = %.3f" % (correction[1] * 1e6))
-    for code, value in checks.items():
+    for code, item in checks.items():
         print("dc_code%d_mv = %.3f" % (code, dc[code] * 1e3))
-        print("staircase_code%d_mv = %.3f" % (code, value * 1e3))
-        print("hysteresis_code%d_mv = %.3f" % (code, hysteresis[code] * 1e3))
+        for name in ("centre", "after_one", "after_zero", "hysteresis", "prior_plus", "prior_minus"):
+            print("%s_code%d_mv = %.3f" % (name, code, item[name] * 1e3))
     print("threshold_code0_mv = %.3f" % (curve[0] * 1e3))
     print("threshold_code32_mv = %.3f" % (curve[32] * 1e3))
     print("threshold_code63_mv = %.3f" % (curve[63] * 1e3))
@@ -319,6 +302,8 @@ def main(argv=None):
     print("threshold_step_max_lsb = %.4f" % figures["step_max_lsb"])
     print("threshold_step_min_lsb = %.4f" % figures["step_min_lsb"])
     print("threshold_monotonic = %d" % figures["monotonic"])
+    for name, cpu in setup.runs.items():
+        print("cpu_%s_s = %.1f" % (name, cpu))
     print("cpu_s = %.1f" % setup.cpu)
     return 0
 

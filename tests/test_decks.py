@@ -25,8 +25,8 @@ def written():
     names |= set(lane.lane_includes(bits, (3, 5, 40), 200e-12, 4e-9, 0.7))
     names |= set(characterise.tap_includes(200e-12, 0.7))
     names |= set(characterise.aperture_includes(0.7, 100e-12, 30e-12, [0.0, 1e-12], 0.45, "aperture_coarse")[0])
-    names |= set(threshold.stair_includes(16, 1e-7, 0.001)[0])
-    names |= {"wake_run.spice", "threshold_codes.spice"}
+    names |= set(threshold.stair_includes(0.7, 450e-12, 0.03, 3e-9))
+    names |= {"wake_run.spice", "threshold_codes.spice", "stair_run.spice"}
     return names
 
 
@@ -48,10 +48,11 @@ class LaneDecks(unittest.TestCase):
         for name, includes in (("lane.sp", lane.lane_includes(prbs.prbs7(40), (3, 5, 40), 200e-12, 4e-9, 0.7,
                                                                idle=True, name="idle")),
                                ("aperture.sp", characterise.aperture_includes(0.7, 100e-12, 30e-12, [0.0], 0.45,
-                                                                              "aperture_fine")[0]),
-                               ("threshold_stair.sp", threshold.stair_includes(48, 1e-7, 0.001)[0])):
+                                                                              "aperture_fine")[0])):
             self.assertIn("wrdata {$output}.txt", deck(name))
             self.assertEqual(len(re.findall(r"(?m)^set output = \w+$", "".join(includes.values()))), 1)
+        # the staircase deck's clock run names its output in its own include; its searches print to the log
+        self.assertEqual(len(re.findall(r"(?m)^set output = \w+$", threshold.clock_run())), 1)
 
     def test_idle_run_holds_idle_high(self):
         bits = prbs.prbs7(40)

@@ -4,7 +4,7 @@ import unittest
 
 import numpy as np
 
-from tekpeak import slicer
+from tekpeak import priors, slicer
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -43,8 +43,8 @@ class Draws(unittest.TestCase):
 
     def test_sigma_scales_with_fins(self):
         table = slicer.draws(self.found, samples=4000)
-        one = np.array([row["n.xsa.na"] for row in table])
-        sixteen = np.array([row["n.xsa.nb"] for row in table])
+        one = np.array([row["n.xlane.xeven.xsa.na"] for row in table])
+        sixteen = np.array([row["n.xlane.xxsa.nb"] for row in table])
         self.assertAlmostEqual(np.std(one), 0.015, delta=0.0008)
         self.assertAlmostEqual(np.std(sixteen), 0.015 / 4, delta=0.0002)
 
@@ -54,88 +54,67 @@ class Draws(unittest.TestCase):
         self.assertEqual(first, again)
         self.assertNotEqual(first[0], first[1])
 
-    def test_copies_repeat_the_error_path(self):
-        lines = slicer.alters({"n.xerr.nin_p": 0.001, "n.xsa.ninp": -0.002})
-        self.assertIn("alter n.xerr.nin_p delvtrand=1.000000e-03", lines)
-        self.assertIn("alter n.xerr_mid.nin_p delvtrand=1.000000e-03", lines)
-        self.assertIn("alter n.xsa.ninp delvtrand=-2.000000e-03", lines)
-        self.assertEqual(len(lines), 3)
+    def test_every_instance_in_the_lane(self):
+        names = slicer.draws(self.found, samples=1)[0]
+        self.assertEqual(len(names), 2 * len(slicer.MISMATCHED))
+        self.assertTrue(all(name.startswith("n.xlane.") for name in names))
+        lines = slicer.alters({"n.xlane.xxsum.nin_p": 0.001})
+        self.assertEqual(lines, ["alter n.xlane.xxsum.nin_p delvtrand=1.000000e-03"])
 
 
-class Searches(unittest.TestCase):
-    def test_known_log(self):
-        trips, levels = slicer.read_searches(read("slicer_search_known.log"), 2)
-        self.assertAlmostEqual(trips[1, 0], (0.0510539 + 0.0512102) / 2)
-        self.assertAlmostEqual(trips[0, 2], (0.141788 + 0.141944) / 2)
-        self.assertAlmostEqual(levels[1, 1], (-0.00299311 - 0.0028679) / 2)
-        self.assertAlmostEqual(levels[0, 0], (-0.000133932 + 2.31687e-05) / 2)
+class Injection(unittest.TestCase):
+    def test_known_crossing(self):
+        self.assertAlmostEqual(slicer.read_injection(case("slicer_injection.txt")), 3.1e-7, delta=1e-12)
 
-    def test_refused_logs(self):
-        names = ("slicer_search_unconverged.log", "slicer_search_missing.log", "slicer_search_wide.log",
-                 "slicer_search_lost.log")
-        for name in names:
+    def test_garbled_flat_or_missing(self):
+        for name in ("slicer_injection_garbled.txt", "slicer_injection_no_crossing.txt"):
             with self.subTest(name=name), self.assertRaises(ValueError):
-                slicer.read_searches(read(name), 2)
+                slicer.read_injection(case(name))
+        with self.assertRaises(FileNotFoundError):
+            slicer.read_injection(case("no_such_injection.txt"))
 
-    def test_repeated_result(self):
-        text = read("slicer_search_known.log") + "search 1 d 0.0510539 0.0512102 1 -0.0001 -0.00001\n"
+
+class Runs(unittest.TestCase):
+    def setUp(self):
+        self.table = priors.read_records(read("priors_known.log"), 0)
+
+    def test_placing_from_the_nominal(self):
+        centres, shifts = slicer.nominal_placing(self.table)
+        self.assertEqual(len(centres), 4)
+        self.assertAlmostEqual(centres[0], (0.05 + 0.05078125) / 2, places=6)
+        # the warm-up probe meets the data pins at 0.6 pad - 40 mV and the error pins at 0.6 pad - 30 mV
+        self.assertAlmostEqual(shifts[0][0], 0.6 * centres[0] - 0.04, places=6)
+        self.assertAlmostEqual(shifts[3][0], 0.6 * centres[0] - 0.03, places=6)
+        self.assertAlmostEqual(shifts[2][1], 0.6, places=4)
+
+    def test_run_trips(self):
+        trips = slicer.run_trips(self.table)
+        self.assertAlmostEqual(trips["data_after_one"], -0.010, delta=0.0003)
+        self.assertAlmostEqual(trips["data_after_zero"], 0.008, delta=0.0003)
+        self.assertAlmostEqual(trips["error_after_one"], -0.012, delta=0.0003)
+        self.assertAlmostEqual(trips["error_after_zero"], 0.011, delta=0.0003)
+        self.assertAlmostEqual(trips["whole_after_one"], -0.012 - 0.011, delta=0.0003)
+
+    def test_run_with_a_wrong_prior_fails(self):
         with self.assertRaises(ValueError):
-            slicer.read_searches(text, 2)
+            slicer.run_trips(priors.read_records(read("priors_wrong_prior.log"), 0))
+
+    def test_referrals(self):
+        log = "referral 0 0.09 0.0001\nreferral 1 0.092 -0.001\n"
+        np.testing.assert_allclose(slicer.read_referrals(log, 2), [[0.09, 0.0001], [0.092, -0.001]])
+        with self.assertRaises(ValueError):
+            slicer.read_referrals(log, 3)
+        with self.assertRaises(ValueError):
+            slicer.read_referrals(log + "referral 1 0.1 0.0\n", 2)
 
 
-class Referral(unittest.TestCase):
-    def write(self, folder, seeds, garble=None, drop=0):
-        path = os.path.join(folder, "referral.txt")
-        with open(path, "w") as handle:
-            for seed in range(seeds):
-                handle.write(" v-sweep v(sp,sn) v(xp,xn) v(mp,mn) v(xd)\n")
-                for step in range(slicer.STEPS):
-                    even = 0.001 * seed + 0.0001 * step
-                    error = -0.0034 * min(max(step - 3, 0), 63) + 0.002 * seed
-                    mid = error - 0.11 - 0.001 * seed
-                    if step == 68:
-                        even, mid = even + 0.1, mid + 0.095
-                    handle.write(" %d %.8e %.8e %.8e 0.04\n" % (step, even, error, mid))
-        with open(path) as handle:
-            lines = handle.readlines()
-        if garble is not None:
-            lines[garble] = lines[garble].replace("e-", "x-", 1)
-        with open(path, "w") as handle:
-            handle.writelines(lines[:len(lines) - drop])
-        return path
-
-    def test_known(self):
-        with tempfile.TemporaryDirectory() as folder:
-            table, transfer = slicer.read_referral_sweeps(self.write(folder, 2), 2)
-        self.assertEqual(table.shape, (2, 7))
-        self.assertEqual(transfer.shape, (2, 64))
-        # h_mid, y_zero, y_mid, even high and low, error high and low of seed 1
-        np.testing.assert_allclose(table[1], [0.111, 0.001, 0.0011, 0.0012, 0.1078, -0.109, -0.2282], atol=1e-9)
-        self.assertAlmostEqual(transfer[1, 63] - transfer[1, 0], -0.0034 * 63)
-
-    def test_garbled_or_short_file(self):
-        with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(ValueError):
-                slicer.read_referral_sweeps(self.write(folder, 2, garble=5), 2)
-            with self.assertRaises(ValueError):
-                slicer.read_referral_sweeps(self.write(folder, 2, drop=1), 2)
-            with self.assertRaises(FileNotFoundError):
-                slicer.read_referral_sweeps(os.path.join(folder, "none.txt"), 2)
+def run(data, error, hysteresis=0.009, whole=0.0):
+    return {"data_after_one": data - hysteresis, "data_after_zero": data + hysteresis,
+            "error_after_one": error - hysteresis, "error_after_zero": error + hysteresis,
+            "whole_after_one": whole - hysteresis, "whole_after_zero": whole + hysteresis}
 
 
 class Figures(unittest.TestCase):
-    def test_dnl_known_answer(self):
-        codes = np.arange(64.0)
-        h = 0.003 * codes
-        h[8:] += 0.0015
-        transfer = np.array([0.2 - h])
-        lsb = (h[-1] - h[0]) / 63
-        self.assertAlmostEqual(slicer.worst_dnl(transfer)[0], abs(0.0045 / lsb - 1))
-
-    def test_dnl_refuses_a_falling_dac(self):
-        with self.assertRaises(ValueError):
-            slicer.worst_dnl(np.array([0.003 * np.arange(64.0)]))
-
     def test_sigma(self):
         self.assertAlmostEqual(slicer.sigma([1.0, 3.0]), np.sqrt(2))
         with self.assertRaises(ValueError):
@@ -143,75 +122,61 @@ class Figures(unittest.TestCase):
         with self.assertRaises(ValueError):
             slicer.sigma([1.0, np.nan])
 
-    def test_figures_known_answer(self):
+    def test_known_answer(self):
         offsets = [0.002, -0.002, 0.004, -0.004]
-        levels = [[0.0, -0.0008, 0.0001]]
-        referral = [[0.111, -0.0008, 0.111, -0.05, 0.05, -0.048, 0.048]]
+        trips = [run(0.0005, -0.001, whole=0.003)]
+        referrals = [[0.09, 0.0]]
         for offset in offsets:
-            levels.append([offset, -0.0008 + 2 * offset, 0.0001 + offset])
-            referral.append([0.111 + 2 * offset, -0.0008 + 4 * offset, 0.111 + 5 * offset,
-                             -0.05, 0.05, -0.048 - offset, 0.048 + offset])
-        h = 0.0034 * np.arange(64.0)
-        transfer = np.array([0.3 - h for _ in levels])
-        result = slicer.figures(np.array(levels), np.array(referral), transfer)
+            trips.append(run(0.0005 + offset, -0.001 + 2 * offset, whole=0.003 + 3 * offset))
+            referrals.append([0.09 + offset, 0.0])
+        result = slicer.figures(trips, referrals)
         spread = 1e3 * np.std(offsets, ddof=1)
         self.assertAlmostEqual(result["data_sigma_mv"], spread)
         self.assertAlmostEqual(result["error_code0_sigma_mv"], 2 * spread)
         # the slicer and the threshold error add at mid-scale
         self.assertAlmostEqual(result["error_mid_sigma_mv"], 3 * spread)
         self.assertAlmostEqual(result["error_sigma_mv"], 3 * spread)
-        self.assertAlmostEqual(result["whole_path_code0_sigma_mv"], 4 * spread)
-        self.assertAlmostEqual(result["whole_path_mid_sigma_mv"], 5 * spread)
-        self.assertAlmostEqual(result["tap_difference_sigma_mv"], spread)
-        self.assertAlmostEqual(result["tap_mv"], 50.0)
+        self.assertAlmostEqual(result["threshold_mid_sigma_mv"], spread)
+        self.assertAlmostEqual(result["whole_path_code0_sigma_mv"], 3 * spread)
+        self.assertAlmostEqual(result["data_hysteresis_nominal_mv"], 9.0)
+        self.assertAlmostEqual(result["threshold_mid_mv"], 90.0)
         self.assertEqual(result["samples"], 4)
 
     def test_worse_of_code0_and_mid_in_both_orders(self):
-        referral = np.array([[0.11, 0, 0.11, -0.05, 0.05, -0.05, 0.05]] * 3)
-        levels = np.array([[0, 0, 0], [0, 0.004, 0.001], [0, -0.004, -0.001]])
-        h = 0.0034 * np.arange(64.0)
-        transfer = np.array([0.3 - h for _ in levels])
-        result = slicer.figures(levels, referral, transfer)
+        trips = [run(0, 0), run(0, 0.004), run(0, -0.004)]
+        result = slicer.figures(trips, [[0.09, 0], [0.09 - 0.003, 0], [0.09 + 0.003, 0]])
         self.assertAlmostEqual(result["error_sigma_mv"], result["error_code0_sigma_mv"])
         self.assertGreater(result["error_code0_sigma_mv"], result["error_mid_sigma_mv"])
-        result = slicer.figures(levels[:, [0, 2, 1]], referral, transfer)
+        result = slicer.figures(trips, [[0.09, 0], [0.09 + 0.003, 0], [0.09 - 0.003, 0]])
         self.assertAlmostEqual(result["error_sigma_mv"], result["error_mid_sigma_mv"])
         self.assertGreater(result["error_mid_sigma_mv"], result["error_code0_sigma_mv"])
 
+    def test_hysteresis_worst_in_both_orders(self):
+        trips = [run(0, 0), run(0, 0, hysteresis=0.012), run(0, 0, hysteresis=0.010)]
+        referrals = [[0.09, 0]] * 3
+        self.assertAlmostEqual(slicer.figures(trips, referrals)["data_hysteresis_worst_mv"], 12.0)
+        self.assertAlmostEqual(slicer.figures(trips[:1] + trips[:0:-1], referrals)["data_hysteresis_worst_mv"], 12.0)
 
-class Warnings(unittest.TestCase):
-    def test_warnings_inside_completed_stepping(self):
-        log = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node iref\n" \
-              "Note: Dynamic gmin stepping completed\n"
-        self.assertTrue(slicer.stepping_warnings_only(log))
-
-    def test_unfinished_stepping_or_other_failure(self):
-        log = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node iref\n"
-        self.assertFalse(slicer.stepping_warnings_only(log))
-        log = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node iref\n"
-               "Note: Dynamic gmin stepping completed\nError: measure failed\n")
-        self.assertFalse(slicer.stepping_warnings_only(log))
-        self.assertFalse(slicer.stepping_warnings_only("Note: Dynamic gmin stepping completed\n"))
-
-
-class Stimulus(unittest.TestCase):
-    def test_decoder_levels(self):
-        lines, pins = slicer.therm_sources("m", 32)
-        levels = dict((line.split()[0][1:], line.split()[-1]) for line in lines)
-        self.assertEqual(pins.split()[0], "m_th7")
-        self.assertEqual(levels["m_th4"], "{1*vdd}")
-        self.assertEqual(levels["m_th5"], "{0*vdd}")
-        self.assertEqual(levels["m_b2"], "{0*vdd}")
-        lines, _ = slicer.therm_sources("z", 13)
-        levels = dict((line.split()[0][1:], line.split()[-1]) for line in lines)
-        self.assertEqual([levels["z_th1"], levels["z_th2"], levels["z_b2"], levels["z_b1"], levels["z_b0"]],
-                         ["{1*vdd}", "{0*vdd}", "{1*vdd}", "{0*vdd}", "{1*vdd}"])
-
-    def test_first_crossing(self):
-        x = np.linspace(-0.05, 0.05, 11)
-        self.assertAlmostEqual(slicer.first_crossing(x, 2 * (x - 0.013)), 0.013)
+    def test_refuses_short_or_falling_input(self):
         with self.assertRaises(ValueError):
-            slicer.first_crossing(x, 0.013 - x)
+            slicer.figures([run(0, 0), run(0, 0.001)], [[0.09, 0]] * 2)
+        with self.assertRaises(ValueError):
+            slicer.figures([run(0, 0)] * 3, [[0.09, 0]] * 2)
+        with self.assertRaises(ValueError):
+            slicer.figures([run(0, 0)] * 3, [[0.0, 0.09]] * 3)
+
+
+class Decks(unittest.TestCase):
+    def test_session_alters_each_run_after_its_reset(self):
+        searches = slicer.searches_from([0.02, 0.05, 0.015, 0.045], slicer.SPAN)
+        text = slicer.session_deck(0.7, 450e-12, searches, [{}, {"n.xlane.xxsa.na": 0.002}], {0: (0.0, 0.6)}, 3e-7)
+        reset = text.index("reset", text.index("let run = 1") - 400)
+        self.assertLess(reset, text.index("alter n.xlane.xxsa.na delvtrand=2.000000e-03"))
+        self.assertEqual(text.count("echo referral"), 2)
+        self.assertIn("alter iinject dc = 3.000000e-07", text)
+        self.assertIn("vh5 h5 0 dc {0*vdd}", text)
+        self.assertIn("alter vh5 dc = 0.7", text)
+        self.assertIn("lane_static", text)
 
 
 if __name__ == "__main__":

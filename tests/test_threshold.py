@@ -4,7 +4,7 @@ import unittest
 
 import numpy as np
 
-from tekpeak import bench, threshold
+from tekpeak import bench, priors, threshold
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -61,37 +61,6 @@ class DcThresholds(unittest.TestCase):
         y = np.linspace(-0.05, 0.3, 36)
         with self.assertRaises(ValueError):
             threshold.dc_thresholds([y], [(y - 0.05) * (y - 0.2)])
-
-
-class StairThreshold(unittest.TestCase):
-    def test_known_answer(self):
-        levels = 0.1 + 0.001 * np.arange(8)
-        decisions = (levels > 0.1035).astype(int)
-        self.assertAlmostEqual(threshold.stair_threshold(levels, decisions), 0.1035, places=9)
-
-    def test_order_of_levels_does_not_matter(self):
-        levels = 0.1 + 0.001 * np.arange(8)
-        decisions = (levels > 0.1035).astype(int)
-        value = threshold.stair_threshold(levels[::-1], decisions[::-1])
-        self.assertAlmostEqual(value, 0.1035, places=9)
-
-    def test_swapped_decisions_are_refused(self):
-        levels = 0.1 + 0.001 * np.arange(8)
-        with self.assertRaises(ValueError):
-            threshold.stair_threshold(levels, (levels < 0.1035).astype(int))
-
-    def test_one_sided_staircase_is_refused(self):
-        levels = 0.1 + 0.001 * np.arange(8)
-        with self.assertRaises(ValueError):
-            threshold.stair_threshold(levels, (levels > 0.1065).astype(int))
-
-    def test_bad_input(self):
-        with self.assertRaises(ValueError):
-            threshold.stair_threshold([0.1, 0.2, np.nan], [0, 1, 1], least=1)
-        with self.assertRaises(ValueError):
-            threshold.stair_threshold([0.1, 0.2, 0.3], [0, 2, 1], least=1)
-        with self.assertRaises(ValueError):
-            threshold.stair_threshold([0.1, 0.2], [0, 1, 1], least=1)
 
 
 class CurveFigures(unittest.TestCase):
@@ -156,64 +125,59 @@ class ClockedCorrection(unittest.TestCase):
             threshold.clocked_correction(curve, {16: curve[16], 32: np.nan, 48: curve[48]})
 
 
-class Staircase(unittest.TestCase):
-    def test_levels_ramp_up_then_down(self):
-        levels = threshold.stair_levels(0.001, steps=4)
-        np.testing.assert_allclose(levels, [-0.0015, -0.0005, 0.0005, 0.0015, 0.0015, 0.0005, -0.0005, -0.0015])
+class CodeTrips(unittest.TestCase):
+    def table(self, name):
+        with open(case(name)) as handle:
+            return priors.read_records(handle.read(), 0)
 
-    def test_known_threshold_and_hysteresis(self):
-        levels = threshold.stair_levels(0.001, steps=12)
-        # trips after zeros at +2 mV and after ones at -1 mV: threshold +0.5 mV, hysteresis 1.5 mV
-        decisions = np.concatenate([levels[:12] > 0.002, levels[12:] > -0.001]).astype(int)
-        value, hysteresis = threshold.ramp_trips(levels, decisions, steps=12)
-        self.assertAlmostEqual(value, 0.0005, places=9)
-        self.assertAlmostEqual(hysteresis, 0.0015, places=9)
+    def test_known_centre_and_hysteresis(self):
+        found = threshold.code_trips(self.table("threshold_code_known.log"), 0.6)
+        self.assertAlmostEqual(found["after_one"], 0.078, delta=0.0003)
+        self.assertAlmostEqual(found["after_zero"], 0.104, delta=0.0003)
+        self.assertAlmostEqual(found["centre"], 0.091, delta=0.0003)
+        self.assertAlmostEqual(found["hysteresis"], 0.013, delta=0.0003)
+        self.assertAlmostEqual(found["prior_plus"], 0.15)
+        self.assertAlmostEqual(found["prior_minus"], 0.15)
 
-    def test_ramps_in_the_wrong_order_are_refused(self):
-        levels = threshold.stair_levels(0.001, steps=12)
-        levels = np.concatenate([levels[12:], levels[:12]])
-        decisions = (levels > 0).astype(int)
+    def test_unequal_priors_fail(self):
         with self.assertRaises(ValueError):
-            threshold.ramp_trips(levels, decisions, steps=12)
+            threshold.code_trips(self.table("threshold_code_unequal.log"), 0.6)
 
-    def test_a_ramp_that_never_trips_is_refused(self):
-        levels = threshold.stair_levels(0.001, steps=12)
-        decisions = np.concatenate([np.zeros(12), levels[12:] > 0]).astype(int)
+    def test_swapped_decisions_fail(self):
+        table = self.table("threshold_code_known.log")
+        probes = table[:, priors.KIND] == 1
+        table[probes, priors.ERROR_DECISION] = 1 - table[probes, priors.ERROR_DECISION]
         with self.assertRaises(ValueError):
-            threshold.ramp_trips(levels, decisions, steps=12)
+            threshold.code_trips(table, 0.6)
 
-    def test_short_staircase_is_refused(self):
+    def test_coarse_search_fails(self):
         with self.assertRaises(ValueError):
-            threshold.ramp_trips([0.0, 0.001], [0, 1], steps=12)
+            threshold.code_trips(self.table("threshold_code_known.log"), 6.0)
 
 
 class Decks(unittest.TestCase):
-    def test_staircase_steps_land_before_their_edges(self):
-        includes, count = threshold.stair_includes(16, 1e-7, 0.001)
-        start = threshold.stair_start()
-        self.assertEqual(count, 2 * threshold.STAIR_STEPS)
-        self.assertIn("vh4 h4 0 dc {1*vdd}", includes["stair_run.spice"])
-        self.assertIn("vh5 h5 0 dc {0*vdd}", includes["stair_run.spice"])
-        self.assertIn("set output = stair_16", includes["stair_run.spice"])
-        plus = includes["stair_pads.spice"].split("vpad_p pad_src_p 0 pwl(")[1].split(")")[0].split()
-        times = np.array([float(word[:-1]) for word in plus[0::2]]) * 1e-12
-        period = 2 * threshold.UI
-        edges = start + period * np.arange(count)
-        # every level change ends at least a quarter period before the edge that samples it
-        for edge in edges:
-            before = times[times < edge]
-            self.assertGreater(edge - before.max(), period / 4)
+    def test_clocks_and_pads(self):
+        includes = threshold.stair_includes(0.7, 450e-12, 0.033, 3e-9)
+        self.assertIn("vck6p ck6_p_src 0 pwl(", includes["stair_clocks.spice"])
+        self.assertIn("vodd odd 0 3.300000e-02", includes["stair_pads.spice"])
+        self.assertIn("rpad_p pad_src_p pad_p 50", includes["stair_pads.spice"])
 
-    def test_staircase_deck_clocks_every_level(self):
+    def test_search_run_holds_its_code_injection_and_servo(self):
+        text = threshold.search_run(0.7, 48, 2.5e-7, 0.6, 450e-12)
+        self.assertIn("iinject xlane.inn_t xlane.inp_t dc 2.5e-07", text)
+        self.assertIn("vh5 h5 0 dc {1*vdd}", text)
+        self.assertIn("vh4 h4 0 dc {1*vdd}", text)
+        self.assertIn("vh3 h3 0 dc {0*vdd}", text)
+        self.assertIn("let pad_minus = now", text)
+        self.assertIn("let span[0] = %.9g" % (threshold.SPAN / 0.6), text)
+
+    def test_stair_deck_includes_every_run_file(self):
         text = open(os.path.join(bench.DECKS, "threshold_stair.sp")).read()
-        period = 2 * threshold.UI
-        start = threshold.stair_start()
-        clock = re.search(r"(?m)^vck ck_src 0 pulse\(0 \{vdd\} (\S+)p 15.00p 15.00p (\S+)p (\S+)p\)", text)
-        self.assertIsNotNone(clock)
-        self.assertAlmostEqual(float(clock.group(1)) * 1e-12, start - 7.5e-12, delta=0.01e-12)
-        self.assertAlmostEqual(float(clock.group(3)) * 1e-12, period, delta=0.01e-12)
-        stop = re.search(r"(?m)^\.tran 2p (\S+)p 0 2p", text)
-        self.assertAlmostEqual(float(stop.group(1)) * 1e-12, start + 2 * threshold.STAIR_STEPS * period, delta=0.01e-12)
+        for name in ("stair_clocks.spice", "stair_pads.spice", "threshold_codes.spice", "stair_run.spice",
+                     "static.spice"):
+            self.assertIn(".include %s" % name, text)
+        self.assertIn("lane_static", text)
+        self.assertIn("wrdata {$output}.txt v(xlane.ckp_e)", threshold.clock_run())
 
     def test_dc_sweep_covers_the_input_range(self):
         start, stop, step = threshold.sweep_currents()
