@@ -959,113 +959,79 @@ The threshold of a code is the even summer's differential output at which the er
 turns from 0 to 1. ``tekpeak.threshold`` measures all 64 codes in place: the term and the bias at the
 corner, the CTLE at code 0 driving the even, odd and error summers, every slicer on its summer, the tap DAC
 at code 32 and the passives of the corner. The curve comes from DC operating points, the trip taken where
-the error summer's outputs cross. A clocked staircase at codes 16, 32 and 48 then ramps the pads up in 24
-steps of 0.7 mV at the even summer output, one step per ckp period, and back down. A StrongARM's trip
-moves with its last decisions (by 2.3 to 2.6 mV at ss_hot), so the up ramp finds the trip after zeros and
-the down ramp the trip after ones. Their mean is the clocked threshold, and half their difference the
-hysteresis. The clocked thresholds differ from the DC curve by an offset and a small gain, taken from the
-line through codes 16 and 48, and code 32 must lie within 1 mV of that line. The model takes the DC curve
-corrected by that line, and the lane bench leaves decisions within the hysteresis plus 1.5 mV of the
-threshold out of its error-path checks.
+the error summer's outputs cross. Clocked searches at codes 16, 32 and 48 then run in the lane without its
+deserialisers (``lane_static``), whose StrongARMs take their clocks from the clock buffer through the
+lane's RC routes with the lane's clock loads, and whose summers take their input from the term and CTLE,
+the pads driven through 50 Ohm. A DC current into the term's bias resistors holds the even summer at the
+code's DC threshold, and the pads carry one level a unit interval.
 
-.. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold`` on commit 6919a94
+A StrongARM's trip moves with its last decision, so every probe follows a decision of known sign one ckp
+period earlier, and each code is searched twice, after a 1 and after a 0. The two priors are of one size
+at the error slicer's pins, and that size is chosen at each code as the largest that the summer reaches on
+both sides of the threshold: the prior on the side where the summer runs into its rail goes out at a pad
+level that saturates the summer, and the other side's pad level is scaled over ten warm-up pairs until its
+prior is as large, then held there by the same steps. The odd slots sit 20 mV above the probes, so the odd
+latch, and with it the tap of both summers, is in one state at every probe. Each search is a bisection of
+the pad level to 0.5 mV at the summer output, and its trip is read at the summer output one picosecond
+before the ckp crossing at the slicer pins, off a line fitted to its probes' levels. The clocked threshold
+is the mean of the trips after a 0 and after a 1, and the hysteresis half the trip after a 0 less the trip
+after a 1. Priors that differ by more than 10 % stop the run. The clocked thresholds differ from the DC
+curve by an offset and a small gain, taken from the line through codes 16 and 48, and code 32 must lie
+within 1 mV of that line. The model takes the DC curve corrected by that line, and the lane bench leaves
+decisions within the largest hysteresis of the three codes plus 1.5 mV of the threshold out of its
+error-path checks.
+
+.. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold`` on commit 1e24182
    :header-rows: 1
 
    * - figure
      - tt
      - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - code 0, mV
-     - -0.3
-     - -0.5
-     - -0.2
-     - -0.5
-     - 0.0
-   * - code 1, mV
-     - 2.4
-     - 2.8
-     - 2.6
-     - 2.3
-     - 2.4
-   * - code 8, mV
-     - 21.0
-     - 23.9
-     - 21.7
-     - 21.0
-     - 18.2
-   * - code 16, mV
-     - 42.1
-     - 47.7
-     - 43.5
-     - 42.1
-     - 36.4
-   * - code 32, mV
-     - 84.3
-     - 94.6
-     - 86.9
-     - 84.2
-     - 72.8
-   * - code 48, mV
-     - 126.9
-     - 140.8
-     - 130.2
-     - 126.9
-     - 109.7
-   * - code 63, mV
-     - 168.2
-     - 184.1
-     - 171.6
-     - 169.9
-     - 145.5
+   * - code 0 / 1 / 8, mV
+     - 0.7 / 3.4 / 21.8
+     - 0.5 / 3.6 / 24.2
+   * - code 16 / 32 / 48 / 63, mV
+     - 42.8 / 84.8 / 127.1 / 168.2
+     - 47.4 / 92.9 / 137.8 / 179.9
    * - LSB, mV
-     - 2.675
-     - 2.930
-     - 2.728
-     - 2.705
-     - 2.310
+     - 2.659
+     - 2.848
    * - largest / smallest step, LSB
      - 1.07 / 0.97
      - 1.11 / 0.92
-     - 1.05 / 0.97
-     - 1.17 / 0.96
-     - 1.07 / 0.97
    * - DC curve at code 16 / 32 / 48, mV
      - 42.1 / 84.0 / 126.3
      - 47.7 / 94.1 / 139.7
-     - 43.4 / 86.5 / 129.5
-     - 42.3 / 84.0 / 126.2
-     - 36.3 / 72.6 / 109.5
-   * - clocked ramps at code 16 / 32 / 48, mV
-     - 42.1 / 84.3 / 126.9
-     - 47.7 / 94.6 / 140.8
-     - 43.5 / 86.7 / 130.2
-     - 42.1 / 84.2 / 126.9
-     - 36.4 / 73.0 / 109.7
-   * - ramp hysteresis at code 16 / 32 / 48, mV
-     - 0.05 / 0.40 / 0.06
-     - 2.32 / 2.70 / 2.59
-     - 0.80 / 0.81 / 0.43
-     - 0.38 / 0.38 / 0.38
-     - -0.23 / 0.07 / 0.08
+   * - prior at code 16 / 32 / 48, after a 1 / after a 0, mV at the error slicer pins
+     - 191.6 / 191.8, 147.7 / 148.0, 102.3 / 102.6
+     - 188.3 / 188.5, 144.4 / 144.7, 99.8 / 99.9
+   * - trip after a 1 / after a 0 at code 16, mV
+     - 40.9 / 44.7
+     - 32.3 / 62.4
+   * - trip after a 1 / after a 0 at code 32, mV
+     - 82.2 / 86.5
+     - 77.6 / 108.7
+   * - trip after a 1 / after a 0 at code 48, mV
+     - 125.6 / 128.5
+     - 121.8 / 153.8
+   * - clocked threshold at code 16 / 32 / 48, mV
+     - 42.8 / 84.4 / 127.1
+     - 47.4 / 93.2 / 137.8
+   * - hysteresis at code 16 / 32 / 48, mV
+     - 1.92 / 2.15 / 1.45
+     - 15.06 / 15.54 / 16.02
    * - clocked offset at code 0, mV, and slope, uV per code
-     - -0.31, 18.9
-     - -0.46, 31.8
-     - -0.24, 19.8
-     - -0.53, 24.4
-     - 0.02, 5.3
+     - 0.68, 3.1
+     - 0.49, -50.7
    * - CPU seconds
-     - 177
-     - 171
-     - 180
-     - 163
-     - 172
+     - 196
+     - 223
 
-At the crossings, run once outside sign-off, code 63 lies at 132, 134, 180 and 177 mV (x_ss_cold_fast_rc,
-x_ss_hot_fast_rc, x_ff_hot_low_vdd and x_ff_cold_slow_rc), and the ramp hysteresis at code 32 is 0.85,
-4.04, 0.06 and 0.04 mV. At x_ss_hot_fast_rc a ramp of 0.6 mV steps did not reach the trip after zeros,
-so the step is now 0.7 mV. x_ss_cold_fast_rc was run with the 0.6 mV step and the others with 0.7 mV.
+The ss_cold, ff_hot and ff_cold columns were not run with the searches after priors. At ss_hot the
+StrongARM keeps 15 to 16 mV of a decision of 100 to 190 mV, which the ramps of the earlier staircase, whose
+probes followed decisions of a few mV on a 15 ps bench clock, read as 2.3 to 2.7 mV. The lane bench's band
+about the threshold grows with it, to about 17.5 mV at ss_hot, until the StrongARM's reset clears its last
+decision (design review, V1).
 
 Slicer offset under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2035,8 +2001,10 @@ Floorplan sketch
 ----------------
 
 The route loads of ``spice/lane.spice`` and ``spice/rx_path.spice`` use these lengths at 0.2 fF/um, the
-route unit ``croute`` that ``make netlist`` writes into build/spice (``CROUTE``), where the kickback deck,
-the slicer bench and the characterisation's aperture run also take it for the routes they draw.
+route unit ``croute`` that ``make netlist`` writes into build/spice (``CROUTE``). The slicer bench, the
+kickback deck and the threshold searches run the lane's own top without its deserialisers, routes
+included. The characterisation's aperture run still draws its own clock and input loads as capacitors at
+that unit.
 
 .. list-table::
    :header-rows: 1
@@ -2118,8 +2086,8 @@ files before each run, so a deck can be run again by hand in that folder with ``
      - error threshold of every code from DC operating points
      - ``threshold_codes.spice``
    * - ``threshold_stair.sp``
-     - error threshold at one code from a clocked staircase
-     - ``threshold_codes.spice``, ``stair_pads.spice``, ``stair_run.spice``
+     - ckp crossings at the slicer pins, then the error threshold at one code from searches after priors
+     - ``threshold_codes.spice``, ``stair_clocks.spice``, ``stair_pads.spice``, ``stair_run.spice``
    * - ``lane.sp``
      - lane transient, active or held in idle
      - ``lane_run.spice``, ``lane_clocks.spice``, ``lane_codes.spice``
@@ -2166,7 +2134,8 @@ files before each run, so a deck can be run again by hand in that folder with ``
      - from the same flips, the edge slope times half the difference of the falling and rising flips
    * - err_threshold
      - the curve of ``tekpeak.threshold`` at CTLE code 0 and tap code 32: the DC curve (error summer
-       outputs crossing) corrected by the offset and gain of the clocked ramps at codes 16, 32 and 48
+       outputs crossing) corrected by the offset and gain of the clocked thresholds at codes 16, 32 and
+       48, each the mean of the trips after a 1 and after a 0 of equal size (Error path)
    * - bias
      - idle set from 0.2 to 6 ns and released, in the lane without deserialisers and clock buffer: release
        to 90 % of the supply current's step. If the current still moves in the last 2 ns of idle or of the
@@ -2271,6 +2240,9 @@ run folder.
      - 467
      - 374
      - 466
+
+The threshold rows of this table come from the staircase that the searches after priors replaced;
+Error path gives the new figures at tt and ss_hot.
 
 The first tap loop must settle within 70 ps at both slow corners (design review R1), and it does with 16.7
 ps to spare at ss_hot. It is measured where the tap helps every odd decision, and a decision on a small

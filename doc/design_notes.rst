@@ -294,6 +294,54 @@ Singular-matrix warnings in the slicer bench's referral
    in the log completed and no other bad line is present; the referral's data must still hold every step
    of every seed.
 
+Slicer benches on the lane's clock
+   The slicer bench, the kickback deck and the threshold staircase clocked their StrongARMs from a 15 ps
+   bench edge through 100 Ohm, and the slicer bench fed its summers through 600 Ohm from behavioural
+   sources. All three now run in the lane without deserialisers (``lane_static``, or for the kickback deck
+   the same lane less its error path), on the clock buffer and the lane's RC routes, with the pads driven
+   through 50 Ohm, and every probe follows a decision of each sign (``tekpeak.priors``). On the clock
+   buffer the StrongARM keeps 14 to 16 mV of a decision of 100 to 330 mV at ss_hot and about 2 mV at tt,
+   against the 2.3 to 2.7 mV hysteresis that the staircase read at ss_hot.
+
+Control block read "1 -1" as one number
+   ngspice's ``compose name values 1 -1`` parses the values as an expression, so a list of prior signs
+   came back one element short with -2 in it, and every vector named ``sign`` read as the built-in
+   function. Vectors are now set element by element, and the signs are called ``psign``.
+
+Pulse masks doubled the time points
+   The slot masks that select each pad level were pulse sources, whose four corners a slot each are
+   breakpoints. A 2.5 ns run of the lane without deserialisers at ss_hot took 1,607 points and 20.3 CPU
+   seconds with them and 819 points and 11.2 seconds with the same masks as behavioural sources of time
+   with tanh edges, which the priors engine and the kickback deck now use.
+
+Odd latch followed the even decision through its tap
+   With the odd slots at the level of the probes, the odd slicer decided on a summer that the even latch's
+   tap moved by about 50 mV at tap code 32, so it repeated the last even decision and the even summer's
+   tap changed between probes of one search. In the slicer bench the odd slots now sit at a pad level of
+   0.2 V, and in the threshold searches 20 mV above the probes at the summer output, where the odd slicer
+   decides 1 after either even decision.
+
+Seed centres from the operating point went the wrong way
+   The slicer bench first moved each seed's brackets by the seed's departure from the nominal levels at
+   the operating point. There both StrongARM outputs sit low and the tap is balanced, unlike any instant of
+   the run, and at ss_hot seed 1's error brackets moved 5 mV of pad level one way while its trips moved
+   5.6 mV the other. Runs then took 32 to 40 pairs instead of about 12. The brackets now move by the
+   seed's departure from the nominal levels at its own warm-up probe.
+
+Probe levels scattered with their history
+   The level at the slicer pins one picosecond before the ckp crossing carries up to 1 mV of the probe's
+   history (the odd slot's level one unit interval earlier and the last decisions), so at ss_hot the highest
+   level decided 0 and the lowest decided 1 of a search lay 2.6 mV apart after a bracket of 1.8 mV of pad
+   level, and the seed failed. A search's trip is now the midpoint of its pad bracket, read off a line
+   fitted to its probes' levels against their pad levels.
+
+Secant step on the prior overshot past zero
+   At tt, code 16, the first servo step from the saturated prior (-0.6 V of pad level, -336 mV at the error
+   slicer pins) to a linear guess (-0.34 V, -276 mV) gave a secant slope that put the next prior at +0.02 V,
+   clamped to 0, and the error slicer decided that prior 1. The summer compresses towards its rail, so the
+   pad level is now scaled by the ratio of the size to what the prior reached, which approaches the size
+   from beyond it in four steps, and the warm-up has ten pairs.
+
 Deserialiser and clock buffers
 ------------------------------
 

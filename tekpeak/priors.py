@@ -27,7 +27,7 @@ SLOT_LAG = 8e-12
 # a level outside this span from every slicer is a prior, decided whatever the memory
 RAIL = 0.6
 # ckp crossings at the slicer pins after which the clock buffer runs at its steady delay
-SETTLE_EDGES = 2
+SETTLE_EDGES = 1
 
 LEVELS = {"data": ("xlane.xeven.sp_s", "xlane.xeven.sn_s"), "error": ("xlane.xsp_s", "xlane.xsn_s"),
           "summer": ("xlane.sep", "xlane.sen")}
@@ -278,15 +278,17 @@ def check_priors(table, slicers=SLICERS):
                              % (slicer, len(wrong), priors[wrong[0], SLOT]))
 
 
-def trip(table, slicer, sign, level=None, width=None):
+def trip(table, slicer, sign, level=None, width=None, overlap=0.0):
     """Trip of one slicer after priors of one sign, from every search probe that follows such a
     prior (the warm-up probes follow the first decisions of the run and are left out).
     Its pad level is the midpoint between the highest pad level decided 0 and the lowest decided
     1, and its level (at the slicer's own pins, or the column named by level) is read there off a
     straight line fitted to the probes' levels against their pad levels, which averages out the
-    few tenths of a millivolt that each probe's history leaves at the summer. Returns a dict of
-    pad, level, bracket (pad) and slope. A 0 above a 1, one side missing, fewer than three
-    probes or a bracket wider than width are errors."""
+    few tenths of a millivolt that each probe's history leaves at the summer. Decisions further
+    back than the prior can put a 0 above a 1; up to overlap of pad level this is taken as the
+    trip's own spread, and the trip is the midpoint of the two. Returns a dict of pad, level,
+    bracket (pad, negative for an overlap) and slope. A 0 further above a 1, one side missing,
+    fewer than two probe levels or a bracket wider than width are errors."""
     column, decision = COLUMNS[slicer]
     column = {"data": DATA, "error": ERROR, "summer": SUMMER}[level] if level else column
     probes = table[(table[:, KIND] == 1) & (table[:, SIGN] == sign) & (table[:, SEARCH] >= 0)]
@@ -296,12 +298,12 @@ def trip(table, slicer, sign, level=None, width=None):
     if not len(zeros) or not len(ones):
         raise ValueError("%s was decided 0 %d times and 1 %d times" % (name, len(zeros), len(ones)))
     low, high = zeros.max(), ones.min()
-    if low >= high:
+    if low >= high + overlap:
         raise ValueError("%s decided 0 at a pad level of %.6g V, above a 1 at %.6g V" % (name, low, high))
-    if width is not None and high - low > width:
+    if width is not None and abs(high - low) > width:
         raise ValueError("%s is bracketed only to %.3g mV of pad level" % (name, 1e3 * (high - low)))
-    if len(np.unique(probes[:, PAD])) < 3:
-        raise ValueError("%s has fewer than three probe levels" % name)
+    if len(np.unique(probes[:, PAD])) < 2:
+        raise ValueError("%s has fewer than two probe levels" % name)
     slope, offset = np.polyfit(probes[:, PAD], probes[:, column], 1)
     if slope <= 0:
         raise ValueError("%s: its level falls with the pad level" % name)

@@ -101,7 +101,7 @@ class Priors(unittest.TestCase):
 class Clock(unittest.TestCase):
     def test_known_edges(self):
         edges = priors.pin_edges(os.path.join(CASES, "stair_clock.txt"), 0.7)
-        self.assertAlmostEqual(edges[0], 112.8e-12 + 2 * priors.PERIOD, delta=0.05e-12)
+        self.assertAlmostEqual(edges[0], 112.8e-12 + priors.SETTLE_EDGES * priors.PERIOD, delta=0.05e-12)
         self.assertTrue(np.allclose(np.diff(edges), priors.PERIOD, atol=0.05e-12))
 
     def test_wrong_period_or_missing_file(self):
