@@ -49,13 +49,17 @@ def window(name, node, first, width, period, edge=EDGE):
             % (name, node, first - guard, phase, tau, phase, width, tau))
 
 
-def pad_sources(first_edge, odd_level, common="vdd/2"):
+def pad_sources(first_edge, odd_level, rest=0.0, common="vdd/2"):
     """The far end of the pads: masks that select the level of each slot and the three level
-    sources (vprior, vprobe, vodd) that the control block alters while their masks are low."""
+    sources (vprior, vprobe, vodd) that the control block alters while their masks are low.
+    Before the first slot the pads sit at rest, which should be the mean level of the slots: the
+    term's coupling capacitors charge to it at the operating point, and a mean away from it lets
+    the levels at the summer wander by a few mV over a run (3.5 mV in 5 ns at ff_hot)."""
     start = first_edge + SLOT_LAG - UI / 2
     if start - UI / 2 < 0:
         raise ValueError("the first slot starts at %g s, before the run has begun" % start)
-    sum_ = "(v(mask_prior)*v(prior) + v(mask_probe)*v(probe) + v(mask_odd)*v(odd))/2"
+    sum_ = ("(%.6e + v(mask_prior)*(v(prior)-%.6e) + v(mask_probe)*(v(probe)-%.6e) + v(mask_odd)*(v(odd)-%.6e))/2"
+            % (rest, rest, rest, rest))
     lines = [window("mask_prior", "mask_prior", start, UI, 2 * PERIOD),
              window("mask_probe", "mask_probe", start + PERIOD, UI, 2 * PERIOD),
              window("mask_odd", "mask_odd", start + UI, UI, PERIOD),
@@ -278,38 +282,36 @@ def check_priors(table, slicers=SLICERS):
                              % (slicer, len(wrong), priors[wrong[0], SLOT]))
 
 
-def trip(table, slicer, sign, level=None, width=None, overlap=0.0):
+def trip(table, slicer, sign, level=None, gap=None, overlap=0.0):
     """Trip of one slicer after priors of one sign, from every search probe that follows such a
-    prior (the warm-up probes follow the first decisions of the run and are left out).
-    Its pad level is the midpoint between the highest pad level decided 0 and the lowest decided
-    1, and its level (at the slicer's own pins, or the column named by level) is read there off a
-    straight line fitted to the probes' levels against their pad levels, which averages out the
-    few tenths of a millivolt that each probe's history leaves at the summer. Decisions further
-    back than the prior can put a 0 above a 1; up to overlap of pad level this is taken as the
-    trip's own spread, and the trip is the midpoint of the two. Returns a dict of pad, level,
-    bracket (pad, negative for an overlap) and slope. A 0 further above a 1, one side missing,
-    fewer than two probe levels or a bracket wider than width are errors."""
+    prior (the warm-up probes follow the first decisions of the run and are left out): the
+    midpoint between the highest level decided 0 and the lowest decided 1, at the slicer's own
+    pins or in the column named by level. The levels are read in the run, so a slow wander of the
+    summer moves them with the decisions. Decisions further back than the prior can put a 0 above
+    a 1; up to overlap this is taken as the trip's own spread. Returns a dict of level, pad (the
+    pad level's midpoint, for placing searches), gap (negative for an overlap) and slope (level
+    against pad level, fitted over the probes). A 0 further above a 1, one side missing or a gap
+    wider than gap are errors."""
     column, decision = COLUMNS[slicer]
     column = {"data": DATA, "error": ERROR, "summer": SUMMER}[level] if level else column
     probes = table[(table[:, KIND] == 1) & (table[:, SIGN] == sign) & (table[:, SEARCH] >= 0)]
     name = "the %s slicer after %s priors" % (slicer, "+" if sign > 0 else "-")
-    zeros = probes[probes[:, decision] == 0, PAD]
-    ones = probes[probes[:, decision] == 1, PAD]
+    zeros = probes[probes[:, decision] == 0]
+    ones = probes[probes[:, decision] == 1]
     if not len(zeros) or not len(ones):
         raise ValueError("%s was decided 0 %d times and 1 %d times" % (name, len(zeros), len(ones)))
-    low, high = zeros.max(), ones.min()
+    low, high = zeros[:, column].max(), ones[:, column].min()
     if low >= high + overlap:
-        raise ValueError("%s decided 0 at a pad level of %.6g V, above a 1 at %.6g V" % (name, low, high))
-    if width is not None and abs(high - low) > width:
-        raise ValueError("%s is bracketed only to %.3g mV of pad level" % (name, 1e3 * (high - low)))
+        raise ValueError("%s decided 0 at %.4g mV, above a 1 at %.4g mV" % (name, 1e3 * low, 1e3 * high))
+    if gap is not None and high - low > gap:
+        raise ValueError("%s is bracketed only to %.3g mV" % (name, 1e3 * (high - low)))
     if len(np.unique(probes[:, PAD])) < 2:
         raise ValueError("%s has fewer than two probe levels" % name)
-    slope, offset = np.polyfit(probes[:, PAD], probes[:, column], 1)
+    slope = np.polyfit(probes[:, PAD], probes[:, column], 1)[0]
     if slope <= 0:
         raise ValueError("%s: its level falls with the pad level" % name)
-    pad = (low + high) / 2
-    return {"pad": float(pad), "level": float(offset + slope * pad), "bracket": float(high - low),
-            "slope": float(slope)}
+    return {"level": float((low + high) / 2), "pad": float((zeros[:, PAD].max() + ones[:, PAD].min()) / 2),
+            "gap": float(high - low), "slope": float(slope)}
 
 
 def prior_sizes(table, level="error"):

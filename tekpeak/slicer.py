@@ -44,6 +44,10 @@ NOMINAL_CENTRE = 0.08
 NOMINAL_SPAN = 0.04
 SPAN = 0.006
 WIDTH = 0.0031
+# widest gap at a slicer's pins between the levels decided 0 and 1 of a search, and the largest
+# overlap of the two, which decisions before the prior leave
+GAP = 0.003
+OVERLAP = 0.001
 PAIRS = 40
 WARMUP = 1
 # calibration run: ckp crossings at the slicer pins and the levels at the operating point
@@ -119,7 +123,7 @@ def alters(values):
     return ["alter %s delvtrand=%.6e" % (device, value) for device, value in values.items()]
 
 
-def circuit(vdd, first_edge, stop):
+def circuit(vdd, first_edge, stop, rest):
     """The lane without deserialisers at CTLE code 0 and tap code 32, clocked through its clock
     buffer from the bench clocks, its pads behind 50 Ohm, the threshold code on vh5 to vh0 and an
     injection into the term's bias resistors (off in the transients)."""
@@ -129,7 +133,7 @@ def circuit(vdd, first_edge, stop):
              bench.code_sources("c", CTLE_CODE, 4), bench.code_sources("t", TAP_CODE, 6),
              bench.code_sources("h", 0, 6),
              "iinject xlane.inn_t xlane.inp_t dc 0",
-             priors.pad_sources(first_edge, ODD_LEVEL),
+             priors.pad_sources(first_edge, ODD_LEVEL, rest),
              "xlane pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0 "
              "0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 lane_static",
              # gear integration took 15 % less CPU than trapezoidal at tt, with the trips within their brackets
@@ -164,7 +168,9 @@ def session_deck(vdd, first_edge, searches, runs, shifts=None, mid=None):
     nominal mid-scale threshold), each run first prints the error summer output at codes 0 and
     MID_CODE with that injection."""
     stop = first_edge + (2 * PAIRS + 2) * priors.PERIOD
-    lines = ["* slicer bench, searches after priors", circuit(vdd, first_edge, stop), ".control"]
+    # the priors alternate in sign, so the slots' mean is that of two odd slots and a probe in four
+    rest = (2 * ODD_LEVEL + np.mean([search.centre for search in searches])) / 4
+    lines = ["* slicer bench, searches after priors", circuit(vdd, first_edge, stop, rest), ".control"]
     error = priors.LEVELS["error"]
     for run, values in enumerate(runs):
         before = []
@@ -253,15 +259,15 @@ def read_referrals(log, runs):
     return np.array([found[run] for run in range(runs)])
 
 
-def run_trips(table, width=WIDTH):
+def run_trips(table, gap=GAP):
     """Trips of one run: data and error slicers after each sign at their own pins, and the error
     slicer after each sign at the even summer output."""
     priors.check_priors(table)
     trips = {}
     for name, slicer, sign in SEARCHES:
-        trips[name] = priors.trip(table, slicer, sign, width=width, overlap=width)["level"]
+        trips[name] = priors.trip(table, slicer, sign, gap=gap, overlap=OVERLAP)["level"]
     for name, sign in (("whole_after_one", 1), ("whole_after_zero", -1)):
-        trips[name] = priors.trip(table, "error", sign, level="summer", width=width, overlap=width)["level"]
+        trips[name] = priors.trip(table, "error", sign, level="summer", gap=gap, overlap=OVERLAP)["level"]
     return trips
 
 

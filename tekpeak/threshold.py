@@ -49,6 +49,9 @@ STEP = 4e-12
 # after a 0 and after a 1 lay 14 to 15 mV either side of their mean at ss_hot
 SPAN = 0.016
 WIDTH = 0.0005
+# widest gap at the summer output between the levels decided 0 and 1, and the largest overlap
+GAP = 0.001
+OVERLAP = 0.0005
 # the odd slots sit this far above the probes at the even summer output, so that the odd slicer decides
 # 1 after either even decision and the summers' tap is the same at every probe
 ODD_ABOVE = 0.02
@@ -132,9 +135,11 @@ def dc_thresholds(even, error):
 
 def stair_includes(vdd, first_edge, odd_level, stop):
     """Clocks and pads of threshold_stair.sp: the bench clocks into the lane's clock buffer, and the
-    pads' slot masks with the odd slots at odd_level."""
+    pads' slot masks with the odd slots at odd_level. The pads rest at the slots' mean, taking the
+    prior on the short side at half the full prior level."""
+    rest = (2 * odd_level + PRIOR / 2) / 4
     return {"stair_clocks.spice": bench.bench_clocks(CLOCK_PHASE, stop, vdd, ck1g5=False) + "\n",
-            "stair_pads.spice": priors.pad_sources(first_edge, odd_level)}
+            "stair_pads.spice": priors.pad_sources(first_edge, odd_level, rest)}
 
 
 def clock_run(name=CLOCK_OUTPUT):
@@ -155,15 +160,14 @@ def search_run(vdd, err_code, current, gain, first_edge):
             + ".control\n" + "\n".join(lines) + "\n.endc\n")
 
 
-def code_trips(table, gain):
+def code_trips(table):
     """Centre and hysteresis of one code's searches at the even summer output, and the priors' sizes
     at the error slicer pins. The centre is the mean of the trips after a 0 and after a 1, the
     hysteresis half the trip after a 0 less the trip after a 1. Priors of the two signs that differ
     by more than PRIOR_TOLERANCE of their mean are an error."""
     priors.check_priors(table, ("error",))
-    width = 1.01 * WIDTH / gain
-    after_one = priors.trip(table, "error", 1, level="summer", width=width)["level"]
-    after_zero = priors.trip(table, "error", -1, level="summer", width=width)["level"]
+    after_one = priors.trip(table, "error", 1, level="summer", gap=GAP, overlap=OVERLAP)["level"]
+    after_zero = priors.trip(table, "error", -1, level="summer", gap=GAP, overlap=OVERLAP)["level"]
     plus, minus, worst = priors.prior_sizes(table)
     if worst > PRIOR_TOLERANCE * (plus + minus) / 2:
         raise ValueError("priors of %.1f and %.1f mV differ by up to %.1f mV" % (1e3 * plus, 1e3 * minus, 1e3 * worst))
@@ -186,7 +190,7 @@ def stair_check(setup, ctle_code, tap_code, err_code, current, gain, edge):
     includes["threshold_codes.spice"] = codes_include(ctle_code, tap_code)
     includes["stair_run.spice"] = search_run(setup.vdd, err_code, current, gain, edge)
     log, _ = setup.run("stair_%d" % err_code, "threshold_stair.sp", includes)
-    return code_trips(priors.read_records(log, 0), gain)
+    return code_trips(priors.read_records(log, 0))
 
 
 def measure_curve(setup, ctle_code=0, tap_code=32, check_codes=CHECK_CODES):

@@ -37,18 +37,26 @@ class Trips(unittest.TestCase):
 
     def test_known_trips(self):
         # levels are 0.6 pad less 40 mV at the data pins and less 30 mV at the error pins
-        for slicer, sign, level, offset in (("data", 1, -0.010, 0.04), ("data", -1, 0.008, 0.04),
-                                            ("error", 1, -0.012, 0.03), ("error", -1, 0.011, 0.03)):
+        for slicer, sign, level in (("data", 1, -0.010), ("data", -1, 0.008), ("error", 1, -0.012),
+                                    ("error", -1, 0.011)):
             with self.subTest(slicer=slicer, sign=sign):
-                found = priors.trip(self.table, slicer, sign, width=0.001)
+                found = priors.trip(self.table, slicer, sign, gap=0.0006)
                 self.assertAlmostEqual(found["slope"], 0.6, places=4)
-                self.assertAlmostEqual(found["level"], 0.6 * found["pad"] - offset, places=6)
-                self.assertLess(abs(found["level"] - level), 0.6 * found["bracket"] / 2 + 1e-6)
-                self.assertLess(found["bracket"], 0.001)
+                self.assertLess(abs(found["level"] - level), found["gap"] / 2 + 1e-6)
+                self.assertGreater(found["gap"], 0)
+
+    def test_trip_follows_a_wandering_level(self):
+        # the summer wanders down between slots 3 and 5, so a pad level decided 0 lies above one decided 1
+        table = priors.read_records(read("priors_wander.log"), 0)
+        found = priors.trip(table, "data", 1)
+        self.assertAlmostEqual(found["level"], -0.010)
+        self.assertAlmostEqual(found["gap"], 0.002)
+        with self.assertRaises(ValueError):
+            priors.trip(table, "data", 1, gap=0.001)
 
     def test_trip_at_the_summer_output(self):
         found = priors.trip(self.table, "error", 1, level="summer")
-        self.assertAlmostEqual(found["level"], 0.6 * found["pad"] - 0.041, places=6)
+        self.assertAlmostEqual(found["level"], -0.012 - 0.011, delta=found["gap"] / 2 + 1e-6)
 
     def test_after_one_and_after_zero_are_not_mixed(self):
         one = priors.trip(self.table, "data", 1)["level"]
@@ -61,7 +69,7 @@ class Trips(unittest.TestCase):
 
     def test_wide_bracket_fails(self):
         with self.assertRaises(ValueError):
-            priors.trip(self.table, "data", 1, width=1e-4)
+            priors.trip(self.table, "data", 1, gap=1e-4)
 
     def test_one_sided_search_fails(self):
         table = self.table.copy()

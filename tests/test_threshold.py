@@ -131,7 +131,7 @@ class CodeTrips(unittest.TestCase):
             return priors.read_records(handle.read(), 0)
 
     def test_known_centre_and_hysteresis(self):
-        found = threshold.code_trips(self.table("threshold_code_known.log"), 0.6)
+        found = threshold.code_trips(self.table("threshold_code_known.log"))
         self.assertAlmostEqual(found["after_one"], 0.078, delta=0.0003)
         self.assertAlmostEqual(found["after_zero"], 0.104, delta=0.0003)
         self.assertAlmostEqual(found["centre"], 0.091, delta=0.0003)
@@ -141,18 +141,20 @@ class CodeTrips(unittest.TestCase):
 
     def test_unequal_priors_fail(self):
         with self.assertRaises(ValueError):
-            threshold.code_trips(self.table("threshold_code_unequal.log"), 0.6)
+            threshold.code_trips(self.table("threshold_code_unequal.log"))
 
     def test_swapped_decisions_fail(self):
         table = self.table("threshold_code_known.log")
         probes = table[:, priors.KIND] == 1
         table[probes, priors.ERROR_DECISION] = 1 - table[probes, priors.ERROR_DECISION]
         with self.assertRaises(ValueError):
-            threshold.code_trips(table, 0.6)
+            threshold.code_trips(table)
 
     def test_coarse_search_fails(self):
+        # the first three rounds leave brackets of 15 mV of pad level
+        table = self.table("threshold_code_known.log")
         with self.assertRaises(ValueError):
-            threshold.code_trips(self.table("threshold_code_known.log"), 6.0)
+            threshold.code_trips(table[table[:, priors.SLOT] < 14])
 
 
 class Decks(unittest.TestCase):
