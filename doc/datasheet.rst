@@ -972,8 +972,9 @@ both sides of the threshold: the prior on the side where the summer runs into it
 level that saturates the summer, and the other side's pad level is scaled over ten warm-up pairs until its
 prior is as large, then held there by the same steps. The odd slots sit 20 mV above the probes, so the odd
 latch, and with it the tap of both summers, is in one state at every probe. Each search is a bisection of
-the pad level to 0.5 mV at the summer output, and its trip is read at the summer output one picosecond
-before the ckp crossing at the slicer pins, off a line fitted to its probes' levels. The clocked threshold
+the pad level to 0.5 mV at the summer output, and its trip is the midpoint between the highest level
+decided 0 and the lowest decided 1, read at the summer output one picosecond before the ckp crossing at
+the slicer pins, at most 1 mV apart (an overlap of up to 0.5 mV is taken as the trip's spread). The clocked threshold
 is the mean of the trips after a 0 and after a 1, and the hysteresis half the trip after a 0 less the trip
 after a 1. Priors that differ by more than 10 % stop the run. The clocked thresholds differ from the DC
 curve by an offset and a small gain, taken from the line through codes 16 and 48, and code 32 must lie
@@ -981,7 +982,7 @@ within 1 mV of that line. The model takes the DC curve corrected by that line, a
 decisions within the largest hysteresis of the three codes plus 1.5 mV of the threshold out of its
 error-path checks.
 
-.. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold`` on commit 1e24182
+.. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold`` on commit 41a2f7f
    :header-rows: 1
 
    * - figure
@@ -1036,90 +1037,53 @@ decision (design review, V1).
 Slicer offset under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``slicer`` bench (``python3 -m tekpeak.slicer``) draws a threshold offset for every device of both
-StrongARMs and SR latches, both summers, the tap DAC and the threshold DAC, from a Gaussian of 15 mV over
-the root of the fin count, for 50 seeds from the fixed seed 1. The bias cell and the thermometer decoder
-stay nominal. Each summer is fed through 600 Ohm, the CTLE's load, at the CTLE's output common mode. For
-each seed a clocked transient searches three trip points by bisection on the summer input: the data
-slicer, the error slicer at code 0 and the error slicer at code 32, each with its own error path copy
-carrying the same mismatch. A trip point is read at the slicer's own input as the summer level between
-the highest decided 0 and the lowest decided 1, and the bench fails if a bracket loses its trip, if those
-levels overlap or if they lie more than 0.5 mV apart. At mid-scale the threshold's own error, the
-difference of the two error summers' outputs at one input from DC operating points, adds to the slicer's.
-The whole-path offset is the even summer's output at the error slicer's trip input, against the nominal.
-The DNL comes from the error summer's output at all 64 codes with its input held at the nominal mid-scale
-trip, from DC operating points.
+The ``slicer`` bench (``python3 -m tekpeak.slicer``) runs the lane without its deserialisers
+(``lane_static``) at CTLE code 0, tap code 32 and threshold code 0. Its StrongARMs take their clocks from
+the clock buffer through the lane's RC routes with the lane's clock loads, and its summers take their input
+from the term and CTLE, the pads driven through 50 Ohm from the bench. Each seed draws a threshold offset for
+every device of the even summer, its tap DAC, the data StrongARM and its SR latch, the error summer, the
+threshold DAC, the error StrongARM and its SR latch, from a Gaussian of 15 mV over the root of the fin
+count, for 50 seeds from the fixed seed 1; the devices are read from the netlist, and the bias cell and the
+thermometer decoder stay nominal. The nominal run and every seed run in one ngspice session.
 
-.. list-table:: Offsets under mismatch, schematic, ``slicer`` bench in the sign-off run at commit 6919a94
-   :header-rows: 1
+The pads carry one level a unit interval. Every probe of the even slicers follows a prior of +0.6 or
+-0.6 V of pad level one ckp period earlier, and the odd slots sit at 0.2 V, so the odd latch, and with it
+the tap of both summers, is set at every probe. Four bisections run in turn, the data slicer and the error
+slicer each after a 1 and after a 0, and a probe also moves the other slicer's bracket of the same prior
+sign when it falls inside it. A seed's brackets start 6 mV of pad level either side of the nominal trip,
+moved by the seed's departure from the nominal levels at its warm-up probe, and close to 3.1 mV. A trip is
+the midpoint between the highest level decided 0 and the lowest decided 1, read at the slicer's own pins
+one picosecond before the ckp crossing, at most 3 mV apart, and decisions of one search may overlap by up
+to 1 mV. The levels are read, not taken from the pad level, because the slots' mean charges the term's
+coupling capacitors and the summer wanders by a few mV over a seed. Those levels still
+carry the odd slot's step one unit interval earlier, a common offset of about 10 mV at tt that drops out of
+every figure below, which are differences between the seeds and the nominal or between the two prior
+signs. A slicer's offset is the mean of its trips after
+a 1 and after a 0, and its hysteresis half the trip after a 0 less the trip after a 1. At mid-scale the
+threshold's own error adds to the error slicer's: two operating points per seed, at codes 0 and 32 with an
+injection into the term's bias resistors that holds the nominal error summer at the code 32 threshold, give
+the seed's threshold at code 32 as the difference of the error summer outputs. The whole-path figure is the
+error slicer's trip read at the even summer output. A prior decided against its sign, a bracket that never
+saw both decisions, or decisions of one search that overlap by more than a bracket stop the bench.
 
-   * - figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - data slicer, sigma, mV
-     - 2.51
-     - 1.31
-     - 2.35
-     - 2.83
-     - 2.59
-   * - error slicer at code 0 / 32, sigma, mV
-     - 2.23 / 2.65
-     - 1.42 / 2.16
-     - 2.21 / 2.71
-     - 2.44 / 2.69
-     - 2.30 / 2.68
-   * - whole error path at code 0 / 32, sigma, mV
-     - 5.69 / 5.32
-     - 4.81 / 4.64
-     - 5.93 / 5.56
-     - 4.92 / 4.61
-     - 5.60 / 5.32
-   * - tap difference between the summers at tap code 32, sigma, mV
-     - 1.19
-     - 1.03
-     - 1.20
-     - 1.06
-     - 1.23
-   * - threshold DAC DNL, worst over the seeds / nominal, LSB
-     - 0.70 / 0.10
-     - 0.51 / 0.21
-     - 0.66 / 0.13
-     - 0.66 / 0.13
-     - 0.81 / 0.09
-   * - seeds
-     - 50
-     - 50
-     - 50
-     - 50
-     - 50
-   * - CPU seconds
-     - 486
-     - 460
-     - 471
-     - 433
-     - 534
-
-The data and error rows hold the specification's limit of 4 mV at every corner. Each bisection brackets
-+-20 mV about the seed's DC estimate, after a seed's mid-scale trip at the ff corners lay outside +-10 mV.
-The data slicer's sigma at ss_hot (1.31 mV) lies well below the other corners' and was not examined
-further. The bisection there runs with a StrongARM that keeps about 1.7 mV of its last strong decision
-(design notes, StrongARM memory at ss_hot). The whole-path sigma is larger because it holds the two
-summers' offsets, which the threshold training absorbs. Its 3 sigma (at most 17.8 mV) fits between the
-trained thresholds (63 to 141 mV, codes 24 to 52) and code 63 at each corner (146 to 185 mV), the least
-room being 31 mV at ss_cold.
+SLICER_TABLE
 
 Kickback
 ~~~~~~~~
 
-The ``kickback`` deck builds two copies of the front end from the pads to the slicers, with the real bias,
-term, CTLE, even and odd paths in both and the error path in the first only. A bisection on each copy's
-pads finds the even data slicer's trip point, read at the even summer output, with the error code at 0, 32
-and 63. The figure is the worst difference between the copies.
+The ``kickback`` deck runs two copies of the lane without its deserialisers, each on its own clock buffer,
+routes and pads: ``lane_static`` whole, and ``lane_data_only``, the same text less the error summer,
+threshold decoder and DAC, error slicer, SR latch and deserialiser input and every route that then leads
+nowhere (``tekpeak.kickback``, made by ``make netlist``). The bench clocks reach both clock buffers through
+100 Ohm with 15 ps edges, the CTLE and tap codes are 0, and the pads of each copy are driven through 50 Ohm,
+one level each ckp period. Each copy's even data slicer is searched by bisection of its pad level in 11
+steps from +-60 mV, every probe after a decision of +0.6 or -0.6 V of pad level, once after a 1 and once
+after a 0. A trip is read at the slicer pins one picosecond before the ckp crossing, off a line fitted to
+its probes' levels against their pad levels, and a copy's trip is the mean of its trips after a 1 and
+after a 0. The figure is the worst difference between the copies over error codes 0, 32 and 63. A prior
+decided against its sign, or a bracket that never saw both decisions, leaves it unprinted.
 
-.. list-table:: Even data slicer trip shift from the error path, schematic, ``kickback`` deck in the sign-off run at commit 6919a94
+.. list-table:: Even data slicer trip shift from the error path, schematic, ``kickback`` deck, ``signoff sim`` at commit 1e24182
    :header-rows: 1
 
    * - figure
@@ -1129,17 +1093,39 @@ and 63. The figure is the worst difference between the copies.
      - ff_hot
      - ff_cold
    * - shift at code 0 / 32 / 63, mV
-     - -0.000 / -0.002 / -0.000
-     - -0.001 / 0.000 / 0.001
-     - -0.000 / -0.001 / 0.000
-     - 0.001 / -0.002 / -0.003
-     - 0.000 / 0.113 / 0.182
+     - -0.034 / 0.092 / 0.089
+     - -0.004 / 0.004 / 0.073
+     - -0.117 / -0.080 / 0.078
+     - -0.083 / -0.041 / -0.027
+     - -0.027 / 0.030 / 0.032
    * - worst shift, mV (at most 0.5)
-     - 0.002
-     - 0.001
-     - 0.001
-     - 0.003
-     - 0.182
+     - 0.092
+     - 0.073
+     - 0.117
+     - 0.083
+     - 0.032
+   * - trip without the error path, mV
+     - 0.036
+     - 0.068
+     - 0.036
+     - -0.200
+     - 0.053
+   * - hysteresis of the data slicer with the error path, mV
+     - 1.9
+     - 19.7
+     - 8.5
+     - 0.6
+     - 0.2
+   * - CPU seconds
+     - 228
+     - not timed
+     - 220
+     - 207
+     - 244
+
+The copy without the error path repeats its trip to within 0.3 uV over the three codes, which it does not
+see, so the shifts are the error path's. The hysteresis follows priors that saturate the summer, and it is
+largest at ss_hot, where the StrongARM's reset leaves most of the last decision (design review, V1).
 
 Summer headroom
 ~~~~~~~~~~~~~~~

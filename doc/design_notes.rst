@@ -328,12 +328,18 @@ Seed centres from the operating point went the wrong way
    5.6 mV the other. Runs then took 32 to 40 pairs instead of about 12. The brackets now move by the
    seed's departure from the nominal levels at its own warm-up probe.
 
-Probe levels scattered with their history
-   The level at the slicer pins one picosecond before the ckp crossing carries up to 1 mV of the probe's
-   history (the odd slot's level one unit interval earlier and the last decisions), so at ss_hot the highest
-   level decided 0 and the lowest decided 1 of a search lay 2.6 mV apart after a bracket of 1.8 mV of pad
-   level, and the seed failed. A search's trip is now the midpoint of its pad bracket, read off a line
-   fitted to its probes' levels against their pad levels.
+Probe levels wandered through the coupling capacitors
+   At ss_hot the highest level decided 0 and the lowest decided 1 of a search lay 2.6 mV apart at the
+   pins after a bracket of 1.8 mV of pad level, and at ff_hot two seeds decided a pad level 0 above one
+   decided 1 by more than a bracket. The slots' mean sits near 0.12 V (two odd slots at 0.2 V in four), and
+   the term's coupling capacitors charge towards it, so the levels at the summer wandered by about 3.5 mV
+   in the 5 ns of a seed at ff_hot, where the coupling corner is highest, and a trip read off a line fitted
+   against the pad level carried the wander. Starting the pads at the slots' mean was tried: the coupled
+   levels then sit below the drawn ones by that mean, the odd slots fell within the tap's reach, and at tt
+   the even summer's tap flipped with the prior's sign (the probes after a 1 and after a 0 lay 112 mV
+   apart at one pad level). A trip is now the midpoint of the levels read at the pins, which carry the
+   wander with them, and an overlap of up to 1 mV (0.5 mV in the threshold searches) is taken as the
+   trip's spread.
 
 Secant step on the prior overshot past zero
    At tt, code 16, the first servo step from the saturated prior (-0.6 V of pad level, -336 mV at the error

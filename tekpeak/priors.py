@@ -49,17 +49,16 @@ def window(name, node, first, width, period, edge=EDGE):
             % (name, node, first - guard, phase, tau, phase, width, tau))
 
 
-def pad_sources(first_edge, odd_level, rest=0.0, common="vdd/2"):
+def pad_sources(first_edge, odd_level, common="vdd/2"):
     """The far end of the pads: masks that select the level of each slot and the three level
     sources (vprior, vprobe, vodd) that the control block alters while their masks are low.
-    Before the first slot the pads sit at rest, which should be the mean level of the slots: the
-    term's coupling capacitors charge to it at the operating point, and a mean away from it lets
-    the levels at the summer wander by a few mV over a run (3.5 mV in 5 ns at ff_hot)."""
+    The slots' mean is not zero, and the term's coupling capacitors charge towards it, so the
+    levels at the summer wander by a few mV over a run (3.5 mV in 5 ns at ff_hot). Starting the pads
+    at that mean instead would shift every level by it, the odd slots below the tap's reach."""
     start = first_edge + SLOT_LAG - UI / 2
     if start - UI / 2 < 0:
         raise ValueError("the first slot starts at %g s, before the run has begun" % start)
-    sum_ = ("(%.6e + v(mask_prior)*(v(prior)-%.6e) + v(mask_probe)*(v(probe)-%.6e) + v(mask_odd)*(v(odd)-%.6e))/2"
-            % (rest, rest, rest, rest))
+    sum_ = "(v(mask_prior)*v(prior) + v(mask_probe)*v(probe) + v(mask_odd)*v(odd))/2"
     lines = [window("mask_prior", "mask_prior", start, UI, 2 * PERIOD),
              window("mask_probe", "mask_probe", start + PERIOD, UI, 2 * PERIOD),
              window("mask_odd", "mask_odd", start + UI, UI, PERIOD),

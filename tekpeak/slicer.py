@@ -123,7 +123,7 @@ def alters(values):
     return ["alter %s delvtrand=%.6e" % (device, value) for device, value in values.items()]
 
 
-def circuit(vdd, first_edge, stop, rest):
+def circuit(vdd, first_edge, stop):
     """The lane without deserialisers at CTLE code 0 and tap code 32, clocked through its clock
     buffer from the bench clocks, its pads behind 50 Ohm, the threshold code on vh5 to vh0 and an
     injection into the term's bias resistors (off in the transients)."""
@@ -133,7 +133,7 @@ def circuit(vdd, first_edge, stop, rest):
              bench.code_sources("c", CTLE_CODE, 4), bench.code_sources("t", TAP_CODE, 6),
              bench.code_sources("h", 0, 6),
              "iinject xlane.inn_t xlane.inp_t dc 0",
-             priors.pad_sources(first_edge, ODD_LEVEL, rest),
+             priors.pad_sources(first_edge, ODD_LEVEL),
              "xlane pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0 "
              "0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 lane_static",
              # gear integration took 15 % less CPU than trapezoidal at tt, with the trips within their brackets
@@ -168,9 +168,7 @@ def session_deck(vdd, first_edge, searches, runs, shifts=None, mid=None):
     nominal mid-scale threshold), each run first prints the error summer output at codes 0 and
     MID_CODE with that injection."""
     stop = first_edge + (2 * PAIRS + 2) * priors.PERIOD
-    # the priors alternate in sign, so the slots' mean is that of two odd slots and a probe in four
-    rest = (2 * ODD_LEVEL + np.mean([search.centre for search in searches])) / 4
-    lines = ["* slicer bench, searches after priors", circuit(vdd, first_edge, stop, rest), ".control"]
+    lines = ["* slicer bench, searches after priors", circuit(vdd, first_edge, stop), ".control"]
     error = priors.LEVELS["error"]
     for run, values in enumerate(runs):
         before = []

@@ -135,11 +135,9 @@ def dc_thresholds(even, error):
 
 def stair_includes(vdd, first_edge, odd_level, stop):
     """Clocks and pads of threshold_stair.sp: the bench clocks into the lane's clock buffer, and the
-    pads' slot masks with the odd slots at odd_level. The pads rest at the slots' mean, taking the
-    prior on the short side at half the full prior level."""
-    rest = (2 * odd_level + PRIOR / 2) / 4
+    pads' slot masks with the odd slots at odd_level."""
     return {"stair_clocks.spice": bench.bench_clocks(CLOCK_PHASE, stop, vdd, ck1g5=False) + "\n",
-            "stair_pads.spice": priors.pad_sources(first_edge, odd_level, rest)}
+            "stair_pads.spice": priors.pad_sources(first_edge, odd_level)}
 
 
 def clock_run(name=CLOCK_OUTPUT):
