@@ -81,15 +81,20 @@ def _vector(name, values):
 
 
 class Search:
-    """A bisection of the pad level for one slicer after priors of one sign, from centre - span
-    to centre + span, until the bracket is narrower than width. A bracket end that no decision
-    has confirmed moves out by twice the span when the bracket closes on it."""
+    """A bisection for one slicer after priors of one sign, in the level read at the pins named by
+    level (the slicer's own by default), until the levels decided 0 and 1 lie within width. The
+    first probe sits at the pad level centre; until both decisions have been seen each probe steps
+    span beyond the last, and the pad level of a probe is the last probe's moved by the level it
+    aims at over gain, so the search follows the summer's slow wander."""
 
-    def __init__(self, name, slicer, sign, centre, span, width):
-        if slicer not in SLICERS or sign not in (1, -1) or not span > width > 0:
-            raise ValueError("search %s: slicer %s, sign %s, span %g, width %g" % (name, slicer, sign, span, width))
-        self.name, self.slicer, self.sign = name, slicer, sign
-        self.centre, self.span, self.width = centre, span, width
+    def __init__(self, name, slicer, sign, centre, span, width, gain, level=None):
+        level = level or slicer
+        if (slicer not in SLICERS or level not in LEVELS or sign not in (1, -1) or not span > width > 0
+                or not gain > 0):
+            raise ValueError("search %s: slicer %s, level %s, sign %s, span %g, width %g, gain %g"
+                             % (name, slicer, level, sign, span, width, gain))
+        self.name, self.slicer, self.sign, self.level = name, slicer, sign, level
+        self.centre, self.span, self.width, self.gain = centre, span, width, gain
 
 
 def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=60, servo=False, shifts=None,
@@ -107,12 +112,15 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
     count = len(searches)
     lines = ["setplot const", "let run = %d" % run]
     for name, values in (("psign", [s.sign for s in searches]), ("slicer", [SLICERS.index(s.slicer) for s in searches]),
+                         ("column", [list(LEVELS).index(s.level) for s in searches]),
                          ("centre", [s.centre for s in searches]), ("span", [s.span for s in searches]),
-                         ("width", [s.width for s in searches]), ("lok", [0] * count), ("hik", [0] * count),
-                         ("lo", [0] * count), ("hi", [0] * count), ("done", [0] * count)):
+                         ("width", [s.width for s in searches]), ("gain", [s.gain for s in searches]),
+                         ("lok", [0] * count), ("hik", [0] * count), ("lo", [0] * count), ("hi", [0] * count),
+                         ("done", [0] * count), ("seen", [0] * count), ("lpad", [0] * count),
+                         ("llev", [0] * count)):
         lines += _vector(name, values)
-    scalars = ("k tnext n f yd xe ys dd de d wide lm hm m i s j last found tries finished pair "
-               "x_plus x_minus reach side seen now "
+    scalars = ("k tnext n f yd xe ys dd de d level target wide m i s j last found tries finished pair "
+               "x_plus x_minus reach side priors_seen now "
                "cur_kind cur_search cur_sign cur_pad cur_yd cur_xe cur_ys "
                "prev_kind prev_search prev_sign prev_pad prev_yd prev_xe prev_ys "
                "next_kind next_search next_sign next_pad").split()
@@ -125,8 +133,6 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
               # the run stops at its first point, which holds the operating point
               "let tnext = 1e-15", "stop when time > $&tnext",
               "tran %gp %gp 0 %gp" % (step * 1e12, stop * 1e12, step * 1e12)]
-    lines += ["let lo[%d] = centre[%d] - span[%d]" % (index, index, index) for index in range(count)]
-    lines += ["let hi[%d] = centre[%d] + span[%d]" % (index, index, index) for index in range(count)]
     # echo takes scalars only
     lines += ["let c%d = centre[%d]" % (index, index) for index in range(count)]
     lines += ["echo centres %d %s" % (run, " ".join("$&c%d" % index for index in range(count)))]
@@ -147,10 +153,9 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
               "    echo slot $&run $&kk $&prev_kind $&prev_search $&prev_sign $&prev_pad $&prev_yd $&prev_xe "
               "$&prev_ys $&dd $&de",
               "    if prev_kind > 0.5", "      if prev_search > -0.5", "        let m = 0",
-              "        while m < %d" % count, "          if psign[m] = prev_sign", "            let lm = lo[m]",
-              "            let hm = hi[m]", "            if prev_pad > lm", "              if prev_pad < hm"]
-    lines += _bisect("m", "                ")
-    lines += ["              end", "            end", "          end", "          let m = m + 1", "        end",
+              "        while m < %d" % count, "          if psign[m] = prev_sign"]
+    lines += _bisect("m", "            ")
+    lines += ["          end", "          let m = m + 1", "        end",
               "      end", "    end", "  end"]
     lines += ["  let finished = 1", "  let m = 0", "  while m < %d" % count, "    if done[m] < 0.5",
               "      let finished = 0", "    end", "    let m = m + 1", "  end"]
@@ -164,8 +169,6 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
         for index, (nominal, gain) in sorted(shifts.items()):
             level = {"data": "yd", "error": "xe"}[searches[index].slicer]
             lines += ["    let centre[%d] = centre[%d] - (%s - %.6e) / %.6e" % (index, index, level, nominal, gain),
-                      "    let lo[%d] = centre[%d] - span[%d]" % (index, index, index),
-                      "    let hi[%d] = centre[%d] + span[%d]" % (index, index, index),
                       "    let c%d = centre[%d]" % (index, index)]
         lines += ["    echo centres %d %s" % (run, " ".join("$&c%d" % index for index in range(count))), "  end"]
     if servo:
@@ -185,7 +188,7 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
               "    if next_sign > 0", "      let next_pad = pad_plus", "    else", "      let next_pad = pad_minus",
               "    end", "    alter vprior dc = $&next_pad",
               "  else", "    let next_kind = 1", "    let next_search = cur_search", "    let next_sign = cur_sign",
-              "    if cur_search > -0.5", "      let i = cur_search", "      let next_pad = (lo[i] + hi[i]) / 2",
+              "    if cur_search > -0.5", "      let i = cur_search"] + _aim("      ") + [
               "    else", "      let next_pad = centre[0]", "    end", "    alter vprobe dc = $&next_pad",
               "  end"]
     lines += ["  if pair > %d" % (pairs - 1), "    let finished = 1", "  end"]
@@ -198,16 +201,33 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
 
 
 def _bisect(index, indent):
-    """Move search index's bracket with its slicer's decision on the probe just read."""
+    """Move search index's bracket with its slicer's decision on the probe just read, at the level
+    of its own pins. A 1 below a 0 closes the bracket, which the analysis then judges."""
     lines = ["if slicer[%s] > 0.5" % index, "  let d = de", "else", "  let d = dd", "end",
-             "if d > 0.5", "  let hi[%s] = prev_pad" % index, "  let hik[%s] = 1" % index, "else",
-             "  let lo[%s] = prev_pad" % index, "  let lok[%s] = 1" % index, "end",
-             "let wide = hi[%s] - lo[%s]" % (index, index), "if wide < width[%s]" % index,
-             "  if lok[%s] < 0.5" % index, "    let lo[%s] = lo[%s] - 2 * span[%s]" % (index, index, index), "  end",
-             "  if hik[%s] < 0.5" % index, "    let hi[%s] = hi[%s] + 2 * span[%s]" % (index, index, index), "  end",
-             "  if lok[%s] > 0.5" % index, "    if hik[%s] > 0.5" % index, "      let done[%s] = 1" % index, "    end",
-             "  end",
-             "end"]
+             "let level = prev_yd", "if column[%s] = 1" % index, "  let level = prev_xe", "end",
+             "if column[%s] = 2" % index, "  let level = prev_ys", "end",
+             "let seen[%s] = 1" % index, "let lpad[%s] = prev_pad" % index, "let llev[%s] = level" % index,
+             "if d > 0.5", "  if hik[%s] < 0.5" % index, "    let hi[%s] = level" % index, "  end",
+             "  if level < hi[%s]" % index, "    let hi[%s] = level" % index, "  end",
+             "  let hik[%s] = 1" % index,
+             "else", "  if lok[%s] < 0.5" % index, "    let lo[%s] = level" % index, "  end",
+             "  if level > lo[%s]" % index, "    let lo[%s] = level" % index, "  end",
+             "  let lok[%s] = 1" % index, "end",
+             "if lok[%s] > 0.5" % index, "  if hik[%s] > 0.5" % index,
+             "    let wide = hi[%s] - lo[%s]" % (index, index), "    if wide < width[%s]" % index,
+             "      let done[%s] = 1" % index, "    end", "  end", "end"]
+    return [indent + line for line in lines]
+
+
+def _aim(indent):
+    """Pad level of search i's next probe: the middle of its bracket, or span beyond its last probe
+    while one decision is still missing, reached from the last probe's pad level and level."""
+    lines = ["if seen[i] < 0.5", "  let next_pad = centre[i]", "else",
+             "  let target = llev[i]",
+             "  if lok[i] > 0.5", "    if hik[i] > 0.5", "      let target = (lo[i] + hi[i]) / 2", "    else",
+             "      let target = lo[i] + span[i]", "    end", "  else",
+             "    let target = hi[i] - span[i]", "  end",
+             "  let next_pad = lpad[i] + (target - llev[i]) / gain[i]", "end"]
     return [indent + line for line in lines]
 
 
@@ -218,15 +238,15 @@ def _servo(indent):
     compresses towards its rails, so these steps approach the size from beyond it and never cross
     zero, where a secant step from the rail overshoots."""
     lines = ["if cur_sign > 0", "  let x_plus = xe", "else", "  let x_minus = xe", "end",
-             "let seen = seen + 1",
-             "if seen = 2",
+             "let priors_seen = priors_seen + 1",
+             "if priors_seen = 2",
              "  if x_plus < -x_minus",
              "    let side = -1", "    let reach = x_plus",
              "  else",
              "    let side = 1", "    let reach = -x_minus",
              "  end",
              "end",
-             "if seen > 1",
+             "if priors_seen > 1",
              "  if cur_sign = side",
              "    let now = cur_pad",
              "    if side * xe > 1e-3",

@@ -38,15 +38,20 @@ PRIOR = 0.6
 # the odd slots sit high enough that the odd slicer decides 1 after either even decision, whose tap
 # moves the odd summer by about 50 mV at tap code 32, so the even summer's tap is the same at every probe
 ODD_LEVEL = 0.2
-# the nominal search starts wide about the pad level that offsets the tap; a seed starts at the
-# nominal trip moved by its own offset at the operating point
+# the nominal search starts about the pad level that offsets the tap, with a guess of the gain from the
+# pad level to the slicer pins; a seed starts at the nominal trip moved by its own departure at its
+# warm-up probe, with the nominal gain
 NOMINAL_CENTRE = 0.08
-NOMINAL_SPAN = 0.04
-SPAN = 0.006
+NOMINAL_SPAN = 0.015
+NOMINAL_GAIN = 0.6
+# steps and the width that a search closes to, at the slicer pins: a seed's search mostly ends after its
+# second probe, which keeps the 51 runs near 20 CPU minutes, and the trip's error of up to 1.55 mV each way
+# adds about 0.6 mV rms to the offset of a slicer, in quadrature
+SPAN = 0.003
 WIDTH = 0.0031
-# widest gap at a slicer's pins between the levels decided 0 and 1 of a search, and the largest
-# overlap of the two, which decisions before the prior leave
-GAP = 0.003
+# widest gap between the levels decided 0 and 1 of a search, and the largest overlap of the two, which
+# decisions before the prior leave
+GAP = 0.0032
 OVERLAP = 0.001
 PAIRS = 40
 WARMUP = 1
@@ -224,9 +229,9 @@ def read_injection(path):
     return float(current[index] - error[index] * (current[index + 1] - current[index]) / (error[index + 1] - error[index]))
 
 
-def searches_from(centres, span):
-    return [priors.Search(name, slicer, sign, centre, span, WIDTH)
-            for (name, slicer, sign), centre in zip(SEARCHES, centres)]
+def searches_from(centres, span, gains):
+    return [priors.Search(name, slicer, sign, centre, span, WIDTH, gain)
+            for (name, slicer, sign), centre, gain in zip(SEARCHES, centres, gains)]
 
 
 def nominal_placing(table):
@@ -374,11 +379,14 @@ def main(argv=None):
     mid = read_injection(os.path.join(setup.folder, "injection.txt"))
 
     # the nominal run places every seed's searches; its tap pulls the even summer below zero at pad 0
-    log = setup.run("nominal", session_deck(setup.vdd, first_edge, searches_from([NOMINAL_CENTRE] * 4, NOMINAL_SPAN), [{}]))
+    nominal = searches_from([NOMINAL_CENTRE] * 4, NOMINAL_SPAN, [NOMINAL_GAIN] * 4)
+    log = setup.run("nominal", session_deck(setup.vdd, first_edge, nominal, [{}]))
     centres, shifts = nominal_placing(priors.read_records(log, 0))
 
     table = [{}] + draws(found, args.samples)
-    log = setup.run("search", session_deck(setup.vdd, first_edge, searches_from(centres, SPAN), table, shifts, mid))
+    log = setup.run("search", session_deck(setup.vdd, first_edge,
+                                       searches_from(centres, SPAN, [shifts[index][1] for index in range(4)]), table,
+                                       shifts, mid))
     trips = [run_trips(priors.read_records(log, run)) for run in range(len(table))]
     result = figures(trips, read_referrals(log, len(table)))
 

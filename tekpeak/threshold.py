@@ -45,8 +45,8 @@ PRIOR_TOLERANCE = 0.1
 WARMUP = 10
 PAIRS = 40
 STEP = 4e-12
-# bracket about the dc threshold and the width it is searched to, at the even summer output; the trips
-# after a 0 and after a 1 lay 14 to 15 mV either side of their mean at ss_hot
+# step about the dc threshold and the width it is searched to, at the even summer output; the trips
+# after a 0 and after a 1 lay 15 to 16 mV either side of their mean at ss_hot
 SPAN = 0.016
 WIDTH = 0.0005
 # widest gap at the summer output between the levels decided 0 and 1, and the largest overlap
@@ -151,8 +151,8 @@ def search_run(vdd, err_code, current, gain, first_edge):
     """Injection, threshold code and control block of one code's searches: the error slicer after
     priors of each sign, each probe preceded by a prior of equal size at the error slicer pins.
     gain is the pad level's gain to the even summer output at the code's threshold."""
-    searches = [priors.Search("after_one", "error", 1, 0.0, SPAN / gain, WIDTH / gain),
-                priors.Search("after_zero", "error", -1, 0.0, SPAN / gain, WIDTH / gain)]
+    searches = [priors.Search("after_one", "error", 1, 0.0, SPAN, WIDTH, gain, "summer"),
+                priors.Search("after_zero", "error", -1, 0.0, SPAN, WIDTH, gain, "summer")]
     lines = priors.control(0, searches, first_edge, vdd, PRIOR, STEP, warmup=WARMUP, pairs=PAIRS, servo=True)
     return ("iinject xlane.inn_t xlane.inp_t dc %g\n" % current + code_sources("h", err_code, 6) + "\n"
             + ".control\n" + "\n".join(lines) + "\n.endc\n")

@@ -141,18 +141,25 @@ class Sources(unittest.TestCase):
 
     def test_search_arguments(self):
         with self.assertRaises(ValueError):
-            priors.Search("x", "odd", 1, 0.0, 0.01, 0.001)
+            priors.Search("x", "odd", 1, 0.0, 0.01, 0.001, 0.6)
         with self.assertRaises(ValueError):
-            priors.Search("x", "data", 1, 0.0, 0.001, 0.01)
+            priors.Search("x", "data", 1, 0.0, 0.001, 0.01, 0.6)
+        with self.assertRaises(ValueError):
+            priors.Search("x", "data", 1, 0.0, 0.01, 0.001, -0.6)
+        with self.assertRaises(ValueError):
+            priors.Search("x", "data", 1, 0.0, 0.01, 0.001, 0.6, level="odd")
 
     def test_control_moves_centres_after_the_warmup(self):
-        searches = [priors.Search("a", "data", 1, 0.02, 0.01, 0.003), priors.Search("b", "error", -1, 0.05, 0.01, 0.003)]
+        searches = [priors.Search("a", "data", 1, 0.02, 0.01, 0.003, 0.6),
+                    priors.Search("b", "error", -1, 0.05, 0.01, 0.003, 0.6, level="summer")]
         lines = priors.control(3, searches, 500e-12, 0.7, 0.6, 4e-12, warmup=2, shifts={1: (0.001, 0.5)})
         text = "\n".join(lines)
         self.assertIn("let centre[1] = centre[1] - (xe - 1.000000e-03) / 5.000000e-01", text)
         self.assertIn("if k = 3", text)
         self.assertNotIn("centre[0] = centre[0] -", text)
         self.assertIn("let run = 3", text)
+        self.assertIn("let column[1] = 2", text)
+        self.assertIn("let next_pad = lpad[i] + (target - llev[i]) / gain[i]", text)
         opened = sum(line.split()[0] in ("if", "while") for line in text.splitlines() if line.strip())
         closed = sum(line.strip() == "end" for line in text.splitlines())
         self.assertEqual(opened, closed)

@@ -168,7 +168,7 @@ class Figures(unittest.TestCase):
 
 class Decks(unittest.TestCase):
     def test_session_alters_each_run_after_its_reset(self):
-        searches = slicer.searches_from([0.02, 0.05, 0.015, 0.045], slicer.SPAN)
+        searches = slicer.searches_from([0.02, 0.05, 0.015, 0.045], slicer.SPAN, [0.6] * 4)
         text = slicer.session_deck(0.7, 450e-12, searches, [{}, {"n.xlane.xxsa.na": 0.002}], {0: (0.0, 0.6)}, 3e-7)
         reset = text.index("reset", text.index("let run = 1") - 400)
         self.assertLess(reset, text.index("alter n.xlane.xxsa.na delvtrand=2.000000e-03"))

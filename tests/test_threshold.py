@@ -171,7 +171,9 @@ class Decks(unittest.TestCase):
         self.assertIn("vh4 h4 0 dc {1*vdd}", text)
         self.assertIn("vh3 h3 0 dc {0*vdd}", text)
         self.assertIn("let pad_minus = now", text)
-        self.assertIn("let span[0] = %.9g" % (threshold.SPAN / 0.6), text)
+        self.assertIn("let span[0] = %.9g" % threshold.SPAN, text)
+        self.assertIn("let gain[1] = 0.6", text)
+        self.assertIn("let column[0] = 2", text)
 
     def test_stair_deck_includes_every_run_file(self):
         text = open(os.path.join(bench.DECKS, "threshold_stair.sp")).read()
