@@ -89,7 +89,7 @@ class Search:
 
     def __init__(self, name, slicer, sign, centre, span, width, gain, level=None):
         level = level or slicer
-        if (slicer not in SLICERS or level not in LEVELS or sign not in (1, -1) or not span > width > 0
+        if (slicer not in SLICERS or level not in LEVELS or sign not in (1, -1) or not span > 0 or not width > 0
                 or not gain > 0):
             raise ValueError("search %s: slicer %s, level %s, sign %s, span %g, width %g, gain %g"
                              % (name, slicer, level, sign, span, width, gain))

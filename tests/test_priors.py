@@ -143,7 +143,7 @@ class Sources(unittest.TestCase):
         with self.assertRaises(ValueError):
             priors.Search("x", "odd", 1, 0.0, 0.01, 0.001, 0.6)
         with self.assertRaises(ValueError):
-            priors.Search("x", "data", 1, 0.0, 0.001, 0.01, 0.6)
+            priors.Search("x", "data", 1, 0.0, 0.0, 0.01, 0.6)
         with self.assertRaises(ValueError):
             priors.Search("x", "data", 1, 0.0, 0.01, 0.001, -0.6)
         with self.assertRaises(ValueError):
