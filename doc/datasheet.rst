@@ -971,10 +971,13 @@ at the error slicer's pins, and that size is chosen at each code as the largest 
 both sides of the threshold: the prior on the side where the summer runs into its rail goes out at a pad
 level that saturates the summer, and the other side's pad level is scaled over ten warm-up pairs until its
 prior is as large, then held there by the same steps. The odd slots sit 20 mV above the probes, so the odd
-latch, and with it the tap of both summers, is in one state at every probe. Each search is a bisection of
-the pad level to 0.5 mV at the summer output, and its trip is the midpoint between the highest level
-decided 0 and the lowest decided 1, read at the summer output one picosecond before the ckp crossing at
-the slicer pins, at most 1 mV apart (an overlap of up to 0.5 mV is taken as the trip's spread). The clocked threshold
+latch, and with it the tap of both summers, is in one state at every probe. The levels are read at the
+summer output one picosecond before the ckp crossing at the slicer pins. Each search starts at the DC
+threshold, steps 16 mV until both decisions have been seen and then halves the interval between the
+highest level decided 0 and the lowest decided 1 to 0.5 mV; each probe's pad level is aimed from the last
+probe's, so the search follows the few mV that the summer wanders as the slots' mean charges the term's
+coupling capacitors. The trip is the midpoint of that interval, and an overlap of up to 0.5 mV is taken
+as the trip's spread. The clocked threshold
 is the mean of the trips after a 0 and after a 1, and the hysteresis half the trip after a 0 less the trip
 after a 1. Priors that differ by more than 10 % stop the run. The clocked thresholds differ from the DC
 curve by an offset and a small gain, taken from the line through codes 16 and 48, and code 32 must lie
@@ -982,7 +985,7 @@ within 1 mV of that line. The model takes the DC curve corrected by that line, a
 decisions within the largest hysteresis of the three codes plus 1.5 mV of the threshold out of its
 error-path checks.
 
-.. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold`` on commit 41a2f7f
+.. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold`` on commit c264506
    :header-rows: 1
 
    * - figure
@@ -990,13 +993,13 @@ error-path checks.
      - ss_hot
    * - code 0 / 1 / 8, mV
      - 0.7 / 3.4 / 21.8
-     - 0.5 / 3.6 / 24.2
+     - -0.6 / 2.6 / 23.3
    * - code 16 / 32 / 48 / 63, mV
-     - 42.8 / 84.8 / 127.1 / 168.2
-     - 47.4 / 92.9 / 137.8 / 179.9
+     - 42.7 / 84.6 / 126.8 / 167.8
+     - 46.6 / 92.5 / 137.7 / 180.1
    * - LSB, mV
-     - 2.659
-     - 2.848
+     - 2.653
+     - 2.868
    * - largest / smallest step, LSB
      - 1.07 / 0.97
      - 1.11 / 0.92
@@ -1004,34 +1007,34 @@ error-path checks.
      - 42.1 / 84.0 / 126.3
      - 47.7 / 94.1 / 139.7
    * - prior at code 16 / 32 / 48, after a 1 / after a 0, mV at the error slicer pins
-     - 191.6 / 191.8, 147.7 / 148.0, 102.3 / 102.6
-     - 188.3 / 188.5, 144.4 / 144.7, 99.8 / 99.9
+     - 191.3 / 191.8, 147.5 / 148.0, 102.3 / 102.5
+     - 188.3 / 188.5, 144.5 / 144.6, 99.7 / 99.9
    * - trip after a 1 / after a 0 at code 16, mV
-     - 40.9 / 44.7
-     - 32.3 / 62.4
+     - 41.2 / 44.2
+     - 31.0 / 62.3
    * - trip after a 1 / after a 0 at code 32, mV
-     - 82.2 / 86.5
-     - 77.6 / 108.7
+     - 82.9 / 86.1
+     - 76.8 / 108.5
    * - trip after a 1 / after a 0 at code 48, mV
-     - 125.6 / 128.5
-     - 121.8 / 153.8
+     - 125.3 / 128.3
+     - 121.4 / 153.9
    * - clocked threshold at code 16 / 32 / 48, mV
-     - 42.8 / 84.4 / 127.1
-     - 47.4 / 93.2 / 137.8
+     - 42.7 / 84.5 / 126.8
+     - 46.6 / 92.6 / 137.7
    * - hysteresis at code 16 / 32 / 48, mV
-     - 1.92 / 2.15 / 1.45
-     - 15.06 / 15.54 / 16.02
+     - 1.53 / 1.62 / 1.49
+     - 15.65 / 15.84 / 16.25
    * - clocked offset at code 0, mV, and slope, uV per code
-     - 0.68, 3.1
-     - 0.49, -50.7
+     - 0.69, -2.8
+     - -0.60, -30.6
    * - CPU seconds
-     - 196
-     - 223
+     - 281
+     - 199
 
 The ss_cold, ff_hot and ff_cold columns were not run with the searches after priors. At ss_hot the
-StrongARM keeps 15 to 16 mV of a decision of 100 to 190 mV, which the ramps of the earlier staircase, whose
+StrongARM keeps 16 mV of a decision of 100 to 190 mV, which the ramps of the earlier staircase, whose
 probes followed decisions of a few mV on a 15 ps bench clock, read as 2.3 to 2.7 mV. The lane bench's band
-about the threshold grows with it, to about 17.5 mV at ss_hot, until the StrongARM's reset clears its last
+about the threshold grows with it, to about 17.8 mV at ss_hot, until the StrongARM's reset clears its last
 decision (design review, V1).
 
 Slicer offset under mismatch
@@ -1048,23 +1051,27 @@ thermometer decoder stay nominal. The nominal run and every seed run in one ngsp
 
 The pads carry one level a unit interval. Every probe of the even slicers follows a prior of +0.6 or
 -0.6 V of pad level one ckp period earlier, and the odd slots sit at 0.2 V, so the odd latch, and with it
-the tap of both summers, is set at every probe. Four bisections run in turn, the data slicer and the error
-slicer each after a 1 and after a 0, and a probe also moves the other slicer's bracket of the same prior
-sign when it falls inside it. A seed's brackets start 6 mV of pad level either side of the nominal trip,
-moved by the seed's departure from the nominal levels at its warm-up probe, and close to 3.1 mV. A trip is
-the midpoint between the highest level decided 0 and the lowest decided 1, read at the slicer's own pins
-one picosecond before the ckp crossing, at most 3 mV apart, and decisions of one search may overlap by up
-to 1 mV. The levels are read, not taken from the pad level, because the slots' mean charges the term's
-coupling capacitors and the summer wanders by a few mV over a seed. Those levels still
-carry the odd slot's step one unit interval earlier, a common offset of about 10 mV at tt that drops out of
-every figure below, which are differences between the seeds and the nominal or between the two prior
-signs. A slicer's offset is the mean of its trips after
-a 1 and after a 0, and its hysteresis half the trip after a 0 less the trip after a 1. At mid-scale the
-threshold's own error adds to the error slicer's: two operating points per seed, at codes 0 and 32 with an
-injection into the term's bias resistors that holds the nominal error summer at the code 32 threshold, give
-the seed's threshold at code 32 as the difference of the error summer outputs. The whole-path figure is the
-error slicer's trip read at the even summer output. A prior decided against its sign, a bracket that never
-saw both decisions, or decisions of one search that overlap by more than a bracket stop the bench.
+the tap of both summers, is set at every probe. Four searches run in turn, the data slicer and the error
+slicer each after a 1 and after a 0, and every probe also counts for the other slicer's search of the same
+prior sign. The levels are read at the slicer's own pins one picosecond before the ckp crossing. A seed's
+first probe of each search sits at the nominal trip, moved by the seed's departure from the nominal levels
+at its warm-up probe. The search then steps 3 mV at the pins until both decisions have been seen, and
+halves the interval between the highest level decided 0 and the lowest decided 1 until it is under
+3.1 mV. Each probe's pad level is aimed from the last probe's, so the search follows the few mV that the
+summer wanders as the slots' mean charges the term's coupling capacitors. A trip is the midpoint of that
+interval, and decisions of one search may overlap by up to 1 mV. The trip's error of up to 1.55 mV each
+way adds about 0.6 mV rms in quadrature to a slicer's offset, which keeps the 51 runs near 20 CPU minutes.
+The levels still carry the odd slot's step one unit interval earlier, a common offset of about 10 mV at tt
+that drops out of every figure below, since each is a difference between the seeds and the nominal or
+between the two prior signs.
+
+A slicer's offset is the mean of its trips after a 1 and after a 0, and its hysteresis half the trip
+after a 0 less the trip after a 1. At mid-scale the threshold's own error adds to the error slicer's: two
+operating points per seed, at codes 0 and 32, with an injection into the term's bias resistors that holds
+the nominal error summer at the code 32 threshold, give the seed's threshold at code 32 as the difference
+of the error summer outputs. The whole-path figure is the error slicer's trip read at the even summer
+output. A prior decided against its sign, a search that never saw both decisions, or decisions of one
+search that overlap by more than 1 mV stop the bench.
 
 SLICER_TABLE
 

@@ -300,13 +300,21 @@ Slicer benches on the lane's clock
    sources. All three now run in the lane without deserialisers (``lane_static``, or for the kickback deck
    the same lane less its error path), on the clock buffer and the lane's RC routes, with the pads driven
    through 50 Ohm, and every probe follows a decision of each sign (``tekpeak.priors``). On the clock
-   buffer the StrongARM keeps 14 to 16 mV of a decision of 100 to 330 mV at ss_hot and about 2 mV at tt,
-   against the 2.3 to 2.7 mV hysteresis that the staircase read at ss_hot.
+   buffer the StrongARM keeps 14 to 20 mV of a decision of 100 mV or more at ss_hot and about 1.5 to 2 mV
+   at tt, against the 2.3 to 2.7 mV hysteresis that the staircase read at ss_hot.
 
 Control block read "1 -1" as one number
    ngspice's ``compose name values 1 -1`` parses the values as an expression, so a list of prior signs
    came back one element short with -2 in it, and every vector named ``sign`` read as the built-in
    function. Vectors are now set element by element, and the signs are called ``psign``.
+
+Searches on the pad level lost the wandering summer
+   A bisection of the pad level closed its bracket on pad levels while the summer wandered underneath
+   (Probe levels wandered through the coupling capacitors): at tt, code 16, the threshold search after a
+   1 took a 1 at 41.9 mV early in the run, then probed 0.24 mV of pad level below it and read 40.2 mV,
+   decided 0, and stopped with the two 1.6 mV apart. The searches now bisect the level read at the pins,
+   aim each probe's pad level from the last probe's level and pad level over the gain, and stop when the
+   highest level decided 0 and the lowest decided 1 are close enough.
 
 Pulse masks doubled the time points
    The slot masks that select each pad level were pulse sources, whose four corners a slot each are
