@@ -987,113 +987,83 @@ The threshold of a code is the even summer's differential output at which the er
 turns from 0 to 1. ``tekpeak.threshold`` measures all 64 codes in place: the term and the bias at the
 corner, the CTLE at code 0 driving the even, odd and error summers, every slicer on its summer, the tap DAC
 at code 32 and the passives of the corner. The curve comes from DC operating points, the trip taken where
-the error summer's outputs cross. A clocked staircase at codes 16, 32 and 48 then ramps the pads up in 24
-steps of 0.7 mV at the even summer output, one step per ckp period, and back down. A StrongARM's trip
-moves with its last decisions (by 2.3 to 2.6 mV at ss_hot), so the up ramp finds the trip after zeros and
-the down ramp the trip after ones. Their mean is the clocked threshold, and half their difference the
-hysteresis. The clocked thresholds differ from the DC curve by an offset and a small gain, taken from the
-line through codes 16 and 48, and code 32 must lie within 1 mV of that line. The model takes the DC curve
-corrected by that line. The lane bench judges the error slicer against its own summer's output instead
-(Error-path check), so the curve enters that check only through the hysteresis.
+the error summer's outputs cross. Clocked searches at codes 16, 32 and 48 then run in the lane without its
+deserialisers (``lane_static``), whose StrongARMs take their clocks from the clock buffer through the
+lane's RC routes with the lane's clock loads, and whose summers take their input from the term and CTLE,
+the pads driven through 50 Ohm. A DC current into the term's bias resistors holds the even summer at the
+code's DC threshold, and the pads carry one level a unit interval.
 
-.. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold`` on commit 6919a94
+A StrongARM's trip moves with its last decision, so every probe follows a decision of known sign one ckp
+period earlier, and each code is searched twice, after a 1 and after a 0. The two priors are of one size
+at the error slicer's pins, and that size is chosen at each code as the largest that the summer reaches on
+both sides of the threshold: the prior on the side where the summer runs into its rail goes out at a pad
+level that saturates the summer, and the other side's pad level is scaled over ten warm-up pairs until its
+prior is as large, then held there by the same steps. The odd slots sit 20 mV above the probes, so the odd
+latch, and with it the tap of both summers, is in one state at every probe. The levels are read at the
+summer output one picosecond before the ckp crossing at the slicer pins. Each search starts at the DC
+threshold, steps 16 mV until both decisions have been seen and then halves the interval between the
+highest level decided 0 and the lowest decided 1 to 0.5 mV; each probe's pad level is aimed from the last
+probe's, so the search follows the few mV that the summer wanders as the slots' mean charges the term's
+coupling capacitors. The trip is the midpoint of that interval, and an overlap of up to 0.5 mV is taken
+as the trip's spread. The clocked threshold
+is the mean of the trips after a 0 and after a 1, and the hysteresis half the trip after a 0 less the trip
+after a 1. Priors that differ by more than 10 % stop the run. The clocked thresholds differ from the DC
+curve by an offset and a small gain, taken from the line through codes 16 and 48, and code 32 must lie
+within 1 mV of that line. The model takes the DC curve corrected by that line, and the lane bench leaves
+decisions within the largest hysteresis of the three codes plus 1.5 mV of the threshold out of its
+error-path checks.
+
+.. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold`` on commit c264506
    :header-rows: 1
 
    * - figure
      - tt
      - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - code 0, mV
-     - -0.3
-     - -0.5
-     - -0.2
-     - -0.5
-     - 0.0
-   * - code 1, mV
-     - 2.4
-     - 2.8
-     - 2.6
-     - 2.3
-     - 2.4
-   * - code 8, mV
-     - 21.0
-     - 23.9
-     - 21.7
-     - 21.0
-     - 18.2
-   * - code 16, mV
-     - 42.1
-     - 47.7
-     - 43.5
-     - 42.1
-     - 36.4
-   * - code 32, mV
-     - 84.3
-     - 94.6
-     - 86.9
-     - 84.2
-     - 72.8
-   * - code 48, mV
-     - 126.9
-     - 140.8
-     - 130.2
-     - 126.9
-     - 109.7
-   * - code 63, mV
-     - 168.2
-     - 184.1
-     - 171.6
-     - 169.9
-     - 145.5
+   * - code 0 / 1 / 8, mV
+     - 0.7 / 3.4 / 21.8
+     - -0.6 / 2.6 / 23.3
+   * - code 16 / 32 / 48 / 63, mV
+     - 42.7 / 84.6 / 126.8 / 167.8
+     - 46.6 / 92.5 / 137.7 / 180.1
    * - LSB, mV
-     - 2.675
-     - 2.930
-     - 2.728
-     - 2.705
-     - 2.310
+     - 2.653
+     - 2.868
    * - largest / smallest step, LSB
      - 1.07 / 0.97
      - 1.11 / 0.92
-     - 1.05 / 0.97
-     - 1.17 / 0.96
-     - 1.07 / 0.97
    * - DC curve at code 16 / 32 / 48, mV
      - 42.1 / 84.0 / 126.3
      - 47.7 / 94.1 / 139.7
-     - 43.4 / 86.5 / 129.5
-     - 42.3 / 84.0 / 126.2
-     - 36.3 / 72.6 / 109.5
-   * - clocked ramps at code 16 / 32 / 48, mV
-     - 42.1 / 84.3 / 126.9
-     - 47.7 / 94.6 / 140.8
-     - 43.5 / 86.7 / 130.2
-     - 42.1 / 84.2 / 126.9
-     - 36.4 / 73.0 / 109.7
-   * - ramp hysteresis at code 16 / 32 / 48, mV
-     - 0.05 / 0.40 / 0.06
-     - 2.32 / 2.70 / 2.59
-     - 0.80 / 0.81 / 0.43
-     - 0.38 / 0.38 / 0.38
-     - -0.23 / 0.07 / 0.08
+   * - prior at code 16 / 32 / 48, after a 1 / after a 0, mV at the error slicer pins
+     - 191.3 / 191.8, 147.5 / 148.0, 102.3 / 102.5
+     - 188.3 / 188.5, 144.5 / 144.6, 99.7 / 99.9
+   * - trip after a 1 / after a 0 at code 16, mV
+     - 41.2 / 44.2
+     - 31.0 / 62.3
+   * - trip after a 1 / after a 0 at code 32, mV
+     - 82.9 / 86.1
+     - 76.8 / 108.5
+   * - trip after a 1 / after a 0 at code 48, mV
+     - 125.3 / 128.3
+     - 121.4 / 153.9
+   * - clocked threshold at code 16 / 32 / 48, mV
+     - 42.7 / 84.5 / 126.8
+     - 46.6 / 92.6 / 137.7
+   * - hysteresis at code 16 / 32 / 48, mV
+     - 1.53 / 1.62 / 1.49
+     - 15.65 / 15.84 / 16.25
    * - clocked offset at code 0, mV, and slope, uV per code
-     - -0.31, 18.9
-     - -0.46, 31.8
-     - -0.24, 19.8
-     - -0.53, 24.4
-     - 0.02, 5.3
+     - 0.69, -2.8
+     - -0.60, -30.6
    * - CPU seconds
-     - 177
-     - 171
-     - 180
-     - 163
-     - 172
+     - 281
+     - 199
 
-At the crossings, run once outside sign-off, code 63 lies at 132, 134, 180 and 177 mV (x_ss_cold_fast_rc,
-x_ss_hot_fast_rc, x_ff_hot_low_vdd and x_ff_cold_slow_rc), and the ramp hysteresis at code 32 is 0.85,
-4.04, 0.06 and 0.04 mV. At x_ss_hot_fast_rc a ramp of 0.6 mV steps did not reach the trip after zeros,
-so the step is now 0.7 mV. x_ss_cold_fast_rc was run with the 0.6 mV step and the others with 0.7 mV.
+The ss_cold, ff_hot and ff_cold columns were not run with the searches after priors. At ss_hot the
+StrongARM keeps 16 mV of a decision of 100 to 190 mV, which the ramps of the earlier staircase, whose
+probes followed decisions of a few mV on a 15 ps bench clock, read as 2.3 to 2.7 mV. The lane bench's band
+about the threshold grows with it, to about 17.8 mV at ss_hot, until the StrongARM's reset clears its last
+decision (design review, V1).
 
 Error-path check
 ~~~~~~~~~~~~~~~~
@@ -1252,90 +1222,57 @@ StrongARM is replaced. The tracking error reaches 1.13 LSB at tt and 1.29 LSB at
 Slicer offset under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``slicer`` bench (``python3 -m tekpeak.slicer``) draws a threshold offset for every device of both
-StrongARMs and SR latches, both summers, the tap DAC and the threshold DAC, from a Gaussian of 15 mV over
-the root of the fin count, for 50 seeds from the fixed seed 1. The bias cell and the thermometer decoder
-stay nominal. Each summer is fed through 600 Ohm, the CTLE's load, at the CTLE's output common mode. For
-each seed a clocked transient searches three trip points by bisection on the summer input: the data
-slicer, the error slicer at code 0 and the error slicer at code 32, each with its own error path copy
-carrying the same mismatch. A trip point is read at the slicer's own input as the summer level between
-the highest decided 0 and the lowest decided 1, and the bench fails if a bracket loses its trip, if those
-levels overlap or if they lie more than 0.5 mV apart. At mid-scale the threshold's own error, the
-difference of the two error summers' outputs at one input from DC operating points, adds to the slicer's.
-The whole-path offset is the even summer's output at the error slicer's trip input, against the nominal.
-The DNL comes from the error summer's output at all 64 codes with its input held at the nominal mid-scale
-trip, from DC operating points.
+The ``slicer`` bench (``python3 -m tekpeak.slicer``) runs the lane without its deserialisers
+(``lane_static``) at CTLE code 0, tap code 32 and threshold code 0. Its StrongARMs take their clocks from
+the clock buffer through the lane's RC routes with the lane's clock loads, and its summers take their input
+from the term and CTLE, the pads driven through 50 Ohm from the bench. Each seed draws a threshold offset for
+every device of the even summer, its tap DAC, the data StrongARM and its SR latch, the error summer, the
+threshold DAC, the error StrongARM and its SR latch, from a Gaussian of 15 mV over the root of the fin
+count, for 50 seeds from the fixed seed 1; the devices are read from the netlist, and the bias cell and the
+thermometer decoder stay nominal. The nominal run and every seed run in one ngspice session.
 
-.. list-table:: Offsets under mismatch, schematic, ``slicer`` bench in the sign-off run at commit 6919a94
-   :header-rows: 1
+The pads carry one level a unit interval. Every probe of the even slicers follows a prior of +0.6 or
+-0.6 V of pad level one ckp period earlier, and the odd slots sit at 0.2 V, so the odd latch, and with it
+the tap of both summers, is set at every probe. Four searches run in turn, the data slicer and the error
+slicer each after a 1 and after a 0, and every probe also counts for the other slicer's search of the same
+prior sign. The levels are read at the slicer's own pins one picosecond before the ckp crossing. A seed's
+first probe of each search sits at the nominal trip, moved by the seed's departure from the nominal levels
+at its warm-up probe. The search then steps 3 mV at the pins until both decisions have been seen, and
+halves the interval between the highest level decided 0 and the lowest decided 1 until it is under
+3.1 mV. Each probe's pad level is aimed from the last probe's, so the search follows the few mV that the
+summer wanders as the slots' mean charges the term's coupling capacitors. A trip is the midpoint of that
+interval, and decisions of one search may overlap by up to 1 mV. The trip's error of up to 1.55 mV each
+way adds about 0.6 mV rms in quadrature to a slicer's offset, which keeps the 51 runs near 20 CPU minutes.
+The levels still carry the odd slot's step one unit interval earlier, a common offset of about 10 mV at tt
+that drops out of every figure below, since each is a difference between the seeds and the nominal or
+between the two prior signs.
 
-   * - figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - data slicer, sigma, mV
-     - 2.51
-     - 1.31
-     - 2.35
-     - 2.83
-     - 2.59
-   * - error slicer at code 0 / 32, sigma, mV
-     - 2.23 / 2.65
-     - 1.42 / 2.16
-     - 2.21 / 2.71
-     - 2.44 / 2.69
-     - 2.30 / 2.68
-   * - whole error path at code 0 / 32, sigma, mV
-     - 5.69 / 5.32
-     - 4.81 / 4.64
-     - 5.93 / 5.56
-     - 4.92 / 4.61
-     - 5.60 / 5.32
-   * - tap difference between the summers at tap code 32, sigma, mV
-     - 1.19
-     - 1.03
-     - 1.20
-     - 1.06
-     - 1.23
-   * - threshold DAC DNL, worst over the seeds / nominal, LSB
-     - 0.70 / 0.10
-     - 0.51 / 0.21
-     - 0.66 / 0.13
-     - 0.66 / 0.13
-     - 0.81 / 0.09
-   * - seeds
-     - 50
-     - 50
-     - 50
-     - 50
-     - 50
-   * - CPU seconds
-     - 486
-     - 460
-     - 471
-     - 433
-     - 534
+A slicer's offset is the mean of its trips after a 1 and after a 0, and its hysteresis half the trip
+after a 0 less the trip after a 1. At mid-scale the threshold's own error adds to the error slicer's: two
+operating points per seed, at codes 0 and 32, with an injection into the term's bias resistors that holds
+the nominal error summer at the code 32 threshold, give the seed's threshold at code 32 as the difference
+of the error summer outputs. The whole-path figure is the error slicer's trip read at the even summer
+output. A prior decided against its sign, a search that never saw both decisions, or decisions of one
+search that overlap by more than 1 mV stop the bench.
 
-The data and error rows hold the specification's limit of 4 mV at every corner. Each bisection brackets
-+-20 mV about the seed's DC estimate, after a seed's mid-scale trip at the ff corners lay outside +-10 mV.
-The data slicer's sigma at ss_hot (1.31 mV) lies well below the other corners' and was not examined
-further. The bisection there runs with a StrongARM that keeps about 1.7 mV of its last strong decision
-(design notes, StrongARM memory at ss_hot). The whole-path sigma is larger because it holds the two
-summers' offsets, which the threshold training absorbs. Its 3 sigma (at most 17.8 mV) fits between the
-trained thresholds (63 to 141 mV, codes 24 to 52) and code 63 at each corner (146 to 185 mV), the least
-room being 31 mV at ss_cold.
+SLICER_TABLE
 
 Kickback
 ~~~~~~~~
 
-The ``kickback`` deck builds two copies of the front end from the pads to the slicers, with the real bias,
-term, CTLE, even and odd paths in both and the error path in the first only. A bisection on each copy's
-pads finds the even data slicer's trip point, read at the even summer output, with the error code at 0, 32
-and 63. The figure is the worst difference between the copies.
+The ``kickback`` deck runs two copies of the lane without its deserialisers, each on its own clock buffer,
+routes and pads: ``lane_static`` whole, and ``lane_data_only``, the same text less the error summer,
+threshold decoder and DAC, error slicer, SR latch and deserialiser input and every route that then leads
+nowhere (``tekpeak.kickback``, made by ``make netlist``). The bench clocks reach both clock buffers through
+100 Ohm with 15 ps edges, the CTLE and tap codes are 0, and the pads of each copy are driven through 50 Ohm,
+one level each ckp period. Each copy's even data slicer is searched by bisection of its pad level in 11
+steps from +-60 mV, every probe after a decision of +0.6 or -0.6 V of pad level, once after a 1 and once
+after a 0. A trip is read at the slicer pins one picosecond before the ckp crossing, off a line fitted to
+its probes' levels against their pad levels, and a copy's trip is the mean of its trips after a 1 and
+after a 0. The figure is the worst difference between the copies over error codes 0, 32 and 63. A prior
+decided against its sign, or a bracket that never saw both decisions, leaves it unprinted.
 
-.. list-table:: Even data slicer trip shift from the error path, schematic, ``kickback`` deck in the sign-off run at commit 6919a94
+.. list-table:: Even data slicer trip shift from the error path, schematic, ``kickback`` deck, ``signoff sim`` at commit 1e24182
    :header-rows: 1
 
    * - figure
@@ -1345,17 +1282,39 @@ and 63. The figure is the worst difference between the copies.
      - ff_hot
      - ff_cold
    * - shift at code 0 / 32 / 63, mV
-     - -0.000 / -0.002 / -0.000
-     - -0.001 / 0.000 / 0.001
-     - -0.000 / -0.001 / 0.000
-     - 0.001 / -0.002 / -0.003
-     - 0.000 / 0.113 / 0.182
+     - -0.034 / 0.092 / 0.089
+     - -0.004 / 0.004 / 0.073
+     - -0.117 / -0.080 / 0.078
+     - -0.083 / -0.041 / -0.027
+     - -0.027 / 0.030 / 0.032
    * - worst shift, mV (at most 0.5)
-     - 0.002
-     - 0.001
-     - 0.001
-     - 0.003
-     - 0.182
+     - 0.092
+     - 0.073
+     - 0.117
+     - 0.083
+     - 0.032
+   * - trip without the error path, mV
+     - 0.036
+     - 0.068
+     - 0.036
+     - -0.200
+     - 0.053
+   * - hysteresis of the data slicer with the error path, mV
+     - 1.9
+     - 19.7
+     - 8.5
+     - 0.6
+     - 0.2
+   * - CPU seconds
+     - 228
+     - not timed
+     - 220
+     - 207
+     - 244
+
+The copy without the error path repeats its trip to within 0.3 uV over the three codes, which it does not
+see, so the shifts are the error path's. The hysteresis follows priors that saturate the summer, and it is
+largest at ss_hot, where the StrongARM's reset leaves most of the last decision (design review, V1).
 
 Summer headroom
 ~~~~~~~~~~~~~~~
@@ -2303,6 +2262,10 @@ widened until the stage they feed loses little. The CTLE's output trunk on M6 ga
 at ss_hot at both two and four minimum widths and 6.78 dB at one (ctle deck at commit 1a44519, schematic),
 so it is drawn at two widths, which adds less capacitance to the CTLE's output.
 
+The slicer bench, the kickback deck and the threshold searches run the lane's own top without its
+deserialisers, routes included. The characterisation's aperture run still draws its own clock and input
+loads as capacitors at the route unit.
+
 .. list-table::
    :header-rows: 1
 
@@ -2421,8 +2384,8 @@ files before each run, so a deck can be run again by hand in that folder with ``
      - error threshold of every code from DC operating points
      - ``threshold_codes.spice``
    * - ``threshold_stair.sp``
-     - error threshold at one code from a clocked staircase
-     - ``threshold_codes.spice``, ``stair_pads.spice``, ``stair_run.spice``
+     - ckp crossings at the slicer pins, then the error threshold at one code from searches after priors
+     - ``threshold_codes.spice``, ``stair_clocks.spice``, ``stair_pads.spice``, ``stair_run.spice``
    * - ``lane.sp``
      - lane transient, active or held in idle
      - ``lane_run.spice``, ``lane_clocks.spice``, ``lane_codes.spice``
@@ -2469,7 +2432,8 @@ files before each run, so a deck can be run again by hand in that folder with ``
      - from the same flips, the edge slope times half the difference of the falling and rising flips
    * - err_threshold
      - the curve of ``tekpeak.threshold`` at CTLE code 0 and tap code 32: the DC curve (error summer
-       outputs crossing) corrected by the offset and gain of the clocked ramps at codes 16, 32 and 48
+       outputs crossing) corrected by the offset and gain of the clocked thresholds at codes 16, 32 and
+       48, each the mean of the trips after a 1 and after a 0 of equal size (Error path)
    * - bias
      - idle set from 0.2 to 6 ns and released, in the lane without deserialisers and clock buffer: release
        to 90 % of the supply current's step. If the current still moves in the last 2 ns of idle or of the
@@ -2574,6 +2538,9 @@ run folder.
      - 467
      - 374
      - 466
+
+The threshold rows of this table come from the staircase that the searches after priors replaced;
+Error path gives the new figures at tt and ss_hot.
 
 The first tap loop must settle within 70 ps at both slow corners (design review R1), and it does with 16.7
 ps to spare at ss_hot. It is measured where the tap helps every odd decision, and a decision on a small

@@ -348,6 +348,68 @@ Singular-matrix warnings in the slicer bench's referral
    in the log completed and no other bad line is present; the referral's data must still hold every step
    of every seed.
 
+Slicer benches on the lane's clock
+   The slicer bench, the kickback deck and the threshold staircase clocked their StrongARMs from a 15 ps
+   bench edge through 100 Ohm, and the slicer bench fed its summers through 600 Ohm from behavioural
+   sources. All three now run in the lane without deserialisers (``lane_static``, or for the kickback deck
+   the same lane less its error path), on the clock buffer and the lane's RC routes, with the pads driven
+   through 50 Ohm, and every probe follows a decision of each sign (``tekpeak.priors``). On the clock
+   buffer the StrongARM keeps 14 to 20 mV of a decision of 100 mV or more at ss_hot and about 1.5 to 2 mV
+   at tt, against the 2.3 to 2.7 mV hysteresis that the staircase read at ss_hot.
+
+Control block read "1 -1" as one number
+   ngspice's ``compose name values 1 -1`` parses the values as an expression, so a list of prior signs
+   came back one element short with -2 in it, and every vector named ``sign`` read as the built-in
+   function. Vectors are now set element by element, and the signs are called ``psign``.
+
+Searches on the pad level lost the wandering summer
+   A bisection of the pad level closed its bracket on pad levels while the summer wandered underneath
+   (Probe levels wandered through the coupling capacitors): at tt, code 16, the threshold search after a
+   1 took a 1 at 41.9 mV early in the run, then probed 0.24 mV of pad level below it and read 40.2 mV,
+   decided 0, and stopped with the two 1.6 mV apart. The searches now bisect the level read at the pins,
+   aim each probe's pad level from the last probe's level and pad level over the gain, and stop when the
+   highest level decided 0 and the lowest decided 1 are close enough.
+
+Pulse masks doubled the time points
+   The slot masks that select each pad level were pulse sources, whose four corners a slot each are
+   breakpoints. A 2.5 ns run of the lane without deserialisers at ss_hot took 1,607 points and 20.3 CPU
+   seconds with them and 819 points and 11.2 seconds with the same masks as behavioural sources of time
+   with tanh edges, which the priors engine and the kickback deck now use.
+
+Odd latch followed the even decision through its tap
+   With the odd slots at the level of the probes, the odd slicer decided on a summer that the even latch's
+   tap moved by about 50 mV at tap code 32, so it repeated the last even decision and the even summer's
+   tap changed between probes of one search. In the slicer bench the odd slots now sit at a pad level of
+   0.2 V, and in the threshold searches 20 mV above the probes at the summer output, where the odd slicer
+   decides 1 after either even decision.
+
+Seed centres from the operating point went the wrong way
+   The slicer bench first moved each seed's brackets by the seed's departure from the nominal levels at
+   the operating point. There both StrongARM outputs sit low and the tap is balanced, unlike any instant of
+   the run, and at ss_hot seed 1's error brackets moved 5 mV of pad level one way while its trips moved
+   5.6 mV the other. Runs then took 32 to 40 pairs instead of about 12. The brackets now move by the
+   seed's departure from the nominal levels at its own warm-up probe.
+
+Probe levels wandered through the coupling capacitors
+   At ss_hot the highest level decided 0 and the lowest decided 1 of a search lay 2.6 mV apart at the
+   pins after a bracket of 1.8 mV of pad level, and at ff_hot two seeds decided a pad level 0 above one
+   decided 1 by more than a bracket. The slots' mean sits near 0.12 V (two odd slots at 0.2 V in four), and
+   the term's coupling capacitors charge towards it, so the levels at the summer wandered by about 3.5 mV
+   in the 5 ns of a seed at ff_hot, where the coupling corner is highest, and a trip read off a line fitted
+   against the pad level carried the wander. Starting the pads at the slots' mean was tried: the coupled
+   levels then sit below the drawn ones by that mean, the odd slots fell within the tap's reach, and at tt
+   the even summer's tap flipped with the prior's sign (the probes after a 1 and after a 0 lay 112 mV
+   apart at one pad level). A trip is now the midpoint of the levels read at the pins, which carry the
+   wander with them, and an overlap of up to 1 mV (0.5 mV in the threshold searches) is taken as the
+   trip's spread.
+
+Secant step on the prior overshot past zero
+   At tt, code 16, the first servo step from the saturated prior (-0.6 V of pad level, -336 mV at the error
+   slicer pins) to a linear guess (-0.34 V, -276 mV) gave a secant slope that put the next prior at +0.02 V,
+   clamped to 0, and the error slicer decided that prior 1. The summer compresses towards its rail, so the
+   pad level is now scaled by the ratio of the size to what the prior reached, which approaches the size
+   from beyond it in four steps, and the warm-up has ten pairs.
+
 Deserialiser and clock buffers
 ------------------------------
 
