@@ -11,7 +11,8 @@ import sys
 
 from tekpeak import bench
 
-ERROR_CELLS = ("err_summer", "err_dec", "err_dac", "strongarm", "srlatch", "deser4_front")
+# the error path's instances of spice/lane.spice; the ckn dummy is a top-level strongarm too
+ERROR_INSTANCES = ("xxsum", "xxdec", "xxdac", "xxsa", "xxsr", "xxdes")
 
 
 def instance_nodes(line):
@@ -30,14 +31,13 @@ def data_only(static):
     removed = 0
     for line in rest:
         words = line.split()
-        # the data paths' slicers sit inside rx_path_static, so a top-level one belongs to the error path
-        if words and words[0].lower().startswith("x") and words[-1] in ERROR_CELLS:
+        if words and words[0].lower() in ERROR_INSTANCES:
             removed += 1
             continue
         if not (line.startswith("*") and "error path" in line):
             kept.append(line)
-    if removed != len(ERROR_CELLS):
-        raise ValueError("lane_static holds %d of the error path's %d instances" % (removed, len(ERROR_CELLS)))
+    if removed != len(ERROR_INSTANCES):
+        raise ValueError("lane_static holds %d of the error path's %d instances" % (removed, len(ERROR_INSTANCES)))
     while True:
         count = {}
         for line in kept:

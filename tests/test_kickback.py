@@ -15,7 +15,7 @@ class DataOnly(unittest.TestCase):
     def test_error_path_and_its_routes_leave(self):
         text = kickback.data_only(static())
         names = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
-        self.assertEqual(names, ["Xctle", "Xclk", "Xeven", "Xr_cpe", "Xr_cne", "Xr_ckp", "Xr_ckpe"])
+        self.assertEqual(names, ["Xctle", "Xclk", "Xeven", "Xr_cpe", "Xr_cne", "Xr_ckp", "Xr_ckpe", "Xr_cknd", "Xdum_sa"])
         self.assertTrue(text.startswith(".subckt lane_data_only pad_p pad_n ck6_p vdd vss croute=0.2f"))
         self.assertIn("rx_path_static  croute={croute}", text)
         self.assertNotIn("error path", text)

@@ -24,4 +24,7 @@ Xr_xsn xsn xsn_s vss route len=6 r={m4} w=2 c={croute}
 Xr_xap xap xap_l vss route len=3 r={m4} w=2 c={croute}
 Xr_xan xan xan_l vss route len=3 r={m4} w=2 c={croute}
 Xr_qx qx qx_d vss route len=10 r={m4} w=2 c={croute}
+* ckn dummy
+Xr_cknd ckp_b ckn_d vss route len=5 r={m5} w=2 c={croute}
+Xdum_sa vdd vss ckn_d dum_p dum_n vdd vss strongarm
 .ends
