@@ -53,6 +53,7 @@ WIDTH = 0.0031
 # decisions before the prior leave
 GAP = 0.0032
 OVERLAP = 0.001
+WHOLE_GAP = 1.5
 PAIRS = 40
 WARMUP = 1
 # calibration run: ckp crossings at the slicer pins and the levels at the operating point
@@ -229,8 +230,8 @@ def read_injection(path):
     return float(current[index] - error[index] * (current[index + 1] - current[index]) / (error[index + 1] - error[index]))
 
 
-def searches_from(centres, span, gains):
-    return [priors.Search(name, slicer, sign, centre, span, WIDTH, gain)
+def searches_from(centres, span, gains, width=WIDTH):
+    return [priors.Search(name, slicer, sign, centre, span, width, gain)
             for (name, slicer, sign), centre, gain in zip(SEARCHES, centres, gains)]
 
 
@@ -269,8 +270,10 @@ def run_trips(table, gap=GAP):
     trips = {}
     for name, slicer, sign in SEARCHES:
         trips[name] = priors.trip(table, slicer, sign, gap=gap, overlap=OVERLAP)["level"]
+    # the error slicer's searches close at its own pins, where the summer output's interval is a little wider
     for name, sign in (("whole_after_one", 1), ("whole_after_zero", -1)):
-        trips[name] = priors.trip(table, "error", sign, level="summer", gap=gap, overlap=OVERLAP)["level"]
+        trips[name] = priors.trip(table, "error", sign, level="summer", gap=WHOLE_GAP * gap,
+                                  overlap=OVERLAP)["level"]
     return trips
 
 
@@ -369,7 +372,20 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
     parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--width", type=float, default=WIDTH,
+                        help="width in volts at the pins that the seeds' searches close to (a check outside sign-off)")
+    parser.add_argument("--logs", action="store_true",
+                        help="analyse the logs of an earlier run in the folder instead of simulating")
     args = parser.parse_args(argv)
+    if args.logs:
+        folder = args.folder or os.path.join(ROOT, "build", "slicer", args.corner)
+        with open(os.path.join(folder, "search.sp.log")) as handle:
+            log = handle.read()
+        count = args.samples + 1
+        gap = GAP + args.width - WIDTH
+        report(figures([run_trips(priors.read_records(log, run), gap) for run in range(count)],
+                       read_referrals(log, count)), {})
+        return 0
     setup = prepare(args.corner, args.folder or os.path.join(ROOT, "build", "slicer", args.corner))
     found = devices(expanded(os.path.join(setup.folder, "cells.spice")), sorted({cell for _, cell in MISMATCHED}))
 
@@ -385,11 +401,15 @@ def main(argv=None):
 
     table = [{}] + draws(found, args.samples)
     log = setup.run("search", session_deck(setup.vdd, first_edge,
-                                       searches_from(centres, SPAN, [shifts[index][1] for index in range(4)]), table,
-                                       shifts, mid))
-    trips = [run_trips(priors.read_records(log, run)) for run in range(len(table))]
-    result = figures(trips, read_referrals(log, len(table)))
+                                       searches_from(centres, SPAN, [shifts[index][1] for index in range(4)],
+                                                     args.width), table, shifts, mid))
+    trips = [run_trips(priors.read_records(log, run), GAP + args.width - WIDTH) for run in range(len(table))]
+    report(figures(trips, read_referrals(log, len(table))), setup.runs)
+    print("cpu_s = %.1f" % setup.cpu)
+    return 0
 
+
+def report(result, runs):
     print("seed = %d" % SEED)
     for name in ("data_sigma_mv", "error_sigma_mv", "samples", "error_code0_sigma_mv", "error_mid_sigma_mv",
                  "threshold_mid_sigma_mv", "whole_path_code0_sigma_mv", "data_hysteresis_nominal_mv",
@@ -397,10 +417,8 @@ def main(argv=None):
                  "threshold_mid_mv"):
         value = result[name]
         print("%s = %s" % (name, value if isinstance(value, int) else "%.4f" % value))
-    for name, cpu in setup.runs.items():
+    for name, cpu in runs.items():
         print("cpu_%s_s = %.1f" % (name, cpu))
-    print("cpu_s = %.1f" % setup.cpu)
-    return 0
 
 
 if __name__ == "__main__":
