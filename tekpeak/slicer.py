@@ -168,26 +168,33 @@ def calibration_deck(vdd):
     return "\n".join(lines) + "\n"
 
 
-def session_deck(vdd, first_edge, searches, runs, shifts=None, mid=None):
+def session_deck(vdd, first_edge, searches, runs, shifts=None):
     """One ngspice session that searches every run in turn. runs holds the delvtrand values of
-    each run ({} for the nominal). With mid (the injection that puts the even summer at the
-    nominal mid-scale threshold), each run first prints the error summer output at codes 0 and
-    MID_CODE with that injection."""
+    each run ({} for the nominal)."""
     stop = first_edge + (2 * PAIRS + 2) * priors.PERIOD
     lines = ["* slicer bench, searches after priors", circuit(vdd, first_edge, stop), ".control"]
-    error = priors.LEVELS["error"]
     for run, values in enumerate(runs):
-        before = []
-        if mid is not None:
-            before += ["let x_code0 = 0", "let x_mid = 0", "alter iinject dc = %.6e" % mid, "op", "let x_code0 = v(%s) - v(%s)" % error,
-                       "alter vh5 dc = %g" % (vdd * (MID_CODE >> 5 & 1))]
-            before += ["alter vh%d dc = %g" % (bit, vdd * (MID_CODE >> bit & 1)) for bit in range(5)]
-            before += ["op", "let x_mid = v(%s) - v(%s)" % error, "echo referral %d $&x_code0 $&x_mid" % run,
-                       "alter iinject dc = 0"] + ["alter vh%d dc = 0" % bit for bit in range(6)]
         # reset drops the last run's transient and every alter, so the run's values follow it
         lines += ["destroy all", "reset"] + alters(values)
         lines += priors.control(run, searches, first_edge, vdd, PRIOR, STEP, warmup=WARMUP, pairs=PAIRS,
-                                shifts=shifts, before=before)
+                                shifts=shifts)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def referral_deck(vdd, runs, mid):
+    """Operating points of every run at codes 0 and MID_CODE with the injection mid, which holds the
+    nominal error summer at the mid-scale threshold, printed as the error summer output at each.
+    The tap DAC is at code 0 here: with the clocks held, the latches' state at the operating point
+    can differ between two solutions of one seed, and the tap would move the summers by it."""
+    error = priors.LEVELS["error"]
+    lines = ["* slicer bench, threshold at mid-scale", circuit(vdd, 1e-9, 1e-9), ".control"]
+    for run, values in enumerate(runs):
+        lines += ["destroy all", "reset"] + alters(values)
+        lines += ["alter vt%d dc = 0" % bit for bit in range(6)]
+        lines += ["alter iinject dc = %.6e" % mid, "op", "let x_code0 = v(%s) - v(%s)" % error]
+        lines += ["alter vh%d dc = %g" % (bit, vdd * (MID_CODE >> bit & 1)) for bit in range(6)]
+        lines += ["op", "let x_mid = v(%s) - v(%s)" % error, "echo referral %d $&x_code0 $&x_mid" % run]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -335,6 +342,14 @@ class Setup:
         return log
 
 
+def reused(folder, corner):
+    """Setup and devices of an earlier run's folder, kept as it is."""
+    if not os.path.exists(os.path.join(folder, "search.sp.log")):
+        raise FileNotFoundError("%s holds no search.sp.log" % folder)
+    found = devices(expanded(os.path.join(folder, "cells.spice")), sorted({cell for _, cell in MISMATCHED}))
+    return Setup(folder, corner, float(corners.corners()[corner]["vdd"])), found
+
+
 def prepare(corner, folder):
     if "SIGNOFF_DIR" in os.environ:
         folder = os.environ["SIGNOFF_DIR"]
@@ -375,38 +390,42 @@ def main(argv=None):
     parser.add_argument("--width", type=float, default=WIDTH,
                         help="width in volts at the pins that the seeds' searches close to (a check outside sign-off)")
     parser.add_argument("--logs", action="store_true",
-                        help="analyse the logs of an earlier run in the folder instead of simulating")
+                        help="take the searches from the log of an earlier run in the folder; the operating points "
+                             "at mid-scale run afresh")
     args = parser.parse_args(argv)
     if args.logs:
-        folder = args.folder or os.path.join(ROOT, "build", "slicer", args.corner)
-        with open(os.path.join(folder, "search.sp.log")) as handle:
+        setup, found = reused(args.folder or os.path.join(ROOT, "build", "slicer", args.corner), args.corner)
+    else:
+        setup = prepare(args.corner, args.folder or os.path.join(ROOT, "build", "slicer", args.corner))
+        found = devices(expanded(os.path.join(setup.folder, "cells.spice")), sorted({cell for _, cell in MISMATCHED}))
+    table = [{}] + draws(found, args.samples)
+    if args.logs:
+        with open(os.path.join(setup.folder, "search.sp.log")) as handle:
             log = handle.read()
-        count = args.samples + 1
-        gap = GAP + args.width - WIDTH
-        report(figures([run_trips(priors.read_records(log, run), gap) for run in range(count)],
-                       read_referrals(log, count)), {})
-        return 0
-    setup = prepare(args.corner, args.folder or os.path.join(ROOT, "build", "slicer", args.corner))
-    found = devices(expanded(os.path.join(setup.folder, "cells.spice")), sorted({cell for _, cell in MISMATCHED}))
+    else:
+        log = searches(setup, table, args.width)
+    trips = [run_trips(priors.read_records(log, run), GAP + args.width - WIDTH) for run in range(len(table))]
+    mid = read_injection(os.path.join(setup.folder, "injection.txt"))
+    referral = setup.run("referral", referral_deck(setup.vdd, table, mid))
+    report(figures(trips, read_referrals(referral, len(table))), setup.runs)
+    print("cpu_s = %.1f" % setup.cpu)
+    return 0
 
+
+def searches(setup, table, width):
+    """Calibration, injection, nominal and seeds' searches; returns the seeds' session log."""
     setup.run("calibration", calibration_deck(setup.vdd))
     first_edge = float(priors.pin_edges(os.path.join(setup.folder, "calibration.txt"), setup.vdd)[0])
     setup.run("injection", injection_deck(setup.vdd))
-    mid = read_injection(os.path.join(setup.folder, "injection.txt"))
 
     # the nominal run places every seed's searches; its tap pulls the even summer below zero at pad 0
     nominal = searches_from([NOMINAL_CENTRE] * 4, NOMINAL_SPAN, [NOMINAL_GAIN] * 4)
     log = setup.run("nominal", session_deck(setup.vdd, first_edge, nominal, [{}]))
     centres, shifts = nominal_placing(priors.read_records(log, 0))
 
-    table = [{}] + draws(found, args.samples)
-    log = setup.run("search", session_deck(setup.vdd, first_edge,
-                                       searches_from(centres, SPAN, [shifts[index][1] for index in range(4)],
-                                                     args.width), table, shifts, mid))
-    trips = [run_trips(priors.read_records(log, run), GAP + args.width - WIDTH) for run in range(len(table))]
-    report(figures(trips, read_referrals(log, len(table))), setup.runs)
-    print("cpu_s = %.1f" % setup.cpu)
-    return 0
+    return setup.run("search", session_deck(setup.vdd, first_edge,
+                                            searches_from(centres, SPAN, [shifts[index][1] for index in range(4)],
+                                                          width), table, shifts))
 
 
 def report(result, runs):

@@ -169,14 +169,21 @@ class Figures(unittest.TestCase):
 class Decks(unittest.TestCase):
     def test_session_alters_each_run_after_its_reset(self):
         searches = slicer.searches_from([0.02, 0.05, 0.015, 0.045], slicer.SPAN, [0.6] * 4)
-        text = slicer.session_deck(0.7, 450e-12, searches, [{}, {"n.xlane.xxsa.na": 0.002}], {0: (0.0, 0.6)}, 3e-7)
-        reset = text.index("reset", text.index("let run = 1") - 400)
-        self.assertLess(reset, text.index("alter n.xlane.xxsa.na delvtrand=2.000000e-03"))
-        self.assertEqual(text.count("echo referral"), 2)
-        self.assertIn("alter iinject dc = 3.000000e-07", text)
-        self.assertIn("vh5 h5 0 dc {0*vdd}", text)
-        self.assertIn("alter vh5 dc = 0.7", text)
+        text = slicer.session_deck(0.7, 450e-12, searches, [{}, {"n.xlane.xxsa.na": 0.002}], {0: (0.0, 0.6)})
+        alter = text.index("alter n.xlane.xxsa.na delvtrand=2.000000e-03")
+        self.assertLess(text.rindex("reset", 0, alter), alter)
+        self.assertLess(alter, text.index("let run = 1"))
         self.assertIn("lane_static", text)
+        self.assertIn("vh5 h5 0 dc {0*vdd}", text)
+
+    def test_referral_holds_the_tap_off_and_steps_the_code(self):
+        text = slicer.referral_deck(0.7, [{}, {"n.xlane.xxsa.na": 0.002}], 3e-7)
+        self.assertEqual(text.count("echo referral"), 2)
+        self.assertEqual(text.count("alter iinject dc = 3.000000e-07"), 2)
+        self.assertIn("alter vt5 dc = 0", text)
+        self.assertIn("alter vh5 dc = 0.7", text)
+        self.assertIn("alter vh4 dc = 0\n", text)
+        self.assertLess(text.index("alter vt5 dc = 0"), text.index("op"))
 
 
 if __name__ == "__main__":
