@@ -183,7 +183,7 @@ class Decks(unittest.TestCase):
         self.assertIn("alter vt5 dc = 0", text)
         self.assertIn("alter vh5 dc = 0.7", text)
         self.assertIn("alter vh4 dc = 0\n", text)
-        self.assertLess(text.index("alter vt5 dc = 0"), text.index("op"))
+        self.assertLess(text.index("alter vt5 dc = 0"), text.index("\nop\n"))
 
 
 if __name__ == "__main__":
