@@ -151,6 +151,21 @@ def clocks(vdd, stop):
     return bench.bench_clocks(CLOCK_PHASE, stop, vdd, ck1g5=False)
 
 
+def node_sets(path):
+    """.nodeset lines for the lane's own nodes from a printed nominal operating point. A seed's
+    operating point can fail dynamic gmin stepping from a cold start (seed 42 at ss_hot, which
+    source stepping then solved); the nominal solution gives every seed a start next to its own."""
+    sets = []
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*(xlane\.[A-Za-z0-9_.]+) = (\S+)\s*$", line)
+            if match:
+                sets.append(".nodeset v(%s)=%s" % match.groups())
+    if len(sets) < 100:
+        raise ValueError("%s holds only %d node voltages of the lane" % (path, len(sets)))
+    return "\n".join(sets) + "\n"
+
+
 def calibration_deck(vdd):
     """A short nominal transient with the pads at rest: the ckp crossings at the slicer pins."""
     lines = ["* slicer bench, clock calibration", ".include header.spice", ".include cells.spice",
@@ -163,16 +178,17 @@ def calibration_deck(vdd):
              "xlane pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0 "
              "0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 lane_static",
              ".options klu reltol=5e-3", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+             "set width=300", "op", "print all > operating.txt",
              "save v(xlane.ckp_e)", "tran 4p %gp 0 4p" % (CALIBRATION_STOP * 1e12),
              "wrdata calibration.txt v(xlane.ckp_e)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def session_deck(vdd, first_edge, searches, runs, shifts=None):
+def session_deck(vdd, first_edge, searches, runs, shifts=None, sets=""):
     """One ngspice session that searches every run in turn. runs holds the delvtrand values of
-    each run ({} for the nominal)."""
+    each run ({} for the nominal), sets the node sets of its operating points."""
     stop = first_edge + (2 * PAIRS + 2) * priors.PERIOD
-    lines = ["* slicer bench, searches after priors", circuit(vdd, first_edge, stop), ".control"]
+    lines = ["* slicer bench, searches after priors", circuit(vdd, first_edge, stop), sets, ".control"]
     for run, values in enumerate(runs):
         # reset drops the last run's transient and every alter, so the run's values follow it
         lines += ["destroy all", "reset"] + alters(values)
@@ -182,13 +198,13 @@ def session_deck(vdd, first_edge, searches, runs, shifts=None):
     return "\n".join(lines) + "\n"
 
 
-def referral_deck(vdd, runs, mid):
+def referral_deck(vdd, runs, mid, sets=""):
     """Operating points of every run at codes 0 and MID_CODE with the injection mid, which holds the
     nominal error summer at the mid-scale threshold, printed as the error summer output at each.
     The tap DAC is at code 0 here: with the clocks held, the latches' state at the operating point
     can differ between two solutions of one seed, and the tap would move the summers by it."""
     error = priors.LEVELS["error"]
-    lines = ["* slicer bench, threshold at mid-scale", circuit(vdd, 1e-9, 1e-9), ".control"]
+    lines = ["* slicer bench, threshold at mid-scale", circuit(vdd, 1e-9, 1e-9), sets, ".control"]
     for run, values in enumerate(runs):
         lines += ["destroy all", "reset"] + alters(values)
         lines += ["alter vt%d dc = 0" % bit for bit in range(6)]
@@ -406,7 +422,10 @@ def main(argv=None):
         log = searches(setup, table, args.width)
     trips = [run_trips(priors.read_records(log, run), GAP + args.width - WIDTH) for run in range(len(table))]
     mid = read_injection(os.path.join(setup.folder, "injection.txt"))
-    referral = setup.run("referral", referral_deck(setup.vdd, table, mid))
+    if not os.path.exists(os.path.join(setup.folder, "operating.txt")):
+        setup.run("calibration", calibration_deck(setup.vdd))
+    sets = node_sets(os.path.join(setup.folder, "operating.txt"))
+    referral = setup.run("referral", referral_deck(setup.vdd, table, mid, sets))
     report(figures(trips, read_referrals(referral, len(table))), setup.runs)
     print("cpu_s = %.1f" % setup.cpu)
     return 0
@@ -416,16 +435,17 @@ def searches(setup, table, width):
     """Calibration, injection, nominal and seeds' searches; returns the seeds' session log."""
     setup.run("calibration", calibration_deck(setup.vdd))
     first_edge = float(priors.pin_edges(os.path.join(setup.folder, "calibration.txt"), setup.vdd)[0])
+    sets = node_sets(os.path.join(setup.folder, "operating.txt"))
     setup.run("injection", injection_deck(setup.vdd))
 
     # the nominal run places every seed's searches; its tap pulls the even summer below zero at pad 0
     nominal = searches_from([NOMINAL_CENTRE] * 4, NOMINAL_SPAN, [NOMINAL_GAIN] * 4)
-    log = setup.run("nominal", session_deck(setup.vdd, first_edge, nominal, [{}]))
+    log = setup.run("nominal", session_deck(setup.vdd, first_edge, nominal, [{}], sets=sets))
     centres, shifts = nominal_placing(priors.read_records(log, 0))
 
     return setup.run("search", session_deck(setup.vdd, first_edge,
                                             searches_from(centres, SPAN, [shifts[index][1] for index in range(4)],
-                                                          width), table, shifts))
+                                                          width), table, shifts, sets))
 
 
 def report(result, runs):

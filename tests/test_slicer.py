@@ -166,6 +166,21 @@ class Figures(unittest.TestCase):
             slicer.figures([run(0, 0)] * 3, [[0.0, 0.09]] * 3)
 
 
+class NodeSets(unittest.TestCase):
+    def test_lane_nodes_only(self):
+        text = slicer.node_sets(case("slicer_operating.txt"))
+        self.assertEqual(text.count(".nodeset"), 120)
+        self.assertIn(".nodeset v(xlane.node5)=5.000000e-03", text)
+        self.assertNotIn("pad_p", text)
+        self.assertNotIn("#", text)
+
+    def test_short_or_missing_print(self):
+        with self.assertRaises(ValueError):
+            slicer.node_sets(case("slicer_operating_short.txt"))
+        with self.assertRaises(FileNotFoundError):
+            slicer.node_sets(case("no_such_operating.txt"))
+
+
 class Decks(unittest.TestCase):
     def test_session_alters_each_run_after_its_reset(self):
         searches = slicer.searches_from([0.02, 0.05, 0.015, 0.045], slicer.SPAN, [0.6] * 4)
@@ -175,6 +190,9 @@ class Decks(unittest.TestCase):
         self.assertLess(alter, text.index("let run = 1"))
         self.assertIn("lane_static", text)
         self.assertIn("vh5 h5 0 dc {0*vdd}", text)
+        self.assertNotIn(".nodeset", text)
+        text = slicer.session_deck(0.7, 450e-12, searches, [{}], {}, ".nodeset v(xlane.node1)=0.1\n")
+        self.assertLess(text.index(".nodeset v(xlane.node1)=0.1"), text.index(".control"))
 
     def test_referral_holds_the_tap_off_and_steps_the_code(self):
         text = slicer.referral_deck(0.7, [{}, {"n.xlane.xxsa.na": 0.002}], 3e-7)
