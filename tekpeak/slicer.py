@@ -153,7 +153,7 @@ def clocks(vdd, stop):
 
 def node_sets(path):
     """.nodeset lines for the lane's own nodes from a printed nominal operating point. A seed's
-    operating point can fail dynamic gmin stepping from a cold start (seed 42 at ss_hot, which
+    operating point can fail dynamic gmin stepping from a cold start (the 41st seed at ss_hot, which
     source stepping then solved); the nominal solution gives every seed a start next to its own."""
     sets = []
     with open(path) as handle:
