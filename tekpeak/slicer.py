@@ -418,6 +418,9 @@ def main(argv=None):
     if args.logs:
         with open(os.path.join(setup.folder, "search.sp.log")) as handle:
             log = handle.read()
+        bad = ngspice.bad_lines(log)
+        if bad:
+            raise RuntimeError("the earlier run's searches failed: %s" % bad[:3])
     else:
         log = searches(setup, table, args.width)
     trips = [run_trips(priors.read_records(log, run), GAP + args.width - WIDTH) for run in range(len(table))]
