@@ -356,6 +356,27 @@ Secant step on the prior overshot past zero
    pad level is now scaled by the ratio of the size to what the prior reached, which approaches the size
    from beyond it in four steps, and the warm-up has ten pairs.
 
+Threshold at mid-scale read across two latch states
+   The slicer bench took a seed's threshold at code 32 from two operating points at one input, at codes
+   0 and 32, with the clocks held. At ff_hot the 43rd run read 39.4 mV at code 0 against about 80 mV in
+   every other run, a threshold of 37.6 mV, and the error slicer's sigma at mid-scale came out at 6.5 mV:
+   the SR latches hold no set state at an operating point, and the two solutions of that seed put the tap
+   on the error summer in different states. The two operating points now run in their own session with the
+   tap DAC at code 0, where the latch state moves nothing.
+
+Operating point of one seed failed dynamic gmin stepping
+   At ss_hot the 41st seed's transient started from an operating point that dynamic and true gmin stepping
+   failed to reach (singular matrix at the odd summer's output) and source stepping then found, which the
+   bench's log check counts as a failed run. Every operating point of the slicer bench now starts from the
+   nominal one's node voltages, printed by the calibration run, and that seed converges.
+
+Slicer bench over its CPU budget
+   On the lane without deserialisers a ckp period costs about a CPU second at tt, against about 0.3 s on
+   the old bench's cut-down circuit, and every probe needs a prior before it. With four searches a seed
+   and a search closing to 3.1 mV at the pins the bench takes about 22 to 24 CPU minutes a corner, above
+   the 20 minutes aimed at; gear integration saved 15 % and masks without breakpoints half the time
+   points. A search closed to 2 mV costs about 30 % more.
+
 Deserialiser and clock buffers
 ------------------------------
 
