@@ -204,7 +204,9 @@ def referral_deck(vdd, runs, mid, sets=""):
     The tap DAC is at code 0 here: with the clocks held, the latches' state at the operating point
     can differ between two solutions of one seed, and the tap would move the summers by it."""
     error = priors.LEVELS["error"]
-    lines = ["* slicer bench, threshold at mid-scale", circuit(vdd, 1e-9, 1e-9), sets, ".control"]
+    # the results live in the constants plot, which outlasts each operating point's own plot
+    lines = ["* slicer bench, threshold at mid-scale", circuit(vdd, 1e-9, 1e-9), sets, ".control",
+             "setplot const", "let x_code0 = 0", "let x_mid = 0"]
     for run, values in enumerate(runs):
         lines += ["destroy all", "reset"] + alters(values)
         lines += ["alter vt%d dc = 0" % bit for bit in range(6)]

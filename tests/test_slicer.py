@@ -202,6 +202,8 @@ class Decks(unittest.TestCase):
         self.assertIn("alter vh5 dc = 0.7", text)
         self.assertIn("alter vh4 dc = 0\n", text)
         self.assertLess(text.index("alter vt5 dc = 0"), text.index("\nop\n"))
+        # both results exist in the constants plot before the first operating point
+        self.assertLess(text.index("let x_mid = 0"), text.index("\nop\n"))
 
 
 if __name__ == "__main__":
