@@ -198,7 +198,7 @@ def session_deck(vdd, first_edge, searches, runs, shifts=None, sets=""):
     return "\n".join(lines) + "\n"
 
 
-def referral_deck(vdd, runs, mid, sets=""):
+def referral_deck(vdd, runs, mid, sets="", printed=None):
     """Operating points of every run at codes 0 and MID_CODE with the injection mid, which holds the
     nominal error summer at the mid-scale threshold, printed as the error summer output at each.
     The tap DAC is at code 0 here: with the clocks held, the latches' state at the operating point
@@ -211,6 +211,8 @@ def referral_deck(vdd, runs, mid, sets=""):
         lines += ["destroy all", "reset"] + alters(values)
         lines += ["alter vt%d dc = 0" % bit for bit in range(6)]
         lines += ["alter iinject dc = %.6e" % mid, "op", "let x_code0 = v(%s) - v(%s)" % error]
+        if printed:
+            lines += ["set width=300", "print all > %s" % printed]
         lines += ["alter vh%d dc = %g" % (bit, vdd * (MID_CODE >> bit & 1)) for bit in range(6)]
         lines += ["op", "let x_mid = v(%s) - v(%s)" % error, "echo referral %d $&x_code0 $&x_mid" % run]
     lines += [".endc", ".end"]
@@ -427,9 +429,10 @@ def main(argv=None):
         log = searches(setup, table, args.width)
     trips = [run_trips(priors.read_records(log, run), GAP + args.width - WIDTH) for run in range(len(table))]
     mid = read_injection(os.path.join(setup.folder, "injection.txt"))
-    if not os.path.exists(os.path.join(setup.folder, "operating.txt")):
-        setup.run("calibration", calibration_deck(setup.vdd))
-    sets = node_sets(os.path.join(setup.folder, "operating.txt"))
+    # the operating points at mid-scale start from the nominal one's own node voltages there: from those of
+    # the transient's operating point one at ss_hot failed gmin stepping on the odd slicer's output
+    setup.run("referral_nominal", referral_deck(setup.vdd, [{}], mid, printed="referral_operating.txt"))
+    sets = node_sets(os.path.join(setup.folder, "referral_operating.txt"))
     referral = setup.run("referral", referral_deck(setup.vdd, table, mid, sets))
     report(figures(trips, read_referrals(referral, len(table))), setup.runs)
     print("cpu_s = %.1f" % setup.cpu)

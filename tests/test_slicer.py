@@ -202,6 +202,8 @@ class Decks(unittest.TestCase):
         self.assertIn("alter vh5 dc = 0.7", text)
         self.assertIn("alter vh4 dc = 0\n", text)
         self.assertLess(text.index("alter vt5 dc = 0"), text.index("\nop\n"))
+        self.assertNotIn("print all", text)
+        self.assertIn("print all > nominal.txt", slicer.referral_deck(0.7, [{}], 3e-7, printed="nominal.txt"))
         # both results exist in the constants plot before the first operating point
         self.assertLess(text.index("let x_mid = 0"), text.index("\nop\n"))
 
