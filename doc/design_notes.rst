@@ -801,6 +801,24 @@ Error slicer judged on its own summer at tt and ss_hot
    scatters by 1.0 and 1.4 mV rms about that line. The slope is the error summer's lower gain
    (Tap 4 % lower in the error summer).
 
+Error slicer trips above the isolated StrongARM's offset in the lane
+   With the StrongARM that forgets its last decision, the clean-clone CI run of commit 4ef4b89
+   (schematic) decided every data bit right and put no 1 on a data zero at all five corners, and the error
+   path agreed with its summer at tt, ss_hot, ff_hot and ff_cold, but at ss_cold one of 52 judged error
+   decisions disagreed: x = +1.68 mV above the trip that the check takes, decided 0, against a band of
+   1.52 mV. The check takes the error slicer's trip at its pins from the aperture deck, an isolated data
+   StrongARM on sources at the summer's common mode, which trips within 0.01 mV of zero. A fit over the
+   judged ones of that run (a trip offset o and a shift d of the sampling instant against the slope of x
+   there) separates the decisions best with o = +1.5 to +1.9 mV and d = 0.25 to 0.5 ps at ss_cold, and
+   with o = +1.05 mV at tt and ss_hot: in the lane the error slicer trips above the isolated StrongARM,
+   by up to the band at tt and ss_hot and beyond it at ss_cold. The error summer carries the threshold
+   DAC's current on one output, so its two outputs may present unequal impedances to the StrongARM's
+   common-mode kick, which would give a differential offset that grows with the code (code 48 at ss_cold
+   against 36 to 39 at tt and ss_hot); this cause is not measured yet. The staircase's own searches read the error slicer's trip at
+   its pins 1 ps before the clock edge, +1.2 to +3.5 mV over the corners and codes 16 to 48, which is not
+   the sampling instant and cannot stand in. The band is not widened; the next attempt measures the error
+   slicer's trip in place at its sampling instant without the kick, and takes it in the check.
+
 Receive logic
 -------------
 
