@@ -65,11 +65,11 @@ let half = vsupply/2
 let worst = 0
 let failed = 0
 let period = 166.67e-12
-* search index i = 2*copy + side: copy a 0, b 1; side 0 after a 1, side 1 after a 0
+let started = 0
+* search index i = 2*copy + side: copy a 0, b 1; side 0 after a 1, side 1 after a 0. the three codes run in
+* one transient, each code set while the run is stopped: a fresh operating point of the two copies at code
+* 32 and ss_hot failed gmin and source stepping
 foreach code 0 32 63
-  reset
-  delete all
-  save v(xa.xeven.sp_s) v(xa.xeven.sn_s) v(xb.xeven.sp_s) v(xb.xeven.sn_s) v(xa.qe) v(xb.qe) v(xa.ckp_e)
   let code_level = $code + 0.25
   alter vcode dc = $&code_level
   * brackets of +-60 mV of pad source level hold trips that a memory of 15 mV at the pins moves
@@ -86,12 +86,19 @@ foreach code 0 32 63
   alter vprior_b dc = 0.6
   alter vprobe_a dc = 0
   alter vprobe_b dc = 0
-  * the second ckp crossing at copy a's slicer pins times every read; slot 0, its prior, is a warm-up
-  let tnext = 300e-12
-  stop when time > $&tnext
-  tran 4p 8n 0 4p
-  meas tran tedge when v(xa.ckp_e)=half rise=2
-  let edge = tedge
+  if started < 0.5
+    * the second ckp crossing at copy a's slicer pins times every read; slot 0, its prior, is a warm-up
+    let tnext = 300e-12
+    stop when time > $&tnext
+    tran 4p 30n 0 4p
+    meas tran tedge when v(xa.ckp_e)=half rise=2
+    let edge = tedge
+    let started = 1
+  else
+    * 13 ckp periods for the threshold DAC and the error summer to settle on the new code; with the 45 slots
+    * of a code that is an even count, so slot 0 stays on a prior's mask
+    let edge = edge + 13 * period
+  end
   let pad_a = 0
   let pad_b = 0
   let y_a = 0

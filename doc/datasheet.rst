@@ -320,8 +320,10 @@ this text.
      - 51
 
 The ctle and input sign-off decks instantiate the lane top itself (``spice/lane.spice``) with its clocks held
-low, so the CTLE sees the term, the bias cell and the lane's own load. Their figures come from the
-sign-off run at commit 6919a94.
+low, so the CTLE sees the term, the bias cell and the lane's own load with its RC routes, and the boost is
+read at the even summer's pins (``cp_e``), after the CTLE's trunk and spur. Their figures come from the
+sign-off run of ``.ci/run`` on a clean clone at commit 16792a8. The ``ctle_boost_high`` row (at least 6 dB at
+ss) is met at 7.16 dB (ss_hot); its 8 dB stretch row is not (signoff/pending).
 
 .. list-table:: CTLE and input sign-off decks, schematic
    :header-rows: 1
@@ -336,11 +338,11 @@ sign-off run at commit 6919a94.
      - ff_cold
    * - boost at 6 GHz, code 0 / 15, dB
      - ctle.sp
-     - -0.07 / 6.74
-     - 0.05 / 7.73
-     - -0.04 / 8.20
-     - -0.05 / 4.71
-     - -0.08 / 4.87
+     - -0.49 / 6.31
+     - -0.50 / 7.16
+     - -0.64 / 7.59
+     - -0.31 / 4.45
+     - -0.38 / 4.57
    * - largest step, dB
      - ctle.sp
      - 0.67
@@ -357,18 +359,18 @@ sign-off run at commit 6919a94.
      - yes
    * - compression at 0.45 Vppd, codes of 4 dB or more, dB
      - ctle.sp
-     - 0.26
-     - 0.50
-     - 0.39
-     - 0.16
-     - 0.11
+     - 0.21
+     - 0.44
+     - 0.32
+     - 0.13
+     - 0.09
    * - return loss to 6 GHz, worst code, dB
      - input.sp
-     - -16.6
-     - -13.5
-     - -13.5
-     - -16.3
-     - -16.2
+     - -16.4
+     - -13.3
+     - -13.3
+     - -16.1
+     - -16.1
 
 .. list-table:: CTLE realized boost at 6 GHz against 100 MHz per code, dB, ctle sign-off deck, schematic
    :header-rows: 1
@@ -380,101 +382,101 @@ sign-off run at commit 6919a94.
      - ff_hot
      - ff_cold
    * - 0
-     - -0.07
-     - 0.05
-     - -0.04
-     - -0.05
-     - -0.08
+     - -0.49
+     - -0.50
+     - -0.64
+     - -0.31
+     - -0.38
    * - 1
-     - 0.60
-     - 0.96
-     - 0.99
-     - 0.28
-     - 0.27
+     - 0.18
+     - 0.40
+     - 0.39
+     - 0.02
+     - -0.02
    * - 2
-     - 1.22
-     - 1.73
-     - 1.83
-     - 0.65
-     - 0.67
+     - 0.80
+     - 1.17
+     - 1.23
+     - 0.39
+     - 0.38
    * - 3
-     - 1.83
-     - 2.46
-     - 2.64
-     - 1.00
-     - 1.05
+     - 1.41
+     - 1.90
+     - 2.04
+     - 0.73
+     - 0.75
    * - 4
-     - 2.37
-     - 3.07
-     - 3.27
-     - 1.40
-     - 1.46
+     - 1.95
+     - 2.51
+     - 2.67
+     - 1.14
+     - 1.17
    * - 5
-     - 2.87
+     - 2.45
+     - 3.10
+     - 3.32
+     - 1.43
+     - 1.47
+   * - 6
+     - 2.99
      - 3.67
      - 3.92
-     - 1.70
-     - 1.77
-   * - 6
-     - 3.41
-     - 4.23
-     - 4.52
-     - 2.10
-     - 2.20
+     - 1.84
+     - 1.91
    * - 7
-     - 3.87
-     - 4.74
-     - 5.08
-     - 2.40
-     - 2.51
-   * - 8
-     - 4.25
-     - 5.11
-     - 5.43
-     - 2.78
-     - 2.90
-   * - 9
-     - 4.59
-     - 5.54
-     - 5.88
-     - 2.98
-     - 3.09
-   * - 10
-     - 5.00
-     - 5.96
-     - 6.33
-     - 3.31
      - 3.44
-   * - 11
-     - 5.34
-     - 6.34
-     - 6.73
-     - 3.53
-     - 3.65
-   * - 12
-     - 5.81
-     - 6.75
-     - 7.16
-     - 4.01
+     - 4.18
+     - 4.47
+     - 2.14
+     - 2.21
+   * - 8
+     - 3.82
+     - 4.55
+     - 4.83
+     - 2.51
+     - 2.60
+   * - 9
      - 4.17
+     - 4.98
+     - 5.28
+     - 2.72
+     - 2.79
+   * - 10
+     - 4.57
+     - 5.39
+     - 5.72
+     - 3.05
+     - 3.14
+   * - 11
+     - 4.92
+     - 5.78
+     - 6.14
+     - 3.27
+     - 3.36
+   * - 12
+     - 5.39
+     - 6.18
+     - 6.56
+     - 3.75
+     - 3.87
    * - 13
-     - 6.10
-     - 7.08
-     - 7.51
-     - 4.20
-     - 4.35
+     - 5.68
+     - 6.52
+     - 6.91
+     - 3.94
+     - 4.05
    * - 14
-     - 6.45
-     - 7.42
-     - 7.87
-     - 4.51
-     - 4.68
+     - 6.03
+     - 6.86
+     - 7.27
+     - 4.25
+     - 4.38
    * - 15
-     - 6.74
-     - 7.73
-     - 8.20
-     - 4.71
-     - 4.87
+     - 6.31
+     - 7.16
+     - 7.59
+     - 4.45
+     - 4.57
 
 The compression row counts every code of at least 4 dB realized boost and prints the size of the gain
 change of the 100 MHz fundamental, 0.45 Vppd at the pads against the small-signal gain, so an expansion
@@ -711,7 +713,9 @@ with their deser4, ckn in the odd slicer with its deser4 and the dummy.
        power figure.
 
 The figures below come from the schematic, made by ``make block-clkbuf``, ``make block-srlatch`` and
-``make block-deser4`` at each corner with 1 ps time steps, on the circuits and decks of commit 09371a6.
+``make block-deser4`` at each corner with 1 ps time steps, on the circuits and decks of commit 09371a6; the
+cells, the lane top's routes and these decks have not changed since, so the figures stand for the present
+lane.
 
 .. list-table::
    :header-rows: 1
@@ -1009,61 +1013,98 @@ as the trip's spread. The clocked threshold
 is the mean of the trips after a 0 and after a 1, and the hysteresis half the trip after a 0 less the trip
 after a 1. Priors that differ by more than 10 % stop the run. The clocked thresholds differ from the DC
 curve by an offset and a small gain, taken from the line through codes 16 and 48, and code 32 must lie
-within 1 mV of that line. The model takes the DC curve corrected by that line, and the lane bench leaves
-decisions within the largest hysteresis of the three codes plus 1.5 mV of the threshold out of its
-error-path checks.
+within 1 mV of that line. The model takes the DC curve corrected by that line, and the lane bench's error-path
+check leaves out decisions within the largest hysteresis of the three codes plus a level margin of 1.0 mV
+of the trip (Error-path check).
 
-.. list-table:: Error threshold in place, schematic, ``python3 -m tekpeak.threshold`` on commit c264506
+.. list-table:: Error threshold in place, schematic, lane bench characterisation in the sign-off run at commit 16792a8
    :header-rows: 1
 
    * - figure
      - tt
      - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
    * - code 0 / 1 / 8, mV
-     - 0.7 / 3.4 / 21.8
-     - -0.6 / 2.6 / 23.3
+     - 1.7 / 4.4 / 22.8
+     - 3.1 / 6.3 / 26.9
+     - 2.6 / 5.4 / 24.3
+     - 0.7 / 3.5 / 22.2
+     - 1.2 / 3.6 / 19.4
    * - code 16 / 32 / 48 / 63, mV
-     - 42.7 / 84.6 / 126.8 / 167.8
-     - 46.6 / 92.5 / 137.7 / 180.1
+     - 43.8 / 85.7 / 128.0 / 169.1
+     - 50.2 / 96.1 / 141.2 / 183.6
+     - 45.8 / 88.7 / 131.6 / 172.5
+     - 43.3 / 85.4 / 127.9 / 170.9
+     - 37.6 / 74.1 / 111.0 / 146.9
    * - LSB, mV
-     - 2.653
-     - 2.868
+     - 2.658
+     - 2.865
+     - 2.697
+     - 2.703
+     - 2.312
    * - largest / smallest step, LSB
      - 1.07 / 0.97
      - 1.11 / 0.92
+     - 1.05 / 0.97
+     - 1.17 / 0.96
+     - 1.07 / 0.97
    * - DC curve at code 16 / 32 / 48, mV
      - 42.1 / 84.0 / 126.3
      - 47.7 / 94.1 / 139.7
+     - 43.4 / 86.5 / 129.5
+     - 42.3 / 84.0 / 126.2
+     - 36.3 / 72.6 / 109.5
    * - prior at code 16 / 32 / 48, after a 1 / after a 0, mV at the error slicer pins
-     - 191.3 / 191.8, 147.5 / 148.0, 102.3 / 102.5
-     - 188.3 / 188.5, 144.5 / 144.6, 99.7 / 99.9
+     - 192.1 / 192.7, 148.4 / 148.7, 103.0 / 103.1
+     - 189.6 / 189.8, 145.6 / 145.7, 100.7 / 100.8
+     - 217.5 / 218.0, 173.7 / 173.9, 128.6 / 128.8
+     - 144.1 / 144.4, 101.6 / 101.8, 57.4 / 57.6
+     - 163.8 / 164.6, 124.2 / 125.0, 84.0 / 84.3
    * - trip after a 1 / after a 0 at code 16, mV
-     - 41.2 / 44.2
-     - 31.0 / 62.3
+     - 43.6 / 44.0
+     - 50.1 / 50.4
+     - 45.5 / 46.1
+     - 43.1 / 43.4
+     - 37.4 / 37.9
    * - trip after a 1 / after a 0 at code 32, mV
-     - 82.9 / 86.1
-     - 76.8 / 108.5
+     - 85.5 / 85.8
+     - 96.2 / 96.4
+     - 88.6 / 89.3
+     - 85.5 / 85.3
+     - 73.9 / 74.2
    * - trip after a 1 / after a 0 at code 48, mV
-     - 125.3 / 128.3
-     - 121.4 / 153.9
+     - 127.8 / 128.3
+     - 141.0 / 141.4
+     - 131.1 / 132.1
+     - 127.8 / 128.1
+     - 110.8 / 111.3
    * - clocked threshold at code 16 / 32 / 48, mV
-     - 42.7 / 84.5 / 126.8
-     - 46.6 / 92.6 / 137.7
+     - 43.8 / 85.6 / 128.0
+     - 50.2 / 96.3 / 141.2
+     - 45.8 / 88.9 / 131.6
+     - 43.3 / 85.4 / 127.9
+     - 37.6 / 74.0 / 111.0
    * - hysteresis at code 16 / 32 / 48, mV
-     - 1.53 / 1.62 / 1.49
-     - 15.65 / 15.84 / 16.25
+     - 0.18 / 0.16 / 0.21
+     - 0.18 / 0.10 / 0.19
+     - 0.33 / 0.34 / 0.52
+     - 0.16 / -0.06 / 0.13
+     - 0.24 / 0.15 / 0.27
    * - clocked offset at code 0, mV, and slope, uV per code
-     - 0.69, -2.8
-     - -0.60, -30.6
-   * - CPU seconds
-     - 281
-     - 199
+     - 1.70, 1.6
+     - 3.08, -33.6
+     - 2.58, -11.2
+     - 0.66, 21.7
+     - 1.24, 7.3
 
-The ss_cold, ff_hot and ff_cold columns were not run with the searches after priors. At ss_hot the
-StrongARM keeps 16 mV of a decision of 100 to 190 mV, which the ramps of the earlier staircase, whose
-probes followed decisions of a few mV on a 15 ps bench clock, read as 2.3 to 2.7 mV. The lane bench's band
-about the threshold grows with it, to about 17.8 mV at ss_hot, until the StrongARM's reset clears its last
-decision (design review, V1).
+With the StrongARM that forgets its last decision the hysteresis is 0.52 mV or less in size at every corner and
+check code, against 15.7 to 16.3 mV at ss_hot with the StrongARM before it (``python3 -m tekpeak.threshold``
+at commit c264506), so the lane bench's band about the threshold is 1.16 to 1.52 mV. The priors are the
+summer's reach on its short side at each code, 57 to 218 mV at the error slicer pins; at ff_hot the summer
+reaches only 57 mV at code 48. The clocked thresholds lie 0.7 to 3.1 mV above the DC curve at code 0, and
+code 32 lies within 1 mV of the line through codes 16 and 48 at every corner.
 
 Error-path check
 ~~~~~~~~~~~~~~~~
@@ -1126,7 +1167,7 @@ the model's even summer levels at the sampling instants of its eye run at the tr
 each scaled by 0.92 because the transistors' ones sat at 0.94 to 0.95 of the model's (median ratio at
 ss_hot and tt). The run is two periods where those levels predict at least 8 expected ones and 8 expected
 zeros clear of the band, and three otherwise. A transient cannot be extended once it ends, and a second
-lane and companion run would cost about 1,100 CPU seconds more, which the bench's 45 minutes do not hold.
+lane and companion run would cost about 1,100 CPU seconds more, over half the bench's whole CPU time.
 Where three periods still leave too few expected ones, the check says so. The bench prints the periods
 (``compared_periods``), the bits compared (``bits``) and the predicted expected ones
 (``predicted_ones``).
@@ -1158,66 +1199,103 @@ The data zeros are left out of the tracking figure. There the error summer's sou
 and x sits several mV off y less h (design notes, Error summer off the even summer at decided zeros),
 while every decision is 0 whatever the threshold.
 
-The figures below come from ``signoff sim signoff/lane.toml lane`` at tt and ss_hot on commit f1eb985,
-schematic, with the present StrongARM and the RC routes, outside a sign-off run. The other corners were not
-run.
+The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` by ``.ci/run``
+on a clean clone at commit 16792a8, with the StrongARM that forgets its last decision.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 40 12 12 12 12 12
 
    * - figure
      - tt
      - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
    * - PRBS7 periods compared, bits, and expected ones predicted from the model
-     - 2, 254, 20
-     - 3, 381, 8
+     - 2, 254, 17
+     - 2, 254, 9
+     - 2, 254, 12
+     - 2, 254, 18
+     - 2, 254, 21
    * - threshold of the trained code, mV, its band, mV, and the DAC's LSB, mV
-     - 100.2, 1.40, 2.675
-     - 106.2, 3.70, 2.930
+     - 104.2, 1.21, 2.658
+     - 107.4, 1.19, 2.865
+     - 131.6, 1.52, 2.697
+     - 64.3, 1.16, 2.703
+     - 78.7, 1.27, 2.312
    * - data ones judged, expected ones, expected zeros
-     - 53, 26, 27
-     - 67, 19, 48
+     - 56, 26, 30
+     - 52, 22, 30
+     - 52, 27, 25
+     - 62, 31, 31
+     - 59, 30, 29
    * - error-path disagreements, of which ones on data zeros
-     - 3, 0
-     - 19, 0
+     - 0, 0
+     - 0, 0
+     - 1, 0
+     - 0, 0
+     - 0, 0
    * - replayed error bits judged, disagreeing, and wrong replayed words
-     - 53, 3, 0
-     - 67, 19, 0
-   * - data bits wrong, and ``errors``
-     - 0, 6
-     - 0, 38
-   * - ones decided 1, and ones with x above the offset
-     - 23, 33
-     - 0, 29
+     - 56, 0, 0
+     - 52, 0, 0
+     - 52, 1, 0
+     - 62, 0, 0
+     - 59, 0, 0
+   * - data bits wrong, and errors
+     - 0, 0
+     - 0, 0
+     - 0, 2
+     - 0, 0
+     - 0, 0
+   * - ones decided 1
+     - 29
+     - 26
+     - 30
+     - 31
+     - 32
    * - median of the ones less the threshold, mV
-     - -0.50
-     - -2.87
+     - -3.10
+     - -3.39
+     - -2.02
+     - -2.38
+     - -1.36
    * - tracking of x against y - h, rms and worst, mV
-     - 1.44, 3.02
-     - 2.05, 3.79
+     - 2.72, 4.76
+     - 3.09, 5.14
+     - 3.77, 6.40
+     - 1.89, 3.05
+     - 2.32, 3.82
    * - tracking, rms and worst, LSB
-     - 0.54, 1.13
-     - 0.70, 1.29
+     - 1.02, 1.79
+     - 1.08, 1.79
+     - 1.40, 2.37
+     - 0.70, 1.13
+     - 1.00, 1.65
    * - quadratic reading less y without the kick, mean, rms, lowest, highest, mV
-     - -0.11, 2.57, -4.17, 4.18
-     - -0.71, 16.28, -33.70, 26.67
+     - -0.11, 0.94, -1.67, 1.65
+     - 1.97, 6.13, -5.71, 14.84
+     - 0.92, 2.24, -2.76, 5.82
+     - -0.06, 1.02, -1.86, 1.71
+     - -0.08, 1.11, -2.00, 1.87
    * - companion against the lane run: clock pins, ps, latch toggles, ps, odd summer, mV
-     - 0.057, 0.30, 0.17
-     - 0.077, 0.43, 0.22
-   * - CPU seconds a UI, lane run and companion run
-     - 2.72, 0.96
-     - 2.46, 0.97
-   * - CPU seconds of the bench, and wall minutes
-     - 1796, 29.7
-     - 2082, 34.5
+     - 0.012, 0.34, 0.51
+     - 0.012, 0.46, 0.32
+     - 0.013, 0.42, 0.45
+     - 0.013, 0.31, 0.37
+     - 0.014, 0.29, 0.63
 
-Every data bit is right at both corners, and every error decision on a data zero is 0. At tt the error
-slicer decides 1 from x = +2.6 mV and 0 up to +4.4 mV above its offset, so three ones just outside the
-1.40 mV band are decided 0. At ss_hot it decides 0 on every data one, up to x = +13.2 mV, which is the
-present StrongARM's memory on the lane's clock (design review, V1). These disagreements stand until the
-StrongARM is replaced. The tracking error reaches 1.13 LSB at tt and 1.29 LSB at ss_hot, so the row
-``error_tracking`` is missed at both.
+Every data bit is right at every corner, and every error decision on a data zero is 0. Two PRBS7 periods
+hold at least 22 expected ones and 25 expected zeros clear of the band at every corner, so no corner needed
+a third. The error path agrees with its summer at tt, ss_hot, ff_hot and ff_cold. At ss_cold one decision
+with x 1.68 mV above the trip that the check takes is 0, outside the 1.52 mV band, in the lane and in the
+replayed word, so ``errors`` is 2 there. The trip that the check takes is the aperture deck's, an isolated
+data StrongARM that trips within 0.01 mV of zero; a fit over the judged ones puts the error slicer's trip
+in the lane about 1.05 mV above it at tt and ss_hot and 1.5 to 1.9 mV above it at ss_cold (design notes,
+Error slicer trips above the isolated StrongARM's offset in the lane). The band is not widened for it. The
+tracking of x against y - h reaches 1.13 to 2.37 LSB, so the row ``error_tracking`` is missed at every
+corner. The quadratic reading of y over the aperture, which only the model eye uses, departs from the
+kick-free y by up to 14.8 mV at ss_hot, where the clock edge and aperture are slowest.
 
 Slicer offset under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1226,10 +1304,14 @@ The ``slicer`` bench (``python3 -m tekpeak.slicer``) runs the lane without its d
 (``lane_static``) at CTLE code 0, tap code 32 and threshold code 0. Its StrongARMs take their clocks from
 the clock buffer through the lane's RC routes with the lane's clock loads, and its summers take their input
 from the term and CTLE, the pads driven through 50 Ohm from the bench. Each seed draws a threshold offset for
-every device of the even summer, its tap DAC, the data StrongARM and its SR latch, the error summer, the
-threshold DAC, the error StrongARM and its SR latch, from a Gaussian of 15 mV over the root of the fin
-count, for 50 seeds from the fixed seed 1; the devices are read from the netlist, and the bias cell and the
-thermometer decoder stay nominal. The nominal run and every seed run in one ngspice session.
+every device of the even summer, the data StrongARM and its SR latch, the error summer, the threshold DAC,
+the error StrongARM and its SR latch, from a Gaussian of 15 mV over the root of the fin count, for 50 seeds
+from the fixed seed 1; the devices are read from the netlist, and the bias cell, the thermometer decoder
+and the tap DAC stay nominal. The tap DAC's mismatch scales the tap current, which moves a trip by the
+same amount with the sign of the odd decision: it is the tap's weight, which the training adapts, and with
+the odd latch held at 1 it would read as an offset (design notes, Tap weight read as offset). The tap
+pairs, tails and mirrors inside the two summers keep their draws. The nominal run and every seed's
+searches run in one ngspice session.
 
 The pads carry one level a unit interval. Every probe of the even slicers follows a prior of +0.6 or
 -0.6 V of pad level one ckp period earlier, and the odd slots sit at 0.2 V, so the odd latch, and with it
@@ -1251,7 +1333,10 @@ A slicer's offset is the mean of its trips after a 1 and after a 0, and its hyst
 after a 0 less the trip after a 1. At mid-scale the threshold's own error adds to the error slicer's: two
 operating points per seed, at codes 0 and 32, with an injection into the term's bias resistors that holds
 the nominal error summer at the code 32 threshold, give the seed's threshold at code 32 as the difference
-of the error summer outputs. The whole-path figure is the error slicer's trip read at the even summer
+of the error summer outputs. Those operating points run in a session of their own with the tap DAC at code
+0, because with the clocks held the latches' state can differ between two solutions of one seed, and with
+a tap the summers would move with it; each starts from the nominal operating point's node voltages (design
+notes, Threshold at mid-scale read across two latch states). The whole-path figure is the error slicer's trip read at the even summer
 output. A prior decided against its sign, a search that never saw both decisions, or decisions of one
 search that overlap by more than 1 mV stop the bench.
 
@@ -1269,8 +1354,11 @@ one level each ckp period. Each copy's even data slicer is searched by bisection
 steps from +-60 mV, every probe after a decision of +0.6 or -0.6 V of pad level, once after a 1 and once
 after a 0. A trip is read at the slicer pins one picosecond before the ckp crossing, off a line fitted to
 its probes' levels against their pad levels, and a copy's trip is the mean of its trips after a 1 and
-after a 0. The figure is the worst difference between the copies over error codes 0, 32 and 63. A prior
-decided against its sign, or a bracket that never saw both decisions, leaves it unprinted.
+after a 0. The figure is the worst difference between the copies over error codes 0, 32 and 63. The three
+codes run in one transient: each is set while the run is stopped, and its first slot comes 13 ckp periods
+later, because a fresh operating point of the two copies at code 32 and ss_hot failed every stepping method
+(design notes, Kickback deck's operating point at ss_hot). A prior decided against its sign, or a bracket
+that never saw both decisions, leaves it unprinted.
 
 .. list-table:: Even data slicer trip shift from the error path, schematic, ``kickback`` deck, ``signoff sim`` at commit 1e24182
    :header-rows: 1
@@ -1548,7 +1636,7 @@ slicer memory), and the trip lies between the highest level decided 0 and the lo
 run alternates +-5 mV on each slicer in turn, read before the kick and corrected at the source until
 every level lies within 1.5 mV of its aim, and counts the wrong decisions of the last 10 on each slicer.
 
-.. list-table:: StrongARM memory, schematic, ``history`` bench under ``signoff sim`` on commit 09371a6
+.. list-table:: StrongARM memory, schematic, ``history`` bench in the sign-off run of the clean clone at commit 16792a8
    :header-rows: 1
 
    * - figure
@@ -1588,11 +1676,11 @@ every level lies within 1.5 mV of its aim, and counts the wrong decisions of the
      - 127.8 / 131.1
      - 125.2 / 129.4
    * - CPU seconds
-     - 339
-     - 496
-     - 299
-     - 353
-     - 395
+     - 311
+     - 420
+     - 292
+     - 297
+     - 316
 
 The priors are set to 150 mV where the clock pin passes 10 % of vdd, and the slicer's own kick takes
 about 20 mV off them by the probes' instant. On the StrongARM and clock buffer before the equalisers
@@ -2069,7 +2157,7 @@ An error-free run of 100,000 bits bounds the error rate only at about 3e-5 with 
 .. image:: plots/model_training_tt.png
 
 The plot shows the codes of the last training round and the phase scan that followed it. It comes from
-the model bench's training trace at tt in the sign-off run at commit 3febcca, on the parameters that its
+the model bench's training trace at tt in the sign-off run at commit 16792a8, on the parameters that its
 characterisation measured on the schematic, not from the analytic file above, made by
 ``python3 -m tekpeak.plots training trace.txt doc/plots/model_training_tt.png tt``.
 
@@ -2446,8 +2534,8 @@ files before each run, so a deck can be run again by hand in that folder with ``
    * - seed
      - 1
 
-The figures below come from the schematic, from the model bench's characterisation in the sign-off run at
-commit 6919a94. The lane bench's own characterisation at each corner prints the same figures, in its own
+The figures below come from the schematic, from the model bench's characterisation in the sign-off run of ``.ci/run`` on a clean
+clone at commit 16792a8. The lane bench's own characterisation at each corner prints the same figures, in its own
 run folder.
 
 .. list-table::
@@ -2461,92 +2549,90 @@ run folder.
      - ff_hot
      - ff_cold
    * - clock insertion delay, ps
-     - 32.2
-     - 44.6
-     - 41.2
-     - 26.8
-     - 24.9
+     - 31.9
+     - 41.8
+     - 39.0
+     - 27.9
+     - 26.1
    * - StrongARM aperture after its clock pin, ps
-     - 10.6
-     - 13.4
-     - 14.9
-     - 7.3
-     - 7.1
+     - 9.2
+     - 13.3
+     - 12.8
+     - 6.9
+     - 6.6
    * - first tap loop, ckn crossing to 90 % of the tap step, ps
-     - 37.8
-     - 53.3
-     - 49.2
-     - 31.1
-     - 29.0
+     - 42.1
+     - 60.8
+     - 55.0
+     - 34.2
+     - 31.7
    * - tap delay from the ck6_n pin to 50 %, and time constant, ps
-     - 65.4, 2.52
-     - 90.9, 3.76
-     - 84.6, 3.08
-     - 54.3, 2.01
-     - 50.5, 1.88
+     - 67.3, 3.33
+     - 90.7, 5.63
+     - 84.5, 4.40
+     - 57.2, 2.58
+     - 53.2, 2.34
    * - summer gain and -3 dB frequency, GHz
-     - 1.806, 76.8
-     - 1.633, 63.2
-     - 1.916, 62.8
-     - 1.504, 98.6
-     - 1.765, 97.6
+     - 1.806, 67.9
+     - 1.633, 55.3
+     - 1.916, 55.0
+     - 1.504, 87.9
+     - 1.765, 87.2
    * - tap LSB (code 63 / 63), mV
-     - 1.565
-     - 1.574
-     - 1.495
-     - 1.641
-     - 1.497
+     - 1.563
+     - 1.573
+     - 1.493
+     - 1.639
+     - 1.496
    * - coupling corner, MHz
-     - 0.99
-     - 0.69
-     - 0.69
+     - 0.98
+     - 0.68
+     - 0.68
      - 1.54
      - 1.54
    * - noise at the summer output, mV rms
      - 1.69
      - 1.79
-     - 1.73
-     - 1.61
-     - 1.54
+     - 1.72
+     - 1.62
+     - 1.55
    * - wake from idle, ns
-     - 3.83
-     - 4.70
-     - 4.83
-     - 2.86
-     - 2.93
+     - 3.86
+     - 4.73
+     - 4.86
+     - 2.89
+     - 2.96
    * - data slicer offset from the edge flips, mV
+     - 0.00
      - -0.01
-     - 1.19
-     - -0.01
-     - 0.01
-     - -0.01
+     - 0.00
+     - 0.00
+     - 0.00
    * - error threshold LSB (code 63 / 63), mV
-     - 2.675
-     - 2.930
-     - 2.728
-     - 2.705
-     - 2.310
-   * - clocked offset of the threshold at code 0, and ramp hysteresis, mV
-     - -0.31, 0.40
-     - -0.46, 2.70
-     - -0.24, 0.80
-     - -0.53, 0.38
-     - 0.02, 0.08
+     - 2.658
+     - 2.865
+     - 2.697
+     - 2.703
+     - 2.312
+   * - clocked offset of the threshold at code 0, and largest hysteresis of the check codes, mV
+     - 1.70, 0.21
+     - 3.08, 0.19
+     - 2.58, 0.52
+     - 0.66, 0.16
+     - 1.24, 0.27
    * - CPU seconds
-     - 415
-     - 376
-     - 467
-     - 374
-     - 466
+     - 443
+     - 439
+     - 521
+     - 380
+     - 497
 
-The threshold rows of this table come from the staircase that the searches after priors replaced;
-Error path gives the new figures at tt and ss_hot.
-
-The first tap loop must settle within 70 ps at both slow corners (design review R1), and it does with 16.7
-ps to spare at ss_hot. It is measured where the tap helps every odd decision, and a decision on a small
-input resolves later. The data slicer's offset from the edge flips is 1.19 mV at ss_hot, where a
-StrongARM's trip moves with its last decisions, and within 0.01 mV elsewhere. The threshold's ramp
-hysteresis is that same memory seen by the error slicer.
+The threshold rows come from the staircase with searches after priors of each sign (Error path). The
+first tap loop must settle within 70 ps at both slow corners (design review R1), and it does with 9.2 ps to
+spare at ss_hot (60.8 ps) on the clock buffer that drives the slicer pins through the RC routes. It is
+measured where the tap helps every odd decision, and a decision on a small input resolves later. The data
+slicer's offset from the edge flips is within 0.01 mV of zero at every corner with the StrongARM that
+forgets its last decision, against 1.19 mV at ss_hot with the StrongARM before it (commit 6919a94).
 
 Lane
 ----
@@ -2562,10 +2648,11 @@ deserialiser outputs (254 or 381 bits, Error-path check) and 40 more bits. A tra
 rate, and ngspice's devices are noiseless in transient.
 
 The model bench (``python3 -m tekpeak.lane model``, bench ``model``) runs the same characterisation and
-training, then the model's run of 100,000 bits with its assumed noise (1.78 mV rms at tt, measured) and
+training, then the model's run of 100,000 bits with its noise (1.69 mV rms at tt, measured) and
 jitter (0.5 ps rms, assumed), and its idle exit. An error-free run of 100,000 bits is an estimate from the
 model for those two rms values alone, and bounds the error rate only at about 3e-5. The figures below come
-from the model bench in the sign-off run at commit 3febcca.
+from the model bench in the sign-off run of ``.ci/run`` on a clean clone at commit 16792a8, which
+trained the same codes as the lane bench at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -2578,11 +2665,11 @@ from the model bench in the sign-off run at commit 3febcca.
      - ff_hot
      - ff_cold
    * - trained codes (CTLE, tap, error threshold)
-     - 12, 12, 42
-     - 14, 8, 38
-     - 14, 10, 52
+     - 13, 12, 39
+     - 14, 10, 36
+     - 15, 10, 48
      - 13, 9, 24
-     - 12, 14, 37
+     - 14, 12, 34
    * - errors in bits, with the measured noise and the assumed jitter
      - 0 in 100,000
      - 0 in 100,000
@@ -2592,9 +2679,9 @@ from the model bench in the sign-off run at commit 3febcca.
    * - noise at the summer output, mV rms
      - 1.69
      - 1.79
-     - 1.73
-     - 1.61
-     - 1.54
+     - 1.72
+     - 1.62
+     - 1.55
    * - word clocks from idle release to error-free data
      - 2
      - 2
@@ -2602,11 +2689,11 @@ from the model bench in the sign-off run at commit 3febcca.
      - 2
      - 2
    * - CPU seconds: characterisation, model build and runs
-     - 403, 65
-     - 344, 74
-     - 435, 66
-     - 324, 69
-     - 392, 78
+     - 443, 63
+     - 439, 64
+     - 521, 57
+     - 380, 60
+     - 497, 69
 
 ``errors`` of the lane bench is the sum of four counts, each of which has its own figure:
 
@@ -2641,9 +2728,10 @@ the mean differential input of the CTLE over the PRBS7 period from bit 30 less i
 period. The clock figures come from ``tekpeak.clocking`` on the lane transient.
 
 The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` by ``.ci/run``
-on a clean clone at commit 3febcca. The sign-off run at commit 94e6c98, after the lane's decks moved to
-``benches/lane``, printed the same trained codes, eye heights and widths, errors, energies, idle power,
-clock skews, first tap loops and model eye heights at every corner.
+on a clean clone at commit 16792a8, with the StrongARM that forgets its last decision, its clock buffer and
+the lane's RC routes. The clean-clone run at commit 4ef4b89, on the same lane and lane bench, printed the
+same errors, trained codes, eye heights and widths, energies, idle power, model eye errors, error-path
+counts and tracking figures at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -2657,10 +2745,10 @@ clock skews, first tap loops and model eye heights at every corner.
      - ff_cold
    * - errors in bits compared, all counts
      - 0 in 254
-     - not printed (error path unchecked)
-     - 8 in 254
      - 0 in 254
      - 2 in 254
+     - 0 in 254
+     - 0 in 254
    * - data bits wrong
      - 0
      - 0
@@ -2668,108 +2756,90 @@ clock skews, first tap loops and model eye heights at every corner.
      - 0
      - 0
    * - codes found by the logic (CTLE, tap, error), sampling phase in samples
-     - 12, 12, 42, 27.78
-     - 14, 8, 38, 25.45
-     - 14, 10, 52, 25.64
-     - 13, 9, 24, 29.50
-     - 12, 14, 37, 29.61
+     - 13, 12, 39, 28.74
+     - 14, 10, 36, 26.80
+     - 15, 10, 48, 27.46
+     - 13, 9, 24, 29.51
+     - 14, 12, 34, 30.17
    * - summer eye height, mV, and width, UI
-     - 128.0, 0.868
-     - 136.7, 0.902
-     - 173.9, 0.913
-     - 77.5, 0.826
-     - 99.7, 0.835
+     - 124.4, 0.867
+     - 127.9, 0.890
+     - 173.8, 0.909
+     - 69.9, 0.825
+     - 96.8, 0.843
    * - model eye height, mV, and its error against the transistors', %
-     - 139.9, 9.4
-     - 155.5, 13.8
-     - 193.1, 11.1
-     - 83.2, 7.2
-     - 106.6, 6.9
+     - 135.5, 8.9
+     - 146.6, 14.7
+     - 190.9, 9.9
+     - 75.7, 8.2
+     - 102.6, 6.0
    * - supply energy, pJ/bit
-     - 0.355
-     - 0.302
-     - 0.300
-     - 0.414
-     - 0.405
+     - 0.376
+     - 0.325
+     - 0.319
+     - 0.440
+     - 0.426
    * - idle power, % of active, and idle energy a UI, fJ
-     - 1.03, 3.7
-     - 1.53, 4.6
-     - 1.15, 3.5
-     - 1.29, 5.4
-     - 0.95, 3.9
-   * - error threshold of the trained code and the band left out, mV
-     - 110.8, 1.90
-     - 112.0, 4.20
-     - 141.1, 2.30
-     - 63.2, 1.88
-     - 84.3, 1.58
-   * - error-path bits checked, expected ones, disagreeing
-     - 121, 17, 0
-     - too few to judge: 6 expected ones of 8 needed
-     - 115, 10, 4
-     - 119, 24, 0
-     - 120, 22, 1
-   * - replayed words wrong, error-word bits checked, expected ones, disagreeing
-     - 0, 114, 17, 0
-     - 0 wrong words; error bits too few to judge
-     - 0, 109, 10, 4
-     - 0, 112, 24, 0
-     - 0, 113, 22, 1
+     - 0.89, 3.4
+     - 1.55, 5.0
+     - 0.92, 2.9
+     - 1.11, 4.9
+     - 0.88, 3.8
    * - clock insertion delay ck6_p to ckp and ck6_n to ckn, ps
-     - 32.3, 32.1
-     - 44.7, 44.4
-     - 41.4, 41.0
-     - 26.8, 26.7
-     - 24.9, 24.8
+     - 32.0, 31.9
+     - 41.9, 41.8
+     - 39.0, 39.0
+     - 27.9, 27.9
+     - 26.1, 26.0
    * - clock skew, ps, and duty of ckp and ckn, %
-     - -0.25, 50.01, 49.96
-     - -0.33, 49.65, 49.62
-     - -0.39, 49.86, 49.84
-     - -0.11, 50.06, 50.03
-     - -0.13, 50.10, 50.08
+     - -0.05, 49.78, 49.79
+     - -0.06, 49.99, 50.02
+     - -0.05, 49.80, 49.81
+     - -0.03, 49.74, 49.75
+     - -0.05, 49.68, 49.69
    * - first tap loop from the characterisation, ps
-     - 37.8
-     - 53.3
-     - 49.2
-     - 31.1
-     - 29.0
+     - 42.1
+     - 60.8
+     - 55.0
+     - 34.2
+     - 31.7
    * - odd slicer and latch, ckn to qo (median), ps
-     - 32.6
-     - 46.4
-     - 42.5
-     - 26.8
-     - 24.6
+     - 34.3
+     - 50.5
+     - 45.7
+     - 29.6
+     - 26.5
    * - coupling offset at bit 30, mV
-     - -0.29
+     - -0.28
      - -0.33
      - -0.33
      - -0.18
      - -0.18
    * - eye centre after the clock edge, and after the sampling instant, ps
-     - 13.6, 3.0
-     - 15.4, 2.0
-     - 16.5, 1.6
-     - 8.3, 0.9
-     - 9.4, 2.3
-   * - CPU seconds of the bench, and per simulated UI of the lane transient
-     - 1356, 2.57
-     - 1222, 2.28
-     - 1352, 2.46
-     - 1346, 2.66
-     - 1380, 2.61
+     - 12.7, 3.5
+     - 16.3, 3.0
+     - 14.1, 1.3
+     - 11.3, 4.4
+     - 8.3, 1.7
+   * - CPU seconds of the bench, and per simulated UI of the lane transient and of the companion
+     - 1943, 3.00, 1.00
+     - 1881, 2.82, 0.97
+     - 1954, 2.86, 0.98
+     - 1922, 3.00, 0.97
+     - 2116, 3.21, 1.04
 
-Every data bit is right at every corner. The error-path checks disagree at ss_cold (4 and 4) and ff_cold (1
-and 1), so ``errors`` misses its row there (design notes, Lane bench). At ss_hot the logic now trains CTLE
-code 14, tap 8 and threshold 38, and the even bits clear of the band about that threshold hold only 6
-expected ones against the 8 that the check needs, so it cannot judge the error path and ``errors`` is not
-printed there, which fails the PRBS row at ss_hot (design notes, Error-path check stopping the lane bench).
-In an earlier run at ss_hot the error StrongARM decided 0 up to +14.3 mV and 1 only from +10.2 mV at its own
-summer output, because its trip climbs in data, where it decides 0 on most cycles. The eye centre lies 0.9
-to 3.0 ps after the sampling instant that the model centres, and the model's eye is 6.9 to 13.8 % above the
-transistors', inside the specification's 20 %, because its summer output leads by about 1.5 ps (design
-notes, Lane bench). The idle run holds the whole lane in idle from its operating point while the data and
-the bench clocks run on, and reads its supply energy over 12 UI from 0.6 ns, against the active energy a
-bit: 1.03 % of the active power at tt, inside the 5 % stretch row.
+Every data bit is right at every corner, and no error decision on a data zero is 1. The error path agrees
+with its own summer at tt, ss_hot, ff_hot and ff_cold. At ss_cold one error decision of 52 judged is 0 with
+x 1.68 mV above the trip that the check takes, outside the band of 1.52 mV, and the replayed error word
+carries the same bit, so ``errors`` is 2 there and ``prbs_errors`` stays open (Error-path check; design
+notes, Error slicer trips above the isolated StrongARM's offset in the lane). The clock insertion delays
+and skews here are read at the buffer outputs (``ckp``, ``ckn``) in the lane transient; the slicer pins'
+edges and delays are in Clock path, SR latch and deserialiser. The eye centre lies 1.3 to 4.4 ps after the
+sampling instant that the model centres, and the model's eye is 6.0 to 14.7 % above the transistors',
+inside the specification's 20 % (design notes, Lane bench). The idle run holds the whole lane in idle from
+its operating point while the data and the bench clocks run on, and reads its supply energy over 12 UI
+from 0.6 ns, against the active energy a bit: 0.89 % of the active power at tt, inside the 5 % stretch
+row. Each transient UI costs 2.8 to 3.2 CPU seconds in the lane run and about 1.0 in the companion.
 
 .. image:: plots/eye_tt.png
 

@@ -431,6 +431,30 @@ Slicer bench over its CPU budget
    the 20 minutes aimed at; gear integration saved 15 % and masks without breakpoints half the time
    points. A search closed to 2 mV costs about 30 % more.
 
+Kickback deck's operating point at ss_hot
+   In the sign-off run of the clean clone at commit 16792a8 the kickback deck at ss_hot printed its shift at
+   code 0, and then the operating point of its two lane copies at code 32, solved afresh after the reset,
+   failed dynamic gmin, true gmin and source stepping, so the row had no figure there. By hand the same
+   operating point failed from a cold start and also right after code 0's without a reset. A 1 Tohm shunt
+   on every node let code 32 solve, but then code 0 needed source stepping and code 63 failed, so it was
+   not kept. The deck now runs the three codes in one transient, sets each code while the run is stopped and
+   starts its searches 13 ckp periods later, so it solves one operating point, at code 0.
+
+Tap weight read as offset
+   The sign-off run of the clean clone at commit 16792a8 (schematic) read the data and error slicers'
+   offset sigma at 3.24 and 3.28 mV at tt, 3.61 and 3.67 mV at ss_hot and 4.04 and 4.63 mV at ss_cold,
+   over the 4 mV rows there, and the two slicers' offsets over the seeds correlated by 0.27, 0.41 and
+   0.69. The bench holds the odd latch at 1 at every probe, so the tap DAC's current sets one fixed tap
+   on both summers, and a seed's tap DAC mismatch moved both trips together. A least-squares fit of each
+   seed's offsets on the draws of the tap DAC's reference device and its two unit devices (``nlsb``,
+   ``nunit_a``, ``nunit_b``) leaves 2.71 and 2.46 mV at tt, 2.78 and 2.61 mV at ss_hot and 2.57 and
+   2.70 mV at ss_cold; at ss_cold the reference device's draw alone correlates with the two offsets by
+   0.61 and 0.63 (the fit reads the search logs of that run; no run was made with those devices alone).
+   A tap current error moves the trip by the same amount with the sign of the odd decision: it is the
+   tap's weight, which the training adapts with the tap code, not an offset. The tap DAC now stays nominal
+   in the slicer bench. The tap pairs, tails and mirrors inside the even and error summers keep their
+   draws, so the figures still carry the part of the tap weight that those devices set.
+
 Deserialiser and clock buffers
 ------------------------------
 

@@ -1,8 +1,11 @@
 """Slicer offset under device mismatch, in the lane without deserialisers.
 
-Each seed draws a threshold offset for every device of the even data path (summer, tap DAC,
-StrongARM, SR latch) and the error path (error summer, threshold DAC, StrongARM, SR latch)
-inside lane_static, from a Gaussian of 15 mV over the root of the fin count. The pads are
+Each seed draws a threshold offset for every device of the even data path (summer, StrongARM,
+SR latch) and the error path (error summer, threshold DAC, StrongARM, SR latch) inside
+lane_static, from a Gaussian of 15 mV over the root of the fin count. The tap DAC stays nominal:
+its mismatch scales the tap current, which moves a slicer's trip by the same amount with the sign
+of the odd decision, a tap weight that the training adapts, and the bench holds the odd latch in
+one state, where that weight would read as an offset. The pads are
 driven through 50 Ohm and the clocks pass the lane's clock buffer and routes. At threshold
 code 0 every seed's data and error slicers are searched after priors of each sign
 (tekpeak.priors); a slicer's offset is the mean of its trips after a 0 and after a 1, read at
@@ -61,9 +64,12 @@ CALIBRATION_STOP = 1.2e-9
 # the injection sweep that finds the mid-scale threshold, in amps into the term's bias resistors
 INJECTION = (-2e-7, 8e-7, 2.5e-8)
 
-MISMATCHED = [("xlane.xeven.xsum", "summer"), ("xlane.xeven.xdac", "dac6"), ("xlane.xeven.xsa", "strongarm"),
-              ("xlane.xeven.xsr", "srlatch"), ("xlane.xxsum", "err_summer"), ("xlane.xxdac", "err_dac"),
-              ("xlane.xxsa", "strongarm"), ("xlane.xxsr", "srlatch")]
+# instance and cell of every mismatched block; the tap DAC (xlane.xeven.xdac) is left nominal, because the
+# odd latch is held at 1 at every probe, so its current error would add to the offset where in the lane it
+# changes the tap's weight, with the sign of the odd decision (design notes, Tap weight read as offset)
+MISMATCHED = [("xlane.xeven.xsum", "summer"), ("xlane.xeven.xsa", "strongarm"), ("xlane.xeven.xsr", "srlatch"),
+              ("xlane.xxsum", "err_summer"), ("xlane.xxdac", "err_dac"), ("xlane.xxsa", "strongarm"),
+              ("xlane.xxsr", "srlatch")]
 SEARCHES = (("data_after_one", "data", 1), ("data_after_zero", "data", -1),
             ("error_after_one", "error", 1), ("error_after_zero", "error", -1))
 

@@ -22,33 +22,21 @@ bench clocks: ck6_p/ck6_n (6 GHz) --> clkbuf --> slicers, deser4;   ck1g5, ck750
 
 ## Results
 
-Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 94e6c98,
-schematic (transistor netlists with junctions and wire loads) unless marked model or extracted layout. The lane bench trains
-`rx_logic` on the model with the parameters that it measures on the transistors at its corner, then sends
-PRBS7 at 12 Gb/s through the 14 dB channel into the transistor lane on the codes that the logic found and
-compares 254 bits at the deserialiser outputs. A transient proves no low error rate, and ngspice's devices
-are noiseless in transient. The model bench's 100,000 bits are an estimate that holds for its measured
-noise (1.5 to 1.8 mV rms) and assumed jitter (0.5 ps rms).
+Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 16792a8,
+schematic (transistor netlists with junctions, wire loads and the lane top's RC routes) unless marked model;
+the slicer row comes from the sign-off run at commit SLICER_COMMIT, which changed only the slicer bench. The
+lane bench trains `rx_logic` on the model with the parameters that it measures on the transistors at its
+corner, then sends PRBS7 at 12 Gb/s through the 14 dB channel into the transistor lane on the codes that the
+logic found and compares 254 bits at the deserialiser outputs. A transient proves no low error rate, and
+ngspice's devices are noiseless in transient. The model bench's 100,000 bits are an estimate that holds for
+its measured noise (1.55 to 1.79 mV rms) and assumed jitter (0.5 ps rms).
 
-| figure (bench) | specification | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| trained codes CTLE, tap, threshold (lane and model) |  | 12, 12, 42 | 14, 8, 38 | 14, 10, 52 | 13, 9, 24 | 12, 14, 37 |
-| data bits wrong in bits compared (lane) | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 |
-| error-path decisions disagreeing, lane and replay (lane) | counted in errors | 0, 0 | not checked (too few expected ones) | 4, 4 | 0, 0 | 1, 1 |
-| errors, all counts (lane) | 0 | 0 | not checked (too few expected ones) | 8 | 0 | 2 |
-| summer eye height, mV (lane) | at least 35 at ss | 128.0 | 136.7 | 173.9 | 77.5 | 99.7 |
-| summer eye width, UI (lane) | at least 0.45 at ss | 0.868 | 0.902 | 0.913 | 0.826 | 0.835 |
-| model eye height, mV, and its error against the lane's, % (lane, model) | at most 20 % | 139.9, 9.4 | 155.5, 13.8 | 193.1, 11.1 | 83.2, 7.2 | 106.6, 6.9 |
-| energy, pJ/bit (lane) | at most 0.85 at tt | 0.355 | 0.302 | 0.300 | 0.414 | 0.405 |
-| idle power, % of active (lane) | stretch: at most 5 at tt | 1.03 | 1.53 | 1.15 | 1.29 | 0.95 |
-| errors in bits, model with noise and jitter (model) | 0 in at least 100,000 | 0 in 100,000 | 0 in 100,000 | 0 in 100,000 | 0 in 100,000 | 0 in 100,000 |
-| word clocks from idle release to error-free data (model) | at most 64 | 2 | 2 | 2 | 2 | 2 |
-| CTLE boost at 6 GHz, code 0 and 15, dB (ctle) | at most 1 and at least 6 at ss | -0.07, 6.74 | 0.05, 7.73 | -0.04, 8.20 | -0.05, 4.71 | -0.08, 4.87 |
-| CTLE largest step, dB, monotonic (ctle) | at most 1.5 at ss | 0.67, yes | 0.90, yes | 1.02, yes | 0.48, yes | 0.52, yes |
-| CTLE compression at 0.45 Vppd, dB (ctle) | at most 1 | 0.26 | 0.50 | 0.39 | 0.16 | 0.11 |
-| input return loss to 6 GHz, dB (input) | at most -10 | -16.6 | -13.5 | -13.5 | -16.3 | -16.2 |
-| data and error slicer offset sigma, 50 seeds, mV (slicer) | at most 4 | 2.51, 2.65 | 1.31, 2.16 | 2.35, 2.71 | 2.83, 2.69 | 2.59, 2.68 |
-| data slicer shift from the error path, mV (kickback) | at most 0.5 | 0.002 | 0.001 | 0.001 | 0.003 | 0.182 |
+README_TABLE
+
+The clock buffer's edges at the slicer pins, 10 to 90 %, are 12.4 ps at tt, 18.8 ps at ss_hot, 16.2 ps at
+ss_cold, 10.3 ps at ff_hot and 9.2 ps at ff_cold, with the odd pin within 0.06 ps of the even and error pins
+(clkbuf block deck, schematic, commit 09371a6, whose clock buffer, StrongARM and routes are the present
+ones; datasheet, Clock path, SR latch and deserialiser).
 
 The logic's layout is timed once at its own slow and fast corners (flow bench, routed layout with parasitics extracted by OpenRCX, same run):
 
@@ -60,26 +48,30 @@ The logic's layout is timed once at its own slow and fast corners (flow bench, r
 | derate read back from the timer, % | at least 5 | 5.00 |
 
 The logic bench (model, on the fixed tt parameter file `tests/cases/model_tt_analytic.txt`) passes its 9
-cases, and the logic's Icarus reset test finds no unknown output. The lane is error-free on its data at
-every corner, but the error-path check disagrees at ss_cold and ff_cold, because the error slicer's trip
-in data departs from the threshold curve measured in place, and at ss_hot it cannot judge at all: the
-even bits clear of the band about the trained threshold hold 6 expected ones against the 8 it needs, so
-`errors` is not printed there. This is the one binding row that stands unmet (`prbs_errors`), with three
-recorded attempts in the design notes. The CTLE boost stretch of 8 dB is missed at ss_hot (7.73 dB); idle
-power is 1.03 % of active power at tt, inside its 5 % stretch row. The planted fault in the threshold
-DAC's bits (`err_dac_bits_swapped`) stays in as a listed miss, because the model refuses the parameters it
-makes and signoff counts a bench that prints no value as no catch. The fault kept for the model rows, a
-CTLE tail drawn at half its fins, fails the model's error row by value at ss_hot, but at ff_hot and
-ff_cold the characterisation stops before the model runs, so it is listed as a miss too. The layout
-fault (detailed routing ended after two passes) leaves 95 violations and is caught. `signoff/pending`
-lists the misses with their reasons.
+cases, and the logic's Icarus reset test finds no unknown output. Every data bit of the transistor lane is
+right at every corner, and no error decision on a data zero is 1. The error path agrees with its own summer
+at tt, ss_hot, ff_hot and ff_cold, but at ss_cold one error decision of the 52 judged lies 1.68 mV above the
+trip that the check takes and is decided 0, outside the band of 1.52 mV, in the lane and in the replayed
+word, so `errors` is 2 there. That is the one binding row that stands unmet (`prbs_errors`): the first
+attempt with the present StrongARM, after three recorded attempts on the StrongARM before it. In the lane
+the error slicer trips about 1.5 to 1.9 mV above the isolated StrongARM whose trip the check takes, and the
+next attempt measures that trip in place (design notes, Error slicer trips above the isolated StrongARM's
+offset in the lane). The error summer's tracking of the even summer less the threshold misses its project
+row at every corner (1.13 to 2.37 LSB against 1), with no attempt on the circuit yet. The CTLE boost
+stretch of 8 dB is missed at ss_hot (7.16 dB at the summer pins); idle power is 0.89 % of active power at
+tt, inside its 5 % stretch row. The planted fault in the threshold DAC's bits (`err_dac_bits_swapped`)
+stays in as a listed miss, because the model refuses the parameters it makes and signoff counts a bench
+that prints no value as no catch; the CTLE tail drawn at half its fins (`ctle_tail_fins`) is caught by the
+model's error row at ss_hot, and the layout fault (detailed routing ended after two passes) by the flow's
+violations row. `signoff/pending` lists every miss with its reason.
 
 With every wire and route load doubled (`make doubled`, schematic, run at commit 8696609), the
 datasheet's section Margins at doubled wire loads gives every row at both loads
-([doc/margins/doubled_loads.csv](doc/margins/doubled_loads.csv)). Data bits stay right, but the error
-path disagrees more (2 errors at tt, against 0), the model's eye error at ss_cold reaches 20.9 % against
-20 %, and at ss_hot the characterisation refuses the StrongARM's aperture, so that corner has no
-doubled-load lane figure.
+([doc/margins/doubled_loads.csv](doc/margins/doubled_loads.csv)). That run predates the StrongARM that
+forgets its last decision, its clock buffer and the RC routes, and has not been repeated on them. There,
+data bits stayed right, the error path disagreed more (2 errors at tt, against 0), the model's eye error
+at ss_cold reached 20.9 % against 20 %, and at ss_hot the characterisation refused the StrongARM's
+aperture, so that corner had no doubled-load lane figure.
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the block figures, the corner runs, the
 crossed corners and the CPU ledger. Design failures and their fixes are in
@@ -150,7 +142,7 @@ unit of the lane top; `make doubled` builds its copy with 0.30f and 0.4f.
 | `rtl/` | `rx_logic`: word stage, training votes, PRBS7 checker, registers, training sequencer, idle |
 | `flow/` | the logic's OpenROAD flow: script, flow configuration, constraints, post-tree repair, sign-off timing |
 | `model/` | real-number SystemVerilog model of the channel and every block, and the bench that runs it |
-| `tekpeak/` | lane, model, slicer and logic benches, block characterisation, threshold, channel and transmitter, measurements, plots |
+| `tekpeak/` | lane, model, slicer, history and logic benches, block characterisation, threshold, channel and transmitter, measurements, plots |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests; `tests/cases` holds inputs the project wrote, `tests/faults` the planted faults |
 | `doc/` | datasheet, design review, design notes and plots |
