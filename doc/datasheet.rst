@@ -322,7 +322,7 @@ this text.
 The ctle and input sign-off decks instantiate the lane top itself (``spice/lane.spice``) with its clocks held
 low, so the CTLE sees the term, the bias cell and the lane's own load with its RC routes, and the boost is
 read at the even summer's pins (``cp_e``), after the CTLE's trunk and spur. Their figures come from the
-sign-off run of ``.ci/run`` on a clean clone at commit 16792a8. The ``ctle_boost_high`` row (at least 6 dB at
+sign-off run of ``.ci/run`` on a clean clone at commit 40365f7. The ``ctle_boost_high`` row (at least 6 dB at
 ss) is met at 7.16 dB (ss_hot); its 8 dB stretch row is not (signoff/pending).
 
 .. list-table:: CTLE and input sign-off decks, schematic
@@ -1017,7 +1017,7 @@ within 1 mV of that line. The model takes the DC curve corrected by that line, a
 check leaves out decisions within the largest hysteresis of the three codes plus a level margin of 1.0 mV
 of the trip (Error-path check).
 
-.. list-table:: Error threshold in place, schematic, lane bench characterisation in the sign-off run at commit 16792a8
+.. list-table:: Error threshold in place, schematic, lane bench characterisation in the sign-off run at commit 40365f7
    :header-rows: 1
 
    * - figure
@@ -1200,7 +1200,7 @@ and x sits several mV off y less h (design notes, Error summer off the even summ
 while every decision is 0 whatever the threshold.
 
 The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` by ``.ci/run``
-on a clean clone at commit 16792a8, with the StrongARM that forgets its last decision.
+on a clean clone at commit 40365f7, with the StrongARM that forgets its last decision.
 
 .. list-table::
    :header-rows: 1
@@ -1340,7 +1340,70 @@ notes, Threshold at mid-scale read across two latch states). The whole-path figu
 output. A prior decided against its sign, a search that never saw both decisions, or decisions of one
 search that overlap by more than 1 mV stop the bench.
 
-SLICER_TABLE
+.. list-table:: Slicer offset under mismatch, schematic, ``slicer`` bench in the sign-off run of the clean clone at commit 40365f7
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - data slicer offset sigma, mV (at most 4)
+     - 2.43
+     - 2.43
+     - 2.38
+     - 2.72
+     - 2.61
+   * - error slicer offset sigma at code 0 / at mid-scale, mV (the larger at most 4)
+     - 2.54 / 3.07
+     - 2.38 / 2.82
+     - 2.23 / 2.88
+     - 3.16 / 3.53
+     - 2.65 / 3.20
+   * - threshold at code 32, nominal, mV, and its sigma over the seeds, mV
+     - 82.3, 1.57
+     - 91.9, 1.26
+     - 84.9, 1.68
+     - 81.7, 1.27
+     - 71.0, 1.54
+   * - whole path at code 0, sigma at the even summer output, mV
+     - 6.00
+     - 5.23
+     - 5.93
+     - 5.54
+     - 5.77
+   * - data slicer hysteresis, nominal / largest seed, mV
+     - -0.43 / 0.68
+     - 0.07 / 0.15
+     - 0.45 / 0.81
+     - 0.11 / 0.13
+     - 0.29 / 0.30
+   * - error slicer hysteresis, nominal / largest seed, mV
+     - -0.49 / 0.19
+     - -0.27 / 0.90
+     - 0.28 / 0.34
+     - -0.06 / 0.00
+     - 0.20 / 0.22
+   * - seeds
+     - 50
+     - 50
+     - 50
+     - 50
+     - 50
+   * - CPU seconds: searches, operating points at mid-scale, whole bench
+     - 1205, 107, 1365
+     - 1318, 246, 1613
+     - 1052, 111, 1201
+     - 994, 83, 1111
+     - 1006, 81, 1112
+
+Both offset rows are met at every corner, the largest being the error slicer's 3.53 mV at mid-scale at
+ff_hot. With the tap DAC's mismatch drawn too, the sign-off run at commit 16792a8 read 3.24 to 4.04 mV for
+the data slicer and 3.07 to 4.63 mV for the error slicer, over 4 mV at ss_cold, most of it the tap's weight
+at the held odd decision (design notes, Tap weight read as offset). The hysteresis figures are differences
+of two trips, each known to within half the 3.1 mV search width, so a negative value is within that
+reading, not a trip that falls after a 1.
 
 Kickback
 ~~~~~~~~
@@ -1360,7 +1423,7 @@ later, because a fresh operating point of the two copies at code 32 and ss_hot f
 (design notes, Kickback deck's operating point at ss_hot). A prior decided against its sign, or a bracket
 that never saw both decisions, leaves it unprinted.
 
-.. list-table:: Even data slicer trip shift from the error path, schematic, ``kickback`` deck, ``signoff sim`` at commit 1e24182
+.. list-table:: Even data slicer trip shift from the error path, schematic, ``kickback`` deck in the sign-off run of the clean clone at commit 40365f7
    :header-rows: 1
 
    * - figure
@@ -1370,39 +1433,36 @@ that never saw both decisions, leaves it unprinted.
      - ff_hot
      - ff_cold
    * - shift at code 0 / 32 / 63, mV
-     - -0.034 / 0.092 / 0.089
-     - -0.004 / 0.004 / 0.073
-     - -0.117 / -0.080 / 0.078
-     - -0.083 / -0.041 / -0.027
-     - -0.027 / 0.030 / 0.032
+     - -0.034 / 0.093 / 0.113
+     - -0.014 / 0.005 / 0.020
+     - 0.044 / -0.016 / 0.007
+     - 0.002 / 0.039 / 0.136
+     - 0.001 / 0.173 / 0.172
    * - worst shift, mV (at most 0.5)
-     - 0.092
-     - 0.073
-     - 0.117
-     - 0.083
-     - 0.032
-   * - trip without the error path, mV
-     - 0.036
-     - 0.068
-     - 0.036
-     - -0.200
-     - 0.053
-   * - hysteresis of the data slicer with the error path, mV
-     - 1.9
-     - 19.7
-     - 8.5
-     - 0.6
-     - 0.2
-   * - CPU seconds
-     - 228
-     - not timed
-     - 220
-     - 207
-     - 244
+     - 0.113
+     - 0.020
+     - 0.044
+     - 0.136
+     - 0.173
+   * - trip without the error path, at code 0 / 32 / 63, mV
+     - 0.044 / 0.014 / -0.055
+     - 0.046 / 0.026 / 0.015
+     - 0.013 / 0.043 / -0.021
+     - 0.045 / 0.020 / -0.134
+     - 0.026 / -0.052 / -0.151
+   * - hysteresis of the data slicer with the error path, code 0 / 32 / 63, mV
+     - -0.2 / -0.2 / -0.3
+     - 0.1 / 0.0 / 0.0
+     - -0.6 / -0.4 / -0.5
+     - 0.2 / 0.2 / 0.2
+     - 0.0 / -0.1 / 0.0
 
-The copy without the error path repeats its trip to within 0.3 uV over the three codes, which it does not
-see, so the shifts are the error path's. The hysteresis follows priors that saturate the summer, and it is
-largest at ss_hot, where the StrongARM's reset leaves most of the last decision (design review, V1).
+The shift is the difference of the two copies' trips at the same instants, so what both copies share
+drops out of it. The copy without the error path, which does not see the code, moves its trip by up to
+0.2 mV from code to code over the one transient (ff_cold), for a cause not traced here; with a reset
+before each code it repeated its trip to within 0.3 uV (commit 1e24182). The shift
+stays at 0.17 mV or less at every corner, and the hysteresis, within 0.6 mV in size, is that of the
+StrongARM that forgets its last decision, against 19.7 mV at ss_hot with the StrongARM before it.
 
 Summer headroom
 ~~~~~~~~~~~~~~~
@@ -1452,7 +1512,7 @@ sign each ckp period, scaled from a first run so that the slicer sees 5 mV or 1 
 clock pin at vdd/2 to the falling StrongARM output and to the latch output. The kickback is the largest
 move of the even summer output in the 40 ps after the clock edge.
 
-.. list-table:: Data slicer in place, schematic, ``strongarm`` deck
+.. list-table:: Data slicer in place, schematic, ``make block-strongarm`` at commit 40365f7
    :header-rows: 1
 
    * - figure
@@ -1463,65 +1523,62 @@ move of the even summer output in the 40 ps after the clock edge.
      - ff_cold
    * - slicer input, mV
      - 4.98
-     - 4.91
+     - 4.87
      - 4.99
-     - 4.86
+     - 4.80
      - 4.99
    * - clock to StrongARM output, 5 mV, ps
      - 25.5
-     - 38.3
-     - 30.0
-     - 20.3
-     - 18.3
+     - 34.9
+     - 31.5
+     - 22.6
+     - 20.2
    * - clock to latch output, 5 mV, ps
      - 36.0
-     - 57.2
-     - 45.7
-     - 29.6
-     - 27.0
+     - 49.3
+     - 45.5
+     - 30.6
+     - 27.9
    * - latch delay, 5 mV, ps
      - 10.5
-     - 18.9
-     - 16.2
-     - 9.4
-     - 8.9
+     - 14.5
+     - 14.0
+     - 8.1
+     - 7.8
    * - clock to latch output, 1 mV, ps
      - 41.6
-     - wrong decision
-     - wrong decision
-     - 34.4
-     - 30.6
+     - 57.1
+     - 53.1
+     - 35.0
+     - 32.1
    * - StrongARM and latch power at 6 GHz, uW
      - 100
-     - 81
-     - 74
-     - 107
-     - 101
+     - 87
+     - 84
+     - 124
+     - 118
    * - clock pin charge as capacitance, fF
      - 11.8
-     - 11.2
-     - 11.2
-     - 8.6
-     - 8.6
+     - 13.0
+     - 12.9
+     - 10.9
+     - 10.8
    * - kickback at the summer output, mV
      - 1.07
-     - 0.97
-     - 1.09
-     - 3.32
-     - 3.31
+     - 0.91
+     - 1.34
+     - 2.56
+     - 3.17
 
-The tt column comes from the StrongARM with equalisers and 8-fin resets (Blocks); the other corners are
-from the StrongARM before them and were not run again. At ss_hot and ss_cold that earlier slicer did not
-resolve a 1 mV square correctly. Its decisions depend
-on the previous ones by a few tenths of a millivolt at the hot corner (see the design notes), which a
-square that changes sign every decision works against.
+Every corner runs the StrongARM with equalisers and 8-fin resets (Blocks), and it resolves the 1 mV
+square right at every corner, where the StrongARM before it decided wrongly at ss_hot and ss_cold.
 
 The ``err_path`` deck runs the same front end with the error path at code 32 and the odd path on its own
 input toggling the odd latch every period at tap code 63. It prints the tap step of both summers, their
 settling from the latch edge to 90 %, and how far the error summer, less the even summer, moves from its DC
 value at the same even summer level when a 100 mV square drives the pads.
 
-.. list-table:: Error path in place, schematic, ``err_path`` deck
+.. list-table:: Error path in place, schematic, ``make block-err_path`` at commit 40365f7
    :header-rows: 1
 
    * - figure
@@ -1531,34 +1588,33 @@ value at the same even summer level when a 100 mV square drives the pads.
      - ff_hot
      - ff_cold
    * - error summer and DAC power, code 0 / 32 / 63, mW
-     - 0.92 / 1.23 / 1.51
-     - 0.67 / 0.92 / 1.14
-     - 0.67 / 0.92 / 1.14
-     - 1.17 / 1.57 / 1.94
-     - 1.14 / 1.49 / 1.83
+     - 0.69 / 0.93 / 1.15
+     - 0.60 / 0.80 / 0.99
+     - 0.58 / 0.77 / 0.95
+     - 0.84 / 1.15 / 1.44
+     - 0.79 / 1.06 / 1.32
    * - tap step at code 63, even / error summer, mV
-     - 99.3 / 95.3
-     - 103.2 / 96.4
-     - 97.9 / 94.5
-     - 102.2 / 96.6
-     - 93.5 / 90.4
+     - 99.3 / 96.1
+     - 101.9 / 97.3
+     - 96.5 / 94.3
+     - 103.5 / 98.5
+     - 94.3 / 91.4
    * - tap settling to 90 %, even / error summer, ps
-     - 7.4 / 10.6
-     - 14.0 / 17.5
-     - 11.7 / 14.9
-     - 6.0 / 8.9
-     - 5.2 / 7.7
+     - 7.6 / 10.2
+     - 12.6 / 16.0
+     - 10.8 / 13.9
+     - 5.8 / 8.1
+     - 5.1 / 7.2
    * - error summer tracking at the ones / zeros, mV
-     - 0.38 / 7.8
-     - 1.25 / 7.6
-     - 1.02 / 9.1
-     - 0.60 / 7.9
-     - 0.58 / 6.9
+     - 1.18 / 11.3
+     - 1.23 / 7.6
+     - 1.48 / 10.8
+     - 0.38 / 10.6
+     - 0.58 / 11.8
 
-The tt column was run with the neutralization capacitors in the error summer. The other corners, the
-``strongarm`` figures and the crossed corners below were run before they were added and have not been run
-again. At tt they moved the tap settling of the error summer from 11.1 to 10.6 ps and the tracking at the
-ones from 0.47 to 0.38 mV.
+Both decks ran at every corner on the present cells, with the neutralization capacitors in the error
+summer. The crossed corners below were run before them and before the present StrongARM, and have not been
+run again.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -1636,7 +1692,7 @@ slicer memory), and the trip lies between the highest level decided 0 and the lo
 run alternates +-5 mV on each slicer in turn, read before the kick and corrected at the source until
 every level lies within 1.5 mV of its aim, and counts the wrong decisions of the last 10 on each slicer.
 
-.. list-table:: StrongARM memory, schematic, ``history`` bench in the sign-off run of the clean clone at commit 16792a8
+.. list-table:: StrongARM memory, schematic, ``history`` bench in the sign-off run of the clean clone at commit 40365f7
    :header-rows: 1
 
    * - figure
@@ -1676,11 +1732,11 @@ every level lies within 1.5 mV of its aim, and counts the wrong decisions of the
      - 127.8 / 131.1
      - 125.2 / 129.4
    * - CPU seconds
-     - 311
-     - 420
-     - 292
-     - 297
-     - 316
+     - 283
+     - 387
+     - 254
+     - 260
+     - 265
 
 The priors are set to 150 mV where the clock pin passes 10 % of vdd, and the slicer's own kick takes
 about 20 mV off them by the probes' instant. On the StrongARM and clock buffer before the equalisers
@@ -2535,7 +2591,7 @@ files before each run, so a deck can be run again by hand in that folder with ``
      - 1
 
 The figures below come from the schematic, from the model bench's characterisation in the sign-off run of ``.ci/run`` on a clean
-clone at commit 16792a8. The lane bench's own characterisation at each corner prints the same figures, in its own
+clone at commit 40365f7. The lane bench's own characterisation at each corner prints the same figures, in its own
 run folder.
 
 .. list-table::
@@ -2621,11 +2677,11 @@ run folder.
      - 0.66, 0.16
      - 1.24, 0.27
    * - CPU seconds
-     - 443
-     - 439
-     - 521
-     - 380
-     - 497
+     - 386
+     - 400
+     - 483
+     - 404
+     - 500
 
 The threshold rows come from the staircase with searches after priors of each sign (Error path). The
 first tap loop must settle within 70 ps at both slow corners (design review R1), and it does with 9.2 ps to
@@ -2651,7 +2707,7 @@ The model bench (``python3 -m tekpeak.lane model``, bench ``model``) runs the sa
 training, then the model's run of 100,000 bits with its noise (1.69 mV rms at tt, measured) and
 jitter (0.5 ps rms, assumed), and its idle exit. An error-free run of 100,000 bits is an estimate from the
 model for those two rms values alone, and bounds the error rate only at about 3e-5. The figures below come
-from the model bench in the sign-off run of ``.ci/run`` on a clean clone at commit 16792a8, which
+from the model bench in the sign-off run of ``.ci/run`` on a clean clone at commit 40365f7, which
 trained the same codes as the lane bench at every corner.
 
 .. list-table::
@@ -2689,11 +2745,11 @@ trained the same codes as the lane bench at every corner.
      - 2
      - 2
    * - CPU seconds: characterisation, model build and runs
-     - 443, 63
-     - 439, 64
-     - 521, 57
-     - 380, 60
-     - 497, 69
+     - 386, 68
+     - 400, 72
+     - 483, 70
+     - 404, 71
+     - 500, 60
 
 ``errors`` of the lane bench is the sum of four counts, each of which has its own figure:
 
@@ -2728,10 +2784,10 @@ the mean differential input of the CTLE over the PRBS7 period from bit 30 less i
 period. The clock figures come from ``tekpeak.clocking`` on the lane transient.
 
 The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` by ``.ci/run``
-on a clean clone at commit 16792a8, with the StrongARM that forgets its last decision, its clock buffer and
-the lane's RC routes. The clean-clone run at commit 4ef4b89, on the same lane and lane bench, printed the
-same errors, trained codes, eye heights and widths, energies, idle power, model eye errors, error-path
-counts and tracking figures at every corner.
+on a clean clone at commit 40365f7, with the StrongARM that forgets its last decision, its clock buffer and
+the lane's RC routes. The clean-clone runs at commits 4ef4b89 and 16792a8, on the same lane and lane bench,
+printed the same errors, trained codes, eye heights and widths, energies, idle power, model eye errors,
+error-path counts and tracking figures at every corner; only the CPU times differ.
 
 .. list-table::
    :header-rows: 1
@@ -2822,11 +2878,11 @@ counts and tracking figures at every corner.
      - 11.3, 4.4
      - 8.3, 1.7
    * - CPU seconds of the bench, and per simulated UI of the lane transient and of the companion
-     - 1943, 3.00, 1.00
-     - 1881, 2.82, 0.97
-     - 1954, 2.86, 0.98
-     - 1922, 3.00, 0.97
-     - 2116, 3.21, 1.04
+     - 1825, 2.85, 0.91
+     - 1766, 2.67, 0.90
+     - 1856, 2.75, 0.93
+     - 1776, 2.74, 0.89
+     - 1903, 2.96, 0.82
 
 Every data bit is right at every corner, and no error decision on a data zero is 1. The error path agrees
 with its own summer at tt, ss_hot, ff_hot and ff_cold. At ss_cold one error decision of 52 judged is 0 with
@@ -2847,7 +2903,8 @@ row. Each transient UI costs 2.8 to 3.2 CPU seconds in the lane run and about 1.
 
 .. image:: plots/model_eye_tt.png
 
-The eye and margin plots are made from the tt run's ``eye.npz`` by ``python3 -m tekpeak.plots eye`` and
+The eye and margin plots are made from the tt lane run's ``eye.npz`` of the clean-clone run at commit 16792a8,
+whose lane figures equal these, by ``python3 -m tekpeak.plots eye`` and
 ``margin``, and the model eye by ``python3 -m tekpeak.plots model-eye`` from the same run's
 ``model_eye.npz``, which the lane bench writes from the runner's eye mode at its codes and phase. The dip just after each clock edge of the transistor eye is the
 StrongARM's kickback.
@@ -2903,8 +2960,9 @@ estimated run at every corner.
 CPU ledger
 ----------
 
-CPU seconds of each bench at each corner, from the sign-off run at commit 94e6c98 (ngspice, Verilator and
-Python of the bench's own command; the block decks' figures are not printed by their decks).
+CPU seconds of each bench at each corner, from the sign-off run of ``.ci/run`` on a clean clone at commit
+40365f7 with the machine to itself (ngspice, Verilator and Python of the bench's own command, as each bench
+prints it; the decks print no CPU time, so their wall times stand in).
 
 .. list-table::
    :header-rows: 1
@@ -2916,48 +2974,73 @@ Python of the bench's own command; the block decks' figures are not printed by t
      - ss_cold
      - ff_hot
      - ff_cold
-   * - lane (the characterisation, then the transient, the idle run and the model's training, eye and
-       replay; at ss_hot the error-path check could not judge, the rest ran)
-     - 1273 (364)
-     - 1097 (298)
-     - 1269 (404)
-     - 1239 (315)
-     - 1320 (364)
-   * - model (the characterisation, then the model build, training, 100,000 bits and idle exit)
-     - 429 (370)
-     - 380 (319)
-     - 448 (397)
-     - 349 (290)
-     - 402 (336)
-   * - slicer
-     - 387
-     - 368
-     - 392
-     - 481
-     - 598
-   * - history (``signoff sim`` of each corner at commit 09371a6, not the sign-off run)
-     - 339
-     - 496
-     - 299
-     - 353
-     - 395
-   * - lane transient per simulated UI
-     - 2.41
-     - 2.08
-     - 2.29
-     - 2.43
-     - 2.53
-   * - flow (no corner: the ORFS steps on two threads, summed from their logs)
-     - 2725
+   * - lane (the characterisation in brackets, then the model's training, eye and replay, the transient, the companion and the idle run)
+     - 1825 (494)
+     - 1765 (501)
+     - 1856 (555)
+     - 1775 (479)
+     - 1902 (573)
+   * - lane transient and companion, CPU seconds per simulated UI
+     - 2.85, 0.91
+     - 2.67, 0.90
+     - 2.75, 0.93
+     - 2.74, 0.89
+     - 2.96, 0.82
+   * - model (the characterisation in brackets, then the model build, training, 100,000 bits and idle exit)
+     - 454 (385)
+     - 471 (399)
+     - 552 (483)
+     - 475 (404)
+     - 560 (499)
+   * - slicer (51 runs of four searches, and the operating points at mid-scale)
+     - 1365
+     - 1613
+     - 1201
+     - 1111
+     - 1112
+   * - history
+     - 282
+     - 386
+     - 254
+     - 260
+     - 264
+   * - ctle deck, wall seconds from its run folder's file times
+     - 78
+     - 65
+     - 104
+     - 29
+     - 50
+   * - input deck, wall seconds from its run folder's file times
+     - 36
+     - 19
+     - 37
+     - 20
+     - 34
+   * - kickback deck, wall seconds from its run folder's file times
+     - 242
+     - 242
+     - 244
+     - 243
+     - 233
+   * - flow (no corner: the ORFS steps on the cores the flow found, summed from their logs; 2,853 s of
+       elapsed time)
+     - 2631
      -
      -
      -
      -
 
-The sign-off run of ``.ci/run`` on a clean clone at commit 94e6c98, with the machine to itself, took 2831
-seconds for the spec check (every bench at every corner; the flow bench took 26 minutes on two threads) and
-2193 seconds for the faults, about 87 minutes from start to end, against the 30 minutes that CI aims at.
-signoff gives each planted fault an equal share of the eight cores, one each for six faults, so each of
-the two faults aimed at the model reruns the model bench at its five corners one after another (about 30
-minutes, most of it in the characterisation), and the layout fault reruns the flow. CI stays over its
-aim. The characterisation's cost and the detailed router's time are the levers.
+That run took 5,431 seconds from start to end (90.5 minutes): 3,311 s for the spec check, every bench at
+every corner on 8 cores, 2,029 s for the faults, and about 90 s for the netlists, the logic checks and the
+unit tests. The benches' CPU adds up to about 19,500 s for the lane, model, slicer and history benches, 2,600
+s for the flow and about 1,700 s of wall time for the decks, besides the logic bench's 65 s of model runs, so
+8 cores fully used could not run the spec check in under about 50 minutes. The lane benches (1,766 to 1,903 s each) start with the flow and run
+side by side; the slicer bench at ss_cold, ff_hot and ff_cold then waits for a core and runs another 19 to 23
+minutes. signoff gives each of the six planted faults one core, and the layout fault reruns the flow on it:
+that took 2,026 s and sets the faults' time, while the two model faults took 451 and 496 s and the others
+under three minutes. CI is over its aim of 45 minutes by 45 minutes. On 2 cores the spec check's CPU alone
+would take about 3.3 hours, and the faults, with a third of a core each until the short ones end, 1 to 1.7
+hours more, so 4.3 to 5 hours in all (an estimate from the CPU above; CI was not run on 2 cores). The levers
+are the characterisation (479 to 574 s at each corner in the lane bench, and 386 to 500 s again in the model
+bench), the slicer bench's 51 runs on the whole lane without deserialisers, and the detailed router's time
+in the layout fault.

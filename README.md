@@ -22,16 +22,35 @@ bench clocks: ck6_p/ck6_n (6 GHz) --> clkbuf --> slicers, deser4;   ck1g5, ck750
 
 ## Results
 
-Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 16792a8,
-schematic (transistor netlists with junctions, wire loads and the lane top's RC routes) unless marked model;
-the slicer row comes from the sign-off run at commit SLICER_COMMIT, which changed only the slicer bench. The
-lane bench trains `rx_logic` on the model with the parameters that it measures on the transistors at its
+Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 40365f7,
+schematic (transistor netlists with junctions, wire loads and the lane top's RC routes) unless marked model.
+The lane bench trains `rx_logic` on the model with the parameters that it measures on the transistors at its
 corner, then sends PRBS7 at 12 Gb/s through the 14 dB channel into the transistor lane on the codes that the
 logic found and compares 254 bits at the deserialiser outputs. A transient proves no low error rate, and
 ngspice's devices are noiseless in transient. The model bench's 100,000 bits are an estimate that holds for
 its measured noise (1.55 to 1.79 mV rms) and assumed jitter (0.5 ps rms).
 
-README_TABLE
+| figure (bench) | specification | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| trained codes CTLE, tap, threshold (lane and model) |  | 13, 12, 39 | 14, 10, 36 | 15, 10, 48 | 13, 9, 24 | 14, 12, 34 |
+| data bits wrong in bits compared (lane) | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 |
+| error-path decisions judged, disagreeing in the lane and in the replayed words (lane) | counted in errors | 56, 0, 0 | 52, 0, 0 | 52, 1, 1 | 62, 0, 0 | 59, 0, 0 |
+| errors, all counts (lane) | 0 | 0 | 0 | 2 | 0 | 0 |
+| error summer tracking of the even summer less the threshold, worst, LSB (lane) | project row: at most 1 | 1.79 | 1.79 | 2.37 | 1.13 | 1.65 |
+| summer eye height, mV (lane) | at least 35 at ss | 124.4 | 127.9 | 173.8 | 69.9 | 96.8 |
+| summer eye width, UI (lane) | at least 0.45 at ss | 0.867 | 0.890 | 0.909 | 0.825 | 0.843 |
+| model eye height, mV, and its error against the lane's, % (lane) | at most 20 % | 135.5, 8.9 | 146.6, 14.7 | 190.9, 9.9 | 75.7, 8.2 | 102.6, 6.0 |
+| energy, pJ/bit (lane) | at most 0.85 at tt | 0.376 | 0.325 | 0.319 | 0.440 | 0.426 |
+| idle power, % of active (lane) | stretch: at most 5 at tt | 0.89 | 1.55 | 0.92 | 1.11 | 0.88 |
+| errors in bits, model with noise and jitter (model) | 0 in at least 100,000 | 0 in 100,000 | 0 in 100,000 | 0 in 100,000 | 0 in 100,000 | 0 in 100,000 |
+| word clocks from idle release to error-free data (model) | at most 64 | 2 | 2 | 2 | 2 | 2 |
+| CTLE boost at 6 GHz at the summer pins, code 0 and 15, dB (ctle) | at most 1 and at least 6 at ss | -0.49, 6.31 | -0.50, 7.16 | -0.64, 7.59 | -0.31, 4.45 | -0.38, 4.57 |
+| CTLE largest step, dB, monotonic (ctle) | at most 1.5 at ss | 0.67, yes | 0.90, yes | 1.02, yes | 0.48, yes | 0.52, yes |
+| CTLE compression at 0.45 Vppd, dB (ctle) | at most 1 | 0.21 | 0.44 | 0.32 | 0.13 | 0.09 |
+| input return loss to 6 GHz, dB (input) | at most -10 | -16.4 | -13.3 | -13.3 | -16.1 | -16.1 |
+| data and error slicer offset sigma, 50 seeds, mV (slicer) | at most 4 | 2.43, 3.07 | 2.43, 2.82 | 2.38, 2.88 | 2.72, 3.53 | 2.61, 3.20 |
+| StrongARM memory, worse slicer, mV, and wrong decisions of a +-5 mV alternating input (history) | project rows: at most 1, and 0 | 0.017, 0 | 0.062, 0 | 0.141, 0 | 0.037, 0 | 0.019, 0 |
+| data slicer shift from the error path, mV (kickback) | at most 0.5 | 0.113 | 0.020 | 0.044 | 0.136 | 0.173 |
 
 The clock buffer's edges at the slicer pins, 10 to 90 %, are 12.4 ps at tt, 18.8 ps at ss_hot, 16.2 ps at
 ss_cold, 10.3 ps at ff_hot and 9.2 ps at ff_cold, with the odd pin within 0.06 ps of the even and error pins
@@ -63,7 +82,9 @@ tt, inside its 5 % stretch row. The planted fault in the threshold DAC's bits (`
 stays in as a listed miss, because the model refuses the parameters it makes and signoff counts a bench
 that prints no value as no catch; the CTLE tail drawn at half its fins (`ctle_tail_fins`) is caught by the
 model's error row at ss_hot, and the layout fault (detailed routing ended after two passes) by the flow's
-violations row. `signoff/pending` lists every miss with its reason.
+violations row. `signoff/pending` lists every miss with its reason. That clean-clone run took 90.5 minutes on
+8 cores, 55 of them for the spec check and 34 for the faults, against the 45 minutes that CI aims at
+(datasheet, CPU ledger).
 
 With every wire and route load doubled (`make doubled`, schematic, run at commit 8696609), the
 datasheet's section Margins at doubled wire loads gives every row at both loads
@@ -86,7 +107,8 @@ crossed corners and the CPU ledger. Design failures and their fixes are in
 
 ![model training at tt](doc/plots/model_training_tt.png)
 
-The plots come from the same sign-off run at tt: the summer eye and the margin scan from the lane bench's
+The plots come from the clean-clone sign-off run at commit 16792a8, at tt, whose lane and model figures equal
+the table's: the summer eye and the margin scan from the lane bench's
 transient (schematic), the model eye from the lane bench's model run at the same codes and phase (model),
 and the training trace from the model bench (model). `make doc/plots/eye_tt.png` and its neighbours in the
 Makefile remake them from a sign-off run.
