@@ -840,8 +840,14 @@ Error slicer trips above the isolated StrongARM's offset in the lane
    common-mode kick, which would give a differential offset that grows with the code (code 48 at ss_cold
    against 36 to 39 at tt and ss_hot); this cause is not measured yet. The staircase's own searches read the error slicer's trip at
    its pins 1 ps before the clock edge, +1.2 to +3.5 mV over the corners and codes 16 to 48, which is not
-   the sampling instant and cannot stand in. The band is not widened; the next attempt measures the error
-   slicer's trip in place at its sampling instant without the kick, and takes it in the check.
+   the sampling instant and cannot stand in. The aperture deck's offset is the edge slope (4.8 mV/ps) times
+   half the gap between its rising and falling flips, each found to the 0.25 ps step, so that trip is known
+   only to about 0.6 mV either way, which the band's level margin does not list. Run again by hand at
+   ss_cold on the folder of the sign-off run at commit 40365f7, with its slicer's latch outputs loaded
+   equally (10 route units each) or swapped (8 and 12), the deck read the same 0.004 mV, so the latch's
+   load does not move that trip by a step. The band is not widened; the next attempt measures the error
+   slicer's trip in place at its sampling instant without the kick, finer than the aperture deck's step,
+   and takes it in the check.
 
 Receive logic
 -------------
