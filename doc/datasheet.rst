@@ -1112,8 +1112,8 @@ Error-path check
 The lane bench judges each decision of the error slicer against the signal that the slicer decides on:
 the error summer's differential output x at the slicer's pins (``xsp_s`` less ``xsn_s``), at the slicer's
 own sampling instant, which is the rising edge of its clock pin (``ckp_x``) plus the characterised
-aperture. The level is compared with the StrongARM's characterised offset, so that x above the offset is
-expected to give a 1.
+aperture. The level is compared with the error slicer's own trip, measured in place at the trained codes
+(Error slicer trip in place), so that x above the trip is expected to give a 1.
 
 x is read without the slicers' kick from a companion run. The companion repeats the lane transient with the
 same stimulus, clocks, codes and solver settings on the lane without deserialisers (``lane_companion``,
@@ -1150,7 +1150,7 @@ The check has two parts, both counted in ``error_path_errors``:
 
 * every error decision on an even data zero must be 0 (``error_path_zero_ones`` counts the ones there),
   whatever the level reads;
-* on an even data one, a decision is expected to be 1 where x less the offset lies above the band and 0
+* on an even data one, a decision is expected to be 1 where x less the trip lies above the band and 0
   where it lies below minus the band. Decisions within the band are left out.
 
 The band is the characterisation's threshold hysteresis plus a level margin of 1.0 mV. The margin holds the
@@ -1161,6 +1161,31 @@ the odd summer bounds (0.4 to 0.5 mV). The data ones judged must hold at least 8
 expected zeros. Otherwise ``errors`` is not printed, because a stuck path passes where no 1 is expected,
 and a late or offset one passes where no decision lies near the trip on either side. The replayed error
 words of ``rx_logic`` are judged the same way over every even bit compared.
+
+Error slicer trip in place
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slicer's kick reaches its own pins through the error summer's outputs, so the kick-free x at which the
+error slicer turns lies about 0.5 mV above the isolated StrongARM's offset (design notes, Error slicer trip
+moved by its own kick). The check therefore takes a trip measured in the lane without deserialisers, on its
+clock buffer and routes, at the trained codes (``tekpeak.errortrip``, deck ``benches/lane/error_trip.sp``):
+
+#. A DC sweep of a current into the term's bias resistors finds the current that puts x at zero.
+#. Two runs with the even data and error StrongARMs held, each on a ramp of the pad source from -120 to
+   +120 mV over 16 ckp periods, find the clocked level of x. The first moves the current onto the
+   clocked zero, and the second gives the pad level of zero at the pins and the gain from the pad source.
+#. The pads hold 4 mV at the pins below that level, ramp up to 4 mV above it over 48 ckp periods and down
+   again over 48, so that consecutive decisions lie about 0.17 mV apart. A live run gives the error
+   decisions, and a held run on the same stimulus gives x at each clock pin edge plus the aperture, as
+   the companion does.
+
+The even and odd latches start at 1 and must hold 1 throughout, as on the data ones that the check judges.
+On each side of the ramp the decisions must change exactly once, 0 to 1 going up and 1 to 0 going down,
+and each flip is taken midway between the levels about it. The trip is the mean of the two flips and the
+hysteresis half their difference. Otherwise, or where the held run's clock pin edges lie more than 0.1 ps
+off the live run's, the bench prints why and ``errors`` is not printed. The bench prints
+``error_trip_mv``, ``error_trip_hysteresis_mv``, ``error_trip_resolution_mv`` (half the step about the
+wider flip), ``error_trip_injection_na`` and ``error_trip_cpu_s``.
 
 The compared bits are whole PRBS7 periods, two or three. The number is chosen before the transient, from
 the model's even summer levels at the sampling instants of its eye run at the trained codes and phase,

@@ -849,6 +849,40 @@ Error slicer trips above the isolated StrongARM's offset in the lane
    slicer's trip in place at its sampling instant without the kick, finer than the aperture deck's step,
    and takes it in the check.
 
+Error slicer trip moved by its own kick
+   Slow ramps through the error slicer's trip, in the lane without deserialisers at the trained codes of
+   the sign-off run of commit ba09483 (ss_cold and tt, schematic, run by hand on that run's netlists),
+   showed where the trip lies. Read in the live run at the sampling instant, which carries the slicer's
+   kick, x turned the decision within 0.2 mV of zero, so the StrongARM itself trips where the isolated
+   one does. Read in a run with the even data and error StrongARMs held, as the companion reads it, x
+   turned the decision at +0.5 to +0.6 mV. The kick's differential part at the error slicer pins is about
+   -0.5 mV at the sampling instant, so the kick-free level that the check reads lies that far below the
+   input that the slicer decides on. Over the PRBS7 decisions of that run at ss_cold, every trip from
+   +0.37 to +1.14 mV separates the decisions outside the band, and the isolated trip did not. The check
+   now takes the trip from those ramps at every corner (``tekpeak.errortrip``, datasheet, Error slicer
+   trip in place): +0.52 to +0.61 mV at the four corners run by hand. The band is unchanged. This is the
+   second recorded attempt on ``prbs_errors`` with this StrongARM.
+   The clocked lane sits 15 to 70 mV below the dc solution at the error slicer pins at the same
+   injection, so the first ramps missed the trip, and at ff_hot the zero lay beyond a 120 mV pad ramp.
+   A first wide ramp now moves the injection onto the clocked zero before a second places the fine ramp.
+
+Tracking of the error summer split into gain, offset and scatter
+   A straight line x = a (y - h) + b through the judged decisions of the sign-off run of commit ba09483
+   (schematic, every corner, fitted by hand on that run's companion levels) has a = 0.923 (ss_cold) to
+   0.983 (ff_hot) and b = +1.7 to +2.8 mV. About the line the decisions scatter by 0.6 to 1.6 mV rms and
+   0.9 to 2.7 mV at worst, the largest at ss_cold against an LSB of 2.70 mV there. The gain is the error
+   summer's (Tap 4 % lower in the error summer), and with y - h from -27 to +23 mV it alone moves x by
+   up to 2 mV at ss_cold. It falls with the code: DC sweeps of the injection into the term at ss_cold,
+   on the lane without deserialisers at CTLE code 15 and tap code 10, put the error summer's slope at
+   x = 0 against the even summer's at 1.000 at code 0, 0.988 at code 16, 0.969 at code 32 and 0.946 at
+   code 48. Both summers see the same input, so the loss is the threshold DAC's output devices, whose
+   conductance grows with their current. The offset is partly the error slicer's kick-free trip of about +0.5 mV (Error
+   slicer trip moved by its own kick) and partly the threshold table, whose staircase reads its trips 1 ps
+   before the clock edge. The row ``error_tracking`` therefore needs the error summer's gain matched to the
+   even summer's within about 2 %, the table's offset removed, and less scatter at ss_cold. No circuit
+   change has been tried for it yet. The next attempt steers the threshold current between two cascoded
+   sinks, one on each output, so that both outputs see a cascode whatever the code.
+
 Receive logic
 -------------
 

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from tekpeak import bench, characterise, clocking, lanemeasure, measure, prbs, transmitter
+from tekpeak import bench, characterise, clocking, errortrip, lanemeasure, measure, prbs, transmitter
 from tekpeak.bench import UI
 
 FILL_BITS = 30
@@ -347,10 +347,10 @@ def companion_levels(lane, companion, aperture, vdd):
             "clock_shift": clock_shift, "toggle_shift": toggle_shift, "odd_shift": odd_shift}
 
 
-def error_path(lane, levels, parameters, figures, threshold):
-    """Error-path figures from the lane run's error decisions and the companion's levels."""
+def error_path(lane, levels, parameters, figures, threshold, trip):
+    """Error-path figures from the lane run's error decisions and the companion's levels, against the
+    error slicer's trip at its pins."""
     band = threshold_band(figures)
-    trip = float(parameters["slicer"])
     data = lane["sent"][lane["even_bits"]]
     table = np.asarray(parameters["err_threshold"], dtype=float)
     lsb = (table[-1] - table[0]) / (len(table) - 1)
@@ -518,8 +518,21 @@ def main(argv=None):
             levels = companion_levels(lane, companion, aperture, setup.vdd)
         except RuntimeError as error:
             unchecked.append("companion run: %s" % error)
+
+        # the error slicer's own trip, kick-free at its sampling instant, in place at the trained codes
+        trip = None
+        try:
+            found = errortrip.measure_trip(setup, codes, aperture, figures["summer_common_v"])
+            trip = found["trip"]
+            results.update(error_trip_mv=trip * 1e3, error_trip_hysteresis_mv=found["hysteresis"] * 1e3,
+                           error_trip_resolution_mv=found["resolution"] * 1e3,
+                           error_trip_injection_na=found["current"] * 1e9, error_trip_cpu_s=found["cpu"])
+        except (RuntimeError, ValueError) as error:
+            unchecked.append("error slicer trip: %s" % error)
+        if trip is None:
+            levels = None
         if levels is not None:
-            checked = error_path(lane, levels, parameters, figures, threshold)
+            checked = error_path(lane, levels, parameters, figures, threshold, trip)
             unchecked += checked.pop("unchecked", [])
             results.update(checked)
 
@@ -534,7 +547,7 @@ def main(argv=None):
         replayed, replay_cpu = model.replay(runner, os.path.join(setup.folder, "replay"), params, lane["nibbles"])
         sent_levels = np.full(len(lane["sent"]), np.nan)
         if levels is not None:
-            sent_levels[lane["even_bits"]] = levels["x"] - float(parameters["slicer"])
+            sent_levels[lane["even_bits"]] = levels["x"] - trip
         wrong, check, reason = replay_mismatches(replayed["words"], lane["sent"], lane["eye"]["is_even"],
                                                  sent_levels, band)
         results["replay_wrong_words"] = wrong

@@ -340,11 +340,12 @@ class ErrorPathFigures(unittest.TestCase):
         self.lane_run["eye"]["levels"][even_bits] = y - 0.001
         self.levels = {"x": self.x, "y": y, "y_trunk": y, "clock_shift": 0.01e-12, "toggle_shift": 0.2e-12,
                        "odd_shift": 0.1e-3}
-        self.parameters = {"err_threshold": self.table, "slicer": 0.0}
+        self.parameters = {"err_threshold": self.table}
+        self.trip = 0.0
         self.figures = {"threshold_hysteresis_v": 0.0015}
 
     def test_known_figures(self):
-        results = lane.error_path(self.lane_run, self.levels, self.parameters, self.figures, self.threshold)
+        results = lane.error_path(self.lane_run, self.levels, self.parameters, self.figures, self.threshold, self.trip)
         self.assertEqual((results["error_path_errors"], results["error_path_zero_ones"]), (0, 0))
         self.assertAlmostEqual(results["quadratic_error_mean_mv"], -1.0, delta=1e-9)
         self.assertAlmostEqual(results["threshold_lsb_mv"], 2.5, delta=1e-9)
@@ -357,19 +358,28 @@ class ErrorPathFigures(unittest.TestCase):
         self.assertAlmostEqual(results["ones_median_mv"], np.median(self.levels["y"][ones] - self.threshold) * 1e3)
         self.assertEqual(results["error_ones_decided"], int(np.count_nonzero(self.x[ones] > 0)))
 
-    def test_slicer_offset_moves_the_trip(self):
-        # a 12 mV trip of the characterised slicer makes the exact decisions on x disagree
-        self.parameters["slicer"] = 0.012
-        results = lane.error_path(self.lane_run, self.levels, self.parameters, self.figures, self.threshold)
+    def test_slicer_trip_moves_the_check(self):
+        # a 12 mV trip of the error slicer makes the exact decisions on x disagree
+        self.trip = 0.012
+        results = lane.error_path(self.lane_run, self.levels, self.parameters, self.figures, self.threshold, self.trip)
         band = 0.0015 + lane.LEVEL_MARGIN
         ones = self.lane_run["sent"][1::2] == 1
         between = int(np.count_nonzero(ones & (self.x > 0) & (self.x <= 0.012 - band)))
         self.assertGreater(between, 2)
         self.assertEqual(results["error_path_errors"], between)
 
+    def test_slicer_trip_below_zero_moves_the_check_the_other_way(self):
+        self.trip = -0.012
+        results = lane.error_path(self.lane_run, self.levels, self.parameters, self.figures, self.threshold, self.trip)
+        band = 0.0015 + lane.LEVEL_MARGIN
+        ones = self.lane_run["sent"][1::2] == 1
+        between = int(np.count_nonzero(ones & (self.x <= 0) & (self.x >= -0.012 + band)))
+        self.assertGreater(between, 2)
+        self.assertEqual(results["error_path_errors"], between)
+
     def test_too_few_ones_leaves_no_count(self):
         self.levels["x"] = np.where(self.lane_run["sent"][1::2] == 1, self.x - 0.036, self.x)
-        results = lane.error_path(self.lane_run, self.levels, self.parameters, self.figures, self.threshold)
+        results = lane.error_path(self.lane_run, self.levels, self.parameters, self.figures, self.threshold, self.trip)
         self.assertNotIn("error_path_errors", results)
         self.assertIn("expected ones", results["unchecked"][0])
         self.assertIsNone(lane.total_errors(dict(results, data_errors=0, replay_wrong_words=0,

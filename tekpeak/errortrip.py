@@ -1,0 +1,241 @@
+"""Error slicer trip in place, at the trained codes.
+
+The lane without deserialisers runs on its clock buffer and routes at the trained codes, with a
+current into the term's bias resistors that puts the error summer output near zero and the pads
+on a slow ramp, up and then down, through the error slicer's trip. A live run gives the error
+decisions, and a run with the even data and error StrongARMs held in reset (lane_companion) gives
+the kick-free level at the error slicer pins at each clock pin edge plus the aperture, which is the
+level that the lane's companion run gives the error-path check. The even and odd latches hold 1
+throughout, as on the data ones that the check judges.
+"""
+import os
+
+import numpy as np
+
+from tekpeak import bench, measure, threshold
+from tekpeak.bench import UI
+
+PERIOD = 2 * UI
+CLOCK_PHASE = 50e-12
+# injection sweep of the dc run, in amps
+SWEEP = (0.0, 2e-6, 2.5e-8)
+# calibration: a held run on a wide ramp of the pad source that finds the pad level of zero at the
+# error slicer pins; the clocked lane sits about 20 mV below the dc solution there
+WIDE = 0.12
+WIDE_PERIODS = 16
+# the fine ramp spans SPAN either side of that level at the error slicer pins, in RAMP_PERIODS each way,
+# so that consecutive decisions lie 0.17 mV apart there
+SPAN = 0.004
+RAMP_PERIODS = 48
+RAMP_START = 1.0e-9
+LEAD = 0.3e-9
+TAIL = 0.2e-9
+# the decision is read from the latch this far into the period after its edge
+READ_AFTER = 0.75 * PERIOD
+# the held run's clock pin edges fall on the live run's within this
+EDGE_TOLERANCE = 0.1e-12
+NODES = ("v(xlane.ckp_x)", "v(xlane.xsp_s)", "v(xlane.xsn_s)", "v(xlane.qx)", "v(xlane.qe)", "v(xlane.qo)")
+
+
+def lane_instance(held, vdd, common=None):
+    """trip_lane.spice: lane_static, or lane_companion with its held latch driven to 1 and its clock
+    loads' inputs at common; both latches start at 1."""
+    ports = "xlane pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0\n"
+    start = ".nodeset v(xlane.qo)=%g v(xlane.qbo)=0 v(xlane.qe)=%g v(xlane.qbe)=0\n" % (vdd, vdd)
+    if not held:
+        return ports + "+ 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 lane_static\n" + start
+    return (ports + "+ 0 0 0 0 0 0 0 0 0 0 0 0 quiet ap_src an_src vdd 0 lane_companion\n"
+            + "vquiet quiet 0 %g\nvap ap_src 0 {vdd}\nvan an_src 0 0\n" % common + start)
+
+
+def codes_include(codes, current):
+    ctle_code, tap_code, err_code = codes
+    return ("\n".join([threshold.code_sources("c", ctle_code, 4), threshold.code_sources("t", tap_code, 6),
+                       threshold.code_sources("h", err_code, 6)])
+            + "\niinject xlane.inn_t xlane.inp_t dc %.6g\n" % current)
+
+
+def pad_ramp(points):
+    """trip_pads.spice: the ramp node, a PWL of (time, differential pad source level)."""
+    pairs = " ".join("%.4fp %.6g" % (time * 1e12, level) for time, level in points)
+    return "vramp ramp 0 pwl(%s)\n" % pairs
+
+
+def wide_points(stop_periods=WIDE_PERIODS, wide=WIDE):
+    return [(0.0, 0.0), (LEAD, -wide), (RAMP_START, -wide), (RAMP_START + stop_periods * PERIOD, wide)]
+
+
+def fine_points(centre, span, periods=RAMP_PERIODS):
+    """Pad source levels of the fine ramp: held at centre - span from LEAD, up to centre + span and down
+    again over periods each way from RAMP_START."""
+    return [(0.0, 0.0), (LEAD, centre - span), (RAMP_START, centre - span),
+            (RAMP_START + periods * PERIOD, centre + span), (RAMP_START + 2 * periods * PERIOD, centre - span)]
+
+
+def transient(name, stop):
+    return (bench.output_name(name) + ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
+            + "save %s\ntran 2p %.4fp 0 2p\nwrdata {$output}.txt %s\n.endc\n" % (" ".join(NODES), stop * 1e12,
+                                                                                   " ".join(NODES)))
+
+
+def dc_sweep(name, sweep=SWEEP):
+    return (bench.output_name(name) + ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
+            + "dc iinject %g %g %g\nlet x = v(xlane.xsp_s) - v(xlane.xsn_s)\nwrdata {$output}.txt x\n.endc\n"
+            % sweep)
+
+
+def trip_includes(vdd, held, codes, current, points, run_text, common=None):
+    """Includes of error_trip.sp: the lane instance, bench clocks to the ramp's end, codes and
+    injection, the pad ramp (at rest where points is empty) and the analysis."""
+    points = points or [(0.0, 0.0), (PERIOD, 0.0)]
+    stop = max(points[-1][0] + TAIL, 2 * PERIOD)
+    return {"trip_lane.spice": lane_instance(held, vdd, common),
+            "trip_clocks.spice": bench.bench_clocks(CLOCK_PHASE, stop, vdd, ck1g5=False) + "\n",
+            "trip_codes.spice": codes_include(codes, current), "trip_pads.spice": pad_ramp(points),
+            "trip_run.spice": run_text}
+
+
+def zero_current(current, level):
+    """Current where the error summer output crosses zero upwards, linearly interpolated, and the
+    slope there. Exactly one crossing, with no downward one, is accepted."""
+    current = np.asarray(current, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if current.ndim != 1 or current.shape != level.shape or len(current) < 2:
+        raise ValueError("the sweep needs two or more points of current and level")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(level))):
+        raise ValueError("a sweep value is not finite")
+    if np.any(np.diff(current) <= 0):
+        raise ValueError("the sweep's current does not rise")
+    rising = np.nonzero((level[:-1] < 0) & (level[1:] >= 0))[0]
+    falling = np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]
+    if len(rising) != 1 or len(falling):
+        raise ValueError("the error summer output crosses zero upwards %d times and downwards %d times"
+                         % (len(rising), len(falling)))
+    index = rising[0]
+    slope = (level[index + 1] - level[index]) / (current[index + 1] - current[index])
+    return float(current[index] - level[index] / slope), float(slope)
+
+
+def pad_at(points, times):
+    points = np.asarray(points, dtype=float)
+    return np.interp(times, points[:, 0], points[:, 1])
+
+
+def ramp_line(pads, levels):
+    """Gain from the pad source to the error slicer pins and the level there at pad level 0, from a
+    straight line through the levels of a wide ramp."""
+    pads = np.asarray(pads, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if pads.ndim != 1 or pads.shape != levels.shape or len(pads) < 3:
+        raise ValueError("the wide ramp needs three or more levels")
+    if not (np.all(np.isfinite(pads)) and np.all(np.isfinite(levels))):
+        raise ValueError("a wide ramp value is not finite")
+    gain, offset = np.polyfit(pads, levels, 1)
+    if not gain > 0:
+        raise ValueError("the error slicer pins fall with the pad level (gain %g)" % gain)
+    return float(gain), float(offset)
+
+
+def centre_level(pads, levels):
+    """Pad source level of zero at the error slicer pins, and the gain from the pad source there, from
+    a straight line through the levels of a wide ramp. The zero must lie on the ramp."""
+    gain, offset = ramp_line(pads, levels)
+    pads = np.asarray(pads, dtype=float)
+    centre = -offset / gain
+    if not pads.min() <= centre <= pads.max():
+        raise ValueError("zero at the error slicer pins lies at pad level %.1f mV, outside the wide ramp"
+                         % (centre * 1e3))
+    return float(centre), float(gain)
+
+
+def ramp_trip(levels, decisions):
+    """Trip and hysteresis from decisions on a ramp up and then down.
+
+    levels are the kick-free levels at the sampling instants and decisions
+    the error decisions there. The ramp turns at the highest level. Up to
+    it the decisions must be 0 and then 1 with one change, and after it 1
+    and then 0 with one change, each side's levels rising or falling
+    throughout. Each flip's level is taken midway between the two levels
+    about it. Returns a dict: trip (mean of the two flips), hysteresis (the
+    flip after zeros less the one after ones, over 2), rise, fall and
+    resolution (half the wider of the two steps about a flip).
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or len(levels) < 4:
+        raise ValueError("the ramp needs four or more levels, each with a decision")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("a ramp level is not finite")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError("ramp decisions must be 0 or 1")
+    top = int(np.argmax(levels))
+    sides = {"rise": (levels[:top + 1], decisions[:top + 1], (0, 1)),
+             "fall": (levels[top:], decisions[top:], (1, 0))}
+    flips = {}
+    steps = []
+    for name, (side, decided, (before, after)) in sides.items():
+        step = np.diff(side)
+        if not len(step) or (np.any(step <= 0) if name == "rise" else np.any(step >= 0)):
+            raise ValueError("the ramp's levels do not %s throughout its %s side" % (name, name))
+        changes = np.nonzero(np.diff(decided))[0]
+        if len(changes) != 1 or decided[0] != before or decided[-1] != after:
+            raise ValueError("on its %s side the ramp's decisions change %d times, from %d to %d"
+                             % (name, len(changes), decided[0], decided[-1]))
+        index = changes[0]
+        flips[name] = (side[index] + side[index + 1]) / 2
+        steps.append(abs(side[index + 1] - side[index]))
+    return {"trip": float((flips["rise"] + flips["fall"]) / 2), "hysteresis": float((flips["rise"] - flips["fall"]) / 2),
+            "rise": float(flips["rise"]), "fall": float(flips["fall"]), "resolution": float(max(steps) / 2)}
+
+
+def read_edges(path, vdd, first):
+    data = measure.read_wrdata(path)
+    edges = measure.crossings(data["time"], data["v(xlane.ckp_x)"], vdd / 2, "rise")
+    edges = edges[(edges > first) & (edges + PERIOD < data["time"][-1])]
+    if len(edges) < 4:
+        raise ValueError("%s holds %d clock pin edges after %.3g ns" % (path, len(edges), first * 1e9))
+    return data, edges
+
+
+def pin_level(data, instants):
+    return measure.sample(data["time"], data["v(xlane.xsp_s)"] - data["v(xlane.xsn_s)"], instants)
+
+
+def measure_trip(setup, codes, aperture, common):
+    """The error slicer's trip at its pins in place, kick-free at its sampling instant, at the trained
+    codes: a dict of ramp_trip() and the injection, the ramp's centre and gain and the CPU time."""
+    def run(name, held, current, points, text):
+        includes = trip_includes(setup.vdd, held, codes, current, points, text, common)
+        return setup.run(name, "error_trip.sp", includes)[1]
+
+    cpu = run("trip_dc", False, 0.0, [], dc_sweep("trip_dc"))
+    sweep = measure.read_wrdata(os.path.join(setup.folder, "trip_dc.txt"))
+    current, slope = zero_current(sweep["i-sweep"], sweep["x"])
+
+    # the clocked lane sits 15 to 70 mV off the dc solution at the pins, so the first wide ramp moves the
+    # injection onto the clocked zero and the second places the fine ramp
+    wide = wide_points()
+    for name in ("trip_wide_dc", "trip_wide"):
+        cpu += run(name, True, current, wide, transient(name, wide[-1][0] + TAIL))
+        data, edges = read_edges(os.path.join(setup.folder, name + ".txt"), setup.vdd, RAMP_START)
+        edges = edges[edges + aperture < wide[-1][0]]
+        pads, levels = pad_at(wide, edges + aperture), pin_level(data, edges + aperture)
+        if name == "trip_wide_dc":
+            current -= ramp_line(pads, levels)[1] / slope
+    centre, gain = centre_level(pads, levels)
+
+    fine = fine_points(centre, SPAN / gain)
+    stop = fine[-1][0] + TAIL
+    cpu += run("trip_live", False, current, fine, transient("trip_live", stop))
+    cpu += run("trip_held", True, current, fine, transient("trip_held", stop))
+    live, live_edges = read_edges(os.path.join(setup.folder, "trip_live.txt"), setup.vdd, RAMP_START)
+    held, held_edges = read_edges(os.path.join(setup.folder, "trip_held.txt"), setup.vdd, RAMP_START)
+    if len(live_edges) != len(held_edges) or np.max(np.abs(live_edges - held_edges)) > EDGE_TOLERANCE:
+        raise RuntimeError("the held ramp run's clock pin edges do not fall on the live run's")
+    decisions = (measure.sample(live["time"], live["v(xlane.qx)"], live_edges + READ_AFTER) > setup.vdd / 2)
+    for name in ("v(xlane.qe)", "v(xlane.qo)"):
+        if np.any(measure.sample(live["time"], live[name], live_edges + READ_AFTER) < setup.vdd / 2):
+            raise RuntimeError("%s decided 0 on the ramp, where the tap must hold one state" % name)
+    result = ramp_trip(pin_level(held, held_edges + aperture), decisions.astype(int))
+    result.update(current=current, centre=centre, gain=gain, cpu=cpu)
+    return result
