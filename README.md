@@ -34,8 +34,9 @@ its measured noise (1.55 to 1.79 mV rms) and assumed jitter (0.5 ps rms).
 |---|---|---|---|---|---|---|
 | trained codes CTLE, tap, threshold (lane and model) |  | 13, 12, 39 | 14, 10, 36 | 15, 10, 48 | 13, 9, 24 | 14, 12, 34 |
 | data bits wrong in bits compared (lane) | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 |
-| error-path decisions judged, disagreeing in the lane and in the replayed words (lane) | counted in errors | 56, 0, 0 | 52, 0, 0 | 52, 1, 1 | 62, 0, 0 | 59, 0, 0 |
-| errors, all counts (lane) | 0 | 0 | 0 | 2 | 0 | 0 |
+| error-path decisions judged, disagreeing in the lane and in the replayed words (lane) | counted in errors | 58, 0, 0 | 51, 0, 0 | 50, 0, 0 | 62, 0, 0 | 59, 0, 0 |
+| error slicer trip in place, kick-free at its sampling instant, mV (lane) | taken by the error-path check | 0.60 | 0.58 | 0.57 | 0.45 | 0.50 |
+| errors, all counts (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
 | error summer tracking of the even summer less the threshold, worst, LSB (lane) | project row: at most 1 | 1.79 | 1.79 | 2.37 | 1.13 | 1.65 |
 | summer eye height, mV (lane) | at least 35 at ss | 124.4 | 127.9 | 173.8 | 69.9 | 96.8 |
 | summer eye width, UI (lane) | at least 0.45 at ss | 0.867 | 0.890 | 0.909 | 0.825 | 0.843 |
@@ -68,15 +69,15 @@ The logic's layout is timed once at its own slow and fast corners (flow bench, r
 
 The logic bench (model, on the fixed tt parameter file `tests/cases/model_tt_analytic.txt`) passes its 9
 cases, and the logic's Icarus reset test finds no unknown output. Every data bit of the transistor lane is
-right at every corner, and no error decision on a data zero is 1. The error path agrees with its own summer
-at tt, ss_hot, ff_hot and ff_cold, but at ss_cold one error decision of the 52 judged lies 1.68 mV above the
-trip that the check takes and is decided 0, outside the band of 1.52 mV, in the lane and in the replayed
-word, so `errors` is 2 there. That is the one binding row that stands unmet (`prbs_errors`): the first
-attempt with the present StrongARM, after three recorded attempts on the StrongARM before it. In the lane
-the error slicer trips about 1.5 to 1.9 mV above the isolated StrongARM whose trip the check takes, and the
-next attempt measures that trip in place (design notes, Error slicer trips above the isolated StrongARM's
-offset in the lane). The error summer's tracking of the even summer less the threshold misses its project
-row at every corner (1.13 to 2.37 LSB against 1), with no attempt on the circuit yet. The CTLE boost
+right at every corner, no error decision on a data zero is 1, and every judged error decision agrees with
+the error summer's kick-free level against the error slicer's own trip, in the lane and in the replayed
+words, so `prbs_errors` is met at all five corners with 254 bits compared at each. That trip is measured in
+place at the trained codes on a slow ramp, +0.45 to +0.60 mV, because the slicer's kick moves its own input
+by about 0.5 mV through the error summer (datasheet, Error slicer trip in place). No binding row of the
+specification stands unmet. The error summer's tracking of the even summer less the threshold misses its
+project row at every corner (1.13 to 2.37 LSB against 1), with no attempt on the circuit yet; its gain
+falls with the threshold code because the threshold DAC's output devices load it (design notes, Tracking
+of the error summer split into gain, offset and scatter). The CTLE boost
 stretch of 8 dB is missed at ss_hot (7.16 dB at the summer pins); idle power is 0.89 % of active power at
 tt, inside its 5 % stretch row. The planted fault in the threshold DAC's bits (`err_dac_bits_swapped`)
 stays in as a listed miss, because the model refuses the parameters it makes and signoff counts a bench
