@@ -2997,7 +2997,7 @@ CPU ledger
 ----------
 
 CPU seconds of each bench at each corner, from the sign-off run of ``.ci/run`` on a clean clone at commit
-40365f7 with the machine to itself (ngspice, Verilator and Python of the bench's own command, as each bench
+69d8450 with the machine to itself (ngspice, Verilator and Python of the bench's own command, as each bench
 prints it; the decks print no CPU time, so their wall times stand in).
 
 .. list-table::
@@ -3010,73 +3010,79 @@ prints it; the decks print no CPU time, so their wall times stand in).
      - ss_cold
      - ff_hot
      - ff_cold
-   * - lane (the characterisation in brackets, then the model's training, eye and replay, the transient, the companion and the idle run)
-     - 1825 (494)
-     - 1765 (501)
-     - 1856 (555)
-     - 1775 (479)
-     - 1902 (573)
+   * - lane (the characterisation in brackets, then the model's training, eye and replay, the transient, the companion, the error slicer's trip in place and the idle run)
+     - 2296 (494)
+     - 2245 (518)
+     - 2332 (573)
+     - 2285 (483)
+     - 2396 (589)
+   * - lane, the error slicer's trip in place (a DC sweep and four ramp runs)
+     - 369
+     - 364
+     - 368
+     - 368
+     - 373
    * - lane transient and companion, CPU seconds per simulated UI
-     - 2.85, 0.91
-     - 2.67, 0.90
-     - 2.75, 0.93
-     - 2.74, 0.89
-     - 2.96, 0.82
+     - 3.03, 0.99
+     - 2.86, 0.96
+     - 2.91, 0.99
+     - 3.02, 1.02
+     - 3.02, 1.02
    * - model (the characterisation in brackets, then the model build, training, 100,000 bits and idle exit)
-     - 454 (385)
-     - 471 (399)
-     - 552 (483)
-     - 475 (404)
-     - 560 (499)
+     - 553 (474)
+     - 580 (503)
+     - 632 (555)
+     - 561 (479)
+     - 656 (581)
    * - slicer (51 runs of four searches, and the operating points at mid-scale)
-     - 1365
-     - 1613
-     - 1201
-     - 1111
-     - 1112
+     - 1466
+     - 1720
+     - 1387
+     - 1299
+     - 1366
    * - history
-     - 282
-     - 386
-     - 254
-     - 260
-     - 264
+     - 350
+     - 465
+     - 318
+     - 329
+     - 329
    * - ctle deck, wall seconds from its run folder's file times
-     - 78
-     - 65
-     - 104
+     - 95
+     - 72
+     - 120
      - 29
-     - 50
+     - 60
    * - input deck, wall seconds from its run folder's file times
-     - 36
-     - 19
-     - 37
-     - 20
-     - 34
+     - 50
+     - 23
+     - 66
+     - 29
+     - 54
    * - kickback deck, wall seconds from its run folder's file times
-     - 242
-     - 242
-     - 244
-     - 243
-     - 233
-   * - flow (no corner: the ORFS steps on the cores the flow found, summed from their logs; 2,853 s of
-       elapsed time)
-     - 2631
+     - 289
+     - 286
+     - 295
+     - 298
+     - 326
+   * - flow (no corner: the ORFS steps, summed from their logs; 3,342 s of elapsed time)
+     - 2987
      -
      -
      -
      -
 
-That run took 5,431 seconds from start to end (90.5 minutes): 3,311 s for the spec check, every bench at
-every corner on 8 cores, 2,029 s for the faults, and about 90 s for the netlists, the logic checks and the
-unit tests. The benches' CPU adds up to about 19,500 s for the lane, model, slicer and history benches, 2,600
-s for the flow and about 1,700 s of wall time for the decks, besides the logic bench's 65 s of model runs, so
-8 cores fully used could not run the spec check in under about 50 minutes. The lane benches (1,766 to 1,903 s each) start with the flow and run
-side by side; the slicer bench at ss_cold, ff_hot and ff_cold then waits for a core and runs another 19 to 23
-minutes. signoff gives each of the six planted faults one core, and the layout fault reruns the flow on it:
-that took 2,026 s and sets the faults' time, while the two model faults took 451 and 496 s and the others
-under three minutes. CI is over its aim of 45 minutes by 45 minutes. On 2 cores the spec check's CPU alone
-would take about 3.3 hours, and the faults, with a third of a core each until the short ones end, 1 to 1.7
-hours more, so 4.3 to 5 hours in all (an estimate from the CPU above; CI was not run on 2 cores). The levers
-are the characterisation (479 to 574 s at each corner in the lane bench, and 386 to 500 s again in the model
-bench), the slicer bench's 51 runs on the whole lane without deserialisers, and the detailed router's time
-in the layout fault.
+That run took 6,591 seconds from start to end (109.9 minutes): 4,019 s for the spec check, every bench at
+every corner on 8 cores, 2,471 s for the faults, and about 100 s for the netlists, the logic checks and the
+unit tests. The benches' CPU adds up to about 23,600 s for the lane, model, slicer and history benches,
+3,000 s for the flow and about 2,100 s of wall time for the decks, besides the logic bench's 69 s of model
+runs, so 8 cores fully used could not run the spec check in under about 60 minutes. The error slicer's trip
+in place adds about 370 s to each lane bench, and the lane benches (2,245 to 2,396 s each) start with the
+flow and run side by side. The flow's detailed router runs on one thread, and beside the benches the flow
+took 3,342 s of elapsed time for its 2,987 CPU seconds. signoff gives each of the six planted faults one
+core, and the layout fault reruns the flow on it: that took 2,468 s and sets the faults' time, while the two
+model faults took 530 and 590 s and the others under four minutes. CI is over its aim of 45 minutes by 65
+minutes. On 2 cores the spec check's CPU alone would take about 4.0 hours, and the faults, whose CPU adds up
+to 4,100 s with 2,468 s of it in the layout fault, 0.7 to 1.1 hours more, so 4.7 to 5.1 hours in all (an
+estimate from the CPU above; CI was not run on 2 cores). The levers are the characterisation (483 to 589 s at each corner in the lane bench, and 474 to 581
+s again in the model bench), the slicer bench's 51 runs on the whole lane without deserialisers, and the
+detailed router's one thread in the flow and in the layout fault.

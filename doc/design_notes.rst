@@ -860,8 +860,10 @@ Error slicer trip moved by its own kick
    input that the slicer decides on. Over the PRBS7 decisions of that run at ss_cold, every trip from
    +0.37 to +1.14 mV separates the decisions outside the band, and the isolated trip did not. The check
    now takes the trip from those ramps at every corner (``tekpeak.errortrip``, datasheet, Error slicer
-   trip in place): +0.52 to +0.61 mV at the four corners run by hand. The band is unchanged. This is the
-   second recorded attempt on ``prbs_errors`` with this StrongARM.
+   trip in place). By hand it read +0.45 to +0.61 mV at the five corners, and in the clean-clone sign-off
+   run of commit 69d8450 +0.45 to +0.60 mV, where every judged error decision agrees and ``errors`` is 0 at
+   every corner. The band is unchanged. This was the second recorded attempt on ``prbs_errors`` with this
+   StrongARM, and it meets the row.
    The clocked lane sits 15 to 70 mV below the dc solution at the error slicer pins at the same
    injection, so the first ramps missed the trip, and at ff_hot the zero lay beyond a 120 mV pad ramp.
    A first wide ramp now moves the injection onto the clocked zero before a second places the fine ramp.
