@@ -3077,12 +3077,12 @@ unit tests. The benches' CPU adds up to about 23,600 s for the lane, model, slic
 3,000 s for the flow and about 2,100 s of wall time for the decks, besides the logic bench's 69 s of model
 runs, so 8 cores fully used could not run the spec check in under about 60 minutes. The error slicer's trip
 in place adds about 370 s to each lane bench, and the lane benches (2,245 to 2,396 s each) start with the
-flow and run side by side. The flow's detailed router runs on one thread, and beside the benches the flow
-took 3,342 s of elapsed time for its 2,987 CPU seconds. signoff gives each of the six planted faults one
+flow and run side by side. Every step of the flow logs one thread, so flow/run found one core there, and
+the flow took 3,342 s of elapsed time for its 2,987 CPU seconds, 2,440 s of it in detailed routing. signoff gives each of the six planted faults one
 core, and the layout fault reruns the flow on it: that took 2,468 s and sets the faults' time, while the two
 model faults took 530 and 590 s and the others under four minutes. CI is over its aim of 45 minutes by 65
 minutes. On 2 cores the spec check's CPU alone would take about 4.0 hours, and the faults, whose CPU adds up
 to 4,100 s with 2,468 s of it in the layout fault, 0.7 to 1.1 hours more, so 4.7 to 5.1 hours in all (an
 estimate from the CPU above; CI was not run on 2 cores). The levers are the characterisation (483 to 589 s at each corner in the lane bench, and 474 to 581
 s again in the model bench), the slicer bench's 51 runs on the whole lane without deserialisers, and the
-detailed router's one thread in the flow and in the layout fault.
+flow's single thread, in the spec check and in the layout fault.
