@@ -2955,29 +2955,34 @@ and of the decks that draw their own, and runs every bench of ``signoff/lane.tom
 (``signoff run --only spec``). ``make margins`` then writes ``doc/margins/doubled_loads.csv`` and the table
 below with ``tekpeak.margins``. CI runs the estimated loads only.
 
-The estimated figures come from the sign-off run of ``.ci/run`` on a clean clone at commit 13801a7, the
-doubled ones from ``make doubled`` at commit 8696609, whose circuits, benches and decks are those of
-13801a7 (that commit changes only the margin tool and the documents). All are from the schematic, and the
+The estimated figures come from the sign-off run of ``.ci/run`` on a clean clone at commit 69d8450, the
+doubled ones from ``make doubled`` at commit 0f5d71a, whose circuits, benches and decks are those of
+69d8450 (that commit changes only the documents and the pending list). All are from the schematic, and the
 model rows from the model on the parameters measured at each load. A margin is positive where the row is
 met. The lane bench's own figures follow the rows (``lane.`` names), with no limit.
 
-At ss_hot the doubled run has no lane or model figure: the characterisation refused the StrongARM's
-aperture there, because its early and late decisions interleave over 2.5 ps (review D1). Capacitance moves
-no operating point, so the DC figures (the CTLE output common mode, every tail's vds against its vdsat in
-Tail headroom, the error threshold curve's DC part) are the same at both loads and are not repeated.
+At ss_hot the doubled run has no lane or history figure. In both benches the decisions about a trip turned
+back over 0.2 to 0.3 mV at the slicer pins: the error slicer's ramp decided 0, 1, 0 and 1 on four probes
+0.17 mV apart, and the history bench's search found -0.08 mV decided 0 above -0.34 mV decided 1. Both refuse
+such decisions, so neither printed its figures (design notes, Trip ramp refused a decision that turned back
+at doubled loads). Capacitance moves no operating point, so the DC figures (the CTLE output common mode,
+every tail's vds against its vdsat in Tail headroom, the error threshold curve's DC part) are the same at
+both loads and are not repeated.
 
 .. include:: margins/doubled_loads.rst
 
 What the doubled loads move, from the table (schematic): every data bit stays right at the four corners
-that ran, but the error path disagrees more (tt 2, ss_cold 39, ff_hot 2, ff_cold 6 in ``errors``), so
-``prbs_errors_typical`` misses at tt with doubled loads (2 against 0). The slow corner's eye falls from
-173.9 to 140.7 mV at ss_cold, still 105.7 mV over its row, and the widths hold. The model's eye error at
-ss_cold rises from 11.1 to 20.9 %, past its 20 % row, and by 2 to 3.4 points elsewhere. The CTLE's top
-code loses 0.24 dB at both slow corners (7.49 and 7.95 dB, 1.49 and 1.95 dB over the 6 dB row). Return
-loss, compression, slicer offsets, kickback and energy move by less than 0.2 dB, 0.07 dB, 0.5 mV, 0.08 mV
-and 2 %. Of the figures that no row holds, the first tap loop grows by 8 ps at tt and 15.6 ps at ss_cold,
-to 64.8 ps against the 70 ps that design review R1 allows at the slow corners, and the clock skew grows
-to -1.9 ps at tt and -2.6 ps at ss_cold, past the plan's 2 ps, because ckp carries more route than ckn.
+that ran, and at tt, ff_hot and ff_cold every judged error decision still agrees with its summer. At
+ss_cold one error decision disagrees, in the lane and in the replayed word, so ``prbs_errors`` misses there
+with doubled loads (2 against 0). The slow corner's eye falls from 173.8 to 156.4 mV at ss_cold, still
+121.4 mV over its row, and its width from 0.909 to 0.858 UI. The model's eye error at ss_cold rises from
+9.9 to 12.8 %, and moves by less than 1 point elsewhere. The CTLE loses 0.64 to 0.66 dB at its top code at
+both slow corners (6.52 and 6.94 dB, 0.52 and 0.94 dB over the 6 dB row). Return loss, compression, slicer
+offsets, kickback and energy move by at most 0.39 dB, 0.09 dB, 0.24 mV, 0.07 mV and 3.2 %, and the StrongARM
+memory grows to 0.28 mV at ss_cold, inside its 1 mV row. The error tracking stays out of its row at every
+corner that ran (1.12 to 2.73 LSB). Of the figures that no row holds, the first tap loop grows by 12.7 ps at
+tt and 20.9 ps at ss_cold, to 75.9 ps against the 70 ps that design review R1 allows at the slow corners,
+and the clock skew stays within 0.1 ps.
 
 .. image:: plots/eye_doubled_ss_cold.png
 
@@ -2987,11 +2992,11 @@ to -1.9 ps at tt and -2.6 ps at ss_cold, past the plan's 2 ps, because ckp carri
 
 The eye pair comes from the lane bench's ``eye.npz`` at ss_cold in both runs (``python3 -m tekpeak.plots
 eyes``); ss_cold stands for the slow corner because the doubled run has no eye at ss_hot. The bathtub
-comes from the model bench of the estimated run at tt, ss_hot and ss_cold (``python3 -m tekpeak.plots
-bathtub``): at each phase of the model's last phase scan, the noise-free inner eye height is turned into
+comes from the model bench of the estimated run (commit 69d8450) at tt, ss_hot and ss_cold (``python3 -m
+tekpeak.plots bathtub``): at each phase of the model's last phase scan, the noise-free inner eye height is turned into
 the error rate of the worst pattern, Q(h / 2 / sigma), averaged over the stated Gaussian jitter, with the
 noise measured at each corner (tekpeak.measure.bathtub). The boost plot comes from the ctle deck of the
-estimated run at every corner.
+estimated run (commit 69d8450) at every corner.
 
 CPU ledger
 ----------

@@ -868,6 +868,19 @@ Error slicer trip moved by its own kick
    injection, so the first ramps missed the trip, and at ff_hot the zero lay beyond a 120 mV pad ramp.
    A first wide ramp now moves the injection onto the clocked zero before a second places the fine ramp.
 
+Trip ramp refused a decision that turned back at doubled loads
+   In ``make doubled`` at commit 0f5d71a (schematic, doubled wire and route loads) the error slicer's ramp
+   at ss_hot decided 0, 1, 0 and then 1 on four consecutive probes about its flip, 0.17 mV apart at the pins,
+   so its rising side changed three times. ``tekpeak.errortrip`` accepts exactly one change, so the trip
+   was not measured, the error-path check could not run and the lane bench stopped there. It stopped with
+   a traceback from the replayed words, whose levels were left unset, instead of printing why ``errors``
+   was not printed. The companion's failure takes the same path. Neither is fixed yet. The next change
+   takes a flip that turns back within a few probes as the middle of that span, with its width as the
+   resolution, and lets the replayed words report an unchecked error path as the lane's check does. In the
+   same run the ``history`` bench at ss_hot found -0.08 mV decided 0 above -0.34 mV decided 1 in one
+   search and refused it, so at ss_hot the decisions about a trip turn back over 0.2 to 0.3 mV with
+   doubled loads, against 0.17 mV ramp steps and a 0.1 mV overlap allowed in the history search.
+
 Tracking of the error summer split into gain, offset and scatter
    A straight line x = a (y - h) + b through the judged decisions of the sign-off run of commit ba09483
    (schematic, every corner, fitted by hand on that run's companion levels) has a = 0.923 (ss_cold) to

@@ -1,4 +1,4 @@
-.. made by tekpeak.margins (make doubled) from the signoff runs named in the datasheet; estimated loads: sign-off run of .ci/run on a clean clone at commit 3febcca; doubled loads: make doubled at commit 8696609
+.. made by tekpeak.margins (make doubled) from the signoff runs named in the datasheet; estimated loads: sign-off run of .ci/run on a clean clone at commit 69d8450; doubled loads: make doubled at commit 0f5d71a, whose circuits, benches and decks are those of 69d8450
 
 .. list-table::
    :header-rows: 1
@@ -12,24 +12,64 @@
      - margin, estimated
      - margin, doubled
      - change
+   * - flow_violations
+     - tt
+     - at most 0 violations
+     - 0 violations
+     - n/a
+     - 0
+     - n/a
+     - n/a
+   * - flow_setup_slack
+     - tt
+     - at least 0 ns
+     - 0.0107 ns
+     - n/a
+     - 0.0107
+     - n/a
+     - n/a
+   * - flow_hold_slack
+     - tt
+     - at least 0 ns
+     - 0.0161 ns
+     - n/a
+     - 0.0161
+     - n/a
+     - n/a
+   * - flow_derate
+     - tt
+     - at least 5 %
+     - 5 %
+     - n/a
+     - 0
+     - n/a
+     - n/a
    * - prbs_errors_typical
      - tt
      - at most 0 errors
      - 0 errors
-     - 2 errors
+     - 0 errors
      - 0
-     - -2
-     - 2
+     - 0
+     - 0
    * - prbs_errors
      - ff_cold
      - at most 0 errors
-     - 2 errors
-     - 6 errors
-     - -2
-     - -6
-     - 4
+     - 0 errors
+     - 0 errors
+     - 0
+     - 0
+     - 0
    * - prbs_errors
      - ff_hot
+     - at most 0 errors
+     - 0 errors
+     - 0 errors
+     - 0
+     - 0
+     - 0
+   * - prbs_errors
+     - ss_cold
      - at most 0 errors
      - 0 errors
      - 2 errors
@@ -37,29 +77,21 @@
      - -2
      - 2
    * - prbs_errors
-     - ss_cold
-     - at most 0 errors
-     - 8 errors
-     - 39 errors
-     - -8
-     - -39
-     - 31
-   * - prbs_errors
      - ss_hot
      - at most 0 errors
+     - 0 errors
      - n/a
-     - n/a
-     - n/a
+     - 0
      - n/a
      - n/a
    * - prbs_errors
      - tt
      - at most 0 errors
      - 0 errors
-     - 2 errors
+     - 0 errors
      - 0
-     - -2
-     - 2
+     - 0
+     - 0
    * - prbs_bits
      - ff_cold
      - at least 254 bits
@@ -103,75 +135,195 @@
    * - summer_eye_height
      - ss_cold
      - at least 35 mV
-     - 173.871 mV
-     - 140.716 mV
-     - 138.871
-     - 105.716
-     - -33.155
+     - 173.764 mV
+     - 156.388 mV
+     - 138.764
+     - 121.388
+     - -17.376
    * - summer_eye_height
      - ss_hot
      - at least 35 mV
-     - 136.669 mV
+     - 127.872 mV
      - n/a
-     - 101.669
+     - 92.872
      - n/a
      - n/a
    * - summer_eye_width
      - ss_cold
      - at least 0.45 UI
-     - 0.913345 UI
-     - 0.907956 UI
-     - 0.463345
-     - 0.457956
-     - -0.005389
+     - 0.908822 UI
+     - 0.857557 UI
+     - 0.458822
+     - 0.407557
+     - -0.051265
    * - summer_eye_width
      - ss_hot
      - at least 0.45 UI
-     - 0.902176 UI
+     - 0.889787 UI
      - n/a
-     - 0.452176
+     - 0.439787
      - n/a
      - n/a
+   * - data_slicer_offset
+     - ff_cold
+     - at most 4 mV
+     - 2.6072 mV
+     - 2.4788 mV
+     - 1.3928
+     - 1.5212
+     - -0.1284
+   * - data_slicer_offset
+     - ff_hot
+     - at most 4 mV
+     - 2.718 mV
+     - 2.8245 mV
+     - 1.282
+     - 1.1755
+     - 0.1065
+   * - data_slicer_offset
+     - ss_cold
+     - at most 4 mV
+     - 2.3792 mV
+     - 2.5996 mV
+     - 1.6208
+     - 1.4004
+     - 0.2204
+   * - data_slicer_offset
+     - ss_hot
+     - at most 4 mV
+     - 2.4338 mV
+     - 2.6693 mV
+     - 1.5662
+     - 1.3307
+     - 0.2355
+   * - data_slicer_offset
+     - tt
+     - at most 4 mV
+     - 2.4284 mV
+     - 2.4157 mV
+     - 1.5716
+     - 1.5843
+     - -0.0127
+   * - error_slicer_offset
+     - ff_cold
+     - at most 4 mV
+     - 3.1974 mV
+     - 3.1134 mV
+     - 0.8026
+     - 0.8866
+     - -0.084
+   * - error_slicer_offset
+     - ff_hot
+     - at most 4 mV
+     - 3.534 mV
+     - 3.3303 mV
+     - 0.466
+     - 0.6697
+     - -0.2037
+   * - error_slicer_offset
+     - ss_cold
+     - at most 4 mV
+     - 2.8833 mV
+     - 2.8905 mV
+     - 1.1167
+     - 1.1095
+     - 0.0072
+   * - error_slicer_offset
+     - ss_hot
+     - at most 4 mV
+     - 2.8151 mV
+     - 2.7343 mV
+     - 1.1849
+     - 1.2657
+     - -0.0808
+   * - error_slicer_offset
+     - tt
+     - at most 4 mV
+     - 3.0746 mV
+     - 2.9761 mV
+     - 0.9254
+     - 1.0239
+     - -0.0985
+   * - slicer_samples
+     - ff_cold
+     - at least 50 seeds
+     - 50 seeds
+     - 50 seeds
+     - 0
+     - 0
+     - 0
+   * - slicer_samples
+     - ff_hot
+     - at least 50 seeds
+     - 50 seeds
+     - 50 seeds
+     - 0
+     - 0
+     - 0
+   * - slicer_samples
+     - ss_cold
+     - at least 50 seeds
+     - 50 seeds
+     - 50 seeds
+     - 0
+     - 0
+     - 0
+   * - slicer_samples
+     - ss_hot
+     - at least 50 seeds
+     - 50 seeds
+     - 50 seeds
+     - 0
+     - 0
+     - 0
+   * - slicer_samples
+     - tt
+     - at least 50 seeds
+     - 50 seeds
+     - 50 seeds
+     - 0
+     - 0
+     - 0
    * - model_eye_agreement
      - ff_cold
      - at most 20 %
-     - 6.89762 %
-     - 8.88092 %
-     - 13.1024
-     - 11.1191
-     - 1.9833
+     - 6.03608 %
+     - 6.80334 %
+     - 13.9639
+     - 13.1967
+     - 0.76726
    * - model_eye_agreement
      - ff_hot
      - at most 20 %
-     - 7.23598 %
-     - 10.2592 %
-     - 12.764
-     - 9.7408
-     - 3.02322
+     - 8.18316 %
+     - 8.08434 %
+     - 11.8168
+     - 11.9157
+     - -0.09882
    * - model_eye_agreement
      - ss_cold
      - at most 20 %
-     - 11.0505 %
-     - 20.9193 %
-     - 8.9495
-     - -0.9193
-     - 9.8688
+     - 9.86475 %
+     - 12.8379 %
+     - 10.1352
+     - 7.1621
+     - 2.97315
    * - model_eye_agreement
      - ss_hot
      - at most 20 %
-     - 13.7994 %
+     - 14.656 %
      - n/a
-     - 6.2006
+     - 5.344
      - n/a
      - n/a
    * - model_eye_agreement
      - tt
      - at most 20 %
-     - 9.36626 %
-     - 12.7308 %
-     - 10.6337
-     - 7.2692
-     - 3.36454
+     - 8.90359 %
+     - 8.73703 %
+     - 11.0964
+     - 11.263
+     - -0.16656
    * - model_errors
      - ff_cold
      - at most 0 errors
@@ -200,10 +352,10 @@
      - ss_hot
      - at most 0 errors
      - 0 errors
-     - n/a
+     - 0 errors
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - model_errors
      - tt
      - at most 0 errors
@@ -240,10 +392,10 @@
      - ss_hot
      - at least 100000 bits
      - 100000 bits
-     - n/a
+     - 100000 bits
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - model_bits
      - tt
      - at least 100000 bits
@@ -280,10 +432,10 @@
      - ss_hot
      - at most 64 word clocks
      - 2 word clocks
-     - n/a
+     - 2 word clocks
      - 62
-     - n/a
-     - n/a
+     - 62
+     - 0
    * - idle_exit
      - tt
      - at most 64 word clocks
@@ -295,51 +447,51 @@
    * - ctle_boost_low
      - ss_cold
      - at most 1 dB
-     - -0.0373035 dB
-     - -0.274933 dB
-     - 1.0373
-     - 1.27493
-     - -0.237629
+     - -0.635399 dB
+     - -1.27997 dB
+     - 1.6354
+     - 2.27997
+     - -0.644571
    * - ctle_boost_low
      - ss_hot
      - at most 1 dB
-     - 0.0546592 dB
-     - -0.17379 dB
-     - 0.945341
-     - 1.17379
-     - -0.228449
+     - -0.504968 dB
+     - -1.13262 dB
+     - 1.50497
+     - 2.13262
+     - -0.627652
    * - ctle_boost_high
      - ss_cold
      - at least 6 dB
-     - 8.19535 dB
-     - 7.94802 dB
-     - 2.19535
-     - 1.94802
-     - -0.24733
+     - 7.59186 dB
+     - 6.93543 dB
+     - 1.59186
+     - 0.93543
+     - -0.65643
    * - ctle_boost_high
      - ss_hot
      - at least 6 dB
-     - 7.72727 dB
-     - 7.4874 dB
-     - 1.72727
-     - 1.4874
-     - -0.23987
+     - 7.16235 dB
+     - 6.52116 dB
+     - 1.16235
+     - 0.52116
+     - -0.64119
    * - ctle_boost_high_stretch
      - ss_cold
      - at least 8 dB
-     - 8.19535 dB
-     - 7.94802 dB
-     - 0.19535
-     - -0.05198
-     - -0.24733
+     - 7.59186 dB
+     - 6.93543 dB
+     - -0.40814
+     - -1.06457
+     - -0.65643
    * - ctle_boost_high_stretch
      - ss_hot
      - at least 8 dB
-     - 7.72727 dB
-     - 7.4874 dB
-     - -0.27273
-     - -0.5126
-     - -0.23987
+     - 7.16235 dB
+     - 6.52116 dB
+     - -0.83765
+     - -1.47884
+     - -0.64119
    * - ctle_boost_monotonic
      - ss_cold
      - at least 1 1 = monotonic
@@ -359,235 +511,115 @@
    * - ctle_boost_step
      - ss_cold
      - at most 1.5 dB
-     - 1.02281 dB
-     - 1.02058 dB
-     - 0.47719
-     - 0.47942
-     - -0.00223
+     - 1.02214 dB
+     - 1.01967 dB
+     - 0.47786
+     - 0.48033
+     - -0.00247
    * - ctle_boost_step
      - ss_hot
      - at most 1.5 dB
-     - 0.901834 dB
-     - 0.899447 dB
-     - 0.598166
-     - 0.600553
-     - -0.002387
+     - 0.90118 dB
+     - 0.898588 dB
+     - 0.59882
+     - 0.601412
+     - -0.002592
    * - ctle_compression
      - ff_cold
      - at most 1 dB
-     - 0.111551 dB
-     - 0.110719 dB
-     - 0.888449
-     - 0.889281
-     - -0.000832
+     - 0.0886065 dB
+     - 0.0803784 dB
+     - 0.911393
+     - 0.919622
+     - -0.0082281
    * - ctle_compression
      - ff_hot
      - at most 1 dB
-     - 0.157274 dB
-     - 0.137544 dB
-     - 0.842726
-     - 0.862456
-     - -0.01973
+     - 0.128752 dB
+     - 0.126437 dB
+     - 0.871248
+     - 0.873563
+     - -0.002315
    * - ctle_compression
      - ss_cold
      - at most 1 dB
-     - 0.393034 dB
-     - 0.389814 dB
-     - 0.606966
-     - 0.610186
-     - -0.00322
+     - 0.32312 dB
+     - 0.294594 dB
+     - 0.67688
+     - 0.705406
+     - -0.028526
    * - ctle_compression
      - ss_hot
      - at most 1 dB
-     - 0.501735 dB
-     - 0.44095 dB
-     - 0.498265
-     - 0.55905
-     - -0.060785
+     - 0.439753 dB
+     - 0.34919 dB
+     - 0.560247
+     - 0.65081
+     - -0.090563
    * - ctle_compression
      - tt
      - at most 1 dB
-     - 0.259397 dB
-     - 0.257334 dB
-     - 0.740603
-     - 0.742666
-     - -0.002063
+     - 0.21224 dB
+     - 0.186983 dB
+     - 0.78776
+     - 0.813017
+     - -0.025257
    * - return_loss
      - ff_cold
      - at most -10 dB
-     - -16.2396 dB
-     - -16.153 dB
-     - 6.2396
-     - 6.153
-     - 0.0866
+     - -16.1263 dB
+     - -15.9293 dB
+     - 6.1263
+     - 5.9293
+     - 0.197
    * - return_loss
      - ff_hot
      - at most -10 dB
-     - -16.2517 dB
-     - -16.165 dB
-     - 6.2517
-     - 6.165
-     - 0.0867
+     - -16.138 dB
+     - -15.9407 dB
+     - 6.138
+     - 5.9407
+     - 0.1973
    * - return_loss
      - ss_cold
      - at most -10 dB
-     - -13.5098 dB
-     - -13.3692 dB
-     - 3.5098
-     - 3.3692
-     - 0.1406
+     - -13.3283 dB
+     - -13.0196 dB
+     - 3.3283
+     - 3.0196
+     - 0.3087
    * - return_loss
      - ss_hot
      - at most -10 dB
-     - -13.515 dB
-     - -13.3736 dB
-     - 3.515
-     - 3.3736
-     - 0.1414
+     - -13.3325 dB
+     - -13.0226 dB
+     - 3.3325
+     - 3.0226
+     - 0.3099
    * - return_loss
      - tt
      - at most -10 dB
-     - -16.5812 dB
-     - -16.4058 dB
-     - 6.5812
-     - 6.4058
-     - 0.1754
-   * - data_slicer_offset
-     - ff_cold
-     - at most 4 mV
-     - 2.5861 mV
-     - 2.5823 mV
-     - 1.4139
-     - 1.4177
-     - -0.0038
-   * - data_slicer_offset
-     - ff_hot
-     - at most 4 mV
-     - 2.8337 mV
-     - 2.8368 mV
-     - 1.1663
-     - 1.1632
-     - 0.0031
-   * - data_slicer_offset
-     - ss_cold
-     - at most 4 mV
-     - 2.3471 mV
-     - 2.3463 mV
-     - 1.6529
-     - 1.6537
-     - -0.0008
-   * - data_slicer_offset
-     - ss_hot
-     - at most 4 mV
-     - 1.3113 mV
-     - 0.8127 mV
-     - 2.6887
-     - 3.1873
-     - -0.4986
-   * - data_slicer_offset
-     - tt
-     - at most 4 mV
-     - 2.5059 mV
-     - 2.4952 mV
-     - 1.4941
-     - 1.5048
-     - -0.0107
-   * - error_slicer_offset
-     - ff_cold
-     - at most 4 mV
-     - 2.6766 mV
-     - 2.6874 mV
-     - 1.3234
-     - 1.3126
-     - 0.0108
-   * - error_slicer_offset
-     - ff_hot
-     - at most 4 mV
-     - 2.6921 mV
-     - 2.6915 mV
-     - 1.3079
-     - 1.3085
-     - -0.0006
-   * - error_slicer_offset
-     - ss_cold
-     - at most 4 mV
-     - 2.7094 mV
-     - 2.654 mV
-     - 1.2906
-     - 1.346
-     - -0.0554
-   * - error_slicer_offset
-     - ss_hot
-     - at most 4 mV
-     - 2.1625 mV
-     - 1.6945 mV
-     - 1.8375
-     - 2.3055
-     - -0.468
-   * - error_slicer_offset
-     - tt
-     - at most 4 mV
-     - 2.6511 mV
-     - 2.653 mV
-     - 1.3489
-     - 1.347
-     - 0.0019
-   * - slicer_samples
-     - ff_cold
-     - at least 50 seeds
-     - 50 seeds
-     - 50 seeds
-     - 0
-     - 0
-     - 0
-   * - slicer_samples
-     - ff_hot
-     - at least 50 seeds
-     - 50 seeds
-     - 50 seeds
-     - 0
-     - 0
-     - 0
-   * - slicer_samples
-     - ss_cold
-     - at least 50 seeds
-     - 50 seeds
-     - 50 seeds
-     - 0
-     - 0
-     - 0
-   * - slicer_samples
-     - ss_hot
-     - at least 50 seeds
-     - 50 seeds
-     - 50 seeds
-     - 0
-     - 0
-     - 0
-   * - slicer_samples
-     - tt
-     - at least 50 seeds
-     - 50 seeds
-     - 50 seeds
-     - 0
-     - 0
-     - 0
+     - -16.3543 dB
+     - -15.9714 dB
+     - 6.3543
+     - 5.9714
+     - 0.3829
    * - energy
      - tt
      - at most 0.85 pJ/bit
-     - 0.354727 pJ/bit
-     - 0.360507 pJ/bit
-     - 0.495273
-     - 0.489493
-     - 0.00578
+     - 0.375511 pJ/bit
+     - 0.387656 pJ/bit
+     - 0.474489
+     - 0.462344
+     - 0.012145
    * - idle_power_stretch
      - tt
      - at most 5 %
-     - 1.03403 %
-     - 1.27008 %
-     - 3.96597
-     - 3.72992
-     - 0.23605
+     - 0.892256 %
+     - 1.29778 %
+     - 4.10774
+     - 3.70222
+     - 0.405524
    * - logic_failures
      - tt
      - at most 0 failures
@@ -615,263 +647,391 @@
    * - error_path_kickback
      - ff_cold
      - at most 0.5 mV
-     - 0.18193 mV
-     - 0.104836 mV
-     - 0.31807
-     - 0.395164
-     - -0.077094
+     - 0.172599 mV
+     - 0.122569 mV
+     - 0.327401
+     - 0.377431
+     - -0.05003
    * - error_path_kickback
      - ff_hot
      - at most 0.5 mV
-     - 0.0026887 mV
-     - 0.00109759 mV
-     - 0.497311
-     - 0.498902
-     - -0.00159111
+     - 0.135821 mV
+     - 0.124358 mV
+     - 0.364179
+     - 0.375642
+     - -0.011463
    * - error_path_kickback
      - ss_cold
      - at most 0.5 mV
-     - 0.00100179 mV
-     - 0.00267202 mV
-     - 0.498998
-     - 0.497328
-     - 0.00167023
+     - 0.0437447 mV
+     - 0.109833 mV
+     - 0.456255
+     - 0.390167
+     - 0.0660883
    * - error_path_kickback
      - ss_hot
      - at most 0.5 mV
-     - 0.00107906 mV
-     - 0.00262668 mV
-     - 0.498921
-     - 0.497373
-     - 0.00154762
+     - 0.0197833 mV
+     - 0.0361366 mV
+     - 0.480217
+     - 0.463863
+     - 0.0163533
    * - error_path_kickback
      - tt
      - at most 0.5 mV
-     - 0.0017023 mV
-     - 0.0011779 mV
-     - 0.498298
-     - 0.498822
-     - -0.0005244
+     - 0.11257 mV
+     - 0.0789554 mV
+     - 0.38743
+     - 0.421045
+     - -0.0336146
+   * - error_tracking
+     - ff_cold
+     - at most 1 LSB
+     - 1.6545 LSB
+     - 1.42113 LSB
+     - -0.6545
+     - -0.42113
+     - -0.23337
+   * - error_tracking
+     - ff_hot
+     - at most 1 LSB
+     - 1.1278 LSB
+     - 1.12387 LSB
+     - -0.1278
+     - -0.12387
+     - -0.00393
+   * - error_tracking
+     - ss_cold
+     - at most 1 LSB
+     - 2.37216 LSB
+     - 2.72614 LSB
+     - -1.37216
+     - -1.72614
+     - 0.35398
+   * - error_tracking
+     - ss_hot
+     - at most 1 LSB
+     - 1.79385 LSB
+     - n/a
+     - -0.79385
+     - n/a
+     - n/a
+   * - error_tracking
+     - tt
+     - at most 1 LSB
+     - 1.78977 LSB
+     - 1.73453 LSB
+     - -0.78977
+     - -0.73453
+     - -0.05524
+   * - model_errors_ss_hot
+     - ss_hot
+     - at most 0 errors
+     - 0 errors
+     - 0 errors
+     - 0
+     - 0
+     - 0
+   * - slicer_memory
+     - ff_cold
+     - at most 1 mV
+     - 0.0194 mV
+     - 0.0824 mV
+     - 0.9806
+     - 0.9176
+     - 0.063
+   * - slicer_memory
+     - ff_hot
+     - at most 1 mV
+     - 0.0369 mV
+     - 0.1652 mV
+     - 0.9631
+     - 0.8348
+     - 0.1283
+   * - slicer_memory
+     - ss_cold
+     - at most 1 mV
+     - 0.1412 mV
+     - 0.2836 mV
+     - 0.8588
+     - 0.7164
+     - 0.1424
+   * - slicer_memory
+     - ss_hot
+     - at most 1 mV
+     - 0.0623 mV
+     - n/a
+     - 0.9377
+     - n/a
+     - n/a
+   * - slicer_memory
+     - tt
+     - at most 1 mV
+     - 0.0173 mV
+     - 0.0499 mV
+     - 0.9827
+     - 0.9501
+     - 0.0326
+   * - slicer_alternating
+     - ff_cold
+     - at most 0 decisions
+     - 0 decisions
+     - 0 decisions
+     - 0
+     - 0
+     - 0
+   * - slicer_alternating
+     - ff_hot
+     - at most 0 decisions
+     - 0 decisions
+     - 0 decisions
+     - 0
+     - 0
+     - 0
+   * - slicer_alternating
+     - ss_cold
+     - at most 0 decisions
+     - 0 decisions
+     - 0 decisions
+     - 0
+     - 0
+     - 0
+   * - slicer_alternating
+     - ss_hot
+     - at most 0 decisions
+     - 0 decisions
+     - n/a
+     - 0
+     - n/a
+     - n/a
+   * - slicer_alternating
+     - tt
+     - at most 0 decisions
+     - 0 decisions
+     - 0 decisions
+     - 0
+     - 0
+     - 0
    * - lane.tap_loop_ps
      - ff_cold
      - -
-     - 28.9817 ps
-     - 33.5946 ps
+     - 31.7309 ps
+     - 38.725 ps
      - n/a
      - n/a
-     - 4.6129
+     - 6.9941
    * - lane.clock_skew_ps
      - ff_cold
      - -
-     - -0.128417 ps
-     - -1.12528 ps
+     - -0.0497824 ps
+     - -0.054937 ps
      - n/a
      - n/a
-     - -0.996863
+     - -0.0051546
    * - lane.clock_duty_p_pct
      - ff_cold
      - -
-     - 50.1043 %
-     - 50.1846 %
+     - 49.6788 %
+     - 49.7275 %
      - n/a
      - n/a
-     - 0.0803
+     - 0.0487
    * - lane.clock_duty_n_pct
      - ff_cold
      - -
-     - 50.0773 %
-     - 50.1371 %
+     - 49.6874 %
+     - 49.7375 %
      - n/a
      - n/a
-     - 0.0598
+     - 0.0501
    * - lane.slicer_latch_ps
      - ff_cold
      - -
-     - 24.5926 ps
-     - 29.0481 ps
+     - 26.5397 ps
+     - 32.1083 ps
      - n/a
      - n/a
-     - 4.4555
+     - 5.5686
    * - lane.clock_delay_p_ps
      - ff_cold
      - -
-     - 24.9151 ps
-     - 29.7825 ps
+     - 26.0571 ps
+     - 28.4676 ps
      - n/a
      - n/a
-     - 4.8674
+     - 2.4105
    * - lane.threshold_mv
      - ff_cold
      - -
-     - 84.3209 mV
-     - 84.2332 mV
+     - 78.7052 mV
+     - 76.1682 mV
      - n/a
      - n/a
-     - -0.0877
+     - -2.537
    * - lane.eye_height_mv
      - ff_cold
      - -
-     - 99.6939 mV
-     - 97.4139 mV
+     - 96.7899 mV
+     - 91.3867 mV
      - n/a
      - n/a
-     - -2.28
+     - -5.4032
    * - lane.eye_width_ui
      - ff_cold
      - -
-     - 0.83497 UI
-     - 0.83315 UI
+     - 0.842769 UI
+     - 0.837237 UI
      - n/a
      - n/a
-     - -0.00182
+     - -0.005532
    * - lane.tap_loop_ps
      - ff_hot
      - -
-     - 31.0756 ps
-     - 36.014 ps
+     - 34.2416 ps
+     - 42.1398 ps
      - n/a
      - n/a
-     - 4.9384
+     - 7.8982
    * - lane.clock_skew_ps
      - ff_hot
      - -
-     - -0.106924 ps
-     - -1.17994 ps
+     - -0.0299405 ps
+     - -0.0666001 ps
      - n/a
      - n/a
-     - -1.07302
+     - -0.0366596
    * - lane.clock_duty_p_pct
      - ff_hot
      - -
-     - 50.064 %
-     - 50.0783 %
+     - 49.7411 %
+     - 49.7749 %
      - n/a
      - n/a
-     - 0.0143
+     - 0.0338
    * - lane.clock_duty_n_pct
      - ff_hot
      - -
-     - 50.0282 %
-     - 50.0335 %
+     - 49.7545 %
+     - 49.7903 %
      - n/a
      - n/a
-     - 0.0053
+     - 0.0358
    * - lane.slicer_latch_ps
      - ff_hot
      - -
-     - 26.794 ps
-     - 31.2588 ps
+     - 29.6449 ps
+     - 35.1454 ps
      - n/a
      - n/a
-     - 4.4648
+     - 5.5005
    * - lane.clock_delay_p_ps
      - ff_hot
      - -
-     - 26.8471 ps
-     - 32.1872 ps
+     - 27.9285 ps
+     - 30.5503 ps
      - n/a
      - n/a
-     - 5.3401
+     - 2.6218
    * - lane.threshold_mv
      - ff_hot
      - -
-     - 63.1926 mV
-     - 63.2111 mV
+     - 64.3214 mV
+     - 64.3593 mV
      - n/a
      - n/a
-     - 0.0185
+     - 0.0379
    * - lane.eye_height_mv
      - ff_hot
      - -
-     - 77.5493 mV
-     - 71.5235 mV
+     - 69.9419 mV
+     - 74.6181 mV
      - n/a
      - n/a
-     - -6.0258
+     - 4.6762
    * - lane.eye_width_ui
      - ff_hot
      - -
-     - 0.826055 UI
-     - 0.825022 UI
+     - 0.824991 UI
+     - 0.819351 UI
      - n/a
      - n/a
-     - -0.001033
+     - -0.00564
    * - lane.tap_loop_ps
      - ss_cold
      - -
-     - 49.2391 ps
-     - 64.8152 ps
+     - 55.0057 ps
+     - 75.8655 ps
      - n/a
      - n/a
-     - 15.5761
+     - 20.8598
    * - lane.clock_skew_ps
      - ss_cold
      - -
-     - -0.394836 ps
-     - -2.60161 ps
+     - -0.0532025 ps
+     - -0.0993119 ps
      - n/a
      - n/a
-     - -2.20677
+     - -0.0461094
    * - lane.clock_duty_p_pct
      - ss_cold
      - -
-     - 49.8641 %
-     - 49.3214 %
+     - 49.7965 %
+     - 49.7993 %
      - n/a
      - n/a
-     - -0.5427
+     - 0.0028
    * - lane.clock_duty_n_pct
      - ss_cold
      - -
-     - 49.8427 %
-     - 49.5352 %
+     - 49.8121 %
+     - 49.8252 %
      - n/a
      - n/a
-     - -0.3075
+     - 0.0131
    * - lane.slicer_latch_ps
      - ss_cold
      - -
-     - 42.497 ps
-     - 53.6829 ps
+     - 45.7212 ps
+     - 55.9599 ps
      - n/a
      - n/a
-     - 11.1859
+     - 10.2387
    * - lane.clock_delay_p_ps
      - ss_cold
      - -
-     - 41.3734 ps
-     - 53.6372 ps
+     - 39.0299 ps
+     - 45.297 ps
      - n/a
      - n/a
-     - 12.2638
+     - 6.2671
    * - lane.threshold_mv
      - ss_cold
      - -
-     - 141.149 mV
-     - 138.514 mV
+     - 131.581 mV
+     - 130.009 mV
      - n/a
      - n/a
-     - -2.635
+     - -1.572
    * - lane.eye_height_mv
      - ss_cold
      - -
-     - 173.871 mV
-     - 140.716 mV
+     - 173.764 mV
+     - 156.388 mV
      - n/a
      - n/a
-     - -33.155
+     - -17.376
    * - lane.eye_width_ui
      - ss_cold
      - -
-     - 0.913345 UI
-     - 0.907956 UI
+     - 0.908822 UI
+     - 0.857557 UI
      - n/a
      - n/a
-     - -0.005389
+     - -0.051265
    * - lane.tap_loop_ps
      - ss_hot
      - -
-     - 53.2964 ps
+     - 60.7931 ps
      - n/a
      - n/a
      - n/a
@@ -879,7 +1039,7 @@
    * - lane.clock_skew_ps
      - ss_hot
      - -
-     - -0.326361 ps
+     - -0.061967 ps
      - n/a
      - n/a
      - n/a
@@ -887,7 +1047,7 @@
    * - lane.clock_duty_p_pct
      - ss_hot
      - -
-     - 49.6491 %
+     - 49.9874 %
      - n/a
      - n/a
      - n/a
@@ -895,7 +1055,7 @@
    * - lane.clock_duty_n_pct
      - ss_hot
      - -
-     - 49.6201 %
+     - 50.0248 %
      - n/a
      - n/a
      - n/a
@@ -903,7 +1063,7 @@
    * - lane.slicer_latch_ps
      - ss_hot
      - -
-     - 46.4229 ps
+     - 50.4957 ps
      - n/a
      - n/a
      - n/a
@@ -911,7 +1071,7 @@
    * - lane.clock_delay_p_ps
      - ss_hot
      - -
-     - 44.7282 ps
+     - 41.85 ps
      - n/a
      - n/a
      - n/a
@@ -919,7 +1079,7 @@
    * - lane.threshold_mv
      - ss_hot
      - -
-     - 112.002 mV
+     - 107.411 mV
      - n/a
      - n/a
      - n/a
@@ -927,7 +1087,7 @@
    * - lane.eye_height_mv
      - ss_hot
      - -
-     - 136.669 mV
+     - 127.872 mV
      - n/a
      - n/a
      - n/a
@@ -935,7 +1095,7 @@
    * - lane.eye_width_ui
      - ss_hot
      - -
-     - 0.902176 UI
+     - 0.889787 UI
      - n/a
      - n/a
      - n/a
@@ -943,72 +1103,72 @@
    * - lane.tap_loop_ps
      - tt
      - -
-     - 37.8109 ps
-     - 45.8531 ps
+     - 42.1146 ps
+     - 54.7998 ps
      - n/a
      - n/a
-     - 8.0422
+     - 12.6852
    * - lane.clock_skew_ps
      - tt
      - -
-     - -0.245756 ps
-     - -1.87502 ps
+     - -0.0459363 ps
+     - -0.074132 ps
      - n/a
      - n/a
-     - -1.62926
+     - -0.0281957
    * - lane.clock_duty_p_pct
      - tt
      - -
-     - 50.0113 %
-     - 49.9304 %
+     - 49.7818 %
+     - 49.816 %
      - n/a
      - n/a
-     - -0.0809
+     - 0.0342
    * - lane.clock_duty_n_pct
      - tt
      - -
-     - 49.9627 %
-     - 49.9223 %
+     - 49.793 %
+     - 49.8299 %
      - n/a
      - n/a
-     - -0.0404
+     - 0.0369
    * - lane.slicer_latch_ps
      - tt
      - -
-     - 32.6321 ps
-     - 39.7636 ps
+     - 34.2695 ps
+     - 41.9939 ps
      - n/a
      - n/a
-     - 7.1315
+     - 7.7244
    * - lane.clock_delay_p_ps
      - tt
      - -
-     - 32.3205 ps
-     - 40.5701 ps
+     - 31.9662 ps
+     - 36.0429 ps
      - n/a
      - n/a
-     - 8.2496
+     - 4.0767
    * - lane.threshold_mv
      - tt
      - -
-     - 110.804 mV
-     - 100.184 mV
+     - 104.19 mV
+     - 96.4078 mV
      - n/a
      - n/a
-     - -10.62
+     - -7.7822
    * - lane.eye_height_mv
      - tt
      - -
-     - 127.963 mV
-     - 117.08 mV
+     - 124.414 mV
+     - 121.096 mV
      - n/a
      - n/a
-     - -10.883
+     - -3.318
    * - lane.eye_width_ui
      - tt
      - -
-     - 0.867699 UI
-     - 0.877092 UI
+     - 0.867091 UI
+     - 0.86475 UI
      - n/a
      - n/a
-     - 0.009393
+     - -0.002341

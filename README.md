@@ -87,13 +87,13 @@ violations row. `signoff/pending` lists every miss with its reason. That clean-c
 8 cores, 67 of them for the spec check and 41 for the faults, against the 45 minutes that CI aims at; the
 error slicer's trip in place adds about 370 CPU seconds to each lane bench (datasheet, CPU ledger).
 
-With every wire and route load doubled (`make doubled`, schematic, run at commit 8696609), the
-datasheet's section Margins at doubled wire loads gives every row at both loads
-([doc/margins/doubled_loads.csv](doc/margins/doubled_loads.csv)). That run predates the StrongARM that
-forgets its last decision, its clock buffer and the RC routes, and has not been repeated on them. There,
-data bits stayed right, the error path disagreed more (2 errors at tt, against 0), the model's eye error
-at ss_cold reached 20.9 % against 20 %, and at ss_hot the characterisation refused the StrongARM's
-aperture, so that corner had no doubled-load lane figure.
+With every wire and route load doubled (`make doubled`, schematic, run at commit 0f5d71a on the circuits of
+69d8450), the datasheet's section Margins at doubled wire loads gives every row at both loads
+([doc/margins/doubled_loads.csv](doc/margins/doubled_loads.csv)). There, data bits stay right at the four
+corners that ran, but one error decision at ss_cold disagrees with its summer (2 errors, against 0), the
+CTLE's top code keeps 0.52 dB over its 6 dB row at ss_hot, and the first tap loop at ss_cold reaches 75.9
+ps. At ss_hot the lane and history benches refuse decisions that turn back about the trip, so that corner
+has no doubled-load lane or memory figure (`signoff/pending`, `doubled_loads`).
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the block figures, the corner runs, the
 crossed corners and the CPU ledger. Design failures and their fixes are in
