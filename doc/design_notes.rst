@@ -864,8 +864,9 @@ Error slicer trip moved by its own kick
    run of commit 69d8450 +0.45 to +0.60 mV, where every judged error decision agrees and ``errors`` is 0 at
    every corner. The band is unchanged. This was the second recorded attempt on ``prbs_errors`` with this
    StrongARM, and it meets the row.
-   The clocked lane sits 15 to 70 mV below the dc solution at the error slicer pins at the same
-   injection, so the first ramps missed the trip, and at ff_hot the zero lay beyond a 120 mV pad ramp.
+   The clocked lane sits 17 to 31 mV below the dc solution at the error slicer pins at the same injection
+   (straight lines through the first wide ramps of the sign-off run of commit 69d8450), so the first ramps
+   missed the trip, and at ff_hot the zero lay beyond a 120 mV pad ramp.
    A first wide ramp now moves the injection onto the clocked zero before a second places the fine ramp.
 
 Trip ramp refused a decision that turned back at doubled loads

@@ -212,7 +212,7 @@ def measure_trip(setup, codes, aperture, common):
     sweep = measure.read_wrdata(os.path.join(setup.folder, "trip_dc.txt"))
     current, slope = zero_current(sweep["i-sweep"], sweep["x"])
 
-    # the clocked lane sits 15 to 70 mV off the dc solution at the pins, so the first wide ramp moves the
+    # the clocked lane sits 17 to 31 mV below the dc solution at the pins, so the first wide ramp moves the
     # injection onto the clocked zero and the second places the fine ramp
     wide = wide_points()
     for name in ("trip_wide_dc", "trip_wide"):
