@@ -13,9 +13,8 @@ import os
 import numpy as np
 
 from tekpeak import bench, measure, threshold
-from tekpeak.bench import UI
+from tekpeak.priors import PERIOD
 
-PERIOD = 2 * UI
 CLOCK_PHASE = 50e-12
 # injection sweep of the dc run, in amps
 SWEEP = (0.0, 2e-6, 2.5e-8)
