@@ -875,9 +875,11 @@ Trip ramp refused a decision that turned back at doubled loads
    so its rising side changed three times. ``tekpeak.errortrip`` accepts exactly one change, so the trip
    was not measured, the error-path check could not run and the lane bench stopped there. It stopped with
    a traceback from the replayed words, whose levels were left unset, instead of printing why ``errors``
-   was not printed. The companion's failure takes the same path. Neither is fixed yet. The next change
-   takes a flip that turns back within a few probes as the middle of that span, with its width as the
-   resolution, and lets the replayed words report an unchecked error path as the lane's check does. In the
+   was not printed. The companion's failure takes the same path. A flip whose decisions turn back within
+   three steps of the ramp is now one flip at the middle of their span, with half the span as the
+   resolution and the number of changes printed as ``error_trip_turns``, and the replayed words report an
+   unchecked error path as a reason, as the lane's check does (unit tests in tests/test_errortrip.py and
+   tests/test_lane.py). ``make doubled`` has not been run again since, so that corner is still missing. In the
    same run the ``history`` bench at ss_hot found -0.08 mV decided 0 above -0.34 mV decided 1 in one
    search and refused it, so at ss_hot the decisions about a trip turn back over 0.2 to 0.3 mV with
    doubled loads, against 0.17 mV ramp steps and a 0.1 mV overlap allowed in the history search.
@@ -898,6 +900,45 @@ Tracking of the error summer split into gain, offset and scatter
    even summer's within about 2 %, the table's offset removed, and less scatter at ss_cold. No circuit
    change has been tried for it yet. The next attempt steers the threshold current between two cascoded
    sinks, one on each output, so that both outputs see a cascode whatever the code.
+
+Threshold staircase read the summer before its sampling instant
+   The staircase read the even summer output 1 ps before the ckp crossing at the slicer pins, to stay clear
+   of the data slicer's kick, but the slicers decide at the aperture, 6.6 to 13.3 ps after that crossing,
+   and by then the summer has moved on from the odd slot's step and the prior. Its clocked thresholds lay
+   0.7 to 3.1 mV above the DC curve at code 0, and the model's table took that offset. The lane did not
+   show it: regressions of x on y over the judged decisions of the sign-off run of commit 69d8450 (by hand,
+   on that run's companion levels, x read 1 to 2 ps late to remove the error summer's lag of the next
+   note) put the error slicer's flip within -0.9 to +1.5 mV of the DC curve, and the table's offset was
+   most of the +2.0 to +3.8 mV offset of the tracking figure. Read at the sampling instant in the live
+   run, the summer carries the even data slicer's kick, -9 to -15 mV on average at the ones (lane run less
+   companion, same run, at tt, ss_cold and ff_hot). The staircase now holds the even data StrongARM in reset (``lane_stair`` of
+   ``tekpeak.bench``: its clock spur loaded by a StrongARM on quiet, its latch held at 1), leaves the error
+   StrongARM live and reads the even summer at the characterised aperture after each crossing. A first
+   version stopped the run a second time in each period for that reading, and at ff_cold code 32 the run
+   then wandered off: the levels rose about 6 mV a slot from the first probe on until the pads reached
+   -2.4 V and the time step failed. The reading is now interpolated from the points already run at the
+   next stop, and the run stops once a period as before. With the apertures and common modes of the
+   69d8450 run (``python3 -m tekpeak.threshold`` at the five corners on this tree, schematic) the clocked
+   offsets at code 0 are -0.36 to +0.02 mV.
+
+Error summer lagged the even summer by 1 to 2 ps
+   In the same regressions the scatter about the line fell from 2.9 to 0.4 mV at worst at ss_cold when x
+   was read 2 ps late, and from 0.8 to 0.2 mV at ff_hot when read 1 ps late: the error summer's output
+   lags the even summer's. Both see the same CTLE spur and equal routes to equal StrongARMs, so the lag is
+   the threshold DAC's output devices on the error summer's outputs, each output carrying a 64-fin
+   cascode drain and an 80-fin pmos drain (one of each a dummy). A companion run of 16 ns at ss_cold
+   (by hand on the 69d8450 run's netlists, code 48, both summers read kick-free) measured the lag at
+   1.75 ps, 0.25 ps with the threshold devices removed, 1.0 ps with all four halved and the pmos replica
+   halved with them, and 0.5 ps with all four quartered, where the quartered pmos source delivered 17 %
+   less current and the gain against the even summer fell from 0.955 to 0.944. Smaller devices trade the
+   lag for gain and threshold accuracy, so the error slicer's clock spur now carries a delay route, 6 um
+   of M2 at minimum width after the M5 spur, which took the lag to 0.0 ps at ss_cold and 0.25 ps at
+   ff_hot in the same runs. The ckn dummy's spur carries the same route, so both trunks still end alike.
+   The route slowed the edges at ss_hot to 20.1 ps at the even slicer pin and 20.8 ps at the error slicer
+   pin (clkbuf deck), past the 20 ps the clock must keep, so the clock buffer's last three stages and
+   its couplers grew by 1.22 (output 88 and 71 fins), which gave 18.0 and 18.6 ps and 316 uW against
+   288 uW at ss_hot (clkbuf deck, schematic). This is the first recorded attempt on ``error_tracking``
+   with its circuit, together with the staircase of the note before.
 
 Receive logic
 -------------

@@ -641,7 +641,8 @@ def sampling(setup, parameters, figures):
 def thresholds(setup, parameters, figures):
     """Error threshold of every code in place: the dc curve of tekpeak.threshold moved by the offset
     and gain of its clocked searches after priors."""
-    dc, checks, correction = threshold.measure_curve(setup, THRESHOLD_CTLE_CODE, TIMING_TAP_CODE)
+    dc, checks, correction = threshold.measure_curve(setup, parameters["clock"][1], figures["summer_common_v"],
+                                                     THRESHOLD_CTLE_CODE, TIMING_TAP_CODE)
     curve = threshold.corrected(dc, correction)
     threshold.curve_figures(curve)
     parameters["err_threshold"] = curve

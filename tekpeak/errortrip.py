@@ -33,6 +33,10 @@ TAIL = 0.2e-9
 READ_AFTER = 0.75 * PERIOD
 # the held run's clock pin edges fall on the live run's within this
 EDGE_TOLERANCE = 0.1e-12
+# decisions that turn back about a flip, all within this many steps of the ramp, make one flip at the
+# middle of their span (about 0.5 mV at the pins); at doubled loads at ss_hot they turned back over three
+# probes 0.17 mV apart
+TURN_STEPS = 3
 NODES = ("v(xlane.ckp_x)", "v(xlane.xsp_s)", "v(xlane.xsn_s)", "v(xlane.qx)", "v(xlane.qe)", "v(xlane.qo)")
 
 
@@ -152,12 +156,14 @@ def ramp_trip(levels, decisions):
 
     levels are the kick-free levels at the sampling instants and decisions
     the error decisions there. The ramp turns at the highest level. Up to
-    it the decisions must be 0 and then 1 with one change, and after it 1
-    and then 0 with one change, each side's levels rising or falling
-    throughout. Each flip's level is taken midway between the two levels
-    about it. Returns a dict: trip (mean of the two flips), hysteresis (the
-    flip after zeros less the one after ones, over 2), rise, fall and
-    resolution (half the wider of the two steps about a flip).
+    it the decisions must go from 0 to 1, and after it from 1 to 0, each
+    side's levels rising or falling throughout. A side changes once, or
+    turns back and forth within TURN_STEPS steps of the ramp. Each flip's
+    level is the middle of the span from the level before its first change
+    to the level after its last. Returns a dict: trip (mean of the two
+    flips), hysteresis (the flip after zeros less the one after ones, over
+    2), rise, fall, resolution (half the wider of the two spans) and turns
+    (the most changes on one side).
     """
     levels = np.asarray(levels, dtype=float)
     decisions = np.asarray(decisions)
@@ -171,20 +177,26 @@ def ramp_trip(levels, decisions):
     sides = {"rise": (levels[:top + 1], decisions[:top + 1], (0, 1)),
              "fall": (levels[top:], decisions[top:], (1, 0))}
     flips = {}
-    steps = []
+    spans = []
+    turns = 0
     for name, (side, decided, (before, after)) in sides.items():
         step = np.diff(side)
         if not len(step) or (np.any(step <= 0) if name == "rise" else np.any(step >= 0)):
             raise ValueError("the ramp's levels do not %s throughout its %s side" % (name, name))
         changes = np.nonzero(np.diff(decided))[0]
-        if len(changes) != 1 or decided[0] != before or decided[-1] != after:
+        if not len(changes) or decided[0] != before or decided[-1] != after:
             raise ValueError("on its %s side the ramp's decisions change %d times, from %d to %d"
                              % (name, len(changes), decided[0], decided[-1]))
-        index = changes[0]
-        flips[name] = (side[index] + side[index + 1]) / 2
-        steps.append(abs(side[index + 1] - side[index]))
+        first, last = changes[0], changes[-1]
+        if last - first > TURN_STEPS - 1:
+            raise ValueError("on its %s side the ramp's decisions change %d times over %d steps, more than %d"
+                             % (name, len(changes), last - first + 1, TURN_STEPS))
+        flips[name] = (side[first] + side[last + 1]) / 2
+        spans.append(abs(side[last + 1] - side[first]))
+        turns = max(turns, len(changes))
     return {"trip": float((flips["rise"] + flips["fall"]) / 2), "hysteresis": float((flips["rise"] - flips["fall"]) / 2),
-            "rise": float(flips["rise"]), "fall": float(flips["fall"]), "resolution": float(max(steps) / 2)}
+            "rise": float(flips["rise"]), "fall": float(flips["fall"]), "resolution": float(max(spans) / 2),
+            "turns": int(turns)}
 
 
 def read_edges(path, vdd, first):

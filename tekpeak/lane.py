@@ -392,9 +392,10 @@ def replay_mismatches(words_out, sent, is_even, levels, band):
 
     Word bit 0 is the first received, and error word bit k belongs to word
     bit 2k + 1, the k-th even bit. levels[j] is the level of sent bit j
-    (even bits only) less the trip. Returns (wrong data words, the check's
-    dict); the check is None where its decisions are too few to judge, and
-    the reason then comes third.
+    (even bits only) less the trip, or None where the lane bench has no
+    kick-free levels or trip. Returns (wrong data words, the check's dict);
+    the check is None where its decisions are too few to judge or levels is
+    None, and the reason then comes third.
     """
     if not words_out:
         raise ValueError("rx_logic built no words")
@@ -417,6 +418,8 @@ def replay_mismatches(words_out, sent, is_even, levels, band):
             error_bits.append((error_word >> k) & 1)
     if not positions:
         raise ValueError("no replayed error bit lies within the bits compared")
+    if levels is None:
+        return wrong_words, None, "the lane bench has no kick-free levels or trip to judge them by"
     positions = np.array(positions)
     try:
         check = error_path_check(error_bits, np.asarray(sent)[positions], np.asarray(levels)[positions], band)
@@ -525,7 +528,7 @@ def main(argv=None):
             found = errortrip.measure_trip(setup, codes, aperture, figures["summer_common_v"])
             trip = found["trip"]
             results.update(error_trip_mv=trip * 1e3, error_trip_hysteresis_mv=found["hysteresis"] * 1e3,
-                           error_trip_resolution_mv=found["resolution"] * 1e3,
+                           error_trip_resolution_mv=found["resolution"] * 1e3, error_trip_turns=found["turns"],
                            error_trip_injection_na=found["current"] * 1e9, error_trip_cpu_s=found["cpu"])
         except (RuntimeError, ValueError) as error:
             unchecked.append("error slicer trip: %s" % error)
@@ -545,8 +548,9 @@ def main(argv=None):
         results["model_eye_error_pct"] = 100 * abs(eye["height"] * 1e3 - results["eye_height_mv"]) / results["eye_height_mv"]
 
         replayed, replay_cpu = model.replay(runner, os.path.join(setup.folder, "replay"), params, lane["nibbles"])
-        sent_levels = np.full(len(lane["sent"]), np.nan)
+        sent_levels = None
         if levels is not None:
+            sent_levels = np.full(len(lane["sent"]), np.nan)
             sent_levels[lane["even_bits"]] = levels["x"] - trip
         wrong, check, reason = replay_mismatches(replayed["words"], lane["sent"], lane["eye"]["is_even"],
                                                  sent_levels, band)

@@ -62,6 +62,29 @@ class RampTrip(unittest.TestCase):
         with self.assertRaises(ValueError):
             errortrip.ramp_trip(levels, decisions)
 
+    def test_a_flip_that_turns_back_within_three_steps(self):
+        levels = triangle(-0.004, 0.004, 80)
+        decisions = self.decide(levels, 0.0005, 0.0005)
+        first = int(np.nonzero(decisions)[0][0])
+        plain = errortrip.ramp_trip(levels, decisions)
+        self.assertEqual(plain["turns"], 1)
+        # 0 1 0 1 about the rising flip: its span runs from the last 0 before it to the first 1 after it
+        decisions[first + 1] = 0
+        turned = errortrip.ramp_trip(levels, decisions)
+        self.assertEqual(turned["turns"], 3)
+        self.assertAlmostEqual(turned["rise"], (levels[first - 1] + levels[first + 2]) / 2, places=12)
+        self.assertAlmostEqual(turned["fall"], plain["fall"], places=12)
+        self.assertAlmostEqual(turned["resolution"], 1.5 * 0.1e-3, places=9)
+        self.assertAlmostEqual(turned["trip"], plain["trip"] + 0.05e-3, places=9)
+        # a 1 0 1 0 about the falling flip: the span starts two steps above the plain flip
+        decisions = self.decide(levels, 0.0005, 0.0005)
+        last = int(np.nonzero(decisions)[0][-1])
+        decisions[last - 1] = 0
+        back = errortrip.ramp_trip(levels, decisions)
+        self.assertAlmostEqual(back["fall"], (levels[last - 2] + levels[last + 1]) / 2, places=12)
+        self.assertAlmostEqual(back["trip"], plain["trip"] + 0.05e-3, places=9)
+        self.assertAlmostEqual(back["rise"], plain["rise"], places=12)
+
     def test_levels_that_do_not_turn_once_are_refused(self):
         levels = triangle(-0.004, 0.004, 80)
         decisions = self.decide(levels, 0.0005, 0.0005)

@@ -256,6 +256,14 @@ class Replay(unittest.TestCase):
         self.assertIsNone(check)
         self.assertIn("expected ones", reason)
 
+    def test_missing_levels_are_a_reason(self):
+        words = self.words()
+        words[5] = (words[5][0] ^ 0x0100, words[5][1])
+        wrong, check, reason = lane.replay_mismatches(words, self.sent, self.is_even, None, self.band)
+        self.assertEqual(wrong, 1)
+        self.assertIsNone(check)
+        self.assertIn("kick-free levels", reason)
+
     def test_no_words_fails(self):
         with self.assertRaises(ValueError):
             self.replay([])
