@@ -49,60 +49,60 @@ C {devices/lab_pin.sym} -20 480 0 0 {name=l22 lab=en}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l24 lab=vss}
 T {4 fins: idle gate, off in idle} 50 465 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 520 260 0 0 {name=Nib_pp model=pmos_lvt nfin=14}
+C {devices/pfet.sym} 520 260 0 0 {name=Nib_pp model=pmos_lvt nfin=12}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l25 lab=b_p}
 C {devices/lab_pin.sym} 500 260 0 0 {name=l26 lab=a_p}
 C {devices/lab_pin.sym} 540 290 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 540 260 0 0 {name=l28 lab=vdd}
-T {14 fins: taper, wider pmos evens the edges} 570 245 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 520 380 0 0 {name=Nib_pn model=nmos_lvt nfin=12}
+T {12 fins: taper, wider pmos evens the edges} 570 245 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 520 380 0 0 {name=Nib_pn model=nmos_lvt nfin=10}
 C {devices/lab_pin.sym} 540 350 0 0 {name=l29 lab=b_p}
 C {devices/lab_pin.sym} 500 380 0 0 {name=l30 lab=a_p}
 C {devices/lab_pin.sym} 540 410 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 540 380 0 0 {name=l32 lab=vss}
-T {12 fins: taper, fanout of 3.7 from the gate} 570 365 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 800 260 0 0 {name=Nic_pp model=pmos_lvt nfin=36}
+T {10 fins: taper, fanout of 3 from the gate} 570 365 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 800 260 0 0 {name=Nic_pp model=pmos_lvt nfin=30}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l33 lab=c_p}
 C {devices/lab_pin.sym} 780 260 0 0 {name=l34 lab=b_p}
 C {devices/lab_pin.sym} 820 290 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l36 lab=vdd}
-T {36 fins: taper, fanout of 2.5} 850 245 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 800 380 0 0 {name=Nic_pn model=nmos_lvt nfin=29}
+T {30 fins: taper, fanout of 2.5} 850 245 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 800 380 0 0 {name=Nic_pn model=nmos_lvt nfin=24}
 C {devices/lab_pin.sym} 820 350 0 0 {name=l37 lab=c_p}
 C {devices/lab_pin.sym} 780 380 0 0 {name=l38 lab=b_p}
 C {devices/lab_pin.sym} 820 410 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 820 380 0 0 {name=l40 lab=vss}
-T {29 fins: taper, fanout of 2.5} 850 365 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 1080 260 0 0 {name=Nio_pp model=pmos_lvt nfin=88}
+T {24 fins: taper, fanout of 2.5} 850 365 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 1080 260 0 0 {name=Nio_pp model=pmos_lvt nfin=72}
 C {devices/lab_pin.sym} 1100 230 0 0 {name=l41 lab=ckp}
 C {devices/lab_pin.sym} 1060 260 0 0 {name=l42 lab=c_p}
 C {devices/lab_pin.sym} 1100 290 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1100 260 0 0 {name=l44 lab=vdd}
-T {88 fins: rises in 18.0 ps at the even slicer pin and 18.6 ps at the error slicer pin, behind its delay route, at ss_hot, through two slicers, two deser4 inverters and the RC routes} 1130 245 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1080 380 0 0 {name=Nio_pn model=nmos_lvt nfin=71}
+T {72 fins: rises in 18.8 ps at the slicer pins at ss_hot through two slicers, two deser4 inverters and the RC route} 1130 245 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1080 380 0 0 {name=Nio_pn model=nmos_lvt nfin=58}
 C {devices/lab_pin.sym} 1100 350 0 0 {name=l45 lab=ckp}
 C {devices/lab_pin.sym} 1060 380 0 0 {name=l46 lab=c_p}
 C {devices/lab_pin.sym} 1100 410 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1100 380 0 0 {name=l48 lab=vss}
-T {71 fins: falls in 16.6 ps at the even slicer pin at ss_hot, its ratio to the pmos holds the duty near 50 %} 1130 365 0 0 0.2 0.2 {}
+T {58 fins: falls in 17.4 ps at the slicer pins at ss_hot, its ratio to the pmos holds the duty near 50 %} 1130 365 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 1400 240 0 0 {name=Nxa_p model=pmos_lvt nfin=12}
 C {devices/lab_pin.sym} 1420 210 0 0 {name=l49 lab=xp_p}
 C {devices/lab_pin.sym} 1380 240 0 0 {name=l50 lab=idle}
 C {devices/lab_pin.sym} 1420 270 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1420 240 0 0 {name=l52 lab=vdd}
 T {12 fins: opens the coupler in idle} 1450 225 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 1400 340 0 0 {name=Nxb_p model=pmos_lvt nfin=14}
+C {devices/pfet.sym} 1400 340 0 0 {name=Nxb_p model=pmos_lvt nfin=12}
 C {devices/lab_pin.sym} 1420 310 0 0 {name=l53 lab=c_p}
 C {devices/lab_pin.sym} 1380 340 0 0 {name=l54 lab=c_n}
 C {devices/lab_pin.sym} 1420 370 0 0 {name=l55 lab=xp_p}
 C {devices/lab_pin.sym} 1420 340 0 0 {name=l56 lab=vdd}
-T {14 fins: coupler, 0.4 of the c stage, holds duty and skew at ss} 1450 325 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1400 440 0 0 {name=Nxc_p model=nmos_lvt nfin=14}
+T {12 fins: coupler, 0.4 of the c stage, holds duty and skew at ss} 1450 325 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1400 440 0 0 {name=Nxc_p model=nmos_lvt nfin=12}
 C {devices/lab_pin.sym} 1420 410 0 0 {name=l57 lab=c_p}
 C {devices/lab_pin.sym} 1380 440 0 0 {name=l58 lab=c_n}
 C {devices/lab_pin.sym} 1420 470 0 0 {name=l59 lab=xn_p}
 C {devices/lab_pin.sym} 1420 440 0 0 {name=l60 lab=vss}
-T {14 fins: coupler, 0.5 of the c stage, holds duty and skew at ss} 1450 425 0 0 0.2 0.2 {}
+T {12 fins: coupler, 0.5 of the c stage, holds duty and skew at ss} 1450 425 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1400 540 0 0 {name=Nxd_p model=nmos_lvt nfin=12}
 C {devices/lab_pin.sym} 1420 510 0 0 {name=l61 lab=xn_p}
 C {devices/lab_pin.sym} 1380 540 0 0 {name=l62 lab=en}
@@ -134,60 +134,60 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l78 lab=en}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l80 lab=vss}
 T {4 fins: idle gate, off in idle} 50 985 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 520 780 0 0 {name=Nib_np model=pmos_lvt nfin=14}
+C {devices/pfet.sym} 520 780 0 0 {name=Nib_np model=pmos_lvt nfin=12}
 C {devices/lab_pin.sym} 540 750 0 0 {name=l81 lab=b_n}
 C {devices/lab_pin.sym} 500 780 0 0 {name=l82 lab=a_n}
 C {devices/lab_pin.sym} 540 810 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 540 780 0 0 {name=l84 lab=vdd}
-T {14 fins: matches Nib_pp} 570 765 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 520 900 0 0 {name=Nib_nn model=nmos_lvt nfin=12}
+T {12 fins: matches Nib_pp} 570 765 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 520 900 0 0 {name=Nib_nn model=nmos_lvt nfin=10}
 C {devices/lab_pin.sym} 540 870 0 0 {name=l85 lab=b_n}
 C {devices/lab_pin.sym} 500 900 0 0 {name=l86 lab=a_n}
 C {devices/lab_pin.sym} 540 930 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 540 900 0 0 {name=l88 lab=vss}
-T {12 fins: matches Nib_pn} 570 885 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 800 780 0 0 {name=Nic_np model=pmos_lvt nfin=36}
+T {10 fins: matches Nib_pn} 570 885 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 800 780 0 0 {name=Nic_np model=pmos_lvt nfin=30}
 C {devices/lab_pin.sym} 820 750 0 0 {name=l89 lab=c_n}
 C {devices/lab_pin.sym} 780 780 0 0 {name=l90 lab=b_n}
 C {devices/lab_pin.sym} 820 810 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l92 lab=vdd}
-T {36 fins: matches Nic_pp} 850 765 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 800 900 0 0 {name=Nic_nn model=nmos_lvt nfin=29}
+T {30 fins: matches Nic_pp} 850 765 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 800 900 0 0 {name=Nic_nn model=nmos_lvt nfin=24}
 C {devices/lab_pin.sym} 820 870 0 0 {name=l93 lab=c_n}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l94 lab=b_n}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l96 lab=vss}
-T {29 fins: matches Nic_pn} 850 885 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 1080 780 0 0 {name=Nio_np model=pmos_lvt nfin=88}
+T {24 fins: matches Nic_pn} 850 885 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 1080 780 0 0 {name=Nio_np model=pmos_lvt nfin=72}
 C {devices/lab_pin.sym} 1100 750 0 0 {name=l97 lab=ckn}
 C {devices/lab_pin.sym} 1060 780 0 0 {name=l98 lab=c_n}
 C {devices/lab_pin.sym} 1100 810 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 1100 780 0 0 {name=l100 lab=vdd}
-T {88 fins: matches Nio_pp, the ckn dummy in the lane top evens the load} 1130 765 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1080 900 0 0 {name=Nio_nn model=nmos_lvt nfin=71}
+T {72 fins: matches Nio_pp, the ckn dummy in the lane top evens the load} 1130 765 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1080 900 0 0 {name=Nio_nn model=nmos_lvt nfin=58}
 C {devices/lab_pin.sym} 1100 870 0 0 {name=l101 lab=ckn}
 C {devices/lab_pin.sym} 1060 900 0 0 {name=l102 lab=c_n}
 C {devices/lab_pin.sym} 1100 930 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 1100 900 0 0 {name=l104 lab=vss}
-T {71 fins: matches Nio_pn, the ckn dummy in the lane top evens the load} 1130 885 0 0 0.2 0.2 {}
+T {58 fins: matches Nio_pn, the ckn dummy in the lane top evens the load} 1130 885 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 1400 760 0 0 {name=Nxa_n model=pmos_lvt nfin=12}
 C {devices/lab_pin.sym} 1420 730 0 0 {name=l105 lab=xp_n}
 C {devices/lab_pin.sym} 1380 760 0 0 {name=l106 lab=idle}
 C {devices/lab_pin.sym} 1420 790 0 0 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 1420 760 0 0 {name=l108 lab=vdd}
 T {12 fins: opens the coupler in idle} 1450 745 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 1400 860 0 0 {name=Nxb_n model=pmos_lvt nfin=14}
+C {devices/pfet.sym} 1400 860 0 0 {name=Nxb_n model=pmos_lvt nfin=12}
 C {devices/lab_pin.sym} 1420 830 0 0 {name=l109 lab=c_n}
 C {devices/lab_pin.sym} 1380 860 0 0 {name=l110 lab=c_p}
 C {devices/lab_pin.sym} 1420 890 0 0 {name=l111 lab=xp_n}
 C {devices/lab_pin.sym} 1420 860 0 0 {name=l112 lab=vdd}
-T {14 fins: coupler, 0.4 of the c stage, holds duty and skew at ss} 1450 845 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1400 960 0 0 {name=Nxc_n model=nmos_lvt nfin=14}
+T {12 fins: coupler, 0.4 of the c stage, holds duty and skew at ss} 1450 845 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1400 960 0 0 {name=Nxc_n model=nmos_lvt nfin=12}
 C {devices/lab_pin.sym} 1420 930 0 0 {name=l113 lab=c_n}
 C {devices/lab_pin.sym} 1380 960 0 0 {name=l114 lab=c_p}
 C {devices/lab_pin.sym} 1420 990 0 0 {name=l115 lab=xn_n}
 C {devices/lab_pin.sym} 1420 960 0 0 {name=l116 lab=vss}
-T {14 fins: coupler, 0.5 of the c stage, holds duty and skew at ss} 1450 945 0 0 0.2 0.2 {}
+T {12 fins: coupler, 0.5 of the c stage, holds duty and skew at ss} 1450 945 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1400 1060 0 0 {name=Nxd_n model=nmos_lvt nfin=12}
 C {devices/lab_pin.sym} 1420 1030 0 0 {name=l117 lab=xn_n}
 C {devices/lab_pin.sym} 1380 1060 0 0 {name=l118 lab=en}

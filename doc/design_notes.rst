@@ -914,10 +914,10 @@ Threshold staircase read the summer before its sampling instant
    companion, same run, at tt, ss_cold and ff_hot). The staircase now holds the even data StrongARM in reset (``lane_stair`` of
    ``tekpeak.bench``: its clock spur loaded by a StrongARM on quiet, its latch held at 1), leaves the error
    StrongARM live and reads the even summer at the characterised aperture after each crossing. A first
-   version stopped the run a second time in each period for that reading, and at ff_cold code 32 the run
-   then wandered off: the levels rose about 6 mV a slot from the first probe on until the pads reached
-   -2.4 V and the time step failed. The reading is now interpolated from the points already run at the
-   next stop, and the run stops once a period as before. With the apertures and common modes of the
+   version stopped the run a second time in each period for that reading, and at ff_cold code 32 the
+   transient failed with a time step too small at 4.46 ns (the levels that the control block read after
+   it rose steadily, extrapolated from the last two points). The reading is now interpolated from the
+   points already run at the next stop, and the run stops once a period as before. With the apertures and common modes of the
    69d8450 run (``python3 -m tekpeak.threshold`` at the five corners on this tree, schematic) the clocked
    offsets at code 0 are -0.36 to +0.02 mV.
 
@@ -931,14 +931,23 @@ Error summer lagged the even summer by 1 to 2 ps
    1.75 ps, 0.25 ps with the threshold devices removed, 1.0 ps with all four halved and the pmos replica
    halved with them, and 0.5 ps with all four quartered, where the quartered pmos source delivered 17 %
    less current and the gain against the even summer fell from 0.955 to 0.944. Smaller devices trade the
-   lag for gain and threshold accuracy, so the error slicer's clock spur now carries a delay route, 6 um
-   of M2 at minimum width after the M5 spur, which took the lag to 0.0 ps at ss_cold and 0.25 ps at
-   ff_hot in the same runs. The ckn dummy's spur carries the same route, so both trunks still end alike.
-   The route slowed the edges at ss_hot to 20.1 ps at the even slicer pin and 20.8 ps at the error slicer
-   pin (clkbuf deck), past the 20 ps the clock must keep, so the clock buffer's last three stages and
-   its couplers grew by 1.22 (output 88 and 71 fins), which gave 18.0 and 18.6 ps and 316 uW against
-   288 uW at ss_hot (clkbuf deck, schematic). This is the first recorded attempt on ``error_tracking``
-   with its circuit, together with the staircase of the note before.
+   lag for gain and threshold accuracy.
+   Tried and not kept: a delay route at the end of the error slicer's clock spur, 6 um of M2 at minimum
+   width (the ckn dummy's spur with the same route), which took the lag to 0.0 ps at ss_cold and 0.25 ps
+   at ff_hot in the same runs and delayed the error slicer's pin by 1.25 to 1.62 ps over the corners
+   (clkbuf deck). It slowed the edges at ss_hot to 20.1 ps at the even slicer pin and 20.8 ps at the error
+   slicer pin, past the 20 ps the clock must keep, so the clock buffer's last three stages and couplers
+   grew by 1.22 with it (18.0 and 18.6 ps, 316 against 288 uW at ss_hot). With the staircase of the note
+   before, lane runs of commit 0baa7ad (schematic, ``make lane`` and ``signoff sim``) tracked within
+   0.83 LSB at ss_hot and 0.68 LSB at ff_hot, with gains of 0.958 and 0.975, no lag left and offsets of
+   +0.9 and +1.2 mV, but at ss_cold (code 51) the tracking was 1.31 LSB and the error path disagreed once:
+   a decision read 2.2 mV below the trip was 1. x was rising at 1.7 mV/ps there, so the error slicer
+   sampled about 1.3 ps after the instant that the check reads it at, which is the even slicer's
+   aperture after its own pin; with the slower edge at its pin the error StrongARM's aperture is longer.
+   The same tree also stopped the tt characterisation (the tap timing runs' latches did not toggle alike)
+   and failed the staircase at ff_cold with a time step too small. The clock went back to the buffer and
+   spurs of 69d8450. Delaying the error slicer needs its own aperture measured and used wherever x is
+   read, or a delay that keeps the edge.
 
 Receive logic
 -------------

@@ -39,20 +39,16 @@ Xr_cno cn_r cn_o vss route len=2 r={m4} w=2 c={croute}
 Xr_cpx cp_r cp_x vss route len=2 r={m4} w=2 c={croute}
 Xr_cnx cn_r cn_x vss route len=2 r={m4} w=2 c={croute}
 
-* clocks on m7 from clkbuf to the slicer row, then a spur to each path; the error slicer's spur ends in
-* 6 um of minimum-width m2, a delay of about 1.5 ps that matches the error summer's lag behind the even
-* summer (its threshold devices load it), and the ckn dummy's spur carries the same route
+* clocks on m7 from clkbuf to the slicer row, then a spur to each path
 Xr_ckp ckp_b ckp vss route len=30 r={m7} w=3 c={croute}
 Xr_ckn ckn_b ckn vss route len=30 r={m7} w=3 c={croute}
 Xr_ckpe ckp ckp_e vss route len=5 r={m5} w=2 c={croute}
-Xr_ckpx ckp ckp_xr vss route len=5 r={m5} w=2 c={croute}
-Xr_ckpx_delay ckp_xr ckp_x vss route len=6 r={m2} w=1 c={croute}
+Xr_ckpx ckp ckp_x vss route len=5 r={m5} w=2 c={croute}
 Xr_ckno ckn ckn_o vss route len=5 r={m5} w=2 c={croute}
 
 * ckn dummy: ckp's second path as a clock load, a strongarm that decides 1 every cycle and a
 * deserialiser's first two clock inverters, on a spur like the others, so both trunks end alike
-Xr_cknd ckn ckn_dr vss route len=5 r={m5} w=2 c={croute}
-Xr_cknd_delay ckn_dr ckn_d vss route len=6 r={m2} w=1 c={croute}
+Xr_cknd ckn ckn_d vss route len=5 r={m5} w=2 c={croute}
 Xdum_sa vdd vss ckn_d dum_p dum_n vdd vss strongarm
 Xdum_ck1 ckn_d vdd vss dum_a INVx1_ASAP7_75t_L
 Xdum_ck2 dum_a vdd vss dum_c INVx1_ASAP7_75t_L

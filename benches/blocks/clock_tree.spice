@@ -5,11 +5,9 @@
 Xr_ckp ckp_b ckp vss route len=30 r={m7} w=3 c={croute}
 Xr_ckn ckn_b ckn vss route len=30 r={m7} w=3 c={croute}
 Xr_ckpe ckp ckp_e vss route len=5 r={m5} w=2 c={croute}
-Xr_ckpx ckp ckp_xr vss route len=5 r={m5} w=2 c={croute}
-Xr_ckpx_delay ckp_xr ckp_x vss route len=6 r={m2} w=1 c={croute}
+Xr_ckpx ckp ckp_x vss route len=5 r={m5} w=2 c={croute}
 Xr_ckno ckn ckn_o vss route len=5 r={m5} w=2 c={croute}
-Xr_cknd ckn ckn_dr vss route len=5 r={m5} w=2 c={croute}
-Xr_cknd_delay ckn_dr ckn_d vss route len=6 r={m2} w=1 c={croute}
+Xr_cknd ckn ckn_d vss route len=5 r={m5} w=2 c={croute}
 Xdum_sa vdd vss ckn_d dum_p dum_n vdd vss strongarm
 Xdum_ck1 ckn_d vdd vss dum_a INVx1_ASAP7_75t_L
 Xdum_ck2 dum_a vdd vss dum_c INVx1_ASAP7_75t_L
