@@ -647,7 +647,7 @@ def thresholds(setup, parameters, figures):
     threshold.curve_figures(curve)
     parameters["err_threshold"] = curve
     figures.update(threshold_offset_v=correction[0], threshold_slope_v=correction[1],
-                   threshold_hysteresis_v=max(item["hysteresis"] for item in checks.values()),
+                   threshold_hysteresis_v=threshold.hysteresis_size(checks),
                    threshold_prior_v=min(min(item["prior_plus"], item["prior_minus"]) for item in checks.values()))
     figures["err_threshold_source"] = "dc curve with the clocked offset and gain"
 

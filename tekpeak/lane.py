@@ -50,14 +50,18 @@ MODEL_LEVEL_SCALE = 0.92
 
 # lane transient
 
-def lane_includes(bits, codes, phase, stop, vdd, idle=False, name="lane"):
-    """Run, clock and code includes of lane.sp: the whole lane on PRBS7 through the channel at the
-    trained codes; with idle, the lane held in idle from the start (clock buffers and tails gated,
+SOLVERS = {"klu": ".options klu reltol=5e-3\n", "sparse": ".options reltol=5e-3\n"}
+
+
+def lane_includes(bits, codes, phase, stop, vdd, idle=False, name="lane", solver="klu"):
+    """Run, clock, code and solver includes of lane.sp: the whole lane on PRBS7 through the channel at
+    the trained codes; with idle, the lane held in idle from the start (clock buffers and tails gated,
     codes held) while the data and the bench clocks run on. The run writes name.txt."""
     ctle_code, tap_code, err_code = codes
     run = ["vidle idle 0 %s" % ("{vdd}" if idle else "0"), transmitter.transmitter(bits, START).rstrip(),
            ".tran %gp %gp 0 %gp" % (LANE_STEP * 1e12, stop * 1e12, LANE_STEP * 1e12)]
     return {"lane_run.spice": "\n".join(run) + "\n" + bench.output_name(name),
+            "lane_solver.spice": SOLVERS[solver],
             "lane_clocks.spice": bench.bench_clocks(phase, stop, vdd) + "\n",
             "lane_codes.spice": "\n".join([bench.code_sources("c", ctle_code, 4), bench.code_sources("t", tap_code, 6),
                                            bench.code_sources("h", err_code, 6)]) + "\n"}
@@ -79,10 +83,24 @@ def replay_source(name, node, time, wave):
     return "%s %s 0 v=pwl(time, %s)" % (name, node, ",\n+ ".join(rows))
 
 
-def companion_includes(lane_run, bits, codes, phase, stop, vdd, common):
-    """Includes of companion.sp: the lane run's stimulus, clocks and codes, the level of the clock loads'
-    inputs, and the lane run's even StrongARM outputs (lane_run, its read wrdata) as sources."""
-    includes = lane_includes(bits, codes, phase, stop, vdd, name="companion")
+def run_lane_deck(setup, name, deck, includes, solver=None):
+    """Run deck with the includes that includes(solver) gives, on klu, and on the sparse solver where
+    klu finds no operating point; with solver given, on that solver alone. Returns (CPU seconds of the
+    run that finished, its solver)."""
+    if solver is not None:
+        return setup.run(name, deck, includes(solver))[1], solver
+    try:
+        return setup.run(name, deck, includes("klu"))[1], "klu"
+    except RuntimeError as error:
+        if "operating point" not in str(error):
+            raise
+    return setup.run(name, deck, includes("sparse"))[1], "sparse"
+
+
+def companion_includes(lane_run, bits, codes, phase, stop, vdd, common, solver="klu"):
+    """Includes of companion.sp: the lane run's stimulus, clocks, codes and solver, the level of the clock
+    loads' inputs, and the lane run's even StrongARM outputs (lane_run, its read wrdata) as sources."""
+    includes = lane_includes(bits, codes, phase, stop, vdd, name="companion", solver=solver)
     lines = ["vquiet quiet 0 %g" % common,
              replay_source("bap_src", "ap_src", lane_run["time"], lane_run["v(xlane.xeven.ap)"]),
              replay_source("ban_src", "an_src", lane_run["time"], lane_run["v(xlane.xeven.an)"])]
@@ -505,7 +523,10 @@ def main(argv=None):
         compared_bits = periods * prbs.PERIOD
         transmitted = longest[:FILL_BITS + compared_bits + TAIL_BITS]
         stop = START + len(transmitted) * UI + 0.3e-9
-        _, lane_cpu = setup.run("lane", "lane.sp", lane_includes(transmitted, codes, phase, stop, setup.vdd))
+        lane_cpu, solver = run_lane_deck(setup, "lane", "lane.sp",
+                                         lambda name: lane_includes(transmitted, codes, phase, stop, setup.vdd,
+                                                                    solver=name))
+        results["lane_sparse_solver"] = int(solver == "sparse")
         lane_results, lane = analyse(setup, transmitted, compared_bits, parameters, figures)
         results.update(lane_results, compared_periods=periods, predicted_ones=predicted)
 
@@ -514,7 +535,7 @@ def main(argv=None):
         companion_stop = max(lane["pins"]["ckp_e"][-1], lane["pins"]["ckp_x"][-1]) + aperture + COMPANION_TAIL
         _, companion_cpu = setup.run("companion", "companion.sp",
                                      companion_includes(lane["data"], transmitted, codes, phase, companion_stop,
-                                                        setup.vdd, figures["summer_common_v"]))
+                                                        setup.vdd, figures["summer_common_v"], solver))
         levels = None
         try:
             companion = measure.read_wrdata(os.path.join(setup.folder, "companion.txt"))
@@ -563,8 +584,9 @@ def main(argv=None):
         results["errors"] = total_errors(results)
         # the lane held in idle: its supply energy a UI against the active energy a bit
         idle_stop = IDLE_START + IDLE_UIS * UI + 0.1e-9
-        _, idle_cpu = setup.run("idle", "lane.sp", lane_includes(transmitted, codes, phase, idle_stop, setup.vdd,
-                                                                 idle=True, name="idle"))
+        idle_cpu, _ = run_lane_deck(setup, "idle", "lane.sp",
+                                    lambda name: lane_includes(transmitted, codes, phase, idle_stop, setup.vdd,
+                                                               idle=True, name="idle", solver=name))
         idle = measure.read_wrdata(os.path.join(setup.folder, "idle.txt"))
         results["idle_energy_pj_per_ui"] = measure.energy(idle["time"], idle["i(vdd)"], setup.vdd, IDLE_START,
                                                           IDLE_START + IDLE_UIS * UI, IDLE_UIS)

@@ -247,6 +247,16 @@ def clocked_correction(curve, checks, tolerance=CHECK_TOLERANCE):
     return float(offset), float(slope)
 
 
+def hysteresis_size(checks):
+    """Largest size of the check codes' hysteresis. Read at the sampling instant on a held data slicer,
+    the trips after a 0 and after a 1 lie within a few tens of uV of each other at some corners, either
+    way round, so the size is the magnitude."""
+    values = [item["hysteresis"] for item in checks.values()]
+    if not values or not np.all(np.isfinite(values)):
+        raise ValueError("the check codes hold no finite hysteresis")
+    return float(np.max(np.abs(values)))
+
+
 def corrected(curve, correction):
     """The dc curve moved by the clocked offset and slope."""
     offset, slope = correction

@@ -72,6 +72,20 @@ class LaneDecks(unittest.TestCase):
         self.assertIn("set output = lane", active)
         self.assertIn("set output = idle", idle)
 
+    def test_lane_and_companion_take_one_solver(self):
+        bits = prbs.prbs7(40)
+        run = {"time": np.arange(0, 4e-9, 1e-12)}
+        run["v(xlane.xeven.ap)"] = run["v(xlane.xeven.an)"] = 0.7 * (run["time"] > 1e-9)
+        self.assertEqual(lane.lane_includes(bits, (3, 5, 40), 200e-12, 4e-9, 0.7)["lane_solver.spice"],
+                         ".options klu reltol=5e-3\n")
+        sparse = lane.companion_includes(run, bits, (3, 5, 40), 200e-12, 4e-9, 0.7, 0.45, "sparse")
+        self.assertEqual(sparse["lane_solver.spice"], ".options reltol=5e-3\n")
+        for name in ("lane.sp", "companion.sp"):
+            self.assertIn(".include lane_solver.spice", deck(name))
+            self.assertNotRegex(deck(name), r"(?m)^\.options")
+        with self.assertRaises(KeyError):
+            lane.lane_includes(bits, (3, 5, 40), 200e-12, 4e-9, 0.7, solver="nokit")
+
     def test_lane_codes_in_both_orders(self):
         codes = lane.lane_includes(prbs.prbs7(40), (1, 32, 2), 200e-12, 4e-9, 0.7)["lane_codes.spice"]
         self.assertIn("vc0 c0 0 dc {1*vdd}", codes)

@@ -436,5 +436,47 @@ class ReplaySource(unittest.TestCase):
         self.assertLess(len(times), 200)
 
 
+
+class FakeSetup:
+    """Runs that fail on the solvers named, with the given message, and log the solver of each run."""
+    def __init__(self, failing, message="ngspice failed: ['Error: The operating point could not be simulated']"):
+        self.failing, self.message, self.solvers = failing, message, []
+
+    def run(self, name, deck, includes):
+        solver = "klu" if "klu" in includes["lane_solver.spice"] else "sparse"
+        self.solvers.append(solver)
+        if solver in self.failing:
+            raise RuntimeError(self.message)
+        return "log", {"klu": 10.0, "sparse": 14.0}[solver]
+
+
+class LaneDeckSolver(unittest.TestCase):
+    def includes(self, solver):
+        return {"lane_solver.spice": lane.SOLVERS[solver]}
+
+    def test_klu_when_it_runs(self):
+        setup = FakeSetup(())
+        self.assertEqual(lane.run_lane_deck(setup, "lane", "lane.sp", self.includes), (10.0, "klu"))
+        self.assertEqual(setup.solvers, ["klu"])
+
+    def test_sparse_after_an_operating_point_that_klu_misses(self):
+        setup = FakeSetup(("klu",))
+        self.assertEqual(lane.run_lane_deck(setup, "lane", "lane.sp", self.includes), (14.0, "sparse"))
+        self.assertEqual(setup.solvers, ["klu", "sparse"])
+
+    def test_other_failures_and_a_second_miss_stop_the_run(self):
+        with self.assertRaises(RuntimeError):
+            lane.run_lane_deck(FakeSetup(("klu",), "ngspice failed: ['timestep too small']"), "lane", "lane.sp",
+                               self.includes)
+        with self.assertRaises(RuntimeError):
+            lane.run_lane_deck(FakeSetup(("klu", "sparse")), "lane", "lane.sp", self.includes)
+
+    def test_a_named_solver_is_kept(self):
+        setup = FakeSetup(("klu",))
+        self.assertEqual(lane.run_lane_deck(setup, "idle", "lane.sp", self.includes, solver="sparse"), (14.0, "sparse"))
+        with self.assertRaises(RuntimeError):
+            lane.run_lane_deck(setup, "idle", "lane.sp", self.includes, solver="klu")
+
+
 if __name__ == "__main__":
     unittest.main()

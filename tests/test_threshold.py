@@ -157,6 +157,20 @@ class CodeTrips(unittest.TestCase):
             threshold.code_trips(table[table[:, priors.SLOT] < 14])
 
 
+class HysteresisSize(unittest.TestCase):
+    def test_largest_magnitude_in_both_orders(self):
+        for values in ((0.0002, -0.0005, 0.0001), (-0.0005, 0.0002, 0.0001)):
+            checks = {code: {"hysteresis": value} for code, value in zip((16, 32, 48), values)}
+            self.assertAlmostEqual(threshold.hysteresis_size(checks), 0.0005, places=12)
+        checks = {16: {"hysteresis": 0.0003}, 32: {"hysteresis": -0.0001}, 48: {"hysteresis": 0.0002}}
+        self.assertAlmostEqual(threshold.hysteresis_size(checks), 0.0003, places=12)
+
+    def test_missing_or_garbled_fails(self):
+        for checks in ({}, {16: {"hysteresis": float("nan")}, 32: {"hysteresis": 0.0001}}):
+            with self.assertRaises(ValueError):
+                threshold.hysteresis_size(checks)
+
+
 class Decks(unittest.TestCase):
     def test_clocks_and_pads(self):
         includes = threshold.stair_includes(0.7, 450e-12, 0.033, 3e-9, 0.52)

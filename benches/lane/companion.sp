@@ -25,8 +25,9 @@ xch tx_p tx_n pad_p pad_n 0 channel
 xlane pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0 0 0 0 0 0 0 0 0 0 0 0 0
 + quiet ap_src an_src vdd 0 lane_companion
 
-* the lane run's solver settings, so that the two runs differ only in the held strongarms
-.options klu reltol=5e-3
+* the lane run's solver settings (lane_solver.spice), so that the two runs differ only in the held
+* strongarms
+.include lane_solver.spice
 
 .control
 set wr_singlescale

@@ -22,9 +22,10 @@ xch tx_p tx_n pad_p pad_n 0 channel
 
 xlane pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0 e3 e2 e1 e0 o3 o2 o1 o0 x3 x2 x1 x0 vdd 0 lane
 
-* klu and a newton tolerance of 0.5 % matched the default settings to 0.06 mV on the summer outputs
-* of a 5 ns ss_cold run at 32 % less cpu
-.options klu reltol=5e-3
+* solver (lane_solver.spice): klu and a newton tolerance of 0.5 % matched the default settings to 0.06 mV
+* on the summer outputs of a 5 ns ss_cold run at 32 % less cpu; where klu finds no operating point the
+* run is repeated on the default sparse solver at the same tolerance
+.include lane_solver.spice
 
 .control
 set wr_singlescale
