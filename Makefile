@@ -65,10 +65,9 @@ lane: deps netlist
 model-bench: deps netlist
 	$(PYTHON) -m tekpeak.lane model --corner $(CORNER)
 
-# the error threshold of every code in place at one corner (also x_ crossings of tekpeak.corners), with
-# the lane bench's aperture and summer common mode at that corner: make threshold APERTURE_PS=.. COMMON_V=..
+# the error threshold of every code in place at one corner (also x_ crossings of tekpeak.corners)
 threshold: deps netlist
-	$(PYTHON) -m tekpeak.threshold --corner $(CORNER) --aperture-ps $(APERTURE_PS) --common-v $(COMMON_V)
+	$(PYTHON) -m tekpeak.threshold --corner $(CORNER)
 
 # every bench of signoff/lane.toml at every corner with doubled wire loads (CWIRE 0.30f on every local
 # net, the kit flip-flops included) and doubled route loads (CROUTE 0.4f), in a copy of the project's

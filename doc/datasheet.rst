@@ -2568,7 +2568,8 @@ files before each run, so a deck can be run again by hand in that folder with ``
      - ``threshold_codes.spice``, ``stair_clocks.spice``, ``stair_pads.spice``, ``stair_run.spice``
    * - ``lane.sp``
      - lane transient, active or held in idle
-     - ``lane_run.spice``, ``lane_clocks.spice``, ``lane_codes.spice``
+     - ``lane_run.spice``, ``lane_clocks.spice``, ``lane_codes.spice``, ``lane_solver.spice`` (klu, or the
+       sparse solver where klu finds no operating point; the companion takes the lane run's)
 
 .. list-table::
    :header-rows: 1

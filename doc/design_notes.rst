@@ -911,15 +911,30 @@ Threshold staircase read the summer before its sampling instant
    note) put the error slicer's flip within -0.9 to +1.5 mV of the DC curve, and the table's offset was
    most of the +2.0 to +3.8 mV offset of the tracking figure. Read at the sampling instant in the live
    run, the summer carries the even data slicer's kick, -9 to -15 mV on average at the ones (lane run less
-   companion, same run, at tt, ss_cold and ff_hot). The staircase now holds the even data StrongARM in reset (``lane_stair`` of
-   ``tekpeak.bench``: its clock spur loaded by a StrongARM on quiet, its latch held at 1), leaves the error
-   StrongARM live and reads the even summer at the characterised aperture after each crossing. A first
-   version stopped the run a second time in each period for that reading, and at ff_cold code 32 the
-   transient failed with a time step too small at 4.46 ns (the levels that the control block read after
-   it rose steadily, extrapolated from the last two points). The reading is now interpolated from the
-   points already run at the next stop, and the run stops once a period as before. With the apertures and common modes of the
-   69d8450 run (``python3 -m tekpeak.threshold`` at the five corners on this tree, schematic) the clocked
-   offsets at code 0 are -0.36 to +0.02 mV.
+   companion, same run, at tt, ss_cold and ff_hot).
+   Tried and not kept, the first recorded attempt on ``error_tracking``: the staircase held the even data
+   StrongARM in reset (its clock spur loaded by a StrongARM on quiet, its latch held at 1), left the error
+   StrongARM live and read the even summer at the characterised aperture after each crossing, interpolated
+   from the points already run at the next stop. A first version that stopped the run a second time in
+   each period failed at ff_cold code 32 with a time step too small at 4.46 ns. With the apertures and
+   common modes of the 69d8450 run (``python3 -m tekpeak.threshold``, five corners, schematic) the clocked
+   offsets at code 0 fell to -0.36 to +0.02 mV. The size of the hysteresis had to be taken as its
+   magnitude, because the trips after a 0 and after a 1 then lay within 0.1 mV of each other, either way
+   round. Lane runs at commit 44d8dd3 (schematic, ``make lane`` at tt, ff_hot and ff_cold, ``signoff sim``
+   at ss_cold) tracked within 1.23, 0.82, 1.25 and 1.70 LSB against 1.79, 1.13, 1.65 and 2.37 before, with
+   0 errors at tt, ff_hot and ff_cold. At ss_cold the logic trained err code 51 against 48 before, and the
+   error path disagreed twice: two decisions read 2.3 and 2.0 mV below the trip were 1. x rose at about
+   1.7 mV/ps at both, and with the decisions' instant taken 1.5 ps after the characterised aperture every
+   decision of that run agrees (0.75 to 2.0 ps leave none outside the band), so the slicers sample later on
+   the lane's clock than the aperture deck, with its own clock and capacitive loads, finds. The row
+   ``prbs_errors``, met before, was missed at ss_cold with 4 errors, so the staircase went back to its
+   reading 1 ps before the crossing. The next attempt measures the aperture in place, on the clock buffer
+   with the lane's clock loads and routes, and then reads the staircase there.
+   The same runs met a lane transient at ss_hot (codes 14, 9 and 37) whose operating point klu did not
+   find, through dynamic and true gmin stepping and source stepping, while the sparse solver found it at
+   once (a 200 ps run by hand in that folder); the lane and companion runs now repeat on the sparse solver
+   where klu finds no operating point and print ``lane_sparse_solver``. On 1.5 ns of ff_hot the sparse
+   solver took 55 CPU s against klu's 41.
 
 Error summer lagged the even summer by 1 to 2 ps
    In the same regressions the scatter about the line fell from 2.9 to 0.4 mV at worst at ss_cold when x
@@ -940,14 +955,12 @@ Error summer lagged the even summer by 1 to 2 ps
    grew by 1.22 with it (18.0 and 18.6 ps, 316 against 288 uW at ss_hot). With the staircase of the note
    before, lane runs of commit 0baa7ad (schematic, ``make lane`` and ``signoff sim``) tracked within
    0.83 LSB at ss_hot and 0.68 LSB at ff_hot, with gains of 0.958 and 0.975, no lag left and offsets of
-   +0.9 and +1.2 mV, but at ss_cold (code 51) the tracking was 1.31 LSB and the error path disagreed once:
-   a decision read 2.2 mV below the trip was 1. x was rising at 1.7 mV/ps there, so the error slicer
-   sampled about 1.3 ps after the instant that the check reads it at, which is the even slicer's
-   aperture after its own pin; with the slower edge at its pin the error StrongARM's aperture is longer.
-   The same tree also stopped the tt characterisation (the tap timing runs' latches did not toggle alike)
-   and failed the staircase at ff_cold with a time step too small. The clock went back to the buffer and
-   spurs of 69d8450. Delaying the error slicer needs its own aperture measured and used wherever x is
-   read, or a delay that keeps the edge.
+   +0.9 and +1.2 mV, but at ss_cold (code 51) the tracking was 1.31 LSB and the error path disagreed once,
+   on one of the two bits that disagree without the route (note before), so that miss is the aperture's,
+   not the route's. The same tree stopped the tt characterisation (the tap timing runs' latches did not
+   toggle alike, not traced) and failed the staircase at ff_cold code 16 with a time step too small, and
+   the route and the larger buffer cost 12 % more clock power, so the clock went back to the buffer and
+   spurs of 69d8450. The lag stays for the next attempt, with the aperture measured in place.
 
 Receive logic
 -------------

@@ -205,18 +205,15 @@ REPLAY_OHMS = 10
 
 
 def companion_lane(static):
-    """Subcircuits lane_companion and lane_stair (each with lane_static's ports and quiet ap_src an_src
-    before vdd vss) and rx_path_held, cut from the text of static_lane.
+    """Subcircuit lane_companion (lane_static's ports and quiet ap_src an_src before vdd vss) and
+    rx_path_held, cut from the text of static_lane.
 
-    In lane_companion the even data StrongARM and the error StrongARM are held
-    in reset with their inputs on their summers, so the summer outputs carry
-    no kick from them, and each clock spur keeps its load in a StrongARM with
-    both inputs on quiet. The even SR latch takes ap_src and an_src through
-    REPLAY_OHMS in place of the held StrongARM's outputs, so the odd path's
-    tap follows the decisions of the run that is replayed. lane_stair holds
-    the even data StrongARM alike and leaves the error StrongARM live, so
-    the error slicer decides on an even summer that its neighbour does not
-    kick.
+    The even data StrongARM and the error StrongARM are held in reset with
+    their inputs on their summers, so the summer outputs carry no kick from
+    them, and each clock spur keeps its load in a StrongARM with both inputs
+    on quiet. The even SR latch takes ap_src and an_src through REPLAY_OHMS
+    in place of the held StrongARM's outputs, so the odd path's tap follows
+    the decisions of the run that is replayed.
     """
     held = subckt(static, "rx_path_static")
     replace = [(r"(?im)^(\.subckt\s+)rx_path_static(\s.*\s)vdd vss(\s)", r"\g<1>rx_path_held\g<2>quiet ap_src an_src vdd vss\3"),
@@ -231,11 +228,8 @@ def companion_lane(static):
                     (r"(?im)^Xxsa xsp_s xsn_s ckp_x xap xan vdd vss strongarm$",
                      "Xxsa xsp_s xsn_s vss xap xan vdd vss strongarm\n"
                      "Xxsa_load quiet quiet ckp_x xap_load xan_load vdd vss strongarm")]
-    replace_stair = [(r"(?im)^(\.subckt\s+)lane_static\b", r"\g<1>lane_stair"),
-                     (r"(?im)^(\+.*\s)vdd vss(\s+croute=)", r"\g<1>quiet ap_src an_src vdd vss\2"),
-                     (r"(?im)^(Xeven\s.*\s)vdd vss rx_path_static$", r"\g<1>quiet ap_src an_src vdd vss rx_path_held")]
     parts = []
-    for text, rules in ((held, replace), (lane, replace_lane), (lane, replace_stair)):
+    for text, rules in ((held, replace), (lane, replace_lane)):
         for pattern, replacement in rules:
             text, count = re.subn(pattern, replacement, text)
             if count != 1:

@@ -641,13 +641,12 @@ def sampling(setup, parameters, figures):
 def thresholds(setup, parameters, figures):
     """Error threshold of every code in place: the dc curve of tekpeak.threshold moved by the offset
     and gain of its clocked searches after priors."""
-    dc, checks, correction = threshold.measure_curve(setup, parameters["clock"][1], figures["summer_common_v"],
-                                                     THRESHOLD_CTLE_CODE, TIMING_TAP_CODE)
+    dc, checks, correction = threshold.measure_curve(setup, THRESHOLD_CTLE_CODE, TIMING_TAP_CODE)
     curve = threshold.corrected(dc, correction)
     threshold.curve_figures(curve)
     parameters["err_threshold"] = curve
     figures.update(threshold_offset_v=correction[0], threshold_slope_v=correction[1],
-                   threshold_hysteresis_v=threshold.hysteresis_size(checks),
+                   threshold_hysteresis_v=max(item["hysteresis"] for item in checks.values()),
                    threshold_prior_v=min(min(item["prior_plus"], item["prior_minus"]) for item in checks.values()))
     figures["err_threshold_source"] = "dc curve with the clocked offset and gain"
 

@@ -7,9 +7,8 @@ tap of the even and error summers, in one state at every probe. A run is a seque
 pairs (prior, probe). Each probe serves one search, a bisection of the pad level for one
 slicer after priors of one sign, and the control block prints every slot's pad level, the
 levels at the data slicer pins, the error slicer pins and the even summer output, read one
-picosecond before the slot's ckp edge at the slicer pins (the summer's, where asked, at the
-slot's sampling instant after that edge), and both decisions. The trip of a search comes from
-those records (trip()).
+picosecond before the slot's ckp edge at the slicer pins, and both decisions. The trip of a
+search comes from those records (trip()).
 """
 import re
 
@@ -99,7 +98,7 @@ class Search:
 
 
 def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=60, servo=False, shifts=None,
-            before=(), summer_at=None):
+            before=()):
     """Control lines of one run: warmup pairs with priors of alternating sign and probes at the
     first search's centre, then pairs that serve the unfinished searches in turn, until every
     search is finished or pairs have been spent. prior_level is the pad level of the priors.
@@ -107,12 +106,7 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
     priors, and the other side's pad level is scaled onto it (_servo). shifts maps a
     search index to (the nominal level at its slicer pins at the last warm-up probe, the gain
     from the pad) and moves that search's centre by this run's departure from the nominal level.
-    before holds lines run once the state is set up, ahead of the transient. With summer_at, the
-    even summer output of each slot is read that long after the slot's ckp edge at the slicer pins
-    (its sampling instant, on a bench whose even data StrongARM is held and so does not kick it),
-    instead of READ_BEFORE ahead of it."""
-    if summer_at is not None and not 0 < summer_at < PERIOD - 2 * READ_BEFORE:
-        raise ValueError("the summer is read %g s after its edge, outside the period" % summer_at)
+    before holds lines run once the state is set up, ahead of the transient."""
     stop = first_edge + (2 * pairs + 2) * PERIOD
     half = vdd / 2
     count = len(searches)
@@ -127,7 +121,6 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
         lines += _vector(name, values)
     scalars = ("k tnext n f yd xe ys dd de d level target wide m i s j last found tries finished pair "
                "x_plus x_minus reach side priors_seen now "
-               "tlate late_n late_f "
                "cur_kind cur_search cur_sign cur_pad cur_yd cur_xe cur_ys "
                "prev_kind prev_search prev_sign prev_pad prev_yd prev_xe prev_ys "
                "next_kind next_search next_sign next_pad").split()
@@ -143,8 +136,8 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
     # echo takes scalars only
     lines += ["let c%d = centre[%d]" % (index, index) for index in range(count)]
     lines += ["echo centres %d %s" % (run, " ".join("$&c%d" % index for index in range(count)))]
-    lines += ["let k = 0", "while finished < 0.5"]
-    lines += ["  let tnext = %.6e + k * %.6e" % (first_edge - READ_BEFORE, PERIOD),
+    lines += ["let k = 0", "while finished < 0.5",
+              "  let tnext = %.6e + k * %.6e" % (first_edge - READ_BEFORE, PERIOD),
               "  delete all", "  stop when time > $&tnext", "  resume",
               "  let n = length(time) - 1",
               "  let f = (tnext - time[n-1]) / (time[n] - time[n-1])"]
@@ -154,18 +147,6 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
                      % (label, plus, minus, plus, minus, plus, minus))
     lines += ["  let dd = v(%s)[n] gt %g" % (LATCHES["data"], half),
               "  let de = v(%s)[n] gt %g" % (LATCHES["error"], half)]
-    if summer_at is not None:
-        # the slot before, at its sampling instant after the last edge, from the points already run: a
-        # second stop in the period let the run wander off at ff_cold
-        plus, minus = LEVELS["summer"]
-        lines += ["  if k > 0",
-                  "    let tlate = %.6e + (k - 1) * %.6e" % (first_edge + summer_at, PERIOD),
-                  "    let late_n = n - 1",
-                  "    while time[late_n] > tlate", "      let late_n = late_n - 1", "    end",
-                  "    let late_f = (tlate - time[late_n]) / (time[late_n+1] - time[late_n])",
-                  "    let prev_ys = v(%s)[late_n] - v(%s)[late_n] + late_f * (v(%s)[late_n+1] - v(%s)[late_n+1] "
-                  "- v(%s)[late_n] + v(%s)[late_n])" % (plus, minus, plus, minus, plus, minus),
-                  "  end"]
 
     # the slot before this edge is decided now: print it and, for a probe, move the searches
     lines += ["  if k > 0", "    let kk = k - 1",

@@ -133,15 +133,11 @@ def dc_thresholds(even, error):
     return np.array(values)
 
 
-def stair_includes(vdd, first_edge, odd_level, stop, common):
-    """Clocks, pads and held slicer of threshold_stair.sp: the bench clocks into the lane's clock
-    buffer, the pads' slot masks with the odd slots at odd_level, and the held even data slicer's
-    clock load on common with its latch at 1."""
-    if not 0 < common < vdd:
-        raise ValueError("the summer's common mode %g V lies outside the supply" % common)
+def stair_includes(vdd, first_edge, odd_level, stop):
+    """Clocks and pads of threshold_stair.sp: the bench clocks into the lane's clock buffer, and the
+    pads' slot masks with the odd slots at odd_level."""
     return {"stair_clocks.spice": bench.bench_clocks(CLOCK_PHASE, stop, vdd, ck1g5=False) + "\n",
-            "stair_pads.spice": priors.pad_sources(first_edge, odd_level),
-            "stair_hold.spice": "vquiet quiet 0 %.6g\nvap ap_src 0 {vdd}\nvan an_src 0 0\n" % common}
+            "stair_pads.spice": priors.pad_sources(first_edge, odd_level)}
 
 
 def clock_run(name=CLOCK_OUTPUT):
@@ -151,16 +147,13 @@ def clock_run(name=CLOCK_OUTPUT):
             + "tran 4p %gp 0 4p\nwrdata {$output}.txt v(xlane.ckp_e)\n.endc\n" % (CLOCK_STOP * 1e12))
 
 
-def search_run(vdd, err_code, current, gain, first_edge, aperture):
+def search_run(vdd, err_code, current, gain, first_edge):
     """Injection, threshold code and control block of one code's searches: the error slicer after
     priors of each sign, each probe preceded by a prior of equal size at the error slicer pins.
-    gain is the pad level's gain to the even summer output at the code's threshold. The even summer
-    is read at the sampling instant, aperture after the ckp edge at the slicer pins, where the lane
-    bench reads it and the model samples it."""
+    gain is the pad level's gain to the even summer output at the code's threshold."""
     searches = [priors.Search("after_one", "error", 1, 0.0, SPAN, WIDTH, gain, "summer"),
                 priors.Search("after_zero", "error", -1, 0.0, SPAN, WIDTH, gain, "summer")]
-    lines = priors.control(0, searches, first_edge, vdd, PRIOR, STEP, warmup=WARMUP, pairs=PAIRS, servo=True,
-                           summer_at=aperture)
+    lines = priors.control(0, searches, first_edge, vdd, PRIOR, STEP, warmup=WARMUP, pairs=PAIRS, servo=True)
     return ("iinject xlane.inn_t xlane.inp_t dc %g\n" % current + code_sources("h", err_code, 6) + "\n"
             + ".control\n" + "\n".join(lines) + "\n.endc\n")
 
@@ -180,35 +173,34 @@ def code_trips(table):
             "after_one": after_one, "after_zero": after_zero, "prior_plus": plus, "prior_minus": minus}
 
 
-def first_edge(setup, common):
+def first_edge(setup):
     """First ckp crossing at the even slicer pins that the searches time their slots from."""
-    includes = stair_includes(setup.vdd, CLOCK_STOP / 2, 0.0, CLOCK_STOP, common)
+    includes = stair_includes(setup.vdd, CLOCK_STOP / 2, 0.0, CLOCK_STOP)
     includes["stair_run.spice"] = clock_run()
     setup.run(CLOCK_OUTPUT, "threshold_stair.sp", includes)
     return float(priors.pin_edges(os.path.join(setup.folder, CLOCK_OUTPUT + ".txt"), setup.vdd)[0])
 
 
-def stair_check(setup, ctle_code, tap_code, err_code, current, gain, edge, aperture, common):
+def stair_check(setup, ctle_code, tap_code, err_code, current, gain, edge):
     """Centre, hysteresis and prior sizes at one code from its searches after priors."""
     stop = edge + (2 * PAIRS + 2) * priors.PERIOD
-    includes = stair_includes(setup.vdd, edge, ODD_ABOVE / gain, stop, common)
+    includes = stair_includes(setup.vdd, edge, ODD_ABOVE / gain, stop)
     includes["threshold_codes.spice"] = codes_include(ctle_code, tap_code)
-    includes["stair_run.spice"] = search_run(setup.vdd, err_code, current, gain, edge, aperture)
+    includes["stair_run.spice"] = search_run(setup.vdd, err_code, current, gain, edge)
     log, _ = setup.run("stair_%d" % err_code, "threshold_stair.sp", includes)
     return code_trips(priors.read_records(log, 0))
 
 
-def measure_curve(setup, aperture, common, ctle_code=0, tap_code=32, check_codes=CHECK_CODES):
+def measure_curve(setup, ctle_code=0, tap_code=32, check_codes=CHECK_CODES):
     """Thresholds of all codes in volts of the even summer output from dc operating points, the
     clocked thresholds at check_codes (dicts of code_trips()), and the clocked correction (offset
     at code 0, slope per code) of the dc curve. Raises when the middle check code lies off the
-    correction. The model takes the corrected curve. aperture is the sampling instant after the ckp
-    edge at the slicer pins, common the summer's output common mode."""
+    correction. The model takes the corrected curve."""
     setup.run("threshold_dc", "threshold_dc.sp", {"threshold_codes.spice": codes_include(ctle_code, tap_code)})
     scale, even, error = read_sweep(os.path.join(setup.folder, "threshold_dc.txt"))
     curve = dc_thresholds(even, error)
     rscale = float(corners.corners(crossings=True)[setup.corner].get("params", {}).get("rscale", 1.0))
-    edge = first_edge(setup, common)
+    edge = first_edge(setup)
     checks = {}
     for code in check_codes:
         # injection that puts the even summer at the dc threshold of this code, and the gain from the pad
@@ -219,8 +211,7 @@ def measure_curve(setup, aperture, common, ctle_code=0, tap_code=32, check_codes
         slope /= 2 * BIAS_RESISTANCE * rscale
         if slope <= 0:
             raise RuntimeError("the even summer falls with its input at code %d" % code)
-        checks[code] = stair_check(setup, ctle_code, tap_code, code, current, slope * PAD_DIVIDER, edge, aperture,
-                                   common)
+        checks[code] = stair_check(setup, ctle_code, tap_code, code, current, slope * PAD_DIVIDER, edge)
     centres = {code: item["centre"] for code, item in checks.items()}
     return curve, checks, clocked_correction(curve, centres)
 
@@ -245,16 +236,6 @@ def clocked_correction(curve, checks, tolerance=CHECK_TOLERANCE):
             raise ValueError("the clocked threshold of code %d lies %.2f mV off the line through codes %d and %d, "
                              "more than %g mV" % (code, 1e3 * miss, low, high, 1e3 * tolerance))
     return float(offset), float(slope)
-
-
-def hysteresis_size(checks):
-    """Largest size of the check codes' hysteresis. Read at the sampling instant on a held data slicer,
-    the trips after a 0 and after a 1 lie within a few tens of uV of each other at some corners, either
-    way round, so the size is the magnitude."""
-    values = [item["hysteresis"] for item in checks.values()]
-    if not values or not np.all(np.isfinite(values)):
-        raise ValueError("the check codes hold no finite hysteresis")
-    return float(np.max(np.abs(values)))
 
 
 def corrected(curve, correction):
@@ -292,11 +273,8 @@ def prepare(corner, folder):
         parts.append(open(path).read())
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
         handle.write("\n".join(parts))
-    static = bench.static_lane()
     with open(os.path.join(folder, "static.spice"), "w") as handle:
-        handle.write(static)
-    with open(os.path.join(folder, "companion.spice"), "w") as handle:
-        handle.write(bench.companion_lane(static))
+        handle.write(bench.static_lane())
     return bench.Setup(folder, corner, float(corners.corners(crossings=True)[corner]["vdd"]))
 
 
@@ -306,15 +284,10 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--ctle-code", type=int, default=0)
     parser.add_argument("--tap-code", type=int, default=32)
-    parser.add_argument("--aperture-ps", type=float, required=True,
-                        help="sampling instant after the ckp edge at the slicer pins (the lane bench's aperture_ps)")
-    parser.add_argument("--common-v", type=float, required=True,
-                        help="the summer's output common mode, where the held slicer's clock load sits")
     args = parser.parse_args(argv)
     folder = args.folder or os.path.join(ROOT, "build", "threshold", args.corner)
     setup = prepare(args.corner, folder)
-    dc, checks, correction = measure_curve(setup, args.aperture_ps * 1e-12, args.common_v, args.ctle_code,
-                                           args.tap_code)
+    dc, checks, correction = measure_curve(setup, args.ctle_code, args.tap_code)
     curve = corrected(dc, correction)
     figures = curve_figures(curve)
     print("err_threshold_v = " + " ".join("%.6g" % value for value in curve))

@@ -118,24 +118,9 @@ class CompanionLane(unittest.TestCase):
         self.assertEqual(len(changed), 5)
         self.assertEqual(len(companion), len(static) + 1)
 
-    def test_stair_lane_holds_the_data_strongarm_alone(self):
-        static = bench.subckt(self.static, "lane_static").splitlines()
-        stair = bench.subckt(self.text, "lane_stair")
-        self.assertRegex(stair, r"(?m)^Xeven .* quiet ap_src an_src vdd vss rx_path_held$")
-        self.assertIn("\nXxsa xsp_s xsn_s ckp_x xap xan vdd vss strongarm\n", stair)
-        self.assertNotIn("Xxsa_load", stair)
-        self.assertRegex(stair, r"(?m)^\+ e3 .* x0 quiet ap_src an_src vdd vss croute=0\.2f$")
-        changed = [line for line in stair.splitlines() if line not in static]
-        self.assertEqual(len(changed), 3)
-        self.assertEqual(len(stair.splitlines()), len(static))
-
     def test_missing_strongarm_fails(self):
         with self.assertRaises(ValueError):
             bench.companion_lane(self.static.replace("Xxsa xsp_s", "Xxsa2 xsp_s"))
-
-    def test_missing_even_path_fails(self):
-        with self.assertRaises(ValueError):
-            bench.companion_lane(self.static.replace("rx_path_static\n", "rx_path_other\n", 1))
 
 
 class Routed(unittest.TestCase):

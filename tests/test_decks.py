@@ -28,7 +28,7 @@ def written():
     names |= set(lane.companion_includes(run, bits, (3, 5, 40), 200e-12, 4e-9, 0.7, 0.45))
     names |= set(characterise.tap_includes(200e-12, 0.7))
     names |= set(characterise.aperture_includes(0.7, 100e-12, 30e-12, [0.0, 1e-12], 0.45, "aperture_coarse")[0])
-    names |= set(threshold.stair_includes(0.7, 450e-12, 0.03, 3e-9, 0.5))
+    names |= set(threshold.stair_includes(0.7, 450e-12, 0.03, 3e-9))
     names |= set(errortrip.trip_includes(0.7, True, (3, 5, 40), 4e-7, errortrip.fine_points(0.05, 0.01),
                                          errortrip.transient("trip_live", 17e-9), 0.45))
     names |= {"wake_run.spice", "threshold_codes.spice", "stair_run.spice"}

@@ -164,25 +164,6 @@ class Sources(unittest.TestCase):
         closed = sum(line.strip() == "end" for line in text.splitlines())
         self.assertEqual(opened, closed)
 
-    def test_summer_read_at_its_sampling_instant(self):
-        searches = [priors.Search("b", "error", -1, 0.05, 0.01, 0.003, 0.6, level="summer")]
-        plain = "\n".join(priors.control(0, searches, 500e-12, 0.7, 0.6, 4e-12))
-        late = "\n".join(priors.control(0, searches, 500e-12, 0.7, 0.6, 4e-12, summer_at=13e-12))
-        self.assertNotIn("while time[late_n] > tlate", plain)
-        # the slot before edge k is read 13 ps after edge k - 1 from the points run, and its record takes
-        # that reading; the run stops once a period
-        self.assertIn("let tlate = 5.130000e-10 + (k - 1) * 1.666667e-10", late)
-        self.assertIn("let prev_ys = v(xlane.sep)[late_n] - v(xlane.sen)[late_n]", late)
-        self.assertLess(late.index("let tnext = 4.990000e-10"), late.index("let prev_ys = v(xlane.sep)"))
-        self.assertLess(late.index("let prev_ys = v(xlane.sep)"), late.index("echo slot"))
-        self.assertEqual(late.count("stop when"), plain.count("stop when"))
-        opened = sum(line.split()[0] in ("if", "while") for line in late.splitlines() if line.strip())
-        closed = sum(line.strip() == "end" for line in late.splitlines())
-        self.assertEqual(opened, closed)
-        for bad in (0.0, -1e-12, 170e-12):
-            with self.assertRaises(ValueError):
-                priors.control(0, searches, 500e-12, 0.7, 0.6, 4e-12, summer_at=bad)
-
 
 if __name__ == "__main__":
     unittest.main()

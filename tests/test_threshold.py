@@ -157,34 +157,15 @@ class CodeTrips(unittest.TestCase):
             threshold.code_trips(table[table[:, priors.SLOT] < 14])
 
 
-class HysteresisSize(unittest.TestCase):
-    def test_largest_magnitude_in_both_orders(self):
-        for values in ((0.0002, -0.0005, 0.0001), (-0.0005, 0.0002, 0.0001)):
-            checks = {code: {"hysteresis": value} for code, value in zip((16, 32, 48), values)}
-            self.assertAlmostEqual(threshold.hysteresis_size(checks), 0.0005, places=12)
-        checks = {16: {"hysteresis": 0.0003}, 32: {"hysteresis": -0.0001}, 48: {"hysteresis": 0.0002}}
-        self.assertAlmostEqual(threshold.hysteresis_size(checks), 0.0003, places=12)
-
-    def test_missing_or_garbled_fails(self):
-        for checks in ({}, {16: {"hysteresis": float("nan")}, 32: {"hysteresis": 0.0001}}):
-            with self.assertRaises(ValueError):
-                threshold.hysteresis_size(checks)
-
-
 class Decks(unittest.TestCase):
     def test_clocks_and_pads(self):
-        includes = threshold.stair_includes(0.7, 450e-12, 0.033, 3e-9, 0.52)
+        includes = threshold.stair_includes(0.7, 450e-12, 0.033, 3e-9)
         self.assertIn("vck6p ck6_p_src 0 pwl(", includes["stair_clocks.spice"])
         self.assertIn("vodd odd 0 3.300000e-02", includes["stair_pads.spice"])
         self.assertIn("rpad_p pad_src_p pad_p 50", includes["stair_pads.spice"])
-        self.assertIn("vquiet quiet 0 0.52\n", includes["stair_hold.spice"])
-        self.assertIn("vap ap_src 0 {vdd}\nvan an_src 0 0\n", includes["stair_hold.spice"])
-        for common in (0.0, 0.7, -0.1):
-            with self.assertRaises(ValueError):
-                threshold.stair_includes(0.7, 450e-12, 0.033, 3e-9, common)
 
     def test_search_run_holds_its_code_injection_and_servo(self):
-        text = threshold.search_run(0.7, 48, 2.5e-7, 0.6, 450e-12, 12.8e-12)
+        text = threshold.search_run(0.7, 48, 2.5e-7, 0.6, 450e-12)
         self.assertIn("iinject xlane.inn_t xlane.inp_t dc 2.5e-07", text)
         self.assertIn("vh5 h5 0 dc {1*vdd}", text)
         self.assertIn("vh4 h4 0 dc {1*vdd}", text)
@@ -193,16 +174,13 @@ class Decks(unittest.TestCase):
         self.assertIn("let span[0] = %.9g" % threshold.SPAN, text)
         self.assertIn("let gain[1] = 0.6", text)
         self.assertIn("let column[0] = 2", text)
-        # the even summer is read at the sampling instant after each edge
-        self.assertIn("let tlate = 4.628000e-10 + (k - 1) * 1.666667e-10", text)
 
     def test_stair_deck_includes_every_run_file(self):
         text = open(os.path.join(bench.DECKS, "threshold_stair.sp")).read()
         for name in ("stair_clocks.spice", "stair_pads.spice", "threshold_codes.spice", "stair_run.spice",
-                     "static.spice", "companion.spice", "stair_hold.spice"):
+                     "static.spice"):
             self.assertIn(".include %s" % name, text)
-        self.assertIn("quiet ap_src an_src vdd 0 lane_stair", text)
-        self.assertNotIn("lane_static", text)
+        self.assertIn("lane_static", text)
         self.assertIn("wrdata {$output}.txt v(xlane.ckp_e)", threshold.clock_run())
 
     def test_dc_sweep_covers_the_input_range(self):

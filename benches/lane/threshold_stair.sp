@@ -3,20 +3,15 @@ error threshold at one code, every probe after a decision of each sign
 .include header.spice
 .include cells.spice
 .include static.spice
-.include companion.spice
 
 * supply, bias current, idle low
 vdd vdd 0 {vdd}
 iref vdd iref 2e-05
 vidle idle 0 0
 
-* the lane without deserialisers: term, bias, ctle, the three summers and slicers, clock buffer and routes,
-* with the even data strongarm held in reset so that it does not kick the even summer, its clock spur
-* loaded by a strongarm on quiet and its latch held at 1 (stair_hold.spice: quiet at the summer's common
-* mode, ap_src and an_src)
-.include stair_hold.spice
+* the lane without deserialisers: term, bias, ctle, the three summers and slicers, clock buffer and routes
 xlane pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 quiet ap_src an_src vdd 0 lane_stair
++ 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 lane_static
 
 * bench clocks through 100 ohm into the clock buffer (stair_clocks.spice, from tekpeak.threshold)
 .include stair_clocks.spice
