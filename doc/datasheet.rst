@@ -1330,7 +1330,11 @@ the lane and in the replayed words, at all five corners, so ``errors`` is 0 at e
 equal these, the check took the isolated offset, and one decision at ss_cold lay 1.68 mV above it decided 0,
 outside the 1.52 mV band (design notes, Error slicer trip moved by its own kick). The band is unchanged.
 The tracking of x against y - h reaches 1.13 to 2.37 LSB, so the row ``error_tracking`` is missed at every
-corner. The quadratic reading of y over the aperture, which only the model eye uses, departs from the
+corner. One recorded attempt read the staircase's even summer at the aperture with the data StrongARM held
+and brought the tracking to 0.82 to 1.70 LSB at tt, ff_hot, ff_cold and ss_cold (lane runs at commit 44d8dd3,
+schematic, outside the sign-off run), but at ss_cold two error decisions on a steep rise disagreed with x
+read at the characterised aperture and agreed with x read 1.5 ps later, so that attempt was not kept
+(design notes, Threshold staircase read the summer before its sampling instant). The quadratic reading of y over the aperture, which only the model eye uses, departs from the
 kick-free y by up to 14.8 mV at ss_hot, where the clock edge and aperture are slowest.
 
 Slicer offset under mismatch

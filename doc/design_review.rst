@@ -332,7 +332,9 @@ work that follows this one and are not fixed here.
      - high
      - As V5, and the tracking of the error summer against the even summer less the threshold is a
        figure of its own.
-     - ``error_tracking`` (at most 1 LSB) at every corner.
+     - ``error_tracking`` (at most 1 LSB) at every corner; missed at every corner and pending, with one
+       recorded attempt that was not kept (design notes, Threshold staircase read the summer before its
+       sampling instant).
    * - W2
      - The threshold sits at the median of the model's ones, which lie above the transistors'.
      - medium

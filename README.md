@@ -75,9 +75,14 @@ words, so `prbs_errors` is met at all five corners with 254 bits compared at eac
 place at the trained codes on a slow ramp, +0.45 to +0.60 mV, because the slicer's kick moves its own input
 by about 0.5 mV through the error summer (datasheet, Error slicer trip in place). No binding row of the
 specification stands unmet. The error summer's tracking of the even summer less the threshold misses its
-project row at every corner (1.13 to 2.37 LSB against 1), with no attempt on the circuit yet; its gain
-falls with the threshold code because the threshold DAC's output devices load it (design notes, Tracking
-of the error summer split into gain, offset and scatter). The CTLE boost
+project row at every corner (1.13 to 2.37 LSB against 1). By hand on the sign-off run the miss splits into
+the threshold table's offset, a lag of the error summer of 1 to 2 ps and a gain of 0.95 to 0.97, the last
+two from the threshold DAC's output devices on its outputs (design notes, Tracking of the error summer
+split into gain, offset and scatter; Error summer lagged the even summer by 1 to 2 ps). One recorded
+attempt, the threshold staircase read at the aperture with the data StrongARM held, brought it to 0.82 to
+1.70 LSB and was not kept: at ss_cold it moved the trained code to where two steep error decisions
+disagree with the check, because the slicers sample about 1.5 ps after the aperture that the aperture deck
+finds with its own clock (design notes, Threshold staircase read the summer before its sampling instant). The CTLE boost
 stretch of 8 dB is missed at ss_hot (7.16 dB at the summer pins); idle power is 0.89 % of active power at
 tt, inside its 5 % stretch row. The planted fault in the threshold DAC's bits (`err_dac_bits_swapped`)
 stays in as a listed miss, because the model refuses the parameters it makes and signoff counts a bench
@@ -92,8 +97,9 @@ With every wire and route load doubled (`make doubled`, schematic, run at commit
 ([doc/margins/doubled_loads.csv](doc/margins/doubled_loads.csv)). There, data bits stay right at the four
 corners that ran, but one error decision at ss_cold disagrees with its summer (2 errors, against 0), the
 CTLE's top code keeps 0.52 dB over its 6 dB row at ss_hot, and the first tap loop at ss_cold reaches 75.9
-ps. At ss_hot the lane and history benches refuse decisions that turn back about the trip, so that corner
-has no doubled-load lane or memory figure (`signoff/pending`, `doubled_loads`).
+ps. At ss_hot the lane and history benches refused decisions that turn back about the trip, so that corner
+has no doubled-load lane or memory figure (`signoff/pending`, `doubled_loads`); the lane bench's trip ramp
+now takes a flip that turns back within three steps, and `make doubled` has not been run again.
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the block figures, the corner runs, the
 crossed corners and the CPU ledger. Design failures and their fixes are in
