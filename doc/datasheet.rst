@@ -1225,7 +1225,8 @@ and x sits several mV off y less h (design notes, Error summer off the even summ
 while every decision is 0 whatever the threshold.
 
 The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` by ``.ci/run``
-on a clean clone at commit 69d8450, with the StrongARM that forgets its last decision.
+on a clean clone at commit 69d8450, with the StrongARM that forgets its last decision; the clean-clone run
+at commit a184543 gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -2826,7 +2827,7 @@ period. The clock figures come from ``tekpeak.clocking`` on the lane transient.
 
 The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` by ``.ci/run``
 on a clean clone at commit 69d8450, with the StrongARM that forgets its last decision, its clock buffer and
-the lane's RC routes. The clean-clone runs at commits 4ef4b89, 16792a8 and 40365f7, on the same lane,
+the lane's RC routes (the clean-clone run at commit a184543 gave the same figures). The clean-clone runs at commits 4ef4b89, 16792a8 and 40365f7, on the same lane,
 printed the same trained codes, eye heights and widths, energies, idle power and model eye errors at every
 corner. Their error-path check took the isolated StrongARM's offset as the trip, and counted 2 errors at
 ss_cold (Error-path check).
@@ -3007,8 +3008,10 @@ CPU ledger
 ----------
 
 CPU seconds of each bench at each corner, from the sign-off run of ``.ci/run`` on a clean clone at commit
-69d8450 with the machine to itself (ngspice, Verilator and Python of the bench's own command, as each bench
-prints it; the decks print no CPU time, so their wall times stand in).
+a184543 with the machine to itself (ngspice, Verilator and Python of the bench's own command, as each bench
+prints it; the decks print no CPU time, so their wall times stand in). Its circuits, decks and figures are
+those of 69d8450; the lane bench gained only its solver fallback, which no corner used, and the trip
+ramp's handling of a flip that turns back, which no corner met.
 
 .. list-table::
    :header-rows: 1
@@ -3021,78 +3024,81 @@ prints it; the decks print no CPU time, so their wall times stand in).
      - ff_hot
      - ff_cold
    * - lane (the characterisation in brackets, then the model's training, eye and replay, the transient, the companion, the error slicer's trip in place and the idle run)
-     - 2296 (494)
-     - 2245 (518)
-     - 2332 (573)
-     - 2285 (483)
-     - 2396 (589)
+     - 2179 (462)
+     - 2122 (471)
+     - 2217 (527)
+     - 2194 (452)
+     - 2256 (543)
    * - lane, the error slicer's trip in place (a DC sweep and four ramp runs)
-     - 369
-     - 364
      - 368
-     - 368
+     - 360
      - 373
+     - 368
+     - 353
    * - lane transient and companion, CPU seconds per simulated UI
-     - 3.03, 0.99
-     - 2.86, 0.96
-     - 2.91, 0.99
-     - 3.02, 1.02
-     - 3.02, 1.02
+     - 2.84, 0.94
+     - 2.70, 0.92
+     - 2.73, 0.97
+     - 2.91, 0.95
+     - 2.84, 0.98
    * - model (the characterisation in brackets, then the model build, training, 100,000 bits and idle exit)
-     - 553 (474)
-     - 580 (503)
-     - 632 (555)
-     - 561 (479)
-     - 656 (581)
+     - 405 (342)
+     - 421 (362)
+     - 454 (395)
+     - 419 (364)
+     - 610 (512)
    * - slicer (51 runs of four searches, and the operating points at mid-scale)
-     - 1466
-     - 1720
-     - 1387
-     - 1299
-     - 1366
+     - 1308
+     - 1555
+     - 1224
+     - 1078
+     - 1259
    * - history
-     - 350
-     - 465
-     - 318
-     - 329
-     - 329
+     - 457
+     - 560
+     - 439
+     - 436
+     - 428
    * - ctle deck, wall seconds from its run folder's file times
-     - 95
-     - 72
-     - 120
-     - 29
-     - 60
-   * - input deck, wall seconds from its run folder's file times
-     - 50
-     - 23
-     - 66
-     - 29
+     - 67
+     - 49
+     - 85
+     - 22
      - 54
+   * - input deck, wall seconds from its run folder's file times
+     - 40
+     - 20
+     - 54
+     - 27
+     - 46
    * - kickback deck, wall seconds from its run folder's file times
-     - 289
-     - 286
-     - 295
-     - 298
-     - 326
-   * - flow (no corner: the ORFS steps, summed from their logs; 3,342 s of elapsed time)
-     - 2987
+     - 227
+     - 239
+     - 246
+     - 255
+     - 305
+   * - flow (no corner: the ORFS steps, summed from their logs; 3,214 s of elapsed time)
+     - 2772
      -
      -
      -
      -
 
-That run took 6,591 seconds from start to end (109.9 minutes): 4,019 s for the spec check, every bench at
-every corner on 8 cores, 2,471 s for the faults, and about 100 s for the netlists, the logic checks and the
-unit tests. The benches' CPU adds up to about 23,600 s for the lane, model, slicer and history benches,
-3,000 s for the flow and about 2,100 s of wall time for the decks, besides the logic bench's 69 s of model
-runs, so 8 cores fully used could not run the spec check in under about 60 minutes. The error slicer's trip
-in place adds about 370 s to each lane bench, and the lane benches (2,245 to 2,396 s each) start with the
-flow and run side by side. Every step of the flow logs one thread, so flow/run found one core there, and
-the flow took 3,342 s of elapsed time for its 2,987 CPU seconds, 2,440 s of it in detailed routing. signoff gives each of the six planted faults one
-core, and the layout fault reruns the flow on it: that took 2,468 s and sets the faults' time, while the two
-model faults took 530 and 590 s and the others under four minutes. CI is over its aim of 45 minutes by 65
-minutes. On 2 cores the spec check's CPU alone would take about 4.0 hours, and the faults, whose CPU adds up
-to 4,100 s with 2,468 s of it in the layout fault, 0.7 to 1.1 hours more, so 4.7 to 5.1 hours in all (an
-estimate from the CPU above; CI was not run on 2 cores). The levers are the characterisation (483 to 589 s at each corner in the lane bench, and 474 to 581
-s again in the model bench), the slicer bench's 51 runs on the whole lane without deserialisers, and the
-flow's single thread, in the spec check and in the layout fault.
+That run took 6,112 seconds from start to end (101.9 minutes): 3,901 s for the spec check, every bench at
+every corner on 8 cores, 2,125 s for the faults, and about 86 s for the netlists, the logic checks and the
+unit tests. The benches' CPU adds up to about 22,000 s for the lane, model, slicer and history benches,
+2,800 s for the flow and about 1,700 s of wall time for the decks, besides the logic bench's model runs,
+so 8 cores fully used could not run the spec check in under about 55 minutes. The error slicer's trip in
+place adds about 365 s to each lane bench, and the lane benches (2,122 to 2,256 s each) start with the
+flow and run side by side. Every step of the flow logs one thread, because signoff holds a command bench
+to one core whatever it starts, so the flow took 3,214 s of elapsed time for its 2,772 CPU seconds, 2,357 s
+of it in detailed routing. signoff gives each of the six planted faults one core, and the layout fault
+reruns the flow on it: that took 2,122 s and sets the faults' time, while the two model faults took 414
+and 448 s and the others under two and a half minutes. CI is over its aim of 45 minutes by 57 minutes. On
+2 cores the spec check's CPU alone would take about 3.7 hours, and the faults, whose CPU adds up to about
+3,300 s with 2,122 s of it in the layout fault, 0.6 to 0.9 hours more, so 4.3 to 4.6 hours in all (an
+estimate from the CPU above; CI was not run on 2 cores). The aim is out of reach while one lane bench takes
+about 37 minutes and the layout fault reruns the single-threaded flow for 35 minutes after the spec check;
+the levers are the lane bench's transient (2.7 to 2.9 CPU s a UI) and characterisation (452 to 543 s, and
+342 to 512 s again in the model bench), the slicer bench's 51 runs on the whole lane without deserialisers,
+and the flow's detailed routing on one thread.

@@ -23,7 +23,8 @@ bench clocks: ck6_p/ck6_n (6 GHz) --> clkbuf --> slicers, deser4;   ck1g5, ck750
 ## Results
 
 Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 69d8450,
-schematic (transistor netlists with junctions, wire loads and the lane top's RC routes) unless marked model.
+and again with the same figures at commit a184543 (same circuits and decks; the lane bench gained only
+fallbacks that no corner used), schematic (transistor netlists with junctions, wire loads and the lane top's RC routes) unless marked model.
 The lane bench trains `rx_logic` on the model with the parameters that it measures on the transistors at its
 corner, then sends PRBS7 at 12 Gb/s through the 14 dB channel into the transistor lane on the codes that the
 logic found and compares 254 bits at the deserialiser outputs. A transient proves no low error rate, and
@@ -88,9 +89,10 @@ tt, inside its 5 % stretch row. The planted fault in the threshold DAC's bits (`
 stays in as a listed miss, because the model refuses the parameters it makes and signoff counts a bench
 that prints no value as no catch; the CTLE tail drawn at half its fins (`ctle_tail_fins`) is caught by the
 model's error row at ss_hot, and the layout fault (detailed routing ended after two passes) by the flow's
-violations row. `signoff/pending` lists every miss with its reason. That clean-clone run took 109.9 minutes on
-8 cores, 67 of them for the spec check and 41 for the faults, against the 45 minutes that CI aims at; the
-error slicer's trip in place adds about 370 CPU seconds to each lane bench (datasheet, CPU ledger).
+violations row. `signoff/pending` lists every miss with its reason. The clean-clone run at a184543 took 101.9
+minutes on 8 cores, 65 of them for the spec check and 35 for the faults, against the 45 minutes that CI
+aims at: one lane bench takes about 37 minutes, and the layout fault reruns the flow, which signoff holds to
+one core, for 35 minutes after the spec check (datasheet, CPU ledger).
 
 With every wire and route load doubled (`make doubled`, schematic, run at commit 0f5d71a on the circuits of
 69d8450), the datasheet's section Margins at doubled wire loads gives every row at both loads
