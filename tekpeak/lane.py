@@ -83,12 +83,9 @@ def replay_source(name, node, time, wave):
     return "%s %s 0 v=pwl(time, %s)" % (name, node, ",\n+ ".join(rows))
 
 
-def run_lane_deck(setup, name, deck, includes, solver=None):
+def run_lane_deck(setup, name, deck, includes):
     """Run deck with the includes that includes(solver) gives, on klu, and on the sparse solver where
-    klu finds no operating point; with solver given, on that solver alone. Returns (CPU seconds of the
-    run that finished, its solver)."""
-    if solver is not None:
-        return setup.run(name, deck, includes(solver))[1], solver
+    klu finds no operating point. Returns (CPU seconds of the run that finished, its solver)."""
     try:
         return setup.run(name, deck, includes("klu"))[1], "klu"
     except RuntimeError as error:

@@ -436,7 +436,6 @@ class ReplaySource(unittest.TestCase):
         self.assertLess(len(times), 200)
 
 
-
 class FakeSetup:
     """Runs that fail on the solvers named, with the given message, and log the solver of each run."""
     def __init__(self, failing, message="ngspice failed: ['Error: The operating point could not be simulated']"):
@@ -470,12 +469,6 @@ class LaneDeckSolver(unittest.TestCase):
                                self.includes)
         with self.assertRaises(RuntimeError):
             lane.run_lane_deck(FakeSetup(("klu", "sparse")), "lane", "lane.sp", self.includes)
-
-    def test_a_named_solver_is_kept(self):
-        setup = FakeSetup(("klu",))
-        self.assertEqual(lane.run_lane_deck(setup, "idle", "lane.sp", self.includes, solver="sparse"), (14.0, "sparse"))
-        with self.assertRaises(RuntimeError):
-            lane.run_lane_deck(setup, "idle", "lane.sp", self.includes, solver="klu")
 
 
 if __name__ == "__main__":
