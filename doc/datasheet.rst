@@ -1180,12 +1180,16 @@ clock buffer and routes, at the trained codes (``tekpeak.errortrip``, deck ``ben
    the companion does.
 
 The even and odd latches start at 1 and must hold 1 throughout, as on the data ones that the check judges.
-On each side of the ramp the decisions must change exactly once, 0 to 1 going up and 1 to 0 going down,
-and each flip is taken midway between the levels about it. The trip is the mean of the two flips and the
-hysteresis half their difference. Otherwise, or where the held run's clock pin edges lie more than 0.1 ps
-off the live run's, the bench prints why and ``errors`` is not printed. The bench prints
-``error_trip_mv``, ``error_trip_hysteresis_mv``, ``error_trip_resolution_mv`` (half the step about the
-wider flip), ``error_trip_injection_na`` and ``error_trip_cpu_s``.
+On each side of the ramp the decisions must go from 0 to 1 going up and from 1 to 0 going down, changing
+once or turning back and forth within three steps of the ramp, and each flip is taken at the middle of the
+span from the level before its first change to the level after its last. The trip is the mean of the two
+flips and the hysteresis half their difference. Otherwise, or where the held run's clock pin edges lie
+more than 0.1 ps off the live run's, the bench prints why and ``errors`` is not printed. The bench prints
+``error_trip_mv``, ``error_trip_hysteresis_mv``, ``error_trip_resolution_mv`` (half the wider span),
+``error_trip_turns`` (the most changes on one side, 1 at every corner of the sign-off run at commit
+a184543), ``error_trip_injection_na`` and ``error_trip_cpu_s``. The lane, companion and idle runs use klu
+and repeat on the sparse solver where klu finds no operating point; ``lane_sparse_solver`` is 1 where the
+lane run did (0 at every corner of that run).
 
 The compared bits are whole PRBS7 periods, two or three. The number is chosen before the transient, from
 the model's even summer levels at the sampling instants of its eye run at the trained codes and phase,
