@@ -6,8 +6,8 @@ Each fault below was shown with a failing case. The plan carries every fix, and 
 A second reading of the plan added two cases (S1 and S2). The built lane was then reviewed in turn
 (second table), and the new error slicer scheme was reviewed by hand before it was drawn (E1 to E5).
 D1 to D4 are what the run with doubled wire loads broke; D1, D2 and D4 have no fix. F1 is what the
-logic's layout broke. The trained lane was reviewed last (V1 to V10), and a reading of those fixes added
-W1 to W5.
+logic's layout broke. The trained lane was reviewed next (V1 to V10), and a reading of those fixes added
+W1 to W5. The slicer and error-path work was reviewed last (A1 to A8).
 
 .. list-table::
    :header-rows: 1
@@ -361,3 +361,86 @@ work that follows this one and are not fixed here.
      - In part here: the characterisation reads the CTLE at the summer pins, so the route sits in the
        CTLE's fit. The summer's discretisation waits for the model work.
      - ``model_eye_agreement`` at every corner.
+
+Review of the slicer and error-path work
+----------------------------------------
+
+The lane was reviewed once more when every binding row was met at every corner (commit 8b7decc), with the
+StrongARM's equalisers, the clock buffer's 20 ps edges at the slicer pins, the RC routes, the history
+bench, the slicer benches on the lane's own top and the error-path check that judges each error decision
+against the error summer's kick-free level and the error slicer's trip in place. The reviewers read the
+circuits, decks, bench code and documents, ran the unit tests, and put a model slicer through the trip
+ramp and the check together. A1 to A7 belong to the work on the sampling instant that follows this one
+and are not fixed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - The companion, the threshold staircase and the trip in place read x and y at the aperture that the
+       aperture deck finds with clkbuf driving lumped capacitors. The slicers in the lane sample 0.75 to
+       2.0 ps later, where x rises at about 1.7 mV/ps, so a level is read 1.3 to 3.4 mV off against a band
+       of 1.16 to 1.52 mV. At commit 44d8dd3 (ss_cold, error code 51) two decisions read 2.3 and 2.0 mV
+       below the trip were decided 1.
+     - high
+     - Not fixed here. Each slicer's sampling instant is to be measured in place on the lane's clock tree,
+       and every level read there.
+     - Waits for the work on the sampling instant.
+   * - A2
+     - The error slicer's trip in place is subtracted from x and never judged. A model slicer with 3 mV of
+       offset (trip 3.08 mV) or +-3.9 mV of memory (hysteresis 3.92 mV) passes the ramp and the check
+       with 0 errors.
+     - medium
+     - Not fixed here. The trip is to be gated against the isolated StrongARM's offset plus the self-kick,
+       and its hysteresis against the band's hysteresis term.
+     - Waits for the work on the sampling instant.
+   * - A3
+     - The level margin of 1.0 mV is stated as kick, timing and companion terms that add to 1.14 to
+       1.24 mV, and the companion's odd-summer shift (0.51 mV at tt, 0.63 mV at ff_cold) is over its
+       share while the code rejects it only above the whole margin.
+     - medium
+     - Not fixed here. The margin is to become a linear budget with every term printed and gated at its
+       share.
+     - Waits for the work on the sampling instant.
+   * - A4
+     - When the slicer bench stopped drawing the tap DAC, data_sigma_mv fell from 4.04 to 2.38 mV at
+       ss_cold, although a static tap cannot move a trip read at the slicer's own pins. The levels were
+       read 1 ps before the clock edge while still carrying part of the odd slot's step.
+     - high
+     - Not fixed here. A seed with only the tap DAC drawn must leave the pin-referred trips within the
+       bench's resolution, then the tap DAC is drawn again.
+     - Waits for the work on the sampling instant.
+   * - A5
+     - The StrongARM block deck clocks its slicer from an ideal 15 ps pulse, and the aperture deck loads
+       clkbuf with lumped capacitors (the cause of A1).
+     - medium
+     - Not fixed here. Both decks are to take the lane's clock tree after clkbuf.
+     - Waits for the work on the sampling instant.
+   * - A6
+     - The history bench knows each trip to about +-0.1 mV but prints memory to 0.001 mV, and at ss_hot
+       with doubled loads it refused a 0.26 mV turn-back against a 0.05 mV tolerance and printed nothing.
+     - low
+     - Not fixed here. Memory is to be printed with its resolution and the tolerance set from the measured
+       scatter.
+     - Waits for the work on the sampling instant.
+   * - A7
+     - Routes leave out via resistance. A single-cut stack adds about 83 Ohm at the clock driver and 63 Ohm
+       at each pin, which could take the ss_hot clock edge from 18.8 ps to the 20 ps limit.
+     - medium
+     - Not fixed here. A via stack is to be placed at each route end with its cut count on the route line.
+     - Waits for the work on the sampling instant.
+   * - A8
+     - The clean-clone sign-off run of commit a184543 took 101.9 minutes on its 8-core machine against
+       CI's 120-minute limit. The flow ran every OpenROAD step on one thread, because signoff starts a
+       command bench with OMP_NUM_THREADS=1, which ``nproc`` honours, and the layout fault reran it alone
+       after the spec check. The slicer bench ran 51 transients on the whole front end, and the lane
+       transient took 2.7 to 2.9 CPU s a UI.
+     - high
+     - A8_FIX
+     - A8_COVER
