@@ -23,9 +23,10 @@ SWEEP = (0.0, 2e-6, 2.5e-8)
 WIDE = 0.12
 WIDE_PERIODS = 16
 # the fine ramp spans SPAN either side of that level at the error slicer pins, in RAMP_PERIODS each way,
-# so that consecutive decisions lie 0.17 mV apart there
-SPAN = 0.004
-RAMP_PERIODS = 48
+# so that consecutive decisions lie 0.19 mV apart there and the resolution (about 0.1 mV) stays under a
+# tenth of the narrowest band; the trip sat 0.6 to 0.9 mV above the centre at tt
+SPAN = 0.0025
+RAMP_PERIODS = 26
 RAMP_START = 1.0e-9
 LEAD = 0.3e-9
 TAIL = 0.2e-9

@@ -12,7 +12,9 @@ FILL_BITS = 30
 # the compared bits are whole PRBS7 periods, at least two so that every sequence bit visits both paths
 LEAST_PERIODS = 2
 MOST_PERIODS = 3
-TAIL_BITS = 40
+# bits sent after the compared ones: the last compared bit reached its ck1g5 word 18 UI after it was
+# sent (tt and ss_hot), and the run then goes on for one more word and a quarter
+TAIL_BITS = 24
 # latency search below one PRBS7 period, so the lock is unique
 MAX_LATENCY = 120
 START = 0.5e-9
@@ -34,6 +36,8 @@ LANE_TRAINING_BITS = 4096
 # companion's departure from the lane run, which the odd summer bounds (0.4 to 0.5 mV)
 LEVEL_MARGIN = 0.001
 ERROR_PATH_LEAST = 8
+# the trip ramp's resolution must stay under this share of the band
+TRIP_RESOLUTION_SHARE = 0.1
 # the companion run stands for the lane run only while its clock pin edges fall on the lane run's
 # within COMPANION_EDGE_TOLERANCE and its latches toggle within COMPANION_TOGGLE_TOLERANCE of them
 COMPANION_EDGE_TOLERANCE = 0.1e-12
@@ -254,6 +258,15 @@ def threshold_band(figures):
     if not np.isfinite(hysteresis) or hysteresis < 0:
         raise ValueError("the threshold's hysteresis %g V is not a size" % hysteresis)
     return LEVEL_MARGIN + hysteresis
+
+
+def trip_resolved(resolution, band, share=TRIP_RESOLUTION_SHARE):
+    """Refuse a trip in place whose ramp resolution is not under share of the band."""
+    if not (np.isfinite(resolution) and resolution >= 0):
+        raise ValueError("the trip's resolution %r is not a size" % resolution)
+    if not resolution < share * band:
+        raise ValueError("the trip's resolution %.3f mV is not under %g of the band, %.3f mV"
+                         % (resolution * 1e3, share, band * 1e3))
 
 
 def analyse(setup, bits, compared_bits, parameters, figures):
@@ -544,10 +557,11 @@ def main(argv=None):
         trip = None
         try:
             found = errortrip.measure_trip(setup, codes, aperture, figures["summer_common_v"])
-            trip = found["trip"]
-            results.update(error_trip_mv=trip * 1e3, error_trip_hysteresis_mv=found["hysteresis"] * 1e3,
+            results.update(error_trip_mv=found["trip"] * 1e3, error_trip_hysteresis_mv=found["hysteresis"] * 1e3,
                            error_trip_resolution_mv=found["resolution"] * 1e3, error_trip_turns=found["turns"],
                            error_trip_injection_na=found["current"] * 1e9, error_trip_cpu_s=found["cpu"])
+            trip_resolved(found["resolution"], band)
+            trip = found["trip"]
         except (RuntimeError, ValueError) as error:
             unchecked.append("error slicer trip: %s" % error)
         if trip is None:

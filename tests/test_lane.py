@@ -138,6 +138,26 @@ class ThresholdBand(unittest.TestCase):
                 lane.threshold_band({"threshold_hysteresis_v": value})
 
 
+class TripResolution(unittest.TestCase):
+    def test_under_a_tenth_of_the_band_passes(self):
+        lane.trip_resolved(0.099e-3, 1.16e-3)
+        lane.trip_resolved(0.0, 1.16e-3)
+
+    def test_a_tenth_or_more_fails(self):
+        for resolution in (0.116e-3, 0.2e-3):
+            with self.subTest(resolution=resolution), self.assertRaises(ValueError):
+                lane.trip_resolved(resolution, 1.16e-3)
+
+    def test_band_and_resolution_not_swapped(self):
+        with self.assertRaises(ValueError):
+            lane.trip_resolved(1.16e-3, 0.099e-3)
+
+    def test_garbled_resolution_fails(self):
+        for resolution in (float("nan"), -0.01e-3):
+            with self.subTest(resolution=resolution), self.assertRaises(ValueError):
+                lane.trip_resolved(resolution, 1.16e-3)
+
+
 class BenchPhase(unittest.TestCase):
     def test_pin_edge_lands_on_the_model_phase(self):
         lag = 1.3e-12
