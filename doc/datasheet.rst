@@ -1174,8 +1174,8 @@ clock buffer and routes, at the trained codes (``tekpeak.errortrip``, deck ``ben
 #. Two runs with the even data and error StrongARMs held, each on a ramp of the pad source from -120 to
    +120 mV over 16 ckp periods, find the clocked level of x. The first moves the current onto the
    clocked zero, and the second gives the pad level of zero at the pins and the gain from the pad source.
-#. The pads hold 4 mV at the pins below that level, ramp up to 4 mV above it over 48 ckp periods and down
-   again over 48, so that consecutive decisions lie about 0.17 mV apart. A live run gives the error
+#. The pads hold 2.5 mV at the pins below that level, ramp up to 2.5 mV above it over 26 ckp periods and
+   down again over 26, so that consecutive decisions lie about 0.19 mV apart. A live run gives the error
    decisions, and a held run on the same stimulus gives x at each clock pin edge plus the aperture, as
    the companion does.
 
@@ -1183,8 +1183,9 @@ The even and odd latches start at 1 and must hold 1 throughout, as on the data o
 On each side of the ramp the decisions must go from 0 to 1 going up and from 1 to 0 going down, changing
 once or turning back and forth within three steps of the ramp, and each flip is taken at the middle of the
 span from the level before its first change to the level after its last. The trip is the mean of the two
-flips and the hysteresis half their difference. Otherwise, or where the held run's clock pin edges lie
-more than 0.1 ps off the live run's, the bench prints why and ``errors`` is not printed. The bench prints
+flips and the hysteresis half their difference, and the resolution (half the wider span) must lie under
+a tenth of the band. Otherwise, or where the held run's clock pin edges lie more than 0.1 ps off the live
+run's, the bench prints why and ``errors`` is not printed. The bench prints
 ``error_trip_mv``, ``error_trip_hysteresis_mv``, ``error_trip_resolution_mv`` (half the wider span),
 ``error_trip_turns`` (the most changes on one side, 1 at every corner of the sign-off run at commit
 a184543), ``error_trip_injection_na`` and ``error_trip_cpu_s``. The lane, companion and idle runs use klu

@@ -602,6 +602,20 @@ Lane transient cost
    KLU on the kit's extracted flip-flops needed gmin stepping (Kit flip-flops too slow to simulate); with
    the schematic flip-flops the default solver steps there too, and both complete.
 
+Solver-chosen step in the lane transient
+   A 5 ns run of the tt lane deck of commit 8b7decc (codes 13, 12, 39) at a fixed 2 ps step takes 2983 time
+   points and 10,160 Newton iterations, and its summer outputs lie 0.23 mV rms from a 1 ps run after 1.5 ns.
+   With the largest step raised to 10 ps the solver chose about 5 ps and cut the iterations to 5,188, but
+   the summer outputs moved 4.3 mV rms and the clock pin edges 3.2 ps. Gear integration (order 2) took
+   10,337 iterations at 2 ps with 0.90 mV rms, and 7,880 at a 3 ps bound with 1.8 mV rms. The truncation
+   tolerance scales with the Newton tolerance of 0.5 %, five times the default, so a free step grows
+   wherever the circuit allows. Tightening it (trtol 1 with a 10 ps bound), and gear with a 10 ps bound,
+   stopped the run with a time step too small on ``iref`` at 0.59 and 0.35 ns. The lane, companion and trip
+   runs therefore stay trapezoidal at a fixed 2 ps. A Newton tolerance of 1 % saved 3 % of the iterations
+   and 2 % with an abstol of 1 nA saved 12 %, moving the summer outputs by up to 0.07 and 0.24 mV, which is
+   more than the error-path figures resolve, so neither is used. The CPU seconds of one and the same deck
+   moved by up to 40 % with the machine's load, so the iterations decide.
+
 Error threshold depends on the source resistance
    At code 35 the error slicer trips at 138 mV from ideal sources but at 194 mV through the summer's 270 Ohm
    (both with an ideal 28 uA in ``ith``, tt). Kickback through the source resistance, unbalanced by the

@@ -12,13 +12,15 @@ FILL_BITS = 30
 # the compared bits are whole PRBS7 periods, at least two so that every sequence bit visits both paths
 LEAST_PERIODS = 2
 MOST_PERIODS = 3
-# bits sent after the compared ones: the last compared bit reached its ck1g5 word 18 UI after it was
-# sent (tt and ss_hot), and the run then goes on for one more word and a quarter
-TAIL_BITS = 24
+# bits sent after the compared ones; the last compared bit reaches its ck1g5 word 18 UI after it is
+# sent, but the odd latch's median delay takes every toggle of the run, so a shorter tail moves it
+TAIL_BITS = 40
 # latency search below one PRBS7 period, so the lock is unique
 MAX_LATENCY = 120
 START = 0.5e-9
-# lane transient's largest step: 2 ps moved the tt eye by 1.2 % against 1 ps at half the CPU time
+# lane transient's fixed step, trapezoidal: 0.23 mV rms off a 1 ps run on the summer outputs (tt). A step
+# that the solver chooses up to 3 or 10 ps was 1.8 to 4.3 mV rms off or stalled on iref, and gear at 2 ps
+# took as many newton iterations at four times the error
 LANE_STEP = 2e-12
 # the idle run: the lane's supply energy over IDLE_UIS unit intervals from IDLE_START, held in idle throughout
 IDLE_START = 0.6e-9

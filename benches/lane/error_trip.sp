@@ -33,5 +33,6 @@ rpad_n pad_src_n pad_n 50
 * analysis and output (trip_run.spice)
 .include trip_run.spice
 
+* the lane run's solver and fixed 2 ps step, so that x reads as in the companion
 .options klu reltol=5e-3
 .end

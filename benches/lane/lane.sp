@@ -24,7 +24,9 @@ xlane pad_p pad_n ck6_p ck6_n ck1g5 iref idle c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h5 h
 
 * solver (lane_solver.spice): klu and a newton tolerance of 0.5 % matched the default settings to 0.06 mV
 * on the summer outputs of a 5 ns ss_cold run at 32 % less cpu; where klu finds no operating point the
-* run is repeated on the default sparse solver at the same tolerance
+* run is repeated on the default sparse solver at the same tolerance. The run stays trapezoidal at a
+* fixed 2 ps step (lane_run.spice): gear took as many newton iterations, and a step that the solver
+* chooses moved the summer outputs by 1.8 mV rms or more, or stalled on iref
 .include lane_solver.spice
 
 .control
