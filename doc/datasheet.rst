@@ -2942,7 +2942,8 @@ inside the specification's 20 % (design notes, Lane bench). The idle run holds t
 its operating point while the data and the bench clocks run on, and reads its supply energy over 12 UI
 from 0.6 ns, against the active energy a bit: 0.89 % of the active power at tt, inside the 5 % stretch
 row. Each transient UI costs 2.9 to 3.0 CPU seconds in the lane run and about 1.0 in the companion, and the
-ramps of the error slicer's trip in place take 364 to 373 CPU seconds more.
+ramps of the error slicer's trip in place took 364 to 373 CPU seconds more with 48 ckp periods each way
+(CPU ledger gives the cost with 26).
 
 .. image:: plots/eye_tt.png
 
@@ -3017,6 +3018,14 @@ a184543 with the machine to itself (ngspice, Verilator and Python of the bench's
 prints it; the decks print no CPU time, so their wall times stand in). Its circuits, decks and figures are
 those of 69d8450; the lane bench gained only its solver fallback, which no corner used, and the trip
 ramp's handling of a flip that turns back, which no corner met.
+
+The error slicer's fine ramp was later cut from 48 to 26 ckp periods each way (2.5 mV either side of the
+centre instead of 4 mV, resolution 0.098 mV against 0.085). On one machine (Intel Xeon @ 2.00GHz, 8 cores,
+shared with other runs) ``signoff sim`` of the lane bench at commit be78801 printed every figure of commit
+8b7decc unchanged at tt and ss_hot except the trip, which moved from 0.60 to 0.56 mV and from 0.58 to
+0.56 mV, inside the resolution. The trip took 179 and 175 CPU seconds against 326 and 323. The same
+machine's load moved the CPU seconds of identical work by up to 30 %, so the two runs' totals (1,916 and
+1,867 against 1,898 and 1,911) do not show the saving.
 
 .. list-table::
    :header-rows: 1

@@ -976,6 +976,15 @@ Error summer lagged the even summer by 1 to 2 ps
    the route and the larger buffer cost 12 % more clock power, so the clock went back to the buffer and
    spurs of 69d8450. The lag stays for the next attempt, with the aperture measured in place.
 
+Shorter tail moved the odd latch's delay
+   With 24 bits after the compared ones instead of 40 the lane run ended at 26.47 ns instead of 27.8 ns and
+   was identical to the longer one up to 26.15 ns, so every figure read over the compared bits was unchanged
+   (``signoff sim`` lane at tt and ss_hot, commit a13982a, against 8b7decc). The odd slicer and latch's
+   median delay from ckn to qo moved from 34.27 to 35.41 ps at tt and from 50.50 to 52.86 ps at ss_hot. It
+   takes every toggle of the run, and the delays form two groups (rising qo 36.6 to 37.8 ps and falling
+   32.9 to 34.3 ps at tt), so losing three toggles moved the median from one group to the other. The tail
+   stays at 40 bits. The saving would have been 16 of 334 UI of the lane run.
+
 Receive logic
 -------------
 
