@@ -3024,7 +3024,7 @@ centre instead of 4 mV, resolution 0.098 mV against 0.085). On one machine (Inte
 shared with other runs) ``signoff sim`` of the lane bench at commit be78801 printed every figure of commit
 8b7decc unchanged at tt and ss_hot except the trip, which moved from 0.60 to 0.56 mV and from 0.58 to
 0.56 mV, inside the resolution. The trip took 179 and 175 CPU seconds against 326 and 323. The same
-machine's load moved the CPU seconds of identical work by up to 30 %, so the two runs' totals (1,916 and
+machine's load moved the CPU seconds of identical work by up to a third, so the two runs' totals (1,916 and
 1,867 against 1,898 and 1,911) do not show the saving.
 
 .. list-table::
