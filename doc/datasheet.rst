@@ -1174,8 +1174,8 @@ clock buffer and routes, at the trained codes (``tekpeak.errortrip``, deck ``ben
 #. Two runs with the even data and error StrongARMs held, each on a ramp of the pad source from -120 to
    +120 mV over 16 ckp periods, find the clocked level of x. The first moves the current onto the
    clocked zero, and the second gives the pad level of zero at the pins and the gain from the pad source.
-#. The pads hold 4 mV at the pins below that level, ramp up to 4 mV above it over 48 ckp periods and down
-   again over 48, so that consecutive decisions lie about 0.17 mV apart. A live run gives the error
+#. The pads hold 2.5 mV at the pins below that level, ramp up to 2.5 mV above it over 26 ckp periods and
+   down again over 26, so that consecutive decisions lie about 0.19 mV apart. A live run gives the error
    decisions, and a held run on the same stimulus gives x at each clock pin edge plus the aperture, as
    the companion does.
 
@@ -1183,8 +1183,9 @@ The even and odd latches start at 1 and must hold 1 throughout, as on the data o
 On each side of the ramp the decisions must go from 0 to 1 going up and from 1 to 0 going down, changing
 once or turning back and forth within three steps of the ramp, and each flip is taken at the middle of the
 span from the level before its first change to the level after its last. The trip is the mean of the two
-flips and the hysteresis half their difference. Otherwise, or where the held run's clock pin edges lie
-more than 0.1 ps off the live run's, the bench prints why and ``errors`` is not printed. The bench prints
+flips and the hysteresis half their difference, and the resolution (half the wider span) must lie under
+a tenth of the band. Otherwise, or where the held run's clock pin edges lie more than 0.1 ps off the live
+run's, the bench prints why and ``errors`` is not printed. The bench prints
 ``error_trip_mv``, ``error_trip_hysteresis_mv``, ``error_trip_resolution_mv`` (half the wider span),
 ``error_trip_turns`` (the most changes on one side, 1 at every corner of the sign-off run at commit
 a184543), ``error_trip_injection_na`` and ``error_trip_cpu_s``. The lane, companion and idle runs use klu
@@ -2941,7 +2942,8 @@ inside the specification's 20 % (design notes, Lane bench). The idle run holds t
 its operating point while the data and the bench clocks run on, and reads its supply energy over 12 UI
 from 0.6 ns, against the active energy a bit: 0.89 % of the active power at tt, inside the 5 % stretch
 row. Each transient UI costs 2.9 to 3.0 CPU seconds in the lane run and about 1.0 in the companion, and the
-ramps of the error slicer's trip in place take 364 to 373 CPU seconds more.
+ramps of the error slicer's trip in place took 364 to 373 CPU seconds more with 48 ckp periods each way
+(CPU ledger gives the cost with 26).
 
 .. image:: plots/eye_tt.png
 
@@ -3016,6 +3018,14 @@ a184543 with the machine to itself (ngspice, Verilator and Python of the bench's
 prints it; the decks print no CPU time, so their wall times stand in). Its circuits, decks and figures are
 those of 69d8450; the lane bench gained only its solver fallback, which no corner used, and the trip
 ramp's handling of a flip that turns back, which no corner met.
+
+The error slicer's fine ramp was later cut from 48 to 26 ckp periods each way (2.5 mV either side of the
+centre instead of 4 mV, resolution 0.098 mV against 0.085). On one machine (Intel Xeon @ 2.00GHz, 8 cores,
+shared with other runs) ``signoff sim`` of the lane bench at commit be78801 printed every figure of commit
+8b7decc unchanged at tt and ss_hot except the trip, which moved from 0.60 to 0.56 mV and from 0.58 to
+0.56 mV, inside the resolution. The trip took 179 and 175 CPU seconds against 326 and 323. The same
+machine's load moved the CPU seconds of identical work by up to a third, so the two runs' totals (1,916 and
+1,867 against 1,898 and 1,911) do not show the saving.
 
 .. list-table::
    :header-rows: 1

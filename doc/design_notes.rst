@@ -602,6 +602,20 @@ Lane transient cost
    KLU on the kit's extracted flip-flops needed gmin stepping (Kit flip-flops too slow to simulate); with
    the schematic flip-flops the default solver steps there too, and both complete.
 
+Solver-chosen step in the lane transient
+   A 5 ns run of the tt lane deck of commit 8b7decc (codes 13, 12, 39) at a fixed 2 ps step takes 2983 time
+   points and 10,160 Newton iterations, and its summer outputs lie 0.23 mV rms from a 1 ps run after 1.5 ns.
+   With the largest step raised to 10 ps the solver chose about 5 ps and cut the iterations to 5,188, but
+   the summer outputs moved 4.3 mV rms and the clock pin edges 3.2 ps. Gear integration (order 2) took
+   10,337 iterations at 2 ps with 0.90 mV rms, and 7,880 at a 3 ps bound with 1.8 mV rms. The truncation
+   tolerance scales with the Newton tolerance of 0.5 %, five times the default, so a free step grows
+   wherever the circuit allows. Tightening it (trtol 1 with a 10 ps bound), and gear with a 10 ps bound,
+   stopped the run with a time step too small on ``iref`` at 0.59 and 0.35 ns. The lane, companion and trip
+   runs therefore stay trapezoidal at a fixed 2 ps. A Newton tolerance of 1 % saved 3 % of the iterations
+   and 2 % with an abstol of 1 nA saved 12 %, moving the summer outputs by up to 0.07 and 0.24 mV, which is
+   more than the error-path figures resolve, so neither is used. The CPU seconds of one and the same deck
+   moved by up to 40 % with the machine's load, so the iterations decide.
+
 Error threshold depends on the source resistance
    At code 35 the error slicer trips at 138 mV from ideal sources but at 194 mV through the summer's 270 Ohm
    (both with an ideal 28 uA in ``ith``, tt). Kickback through the source resistance, unbalanced by the
@@ -961,6 +975,15 @@ Error summer lagged the even summer by 1 to 2 ps
    toggle alike, not traced) and failed the staircase at ff_cold code 16 with a time step too small, and
    the route and the larger buffer cost 12 % more clock power, so the clock went back to the buffer and
    spurs of 69d8450. The lag stays for the next attempt, with the aperture measured in place.
+
+Shorter tail moved the odd latch's delay
+   With 24 bits after the compared ones instead of 40 the lane run ended at 26.47 ns instead of 27.8 ns and
+   was identical to the longer one up to 26.15 ns, so every figure read over the compared bits was unchanged
+   (``signoff sim`` lane at tt and ss_hot, commit a13982a, against 8b7decc). The odd slicer and latch's
+   median delay from ckn to qo moved from 34.27 to 35.41 ps at tt and from 50.50 to 52.86 ps at ss_hot. It
+   takes every toggle of the run, and the delays form two groups (rising qo 36.6 to 37.8 ps and falling
+   32.9 to 34.3 ps at tt), so losing three toggles moved the median from one group to the other. The tail
+   stays at 40 bits. The saving would have been 16 of 334 UI of the lane run.
 
 Receive logic
 -------------
