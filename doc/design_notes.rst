@@ -440,6 +440,12 @@ Kickback deck's operating point at ss_hot
    not kept. The deck now runs the three codes in one transient, sets each code while the run is stopped and
    starts its searches 13 ckp periods later, so it solves one operating point, at code 0.
 
+Shorter kickback deck moved its figure
+   A shorter version of the kickback deck, tried for the sign-off cost, took 13 % less CPU but moved the
+   shift from 0.113 to 0.081 mV at tt and from 0.020 to 0.037 mV at ss_hot (``signoff sim`` kickback on an
+   Intel Xeon @ 2.00GHz with 8 cores, schematic), far more than the deck resolves. The deck was kept as it
+   is.
+
 Tap weight read as offset
    The sign-off run of the clean clone at commit 16792a8 (schematic) read the data and error slicers'
    offset sigma at 3.24 and 3.28 mV at tt, 3.61 and 3.67 mV at ss_hot and 4.04 and 4.63 mV at ss_cold,
@@ -515,6 +521,14 @@ Deserialiser figures from the extracted flip-flops
    were taken with the kit's extracted flip-flop netlists. The deck now drives each path from a summer
    through a StrongARM and an SR latch, loads every output with a capture flop of the logic and runs with the
    schematic kit netlists and junctions. The datasheet's deser4 figures come from that deck.
+
+Own-latch deserialiser not kept
+   Ten kit flip-flops in each deserialiser take about 57 % of the lane transient's CPU. A 1:4 deserialiser of
+   the lane's own transistor latches, clocked from the buffered 6 GHz clock, passed the deser4 deck's setup,
+   hold and clock-to-q checks at tt, ss_hot and ff_cold (ss_cold and ff_hot were not run) and cut a 5 ns lane
+   transient at tt from 2.56 to 1.83 CPU s a UI (Intel Xeon @ 2.00GHz, 8 cores). It moved lane figures that
+   the README prints, the summer eye at ss_hot from 127.9 to 128.9 mV among them, so it was not kept and the
+   kit flip-flops stay.
 
 Lane bring-up
 -------------
