@@ -1731,7 +1731,7 @@ is 0 and the error threshold code 8, low enough that the summer reaches +-150 mV
 input at every corner. The transmitter holds each level for one ckp period behind 50 Ohm and the pad
 capacitance, changing it just after the slicers' aperture. A first run maps the source to each slicer's
 input. Each later run feeds every slicer two decisions of +150 mV and a probe, then two of -150 mV and a
-probe, and nine runs halve the probes' brackets of +-40 mV. A probe's level is read at the slicer's input
+probe, and six runs halve the probes' brackets of +-5 mV to 0.16 mV. A probe's level is read at the slicer's input
 where its clock pin passes 90 % of vdd, close to its sampling instant, so that the error summer's
 settling after a 150 mV step is not counted as the slicer's (design notes, Error summer settling read as
 slicer memory), and the trip lies between the highest level decided 0 and the lowest decided 1. A last
@@ -1790,6 +1790,61 @@ about 20 mV off them by the probes' instant. On the StrongARM and clock buffer b
 priors and the error slicer's at -61.0 and +19.0 mV, a memory of 142.0 mV, and decided 10 of the 20
 alternating decisions wrong. Its 60 ps clock edges put the 90 % instant after the decision's own kick,
 which inflates that figure; read where the pin left 10 % of vdd, the same circuit kept 34.8 and 43.2 mV.
+
+Until commit add14c6 the brackets were +-40 mV, searched in nine runs to the same 0.16 mV. Every trip lies
+within 0.11 mV of zero at every corner, so the first three of those runs only walked the bracket down to
++-5 mV, and each later run held the same probes as one of the present runs. A trip outside +-5 mV now
+stops the bench (the trip lies outside the search), so a slicer like the one above leaves the memory row
+failed without a figure. The trip is accepted when its bracket is 0.23 mV or narrower, and a 0 up to
+0.05 mV above a 1 is taken as the trip's spread, both as before. The two versions were run side by side
+with ``signoff sim signoff/lane.toml history`` on an AMD EPYC with 8 cores, two runs at a time, and every
+printed figure is identical at every corner.
+
+.. list-table:: History bench with brackets of +-40 mV in nine runs (commit add14c6) and of +-5 mV in six, schematic, run folders ``/work/runs/char_base_history_<corner>`` and ``char_new_history_<corner>``
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - data slicer trip after +150 / -150 mV, mV, both versions
+     - 0.0367 / 0.0194
+     - 0.0053 / -0.0570
+     - -0.0869 / 0.0542
+     - 0.0683 / 0.0314
+     - 0.0399 / 0.0593
+   * - error slicer trip after +150 / -150 mV, mV, both versions
+     - -0.0052 / -0.0126
+     - 0.0513 / 0.0451
+     - 0.0611 / 0.0159
+     - 0.1018 / 0.0862
+     - 0.0630 / 0.0453
+   * - memory_mv, both versions
+     - 0.0173
+     - 0.0623
+     - 0.1412
+     - 0.0369
+     - 0.0194
+   * - smallest prior, data / error, mV, both versions
+     - 129.9 / 132.3
+     - 131.5 / 134.0
+     - 132.6 / 134.9
+     - 127.8 / 131.1
+     - 125.2 / 129.4
+   * - alternating_wrong of alternating_judged, both versions
+     - 0 of 20
+     - 0 of 20
+     - 0 of 20
+     - 0 of 20
+     - 0 of 20
+   * - CPU seconds, +-40 mV / +-5 mV
+     - 112.0 / 85.2
+     - 157.1 / 117.8
+     - 120.7 / 93.2
+     - 110.9 / 85.6
+     - 107.6 / 104.0
 
 Deserialiser words
 ------------------
@@ -2736,6 +2791,106 @@ spare at ss_hot (60.8 ps) on the clock buffer that drives the slicer pins throug
 measured where the tap helps every odd decision, and a decision on a small input resolves later. The data
 slicer's offset from the edge flips is within 0.01 mV of zero at every corner with the StrongARM that
 forgets its last decision, against 1.19 mV at ss_hot with the StrongARM before it (commit 6919a94).
+
+Each bench prints the CPU of every characterisation run as ``cpu_char_<run>_s`` beside the total
+``char_cpu_s``. At tt, in the model bench of run folder ``/work/runs/char_new_model_tt`` on an AMD EPYC
+with 8 cores, two runs at a time, they are:
+
+.. list-table:: Characterisation runs at tt, schematic, model bench
+   :header-rows: 1
+
+   * - run
+     - deck
+     - CPU seconds
+   * - ac
+     - ``frontend_ac.sp``
+     - 11.97
+   * - dc
+     - ``frontend_dc.sp``
+     - 10.38
+   * - compression
+     - ``frontend_compression.sp``
+     - 19.61
+   * - noise
+     - ``frontend_noise.sp``
+     - 1.04
+   * - wake
+     - ``wake.sp``
+     - 4.14
+   * - timing_tap, timing_zero
+     - ``tap.sp``, ``tap_reference.sp``
+     - 33.14, 7.25
+   * - aperture_coarse, aperture_fine
+     - ``aperture.sp``
+     - 5.61, 6.97
+   * - threshold_dc
+     - ``threshold_dc.sp``
+     - 11.62
+   * - stair_clock
+     - ``threshold_stair.sp``
+     - 2.48
+   * - stair_16, stair_32, stair_48
+     - ``threshold_stair.sp``
+     - 18.49, 15.97, 15.91
+   * - all (``char_cpu_s``)
+     -
+     - 164.58
+
+Two runs were shortened. The DC threshold sweep ends at 250 mV of input instead of 450 mV, where the
+even summer lies within 5 % of its value at 450 mV at tt and ss_hot and code 63 crosses by 150 mV. A
+threshold search also ends after three probes in a row that leave its bracket as wide as it was, once
+both decisions have been seen, and the trip is then judged on the bracket it reached against the 1 mV
+gap. At tt the search after a 1 at code 16 stalled from its ninth probe on, 0.72 mV wide, and spent the
+run's pairs up to the 40th (design notes, Threshold search chasing the coupling drift). Run alone one after the
+other in copies of the run folder (``/work/runs/char_exp_dc_tt``, ``/work/runs/char_exp_stair_tt``), the
+DC sweep fell from 14.60 to 11.88 CPU s and the code 16 search from 32.26 to 23.02 s (40 to 28 pairs).
+At ss_hot no search stalls.
+
+The model bench was run with ``signoff sim signoff/lane.toml model`` on commit add14c6 and on this change,
+side by side on the same machine. Every figure it prints is identical at tt and ss_hot, except the CPU
+figures:
+
+.. list-table:: Model bench before and after the shorter runs, schematic, run folders ``/work/runs/char_base_model_<corner>`` and ``char_new_model_<corner>``
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+   * - errors, bits, idle_exit_words, trained, both versions
+     - 0, 100000, 2, 1
+     - 0, 100000, 2, 1
+   * - ctle_code, tap_code, err_code, phase_samples, both versions
+     - 13, 12, 39, 28.7382
+     - 14, 10, 36, 26.7976
+   * - clock_delay_ps, aperture_ps, tap_loop_ps, both versions
+     - 31.9406, 9.2352, 42.1146
+     - 41.8159, 13.3217, 60.7931
+   * - tap_delay_ps, tap_tau_ps, both versions
+     - 67.3173, 3.32878
+     - 90.6821, 5.63272
+   * - summer_gain, summer_pole_ghz, summer_offset_mv, both versions
+     - 1.80557, 67.8727, -9.2149e-06
+     - 1.63337, 55.3047, -1.0809e-05
+   * - tap_lsb_mv, term_hp_mhz, noise_mv_rms, wake_ns, slicer_offset_mv, both versions
+     - 1.56311, 0.98384, 1.6915, 3.86049, 0.00362213
+     - 1.57278, 0.683787, 1.78855, 4.7339, -0.00786687
+   * - threshold_lsb_mv, threshold_clocked_offset_mv, threshold_hysteresis_mv, threshold_prior_least_mv, both versions
+     - 2.65766, 1.70237, 0.213, 102.958
+     - 2.86465, 3.08146, 0.1885, 100.657
+   * - char_cpu_s, before / after
+     - 167.4 / 164.58
+     - 169.69 / 166.37
+
+The totals fell by 2 %, less than the spread of one run's CPU from one bench run to another on this
+machine (code 16's search took 18.49 s in the bench and 23.02 s alone). The parameter files differ only
+in ``err_threshold``, by up to 4.1 uV at codes 45 to 62 at tt and 3 nV at ss_hot. Each code's sweep
+starts from the last point of the one before, and past its crossing the two sweeps' operating points of
+codes 48 to 55 differ by up to 0.84 mV. The mean prior after a 1 at code 16, tt, moved from 192.08 to
+192.30 mV at the error slicer pins, because the 12 pairs no longer run were those where the summer had
+drifted lowest; it is not printed by the benches, whose least prior is code 48's, and it reads 192.3
+against 192.1 in the table of Error path. Tried and not kept: the tap DAC sweep of ``frontend_dc.sp``
+in half codes gave the same tap table within 0.12 uV but took 25.21 CPU s against 8.76 s, because
+every half step needed gmin stepping.
 
 Lane
 ----

@@ -985,6 +985,19 @@ Shorter tail moved the odd latch's delay
    32.9 to 34.3 ps at tt), so losing three toggles moved the median from one group to the other. The tail
    stays at 40 bits. The saving would have been 16 of 334 UI of the lane run.
 
+Characterisation
+----------------
+
+Threshold search chasing the coupling drift
+   In the tt characterisation the search after a 1 at threshold code 16 never closed its bracket to
+   0.5 mV. Once the search after a 0 had ended, every prior went out at +0.6 V of pad level, the slots'
+   mean rose, and the term's coupling capacitors charged towards it, so the even summer fell by about as
+   much between two probes as the next probe's pad level was raised to catch up. Fourteen probes in a row
+   landed about 0.4 mV under their aim, each decided 0 just below the bracket's low end, until the run's
+   40 pairs were spent (schematic, ``signoff sim`` model at tt, commit add14c6, ``stair_16.log``). The bracket had
+   reached 0.72 mV, inside the 1 mV that the trip accepts. A search now ends after three probes in a row
+   that leave its bracket as wide as it was, which gave the same trip in 28 pairs.
+
 Receive logic
 -------------
 

@@ -35,7 +35,7 @@ class Setup:
                 handle.write(text)
         log, cpu = ngspice.run_deck(self.folder, os.path.join(DECKS, deck), name + ".log")
         self.cpu += cpu
-        self.runs[name] = cpu
+        self.runs[name] = self.runs.get(name, 0.0) + cpu
         return log, cpu
 
 

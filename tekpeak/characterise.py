@@ -664,6 +664,7 @@ def characterise(setup, path=None):
     sampling(setup, parameters, figures)
     thresholds(setup, parameters, figures)
     figures["cpu_s"] = setup.cpu
+    figures["run_cpu_s"] = dict(setup.runs)
     path = path or os.path.join(setup.folder, "params.txt")
     write_parameters(path, parameters)
     return parameters, figures
@@ -682,7 +683,7 @@ def main(argv=None):
 
 
 def summary(parameters, figures):
-    return {
+    results = {
         "clock_delay_ps": parameters["clock"][0] * 1e12,
         "aperture_ps": parameters["clock"][1] * 1e12,
         "tap_loop_ps": figures["tap_loop_s"] * 1e12,
@@ -702,6 +703,21 @@ def summary(parameters, figures):
         "threshold_prior_least_mv": figures["threshold_prior_v"] * 1e3,
         "char_cpu_s": figures.get("cpu_s", 0.0),
     }
+    return dict(results, **run_cpu(figures.get("run_cpu_s", {})))
+
+
+def run_cpu(runs):
+    """CPU seconds of each characterisation run, named cpu_char_<run>_s; a run repeated under one
+    name (the stretched wake runs) is summed by bench.Setup."""
+    found = {}
+    for name, cpu in runs.items():
+        if not re.fullmatch(r"\w+", name):
+            raise ValueError("run name %r is not a word" % (name,))
+        cpu = measure._number(cpu, "CPU seconds of %s" % name)
+        if cpu < 0:
+            raise ValueError("run %s took %g CPU seconds" % (name, cpu))
+        found["cpu_char_%s_s" % re.sub(r"^char_", "", name)] = cpu
+    return found
 
 
 if __name__ == "__main__":

@@ -44,9 +44,10 @@ ALTERNATE_SETTLE = 2
 ALTERNATE_TOLERANCE = 0.0015
 ALTERNATE_RUNS = 3
 
-# bisection of each probe at the slicer's input
-BRACKET = 0.040
-HALVINGS = 9
+# bisection of each probe at the slicer's input, to 0.16 mV. Every corner's trips lie within 0.11 mV of
+# zero, and trip() refuses one outside the bracket.
+BRACKET = 0.005
+HALVINGS = 6
 # a decided 0 may lie this far above a decided 1 (the level read differs from run to run)
 OVERLAP = 0.05e-3
 

@@ -98,7 +98,7 @@ class Search:
 
 
 def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=60, servo=False, shifts=None,
-            before=()):
+            before=(), stall=None):
     """Control lines of one run: warmup pairs with priors of alternating sign and probes at the
     first search's centre, then pairs that serve the unfinished searches in turn, until every
     search is finished or pairs have been spent. prior_level is the pad level of the priors.
@@ -106,7 +106,9 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
     priors, and the other side's pad level is scaled onto it (_servo). shifts maps a
     search index to (the nominal level at its slicer pins at the last warm-up probe, the gain
     from the pad) and moves that search's centre by this run's departure from the nominal level.
-    before holds lines run once the state is set up, ahead of the transient."""
+    before holds lines run once the state is set up, ahead of the transient. With stall, a search
+    also ends after that many probes in a row that leave its bracket as wide as it was, once both
+    decisions have been seen; trip() then judges the bracket it reached."""
     stop = first_edge + (2 * pairs + 2) * PERIOD
     half = vdd / 2
     count = len(searches)
@@ -117,13 +119,13 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
                          ("width", [s.width for s in searches]), ("gain", [s.gain for s in searches]),
                          ("lok", [0] * count), ("hik", [0] * count), ("lo", [0] * count), ("hi", [0] * count),
                          ("done", [0] * count), ("seen", [0] * count), ("lpad", [0] * count),
-                         ("llev", [0] * count)):
+                         ("llev", [0] * count)) + ((("stalled", [0] * count),) if stall is not None else ()):
         lines += _vector(name, values)
     scalars = ("k tnext n f yd xe ys dd de d level target wide m i s j last found tries finished pair "
                "x_plus x_minus reach side priors_seen now "
                "cur_kind cur_search cur_sign cur_pad cur_yd cur_xe cur_ys "
                "prev_kind prev_search prev_sign prev_pad prev_yd prev_xe prev_ys "
-               "next_kind next_search next_sign next_pad").split()
+               "next_kind next_search next_sign next_pad").split() + (["known", "earlier"] if stall is not None else [])
     lines += ["let %s = 0" % name for name in scalars]
     lines += ["let pad_plus = %.6e" % prior_level, "let pad_minus = %.6e" % -prior_level, "let last = -1",
               "let cur_sign = 1", "let cur_search = -1", "let cur_pad = pad_plus",
@@ -154,7 +156,7 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
               "$&prev_ys $&dd $&de",
               "    if prev_kind > 0.5", "      if prev_search > -0.5", "        let m = 0",
               "        while m < %d" % count, "          if psign[m] = prev_sign"]
-    lines += _bisect("m", "            ")
+    lines += _bisect("m", "            ", stall)
     lines += ["          end", "          let m = m + 1", "        end",
               "      end", "    end", "  end"]
     lines += ["  let finished = 1", "  let m = 0", "  while m < %d" % count, "    if done[m] < 0.5",
@@ -200,9 +202,10 @@ def control(run, searches, first_edge, vdd, prior_level, step, warmup=2, pairs=6
     return lines
 
 
-def _bisect(index, indent):
+def _bisect(index, indent, stall=None):
     """Move search index's bracket with its slicer's decision on the probe just read, at the level
-    of its own pins. A 1 below a 0 closes the bracket, which the analysis then judges."""
+    of its own pins. A 1 below a 0 closes the bracket, which the analysis then judges. With stall,
+    the search also ends after stall probes in a row that leave a closed bracket as wide as it was."""
     lines = ["if slicer[%s] > 0.5" % index, "  let d = de", "else", "  let d = dd", "end",
              "let level = prev_yd", "if column[%s] = 1" % index, "  let level = prev_xe", "end",
              "if column[%s] = 2" % index, "  let level = prev_ys", "end",
@@ -216,6 +219,15 @@ def _bisect(index, indent):
              "if lok[%s] > 0.5" % index, "  if hik[%s] > 0.5" % index,
              "    let wide = hi[%s] - lo[%s]" % (index, index), "    if wide < width[%s]" % index,
              "      let done[%s] = 1" % index, "    end", "  end", "end"]
+    if stall is not None:
+        if not (isinstance(stall, int) and stall > 0):
+            raise ValueError("stall must be a whole number of probes, not %r" % (stall,))
+        lines = ["let known = lok[%s] * hik[%s]" % (index, index),
+                 "let earlier = hi[%s] - lo[%s]" % (index, index)] + lines
+        lines += ["if known > 0.5", "  if hi[%s] - lo[%s] < earlier" % (index, index),
+                  "    let stalled[%s] = 0" % index, "  else", "    let stalled[%s] = stalled[%s] + 1" % (index, index),
+                  "  end", "  if stalled[%s] > %g" % (index, stall - 0.5), "    let done[%s] = 1" % index, "  end",
+                  "end"]
     return [indent + line for line in lines]
 
 

@@ -31,8 +31,9 @@ UI = 1 / 12e9
 
 # differential input from a current through the term's two 160 kOhm bias resistors
 BIAS_RESISTANCE = 160e3
+# the sweep ends where the even summer nears its rail, well past the threshold of code 63
 SWEEP_LOW = -0.03
-SWEEP_HIGH = 0.45
+SWEEP_HIGH = 0.25
 SWEEP_STEP = 0.01
 
 CHECK_CODES = (16, 32, 48)
@@ -52,6 +53,9 @@ WIDTH = 0.0005
 # widest gap at the summer output between the levels decided 0 and 1, and the largest overlap
 GAP = 0.001
 OVERLAP = 0.0005
+# a search ends after this many probes in a row that leave its bracket as wide as it was; where the
+# summer stops following the pad level, further probes only repeat the last level until PAIRS are spent
+STALL = 3
 # the odd slots sit this far above the probes at the even summer output, so that the odd slicer decides
 # 1 after either even decision and the summers' tap is the same at every probe
 ODD_ABOVE = 0.02
@@ -153,7 +157,8 @@ def search_run(vdd, err_code, current, gain, first_edge):
     gain is the pad level's gain to the even summer output at the code's threshold."""
     searches = [priors.Search("after_one", "error", 1, 0.0, SPAN, WIDTH, gain, "summer"),
                 priors.Search("after_zero", "error", -1, 0.0, SPAN, WIDTH, gain, "summer")]
-    lines = priors.control(0, searches, first_edge, vdd, PRIOR, STEP, warmup=WARMUP, pairs=PAIRS, servo=True)
+    lines = priors.control(0, searches, first_edge, vdd, PRIOR, STEP, warmup=WARMUP, pairs=PAIRS, servo=True,
+                           stall=STALL)
     return ("iinject xlane.inn_t xlane.inp_t dc %g\n" % current + code_sources("h", err_code, 6) + "\n"
             + ".control\n" + "\n".join(lines) + "\n.endc\n")
 

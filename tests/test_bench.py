@@ -177,5 +177,22 @@ class SweptCode(unittest.TestCase):
         self.assertAlmostEqual(self.level(text, 4, 31.75), 0.25)
 
 
+class SetupLedger(unittest.TestCase):
+    def test_a_repeated_run_adds_its_cpu(self):
+        # ngspice's CPU is stood in for by unequal fixed figures, so a run that kept only its last CPU shows
+        taken = iter([2.0, 5.0, 7.0])
+        original = bench.ngspice.run_deck
+        bench.ngspice.run_deck = lambda folder, deck, log: ("", next(taken))
+        try:
+            with tempfile.TemporaryDirectory() as folder:
+                setup = bench.Setup(folder, "tt", 0.7)
+                setup.run("wake", "wake.sp")
+                setup.run("wake", "wake.sp")
+                setup.run("noise", "frontend_noise.sp")
+        finally:
+            bench.ngspice.run_deck = original
+        self.assertEqual(setup.runs, {"wake": 7.0, "noise": 7.0})
+        self.assertEqual(setup.cpu, 14.0)
+
 if __name__ == "__main__":
     unittest.main()

@@ -294,5 +294,24 @@ class ParameterFile(unittest.TestCase):
             characterise.write_parameters(self.path, values)
 
 
+class RunCpu(unittest.TestCase):
+    def test_known_ledger(self):
+        found = characterise.run_cpu({"char_ac": 12.5, "threshold_dc": 3.0, "stair_16": 40.0})
+        self.assertEqual(found, {"cpu_char_ac_s": 12.5, "cpu_char_threshold_dc_s": 3.0, "cpu_char_stair_16_s": 40.0})
+
+    def test_summary_lists_every_run(self):
+        figures = {"tap_loop_s": 42e-12, "threshold_offset_v": 1.7e-3, "threshold_hysteresis_v": 0.2e-3,
+                   "threshold_prior_v": 0.1, "cpu_s": 15.5, "run_cpu_s": {"char_ac": 12.5, "stair_16": 3.0}}
+        found = characterise.summary(parameters(), figures)
+        self.assertEqual(found["cpu_char_ac_s"], 12.5)
+        self.assertEqual(found["cpu_char_stair_16_s"], 3.0)
+        self.assertEqual(found["char_cpu_s"], 15.5)
+
+    def test_garbled_ledger_fails(self):
+        for runs in ({"char_ac": float("nan")}, {"char_ac": -1.0}, {"char ac": 1.0}, {"char_ac": "fast"}):
+            with self.subTest(runs=runs), self.assertRaises(ValueError):
+                characterise.run_cpu(runs)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -218,5 +218,57 @@ class Plans(unittest.TestCase):
         self.assertIn("rtx_p tx_source_p pad_p 50", includes["history_run.spice"])
 
 
+class Slicers:
+    """A stand-in for history.run: each slicer's level is its source, and it decides 1 above a trip
+    that moves by memory / 2 with the sign of the symbol before."""
+
+    def __init__(self, trips, memory):
+        self.trips, self.memory, self.runs = trips, memory, 0
+
+    def __call__(self, setup, name, sources, sample=history.SAMPLE):
+        self.runs += 1
+        found = {}
+        for slicer in history.SLICERS:
+            found[slicer] = {}
+            for index, level in enumerate(sources):
+                before = np.sign(sources[index - 1]) if index else 0.0
+                found[slicer][index] = (level, int(level > self.trips[slicer] + before * self.memory[slicer] / 2))
+        return found
+
+
+class Search(unittest.TestCase):
+    MAPS = {"data": lambda level: level, "error": lambda level: level}
+
+    def search(self, trips, memory):
+        stand_in = Slicers(trips, memory)
+        original = history.run
+        history.run = stand_in
+        try:
+            return history.search(None, self.MAPS) + (stand_in.runs,)
+        finally:
+            history.run = original
+
+    def test_known_trips_in_both_orders(self):
+        # the error slicer's memory has the other sign, so a swapped pair of trips would show
+        found, priors, runs = self.search({"data": 0.3e-3, "error": -1.2e-3}, {"data": 0.4e-3, "error": -0.2e-3})
+        self.assertEqual(runs, history.HALVINGS)
+        resolution = 2 * history.BRACKET / 2 ** history.HALVINGS
+        self.assertLess(resolution, 0.2e-3)
+        for (slicer, sign), level in ((("data", 1), 0.5e-3), (("data", -1), 0.1e-3), (("error", 1), -1.3e-3),
+                                      (("error", -1), -1.1e-3)):
+            with self.subTest(slicer=slicer, sign=sign):
+                self.assertAlmostEqual(found[(slicer, sign)], level, delta=resolution)
+                self.assertEqual(len(priors[(slicer, sign)]), history.PRIORS * history.HALVINGS)
+        pairs = {slicer: (found[(slicer, 1)], found[(slicer, -1)]) for slicer in history.SLICERS}
+        worst, name = history.memory(pairs)
+        self.assertEqual(name, "data")
+        self.assertAlmostEqual(worst, 0.4e-3, delta=2 * resolution)
+
+    def test_trip_beyond_the_bracket_is_refused(self):
+        for trip in (1.5 * history.BRACKET, -1.5 * history.BRACKET):
+            with self.subTest(trip=trip), self.assertRaises(ValueError):
+                self.search({"data": trip, "error": 0.0}, {"data": 0.0, "error": 0.0})
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,4 +1,7 @@
 import os
+import re
+import subprocess
+import tempfile
 import unittest
 
 import numpy as np
@@ -163,6 +166,59 @@ class Sources(unittest.TestCase):
         opened = sum(line.split()[0] in ("if", "while") for line in text.splitlines() if line.strip())
         closed = sum(line.strip() == "end" for line in text.splitlines())
         self.assertEqual(opened, closed)
+
+
+def bisected(probes, stall):
+    """done and the bracket of one error search at the summer output after each probe (level,
+    decision), from the control lines of priors._bisect run by ngspice."""
+    lines = ["stall rule", "v1 1 0 1", "r1 1 0 1k", ".control", "op", "setplot const"]
+    for name, value in (("slicer", 1), ("column", 2), ("width", 0.0005), ("lok", 0), ("hik", 0), ("lo", 0),
+                        ("hi", 0), ("done", 0), ("seen", 0), ("lpad", 0), ("llev", 0), ("stalled", 0)):
+        # ngspice does not index a vector of length one, so a second search stands idle
+        lines += priors._vector(name, [value, value])
+    lines += ["let %s = 0" % name for name in "m d level wide known earlier dd prev_yd prev_xe prev_pad".split()]
+    for level, decision in probes:
+        lines += ["let prev_ys = %.9g" % level, "let de = %d" % decision]
+        lines += priors._bisect("m", "", stall)
+        lines += ["let ended = done[0]", "let low = lo[0]", "let high = hi[0]", "echo probe $&ended $&low $&high"]
+    lines += [".endc", ".end"]
+    with tempfile.TemporaryDirectory() as folder:
+        with open(os.path.join(folder, "stall.sp"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        result = subprocess.run(["ngspice", "-b", "stall.sp"], cwd=folder, capture_output=True, text=True)
+    found = [tuple(float(word) for word in match) for match in
+             re.findall(r"(?m)^probe (\S+) (\S+) (\S+)$", result.stdout)]
+    if result.returncode or len(found) != len(probes):
+        raise AssertionError("ngspice ran %d of %d probes: %s" % (len(found), len(probes), result.stdout[-500:]))
+    return found
+
+
+class Stall(unittest.TestCase):
+    # a 1 at 4 mV and a 0 at 0 close the bracket, a 0 at 1 mV narrows it, and the summer then stops
+    # following the pad level, so the next probes land below the bracket
+    PROBES = [(0.0, 0), (0.004, 1), (0.001, 0), (0.0009, 0), (0.0008, 0), (0.00095, 0), (0.0009, 0)]
+
+    def test_search_ends_on_the_third_probe_that_does_not_narrow(self):
+        found = bisected(self.PROBES, 3)
+        self.assertEqual([row[0] for row in found], [0, 0, 0, 0, 0, 1, 1])
+        self.assertAlmostEqual(found[-1][1], 0.001)
+        self.assertAlmostEqual(found[-1][2], 0.004)
+
+    def test_without_the_rule_the_search_runs_on(self):
+        self.assertEqual([row[0] for row in bisected(self.PROBES, None)], [0] * 7)
+
+    def test_a_narrowing_probe_restarts_the_count(self):
+        probes = self.PROBES[:5] + [(0.002, 0), (0.0015, 0), (0.0012, 0), (0.001, 0)]
+        self.assertEqual([row[0] for row in bisected(probes, 3)], [0, 0, 0, 0, 0, 0, 0, 0, 1])
+
+    def test_probes_before_both_decisions_do_not_count(self):
+        probes = [(0.0, 0), (-0.001, 0), (-0.002, 0), (-0.003, 0), (0.004, 1), (0.005, 1)]
+        self.assertEqual([row[0] for row in bisected(probes, 2)], [0, 0, 0, 0, 0, 0])
+
+    def test_stall_must_be_a_whole_count(self):
+        for stall in (0, 2.5, -1):
+            with self.subTest(stall=stall), self.assertRaises(ValueError):
+                priors._bisect("m", "", stall)
 
 
 if __name__ == "__main__":

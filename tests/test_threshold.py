@@ -174,6 +174,7 @@ class Decks(unittest.TestCase):
         self.assertIn("let span[0] = %.9g" % threshold.SPAN, text)
         self.assertIn("let gain[1] = 0.6", text)
         self.assertIn("let column[0] = 2", text)
+        self.assertIn("if stalled[m] > %g" % (threshold.STALL - 0.5), text)
 
     def test_stair_deck_includes_every_run_file(self):
         text = open(os.path.join(bench.DECKS, "threshold_stair.sp")).read()
