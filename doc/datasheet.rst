@@ -2877,12 +2877,14 @@ figures:
    * - threshold_lsb_mv, threshold_clocked_offset_mv, threshold_hysteresis_mv, threshold_prior_least_mv, both versions
      - 2.65766, 1.70237, 0.213, 102.958
      - 2.86465, 3.08146, 0.1885, 100.657
-   * - char_cpu_s, before / after
-     - 167.4 / 164.58
+   * - char_cpu_s, before / after, each pair run side by side
+     - 167.4 / 164.58, 201.42 / 180.63, 208.1 / 182.02
      - 169.69 / 166.37
 
-The totals fell by 2 %, less than the spread of one run's CPU from one bench run to another on this
-machine (code 16's search took 18.49 s in the bench and 23.02 s alone). The parameter files differ only
+The tt pairs after the first are in run folders ``char_base_model_tt_2``, ``_3`` and
+``char_final_model_tt_2``, ``_3``, with the same printed figures. The same code's total spread from
+164.58 to 182.02 s at tt with the load of the machine, so the pairs (2, 10 and 13 % less) bound the
+saving only roughly; the two shortened runs account for about 12 s of it. The parameter files differ only
 in ``err_threshold``, by up to 4.1 uV at codes 45 to 62 at tt and 3 nV at ss_hot. Each code's sweep
 starts from the last point of the one before, and past its crossing the two sweeps' operating points of
 codes 48 to 55 differ by up to 0.84 mV. The mean prior after a 1 at code 16, tt, moved from 192.08 to
