@@ -1800,7 +1800,7 @@ failed without a figure. The trip is accepted when its bracket is 0.23 mV or nar
 with ``signoff sim signoff/lane.toml history`` on an AMD EPYC with 8 cores, two runs at a time, and every
 printed figure is identical at every corner.
 
-.. list-table:: History bench with brackets of +-40 mV in nine runs (commit add14c6) and of +-5 mV in six, schematic, run folders ``/work/runs/char_base_history_<corner>`` and ``char_new_history_<corner>``
+.. list-table:: History bench with brackets of +-40 mV in nine runs (commit add14c6) and of +-5 mV in six, schematic, ``signoff sim`` of commits add14c6 and 3dd6410 at each corner
    :header-rows: 1
 
    * - figure
@@ -2793,7 +2793,7 @@ slicer's offset from the edge flips is within 0.01 mV of zero at every corner wi
 forgets its last decision, against 1.19 mV at ss_hot with the StrongARM before it (commit 6919a94).
 
 Each bench prints the CPU of every characterisation run as ``cpu_char_<run>_s`` beside the total
-``char_cpu_s``. At tt, in the model bench of run folder ``/work/runs/char_new_model_tt`` on an AMD EPYC
+``char_cpu_s``. At tt, in the model bench of commit 3dd6410 (``signoff sim``) on an AMD EPYC
 with 8 cores, two runs at a time, they are:
 
 .. list-table:: Characterisation runs at tt, schematic, model bench
@@ -2823,7 +2823,7 @@ with 8 cores, two runs at a time, they are:
    * - aperture_coarse, aperture_fine
      - ``aperture.sp``
      - 5.61, 6.97
-   * - threshold_dc
+   * - threshold_dc (sweep to 250 mV; 14.60 to 450 mV)
      - ``threshold_dc.sp``
      - 11.62
    * - stair_clock
@@ -2836,21 +2836,21 @@ with 8 cores, two runs at a time, they are:
      -
      - 164.58
 
-Two runs were shortened. The DC threshold sweep ends at 250 mV of input instead of 450 mV, where the
-even summer lies within 5 % of its value at 450 mV at tt and ss_hot and code 63 crosses by 150 mV. A
-threshold search also ends after three probes in a row that leave its bracket as wide as it was, once
-both decisions have been seen, and the trip is then judged on the bracket it reached against the 1 mV
-gap. At tt the search after a 1 at code 16 stalled from its ninth probe on, 0.72 mV wide, and spent the
-run's pairs up to the 40th (design notes, Threshold search chasing the coupling drift). Run alone one after the
-other in copies of the run folder (``/work/runs/char_exp_dc_tt``, ``/work/runs/char_exp_stair_tt``), the
-DC sweep fell from 14.60 to 11.88 CPU s and the code 16 search from 32.26 to 23.02 s (40 to 28 pairs).
-At ss_hot no search stalls.
+One run is shortened. A threshold search ends after three probes in a row that leave its bracket as wide
+as it was, once both decisions have been seen, and the trip is then judged on the bracket it reached
+against the 1 mV gap. At tt the search after a 1 at code 16 stalled from its ninth probe on, 0.72 mV wide,
+and spent the run's pairs up to the 40th (design notes, Threshold search chasing the coupling drift). Run
+alone in a copy of that run's folder, the code 16 search fell from 32.26 to 23.02 CPU s (40 to 28 pairs).
+At ss_hot no search stalls. The DC threshold sweep was also cut from 450 to 250 mV of input, which saved
+2.7 CPU s and printed the same figures at tt and ss_hot, but at ff_hot the error summer of code 60 did not
+cross zero within 250 mV, and the lane bench of the clean-clone run of commit aaf78c6 stopped there
+(design notes, Threshold sweep cut short of code 60 at ff_hot). The sweep is back at 450 mV.
 
-The model bench was run with ``signoff sim signoff/lane.toml model`` on commit add14c6 and on this change,
-side by side on the same machine. Every figure it prints is identical at tt and ss_hot, except the CPU
-figures:
+The model bench was run with ``signoff sim signoff/lane.toml model`` on commit add14c6 and with both cuts
+(commit 3dd6410), side by side on the same machine. Every figure it prints is identical at tt and ss_hot,
+except the CPU figures:
 
-.. list-table:: Model bench before and after the shorter runs, schematic, run folders ``/work/runs/char_base_model_<corner>`` and ``char_new_model_<corner>``
+.. list-table:: Model bench before and after the shorter runs, schematic, ``signoff sim`` of commits add14c6 and 3dd6410
    :header-rows: 1
 
    * - figure
@@ -2881,11 +2881,12 @@ figures:
      - 167.4 / 164.58, 201.42 / 180.63, 208.1 / 182.02
      - 169.69 / 166.37
 
-The tt pairs after the first are in run folders ``char_base_model_tt_2``, ``_3`` and
-``char_final_model_tt_2``, ``_3``, with the same printed figures. The same code's total spread from
+The second and third tt pairs compare add14c6 with cc68f90, whose code is that of 3dd6410, and print the
+same figures. The same code's total spread from
 164.58 to 182.02 s at tt with the load of the machine, so the pairs (2, 10 and 13 % less) bound the
-saving only roughly; the two shortened runs account for about 12 s of it. The parameter files differ only
-in ``err_threshold``, by up to 4.1 uV at codes 45 to 62 at tt and 3 nV at ss_hot. Each code's sweep
+saving only roughly; the two shortened runs account for about 12 s of it. With the 250 mV sweep the
+parameter files differed only in ``err_threshold``, by up to 4.1 uV at codes 45 to 62 at tt and 3 nV at
+ss_hot. Each code's sweep
 starts from the last point of the one before, and past its crossing the two sweeps' operating points of
 codes 48 to 55 differ by up to 0.84 mV. The mean prior after a 1 at code 16, tt, moved from 192.08 to
 192.30 mV at the error slicer pins, because the 12 pairs no longer run were those where the summer had

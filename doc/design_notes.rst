@@ -1012,6 +1012,12 @@ Threshold search chasing the coupling drift
    reached 0.72 mV, inside the 1 mV that the trip accepts. A search now ends after three probes in a row
    that leave its bracket as wide as it was, which gave the same trip in 28 pairs.
 
+Threshold sweep cut short of code 60 at ff_hot
+   The DC threshold sweep of the characterisation was cut from 450 to 250 mV of input, where code 63 had
+   crossed by 120 mV at tt and 150 mV at ss_hot. At ff_hot the error summer of code 60 did not cross zero
+   within 250 mV, so the lane bench of the clean-clone run of commit aaf78c6 stopped in its characterisation
+   and printed no figure there. The sweep is back at 450 mV.
+
 Receive logic
 -------------
 

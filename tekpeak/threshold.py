@@ -31,9 +31,9 @@ UI = 1 / 12e9
 
 # differential input from a current through the term's two 160 kOhm bias resistors
 BIAS_RESISTANCE = 160e3
-# the sweep ends where the even summer nears its rail, well past the threshold of code 63
+# code 63 crosses above 250 mV at ff_hot
 SWEEP_LOW = -0.03
-SWEEP_HIGH = 0.25
+SWEEP_HIGH = 0.45
 SWEEP_STEP = 0.01
 
 CHECK_CODES = (16, 32, 48)

@@ -53,12 +53,12 @@ bh3 h3 0 v={vdd*(floor(v(code)/8) - 2*floor(v(code)/16))}
 bh4 h4 0 v={vdd*(floor(v(code)/16) - 2*floor(v(code)/32))}
 bh5 h5 0 v={vdd*(floor(v(code)/32) - 2*floor(v(code)/64))}
 
-* trip where the error summer's outputs cross, for -30 to 250 mV at the input in 10 mV steps
+* trip where the error summer's outputs cross, for -30 to 450 mV at the input in 10 mV steps
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8 itl2=300
-dc iinject -9.375000e-08 7.968750e-07 3.125000e-08 vcode 0.25 63.25 1
+dc iinject -9.375000e-08 1.421875e-06 3.125000e-08 vcode 0.25 63.25 1
 wrdata threshold_dc.txt v(sp,sn) v(xp,xn)
 .endc
 .end
