@@ -42,26 +42,32 @@ CTLE_CODE = 0
 TAP_CODE = 32
 MID_CODE = 32
 CLOCK_PHASE = 50e-12
-# at 8 ps gear integration let the pins drift by a mV a period after the first flips; trapezoidal at
-# 8 ps read the nominal trips of gear at 4 ps within 0.03 mV at 20 % less CPU
-STEP = 8e-12
-METHOD = "trap"
+# at 8 ps gear integration let the pins drift by 1 to 6 mV a period, and trapezoidal integration at
+# 8 ps stopped on a time step too small in some seeds at tt (design notes, Slicer block at an 8 ps step)
+STEP = 4e-12
+METHOD = "gear"
 PERIOD = priors.PERIOD
 
 # staircase at the slicer pins: coarse steps towards a trip, fine steps through it; a flip's
 # resolution is half a fine step
 COARSE = 2e-3
 FINE = 0.5e-3
-# a flip counts only after a step of at most this, at the pins and at the even summer output
+# a flip counts only over a step between these, at the slicer pins: a smaller step is a probe
+# repeated at one source level, whose decision may turn with the last one's sign
+FLATTEST = 0.25e-3
 FINEST = 0.8e-3
+# a search that restarts moves its grid by this much
+RESTART = 0.3 * FINE
 WARMUP = 2
 PERIODS = 60
 # the level of each probe changes this long after the ckp crossing at the slicer pins, with
-# tanh edges of EDGE; the latches are read DECIDE after the crossing, once the StrongARMs are
-# back in reset and before the next level starts to move
-TRANSITION = 0.75 * PERIOD
-EDGE = 10e-12
-DECIDE = 0.65 * PERIOD
+# tanh edges of EDGE; the latches are read for the steering DECIDE after the crossing, once the
+# StrongARMs are back in reset and before the next level starts to move, and again for the record
+# just before the next crossing, since at ss a decision next to its trip was still resolving at
+# DECIDE
+TRANSITION = 0.8 * PERIOD
+EDGE = 8e-12
+DECIDE = 0.72 * PERIOD
 # a latch output between these fractions of vdd is an unresolved decision
 UNRESOLVED = (0.2, 0.8)
 # calibration: ckp crossings at the slicer pins and the DC sweeps of the source level
@@ -360,8 +366,10 @@ def read_sweep(path):
 
 
 def steps(run, start, starts, gains, first_edge, vdd, shift=None, warmup=WARMUP, periods=PERIODS):
-    """Control lines of one run's staircase. start is the source level of the run, starts the level
-    at each slicer's pins where its search begins, gains the pins' level against the source level.
+    """Control lines of one run's staircase. start is the source level of the run, starts[0] the
+    level at the data slicer's pins where its search begins, gains the pins' level against the source
+    level of each slicer. The error slicer's search begins where the data slicer's ends, since a
+    large step leaves the summer settling for several periods at ss.
     With shift, the level of the clocked data pins less the DC one at the same source level, the
     run's first probe is placed at the data slicer's start from the run's own operating point, and no
     probe is spent on warming up. Each probe prints one record after its decision: run, probe, active
@@ -372,16 +380,17 @@ def steps(run, start, starts, gains, first_edge, vdd, shift=None, warmup=WARMUP,
     the level rising or down to 0 with it falling; the run notes each slicer's first of each. The
     first probe of a slicer's search sets its starting decision s and the direction towards its trip.
     Coarse steps follow until a decision other than s, then fine steps back until s, then fine steps
-    forth. A search ends once its slicer has flipped both ways, and the run once both slicers have."""
+    forth. A search ends once its slicer has flipped both ways, and the run once both slicers have.
+    Only decisions resolved at the steering's read count as flips there."""
     stop = first_edge + (periods + 1) * PERIOD
     low, high = (fraction * vdd for fraction in UNRESOLVED)
     warmup = 0 if shift is not None else warmup
     data, error = priors.LEVELS["data"], priors.LEVELS["error"]
     lines = ["setplot const", "let run = %d" % run]
     for name in ("k tnext n f yd xe ys dd de ok y d gain target level next active phase s dir step finished "
-                 "last_yd last_xe last_dd last_de last_ok data_up data_down error_up error_down y0").split():
+                 "last_yd last_xe last_dd last_de last_ok kk fd fe fok data_up data_down error_up error_down y0").split():
         lines.append("let %s = 0" % name)
-    lines += ["let start0 = %.6e" % starts[0], "let start1 = %.6e" % starts[1],
+    lines += ["let start0 = %.6e" % starts[0],
               "let gain0 = %.6e" % gains[0], "let gain1 = %.6e" % gains[1],
               "let level = %.6e" % start, "let target = start0",
               "alter vla dc = %.6e" % start, "alter vlb dc = %.6e" % start,
@@ -398,7 +407,8 @@ def steps(run, start, starts, gains, first_edge, vdd, shift=None, warmup=WARMUP,
               "  let tnext = %.6e + k * %.6e" % (first_edge - priors.READ_BEFORE, PERIOD),
               "  delete all", "  stop when time > $&tnext", "  resume",
               "  let n = length(time) - 1",
-              "  let f = (tnext - time[n-1]) / (time[n] - time[n-1])"]
+              "  let f = (tnext - time[n-1]) / (time[n] - time[n-1])",
+              "  if k > 0"] + final("    ", vdd) + ["  end"]
     for label, name in (("yd", "data"), ("xe", "error"), ("ys", "summer")):
         plus, minus = priors.LEVELS[name]
         lines.append("  let %s = v(%s)[n-1] - v(%s)[n-1] + f * (v(%s)[n] - v(%s)[n] - v(%s)[n-1] + v(%s)[n-1])"
@@ -419,14 +429,14 @@ def steps(run, start, starts, gains, first_edge, vdd, shift=None, warmup=WARMUP,
     lines += ["  if k > 0", "    if ok + last_ok > 1.5"]
     for index, (level, decision) in enumerate((("yd", "dd"), ("xe", "de"))):
         lines += ["      let step = %s - last_%s" % (level, level),
-                  "      if abs(step) le %g" % FINEST,
+                  "      if abs(step) le %g" % FINEST, "      if abs(step) ge %g" % FLATTEST,
                   "        if %s > last_%s" % (decision, decision),
                   "          if step > 0", "            let %s_up = 1" % SLICERS[index], "          end",
                   "        end",
                   "        if %s < last_%s" % (decision, decision),
                   "          if step < 0", "            let %s_down = 1" % SLICERS[index], "          end",
                   "        end",
-                  "      end"]
+                  "      end", "      end"]
     lines += ["    end", "  end",
               "  let last_yd = yd", "  let last_xe = xe", "  let last_dd = dd", "  let last_de = de",
               "  let last_ok = ok"]
@@ -448,15 +458,16 @@ def steps(run, start, starts, gains, first_edge, vdd, shift=None, warmup=WARMUP,
               "          if d = s", "            let phase = 3", "            let target = y + dir * %g" % FINE,
               "          else", "            let target = y - dir * %g" % FINE, "          end",
               "        else",
-              # a search that has come forth past its trip without both flips starts again here
+              # a search that has come forth past its trip without both flips, because a decision next to
+              # the trip was unresolved, starts again from a level between those already probed
               "          if d = s", "            let target = y + dir * %g" % FINE, "          else",
-              "            let phase = 0", "            let target = y", "          end",
+              "            let phase = 0", "            let target = y + dir * %g" % RESTART, "          end",
               "        end",
               "      end",
               "    end",
               "  end",
               "  if active < 0.5", "    if data_up + data_down > 1.5", "      let active = 1", "      let phase = 0",
-              "      let y = xe", "      let gain = gain1", "      let target = start1", "    end", "  end",
+              "      let y = xe", "      let gain = gain1", "      let target = xe", "    end", "  end",
               "  if active > 0.5", "    if error_up + error_down > 1.5", "      let finished = 1", "    end", "  end",
               "  let next = level + (target - y) / gain",
               "  let level = next",
@@ -464,8 +475,25 @@ def steps(run, start, starts, gains, first_edge, vdd, shift=None, warmup=WARMUP,
               "  if k > %d" % (periods - 1), "    let finished = 1", "  end",
               "  if k - 2 * floor(k / 2) > 0.5", "    alter vlb dc = $&next", "  else", "    alter vla dc = $&next",
               "  end",
-              "end", "echo done $&run $&k $&data_up $&data_down $&error_up $&error_down"]
+              "end",
+              "let tnext = %.6e + k * %.6e" % (first_edge - priors.READ_BEFORE, PERIOD),
+              "delete all", "stop when time > $&tnext", "resume", "let n = length(time) - 1"]
+    lines += final("", vdd)
+    lines += ["echo done $&run $&k $&data_up $&data_down $&error_up $&error_down"]
     return lines
+
+
+def final(indent, vdd):
+    """Lines that print the decisions of the last probe, read from the latches at the last point
+    before the next crossing, and whether both were resolved."""
+    low, high = (fraction * vdd for fraction in UNRESOLVED)
+    lines = ["let kk = k - 1", "let fd = v(%s)[n] gt %g" % (priors.LATCHES["data"], vdd / 2),
+             "let fe = v(%s)[n] gt %g" % (priors.LATCHES["error"], vdd / 2), "let fok = 1"]
+    for latch in priors.LATCHES.values():
+        lines += ["if v(%s)[n] gt %g" % (latch, low), "  if v(%s)[n] lt %g" % (latch, high), "    let fok = 0",
+                  "  end", "end"]
+    lines.append("echo final $&run $&kk $&fd $&fe $&fok")
+    return [indent + line for line in lines]
 
 
 def session_deck(vdd, source, held, first_edge, runs, start, starts, gains, sets="", shift=None):
@@ -480,14 +508,17 @@ def session_deck(vdd, source, held, first_edge, runs, start, starts, gains, sets
 
 
 RECORD = re.compile(r"(?m)^probe (\d+) (\d+) ([0-2]) ([0-3]) (\S+) (\S+) (\S+) (\S+) ([01]) ([01]) ([01])$")
+FINAL = re.compile(r"(?m)^final (\d+) (\d+) ([01]) ([01]) ([01])$")
 RUN, PROBE, ACTIVE, PHASE, LEVEL, DATA, ERROR, SUMMER, DATA_DECISION, ERROR_DECISION, RESOLVED = range(11)
 COLUMNS = {"data": DATA, "error": ERROR, "summer": SUMMER}
 DECISIONS = {"data": DATA_DECISION, "error": ERROR_DECISION}
 
 
 def read_probes(log, run):
-    """Probe records of one run, as an array of rows in probe order. A record that does not parse, a
-    value that is not finite, or probes missing or out of order are errors."""
+    """Probe records of one run, as an array of rows in probe order, with the decisions and their
+    resolution as read just before the next crossing (the final records). A record that does not
+    parse, a value that is not finite, or probes or final records missing or out of order are
+    errors."""
     rows = []
     for line in log.splitlines():
         if line.startswith("probe "):
@@ -508,14 +539,20 @@ def read_probes(log, run):
         raise ValueError("the log holds no probe record of run %d" % run)
     if not np.array_equal(table[:, PROBE], np.arange(len(table))):
         raise ValueError("run %d does not record its probes once each and in order" % run)
+    finals = [[int(word) for word in match.groups()[1:]] for match in FINAL.finditer(log)
+              if int(match.group(1)) == run]
+    if [row[0] for row in finals] != list(range(len(table))):
+        raise ValueError("run %d does not record the final decision of each probe once and in order" % run)
+    table[:, [DATA_DECISION, ERROR_DECISION, RESOLVED]] = np.array(finals, dtype=float)[:, 1:]
     return table
 
 
-def flips(levels, decisions, resolved=None, finest=FINEST):
+def flips(levels, decisions, resolved=None, flattest=FLATTEST, finest=FINEST):
     """The first up flip and the first down flip in a sequence of probes: a decision going to 1 after a
-    0 with the level up by at most finest, or going to 0 after a 1 with the level down by at most
-    finest. Decisions that change the other way over such a step are errors, and so is a missing
-    flip. Returns {"up": index, "down": index}, each the index of the probe after the flip."""
+    0 with the level up by flattest to finest, or going to 0 after a 1 with the level down by as much.
+    A decision that turns the other way over such a step (the slicer's memory can do that when it is
+    larger than the step) is no flip, and a missing flip is an error. Returns {"up": index, "down":
+    index}, each the index of the probe after the flip."""
     levels = np.asarray(levels, dtype=float)
     decisions = np.asarray(decisions)
     resolved = np.ones(len(levels), dtype=bool) if resolved is None else np.asarray(resolved, dtype=bool)
@@ -528,7 +565,7 @@ def flips(levels, decisions, resolved=None, finest=FINEST):
     found = {}
     for index in range(1, len(levels)):
         step = levels[index] - levels[index - 1]
-        if decisions[index] == decisions[index - 1] or abs(step) > finest:
+        if decisions[index] == decisions[index - 1] or not flattest <= abs(step) <= finest:
             continue
         if not (resolved[index] and resolved[index - 1]):
             continue
@@ -536,10 +573,6 @@ def flips(levels, decisions, resolved=None, finest=FINEST):
             found.setdefault("up", index)
         elif step < 0 and decisions[index] == 0:
             found.setdefault("down", index)
-        else:
-            raise ValueError("probe %d decided %d after %d with the level %s by %.3g mV"
-                             % (index, decisions[index], decisions[index - 1], "up" if step > 0 else "down",
-                                1e3 * abs(step)))
     missing = [name for name in ("up", "down") if name not in found]
     if missing:
         raise ValueError("no %s flip" % " and no ".join(missing))
