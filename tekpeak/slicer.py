@@ -70,6 +70,9 @@ EDGE = 8e-12
 DECIDE = 0.72 * PERIOD
 # a latch output between these fractions of vdd is an unresolved decision
 UNRESOLVED = (0.2, 0.8)
+# steps of the referral's sweep of the threshold code's top bit: in two steps the second failed in one
+# seed at ss_hot
+REFERRAL_STEPS = 8
 # calibration: ckp crossings at the slicer pins and the DC sweeps of the source level
 CALIBRATION_STOP = 1.2e-9
 SWEEP = (-0.3, 0.3, 0.002)
@@ -609,8 +612,8 @@ def run_trips(table):
 
 
 def referral_deck(vdd, source, runs, mid, sets=""):
-    """Per run, a DC sweep of the threshold code's top bit from code 0 to MID_CODE at the source level
-    mid, which holds the nominal error summer at the mid-scale threshold; the error summer output is
+    """Per run, a DC sweep of the threshold code's top bit from code 0 to MID_CODE in REFERRAL_STEPS
+    steps at the source level mid, which holds the nominal error summer at the mid-scale threshold; the error summer output is
     printed at both ends."""
     error = priors.LEVELS["error"]
     lines = ["* slicer bench, threshold at mid-scale", circuit(vdd, source, 1e-9, 1e-9), sets, ".control",
@@ -618,9 +621,12 @@ def referral_deck(vdd, source, runs, mid, sets=""):
     for run, values in enumerate(runs):
         lines += ["destroy all", "reset"] + alters(values)
         lines += ["alter vla dc = %.6e" % mid, "alter vlb dc = %.6e" % mid,
-                  "dc vh5 0 %g %g" % (vdd, vdd / 2),
-                  "let x_code0 = v(%s)[0] - v(%s)[0]" % error, "let x_mid = v(%s)[2] - v(%s)[2]" % error,
-                  "echo referral %d $&x_code0 $&x_mid" % run]
+                  "let points = 0",
+                  "dc vh5 0 %g %g" % (vdd, vdd / REFERRAL_STEPS),
+                  "let points = length(v(%s))" % error[0],
+                  "let x_code0 = v(%s)[0] - v(%s)[0]" % error,
+                  "let x_mid = v(%s)[%d] - v(%s)[%d]" % (error[0], REFERRAL_STEPS, error[1], REFERRAL_STEPS),
+                  "echo referral %d $&x_code0 $&x_mid $&points" % run]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -640,12 +646,16 @@ def node_sets(path, skip=()):
 
 
 def read_referrals(log, runs):
-    """Error summer output at code 0 and at MID_CODE of every run."""
+    """Error summer output at code 0 and at MID_CODE of every run. A run whose sweep did not reach
+    every point printed the last run's values, and is an error."""
     found = {}
-    for match in re.finditer(r"(?m)^referral (\d+) (\S+) (\S+)$", log):
+    for match in re.finditer(r"(?m)^referral (\d+) (\S+) (\S+) (\S+)$", log):
         run = int(match.group(1))
         if run in found:
             raise ValueError("run %d prints its referral twice" % run)
+        if float(match.group(4)) != REFERRAL_STEPS + 1:
+            raise ValueError("run %d's referral sweep holds %s points, not %d" % (run, match.group(4),
+                                                                                  REFERRAL_STEPS + 1))
         found[run] = (float(match.group(2)), float(match.group(3)))
     missing = [run for run in range(runs) if run not in found]
     if missing:

@@ -215,12 +215,15 @@ class Ramp(unittest.TestCase):
             slicer.read_probes("no records here\n", 0)
 
     def test_referrals(self):
-        log = "referral 0 0.09 0.0001\nreferral 1 0.092 -0.001\n"
+        log = "referral 0 0.09 0.0001 9\nreferral 1 0.092 -0.001 9\n"
         np.testing.assert_allclose(slicer.read_referrals(log, 2), [[0.09, 0.0001], [0.092, -0.001]])
         with self.assertRaises(ValueError):
             slicer.read_referrals(log, 3)
         with self.assertRaises(ValueError):
-            slicer.read_referrals(log + "referral 1 0.1 0.0\n", 2)
+            slicer.read_referrals(log + "referral 1 0.1 0.0 9\n", 2)
+        # a sweep that stopped early leaves the last run's values in place
+        with self.assertRaises(ValueError):
+            slicer.read_referrals(log.replace("-0.001 9", "-0.001 0"), 2)
 
 
 def run(data, error, hysteresis=0.009, whole=0.0, resolution=0.00025):
@@ -337,7 +340,8 @@ class Decks(unittest.TestCase):
         text = slicer.referral_deck(0.7, self.source, [{}, {"n.xlane.xxsa.na": 0.002}], 0.045)
         self.assertEqual(text.count("echo referral"), 2)
         self.assertEqual(text.count("alter vla dc = 4.500000e-02"), 2)
-        self.assertIn("dc vh5 0 0.7 0.35", text)
+        self.assertIn("dc vh5 0 0.7 0.0875", text)
+        self.assertIn("let x_mid = v(xlane.xsp_s)[8] - v(xlane.xsn_s)[8]", text)
         self.assertIn(" slicer_block\n", text)
         self.assertLess(text.index("let x_mid = 0"), text.index("dc vh5"))
 
