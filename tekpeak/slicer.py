@@ -70,8 +70,8 @@ EDGE = 8e-12
 DECIDE = 0.72 * PERIOD
 # a latch output between these fractions of vdd is an unresolved decision
 UNRESOLVED = (0.2, 0.8)
-# steps of the referral's sweep of the threshold code's top bit: in two steps the second failed in one
-# seed at ss_hot
+# steps of the referral's sweep from code 0 to MID_CODE: a sweep of the code's top bit in two steps,
+# and then in eight, failed in one seed at ss_hot
 REFERRAL_STEPS = 8
 # calibration: ckp crossings at the slicer pins and the DC sweeps of the source level
 CALIBRATION_STOP = 1.2e-9
@@ -157,7 +157,7 @@ def alters(values):
     return ["alter %s delvtrand=%.6e" % (device, value) for device, value in values.items()]
 
 
-def block(static, held=None):
+def block(static, held=None, stepped=None):
     """Subcircuit slicer_block from the text of static.spice: lane_static less the term, the CTLE
     and their routes and bias lines, with the CTLE outputs as ports and the odd latch's outputs
     renamed, so that held levels take the odd decision's place at the taps. With held, the
@@ -181,24 +181,34 @@ def block(static, held=None):
             outputs = instance_nodes(line)[3:-2]
             if outputs != list(HELD):
                 raise ValueError("the decoder drives %s, not %s" % (" ".join(outputs), " ".join(HELD)))
-            kept.append(held_lines(held))
+            kept.append(held_lines(held, stepped))
             continue
         kept.append(line)
     if removed != len(DROPPED) or odd != 1:
         raise ValueError("lane_static holds %d of the %d instances left out and %d odd paths"
                          % (removed, len(DROPPED), odd))
     kept += ["", "* odd decision held at 1", "Vqo qo vdd 0", "Vqbo qbo vss 0"]
-    name = "slicer_block_held" if held else "slicer_block"
-    header = ".subckt %s %s croute=%s" % (name, BLOCK_PORTS, route_unit(static))
+    name = "slicer_block_stepped" if stepped else "slicer_block_held" if held else "slicer_block"
+    ports = BLOCK_PORTS + " hstep" if stepped else BLOCK_PORTS
+    header = ".subckt %s %s croute=%s" % (name, ports, route_unit(static))
     return "\n".join([header] + kept + [".ends"]) + "\n"
 
 
-def held_lines(held):
+def held_lines(held, stepped=None):
     """Sources of the threshold decoder's outputs at the levels that the decoder gives at code 0 (held
     maps each output to its level). The transients take them for the decoder, whose 48 devices sit at
-    one code and cost a fifth of the run. Behavioural or controlled sources here, which would step the
-    code too, made the transient twenty times slower or stopped it at its first step."""
-    return "\n".join("V%s %s vss dc %.6e" % (node, node, held[node]) for node in HELD)
+    one code and cost a fifth of the run. Behavioural sources here made the transient twenty times
+    slower, and controlled sources stopped it at its first step. With stepped, the levels at MID_CODE,
+    each output also takes a controlled source of the difference times the port hstep, for the DC
+    sweeps of the mid-scale referral, where the decoder itself failed to converge halfway between codes."""
+    lines = []
+    for node in HELD:
+        if stepped:
+            lines += ["V%s %s_low vss dc %.6e" % (node, node, held[node]),
+                      "E%s %s %s_low hstep vss %.6e" % (node, node, node, stepped[node] - held[node])]
+        else:
+            lines.append("V%s %s vss dc %.6e" % (node, node, held[node]))
+    return "\n".join(lines)
 
 
 def instance_nodes(line):
@@ -207,18 +217,21 @@ def instance_nodes(line):
     return words[1:-1]
 
 
-def read_held(log):
-    """Threshold decoder outputs at code 0 from the decoder run's log."""
+def read_held(log, code=0):
+    """Threshold decoder outputs at a code from the decoder run's log."""
     found = {}
-    for match in re.finditer(r"(?m)^held (th\d) (\S+)$", log):
-        if match.group(1) in found:
-            raise ValueError("the decoder run printed %s twice" % match.group(1))
+    for match in re.finditer(r"(?m)^held (\d+) (th\d) (\S+)$", log):
+        if int(match.group(1)) != code:
+            continue
+        if match.group(2) in found:
+            raise ValueError("the decoder run printed %s twice" % match.group(2))
         try:
-            found[match.group(1)] = float(match.group(2))
+            found[match.group(2)] = float(match.group(3))
         except ValueError:
-            raise ValueError("the decoder run printed %r for %s" % (match.group(2), match.group(1))) from None
+            raise ValueError("the decoder run printed %r for %s" % (match.group(3), match.group(2))) from None
     if sorted(found) != sorted(HELD):
-        raise ValueError("the decoder run printed %s, not %s" % (" ".join(sorted(found)), " ".join(HELD)))
+        raise ValueError("the decoder run printed %s at code %d, not %s" % (" ".join(sorted(found)), code,
+                                                                          " ".join(HELD)))
     return found
 
 
@@ -300,13 +313,15 @@ def source_lines(source, first_edge):
         "csrc_p cp 0 %.6e" % source["farad"], "csrc_n cn 0 %.6e" % source["farad"]]) + "\n"
 
 
-def circuit(vdd, source, first_edge, stop, held=False):
+def circuit(vdd, source, first_edge, stop, held=False, stepped=False):
     """The block on its source, clocks and codes; with held, the block with the decoder's outputs held
-    at code 0 (held_lines())."""
-    instance = ("xlane cp cn ck6_p ck6_n ck1g5 iref idle t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0 vdd 0 %s"
-                % ("slicer_block_held" if held else "slicer_block"))
+    at code 0, and with stepped, the block whose decoder outputs step to MID_CODE with vhstep
+    (held_lines())."""
+    name = "hstep slicer_block_stepped" if stepped else "slicer_block_held" if held else "slicer_block"
+    instance = "xlane cp cn ck6_p ck6_n ck1g5 iref idle t5 t4 t3 t2 t1 t0 h5 h4 h3 h2 h1 h0 vdd 0 %s" % name
     lines = [".include header.spice", ".include cells.spice", ".include static.spice",
-             ".include %s" % ("held.spice" if held else "block.spice"),
+             ".include %s" % ("stepped.spice" if stepped else "held.spice" if held else "block.spice"),
+             "vhstep hstep 0 0" if stepped else "",
              "vdd vdd 0 {vdd}", "iref vdd iref 2e-05", "vidle idle 0 0",
              bench.bench_clocks(CLOCK_PHASE, stop, vdd, ck1g5=False), "vck1g5 ck1g5 0 {vdd}",
              code_lines(), source_lines(source, first_edge), instance,
@@ -315,11 +330,14 @@ def circuit(vdd, source, first_edge, stop, held=False):
 
 
 def decoder_deck(vdd, source):
-    """Operating point of the nominal block with its threshold decoder at code 0, printing the
-    decoder's outputs."""
-    lines = ["* slicer bench, threshold decoder outputs", circuit(vdd, source, 1e-9, 1e-9), ".control", "op"]
-    for node in HELD:
-        lines += ["let level = v(xlane.%s)" % node, "echo held %s $&level" % node]
+    """Operating points of the nominal block with its threshold decoder at code 0 and at MID_CODE,
+    printing the decoder's outputs."""
+    lines = ["* slicer bench, threshold decoder outputs", circuit(vdd, source, 1e-9, 1e-9), ".control"]
+    for code in (0, MID_CODE):
+        lines += ["alter vh%d dc = %g" % (bit, vdd * (code >> bit & 1)) for bit in range(3, 6)]
+        lines.append("op")
+        for node in HELD:
+            lines += ["let level = v(xlane.%s)" % node, "echo held %d %s $&level" % (code, node)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -612,17 +630,17 @@ def run_trips(table):
 
 
 def referral_deck(vdd, source, runs, mid, sets=""):
-    """Per run, a DC sweep of the threshold code's top bit from code 0 to MID_CODE in REFERRAL_STEPS
-    steps at the source level mid, which holds the nominal error summer at the mid-scale threshold; the error summer output is
+    """Per run, a DC sweep of the decoder's outputs from code 0 to MID_CODE in REFERRAL_STEPS steps
+    (held_lines()) at the source level mid, which holds the nominal error summer at the mid-scale threshold; the error summer output is
     printed at both ends."""
     error = priors.LEVELS["error"]
-    lines = ["* slicer bench, threshold at mid-scale", circuit(vdd, source, 1e-9, 1e-9), sets, ".control",
+    lines = ["* slicer bench, threshold at mid-scale", circuit(vdd, source, 1e-9, 1e-9, stepped=True), sets, ".control",
              "setplot const", "let x_code0 = 0", "let x_mid = 0"]
     for run, values in enumerate(runs):
         lines += ["destroy all", "reset"] + alters(values)
         lines += ["alter vla dc = %.6e" % mid, "alter vlb dc = %.6e" % mid,
                   "let points = 0",
-                  "dc vh5 0 %g %g" % (vdd, vdd / REFERRAL_STEPS),
+                  "dc vhstep 0 1 %g" % (1 / REFERRAL_STEPS),
                   "let points = length(v(%s))" % error[0],
                   "let x_code0 = v(%s)[0] - v(%s)[0]" % error,
                   "let x_mid = v(%s)[%d] - v(%s)[%d]" % (error[0], REFERRAL_STEPS, error[1], REFERRAL_STEPS),
@@ -788,9 +806,12 @@ def main(argv=None):
 
     static = open(os.path.join(setup.folder, "static.spice")).read()
     source = read_source(setup.run("source", source_deck(static)))
-    held = read_held(setup.run("decoder", decoder_deck(setup.vdd, source)))
+    decoder = setup.run("decoder", decoder_deck(setup.vdd, source))
+    held, stepped = read_held(decoder), read_held(decoder, MID_CODE)
     with open(os.path.join(setup.folder, "held.spice"), "w") as handle:
         handle.write(block(static, held))
+    with open(os.path.join(setup.folder, "stepped.spice"), "w") as handle:
+        handle.write(block(static, held, stepped))
     setup.run("calibration", calibration_deck(setup.vdd, source))
     first_edge = float(priors.pin_edges(os.path.join(setup.folder, "calibration.txt"), setup.vdd)[0])
     sets = node_sets(os.path.join(setup.folder, "operating.txt"))
@@ -804,7 +825,7 @@ def main(argv=None):
     start, starts, shift = nominal_placing(nominal, read_probes(nominal, 0))
     log = setup.run("search", session_deck(setup.vdd, source, held, first_edge, table, start, starts, gains, held_sets, shift))
     trips = [run_trips(read_probes(log, run)) for run in range(len(table))]
-    referral = setup.run("referral", referral_deck(setup.vdd, source, table, mid, sets))
+    referral = setup.run("referral", referral_deck(setup.vdd, source, table, mid, held_sets))
     result = figures(trips, read_referrals(referral, len(table)))
     result["probes"] = sum(len(read_probes(log, run)) for run in range(len(table)))
     report(result, source, setup.runs)

@@ -94,6 +94,10 @@ class Block(unittest.TestCase):
         self.assertNotIn("err_dec", text)
         self.assertIn("Vth7 th7 vss dc 0.000000e+00", text)
         self.assertIn("Vth1 th1 vss dc 6.000000e-06", text)
+        stepped = slicer.block(self.static, held, {node: 0.7 for node in slicer.HELD})
+        self.assertTrue(stepped.startswith(".subckt slicer_block_stepped "))
+        self.assertIn(" vdd vss hstep croute=0.3f", stepped)
+        self.assertIn("Eth1 th1 th1_low hstep vss 6.999940e-01", stepped)
         with self.assertRaises(ValueError):
             slicer.block(self.static.replace("th7 th6 th5 th4 th3 th2 th1 vdd vss err_dec",
                                              "th6 th7 th5 th4 th3 th2 th1 vdd vss err_dec"), held)
@@ -127,6 +131,9 @@ class Decoder(unittest.TestCase):
         held = slicer.read_held(read("slicer_decoder.log"))
         self.assertEqual(sorted(held), sorted(slicer.HELD))
         self.assertAlmostEqual(held["th1"], 9.68213e-07)
+        self.assertAlmostEqual(slicer.read_held(read("slicer_decoder.log"), 32)["th1"], 0.699998)
+        with self.assertRaises(ValueError):
+            slicer.read_held(read("slicer_decoder.log"), 16)
 
     def test_missing_or_garbled(self):
         for name in ("slicer_decoder_missing.log", "slicer_decoder_garbled.log"):
@@ -340,10 +347,10 @@ class Decks(unittest.TestCase):
         text = slicer.referral_deck(0.7, self.source, [{}, {"n.xlane.xxsa.na": 0.002}], 0.045)
         self.assertEqual(text.count("echo referral"), 2)
         self.assertEqual(text.count("alter vla dc = 4.500000e-02"), 2)
-        self.assertIn("dc vh5 0 0.7 0.0875", text)
+        self.assertIn("dc vhstep 0 1 0.125", text)
         self.assertIn("let x_mid = v(xlane.xsp_s)[8] - v(xlane.xsn_s)[8]", text)
-        self.assertIn(" slicer_block\n", text)
-        self.assertLess(text.index("let x_mid = 0"), text.index("dc vh5"))
+        self.assertIn(" hstep slicer_block_stepped\n", text)
+        self.assertLess(text.index("let x_mid = 0"), text.index("dc vhstep"))
 
 
 if __name__ == "__main__":
