@@ -1346,47 +1346,56 @@ kick-free y by up to 14.8 mV at ss_hot, where the clock edge and aperture are sl
 Slicer offset under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``slicer`` bench (``python3 -m tekpeak.slicer``) runs the lane without its deserialisers
-(``lane_static``) at CTLE code 0, tap code 32 and threshold code 0. Its StrongARMs take their clocks from
-the clock buffer through the lane's RC routes with the lane's clock loads, and its summers take their input
-from the term and CTLE, the pads driven through 50 Ohm from the bench. Each seed draws a threshold offset for
-every device of the even summer, the data StrongARM and its SR latch, the error summer, the threshold DAC,
-the error StrongARM and its SR latch, from a Gaussian of 15 mV over the root of the fin count, for 50 seeds
-from the fixed seed 1; the devices are read from the netlist, and the bias cell, the thermometer decoder
-and the tap DAC stay nominal. The tap DAC's mismatch scales the tap current, which moves a trip by the
-same amount with the sign of the odd decision: it is the tap's weight, which the training adapts, and with
-the odd latch held at 1 it would read as an offset (design notes, Tap weight read as offset). The tap
-pairs, tails and mirrors inside the two summers keep their draws. The nominal run and every seed's
-searches run in one ngspice session.
+The ``slicer`` bench (``python3 -m tekpeak.slicer``) measures each StrongARM on the slicer block as the
+lane uses it. The block is ``lane_static`` cut at the CTLE outputs and at the odd latch's outputs
+(``slicer_block``, which the bench makes from the lane's own text). It keeps the bias cell, the clock buffer
+with the lane's clock routes and loads, the ckn dummy included, the even path (summer, tap DAC, StrongARM,
+SR latch), the error path (error summer, threshold decoder and DAC, StrongARM, SR latch), the odd path and
+every route between them. The odd path stays whole, so its summer loads the CTLE route and the even latch
+as in the lane, but held levels stand for an odd decision of 1 at the tap inputs of the even and error
+summers, so the tap is static at tap code 32. The threshold code is 0. The summer inputs are driven through
+the lane's route from a source with the impedance and common mode of the CTLE output at CTLE code 0,
+measured at the corner from an operating point and two AC points of the CTLE on its term and bias cell with
+its outputs unloaded, as a resistance and a capacitance on each side (table below). The bench clocks reach
+the clock buffer through 100 Ohm with 15 ps edges.
 
-The pads carry one level a unit interval. Every probe of the even slicers follows a prior of +0.6 or
--0.6 V of pad level one ckp period earlier, and the odd slots sit at 0.2 V, so the odd latch, and with it
-the tap of both summers, is set at every probe. Four searches run in turn, the data slicer and the error
-slicer each after a 1 and after a 0, and every probe also counts for the other slicer's search of the same
-prior sign. The levels are read at the slicer's own pins one picosecond before the ckp crossing. A seed's
-first probe of each search sits at the nominal trip, moved by the seed's departure from the nominal levels
-at its warm-up probe. The search then steps 3 mV at the pins until both decisions have been seen, and
-halves the interval between the highest level decided 0 and the lowest decided 1 until it is under
-3.1 mV. Each probe's pad level is aimed from the last probe's, so the search follows the few mV that the
-summer wanders as the slots' mean charges the term's coupling capacitors. A trip is the midpoint of that
-interval, and decisions of one search may overlap by up to 1 mV. The trip's error of up to 1.55 mV each
-way adds about 0.6 mV rms in quadrature to a slicer's offset, which keeps the 51 runs near 20 CPU minutes.
-The levels still carry the odd slot's step one unit interval earlier, a common offset of about 10 mV at tt
-that drops out of every figure below, since each is a difference between the seeds and the nominal or
-between the two prior signs.
+Each seed draws a threshold offset for every device of the even summer, the tap DAC, the data StrongARM and
+its SR latch, the error summer, the threshold DAC, the error StrongARM and its SR latch, from a Gaussian of
+15 mV over the root of the fin count, for 50 seeds from the fixed seed 1. The devices are read from the
+netlist. The tap DAC draws from a stream of its own, so every other device keeps, seed for seed, the draw
+that it has in the lane bench of commit add14c6. The bias cell, the threshold decoder and the clock
+path stay nominal. With the tap static, a tap DAC error moves the summer outputs and not the trip at a
+slicer's pins. The nominal run and the 50 seeds run in one ngspice session, each seed in one transient from
+its own operating point, at a 4 ps step with gear integration. The transients hold the decoder's outputs at
+the levels of the decoder's own operating point at code 0 (design notes, Threshold decoder outputs held in
+the slicer block).
 
-A slicer's offset is the mean of its trips after a 1 and after a 0, and its hysteresis half the trip
-after a 0 less the trip after a 1. At mid-scale the threshold's own error adds to the error slicer's: two
-operating points per seed, at codes 0 and 32, with an injection into the term's bias resistors that holds
-the nominal error summer at the code 32 threshold, give the seed's threshold at code 32 as the difference
-of the error summer outputs. Those operating points run in a session of their own with the tap DAC at code
-0, because with the clocks held the latches' state can differ between two solutions of one seed, and with
-a tap the summers would move with it; each starts from the nominal operating point's node voltages (design
-notes, Threshold at mid-scale read across two latch states). The whole-path figure is the error slicer's trip read at the even summer
-output. A prior decided against its sign, a search that never saw both decisions, or decisions of one
-search that overlap by more than 1 mV stop the bench.
+The input moves once a ckp period, 0.8 of a period after the ckp crossing at the slicer pins, and has
+settled by the next crossing. The levels are read at each slicer's own pins and at the even summer output
+one picosecond before the crossing. The decisions steer the next level 0.72 of a period after the crossing,
+once the StrongARMs are back in reset, and are recorded from the latches just before the next crossing,
+where a latch output between 0.2 and 0.8 of vdd is an unresolved decision. The data slicer is searched
+first and the error slicer from where the data slicer's search ends, each in steps at its own pins. The
+first probe sets the starting decision and the direction towards the trip. Steps of 2 mV follow until the
+decision turns, steps of 0.5 mV go back until it turns again, and steps of 0.5 mV go forth until it turns
+once more. A flip is a decision that turns to 1 after a 0 with the level up by 0.25 to 0.8 mV at the pins,
+or to 0 after a 1 with the level down by as much, both decisions resolved. So every flip follows a decision
+of the other sign a fraction of a mV away, one flip going up and one going down, and the resolution is half
+the flip's step. A search ends once its slicer has flipped both ways, which the other slicer's search may
+already have done, and a search that comes forth without its flips starts again with its levels moved by
+0.15 mV. A seed's first probe is placed at the nominal data trip from the seed's own operating point.
 
-.. list-table:: Slicer offset under mismatch, schematic, ``slicer`` bench in the sign-off run of the clean clone at commit 40365f7
+A slicer's offset is the mean of its up and down flips, and its hysteresis half the up flip less the down
+flip; the up flip is the trip after a 0 and the down flip the trip after a 1. The whole-path figure is the
+error slicer's offset read at the even summer output. At mid-scale the threshold's own error adds to the
+error slicer's. A DC sweep per seed takes the decoder's held outputs from their levels at code 0 to those
+at code 32 in eight steps, at the source level that holds the nominal error summer at the code 32
+threshold, and gives the seed's threshold at code 32 as the difference of the error summer outputs
+(design notes, Referral sweep through the decoder between codes). ``error_sigma_mv`` is the larger of the
+error slicer's sigma at code 0 and at mid-scale. A seed with no resolved up or down flip after 60 probes, or a
+referral sweep that did not reach code 32, stops the bench.
+
+.. list-table:: Slicer offset under mismatch, schematic, ``slicer`` bench in the ``signoff sim`` runs ``slicer_CORNER`` of commit 8d1028b, on one AMD EPYC with 8 cores shared with other runs
    :header-rows: 1
 
    * - figure
@@ -1395,61 +1404,141 @@ search that overlap by more than 1 mV stop the bench.
      - ss_cold
      - ff_hot
      - ff_cold
+   * - CTLE output as a source, per side: Ohm, fF, common mode V
+     - 215, 5.47, 0.562
+     - 256, 5.63, 0.510
+     - 258, 5.50, 0.516
+     - 172, 5.44, 0.609
+     - 173, 5.40, 0.617
    * - data slicer offset sigma, mV (at most 4)
-     - 2.43
-     - 2.43
-     - 2.38
-     - 2.72
-     - 2.61
+     - 2.41
+     - 2.48
+     - 2.27
+     - 2.84
+     - 2.59
    * - error slicer offset sigma at code 0 / at mid-scale, mV (the larger at most 4)
-     - 2.54 / 3.07
-     - 2.38 / 2.82
-     - 2.23 / 2.88
-     - 3.16 / 3.53
-     - 2.65 / 3.20
+     - 2.73 / 3.37
+     - 2.76 / 3.25
+     - 2.55 / 3.23
+     - 3.20 / 3.67
+     - 2.95 / 3.55
    * - threshold at code 32, nominal, mV, and its sigma over the seeds, mV
-     - 82.3, 1.57
-     - 91.9, 1.26
-     - 84.9, 1.68
-     - 81.7, 1.27
-     - 71.0, 1.54
+     - 83.9, 1.71
+     - 93.6, 1.41
+     - 86.2, 1.81
+     - 83.9, 1.40
+     - 72.6, 1.68
    * - whole path at code 0, sigma at the even summer output, mV
-     - 6.00
-     - 5.23
-     - 5.93
-     - 5.54
-     - 5.77
+     - 6.12
+     - 5.71
+     - 6.38
+     - 5.53
+     - 6.08
    * - data slicer hysteresis, nominal / largest seed, mV
-     - -0.43 / 0.68
-     - 0.07 / 0.15
-     - 0.45 / 0.81
-     - 0.11 / 0.13
-     - 0.29 / 0.30
+     - 0.21 / 0.21
+     - -0.02 / 0.21
+     - -0.03 / 0.20
+     - 0.22 / 0.23
+     - 0.22 / 0.23
    * - error slicer hysteresis, nominal / largest seed, mV
-     - -0.49 / 0.19
-     - -0.27 / 0.90
-     - 0.28 / 0.34
-     - -0.06 / 0.00
-     - 0.20 / 0.22
+     - -0.03 / 0.20
+     - -0.04 / 0.42
+     - 0.18 / 0.18
+     - -0.01 / 0.23
+     - 0.22 / 0.22
+   * - resolution, largest half step of a flip, mV
+     - 0.26
+     - 0.26
+     - 0.26
+     - 0.26
+     - 0.27
+   * - probes, nominal and 50 seeds
+     - 769
+     - 895
+     - 874
+     - 750
+     - 755
    * - seeds
      - 50
      - 50
      - 50
      - 50
      - 50
-   * - CPU seconds: searches, operating points at mid-scale, whole bench
-     - 1205, 107, 1365
-     - 1318, 246, 1613
-     - 1052, 111, 1201
-     - 994, 83, 1111
-     - 1006, 81, 1112
+   * - CPU seconds: staircases, referral, whole bench
+     - 302, 4, 321
+     - 342, 6, 373
+     - 354, 6, 374
+     - 268, 4, 286
+     - 364, 4, 385
 
-Both offset rows are met at every corner, the largest being the error slicer's 3.53 mV at mid-scale at
-ff_hot. With the tap DAC's mismatch drawn too, the sign-off run at commit 16792a8 read 3.24 to 4.04 mV for
-the data slicer and 3.07 to 4.63 mV for the error slicer, over 4 mV at ss_cold, most of it the tap's weight
-at the held odd decision (design notes, Tap weight read as offset). The hysteresis figures are differences
-of two trips, each known to within half the 3.1 mV search width, so a negative value is within that
-reading, not a trip that falls after a 1.
+Every corner meets both offset rows. The largest figure is the error slicer's 3.67 mV at mid-scale at
+ff_hot, 0.33 mV under the row. A sigma from 50 seeds carries a sampling error of about a tenth of itself,
+so that margin is about one such error. The hysteresis figures are differences of two flips, each read to
+within half a fine step, so values within 0.26 mV of zero are within that reading. The staircases took
+769 to 895 probes a corner over the nominal and the 50 seeds, 15 to 18 a run.
+
+The lane bench that this bench replaces ran on the same machine at tt and ss_hot on the same seeds, with
+one difference in the draw: it leaves the tap DAC nominal. Its searches close to 3.1 mV at the pins, so
+each of its trips is known to within 1.55 mV each way, which adds about 0.6 mV rms to a seed's offset.
+The block bench reads each flip to within 0.26 mV. The data slicer's sigma agrees within 0.05 mV. The
+error slicer's reads 0.19 and 0.38 mV higher at code 0 and 0.30 and 0.43 mV higher at mid-scale on the
+block bench, within the lane bench's resolution; the lane bench read its levels one picosecond before the
+clock edge while they still carried part of the odd slot's step (design review, A4), and the block bench
+reads the threshold at code 32 with the tap current on, which puts 0.14 to 0.15 mV more sigma on it. Seed
+for seed the two benches' offsets at code 0 correlate by 0.94 to 0.97, with an rms difference of 0.69 to
+0.93 mV. The tap DAC's draws explain 5 % of the data slicer's offsets and 12 % of the error slicer's in a
+fit on its reference, mirror and top-bit devices, about what four random regressors explain over 50 seeds.
+The block bench takes about two thirds of the lane bench's CPU time on this machine (design notes, Slicer
+block bench over its CPU aim).
+
+.. list-table:: The lane bench of commit 8b7decc (runs ``base_slicer_tt`` and ``base_slicer_ss_hot``) and the block bench (runs ``slicer_tt`` and ``slicer_ss_hot``), same seeds, schematic, ``signoff sim`` on the same AMD EPYC with 8 cores
+   :header-rows: 1
+
+   * - figure
+     - tt, lane bench
+     - tt, block bench
+     - ss_hot, lane bench
+     - ss_hot, block bench
+   * - data_sigma_mv
+     - 2.43
+     - 2.41
+     - 2.43
+     - 2.48
+   * - error slicer sigma at code 0, mV
+     - 2.54
+     - 2.73
+     - 2.38
+     - 2.76
+   * - error_sigma_mv (at mid-scale)
+     - 3.07
+     - 3.37
+     - 2.82
+     - 3.25
+   * - threshold at code 32, sigma, mV
+     - 1.57
+     - 1.71
+     - 1.26
+     - 1.41
+   * - whole path at code 0, sigma, mV
+     - 6.00
+     - 6.12
+     - 5.23
+     - 5.71
+   * - resolution of a trip, mV
+     - up to 1.55
+     - 0.26
+     - up to 1.55
+     - 0.26
+   * - per-seed offsets against the lane bench's, code 0: correlation, rms difference, mV, data / error
+     -
+     - 0.955, 0.72 / 0.968, 0.69
+     -
+     - 0.938, 0.91 / 0.950, 0.93
+   * - CPU seconds, whole bench
+     - 471
+     - 321
+     - 571
+     - 373
 
 Kickback
 ~~~~~~~~

@@ -455,6 +455,73 @@ Tap weight read as offset
    in the slicer bench. The tap pairs, tails and mirrors inside the even and error summers keep their
    draws, so the figures still carry the part of the tap weight that those devices set.
 
+Slot mask in a DC sweep
+   The slicer block's input level is two held sources that take turns each ckp period, selected by a
+   mask of ``time``. In a DC sweep ngspice hands the swept value to ``time``, so every other point of the
+   calibration sweep read the other source, and the data pins crossed zero 54 times. The sweeps now hold
+   both slot sources at one level and sweep a third source that is added to them and stays at 0 in the
+   transients.
+
+Threshold decoder outputs held in the slicer block
+   The decoder's 48 devices sit at one code in the transients and cost about a fifth of their CPU time, so
+   its outputs are held at the levels of the decoder's own operating point at code 0. With behavioural
+   sources for those levels the nominal run took six CPU minutes for 11 probes, against three seconds,
+   and with controlled sources inside the block, or plain sources at the deck's top level, the transient
+   stopped at its first step (time step too small at 1e-17 s on ``xlane.sep`` or ``xlane.vb_sum_b``); the
+   cause was not found. Plain voltage sources inside the block run. The calibration keeps the decoder
+   itself, and the mid-scale referral, a DC sweep, steps the held levels with controlled sources.
+
+Slicer block at an 8 ps step
+   At an 8 ps step with gear integration the nominal run's data pins drifted by 1 to 6 mV a ckp period
+   while the source level barely moved. Trapezoidal integration at 8 ps read the nominal trips of gear at
+   4 ps within 0.03 mV and three seeds within one fine step, at about 25 % less CPU, but at tt some seeds
+   stopped with a time step too small on ``iref``. The bench stays at 4 ps with gear integration.
+
+Decisions still resolving at the steering read
+   The staircase reads both latches after the ckp crossing to pick the next level, at first 108 ps after
+   it. At ss_hot and ss_cold a decision next to its trip was still between 0.2 and 0.8 of vdd there. The
+   first version refused it and restarted the search, which came back to the same levels and met the
+   same unresolved decision until its 60 probes were spent (two seeds at ss_hot, one at ss_cold). Reading
+   at 120 ps and recording each decision from the latches just before the next crossing left two seeds
+   at ss_hot whose flip was unresolved even there, which the search had counted. The steering now counts
+   a flip only when both its decisions were resolved at its own read, the record takes the decisions from
+   before the next crossing, where they are checked again, and a search that restarts moves its levels by
+   0.3 of a fine step.
+
+Repeated level read as a turn against the ramp
+   The error slicer's search starts with a probe at the data search's last level. At ss_hot the data
+   slicer then decided 0 where it had just decided 1, with its pins 0.01 to 0.06 mV higher, in three
+   seeds: its trip after a 1 sat a little above its trip after a 0, and the repeated level lay between
+   them. The reading refused these as turns against the ramp. A flip now needs a step of 0.25 to 0.8 mV
+   at the slicer's pins, and a turn the other way over such a step, which a memory larger than the step
+   would also give, is no flip rather than an error. A record with the decisions inverted still has no
+   flip and stops the bench.
+
+Large steps left the summer settling at ss
+   The error slicer's search first began with a step to its nominal trip, up to 8 mV at the source. At
+   ss_cold the error pins were still rising a period later, so the next probe read 0.6 mV higher while the
+   source had stepped down and the decision fell to 0, which the reading refuses as a flip against the
+   ramp. The error slicer's search now begins where the data slicer's ends, and moves by coarse steps.
+
+Referral sweep through the decoder between codes
+   The mid-scale referral first swept the threshold code's top bit from code 0 to 32 through the decoder in
+   two DC steps. At ss_hot one seed's second step failed to converge, and its referral line repeated the
+   last seed's values; the bench stopped on the failure in the log. In eight steps the same seed failed at
+   the step halfway, with the decoder's gates at half the supply. The referral now holds the decoder's
+   outputs and sweeps them from their levels at code 0 to those at code 32, read from the decoder's own
+   operating points, and each seed's line carries the length of its sweep, which must hold every point.
+   The 51 sweeps took 5 CPU s at ss_hot, against about 60 s through the decoder.
+
+Slicer block bench over its CPU aim
+   The block bench was meant to take under a third of the lane bench's CPU time. On one AMD EPYC with 8
+   cores, shared with other runs, it took 321 CPU s at tt and 373 at ss_hot against 471 and 571 for the
+   lane bench, about two thirds. Cutting the circuit saves little: a 12-period transient at rest took
+   4.35 CPU s on ``lane_static``, 4.1 s on the block and 3.7 s with the odd summer and tap DAC left out
+   too. The staircases take 15 to 18 probes a run at about 0.4 CPU s a probe, the run's own operating
+   point included. Holding the decoder's outputs saved about a fifth of the transients and most of the
+   referral, and an 8 ps step, which would save a third, failed (above). Leaving out the odd summer and
+   tap DAC, which load the CTLE route and the even latch, was not tried in a full run.
+
 Deserialiser and clock buffers
 ------------------------------
 

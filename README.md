@@ -50,7 +50,7 @@ its measured noise (1.55 to 1.79 mV rms) and assumed jitter (0.5 ps rms).
 | CTLE largest step, dB, monotonic (ctle) | at most 1.5 at ss | 0.67, yes | 0.90, yes | 1.02, yes | 0.48, yes | 0.52, yes |
 | CTLE compression at 0.45 Vppd, dB (ctle) | at most 1 | 0.21 | 0.44 | 0.32 | 0.13 | 0.09 |
 | input return loss to 6 GHz, dB (input) | at most -10 | -16.4 | -13.3 | -13.3 | -16.1 | -16.1 |
-| data and error slicer offset sigma, 50 seeds, mV (slicer) | at most 4 | 2.43, 3.07 | 2.43, 2.82 | 2.38, 2.88 | 2.72, 3.53 | 2.61, 3.20 |
+| data and error slicer offset sigma, 50 seeds, mV (slicer, on the slicer block: `signoff sim` runs of commit 8d1028b) | at most 4 | 2.41, 3.37 | 2.48, 3.25 | 2.27, 3.23 | 2.84, 3.67 | 2.59, 3.55 |
 | StrongARM memory, worse slicer, mV, and wrong decisions of a +-5 mV alternating input (history) | project rows: at most 1, and 0 | 0.017, 0 | 0.062, 0 | 0.141, 0 | 0.037, 0 | 0.019, 0 |
 | data slicer shift from the error path, mV (kickback) | at most 0.5 | 0.113 | 0.020 | 0.044 | 0.136 | 0.173 |
 
