@@ -10,15 +10,15 @@ even summer, the tap DAC, the threshold DAC, both StrongARMs and both SR latches
 15 mV over the root of the fin count; the tap DAC has its own random stream, so every other device
 keeps the draw of the earlier lane bench for each seed.
 
-In one transient a seed, the input steps once a ckp period, at the data transition before the even
-sample, on a staircase steered from each decision (steps()): for each slicer in turn, coarse steps
-towards its trip until its decision turns, then fine steps back until it turns again and fine steps
-forth until it turns once more. So each of the two flips that count follows decisions of the same
-sign one fine step away, one going up and one going down. Levels are read at the slicer's own pins one
-picosecond before the ckp crossing; a flip's level is the middle of its last step, the offset the mean
-of the up and down flips and the hysteresis half their difference. The threshold DAC's own error at
-mid-scale comes from a DC sweep of the code's top bit from code 0 to 32 at the source level that holds
-the nominal error summer at the mid-scale threshold.
+In one transient a seed, the input steps once a ckp period, between samples, on a staircase steered
+from each decision (steps()): for each slicer in turn, coarse steps towards its trip until its
+decision turns, then fine steps back until it turns again and fine steps forth until it turns once
+more. So each flip that counts follows a decision of the other sign a fraction of a mV away, one flip
+going up and one going down. Levels are read at the slicer's own pins one picosecond before the ckp
+crossing; a flip's level is the middle of its step, the offset the mean of the up and down flips and
+the hysteresis half their difference. The threshold DAC's own error at mid-scale comes from a DC sweep
+of the held decoder outputs from code 0 to 32 at the source level that holds the nominal error summer
+at the mid-scale threshold.
 """
 import argparse
 import os
@@ -386,10 +386,10 @@ def read_sweep(path):
             for slicer, name in zip(SLICERS, names)}
 
 
-def steps(run, start, starts, gains, first_edge, vdd, shift=None, warmup=WARMUP, periods=PERIODS):
-    """Control lines of one run's staircase. start is the source level of the run, starts[0] the
-    level at the data slicer's pins where its search begins, gains the pins' level against the source
-    level of each slicer. The error slicer's search begins where the data slicer's ends, since a
+def steps(run, start, first, gains, first_edge, vdd, shift=None, warmup=WARMUP, periods=PERIODS):
+    """Control lines of one run's staircase. start is the source level of the run, first the level at
+    the data slicer's pins where its search begins, gains the pins' level against the source level of
+    each slicer. The error slicer's search begins where the data slicer's ends, since a
     large step leaves the summer settling for several periods at ss.
     With shift, the level of the clocked data pins less the DC one at the same source level, the
     run's first probe is placed at the data slicer's start from the run's own operating point, and no
@@ -411,7 +411,7 @@ def steps(run, start, starts, gains, first_edge, vdd, shift=None, warmup=WARMUP,
     for name in ("k tnext n f yd xe ys dd de ok y d gain target level next active phase s dir step finished "
                  "last_yd last_xe last_dd last_de last_ok kk fd fe fok data_up data_down error_up error_down y0").split():
         lines.append("let %s = 0" % name)
-    lines += ["let start0 = %.6e" % starts[0],
+    lines += ["let start0 = %.6e" % first,
               "let gain0 = %.6e" % gains[0], "let gain1 = %.6e" % gains[1],
               "let level = %.6e" % start, "let target = start0",
               "alter vla dc = %.6e" % start, "alter vlb dc = %.6e" % start,
@@ -517,13 +517,13 @@ def final(indent, vdd):
     return [indent + line for line in lines]
 
 
-def session_deck(vdd, source, held, first_edge, runs, start, starts, gains, sets="", shift=None):
+def session_deck(vdd, source, held, first_edge, runs, start, first, gains, sets="", shift=None):
     stop = first_edge + (PERIODS + 1) * PERIOD
     lines = ["* slicer bench, staircases", circuit(vdd, source, first_edge, stop, held), sets, ".control"]
     for run, values in enumerate(runs):
         # reset drops the last run's transient and every alter, so the run's values follow it
         lines += ["destroy all", "reset"] + alters(values)
-        lines += steps(run, start, starts, gains, first_edge, vdd, shift)
+        lines += steps(run, start, first, gains, first_edge, vdd, shift)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -778,16 +778,16 @@ def prepare(corner, folder):
 
 
 def nominal_placing(log, table):
-    """From the nominal run: each slicer's trip at its own pins, where a seed's search begins, the
-    source level of the data slicer's trip, where a seed's run begins, and the clocked data pins less
-    the DC ones at the run's first source level."""
-    starts = [ramp_reading(table, slicer)["offset"] for slicer in SLICERS]
+    """From the nominal run: the data slicer's trip at its own pins, where a seed's search begins, the
+    source level there, where a seed's run begins, and the clocked data pins less the DC ones at the
+    run's first source level."""
+    first = ramp_reading(table, "data")["offset"]
     order = np.argsort(table[:, DATA])
-    level = float(np.interp(starts[0], table[order, DATA], table[order, LEVEL]))
+    level = float(np.interp(first, table[order, DATA], table[order, LEVEL]))
     operating = re.findall(r"(?m)^operating 0 (\S+)$", log)
     if len(operating) != 1:
         raise ValueError("the nominal run printed %d operating points" % len(operating))
-    return level, starts, float(table[0, DATA] - float(operating[0]))
+    return level, first, float(table[0, DATA] - float(operating[0]))
 
 
 def main(argv=None):
@@ -821,9 +821,10 @@ def main(argv=None):
     gains = [zero[slicer][1] for slicer in SLICERS]
 
     nominal = setup.run("nominal", session_deck(setup.vdd, source, held, first_edge, table[:1], zero["data"][0],
-                                                [0.0, 0.0], gains, held_sets))
-    start, starts, shift = nominal_placing(nominal, read_probes(nominal, 0))
-    log = setup.run("search", session_deck(setup.vdd, source, held, first_edge, table, start, starts, gains, held_sets, shift))
+                                                0.0, gains, held_sets))
+    start, first, shift = nominal_placing(nominal, read_probes(nominal, 0))
+    log = setup.run("search", session_deck(setup.vdd, source, held, first_edge, table, start, first, gains, held_sets,
+                                           shift))
     trips = [run_trips(read_probes(log, run)) for run in range(len(table))]
     referral = setup.run("referral", referral_deck(setup.vdd, source, table, mid, held_sets))
     result = figures(trips, read_referrals(referral, len(table)))

@@ -316,7 +316,7 @@ class Decks(unittest.TestCase):
 
     def test_session_alters_each_run_after_its_reset(self):
         text = slicer.session_deck(0.7, self.source, {"th1": 0.0}, 450e-12, [{}, {"n.xlane.xxsa.na": 0.002}],
-                                   0.03, [0.0, 0.0], [1.75, 1.75], ".nodeset v(xlane.node1)=0.1\n", shift=0.001)
+                                   0.03, 0.0, [1.75, 1.75], ".nodeset v(xlane.node1)=0.1\n", shift=0.001)
         alter = text.index("alter n.xlane.xxsa.na delvtrand=2.000000e-03")
         self.assertLess(text.rindex("reset", 0, alter), alter)
         self.assertLess(alter, text.index("let run = 1"))
