@@ -1363,7 +1363,7 @@ Each seed draws a threshold offset for every device of the even summer, the tap 
 its SR latch, the error summer, the threshold DAC, the error StrongARM and its SR latch, from a Gaussian of
 15 mV over the root of the fin count, for 50 seeds from the fixed seed 1. The devices are read from the
 netlist. The tap DAC draws from a stream of its own, so every other device keeps, seed for seed, the draw
-that it has in the lane bench of commit add14c6. The bias cell, the threshold decoder and the clock
+that it has in the earlier slicer bench of commit add14c6. The bias cell, the threshold decoder and the clock
 path stay nominal. With the tap static, a tap DAC error moves the summer outputs and not the trip at a
 slicer's pins. The nominal run and the 50 seeds run in one ngspice session, each seed in one transient from
 its own operating point, at a 4 ps step with gear integration. The transients hold the decoder's outputs at
@@ -1395,7 +1395,7 @@ threshold, and gives the seed's threshold at code 32 as the difference of the er
 error slicer's sigma at code 0 and at mid-scale. A seed with no resolved up or down flip after 60 probes, or a
 referral sweep that did not reach code 32, stops the bench.
 
-.. list-table:: Slicer offset under mismatch, schematic, ``slicer`` bench in the ``signoff sim`` runs ``slicer_CORNER`` of commit 8d1028b, on one AMD EPYC with 8 cores shared with other runs
+.. list-table:: Slicer offset under mismatch, schematic, ``slicer`` bench in ``signoff sim`` runs of commit 8d1028b, on one AMD EPYC with 8 cores shared with other runs
    :header-rows: 1
 
    * - figure
@@ -1477,27 +1477,27 @@ so that margin is about one such error. The hysteresis figures are differences o
 within half a fine step, so values within 0.26 mV of zero are within that reading. The staircases took
 769 to 895 probes a corner over the nominal and the 50 seeds, 15 to 18 a run.
 
-The lane bench that this bench replaces ran on the same machine at tt and ss_hot on the same seeds, with
-one difference in the draw: it leaves the tap DAC nominal. Its searches close to 3.1 mV at the pins, so
+The earlier slicer bench, which searched each seed on the lane without deserialisers, ran on the same
+machine at tt and ss_hot on the same seeds, with one difference in the draw: it leaves the tap DAC nominal. Its searches close to 3.1 mV at the pins, so
 each of its trips is known to within 1.55 mV each way, which adds about 0.6 mV rms to a seed's offset.
 The block bench reads each flip to within 0.26 mV. The data slicer's sigma agrees within 0.05 mV. The
 error slicer's reads 0.19 and 0.38 mV higher at code 0 and 0.30 and 0.43 mV higher at mid-scale on the
-block bench, within the lane bench's resolution; the lane bench read its levels one picosecond before the
+block bench, within the earlier bench's resolution. The earlier bench read its levels one picosecond before the
 clock edge while they still carried part of the odd slot's step (design review, A4), and the block bench
 reads the threshold at code 32 with the tap current on, which puts 0.14 to 0.15 mV more sigma on it. Seed
 for seed the two benches' offsets at code 0 correlate by 0.94 to 0.97, with an rms difference of 0.69 to
 0.93 mV. The tap DAC's draws explain 5 % of the data slicer's offsets and 12 % of the error slicer's in a
 fit on its reference, mirror and top-bit devices, about what four random regressors explain over 50 seeds.
-The block bench takes about two thirds of the lane bench's CPU time on this machine (design notes, Slicer
+The block bench takes about two thirds of the earlier bench's CPU time on this machine (design notes, Slicer
 block bench over its CPU aim).
 
-.. list-table:: The lane bench of commit 8b7decc (runs ``base_slicer_tt`` and ``base_slicer_ss_hot``) and the block bench (runs ``slicer_tt`` and ``slicer_ss_hot``), same seeds, schematic, ``signoff sim`` on the same AMD EPYC with 8 cores
+.. list-table:: The earlier slicer bench (``signoff sim`` of commit 8b7decc) and the block bench (``signoff sim`` of commit 8d1028b), same seeds, schematic, ``signoff sim`` on the same AMD EPYC with 8 cores
    :header-rows: 1
 
    * - figure
-     - tt, lane bench
+     - tt, earlier bench
      - tt, block bench
-     - ss_hot, lane bench
+     - ss_hot, earlier bench
      - ss_hot, block bench
    * - data_sigma_mv
      - 2.43
@@ -1529,7 +1529,7 @@ block bench over its CPU aim).
      - 0.26
      - up to 1.55
      - 0.26
-   * - per-seed offsets against the lane bench's, code 0: correlation, rms difference, mV, data / error
+   * - per-seed offsets against the earlier bench's, code 0: correlation, rms difference, mV, data / error
      -
      - 0.955, 0.72 / 0.968, 0.69
      -

@@ -519,9 +519,9 @@ Referral sweep through the decoder between codes
    The 51 sweeps took 5 CPU s at ss_hot, against about 60 s through the decoder.
 
 Slicer block bench over its CPU aim
-   The block bench was meant to take under a third of the lane bench's CPU time. On one AMD EPYC with 8
-   cores, shared with other runs, it took 321 CPU s at tt and 373 at ss_hot against 471 and 571 for the
-   lane bench, about two thirds. Cutting the circuit saves little: a 12-period transient at rest took
+   The block bench was meant to take under a third of the earlier slicer bench's CPU time, which searched
+   each seed on the whole lane without deserialisers. On one AMD EPYC with 8 cores, shared with other runs,
+   it took 321 CPU s at tt and 373 at ss_hot against 471 and 571 for the earlier bench, about two thirds. Cutting the circuit saves little: a 12-period transient at rest took
    4.35 CPU s on ``lane_static``, 4.1 s on the block and 3.7 s with the odd summer and tap DAC left out
    too. The staircases take 15 to 18 probes a run at about 0.4 CPU s a probe, the run's own operating
    point included. Holding the decoder's outputs saved about a fifth of the transients and most of the
