@@ -1187,8 +1187,8 @@ flips and the hysteresis half their difference, and the resolution (half the wid
 a tenth of the band. Otherwise, or where the held run's clock pin edges lie more than 0.1 ps off the live
 run's, the bench prints why and ``errors`` is not printed. The bench prints
 ``error_trip_mv``, ``error_trip_hysteresis_mv``, ``error_trip_resolution_mv`` (half the wider span),
-``error_trip_turns`` (the most changes on one side, 1 at every corner of the sign-off run at commit
-a184543), ``error_trip_injection_na`` and ``error_trip_cpu_s``. The lane, companion and idle runs use klu
+``error_trip_turns`` (the most changes on one side, 1 at every corner of the sign-off runs at commits
+a184543 and 351e4a8), ``error_trip_injection_na`` and ``error_trip_cpu_s``. The lane, companion and idle runs use klu
 and repeat on the sparse solver where klu finds no operating point; ``lane_sparse_solver`` is 1 where the
 lane run did (0 at every corner of that run).
 
@@ -1230,8 +1230,10 @@ and x sits several mV off y less h (design notes, Error summer off the even summ
 while every decision is 0 whatever the threshold.
 
 The figures below come from the schematic, from the sign-off run of ``signoff/lane.toml`` by ``.ci/run``
-on a clean clone at commit 69d8450, with the StrongARM that forgets its last decision; the clean-clone run
-at commit a184543 gave the same figures.
+on a clean clone at commit 351e4a8, with the StrongARM that forgets its last decision and the fine ramp
+of 26 ckp periods each way. The clean-clone runs at commits 69d8450 and a184543, with 48 periods, and the
+run of commit 8b7decc on the machine of the CPU ledger gave the same figures except the trip and, at
+ff_hot, one judged decision more (below).
 
 .. list-table::
    :header-rows: 1
@@ -1259,7 +1261,7 @@ at commit a184543 gave the same figures.
      - 58, 26, 32
      - 51, 20, 31
      - 50, 25, 25
-     - 62, 30, 32
+     - 63, 31, 32
      - 59, 29, 30
    * - error-path disagreements, of which ones on data zeros
      - 0, 0
@@ -1271,7 +1273,7 @@ at commit a184543 gave the same figures.
      - 58, 0, 0
      - 51, 0, 0
      - 50, 0, 0
-     - 62, 0, 0
+     - 63, 0, 0
      - 59, 0, 0
    * - data bits wrong, and errors
      - 0, 0
@@ -1295,7 +1297,7 @@ at commit a184543 gave the same figures.
      - 2.72, 4.76
      - 3.17, 5.14
      - 3.73, 6.40
-     - 1.88, 3.05
+     - 1.89, 3.05
      - 2.31, 3.82
    * - tracking, rms and worst, LSB
      - 1.02, 1.79
@@ -1316,11 +1318,11 @@ at commit a184543 gave the same figures.
      - 0.013, 0.31, 0.37
      - 0.014, 0.29, 0.63
    * - error slicer trip in place, kick-free, mV, its hysteresis, mV, and resolution, mV
-     - 0.60, 0.02, 0.08
-     - 0.58, 0.02, 0.08
-     - 0.57, 0.02, 0.08
-     - 0.45, -0.02, 0.09
-     - 0.50, 0.03, 0.08
+     - 0.56, -0.03, 0.10
+     - 0.56, -0.01, 0.10
+     - 0.57, -0.01, 0.10
+     - 0.42, 0.02, 0.10
+     - 0.56, 0.06, 0.10
    * - isolated StrongARM offset from the aperture deck, mV
      - 0.004
      - -0.008
@@ -1332,7 +1334,11 @@ Every data bit is right at every corner, and every error decision on a data zero
 hold at least 20 expected ones and 25 expected zeros clear of the band at every corner, so no corner needed
 a third. Against the error slicer's trip in place every judged error decision agrees with its summer, in
 the lane and in the replayed words, at all five corners, so ``errors`` is 0 at every corner. The trip lies
-+0.45 to +0.60 mV above the isolated StrongARM's offset. In the run of commit 40365f7, whose lane figures
++0.42 to +0.57 mV above the isolated StrongARM's offset. With 48 ckp periods each way, at a resolution
+of 0.08 to 0.09 mV, it read 0.60, 0.58, 0.57, 0.45 and 0.50 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold;
+with 26 it reads to 0.10 mV and moves by 0.04 mV or less, and by 0.05 mV at ff_cold, all within the
+two readings' resolutions added. At ff_hot the trip's move of 0.03 mV took one more data one out of the band,
+so 63 decisions are judged there against 62, and the rms tracking moved from 1.88 to 1.89 mV. In the run of commit 40365f7, whose lane figures
 equal these, the check took the isolated offset, and one decision at ss_cold lay 1.68 mV above it decided 0,
 outside the 1.52 mV band (design notes, Error slicer trip moved by its own kick). The band is unchanged.
 The tracking of x against y - h reaches 1.13 to 2.37 LSB, so the row ``error_tracking`` is missed at every
@@ -2563,8 +2569,9 @@ missing.
      - 42.9 x 42.9
    * - clock skew at setup / hold, ps (flow's final report)
      - 38 / 65
-   * - flow time on 2 threads
-     - 26 minutes in the sign-off run, 18 of them in detailed routing
+   * - flow time
+     - 26 minutes on 2 threads in this run, 18 of them in detailed routing; 551 s on 8 threads in the
+       sign-off run at commit 351e4a8, beside the benches (CPU ledger)
 
 The sign-off timing reads the derate back rather than trusting the constraints: it takes the worst setup
 and hold path, sets the derate to 1 and times the same path again, and the figure is the smaller of the
@@ -3260,23 +3267,17 @@ estimated run (commit 69d8450) at every corner.
 CPU ledger
 ----------
 
-CPU seconds of each bench at each corner, from the sign-off run of ``.ci/run`` on a clean clone at commit
-a184543 with the machine to itself (ngspice, Verilator and Python of the bench's own command, as each bench
-prints it; the decks print no CPU time, so their wall times stand in). Its circuits, decks and figures are
-those of 69d8450; the lane bench gained only its solver fallback, which no corner used, and the trip
-ramp's handling of a flip that turns back, which no corner met.
+CPU seconds of each bench at each corner from two sign-off runs of ``.ci/run`` on clean clones, one after
+the other on one machine with the machine to itself (AMD EPYC, 8 cores, one thread a core, as ``lscpu``
+prints it): commit 351e4a8, and commit 8b7decc, whose benches and decks are those of commit a184543. Beside
+them stands the run of commit a184543 on the 8-core machine of an earlier CI run, whose processor was not
+recorded. Each bench's figure is the CPU of its own command as the bench prints it (ngspice, Verilator and
+Python). The decks print no CPU time, so the time from the first to the last file of their run folder
+stands in. The flow's figure is the CPU of its ORFS steps, summed from their logs.
 
-The error slicer's fine ramp was later cut from 48 to 26 ckp periods each way (2.5 mV either side of the
-centre instead of 4 mV, resolution 0.098 mV against 0.085). On one machine (Intel Xeon @ 2.00GHz, 8 cores,
-shared with other runs) ``signoff sim`` of the lane bench at commit be78801 printed every figure of commit
-8b7decc unchanged at tt and ss_hot except the trip, which moved from 0.60 to 0.56 mV and from 0.58 to
-0.56 mV, inside the resolution. The trip took 179 and 175 CPU seconds against 326 and 323. The same
-machine's load moved the CPU seconds of identical work by up to a third, so the two runs' totals (1,916 and
-1,867 against 1,898 and 1,911) do not show the saving.
-
-.. list-table::
+.. list-table:: Bench CPU seconds: a184543 on its machine / 8b7decc / 351e4a8, both on the AMD EPYC
    :header-rows: 1
-   :widths: 40 12 12 12 12 12
+   :widths: 34 13 13 13 13 13
 
    * - bench
      - tt
@@ -3284,82 +3285,144 @@ machine's load moved the CPU seconds of identical work by up to a third, so the 
      - ss_cold
      - ff_hot
      - ff_cold
-   * - lane (the characterisation in brackets, then the model's training, eye and replay, the transient, the companion, the error slicer's trip in place and the idle run)
-     - 2179 (462)
-     - 2122 (471)
-     - 2217 (527)
-     - 2194 (452)
-     - 2256 (543)
-   * - lane, the error slicer's trip in place (a DC sweep and four ramp runs)
-     - 368
-     - 360
-     - 373
-     - 368
-     - 353
-   * - lane transient and companion, CPU seconds per simulated UI
-     - 2.84, 0.94
-     - 2.70, 0.92
-     - 2.73, 0.97
-     - 2.91, 0.95
-     - 2.84, 0.98
-   * - model (the characterisation in brackets, then the model build, training, 100,000 bits and idle exit)
-     - 405 (342)
-     - 421 (362)
-     - 454 (395)
-     - 419 (364)
-     - 610 (512)
-   * - slicer (51 runs of four searches, and the operating points at mid-scale)
-     - 1308
-     - 1555
-     - 1224
-     - 1078
-     - 1259
+   * - lane, whole bench
+     - 2179 / 988 / 965
+     - 2122 / 928 / 962
+     - 2217 / 995 / 969
+     - 2194 / 945 / 980
+     - 2256 / 998 / 1032
+   * - lane, characterisation
+     - 462 / 195 / 194
+     - 471 / 191 / 212
+     - 527 / 214 / 212
+     - 452 / 183 / 193
+     - 543 / 216 / 236
+   * - lane, error slicer's trip in place
+     - 368 / 160 / 117
+     - 360 / 150 / 118
+     - 373 / 159 / 120
+     - 368 / 161 / 110
+     - 353 / 150 / 113
+   * - lane transient and companion, CPU seconds a simulated UI
+     - 2.84, 0.94 / 1.41, 0.37 / 1.37, 0.45
+     - 2.70, 0.92 / 1.28, 0.34 / 1.30, 0.47
+     - 2.73, 0.97 / 1.36, 0.37 / 1.32, 0.45
+     - 2.91, 0.95 / 1.32, 0.36 / 1.38, 0.53
+     - 2.84, 0.98 / 1.37, 0.40 / 1.48, 0.45
+   * - model, whole bench
+     - 405 / 224 / 246
+     - 421 / 233 / 264
+     - 454 / 246 / 269
+     - 419 / 224 / 247
+     - 610 / 236 / 278
+   * - model, characterisation
+     - 342 / 192 / 209
+     - 362 / 201 / 221
+     - 395 / 214 / 237
+     - 364 / 189 / 210
+     - 512 / 207 / 244
+   * - slicer
+     - 1308 / 544 / 307
+     - 1555 / 637 / 350
+     - 1224 / 549 / 327
+     - 1078 / 510 / 286
+     - 1259 / 495 / 438
    * - history
-     - 457
-     - 560
-     - 439
-     - 436
-     - 428
-   * - ctle deck, wall seconds from its run folder's file times
-     - 67
-     - 49
-     - 85
-     - 22
-     - 54
-   * - input deck, wall seconds from its run folder's file times
-     - 40
-     - 20
-     - 54
-     - 27
-     - 46
-   * - kickback deck, wall seconds from its run folder's file times
-     - 227
-     - 239
-     - 246
-     - 255
-     - 305
-   * - flow (no corner: the ORFS steps, summed from their logs; 3,214 s of elapsed time)
-     - 2772
+     - 457 / 115 / 95
+     - 560 / 162 / 127
+     - 439 / 115 / 90
+     - 436 / 118 / 89
+     - 428 / 120 / 92
+   * - ctle deck, wall seconds
+     - 67 / 30 / 32
+     - 49 / 25 / 28
+     - 85 / 42 / 43
+     - 22 / 10 / 16
+     - 54 / 24 / 19
+   * - input deck, wall seconds
+     - 40 / 21 / 17
+     - 20 / 8 / 8
+     - 54 / 24 / 20
+     - 27 / 10 / 9
+     - 46 / 18 / 17
+   * - kickback deck, wall seconds
+     - 227 / 100 / 113
+     - 239 / 98 / 113
+     - 246 / 94 / 114
+     - 255 / 93 / 122
+     - 305 / 105 / 120
+   * - flow (no corner), CPU seconds and elapsed seconds
+     - 2772, 3214 / 1094, 1106 / 1419, 551
      -
      -
      -
      -
 
-That run took 6,112 seconds from start to end (101.9 minutes): 3,901 s for the spec check, every bench at
-every corner on 8 cores, 2,125 s for the faults, and about 86 s for the netlists, the logic checks and the
-unit tests. The benches' CPU adds up to about 22,000 s for the lane, model, slicer and history benches,
-2,800 s for the flow and about 1,700 s of wall time for the decks, besides the logic bench's model runs,
-so 8 cores fully used could not run the spec check in under about 55 minutes. The error slicer's trip in
-place adds about 365 s to each lane bench, and the lane benches (2,122 to 2,256 s each) start with the
-flow and run side by side. Every step of the flow logs one thread, because signoff holds a command bench
-to one core whatever it starts, so the flow took 3,214 s of elapsed time for its 2,772 CPU seconds, 2,357 s
-of it in detailed routing. signoff gives each of the six planted faults one core, and the layout fault
-reruns the flow on it: that took 2,122 s and sets the faults' time, while the two model faults took 414
-and 448 s and the others under two and a half minutes. CI is over its aim of 45 minutes by 57 minutes. On
-2 cores the spec check's CPU alone would take about 3.7 hours, and the faults, whose CPU adds up to about
-3,300 s with 2,122 s of it in the layout fault, 0.6 to 0.9 hours more, so 4.3 to 4.6 hours in all (an
-estimate from the CPU above; CI was not run on 2 cores). The aim is out of reach while one lane bench takes
-about 37 minutes and the layout fault reruns the single-threaded flow for 35 minutes after the spec check;
-the levers are the lane bench's transient (2.7 to 2.9 CPU s a UI) and characterisation (452 to 543 s, and
-342 to 512 s again in the model bench), the slicer bench's 51 runs on the whole lane without deserialisers,
-and the flow's detailed routing on one thread.
+.. list-table:: Run times, seconds
+   :header-rows: 1
+
+   * - run
+     - a184543
+     - 8b7decc
+     - 351e4a8
+   * - whole ``.ci/run``
+     - 6112
+     - 2436
+     - 1783
+   * - spec check
+     - 3901
+     - 1483
+     - 1392
+   * - faults
+     - 2125
+     - 919
+     - 355
+   * - flow threads, and the layout fault's elapsed time
+     - 1, 2122
+     - 1, 917
+     - 8, 352
+
+The machines differ more than the benches. On the same AMD EPYC the benches of 8b7decc took 2.0 (model)
+to 2.3 times (lane and slicer) less CPU than in the run of a184543, and the history bench 3.7 times less, so
+the speed of the machine, not the project, decides whether CI fits its limit. The benches of
+commit 351e4a8 printed the figures of 8b7decc at every corner, bench for bench, except where this section's
+changes move them (next paragraph), and took 8,411 CPU seconds for the lane, model, slicer and history
+benches against 9,379, 10 % less. The flow took 1,419 CPU seconds against 1,094, because its steps now run
+on 8 threads, and its elapsed time fell from 1,106 to 551 s in the spec check, where it shares the cores
+with the benches, and from 917 to 352 s in the layout fault, which runs it alone. The run as a whole took
+29.7 minutes against 40.6.
+
+What changed, and what it saved on this machine:
+
+* The flow takes every core that the run may use (FLOW_JOBS where set, else ``nproc`` without the OpenMP
+  limits that signoff sets) and prints ``flow_threads`` and ``flow_elapsed_s``. The faults fell from 919 to
+  355 s. Detailed routing reached 0 violations with the same figures (setup slack 10.7 ps slow, hold slack
+  16.1 ps fast, derate 5 %), and the layout fault still ends with 95 violations.
+* The slicer bench runs on the slicer block with one staircase a seed, 1,707 against 2,734 CPU seconds over
+  the five corners (Slicer offset under mismatch). Its figures are new readings, within the earlier bench's
+  resolution.
+* The error slicer's fine ramp runs 26 ckp periods each way instead of 48, 110 to 120 CPU seconds against
+  150 to 161 (Error slicer trip in place).
+* The history bench searches its probes over +-5 mV in six runs instead of +-40 mV in nine, 494 against 630
+  CPU seconds, with the same figures (StrongARM memory on the lane's clock).
+* A threshold search of the characterisation ends after three probes that leave its bracket as wide as it
+  was. The model bench's figures are the same, and the saving, about 9 CPU seconds at tt, lies inside the
+  scatter of the characterisation's CPU from run to run (Block characterisation).
+
+The lane bench's transient, 1.3 to 1.5 CPU s a UI here, and its companion, 0.45 to 0.53, did not change;
+their CPU moves by about 10 % from run to run with the load. Kept out, each with its comparison in the design
+notes: the transient with gear integration and a free step (Solver-chosen step in the lane transient), a
+deserialiser of the lane's own latches (Own-latch deserialiser not kept), a shorter kickback deck (Shorter
+kickback deck moved its figure) and a shorter DC threshold sweep (Threshold sweep cut short of code 60 at
+ff_hot).
+
+The spec check now keeps the 8 cores busy. Its work adds up to about 10,600 CPU seconds here (the benches,
+the flow, about 800 s of decks and the logic bench's 28 s), 22 minutes of 8 cores, against 1,392 s of
+elapsed time. The five lane benches start first and take 1,100 to 1,170 s each, which sets the spec check's
+end; the decks and the history benches run after them. On 2 cores of this machine the spec check would take
+about 86 minutes and the faults, about 1,500 CPU seconds with the flow on 2 threads, about 13 more, so about
+1.7 hours in all; on a machine as slow as the one of a184543, 2.3 times that, about 4 hours. These are
+estimates from the CPU above; CI was not run on 2 cores. The aim of half the CPU is not reached: the lane
+bench's transient with the kit flip-flops of three deserialisers, the characterisation that the lane and
+model benches each pay (about 200 s each here) and the slicer block's 15 to 18 probes a seed at about
+0.4 CPU s a probe are what remains.

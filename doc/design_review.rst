@@ -442,5 +442,12 @@ and are not fixed here.
        after the spec check. The slicer bench ran 51 transients on the whole front end, and the lane
        transient took 2.7 to 2.9 CPU s a UI.
      - high
-     - A8_FIX
-     - A8_COVER
+     - Partly fixed. The flow takes every core that the run may use and prints its threads and elapsed
+       time, the slicer bench runs on the slicer block with one staircase a seed, the error slicer's fine
+       ramp is 26 ckp periods each way, the history bench searches +-5 mV in six runs and a stalled
+       threshold search ends. On one machine the run fell from 40.6 to 29.7 minutes and the layout fault
+       from 917 to 352 s, but the benches' CPU fell by 10 %, not half. The lane transient's step, an
+       own-latch deserialiser, a shorter kickback deck and a shorter threshold sweep were tried and not
+       kept (design notes).
+     - The CPU ledger of the datasheet, from clean-clone CI runs of commits 351e4a8 and 8b7decc on one
+       machine, beside the run of a184543; the flow bench's ``flow_threads`` and ``flow_elapsed_s``.

@@ -22,9 +22,11 @@ bench clocks: ck6_p/ck6_n (6 GHz) --> clkbuf --> slicers, deser4;   ck1g5, ck750
 
 ## Results
 
-Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 69d8450,
-and again with the same figures at commit a184543 (same circuits and decks; the lane bench gained only
-fallbacks that no corner used), schematic (transistor netlists with junctions, wire loads and the lane top's RC routes) unless marked model.
+Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 351e4a8.
+They equal those of the clean-clone runs at commits 69d8450 and a184543 except the error slicer's trip in
+place, now read on a shorter ramp to 0.10 mV, one more judged error decision at ff_hot, and the slicer
+offsets, now measured on the slicer block (datasheet, Error slicer trip in place; Slicer offset under
+mismatch). All are schematic (transistor netlists with junctions, wire loads and the lane top's RC routes) unless marked model.
 The lane bench trains `rx_logic` on the model with the parameters that it measures on the transistors at its
 corner, then sends PRBS7 at 12 Gb/s through the 14 dB channel into the transistor lane on the codes that the
 logic found and compares 254 bits at the deserialiser outputs. A transient proves no low error rate, and
@@ -35,8 +37,8 @@ its measured noise (1.55 to 1.79 mV rms) and assumed jitter (0.5 ps rms).
 |---|---|---|---|---|---|---|
 | trained codes CTLE, tap, threshold (lane and model) |  | 13, 12, 39 | 14, 10, 36 | 15, 10, 48 | 13, 9, 24 | 14, 12, 34 |
 | data bits wrong in bits compared (lane) | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 |
-| error-path decisions judged, disagreeing in the lane and in the replayed words (lane) | counted in errors | 58, 0, 0 | 51, 0, 0 | 50, 0, 0 | 62, 0, 0 | 59, 0, 0 |
-| error slicer trip in place, kick-free at its sampling instant, mV (lane) | taken by the error-path check | 0.60 | 0.58 | 0.57 | 0.45 | 0.50 |
+| error-path decisions judged, disagreeing in the lane and in the replayed words (lane) | counted in errors | 58, 0, 0 | 51, 0, 0 | 50, 0, 0 | 63, 0, 0 | 59, 0, 0 |
+| error slicer trip in place, kick-free at its sampling instant, mV, read to 0.10 mV (lane) | taken by the error-path check | 0.56 | 0.56 | 0.57 | 0.42 | 0.56 |
 | errors, all counts (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
 | error summer tracking of the even summer less the threshold, worst, LSB (lane) | project row: at most 1 | 1.79 | 1.79 | 2.37 | 1.13 | 1.65 |
 | summer eye height, mV (lane) | at least 35 at ss | 124.4 | 127.9 | 173.8 | 69.9 | 96.8 |
@@ -50,7 +52,7 @@ its measured noise (1.55 to 1.79 mV rms) and assumed jitter (0.5 ps rms).
 | CTLE largest step, dB, monotonic (ctle) | at most 1.5 at ss | 0.67, yes | 0.90, yes | 1.02, yes | 0.48, yes | 0.52, yes |
 | CTLE compression at 0.45 Vppd, dB (ctle) | at most 1 | 0.21 | 0.44 | 0.32 | 0.13 | 0.09 |
 | input return loss to 6 GHz, dB (input) | at most -10 | -16.4 | -13.3 | -13.3 | -16.1 | -16.1 |
-| data and error slicer offset sigma, 50 seeds, mV (slicer, on the slicer block: `signoff sim` runs of commit 8d1028b) | at most 4 | 2.41, 3.37 | 2.48, 3.25 | 2.27, 3.23 | 2.84, 3.67 | 2.59, 3.55 |
+| data and error slicer offset sigma, 50 seeds, mV (slicer, on the slicer block) | at most 4 | 2.41, 3.37 | 2.48, 3.25 | 2.27, 3.23 | 2.84, 3.67 | 2.59, 3.55 |
 | StrongARM memory, worse slicer, mV, and wrong decisions of a +-5 mV alternating input (history) | project rows: at most 1, and 0 | 0.017, 0 | 0.062, 0 | 0.141, 0 | 0.037, 0 | 0.019, 0 |
 | data slicer shift from the error path, mV (kickback) | at most 0.5 | 0.113 | 0.020 | 0.044 | 0.136 | 0.173 |
 
@@ -73,7 +75,7 @@ cases, and the logic's Icarus reset test finds no unknown output. Every data bit
 right at every corner, no error decision on a data zero is 1, and every judged error decision agrees with
 the error summer's kick-free level against the error slicer's own trip, in the lane and in the replayed
 words, so `prbs_errors` is met at all five corners with 254 bits compared at each. That trip is measured in
-place at the trained codes on a slow ramp, +0.45 to +0.60 mV, because the slicer's kick moves its own input
+place at the trained codes on a slow ramp, +0.42 to +0.57 mV, because the slicer's kick moves its own input
 by about 0.5 mV through the error summer (datasheet, Error slicer trip in place). No binding row of the
 specification stands unmet. The error summer's tracking of the even summer less the threshold misses its
 project row at every corner (1.13 to 2.37 LSB against 1). By hand on the sign-off run the miss splits into
@@ -89,10 +91,11 @@ tt, inside its 5 % stretch row. The planted fault in the threshold DAC's bits (`
 stays in as a listed miss, because the model refuses the parameters it makes and signoff counts a bench
 that prints no value as no catch; the CTLE tail drawn at half its fins (`ctle_tail_fins`) is caught by the
 model's error row at ss_hot, and the layout fault (detailed routing ended after two passes) by the flow's
-violations row. `signoff/pending` lists every miss with its reason. The clean-clone run at a184543 took 101.9
-minutes on 8 cores, 65 of them for the spec check and 35 for the faults, against the 45 minutes that CI
-aims at: one lane bench takes about 37 minutes, and the layout fault reruns the flow, which signoff holds to
-one core, for 35 minutes after the spec check (datasheet, CPU ledger).
+violations row. `signoff/pending` lists every miss with its reason. The clean-clone run at 351e4a8 took 29.7
+minutes on an AMD EPYC with 8 cores, 23.2 for the spec check and 5.9 for the faults, and the same run of
+commit 8b7decc, whose benches are those of a184543 (101.9 minutes on an earlier CI machine), 40.6 minutes
+on the same machine. The flow now runs on every core, and the benches' CPU fell by 10 %; the lane benches,
+about 19 minutes each here, set the spec check's time (datasheet, CPU ledger).
 
 With every wire and route load doubled (`make doubled`, schematic, run at commit 0f5d71a on the circuits of
 69d8450), the datasheet's section Margins at doubled wire loads gives every row at both loads
