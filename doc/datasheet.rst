@@ -3390,7 +3390,9 @@ changes move them (next paragraph), and took 8,411 CPU seconds for the lane, mod
 benches against 9,379, 10 % less. The flow took 1,419 CPU seconds against 1,094, because its steps now run
 on 8 threads, and its elapsed time fell from 1,106 to 551 s in the spec check, where it shares the cores
 with the benches, and from 917 to 352 s in the layout fault, which runs it alone. The run as a whole took
-29.7 minutes against 40.6.
+29.7 minutes against 40.6. A second clean-clone run at commit 9703031, which changes only documents,
+printed every figure of 351e4a8 again in 30.7 minutes (spec check 1,456 s, faults 354 s), with each
+bench's CPU up to 10 % off its figure here, which is the scatter of identical work between two runs.
 
 What changed, and what it saved on this machine:
 
