@@ -3392,7 +3392,7 @@ on 8 threads, and its elapsed time fell from 1,106 to 551 s in the spec check, w
 with the benches, and from 917 to 352 s in the layout fault, which runs it alone. The run as a whole took
 29.7 minutes against 40.6. A second clean-clone run at commit 9703031, which changes only documents,
 printed every figure of 351e4a8 again in 30.7 minutes (spec check 1,456 s, faults 354 s), with each
-bench's CPU up to 10 % off its figure here, which is the scatter of identical work between two runs.
+bench's CPU up to 15 % off its figure here, which is the scatter of identical work between two runs.
 
 What changed, and what it saved on this machine:
 
@@ -3412,7 +3412,7 @@ What changed, and what it saved on this machine:
   scatter of the characterisation's CPU from run to run (Block characterisation).
 
 The lane bench's transient, 1.3 to 1.5 CPU s a UI here, and its companion, 0.45 to 0.53, did not change;
-their CPU moves by about 10 % from run to run with the load. Kept out, each with its comparison in the design
+their CPU moves by up to 15 % from run to run with the load. Kept out, each with its comparison in the design
 notes: the transient with gear integration and a free step (Solver-chosen step in the lane transient), a
 deserialiser of the lane's own latches (Own-latch deserialiser not kept), a shorter kickback deck (Shorter
 kickback deck moved its figure) and a shorter DC threshold sweep (Threshold sweep cut short of code 60 at
