@@ -3412,7 +3412,7 @@ What changed, and what it saved on this machine:
   scatter of the characterisation's CPU from run to run (Block characterisation).
 
 The lane bench's transient, 1.3 to 1.5 CPU s a UI here, and its companion, 0.45 to 0.53, did not change;
-their CPU moves by up to 15 % from run to run with the load. Kept out, each with its comparison in the design
+their CPU a UI moved by up to a fifth between the two runs of the same code. Kept out, each with its comparison in the design
 notes: the transient with gear integration and a free step (Solver-chosen step in the lane transient), a
 deserialiser of the lane's own latches (Own-latch deserialiser not kept), a shorter kickback deck (Shorter
 kickback deck moved its figure) and a shorter DC threshold sweep (Threshold sweep cut short of code 60 at
