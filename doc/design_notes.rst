@@ -443,7 +443,7 @@ Kickback deck's operating point at ss_hot
 Shorter kickback deck moved its figure
    A shorter version of the kickback deck, tried for the sign-off cost, took 13 % less CPU but moved the
    shift from 0.113 to 0.081 mV at tt and from 0.020 to 0.037 mV at ss_hot (``signoff sim`` kickback on an
-   Intel Xeon @ 2.00GHz with 8 cores, schematic), far more than the deck resolves. The deck was kept as it
+   Intel Xeon @ 2.00GHz with 8 cores, schematic, on a branch that was not kept), far more than the deck resolves. The deck was kept as it
    is.
 
 Tap weight read as offset
@@ -460,6 +460,10 @@ Tap weight read as offset
    tap's weight, which the training adapts with the tap code, not an offset. The tap DAC now stays nominal
    in the slicer bench. The tap pairs, tails and mirrors inside the even and error summers keep their
    draws, so the figures still carry the part of the tap weight that those devices set.
+
+The notes on the slicer block below come from runs of the block bench while it was built, on the code of
+commits after add14c6 up to 8d1028b or on uncommitted steps between them (schematic, AMD EPYC with 8 cores);
+those run folders are not kept.
 
 Slot mask in a DC sweep
    The slicer block's input level is two held sources that take turns each ckp period, selected by a
@@ -521,7 +525,8 @@ Referral sweep through the decoder between codes
 Slicer block bench over its CPU aim
    The block bench was meant to take under a third of the earlier slicer bench's CPU time, which searched
    each seed on the whole lane without deserialisers. On one AMD EPYC with 8 cores, shared with other runs,
-   it took 321 CPU s at tt and 373 at ss_hot against 471 and 571 for the earlier bench, about two thirds. Cutting the circuit saves little: a 12-period transient at rest took
+   it took 321 CPU s at tt and 373 at ss_hot against 471 and 571 for the earlier bench, about two thirds
+   (``signoff sim`` of commits 8d1028b and 8b7decc). Cutting the circuit saves little: a 12-period transient at rest took
    4.35 CPU s on ``lane_static``, 4.1 s on the block and 3.7 s with the odd summer and tap DAC left out
    too. The staircases take 15 to 18 probes a run at about 0.4 CPU s a probe, the run's own operating
    point included. Holding the decoder's outputs saved about a fifth of the transients and most of the
@@ -593,7 +598,8 @@ Own-latch deserialiser not kept
    Ten kit flip-flops in each deserialiser take about 57 % of the lane transient's CPU. A 1:4 deserialiser of
    the lane's own transistor latches, clocked from the buffered 6 GHz clock, passed the deser4 deck's setup,
    hold and clock-to-q checks at tt, ss_hot and ff_cold (ss_cold and ff_hot were not run) and cut a 5 ns lane
-   transient at tt from 2.56 to 1.83 CPU s a UI (Intel Xeon @ 2.00GHz, 8 cores). It moved lane figures that
+   transient at tt from 2.56 to 1.83 CPU s a UI (schematic, Intel Xeon @ 2.00GHz, 8 cores, on a branch that
+   was not kept). It moved lane figures that
    the README prints, the summer eye at ss_hot from 127.9 to 128.9 mV among them, so it was not kept and the
    kit flip-flops stay.
 
