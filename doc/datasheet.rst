@@ -2681,8 +2681,14 @@ Block characterisation
 ----------------------
 
 ``tekpeak.characterise`` measures every block at the bench's corner, in the bench's own run folder, and
-writes the model's parameter file (``params.txt``) there. The model bench and the lane bench both run it
-first, with ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` under signoff, so no bench uses another's results.
+writes the model's parameter file (``params.txt``) there. The model bench and the lane bench both need it
+first, with ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` under signoff, and it runs once a corner: the first
+of the two benches runs it under a file lock and stores the parameters and figures beside the run folders
+(``characterisation/`` next to the bench folders, which signoff empties with the rest), and the other waits
+for the lock and reads them. The store is keyed by a SHA-256 digest of the corner header, the cell netlists
+with every file that they include, the routed tops and the sources of ``tekpeak``, ``benches/lane`` and
+``spice``, so a changed cell or a fault's patched copy runs its own. The reading bench prints
+``char_stored = 1`` and ``char_cpu_s = 0``, and the CPU of the runs stays with the bench that made them.
 Every run is ngspice on the schematic with junction geometry and wire loads. Operating points, AC, noise
 and DC runs use the lane without its deserialisers (``lane_static``, made from ``spice/lane.spice`` by
 ``tekpeak.bench``), because the deserialisers sit behind the latches and draw no DC current. The tap loop

@@ -315,3 +315,98 @@ class RunCpu(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SharedCharacterisation(unittest.TestCase):
+    def setUp(self):
+        self.root = tempfile.mkdtemp()
+        self.sources = os.path.join(self.root, "project")
+        for top in characterise.SHARED_SOURCES:
+            os.makedirs(os.path.join(self.sources, top))
+        with open(os.path.join(self.sources, "tekpeak", "step.py"), "w") as handle:
+            handle.write("STEP = 2e-12\n")
+        self.runs = []
+        self.real = characterise.characterise
+        characterise.characterise = self.fake
+
+    def tearDown(self):
+        characterise.characterise = self.real
+
+    def fake(self, setup, path):
+        self.runs.append(setup.folder)
+        setup.cpu += 12.5
+        found = parameters()
+        characterise.write_parameters(path, found)
+        return found, {"cpu_s": setup.cpu, "aperture_s": 9.2e-12}
+
+    def setup(self, bench_name, cells="cells a"):
+        folder = os.path.join(self.root, "spec", bench_name, "tt")
+        os.makedirs(folder, exist_ok=True)
+        for name in ("header.spice", "routes.spice", "lane.spice", "rx_path.spice"):
+            with open(os.path.join(folder, name), "w") as handle:
+                handle.write("* %s\n" % name)
+        with open(os.path.join(folder, "cells.spice"), "w") as handle:
+            handle.write(cells)
+        from tekpeak import bench
+        return bench.Setup(folder, "tt", 0.7)
+
+    def shared(self, setup):
+        return characterise.shared(setup, os.path.join(self.root, "store"))
+
+    def test_second_bench_reads_the_first(self):
+        lane = self.setup("lane")
+        first, figures, stored = self.shared(lane)
+        self.assertFalse(stored)
+        self.assertEqual(lane.cpu, 12.5)
+        model_setup = self.setup("model")
+        second, again, stored = self.shared(model_setup)
+        self.assertTrue(stored)
+        self.assertEqual(self.runs, [lane.folder])
+        self.assertEqual(model_setup.cpu, 0.0)
+        self.assertEqual(again, figures)
+        np.testing.assert_array_equal(second["err_threshold"], first["err_threshold"])
+        texts = [open(os.path.join(item.folder, "params.txt")).read() for item in (lane, model_setup)]
+        self.assertEqual(texts[0], texts[1])
+
+    def test_other_cells_run_again(self):
+        self.shared(self.setup("lane"))
+        _, _, stored = self.shared(self.setup("model", cells="cells b"))
+        self.assertFalse(stored)
+        self.assertEqual(len(self.runs), 2)
+
+    def test_key_follows_sources_and_corner(self):
+        setup = self.setup("lane")
+        key = characterise.shared_key(setup, self.sources)
+        with open(os.path.join(self.sources, "tekpeak", "step.py"), "a") as handle:
+            handle.write("STEP = 1e-12\n")
+        self.assertNotEqual(characterise.shared_key(setup, self.sources), key)
+        key = characterise.shared_key(setup, self.sources)
+        setup.corner = "ss_hot"
+        self.assertNotEqual(characterise.shared_key(setup, self.sources), key)
+
+    def test_key_follows_included_netlists(self):
+        netlist = os.path.join(self.root, "ctle.spice")
+        with open(netlist, "w") as handle:
+            handle.write(".subckt ctle a b\n.ends\n")
+        setup = self.setup("lane", cells='.include "%s"\n' % netlist)
+        key = characterise.shared_key(setup, self.sources)
+        with open(netlist, "a") as handle:
+            handle.write("* one fin more\n")
+        self.assertNotEqual(characterise.shared_key(setup, self.sources), key)
+
+    def test_missing_netlist_fails(self):
+        setup = self.setup("lane")
+        os.remove(os.path.join(setup.folder, "cells.spice"))
+        with self.assertRaises(FileNotFoundError):
+            self.shared(setup)
+
+    def test_garbled_store_fails(self):
+        setup = self.setup("lane")
+        self.shared(setup)
+        store = os.path.join(self.root, "store")
+        stored = [name for name in os.listdir(store) if name.endswith(".pickle")]
+        self.assertEqual(len(stored), 1)
+        with open(os.path.join(store, stored[0]), "wb") as handle:
+            handle.write(b"\x80\x04K\x01.")
+        with self.assertRaises(RuntimeError):
+            self.shared(self.setup("model"))
