@@ -2687,7 +2687,8 @@ of the two benches runs it under a file lock and stores the parameters and figur
 (``characterisation/`` next to the bench folders, which signoff empties with the rest), and the other waits
 for the lock and reads them. The store is keyed by a SHA-256 digest of the corner header, the cell netlists
 with every file that they include, the routed tops and the sources of ``tekpeak``, ``benches/lane`` and
-``spice``, so a changed cell or a fault's patched copy runs its own. The reading bench prints
+``spice``, less their comment lines (signoff heads each bench's cell list with the bench's name), so a
+changed cell or a fault's patched copy runs its own. The reading bench prints
 ``char_stored = 1`` and ``char_cpu_s = 0``, and the CPU of the runs stays with the bench that made them.
 Every run is ngspice on the schematic with junction geometry and wire loads. Operating points, AC, noise
 and DC runs use the lane without its deserialisers (``lane_static``, made from ``spice/lane.spice`` by

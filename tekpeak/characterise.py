@@ -697,15 +697,17 @@ def shared_key(setup, root=bench.ROOT):
 
 
 def _digest_deck(digest, path, seen):
-    """Add a deck file and every file that its .include and .lib lines name, once each."""
+    """Add a deck file and every file that its .include and .lib lines name, once each. Comment
+    lines are left out, because signoff heads each bench's cell list with the bench's name."""
     path = os.path.realpath(path)
     if path in seen:
         return
     seen.add(path)
     with open(path, "rb") as handle:
-        text = handle.read()
-    digest.update(text + b"\0")
-    for line in text.decode(errors="replace").splitlines():
+        lines = [line for line in handle.read().decode(errors="replace").splitlines()
+                 if not line.lstrip().startswith("*")]
+    digest.update("\n".join(lines).encode() + b"\0")
+    for line in lines:
         found = re.match(r"""(?i)\s*\.(?:include|inc|lib)\s+["']?([^"'\s]+)""", line)
         if found:
             _digest_deck(digest, os.path.join(os.path.dirname(path), found.group(1)), seen)

@@ -368,6 +368,11 @@ class SharedCharacterisation(unittest.TestCase):
         texts = [open(os.path.join(item.folder, "params.txt")).read() for item in (lane, model_setup)]
         self.assertEqual(texts[0], texts[1])
 
+    def test_comment_lines_leave_the_key(self):
+        self.shared(self.setup("lane", cells="* cells of bench lane\nR1 a b 1k\n"))
+        _, _, stored = self.shared(self.setup("model", cells="* cells of bench model\nR1 a b 1k\n"))
+        self.assertTrue(stored)
+
     def test_other_cells_run_again(self):
         self.shared(self.setup("lane"))
         _, _, stored = self.shared(self.setup("model", cells="cells b"))
@@ -387,11 +392,11 @@ class SharedCharacterisation(unittest.TestCase):
     def test_key_follows_included_netlists(self):
         netlist = os.path.join(self.root, "ctle.spice")
         with open(netlist, "w") as handle:
-            handle.write(".subckt ctle a b\n.ends\n")
+            handle.write(".subckt ctle a b\nR1 a b 1k\n.ends\n")
         setup = self.setup("lane", cells='.include "%s"\n' % netlist)
         key = characterise.shared_key(setup, self.sources)
-        with open(netlist, "a") as handle:
-            handle.write("* one fin more\n")
+        with open(netlist, "w") as handle:
+            handle.write(".subckt ctle a b\nR1 a b 2k\n.ends\n")
         self.assertNotEqual(characterise.shared_key(setup, self.sources), key)
 
     def test_missing_netlist_fails(self):
