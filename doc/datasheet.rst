@@ -2570,8 +2570,8 @@ missing.
    * - clock skew at setup / hold, ps (flow's final report)
      - 38 / 65
    * - flow time
-     - 26 minutes on 2 threads in this run, 18 of them in detailed routing; 551 s on 8 threads in the
-       sign-off run at commit 351e4a8, beside the benches (CPU ledger)
+     - 26 minutes on 2 threads in this run, 18 of them in detailed routing; 495 s on 8 threads in the
+       sign-off run at commit cca6b79, beside the benches (CPU ledger)
 
 The sign-off timing reads the derate back rather than trusting the constraints: it takes the worst setup
 and hold path, sets the derate to 1 and times the same path again, and the figure is the smaller of the
@@ -3274,17 +3274,17 @@ estimated run (commit 69d8450) at every corner.
 CPU ledger
 ----------
 
-CPU seconds of each bench at each corner from two sign-off runs of ``.ci/run`` on clean clones, one after
-the other on one machine with the machine to itself (AMD EPYC, 8 cores, one thread a core, as ``lscpu``
-prints it): commit 351e4a8, and commit 8b7decc, whose benches and decks are those of commit a184543. Beside
-them stands the run of commit a184543 on the 8-core machine of an earlier CI run, whose processor was not
-recorded. Each bench's figure is the CPU of its own command as the bench prints it (ngspice, Verilator and
-Python). The decks print no CPU time, so the time from the first to the last file of their run folder
-stands in. The flow's figure is the CPU of its ORFS steps, summed from their logs.
+CPU seconds of each bench at each corner from sign-off runs of ``.ci/run`` on clean clones, one after the
+other on one machine with the machine to itself (AMD EPYC, 8 cores, one thread a core, as ``lscpu`` prints
+it): commit 8b7decc, whose benches and decks are those of commit a184543, commit 351e4a8, and commit
+cca6b79. Beside them stands the run of commit a184543 on the 8-core machine of an earlier CI run, whose
+processor was not recorded. Each bench's figure is the CPU of its own command as the bench prints it
+(ngspice, Verilator and Python). The decks print no CPU time, so the time from the first to the last file
+of their run folder stands in. The flow's figure is the CPU of its ORFS steps, summed from their logs.
 
-.. list-table:: Bench CPU seconds: a184543 on its machine / 8b7decc / 351e4a8, both on the AMD EPYC
+.. list-table:: Bench CPU seconds: a184543 on its machine / 8b7decc / 351e4a8 / cca6b79, the last three on the AMD EPYC
    :header-rows: 1
-   :widths: 34 13 13 13 13 13
+   :widths: 30 14 14 14 14 14
 
    * - bench
      - tt
@@ -3293,73 +3293,73 @@ stands in. The flow's figure is the CPU of its ORFS steps, summed from their log
      - ff_hot
      - ff_cold
    * - lane, whole bench
-     - 2179 / 988 / 965
-     - 2122 / 928 / 962
-     - 2217 / 995 / 969
-     - 2194 / 945 / 980
-     - 2256 / 998 / 1032
+     - 2179 / 988 / 965 / 898
+     - 2122 / 928 / 962 / 878
+     - 2217 / 995 / 969 / 921
+     - 2194 / 945 / 980 / 899
+     - 2256 / 998 / 1032 / 970
    * - lane, characterisation
-     - 462 / 195 / 194
-     - 471 / 191 / 212
-     - 527 / 214 / 212
-     - 452 / 183 / 193
-     - 543 / 216 / 236
+     - 462 / 195 / 194 / 180
+     - 471 / 191 / 212 / 195
+     - 527 / 214 / 212 / 208
+     - 452 / 183 / 193 / 179
+     - 543 / 216 / 236 / 224
    * - lane, error slicer's trip in place
-     - 368 / 160 / 117
-     - 360 / 150 / 118
-     - 373 / 159 / 120
-     - 368 / 161 / 110
-     - 353 / 150 / 113
+     - 368 / 160 / 117 / 110
+     - 360 / 150 / 118 / 107
+     - 373 / 159 / 120 / 108
+     - 368 / 161 / 110 / 108
+     - 353 / 150 / 113 / 95
    * - lane transient and companion, CPU seconds a simulated UI
-     - 2.84, 0.94 / 1.41, 0.37 / 1.37, 0.45
-     - 2.70, 0.92 / 1.28, 0.34 / 1.30, 0.47
-     - 2.73, 0.97 / 1.36, 0.37 / 1.32, 0.45
-     - 2.91, 0.95 / 1.32, 0.36 / 1.38, 0.53
-     - 2.84, 0.98 / 1.37, 0.40 / 1.48, 0.45
+     - 2.84, 0.94 / 1.41, 0.37 / 1.37, 0.45 / 1.33, 0.35
+     - 2.70, 0.92 / 1.28, 0.34 / 1.30, 0.47 / 1.26, 0.35
+     - 2.73, 0.97 / 1.36, 0.37 / 1.32, 0.45 / 1.29, 0.40
+     - 2.91, 0.95 / 1.32, 0.36 / 1.38, 0.53 / 1.33, 0.36
+     - 2.84, 0.98 / 1.37, 0.40 / 1.48, 0.45 / 1.39, 0.42
    * - model, whole bench
-     - 405 / 224 / 246
-     - 421 / 233 / 264
-     - 454 / 246 / 269
-     - 419 / 224 / 247
-     - 610 / 236 / 278
-   * - model, characterisation
-     - 342 / 192 / 209
-     - 362 / 201 / 221
-     - 395 / 214 / 237
-     - 364 / 189 / 210
-     - 512 / 207 / 244
+     - 405 / 224 / 246 / 33
+     - 421 / 233 / 264 / 33
+     - 454 / 246 / 269 / 32
+     - 419 / 224 / 247 / 31
+     - 610 / 236 / 278 / 31
+   * - model, characterisation (0 where it read the lane bench's)
+     - 342 / 192 / 209 / 0
+     - 362 / 201 / 221 / 0
+     - 395 / 214 / 237 / 0
+     - 364 / 189 / 210 / 0
+     - 512 / 207 / 244 / 0
    * - slicer
-     - 1308 / 544 / 307
-     - 1555 / 637 / 350
-     - 1224 / 549 / 327
-     - 1078 / 510 / 286
-     - 1259 / 495 / 438
+     - 1308 / 544 / 307 / 301
+     - 1555 / 637 / 350 / 354
+     - 1224 / 549 / 327 / 317
+     - 1078 / 510 / 286 / 282
+     - 1259 / 495 / 438 / 402
    * - history
-     - 457 / 115 / 95
-     - 560 / 162 / 127
-     - 439 / 115 / 90
-     - 436 / 118 / 89
-     - 428 / 120 / 92
+     - 457 / 115 / 95 / 95
+     - 560 / 162 / 127 / 121
+     - 439 / 115 / 90 / 82
+     - 436 / 118 / 89 / 88
+     - 428 / 120 / 92 / 87
    * - ctle deck, wall seconds
-     - 67 / 30 / 32
-     - 49 / 25 / 28
-     - 85 / 42 / 43
-     - 22 / 10 / 16
-     - 54 / 24 / 19
+     - 67 / 30 / 32 / 30
+     - 49 / 25 / 28 / 23
+     - 85 / 42 / 43 / 40
+     - 22 / 10 / 16 / 10
+     - 54 / 24 / 19 / 21
    * - input deck, wall seconds
-     - 40 / 21 / 17
-     - 20 / 8 / 8
-     - 54 / 24 / 20
-     - 27 / 10 / 9
-     - 46 / 18 / 17
+     - 40 / 21 / 17 / 16
+     - 20 / 8 / 8 / 9
+     - 54 / 24 / 20 / 21
+     - 27 / 10 / 9 / 12
+     - 46 / 18 / 17 / 22
    * - kickback deck, wall seconds
-     - 227 / 100 / 113
-     - 239 / 98 / 113
-     - 246 / 94 / 114
-     - 255 / 93 / 122
-     - 305 / 105 / 120
+     - 227 / 100 / 113 / 116
+     - 239 / 98 / 113 / 123
+     - 246 / 94 / 114 / 111
+     - 255 / 93 / 122 / 94
+     - 305 / 105 / 120 / 103
    * - flow (no corner), CPU seconds and elapsed seconds
-     - 2772, 3214 / 1094, 1106 / 1419, 551
+     - 2772, 3214 / 1094, 1106 / 1419, 551 / 1183, 495
      -
      -
      -
@@ -3372,44 +3372,55 @@ stands in. The flow's figure is the CPU of its ORFS steps, summed from their log
      - a184543
      - 8b7decc
      - 351e4a8
+     - cca6b79
    * - whole ``.ci/run``
      - 6112
      - 2436
      - 1783
+     - 1502
    * - spec check
      - 3901
      - 1483
      - 1392
+     - 1149
    * - faults
      - 2125
      - 919
      - 355
+     - 319
    * - flow threads, and the layout fault's elapsed time
      - 1, 2122
      - 1, 917
      - 8, 352
+     - 8, 317
 
 The machines differ more than the benches. On the same AMD EPYC the benches of 8b7decc took 2.0 (model)
 to 2.3 times (lane and slicer) less CPU than in the run of a184543, and the history bench 3.7 times less, so
-the speed of the machine, not the project, decides whether CI fits its limit. The benches of
-commit 351e4a8 printed the figures of 8b7decc at every corner, bench for bench, except where this section's
-changes move them (next paragraph), and took 8,411 CPU seconds for the lane, model, slicer and history
-benches against 9,379, 10 % less. The flow took 1,419 CPU seconds against 1,094, because its steps now run
-on 8 threads, and its elapsed time fell from 1,106 to 551 s in the spec check, where it shares the cores
-with the benches, and from 917 to 352 s in the layout fault, which runs it alone. The run as a whole took
-29.7 minutes against 40.6. A second clean-clone run at commit 9703031, which changes only documents,
-printed every figure of 351e4a8 again in 30.7 minutes (spec check 1,456 s, faults 354 s), with each
-bench's CPU up to 15 % off its figure here, which is the scatter of identical work between two runs.
+the speed of the machine, not the project, decides whether CI fits its limit. The runs of 351e4a8 and
+cca6b79 printed the figures of 8b7decc at every corner, bench for bench, except where the changes of
+351e4a8 move them (below). The lane, model, slicer and history benches took 9,382 CPU seconds at 8b7decc,
+8,413 at 351e4a8 and 6,855 at cca6b79, 27 % less than 8b7decc. With the flow, the decks and the logic bench,
+the spec check's work came to about 11,200, 10,600 and 8,800 CPU seconds. A second clean-clone run at
+commit 9703031, which changes only documents, printed every figure of 351e4a8 again in 30.7 minutes, with
+each bench's CPU up to 15 % off its figure in the first, which is the scatter of identical work between two
+runs. The run of commit 9f4d74c, one before cca6b79, printed the same figures in 26.9 minutes, with the
+characterisation run by both benches because the two cell lists differ in their first comment line.
 
 What changed, and what it saved on this machine:
 
 * The flow takes every core that the run may use (FLOW_JOBS where set, else ``nproc`` without the OpenMP
   limits that signoff sets) and prints ``flow_threads`` and ``flow_elapsed_s``. The faults fell from 919 to
-  355 s. Detailed routing reached 0 violations with the same figures (setup slack 10.7 ps slow, hold slack
-  16.1 ps fast, derate 5 %), and the layout fault still ends with 95 violations.
+  355 s at 351e4a8. Detailed routing reached 0 violations with the same figures (setup slack 10.7 ps slow,
+  hold slack 16.1 ps fast, derate 5 %), and the layout fault still ends with 95 violations.
+* From cca6b79 the flow's waiting threads sleep (``OMP_WAIT_POLICY=PASSIVE``). Run alone, the flow took
+  1,035 CPU seconds against 1,110 with spinning threads and gave the same figures. In the spec check, beside
+  the benches, it took 1,183 against 1,419 and 495 s against 551.
+* From cca6b79 the characterisation runs once a corner. The lane bench runs it and the model bench reads
+  it (Block characterisation), so the model bench takes 31 to 33 CPU seconds against 246 to 278, with the
+  same figures.
 * The slicer bench runs on the slicer block with one staircase a seed, 1,707 against 2,734 CPU seconds over
-  the five corners (Slicer offset under mismatch). Its figures are new readings, within the earlier bench's
-  resolution.
+  the five corners at 351e4a8 (Slicer offset under mismatch). Its figures are new readings, within the
+  earlier bench's resolution.
 * The error slicer's fine ramp runs 26 ckp periods each way instead of 48, 110 to 120 CPU seconds against
   150 to 161 (Error slicer trip in place).
 * The history bench searches its probes over +-5 mV in six runs instead of +-40 mV in nine, 494 against 630
@@ -3418,20 +3429,23 @@ What changed, and what it saved on this machine:
   was. The model bench's figures are the same, and the saving, about 9 CPU seconds at tt, lies inside the
   scatter of the characterisation's CPU from run to run (Block characterisation).
 
-The lane bench's transient, 1.3 to 1.5 CPU s a UI here, and its companion, 0.45 to 0.53, did not change;
-their CPU a UI moved by up to a fifth between the two runs of the same code. Kept out, each with its comparison in the design
-notes: the transient with gear integration and a free step (Solver-chosen step in the lane transient), a
-deserialiser of the lane's own latches (Own-latch deserialiser not kept), a shorter kickback deck (Shorter
-kickback deck moved its figure) and a shorter DC threshold sweep (Threshold sweep cut short of code 60 at
-ff_hot).
+The lane bench's transient, 1.3 to 1.4 CPU s a UI here, and its companion, 0.35 to 0.42, did not change;
+their CPU a UI moved by up to a fifth between two runs of the same code. About three quarters of the
+transient's CPU is the BSIM-CMG model's evaluation (``perf`` on a 1 ns run at tt), and the three
+deserialisers hold 846 of the lane's 1,179 transistors, so the transient's cost follows the kit
+flip-flops. Kept out, each with its comparison in the design notes: the transient with gear integration and
+a free step (Solver-chosen step in the lane transient), a deserialiser of the lane's own latches (Own-latch
+deserialiser not kept), a shorter kickback deck (Shorter kickback deck moved its figure) and a shorter DC
+threshold sweep (Threshold sweep cut short of code 60 at ff_hot). Saving only the written vectors in the
+lane transient changed its CPU by less than the scatter (39.9 against 41.7 CPU seconds for 3 ns at tt).
 
-The spec check now keeps the 8 cores busy. Its work adds up to about 10,600 CPU seconds here (the benches,
-the flow, about 800 s of decks and the logic bench's 28 s), 22 minutes of 8 cores, against 1,392 s of
-elapsed time. The five lane benches start first and take 1,100 to 1,170 s each, which sets the spec check's
-end; the decks and the history benches run after them. On 2 cores of this machine the spec check would take
-about 86 minutes and the faults, about 1,500 CPU seconds with the flow on 2 threads, about 13 more, so about
-1.7 hours in all; on a machine as slow as the one of a184543, 2.3 times that, about 4 hours. These are
-estimates from the CPU above; CI was not run on 2 cores. The aim of half the CPU is not reached: the lane
-bench's transient with the kit flip-flops of three deserialisers, the characterisation that the lane and
-model benches each pay (about 200 s each here) and the slicer block's 15 to 18 probes a seed at about
-0.4 CPU s a probe are what remains.
+The spec check keeps the 8 cores busy. At cca6b79 its work of about 8,800 CPU seconds is 18 minutes of 8
+cores, against 1,149 s of elapsed time. The five lane benches start first and take 880 to 970 CPU seconds
+each, which sets the spec check's end; the decks and the history benches run after them. On 2 cores of this
+machine the spec check would take about 75 minutes and the faults, about 1,700 CPU seconds with the flow on
+2 threads, about 15 more, so about 1.5 hours in all; on a machine as slow as the one of a184543, 2.3 times
+that, about 3.5 hours. These are estimates from the CPU above; CI was not run on 2 cores. The aim of half the
+CPU is not reached. The spec check's work is 79 % of that of 8b7decc. The lane benches are 4,566 of its
+8,800 CPU seconds, so the next step is the lane transient. The deserialisers' kit flip-flops set its cost, and a cheaper deserialiser of the
+lane's own latches moved the lane's figures (design notes), so it needs a design change whose moved
+figures are accepted as new readings, not a faster run of the same circuit.

@@ -444,10 +444,12 @@ and are not fixed here.
      - high
      - Partly fixed. The flow takes every core that the run may use and prints its threads and elapsed
        time, the slicer bench runs on the slicer block with one staircase a seed, the error slicer's fine
-       ramp is 26 ckp periods each way, the history bench searches +-5 mV in six runs and a stalled
-       threshold search ends. On one machine the run fell from 40.6 to 29.7 minutes and the layout fault
-       from 917 to 352 s, but the benches' CPU fell by 10 %, not half. The lane transient's step, an
+       ramp is 26 ckp periods each way, the history bench searches +-5 mV in six runs, a stalled
+       threshold search ends, the flow's idle threads sleep and the characterisation runs once a corner
+       for the lane and model benches. On one machine the run fell from 40.6 to 25.0 minutes and the layout
+       fault from 917 to 317 s, but the benches' CPU fell by 27 %, not half. The lane transient's step, an
        own-latch deserialiser, a shorter kickback deck and a shorter threshold sweep were tried and not
        kept (design notes).
-     - The CPU ledger of the datasheet, from clean-clone CI runs of commits 351e4a8 and 8b7decc on one
-       machine, beside the run of a184543; the flow bench's ``flow_threads`` and ``flow_elapsed_s``.
+     - The CPU ledger of the datasheet, from clean-clone CI runs of commits 8b7decc, 351e4a8 and cca6b79
+       on one machine, beside the run of a184543; the flow bench's ``flow_threads`` and
+       ``flow_elapsed_s``; the lane and model benches' ``char_stored``.

@@ -22,8 +22,8 @@ bench clocks: ck6_p/ck6_n (6 GHz) --> clkbuf --> slicers, deser4;   ck1g5, ck750
 
 ## Results
 
-Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 351e4a8.
-They equal those of the clean-clone runs at commits 69d8450 and a184543 except the error slicer's trip in
+Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 351e4a8,
+which the run at cca6b79 printed again bench for bench. They equal those of the clean-clone runs at commits 69d8450 and a184543 except the error slicer's trip in
 place, now read on a shorter ramp to 0.10 mV, one more judged error decision at ff_hot, and the slicer
 offsets, now measured on the slicer block (datasheet, Error slicer trip in place; Slicer offset under
 mismatch). All are schematic (transistor netlists with junctions, wire loads and the lane top's RC routes) unless marked model.
@@ -91,11 +91,12 @@ tt, inside its 5 % stretch row. The planted fault in the threshold DAC's bits (`
 stays in as a listed miss, because the model refuses the parameters it makes and signoff counts a bench
 that prints no value as no catch; the CTLE tail drawn at half its fins (`ctle_tail_fins`) is caught by the
 model's error row at ss_hot, and the layout fault (detailed routing ended after two passes) by the flow's
-violations row. `signoff/pending` lists every miss with its reason. The clean-clone run at 351e4a8 took 29.7
-minutes on an AMD EPYC with 8 cores, 23.2 for the spec check and 5.9 for the faults, and the same run of
+violations row. `signoff/pending` lists every miss with its reason. The clean-clone run at cca6b79 took 25.0
+minutes on an AMD EPYC with 8 cores, 19.2 for the spec check and 5.3 for the faults, and the same run of
 commit 8b7decc, whose benches are those of a184543 (101.9 minutes on an earlier CI machine), 40.6 minutes
-on the same machine. The flow now runs on every core, and the benches' CPU fell by 10 %; the lane benches,
-about 19 minutes each here, set the spec check's time (datasheet, CPU ledger).
+on the same machine. The flow runs on every core, the characterisation runs once a corner for the lane and
+model benches, and the benches' CPU fell by 27 %; the lane benches, about 15 minutes each here, set the spec
+check's time (datasheet, CPU ledger).
 
 With every wire and route load doubled (`make doubled`, schematic, run at commit 0f5d71a on the circuits of
 69d8450), the datasheet's section Margins at doubled wire loads gives every row at both loads
