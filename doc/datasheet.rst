@@ -3404,7 +3404,10 @@ the spec check's work came to about 11,200, 10,600 and 8,800 CPU seconds. A seco
 commit 9703031, which changes only documents, printed every figure of 351e4a8 again in 30.7 minutes, with
 each bench's CPU up to 15 % off its figure in the first, which is the scatter of identical work between two
 runs. The run of commit 9f4d74c, one before cca6b79, printed the same figures in 26.9 minutes, with the
-characterisation run by both benches because the two cell lists differ in their first comment line.
+characterisation run by both benches because the two cell lists differ in their first comment line
+(design notes, Characterisation store keyed on the bench's name). A clean-clone run at commit 84bdbc6, which
+changes only documents after cca6b79, printed the same figures again in 27.1 minutes (spec check 1,220 s,
+faults 366 s).
 
 What changed, and what it saved on this machine:
 
@@ -3412,8 +3415,9 @@ What changed, and what it saved on this machine:
   limits that signoff sets) and prints ``flow_threads`` and ``flow_elapsed_s``. The faults fell from 919 to
   355 s at 351e4a8. Detailed routing reached 0 violations with the same figures (setup slack 10.7 ps slow,
   hold slack 16.1 ps fast, derate 5 %), and the layout fault still ends with 95 violations.
-* From cca6b79 the flow's waiting threads sleep (``OMP_WAIT_POLICY=PASSIVE``). Run alone, the flow took
-  1,035 CPU seconds against 1,110 with spinning threads and gave the same figures. In the spec check, beside
+* From cca6b79 the flow's waiting threads sleep (``OMP_WAIT_POLICY=PASSIVE``). Run alone by
+  ``flow/run`` on the flow of commit 0cb34da, one run after the other on 8 threads, the flow took 1,035 CPU
+  seconds against 1,110 with spinning threads and gave the same figures (routed layout). In the spec check, beside
   the benches, it took 1,183 against 1,419 and 495 s against 551.
 * From cca6b79 the characterisation runs once a corner. The lane bench runs it and the model bench reads
   it (Block characterisation), so the model bench takes 31 to 33 CPU seconds against 246 to 278, with the
@@ -3431,13 +3435,15 @@ What changed, and what it saved on this machine:
 
 The lane bench's transient, 1.3 to 1.4 CPU s a UI here, and its companion, 0.35 to 0.42, did not change;
 their CPU a UI moved by up to a fifth between two runs of the same code. About three quarters of the
-transient's CPU is the BSIM-CMG model's evaluation (``perf`` on a 1 ns run at tt), and the three
+transient's CPU is the BSIM-CMG model's evaluation (``perf`` on a 1 ns run of the tt lane deck from the
+clean-clone run of commit 1937c19, schematic, at codes 13, 12 and 39), and the three
 deserialisers hold 846 of the lane's 1,179 transistors, so the transient's cost follows the kit
 flip-flops. Kept out, each with its comparison in the design notes: the transient with gear integration and
 a free step (Solver-chosen step in the lane transient), a deserialiser of the lane's own latches (Own-latch
 deserialiser not kept), a shorter kickback deck (Shorter kickback deck moved its figure) and a shorter DC
 threshold sweep (Threshold sweep cut short of code 60 at ff_hot). Saving only the written vectors in the
-lane transient changed its CPU by less than the scatter (39.9 against 41.7 CPU seconds for 3 ns at tt).
+lane transient changed its CPU by less than the scatter (41.7 against 39.9 CPU seconds for a 3 ns run of the
+same deck, schematic).
 
 The spec check keeps the 8 cores busy. At cca6b79 its work of about 8,800 CPU seconds is 18 minutes of 8
 cores, against 1,149 s of elapsed time. The five lane benches start first and take 880 to 970 CPU seconds

@@ -732,6 +732,13 @@ Bench header copied onto itself
    Under signoff the header and cell list already lie in the run folder, and copying them there failed.
    The bench copies them only from elsewhere.
 
+Characterisation store keyed on the bench's name
+   In the clean-clone run of commit 9f4d74c the lane and model benches stored ten characterisations, two a
+   corner, and each bench ran its own. Signoff heads each bench's cell list with a comment that names the
+   bench, and the store's key took in every line. The key now leaves out comment lines, and a unit test
+   gives two cell lists that differ only in that line. In the run of commit cca6b79 every model bench read
+   the lane bench's result.
+
 Error-path check passed a stuck error path
    Where the threshold lay above every 1 (ff_hot and ff_cold), every checked decision was expected 0, so a
    stuck-at-0, swapped or late error path passed alike. The check now refuses to judge unless it holds at
