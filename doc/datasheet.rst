@@ -1376,8 +1376,9 @@ its own operating point, at a 4 ps step with gear integration. The transients ho
 the levels of the decoder's own operating point at code 0 (design notes, Threshold decoder outputs held in
 the slicer block).
 
-The input moves once a ckp period, 0.8 of a period after the ckp crossing at the slicer pins, and has
-settled by the next crossing. The levels are read at each slicer's own pins and at the even summer output
+The input moves once a ckp period, 0.8 of a period after the ckp crossing at the slicer pins, and 90 to
+97 % of a 2 mV step has arrived at the pins by the next crossing (Design review, Review of the sign-off
+cost work), so each level is read where it stands and not where it would settle. The levels are read at each slicer's own pins and at the even summer output
 one picosecond before the crossing. The decisions steer the next level 0.72 of a period after the crossing,
 once the StrongARMs are back in reset, and are recorded from the latches just before the next crossing,
 where a latch output between 0.2 and 0.8 of vdd is an unresolved decision. The data slicer is searched
@@ -2681,15 +2682,9 @@ Block characterisation
 ----------------------
 
 ``tekpeak.characterise`` measures every block at the bench's corner, in the bench's own run folder, and
-writes the model's parameter file (``params.txt``) there. The model bench and the lane bench both need it
-first, with ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` under signoff, and it runs once a corner: the first
-of the two benches runs it under a file lock and stores the parameters and figures beside the run folders
-(``characterisation/`` next to the bench folders, which signoff empties with the rest), and the other waits
-for the lock and reads them. The store is keyed by a SHA-256 digest of the corner header, the cell netlists
-with every file that they include, the routed tops and the sources of ``tekpeak``, ``benches/lane`` and
-``spice``, less their comment lines (signoff heads each bench's cell list with the bench's name), so a
-changed cell or a fault's patched copy runs its own. The reading bench prints
-``char_stored = 1`` and ``char_cpu_s = 0``, and the CPU of the runs stays with the bench that made them.
+writes the model's parameter file (``params.txt``) there. The model bench and the lane bench each run it
+first, with ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` under signoff, and each prints its own
+``char_cpu_s``. No bench reads a characterisation that another bench made, and none keeps one between runs.
 Every run is ngspice on the schematic with junction geometry and wire loads. Operating points, AC, noise
 and DC runs use the lane without its deserialisers (``lane_static``, made from ``spice/lane.spice`` by
 ``tekpeak.bench``), because the deserialisers sit behind the latches and draw no DC current. The tap loop

@@ -739,6 +739,15 @@ Characterisation store keyed on the bench's name
    gives two cell lists that differ only in that line. In the run of commit cca6b79 every model bench read
    the lane bench's result.
 
+Characterisation handed to a bench on another channel
+   The store of commit cca6b79 lay two folders above each run folder and was keyed on the corner header,
+   the cells, the routed tops and the bench sources, but not on the channel, the transmitter, .spiceinit,
+   the OSDI models or the simulator. Model benches of four modified channels, started side by side with run
+   folders under one parent, shared one stored result, and two of them trained on a characterisation made
+   on another channel, while each of them run alone stopped in its own characterisation. The model bench
+   also printed figures that the lane bench had measured. The store and its tests are removed, and every
+   bench characterises at its own corner in its own run folder and prints its own ``char_cpu_s``.
+
 Error-path check passed a stuck error path
    Where the threshold lay above every 1 (ff_hot and ff_cold), every checked decision was expected 0, so a
    stuck-at-0, swapped or late error path passed alike. The check now refuses to judge unless it holds at

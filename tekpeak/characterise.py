@@ -1,10 +1,7 @@
 """Block characterisation at one corner, written as the model's parameter file."""
 import argparse
-import fcntl
-import hashlib
 import math
 import os
-import pickle
 import re
 import sys
 
@@ -673,73 +670,6 @@ def characterise(setup, path=None):
     return parameters, figures
 
 
-# sources that decide a characterisation, besides the corner's header and cell netlist
-SHARED_SOURCES = ("tekpeak", os.path.join("benches", "lane"), "spice")
-
-
-def shared_key(setup, root=bench.ROOT):
-    """Digest of all that decides the characterisation of a run folder: its header (models, seed,
-    temperature, supply and parameters), cells and routed tops with all they include, and the sources
-    that build and read the decks."""
-    digest = hashlib.sha256()
-    seen = set()
-    for name in ("header.spice", "cells.spice", "routes.spice") + bench.ROUTED:
-        _digest_deck(digest, os.path.join(setup.folder, name), seen)
-    digest.update(("%s %r\0" % (setup.corner, setup.vdd)).encode())
-    for top in SHARED_SOURCES:
-        for folder, _, files in sorted(os.walk(os.path.join(root, top))):
-            for name in sorted(files):
-                if name.endswith((".py", ".sp", ".spice")):
-                    with open(os.path.join(folder, name), "rb") as handle:
-                        digest.update(os.path.relpath(os.path.join(folder, name), root).encode() + b"\0"
-                                      + handle.read() + b"\0")
-    return digest.hexdigest()
-
-
-def _digest_deck(digest, path, seen):
-    """Add a deck file and every file that its .include and .lib lines name, once each. Comment
-    lines are left out, because signoff heads each bench's cell list with the bench's name."""
-    path = os.path.realpath(path)
-    if path in seen:
-        return
-    seen.add(path)
-    with open(path, "rb") as handle:
-        lines = [line for line in handle.read().decode(errors="replace").splitlines()
-                 if not line.lstrip().startswith("*")]
-    digest.update("\n".join(lines).encode() + b"\0")
-    for line in lines:
-        found = re.match(r"""(?i)\s*\.(?:include|inc|lib)\s+["']?([^"'\s]+)""", line)
-        if found:
-            _digest_deck(digest, os.path.join(os.path.dirname(path), found.group(1)), seen)
-
-
-def shared(setup, store=None):
-    """The characterisation of the setup's corner, run once for the benches of one sign-off run.
-
-    The first bench to ask runs it under a lock and stores it beside the benches' run folders; a
-    bench that asks later at the same corner and key waits for it and reads it. Returns (parameters,
-    figures, stored), stored being True where the result was read.
-    """
-    store = store or os.path.join(os.path.dirname(os.path.dirname(setup.folder)), "characterisation")
-    os.makedirs(store, exist_ok=True)
-    stem = os.path.join(store, "%s_%s" % (setup.corner, shared_key(setup)[:20]))
-    params = os.path.join(setup.folder, "params.txt")
-    with open(stem + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.exists(stem + ".pickle"):
-            with open(stem + ".pickle", "rb") as handle:
-                stored = pickle.load(handle)
-            if not (isinstance(stored, dict) and set(stored) == {"parameters", "figures"}):
-                raise RuntimeError("stored characterisation %s is garbled" % stem)
-            write_parameters(params, stored["parameters"])
-            return stored["parameters"], stored["figures"], True
-        parameters, figures = characterise(setup, params)
-        with open(stem + ".part", "wb") as handle:
-            pickle.dump({"parameters": parameters, "figures": figures}, handle)
-        os.replace(stem + ".part", stem + ".pickle")
-        return parameters, figures, False
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block characterisation for the lane model at one corner")
     parser.add_argument("--corner", default="tt")
@@ -771,7 +701,7 @@ def summary(parameters, figures):
         "threshold_clocked_offset_mv": figures["threshold_offset_v"] * 1e3,
         "threshold_hysteresis_mv": figures["threshold_hysteresis_v"] * 1e3,
         "threshold_prior_least_mv": figures["threshold_prior_v"] * 1e3,
-        "char_cpu_s": figures.get("cpu_s", 0.0),
+        "char_cpu_s": figures["cpu_s"],
     }
     return dict(results, **run_cpu(figures.get("run_cpu_s", {})))
 

@@ -499,14 +499,9 @@ def main(argv=None):
     setup = bench.prepare(args.corner, folder, standins)
     if standins:
         print("stand-ins: %s (bring-up only, not a signed figure)" % ", ".join(standins))
-    parameters, figures, stored = characterise.shared(setup)
+    parameters, figures = characterise.characterise(setup)
     params = os.path.join(setup.folder, "params.txt")
     results = characterise.summary(parameters, figures)
-    # a characterisation that the other bench of this corner ran is read, and its CPU is that bench's
-    results["char_stored"] = int(stored)
-    if stored:
-        results = {name: value for name, value in results.items() if not name.startswith("cpu_char_")}
-        results["char_cpu_s"] = 0.0
 
     model, runner, build_cpu = model_runner(setup)
     bits = MODEL_BITS if args.bench == "model" else LANE_TRAINING_BITS

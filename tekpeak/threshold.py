@@ -31,7 +31,7 @@ UI = 1 / 12e9
 
 # differential input from a current through the term's two 160 kOhm bias resistors
 BIAS_RESISTANCE = 160e3
-# code 63 crosses above 250 mV at ff_hot
+# at ff_hot the error summer of code 60 did not cross zero within 250 mV
 SWEEP_LOW = -0.03
 SWEEP_HIGH = 0.45
 SWEEP_STEP = 0.01
