@@ -533,6 +533,51 @@ Slicer block bench over its CPU aim
    referral, and an 8 ps step, which would save a third, failed (above). Leaving out the odd summer and
    tap DAC, which load the CTLE route and the even latch, was not tried in a full run.
 
+Staircase tests passed timing and source slips
+   The unit tests read recorded staircase logs and checked the generated deck as text, so eight slips in
+   the staircase passed all 37 of them: reading 5 ps after the clock crossing, a transition at 0.98 of a
+   period, the two level sources' alternation swapped, the source impedance's factor of 2 dropped, the
+   data and error columns swapped, a steering window four times wider, a wrong direction sign and steering
+   from the wrong latch. ``tests/test_staircase.py`` now runs the generated staircase and source deck
+   through ngspice on a scripted block (``tests/cases/stair_block.spice``) in place of the slicer block. Its
+   pins follow the source level with known gains and an offset, each slicer samples at the ckp crossing
+   with a known trip and hysteresis and kicks its pins from the crossing on, and every level and trip lies
+   on a quarter of a fine step, so the staircase, each decision and each trip are known to 2 uV. The nine
+   tests take about 1.8 CPU s (AMD EPYC, 8 cores, one thread a core). Each slip was applied to a copy of
+   ``tekpeak/slicer.py`` of commit 768e25e, whose staircase code is the present one, and the tests were
+   run on the copy. In the table steps, end, pins, decisions, trips and source stand for the tests
+   ``test_steps_towards_each_trip``, ``test_run_ends_once_both_slicers_flipped_both_ways``,
+   ``test_pins_read_before_the_crossing``, ``test_decisions_of_the_scripted_slicers``, ``test_known_trips``
+   and ``test_known_ctle_output``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - slip in the copy
+        - new tests that failed
+      * - read 5 ps after the crossing
+        - steps, end, pins, decisions, trips
+      * - transition at 0.98 of a period
+        - steps, end, pins, decisions, trips
+      * - level sources' alternation swapped (in the steering, or in the level source)
+        - steps, end, pins, decisions, trips
+      * - source impedance's factor of 2 dropped in the source deck
+        - source
+      * - source resistance doubled in the staircase, or the level split's factor of 2 dropped
+        - steps, end, pins, trips
+      * - data and error columns swapped (probe record, final record or reader)
+        - decisions and trips, and steps and pins for the probe record and reader
+      * - steering window four times wider (in the steering lines, or ``FINEST`` itself)
+        - steps, end, trips
+      * - direction sign reversed
+        - steps, end, decisions, trips
+      * - data search steered from the error latch, error search from the data latch, or the steering
+          read taken from the other latch
+        - steps, end, trips, and decisions for the first and last
+
+   The unmodified code passes all 46 tests. Every decision of the scripted block is resolved, so the
+   restart after an unresolved decision is still covered only by the recorded logs.
+
 Deserialiser and clock buffers
 ------------------------------
 
