@@ -6,7 +6,8 @@ on a slow ramp, up and then down, through the error slicer's trip. A live run gi
 decisions, and a run with the even data and error StrongARMs held in reset (lane_companion) gives
 the kick-free level at the error slicer pins at each clock pin edge plus the aperture, which is the
 level that the lane's companion run gives the error-path check. The even and odd latches hold 1
-throughout, as on the data ones that the check judges.
+throughout, as on the data ones that the check judges. A ramp whose flips are too coarse for the check
+is followed by a second ramp over them, in as many periods and so in finer steps.
 """
 import os
 
@@ -23,8 +24,9 @@ SWEEP = (0.0, 2e-6, 2.5e-8)
 WIDE = 0.12
 WIDE_PERIODS = 16
 # the fine ramp spans SPAN either side of that level at the error slicer pins, in RAMP_PERIODS each way,
-# so that consecutive decisions lie 0.19 mV apart there and the resolution (about 0.1 mV) stays under a
-# tenth of the narrowest band; the trip sat 0.6 to 0.9 mV above the centre at tt
+# so that consecutive decisions lie 0.19 mV apart there and a clean flip resolves to about 0.1 mV. The
+# wide ramp's line puts the ramp's centre 0.3 mV under zero at the pins, and the trip sat 0.89 mV above
+# that centre (+0.56 mV at the pins) at tt
 SPAN = 0.0025
 RAMP_PERIODS = 26
 RAMP_START = 1.0e-9
@@ -34,9 +36,9 @@ TAIL = 0.2e-9
 READ_AFTER = 0.75 * PERIOD
 # the held run's clock pin edges fall on the live run's within this
 EDGE_TOLERANCE = 0.1e-12
-# decisions that turn back about a flip, all within this many steps of the ramp, make one flip at the
-# middle of their span (about 0.5 mV at the pins); at doubled loads at ss_hot they turned back over three
-# probes 0.17 mV apart
+# decisions that turn back about a flip, all within this many steps of the first ramp, make one flip at
+# the middle of their span; at doubled loads at ss_hot they turned back over three probes 0.17 mV apart.
+# The second ramp, which spans only the first one's flips, takes any number of changes
 TURN_STEPS = 3
 NODES = ("v(xlane.ckp_x)", "v(xlane.xsp_s)", "v(xlane.xsn_s)", "v(xlane.qx)", "v(xlane.qe)", "v(xlane.qo)")
 
@@ -152,19 +154,20 @@ def centre_level(pads, levels):
     return float(centre), float(gain)
 
 
-def ramp_trip(levels, decisions):
+def ramp_trip(levels, decisions, turn_steps=TURN_STEPS):
     """Trip and hysteresis from decisions on a ramp up and then down.
 
     levels are the kick-free levels at the sampling instants and decisions
     the error decisions there. The ramp turns at the highest level. Up to
     it the decisions must go from 0 to 1, and after it from 1 to 0, each
     side's levels rising or falling throughout. A side changes once, or
-    turns back and forth within TURN_STEPS steps of the ramp. Each flip's
-    level is the middle of the span from the level before its first change
-    to the level after its last. Returns a dict: trip (mean of the two
-    flips), hysteresis (the flip after zeros less the one after ones, over
-    2), rise, fall, resolution (half the wider of the two spans) and turns
-    (the most changes on one side).
+    turns back and forth within turn_steps steps of the ramp (None for any
+    number). Each flip's level is the middle of the span from the level
+    before its first change to the level after its last. Returns a dict:
+    trip (mean of the two flips), hysteresis (the flip after zeros less the
+    one after ones, over 2), rise, fall, spans (each side's span, low and
+    high), span (the wider), resolution (half of it), turns (the most
+    changes on one side) and step (the median step of the ramp).
     """
     levels = np.asarray(levels, dtype=float)
     decisions = np.asarray(decisions)
@@ -178,7 +181,7 @@ def ramp_trip(levels, decisions):
     sides = {"rise": (levels[:top + 1], decisions[:top + 1], (0, 1)),
              "fall": (levels[top:], decisions[top:], (1, 0))}
     flips = {}
-    spans = []
+    spans = {}
     turns = 0
     for name, (side, decided, (before, after)) in sides.items():
         step = np.diff(side)
@@ -189,15 +192,37 @@ def ramp_trip(levels, decisions):
             raise ValueError("on its %s side the ramp's decisions change %d times, from %d to %d"
                              % (name, len(changes), decided[0], decided[-1]))
         first, last = changes[0], changes[-1]
-        if last - first > TURN_STEPS - 1:
+        if turn_steps is not None and last - first > turn_steps - 1:
             raise ValueError("on its %s side the ramp's decisions change %d times over %d steps, more than %d"
-                             % (name, len(changes), last - first + 1, TURN_STEPS))
+                             % (name, len(changes), last - first + 1, turn_steps))
         flips[name] = (side[first] + side[last + 1]) / 2
-        spans.append(abs(side[last + 1] - side[first]))
+        spans[name] = tuple(sorted((float(side[first]), float(side[last + 1]))))
         turns = max(turns, len(changes))
+    span = max(high - low for low, high in spans.values())
     return {"trip": float((flips["rise"] + flips["fall"]) / 2), "hysteresis": float((flips["rise"] - flips["fall"]) / 2),
-            "rise": float(flips["rise"]), "fall": float(flips["fall"]), "resolution": float(max(spans) / 2),
-            "turns": int(turns)}
+            "rise": float(flips["rise"]), "fall": float(flips["fall"]), "spans": spans, "span": float(span),
+            "resolution": float(span / 2), "turns": int(turns), "step": float(np.median(np.abs(np.diff(levels))))}
+
+
+def refine_window(first):
+    """Levels at the error slicer pins that the second ramp spans: both flips of the first ramp, with
+    one of its steps to spare either side."""
+    lows, highs = zip(*first["spans"].values())
+    return min(lows) - first["step"], max(highs) + first["step"]
+
+
+def joined(first, second):
+    """The second ramp's trip, refused where one of its flips leaves the first ramp's span of that side
+    widened by a step of each ramp. Adds ramps (2) and the first ramp's resolution."""
+    spare = first["step"] + second["step"]
+    for name in ("rise", "fall"):
+        low, high = first["spans"][name]
+        inner_low, inner_high = second["spans"][name]
+        if inner_low < low - spare or inner_high > high + spare:
+            raise ValueError("the second ramp's %s flip spans %.3f to %.3f mV, outside the first ramp's %.3f to "
+                             "%.3f mV and a step of each ramp" % (name, inner_low * 1e3, inner_high * 1e3,
+                                                                  low * 1e3, high * 1e3))
+    return dict(second, ramps=2, first_resolution=first["resolution"])
 
 
 def read_edges(path, vdd, first):
@@ -213,9 +238,28 @@ def pin_level(data, instants):
     return measure.sample(data["time"], data["v(xlane.xsp_s)"] - data["v(xlane.xsn_s)"], instants)
 
 
-def measure_trip(setup, codes, aperture, common):
+def ramp_run(setup, run, name, current, points, aperture):
+    """A live and a held run on one pad ramp: the pad source levels, the kick-free levels at the error
+    slicer pins and the error decisions at the sampling instants, and the CPU time."""
+    stop = points[-1][0] + TAIL
+    cpu = run(name + "_live", False, current, points, transient(name + "_live", stop))
+    cpu += run(name + "_held", True, current, points, transient(name + "_held", stop))
+    live, live_edges = read_edges(os.path.join(setup.folder, name + "_live.txt"), setup.vdd, RAMP_START)
+    held, held_edges = read_edges(os.path.join(setup.folder, name + "_held.txt"), setup.vdd, RAMP_START)
+    if len(live_edges) != len(held_edges) or np.max(np.abs(live_edges - held_edges)) > EDGE_TOLERANCE:
+        raise RuntimeError("the held %s run's clock pin edges do not fall on the live run's" % name)
+    decisions = (measure.sample(live["time"], live["v(xlane.qx)"], live_edges + READ_AFTER) > setup.vdd / 2)
+    for node in ("v(xlane.qe)", "v(xlane.qo)"):
+        if np.any(measure.sample(live["time"], live[node], live_edges + READ_AFTER) < setup.vdd / 2):
+            raise RuntimeError("%s decided 0 on the ramp, where the tap must hold one state" % node)
+    instants = held_edges + aperture
+    return pad_at(points, instants), pin_level(held, instants), decisions.astype(int), cpu
+
+
+def measure_trip(setup, codes, aperture, common, limit):
     """The error slicer's trip at its pins in place, kick-free at its sampling instant, at the trained
-    codes: a dict of ramp_trip() and the injection, the ramp's centre and gain and the CPU time."""
+    codes: a dict of ramp_trip() and the injection, the ramp's centre and gain, the ramps run and the
+    CPU time. A first ramp whose resolution is not under limit is followed by a second one."""
     def run(name, held, current, points, text):
         includes = trip_includes(setup.vdd, held, codes, current, points, text, common)
         return setup.run(name, "error_trip.sp", includes)[1]
@@ -236,18 +280,19 @@ def measure_trip(setup, codes, aperture, common):
             current -= ramp_line(pads, levels)[1] / slope
     centre, gain = centre_level(pads, levels)
 
-    fine = fine_points(centre, SPAN / gain)
-    stop = fine[-1][0] + TAIL
-    cpu += run("trip_live", False, current, fine, transient("trip_live", stop))
-    cpu += run("trip_held", True, current, fine, transient("trip_held", stop))
-    live, live_edges = read_edges(os.path.join(setup.folder, "trip_live.txt"), setup.vdd, RAMP_START)
-    held, held_edges = read_edges(os.path.join(setup.folder, "trip_held.txt"), setup.vdd, RAMP_START)
-    if len(live_edges) != len(held_edges) or np.max(np.abs(live_edges - held_edges)) > EDGE_TOLERANCE:
-        raise RuntimeError("the held ramp run's clock pin edges do not fall on the live run's")
-    decisions = (measure.sample(live["time"], live["v(xlane.qx)"], live_edges + READ_AFTER) > setup.vdd / 2)
-    for name in ("v(xlane.qe)", "v(xlane.qo)"):
-        if np.any(measure.sample(live["time"], live[name], live_edges + READ_AFTER) < setup.vdd / 2):
-            raise RuntimeError("%s decided 0 on the ramp, where the tap must hold one state" % name)
-    result = ramp_trip(pin_level(held, held_edges + aperture), decisions.astype(int))
+    pads, levels, decisions, ramp_cpu = ramp_run(setup, run, "trip", current, fine_points(centre, SPAN / gain),
+                                                 aperture)
+    cpu += ramp_cpu
+    result = dict(ramp_trip(levels, decisions), ramps=1)
+
+    # a flip that turned back, or one too coarse for limit, is ramped again over the first ramp's flips,
+    # placed by a line through the first ramp's own levels
+    if not result["resolution"] < limit:
+        low, high = refine_window(result)
+        line_gain, offset = ramp_line(pads, levels)
+        points = fine_points(((low + high) / 2 - offset) / line_gain, (high - low) / 2 / line_gain)
+        _, levels, decisions, ramp_cpu = ramp_run(setup, run, "trip_second", current, points, aperture)
+        cpu += ramp_cpu
+        result = joined(result, ramp_trip(levels, decisions, turn_steps=None))
     result.update(current=current, centre=centre, gain=gain, cpu=cpu)
     return result

@@ -312,7 +312,8 @@ def calibrate(setup):
 def search(setup, maps):
     """Bisection of the four probes, all in each run. Returns, for each (slicer, sign), the trip
     and every prior level read at the slicer's input at the probes' instant (SAMPLE), where the
-    slicer's own kick has taken part of the 150 mV set before it."""
+    slicer's own kick has taken part of the 150 mV set before it, and the reason for each trip that
+    trip() refused, which then has no trip."""
     brackets = {(slicer, sign): [-BRACKET, BRACKET] for slicer in SLICERS for sign in (1, -1)}
     seen = {key: ([], []) for key in brackets}
     priors = {key: [] for key in brackets}
@@ -334,8 +335,13 @@ def search(setup, maps):
                 priors[(slicer, sign)].append(prior_level)
             brackets[(slicer, sign)][1 if decision is None else decision] = probes[(slicer, sign)]
     resolution = 2 * BRACKET / 2 ** HALVINGS * 1.5
-    trips = {key: trip(levels, decisions, resolution) for key, (levels, decisions) in seen.items()}
-    return trips, priors
+    trips, refused = {}, {}
+    for key, (levels, decisions) in seen.items():
+        try:
+            trips[key] = trip(levels, decisions, resolution)
+        except ValueError as error:
+            refused[key] = str(error)
+    return trips, priors, refused
 
 
 def alternate(setup, maps):
@@ -370,19 +376,25 @@ def main(argv=None):
     setup = bench.prepare(args.corner, args.folder or os.path.join(ROOT, "build", "history", args.corner))
 
     maps = calibrate(setup)
-    trips, priors = search(setup, maps)
-    pairs = {slicer: (trips[(slicer, 1)], trips[(slicer, -1)]) for slicer in SLICERS}
-    worst, _ = memory(pairs)
+    trips, priors, refused = search(setup, maps)
     wrong, judged = alternate(setup, maps)
 
+    # a trip refused leaves its slicer's memory and the worst unprinted, so the memory row fails
+    for (slicer, sign), reason in sorted(refused.items()):
+        print("unmet, so memory_mv is not printed: %s slicer trip after %+.0f mV: %s"
+              % (slicer, sign * PRIOR * 1e3, reason))
     print("error_code = %d" % ERROR_CODE)
     for slicer in SLICERS:
-        print("%s_trip_after_plus_mv = %.4f" % (slicer, 1e3 * trips[(slicer, 1)]))
-        print("%s_trip_after_minus_mv = %.4f" % (slicer, 1e3 * trips[(slicer, -1)]))
-        print("%s_memory_mv = %.4f" % (slicer, 1e3 * abs(trips[(slicer, 1)] - trips[(slicer, -1)])))
+        for sign, name in ((1, "plus"), (-1, "minus")):
+            if (slicer, sign) in trips:
+                print("%s_trip_after_%s_mv = %.4f" % (slicer, name, 1e3 * trips[(slicer, sign)]))
+        if (slicer, 1) in trips and (slicer, -1) in trips:
+            print("%s_memory_mv = %.4f" % (slicer, 1e3 * abs(trips[(slicer, 1)] - trips[(slicer, -1)])))
         print("%s_prior_least_mv = %.1f" % (slicer, 1e3 * min(min(abs(v) for v in priors[(slicer, sign)])
                                                               for sign in (1, -1))))
-    print("memory_mv = %.4f" % (1e3 * worst))
+    if not refused:
+        worst, _ = memory({slicer: (trips[(slicer, 1)], trips[(slicer, -1)]) for slicer in SLICERS})
+        print("memory_mv = %.4f" % (1e3 * worst))
     print("alternating_wrong = %d" % wrong)
     print("alternating_judged = %d" % judged)
     print("cpu_s = %.1f" % setup.cpu)

@@ -271,6 +271,20 @@ def trip_resolved(resolution, band, share=TRIP_RESOLUTION_SHARE):
                          % (resolution * 1e3, share, band * 1e3))
 
 
+def trip_check(found, band, share=TRIP_RESOLUTION_SHARE):
+    """The trip's figures once its resolution is under share of the band. A trip refused gives no
+    figures and the reason, with the span, changes and step that were measured."""
+    try:
+        trip_resolved(found["resolution"], band, share)
+    except ValueError as error:
+        ramp = ("first", "second")[found["ramps"] - 1]
+        return {}, ("%s, its wider flip spanning %.3f mV with %d changes on the %s ramp, whose steps are %.3f mV"
+                    % (error, found["span"] * 1e3, found["turns"], ramp, found["step"] * 1e3))
+    return {"error_trip_mv": found["trip"] * 1e3, "error_trip_hysteresis_mv": found["hysteresis"] * 1e3,
+            "error_trip_resolution_mv": found["resolution"] * 1e3, "error_trip_turns": found["turns"],
+            "error_trip_ramps": found["ramps"]}, None
+
+
 def analyse(setup, bits, compared_bits, parameters, figures):
     data = measure.read_wrdata(os.path.join(setup.folder, "lane.txt"))
     time = data["time"]
@@ -379,7 +393,7 @@ def companion_levels(lane, companion, aperture, vdd):
 
 def error_path(lane, levels, parameters, figures, threshold, trip):
     """Error-path figures from the lane run's error decisions and the companion's levels, against the
-    error slicer's trip at its pins."""
+    error slicer's trip at its pins. Without a trip (None) only the figures that do not depend on it."""
     band = threshold_band(figures)
     data = lane["sent"][lane["even_bits"]]
     table = np.asarray(parameters["err_threshold"], dtype=float)
@@ -393,13 +407,15 @@ def error_path(lane, levels, parameters, figures, threshold, trip):
                    quadratic_error_low_mv=low * 1e3, quadratic_error_high_mv=high * 1e3)
     ones = data == 1
     results["ones_median_mv"] = (float(np.median(levels["y"][ones])) - threshold) * 1e3
+    results["error_ones_decided"] = int(np.count_nonzero(np.asarray(lane["error_decisions"])[ones] == 1))
+    if trip is None:
+        return results
     try:
         check = error_path_check(lane["error_decisions"], data, levels["x"] - trip, band)
         results["error_path_errors"] = check["errors"]
     except ErrorPathUnchecked as error:
         check = error.check
         results["unchecked"] = ["error path: %s" % error]
-    results["error_ones_decided"] = check["decided_ones"]
     judged = check["judged"]
     rms, worst = lanemeasure.tracking(levels["x"][judged], levels["y"][judged], threshold)
     results.update(error_path_zero_ones=check["zero_ones"], error_path_checked=check["checked"],
@@ -553,19 +569,21 @@ def main(argv=None):
         except RuntimeError as error:
             unchecked.append("companion run: %s" % error)
 
-        # the error slicer's own trip, kick-free at its sampling instant, in place at the trained codes
+        # the error slicer's own trip, kick-free at its sampling instant, in place at the trained codes; its
+        # figures are printed once its resolution check has passed
         trip = None
         try:
-            found = errortrip.measure_trip(setup, codes, aperture, figures["summer_common_v"])
-            results.update(error_trip_mv=found["trip"] * 1e3, error_trip_hysteresis_mv=found["hysteresis"] * 1e3,
-                           error_trip_resolution_mv=found["resolution"] * 1e3, error_trip_turns=found["turns"],
-                           error_trip_injection_na=found["current"] * 1e9, error_trip_cpu_s=found["cpu"])
-            trip_resolved(found["resolution"], band)
-            trip = found["trip"]
+            found = errortrip.measure_trip(setup, codes, aperture, figures["summer_common_v"],
+                                           TRIP_RESOLUTION_SHARE * band)
+            results.update(error_trip_injection_na=found["current"] * 1e9, error_trip_cpu_s=found["cpu"])
+            trip_figures, refused = trip_check(found, band)
+            if refused:
+                unchecked.append("error slicer trip unmet: %s" % refused)
+            else:
+                results.update(trip_figures)
+                trip = found["trip"]
         except (RuntimeError, ValueError) as error:
             unchecked.append("error slicer trip: %s" % error)
-        if trip is None:
-            levels = None
         if levels is not None:
             checked = error_path(lane, levels, parameters, figures, threshold, trip)
             unchecked += checked.pop("unchecked", [])
@@ -581,7 +599,7 @@ def main(argv=None):
 
         replayed, replay_cpu = model.replay(runner, os.path.join(setup.folder, "replay"), params, lane["nibbles"])
         sent_levels = None
-        if levels is not None:
+        if levels is not None and trip is not None:
             sent_levels = np.full(len(lane["sent"]), np.nan)
             sent_levels[lane["even_bits"]] = levels["x"] - trip
         wrong, check, reason = replay_mismatches(replayed["words"], lane["sent"], lane["eye"]["is_even"],

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import tempfile
 import unittest
@@ -250,7 +252,9 @@ class Search(unittest.TestCase):
 
     def test_known_trips_in_both_orders(self):
         # the error slicer's memory has the other sign, so a swapped pair of trips would show
-        found, priors, runs = self.search({"data": 0.3e-3, "error": -1.2e-3}, {"data": 0.4e-3, "error": -0.2e-3})
+        found, priors, refused, runs = self.search({"data": 0.3e-3, "error": -1.2e-3},
+                                                   {"data": 0.4e-3, "error": -0.2e-3})
+        self.assertEqual(refused, {})
         self.assertEqual(runs, history.HALVINGS)
         resolution = 2 * history.BRACKET / 2 ** history.HALVINGS
         self.assertLess(resolution, 0.2e-3)
@@ -265,9 +269,101 @@ class Search(unittest.TestCase):
         self.assertAlmostEqual(worst, 0.4e-3, delta=2 * resolution)
 
     def test_trip_beyond_the_bracket_is_refused(self):
-        for trip in (1.5 * history.BRACKET, -1.5 * history.BRACKET):
-            with self.subTest(trip=trip), self.assertRaises(ValueError):
-                self.search({"data": trip, "error": 0.0}, {"data": 0.0, "error": 0.0})
+        for trip, decided in ((1.5 * history.BRACKET, 0), (-1.5 * history.BRACKET, 1)):
+            with self.subTest(trip=trip):
+                found, _, refused, _ = self.search({"data": trip, "error": 0.2e-3}, {"data": 0.0, "error": 0.0})
+                self.assertEqual(sorted(refused), [("data", -1), ("data", 1)])
+                self.assertIn("every probe decided %d" % decided, refused[("data", 1)])
+                self.assertEqual(sorted(found), [("error", -1), ("error", 1)])
+                self.assertAlmostEqual(found[("error", 1)], 0.2e-3, delta=2 * history.BRACKET / 2 ** history.HALVINGS)
+
+
+class SlowSlicers(Slicers):
+    """Slicers that leave a probe unresolved (None) where it lies within slow of its trip, as the data
+    slicer did after -150 mV at ss_hot with doubled wire loads."""
+
+    def __init__(self, trips, memory, slow):
+        super().__init__(trips, memory)
+        self.slow = slow
+
+    def __call__(self, setup, name, sources, sample=history.SAMPLE):
+        found = super().__call__(setup, name, sources, sample)
+        for slicer, samples in found.items():
+            for index, (level, decision) in samples.items():
+                before = np.sign(sources[index - 1]) if index else 0.0
+                if abs(level - self.trips[slicer] - before * self.memory[slicer] / 2) < self.slow[slicer]:
+                    samples[index] = (level, None)
+        return found
+
+
+class UnresolvedProbes(unittest.TestCase):
+    def test_probes_left_unresolved_apart_are_refused(self):
+        # the data slicer's search after -150 mV at ss_hot with doubled loads: unresolved at -0.078 and
+        # -0.342 mV, decided 0 at -1.662, -0.606 and -0.474 mV and 1 at +0.451 mV
+        levels = [0.451e-3, -1.662e-3, -0.606e-3, -0.078e-3, -0.078e-3, -0.342e-3, -0.342e-3, -0.474e-3]
+        decisions = [1, 0, 0, 0, 1, 0, 1, 0]
+        resolution = 2 * history.BRACKET / 2 ** history.HALVINGS * 1.5
+        with self.assertRaisesRegex(ValueError, "-0.078 mV decided 0 above -0.342 mV decided 1"):
+            history.trip(levels, decisions, resolution)
+
+    def test_search_names_the_refused_trip_and_keeps_the_others(self):
+        stand_in = SlowSlicers({"data": 0.0, "error": 0.3e-3}, {"data": 0.0, "error": 0.0},
+                               {"data": 0.3e-3, "error": 0.0})
+        original = history.run
+        history.run = stand_in
+        try:
+            found, _, refused = history.search(None, Search.MAPS)
+        finally:
+            history.run = original
+        self.assertEqual(sorted(refused), [("data", -1), ("data", 1)])
+        self.assertIn("decided 0 above", refused[("data", 1)])
+        self.assertAlmostEqual(found[("error", -1)], 0.3e-3, delta=2 * history.BRACKET / 2 ** history.HALVINGS)
+
+
+class Report(unittest.TestCase):
+    class Setup:
+        cpu = 12.5
+
+    def report(self, trips, refused):
+        priors = {key: [0.14, 0.13] for key in ((slicer, sign) for slicer in history.SLICERS for sign in (1, -1))}
+        replaced = {"calibrate": lambda setup: None, "search": lambda setup, maps: (trips, priors, refused),
+                    "alternate": lambda setup, maps: (0, 20)}
+        originals = {name: getattr(history, name) for name in replaced}
+        prepare = history.bench.prepare
+        history.bench.prepare = lambda corner, folder: self.Setup()
+        for name, function in replaced.items():
+            setattr(history, name, function)
+        out = io.StringIO()
+        try:
+            with contextlib.redirect_stdout(out):
+                history.main(["--corner", "ss_hot", "--folder", "unused"])
+        finally:
+            history.bench.prepare = prepare
+            for name, function in originals.items():
+                setattr(history, name, function)
+        return out.getvalue().splitlines()
+
+    def test_every_trip_gives_the_memory(self):
+        trips = {("data", 1): 0.3e-3, ("data", -1): -0.4e-3, ("error", 1): 0.1e-3, ("error", -1): 0.2e-3}
+        lines = self.report(trips, {})
+        self.assertIn("memory_mv = 0.7000", lines)
+        self.assertIn("data_memory_mv = 0.7000", lines)
+        self.assertIn("error_memory_mv = 0.1000", lines)
+        self.assertIn("alternating_wrong = 0", lines)
+        self.assertFalse([line for line in lines if line.startswith("unmet")])
+
+    def test_refused_trip_is_printed_unmet_and_leaves_the_memory_out(self):
+        trips = {("data", 1): 0.3e-3, ("error", 1): 0.1e-3, ("error", -1): 0.2e-3}
+        lines = self.report(trips, {("data", -1): "-0.078 mV decided 0 above -0.342 mV decided 1"})
+        self.assertEqual(lines[0], "unmet, so memory_mv is not printed: data slicer trip after -150 mV: "
+                                   "-0.078 mV decided 0 above -0.342 mV decided 1")
+        names = [line.split(" = ")[0] for line in lines[1:]]
+        self.assertNotIn("memory_mv", names)
+        self.assertNotIn("data_memory_mv", names)
+        self.assertNotIn("data_trip_after_minus_mv", names)
+        for name in ("data_trip_after_plus_mv", "error_memory_mv", "alternating_wrong", "alternating_judged",
+                     "cpu_s"):
+            self.assertIn(name, names)
 
 
 if __name__ == "__main__":

@@ -158,6 +158,45 @@ class TripResolution(unittest.TestCase):
                 lane.trip_resolved(resolution, 1.16e-3)
 
 
+class TripCheck(unittest.TestCase):
+    def found(self, resolution, turns, step, ramps):
+        return {"trip": 0.52e-3, "hysteresis": -0.03e-3, "resolution": resolution, "span": 2 * resolution,
+                "turns": turns, "step": step, "ramps": ramps}
+
+    def test_clean_flip_prints_its_figures(self):
+        figures, reason = lane.trip_check(self.found(0.0962e-3, 1, 0.1923e-3, 1), 1.16e-3)
+        self.assertIsNone(reason)
+        expected = {"error_trip_mv": 0.52, "error_trip_hysteresis_mv": -0.03, "error_trip_resolution_mv": 0.0962,
+                    "error_trip_turns": 1, "error_trip_ramps": 1}
+        self.assertEqual(sorted(figures), sorted(expected))
+        for name, value in expected.items():
+            self.assertAlmostEqual(figures[name], value, places=9)
+
+    def test_doubled_load_pattern_is_refused_at_both_bands_with_its_span(self):
+        # 0, 1, 0, 1 about the flip on the first ramp's 0.192 mV steps
+        for band in (1.16e-3, 1.52e-3):
+            with self.subTest(band=band):
+                figures, reason = lane.trip_check(self.found(0.2884e-3, 3, 0.1923e-3, 1), band)
+                self.assertEqual(figures, {})
+                self.assertIn("resolution 0.288 mV is not under 0.1 of the band, %.3f mV" % (band * 1e3), reason)
+                self.assertIn("spanning 0.577 mV with 3 changes on the first ramp, whose steps are 0.192 mV",
+                              reason)
+
+    def test_second_ramp_passes_or_is_refused_by_the_band(self):
+        found = self.found(0.13e-3, 5, 0.037e-3, 2)
+        self.assertEqual(lane.trip_check(found, 1.52e-3)[0]["error_trip_ramps"], 2)
+        figures, reason = lane.trip_check(found, 1.16e-3)
+        self.assertEqual(figures, {})
+        self.assertIn("spanning 0.260 mV with 5 changes on the second ramp", reason)
+
+    def test_garbled_resolution_is_refused(self):
+        with self.assertRaises(KeyError):
+            lane.trip_check({"trip": 0.5e-3}, 1.16e-3)
+        figures, reason = lane.trip_check(self.found(float("nan"), 1, 0.19e-3, 1), 1.16e-3)
+        self.assertEqual(figures, {})
+        self.assertIn("not a size", reason)
+
+
 class BenchPhase(unittest.TestCase):
     def test_pin_edge_lands_on_the_model_phase(self):
         lag = 1.3e-12
@@ -404,6 +443,18 @@ class ErrorPathFigures(unittest.TestCase):
         between = int(np.count_nonzero(ones & (self.x <= 0) & (self.x >= -0.012 + band)))
         self.assertGreater(between, 2)
         self.assertEqual(results["error_path_errors"], between)
+
+    def test_without_a_trip_only_the_figures_that_do_not_need_it(self):
+        found = lane.error_path(self.lane_run, self.levels, self.parameters, self.figures, self.threshold, self.trip)
+        results = lane.error_path(self.lane_run, self.levels, self.parameters, self.figures, self.threshold, None)
+        for name in ("error_path_errors", "error_path_zero_ones", "error_path_checked", "tracking_rms_mv",
+                     "tracking_worst_lsb", "unchecked"):
+            self.assertNotIn(name, results)
+        for name in ("threshold_mv", "threshold_band_mv", "companion_clock_shift_ps", "companion_odd_shift_mv",
+                     "quadratic_error_rms_mv", "ones_median_mv", "error_ones_decided"):
+            self.assertEqual(results[name], found[name])
+        self.assertIsNone(lane.total_errors(dict(results, data_errors=0, replay_wrong_words=0,
+                                                 replay_error_bits_wrong=0)))
 
     def test_too_few_ones_leaves_no_count(self):
         self.levels["x"] = np.where(self.lane_run["sent"][1::2] == 1, self.x - 0.036, self.x)
