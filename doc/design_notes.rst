@@ -271,8 +271,8 @@ Brackets missed by all three searches at once
    an operating point, a step of the summer's slope from the nominal.
 
 Transient steps of 8 ps
-   The slicer bench's transient stopped with a time step too small at node ``iref`` at 8 ps. It runs at
-   4 ps, which took no longer.
+   The slicer bench's transient stopped with a time step too small at node ``iref`` at 8 ps. It ran at
+   4 ps, which took no longer, and now runs at 3 ps (Slicer offsets against the integration step).
 
 Decisions written to a file
    In the control language ``let d = v(q) > 0.35`` redirects output to a file named ``0.35``, and ``d``
@@ -457,8 +457,9 @@ Tap weight read as offset
    2.70 mV at ss_cold; at ss_cold the reference device's draw alone correlates with the two offsets by
    0.61 and 0.63 (the fit reads the search logs of that run; no run was made with those devices alone).
    A tap current error moves the trip by the same amount with the sign of the odd decision: it is the
-   tap's weight, which the training adapts with the tap code, not an offset. The tap DAC now stays nominal
-   in the slicer bench. The tap pairs, tails and mirrors inside the even and error summers keep their
+   tap's weight, which the training adapts with the tap code, not an offset. The tap DAC then stayed
+   nominal. The slicer block bench draws it again, from a stream of its own, and with the tap static a tap
+   DAC error moves the summer outputs and not the trip at a slicer's pins. The tap pairs, tails and mirrors inside the even and error summers keep their
    draws, so the figures still carry the part of the tap weight that those devices set.
 
 The notes on the slicer block below come from runs of the block bench while it was built, on the code of
@@ -485,7 +486,57 @@ Slicer block at an 8 ps step
    At an 8 ps step with gear integration the nominal run's data pins drifted by 1 to 6 mV a ckp period
    while the source level barely moved. Trapezoidal integration at 8 ps read the nominal trips of gear at
    4 ps within 0.03 mV and three seeds within one fine step, at about 25 % less CPU, but at tt some seeds
-   stopped with a time step too small on ``iref``. The bench stays at 4 ps with gear integration.
+   stopped with a time step too small on ``iref``. The bench stayed at 4 ps with gear integration until
+   its offsets were compared with converged runs (Slicer offsets against the integration step).
+
+Slicer offsets against the integration step
+   The StrongARM regenerates with a time constant close to the bench's step, so a longer step reads every
+   offset high, in proportion to the offset. The nominal run and seeds 38 and 42 (the largest data and
+   error offsets at tt and ff_hot), with seeds 15 and 20, were searched at each step on staircases of
+   0.125 and 0.03125 mV fine steps at the pins, with the calibration and placing at that step. Gear and
+   trapezoidal integration at 1 ps agree within 0.07 mV at tt, ff_hot and ff_cold, and trapezoidal at
+   0.5 ps lies within 0.03 mV of their mean at ff_cold. A reltol of 1e-4 moved the gear 1 ps offsets by
+   at most 0.04 mV at tt. Against the mean of the 1 ps runs, on the 0.03125 mV staircase, the seeds'
+   offsets read (slope over the eight seed offsets, and the largest single difference):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - step
+        - tt
+        - ff_hot
+        - ff_cold
+        - largest difference, mV
+      * - gear, 4 ps
+        - 1.040
+        - 1.082
+        - 1.101
+        - 0.84
+      * - trapezoidal, 3 ps
+        - 1.007
+        - 1.015
+        - 1.018
+        - 0.15
+      * - trapezoidal, 2.5 ps
+        - 1.004
+        - 1.010
+        - 1.014
+        - 0.09
+      * - trapezoidal, 2 ps
+        - 1.003
+        - 1.003
+        - 1.008
+        - 0.09
+
+   On the 0.125 mV staircase trapezoidal at 4 ps and gear at 3 ps read seed 38 0.38 mV high at ff_hot,
+   over the bench's resolution of 0.25 mV. The bench now runs trapezoidal at 3 ps, the cheapest step
+   within that resolution at every corner tried, and no seed stopped on its time step at any of the five
+   corners. It still reads offsets 0.6 % high at tt and up to 1.8 % at ff_hot and ff_cold. Against gear at
+   4 ps its ``error_sigma_mv`` reads 3.48 instead of 3.67 mV at ff_hot and 3.33 instead of 3.55 mV at
+   ff_cold. Side by side on two cores the whole bench took 347.8 against 275.7 CPU s at tt and 337.1
+   against 309.7 at ff_hot. Runs: working tree of commit 5188d86 with the step changed, schematic, AMD EPYC
+   with 8 cores, one thread a core, shared with other runs; the comparison runs used a driver that set
+   the bench's step and staircase constants and are not kept.
 
 Decisions still resolving at the steering read
    The staircase reads both latches after the ckp crossing to pick the next level, at first 108 ps after
@@ -728,9 +779,10 @@ Lane transient cost
    its step collapsed at the idle edge at ff_cold (timestep too small on node ``iref``), as it once did at
    a longer largest step (Wake run too short for a slow bias line). The characterisation at tt gave
    the same figures to 0.001 mV and 0.001 ps (threshold offset 0.309 against 0.308 mV) in 321 instead of
-   352 CPU seconds. The slicer bench's operating points failed under KLU ("op simulation(s) aborted"),
-   and a reltol of 0.5 % alone gave it no gain (461 against 413 CPU s at tt, figures within 0.02 mV), so
-   it keeps the default settings. The first run that went wrong in the other direction is kept in mind:
+   352 CPU seconds. The earlier slicer bench on the lane's top failed its operating points under KLU ("op
+   simulation(s) aborted"), and a reltol of 0.5 % alone gave it no gain (461 against 413 CPU s at tt,
+   figures within 0.02 mV), so it kept the default settings. The slicer block bench runs with KLU and a
+   reltol of 0.5 %, and a reltol of 1e-4 moved its 1 ps offsets by at most 0.04 mV. The first run that went wrong in the other direction is kept in mind:
    KLU on the kit's extracted flip-flops needed gmin stepping (Kit flip-flops too slow to simulate); with
    the schematic flip-flops the default solver steps there too, and both complete.
 

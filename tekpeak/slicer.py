@@ -16,9 +16,10 @@ decision turns, then fine steps back until it turns again and fine steps forth u
 more. So each flip that counts follows a decision of the other sign a fraction of a mV away, one flip
 going up and one going down. Levels are read at the slicer's own pins one picosecond before the ckp
 crossing; a flip's level is the middle of its step, the offset the mean of the up and down flips and
-the hysteresis half their difference. The threshold DAC's own error at mid-scale comes from a DC sweep
-of the held decoder outputs from code 0 to 32 at the source level that holds the nominal error summer
-at the mid-scale threshold.
+the hysteresis half their difference. The transients run at a fixed 3 ps trapezoidal step, where the
+largest seeds' offsets lie within 0.16 mV of 1 ps runs. The threshold DAC's own error at mid-scale comes
+from a DC sweep of the held decoder outputs from code 0 to 32 at the source level that holds the nominal
+error summer at the mid-scale threshold.
 """
 import argparse
 import os
@@ -42,10 +43,12 @@ CTLE_CODE = 0
 TAP_CODE = 32
 MID_CODE = 32
 CLOCK_PHASE = 50e-12
-# at 8 ps gear integration let the pins drift by 1 to 6 mV a period, and trapezoidal integration at
-# 8 ps stopped on a time step too small in some seeds at tt (design notes, Slicer block at an 8 ps step)
-STEP = 4e-12
-METHOD = "gear"
+# the StrongARM regenerates with a time constant close to the step, so a long step reads every offset
+# high. On the largest seeds gear at 4 ps read 3.5 to 4 % high at tt and 8 to 10 % at ff_hot and ff_cold,
+# trapezoidal at 3 ps 0.6 to 1.8 % (design notes, Slicer offsets against the integration step).
+# Trapezoidal at 8 ps stopped on a time step too small in some seeds at tt.
+STEP = 3e-12
+METHOD = "trap"
 PERIOD = priors.PERIOD
 
 # staircase at the slicer pins: coarse steps towards a trip, fine steps through it; a flip's
