@@ -1184,12 +1184,18 @@ On each side of the ramp the decisions must go from 0 to 1 going up and from 1 t
 once or turning back and forth within three steps of the ramp, and each flip is taken at the middle of the
 span from the level before its first change to the level after its last. The trip is the mean of the two
 flips and the hysteresis half their difference, and the resolution (half the wider span) must lie under
-a tenth of the band. Otherwise, or where the held run's clock pin edges lie more than 0.1 ps off the live
-run's, the bench prints why and ``errors`` is not printed. The bench prints
+a tenth of the band. Where it does not, a second live and held pair runs on a ramp over both flips of the
+first with one of its steps to spare either side, in 26 ckp periods each way (steps of about 0.024 mV),
+placed by a straight line through the first ramp's levels. Its decisions may turn back any number of
+times, its flips must lie within the first ramp's spans widened by a step of each ramp, and the trip,
+hysteresis and resolution are taken from it. A resolution still not under a tenth of the band is printed
+as unmet with its span, its changes and the ramp's step, and ``errors`` is not printed, while every lane
+figure that does not depend on the trip is. The same holds where the held run's clock pin edges lie more
+than 0.1 ps off the live run's. The trip figures are printed only once the check has passed:
 ``error_trip_mv``, ``error_trip_hysteresis_mv``, ``error_trip_resolution_mv`` (half the wider span),
-``error_trip_turns`` (the most changes on one side, 1 at every corner of the sign-off runs at commits
-a184543 and 351e4a8), ``error_trip_injection_na`` and ``error_trip_cpu_s``. The lane, companion and idle runs use klu
-and repeat on the sparse solver where klu finds no operating point; ``lane_sparse_solver`` is 1 where the
+``error_trip_ramps`` (1 or 2) and ``error_trip_turns`` (the most changes on one side). The injection
+(``error_trip_injection_na``) and the CPU of the trip's runs (``error_trip_cpu_s``) are printed whenever
+the ramps ran. The lane, companion and idle runs use klu and repeat on the sparse solver where klu finds no operating point; ``lane_sparse_solver`` is 1 where the
 lane run did (0 at every corner of that run).
 
 The compared bits are whole PRBS7 periods, two or three. The number is chosen before the transient, from
@@ -1372,7 +1378,8 @@ netlist. The tap DAC draws from a stream of its own, so every other device keeps
 that it has in the earlier slicer bench of commit add14c6. The bias cell, the threshold decoder and the clock
 path stay nominal. With the tap static, a tap DAC error moves the summer outputs and not the trip at a
 slicer's pins. The nominal run and the 50 seeds run in one ngspice session, each seed in one transient from
-its own operating point, at a 4 ps step with gear integration. The transients hold the decoder's outputs at
+its own operating point, at a fixed 3 ps step with trapezoidal integration (design notes, Slicer offsets
+against the integration step). The transients hold the decoder's outputs at
 the levels of the decoder's own operating point at code 0 (design notes, Threshold decoder outputs held in
 the slicer block).
 

@@ -1093,10 +1093,29 @@ Trip ramp refused a decision that turned back at doubled loads
    three steps of the ramp is now one flip at the middle of their span, with half the span as the
    resolution and the number of changes printed as ``error_trip_turns``, and the replayed words report an
    unchecked error path as a reason, as the lane's check does (unit tests in tests/test_errortrip.py and
-   tests/test_lane.py). ``make doubled`` has not been run again since, so that corner is still missing. In the
+   tests/test_lane.py). In the
    same run the ``history`` bench at ss_hot found -0.08 mV decided 0 above -0.34 mV decided 1 in one
    search and refused it, so at ss_hot the decisions about a trip turn back over 0.2 to 0.3 mV with
    doubled loads, against 0.17 mV ramp steps and a 0.1 mV overlap allowed in the history search.
+
+   A turn-back within three steps spans at least three steps, 0.29 mV of resolution, and the check wants
+   under a tenth of the band (0.11 to 0.15 mV), so every such flip was still refused, and the trip
+   figures were printed before their check. A first ramp whose resolution is not under that limit is now
+   followed by a second ramp over both of its flips, in 26 periods each way with steps of about
+   0.024 mV, whose flips must lie within the first ramp's spans. The trip figures are printed once the
+   check has passed, and a refused check is printed as unmet with its span while the lane figures that
+   do not depend on it stand. On the circuits of commit 7f0afa7 the lane bench at doubled loads at
+   ss_hot flipped cleanly on the first ramp (resolution 0.0975 mV against a limit of 0.107 mV, no
+   error). With the second ramp forced there, the rising side turned back over 0.435 to 0.585 mV (7
+   changes), between two levels of the first ramp, so the first ramp's bracket held, and the trip read
+   0.484 against 0.510 mV. At tt the forced second ramp read 0.577 against 0.562 mV, with a resolution
+   of 0.013 mV, for 79 CPU s more. The history bench's refusal at doubled ss_hot is not a turn-back:
+   two probes of the data slicer after -150 mV, 0.26 mV apart, left its latch at 0.79 and 0.64 of vdd a
+   period later, slowly going to 1, and +0.45 mV read only 0.87 of vdd. An unresolved probe bounds the
+   trip from neither side, so finer probes would not resolve it. The history bench now prints the
+   refused search as unmet with its reason, leaves ``memory_mv`` unprinted, and prints every figure that
+   does not need that trip. Runs: lane and history benches, schematic, on AMD EPYC with 8 cores shared
+   with other runs.
 
 Tracking of the error summer split into gain, offset and scatter
    A straight line x = a (y - h) + b through the judged decisions of the sign-off run of commit ba09483

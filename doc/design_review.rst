@@ -7,7 +7,8 @@ A second reading of the plan added two cases (S1 and S2). The built lane was the
 (second table), and the new error slicer scheme was reviewed by hand before it was drawn (E1 to E5).
 D1 to D4 are what the run with doubled wire loads broke; D1, D2 and D4 have no fix. F1 is what the
 logic's layout broke. The trained lane was reviewed next (V1 to V10), and a reading of those fixes added
-W1 to W5. The slicer and error-path work was reviewed last (A1 to A8).
+W1 to W5. The slicer and error-path work was reviewed next (A1 to A8), and the sign-off cost work last
+(B1 to B5).
 
 .. list-table::
    :header-rows: 1
@@ -445,11 +446,77 @@ and are not fixed here.
      - Partly fixed. The flow takes every core that the run may use and prints its threads and elapsed
        time, the slicer bench runs on the slicer block with one staircase a seed, the error slicer's fine
        ramp is 26 ckp periods each way, the history bench searches +-5 mV in six runs, a stalled
-       threshold search ends, the flow's idle threads sleep and the characterisation runs once a corner
-       for the lane and model benches. On one machine the run fell from 40.6 to 25.0 minutes and the layout
+       threshold search ends and the flow's idle threads sleep. The characterisation also ran once a corner
+       for the lane and model benches, which B1 removed. On one machine the run fell from 40.6 to 25.0 minutes and the layout
        fault from 917 to 317 s, but the benches' CPU fell by 27 %, not half. The lane transient's step, an
        own-latch deserialiser, a shorter kickback deck and a shorter threshold sweep were tried and not
        kept (design notes).
      - The CPU ledger of the datasheet, from clean-clone CI runs of commits 8b7decc, 351e4a8 and cca6b79
        on one machine, beside the run of a184543; the flow bench's ``flow_threads`` and
-       ``flow_elapsed_s``; the lane and model benches' ``char_stored``.
+       ``flow_elapsed_s``.
+
+Review of the sign-off cost work
+--------------------------------
+
+The lane was reviewed after the sign-off cost work (commit 768e25e): the flow on every core, the slicer
+block bench with one staircase a seed, a shorter trip ramp and history search, and a characterisation run
+once a corner and read by the other bench. The reviewers read the changed benches, ran small cases and
+compared the slicer bench's step with converged runs. Minor items fixed with these: flow/run says why the
+layout fault's flow takes every core, comments on the trip's distance from the ramp's centre and on the
+code that passes the threshold sweep's end match the runs, the design notes on the slicer bench's solver
+and tap DAC match the code, and tests/test_characterise.py runs every test when run directly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The model bench printed a characterisation that the lane bench had measured, from a store two
+       folders above the run folder whose key left out the channel, the transmitter, .spiceinit, the OSDI
+       models and the simulator. Model benches of four modified channels with run folders under one parent
+       shared one result, and two trained on a characterisation made on another channel.
+     - high
+     - The store and its tests are removed. Every bench characterises at its own corner in its own run
+       folder and prints its own ``char_cpu_s``. No cut of repeated work inside the characterisation was
+       made.
+     - The model bench's ``char_cpu_s`` and ``cpu_char_*`` figures at every corner of the sign-off run;
+       the characterisation logs in each model bench's run folder.
+   * - B2
+     - The trip ramp accepted a flip that turns back within three steps, at least 0.29 mV of resolution,
+       while the check wants under a tenth of the band (0.11 to 0.15 mV), so every such flip was refused,
+       the trip figures were printed before their check, and the doubled-load report at ss_hot could not
+       be made.
+     - high
+     - A second ramp over the first ramp's flips in steps of about 0.024 mV where the first does not
+       resolve, the trip figures printed after the check, a refused check printed as unmet with its span
+       beside the figures that stand without it, the history bench's refused search printed the same way,
+       and ``make doubled`` run again.
+     - tests/test_errortrip.py (the doubled-load pattern 0, 1, 0, 1 and a clean flip with known answers,
+       the joined ramps, a refused wide turn-back, ``measure_trip`` on a scripted lane), tests/test_lane.py
+       and tests/test_history.py; the datasheet's Margins at doubled wire loads.
+   * - B3
+     - The slicer bench's 4 ps gear step read offsets 2 to 8 % high (up to 10 % at ff_cold on the largest
+       seeds), 0.2 mV of the error slicer's 0.33 mV margin at ff_hot.
+     - medium
+     - The bench runs trapezoidal at 3 ps, within 0.16 mV of 1 ps runs on the largest seeds at tt, ff_hot
+       and ff_cold, against the bench's 0.25 mV resolution.
+     - Design notes, Slicer offsets against the integration step; the slicer rows of the sign-off run.
+   * - B4
+     - Eight slips of the generated staircase (reading instant, transition time, level source alternation,
+       source impedance factor, column order, steering window, direction sign, steering latch) passed all
+       37 slicer tests.
+     - medium
+     - The generated staircase and source deck run through ngspice on a scripted block with known trips.
+     - tests/test_staircase.py, which fails on each slip (design notes, Staircase tests passed timing and
+       source slips).
+   * - B5
+     - signoff prints a pending row's reason only under a key of one of its checks, so the rows with keys
+       that name no check appeared in no CI log.
+     - medium
+     - ``.ci/run`` prints signoff/pending whole at its end, whatever the run's outcome.
+     - The CI log of the final run.
