@@ -1409,7 +1409,7 @@ threshold, and gives the seed's threshold at code 32 as the difference of the er
 error slicer's sigma at code 0 and at mid-scale. A seed with no resolved up or down flip after 60 probes, or a
 referral sweep that did not reach code 32, stops the bench.
 
-.. list-table:: Slicer offset under mismatch, schematic, ``slicer`` bench in ``signoff sim`` runs of commit 8d1028b, on one AMD EPYC with 8 cores shared with other runs
+.. list-table:: Slicer offset under mismatch, schematic, ``slicer`` bench of the clean-clone sign-off run of commit 2fea545, AMD EPYC with 8 cores
    :header-rows: 1
 
    * - figure
@@ -1425,17 +1425,17 @@ referral sweep that did not reach code 32, stops the bench.
      - 172, 5.44, 0.609
      - 173, 5.40, 0.617
    * - data slicer offset sigma, mV (at most 4)
-     - 2.41
-     - 2.48
-     - 2.27
-     - 2.84
-     - 2.59
+     - 2.38
+     - 2.43
+     - 2.26
+     - 2.72
+     - 2.47
    * - error slicer offset sigma at code 0 / at mid-scale, mV (the larger at most 4)
-     - 2.73 / 3.37
-     - 2.76 / 3.25
-     - 2.55 / 3.23
-     - 3.20 / 3.67
-     - 2.95 / 3.55
+     - 2.66 / 3.28
+     - 2.74 / 3.22
+     - 2.52 / 3.19
+     - 3.00 / 3.48
+     - 2.72 / 3.33
    * - threshold at code 32, nominal, mV, and its sigma over the seeds, mV
      - 83.9, 1.71
      - 93.6, 1.41
@@ -1443,56 +1443,56 @@ referral sweep that did not reach code 32, stops the bench.
      - 83.9, 1.40
      - 72.6, 1.68
    * - whole path at code 0, sigma at the even summer output, mV
-     - 6.12
-     - 5.71
-     - 6.38
-     - 5.53
-     - 6.08
+     - 6.09
+     - 5.68
+     - 6.37
+     - 5.50
+     - 6.01
    * - data slicer hysteresis, nominal / largest seed, mV
-     - 0.21 / 0.21
-     - -0.02 / 0.21
-     - -0.03 / 0.20
-     - 0.22 / 0.23
+     - 0.21 / 0.22
+     - -0.02 / 0.22
+     - -0.03 / 0.21
+     - 0.23 / 0.24
      - 0.22 / 0.23
    * - error slicer hysteresis, nominal / largest seed, mV
      - -0.03 / 0.20
-     - -0.04 / 0.42
-     - 0.18 / 0.18
-     - -0.01 / 0.23
+     - -0.04 / 0.17
+     - -0.03 / 0.18
+     - -0.01 / 0.22
      - 0.22 / 0.22
    * - resolution, largest half step of a flip, mV
      - 0.26
      - 0.26
      - 0.26
      - 0.26
-     - 0.27
+     - 0.26
    * - probes, nominal and 50 seeds
-     - 769
-     - 895
-     - 874
+     - 812
+     - 924
+     - 854
+     - 720
      - 750
-     - 755
    * - seeds
      - 50
      - 50
      - 50
      - 50
      - 50
-   * - CPU seconds: staircases, referral, whole bench
-     - 302, 4, 321
-     - 342, 6, 373
-     - 354, 6, 374
-     - 268, 4, 286
-     - 364, 4, 385
+   * - CPU seconds, whole bench
+     - 445
+     - 470
+     - 448
+     - 371
+     - 537
 
-Every corner meets both offset rows. The largest figure is the error slicer's 3.67 mV at mid-scale at
-ff_hot, 0.33 mV under the row. A sigma from 50 seeds carries a sampling error of about a tenth of itself,
-so that margin is about one such error. The hysteresis figures are differences of two flips, each read to
-within half a fine step, so values within 0.26 mV of zero are within that reading. The staircases took
-769 to 895 probes a corner over the nominal and the 50 seeds, 15 to 18 a run.
+Every corner meets both offset rows. The largest figure is the error slicer's 3.48 mV at mid-scale at
+ff_hot, 0.52 mV under the row. A sigma from 50 seeds carries a sampling error of about a tenth of itself,
+so that margin is about one and a half such errors. The hysteresis figures are differences of two flips,
+each read to within half a fine step, so values within 0.26 mV of zero are within that reading. The
+staircases took 720 to 924 probes a corner over the nominal and the 50 seeds, 14 to 18 a run.
 
 The earlier slicer bench, which searched each seed on the lane without deserialisers, ran on the same
-machine at tt and ss_hot on the same seeds, with one difference in the draw: it leaves the tap DAC nominal. Its searches close to 3.1 mV at the pins, so
+machine at tt and ss_hot on the same seeds as the block bench at its former 4 ps gear step (commit 8d1028b), with one difference in the draw: it leaves the tap DAC nominal. Its searches close to 3.1 mV at the pins, so
 each of its trips is known to within 1.55 mV each way, which adds about 0.6 mV rms to a seed's offset.
 The block bench reads each flip to within 0.26 mV. The data slicer's sigma agrees within 0.05 mV. The
 error slicer's reads 0.19 and 0.38 mV higher at code 0 and 0.30 and 0.43 mV higher at mid-scale on the
@@ -2898,8 +2898,8 @@ slicer's offset from the edge flips is within 0.01 mV of zero at every corner wi
 forgets its last decision, against 1.19 mV at ss_hot with the StrongARM before it (commit 6919a94).
 
 Each bench prints the CPU of every characterisation run as ``cpu_char_<run>_s`` beside the total
-``char_cpu_s``. At tt, in the model bench of commit 3dd6410 (``signoff sim``) on an AMD EPYC
-with 8 cores, two runs at a time, they are:
+``char_cpu_s``. At tt, in the model bench of the clean-clone sign-off run of commit 2fea545 on an AMD
+EPYC with 8 cores, beside the other benches, they are:
 
 .. list-table:: Characterisation runs at tt, schematic, model bench
    :header-rows: 1
@@ -2909,37 +2909,37 @@ with 8 cores, two runs at a time, they are:
      - CPU seconds
    * - ac
      - ``frontend_ac.sp``
-     - 11.97
+     - 14.02
    * - dc
      - ``frontend_dc.sp``
-     - 10.38
+     - 15.99
    * - compression
      - ``frontend_compression.sp``
-     - 19.61
+     - 25.53
    * - noise
      - ``frontend_noise.sp``
-     - 1.04
+     - 1.12
    * - wake
      - ``wake.sp``
-     - 4.14
+     - 4.45
    * - timing_tap, timing_zero
      - ``tap.sp``, ``tap_reference.sp``
-     - 33.14, 7.25
+     - 41.39, 10.78
    * - aperture_coarse, aperture_fine
      - ``aperture.sp``
-     - 5.61, 6.97
-   * - threshold_dc (sweep to 250 mV; 14.60 to 450 mV)
+     - 6.45, 10.51
+   * - threshold_dc (sweep to 450 mV)
      - ``threshold_dc.sp``
-     - 11.62
+     - 19.11
    * - stair_clock
      - ``threshold_stair.sp``
-     - 2.48
+     - 2.82
    * - stair_16, stair_32, stair_48
      - ``threshold_stair.sp``
-     - 18.49, 15.97, 15.91
+     - 24.34, 22.24, 27.95
    * - all (``char_cpu_s``)
      -
-     - 164.58
+     - 226.7
 
 One run is shortened. A threshold search ends after three probes in a row that leave its bracket as wide
 as it was, once both decisions have been seen, and the trip is then judged on the bracket it reached
@@ -3230,34 +3230,39 @@ and of the decks that draw their own, and runs every bench of ``signoff/lane.tom
 (``signoff run --only spec``). ``make margins`` then writes ``doc/margins/doubled_loads.csv`` and the table
 below with ``tekpeak.margins``. CI runs the estimated loads only.
 
-The estimated figures come from the sign-off run of ``.ci/run`` on a clean clone at commit 69d8450, the
-doubled ones from ``make doubled`` at commit 0f5d71a, whose circuits, benches and decks are those of
-69d8450 (that commit changes only the documents and the pending list). All are from the schematic, and the
+The estimated figures come from the sign-off run of ``.ci/run`` on a clean clone at commit 2fea545, the
+doubled ones from ``make doubled`` at commit ea61393, whose circuits, benches and decks are those of 2fea545
+(the commits between change only documents and the pending list). All are from the schematic, and the
 model rows from the model on the parameters measured at each load. A margin is positive where the row is
-met. The lane bench's own figures follow the rows (``lane.`` names), with no limit.
-
-At ss_hot the doubled run has no lane or history figure. In both benches the decisions about a trip turned
-back over 0.2 to 0.3 mV at the slicer pins: the error slicer's ramp decided 0, 1, 0 and 1 on four probes
-0.17 mV apart, and the history bench's search found -0.08 mV decided 0 above -0.34 mV decided 1. Both refuse
-such decisions, so neither printed its figures (design notes, Trip ramp refused a decision that turned back
-at doubled loads). Capacitance moves no operating point, so the DC figures (the CTLE output common mode,
-every tail's vds against its vdsat in Tail headroom, the error threshold curve's DC part) are the same at
-both loads and are not repeated.
+met. The lane bench's own figures follow the rows (``lane.`` names), with no limit. A doubled figure of
+``n/a`` is one that its bench did not print, because its check refused the measurement; such a row is
+missed at that corner. Capacitance moves no operating point, so the DC figures (the CTLE output common
+mode, every tail's vds against its vdsat in Tail headroom, the error threshold curve's DC part) are the
+same at both loads and are not repeated.
 
 .. include:: margins/doubled_loads.rst
 
-What the doubled loads move, from the table (schematic): every data bit stays right at the four corners
-that ran, and at tt, ff_hot and ff_cold every judged error decision still agrees with its summer. At
-ss_cold one error decision disagrees, in the lane and in the replayed word, so ``prbs_errors`` misses there
-with doubled loads (2 against 0). The slow corner's eye falls from 173.8 to 156.4 mV at ss_cold, still
-121.4 mV over its row, and its width from 0.909 to 0.858 UI. The model's eye error at ss_cold rises from
-9.9 to 12.8 %, and moves by less than 1 point elsewhere. The CTLE loses 0.64 to 0.66 dB at its top code at
-both slow corners (6.52 and 6.94 dB, 0.52 and 0.94 dB over the 6 dB row). Return loss, compression, slicer
-offsets, kickback and energy move by at most 0.39 dB, 0.09 dB, 0.24 mV, 0.07 mV and 3.2 %, and the StrongARM
-memory grows to 0.28 mV at ss_cold, inside its 1 mV row. The error tracking stays out of its row at every
-corner that ran (1.12 to 2.73 LSB). Of the figures that no row holds, the first tap loop grows by 12.7 ps at
-tt and 20.9 ps at ss_cold, to 75.9 ps against the 70 ps that design review R1 allows at the slow corners,
-and the clock skew stays within 0.1 ps.
+What the doubled loads move, from the table (schematic): every data bit stays right at every corner, and
+at tt, ss_hot, ff_hot and ff_cold every judged error decision still agrees with its summer, the error
+slicer's trip resolving on the first ramp at every corner (0.097 to 0.098 mV against limits of 0.107 mV
+and more). At ss_cold one error decision disagrees, in the lane and in the replayed word, so
+``prbs_errors`` misses there with doubled loads (2 against 0). The slow corners' eyes fall from 127.9 to
+119.6 mV (ss_hot) and from 173.8 to 156.4 mV (ss_cold), still 84.6 mV over their row, and their widths to
+0.829 and 0.858 UI. The model's eye error rises to 16.5 % at ss_hot and 12.8 % at ss_cold, inside its
+20 % row, and moves by less than 1 point elsewhere. The CTLE loses 0.64 to 0.66 dB at its top code at both
+slow corners (6.52 and 6.94 dB, 0.52 and 0.94 dB over the 6 dB row). Return loss, compression, slicer
+offsets where measured, kickback and energy move by at most 0.38 dB, 0.09 dB, 0.05 mV, 0.07 mV and 3.2 %.
+The StrongARM memory grows to 0.28 mV at ss_cold, inside its 1 mV row. The error tracking stays out of its
+row at every corner (1.12 to 2.73 LSB).
+
+Three margins are missed at the slow corners. The slicer bench stops at ss_hot and ss_cold, and the history
+bench at ss_hot prints no ``memory_mv``: decisions within a few tenths of a mV of a trip are still
+unresolved at the record a period later (the data latch at 0.64 to 0.87 of vdd in the history bench), so
+no search finds its flip (design notes, Slicer decisions unresolved at doubled loads at ss). Of the figures
+that no row holds, the first tap loop grows by 12.7 ps at tt, 20.9 ps at ss_cold and 28.8 ps at ss_hot, to
+75.9 and 89.6 ps against the 70 ps that design review R1 allows at the slow corners, and the delay from
+the slicer clock to the SR latch output (``slicer_latch_ps``) by 5.5 to 10.8 ps, which is the same slow
+regeneration. The clock skew stays within 0.11 ps.
 
 .. image:: plots/eye_doubled_ss_cold.png
 
@@ -3266,25 +3271,24 @@ and the clock skew stays within 0.1 ps.
 .. image:: plots/ctle_boost.png
 
 The eye pair comes from the lane bench's ``eye.npz`` at ss_cold in both runs (``python3 -m tekpeak.plots
-eyes``); ss_cold stands for the slow corner because the doubled run has no eye at ss_hot. The bathtub
-comes from the model bench of the estimated run (commit 69d8450) at tt, ss_hot and ss_cold (``python3 -m
-tekpeak.plots bathtub``): at each phase of the model's last phase scan, the noise-free inner eye height is turned into
+eyes``), the corner whose eye and error path the doubled loads move most. The bathtub comes from the model
+bench of the estimated run (commit 2fea545) at tt, ss_hot and ss_cold (``python3 -m tekpeak.plots
+bathtub``): at each phase of the model's last phase scan, the noise-free inner eye height is turned into
 the error rate of the worst pattern, Q(h / 2 / sigma), averaged over the stated Gaussian jitter, with the
 noise measured at each corner (tekpeak.measure.bathtub). The boost plot comes from the ctle deck of the
-estimated run (commit 69d8450) at every corner.
+estimated run (commit 2fea545) at every corner.
 
 CPU ledger
 ----------
 
-CPU seconds of each bench at each corner from sign-off runs of ``.ci/run`` on clean clones, one after the
-other on one machine with the machine to itself (AMD EPYC, 8 cores, one thread a core, as ``lscpu`` prints
-it): commit 8b7decc, whose benches and decks are those of commit a184543, commit 351e4a8, and commit
-cca6b79. Beside them stands the run of commit a184543 on the 8-core machine of an earlier CI run, whose
-processor was not recorded. Each bench's figure is the CPU of its own command as the bench prints it
+CPU seconds of each bench at each corner from the sign-off run of ``.ci/run`` on a clean clone at commit
+2fea545 with an empty HOME, on an AMD EPYC with 8 cores and one thread a core (as ``lscpu`` prints it),
+with the machine to itself. Each bench's figure is the CPU of its own command as the bench prints it
 (ngspice, Verilator and Python). The decks print no CPU time, so the time from the first to the last file
 of their run folder stands in. The flow's figure is the CPU of its ORFS steps, summed from their logs.
+Every bench characterises and measures at its own corner in its own run folder.
 
-.. list-table:: Bench CPU seconds: a184543 on its machine / 8b7decc / 351e4a8 / cca6b79, the last three on the AMD EPYC
+.. list-table:: Bench CPU seconds, clean-clone sign-off run of commit 2fea545, AMD EPYC, 8 cores
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
@@ -3295,165 +3299,95 @@ of their run folder stands in. The flow's figure is the CPU of its ORFS steps, s
      - ff_hot
      - ff_cold
    * - lane, whole bench
-     - 2179 / 988 / 965 / 898
-     - 2122 / 928 / 962 / 878
-     - 2217 / 995 / 969 / 921
-     - 2194 / 945 / 980 / 899
-     - 2256 / 998 / 1032 / 970
+     - 1130
+     - 1088
+     - 1138
+     - 1069
+     - 1156
    * - lane, characterisation
-     - 462 / 195 / 194 / 180
-     - 471 / 191 / 212 / 195
-     - 527 / 214 / 212 / 208
-     - 452 / 183 / 193 / 179
-     - 543 / 216 / 236 / 224
+     - 242
+     - 263
+     - 276
+     - 221
+     - 282
    * - lane, error slicer's trip in place
-     - 368 / 160 / 117 / 110
-     - 360 / 150 / 118 / 107
-     - 373 / 159 / 120 / 108
-     - 368 / 161 / 110 / 108
-     - 353 / 150 / 113 / 95
+     - 120
+     - 110
+     - 116
+     - 98
+     - 108
    * - lane transient and companion, CPU seconds a simulated UI
-     - 2.84, 0.94 / 1.41, 0.37 / 1.37, 0.45 / 1.33, 0.35
-     - 2.70, 0.92 / 1.28, 0.34 / 1.30, 0.47 / 1.26, 0.35
-     - 2.73, 0.97 / 1.36, 0.37 / 1.32, 0.45 / 1.29, 0.40
-     - 2.91, 0.95 / 1.32, 0.36 / 1.38, 0.53 / 1.33, 0.36
-     - 2.84, 0.98 / 1.37, 0.40 / 1.48, 0.45 / 1.39, 0.42
+     - 1.65, 0.48
+     - 1.49, 0.50
+     - 1.64, 0.45
+     - 1.59, 0.47
+     - 1.69, 0.45
    * - model, whole bench
-     - 405 / 224 / 246 / 33
-     - 421 / 233 / 264 / 33
-     - 454 / 246 / 269 / 32
-     - 419 / 224 / 247 / 31
-     - 610 / 236 / 278 / 31
-   * - model, characterisation (0 where it read the lane bench's)
-     - 342 / 192 / 209 / 0
-     - 362 / 201 / 221 / 0
-     - 395 / 214 / 237 / 0
-     - 364 / 189 / 210 / 0
-     - 512 / 207 / 244 / 0
+     - 269
+     - 273
+     - 277
+     - 238
+     - 267
+   * - model, characterisation
+     - 227
+     - 238
+     - 240
+     - 200
+     - 229
    * - slicer
-     - 1308 / 544 / 307 / 301
-     - 1555 / 637 / 350 / 354
-     - 1224 / 549 / 327 / 317
-     - 1078 / 510 / 286 / 282
-     - 1259 / 495 / 438 / 402
+     - 445
+     - 470
+     - 448
+     - 371
+     - 537
    * - history
-     - 457 / 115 / 95 / 95
-     - 560 / 162 / 127 / 121
-     - 439 / 115 / 90 / 82
-     - 436 / 118 / 89 / 88
-     - 428 / 120 / 92 / 87
+     - 106
+     - 156
+     - 109
+     - 111
+     - 113
    * - ctle deck, wall seconds
-     - 67 / 30 / 32 / 30
-     - 49 / 25 / 28 / 23
-     - 85 / 42 / 43 / 40
-     - 22 / 10 / 16 / 10
-     - 54 / 24 / 19 / 21
+     - 38
+     - 27
+     - 44
+     - 13
+     - 25
    * - input deck, wall seconds
-     - 40 / 21 / 17 / 16
-     - 20 / 8 / 8 / 9
-     - 54 / 24 / 20 / 21
-     - 27 / 10 / 9 / 12
-     - 46 / 18 / 17 / 22
+     - 19
+     - 9
+     - 22
+     - 11
+     - 17
    * - kickback deck, wall seconds
-     - 227 / 100 / 113 / 116
-     - 239 / 98 / 113 / 123
-     - 246 / 94 / 114 / 111
-     - 255 / 93 / 122 / 94
-     - 305 / 105 / 120 / 103
-   * - flow (no corner), CPU seconds and elapsed seconds
-     - 2772, 3214 / 1094, 1106 / 1419, 551 / 1183, 495
+     - 113
+     - 114
+     - 110
+     - 108
+     - 120
+   * - flow (no corner), CPU seconds and elapsed seconds on 8 threads
+     - 1346, 599
      -
      -
      -
      -
 
-.. list-table:: Run times, seconds
-   :header-rows: 1
+The whole ``.ci/run`` took 2,034 s (33.9 minutes): 1,595 s for the spec check and 392 s for the faults, in
+which the layout fault's flow took 389 s. The lane, model, slicer and history benches took 9,772 CPU
+seconds, and with the flow and the decks the spec check's work came to about 11,900. The five lane benches
+start first and set the spec check's end. Every lane bench runs its own characterisation and so does every
+model bench, which puts about 1,130 CPU seconds on the spec check, and the slicer bench's 3 ps trapezoidal
+step costs about a quarter more than a 4 ps gear step (design notes, Slicer offsets against the integration
+step). Identical work scatters by up to 15 % in CPU between two runs on this machine, and machines of one
+kind differ up to three times in speed.
 
-   * - run
-     - a184543
-     - 8b7decc
-     - 351e4a8
-     - cca6b79
-   * - whole ``.ci/run``
-     - 6112
-     - 2436
-     - 1783
-     - 1502
-   * - spec check
-     - 3901
-     - 1483
-     - 1392
-     - 1149
-   * - faults
-     - 2125
-     - 919
-     - 355
-     - 319
-   * - flow threads, and the layout fault's elapsed time
-     - 1, 2122
-     - 1, 917
-     - 8, 352
-     - 8, 317
-
-The machines differ more than the benches. On the same AMD EPYC the benches of 8b7decc took 2.0 (model)
-to 2.3 times (lane and slicer) less CPU than in the run of a184543, and the history bench 3.7 times less, so
-the speed of the machine, not the project, decides whether CI fits its limit. The runs of 351e4a8 and
-cca6b79 printed the figures of 8b7decc at every corner, bench for bench, except where the changes of
-351e4a8 move them (below). The lane, model, slicer and history benches took 9,382 CPU seconds at 8b7decc,
-8,413 at 351e4a8 and 6,855 at cca6b79, 27 % less than 8b7decc. With the flow, the decks and the logic bench,
-the spec check's work came to about 11,200, 10,600 and 8,800 CPU seconds. A second clean-clone run at
-commit 9703031, which changes only documents, printed every figure of 351e4a8 again in 30.7 minutes, with
-each bench's CPU up to 15 % off its figure in the first, which is the scatter of identical work between two
-runs. The run of commit 9f4d74c, one before cca6b79, printed the same figures in 26.9 minutes, with the
-characterisation run by both benches because the two cell lists differ in their first comment line
-(design notes, Characterisation store keyed on the bench's name). A clean-clone run at commit 84bdbc6, which
-changes only documents after cca6b79, printed the same figures again in 27.1 minutes (spec check 1,220 s,
-faults 366 s).
-
-What changed, and what it saved on this machine:
-
-* The flow takes every core that the run may use (FLOW_JOBS where set, else ``nproc`` without the OpenMP
-  limits that signoff sets) and prints ``flow_threads`` and ``flow_elapsed_s``. The faults fell from 919 to
-  355 s at 351e4a8. Detailed routing reached 0 violations with the same figures (setup slack 10.7 ps slow,
-  hold slack 16.1 ps fast, derate 5 %), and the layout fault still ends with 95 violations.
-* From cca6b79 the flow's waiting threads sleep (``OMP_WAIT_POLICY=PASSIVE``). Run alone by
-  ``flow/run`` on the flow of commit 0cb34da, one run after the other on 8 threads, the flow took 1,035 CPU
-  seconds against 1,110 with spinning threads and gave the same figures (routed layout). In the spec check, beside
-  the benches, it took 1,183 against 1,419 and 495 s against 551.
-* From cca6b79 the characterisation runs once a corner. The lane bench runs it and the model bench reads
-  it (Block characterisation), so the model bench takes 31 to 33 CPU seconds against 246 to 278, with the
-  same figures.
-* The slicer bench runs on the slicer block with one staircase a seed, 1,707 against 2,734 CPU seconds over
-  the five corners at 351e4a8 (Slicer offset under mismatch). Its figures are new readings, within the
-  earlier bench's resolution.
-* The error slicer's fine ramp runs 26 ckp periods each way instead of 48, 110 to 120 CPU seconds against
-  150 to 161 (Error slicer trip in place).
-* The history bench searches its probes over +-5 mV in six runs instead of +-40 mV in nine, 494 against 630
-  CPU seconds, with the same figures (StrongARM memory on the lane's clock).
-* A threshold search of the characterisation ends after three probes that leave its bracket as wide as it
-  was. The model bench's figures are the same, and the saving, about 9 CPU seconds at tt, lies inside the
-  scatter of the characterisation's CPU from run to run (Block characterisation).
-
-The lane bench's transient, 1.3 to 1.4 CPU s a UI here, and its companion, 0.35 to 0.42, did not change;
-their CPU a UI moved by up to a fifth between two runs of the same code. About three quarters of the
-transient's CPU is the BSIM-CMG model's evaluation (``perf`` on a 1 ns run of the tt lane deck from the
-clean-clone run of commit 1937c19, schematic, at codes 13, 12 and 39), and the three
-deserialisers hold 846 of the lane's 1,179 transistors, so the transient's cost follows the kit
-flip-flops. Kept out, each with its comparison in the design notes: the transient with gear integration and
-a free step (Solver-chosen step in the lane transient), a deserialiser of the lane's own latches (Own-latch
-deserialiser not kept), a shorter kickback deck (Shorter kickback deck moved its figure) and a shorter DC
-threshold sweep (Threshold sweep cut short of code 60 at ff_hot). Saving only the written vectors in the
-lane transient changed its CPU by less than the scatter (41.7 against 39.9 CPU seconds for a 3 ns run of the
-same deck, schematic).
-
-The spec check keeps the 8 cores busy. At cca6b79 its work of about 8,800 CPU seconds is 18 minutes of 8
-cores, against 1,149 s of elapsed time. The five lane benches start first and take 880 to 970 CPU seconds
-each, which sets the spec check's end; the decks and the history benches run after them. On 2 cores of this
-machine the spec check would take about 75 minutes and the faults, about 1,700 CPU seconds with the flow on
-2 threads, about 15 more, so about 1.5 hours in all; on a machine as slow as the one of a184543, 2.3 times
-that, about 3.5 hours. These are estimates from the CPU above; CI was not run on 2 cores. The aim of half the
-CPU is not reached. The spec check's work is 79 % of that of 8b7decc. The lane benches are 4,566 of its
-8,800 CPU seconds, so the next step is the lane transient. The deserialisers' kit flip-flops set its cost, and a cheaper deserialiser of the
-lane's own latches moved the lane's figures (design notes), so it needs a design change whose moved
-figures are accepted as new readings, not a faster run of the same circuit.
+On 2 cores of this machine the spec check would take about 100 minutes and the faults about 15 more, so
+about 1.9 hours in all, close to CI's 120-minute limit, and a slower machine would pass it. These are
+estimates from the CPU above; CI was not run on 2 cores. About three quarters of the lane transient's CPU
+is the BSIM-CMG model's evaluation (``perf`` on a 1 ns run of the tt lane deck, schematic, at codes 13, 12
+and 39), and the three deserialisers hold 846 of the lane's 1,179 transistors, so the transient's cost
+follows the kit flip-flops. A cheaper deserialiser of the lane's own latches moved the lane's figures
+(design notes, Own-latch deserialiser not kept), so the next cut needs a design change whose moved figures
+are accepted as new readings, or a characterisation that repeats less work inside each bench. Kept out,
+each with its comparison in the design notes: the transient with gear integration and a free step
+(Solver-chosen step in the lane transient), a shorter kickback deck (Shorter kickback deck moved its
+figure) and a shorter DC threshold sweep (Threshold sweep cut short of code 60 at ff_hot).

@@ -1117,6 +1117,22 @@ Trip ramp refused a decision that turned back at doubled loads
    does not need that trip. Runs: lane and history benches, schematic, on AMD EPYC with 8 cores shared
    with other runs.
 
+Slicer decisions unresolved at doubled loads at ss
+   In ``make doubled`` at commit ea61393 (schematic, doubled wire and route loads) the slicer bench stopped
+   at ss_hot and ss_cold with no up flip after 60 probes. At ss_hot every run of the 51 failed. In 45 of
+   them 3 to 14 of the 60 probes were unresolved at the record, the decision just above the trip after a
+   0 among them, so the search never counted its up flip and cycled between the same levels. In the
+   other 6 no probe was unresolved, but the search still did not end within its 60 probes, and those
+   records were not analysed further. At
+   ss_cold the nominal run failed the same way (9 unresolved). The history bench at ss_hot found the data
+   latch at 0.64 to 0.87 of vdd a period after decisions within 0.5 mV of the trip, and the first tap loop
+   reached 89.6 ps at ss_hot against the 70 ps that design review R1 allows at the slow corners. The
+   StrongARM and SR latch regenerate too slowly on a small input with doubled loads at the slow corners.
+   The nominal run at doubled ss_hot at gear 4 ps, the step before, found no up flip either (one probe
+   unresolved), so the step does not cause it. No fix is made here: the offset and memory rows have no
+   doubled-load figure at ss_hot (offset also at ss_cold), and the datasheet's margin table reports them
+   as missed.
+
 Tracking of the error summer split into gain, offset and scatter
    A straight line x = a (y - h) + b through the judged decisions of the sign-off run of commit ba09483
    (schematic, every corner, fitted by hand on that run's companion levels) has a = 0.923 (ss_cold) to
@@ -1222,6 +1238,17 @@ Threshold sweep cut short of code 60 at ff_hot
    crossed by 120 mV at tt and 150 mV at ss_hot. At ff_hot the error summer of code 60 did not cross zero
    within 250 mV, so the lane bench of the clean-clone run of commit aaf78c6 stopped in its characterisation
    and printed no figure there. The sweep is back at 450 mV.
+
+Sign-off time rose with the benches' own characterisations
+   Clean-clone ``.ci/run`` took 101.9 minutes at commit a184543 on an earlier 8-core CI machine, and on
+   one AMD EPYC with 8 cores 40.6 minutes at 8b7decc (the benches of a184543), 29.7 at 351e4a8 and 25.0 at
+   cca6b79, where the model bench read the lane bench's characterisation. With the store removed and the
+   slicer bench at 3 ps the run of commit 2fea545 took 33.9 minutes on the same kind of machine (spec check
+   1,595 s against 1,149, faults 392 s against 319), with the lane, model and history figures of the
+   README's results table as the cca6b79 run printed them, at every corner. The lane, model, slicer and history benches took 9,772 CPU
+   seconds against 6,855. The model benches took 238 to 277 CPU seconds against 31 to 33, the slicer
+   benches 371 to 537 against 282 to 402, and the lane benches 1,069 to 1,156 against 878 to 970, part of
+   it the scatter of a machine loaded by more concurrent characterisations.
 
 Receive logic
 -------------

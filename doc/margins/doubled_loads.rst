@@ -1,4 +1,4 @@
-.. made by tekpeak.margins (make doubled) from the signoff runs named in the datasheet; estimated loads: sign-off run of .ci/run on a clean clone at commit 69d8450; doubled loads: make doubled at commit 0f5d71a, whose circuits, benches and decks are those of 69d8450
+.. made by tekpeak.margins (make doubled) from the signoff runs named in the datasheet; estimated loads: sign-off run of .ci/run on a clean clone at commit 2fea545; doubled loads: make doubled at commit ea61393, whose circuits and benches are those of 2fea545
 
 .. list-table::
    :header-rows: 1
@@ -16,34 +16,34 @@
      - tt
      - at most 0 violations
      - 0 violations
-     - n/a
+     - 0 violations
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - flow_setup_slack
      - tt
      - at least 0 ns
      - 0.0107 ns
-     - n/a
+     - 0.0107 ns
      - 0.0107
-     - n/a
-     - n/a
+     - 0.0107
+     - 0
    * - flow_hold_slack
      - tt
      - at least 0 ns
      - 0.0161 ns
-     - n/a
+     - 0.0161 ns
      - 0.0161
-     - n/a
-     - n/a
+     - 0.0161
+     - 0
    * - flow_derate
      - tt
      - at least 5 %
      - 5 %
-     - n/a
+     - 5 %
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - prbs_errors_typical
      - tt
      - at most 0 errors
@@ -80,10 +80,10 @@
      - ss_hot
      - at most 0 errors
      - 0 errors
-     - n/a
+     - 0 errors
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - prbs_errors
      - tt
      - at most 0 errors
@@ -120,10 +120,10 @@
      - ss_hot
      - at least 254 bits
      - 254 bits
-     - n/a
+     - 254 bits
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - prbs_bits
      - tt
      - at least 254 bits
@@ -144,10 +144,10 @@
      - ss_hot
      - at least 35 mV
      - 127.872 mV
-     - n/a
+     - 119.572 mV
      - 92.872
-     - n/a
-     - n/a
+     - 84.572
+     - -8.3
    * - summer_eye_width
      - ss_cold
      - at least 0.45 UI
@@ -160,90 +160,90 @@
      - ss_hot
      - at least 0.45 UI
      - 0.889787 UI
-     - n/a
+     - 0.828624 UI
      - 0.439787
+     - 0.378624
+     - -0.061163
+   * - data_slicer_offset
+     - ff_cold
+     - at most 4 mV
+     - 2.4656 mV
+     - 2.4723 mV
+     - 1.5344
+     - 1.5277
+     - 0.0067
+   * - data_slicer_offset
+     - ff_hot
+     - at most 4 mV
+     - 2.7174 mV
+     - 2.7241 mV
+     - 1.2826
+     - 1.2759
+     - 0.0067
+   * - data_slicer_offset
+     - ss_cold
+     - at most 4 mV
+     - 2.2582 mV
+     - n/a
+     - 1.7418
      - n/a
      - n/a
    * - data_slicer_offset
-     - ff_cold
-     - at most 4 mV
-     - 2.6072 mV
-     - 2.4788 mV
-     - 1.3928
-     - 1.5212
-     - -0.1284
-   * - data_slicer_offset
-     - ff_hot
-     - at most 4 mV
-     - 2.718 mV
-     - 2.8245 mV
-     - 1.282
-     - 1.1755
-     - 0.1065
-   * - data_slicer_offset
-     - ss_cold
-     - at most 4 mV
-     - 2.3792 mV
-     - 2.5996 mV
-     - 1.6208
-     - 1.4004
-     - 0.2204
-   * - data_slicer_offset
      - ss_hot
      - at most 4 mV
-     - 2.4338 mV
-     - 2.6693 mV
-     - 1.5662
-     - 1.3307
-     - 0.2355
+     - 2.4315 mV
+     - n/a
+     - 1.5685
+     - n/a
+     - n/a
    * - data_slicer_offset
      - tt
      - at most 4 mV
-     - 2.4284 mV
-     - 2.4157 mV
-     - 1.5716
-     - 1.5843
-     - -0.0127
+     - 2.3843 mV
+     - 2.4029 mV
+     - 1.6157
+     - 1.5971
+     - 0.0186
    * - error_slicer_offset
      - ff_cold
      - at most 4 mV
-     - 3.1974 mV
-     - 3.1134 mV
-     - 0.8026
-     - 0.8866
-     - -0.084
+     - 3.3279 mV
+     - 3.3762 mV
+     - 0.6721
+     - 0.6238
+     - 0.0483
    * - error_slicer_offset
      - ff_hot
      - at most 4 mV
-     - 3.534 mV
-     - 3.3303 mV
-     - 0.466
-     - 0.6697
-     - -0.2037
+     - 3.4813 mV
+     - 3.4994 mV
+     - 0.5187
+     - 0.5006
+     - 0.0181
    * - error_slicer_offset
      - ss_cold
      - at most 4 mV
-     - 2.8833 mV
-     - 2.8905 mV
-     - 1.1167
-     - 1.1095
-     - 0.0072
+     - 3.1899 mV
+     - n/a
+     - 0.8101
+     - n/a
+     - n/a
    * - error_slicer_offset
      - ss_hot
      - at most 4 mV
-     - 2.8151 mV
-     - 2.7343 mV
-     - 1.1849
-     - 1.2657
-     - -0.0808
+     - 3.2169 mV
+     - n/a
+     - 0.7831
+     - n/a
+     - n/a
    * - error_slicer_offset
      - tt
      - at most 4 mV
-     - 3.0746 mV
-     - 2.9761 mV
-     - 0.9254
-     - 1.0239
-     - -0.0985
+     - 3.283 mV
+     - 3.3052 mV
+     - 0.717
+     - 0.6948
+     - 0.0222
    * - slicer_samples
      - ff_cold
      - at least 50 seeds
@@ -264,18 +264,18 @@
      - ss_cold
      - at least 50 seeds
      - 50 seeds
-     - 50 seeds
+     - n/a
      - 0
-     - 0
-     - 0
+     - n/a
+     - n/a
    * - slicer_samples
      - ss_hot
      - at least 50 seeds
      - 50 seeds
-     - 50 seeds
+     - n/a
      - 0
-     - 0
-     - 0
+     - n/a
+     - n/a
    * - slicer_samples
      - tt
      - at least 50 seeds
@@ -312,10 +312,10 @@
      - ss_hot
      - at most 20 %
      - 14.656 %
-     - n/a
+     - 16.4717 %
      - 5.344
-     - n/a
-     - n/a
+     - 3.5283
+     - 1.8157
    * - model_eye_agreement
      - tt
      - at most 20 %
@@ -712,10 +712,10 @@
      - ss_hot
      - at most 1 LSB
      - 1.79385 LSB
-     - n/a
+     - 2.5682 LSB
      - -0.79385
-     - n/a
-     - n/a
+     - -1.5682
+     - 0.77435
    * - error_tracking
      - tt
      - at most 1 LSB
@@ -800,10 +800,10 @@
      - ss_hot
      - at most 0 decisions
      - 0 decisions
-     - n/a
+     - 0 decisions
      - 0
-     - n/a
-     - n/a
+     - 0
+     - 0
    * - slicer_alternating
      - tt
      - at most 0 decisions
@@ -1032,74 +1032,74 @@
      - ss_hot
      - -
      - 60.7931 ps
+     - 89.5588 ps
      - n/a
      - n/a
-     - n/a
-     - n/a
+     - 28.7657
    * - lane.clock_skew_ps
      - ss_hot
      - -
      - -0.061967 ps
+     - -0.102085 ps
      - n/a
      - n/a
-     - n/a
-     - n/a
+     - -0.040118
    * - lane.clock_duty_p_pct
      - ss_hot
      - -
      - 49.9874 %
+     - 49.9123 %
      - n/a
      - n/a
-     - n/a
-     - n/a
+     - -0.0751
    * - lane.clock_duty_n_pct
      - ss_hot
      - -
      - 50.0248 %
+     - 49.9477 %
      - n/a
      - n/a
-     - n/a
-     - n/a
+     - -0.0771
    * - lane.slicer_latch_ps
      - ss_hot
      - -
      - 50.4957 ps
+     - 61.246 ps
      - n/a
      - n/a
-     - n/a
-     - n/a
+     - 10.7503
    * - lane.clock_delay_p_ps
      - ss_hot
      - -
      - 41.85 ps
+     - 48.6512 ps
      - n/a
      - n/a
-     - n/a
-     - n/a
+     - 6.8012
    * - lane.threshold_mv
      - ss_hot
      - -
      - 107.411 mV
+     - 102.864 mV
      - n/a
      - n/a
-     - n/a
-     - n/a
+     - -4.547
    * - lane.eye_height_mv
      - ss_hot
      - -
      - 127.872 mV
+     - 119.572 mV
      - n/a
      - n/a
-     - n/a
-     - n/a
+     - -8.3
    * - lane.eye_width_ui
      - ss_hot
      - -
      - 0.889787 UI
+     - 0.828624 UI
      - n/a
      - n/a
-     - n/a
-     - n/a
+     - -0.061163
    * - lane.tap_loop_ps
      - tt
      - -

@@ -22,11 +22,10 @@ bench clocks: ck6_p/ck6_n (6 GHz) --> clkbuf --> slicers, deser4;   ck1g5, ck750
 
 ## Results
 
-Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 351e4a8,
-which the run at cca6b79 printed again bench for bench. They equal those of the clean-clone runs at commits 69d8450 and a184543 except the error slicer's trip in
-place, now read on a shorter ramp to 0.10 mV, one more judged error decision at ff_hot, and the slicer
-offsets, now measured on the slicer block (datasheet, Error slicer trip in place; Slicer offset under
-mismatch). All are schematic (transistor netlists with junctions, wire loads and the lane top's RC routes) unless marked model.
+Figures from the sign-off run of `signoff/lane.toml` that `.ci/run` made on a clean clone at commit 2fea545.
+Every bench there measured its own figures at its corner in its own run folder. The slicer offsets come from
+the slicer block at a 3 ps trapezoidal step, whose offsets on the largest seeds lie within 0.16 mV of 1 ps
+runs (datasheet, Slicer offset under mismatch). All are schematic (transistor netlists with junctions, wire loads and the lane top's RC routes) unless marked model.
 The lane bench trains `rx_logic` on the model with the parameters that it measures on the transistors at its
 corner, then sends PRBS7 at 12 Gb/s through the 14 dB channel into the transistor lane on the codes that the
 logic found and compares 254 bits at the deserialiser outputs. A transient proves no low error rate, and
@@ -52,7 +51,7 @@ its measured noise (1.55 to 1.79 mV rms) and assumed jitter (0.5 ps rms).
 | CTLE largest step, dB, monotonic (ctle) | at most 1.5 at ss | 0.67, yes | 0.90, yes | 1.02, yes | 0.48, yes | 0.52, yes |
 | CTLE compression at 0.45 Vppd, dB (ctle) | at most 1 | 0.21 | 0.44 | 0.32 | 0.13 | 0.09 |
 | input return loss to 6 GHz, dB (input) | at most -10 | -16.4 | -13.3 | -13.3 | -16.1 | -16.1 |
-| data and error slicer offset sigma, 50 seeds, mV (slicer, on the slicer block) | at most 4 | 2.41, 3.37 | 2.48, 3.25 | 2.27, 3.23 | 2.84, 3.67 | 2.59, 3.55 |
+| data and error slicer offset sigma, 50 seeds, mV (slicer, on the slicer block) | at most 4 | 2.38, 3.28 | 2.43, 3.22 | 2.26, 3.19 | 2.72, 3.48 | 2.47, 3.33 |
 | StrongARM memory, worse slicer, mV, and wrong decisions of a +-5 mV alternating input (history) | project rows: at most 1, and 0 | 0.017, 0 | 0.062, 0 | 0.141, 0 | 0.037, 0 | 0.019, 0 |
 | data slicer shift from the error path, mV (kickback) | at most 0.5 | 0.113 | 0.020 | 0.044 | 0.136 | 0.173 |
 
@@ -91,21 +90,20 @@ tt, inside its 5 % stretch row. The planted fault in the threshold DAC's bits (`
 stays in as a listed miss, because the model refuses the parameters it makes and signoff counts a bench
 that prints no value as no catch; the CTLE tail drawn at half its fins (`ctle_tail_fins`) is caught by the
 model's error row at ss_hot, and the layout fault (detailed routing ended after two passes) by the flow's
-violations row. `signoff/pending` lists every miss with its reason. The clean-clone run at cca6b79 took 25.0
-minutes on an AMD EPYC with 8 cores, 19.2 for the spec check and 5.3 for the faults, and the same run of
-commit 8b7decc, whose benches are those of a184543 (101.9 minutes on an earlier CI machine), 40.6 minutes
-on the same machine. The flow runs on every core, the characterisation runs once a corner for the lane and
-model benches, and the benches' CPU fell by 27 %; the lane benches, about 15 minutes each here, set the spec
-check's time (datasheet, CPU ledger).
+violations row. `signoff/pending` lists every miss with its reason. The clean-clone run at 2fea545 took 33.9
+minutes on an AMD EPYC with 8 cores (one thread a core), 26.6 for the spec check and 6.5 for the faults.
+Every lane and model bench runs its own characterisation, the flow runs on every core, and the lane
+benches, about 19 minutes each here, set the spec check's time. On 2 cores of this machine the run is
+estimated at about 1.9 hours, close to CI's 120-minute limit (datasheet, CPU ledger).
 
-With every wire and route load doubled (`make doubled`, schematic, run at commit 0f5d71a on the circuits of
-69d8450), the datasheet's section Margins at doubled wire loads gives every row at both loads
-([doc/margins/doubled_loads.csv](doc/margins/doubled_loads.csv)). There, data bits stay right at the four
-corners that ran, but one error decision at ss_cold disagrees with its summer (2 errors, against 0), the
-CTLE's top code keeps 0.52 dB over its 6 dB row at ss_hot, and the first tap loop at ss_cold reaches 75.9
-ps. At ss_hot the lane and history benches refused decisions that turn back about the trip, so that corner
-has no doubled-load lane or memory figure (`signoff/pending`, `doubled_loads`); the lane bench's trip ramp
-now takes a flip that turns back within three steps, and `make doubled` has not been run again.
+With every wire and route load doubled (`make doubled`, schematic, run at commit ea61393 on the circuits of
+2fea545), the datasheet's section Margins at doubled wire loads gives every row at both loads
+([doc/margins/doubled_loads.csv](doc/margins/doubled_loads.csv)). There, data bits stay right at every
+corner, but one error decision at ss_cold disagrees with its summer (2 errors, against 0), and the CTLE's top
+code keeps 0.52 dB over its 6 dB row at ss_hot. At ss_hot and ss_cold the slicer bench, and at ss_hot the
+history bench, print no offset or memory, because decisions within a few tenths of a mV of a trip are still
+unresolved a period later; the first tap loop reaches 89.6 ps at ss_hot against the 70 ps allowed at the slow
+corners. These three margins are missed at doubled loads.
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the block figures, the corner runs, the
 crossed corners and the CPU ledger. Design failures and their fixes are in
