@@ -149,8 +149,8 @@ def error_path_check(decisions, data, levels, band, least_each=ERROR_PATH_LEAST)
     expected 1 where its level lies above band and 0 where it lies below
     -band; within the band it is left out. Returns a dict: errors (both
     parts), zero_ones (ones on data zeros), checked, ones and zeros (the
-    data ones judged by level and their expected values), decided_ones
-    (ones decided on data ones) and the mask of the data ones judged.
+    data ones judged by level and their expected values) and the mask of
+    the data ones judged.
 
     A stuck-at-0 path passes where no decision is expected 1 and a late or
     offset one where none lies near the trip on either side, so the data
@@ -174,8 +174,7 @@ def error_path_check(decisions, data, levels, band, least_each=ERROR_PATH_LEAST)
     level_errors = int(np.count_nonzero(decisions[judged] != expected[judged]))
     ones = int(np.count_nonzero(expected[judged] == 1))
     check = {"errors": zero_ones + level_errors, "zero_ones": zero_ones, "checked": int(np.count_nonzero(judged)),
-             "ones": ones, "zeros": int(np.count_nonzero(judged)) - ones,
-             "decided_ones": int(np.count_nonzero(decisions[data == 1] == 1)), "judged": judged}
+             "ones": ones, "zeros": int(np.count_nonzero(judged)) - ones, "judged": judged}
     if min(check["ones"], check["zeros"]) < least_each:
         raise ErrorPathUnchecked("the data ones clear of the band hold %d expected ones and %d expected zeros, "
                                  "%d of each are needed" % (check["ones"], check["zeros"], least_each), check)

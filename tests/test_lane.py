@@ -40,7 +40,6 @@ class ErrorPathCheck(unittest.TestCase):
         self.assertEqual((check["ones"], check["zeros"]), (self.expected_ones, self.expected_zeros))
         self.assertEqual(check["checked"], self.expected_ones + self.expected_zeros)
         self.assertGreaterEqual(min(check["ones"], check["zeros"]), lane.ERROR_PATH_LEAST)
-        self.assertEqual(check["decided_ones"], int(np.count_nonzero((self.data == 1) & (self.levels > 0))))
 
     def test_swapped_error_path_fails(self):
         check = self.check(1 - self.clean)
