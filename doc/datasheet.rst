@@ -1383,9 +1383,9 @@ against the integration step). The transients hold the decoder's outputs at
 the levels of the decoder's own operating point at code 0 (design notes, Threshold decoder outputs held in
 the slicer block).
 
-The input moves once a ckp period, 0.8 of a period after the ckp crossing at the slicer pins, and 90 to
-97 % of a 2 mV step has arrived at the pins by the next crossing (Design review, Review of the sign-off
-cost work), so each level is read where it stands and not where it would settle. The levels are read at each slicer's own pins and at the even summer output
+The input moves once a ckp period, 0.8 of a period after the ckp crossing at the slicer pins, and a coarse
+step has not fully arrived at the pins by the next crossing, so each level is read where it stands and not
+where it would settle. The levels are read at each slicer's own pins and at the even summer output
 one picosecond before the crossing. The decisions steer the next level 0.72 of a period after the crossing,
 once the StrongARMs are back in reset, and are recorded from the latches just before the next crossing,
 where a latch output between 0.2 and 0.8 of vdd is an unresolved decision. The data slicer is searched
