@@ -13,18 +13,20 @@ def triangle(low, high, steps):
     return np.concatenate([up, up[-2::-1]])
 
 
-class RampTrip(unittest.TestCase):
-    def decide(self, levels, rise, fall):
-        # after zeros the slicer turns at rise, after ones at fall
-        decisions, last = [], 0
-        for level in levels:
-            last = int(level > (rise if last == 0 else fall))
-            decisions.append(last)
-        return np.array(decisions)
+def memory_decisions(levels, after_zero, after_one):
+    """Decisions of a slicer that trips at after_zero after a 0 and at after_one after a 1; with
+    after_one above after_zero it turns back and forth between the two."""
+    decisions, last = [], 0
+    for level in levels:
+        last = int(level > (after_zero if last == 0 else after_one))
+        decisions.append(last)
+    return np.array(decisions)
 
+
+class RampTrip(unittest.TestCase):
     def test_known_trip_and_hysteresis(self):
         levels = triangle(-0.004, 0.004, 80)
-        result = errortrip.ramp_trip(levels, self.decide(levels, 0.0011, 0.0003))
+        result = errortrip.ramp_trip(levels, memory_decisions(levels, 0.0011, 0.0003))
         self.assertAlmostEqual(result["trip"], 0.0007, delta=0.06e-3)
         self.assertAlmostEqual(result["hysteresis"], 0.0004, delta=0.06e-3)
         self.assertAlmostEqual(result["resolution"], 0.05e-3, places=9)
@@ -32,14 +34,14 @@ class RampTrip(unittest.TestCase):
 
     def test_negative_trip_keeps_its_sign(self):
         levels = triangle(-0.004, 0.004, 80)
-        result = errortrip.ramp_trip(levels, self.decide(levels, -0.0012, -0.0016))
+        result = errortrip.ramp_trip(levels, memory_decisions(levels, -0.0012, -0.0016))
         self.assertAlmostEqual(result["trip"], -0.0014, delta=0.06e-3)
         self.assertAlmostEqual(result["hysteresis"], 0.0002, delta=0.06e-3)
 
     def test_unequal_flips_in_both_orders(self):
         levels = triangle(-0.004, 0.004, 80)
-        wide = errortrip.ramp_trip(levels, self.decide(levels, 0.002, -0.001))
-        narrow = errortrip.ramp_trip(levels, self.decide(levels, 0.001, -0.002))
+        wide = errortrip.ramp_trip(levels, memory_decisions(levels, 0.002, -0.001))
+        narrow = errortrip.ramp_trip(levels, memory_decisions(levels, 0.001, -0.002))
         self.assertAlmostEqual(wide["trip"], 0.0005, delta=0.06e-3)
         self.assertAlmostEqual(narrow["trip"], -0.0005, delta=0.06e-3)
         self.assertAlmostEqual(wide["hysteresis"], narrow["hysteresis"], delta=0.01e-3)
@@ -47,17 +49,17 @@ class RampTrip(unittest.TestCase):
     def test_inverted_decisions_are_refused(self):
         levels = triangle(-0.004, 0.004, 80)
         with self.assertRaises(ValueError):
-            errortrip.ramp_trip(levels, 1 - self.decide(levels, 0.0005, 0.0005))
+            errortrip.ramp_trip(levels, 1 - memory_decisions(levels, 0.0005, 0.0005))
 
     def test_a_ramp_that_misses_the_trip_is_refused(self):
         levels = triangle(-0.004, 0.004, 80)
         for rise in (0.005, -0.005):
             with self.subTest(rise=rise), self.assertRaises(ValueError):
-                errortrip.ramp_trip(levels, self.decide(levels, rise, rise))
+                errortrip.ramp_trip(levels, memory_decisions(levels, rise, rise))
 
     def test_chatter_is_refused(self):
         levels = triangle(-0.004, 0.004, 80)
-        decisions = self.decide(levels, 0.0005, 0.0005)
+        decisions = memory_decisions(levels, 0.0005, 0.0005)
         first = int(np.nonzero(decisions)[0][0])
         decisions[first + 2] = 0
         with self.assertRaises(ValueError):
@@ -65,7 +67,7 @@ class RampTrip(unittest.TestCase):
 
     def test_a_flip_that_turns_back_within_three_steps(self):
         levels = triangle(-0.004, 0.004, 80)
-        decisions = self.decide(levels, 0.0005, 0.0005)
+        decisions = memory_decisions(levels, 0.0005, 0.0005)
         first = int(np.nonzero(decisions)[0][0])
         plain = errortrip.ramp_trip(levels, decisions)
         self.assertEqual(plain["turns"], 1)
@@ -78,7 +80,7 @@ class RampTrip(unittest.TestCase):
         self.assertAlmostEqual(turned["resolution"], 1.5 * 0.1e-3, places=9)
         self.assertAlmostEqual(turned["trip"], plain["trip"] + 0.05e-3, places=9)
         # a 1 0 1 0 about the falling flip: the span starts two steps above the plain flip
-        decisions = self.decide(levels, 0.0005, 0.0005)
+        decisions = memory_decisions(levels, 0.0005, 0.0005)
         last = int(np.nonzero(decisions)[0][-1])
         decisions[last - 1] = 0
         back = errortrip.ramp_trip(levels, decisions)
@@ -88,29 +90,19 @@ class RampTrip(unittest.TestCase):
 
     def test_levels_that_do_not_turn_once_are_refused(self):
         levels = triangle(-0.004, 0.004, 80)
-        decisions = self.decide(levels, 0.0005, 0.0005)
+        decisions = memory_decisions(levels, 0.0005, 0.0005)
         levels[5] = levels[3]
         with self.assertRaises(ValueError):
             errortrip.ramp_trip(levels, decisions)
 
     def test_garbled_input_is_refused(self):
         levels = triangle(-0.004, 0.004, 80)
-        decisions = self.decide(levels, 0.0, 0.0)
+        decisions = memory_decisions(levels, 0.0, 0.0)
         broken = levels.copy()
         broken[10] = np.nan
         for args in ((broken, decisions), (levels, decisions[:-1]), (levels, decisions * 2), ([], [])):
             with self.subTest(args=len(args[0])), self.assertRaises(ValueError):
                 errortrip.ramp_trip(*args)
-
-
-def memory_decisions(levels, after_zero, after_one):
-    """Decisions of a slicer that trips at after_zero after a 0 and at after_one after a 1; with
-    after_one above after_zero it turns back and forth between the two."""
-    decisions, last = [], 0
-    for level in levels:
-        last = int(level > (after_zero if last == 0 else after_one))
-        decisions.append(last)
-    return np.array(decisions)
 
 
 class DoubledLoadPattern(unittest.TestCase):
