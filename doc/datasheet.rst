@@ -3377,8 +3377,10 @@ seconds, and with the flow and the decks the spec check's work came to about 11,
 start first and set the spec check's end. Every lane bench runs its own characterisation and so does every
 model bench, which puts about 1,130 CPU seconds on the spec check, and the slicer bench's 3 ps trapezoidal
 step costs about a quarter more than a 4 ps gear step (design notes, Slicer offsets against the integration
-step). Identical work scatters by up to 15 % in CPU between two runs on this machine, and machines of one
-kind differ up to three times in speed.
+step). Identical work scatters by up to 15 % in CPU between two runs on this machine: the clean-clone run of
+commit 548e7af, whose benches print the same figures as 2fea545's, took 30.0 minutes (spec check 1,364 s,
+faults 394 s), with 8,454 CPU seconds in the four command benches against 9,772 and the lane benches at 916
+to 992 each. Machines of one kind differ up to three times in speed.
 
 On 2 cores of this machine the spec check would take about 100 minutes and the faults about 15 more, so
 about 1.9 hours in all, close to CI's 120-minute limit, and a slower machine would pass it. These are
